@@ -1,0 +1,110 @@
+# ==============================================================================
+# ricq/spice.py    ngspice decks at a corner of the specification
+# ==============================================================================
+
+import os
+import pathlib
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "ricq.limits.toml"
+CIRCUITS = ROOT / "circuits"
+
+# Leaves are the signoff cells, parents are included by the decks.
+PARENTS = ("ricq_qvco", "ricq_divider", "ricq_top")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header_text(corner_name, seed=1):
+    corner = corners()[corner_name]
+    models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    res = corner.get("res", "typ")
+    cap = corner.get("cap", "typ")
+    lines = [
+        f"* {corner_name}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".option seed={seed}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def leaf_files():
+    return sorted(path for path in CIRCUITS.glob("ricq_*.sp") if path.stem not in PARENTS)
+
+
+# ------------------------------------------------------------------------------
+# Run folder and simulator
+# ------------------------------------------------------------------------------
+
+class Setup:
+    """Header and leaf netlist for one run folder.
+
+    Under signoff the command bench gets both from the environment. Outside it
+    they are written into the folder from the corner table and circuits/.
+    """
+
+    def __init__(self, folder, corner_name=None):
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
+            self.corner = os.environ.get("SIGNOFF_CORNER", corner_name or "tt")
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            self.spiceinit = None
+            return
+        self.corner = corner_name or "tt"
+        self.vdd = float(corners()[self.corner]["vdd"])
+        self.header = self.folder / "header.spice"
+        self.header.write_text(header_text(self.corner))
+        self.netlist = self.folder / "cells.spice"
+        self.netlist.write_text("".join(path.read_text() for path in leaf_files()))
+        self.spiceinit = self.folder / ".spiceinit"
+        osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        self.spiceinit.write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+            + "".join(f"osdi {osdi}/{name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
+        )
+
+    def includes(self, parents=()):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {CIRCUITS / (name + '.sp')}" for name in parents]
+        return "\n".join(lines) + "\n"
+
+    def run(self, deck_text, name, timeout=None):
+        """Run one deck in batch mode; returns (log text, CPU seconds)."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(deck_text)
+        log = self.folder / f"{name}.log"
+        env = dict(os.environ)
+        if self.spiceinit is not None:
+            env["SPICE_USERINIT_DIR"] = str(self.folder)
+        env["OMP_NUM_THREADS"] = "1"
+        before = os.times()
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=env,
+                                    stdout=handle, stderr=subprocess.STDOUT, timeout=timeout)
+        after = os.times()
+        cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or "Error" in text and "simulation(s) aborted" in text:
+            raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+        return text, cpu

@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import warnings
 
 import numpy as np
 
@@ -21,24 +22,25 @@ def load_wrdata(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"no waveform file {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds no samples")
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields where {len(names)} are named")
+    with open(path, errors="replace") as handle:
+        names = handle.readline().split()
         try:
-            rows.append([float(field) for field in fields])
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore", UserWarning)
+                data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from None
-    data = np.array(rows)
+            raise MeasureError(f"{path}: {error}") from None
+    if not names or data.shape[0] < 2:
+        raise MeasureError(f"{path} holds no samples")
+    if data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} columns where {len(names)} are named")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # A breakpoint can repeat a time point; the later sample stands
+    data = data[np.append(steps > 0, True)]
     return {name: data[:, column] for column, name in enumerate(names)}
 
 

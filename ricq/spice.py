@@ -10,8 +10,11 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ricq.limits.toml"
 CIRCUITS = ROOT / "circuits"
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
 
 # Leaves are the signoff cells, parents are included by the decks.
+LEAVES = ("ricq_refbuf", "ricq_pfd", "ricq_cp", "ricq_lf", "ricq_bias", "ricq_qvco_core", "ricq_coil",
+          "ricq_buf", "ricq_div2_cml", "ricq_cml2cmos", "ricq_div2_tspc", "ricq_iqdet", "ricq_comp")
 PARENTS = ("ricq_qvco", "ricq_divider", "ricq_top")
 
 
@@ -47,7 +50,7 @@ def header_text(corner_name, seed=1):
 
 
 def leaf_files():
-    return sorted(path for path in CIRCUITS.glob("ricq_*.sp") if path.stem not in PARENTS)
+    return [CIRCUITS / f"{name}.sp" for name in LEAVES]
 
 
 # ------------------------------------------------------------------------------
@@ -58,12 +61,16 @@ class Setup:
     """Header and leaf netlist for one run folder.
 
     Under signoff the command bench gets both from the environment. Outside it
-    they are written into the folder from the corner table and circuits/.
+    they are written into the folder from the corner table and circuits/
+    (every leaf, or only the cells named). Cells named in behavioural are
+    taken from the testbench models in benches/behavioural/ instead.
     """
 
-    def __init__(self, folder, corner_name=None):
-        self.folder = pathlib.Path(folder)
+    def __init__(self, folder, corner_name=None, cells=None, behavioural=()):
+        self.folder = pathlib.Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
+        if behavioural and os.environ.get("SIGNOFF_NETLIST"):
+            raise SimulationError("behavioural blocks are never part of a signoff run")
         if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
             self.corner = os.environ.get("SIGNOFF_CORNER", corner_name or "tt")
             self.vdd = float(os.environ["SIGNOFF_VDD"])
@@ -76,7 +83,9 @@ class Setup:
         self.header = self.folder / "header.spice"
         self.header.write_text(header_text(self.corner))
         self.netlist = self.folder / "cells.spice"
-        self.netlist.write_text("".join(path.read_text() for path in leaf_files()))
+        chosen = leaf_files() if cells is None else [CIRCUITS / f"{name}.sp" for name in cells]
+        chosen = [BEHAVIOURAL / path.name if path.stem in behavioural else path for path in chosen]
+        self.netlist.write_text("".join(path.read_text() for path in chosen))
         self.spiceinit = self.folder / ".spiceinit"
         osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
         self.spiceinit.write_text(

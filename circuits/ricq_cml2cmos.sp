@@ -1,0 +1,29 @@
+* ==============================================================================
+* ricq_cml2cmos.sp    CML to rail-to-rail CMOS clock converter
+* ==============================================================================
+
+.subckt ricq_cml2cmos vdd vss vbn_cml in_p in_n out
+
+* vbn_cml is not used. The converter draws no tail current and keeps the pin
+* only to match the other CML loads.
+
+* Input coupling and self bias
+* in_n feeds the gain stage, so that out follows in_p after three inversions.
+xcc     in_n  a     cap_cmim w=8.2u l=8.2u          $ 100 fF, passes 94 % of the swing
+xrf     y     a     vss rppd w=0.5u l=48u b=0       $ 25 kOhm, high-pass well below 800 MHz
+xcd     in_p  vss   cap_cmim w=2u l=2u              $ 6 fF dummy, balances the latch outputs
+
+* Self-biased gain stage
+xna     y     a     vss   vss sg13_lv_nmos w=1u l=0.13u ng=1   $ 20 uA at the trip point
+xpa     y     a     vdd   vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ trip point near 0.6 V
+
+* Restoring inverters
+xnb     z     y     vss   vss sg13_lv_nmos w=1u l=0.13u ng=1   $ same ratio as the gain stage
+xpb     z     y     vdd   vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ as xpa
+xnc     out   z     vss   vss sg13_lv_nmos w=2u l=0.13u ng=1   $ 25 ps edges into the TSPC clock
+xpc     out   z     vdd   vdd sg13_lv_pmos w=4u l=0.13u ng=2   $ as xnc
+
+* Wire loads
+cwout   out   vss 2f
+
+.ends ricq_cml2cmos

@@ -1,0 +1,392 @@
+* ==============================================================================
+* ricq_qvco_core.sp    capacitor-coupled QVCO cores, bank, trim, varactors
+* ==============================================================================
+* Two complementary LC cores bias each other through coupling capacitors and
+* self-switched source transistors ("A X-Band Capacitor-Coupled QVCO Using
+* Sinusoidal Current Bias Technique", Section II). Each NMOS source is fed
+* only by the coupling capacitor while its self-switched transistor is off,
+* so the wiring of the coupling capacitors fixes the sense: Q lags I by 90 deg.
+* The other order starves the NMOS pairs and dies out.
+
+.subckt ricq_qvco_core vdd vss vctrl vvar band0 band1 band2 band3
++ trim0 trim1 trim2 trim3 trim4 ip in qp qn
+
+* ------------------------------------------------------------------------------
+* Core A (I)
+* ------------------------------------------------------------------------------
+
+xpa1  ip   in   vdd  vdd  sg13_lv_pmos w=60u l=0.13u ng=20   $ about 3 mA per core at 1 V differential peak
+xpa2  in   ip   vdd  vdd  sg13_lv_pmos w=60u l=0.13u ng=20   $ twice the NMOS width for equal gm
+xna1  ip   in   sa1  vss  sg13_lv_nmos w=30u l=0.13u ng=10   $ start-up gm with margin over 320 Ohm tank
+xna2  in   ip   sa2  vss  sg13_lv_nmos w=30u l=0.13u ng=10
+xsa1  sa1  ip   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10   $ triode when on, a few tens of mV drop
+xsa2  sa2  in   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10
+xcca1 sa1  qp   cap_cmim w=16.3u l=16.3u                     $ 400 fF, sinusoidal bias current for 1.5 mA per side
+xcca2 sa2  qn   cap_cmim w=16.3u l=16.3u
+xpada ip   in   cap_cmim w=8.65u l=8.65u                     $ 114 fF pad puts band 0 at 6.86 GHz
+
+* ------------------------------------------------------------------------------
+* Core B (Q)
+* ------------------------------------------------------------------------------
+
+xpb1  qp   qn   vdd  vdd  sg13_lv_pmos w=60u l=0.13u ng=20   $ copy of core A
+xpb2  qn   qp   vdd  vdd  sg13_lv_pmos w=60u l=0.13u ng=20
+xnb1  qp   qn   sb1  vss  sg13_lv_nmos w=30u l=0.13u ng=10
+xnb2  qn   qp   sb2  vss  sg13_lv_nmos w=30u l=0.13u ng=10
+xsb1  sb1  qp   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10
+xsb2  sb2  qn   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10
+* Core B's sources couple to the inverted I phase, which closes the ring
+* with the one inversion that quadrature needs.
+xccb1 sb1  in   cap_cmim w=16.3u l=16.3u
+xccb2 sb2  ip   cap_cmim w=16.3u l=16.3u
+xpadb qp   qn   cap_cmim w=8.65u l=8.65u
+
+* ------------------------------------------------------------------------------
+* Varactor bias ladders
+* ------------------------------------------------------------------------------
+
+* Three gate levels, vvar and two steps below it, stagger the sections so
+* that the gain stays flat across the control window.
+xlda1 vvar  ga2  vss rppd w=0.5u l=38u b=0                    $ 20 kOhm step
+xlda2 ga2   ga3  vss rppd w=0.5u l=38u b=0                    $ 20 kOhm step
+xlda3 ga3   vss  vss rppd w=0.5u l=192u b=0                   $ 100 kOhm to ground, 7 uA from vvar
+xldb1 vvar  gb2  vss rppd w=0.5u l=38u b=0
+xldb2 gb2   gb3  vss rppd w=0.5u l=38u b=0
+xldb3 gb3   vss  vss rppd w=0.5u l=192u b=0
+
+* ------------------------------------------------------------------------------
+* Varactors
+* ------------------------------------------------------------------------------
+
+* Each section floats between the two tank nodes: gate coupled to one side,
+* source and drain to the other, both through cap_cmim. The gate sits at a
+* ladder level and the channel at vctrl, so a rising vctrl lowers the
+* capacitance and raises the frequency. The middle section is turned round
+* to balance the two tank nodes.
+xva1  da1  ha1  da1  vss  sg13_lv_nmos w=2.6u l=0.5u ng=2 rfmode=1   $ long channel for a gentle C-V slope
+xva2  da2  ha2  da2  vss  sg13_lv_nmos w=2.6u l=0.5u ng=2 rfmode=1
+xva3  da3  ha3  da3  vss  sg13_lv_nmos w=2.6u l=0.5u ng=2 rfmode=1
+xvga1 ip   ha1  cap_cmim w=11u l=11u                          $ 200 fF, five times the varactor
+xvga2 in   ha2  cap_cmim w=11u l=11u
+xvga3 ip   ha3  cap_cmim w=11u l=11u
+xvda1 da1  in   cap_cmim w=11u l=11u
+xvda2 da2  ip   cap_cmim w=11u l=11u
+xvda3 da3  in   cap_cmim w=11u l=11u
+xrga1 vvar ha1  vss rppd w=0.5u l=96u b=0                     $ 50 kOhm feeds keep the tank Q
+xrga2 ga2  ha2  vss rppd w=0.5u l=96u b=0
+xrga3 ga3  ha3  vss rppd w=0.5u l=96u b=0
+xrda1 vctrl da1 vss rppd w=0.5u l=38u b=0                     $ 20 kOhm, 5 ns to the varactor, a pole far above the loop
+xrda2 vctrl da2 vss rppd w=0.5u l=38u b=0
+xrda3 vctrl da3 vss rppd w=0.5u l=38u b=0
+
+xvb1  db1  hb1  db1  vss  sg13_lv_nmos w=2.6u l=0.5u ng=2 rfmode=1
+xvb2  db2  hb2  db2  vss  sg13_lv_nmos w=2.6u l=0.5u ng=2 rfmode=1
+xvb3  db3  hb3  db3  vss  sg13_lv_nmos w=2.6u l=0.5u ng=2 rfmode=1
+xvgb1 qp   hb1  cap_cmim w=11u l=11u
+xvgb2 qn   hb2  cap_cmim w=11u l=11u
+xvgb3 qp   hb3  cap_cmim w=11u l=11u
+xvdb1 db1  qn   cap_cmim w=11u l=11u
+xvdb2 db2  qp   cap_cmim w=11u l=11u
+xvdb3 db3  qn   cap_cmim w=11u l=11u
+xrgb1 vvar hb1  vss rppd w=0.5u l=96u b=0
+xrgb2 gb2  hb2  vss rppd w=0.5u l=96u b=0
+xrgb3 gb3  hb3  vss rppd w=0.5u l=96u b=0
+xrdb1 vctrl db1 vss rppd w=0.5u l=38u b=0
+xrdb2 vctrl db2 vss rppd w=0.5u l=38u b=0
+xrdb3 vctrl db3 vss rppd w=0.5u l=38u b=0
+
+* ------------------------------------------------------------------------------
+* Code inverters
+* ------------------------------------------------------------------------------
+
+* A band bit of 1 opens its switch, so the frequency rises with the code.
+* An open switch has its plates pulled to vdd, so its junctions stay reverse
+* biased under the tank swing. The inverse codes come from here.
+xbin0 bn0  band0 vss  vss  sg13_lv_nmos w=1u l=0.13u          $ static, minimum size
+xbip0 bn0  band0 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
+xbin1 bn1  band1 vss  vss  sg13_lv_nmos w=1u l=0.13u
+xbip1 bn1  band1 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
+xbin2 bn2  band2 vss  vss  sg13_lv_nmos w=1u l=0.13u
+xbip2 bn2  band2 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
+xbin3 bn3  band3 vss  vss  sg13_lv_nmos w=1u l=0.13u
+xbip3 bn3  band3 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
+xtin0 tn0  trim0 vss  vss  sg13_lv_nmos w=1u l=0.13u
+xtip0 tn0  trim0 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
+xtin1 tn1  trim1 vss  vss  sg13_lv_nmos w=1u l=0.13u
+xtip1 tn1  trim1 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
+xtin2 tn2  trim2 vss  vss  sg13_lv_nmos w=1u l=0.13u
+xtip2 tn2  trim2 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
+xtin3 tn3  trim3 vss  vss  sg13_lv_nmos w=1u l=0.13u
+xtip3 tn3  trim3 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
+xtin4 tn4  trim4 vss  vss  sg13_lv_nmos w=1u l=0.13u
+xtip4 tn4  trim4 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
+
+* ------------------------------------------------------------------------------
+* Band bank, switches and bias
+* ------------------------------------------------------------------------------
+
+* Unit cell: 4.5 um cap_cmim on each side of a 12 um switch, about 13 fF
+* differential step. Bit k has 2^k units and a switch 2^k units wide.
+xswa0 ba0l bn0 ba0r vss sg13_lv_nmos w=10u l=0.13u ng=5     $ switch Q near 28 at 6.4 GHz
+xswa1 ba1l bn1 ba1r vss sg13_lv_nmos w=20u l=0.13u ng=10
+xswa2 ba2l bn2 ba2r vss sg13_lv_nmos w=40u l=0.13u ng=20
+xswa3 ba3l bn3 ba3r vss sg13_lv_nmos w=80u l=0.13u ng=40
+xswb0 bb0l bn0 bb0r vss sg13_lv_nmos w=10u l=0.13u ng=5
+xswb1 bb1l bn1 bb1r vss sg13_lv_nmos w=20u l=0.13u ng=10
+xswb2 bb2l bn2 bb2r vss sg13_lv_nmos w=40u l=0.13u ng=20
+xswb3 bb3l bn3 bb3r vss sg13_lv_nmos w=80u l=0.13u ng=40
+xrba0l ba0l  band0 vss rppd w=0.5u l=100u b=0    $ 52 kOhm, off-state Q above 10
+xrba0r ba0r  band0 vss rppd w=0.5u l=100u b=0
+xrba1l ba1l  band1 vss rppd w=0.5u l=100u b=0
+xrba1r ba1r  band1 vss rppd w=0.5u l=100u b=0
+xrba2l ba2l  band2 vss rppd w=0.5u l=100u b=0
+xrba2r ba2r  band2 vss rppd w=0.5u l=100u b=0
+xrba3l ba3l  band3 vss rppd w=0.5u l=100u b=0
+xrba3r ba3r  band3 vss rppd w=0.5u l=100u b=0
+xrbb0l bb0l  band0 vss rppd w=0.5u l=100u b=0
+xrbb0r bb0r  band0 vss rppd w=0.5u l=100u b=0
+xrbb1l bb1l  band1 vss rppd w=0.5u l=100u b=0
+xrbb1r bb1r  band1 vss rppd w=0.5u l=100u b=0
+xrbb2l bb2l  band2 vss rppd w=0.5u l=100u b=0
+xrbb2r bb2r  band2 vss rppd w=0.5u l=100u b=0
+xrbb3l bb3l  band3 vss rppd w=0.5u l=100u b=0
+xrbb3r bb3r  band3 vss rppd w=0.5u l=100u b=0
+
+xbanka0l0   ip     ba0l   cap_cmim w=3.9u l=3.9u
+xbanka0r0   ba0r   in     cap_cmim w=3.9u l=3.9u
+xbanka1l0   ip     ba1l   cap_cmim w=3.9u l=3.9u
+xbanka1r0   ba1r   in     cap_cmim w=3.9u l=3.9u
+xbanka1l1   ip     ba1l   cap_cmim w=3.9u l=3.9u
+xbanka1r1   ba1r   in     cap_cmim w=3.9u l=3.9u
+xbanka2l0   ip     ba2l   cap_cmim w=3.9u l=3.9u
+xbanka2r0   ba2r   in     cap_cmim w=3.9u l=3.9u
+xbanka2l1   ip     ba2l   cap_cmim w=3.9u l=3.9u
+xbanka2r1   ba2r   in     cap_cmim w=3.9u l=3.9u
+xbanka2l2   ip     ba2l   cap_cmim w=3.9u l=3.9u
+xbanka2r2   ba2r   in     cap_cmim w=3.9u l=3.9u
+xbanka2l3   ip     ba2l   cap_cmim w=3.9u l=3.9u
+xbanka2r3   ba2r   in     cap_cmim w=3.9u l=3.9u
+xbanka3l0   ip     ba3l   cap_cmim w=3.9u l=3.9u
+xbanka3r0   ba3r   in     cap_cmim w=3.9u l=3.9u
+xbanka3l1   ip     ba3l   cap_cmim w=3.9u l=3.9u
+xbanka3r1   ba3r   in     cap_cmim w=3.9u l=3.9u
+xbanka3l2   ip     ba3l   cap_cmim w=3.9u l=3.9u
+xbanka3r2   ba3r   in     cap_cmim w=3.9u l=3.9u
+xbanka3l3   ip     ba3l   cap_cmim w=3.9u l=3.9u
+xbanka3r3   ba3r   in     cap_cmim w=3.9u l=3.9u
+xbanka3l4   ip     ba3l   cap_cmim w=3.9u l=3.9u
+xbanka3r4   ba3r   in     cap_cmim w=3.9u l=3.9u
+xbanka3l5   ip     ba3l   cap_cmim w=3.9u l=3.9u
+xbanka3r5   ba3r   in     cap_cmim w=3.9u l=3.9u
+xbanka3l6   ip     ba3l   cap_cmim w=3.9u l=3.9u
+xbanka3r6   ba3r   in     cap_cmim w=3.9u l=3.9u
+xbanka3l7   ip     ba3l   cap_cmim w=3.9u l=3.9u
+xbanka3r7   ba3r   in     cap_cmim w=3.9u l=3.9u
+
+xbankb0l0   qp     bb0l   cap_cmim w=3.9u l=3.9u
+xbankb0r0   bb0r   qn     cap_cmim w=3.9u l=3.9u
+xbankb1l0   qp     bb1l   cap_cmim w=3.9u l=3.9u
+xbankb1r0   bb1r   qn     cap_cmim w=3.9u l=3.9u
+xbankb1l1   qp     bb1l   cap_cmim w=3.9u l=3.9u
+xbankb1r1   bb1r   qn     cap_cmim w=3.9u l=3.9u
+xbankb2l0   qp     bb2l   cap_cmim w=3.9u l=3.9u
+xbankb2r0   bb2r   qn     cap_cmim w=3.9u l=3.9u
+xbankb2l1   qp     bb2l   cap_cmim w=3.9u l=3.9u
+xbankb2r1   bb2r   qn     cap_cmim w=3.9u l=3.9u
+xbankb2l2   qp     bb2l   cap_cmim w=3.9u l=3.9u
+xbankb2r2   bb2r   qn     cap_cmim w=3.9u l=3.9u
+xbankb2l3   qp     bb2l   cap_cmim w=3.9u l=3.9u
+xbankb2r3   bb2r   qn     cap_cmim w=3.9u l=3.9u
+xbankb3l0   qp     bb3l   cap_cmim w=3.9u l=3.9u
+xbankb3r0   bb3r   qn     cap_cmim w=3.9u l=3.9u
+xbankb3l1   qp     bb3l   cap_cmim w=3.9u l=3.9u
+xbankb3r1   bb3r   qn     cap_cmim w=3.9u l=3.9u
+xbankb3l2   qp     bb3l   cap_cmim w=3.9u l=3.9u
+xbankb3r2   bb3r   qn     cap_cmim w=3.9u l=3.9u
+xbankb3l3   qp     bb3l   cap_cmim w=3.9u l=3.9u
+xbankb3r3   bb3r   qn     cap_cmim w=3.9u l=3.9u
+xbankb3l4   qp     bb3l   cap_cmim w=3.9u l=3.9u
+xbankb3r4   bb3r   qn     cap_cmim w=3.9u l=3.9u
+xbankb3l5   qp     bb3l   cap_cmim w=3.9u l=3.9u
+xbankb3r5   bb3r   qn     cap_cmim w=3.9u l=3.9u
+xbankb3l6   qp     bb3l   cap_cmim w=3.9u l=3.9u
+xbankb3r6   bb3r   qn     cap_cmim w=3.9u l=3.9u
+xbankb3l7   qp     bb3l   cap_cmim w=3.9u l=3.9u
+xbankb3r7   bb3r   qn     cap_cmim w=3.9u l=3.9u
+
+* ------------------------------------------------------------------------------
+* Quadrature trim
+* ------------------------------------------------------------------------------
+* t units on core A and 31 - t on core B, so the sum and with it the
+* frequency stay put while the tank balance moves. Unit: 1.5 um cap_cmim on
+* each side of a 2 um switch, about 1.8 fF differential, near 0.5 deg a code.
+xtsa0 ta0l trim0 ta0r vss sg13_lv_nmos w=2u l=0.13u           $ unit switch
+xtsa1 ta1l trim1 ta1r vss sg13_lv_nmos w=4u l=0.13u ng=2
+xtsa2 ta2l trim2 ta2r vss sg13_lv_nmos w=8u l=0.13u ng=4
+xtsa3 ta3l trim3 ta3r vss sg13_lv_nmos w=16u l=0.13u ng=8
+xtsa4 ta4l trim4 ta4r vss sg13_lv_nmos w=32u l=0.13u ng=16
+xtsb0 tb0l tn0   tb0r vss sg13_lv_nmos w=2u l=0.13u
+xtsb1 tb1l tn1   tb1r vss sg13_lv_nmos w=4u l=0.13u ng=2
+xtsb2 tb2l tn2   tb2r vss sg13_lv_nmos w=8u l=0.13u ng=4
+xtsb3 tb3l tn3   tb3r vss sg13_lv_nmos w=16u l=0.13u ng=8
+xtsb4 tb4l tn4   tb4r vss sg13_lv_nmos w=32u l=0.13u ng=16
+xrta0l ta0l  tn0   vss rppd w=0.5u l=100u b=0
+xrta0r ta0r  tn0   vss rppd w=0.5u l=100u b=0
+xrta1l ta1l  tn1   vss rppd w=0.5u l=100u b=0
+xrta1r ta1r  tn1   vss rppd w=0.5u l=100u b=0
+xrta2l ta2l  tn2   vss rppd w=0.5u l=100u b=0
+xrta2r ta2r  tn2   vss rppd w=0.5u l=100u b=0
+xrta3l ta3l  tn3   vss rppd w=0.5u l=100u b=0
+xrta3r ta3r  tn3   vss rppd w=0.5u l=100u b=0
+xrta4l ta4l  tn4   vss rppd w=0.5u l=100u b=0
+xrta4r ta4r  tn4   vss rppd w=0.5u l=100u b=0
+xrtb0l tb0l  trim0 vss rppd w=0.5u l=100u b=0
+xrtb0r tb0r  trim0 vss rppd w=0.5u l=100u b=0
+xrtb1l tb1l  trim1 vss rppd w=0.5u l=100u b=0
+xrtb1r tb1r  trim1 vss rppd w=0.5u l=100u b=0
+xrtb2l tb2l  trim2 vss rppd w=0.5u l=100u b=0
+xrtb2r tb2r  trim2 vss rppd w=0.5u l=100u b=0
+xrtb3l tb3l  trim3 vss rppd w=0.5u l=100u b=0
+xrtb3r tb3r  trim3 vss rppd w=0.5u l=100u b=0
+xrtb4l tb4l  trim4 vss rppd w=0.5u l=100u b=0
+xrtb4r tb4r  trim4 vss rppd w=0.5u l=100u b=0
+
+xtrima0l0   ip     ta0l   cap_cmim w=1.5u l=1.5u
+xtrima0r0   ta0r   in     cap_cmim w=1.5u l=1.5u
+xtrima1l0   ip     ta1l   cap_cmim w=1.5u l=1.5u
+xtrima1r0   ta1r   in     cap_cmim w=1.5u l=1.5u
+xtrima1l1   ip     ta1l   cap_cmim w=1.5u l=1.5u
+xtrima1r1   ta1r   in     cap_cmim w=1.5u l=1.5u
+xtrima2l0   ip     ta2l   cap_cmim w=1.5u l=1.5u
+xtrima2r0   ta2r   in     cap_cmim w=1.5u l=1.5u
+xtrima2l1   ip     ta2l   cap_cmim w=1.5u l=1.5u
+xtrima2r1   ta2r   in     cap_cmim w=1.5u l=1.5u
+xtrima2l2   ip     ta2l   cap_cmim w=1.5u l=1.5u
+xtrima2r2   ta2r   in     cap_cmim w=1.5u l=1.5u
+xtrima2l3   ip     ta2l   cap_cmim w=1.5u l=1.5u
+xtrima2r3   ta2r   in     cap_cmim w=1.5u l=1.5u
+xtrima3l0   ip     ta3l   cap_cmim w=1.5u l=1.5u
+xtrima3r0   ta3r   in     cap_cmim w=1.5u l=1.5u
+xtrima3l1   ip     ta3l   cap_cmim w=1.5u l=1.5u
+xtrima3r1   ta3r   in     cap_cmim w=1.5u l=1.5u
+xtrima3l2   ip     ta3l   cap_cmim w=1.5u l=1.5u
+xtrima3r2   ta3r   in     cap_cmim w=1.5u l=1.5u
+xtrima3l3   ip     ta3l   cap_cmim w=1.5u l=1.5u
+xtrima3r3   ta3r   in     cap_cmim w=1.5u l=1.5u
+xtrima3l4   ip     ta3l   cap_cmim w=1.5u l=1.5u
+xtrima3r4   ta3r   in     cap_cmim w=1.5u l=1.5u
+xtrima3l5   ip     ta3l   cap_cmim w=1.5u l=1.5u
+xtrima3r5   ta3r   in     cap_cmim w=1.5u l=1.5u
+xtrima3l6   ip     ta3l   cap_cmim w=1.5u l=1.5u
+xtrima3r6   ta3r   in     cap_cmim w=1.5u l=1.5u
+xtrima3l7   ip     ta3l   cap_cmim w=1.5u l=1.5u
+xtrima3r7   ta3r   in     cap_cmim w=1.5u l=1.5u
+xtrima4l0   ip     ta4l   cap_cmim w=1.5u l=1.5u
+xtrima4r0   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4l1   ip     ta4l   cap_cmim w=1.5u l=1.5u
+xtrima4r1   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4l2   ip     ta4l   cap_cmim w=1.5u l=1.5u
+xtrima4r2   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4l3   ip     ta4l   cap_cmim w=1.5u l=1.5u
+xtrima4r3   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4l4   ip     ta4l   cap_cmim w=1.5u l=1.5u
+xtrima4r4   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4l5   ip     ta4l   cap_cmim w=1.5u l=1.5u
+xtrima4r5   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4l6   ip     ta4l   cap_cmim w=1.5u l=1.5u
+xtrima4r6   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4l7   ip     ta4l   cap_cmim w=1.5u l=1.5u
+xtrima4r7   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4l8   ip     ta4l   cap_cmim w=1.5u l=1.5u
+xtrima4r8   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4l9   ip     ta4l   cap_cmim w=1.5u l=1.5u
+xtrima4r9   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4l10  ip     ta4l   cap_cmim w=1.5u l=1.5u
+xtrima4r10  ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4l11  ip     ta4l   cap_cmim w=1.5u l=1.5u
+xtrima4r11  ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4l12  ip     ta4l   cap_cmim w=1.5u l=1.5u
+xtrima4r12  ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4l13  ip     ta4l   cap_cmim w=1.5u l=1.5u
+xtrima4r13  ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4l14  ip     ta4l   cap_cmim w=1.5u l=1.5u
+xtrima4r14  ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4l15  ip     ta4l   cap_cmim w=1.5u l=1.5u
+xtrima4r15  ta4r   in     cap_cmim w=1.5u l=1.5u
+
+xtrimb0l0   qp     tb0l   cap_cmim w=1.5u l=1.5u
+xtrimb0r0   tb0r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb1l0   qp     tb1l   cap_cmim w=1.5u l=1.5u
+xtrimb1r0   tb1r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb1l1   qp     tb1l   cap_cmim w=1.5u l=1.5u
+xtrimb1r1   tb1r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb2l0   qp     tb2l   cap_cmim w=1.5u l=1.5u
+xtrimb2r0   tb2r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb2l1   qp     tb2l   cap_cmim w=1.5u l=1.5u
+xtrimb2r1   tb2r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb2l2   qp     tb2l   cap_cmim w=1.5u l=1.5u
+xtrimb2r2   tb2r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb2l3   qp     tb2l   cap_cmim w=1.5u l=1.5u
+xtrimb2r3   tb2r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb3l0   qp     tb3l   cap_cmim w=1.5u l=1.5u
+xtrimb3r0   tb3r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb3l1   qp     tb3l   cap_cmim w=1.5u l=1.5u
+xtrimb3r1   tb3r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb3l2   qp     tb3l   cap_cmim w=1.5u l=1.5u
+xtrimb3r2   tb3r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb3l3   qp     tb3l   cap_cmim w=1.5u l=1.5u
+xtrimb3r3   tb3r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb3l4   qp     tb3l   cap_cmim w=1.5u l=1.5u
+xtrimb3r4   tb3r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb3l5   qp     tb3l   cap_cmim w=1.5u l=1.5u
+xtrimb3r5   tb3r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb3l6   qp     tb3l   cap_cmim w=1.5u l=1.5u
+xtrimb3r6   tb3r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb3l7   qp     tb3l   cap_cmim w=1.5u l=1.5u
+xtrimb3r7   tb3r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4l0   qp     tb4l   cap_cmim w=1.5u l=1.5u
+xtrimb4r0   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4l1   qp     tb4l   cap_cmim w=1.5u l=1.5u
+xtrimb4r1   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4l2   qp     tb4l   cap_cmim w=1.5u l=1.5u
+xtrimb4r2   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4l3   qp     tb4l   cap_cmim w=1.5u l=1.5u
+xtrimb4r3   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4l4   qp     tb4l   cap_cmim w=1.5u l=1.5u
+xtrimb4r4   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4l5   qp     tb4l   cap_cmim w=1.5u l=1.5u
+xtrimb4r5   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4l6   qp     tb4l   cap_cmim w=1.5u l=1.5u
+xtrimb4r6   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4l7   qp     tb4l   cap_cmim w=1.5u l=1.5u
+xtrimb4r7   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4l8   qp     tb4l   cap_cmim w=1.5u l=1.5u
+xtrimb4r8   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4l9   qp     tb4l   cap_cmim w=1.5u l=1.5u
+xtrimb4r9   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4l10  qp     tb4l   cap_cmim w=1.5u l=1.5u
+xtrimb4r10  tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4l11  qp     tb4l   cap_cmim w=1.5u l=1.5u
+xtrimb4r11  tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4l12  qp     tb4l   cap_cmim w=1.5u l=1.5u
+xtrimb4r12  tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4l13  qp     tb4l   cap_cmim w=1.5u l=1.5u
+xtrimb4r13  tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4l14  qp     tb4l   cap_cmim w=1.5u l=1.5u
+xtrimb4r14  tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4l15  qp     tb4l   cap_cmim w=1.5u l=1.5u
+xtrimb4r15  tb4r   qn     cap_cmim w=1.5u l=1.5u
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+cwip  ip   vss  12f      $ tank node to coil, buffer and divider taps
+cwin  in   vss  12f
+cwqp  qp   vss  12f
+cwqn  qn   vss  12f
+cwsa1 sa1  vss  4f       $ coupling node, short local run
+cwsa2 sa2  vss  4f
+cwsb1 sb1  vss  4f
+cwsb2 sb2  vss  4f
+
+.ends ricq_qvco_core

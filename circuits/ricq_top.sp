@@ -1,0 +1,42 @@
+* ==============================================================================
+* ricq_top.sp    ricq quadrature clock PLL, analog top level
+* ==============================================================================
+
+.subckt ricq_top vdd vss en ref_in preset band0 band1 band2 band3
++ trim0 trim1 trim2 trim3 trim4 comp_clk comp_swap comp_dec fb vctrl
++ clk_ip clk_in clk_qp clk_qn
+
+* Reference path and loop
+xrefbuf vdd vss ref_in ref ricq_refbuf
+xpfd    vdd vss ref fb up up_b dn dn_b ricq_pfd
+xcp     vdd vss ibias_cp up up_b dn dn_b preset vmid vctrl ricq_cp
+xlf     vctrl vss ricq_lf
+xbias   vdd vss en ibias_cp vbn_cml vvar vmid ricq_bias
+
+* Oscillator
+xcore   vdd vss vctrl vvar band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
++ ip in qp qn ricq_qvco_core
+xcoila  ip in ricq_coil
+xcoilb  qp qn ricq_coil
+
+* Quadrature buffers
+xbufi   vdd vss vbn_cml ip in clk_ip clk_in ricq_buf
+xbufq   vdd vss vbn_cml qp qn clk_qp clk_qn ricq_buf
+
+* Feedback divider by 32
+xdiv1   vdd vss vbn_cml clk_ip clk_in d1_p d1_n ricq_div2_cml
+xdiv2   vdd vss vbn_cml d1_p d1_n d2_p d2_n ricq_div2_cml
+xdiv3   vdd vss vbn_cml d2_p d2_n d3_p d3_n ricq_div2_cml
+xconv   vdd vss vbn_cml d3_p d3_n ck800 ricq_cml2cmos
+xdiv4   vdd vss ck800 ck400 ricq_div2_tspc
+xdiv5   vdd vss ck400 fb ricq_div2_tspc
+
+* The Q buffer drives an unloaded copy of the first divider stage, so that
+* both buffers carry the same load and delay.
+xdummy  vdd vss vbn_cml clk_qp clk_qn dummy_p dummy_n ricq_div2_cml
+
+* Quadrature error detector
+xiqdet  vdd vss vbn_cml clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
+xcomp   vdd vss comp_clk comp_swap det_p det_n comp_dec ricq_comp
+
+.ends ricq_top

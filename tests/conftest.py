@@ -1,0 +1,8 @@
+# ==============================================================================
+# tests/conftest.py    import path for the ricq package
+# ==============================================================================
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))

@@ -1,0 +1,216 @@
+# ==============================================================================
+# tests/test_loop.py    lock figures and start search on known signals
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from ricq import loop, measure, qvco
+from ricq.spice import SimulationError
+
+VDD = 1.2
+
+
+def clock(time, edges, high=2.5e-9, ramp=20e-12):
+    """Trapezoid clock whose rising edges cross VDD/2 at the given times."""
+    value = np.zeros_like(time)
+    for edge in edges:
+        start = edge - ramp / 2
+        rising = np.clip((time - start) / ramp, 0.0, 1.0)
+        falling = np.clip((time - start - high) / ramp, 0.0, 1.0)
+        value += VDD * (rising - falling)
+    return value
+
+
+def lock_wave(offset=12e-12, wobble=0.0, supply=-15e-3, iq_deg=90.0, cycles=30):
+    time = np.arange(0.0, cycles * 5e-9, 1e-12)
+    reference_edges = 1e-9 + 5e-9 * np.arange(cycles - 1)
+    wobbles = np.where(np.arange(len(reference_edges)) % 2 == 0, wobble, -wobble)
+    angle = 2 * np.pi * 6.4e9 * time
+    return {
+        "time": time,
+        "v(xtop.ref)": clock(time, reference_edges),
+        "v(fb)": clock(time, reference_edges + offset + wobbles),
+        "v(vctrl)": np.full_like(time, 0.55),
+        "i(vsup)": np.full_like(time, supply),
+        "v(clk_ip)": 1.0 + 0.2 * np.sin(angle),
+        "v(clk_in)": 1.0 - 0.2 * np.sin(angle),
+        "v(clk_qp)": 1.0 + 0.2 * np.sin(angle - np.radians(iq_deg)),
+        "v(clk_qn)": 1.0 - 0.2 * np.sin(angle - np.radians(iq_deg)),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Lock figures
+# ------------------------------------------------------------------------------
+
+def test_lock_figures_of_known_wave():
+    figures = loop.lock_figures(lock_wave(offset=12e-12, wobble=3e-12), VDD)
+    assert figures["phase_error_ps"] == pytest.approx(12.0, abs=0.3)
+    assert figures["phase_wander_ps"] == pytest.approx(6.0, abs=0.3)
+    assert figures["power_mw"] == pytest.approx(18.0, rel=1e-3)
+    assert figures["vctrl_v"] == pytest.approx(0.55)
+    assert figures["iq_phase_deg"] == pytest.approx(90.0, abs=0.5)
+    assert figures["output_ghz"] == pytest.approx(6.4, rel=1e-4)
+
+
+def test_lock_figures_sign_of_early_feedback():
+    figures = loop.lock_figures(lock_wave(offset=-30e-12), VDD)
+    assert figures["phase_error_ps"] == pytest.approx(-30.0, abs=0.3)
+
+
+def test_lock_figures_catch_wrong_quadrature_order():
+    figures = loop.lock_figures(lock_wave(iq_deg=-90.0), VDD)
+    assert figures["iq_phase_deg"] == pytest.approx(-90.0, abs=0.5)
+
+
+def test_lock_figures_need_the_reference():
+    wave = lock_wave()
+    del wave["v(xtop.ref)"]
+    with pytest.raises(KeyError):
+        loop.lock_figures(wave, VDD)
+
+
+def test_lock_figures_refuse_a_dead_feedback():
+    wave = lock_wave()
+    wave["v(fb)"] = np.zeros_like(wave["time"])
+    with pytest.raises(measure.MeasureError):
+        loop.lock_figures(wave, VDD)
+
+
+def test_start_offset_reads_the_chosen_edge():
+    wave = lock_wave(offset=250e-12, cycles=6)
+    assert loop.start_offset(wave, VDD, 11.25e-9) == pytest.approx(250e-12, abs=2e-12)
+
+
+def test_settling_time_takes_last_exit():
+    times = np.arange(10) * 5e-9
+    offsets = np.array([250, 120, 40, -25, 15, 30, 5, 2, 1, 0]) * 1e-12
+    assert loop.settling_time(times, offsets) == pytest.approx(30e-9)
+    assert loop.settling_time(times, offsets[::-1]) == math.inf
+
+
+# ------------------------------------------------------------------------------
+# Start search
+# ------------------------------------------------------------------------------
+
+class FakeSetup:
+    vdd = VDD
+
+
+def fake_band(monkeypatch, gain=180e6, low=5.98e9, step=0.0083):
+    def band_point(setup, band, vctrl, trim=16):
+        return low * (1 + step) ** band + gain * (vctrl - 0.6), 1.0
+    monkeypatch.setattr(loop, "band_point", band_point)
+
+
+def test_find_start_lands_on_target(monkeypatch):
+    fake_band(monkeypatch)
+    start = loop.find_start(FakeSetup(), 6.4e9, log=lambda text: None)
+    frequency = 5.98e9 * 1.0083 ** start["band"] + 180e6 * (start["vctrl"] - 0.6)
+    assert frequency == pytest.approx(6.4e9, rel=1e-6)
+    assert start["gain_hz_per_v"] == pytest.approx(180e6, rel=1e-3)
+    assert 0.3 <= start["vctrl"] <= 0.9
+
+
+def test_find_start_refuses_falling_tuning(monkeypatch):
+    fake_band(monkeypatch, gain=-180e6)
+    with pytest.raises(SimulationError):
+        loop.find_start(FakeSetup(), 6.4e9, log=lambda text: None)
+
+
+def test_find_start_refuses_unreachable_target(monkeypatch):
+    fake_band(monkeypatch)
+    with pytest.raises(SimulationError):
+        loop.find_start(FakeSetup(), 9.0e9, log=lambda text: None)
+
+
+# ------------------------------------------------------------------------------
+# Band figures
+# ------------------------------------------------------------------------------
+
+CONTROL = (0.3, 0.6, 0.9)
+
+
+def band_table(centres, span):
+    """Bands that tune linearly over span between the ends of the window."""
+    return {(band, vctrl): centre + span * (vctrl - 0.6) / 0.6
+            for band, centre in enumerate(centres) for vctrl in CONTROL}
+
+
+def test_band_figures_of_known_table():
+    centres = [6.0e9 + 50e6 * band for band in range(16)]
+    figures = qvco.band_figures(band_table(centres, 100e6), CONTROL)
+    assert figures["band_low_ghz"] == pytest.approx(5.95)
+    assert figures["band_high_ghz"] == pytest.approx(6.80)
+    # Each band spans 100 MHz against a 50 MHz spacing: one step of overlap
+    assert figures["overlap_steps"] == pytest.approx(1.0)
+    assert figures["span_min_steps"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("narrow", [3, 12])
+def test_band_figures_take_the_worst_overlap(narrow):
+    centres = [6.0e9 + 50e6 * band for band in range(16)]
+    centres[narrow + 1] += 30e6
+    figures = qvco.band_figures(band_table(centres, 100e6), CONTROL)
+    # 20 MHz of overlap over an 80 MHz spacing; the next pair overlaps by 4 steps
+    assert figures["overlap_steps"] == pytest.approx(0.25)
+
+
+def test_band_figures_refuse_a_missing_band():
+    table = band_table([6.0e9 + 50e6 * band for band in range(16)], 50e6)
+    for vctrl in CONTROL:
+        del table[7, vctrl]
+    with pytest.raises(measure.MeasureError):
+        qvco.band_figures(table, CONTROL)
+
+
+def test_band_figures_refuse_swapped_bands():
+    centres = [6.0e9 + 50e6 * band for band in range(16)]
+    centres[4], centres[5] = centres[5], centres[4]
+    with pytest.raises(measure.MeasureError):
+        qvco.band_figures(band_table(centres, 50e6), CONTROL)
+
+
+# ------------------------------------------------------------------------------
+# Start of the lock run
+# ------------------------------------------------------------------------------
+
+def test_detector_state_pairs_edges():
+    assert loop.detector_state(False, False, [1.0], [1.2], 2.0) == (False, False)
+    assert loop.detector_state(False, False, [], [1.2], 2.0) == (False, True)
+    assert loop.detector_state(False, False, [1.0], [], 2.0) == (True, False)
+    assert loop.detector_state(False, True, [1.0], [], 2.0) == (False, False)
+    assert loop.detector_state(False, True, [1.0], [1.5], 2.0) == (False, True)
+    assert loop.detector_state(False, False, [1.0], [1.2], 1.1) == (True, False)
+
+
+def held(first_edge, edges, up=False, dn=False, path=88e-12):
+    return {"first_edge": first_edge, "edges": np.array(edges), "path": path, "up": up, "dn": dn}
+
+
+def test_reference_train_leads_the_first_edge():
+    starts, release = loop.reference_train(held(4.05e-9, [4.05e-9, 9.05e-9]))
+    assert starts[-1] + 88e-12 == pytest.approx(4.05e-9 - 250e-12)
+    assert release == pytest.approx(4.05e-9 - 250e-12 - 1e-9)
+    assert len(starts) == 1
+
+
+def test_reference_train_clears_a_detector_that_powered_up_in_dn():
+    starts, _ = loop.reference_train(held(4.05e-9, [4.05e-9, 9.05e-9], dn=True))
+    assert len(starts) == 2
+    assert starts[0] == pytest.approx(0.1e-9)
+    assert starts[-1] + 88e-12 == pytest.approx(3.8e-9)
+
+
+def test_reference_train_meets_early_feedback_edges():
+    starts, _ = loop.reference_train(held(9.05e-9, [4.05e-9, 9.05e-9]))
+    at_detector = np.array(starts) + 88e-12
+    assert at_detector == pytest.approx([3.8e-9, 8.8e-9])
+
+
+def test_reference_train_refuses_an_impossible_start():
+    with pytest.raises(SimulationError):
+        loop.reference_train(held(0.3e-9, [0.3e-9], dn=True))

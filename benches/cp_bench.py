@@ -10,7 +10,7 @@ from scipy.optimize import least_squares
 
 from ricq import bench, cp_measure
 from ricq.measure import MeasureError, average, load_wrdata
-from ricq.spice import Setup
+from ricq.spice import Setup, transient
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "cp"
@@ -28,6 +28,10 @@ PRESET_START = 100e-9
 PRESET_STOP = 8e-6
 PRESET_FROM = 0.2
 PRESET_BAND = 10e-3
+# The mirror gate is held low in preset and recharges from 40 uA at release.
+RELEASE = 20e-9
+RELEASE_STOP = 300e-9
+RELEASE_BAND = 1e-3
 
 FILTER = {"r_ohm": 10e3, "c1_pf": 56.0, "c2_pf": 1.1}
 
@@ -62,14 +66,8 @@ def circuit(setup, up, dn, preset="0"):
 * supplies, kept apart to split the current
 vbias vdd_bias 0 {{vdd}}
 vpump vdd_pump 0 {{vdd}}
-vhigh high     0 {{vdd}}
-vtail vdd_tails 0 0.4
 
-xbias vdd_bias 0 high ibias vbn_cml vvar vmid ricq_bias
-xlad1 vvar 0 0 rppd w=0.5u l=272u b=0
-xlad2 vvar 0 0 rppd w=0.5u l=272u b=0
-xtails vdd_tails vbn_cml 0 0 sg13_lv_nmos w=160u l=0.5u ng=20
-
+{bench.bias_lines("vdd_bias")}
 * detector outputs through 50 Ohm
 vup   src_up   0 {sources['up']}
 vupb  src_up_b 0 {sources['up_b']}
@@ -82,8 +80,9 @@ rdnb  src_dn_b dn_b 50
 vpre  src_pre  0 {preset}
 rpre  src_pre  preset 50
 
-xcp vdd_pump 0 ibias up up_b dn dn_b preset vmid vpump ricq_cp
+xcp vdd_pump 0 ibias up up_b dn dn_b preset vmid_cp vpump ricq_cp
 vsense vpump vctrl 0
+vmidsense vmid_cp vmid 0
 """
 
 
@@ -114,7 +113,7 @@ wrdata cp_dn.txt i(vhold) i(vpump)
 """
 
 
-def pulse_deck(setup, vctrl, held, name):
+def pulse_deck(setup, vctrl, held, name, preset="0"):
     """Held vctrl: a 250 ps UP pulse, a 250 ps DN pulse and a 150 ps overlap in turn.
     On the filter: the overlap alone."""
     if held:
@@ -126,18 +125,17 @@ def pulse_deck(setup, vctrl, held, name):
         up = dn = [(PULSE_UP, OVERLAP)]
         stop = PULSE_DN
         load = f"xlf vctrl 0 ricq_lf\n.ic v(vctrl)={vctrl} v(xlf.zero)={vctrl}\n"
-    deck = f"* pump pulses at vctrl {vctrl} V\n" + circuit(setup, up, dn) + load
-    return deck + f"""
-.options method=trap
-.tran 1p {stop:.6e} 0 {MAX_STEP}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt i(vsense) v(vctrl) v(up) v(dn)
-.endc
-.end
-"""
+    deck = f"* pump pulses at vctrl {vctrl} V\n" + circuit(setup, up, dn, preset) + load
+    return deck + transient("1p", stop, MAX_STEP, ["i(vsense)", "i(vmidsense)", "v(vctrl)", "v(up)", "v(dn)"], name)
+
+
+def release_deck(setup):
+    """Preset held from the operating point, then released with vctrl held."""
+    vdd = setup.vdd
+    preset = f"pwl(0 {vdd:g} {RELEASE - EDGE / 2:.6e} {vdd:g} {RELEASE + EDGE / 2:.6e} 0)"
+    deck = "* preset release at vctrl 0.6 V\n" + circuit(setup, False, False, preset)
+    return deck + "vhold vctrl 0 0.6\n" + transient("0.1n", RELEASE_STOP, "0.5n", ["v(xcp.dn_gate)", "v(preset)"],
+                                                     "cp_release")
 
 
 def preset_deck(setup):
@@ -146,16 +144,7 @@ def preset_deck(setup):
     return deck + f"""
 xlf vctrl 0 ricq_lf
 .ic v(vctrl)={PRESET_FROM} v(xlf.zero)={PRESET_FROM}
-.options method=trap
-.tran 1n {PRESET_STOP:.6e} 0 5n
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata cp_preset.txt v(vctrl) v(vmid) v(preset)
-.endc
-.end
-"""
+""" + transient("1n", PRESET_STOP, "5n", ["v(vctrl)", "v(vmid)", "v(preset)"], "cp_preset")
 
 
 def filter_deck(setup):
@@ -220,6 +209,23 @@ def held_figures(wave, vctrl, figures):
     figures[f"up_charge_fc[{vctrl:.2f}]"] = charges["up"] * 1e15
     figures[f"dn_charge_fc[{vctrl:.2f}]"] = -charges["dn"] * 1e15
     figures[f"overlap_charge_fc[{vctrl:.2f}]"] = charges["both"] * 1e15
+
+
+def preset_pulse_figures(wave, figures):
+    """Charge that leaves the pump at vctrl and vmid while preset is high."""
+    time = wave["time"]
+    current = wave["i(vsense)"] + wave["i(vmidsense)"]
+    for label, start in (("up", PULSE_UP), ("dn", PULSE_DN), ("overlap", PULSE_BOTH)):
+        charge = cp_measure.charge(time, current, start - 1e-9, start + 12e-9, start - 1.5e-9, start - 0.2e-9)
+        figures[f"preset_{label}_charge_fc"] = charge * 1e15
+
+
+def release_figures(wave, figures):
+    time, gate = wave["time"], wave["v(xcp.dn_gate)"]
+    if np.interp(RELEASE - 1e-9, time, gate) > 0.05:
+        raise MeasureError("the down mirror gate is not held low in preset")
+    final = average(time, gate, RELEASE_STOP - 20e-9, RELEASE_STOP)
+    figures["preset_release_settle_ns"] = cp_measure.settling_time(time, gate, RELEASE, final, RELEASE_BAND) * 1e9
 
 
 def step_figures(wave, vctrl, figures):
@@ -295,6 +301,14 @@ def main():
     _, cpu = setup.run(preset_deck(setup), "cp_preset")
     spent += cpu
     preset_figures(load_wrdata(setup.folder / "cp_preset.txt"), figures)
+
+    _, cpu = setup.run(pulse_deck(setup, 0.60, True, "cp_preset_pulses", f"{setup.vdd:g}"), "cp_preset_pulses")
+    spent += cpu
+    preset_pulse_figures(load_wrdata(setup.folder / "cp_preset_pulses.txt"), figures)
+
+    _, cpu = setup.run(release_deck(setup), "cp_release")
+    spent += cpu
+    release_figures(load_wrdata(setup.folder / "cp_release.txt"), figures)
 
     _, cpu = setup.run(filter_deck(setup), "cp_filter")
     spent += cpu

@@ -68,7 +68,7 @@ def main():
         wave, cpu_lock = loop.lock_run(setup, start["band"], start["vctrl"], held, stop=options.stop)
         offset = loop.start_offset(wave, setup.vdd, held["first_edge"])
         figures = loop.lock_figures(wave, setup.vdd)
-        times, offsets = loop.edge_trajectory(wave, setup.vdd)
+        times, offsets = loop.edge_trajectory(wave, setup.vdd, held["first_edge"])
     except (SimulationError, measure.MeasureError) as error:
         sys.exit(f"loop_bench: {error}")
 

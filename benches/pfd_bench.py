@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# benches/pfd_bench.py    reference buffer and PFD transfer at tt
+# benches/pfd_bench.py    reference buffer, PFD and PFD with pump at tt
 # ==============================================================================
 
 import pathlib
@@ -8,11 +8,12 @@ import pathlib
 import numpy as np
 
 from ricq import bench, pfd_measure
-from ricq.measure import MeasureError, average, crossings, duty_cycle, load_wrdata
-from ricq.spice import Setup
+from ricq.measure import MeasureError, average, crossings, duty_cycle, edge_offsets, load_wrdata
+from ricq.spice import Setup, transient
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "pfd"
+CELLS = ["ricq_refbuf", "ricq_pfd", "ricq_cp", "ricq_bias", "ricq_div2_tspc"]
 
 PERIOD = 5e-9
 # Ramps of 62 ps (50 ps from 10 to 90 %) keep every PWL corner on a whole
@@ -21,9 +22,10 @@ PERIOD = 5e-9
 RAMP = 62e-12
 FIRST = 1e-9
 OFFSETS_PS = (-1000, -250, -50, -10, 0, 10, 50, 250, 1000)
-# The reference buffer delays ref by about 65 ps, which moves the balance point
-# of the detector to near +60 ps. These points look for a dead zone around it.
-FINE_OFFSETS_PS = (45, 55, 60, 65, 70, 75, 85)
+# The reference buffer delays ref by about 65 ps, and up follows up_b by one
+# inverter, which moves the balance of the up and dn widths to near +90 ps.
+# These points look for a dead zone around it.
+FINE_OFFSETS_PS = (75, 85, 90, 95, 100, 105, 115)
 LEAD_CYCLES = 2
 CYCLES_PER_OFFSET = 2
 LINEAR_SPAN_PS = 250
@@ -34,19 +36,47 @@ SLOW_FEEDBACK = 190e6
 BEAT_START = 6e-9
 BEAT = 1 / (1 / PERIOD - SLOW_FEEDBACK)
 
+# The pump is the detector's load in every deck, with vctrl held.
+LOAD_VCTRL = 0.60
+ICP = 320e-6
+PUMP_VCTRL = (0.35, 0.50, 0.60, 0.85)
+PUMP_LEAD_CYCLES = 3
+PUMP_OFFSETS_PS = (0, -20, 20)
+PUMP_CYCLES_PER_OFFSET = 3
+PUMP_MAX_STEP = "1p"
+OFFSET_TOLERANCE = 40e-12
+# In ricq_top fb comes from the last ricq_div2_tspc, clocked at 400 MHz. Its
+# clock edge reaches fb about 26 ps later than ref_in reaches ref through the
+# reference buffer. With an 80 ps clock ramp fb rises in 77 ps (10 to 90 %),
+# a little slower than the 65 to 71 ps seen in the loop runs.
+LOOP_VCTRL = 0.50
+CLOCK_LEAD = 26e-12
+CLOCK_RAMP = 80e-12
+
 
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
-def clock_points(rises, high):
+def clock_points(rises, high, ramp=RAMP):
     """PWL corners of a 0 to vdd clock, given its 50 % rising points."""
     points = [(0.0, "0")]
     for rise in rises:
-        for corner, level in ((rise - RAMP / 2, "0"), (rise + RAMP / 2, "{vdd}"),
-                              (rise + high - RAMP / 2, "{vdd}"), (rise + high + RAMP / 2, "0")):
+        for corner, level in ((rise - ramp / 2, "0"), (rise + ramp / 2, "{vdd}"),
+                              (rise + high - ramp / 2, "{vdd}"), (rise + high + ramp / 2, "0")):
             points.append((corner, level))
     return " ".join(f"{time:.6e} {level}" for time, level in points)
+
+
+def pump(vctrl):
+    """The charge pump and its bias, loaded as in ricq_top, with vctrl held."""
+    return f"""
+* pump and bias
+vload vdd_load 0 {{vdd}}
+{bench.bias_lines("vdd_load")}vpre   preset 0 0
+xcp    vdd_load 0 ibias up up_b dn dn_b preset vmid vctrl ricq_cp
+vhold  vctrl 0 {vctrl}
+"""
 
 
 def circuit(setup, ref_source, fb_source):
@@ -54,7 +84,6 @@ def circuit(setup, ref_source, fb_source):
 * supplies, kept apart to split the current
 vbuf  vdd_buf  0 {{vdd}}
 vpfd  vdd_pfd  0 {{vdd}}
-vload vdd_load 0 {{vdd}}
 
 * clocks through 50 Ohm
 vref src_ref 0 {ref_source}
@@ -64,27 +93,12 @@ rfb  src_fb  fb 50
 
 xbuf vdd_buf 0 ref_in ref ricq_refbuf
 xpfd vdd_pfd 0 ref fb up up_b dn dn_b ricq_pfd
-
-* pump switch gates, 10 fF each
-xloadup   vdd_load up   vdd_load vdd_load sg13_lv_pmos w=7u l=0.13u ng=1
-xloadupb  vdd_load up_b vdd_load vdd_load sg13_lv_pmos w=7u l=0.13u ng=1
-xloaddn   0        dn   0        0        sg13_lv_nmos w=6u l=0.13u ng=1
-xloaddnb  0        dn_b 0        0        sg13_lv_nmos w=6u l=0.13u ng=1
-"""
+""" + pump(LOAD_VCTRL)
 
 
 def control(stop, name):
-    return f"""
-.options method=trap
-.tran 0.5p {stop:.6e} 0 {MAX_STEP}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt v(ref_in) v(ref) v(fb) v(up) v(up_b) v(dn) v(dn_b) i(vpfd) i(vbuf)
-.endc
-.end
-"""
+    return transient("0.5p", stop, MAX_STEP, ["v(ref_in)", "v(ref)", "v(fb)", "v(up)", "v(up_b)",
+                                              "v(dn)", "v(dn_b)", "i(vpfd)", "i(vbuf)"], name)
 
 
 def phase_plan():
@@ -114,6 +128,54 @@ def frequency_deck(setup):
                     f"pulse(0 {{vdd}} {FIRST:.4e} {ramp} {ramp} {PERIOD / 2 - RAMP:.4e} {PERIOD:.4e})",
                     f"pulse(0 {{vdd}} {FIRST:.4e} {ramp} {ramp} {fb_period / 2 - RAMP:.4e} {fb_period:.4e})")
     return deck + control(stop + 0.1e-9, "pfd_frequency"), stop
+
+
+def pump_plan():
+    """Feedback offset of every cycle of a pump deck."""
+    plan = [0.0] * PUMP_LEAD_CYCLES
+    for offset in PUMP_OFFSETS_PS:
+        plan += [offset * 1e-12] * PUMP_CYCLES_PER_OFFSET
+    return plan
+
+
+def pump_deck(setup, vctrl, drivers, name):
+    """Detector into the pump at a held vctrl, the feedback stepped through the offsets.
+
+    With matched drivers ref and fb both come through a reference buffer. With
+    the loop's drivers fb comes from ricq_div2_tspc instead.
+    """
+    plan = pump_plan()
+    rises = [FIRST + number * PERIOD for number in range(len(plan))]
+    stop = rises[-1] + PERIOD - 1e-9
+    if drivers == "matched":
+        late = [rise + offset for rise, offset in zip(rises, plan)]
+        feedback = f"""vfb src_fb 0 pwl({clock_points(late, PERIOD / 2)})
+rfb src_fb fb_in 50
+xbuffb vdd_buf 0 fb_in fb ricq_refbuf"""
+    else:
+        clock = []
+        for rise, offset in zip(rises, plan):
+            clock += [rise + offset - CLOCK_LEAD, rise + offset - CLOCK_LEAD + PERIOD / 2]
+        # q of the divider starts low, so the first clock edge raises fb
+        feedback = f"""vdiv vdd_div 0 {{vdd}}
+vck src_ck 0 pwl({clock_points(clock, PERIOD / 4, CLOCK_RAMP)})
+rck src_ck ck 50
+xdiv vdd_div 0 ck fb ricq_div2_tspc
+.ic v(fb)=0"""
+    deck = f"* detector and pump at vctrl {vctrl} V, {drivers} drivers\n" + setup.includes() + f"""
+* supplies, kept apart to split the current
+vbuf  vdd_buf  0 {{vdd}}
+vpfd  vdd_pfd  0 {{vdd}}
+
+* clocks through 50 Ohm
+vref src_ref 0 pwl({clock_points(rises, PERIOD / 2)})
+rref src_ref ref_in 50
+xbuf vdd_buf 0 ref_in ref ricq_refbuf
+{feedback}
+
+xpfd vdd_pfd 0 ref fb up up_b dn dn_b ricq_pfd
+""" + pump(vctrl) + transient("0.5p", stop, PUMP_MAX_STEP, ["v(ref)", "v(fb)", "i(vhold)"], name)
+    return deck, rises
 
 
 # ------------------------------------------------------------------------------
@@ -218,12 +280,43 @@ def frequency_figures(wave, stop, vdd):
             "slow_fb_up_minus_dn_pct": up - dn, "slow_fb_idle_error_v": idle_error(wave, vdd)}
 
 
+def pump_balance(wave, rises, vdd):
+    """Net charge into vctrl against the measured feedback offset at the detector."""
+    time = wave["time"]
+    reference = crossings(time, wave["v(ref)"], vdd / 2)
+    feedback = crossings(time, wave["v(fb)"], vdd / 2)
+    plan = pump_plan()
+    # the last cycle of the lead-in and of every offset
+    chosen = [PUMP_LEAD_CYCLES - 1] + [PUMP_LEAD_CYCLES + (index + 1) * PUMP_CYCLES_PER_OFFSET - 1
+                                       for index in range(len(PUMP_OFFSETS_PS))]
+    offsets, charges = [], []
+    for cycle in chosen:
+        near = reference[np.abs(reference - rises[cycle]) < PERIOD / 4]
+        if len(near) != 1:
+            raise MeasureError(f"{len(near)} reference edges near {rises[cycle]:g} s")
+        offset = edge_offsets(near, feedback)[0]
+        if abs(offset - plan[cycle]) > OFFSET_TOLERANCE:
+            raise MeasureError(f"feedback arrives {offset * 1e12:.1f} ps after ref, "
+                               f"{plan[cycle] * 1e12:.0f} ps planned")
+        offsets.append(offset)
+        charges.append(pfd_measure.cycle_charge(time, wave["i(vhold)"], near[0] - 1.2e-9,
+                                                near[0] + PERIOD - 1.2e-9))
+    return pfd_measure.charge_balance(offsets, charges)
+
+
+def pump_figures(found, label, figures, prefix=""):
+    figures[f"{prefix}net_charge_icp_ps[{label}]"] = found["zero_charge"] / ICP * 1e12
+    figures[f"{prefix}net_charge_fc[{label}]"] = found["zero_charge"] * 1e15
+    figures[f"{prefix}pump_balance_ps[{label}]"] = found["balance"] * 1e12
+    figures[f"{prefix}pump_gain_icp[{label}]"] = found["gain"] / ICP
+
+
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
 
 def main():
-    setup = Setup(FOLDER, "tt", cells=["ricq_refbuf", "ricq_pfd"])
+    setup = Setup(FOLDER, "tt", cells=CELLS)
     figures = {}
     spent = 0.0
 
@@ -238,6 +331,17 @@ def main():
     figures["cpu_frequency_s"] = cpu
     spent += cpu
     figures.update(frequency_figures(load_wrdata(setup.folder / "pfd_frequency.txt"), stop, setup.vdd))
+
+    # The pump at each vctrl from matched drivers, then at the loop's vctrl from its own
+    runs = [(vctrl, "matched", f"pfd_pump_{vctrl:.2f}", "cpu_pump_s", "") for vctrl in PUMP_VCTRL]
+    runs.append((LOOP_VCTRL, "loop", f"pfd_pump_loop_{LOOP_VCTRL:.2f}", "cpu_pump_loop_s", "loop_drivers_"))
+    for vctrl, drivers, name, cpu_key, prefix in runs:
+        deck, rises = pump_deck(setup, vctrl, drivers, name)
+        _, cpu = setup.run(deck, name)
+        figures[f"{cpu_key}[{vctrl:.2f}]"] = cpu
+        spent += cpu
+        found = pump_balance(load_wrdata(setup.folder / f"{name}.txt"), rises, setup.vdd)
+        pump_figures(found, f"{vctrl:.2f}", figures, prefix)
 
     figures["cpu_s"] = spent
     bench.print_figures(figures)

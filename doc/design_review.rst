@@ -45,8 +45,9 @@ names the test or run that covers it, or says that the part is not built yet.
      - high
      - Span of 1.9 steps or more at tt over a 5.97 to 6.86 GHz bank with a
        0.8 % step.
-     - qvco bench at tt (band table and span, run here), then at every
-       corner and the crossing runs. Corners not built yet.
+     - qvco bench at tt (run here): the span is 1.44 steps at the widest
+       step, between bands 7 and 8, below the 1.9 planned, with 0.46 step of
+       overlap. The corners and crossing runs are not built yet.
    * - R4
      - At ff with 196 MHz only band 0 reaches, and at ss with 204 MHz only
        band 15, yet a search that ended at either end was failed.

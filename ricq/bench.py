@@ -20,3 +20,14 @@ def run(main, name):
     except (SimulationError, MeasureError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def bias_lines(supply):
+    """ricq_bias on supply, loaded as in ricq_top: the varactor ladder and the CML tails."""
+    return f"""vhigh high     0 {{vdd}}
+vtail vdd_tails 0 0.4
+xbias  {supply} 0 high ibias vbn_cml vvar vmid ricq_bias
+xlad1  vvar 0 0 rppd w=0.5u l=272u b=0
+xlad2  vvar 0 0 rppd w=0.5u l=272u b=0
+xtails vdd_tails vbn_cml 0 0 sg13_lv_nmos w=160u l=0.5u ng=20
+"""

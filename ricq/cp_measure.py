@@ -7,6 +7,7 @@ import re
 import numpy as np
 
 from ricq.measure import MeasureError
+from ricq.pfd_measure import cycle_charge
 
 
 # ------------------------------------------------------------------------------
@@ -55,20 +56,8 @@ def worst(values):
 
 def charge(time, current, start, stop, base_start, base_stop):
     """Integral of current over [start, stop] less the mean over the base window."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.size < 2 or time.size != current.size:
-        raise MeasureError("current and time do not match")
-    if not np.all(np.isfinite(current)):
-        raise MeasureError("current holds a value that is not finite")
-    for first, last in ((start, stop), (base_start, base_stop)):
-        if last <= first or first < time[0] or last > time[-1]:
-            raise MeasureError(f"window {first:g} to {last:g} s is not inside the data")
-    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
-    total = np.trapezoid(np.interp(grid, time, current), grid)
-    inside = np.union1d(time[(time > base_start) & (time < base_stop)], [base_start, base_stop])
-    base = np.trapezoid(np.interp(inside, time, current), inside) / (base_stop - base_start)
-    return float(total - base * (stop - start))
+    base = cycle_charge(time, current, base_start, base_stop) / (base_stop - base_start)
+    return cycle_charge(time, current, start, stop) - base * (stop - start)
 
 
 # ------------------------------------------------------------------------------

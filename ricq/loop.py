@@ -214,22 +214,25 @@ def detector_state(up, dn, reference_edges, feedback_edges, until):
     return up, dn
 
 
-def reference_train(held, error=PHASE_ERROR, guard=1e-9, earliest=0.1e-9):
+def reference_train(held, error=PHASE_ERROR, guard=1e-9, earliest=0.1e-9, after_feedback=0.3e-9):
     """Source edge times of the reference up to the first edge.
 
     The train leads the feedback edge at first_edge by error at the detector.
-    Earlier edges, one period apart, and one clearing edge at the start if the
-    detector powered up with a flag set, are added until the detector is idle
-    at the release, guard before that edge.
+    Earlier edges, one period apart, are added until the detector is idle at
+    the release, guard before that edge. If that fails, one clearing edge is
+    put first: at the start, for a detector that powered up with a flag set,
+    or after_feedback past an early feedback edge, for a divider that gives
+    an edge while it starts.
     """
     period = 1.0 / REFERENCE_HZ
     target = held["first_edge"] - error
     release = target - guard
-    clear = earliest + held["path"]
-    for extra in ([], [clear]):
+    clears = [earliest + held["path"]] + [float(edge) + after_feedback for edge in held["edges"]
+                                         if edge + after_feedback < release]
+    for extra in [[]] + [[clear] for clear in clears]:
         for count in range(int(target / period) + 1):
             train = [target - period * k for k in range(count, 0, -1)] + [target]
-            if train[0] - held["path"] < earliest or (extra and train[0] - clear < period / 4):
+            if train[0] - held["path"] < earliest or (extra and train[0] - extra[0] < period / 4):
                 break
             edges = extra + train
             if detector_state(held["up"], held["dn"], edges[:-1], held["edges"], release) == (False, False):
@@ -287,12 +290,13 @@ def lock_figures(wave, vdd, cycles=WINDOW_CYCLES):
     }
 
 
-def edge_trajectory(wave, vdd):
-    """Feedback offset at every reference edge, for the lock plot."""
+def edge_trajectory(wave, vdd, start=0.0):
+    """Feedback offset at every reference edge from start on, for the lock plot."""
     level = vdd / 2
     reference_edges = measure.crossings(wave["time"], wave["v(xtop.ref)"], level)
     feedback_edges = measure.crossings(wave["time"], wave["v(fb)"], level)
-    usable = reference_edges[reference_edges < wave["time"][-1] - 0.5 / REFERENCE_HZ]
+    usable = reference_edges[(reference_edges < wave["time"][-1] - 0.5 / REFERENCE_HZ)
+                             & (reference_edges > start - 0.5 / REFERENCE_HZ)]
     return usable, measure.edge_offsets(usable, feedback_edges)
 
 

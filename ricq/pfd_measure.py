@@ -133,3 +133,42 @@ def line_fit(x, y):
     gain, offset = np.polyfit(x, y, 1)
     deviation = worst(y - (gain * x + offset))
     return float(gain), float(-offset / gain), deviation
+
+
+# ------------------------------------------------------------------------------
+# Detector and pump together
+# ------------------------------------------------------------------------------
+
+def cycle_charge(time, current, start, stop):
+    """Integral of current over [start, stop], trapezoidal on the samples."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.size < 2 or time.size != current.size:
+        raise MeasureError("current and time do not match")
+    if not np.all(np.isfinite(current)):
+        raise MeasureError("current holds a value that is not finite")
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the data")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    return float(np.trapezoid(np.interp(grid, time, current), grid))
+
+
+def charge_balance(offsets, charges):
+    """Straight line through net charge against feedback offset.
+
+    Returns the gain (charge per second of offset), the charge at zero offset
+    and the offset at which the charge is zero. A late feedback edge lengthens
+    UP, so the gain must be positive.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size != charges.size or offsets.size < 3:
+        raise MeasureError("a balance needs three or more matching points")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("an offset or charge is not finite")
+    if np.ptp(offsets) == 0:
+        raise MeasureError("every point has the same offset")
+    gain, at_zero = np.polyfit(offsets, charges, 1)
+    if gain <= 0:
+        raise MeasureError(f"charge falls as the feedback gets later (gain {gain:g} A)")
+    return {"gain": float(gain), "zero_charge": float(at_zero), "balance": float(-at_zero / gain)}

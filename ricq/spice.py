@@ -117,3 +117,19 @@ class Setup:
         if result.returncode != 0 or "Error" in text and "simulation(s) aborted" in text:
             raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
         return text, cpu
+
+
+def transient(step, stop, max_step, vectors, name):
+    """Trapezoidal transient to stop that writes the vectors to name.txt in the run folder."""
+    listed = " ".join(vectors)
+    return f"""
+.options method=trap
+.tran {step} {stop:.6e} 0 {max_step}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {listed}
+.endc
+.end
+"""

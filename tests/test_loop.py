@@ -211,6 +211,15 @@ def test_reference_train_meets_early_feedback_edges():
     assert at_detector == pytest.approx([3.8e-9, 8.8e-9])
 
 
+def test_reference_train_clears_after_a_feedback_edge_of_the_start():
+    # Powered up in dn, then the divider gives an edge at 1.2 ns while it
+    # starts: only a reference edge after that one leaves the detector idle.
+    starts, release = loop.reference_train(held(5.82e-9, [1.2e-9, 5.82e-9, 10.82e-9], dn=True))
+    at_detector = np.array(starts) + 88e-12
+    assert at_detector == pytest.approx([1.5e-9, 5.57e-9])
+    assert loop.detector_state(False, True, at_detector[:-1], [1.2e-9, 5.82e-9], release) == (False, False)
+
+
 def test_reference_train_refuses_an_impossible_start():
     with pytest.raises(SimulationError):
         loop.reference_train(held(0.3e-9, [0.3e-9], dn=True))

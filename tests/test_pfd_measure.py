@@ -135,3 +135,53 @@ def test_line_fit_of_bad_input_fails():
         pfd_measure.line_fit([0.0, 1.0, 2.0], [0.0, 1.0])
     with pytest.raises(MeasureError):
         pfd_measure.line_fit([0.0, 1.0, 2.0], [4.0, 4.0, 4.0])
+
+
+# ------------------------------------------------------------------------------
+# Detector and pump together
+# ------------------------------------------------------------------------------
+
+def test_cycle_charge_of_known_pulses():
+    time = np.arange(0, 5001) * PS
+    current = np.zeros(time.size)
+    current[(time >= 1000 * PS) & (time < 1150 * PS)] = 320e-6
+    current[(time >= 1000 * PS) & (time < 1170 * PS)] -= 320e-6
+    assert pfd_measure.cycle_charge(time, current, 0, 5000 * PS) == pytest.approx(-6.4e-15, rel=2e-2)
+    assert pfd_measure.cycle_charge(time, -current, 0, 5000 * PS) == pytest.approx(6.4e-15, rel=2e-2)
+
+
+def test_cycle_charge_refuses_bad_window_or_data():
+    time = np.arange(0, 101) * PS
+    current = np.zeros(time.size)
+    with pytest.raises(MeasureError):
+        pfd_measure.cycle_charge(time, current, 50 * PS, 200 * PS)
+    with pytest.raises(MeasureError):
+        pfd_measure.cycle_charge(time, current, 60 * PS, 40 * PS)
+    with pytest.raises(MeasureError):
+        pfd_measure.cycle_charge(time, current[:-1], 0, 50 * PS)
+    current[10] = np.nan
+    with pytest.raises(MeasureError):
+        pfd_measure.cycle_charge(time, current, 0, 50 * PS)
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 0, 1]])
+def test_charge_balance_of_known_line(order):
+    icp = 320e-6
+    offsets = np.array([-20e-12, 0.0, 20e-12])
+    charges = icp * (offsets + 3e-12)
+    found = pfd_measure.charge_balance(offsets[order], charges[order])
+    assert found["gain"] == pytest.approx(icp, rel=1e-6)
+    assert found["zero_charge"] == pytest.approx(icp * 3e-12, rel=1e-6)
+    assert found["balance"] == pytest.approx(-3e-12, abs=1e-15)
+
+
+def test_charge_balance_refuses_swapped_or_missing_points():
+    offsets = np.array([-20e-12, 0.0, 20e-12])
+    with pytest.raises(MeasureError):
+        pfd_measure.charge_balance(offsets, -320e-6 * offsets)
+    with pytest.raises(MeasureError):
+        pfd_measure.charge_balance(offsets[:2], 320e-6 * offsets[:2])
+    with pytest.raises(MeasureError):
+        pfd_measure.charge_balance(offsets, [1e-15, np.nan, 2e-15])
+    with pytest.raises(MeasureError):
+        pfd_measure.charge_balance([0.0, 0.0, 0.0], [1e-15, 2e-15, 3e-15])

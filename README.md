@@ -38,15 +38,23 @@ layout.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Lock: mean feedback offset over the last 20 reference cycles | RESULT_PHASE | -20 to 20 ps | `make loop` | schematic |
-| Lock held: peak to peak of that offset | RESULT_WANDER | at most 10 ps | `make loop` | schematic |
-| Power, locked | RESULT_POWER | at most 36 mW | `make loop` | schematic |
-| Settled vctrl | RESULT_VCTRL | 0.30 to 0.90 V | `make loop` | schematic |
-| Q clock delay after I clock | RESULT_IQ | +90 deg order | `make loop` | schematic |
-| Loop start: band and vctrl from the band table | RESULT_START | | `make loop` | schematic |
-| Loop run CPU time | RESULT_CPU | 25 min planned | `make loop` | schematic |
-| QVCO band 0 bottom and band 15 top | RESULT_BAND | 6.272 and 6.528 GHz | `make bench-qvco` | schematic |
-| Smallest band overlap | RESULT_OVERLAP | at least 1/3 step | `make bench-qvco` | schematic |
+| Lock: mean feedback offset over the last 20 reference cycles | -5.2 ps | -20 to 20 ps | `make loop` | schematic |
+| Lock held: peak to peak of that offset | 0.90 ps | at most 10 ps | `make loop` | schematic |
+| 250 ps start error within 20 ps after | 0.13 us | 0.35 us planned | `make loop` | schematic |
+| Power, locked | 19.0 mW | at most 36 mW | `make loop` | schematic |
+| Settled vctrl | 0.504 V | 0.30 to 0.90 V | `make loop` | schematic |
+| Q clock delay after I clock | 89.2 deg | 80 to 100 deg (project row) | `make loop` | schematic |
+| Loop start: band and vctrl from the band table | band 8, 0.472 V, 250.0 ps error | | `make loop` | schematic |
+| Loop run CPU time | 4128 s (69 min), 4505 s with the band table | 25 min planned, not met | `make loop` | schematic |
+| QVCO band 0 bottom and band 15 top | 5.974 and 6.890 GHz | 6.272 and 6.528 GHz | `make bench-qvco` | schematic |
+| Smallest band overlap | 0.46 step | at least 1/3 step | `make bench-qvco` | schematic |
+
+At the other corners the same loop bench was run once each, on the
+schematic: at ff it locks 6.1 ps early with 0.93 ps peak to peak
+(`python3 benches/loop_bench.py --corner ff`), and at ss it does not lock,
+because the second and third divider stages run free there (`signoff run
+signoff/ricq.toml`). The design notes give the details; the all-corner
+rows stay open.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
@@ -79,7 +87,16 @@ and planted fault stands in `signoff/pending` with its reason.
 
 ## 4. Verification time
 
-RESULT_CI
+The loop bench dominates the verification time. Under `signoff run
+signoff/ricq.toml` it runs at tt, ss and ff in parallel, one ngspice thread
+each. In that run the tt loop took 4397 CPU s (73 minutes) for the lock run
+and 4706 CPU s with its band table and held run, against the 25 CPU minutes
+planned, which is not met (design notes, section 6, and `loop_cpu` in
+`signoff/pending`). The bench's time-out in `signoff/ricq.toml` is 105
+minutes.
+
+A clean clone's `.ci/run` took CI_WALL of wall time, against the 30 minutes
+planned for CI, which is not met for the same reason.
 
 ## 5. Layout of the repository
 

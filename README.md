@@ -89,14 +89,13 @@ and planted fault stands in `signoff/pending` with its reason.
 
 The loop bench dominates the verification time. Under `signoff run
 signoff/ricq.toml` it runs at tt, ss and ff in parallel, one ngspice thread
-each. In that run the tt loop took 4397 CPU s (73 minutes) for the lock run
-and 4706 CPU s with its band table and held run, against the 25 CPU minutes
-planned, which is not met (design notes, section 6, and `loop_cpu` in
+each. In the clean clone's `.ci/run` of this first cut the whole run took
+4818 s of wall time (80 minutes), against the 30 minutes planned for CI,
+and the tt loop took 4109 CPU s (68 minutes) for the lock run and 4409 CPU
+s with its band table and held run, against the 25 CPU minutes planned.
+Neither is met (design notes, section 6, and `loop_cpu` in
 `signoff/pending`). The bench's time-out in `signoff/ricq.toml` is 105
 minutes.
-
-A clean clone's `.ci/run` took CI_WALL of wall time, against the 30 minutes
-planned for CI, which is not met for the same reason.
 
 ## 5. Layout of the repository
 

@@ -10,7 +10,7 @@ import numpy as np
 
 from ricq.divider_measure import cycle_counts, division_ratio, highest_passing
 from ricq.measure import MeasureError, average, crossings, load_wrdata, window
-from ricq.spice import Setup, SimulationError
+from ricq.spice import Setup, SimulationError, transient
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "divider"
@@ -59,21 +59,6 @@ xref   vbn_cml vbn_cml 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 """
 
 
-def control_lines(stop, vectors, name):
-    listed = " ".join(vectors)
-    return f""".tran 1p {stop:.4g} 0 {MAX_STEP}
-.options method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-run
-linearize {listed}
-wrdata {name}.txt {listed}
-.endc
-.end
-"""
-
-
 def chain_deck(setup, frequency, stop):
     # fb drives the PFD input, modelled as a kit inverter on the bench supply
     return (f"* ricq_divider at {frequency / 1e6:.0f} MHz\n" + setup.includes(parents=("ricq_divider",))
@@ -82,7 +67,7 @@ xdivider vdd 0 vbn_cml in_p in_n fb ricq_divider
 xload_n  fb_b fb 0 0 sg13_lv_nmos w=1u l=0.13u
 xload_p  fb_b fb bench bench sg13_lv_pmos w=2u l=0.13u
 
-""" + control_lines(stop, ["v(in_p)", "v(in_n)", "v(fb)", "i(vdd)"], "chain"))
+""" + transient("1p", stop, MAX_STEP, ["v(in_p)", "v(in_n)", "v(fb)", "i(vdd)"], "chain"))
 
 
 def stage_deck(setup, frequency):
@@ -92,7 +77,7 @@ def stage_deck(setup, frequency):
 xfirst  vdd 0 vbn_cml in_p in_n q_p q_n ricq_div2_cml
 xsecond vdd 0 vbn_cml q_p q_n r_p r_n ricq_div2_cml
 
-""" + control_lines(STAGE_STOP, ["v(in_p)", "v(in_n)", "v(q_p)", "v(q_n)"], "stage"))
+""" + transient("1p", STAGE_STOP, MAX_STEP, ["v(in_p)", "v(in_n)", "v(q_p)", "v(q_n)"], "stage"))
 
 
 # ------------------------------------------------------------------------------

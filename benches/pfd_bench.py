@@ -8,7 +8,7 @@ import pathlib
 import numpy as np
 
 from ricq import bench, pfd_measure
-from ricq.measure import MeasureError, average, crossings, duty_cycle, edge_offsets, load_wrdata
+from ricq.measure import MeasureError, average, crossings, duty_cycle, edge_offsets, integral, load_wrdata
 from ricq.spice import Setup, transient
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -299,7 +299,7 @@ def pump_balance(wave, rises, vdd):
             raise MeasureError(f"feedback arrives {offset * 1e12:.1f} ps after ref, "
                                f"{plan[cycle] * 1e12:.0f} ps planned")
         offsets.append(offset)
-        charges.append(pfd_measure.cycle_charge(time, wave["i(vhold)"], near[0] - 1.2e-9,
+        charges.append(integral(time, wave["i(vhold)"], near[0] - 1.2e-9,
                                                 near[0] + PERIOD - 1.2e-9))
     return pfd_measure.charge_balance(offsets, charges)
 

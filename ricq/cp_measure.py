@@ -6,8 +6,7 @@ import re
 
 import numpy as np
 
-from ricq.measure import MeasureError
-from ricq.pfd_measure import cycle_charge
+from ricq.measure import MeasureError, integral
 
 
 # ------------------------------------------------------------------------------
@@ -56,8 +55,8 @@ def worst(values):
 
 def charge(time, current, start, stop, base_start, base_stop):
     """Integral of current over [start, stop] less the mean over the base window."""
-    base = cycle_charge(time, current, base_start, base_stop) / (base_stop - base_start)
-    return cycle_charge(time, current, start, stop) - base * (stop - start)
+    base = integral(time, current, base_start, base_stop) / (base_stop - base_start)
+    return integral(time, current, start, stop) - base * (stop - start)
 
 
 # ------------------------------------------------------------------------------

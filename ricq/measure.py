@@ -140,6 +140,21 @@ def phase_error(time, reference, feedback, level, cycles):
     return float(np.mean(offsets)), float(np.ptp(offsets)), offsets
 
 
+def integral(time, value, start, stop):
+    """Integral of a sampled value over [start, stop], trapezoidal on the samples
+    with the window's ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.size != value.size:
+        raise MeasureError("value and time do not match")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("value holds a sample that is not finite")
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the data")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    return float(np.trapezoid(np.interp(grid, time, value), grid))
+
+
 def average(time, value, start, stop):
     """Time average of a sampled value over [start, stop], trapezoidal."""
     time = np.asarray(time, dtype=float)

@@ -139,20 +139,6 @@ def line_fit(x, y):
 # Detector and pump together
 # ------------------------------------------------------------------------------
 
-def cycle_charge(time, current, start, stop):
-    """Integral of current over [start, stop], trapezoidal on the samples."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.size < 2 or time.size != current.size:
-        raise MeasureError("current and time do not match")
-    if not np.all(np.isfinite(current)):
-        raise MeasureError("current holds a value that is not finite")
-    if stop <= start or start < time[0] or stop > time[-1]:
-        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the data")
-    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
-    return float(np.trapezoid(np.interp(grid, time, current), grid))
-
-
 def charge_balance(offsets, charges):
     """Straight line through net charge against feedback offset.
 

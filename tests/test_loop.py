@@ -223,3 +223,23 @@ def test_reference_train_clears_after_a_feedback_edge_of_the_start():
 def test_reference_train_refuses_an_impossible_start():
     with pytest.raises(SimulationError):
         loop.reference_train(held(0.3e-9, [0.3e-9], dn=True))
+
+
+def test_edge_trajectory_starts_at_the_first_edge():
+    # Reference every 5 ns from 1 ns; feedback 100 ps late, then 20 ps early from 11 ns on
+    time = np.arange(0, 30001) * 1e-12
+    reference_edges = 1e-9 + 5e-9 * np.arange(6)
+    feedback_edges = reference_edges + np.where(reference_edges < 11e-9, 100e-12, -20e-12)
+
+    def square(edges):
+        high = np.zeros(time.size, dtype=bool)
+        for edge in edges:
+            high |= (time >= edge) & (time < edge + 2.5e-9)
+        return np.where(high, 1.2, 0.0)
+
+    wave = {"time": time, "v(xtop.ref)": square(reference_edges), "v(fb)": square(feedback_edges)}
+    times, offsets = loop.edge_trajectory(wave, 1.2)
+    assert len(times) == 6
+    times, offsets = loop.edge_trajectory(wave, 1.2, start=11.02e-9)
+    assert times * 1e9 == pytest.approx([11.0, 16.0, 21.0, 26.0], abs=2e-3)
+    assert offsets * 1e12 == pytest.approx([-20.0] * 4, abs=2.0)

@@ -8,6 +8,7 @@ import pytest
 from ricq import measure
 
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
+PS = 1e-12
 
 
 def sampled(frequency, phase_deg=0.0, duration=5e-9, step=1e-12):
@@ -150,3 +151,26 @@ def test_average_of_known_ramp():
     time = np.linspace(0.0, 1.0, 1001)
     assert measure.average(time, 2 * time, 0.0, 1.0) == pytest.approx(1.0)
     assert measure.average(time, 2 * time, 0.5, 1.0) == pytest.approx(1.5)
+
+
+def test_integral_of_known_pulses():
+    time = np.arange(0, 5001) * PS
+    current = np.zeros(time.size)
+    current[(time >= 1000 * PS) & (time < 1150 * PS)] = 320e-6
+    current[(time >= 1000 * PS) & (time < 1170 * PS)] -= 320e-6
+    assert measure.integral(time, current, 0, 5000 * PS) == pytest.approx(-6.4e-15, rel=2e-2)
+    assert measure.integral(time, -current, 0, 5000 * PS) == pytest.approx(6.4e-15, rel=2e-2)
+
+
+def test_integral_refuses_bad_window_or_data():
+    time = np.arange(0, 101) * PS
+    current = np.zeros(time.size)
+    with pytest.raises(measure.MeasureError):
+        measure.integral(time, current, 50 * PS, 200 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.integral(time, current, 60 * PS, 40 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.integral(time, current[:-1], 0, 50 * PS)
+    current[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.integral(time, current, 0, 50 * PS)

@@ -141,29 +141,6 @@ def test_line_fit_of_bad_input_fails():
 # Detector and pump together
 # ------------------------------------------------------------------------------
 
-def test_cycle_charge_of_known_pulses():
-    time = np.arange(0, 5001) * PS
-    current = np.zeros(time.size)
-    current[(time >= 1000 * PS) & (time < 1150 * PS)] = 320e-6
-    current[(time >= 1000 * PS) & (time < 1170 * PS)] -= 320e-6
-    assert pfd_measure.cycle_charge(time, current, 0, 5000 * PS) == pytest.approx(-6.4e-15, rel=2e-2)
-    assert pfd_measure.cycle_charge(time, -current, 0, 5000 * PS) == pytest.approx(6.4e-15, rel=2e-2)
-
-
-def test_cycle_charge_refuses_bad_window_or_data():
-    time = np.arange(0, 101) * PS
-    current = np.zeros(time.size)
-    with pytest.raises(MeasureError):
-        pfd_measure.cycle_charge(time, current, 50 * PS, 200 * PS)
-    with pytest.raises(MeasureError):
-        pfd_measure.cycle_charge(time, current, 60 * PS, 40 * PS)
-    with pytest.raises(MeasureError):
-        pfd_measure.cycle_charge(time, current[:-1], 0, 50 * PS)
-    current[10] = np.nan
-    with pytest.raises(MeasureError):
-        pfd_measure.cycle_charge(time, current, 0, 50 * PS)
-
-
 @pytest.mark.parametrize("order", [[0, 1, 2], [2, 0, 1]])
 def test_charge_balance_of_known_line(order):
     icp = 320e-6

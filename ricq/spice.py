@@ -32,17 +32,19 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def header_text(corner_name, seed=1):
+def header_text(corner_name, seed=None):
+    """Corner libraries, temperature and supply; a seed selects the mismatch libraries."""
     corner = corners()[corner_name]
     models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     res = corner.get("res", "typ")
     cap = corner.get("cap", "typ")
+    suffix = "" if seed is None else "_mismatch"
     lines = [
-        f"* {corner_name}",
-        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-        f".lib {models}/cornerRES.lib res_{res}",
-        f".lib {models}/cornerCAP.lib cap_{cap}",
-        f".option seed={seed}",
+        f"* {corner_name}" + ("" if seed is None else f", mismatch seed {seed}"),
+        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}{suffix}",
+        f".lib {models}/cornerRES.lib res_{res}{suffix}",
+        f".lib {models}/cornerCAP.lib cap_{cap}{suffix}",
+        f".option seed={1 if seed is None else seed}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
@@ -63,10 +65,11 @@ class Setup:
     Under signoff the command bench gets both from the environment. Outside it
     they are written into the folder from the corner table and circuits/
     (every leaf, or only the cells named). Cells named in behavioural are
-    taken from the testbench models in benches/behavioural/ instead.
+    taken from the testbench models in benches/behavioural/ instead. A seed
+    selects the kit's mismatch libraries with that seed.
     """
 
-    def __init__(self, folder, corner_name=None, cells=None, behavioural=()):
+    def __init__(self, folder, corner_name=None, cells=None, behavioural=(), seed=None):
         self.folder = pathlib.Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         if behavioural and os.environ.get("SIGNOFF_NETLIST"):
@@ -81,7 +84,7 @@ class Setup:
         self.corner = corner_name or "tt"
         self.vdd = float(corners()[self.corner]["vdd"])
         self.header = self.folder / "header.spice"
-        self.header.write_text(header_text(self.corner))
+        self.header.write_text(header_text(self.corner, seed))
         self.netlist = self.folder / "cells.spice"
         chosen = leaf_files() if cells is None else [CIRCUITS / f"{name}.sp" for name in cells]
         chosen = [BEHAVIOURAL / path.name if path.stem in behavioural else path for path in chosen]

@@ -32,9 +32,17 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def header_text(corner_name, seed=None):
-    """Corner libraries, temperature and supply; a seed selects the mismatch libraries."""
-    corner = corners()[corner_name]
+def header_text(corner_name, seed=None, **crossing):
+    """Corner libraries, temperature and supply; a seed selects the mismatch libraries.
+
+    Keywords temp, vdd, res and cap move one corner to a crossing of the
+    specification's ranges (ss at -40 C, or ss devices with bcs passives).
+    """
+    corner = dict(corners()[corner_name])
+    unknown = set(crossing) - {"temp", "vdd", "res", "cap"}
+    if unknown:
+        raise SimulationError(f"unknown corner settings {sorted(unknown)}")
+    corner.update({key: value for key, value in crossing.items() if value is not None})
     models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     res = corner.get("res", "typ")
     cap = corner.get("cap", "typ")
@@ -66,10 +74,11 @@ class Setup:
     they are written into the folder from the corner table and circuits/
     (every leaf, or only the cells named). Cells named in behavioural are
     taken from the testbench models in benches/behavioural/ instead. A seed
-    selects the kit's mismatch libraries with that seed.
+    selects the kit's mismatch libraries with that seed, and temp, vdd, res
+    and cap make a crossing of the corner.
     """
 
-    def __init__(self, folder, corner_name=None, cells=None, behavioural=(), seed=None):
+    def __init__(self, folder, corner_name=None, cells=None, behavioural=(), seed=None, **crossing):
         self.folder = pathlib.Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         if behavioural and os.environ.get("SIGNOFF_NETLIST"):
@@ -82,9 +91,9 @@ class Setup:
             self.spiceinit = None
             return
         self.corner = corner_name or "tt"
-        self.vdd = float(corners()[self.corner]["vdd"])
+        self.vdd = float(crossing.get("vdd") or corners()[self.corner]["vdd"])
         self.header = self.folder / "header.spice"
-        self.header.write_text(header_text(self.corner, seed))
+        self.header.write_text(header_text(self.corner, seed, **crossing))
         self.netlist = self.folder / "cells.spice"
         chosen = leaf_files() if cells is None else [CIRCUITS / f"{name}.sp" for name in cells]
         chosen = [BEHAVIOURAL / path.name if path.stem in behavioural else path for path in chosen]

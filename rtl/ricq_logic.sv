@@ -262,7 +262,7 @@ module ricq_logic #(
     logic [3:0]         lock_tries;
     logic [2:0]         trim_bit;
     logic [1:0]         search;
-    logic               relock_request;
+    logic               lock_lost;
 
     logic signed [16:0] search_error, lock_error;
     logic [16:0]        search_distance, measured_distance, lock_distance;
@@ -283,7 +283,9 @@ module ricq_logic #(
         search_distance   = search_error[16] ? 17'(-search_error) : 17'(search_error);
         measured_distance = measured_error[16] ? 17'(-measured_error) : 17'(measured_error);
         lock_distance     = lock_error[16] ? 17'(-lock_error) : 17'(lock_error);
-        kept_next         = band_kept | (search_error < 0 ? (4'd8 >> band_step) : 4'd0);
+
+        // Frequency rises with the band code, so a slow count keeps the trial bit
+        kept_next = band_kept | (search_error < 0 ? (4'd8 >> band_step) : 4'd0);
 
         if (lock_error > 17'sd127)       slip_next = $signed(slip) + 9'sd127;
         else if (lock_error < -17'sd127) slip_next = $signed(slip) - 9'sd127;
@@ -313,8 +315,8 @@ module ricq_logic #(
         end
     end
 
-    // Loss of lock acts on the window after lock is declared
-    assign relock_request = locked && window_done && (slip_next >= 9'(SLIP_LIMIT) || slip_next <= -9'(SLIP_LIMIT));
+    // Slip of the running count
+    assign lock_lost = locked && window_done && (slip_next >= 9'(SLIP_LIMIT) || slip_next <= -9'(SLIP_LIMIT));
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -360,7 +362,7 @@ module ricq_logic #(
 
             // Lock monitor
             if (locked && window_done) slip <= slip_next[7:0];
-            if (relock_request) begin
+            if (lock_lost) begin
                 locked       <= 1'b0;
                 loss_of_lock <= 1'b1;
             end
@@ -374,9 +376,9 @@ module ricq_logic #(
                 comp_clk   <= 1'b0;
                 comp_swap  <= 1'b0;
                 det_chop   <= 1'b0;
-            end else if (relock_request && !ctrl_hold && ctrl_relock) begin
+            end else if (lock_lost && !ctrl_hold && ctrl_relock) begin
 
-                // Relock in run mode: back to the band search
+                // Relock in run mode from the band search
                 state      <= SETTLE;
                 timer      <= 8'(PRESET_CYCLES);
                 preset     <= 1'b1;

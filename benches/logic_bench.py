@@ -47,15 +47,30 @@ def run_cases(runner, folder, module, extra_env=None, testcase=None):
         if path not in sys.path:
             sys.path.insert(0, path)
     runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder, test_dir=TESTS, results_xml=str(results),
-                extra_env=extra_env or {}, testcase=testcase, log_file=folder / f"{module}.log")
-    return read_results(results)
+                extra_env=extra_env or {}, testcase=testcase, seed=1, log_file=folder / f"{module}.log")
+    outcome = read_results(results)
+
+    # A simulator that dies leaves cases out of the results
+    expected = testcase or declared_cases(TESTS / f"{module}.py")
+    missing = sorted(set(expected) - set(outcome))
+    if missing:
+        raise BenchError(f"cases without a result: {', '.join(missing)}")
+    return outcome
+
+
+def declared_cases(path):
+    return re.findall(r"^@cocotb\.test\(.*\)\s*\nasync def (\w+)", path.read_text(), re.MULTILINE)
 
 
 def read_results(path):
     if not path.exists():
         raise BenchError(f"cocotb wrote no results ({path.name})")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise BenchError(f"{path.name} is not readable: {error}") from error
     outcome = {}
-    for case in ElementTree.parse(path).getroot().iter("testcase"):
+    for case in root.iter("testcase"):
         failed = any(child.tag in ("failure", "error") for child in case)
         outcome[case.get("name")] = not failed
     if not outcome:

@@ -10,7 +10,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from ricq.model.parameters import PlantParameters
-from ricq.model.plant import Plant, band_table
+from ricq.model.plant import SUPPLY_V, Plant, band_table
 
 # ------------------------------------------------------------------------------
 # Register map
@@ -67,10 +67,10 @@ def nominal(**changes):
 class Bench:
     """Drives the RTL's clock and fb from the plant and its comparator."""
 
-    def __init__(self, dut, parameters):
+    def __init__(self, dut, parameters, supply_v=SUPPLY_V):
         self.dut = dut
         self.reference_fs = round(1e15 / parameters.loop.reference_hz)
-        self.plant = Plant(parameters, reference_period_s=self.reference_fs * 1e-15)
+        self.plant = Plant(parameters, reference_period_s=self.reference_fs * 1e-15, supply_v=supply_v)
         self.events = []
         self.decisions = 0
         self.tasks = []

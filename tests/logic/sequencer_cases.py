@@ -36,7 +36,7 @@ def report(dut, name, **figures):
 # Normal cold start
 # ------------------------------------------------------------------------------
 
-@cocotb.test()
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def cold_start_nominal(dut):
     bench, status = await cold_start(dut, nominal())
     assert status is not None and done(status), f"no lock and trim: {status}"
@@ -55,7 +55,7 @@ async def cold_start_nominal(dut):
 # Comparator offset above the detector signal
 # ------------------------------------------------------------------------------
 
-@cocotb.test()
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def comparator_offset_over_signal(dut):
     # 12 mV of offset against 2.2 mV of signal at code 16, in both signs
     for offset in (12e-3, -12e-3):
@@ -75,7 +75,7 @@ async def comparator_offset_over_signal(dut):
 # Lock detector: one band off, and a 0.1 % drift after lock
 # ------------------------------------------------------------------------------
 
-@cocotb.test()
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def one_band_off_never_locks(dut):
     # Band 9 cannot reach 6.4 GHz and rails 0.7 % high
     async def override(bench):
@@ -91,7 +91,7 @@ async def one_band_off_never_locks(dut):
     assert bench.first("locked") is None
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def drift_after_lock_caught(dut):
     bench, status = await cold_start(dut, nominal())
     assert status is not None and done(status)
@@ -129,7 +129,7 @@ def end_plant(reference_hz, band, offset_steps, step=0.0085):
     return parameters
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def end_codes(dut):
     cases = [
         ("band 0 reachable at 196 MHz",   196e6, 0, 0.3, False),
@@ -164,7 +164,7 @@ async def rail_after_lock(bench):
         await bench.run_for(0.04)
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def relock_in_run_mode(dut):
     bench, status = await cold_start(dut, nominal())
     assert status is not None and done(status)
@@ -179,7 +179,7 @@ async def relock_in_run_mode(dut):
     assert bench.first("locked", moved) is not None
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def flag_in_trim_hold(dut):
     async def hold(bench):
         await bench.write(CTRL, control(hold=True))
@@ -203,7 +203,7 @@ async def flag_in_trim_hold(dut):
 # Trim searches
 # ------------------------------------------------------------------------------
 
-@cocotb.test()
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def trim_search_at_end(dut):
     # True null at code 28 and 10 steps of comparator offset
     parameters = nominal(iq_error_code16_deg=4.8, comparator_offset_v=10 * 0.4 * 4.3e-3)
@@ -216,7 +216,7 @@ async def trim_search_at_end(dut):
     assert codes["trim"] == 31 and bench.output("trim") == 31
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def worst_error_and_offset(dut):
     # Lowest detector gain, 2.5 deg of comparator offset, 1.7 deg about code 15.5
     gain = 3.17e-3
@@ -234,7 +234,7 @@ async def worst_error_and_offset(dut):
         bench.stop()
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def chopped_detector_offset(dut):
     # 8 mV of detector offset is 1.9 deg that only chopping removes
     async def chop(bench):
@@ -254,7 +254,7 @@ async def chopped_detector_offset(dut):
 # Calibration that cannot succeed
 # ------------------------------------------------------------------------------
 
-@cocotb.test()
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def calibration_cannot_succeed(dut):
     # Every band 10 % slow, then an oscillator that never starts
     for name, parameters in (("10 % slow", nominal(band_hz=band_table(scale=0.9))),
@@ -273,7 +273,7 @@ async def calibration_cannot_succeed(dut):
 # Reset in mid-sequence
 # ------------------------------------------------------------------------------
 
-@cocotb.test()
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def reset_mid_sequence(dut):
     bench = Bench(dut, nominal())
     await bench.start()
@@ -300,7 +300,7 @@ async def reset_mid_sequence(dut):
 # Register writes out of range
 # ------------------------------------------------------------------------------
 
-@cocotb.test()
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def register_write_out_of_range(dut):
     bench = Bench(dut, nominal())
     await bench.start()

@@ -1,0 +1,68 @@
+# ==============================================================================
+# tests/test_logic_bench.py    result reading of the logic and cold start benches
+# ==============================================================================
+
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic_bench                                            # noqa: E402
+
+
+# ------------------------------------------------------------------------------
+# cocotb results
+# ------------------------------------------------------------------------------
+
+def test_failures_and_errors_count_as_misses():
+    outcome = logic_bench.read_results(CASES / "cocotb_results.xml")
+    assert outcome == {"cold_start_nominal": True, "end_codes": False, "reset_mid_sequence": False}
+
+
+@pytest.mark.parametrize("name", ["cocotb_results_empty.xml", "cocotb_results_cut.xml", "no_such_results.xml"])
+def test_unusable_results_raise(name):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_results(CASES / name)
+
+
+def test_declared_cases_are_found():
+    cases = logic_bench.declared_cases(ROOT / "tests" / "logic" / "sequencer_cases.py")
+    assert "cold_start_nominal" in cases and "calibration_cannot_succeed" in cases
+    assert len(cases) == len(set(cases)) >= 6
+
+
+# ------------------------------------------------------------------------------
+# Reset test output
+# ------------------------------------------------------------------------------
+
+def test_reset_count_is_read():
+    assert logic_bench.parse_reset("unknown after reset: en = x\nreset_unknown_outputs = 3\n") == 3
+    assert logic_bench.parse_reset("reset_unknown_outputs = 0\n") == 0
+
+
+@pytest.mark.parametrize("text, returncode", [
+    ("", 0),
+    ("reset_unknown_outputs = \n", 0),
+    ("reset_unknown_outputs = 0\nreset_unknown_outputs = 2\n", 0),
+    ("reset_unknown_outputs = 0\n", 1),
+])
+def test_reset_output_without_one_count_raises(text, returncode):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_reset(text, returncode)
+
+
+# ------------------------------------------------------------------------------
+# Cold start inputs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["plant_short_table.json", "no_such_plant.json"])
+def test_cold_start_refuses_a_bad_plant(name, tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "cold_start.py"), str(CASES / name),
+                             "--folder", str(tmp_path)], capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "cold_start_us" not in result.stdout

@@ -67,17 +67,7 @@ $(addprefix bench-,$(BENCHES)): bench-%: setup
 # Sequencer logic
 # ------------------------------------------------------------------------------
 
-LOGIC_RTL := rtl/ricq_sync.sv rtl/ricq_fb_count.sv rtl/ricq_logic.sv
+.PHONY: logic
 
-.PHONY: logic logic-synth
-
-logic: setup logic-synth
+logic: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/logic_bench.py --folder build/logic
-
-# Generic synthesis with no latch allowed, as the OpenROAD flow reads it
-logic-synth:
-	@mkdir -p build/logic
-	yosys -q -l build/logic/synth.log -p "read_slang $(LOGIC_RTL) --top ricq_logic; \
-	    synth -top ricq_logic; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; \
-	    tee -q -o build/logic/synth_stat.txt stat"
-	@grep -m1 -E '^ +[0-9]+ +cells$$' build/logic/synth_stat.txt | awk '{print "logic_cells = " $$1}'

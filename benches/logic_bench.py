@@ -104,6 +104,32 @@ def parse_reset(text, returncode=0):
 
 
 # ------------------------------------------------------------------------------
+# Synthesis
+# ------------------------------------------------------------------------------
+
+def synthesise(folder):
+    """Generic synthesis as the OpenROAD flow reads the RTL; returns (clean, cells)."""
+    if shutil.which("yosys") is None:
+        raise BenchError("yosys is not on PATH")
+    statistics = folder / "synth_stat.txt"
+    statistics.unlink(missing_ok=True)
+    script = (f"read_slang {' '.join(map(str, RTL))} --top {TOP}; synth -top {TOP}; check -assert; "
+              f"select -assert-none t:$dlatch t:$_DLATCH_*; tee -q -o {statistics} stat")
+    ran = subprocess.run(["yosys", "-q", "-l", str(folder / "synth.log"), "-p", script],
+                         capture_output=True, text=True, timeout=TIMEOUT_S)
+    if ran.returncode != 0:
+        return False, None
+    return True, parse_cells(statistics.read_text())
+
+
+def parse_cells(text):
+    found = re.findall(r"^\s+(\d+)\s+cells\s*$", text, re.MULTILINE)
+    if not found:
+        raise BenchError("yosys printed no cell count")
+    return int(found[0])
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -123,6 +149,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
+        clean, cells = synthesise(folder)
         runner = build(folder)
         outcome = run_cases(runner, folder, "sequencer_cases", testcase=arguments.case)
         unknown = reset_test(folder)
@@ -130,11 +157,15 @@ def main():
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 1
 
+    # Synthesis with no latch is a case of its own
+    outcome["synthesis_without_latches"] = clean
     for name, passed in outcome.items():
         print(f"{'pass' if passed else 'MISS'}  {name}")
     print(f"failures              = {sum(not passed for passed in outcome.values())}")
     print(f"cases                 = {len(outcome)}")
     print(f"reset_unknown_outputs = {unknown}")
+    if cells is not None:
+        print(f"logic_cells           = {cells}")
     print(f"cpu_s                 = {cpu_seconds():.1f}")
     return 0
 

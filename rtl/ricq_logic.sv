@@ -7,10 +7,8 @@ module ricq_logic #(
     parameter int SETTLE_CYCLES  = 10,    // after a band code change
     parameter int PRESET_CYCLES  = 50,    // vctrl back to vmid before a relock
     parameter int SEARCH_CYCLES  = 200,   // 400 reference cycles
-    parameter int SEARCH_COUNT   = 800,
-    parameter int BAND_REACH     = 4,     // counts of 800, 0.7 of a 0.8 % step
+    parameter int BAND_REACH     = 4,     // largest end-code error, 0.7 of a 0.8 % step in 800
     parameter int LOCK_CYCLES    = 128,   // 256 reference cycles
-    parameter int LOCK_COUNT     = 512,
     parameter int LOCK_TOLERANCE = 1,
     parameter int LOCK_WINDOWS   = 2,
     parameter int LOCK_TRIES     = 12,
@@ -58,6 +56,10 @@ module ricq_logic #(
     localparam logic [2:0] ADDR_SEARCH = 3'd5;
 
     localparam logic [7:0] SETTLE_RESET = 8'd6;   // 10 cycles, 100 ns a decision
+
+    // fb edges expected in a window, both edges of a clock at twice the logic clock
+    localparam int SEARCH_COUNT = 4 * SEARCH_CYCLES;
+    localparam int LOCK_COUNT   = 4 * LOCK_CYCLES;
 
     // ---------------------------------------------------------------------------
     // Reset synchroniser

@@ -66,3 +66,17 @@ def test_cold_start_refuses_a_bad_plant(name, tmp_path):
                              "--folder", str(tmp_path)], capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert "cold_start_us" not in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Synthesis statistics
+# ------------------------------------------------------------------------------
+
+def test_cell_count_is_read():
+    text = "=== ricq_logic ===\n\n     1613 wires\n     1877 cells\n       84   $_ANDNOT_\n"
+    assert logic_bench.parse_cells(text) == 1877
+
+
+def test_statistics_without_cells_raise():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_cells("=== ricq_logic ===\n     1613 wires\n")

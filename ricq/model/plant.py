@@ -62,8 +62,7 @@ class Plant:
     as (time from the period's start, level).
     """
 
-    def __init__(self, parameters, reference_period_s=None, detector_tau_s=DETECTOR_TAU_S,
-                 supply_v=SUPPLY_V):
+    def __init__(self, parameters, reference_period_s=None, detector_tau_s=None, supply_v=SUPPLY_V):
         self.parameters = parameters
         self.loop = parameters.loop
         self.points, self.cold = check_table(parameters.band_vctrl_v, parameters.band_hz)
@@ -73,7 +72,7 @@ class Plant:
         self.table = self.cold.copy()
         self.scale = 1.0
         self.period = reference_period_s or 1.0 / self.loop.reference_hz
-        self.detector_tau = detector_tau_s
+        self.detector_tau = detector_tau_s or getattr(parameters, "detector_tau_s", DETECTOR_TAU_S)
         self.supply = supply_v
 
         # Sequencer outputs

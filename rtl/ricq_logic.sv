@@ -190,7 +190,7 @@ module ricq_logic #(
     logic       write_valid;
 
     state_t      state;
-    logic        locked, loss_of_lock, band_fail, trim_fail, lock_fail, register_error, trimmed;
+    logic        locked, loss_of_lock, band_fail, trim_fail, lock_fail, register_error, trim_done;
     logic [3:0]  band_code;
     logic [4:0]  trim_code;
     logic [3:0][4:0] search_code;
@@ -240,7 +240,7 @@ module ricq_logic #(
         case (reg_addr)
             ADDR_CTRL:   reg_rdata = {16'd0, ctrl_settle, 2'd0, ctrl_chop, ctrl_trim_override,
                                       ctrl_band_override, ctrl_relock, ctrl_hold, ctrl_start};
-            ADDR_STATUS: reg_rdata = {21'd0, trimmed, register_error, lock_fail, trim_fail, band_fail,
+            ADDR_STATUS: reg_rdata = {21'd0, trim_done, register_error, lock_fail, trim_fail, band_fail,
                                       loss_of_lock, locked, state};
             ADDR_BAND:   reg_rdata = {20'd0, band_code, 4'd0, band_override};
             ADDR_TRIM:   reg_rdata = {19'd0, trim_code, 3'd0, trim_override};
@@ -346,7 +346,7 @@ module ricq_logic #(
             trim_fail      <= 1'b0;
             lock_fail      <= 1'b0;
             register_error <= 1'b0;
-            trimmed        <= 1'b0;
+            trim_done      <= 1'b0;
             good_windows   <= '0;
             lock_tries     <= '0;
             last_count     <= '0;
@@ -388,7 +388,8 @@ module ricq_logic #(
                 band_step  <= '0;
                 band_kept  <= '0;
                 band_code  <= 4'd8;
-                trimmed    <= 1'b0;
+                trim_done  <= 1'b0;
+                trim_fail  <= 1'b0;
                 comp_clk   <= 1'b0;
                 comp_swap  <= 1'b0;
                 det_chop   <= 1'b0;
@@ -401,7 +402,7 @@ module ricq_logic #(
                         band_fail <= 1'b0;
                         trim_fail <= 1'b0;
                         lock_fail <= 1'b0;
-                        trimmed   <= 1'b0;
+                        trim_done <= 1'b0;
                     end
 
                     // Bias and preset settle together
@@ -547,7 +548,7 @@ module ricq_logic #(
                         state     <= RUN;
                         comp_swap <= 1'b0;
                         det_chop  <= 1'b0;
-                        trimmed   <= 1'b1;
+                        trim_done <= 1'b1;
                         if (trim_at_end) begin
                             trim_fail <= 1'b1;
                             trim_code <= trim_end_code;

@@ -38,7 +38,7 @@ async def lock(dut, hold=False):
     await bench.start()
     if hold:
         await bench.write(CTRL, control(hold=True))
-    status = await bench.wait_for(lambda s: (s.trimmed and s.locked) or s.state == "fail", RUN_LIMIT_US)
+    status = await bench.wait_for(lambda s: (s.trim_done and s.locked) or s.state == "fail", RUN_LIMIT_US)
     return bench, status
 
 
@@ -52,7 +52,7 @@ async def cold_start(dut):
     complete = status is not None and status.state != "fail" and not status.trim_fail
     figures = {"cold_start_complete": int(complete)}
     if complete:
-        figures["cold_start_us"] = round(bench.first("trimmed") - bench.released_us, 3)
+        figures["cold_start_us"] = round(bench.first("trim_done") - bench.released_us, 3)
     codes = await bench.codes()
     figures.update(cold_start_band=codes["band"], cold_start_trim=codes["trim"],
                    cold_start_state=status.state if status else "timeout")

@@ -44,7 +44,7 @@ class Status:
     trim_fail:      int
     lock_fail:      int
     register_error: int
-    trimmed:        int
+    trim_done:      int
 
     @classmethod
     def decode(cls, word):
@@ -92,7 +92,7 @@ class Bench:
                       cocotb.start_soon(self._comparator()),
                       cocotb.start_soon(self._watch("locked")),
                       cocotb.start_soon(self._watch("loss_of_lock")),
-                      cocotb.start_soon(self._watch("trimmed"))]
+                      cocotb.start_soon(self._watch("trim_done"))]
         await self.cycles(reset_cycles)
         await FallingEdge(dut.clk)
         dut.rst_n.value = 1

@@ -12,7 +12,7 @@ SLIP_DETECT_US = 12.0          # 0.1 % error caught within this time
 
 
 def done(status):
-    return status.trimmed and status.locked
+    return status.trim_done and status.locked
 
 
 def iq_left_deg(bench, trim):
@@ -40,7 +40,7 @@ def report(dut, name, **figures):
 async def cold_start_nominal(dut):
     bench, status = await cold_start(dut, nominal())
     assert status is not None and done(status), f"no lock and trim: {status}"
-    elapsed = bench.first("trimmed") - bench.released_us
+    elapsed = bench.first("trim_done") - bench.released_us
     codes = await bench.codes()
     report(dut, "cold start", us=f"{elapsed:.2f}", band=codes["band"], trim=codes["trim"],
            searches=codes["search"][:2], vctrl=f"{bench.plant.vctrl:.3f}")
@@ -208,7 +208,7 @@ async def trim_search_at_end(dut):
     # True null at code 28 and 10 steps of comparator offset
     parameters = nominal(iq_error_code16_deg=4.8, comparator_offset_v=10 * 0.4 * 4.3e-3)
     bench, status = await cold_start(dut, parameters)
-    assert status is not None and status.trimmed
+    assert status is not None and status.trim_done
     codes = await bench.codes()
     report(dut, "null at 28", searches=codes["search"][:2], trim=codes["trim"], trim_fail=status.trim_fail)
     assert status.trim_fail and status.locked
@@ -265,7 +265,7 @@ async def calibration_cannot_succeed(dut):
         report(dut, name, state=status and status.state, band=codes["band"], count=count)
         assert status is not None and status.state == "fail" and status.band_fail
         assert codes["band"] == 15 and bench.output("preset") == 1
-        assert bench.first("locked") is None and not status.trimmed
+        assert bench.first("locked") is None and not status.trim_done
         bench.stop()
 
 
@@ -293,7 +293,7 @@ async def reset_mid_sequence(dut):
     dut.rst_n.value = 1
     released = bench.now_us
     status = await bench.wait_for(done, COLD_START_US + 5.0)
-    assert status is not None and bench.first("trimmed", released) - released <= COLD_START_US
+    assert status is not None and bench.first("trim_done", released) - released <= COLD_START_US
 
 
 # ------------------------------------------------------------------------------

@@ -152,6 +152,22 @@ async def end_codes(dut):
         bench.stop()
 
 
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def reference_and_bank_sweep(dut):
+    # The reference range against a bank moved 4.2 % by process and temperature
+    for reference_hz in (196e6, 200e6, 204e6):
+        for scale in (0.958, 1.0, 1.042):
+            parameters = nominal(band_hz=band_table(scale=scale))
+            parameters.loop.reference_hz = reference_hz
+            bench, status = await cold_start(dut, parameters)
+            codes = await bench.codes()
+            report(dut, f"{reference_hz / 1e6:.0f} MHz, bank x {scale}", band=codes["band"],
+                   state=status and status.state, vctrl=f"{bench.plant.vctrl:.3f}")
+            assert status is not None and done(status)
+            assert 0.3 <= bench.plant.vctrl <= 0.9
+            bench.stop()
+
+
 # ------------------------------------------------------------------------------
 # Loss of lock in the two modes
 # ------------------------------------------------------------------------------

@@ -57,6 +57,7 @@ module reset_test;
     // Sequence
     // ---------------------------------------------------------------------------
 
+    // rst_n starts unknown and falls at 1 ns, so that every asynchronous reset sees an edge
     initial begin
         #1 rst_n = 1'b0;
         repeat (3) @(negedge clk);

@@ -80,3 +80,22 @@ def test_cell_count_is_read():
 def test_statistics_without_cells_raise():
     with pytest.raises(logic_bench.BenchError):
         logic_bench.parse_cells("=== ricq_logic ===\n     1613 wires\n")
+
+
+# ------------------------------------------------------------------------------
+# Cold start on a known plant
+# ------------------------------------------------------------------------------
+
+def test_cold_start_of_a_plant_that_does_not_drift(tmp_path):
+    # Band 7 locks at 0.673 V, 0.227 V inside the top of the window, and stays there
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "cold_start.py"),
+                             str(CASES / "plant_no_drift.json"), "--folder", str(tmp_path), "--vdd", "1.2"],
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split("=") for line in result.stdout.splitlines())
+    figures = {name.strip(): float(value) for name, value in figures.items()}
+    assert 15.5 <= figures["cold_start_us"] <= 18.5
+    assert figures["cold_start_band"] == 7
+    for mode in ("run", "hold"):
+        assert figures[f"drift_margin_{mode}_v"] == pytest.approx(0.227, abs=0.005)
+        assert figures[f"drift_flagged_{mode}"] == 0

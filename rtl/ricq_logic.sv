@@ -7,7 +7,7 @@ module ricq_logic #(
     parameter int SETTLE_CYCLES  = 10,    // after a band code change
     parameter int PRESET_CYCLES  = 50,    // vctrl back to vmid before a relock
     parameter int SEARCH_CYCLES  = 200,   // 400 reference cycles
-    parameter int BAND_REACH     = 4,     // largest end-code error, 0.7 of a 0.8 % step in 800
+    parameter int BAND_REACH     = 4,     // reset value, 0.7 of a 0.8 % step in 800
     parameter int LOCK_CYCLES    = 128,   // 256 reference cycles
     parameter int LOCK_TOLERANCE = 1,
     parameter int LOCK_WINDOWS   = 2,
@@ -186,6 +186,7 @@ module ricq_logic #(
     logic       ctrl_start, ctrl_hold, ctrl_relock, ctrl_band_override, ctrl_trim_override, ctrl_chop;
     logic [7:0] ctrl_settle;
     logic [3:0] band_override;
+    logic [3:0] band_reach;
     logic [4:0] trim_override;
     logic       write_valid;
 
@@ -201,7 +202,7 @@ module ricq_logic #(
         case (reg_addr)
             ADDR_CTRL:   write_valid = reg_wdata[31:16] == '0 && reg_wdata[7:6] == '0 && reg_wdata[15:8] != '0;
             ADDR_STATUS: write_valid = (reg_wdata & ~32'h0000_0220) == '0;
-            ADDR_BAND:   write_valid = reg_wdata[31:4] == '0;
+            ADDR_BAND:   write_valid = reg_wdata[31:20] == '0 && reg_wdata[15:4] == '0;
             ADDR_TRIM:   write_valid = reg_wdata[31:5] == '0;
             default:     write_valid = 1'b0;
         endcase
@@ -217,6 +218,7 @@ module ricq_logic #(
             ctrl_chop          <= 1'b0;
             ctrl_settle        <= SETTLE_RESET;
             band_override      <= 4'd8;
+            band_reach         <= 4'(BAND_REACH);
             trim_override      <= 5'd16;
         end else if (reg_write && write_valid) begin
             case (reg_addr)
@@ -229,7 +231,10 @@ module ricq_logic #(
                     ctrl_chop          <= reg_wdata[5];
                     ctrl_settle        <= reg_wdata[15:8];
                 end
-                ADDR_BAND: band_override <= reg_wdata[3:0];
+                ADDR_BAND: begin
+                    band_override <= reg_wdata[3:0];
+                    band_reach    <= reg_wdata[19:16];
+                end
                 ADDR_TRIM: trim_override <= reg_wdata[4:0];
                 default: ;
             endcase
@@ -242,7 +247,7 @@ module ricq_logic #(
                                       ctrl_band_override, ctrl_relock, ctrl_hold, ctrl_start};
             ADDR_STATUS: reg_rdata = {21'd0, trim_done, register_error, lock_fail, trim_fail, band_fail,
                                       loss_of_lock, locked, state};
-            ADDR_BAND:   reg_rdata = {20'd0, band_code, 4'd0, band_override};
+            ADDR_BAND:   reg_rdata = {12'd0, band_reach, 4'd0, band_code, 4'd0, band_override};
             ADDR_TRIM:   reg_rdata = {19'd0, trim_code, 3'd0, trim_override};
             ADDR_COUNT:  reg_rdata = {8'd0, slip, last_count};
             ADDR_SEARCH: reg_rdata = {3'd0, search_code[3], 3'd0, search_code[2],
@@ -456,7 +461,7 @@ module ricq_logic #(
                                 if (kept_next == 4'd15) begin
                                     state     <= LOCK;
                                     band_code <= 4'd15;
-                                    if (search_distance > 17'(BAND_REACH)) begin
+                                    if (search_distance > 17'(band_reach)) begin
                                         state     <= FAIL;
                                         band_fail <= 1'b1;
                                     end
@@ -472,12 +477,12 @@ module ricq_logic #(
                                 if (measured_distance < search_distance) begin
                                     band_code <= measured_code;
                                     if ((measured_code == 4'd0 || measured_code == 4'd15)
-                                            && measured_distance > 17'(BAND_REACH)) begin
+                                            && measured_distance > 17'(band_reach)) begin
                                         state     <= FAIL;
                                         band_fail <= 1'b1;
                                     end
                                 end else if ((band_code == 4'd0 || band_code == 4'd15)
-                                            && search_distance > 17'(BAND_REACH)) begin
+                                            && search_distance > 17'(band_reach)) begin
                                     state     <= FAIL;
                                     band_fail <= 1'b1;
                                 end

@@ -132,23 +132,30 @@ def end_plant(reference_hz, band, offset_steps, step=0.0085):
 @cocotb.test(timeout_time=300, timeout_unit="us")
 async def end_codes(dut):
     cases = [
-        ("band 0 reachable at 196 MHz",   196e6, 0, 0.3, False),
-        ("band 15 reachable at 204 MHz",  204e6, 15, -0.3, False),
-        ("band 15 short at 204 MHz",      204e6, 15, -1.3, True),
-        ("band 0 too fast at 196 MHz",    196e6, 0, 1.3, True),
+        ("band 0 reachable at 196 MHz",   196e6, 0, 0.3, None, "run"),
+        ("band 15 reachable at 204 MHz",  204e6, 15, -0.3, None, "run"),
+        ("band 15 short at 204 MHz",      204e6, 15, -1.3, None, "band"),
+        ("band 0 too fast at 196 MHz",    196e6, 0, 1.3, None, "band"),
+        ("band 15 short, reach 12",       204e6, 15, -1.6, 12, "lock"),
     ]
-    for name, reference_hz, band, offset, fails in cases:
-        bench, status = await cold_start(dut, end_plant(reference_hz, band, offset))
+    for name, reference_hz, band, offset, reach, outcome in cases:
+        async def widen(bench):
+            await bench.write(BAND, reach << 16 | 8)
+
+        bench, status = await cold_start(dut, end_plant(reference_hz, band, offset), limit_us=40.0,
+                                         setup=widen if reach is not None else None)
         codes = await bench.codes()
         report(dut, name, state=status.state if status else None, band=codes["band"],
-               band_fail=status and status.band_fail, locked=status and status.locked)
+               band_fail=status and status.band_fail, lock_fail=status and status.lock_fail,
+               locked=status and status.locked)
         assert status is not None
         assert codes["band"] == band
-        if fails:
-            assert status.state == "fail" and status.band_fail and bench.first("locked") is None
-            assert bench.output("preset") == 1
-        else:
+        if outcome == "run":
             assert done(status) and not status.band_fail
+        else:
+            assert status.state == "fail" and bench.first("locked") is None
+            assert status.band_fail == (outcome == "band") and status.lock_fail == (outcome == "lock")
+            assert bench.output("preset") == (outcome == "band")
         bench.stop()
 
 

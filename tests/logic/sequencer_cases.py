@@ -4,7 +4,7 @@
 
 import cocotb
 
-from harness import (BAND, CTRL, STATUS, TRIM, COUNT, SEARCH, Bench, control, nominal, Status)
+from harness import BAND, COUNT, CTRL, SEARCH, STATUS, TRIM, Bench, control, nominal
 from ricq.model.plant import band_table
 
 COLD_START_US = 20.0           # the specification's cold start limit

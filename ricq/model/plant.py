@@ -111,6 +111,7 @@ class Plant:
         self.table = self.cold + fraction * (self.hot - self.cold)
 
     def output_hz(self, band=None, vctrl=None):
+        # Beyond the table the end values hold, as the varactor flattens outside the window
         band = self.band if band is None else band
         vctrl = self.vctrl if vctrl is None else vctrl
         return self.scale * float(np.interp(vctrl, self.points, self.table[band]))

@@ -67,7 +67,12 @@ $(addprefix bench-,$(BENCHES)): bench-%: setup
 # Sequencer logic
 # ------------------------------------------------------------------------------
 
-.PHONY: logic
+LOGIC_RTL := rtl/ricq_sync.sv rtl/ricq_fb_count.sv rtl/ricq_logic.sv
+
+.PHONY: logic logic-lint
 
 logic: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/logic_bench.py --folder build/logic
+
+logic-lint:
+	verilator --lint-only -Wall --top-module ricq_logic $(LOGIC_RTL)

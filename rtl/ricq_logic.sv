@@ -310,7 +310,7 @@ module ricq_logic #(
         code_sum = ctrl_chop
                  ? 7'(search_code[0]) + 7'(search_code[1]) + 7'(search_code[2]) + 7'(search_code[3]) + 7'd2
                  : 7'(search_code[0]) + 7'(search_code[1]) + 7'd1;
-        code_mean = ctrl_chop ? code_sum[6:2] : code_sum[5:1];
+        code_mean = 5'(code_sum >> (ctrl_chop ? 2 : 1));
 
         trim_at_end   = 1'b0;
         trim_end_code = 5'd0;

@@ -312,7 +312,6 @@ async def reset_mid_sequence(dut):
     assert (await bench.status()).state == "idle"
 
     await bench.cycles(3)
-    await bench.write(STATUS, 0)
     dut.rst_n.value = 1
     released = bench.now_us
     status = await bench.wait_for(done, COLD_START_US + 5.0)

@@ -72,7 +72,7 @@ async def comparator_offset_over_signal(dut):
 
 
 # ------------------------------------------------------------------------------
-# Lock detector: one band off, and a 0.1 % drift after lock
+# Lock detector
 # ------------------------------------------------------------------------------
 
 @cocotb.test(timeout_time=300, timeout_unit="us")

@@ -2,7 +2,11 @@
 * ricq_div2_cml.sp    CML master-slave divide-by-two
 * ==============================================================================
 
-.subckt ricq_div2_cml vdd vss vbn_cml ck_p ck_n q_p q_n
+* ratio is the stage's input period over that of the first stage (1, 2, 4).
+* A later stage takes 1/ratio of the tail current into loads ratio times
+* larger, so the swing is kept and its own oscillation falls to match its
+* slower clock. The latch pairs keep their width, so gm R rises with ratio.
+.subckt ricq_div2_cml vdd vss vbn_cml ck_p ck_n q_p q_n ratio=1
 
 * Clock coupling and gate bias
 * The clock is AC-coupled and re-biased to 0.9 V, so the clock pair has the
@@ -20,26 +24,26 @@ xcb     vb    vss   cap_cmim w=6u l=6u              $ 54 fF, 0.5 ns time constan
 * xrm_n is 3 % longer than xrm_p. The offset moves the operating point off
 * the metastable state, in which a symmetric divider sat for 2 ns in a
 * transient started from the operating point.
-xrm_p   vdd   m_p   vss rppd w=1u l=5.1u  b=0       $ 1.4 kOhm, 0.6 V settled swing
-xrm_n   vdd   m_n   vss rppd w=1u l=5.25u b=0       $ start-up offset
+xrm_p   vdd   m_p   vss rppd w=1u l={5.1u*ratio}  b=0    $ 1.4 kOhm x ratio, 0.6 V settled swing
+xrm_n   vdd   m_n   vss rppd w=1u l={5.25u*ratio} b=0    $ start-up offset
 xmd_p   m_n   q_n   md    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ 73 uA/um steered, first stage divides to 10 GHz
 xmd_n   m_p   q_p   md    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ as xmd_p
 xmx_p   m_n   m_p   mx    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ gm R = 1.6 with half the tail current
 xmx_n   m_p   m_n   mx    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ as xmx_p
-xmc_d   md    cg_p  mt    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ 20 fF clock load, switches on 0.3 V at the gate
-xmc_x   mx    cg_n  mt    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ as xmc_d
-xmt     mt    vbn_cml vss vss sg13_lv_nmos w=20u l=0.5u  ng=4   $ 0.5 mA at 25 uA/um
+xmc_d   md    cg_p  mt    vss sg13_lv_nmos w={6u/ratio} l=0.13u ng=2   $ 20 fF / ratio clock load, same current density
+xmc_x   mx    cg_n  mt    vss sg13_lv_nmos w={6u/ratio} l=0.13u ng=2   $ as xmc_d
+xmt     mt    vbn_cml vss vss sg13_lv_nmos w={20u/ratio} l=0.5u ng=4 $ 0.5 mA / ratio at 25 uA/um
 
 * Slave latch, transparent while ck_n is high
-xrs_p   vdd   q_p   vss rppd w=1u l=5.1u  b=0       $ as xrm_p
-xrs_n   vdd   q_n   vss rppd w=1u l=5.1u  b=0       $ as xrm_p
+xrs_p   vdd   q_p   vss rppd w=1u l={5.1u*ratio}  b=0    $ as xrm_p
+xrs_n   vdd   q_n   vss rppd w=1u l={5.1u*ratio}  b=0    $ as xrm_p
 xsd_p   q_n   m_p   sd    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ as xmd_p
 xsd_n   q_p   m_n   sd    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ as xmd_p
 xsx_p   q_n   q_p   sx    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ as xmx_p
 xsx_n   q_p   q_n   sx    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ as xmx_p
-xsc_d   sd    cg_n  st    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ as xmc_d
-xsc_x   sx    cg_p  st    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ as xmc_d
-xst     st    vbn_cml vss vss sg13_lv_nmos w=20u l=0.5u  ng=4   $ as xmt
+xsc_d   sd    cg_n  st    vss sg13_lv_nmos w={6u/ratio} l=0.13u ng=2   $ as xmc_d
+xsc_x   sx    cg_p  st    vss sg13_lv_nmos w={6u/ratio} l=0.13u ng=2   $ as xmc_d
+xst     st    vbn_cml vss vss sg13_lv_nmos w={20u/ratio} l=0.5u ng=4 $ as xmt
 
 * Wire loads
 cwq_p   q_p   vss 3f

@@ -18,9 +18,9 @@ xn2     b     a     n2    vss sg13_lv_nmos w=1u   l=0.13u ng=1   $ b falls in 30
 xn3     n2    ck    vss   vss sg13_lv_nmos w=1u   l=0.13u ng=1   $ as xn2
 
 * Output stage, driven while ck is high
-xp4     q     b     vdd   vdd sg13_lv_pmos w=2u   l=0.13u ng=1   $ 50 ps rise into the next clock input
-xn4     q     ck    n3    vss sg13_lv_nmos w=1u   l=0.13u ng=1   $ stacked pull-down, as xp4
-xn5     n3    b     vss   vss sg13_lv_nmos w=1u   l=0.13u ng=1   $ as xn4
+xp4     q     b     vdd   vdd sg13_lv_pmos w=4u   l=0.13u ng=2   $ fb rises in under 60 ps into the PFD
+xn4     q     ck    n3    vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ stacked pull-down, as xp4
+xn5     n3    b     vss   vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ as xn4
 
 * Wire loads
 cwq     q     vss 2f

@@ -6,8 +6,8 @@
 
 * CML stages, 6.4 to 0.8 GHz
 xdiv1   vdd vss vbn_cml in_p in_n d1_p d1_n ricq_div2_cml
-xdiv2   vdd vss vbn_cml d1_p d1_n d2_p d2_n ricq_div2_cml
-xdiv3   vdd vss vbn_cml d2_p d2_n d3_p d3_n ricq_div2_cml
+xdiv2   vdd vss vbn_cml d1_p d1_n d2_p d2_n ricq_div2_cml ratio=2
+xdiv3   vdd vss vbn_cml d2_p d2_n d3_p d3_n ricq_div2_cml ratio=4
 
 * Conversion and TSPC stages, 800 to 200 MHz
 xconv   vdd vss vbn_cml d3_p d3_n ck800 ricq_cml2cmos

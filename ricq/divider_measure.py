@@ -66,3 +66,26 @@ def highest_passing(results):
     if best is None:
         raise MeasureError(f"the lowest sweep point {min(results):g} fails")
     return best
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def rise_time(time, value, low, high, start, stop):
+    """Median time from low to high over the rising edges that start in [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not low < high:
+        raise MeasureError("the low level must sit below the high level")
+    leaving = window(crossings(time, value, low, "rise"), start, stop)
+    arriving = crossings(time, value, high, "rise")
+    durations = []
+    for moment in leaving:
+        later = arriving[arriving > moment]
+        if len(later) == 0:
+            break
+        durations.append(later[0] - moment)
+    if not durations:
+        raise MeasureError(f"no whole rising edge between {start:g} and {stop:g} s")
+    return float(np.median(durations))

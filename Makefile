@@ -62,3 +62,45 @@ $(addprefix bench-,$(BENCHES)): bench-%: setup
 	{ echo "# Written by 'make bench-$*' (benches/$*_bench.py at $(CORNER), schematic), exit status $$status"; \
 	  cat build/$*_bench.txt; } > doc/results/$*.txt; \
 	cat doc/results/$*.txt; exit $$status
+
+# ------------------------------------------------------------------------------
+# Divider, bias, pump, buffers and PFD at every corner
+# ------------------------------------------------------------------------------
+
+CORNER_BENCHES := divider bias cp buf pfd
+CORNERS        := tt ss ff
+CROSSINGS      := ss_cold ff_hot_low ss_bcs ff_wcs
+
+crossing_ss_cold    := --corner ss --temp -40 --vdd 1.14
+crossing_ff_hot_low := --corner ff --temp 125 --vdd 1.14
+crossing_ss_bcs     := --corner ss --res bcs --cap bcs
+crossing_ff_wcs     := --corner ff --res wcs --cap wcs
+
+.PHONY: block-corners divider-crossings duty \
+        $(foreach b,$(CORNER_BENCHES),$(addprefix corner-$(b)-,$(CORNERS))) \
+        $(addprefix crossing-divider-,$(CROSSINGS))
+
+block-corners: $(foreach b,$(CORNER_BENCHES),$(addprefix corner-$(b)-,$(CORNERS)))
+
+divider-crossings: $(addprefix crossing-divider-,$(CROSSINGS))
+
+# One bench at one corner, recorded in doc/results/BENCH_CORNER.txt
+$(foreach b,$(CORNER_BENCHES),$(addprefix corner-$(b)-,$(CORNERS))): corner-%: setup
+	@mkdir -p doc/results build/results
+	@bench=$(word 1,$(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/$${bench}_bench.py --corner $$corner \
+	    > build/results/$*.txt 2>&1; status=$$?; \
+	{ echo "# benches/$${bench}_bench.py --corner $$corner (schematic), exit status $$status"; \
+	  cat build/results/$*.txt; } > doc/results/$${bench}_$$corner.txt; \
+	cat doc/results/$${bench}_$$corner.txt; exit $$status
+
+$(addprefix crossing-divider-,$(CROSSINGS)): crossing-divider-%: setup
+	@mkdir -p doc/results build/results
+	@PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/divider_bench.py $(crossing_$*) \
+	    > build/results/divider_$*.txt 2>&1; status=$$?; \
+	{ echo "# benches/divider_bench.py $(crossing_$*) (schematic), exit status $$status"; \
+	  cat build/results/divider_$*.txt; } > doc/results/divider_$*.txt; \
+	cat doc/results/divider_$*.txt; exit $$status
+
+duty: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ricq.toml duty --corner $(CORNER) --samples 8

@@ -1,17 +1,19 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# benches/bias_bench.py    bias generator start-up and outputs at tt
+# benches/bias_bench.py    bias generator start-up, outputs and disabled current
 # ==============================================================================
 
+import argparse
+import os
 import pathlib
 import re
+import sys
 
-from ricq import bench, cp_measure
-from ricq.measure import MeasureError, average, crossings, load_wrdata
-from ricq.spice import Setup
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-FOLDER = ROOT / "build" / "cp"
+from ricq import bench, cp_measure  # noqa: E402
+from ricq.measure import MeasureError, average, crossings, load_wrdata  # noqa: E402
+from ricq.spice import ROOT, Setup  # noqa: E402
 
 EN_RISE = 100e-9
 STOP = 1.6e-6
@@ -19,6 +21,7 @@ MAX_STEP = "0.5n"
 SETTLE_BAND = 0.01
 # Outputs are called settled when they stay within 1 % of their value at STOP.
 OUTPUTS = ("v(vbn_cml)", "v(vvar)", "v(vmid)", "i(vibias)")
+TAILS = 20
 
 
 # ------------------------------------------------------------------------------
@@ -93,7 +96,7 @@ def static_deck(includes, enabled):
 .op
 .control
 run
-print i(vbias) i(vpump) v(vbn_cml)
+print i(vbias) i(vpump) i(vtail) v(vbn_cml)
 print @n.xbias.xmn_ref.nsg13_lv_nmos[ids] @n.xbias.xmn_var.nsg13_lv_nmos[ids]
 .endc
 .end
@@ -124,9 +127,16 @@ def settling(wave, start, prefix, figures):
             time, wave[name], start, final, SETTLE_BAND * abs(final)) * 1e9
 
 
+def arguments():
+    parser = argparse.ArgumentParser(description="ricq bias generator at one corner")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    return parser.parse_args()
+
+
 def main():
-    setup = Setup(FOLDER, "tt", cells=["ricq_bias", "ricq_cp"])
-    figures = {}
+    options = arguments()
+    setup = Setup(ROOT / "build" / "bias" / options.corner, options.corner, cells=["ricq_bias", "ricq_cp"])
+    figures = {"corner_vdd_v": setup.vdd}
     spent = 0.0
 
     # start-up from en
@@ -165,16 +175,20 @@ def main():
     # reference and replica currents
     log, cpu = setup.run(static_deck(setup.includes(), True), "bias_on")
     spent += cpu
-    values = cp_measure.printed(log, ["@n.xbias.xmn_ref.nsg13_lv_nmos[ids]", "@n.xbias.xmn_var.nsg13_lv_nmos[ids]"])
+    values = cp_measure.printed(log, ["@n.xbias.xmn_ref.nsg13_lv_nmos[ids]", "@n.xbias.xmn_var.nsg13_lv_nmos[ids]",
+                                      "i(vbias)", "i(vpump)", "i(vtail)"])
     figures["reference_ua"] = values["@n.xbias.xmn_ref.nsg13_lv_nmos[ids]"] * 1e6
     figures["vvar_replica_ua"] = values["@n.xbias.xmn_var.nsg13_lv_nmos[ids]"] * 1e6
+    figures["tail_8um_ua"] = -values["i(vtail)"] / TAILS * 1e6
+    figures["en_high_pump_idle_ua"] = -values["i(vpump)"] * 1e6
 
     # en low
     log, cpu = setup.run(static_deck(setup.includes(), False), "bias_off")
     spent += cpu
     values = cp_measure.printed(log, ["i(vbias)", "i(vpump)", "v(vbn_cml)"])
     figures["en_low_supply_na"] = -values["i(vbias)"] * 1e9
-    figures["en_low_pump_ua"] = -values["i(vpump)"] * 1e6
+    figures["en_low_pump_na"] = -values["i(vpump)"] * 1e9
+    figures["en_low_bias_and_pump_na"] = -(values["i(vbias)"] + values["i(vpump)"]) * 1e9
     figures["en_low_vbn_cml_v"] = values["v(vbn_cml)"]
 
     figures["cpu_s"] = spent

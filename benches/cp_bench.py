@@ -1,19 +1,23 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# benches/cp_bench.py    charge pump, loop filter and bias at tt
+# benches/cp_bench.py    charge pump, loop filter and bias
 # ==============================================================================
 
+import argparse
+import os
 import pathlib
+import sys
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from ricq import bench, cp_measure
-from ricq.measure import MeasureError, average, load_wrdata
-from ricq.spice import Setup, transient
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-FOLDER = ROOT / "build" / "cp"
+from ricq import bench, cp_measure  # noqa: E402
+from ricq.measure import MeasureError, average, load_wrdata  # noqa: E402
+from ricq.spice import ROOT, Setup, transient  # noqa: E402
+
+DESCRIPTION = "ricq charge pump and loop filter at one corner"
 
 WINDOW = (0.30, 0.45, 0.60, 0.75, 0.90)
 EDGE = 50e-12
@@ -279,9 +283,17 @@ def filter_figures(wave, figures):
 # Run
 # ------------------------------------------------------------------------------
 
+
+def arguments():
+    parser = argparse.ArgumentParser(description=DESCRIPTION)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    return parser.parse_args()
+
+
 def main():
-    setup = Setup(FOLDER, "tt", cells=["ricq_bias", "ricq_cp", "ricq_lf"])
-    figures = {}
+    options = arguments()
+    setup = Setup(ROOT / "build" / "cp" / options.corner, options.corner, cells=["ricq_bias", "ricq_cp", "ricq_lf"])
+    figures = {"corner_vdd_v": setup.vdd}
     spent = 0.0
 
     _, cpu = setup.run(static_deck(setup), "cp_static")

@@ -1,18 +1,23 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# benches/pfd_bench.py    reference buffer, PFD and PFD with pump at tt
+# benches/pfd_bench.py    reference buffer, PFD and PFD with pump
 # ==============================================================================
 
+import argparse
+import os
 import pathlib
+import sys
 
 import numpy as np
 
-from ricq import bench, pfd_measure
-from ricq.measure import MeasureError, average, crossings, duty_cycle, edge_offsets, integral, load_wrdata
-from ricq.spice import Setup, transient
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-FOLDER = ROOT / "build" / "pfd"
+from ricq import bench, pfd_measure  # noqa: E402
+from ricq.measure import (MeasureError, average, crossings, duty_cycle, edge_offsets, integral,  # noqa: E402
+                          load_wrdata)
+from ricq.spice import ROOT, Setup, transient  # noqa: E402
+
+DESCRIPTION = "ricq reference buffer, PFD and pump at one corner"
 CELLS = ["ricq_refbuf", "ricq_pfd", "ricq_cp", "ricq_bias", "ricq_div2_tspc"]
 
 PERIOD = 5e-9
@@ -315,9 +320,17 @@ def pump_figures(found, label, figures, prefix=""):
 # Run
 # ------------------------------------------------------------------------------
 
+
+def arguments():
+    parser = argparse.ArgumentParser(description=DESCRIPTION)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    return parser.parse_args()
+
+
 def main():
-    setup = Setup(FOLDER, "tt", cells=CELLS)
-    figures = {}
+    options = arguments()
+    setup = Setup(ROOT / "build" / "pfd" / options.corner, options.corner, cells=CELLS)
+    figures = {"corner_vdd_v": setup.vdd}
     spent = 0.0
 
     deck, rises = phase_deck(setup)

@@ -33,7 +33,16 @@ xmn_plus     mirror  vctrl   tail    vss  sg13_lv_nmos w=20u   l=1u    ng=2   $ 
 xmn_minus    dummy   dummy   tail    vss  sg13_lv_nmos w=60u   l=1u    ng=6   $ 3 x xmn_plus
 xmp_diode    mirror  mirror  vdd     vdd  sg13_lv_pmos w=40u   l=1u    ng=4   $ keeps mirror above 0.65 V
 xmp_out      dummy   mirror  vdd     vdd  sg13_lv_pmos w=120u  l=1u    ng=12  $ 3 x xmp_diode
-xr_tail      tail    vss     vss          rppd  w=0.5u l=4u b=0               $ 2.0 kOhm, 40 uA at vctrl 0.3 V to 250 uA at 0.9 V
+xr_tail      tail    tail_on vss          rppd  w=0.5u l=4u b=0               $ 2.0 kOhm, 40 uA at vctrl 0.3 V to 250 uA at 0.9 V
+xmn_tail_on  tail_on alive   vss     vss  sg13_lv_nmos w=20u   l=0.13u ng=4   $ about 30 Ohm in series with xr_tail
+
+* follower enable
+* The follower's resistor tail would conduct with the bias disabled, so it
+* is switched by alive, which follows the pump's own reference. xmp_alive
+* sources about five times what xmn_alive can sink, and with ibias dead
+* only xmn_alive remains and alive falls to vss.
+xmp_alive    alive   ibias   vdd     vdd  sg13_lv_pmos w=5u    l=1u    ng=1   $ 1/4 of xmp_ref, 10 uA
+xmn_alive    alive   vdd     vss     vss  sg13_lv_nmos w=0.5u  l=8u    ng=1   $ weak pull-down, about 2 uA
 xc_dummy     dummy   vss     cap_cmim     w=26u l=26u                         $ 1 pF against droop in single pulses
 
 * preset

@@ -117,3 +117,36 @@ def test_output_edge_on_clock_edge():
     rises = np.arange(2, 60, 2) * period + np.where(np.arange(29) % 2, 0.3e-12, -0.3e-12)
     output = square(time, rises)
     assert set(cycle_counts(time, clock, output, 0.0, 10e-9)) == {2}
+
+
+# ------------------------------------------------------------------------------
+# Rise time
+# ------------------------------------------------------------------------------
+
+def ramp_clock(rise, fall, period=5e-9, cycles=4, step=0.5e-12):
+    time = np.arange(0.0, cycles * period, step)
+    phase = time % period
+    value = np.clip(phase / rise, 0.0, 1.0)
+    value = np.where(phase > period / 2, np.clip(1.0 - (phase - period / 2) / fall, 0.0, 1.0), value)
+    return time, value
+
+
+def test_rise_time_of_linear_edge():
+    from ricq.divider_measure import rise_time
+    time, value = ramp_clock(100e-12, 20e-12)
+    assert rise_time(time, value, 0.1, 0.9, 1e-9, 20e-9) == pytest.approx(80e-12, rel=0.01)
+
+
+def test_rise_time_reads_rise_not_fall():
+    from ricq.divider_measure import rise_time
+    time, value = ramp_clock(20e-12, 100e-12)
+    assert rise_time(time, value, 0.1, 0.9, 1e-9, 20e-9) == pytest.approx(16e-12, rel=0.02)
+
+
+def test_rise_time_without_edges_fails():
+    from ricq.divider_measure import rise_time
+    time = np.arange(0.0, 5e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        rise_time(time, np.zeros_like(time), 0.1, 0.9, 0.0, 5e-9)
+    with pytest.raises(MeasureError):
+        rise_time(time, np.zeros_like(time), 0.9, 0.1, 0.0, 5e-9)

@@ -102,5 +102,14 @@ $(addprefix crossing-divider-,$(CROSSINGS)): crossing-divider-%: setup
 	  cat build/results/divider_$*.txt; } > doc/results/divider_$*.txt; \
 	cat doc/results/divider_$*.txt; exit $$status
 
+# Eight mismatch samples under signoff, two at a time, with each sample's figures
 duty: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ricq.toml duty --corner $(CORNER) --samples 8
+	@mkdir -p doc/results build/results
+	@PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ricq.toml duty --corner $(CORNER) --samples 8 -j 2 \
+	    --out build/signoff/duty_$(CORNER) > build/results/duty_$(CORNER).txt 2>&1; status=$$?; \
+	{ echo "# signoff sim signoff/ricq.toml duty --corner $(CORNER) --samples 8 (schematic), exit status $$status"; \
+	  cat build/results/duty_$(CORNER).txt; \
+	  for run in build/signoff/duty_$(CORNER)/spec/duty/*; do \
+	    echo; echo "## $$(basename $$run)"; grep -h -E "^[a-z_]+ = |^duty_bench|Error" $$run/command.log; \
+	  done; } > doc/results/duty_$(CORNER).txt; \
+	cat doc/results/duty_$(CORNER).txt; exit $$status

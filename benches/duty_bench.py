@@ -152,12 +152,12 @@ def main():
     setup = Setup(folder, options.corner, seed=seed)
     stop = SETTLE + MEASURE
     _, cpu = setup.run(deck(setup, stop), "duty")
-    result = figures(load_wrdata(setup.folder / "duty.txt"), stop)
     print(f"kick_mv = {KICK_V * 1e3:.0f}")
     print(f"seed = {os.environ.get('SIGNOFF_SEED', seed if seed is not None else 'none')}")
+    print(f"cpu_s = {cpu:.1f}", flush=True)
+    result = figures(load_wrdata(setup.folder / "duty.txt"), stop)
     for name, value in result.items():
         print(f"{name} = {value:.4f}" if name.startswith("duty") else f"{name} = {value:.4g}")
-    print(f"cpu_s = {cpu:.1f}")
     if not np.isfinite(result["duty_pct"]):
         return 1
     return 0

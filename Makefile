@@ -107,7 +107,7 @@ duty: setup
 	@mkdir -p doc/results build/results
 	@PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ricq.toml duty --corner $(CORNER) --samples 8 -j 2 \
 	    --out build/signoff/duty_$(CORNER) > build/results/duty_$(CORNER).txt 2>&1; status=$$?; \
-	{ echo "# signoff sim signoff/ricq.toml duty --corner $(CORNER) --samples 8 (schematic), exit status $$status"; \
+	{ echo "# signoff sim signoff/ricq.toml duty --corner $(CORNER) --samples 8 -j 2 (schematic), exit status $$status"; \
 	  cat build/results/duty_$(CORNER).txt; \
 	  for run in build/signoff/duty_$(CORNER)/spec/duty/*; do \
 	    echo; echo "## $$(basename $$run)"; grep -h -E "^[a-z_]+ = |^duty_bench|Error" $$run/command.log; \

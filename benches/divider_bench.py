@@ -184,6 +184,7 @@ def arguments():
     parser.add_argument("--vdd", type=float, help="crossing: supply in V")
     parser.add_argument("--res", choices=("typ", "bcs", "wcs"), help="crossing: rppd corner")
     parser.add_argument("--cap", choices=("typ", "bcs", "wcs"), help="crossing: cap_cmim corner")
+    parser.add_argument("--seed", type=int, help="mismatch seed")
     parser.add_argument("--folder", help="run folder (default build/divider/CORNER)")
     parser.add_argument("--no-sweep", action="store_true", help="skip the first stage's speed sweep")
     parser.add_argument("--mhz", type=int, nargs="+", default=CHAIN_MHZ, help="chain input frequencies")
@@ -195,12 +196,14 @@ def main():
     crossing = {key: getattr(options, key) for key in ("temp", "vdd", "res", "cap")}
     label = options.corner + "".join(f"_{key}{value:g}" if isinstance(value, float) else f"_{key}{value}"
                                      for key, value in crossing.items() if value is not None)
+    if options.seed is not None:
+        label += f"_seed{options.seed}"
     folder = pathlib.Path(options.folder or ROOT / "build" / "divider" / label)
     figure("corner", label)
     failures = []
     spent = 0.0
 
-    setup = Setup(folder / "chain", options.corner, cells=CELLS, **crossing)
+    setup = Setup(folder / "chain", options.corner, cells=CELLS, seed=options.seed, **crossing)
     for number, mhz in enumerate(options.mhz):
         try:
             result = run_chain(setup, mhz * 1e6)
@@ -224,7 +227,7 @@ def main():
                   file=sys.stderr)
 
     if not options.no_sweep:
-        setup = Setup(folder / "stage", options.corner, cells=CELLS, **crossing)
+        setup = Setup(folder / "stage", options.corner, cells=CELLS, seed=options.seed, **crossing)
         results = {}
         for ghz in SWEEP_GHZ:
             passed, cpu = stage_divides(setup, ghz * 1e9)

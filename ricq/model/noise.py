@@ -1,0 +1,154 @@
+# ==============================================================================
+# ricq/model/noise.py    phase noise by source and integrated jitter
+# ==============================================================================
+
+import math
+
+import numpy as np
+
+from ricq.model.linear import ModelError
+
+BOLTZMANN = 1.380649e-23
+JITTER_BAND_HZ = (10e3, 100e6)
+OFFSETS_HZ = np.logspace(3, 9, 601)
+
+
+# ------------------------------------------------------------------------------
+# Oscillator from its impulse sensitivity
+# ------------------------------------------------------------------------------
+
+def fourier_fit(phases, values, harmonics=4):
+    """Coefficients of a periodic fit over phase in cycles (0 to 1)."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.size != values.size or phases.size < 2 * harmonics + 2:
+        raise ModelError(f"{phases.size} points are too few for {harmonics} harmonics")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise ModelError("phases or values are not finite")
+    columns = [np.ones_like(phases)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(2 * math.pi * order * phases), np.sin(2 * math.pi * order * phases)]
+    coefficients, *_ = np.linalg.lstsq(np.array(columns).T, values, rcond=None)
+    return coefficients
+
+
+def fourier_value(coefficients, phases):
+    phases = np.asarray(phases, dtype=float)
+    value = np.full_like(phases, coefficients[0])
+    for order in range(1, (len(coefficients) - 1) // 2 + 1):
+        value += coefficients[2 * order - 1] * np.cos(2 * math.pi * order * phases)
+        value += coefficients[2 * order] * np.sin(2 * math.pi * order * phases)
+    return value
+
+
+def oscillator_phase_noise(isf_phases, isf_rad_per_c, bias_phases, noise_hz, noise_a2_hz, carrier_hz,
+                           cores=2, offsets_hz=OFFSETS_HZ):
+    """Free-running phase noise S_phi (rad^2/Hz, one-sided) at offsets_hz.
+
+    isf_rad_per_c is the phase shift per coulomb of differential charge at
+    isf_phases (cycles). noise_a2_hz[k] is the differential noise current
+    density into the tank with the cycle frozen at bias_phases[k], over
+    noise_hz. The part at the carrier frequency is taken as white and weighted
+    by the ISF squared; the excess at each offset is taken as flicker and
+    weighted by the ISF mean. Every core is counted alike.
+    """
+    coefficients = fourier_fit(isf_phases, isf_rad_per_c)
+    gamma = fourier_value(coefficients, bias_phases)
+    noise_hz = np.asarray(noise_hz, dtype=float)
+    density = np.asarray(noise_a2_hz, dtype=float)
+    if density.shape != (len(bias_phases), len(noise_hz)) or np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise ModelError(f"noise densities of shape {density.shape} do not match the bias points and frequencies")
+    if not noise_hz[0] <= carrier_hz <= noise_hz[-1]:
+        raise ModelError("the noise sweep does not reach the carrier")
+    logarithm = np.log(np.maximum(density, 1e-300))
+    white = np.array([np.exp(np.interp(math.log(carrier_hz), np.log(noise_hz), row)) for row in logarithm])
+    offsets_hz = np.asarray(offsets_hz, dtype=float)
+    excess = np.array([np.clip(np.exp(np.interp(np.log(offsets_hz), np.log(noise_hz), row)) - level, 0, None)
+                       for row, level in zip(logarithm, white)])
+    white_term = np.mean(gamma ** 2 * white)
+    flicker_term = np.mean(gamma[:, None] * np.sqrt(excess), axis=0) ** 2
+    return cores * (white_term + flicker_term) / (2 * math.pi * offsets_hz) ** 2
+
+
+def figure_of_merit_db(ssb_dbc_hz, offset_hz, carrier_hz, power_w):
+    return -ssb_dbc_hz + 20 * math.log10(carrier_hz / offset_hz) - 10 * math.log10(power_w / 1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Edge jitter of the reference buffer and divider
+# ------------------------------------------------------------------------------
+
+def edge_phase_noise(noise_hz, noise_v2_hz, slew_v_per_s, reference_hz, offsets_hz=OFFSETS_HZ):
+    """Phase noise at the detector input (rad^2/Hz) of a block whose edge crosses a noisy node.
+
+    The whole voltage noise over the slew gives each edge its jitter, sampled
+    once a period and so white up to half the reference. The excess over the
+    density at the top of the sweep is added directly as slow jitter.
+    """
+    noise_hz = np.asarray(noise_hz, dtype=float)
+    density = np.asarray(noise_v2_hz, dtype=float)
+    if noise_hz.size < 2 or density.shape != noise_hz.shape or np.any(density < 0) or not slew_v_per_s > 0:
+        raise ModelError("edge noise needs a density over frequency and a positive slew")
+    variance = np.trapezoid(density, noise_hz) / slew_v_per_s ** 2
+    offsets_hz = np.asarray(offsets_hz, dtype=float)
+    floor = density[-1]
+    slow = np.clip(np.exp(np.interp(np.log(offsets_hz), np.log(noise_hz), np.log(np.maximum(density, 1e-300))))
+                   - floor, 0, None) / slew_v_per_s ** 2
+    timing = 2 * variance / reference_hz + slow
+    return (2 * math.pi * reference_hz) ** 2 * timing, math.sqrt(variance)
+
+
+# ------------------------------------------------------------------------------
+# Shaping by the loop
+# ------------------------------------------------------------------------------
+
+def shaped(loop, sources, offsets_hz=OFFSETS_HZ, temperature_c=27.0):
+    """Output phase noise S_phi (rad^2/Hz) of every source.
+
+    sources maps a name to (kind, density): 'input' is phase at the detector
+    input (rad^2/Hz), 'pump' a current into vctrl (A^2/Hz), 'oscillator' the
+    free-running output phase (rad^2/Hz). The filter resistor's thermal noise
+    is added as 'filter'.
+    """
+    offsets_hz = np.asarray(offsets_hz, dtype=float)
+    closed = loop.closed_loop(offsets_hz)
+    error = loop.error_transfer(offsets_hz)
+    result = {}
+    for name, (kind, density) in sources.items():
+        density = np.broadcast_to(np.asarray(density, dtype=float), offsets_hz.shape)
+        if np.any(density < 0) or not np.all(np.isfinite(density)):
+            raise ModelError(f"noise of {name} is negative or not finite")
+        if kind == "input":
+            result[name] = density * loop.division ** 2 * np.abs(closed) ** 2
+        elif kind == "pump":
+            result[name] = density / loop.detector_a_per_rad ** 2 * loop.division ** 2 * np.abs(closed) ** 2
+        elif kind == "oscillator":
+            result[name] = density * np.abs(error) ** 2
+        else:
+            raise ModelError(f"unknown noise kind {kind!r} for {name}")
+    s = 2j * math.pi * offsets_hz
+    thermal = 4 * BOLTZMANN * (temperature_c + 273.15) * loop.r_ohm
+    branch = loop.r_ohm + 1 / (s * loop.c1_f)
+    divider = 1 / (1 + s * loop.c2_f * branch)
+    result["filter"] = thermal * np.abs(divider * loop.vco_rad_per_s_v / s * error) ** 2
+    return result
+
+
+def ssb_dbc_hz(phase_density):
+    return 10 * np.log10(np.asarray(phase_density) / 2)
+
+
+def integrated_jitter_s(offsets_hz, phase_density, carrier_hz, band=JITTER_BAND_HZ, points=4001):
+    """RMS jitter of a one-sided phase noise density integrated over band."""
+    offsets_hz = np.asarray(offsets_hz, dtype=float)
+    phase_density = np.asarray(phase_density, dtype=float)
+    if offsets_hz.size < 2 or phase_density.shape != offsets_hz.shape:
+        raise ModelError("phase noise and offsets do not match")
+    if band[0] < offsets_hz[0] or band[1] > offsets_hz[-1]:
+        raise ModelError(f"the band {band} is not inside the offsets")
+    if np.any(phase_density < 0) or not np.all(np.isfinite(phase_density)):
+        raise ModelError("phase noise is negative or not finite")
+    grid = np.logspace(math.log10(band[0]), math.log10(band[1]), points)
+    values = np.exp(np.interp(np.log(grid), np.log(offsets_hz), np.log(np.maximum(phase_density, 1e-300))))
+    variance = np.trapezoid(values, grid)
+    return math.sqrt(variance) / (2 * math.pi * carrier_hz)

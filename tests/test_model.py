@@ -1,0 +1,192 @@
+# ==============================================================================
+# tests/test_model.py    loop, noise and spur model on known answers
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from ricq.model import linear, noise, spur
+from ricq.model.linear import ModelError
+
+# ------------------------------------------------------------------------------
+# Textbook second-order loop
+# ------------------------------------------------------------------------------
+
+# R and C1 alone, no delay: wn^2 = Kpd Kv / (N C1), 2 zeta wn = Kpd Kv R / N
+ICP, R, C1, KVCO, N, REFERENCE = 320e-6, 10e3, 56e-12, 160e6, 32, 200e6
+
+
+def textbook():
+    loop = linear.Loop(ICP, R, C1, 0.0, KVCO, N, REFERENCE)
+    gain = loop.detector_a_per_rad * loop.vco_rad_per_s_v / N
+    natural = math.sqrt(gain / C1)
+    damping = gain * R / (2 * natural)
+    return loop, natural, damping
+
+
+def test_second_order_bandwidth():
+    loop, natural, damping = textbook()
+    expected = linear.second_order_bandwidth(natural, damping)
+    assert linear.bandwidth_hz(loop) == pytest.approx(expected, rel=1e-4)
+
+
+def test_second_order_peaking():
+    loop, _, damping = textbook()
+    # peak of (1 + 4 z^2 x) / ((1 - x)^2 + 4 z^2 x), x = (w / wn)^2
+    x = (math.sqrt(1 + 8 * damping ** 2) - 1) / (4 * damping ** 2)
+    peak = (1 + 4 * damping ** 2 * x) / ((1 - x) ** 2 + 4 * damping ** 2 * x)
+    assert linear.peaking_db(loop) == pytest.approx(10 * math.log10(peak), abs=2e-3)
+
+
+def test_bandwidth_follows_the_pump_current():
+    full = linear.bandwidth_hz(linear.Loop(ICP, R, C1, 1.1e-12, KVCO, N, REFERENCE))
+    quarter = linear.bandwidth_hz(linear.Loop(ICP / 4, R, C1, 1.1e-12, KVCO, N, REFERENCE))
+    assert 2.5 < full / quarter < 5
+
+
+def test_nominal_loop_matches_the_plan():
+    loop = linear.Loop.sampled(ICP, R, C1, 1.1e-12, KVCO, N, REFERENCE)
+    found = linear.figures(loop)
+    assert 3.0 < found["bandwidth_mhz"] < 3.6
+    assert 0.5 < found["peaking_db"] < 0.9
+    assert 2.3 < found["crossover_mhz"] < 2.7
+    assert 70 < found["phase_margin_deg"] < 76
+
+
+def test_delay_lowers_phase_margin():
+    plain = linear.Loop(ICP, R, C1, 1.1e-12, KVCO, N, REFERENCE)
+    late = linear.Loop(ICP, R, C1, 1.1e-12, KVCO, N, REFERENCE, delay_s=20e-9)
+    frequency, margin = linear.crossover(plain)
+    assert linear.crossover(late)[1] == pytest.approx(margin - 360 * frequency * 20e-9, abs=0.5)
+
+
+def test_negative_gain_is_refused():
+    with pytest.raises(ModelError):
+        linear.Loop(-ICP, R, C1, 0.0, KVCO, N, REFERENCE)
+    with pytest.raises(ModelError):
+        linear.Loop(ICP, R, C1, 0.0, float("nan"), N, REFERENCE)
+
+
+# ------------------------------------------------------------------------------
+# Jitter
+# ------------------------------------------------------------------------------
+
+def test_white_phase_noise_jitter():
+    # -120 dBc/Hz from 10 kHz to 100 MHz: 2e-12 x (1e8 - 1e4) rad^2
+    offsets = np.logspace(3, 9, 301)
+    density = np.full_like(offsets, 2 * 10 ** (-120 / 10))
+    expected = math.sqrt(2e-12 * (1e8 - 1e4)) / (2 * math.pi * 6.4e9)
+    assert noise.integrated_jitter_s(offsets, density, 6.4e9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_jitter_of_a_falling_slope():
+    # S = a / f^2 integrates to a (1/f1 - 1/f2)
+    offsets = np.logspace(3, 9, 601)
+    density = 1e-2 / offsets ** 2
+    expected = math.sqrt(1e-2 * (1 / 1e4 - 1 / 1e8)) / (2 * math.pi * 6.4e9)
+    assert noise.integrated_jitter_s(offsets, density, 6.4e9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_jitter_needs_the_whole_band():
+    offsets = np.logspace(5, 9, 100)
+    with pytest.raises(ModelError):
+        noise.integrated_jitter_s(offsets, np.ones_like(offsets), 6.4e9)
+    with pytest.raises(ModelError):
+        noise.integrated_jitter_s(offsets, np.ones(5), 6.4e9)
+
+
+def test_figure_of_merit():
+    # -110 dBc/Hz at 1 MHz from 6.4 GHz on 10 mW
+    assert noise.figure_of_merit_db(-110, 1e6, 6.4e9, 10e-3) == pytest.approx(110 + 76.124 - 10, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Oscillator noise from the ISF
+# ------------------------------------------------------------------------------
+
+def test_constant_isf_and_white_current():
+    # L = Gamma^2 S / (2 w^2) for one core
+    phases = np.arange(12) / 12
+    gamma = np.full(12, 2e10)
+    frequencies = np.logspace(3, 10, 50)
+    density = np.full((12, 50), 1e-22)
+    found = noise.oscillator_phase_noise(phases, gamma, phases, frequencies, density, 6.4e9, cores=1,
+                                         offsets_hz=np.array([1e6]))
+    assert found[0] == pytest.approx(4e20 * 1e-22 / (2 * math.pi * 1e6) ** 2, rel=1e-9)
+
+
+def test_isf_is_weighted_by_the_noisy_part_of_the_cycle():
+    # the noise flows only where the ISF is zero, so nothing reaches the phase
+    phases = np.arange(12) / 12
+    gamma = 1e10 * np.sin(2 * math.pi * phases)
+    frequencies = np.logspace(3, 10, 50)
+    density = np.where(np.abs(np.sin(2 * math.pi * phases))[:, None] < 1e-9, 1e-20, 0.0) * np.ones((12, 50))
+    found = noise.oscillator_phase_noise(phases, gamma, phases, frequencies, density, 6.4e9, cores=1,
+                                         offsets_hz=np.array([1e6]))
+    assert found[0] < 1e-30
+
+
+def test_too_few_kicks_are_refused():
+    with pytest.raises(ModelError):
+        noise.fourier_fit(np.arange(5) / 5, np.ones(5))
+
+
+# ------------------------------------------------------------------------------
+# Shaping
+# ------------------------------------------------------------------------------
+
+def test_oscillator_noise_is_high_passed_and_input_noise_low_passed():
+    loop = linear.Loop.sampled(ICP, R, C1, 1.1e-12, KVCO, N, REFERENCE)
+    offsets = np.array([1e4, 1e8])
+    found = noise.shaped(loop, {"osc": ("oscillator", 1.0), "ref": ("input", 1.0)}, offsets)
+    assert found["osc"][0] < 1e-4 and found["osc"][1] == pytest.approx(1.0, rel=0.05)
+    assert found["ref"][0] == pytest.approx(N ** 2, rel=1e-3) and found["ref"][1] < 1.0
+
+
+def test_pump_noise_refers_through_the_detector_gain():
+    loop = linear.Loop.sampled(ICP, R, C1, 1.1e-12, KVCO, N, REFERENCE)
+    offsets = np.array([1e4])
+    found = noise.shaped(loop, {"pump": ("pump", 1e-24)}, offsets)
+    assert found["pump"][0] == pytest.approx(1e-24 / (ICP / (2 * math.pi)) ** 2 * N ** 2, rel=1e-3)
+
+
+def test_unknown_kind_is_refused():
+    loop = linear.Loop(ICP, R, C1, 1.1e-12, KVCO, N, REFERENCE)
+    with pytest.raises(ModelError):
+        noise.shaped(loop, {"x": ("voltage", 1.0)}, np.array([1e6]))
+
+
+def test_edge_noise_of_a_known_jitter():
+    # 1e-8 V^2 flat over 1 GHz at 1e10 V/s gives 1 ps rms per edge
+    frequencies = np.linspace(1.0, 1e9, 1001)
+    density = np.full_like(frequencies, 1e-8 / (1e9 - 1.0))
+    found, sigma = noise.edge_phase_noise(frequencies, density, 1e10, 200e6, np.array([1e6]))
+    assert sigma == pytest.approx(1e-12, rel=1e-6)
+    assert found[0] == pytest.approx((2 * math.pi * 200e6) ** 2 * 2e-24 / 200e6, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Reference spur
+# ------------------------------------------------------------------------------
+
+def test_spur_from_a_known_ripple():
+    # 1 mV at 200 MHz on 160 MHz/V: index 8e-4, sideband 4e-4
+    assert spur.spur_dbc(1e-3, 160e6, 200e6) == pytest.approx(20 * math.log10(4e-4), abs=1e-9)
+
+
+def test_fundamental_of_a_ripple_with_harmonics():
+    period = 5e-9
+    time = np.linspace(0, 3 * period, 30001)
+    value = 0.6 + 2e-3 * np.sin(2 * math.pi * time / period + 0.3) + 5e-3 * np.cos(4 * math.pi * time / period)
+    assert spur.harmonic_amplitude(time, value, period, period) == pytest.approx(2e-3, rel=1e-4)
+    assert spur.harmonic_amplitude(time, value, period, period, order=2) == pytest.approx(5e-3, rel=1e-4)
+
+
+def test_ripple_outside_the_samples_is_refused():
+    time = np.linspace(0, 5e-9, 100)
+    with pytest.raises(ModelError):
+        spur.harmonic_amplitude(time, np.zeros(100), 1e-9, 5e-9)
+    with pytest.raises(ModelError):
+        spur.spur_dbc(0.0, 160e6, 200e6)

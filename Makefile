@@ -62,3 +62,23 @@ $(addprefix bench-,$(BENCHES)): bench-%: setup
 	{ echo "# Written by 'make bench-$*' (benches/$*_bench.py at $(CORNER), schematic), exit status $$status"; \
 	  cat build/$*_bench.txt; } > doc/results/$*.txt; \
 	cat doc/results/$*.txt; exit $$status
+
+# ------------------------------------------------------------------------------
+# Phase-domain model bench, results recorded in doc/results
+# ------------------------------------------------------------------------------
+
+.PHONY: model model-corners
+
+model: setup
+	@mkdir -p doc/results build/model
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/model_bench.py --corner $(CORNER) \
+	    --plot doc/phase_noise_$(CORNER).png > build/model/$(CORNER).txt 2>&1; \
+	status=$$?; \
+	{ echo "# Written by 'make model CORNER=$(CORNER)' (benches/model_bench.py, schematic), exit status $$status"; \
+	  cat build/model/$(CORNER).txt; } > doc/results/model_$(CORNER).txt; \
+	cat doc/results/model_$(CORNER).txt; exit $$status
+
+model-corners:
+	@status=0; for corner in tt ss ff; do \
+	    $(MAKE) --no-print-directory model CORNER=$$corner || status=1; \
+	done; exit $$status

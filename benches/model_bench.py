@@ -1,0 +1,371 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# benches/model_bench.py    block measurements and the phase-domain model
+# ==============================================================================
+
+import argparse
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from ricq import blocks, measure  # noqa: E402
+from ricq.model import linear, noise, spur  # noqa: E402
+from ricq.model.linear import ModelError  # noqa: E402
+from ricq.model.parameters import LoopParameters, PlantParameters  # noqa: E402
+from ricq.spice import ROOT, Setup, SimulationError, corners  # noqa: E402
+
+NOMINAL_BUDGET = 320e-6 * 10e3 * 160e6
+COLD_START = ROOT / "benches" / "cold_start.py"
+COLD_START_GUARD = 1800
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description="ricq block measurements and phase-domain model at one corner")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR or build/model/CORNER)")
+    parser.add_argument("--plot", help="PNG of phase noise by source (default: phase_noise_CORNER.png in the folder)")
+    return parser.parse_args()
+
+
+class Ledger:
+    """CPU seconds of every simulation, by step."""
+
+    def __init__(self):
+        self.steps = {}
+
+    def add(self, step, seconds):
+        self.steps[step] = self.steps.get(step, 0.0) + seconds
+
+    def run(self, setup, deck, name, step):
+        log, seconds = setup.run(deck, name)
+        self.add(step, seconds)
+        blocks.check_simulation(log, name)
+        return log
+
+    @property
+    def total(self):
+        return sum(self.steps.values())
+
+
+def show(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+# ------------------------------------------------------------------------------
+# Oscillator
+# ------------------------------------------------------------------------------
+
+def band_table(setup, ledger, control, targets, temperature=None, label="", chosen_only=None):
+    """Bank fit at vmid, the search's bands measured across the window, and the full table."""
+    measured = {}
+    for band in blocks.BIT_BANDS:
+        frequency, _, seconds = blocks.oscillator_frequency(setup, band, control[1], temperature, label)
+        ledger.add(f"oscillator{label}", seconds)
+        measured[band, control[1]] = frequency
+    fitted, misfit = blocks.bank_fit({band: measured[band, control[1]] for band in blocks.BIT_BANDS})
+    chosen = [blocks.band_search(fitted, target) for target in targets]
+    for band in sorted(set(chosen if chosen_only is None else [chosen[chosen_only]])):
+        for vctrl in control:
+            if (band, vctrl) not in measured:
+                frequency, _, seconds = blocks.oscillator_frequency(setup, band, vctrl, temperature, label)
+                ledger.add(f"oscillator{label}", seconds)
+                measured[band, vctrl] = frequency
+    return blocks.full_table(fitted, measured, control), chosen, measured, misfit
+
+
+def isf_run(setup, ledger, band, vctrl, carrier):
+    period = 1.0 / carrier
+    kicks = blocks.kick_times(blocks.SETTLE + 0.2e-9, period)
+    stop = kicks[-1] + blocks.KICK_SPACING_CYCLES * period
+    name = "isf"
+    ledger.add("isf", blocks.run_started(setup, lambda start: blocks.oscillator_deck(
+        setup, band, vctrl, stop, name, kicks=blocks.kick_source(kicks), start=start), name))
+    wave = measure.load_wrdata(setup.folder / f"{name}.txt")
+    time = wave["time"]
+    differential = wave["v(ip)"] - wave["v(in)"]
+    if np.ptp(differential[time > blocks.SETTLE]) < 0.2:
+        raise blocks.BlockError("the oscillator has not started in the kick run")
+    crossings = measure.crossings(time, differential, 0.0)
+    phases, responses = blocks.kick_responses(crossings, kicks, blocks.KICK_CHARGE)
+    start = blocks.SETTLE - 0.5e-9
+    bias_phases, points = blocks.bias_points(wave, start)
+    power = -measure.average(time, wave["i(vcore)"], start, blocks.SETTLE) * setup.vdd
+    vmid = measure.average(time, wave["v(vmid)"], start, blocks.SETTLE)
+    return phases, responses, bias_phases, points, power, vmid
+
+
+def oscillator_noise(setup, ledger, band, vctrl, bias_points):
+    name = "tank_noise"
+    ledger.run(setup, blocks.noise_deck(setup, band, vctrl, bias_points, name), name, "noise")
+    spectra = [blocks.noise_spectrum(setup.folder / f"{name}_{number:02d}.txt") for number in range(len(bias_points))]
+    frequencies = spectra[0][0]
+    if not all(np.allclose(frequency, frequencies) for frequency, _ in spectra):
+        raise blocks.BlockError("the bias points' noise sweeps differ")
+    return frequencies, np.array([density for _, density in spectra])
+
+
+# ------------------------------------------------------------------------------
+# Plot
+# ------------------------------------------------------------------------------
+
+def plot(path, offsets, shaped_noise, corner, reference):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6.4, 4.4))
+    total = sum(shaped_noise.values())
+    for name, density in shaped_noise.items():
+        axis.semilogx(offsets, noise.ssb_dbc_hz(np.maximum(density, 1e-30)), linewidth=0.9, label=name)
+    axis.semilogx(offsets, noise.ssb_dbc_hz(total), color="black", linewidth=1.4, label="total")
+    axis.axvspan(*noise.JITTER_BAND_HZ, color="grey", alpha=0.08)
+    axis.set_ylim(-180, -60)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L (dBc/Hz)")
+    axis.set_title(f"ricq phase noise by source at {corner}, {reference / 1e6:.0f} MHz reference "
+                   "(model estimate, schematic)", fontsize=8)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Cold start and drift
+# ------------------------------------------------------------------------------
+
+def cold_start(parameters_path):
+    """Run the sequencer's own cold-start bench on the parameters; returns its figures and CPU s."""
+    if not COLD_START.is_file():
+        raise SimulationError(f"{COLD_START.relative_to(ROOT)} is missing, so cold start and drift are not run")
+    before = os.times()
+    result = subprocess.run([sys.executable, str(COLD_START), str(parameters_path)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=COLD_START_GUARD)
+    after = os.times()
+    seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    (parameters_path.parent / "cold_start.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"cold_start.py exited {result.returncode}, see cold_start.log")
+    return blocks.printed_figures(result.stdout), seconds
+
+
+def other_temperature(temperature):
+    """The far end of the specification's -40 to 125 C range."""
+    return 125.0 if temperature < 42.5 else -40.0
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def measure_blocks(setup, ledger):
+    vdd = setup.vdd
+    low, high = blocks.WINDOW_MARGIN, vdd - blocks.WINDOW_MARGIN
+    targets = [reference * blocks.DIVISION for reference in blocks.REFERENCES_HZ]
+    found = {}
+
+    # filter and pump sweeps, which also give vmid
+    ledger.run(setup, blocks.filter_deck(setup), "filter", "filter")
+    found["filter"] = blocks.filter_values(measure.load_wrdata(setup.folder / "filter.txt"))
+    ledger.run(setup, blocks.pump_static_deck(setup, low, high), "pump_static", "pump")
+    ledger.run(setup, blocks.bias_op_deck(setup), "bias_op", "pump")
+    vmid = blocks.bias_vmid(setup.folder / "bias_op.txt")
+    control = (low, round(vmid, 4), high)
+    found["control"] = control
+
+    # band table and lock points at the corner
+    table, chosen, measured, misfit = band_table(setup, ledger, control, targets)
+    found.update(table=table, chosen=chosen, misfit=misfit)
+    locks = []
+    for band, target in zip(chosen, targets):
+        vctrl, gain = blocks.lock_point(control, [measured[band, point] for point in control], target)
+        locks.append({"band": band, "vctrl": vctrl, "kvco": gain})
+    found["locks"] = locks
+
+    # the same at the other end of the temperature range, for the drift case
+    temperature = float(os.environ.get("SIGNOFF_TEMP", corners()[setup.corner]["temp"]))
+    found["temperature_hot"] = other_temperature(temperature)
+    hot, _, _, hot_misfit = band_table(setup, ledger, control, targets, found["temperature_hot"], "_hot",
+                                       chosen_only=1)
+    found.update(table_hot=hot, misfit_hot=hot_misfit)
+
+    # pump currents at each lock point, detector charge and ripple at the nominal one
+    found["pump"] = [blocks.pump_currents(setup.folder, lock["vctrl"]) for lock in locks]
+    nominal = locks[1]
+    deck, rises = blocks.detector_deck(setup, nominal["vctrl"], "detector")
+    ledger.run(setup, deck, "detector", "detector")
+    found["detector"] = blocks.detector_figures(measure.load_wrdata(setup.folder / "detector.txt"), rises, vdd)
+
+    # divider delay and its converter's edge
+    ledger.run(setup, blocks.divider_deck(setup, targets[1], "divider"), "divider", "divider")
+    found["divider"], found["converter_slew"] = blocks.divider_delays(
+        measure.load_wrdata(setup.folder / "divider.txt"), vdd, targets[1])
+
+    # oscillator sensitivity and noise at the nominal lock point
+    phases, responses, bias_phases, points, power, _ = isf_run(setup, ledger, nominal["band"], nominal["vctrl"],
+                                                               targets[1])
+    found.update(isf_phases=phases, isf=responses, bias_phases=bias_phases, core_power=power)
+    found["tank_noise"] = oscillator_noise(setup, ledger, nominal["band"], nominal["vctrl"], points)
+
+    # pump, reference buffer and converter noise
+    ledger.run(setup, blocks.pump_noise_deck(setup, nominal["vctrl"], "pump_noise"), "pump_noise", "noise")
+    found["pump_noise"] = blocks.noise_spectrum(setup.folder / "pump_noise.txt")
+    ledger.run(setup, blocks.refbuf_sweep_deck(setup), "refbuf_sweep", "noise")
+    trip = blocks.trip_point(measure.load_wrdata(setup.folder / "refbuf_sweep.txt"), vdd / 2)
+    ledger.run(setup, blocks.refbuf_noise_deck(setup, trip, "refbuf_noise"), "refbuf_noise", "noise")
+    found["refbuf_noise"] = blocks.noise_spectrum(setup.folder / "refbuf_noise.txt")
+    ledger.run(setup, blocks.converter_noise_deck(setup, "converter_noise"), "converter_noise", "noise")
+    found["converter_noise"] = blocks.noise_spectrum(setup.folder / "converter_noise.txt")
+    return found
+
+
+def print_blocks(found):
+    filter_values = found["filter"]
+    show("filter_r_kohm", filter_values["r_ohm"] / 1e3)
+    show("filter_c1_pf", filter_values["c1_f"] * 1e12)
+    show("filter_c2_pf", filter_values["c2_f"] * 1e12)
+    show("vmid_v", found["control"][1])
+    show("bank_fit_misfit_pct", 100 * found["misfit"])
+    show("bank_fit_misfit_hot_pct", 100 * found["misfit_hot"])
+    for reference, lock, (up, dn) in zip(blocks.REFERENCES_HZ, found["locks"], found["pump"]):
+        label = f"[{reference / 1e6:.0f}]"
+        print(f"reference {reference / 1e6:.0f} MHz: band {lock['band']} from the search at vmid")
+        show(f"lock_band{label}", lock["band"])
+        show(f"lock_vctrl_v{label}", lock["vctrl"])
+        show(f"kvco_mhz_per_v{label}", lock["kvco"] / 1e6)
+        show(f"icp_up_ua{label}", up * 1e6)
+        show(f"icp_dn_ua{label}", dn * 1e6)
+    detector = found["detector"]
+    show("pump_charge_fc_per_ps", detector["charge_a"] * 1e3)
+    show("lock_offset_ps", detector["balance_s"] * 1e12)
+    show("overlap_ps", detector["overlap_s"] * 1e12)
+    show("ripple_pp_mv", np.ptp(detector["ripple_v"]) * 1e3)
+    for name, delay in found["divider"].items():
+        show(f"delay_{name}_ps", delay * 1e12)
+    show("divider_delay_ps", sum(found["divider"].values()) * 1e12)
+    show("qvco_power_mw", found["core_power"] * 1e3)
+    show("isf_rms_rad_per_pc", math.sqrt(np.mean(found["isf"] ** 2)) * 1e-12)
+
+
+def model_figures(found, corner, temperature, plot_path):
+    filter_values = found["filter"]
+    detector = found["detector"]
+    reference_up, reference_dn = found["pump"][1]
+    divider_delay = sum(found["divider"].values())
+    frequencies, density = found["tank_noise"]
+    offsets = noise.OFFSETS_HZ
+    carrier = blocks.REFERENCES_HZ[1] * blocks.DIVISION
+    oscillator = noise.oscillator_phase_noise(found["isf_phases"], found["isf"], found["bias_phases"],
+                                              frequencies, density, carrier, offsets_hz=offsets)
+    pump_frequency, pump_density = found["pump_noise"]
+    duty = detector["overlap_s"] / blocks.PERIOD
+    pump_current = np.exp(np.interp(np.log(offsets), np.log(pump_frequency), np.log(pump_density))) * duty
+
+    results = []
+    for reference, lock, (up, dn) in zip(blocks.REFERENCES_HZ, found["locks"], found["pump"]):
+        label = f"[{reference / 1e6:.0f}]"
+        # the detector's charge per second of offset, scaled to the pump current at this lock point
+        icp = detector["charge_a"] * (up + dn) / (reference_up + reference_dn)
+        loop = linear.Loop.sampled(icp, filter_values["r_ohm"], filter_values["c1_f"], filter_values["c2_f"],
+                                   lock["kvco"], blocks.DIVISION, reference, divider_delay)
+        figures = linear.figures(loop)
+        refbuf, refbuf_jitter = noise.edge_phase_noise(*found["refbuf_noise"], detector["ref_slew_v_per_s"],
+                                                       reference, offsets)
+        converter, converter_jitter = noise.edge_phase_noise(*found["converter_noise"], found["converter_slew"],
+                                                             reference, offsets)
+        sources = {"oscillator": ("oscillator", oscillator), "pump": ("pump", pump_current),
+                   "reference buffer": ("input", refbuf), "divider": ("input", converter)}
+        shaped_noise = noise.shaped(loop, sources, offsets, temperature)
+        total = sum(shaped_noise.values())
+        jitter = noise.integrated_jitter_s(offsets, total, reference * blocks.DIVISION)
+        ripple = spur.harmonic_amplitude(detector["ripple_time"], detector["ripple_v"], 0.0, blocks.PERIOD)
+        ref_spur = spur.spur_dbc(ripple, lock["kvco"], reference)
+        budget = (up + dn) / 2 * filter_values["r_ohm"] * lock["kvco"] / NOMINAL_BUDGET
+        print(f"reference {reference / 1e6:.0f} MHz: model of the loop at band {lock['band']}, "
+              f"vctrl {lock['vctrl']:.3f} V")
+        show(f"loop_budget{label}", budget)
+        show(f"crossover_mhz{label}", figures["crossover_mhz"])
+        show(f"phase_margin_deg{label}", figures["phase_margin_deg"])
+        show("bandwidth_mhz", figures["bandwidth_mhz"])
+        show("peaking_db", figures["peaking_db"])
+        print("jitter_estimate_ps is a model estimate: device noise from .noise, shaped by the loop; "
+              "ngspice transients carry no device noise")
+        show("jitter_estimate_ps", jitter * 1e12)
+        show("ref_spur_dbc", ref_spur)
+        show(f"ripple_fundamental_uv{label}", ripple * 1e6)
+        show(f"refbuf_edge_jitter_fs{label}", refbuf_jitter * 1e15)
+        show(f"converter_edge_jitter_fs{label}", converter_jitter * 1e15)
+        for name, density_out in shaped_noise.items():
+            show(f"jitter_{name.replace(' ', '_')}_ps{label}", noise.integrated_jitter_s(
+                offsets, density_out, reference * blocks.DIVISION) * 1e12)
+        results.append(shaped_noise)
+
+    at_1mhz = float(noise.ssb_dbc_hz(np.interp(1e6, offsets, oscillator)))
+    show("qvco_phase_noise_1mhz_dbc_hz", at_1mhz)
+    show("qvco_fom_db", noise.figure_of_merit_db(at_1mhz, 1e6, carrier, found["core_power"]))
+    plot(plot_path, offsets, results[1], corner, blocks.REFERENCES_HZ[1])
+
+
+def plant_parameters(found):
+    filter_values = found["filter"]
+    detector = found["detector"]
+    lock = found["locks"][1]
+    up, dn = found["pump"][1]
+    loop = LoopParameters(
+        reference_hz=blocks.REFERENCES_HZ[1], division=blocks.DIVISION, icp_up_a=up, icp_dn_a=dn,
+        r_ohm=filter_values["r_ohm"], c1_f=filter_values["c1_f"], c2_f=filter_values["c2_f"],
+        kvco_hz_per_v=lock["kvco"], vctrl_lock_v=lock["vctrl"], reset_delay_s=detector["overlap_s"],
+        pfd_gain=detector["charge_a"] / ((up + dn) / 2), divider_delay_s=sum(found["divider"].values()),
+        lock_offset_s=detector["balance_s"])
+    return PlantParameters(loop=loop, band_vctrl_v=list(found["control"]), band_hz=found["table"],
+                           band_hz_hot=found["table_hot"], vmid_v=found["control"][1])
+
+
+def main():
+    options = arguments()
+    folder = options.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / options.corner
+    setup = Setup(folder, options.corner)
+    ledger = Ledger()
+    temperature = float(os.environ.get("SIGNOFF_TEMP", corners()[setup.corner]["temp"]))
+    plot_path = options.plot or setup.folder / f"phase_noise_{setup.corner}.png"
+    print(f"model bench at {setup.corner} ({temperature:g} C, {setup.vdd:g} V), schematic blocks")
+
+    try:
+        found = measure_blocks(setup, ledger)
+        print_blocks(found)
+        model_figures(found, setup.corner, temperature, plot_path)
+        parameters = plant_parameters(found)
+        parameters_path = setup.folder / "PARAMS.json"
+        parameters.to_json(parameters_path)
+        print(f"plant parameters written to {parameters_path}; band_hz_hot is at {found['temperature_hot']:g} C")
+    except (SimulationError, measure.MeasureError, ModelError) as error:
+        for step, seconds in ledger.steps.items():
+            show(f"cpu_{step}_s", seconds)
+        sys.exit(f"model_bench: {error}")
+
+    for step, seconds in ledger.steps.items():
+        show(f"cpu_{step}_s", seconds)
+    show("cpu_simulation_s", ledger.total)
+    sys.stdout.flush()
+
+    try:
+        figures, seconds = cold_start(parameters_path)
+    except (SimulationError, measure.MeasureError, subprocess.TimeoutExpired) as error:
+        sys.exit(f"model_bench: {error}")
+    print("cold start and drift from benches/cold_start.py, the sequencer RTL around ricq.model.plant")
+    for name, value in figures.items():
+        show(name, value)
+    show("cpu_cold_start_s", seconds)
+    show("cpu_total_s", ledger.total + seconds)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,227 @@
+# ==============================================================================
+# tests/test_blocks.py    block measurements on known signals
+# ==============================================================================
+
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from ricq import blocks
+from ricq.blocks import BlockError
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+# ------------------------------------------------------------------------------
+# Band table
+# ------------------------------------------------------------------------------
+
+def bank(band, base=2.4e-20, bits=(1.0e-22, 2.1e-22, 3.9e-22, 8.2e-22), shift=0.0):
+    return (base + shift + sum(step for bit, step in enumerate(bits) if band >> bit & 1)) ** -0.5
+
+
+def test_bank_fit_recovers_every_band():
+    measured = {band: bank(band) for band in blocks.BIT_BANDS}
+    fitted, misfit = blocks.bank_fit(measured)
+    assert misfit < 1e-12
+    assert fitted == pytest.approx([bank(band) for band in range(16)], rel=1e-12)
+
+
+def test_bank_fit_needs_every_bit():
+    with pytest.raises(BlockError):
+        blocks.bank_fit({band: bank(band) for band in (0, 1, 2, 3, 5, 6)})
+    with pytest.raises(BlockError):
+        blocks.bank_fit({band: bank(band) for band in (0, 1, 2, 4, 8)})
+
+
+def test_band_search_picks_the_nearer_code():
+    # frequency falls with the bank capacitance, so rising bits lower it; use a rising table
+    middle = [6.0e9 + 51e6 * band for band in range(16)]
+    assert blocks.band_search(middle, 6.4e9) == 8
+    assert blocks.band_search(middle, 6.37e9) == 7
+    assert blocks.band_search(middle, 6.39e9) == 8
+    assert blocks.band_search(middle, 5.5e9) == 0
+    assert blocks.band_search(middle, 7.5e9) == 15
+
+
+def test_lock_point_of_a_straight_band():
+    control = (0.3, 0.6, 0.9)
+    frequencies = [6.35e9 + 160e6 * (vctrl - 0.3) for vctrl in control]
+    vctrl, gain = blocks.lock_point(control, frequencies, 6.4e9)
+    assert vctrl == pytest.approx(0.3 + 0.05e9 / 160e6, abs=1e-9)
+    assert gain == pytest.approx(160e6, rel=1e-9)
+
+
+def test_lock_point_reads_the_gain_where_it_locks():
+    control = (0.3, 0.6, 0.9)
+    curve = np.polynomial.Polynomial([6.2e9, 300e6, -100e6])
+    vctrl, gain = blocks.lock_point(control, curve(np.array(control)), curve(0.5))
+    assert vctrl == pytest.approx(0.5, abs=1e-9)
+    assert gain == pytest.approx(300e6 - 2 * 100e6 * 0.5, rel=1e-9)
+
+
+def test_lock_point_outside_the_band_fails():
+    with pytest.raises(BlockError):
+        blocks.lock_point((0.3, 0.6, 0.9), (6.30e9, 6.35e9, 6.40e9), 6.45e9)
+    with pytest.raises(BlockError):
+        blocks.lock_point((0.3, 0.6, 0.9), (6.40e9, 6.35e9, 6.30e9), 6.35e9)
+
+
+def test_full_table_keeps_measured_points_and_shifts_the_rest():
+    control = (0.3, 0.6, 0.9)
+    shifts = (4e-23, 0.0, -3e-23)
+    measured = {(band, vctrl): bank(band, shift=shift) for band in (5, 8) for vctrl, shift in zip(control, shifts)}
+    fitted = [bank(band) for band in range(16)]
+    table = blocks.full_table(fitted, measured, control)
+    assert table[8] == pytest.approx([measured[8, vctrl] for vctrl in control], rel=1e-12)
+    assert table[12] == pytest.approx([bank(12, shift=shift) for shift in shifts], rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Impulse sensitivity
+# ------------------------------------------------------------------------------
+
+def kicked_crossings(shifts, period=156.25e-12, spacing=8, start=2.7e-9, count=20):
+    """Rising crossings of an oscillator that each kick advances by its phase shift."""
+    kicks = blocks.kick_times(start, period, count, spacing)
+    stop = kicks[-1] + spacing * period
+    crossings, phase = [], 0.0
+    time = 2.0e-9
+    for number in range(int((stop - time) / period) + 2):
+        moment = time + number * period
+        passed = sum(1 for kick in kicks if kick < moment)
+        advance = sum(shifts[k] for k in range(passed))
+        crossings.append(moment - advance / (2 * math.pi) * period)
+    return np.array(crossings), kicks
+
+
+def test_kick_responses_recover_known_shifts():
+    shifts = [0.01 * math.sin(2 * math.pi * k / 20) for k in range(20)]
+    crossings, kicks = kicked_crossings(shifts)
+    phases, responses = blocks.kick_responses(crossings, kicks, 10e-15)
+    assert responses * 10e-15 == pytest.approx(shifts, abs=1e-9)
+    # each kick's phase counts from the last rising crossing before it
+    expected = [(kick - crossings[crossings < kick][-1]) / 156.25e-12 for kick in kicks]
+    assert phases == pytest.approx(expected, abs=1e-6)
+
+
+def test_kick_responses_see_the_sign():
+    crossings, kicks = kicked_crossings([-0.02] * 20)
+    _, responses = blocks.kick_responses(crossings, kicks, 10e-15)
+    assert np.all(responses < 0)
+    assert responses * 10e-15 == pytest.approx([-0.02] * 20, abs=1e-9)
+
+
+def test_kick_responses_need_crossings():
+    crossings, kicks = kicked_crossings([0.0] * 20)
+    with pytest.raises(BlockError):
+        blocks.kick_responses(crossings[:40], kicks, 10e-15)
+
+
+def test_bias_points_start_at_a_rising_crossing():
+    time = np.linspace(0, 1e-9, 20001)
+    angle = 2 * math.pi * 6.4e9 * time
+    wave = {"time": time, "v(ip)": 0.6 + 0.5 * np.sin(angle), "v(in)": 0.6 - 0.5 * np.sin(angle),
+            "v(qp)": 0.6 - 0.5 * np.cos(angle), "v(qn)": 0.6 + 0.5 * np.cos(angle)}
+    for node in blocks.HELD:
+        wave[f"v({node})"] = np.full_like(time, 0.05)
+    phases, points = blocks.bias_points(wave, 0.1e-9, count=4)
+    assert phases == pytest.approx([0, 0.25, 0.5, 0.75])
+    assert [point["ip"] for point in points] == pytest.approx([0.6, 1.1, 0.6, 0.1], abs=1e-4)
+    assert [point["qp"] for point in points] == pytest.approx([0.1, 0.6, 1.1, 0.6], abs=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Divider and buffer
+# ------------------------------------------------------------------------------
+
+def test_stage_delay_from_the_triggering_edge():
+    time = np.linspace(0, 4e-9, 400001)
+    clock = np.sin(2 * math.pi * 6.4e9 * time)
+    # output toggles 40 ps after each falling clock crossing
+    falls = np.arange(1, 30) / 6.4e9 - 0.5 / 6.4e9
+    output = np.sin(math.pi * 6.4e9 * (time - 40e-12 - falls[0]))
+    delay = blocks.stage_delay(time, clock, 0.0, output, 0.0, "fall", 1e-9, 1 / 6.4e9)
+    assert delay == pytest.approx(40e-12, abs=0.5e-12)
+
+
+def test_follow_stage_delay():
+    time = np.linspace(0, 10e-9, 200001)
+    clock = np.sin(2 * math.pi * 0.8e9 * time)
+    output = np.sin(2 * math.pi * 0.8e9 * (time - 55e-12))
+    assert blocks.stage_delay(time, clock, 0.0, output, 0.0, "follow", 2e-9, 1.25e-9) == pytest.approx(55e-12,
+                                                                                                       abs=0.2e-12)
+
+
+def test_trip_point_of_an_inverting_buffer():
+    scale = np.linspace(0.3, 0.9, 601)
+    wave = {"v-sweep": scale, "v(ref)": 1.2 / (1 + np.exp((scale - 0.57) / 0.01))}
+    assert blocks.trip_point(wave, 0.6) == pytest.approx(0.57, abs=1e-4)
+    wave["v(ref)"] = np.full_like(scale, 1.2)
+    with pytest.raises(BlockError):
+        blocks.trip_point(wave, 0.6)
+
+
+# ------------------------------------------------------------------------------
+# Pump and filter
+# ------------------------------------------------------------------------------
+
+def write_sweep(folder, name, values, scale):
+    lines = [" v-sweep i(vhold)"] + [f" {point:.6e} {value:.6e}" for point, value in zip(scale, values)]
+    (folder / f"pump_{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_pump_currents_in_both_orders(tmp_path):
+    scale = np.linspace(0.3, 0.9, 61)
+    write_sweep(tmp_path, "idle", np.full_like(scale, 1e-9), scale)
+    write_sweep(tmp_path, "up", 1e-9 + 330e-6 - 20e-6 * scale, scale)
+    write_sweep(tmp_path, "dn", 1e-9 - 300e-6 - 40e-6 * scale, scale)
+    up, dn = blocks.pump_currents(tmp_path, 0.5)
+    assert up == pytest.approx(320e-6, rel=1e-6)
+    assert dn == pytest.approx(320e-6, rel=1e-6)
+    up, dn = blocks.pump_currents(tmp_path, 0.8)
+    assert up == pytest.approx(314e-6, rel=1e-6) and dn == pytest.approx(332e-6, rel=1e-6)
+
+
+def test_pump_currents_with_a_swapped_sense_fail(tmp_path):
+    scale = np.linspace(0.3, 0.9, 61)
+    write_sweep(tmp_path, "idle", np.zeros_like(scale), scale)
+    write_sweep(tmp_path, "up", np.full_like(scale, -320e-6), scale)
+    write_sweep(tmp_path, "dn", np.full_like(scale, 320e-6), scale)
+    with pytest.raises(BlockError):
+        blocks.pump_currents(tmp_path, 0.5)
+    with pytest.raises(BlockError):
+        blocks.pump_currents(tmp_path, 1.0)
+
+
+def test_filter_values_from_an_admittance():
+    frequency = np.logspace(3, 9, 61)
+    omega = 2 * math.pi * frequency
+    admittance = 1j * omega * 1.1e-12 + 1 / (10e3 + 1 / (1j * omega * 56e-12))
+    wave = {"frequency": frequency, "real(i(vac))": -admittance.real, "imag(i(vac))": -admittance.imag}
+    found = blocks.filter_values(wave)
+    assert found["r_ohm"] == pytest.approx(10e3, rel=1e-4)
+    assert found["c1_f"] == pytest.approx(56e-12, rel=1e-4)
+    assert found["c2_f"] == pytest.approx(1.1e-12, rel=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Cold start output
+# ------------------------------------------------------------------------------
+
+def test_cold_start_figures():
+    found = blocks.printed_figures((CASES / "cold_start_good.txt").read_text())
+    assert found == {"cold_start_us": 15.82, "drift_margin_run_v": 0.112, "drift_margin_hold_v": 0.0468}
+
+
+@pytest.mark.parametrize("case", ["cold_start_missing.txt", "cold_start_garbled.txt", "cold_start_repeat.txt"])
+def test_cold_start_bad_output_fails(case):
+    with pytest.raises(BlockError):
+        blocks.printed_figures((CASES / case).read_text())
+
+
+def test_cold_start_empty_output_fails():
+    with pytest.raises(BlockError):
+        blocks.printed_figures("")

@@ -221,9 +221,9 @@ def measure_blocks(setup, ledger):
     ledger.run(setup, blocks.refbuf_sweep_deck(setup), "refbuf_sweep", "noise")
     trip = blocks.trip_point(measure.load_wrdata(setup.folder / "refbuf_sweep.txt"), vdd / 2)
     ledger.run(setup, blocks.refbuf_noise_deck(setup, trip, "refbuf_noise"), "refbuf_noise", "noise")
-    found["refbuf_noise"] = blocks.noise_spectrum(setup.folder / "refbuf_noise.txt")
+    found["refbuf_noise"] = blocks.edge_spectra(setup.folder / "refbuf_noise.txt")
     ledger.run(setup, blocks.converter_noise_deck(setup, "converter_noise"), "converter_noise", "noise")
-    found["converter_noise"] = blocks.noise_spectrum(setup.folder / "converter_noise.txt")
+    found["converter_noise"] = blocks.edge_spectra(setup.folder / "converter_noise.txt")
     return found
 
 
@@ -247,7 +247,8 @@ def print_blocks(found):
     show("pump_charge_fc_per_ps", detector["charge_a"] * 1e3)
     show("lock_offset_ps", detector["balance_s"] * 1e12)
     show("overlap_ps", detector["overlap_s"] * 1e12)
-    show("ripple_pp_mv", np.ptp(detector["ripple_v"]) * 1e3)
+    show("lock_current_fundamental_ua",
+         spur.harmonic_amplitude(detector["lock_time"], detector["lock_current_a"], 0.0, blocks.PERIOD) * 1e6)
     for name, delay in found["divider"].items():
         show(f"delay_{name}_ps", delay * 1e12)
     show("divider_delay_ps", sum(found["divider"].values()) * 1e12)
@@ -277,16 +278,17 @@ def model_figures(found, corner, temperature, plot_path):
         loop = linear.Loop.sampled(icp, filter_values["r_ohm"], filter_values["c1_f"], filter_values["c2_f"],
                                    lock["kvco"], blocks.DIVISION, reference, divider_delay)
         figures = linear.figures(loop)
-        refbuf, refbuf_jitter = noise.edge_phase_noise(*found["refbuf_noise"], detector["ref_slew_v_per_s"],
-                                                       reference, offsets)
+        refbuf, refbuf_jitter = noise.edge_phase_noise(*found["refbuf_noise"], detector["ref_in_slew_v_per_s"],
+                                                       reference, reference, offsets)
         converter, converter_jitter = noise.edge_phase_noise(*found["converter_noise"], found["converter_slew"],
-                                                             reference, offsets)
+                                                             reference, 4 * reference, offsets)
         sources = {"oscillator": ("oscillator", oscillator), "pump": ("pump", pump_current),
                    "reference buffer": ("input", refbuf), "divider": ("input", converter)}
         shaped_noise = noise.shaped(loop, sources, offsets, temperature)
         total = sum(shaped_noise.values())
         jitter = noise.integrated_jitter_s(offsets, total, reference * blocks.DIVISION)
-        ripple = spur.harmonic_amplitude(detector["ripple_time"], detector["ripple_v"], 0.0, blocks.PERIOD)
+        current = spur.harmonic_amplitude(detector["lock_time"], detector["lock_current_a"], 0.0, blocks.PERIOD)
+        ripple = current * abs(loop.filter_impedance(2j * math.pi * reference))
         ref_spur = spur.spur_dbc(ripple, lock["kvco"], reference)
         budget = (up + dn) / 2 * filter_values["r_ohm"] * lock["kvco"] / NOMINAL_BUDGET
         print(f"reference {reference / 1e6:.0f} MHz: model of the loop at band {lock['band']}, "

@@ -338,6 +338,18 @@ def noise_spectrum(path):
     return frequency, density ** 2
 
 
+def edge_spectra(path):
+    """Frequency, input-referred density and gain squared of a block's noise run."""
+    wave = measure.load_wrdata(path)
+    names = list(wave)
+    if len(names) != 3:
+        raise BlockError(f"{path}: {len(names)} columns, frequency, output and input noise expected")
+    frequency, output, referred = (wave[name] for name in names)
+    if np.any(frequency <= 0) or np.any(output <= 0) or np.any(referred <= 0):
+        raise BlockError(f"{path}: frequencies or densities are not positive")
+    return frequency, referred ** 2, (output / referred) ** 2
+
+
 # ------------------------------------------------------------------------------
 # Pump and filter
 # ------------------------------------------------------------------------------
@@ -516,15 +528,17 @@ vsense pump_out vctrl 0
 xlf vctrl 0 ricq_lf
 .ic v(fb)=0 v(vctrl)={vctrl:.6f} v(xlf.zero)={vctrl:.6f}
 """
-    return deck + transient("1p", stop, "2p", ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "i(vsense)"],
+    return deck + transient("1p", stop, "1p", ["v(ref_in)", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "i(vsense)"],
                             name), rises
 
 
 def detector_figures(wave, rises, vdd):
-    """Charge per second of offset, balance offset, ripple at the balance and pulse widths.
+    """Charge per second of offset, balance offset, pump current at the balance and pulse widths.
 
-    The vctrl waveforms of the last cycle at each offset are interpolated to
-    the offset where no net charge flows, which is the cycle at lock.
+    The pump current of the last cycle at each offset is interpolated to the
+    offset where no net charge flows, which is the cycle at lock. The current
+    is taken rather than vctrl, which still carries the filter's memory of
+    the earlier offsets.
     """
     time = wave["time"]
     level = vdd / 2
@@ -549,21 +563,20 @@ def detector_figures(wave, rises, vdd):
         raise BlockError(f"the net charge falls as fb comes later ({slope * 1e6:.1f} uA)")
     balance = offsets[0] - charges[0] / slope
     share = (balance - offsets[0]) / (offsets[1] - offsets[0])
-    grid = np.linspace(0.0, PERIOD, 2001)
-    shapes = [np.interp(start + grid, time, wave["v(vctrl)"]) - np.interp(start, time, wave["v(vctrl)"])
-              for start in starts]
-    ripple = shapes[0] + share * (shapes[1] - shapes[0])
+    grid = np.linspace(0.0, PERIOD, 20001)
+    shapes = [np.interp(start + grid, time, wave["i(vsense)"]) for start in starts]
+    current = shapes[0] + share * (shapes[1] - shapes[0])
     lead = rises[LEAD_CYCLES - 1]
     up = pfd_measure.pulse_width(time, wave["v(up)"], level, lead - 0.5e-9, lead + 1e-9)
     dn = pfd_measure.pulse_width(time, wave["v(dn)"], level, lead - 0.5e-9, lead + 1e-9)
-    edges = pfd_measure.transitions(time, wave["v(ref)"], 0.4 * vdd, 0.6 * vdd, rises[1], rises[-2])
+    edges = pfd_measure.transitions(time, wave["v(ref_in)"], 0.4 * vdd, 0.6 * vdd, rises[1], rises[-2])
     return {
         "charge_a": float(slope),
         "balance_s": float(balance),
-        "ripple_time": grid,
-        "ripple_v": ripple,
+        "lock_time": grid,
+        "lock_current_a": current,
         "overlap_s": float((up + dn) / 2),
-        "ref_slew_v_per_s": float(0.2 * vdd / np.median(edges["rise"])),
+        "ref_in_slew_v_per_s": float(0.2 * vdd / np.median(edges["rise"])),
     }
 
 
@@ -648,9 +661,13 @@ def divider_delays(wave, vdd, frequency):
               for first, second in zip(edges[:-1], edges[1:])]
     if not counts or any(count != DIVISION for count in counts):
         raise BlockError(f"the divider counts {counts} input cycles per fb cycle, not {DIVISION}")
-    transition = pfd_measure.transitions(time, wave["v(xdivider.ck800)"], 0.4 * vdd, 0.6 * vdd,
-                                         DIVIDER_SETTLE, DIVIDER_STOP)
-    return delays, float(0.2 * vdd / np.median(transition["rise"]))
+    # the converter amplifies in_n alone, which swings half the differential
+    single = (wave["v(xdivider.d3_n)"] - wave["v(xdivider.d3_p)"]) / 2
+    crossing = measure.window(measure.crossings(time, single, 0.0), DIVIDER_SETTLE, DIVIDER_STOP)
+    if len(crossing) == 0:
+        raise BlockError("no converter input edge after the divider settles")
+    slope = np.gradient(single, time)
+    return delays, float(np.median(np.interp(crossing, time, slope)))
 
 
 # ------------------------------------------------------------------------------
@@ -694,7 +711,7 @@ xpfd vdd 0 ref fb up up_b dn dn_b ricq_pfd
 set wr_singlescale
 set wr_vecnames
 noise v(ref) vin {NOISE_SWEEP}
-wrdata {name}.txt noise1.onoise_spectrum
+wrdata {name}.txt noise1.onoise_spectrum noise1.inoise_spectrum
 .endc
 .end
 """
@@ -715,7 +732,7 @@ xtspc vdd 0 ck800 ck400 ricq_div2_tspc
 set wr_singlescale
 set wr_vecnames
 noise v(ck800) vin {NOISE_SWEEP}
-wrdata {name}.txt noise1.onoise_spectrum
+wrdata {name}.txt noise1.onoise_spectrum noise1.inoise_spectrum
 .endc
 .end
 """

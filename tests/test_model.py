@@ -159,12 +159,40 @@ def test_unknown_kind_is_refused():
 
 
 def test_edge_noise_of_a_known_jitter():
-    # 1e-8 V^2 flat over 1 GHz at 1e10 V/s gives 1 ps rms per edge
-    frequencies = np.linspace(1.0, 1e9, 1001)
-    density = np.full_like(frequencies, 1e-8 / (1e9 - 1.0))
-    found, sigma = noise.edge_phase_noise(frequencies, density, 1e10, 200e6, np.array([1e6]))
-    assert sigma == pytest.approx(1e-12, rel=1e-6)
-    assert found[0] == pytest.approx((2 * math.pi * 200e6) ** 2 * 2e-24 / 200e6, rel=1e-6)
+    # 1e-8 V^2 flat from 100 MHz to 1.1 GHz at the input, 1e10 V/s: 1 ps rms per edge, folded white
+    frequencies = np.linspace(1e6, 2e9, 2000)
+    density = np.where(frequencies >= 100e6, 1e-8 / 1e9, 0.0)
+    gain = np.where(frequencies <= 1.1e9, 100.0, 0.5)
+    found, sigma = noise.edge_phase_noise(frequencies, density, gain, 1e10, 200e6, offsets_hz=np.array([1e6, 1e8]))
+    assert sigma == pytest.approx(1e-12, rel=2e-3)
+    assert found[0] == pytest.approx((2 * math.pi * 200e6) ** 2 * 2 * sigma ** 2 / 200e6, rel=1e-6)
+
+
+def test_slow_edge_noise_is_taken_as_it_is():
+    frequencies = np.logspace(3, 10, 701)
+    density = 1e-12 * 1e3 / frequencies
+    gain = np.full_like(frequencies, 10.0)
+    found, _ = noise.edge_phase_noise(frequencies, density, gain, 1e10, 200e6, offsets_hz=np.array([1e4]))
+    floor = 2 * np.trapezoid(density[frequencies >= 1e8], frequencies[frequencies >= 1e8]) / 1e20 / 200e6
+    assert found[0] == pytest.approx((2 * math.pi * 200e6) ** 2 * (1e-13 / 1e20 + floor), rel=1e-3)
+
+
+def test_coupled_input_is_referred_through_its_signal_gain():
+    # the gain falls below 1 MHz as behind a coupling capacitor; the output noise is flat
+    frequencies = np.logspace(3, 10, 701)
+    gain = 1e4 * np.minimum(1.0, (frequencies / 1e6) ** 2)
+    output = np.full_like(frequencies, 1e-14)
+    plain, _ = noise.edge_phase_noise(frequencies, output / gain, gain, 1e10, 200e6,
+                                      offsets_hz=np.array([1e4]))
+    coupled, _ = noise.edge_phase_noise(frequencies, output / gain, gain, 1e10, 200e6, 800e6,
+                                        offsets_hz=np.array([1e4]))
+    assert plain[0] / coupled[0] > 50
+
+
+def test_edge_noise_without_gain_fails():
+    frequencies = np.logspace(3, 10, 71)
+    with pytest.raises(ModelError):
+        noise.edge_phase_noise(frequencies, np.ones(71), np.full(71, 0.5), 1e10, 200e6)
 
 
 # ------------------------------------------------------------------------------

@@ -78,24 +78,48 @@ def figure_of_merit_db(ssb_dbc_hz, offset_hz, carrier_hz, power_w):
 # Edge jitter of the reference buffer and divider
 # ------------------------------------------------------------------------------
 
-def edge_phase_noise(noise_hz, noise_v2_hz, slew_v_per_s, reference_hz, offsets_hz=OFFSETS_HZ):
-    """Phase noise at the detector input (rad^2/Hz) of a block whose edge crosses a noisy node.
+def edge_phase_noise(noise_hz, input_v2_hz, gain_squared, slew_v_per_s, reference_hz, signal_hz=None,
+                     offsets_hz=OFFSETS_HZ):
+    """Phase noise at the detector input (rad^2/Hz) of a block whose input edge meets its own noise.
 
-    The whole voltage noise over the slew gives each edge its jitter, sampled
-    once a period and so white up to half the reference. The excess over the
-    density at the top of the sweep is added directly as slow jitter.
+    input_v2_hz is the block's noise referred to its input, with the block
+    frozen at its switching point, and gain_squared its gain there. Below
+    signal_hz the output noise is referred through the gain at signal_hz
+    where that is larger, because an AC-coupled input loses its gain at low
+    frequency while its edges keep theirs. Noise below half the reference
+    moves every edge alike and is taken as it is. Noise from there up to the
+    frequency where the gain falls to one is sampled once a period, so it
+    folds into a white floor. Returns the density and the rms jitter of one
+    edge.
     """
     noise_hz = np.asarray(noise_hz, dtype=float)
-    density = np.asarray(noise_v2_hz, dtype=float)
-    if noise_hz.size < 2 or density.shape != noise_hz.shape or np.any(density < 0) or not slew_v_per_s > 0:
-        raise ModelError("edge noise needs a density over frequency and a positive slew")
-    variance = np.trapezoid(density, noise_hz) / slew_v_per_s ** 2
+    density = np.asarray(input_v2_hz, dtype=float)
+    gain_squared = np.asarray(gain_squared, dtype=float)
+    if (noise_hz.size < 2 or density.shape != noise_hz.shape or gain_squared.shape != noise_hz.shape
+            or np.any(density < 0) or not slew_v_per_s > 0):
+        raise ModelError("edge noise needs densities over frequency and a positive slew")
+    if signal_hz is not None:
+        if not noise_hz[0] <= signal_hz <= noise_hz[-1]:
+            raise ModelError(f"the sweep does not reach the signal frequency {signal_hz:g} Hz")
+        signal_gain = np.exp(np.interp(math.log(signal_hz), np.log(noise_hz), np.log(gain_squared)))
+        referral = np.where(noise_hz < signal_hz, np.maximum(gain_squared, signal_gain), gain_squared)
+        density = density * gain_squared / referral
+    amplifying = np.nonzero(gain_squared >= 1.0)[0]
+    if len(amplifying) == 0:
+        raise ModelError("the block never amplifies its input")
+    top = noise_hz[amplifying[-1]]
+    half = reference_hz / 2
+    if not noise_hz[0] < half < top:
+        raise ModelError(f"the sweep does not reach from below {half:g} Hz to {top:g} Hz")
+    fast = (noise_hz >= half) & (noise_hz <= top)
+    slow = noise_hz <= half
+    variance_fast = np.trapezoid(density[fast], noise_hz[fast]) / slew_v_per_s ** 2
+    variance_slow = np.trapezoid(density[slow], noise_hz[slow]) / slew_v_per_s ** 2
     offsets_hz = np.asarray(offsets_hz, dtype=float)
-    floor = density[-1]
-    slow = np.clip(np.exp(np.interp(np.log(offsets_hz), np.log(noise_hz), np.log(np.maximum(density, 1e-300))))
-                   - floor, 0, None) / slew_v_per_s ** 2
-    timing = 2 * variance / reference_hz + slow
-    return (2 * math.pi * reference_hz) ** 2 * timing, math.sqrt(variance)
+    logarithm = np.log(np.maximum(density, 1e-300))
+    direct = np.exp(np.interp(np.log(offsets_hz), np.log(noise_hz), logarithm)) / slew_v_per_s ** 2
+    timing = np.where(offsets_hz <= half, direct, 0.0) + 2 * variance_fast / reference_hz
+    return (2 * math.pi * reference_hz) ** 2 * timing, math.sqrt(variance_fast + variance_slow)
 
 
 # ------------------------------------------------------------------------------

@@ -101,13 +101,19 @@ def isf_run(setup, ledger, band, vctrl, carrier):
 
 
 def oscillator_noise(setup, ledger, band, vctrl, bias_points):
-    name = "tank_noise"
-    ledger.run(setup, blocks.noise_deck(setup, band, vctrl, bias_points, name), name, "noise")
-    spectra = [blocks.noise_spectrum(setup.folder / f"{name}_{number:02d}.txt") for number in range(len(bias_points))]
-    frequencies = spectra[0][0]
-    if not all(np.allclose(frequency, frequencies) for frequency, _ in spectra):
-        raise blocks.BlockError("the bias points' noise sweeps differ")
-    return frequencies, np.array([density for _, density in spectra])
+    """Tank noise at the bias points, with the coils and without them."""
+    found = []
+    for coils, name in ((True, "tank_noise"), (False, "tank_noise_bare")):
+        ledger.run(setup, blocks.noise_deck(setup, band, vctrl, bias_points, name, coils), name, "noise")
+        spectra = [blocks.noise_spectrum(setup.folder / f"{name}_{number:02d}.txt")
+                   for number in range(len(bias_points))]
+        frequencies = spectra[0][0]
+        if not all(np.allclose(frequency, frequencies) for frequency, _ in spectra):
+            raise blocks.BlockError("the bias points' noise sweeps differ")
+        found += [frequencies, np.array([density for _, density in spectra])]
+    if not np.allclose(found[0], found[2]):
+        raise blocks.BlockError("the runs with and without coils have different sweeps")
+    return found[0], found[1], found[3]
 
 
 # ------------------------------------------------------------------------------
@@ -261,11 +267,11 @@ def model_figures(found, corner, temperature, plot_path):
     detector = found["detector"]
     reference_up, reference_dn = found["pump"][1]
     divider_delay = sum(found["divider"].values())
-    frequencies, density = found["tank_noise"]
+    frequencies, density, bare = found["tank_noise"]
     offsets = noise.OFFSETS_HZ
     carrier = blocks.REFERENCES_HZ[1] * blocks.DIVISION
     oscillator = noise.oscillator_phase_noise(found["isf_phases"], found["isf"], found["bias_phases"],
-                                              frequencies, density, carrier, offsets_hz=offsets)
+                                              frequencies, density, carrier, offsets_hz=offsets, slow_a2_hz=bare)
     pump_frequency, pump_density = found["pump_noise"]
     duty = detector["overlap_s"] / blocks.PERIOD
     pump_current = np.exp(np.interp(np.log(offsets), np.log(pump_frequency), np.log(pump_density))) * duty

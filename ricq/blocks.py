@@ -71,7 +71,7 @@ def code_lines(band, trim, vdd):
     return "\n".join(lines)
 
 
-def oscillator_circuit(setup, band, vctrl, temperature=None):
+def oscillator_circuit(setup, band, vctrl, temperature=None, coils=True):
     """Cores, coils and bias with both buffers and their loads, vctrl held."""
     vdd = setup.vdd
     loads = "\n".join(f"xser_{name} {name} 0 {SERIALIZER_LOAD}" for name in ("clk_ip", "clk_in", "clk_qp", "clk_qn"))
@@ -87,8 +87,8 @@ xibload ibias_cp ibias_cp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 
 xcore  vdd_core 0 vctrl vvar band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
 + ip in qp qn ricq_qvco_core
-xcoila ip in ricq_coil
-xcoilb qp qn ricq_coil
+{'xcoila ip in ricq_coil' if coils else ''}
+{'xcoilb qp qn ricq_coil' if coils else ''}
 
 xbufi  vdd 0 vbn_cml ip in clk_ip clk_in ricq_buf
 xbufq  vdd 0 vbn_cml qp qn clk_qp clk_qn ricq_buf
@@ -291,7 +291,7 @@ def bias_points(wave, start, count=BIAS_POINTS):
                                       for moment in moments]
 
 
-def noise_deck(setup, band, vctrl, points, name):
+def noise_deck(setup, band, vctrl, points, name, coils=True):
     """Differential noise current into the I tank at each frozen bias point.
 
     The tank nodes are held by sources, whose currents are the noise. The
@@ -311,7 +311,7 @@ def noise_deck(setup, band, vctrl, points, name):
         control.append(f"wrdata {name}_{number:02d}.txt noise{2 * number + 1}.onoise_spectrum")
     body = "\n".join(control)
     return f"""* oscillator noise at frozen bias points
-{oscillator_circuit(setup, band, vctrl)}
+{oscillator_circuit(setup, band, vctrl, coils=coils)}
 {forced}
 {held}
 vnoise noise_in 0 dc 0 ac 1

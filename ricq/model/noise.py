@@ -42,29 +42,39 @@ def fourier_value(coefficients, phases):
 
 
 def oscillator_phase_noise(isf_phases, isf_rad_per_c, bias_phases, noise_hz, noise_a2_hz, carrier_hz,
-                           cores=2, offsets_hz=OFFSETS_HZ):
+                           cores=2, offsets_hz=OFFSETS_HZ, slow_a2_hz=None):
     """Free-running phase noise S_phi (rad^2/Hz, one-sided) at offsets_hz.
 
     isf_rad_per_c is the phase shift per coulomb of differential charge at
     isf_phases (cycles). noise_a2_hz[k] is the differential noise current
     density into the tank with the cycle frozen at bias_phases[k], over
     noise_hz. The part at the carrier frequency is taken as white and weighted
-    by the ISF squared; the excess at each offset is taken as flicker and
-    weighted by the ISF mean. Every core is counted alike.
+    by the ISF squared. The excess at each offset over the density at the
+    carrier is taken as slow noise and weighted by the ISF mean. slow_a2_hz,
+    where given, supplies that excess from a run without the coils, whose
+    series resistance would otherwise drive a low-frequency loop current
+    through the held tank nodes that never reaches the devices. Every core
+    is counted alike.
     """
     coefficients = fourier_fit(isf_phases, isf_rad_per_c)
     gamma = fourier_value(coefficients, bias_phases)
     noise_hz = np.asarray(noise_hz, dtype=float)
-    density = np.asarray(noise_a2_hz, dtype=float)
-    if density.shape != (len(bias_phases), len(noise_hz)) or np.any(density < 0) or not np.all(np.isfinite(density)):
-        raise ModelError(f"noise densities of shape {density.shape} do not match the bias points and frequencies")
+    offsets_hz = np.asarray(offsets_hz, dtype=float)
     if not noise_hz[0] <= carrier_hz <= noise_hz[-1]:
         raise ModelError("the noise sweep does not reach the carrier")
-    logarithm = np.log(np.maximum(density, 1e-300))
-    white = np.array([np.exp(np.interp(math.log(carrier_hz), np.log(noise_hz), row)) for row in logarithm])
-    offsets_hz = np.asarray(offsets_hz, dtype=float)
-    excess = np.array([np.clip(np.exp(np.interp(np.log(offsets_hz), np.log(noise_hz), row)) - level, 0, None)
-                       for row, level in zip(logarithm, white)])
+
+    def densities(values):
+        values = np.asarray(values, dtype=float)
+        if values.shape != (len(bias_phases), len(noise_hz)) or np.any(values < 0) or not np.all(np.isfinite(values)):
+            raise ModelError(f"noise densities of shape {values.shape} do not match the bias points and frequencies")
+        logarithm = np.log(np.maximum(values, 1e-300))
+        at_carrier = np.array([np.exp(np.interp(math.log(carrier_hz), np.log(noise_hz), row)) for row in logarithm])
+        at_offsets = np.array([np.exp(np.interp(np.log(offsets_hz), np.log(noise_hz), row)) for row in logarithm])
+        return at_carrier, at_offsets
+
+    white, _ = densities(noise_a2_hz)
+    slow_white, slow = densities(noise_a2_hz if slow_a2_hz is None else slow_a2_hz)
+    excess = np.clip(slow - slow_white[:, None], 0, None)
     white_term = np.mean(gamma ** 2 * white)
     flicker_term = np.mean(gamma[:, None] * np.sqrt(excess), axis=0) ** 2
     return cores * (white_term + flicker_term) / (2 * math.pi * offsets_hz) ** 2

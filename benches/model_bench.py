@@ -274,7 +274,7 @@ def model_figures(found, corner, temperature, plot_path):
                                               frequencies, density, carrier, offsets_hz=offsets, slow_a2_hz=bare)
     pump_frequency, pump_density = found["pump_noise"]
     duty = detector["overlap_s"] / blocks.PERIOD
-    pump_current = np.exp(np.interp(np.log(offsets), np.log(pump_frequency), np.log(pump_density))) * duty
+    pump_current = noise.switched_noise(pump_frequency, pump_density, duty, blocks.REFERENCES_HZ[1], offsets)
 
     results = []
     for reference, lock, (up, dn) in zip(blocks.REFERENCES_HZ, found["locks"], found["pump"]):

@@ -195,6 +195,25 @@ def test_edge_noise_without_gain_fails():
         noise.edge_phase_noise(frequencies, np.ones(71), np.full(71, 0.5), 1e10, 200e6)
 
 
+def test_white_switched_noise_scales_with_the_duty():
+    frequencies = np.logspace(3, 11, 801)
+    found = noise.switched_noise(frequencies, np.full_like(frequencies, 1e-22), 0.032, 200e6, np.array([1e6]))
+    assert found[0] == pytest.approx(0.032 * 1e-22, rel=0.03)
+
+
+def test_slow_switched_noise_scales_with_the_duty_squared():
+    frequencies = np.logspace(3, 11, 801)
+    density = np.where(frequencies < 1e6, 1e-18, 1e-40)
+    found = noise.switched_noise(frequencies, density, 0.032, 200e6, np.array([1e4]))
+    assert found[0] == pytest.approx(0.032 ** 2 * 1e-18, rel=1e-3)
+
+
+def test_switched_noise_needs_the_harmonics():
+    frequencies = np.logspace(3, 9, 61)
+    with pytest.raises(ModelError):
+        noise.switched_noise(frequencies, np.ones(61), 0.032, 200e6)
+
+
 # ------------------------------------------------------------------------------
 # Reference spur
 # ------------------------------------------------------------------------------

@@ -133,6 +133,33 @@ def edge_phase_noise(noise_hz, input_v2_hz, gain_squared, slew_v_per_s, referenc
 
 
 # ------------------------------------------------------------------------------
+# Pump noise through its switching window
+# ------------------------------------------------------------------------------
+
+def switched_noise(noise_hz, on_a2_hz, duty, reference_hz, offsets_hz=OFFSETS_HZ):
+    """Density at the offsets of a noise current that flows only for duty of every reference period.
+
+    The window's harmonics fold the on-state density at k times the reference
+    down to every offset, each weighted by sinc^2(k duty) and by duty^2. Slow
+    noise is weighted by duty^2 alone, white noise comes out at duty times
+    its density.
+    """
+    noise_hz = np.asarray(noise_hz, dtype=float)
+    density = np.asarray(on_a2_hz, dtype=float)
+    if noise_hz.size < 2 or density.shape != noise_hz.shape or np.any(density < 0) or not 0 < duty < 1:
+        raise ModelError("switched noise needs a density over frequency and a duty between 0 and 1")
+    logarithm = np.log(np.maximum(density, 1e-300))
+    harmonics = np.arange(1, int(noise_hz[-1] / reference_hz) + 1)
+    if len(harmonics) < 2 / duty:
+        raise ModelError(f"the sweep to {noise_hz[-1]:g} Hz holds too few harmonics of the reference")
+    folded = np.exp(np.interp(np.log(harmonics * reference_hz), np.log(noise_hz), logarithm))
+    folded = 2 * np.sum(folded * np.sinc(harmonics * duty) ** 2)
+    offsets_hz = np.asarray(offsets_hz, dtype=float)
+    direct = np.exp(np.interp(np.log(offsets_hz), np.log(noise_hz), logarithm))
+    return duty ** 2 * (direct + folded)
+
+
+# ------------------------------------------------------------------------------
 # Shaping by the loop
 # ------------------------------------------------------------------------------
 

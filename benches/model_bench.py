@@ -53,6 +53,11 @@ class Ledger:
         return sum(self.steps.values())
 
 
+def children_cpu(since):
+    now = os.times()
+    return (now.children_user - since.children_user) + (now.children_system - since.children_system)
+
+
 def show(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
@@ -174,7 +179,7 @@ def other_temperature(temperature):
 
 def measure_blocks(setup, ledger):
     vdd = setup.vdd
-    low, high = blocks.WINDOW_MARGIN, vdd - blocks.WINDOW_MARGIN
+    low, high = blocks.WINDOW_MARGIN, round(vdd - blocks.WINDOW_MARGIN, 4)
     targets = [reference * blocks.DIVISION for reference in blocks.REFERENCES_HZ]
     found = {}
 
@@ -339,6 +344,7 @@ def plant_parameters(found):
 
 def main():
     options = arguments()
+    started = os.times()
     folder = options.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / options.corner
     setup = Setup(folder, options.corner)
     ledger = Ledger()
@@ -357,6 +363,8 @@ def main():
     except (SimulationError, measure.MeasureError, ModelError) as error:
         for step, seconds in ledger.steps.items():
             show(f"cpu_{step}_s", seconds)
+        # failed runs are counted here too
+        show("cpu_children_s", children_cpu(started))
         sys.exit(f"model_bench: {error}")
 
     for step, seconds in ledger.steps.items():
@@ -367,12 +375,13 @@ def main():
     try:
         figures, seconds = cold_start(parameters_path)
     except (SimulationError, measure.MeasureError, subprocess.TimeoutExpired) as error:
+        show("cpu_children_s", children_cpu(started))
         sys.exit(f"model_bench: {error}")
     print("cold start and drift from benches/cold_start.py, the sequencer RTL around ricq.model.plant")
     for name, value in figures.items():
         show(name, value)
     show("cpu_cold_start_s", seconds)
-    show("cpu_total_s", ledger.total + seconds)
+    show("cpu_children_s", children_cpu(started))
 
 
 if __name__ == "__main__":

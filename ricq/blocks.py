@@ -20,10 +20,13 @@ MID_TRIM = 16
 SERIALIZER_LOAD = "cap_cmim w=6.3u l=6.3u"
 
 # Oscillator runs start from a large differential state in quadrature, so
-# the tank is near its amplitude after 2.5 ns. A start of 0.8 V stopped band 10
-# at vctrl 0.3 V with "timestep too small" at tt, so a run that fails is
-# repeated once from the smaller state.
-OSCILLATOR_STARTS = ("v(ip)=0.9 v(in)=0.3 v(qp)=0.6 v(qn)=0.6", "v(ip)=0.8 v(in)=0.4 v(qp)=0.6 v(qn)=0.6")
+# the tank is near its amplitude after 2.5 ns. Some starts stop ngspice with
+# "timestep too small" within 100 ps (0.8 V at tt on band 10 at vctrl 0.3 V,
+# 0.6 V and 0.4 V at ff on band 8), so a run that fails is repeated from the
+# next smaller state. The frequency after 2.5 ns moves by about 1 MHz with
+# the start state.
+OSCILLATOR_STARTS = tuple(f"v(ip)={0.6 + half:g} v(in)={0.6 - half:g} v(qp)=0.6 v(qn)=0.6"
+                          for half in (0.3, 0.2, 0.1, 0.05))
 OSCILLATOR_STEP = 3.1e-12
 SETTLE = 2.5e-9
 MEASURE = 1.5e-9

@@ -225,3 +225,70 @@ def test_cold_start_bad_output_fails(case):
 def test_cold_start_empty_output_fails():
     with pytest.raises(BlockError):
         blocks.printed_figures("")
+
+
+# ------------------------------------------------------------------------------
+# Detector and pump at lock
+# ------------------------------------------------------------------------------
+
+def ramp_clock(time, edges, vdd=1.2, ramp=50e-12, high=2.5e-9):
+    value = np.zeros_like(time)
+    for edge in edges:
+        start = edge - ramp / 2
+        value += vdd * (np.clip((time - start) / ramp, 0, 1) - np.clip((time - start - high) / ramp, 0, 1))
+    return value
+
+
+def detector_wave(gain=300e-6, balance=-10e-12, overlap=150e-12, delay=65e-12):
+    plan = blocks.pump_plan()
+    rises = [blocks.FIRST + number * blocks.PERIOD for number in range(len(plan) + 1)]
+    time = np.arange(0.0, rises[-1], 1e-12)
+    reference = [rise + delay for rise in rises[:-1]]
+    feedback = [edge + offset for edge, offset in zip(reference, plan)]
+    current = np.zeros_like(time)
+    for edge, offset in zip(reference, plan):
+        inside = (time >= edge) & (time < edge + 100e-12)
+        current[inside] = gain * (offset - balance) / 100e-12
+    pulses = [(edge, edge + overlap) for edge in reference]
+    up = sum(((time >= start) & (time < stop)).astype(float) for start, stop in pulses) * 1.2
+    return {"time": time, "v(ref_in)": ramp_clock(time, rises[:-1]), "v(ref)": ramp_clock(time, reference),
+            "v(fb)": ramp_clock(time, feedback), "v(up)": up, "v(dn)": up.copy(), "i(vsense)": current,
+            "v(vctrl)": np.full_like(time, 0.5)}, rises
+
+
+def test_detector_figures_of_a_known_pump():
+    wave, rises = detector_wave()
+    found = blocks.detector_figures(wave, rises, 1.2)
+    assert found["charge_a"] == pytest.approx(300e-6, rel=5e-3)
+    assert found["balance_s"] == pytest.approx(-10e-12, abs=0.2e-12)
+    assert found["overlap_s"] == pytest.approx(150e-12, abs=1e-12)
+    assert found["ref_in_slew_v_per_s"] == pytest.approx(1.2 / 50e-12, rel=1e-2)
+    # at the balance no net charge flows in the interpolated cycle
+    assert abs(np.trapezoid(found["lock_current_a"], found["lock_time"])) < 1e-18
+
+
+def test_detector_with_the_wrong_sense_fails():
+    wave, rises = detector_wave(gain=-300e-6)
+    with pytest.raises(BlockError):
+        blocks.detector_figures(wave, rises, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Noise files
+# ------------------------------------------------------------------------------
+
+def test_noise_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" frequency noise1.onoise_spectrum\n 1e3 2e-11\n 1e4 1e-11\n")
+    frequency, density = blocks.noise_spectrum(good)
+    assert density == pytest.approx([4e-22, 1e-22])
+    edge = tmp_path / "edge.txt"
+    edge.write_text(" frequency onoise inoise\n 1e3 2e-6 1e-8\n 1e4 1e-6 1e-8\n")
+    _, referred, gain = blocks.edge_spectra(edge)
+    assert referred == pytest.approx([1e-16, 1e-16]) and gain == pytest.approx([4e4, 1e4])
+    with pytest.raises(BlockError):
+        blocks.edge_spectra(good)
+    with pytest.raises(BlockError):
+        blocks.noise_spectrum(edge)
+    with pytest.raises(blocks.MeasureError):
+        blocks.noise_spectrum(tmp_path / "missing.txt")

@@ -20,11 +20,11 @@ MID_TRIM = 16
 SERIALIZER_LOAD = "cap_cmim w=6.3u l=6.3u"
 
 # Oscillator runs start from a large differential state in quadrature, so
-# the tank is near its amplitude after 2.5 ns. Some starts stop ngspice with
-# "timestep too small" within 100 ps (0.8 V at tt on band 10 at vctrl 0.3 V,
-# 0.6 V and 0.4 V at ff on band 8), so a run that fails is repeated from the
-# next smaller state. The frequency after 2.5 ns moves by about 1 MHz with
-# the start state.
+# the tank is near its amplitude after 2.5 ns. Large starts can stop ngspice
+# with "timestep too small" within 100 ps (0.6 V differential at tt on band
+# 15, 0.6 and 0.4 V at ff on band 8), so a run that fails is repeated from
+# the next smaller state. The frequency after 2.5 ns moves by about 1 MHz
+# with the start state.
 OSCILLATOR_STARTS = tuple(f"v(ip)={0.6 + half:g} v(in)={0.6 - half:g} v(qp)=0.6 v(qn)=0.6"
                           for half in (0.3, 0.2, 0.1, 0.05))
 OSCILLATOR_STEP = 3.1e-12
@@ -33,7 +33,7 @@ MEASURE = 1.5e-9
 BIT_BANDS = (0, 1, 2, 4, 8, 15)
 
 # Charge kicks for the impulse sensitivity: 10 fC triangles of 12 ps into ip
-# and out of in, about 1.6 % of the tank charge swing.
+# and out of in, about 1 % of the tank's charge swing.
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 12e-12
 KICKS = 20

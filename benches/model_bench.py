@@ -89,15 +89,16 @@ def isf_run(setup, ledger, band, vctrl, carrier):
     kicks = blocks.kick_times(blocks.SETTLE + 0.2e-9, period)
     stop = kicks[-1] + blocks.KICK_SPACING_CYCLES * period
     name = "isf"
+    charges = blocks.kick_charges()
     ledger.add("isf", blocks.run_started(setup, lambda start: blocks.oscillator_deck(
-        setup, band, vctrl, stop, name, kicks=blocks.kick_source(kicks), start=start), name))
+        setup, band, vctrl, stop, name, kicks=blocks.kick_source(kicks, charges), start=start), name))
     wave = measure.load_wrdata(setup.folder / f"{name}.txt")
     time = wave["time"]
     differential = wave["v(ip)"] - wave["v(in)"]
     if np.ptp(differential[time > blocks.SETTLE]) < 0.2:
         raise blocks.BlockError("the oscillator has not started in the kick run")
     crossings = measure.crossings(time, differential, 0.0)
-    phases, responses = blocks.kick_responses(crossings, kicks, blocks.KICK_CHARGE)
+    phases, responses = blocks.kick_responses(crossings, kicks, charges)
     start = blocks.SETTLE - 0.5e-9
     bias_phases, points = blocks.bias_points(wave, start)
     power = -measure.average(time, wave["i(vcore)"], start, blocks.SETTLE) * setup.vdd
@@ -264,7 +265,10 @@ def print_blocks(found):
         show(f"delay_{name}_ps", delay * 1e12)
     show("divider_delay_ps", sum(found["divider"].values()) * 1e12)
     show("qvco_power_mw", found["core_power"] * 1e3)
-    show("isf_rms_rad_per_pc", math.sqrt(np.mean(found["isf"] ** 2)) * 1e-12)
+    coefficients = noise.fourier_fit(found["isf_phases"], found["isf"])
+    fitted = noise.fourier_value(coefficients, np.arange(240) / 240)
+    show("isf_rms_rad_per_pc", math.sqrt(np.mean(fitted ** 2)) * 1e-12)
+    show("isf_mean_rad_per_pc", coefficients[0] * 1e-12)
 
 
 def model_figures(found, corner, temperature, plot_path):

@@ -32,13 +32,18 @@ SETTLE = 2.5e-9
 MEASURE = 1.5e-9
 BIT_BANDS = (0, 1, 2, 4, 8, 15)
 
-# Charge kicks for the impulse sensitivity: 10 fC triangles of 12 ps into ip
-# and out of in, about 1 % of the tank's charge swing.
+# Charge kicks for the impulse sensitivity: 10 fC triangles of 12 ps between
+# ip and in, about 1 % of the tank's charge swing, with alternating sign.
+# Each kick falls 1/16 of a cycle later in the cycle than the last, so that
+# 20 kicks still cover a whole cycle when the tank runs 10 MHz off the
+# planned frequency.
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 12e-12
 KICKS = 20
 KICK_SPACING_CYCLES = 8
+KICK_STEP = 1 / 16
 KICK_RECOVERY = 0.6e-9
+DRIFT_DEGREE = 4
 BIAS_POINTS = 12
 FORCED = ("ip", "in", "qp", "qn")
 HELD = ("xcore.sa1", "xcore.sa2", "xcore.sb1", "xcore.sb2")
@@ -230,53 +235,72 @@ def full_table(middle_fit, measured, control_v):
 # Impulse sensitivity
 # ------------------------------------------------------------------------------
 
-def kick_times(start, period, count=KICKS, spacing=KICK_SPACING_CYCLES):
-    """Kick centres that step through the cycle by 1/count of a period."""
-    return [start + k * (spacing + 1.0 / count) * period for k in range(count)]
+def kick_times(start, period, count=KICKS, spacing=KICK_SPACING_CYCLES, step=KICK_STEP):
+    """Kick centres that step through the cycle by step of a period."""
+    return [start + k * (spacing + step) * period for k in range(count)]
 
 
-def kick_source(times, charge=KICK_CHARGE, width=KICK_WIDTH):
-    peak = 2 * charge / width
+def kick_charges(count=KICKS, charge=KICK_CHARGE):
+    return [charge if k % 2 == 0 else -charge for k in range(count)]
+
+
+def kick_source(times, charges):
+    """Current into ip and out of in: a triangle of KICK_WIDTH carrying each signed charge."""
     points = ["0 0"]
-    for centre in times:
-        points += [f"{centre - width / 2:.6e} 0", f"{centre:.6e} {peak:.6e}", f"{centre + width / 2:.6e} 0"]
+    for centre, charge in zip(times, charges):
+        peak = 2 * charge / KICK_WIDTH
+        points += [f"{centre - KICK_WIDTH / 2:.6e} 0", f"{centre:.6e} {peak:.6e}", f"{centre + KICK_WIDTH / 2:.6e} 0"]
     body = "\n".join(f"+ {point}" for point in points)
-    return f"* kicks of {charge * 1e15:g} fC into ip and out of in\nikick in ip pwl(\n{body}\n+ )\n"
+    size = max(abs(charge) for charge in charges)
+    return f"* kicks of {size * 1e15:g} fC, alternating, into ip and out of in\nikick in ip pwl(\n{body}\n+ )\n"
 
 
-def line_through(crossings):
-    """Fit crossing time = start + period x index over consecutive crossings."""
-    if len(crossings) < 3:
-        raise BlockError(f"{len(crossings)} crossings, three needed for a line")
-    index = np.arange(len(crossings))
-    period, start = np.polyfit(index, crossings, 1)
-    return start, period
-
-
-def kick_responses(crossings, kicks, charge, recovery=KICK_RECOVERY):
+def kick_responses(crossings, kicks, charges, recovery=KICK_RECOVERY, degree=DRIFT_DEGREE):
     """Phase of each kick in the cycle and the phase shift it leaves, per coulomb.
 
-    Rising crossings before the kick and after the recovery are each fitted
-    with a line. Both lines are read at the kick, so a slow drift of the
-    period cancels. A positive shift is a phase advance.
+    The tank frequency still drifts by about 1 MHz/ns after its start, which
+    two straight lines around each kick would read as a phase step. All
+    rising crossings from one recovery time before the first kick on, less
+    those within the recovery after a kick, are therefore fitted at once
+    with a polynomial in the cycle count for the drift plus one time step for
+    each kick. Kicks of alternating sign keep those steps apart from the
+    drift. A positive shift is a phase advance.
     """
     crossings = np.asarray(crossings, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if len(charges) != len(kicks) or len(kicks) == 0:
+        raise BlockError("every kick needs its charge")
+    # the start-up's faster drift before the first kick is left out
+    earliest = kicks[0] - recovery
+    used = crossings[crossings > earliest]
+    index = np.arange(len(used), dtype=float)
+    passed = np.searchsorted(kicks, used)
+    recovering = np.array([passed_k > 0 and moment - kicks[passed_k - 1] < recovery
+                           for moment, passed_k in zip(used, passed)])
+    for number in range(len(kicks)):
+        before = np.count_nonzero((passed == number) & ~recovering)
+        after = np.count_nonzero((passed == number + 1) & ~recovering)
+        if before < 2 or after < 2:
+            raise BlockError(f"too few crossings around the kick at {kicks[number]:g} s")
+    keep = ~recovering
+    scale = max(index[-1], 1.0)
+    columns = [(index[keep] / scale) ** power for power in range(degree + 1)]
+    columns += [(passed[keep] > number).astype(float) for number in range(len(kicks))]
+    solution, *_ = np.linalg.lstsq(np.array(columns).T, used[keep], rcond=None)
+    drift = np.polynomial.Polynomial(solution[:degree + 1])
+    steps = solution[degree + 1:]
     phases, responses = [], []
     for number, kick in enumerate(kicks):
-        following = kicks[number + 1] if number + 1 < len(kicks) else crossings[-1] + 1e-15
-        previous = kicks[number - 1] + recovery if number > 0 else crossings[0] - 1e-15
-        before = crossings[(crossings > previous) & (crossings < kick - 5e-12)][-4:]
-        start, period = line_through(before)
-        after = crossings[(crossings > kick + recovery) & (crossings < following - 5e-12)]
-        if len(after) < 3:
-            raise BlockError(f"{len(after)} crossings after the kick at {kick:g} s")
-        index = (kick - start) / period
-        shift_index = np.round((after[0] - start) / period)
-        later_start, later_period = line_through(after)
-        later = later_start + later_period * (index - shift_index)
-        early = start + period * index
-        phases.append(index % 1.0)
-        responses.append(-2 * math.pi * (later - early) / period / charge)
+        shifted = np.cumsum(np.concatenate(([0.0], steps)))[number]
+        # cycle count where the fitted crossings reach the kick
+        guess = np.interp(kick, used, index)
+        for _ in range(20):
+            value = drift(guess / scale) + shifted - kick
+            slope = drift.deriv()(guess / scale) / scale
+            guess -= value / slope
+        period = drift.deriv()(guess / scale) / scale
+        phases.append(guess % 1.0)
+        responses.append(-2 * math.pi * steps[number] / period / charges[number])
     return np.array(phases), np.array(responses)
 
 

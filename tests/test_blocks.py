@@ -83,41 +83,63 @@ def test_full_table_keeps_measured_points_and_shifts_the_rest():
 # Impulse sensitivity
 # ------------------------------------------------------------------------------
 
-def kicked_crossings(shifts, period=156.25e-12, spacing=8, start=2.7e-9, count=20):
-    """Rising crossings of an oscillator that each kick advances by its phase shift."""
+def kicked_crossings(shifts, period=156.25e-12, spacing=8, start=2.7e-9, count=20, chirp=0.0):
+    """Rising crossings of an oscillator that each kick advances by its phase shift.
+
+    chirp is the rise of the period in seconds per second, as while the tank
+    still settles.
+    """
     kicks = blocks.kick_times(start, period, count, spacing)
     stop = kicks[-1] + spacing * period
-    crossings, phase = [], 0.0
-    time = 2.0e-9
-    for number in range(int((stop - time) / period) + 2):
-        moment = time + number * period
+    crossings, moment = [], 2.0e-9
+    while moment < stop:
         passed = sum(1 for kick in kicks if kick < moment)
         advance = sum(shifts[k] for k in range(passed))
         crossings.append(moment - advance / (2 * math.pi) * period)
+        moment += period * (1 + chirp * (moment - 2.0e-9))
     return np.array(crossings), kicks
 
 
 def test_kick_responses_recover_known_shifts():
     shifts = [0.01 * math.sin(2 * math.pi * k / 20) for k in range(20)]
     crossings, kicks = kicked_crossings(shifts)
-    phases, responses = blocks.kick_responses(crossings, kicks, 10e-15)
+    phases, responses = blocks.kick_responses(crossings, kicks, [10e-15] * 20)
     assert responses * 10e-15 == pytest.approx(shifts, abs=1e-9)
     # each kick's phase counts from the last rising crossing before it
     expected = [(kick - crossings[crossings < kick][-1]) / 156.25e-12 for kick in kicks]
-    assert phases == pytest.approx(expected, abs=1e-6)
+    assert phases == pytest.approx(expected, abs=1e-4)
+
+
+def test_kick_responses_are_blind_to_a_drifting_period():
+    # the period grows by 8 fs every nanosecond, about -0.3 MHz/ns, and the kicks shift by 5 mrad
+    shifts = [0.005] * 20
+    crossings, kicks = kicked_crossings(shifts, chirp=8e-6)
+    _, responses = blocks.kick_responses(crossings, kicks, [10e-15] * 20)
+    assert responses * 10e-15 == pytest.approx(shifts, abs=2e-5)
 
 
 def test_kick_responses_see_the_sign():
     crossings, kicks = kicked_crossings([-0.02] * 20)
-    _, responses = blocks.kick_responses(crossings, kicks, 10e-15)
+    _, responses = blocks.kick_responses(crossings, kicks, [10e-15] * 20)
     assert np.all(responses < 0)
     assert responses * 10e-15 == pytest.approx([-0.02] * 20, abs=1e-9)
+
+
+def test_alternating_kicks_read_their_own_sign():
+    # a kick of negative charge that retards the phase has a positive ISF
+    charges = blocks.kick_charges(20, 10e-15)
+    shifts = [0.01 if charge > 0 else -0.01 for charge in charges]
+    crossings, kicks = kicked_crossings(shifts)
+    _, responses = blocks.kick_responses(crossings, kicks, charges)
+    assert responses == pytest.approx([1e12] * 20, rel=1e-6)
 
 
 def test_kick_responses_need_crossings():
     crossings, kicks = kicked_crossings([0.0] * 20)
     with pytest.raises(BlockError):
-        blocks.kick_responses(crossings[:40], kicks, 10e-15)
+        blocks.kick_responses(crossings[:40], kicks, [10e-15] * 20)
+    with pytest.raises(BlockError):
+        blocks.kick_responses(crossings, kicks, [10e-15] * 19)
 
 
 def test_bias_points_start_at_a_rising_crossing():

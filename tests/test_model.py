@@ -237,3 +237,12 @@ def test_ripple_outside_the_samples_is_refused():
         spur.harmonic_amplitude(time, np.zeros(100), 1e-9, 5e-9)
     with pytest.raises(ModelError):
         spur.spur_dbc(0.0, 160e6, 200e6)
+
+
+def test_fit_drops_an_error_that_alternates_from_kick_to_kick():
+    phases = (0.3 + np.arange(20) / 20) % 1.0
+    gamma = 1e12 * np.sin(2 * math.pi * phases) + 2e11
+    drift = 2e11 * (-1.0) ** np.arange(20)
+    coefficients = noise.fourier_fit(phases, gamma + drift)
+    assert coefficients[0] == pytest.approx(2e11, rel=1e-9)
+    assert noise.fourier_value(coefficients, phases) == pytest.approx(gamma, rel=1e-9, abs=1e-3)

@@ -102,8 +102,7 @@ def isf_run(setup, ledger, band, vctrl, carrier):
     start = blocks.SETTLE - 0.5e-9
     bias_phases, points = blocks.bias_points(wave, start)
     power = -measure.average(time, wave["i(vcore)"], start, blocks.SETTLE) * setup.vdd
-    vmid = measure.average(time, wave["v(vmid)"], start, blocks.SETTLE)
-    return phases, responses, bias_phases, points, power, vmid
+    return phases, responses, bias_phases, points, power
 
 
 def oscillator_noise(setup, ledger, band, vctrl, bias_points):
@@ -222,8 +221,8 @@ def measure_blocks(setup, ledger):
         measure.load_wrdata(setup.folder / "divider.txt"), vdd, targets[1])
 
     # oscillator sensitivity and noise at the nominal lock point
-    phases, responses, bias_phases, points, power, _ = isf_run(setup, ledger, nominal["band"], nominal["vctrl"],
-                                                               targets[1])
+    phases, responses, bias_phases, points, power = isf_run(setup, ledger, nominal["band"], nominal["vctrl"],
+                                                            targets[1])
     found.update(isf_phases=phases, isf=responses, bias_phases=bias_phases, core_power=power)
     found["tank_noise"] = oscillator_noise(setup, ledger, nominal["band"], nominal["vctrl"], points)
 

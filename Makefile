@@ -62,3 +62,32 @@ $(addprefix bench-,$(BENCHES)): bench-%: setup
 	{ echo "# Written by 'make bench-$*' (benches/$*_bench.py at $(CORNER), schematic), exit status $$status"; \
 	  cat build/$*_bench.txt; } > doc/results/$*.txt; \
 	cat doc/results/$*.txt; exit $$status
+
+# ------------------------------------------------------------------------------
+# QVCO at one corner and at the crossings, results recorded in doc/results
+# ------------------------------------------------------------------------------
+
+.PHONY: qvco-crossings
+
+# Replaces the generic block bench rule for the QVCO, which has no corner.
+bench-qvco: setup
+	@mkdir -p doc/results build/qvco
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/qvco_bench.py --corner $(CORNER) --full \
+	    --folder build/qvco/full_$(CORNER) --plot doc/qvco_tuning_$(CORNER).png > build/qvco/full_$(CORNER).txt 2>&1; \
+	status=$$?; \
+	{ echo "# Written by 'make bench-qvco CORNER=$(CORNER)' (benches/qvco_bench.py --full, schematic), exit status $$status"; \
+	  cat build/qvco/full_$(CORNER).txt; } > doc/results/qvco_$(CORNER).txt; \
+	cat doc/results/qvco_$(CORNER).txt; exit $$status
+
+qvco-crossings: setup
+	@mkdir -p doc/results build/qvco
+	status=0; \
+	{ for crossing in "ss -40 1.14" "ff 125 1.14"; do \
+	    set -- $$crossing; \
+	    echo "# Crossing: $$1 devices at $$2 C and $$3 V (benches/qvco_bench.py --start-only, schematic)"; \
+	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/qvco_bench.py --corner $$1 --temp $$2 --vdd $$3 \
+	        --start-only --folder build/qvco/crossing_$$1_$$2 2>&1 || status=1; \
+	  done; } > build/qvco/crossings.txt; \
+	{ echo "# Written by 'make qvco-crossings', exit status $$status"; cat build/qvco/crossings.txt; } \
+	    > doc/results/qvco_crossings.txt; \
+	cat doc/results/qvco_crossings.txt; exit $$status

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# benches/qvco_bench.py    QVCO band table, quadrature order and trim
+# benches/qvco_bench.py    QVCO band ends, start-up and quadrature order
 # ==============================================================================
 
 import argparse
 import concurrent.futures
+import os
 import pathlib
 import sys
 
@@ -15,100 +16,192 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from ricq import loop, measure, qvco  # noqa: E402
 from ricq.spice import ROOT, Setup, SimulationError  # noqa: E402
 
-CONTROL = (0.30, 0.60, 0.90)
-ORDER_BAND = 8
+MARGIN = 0.30
+START_BAND = 8
 TRIM_CODES = (0, 8, 16, 24, 31)
 
 
 def arguments():
-    parser = argparse.ArgumentParser(description="QVCO band table, quadrature order and trim at one corner")
-    parser.add_argument("--corner", default="tt")
+    parser = argparse.ArgumentParser(description="QVCO band ends, start-up and quadrature order at one corner")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--temp", type=float, help="crossing: temperature in C")
+    parser.add_argument("--vdd", type=float, help="crossing: supply in V")
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR or build/qvco/CORNER)")
     parser.add_argument("--workers", type=int, default=2)
-    parser.add_argument("--plot", default=str(ROOT / "build" / "qvco" / "tuning.png"))
+    parser.add_argument("--full", action="store_true",
+                        help="add the mid-window points, the gain at mid-window and the trim sweep")
+    parser.add_argument("--start-only", action="store_true", help="start-up and order runs only")
+    parser.add_argument("--plot", help="PNG of the tuning curves (with --full)")
     return parser.parse_args()
 
 
-def worker_setup(corner, index):
-    return Setup(ROOT / "build" / "qvco" / f"{corner}_{index}", corner)
+# ------------------------------------------------------------------------------
+# Workers
+# ------------------------------------------------------------------------------
+
+def worker_setup(options, name):
+    folder = pathlib.Path(options["folder"]) / name
+    return Setup(folder, options["corner"], temp=options["temp"], vdd=options["vdd"])
 
 
-def table_job(corner, index, jobs):
-    setup = worker_setup(corner, index)
-    return [(band, vctrl, *loop.band_point(setup, band, vctrl)) for band, vctrl in jobs]
+def table_job(options, index, jobs):
+    setup = worker_setup(options, f"table{index}")
+    point, cpu = qvco.operating_point(setup, START_BAND, loop.MID_TRIM, setup.vdd / 2)
+    rows = []
+    for band, vctrl in jobs:
+        frequency, seconds = qvco.band_point(setup, band, vctrl, point=point)
+        rows.append((band, vctrl, frequency))
+        cpu += seconds
+    return rows, cpu
 
 
-def order_job(corner, index, sense):
-    return qvco.forced_order(worker_setup(corner, index), ORDER_BAND, sense)
+def start_job(options):
+    setup = worker_setup(options, "start")
+    return qvco.start_run(setup, START_BAND, loop.MID_TRIM, setup.vdd / 2)
 
 
-def trim_job(corner, index, codes):
-    setup = worker_setup(corner, index)
-    return [(code, *qvco.trim_point(setup, ORDER_BAND, code)) for code in codes]
+def order_job(options):
+    setup = worker_setup(options, "order")
+    return qvco.forced_order(setup, START_BAND, loop.MID_TRIM, setup.vdd / 2, sense=-1)
 
 
-def plot(path, table):
+def trim_job(options, index, codes):
+    setup = worker_setup(options, f"trim{index}")
+    rows, cpu = [], 0.0
+    for code in codes:
+        phase, seconds = qvco.trim_point(setup, START_BAND, code, setup.vdd / 2)
+        rows.append((code, phase))
+        cpu += seconds
+    return rows, cpu
+
+
+# ------------------------------------------------------------------------------
+# Plot
+# ------------------------------------------------------------------------------
+
+def plot(path, table, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    voltages = sorted({vctrl for _, vctrl in table})
     figure, axis = plt.subplots(figsize=(6.4, 4.4))
     for band in range(16):
-        axis.plot(CONTROL, [table[band, vctrl] / 1e9 for vctrl in CONTROL], "o-", markersize=3, linewidth=0.8)
+        points = [(vctrl, table[band, vctrl] / 1e9) for vctrl in voltages if (band, vctrl) in table]
+        axis.plot(*zip(*points), "o-", markersize=3, linewidth=0.8)
     axis.axhspan(6.272, 6.528, color="grey", alpha=0.15)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("ricq QVCO bands 0 to 15 at tt (schematic, qvco bench)", fontsize=9)
+    axis.set_title(f"ricq QVCO bands 0 to 15 at {corner} (schematic, qvco bench)", fontsize=9)
     figure.tight_layout()
     pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=80)
     plt.close(figure)
 
 
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
 def main():
-    options = arguments()
-    workers = max(1, options.workers)
-    points = [(band, vctrl) for band in range(16) for vctrl in CONTROL]
-    shares = [points[index::workers] for index in range(workers)]
+    arguments_ = arguments()
+    folder = arguments_.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "qvco" / arguments_.corner
+    options = {"folder": str(folder), "corner": arguments_.corner, "temp": arguments_.temp, "vdd": arguments_.vdd}
+    vdd = Setup(pathlib.Path(folder) / "header", options["corner"], temp=options["temp"], vdd=options["vdd"]).vdd
+    low, high, middle = MARGIN, round(vdd - MARGIN, 4), round(vdd / 2, 4)
+    voltages = (low, middle, high) if arguments_.full else (low, high)
+    points = [(band, vctrl) for band in range(16) for vctrl in voltages]
+    if arguments_.full:
+        points += [(START_BAND, round(middle - 0.05, 4)), (START_BAND, round(middle + 0.05, 4))]
+    if arguments_.start_only:
+        points = []
+    workers = max(1, arguments_.workers)
     cpu = 0.0
     table = {}
-    try:
-        with concurrent.futures.ProcessPoolExecutor(workers) as pool:
-            for result in pool.map(table_job, [options.corner] * workers, range(workers), shares):
-                for band, vctrl, frequency, seconds in result:
-                    table[band, vctrl] = frequency
+    failed = None
+
+    with concurrent.futures.ProcessPoolExecutor(workers) as pool:
+        start = pool.submit(start_job, options)
+        order = pool.submit(order_job, options)
+        shares = [points[index::workers] for index in range(workers)] if points else []
+        tables = [pool.submit(table_job, options, index, share) for index, share in enumerate(shares)]
+        trims = []
+        if arguments_.full:
+            trims = [pool.submit(trim_job, options, index, TRIM_CODES[index::workers]) for index in range(workers)]
+
+        if points:
+            try:
+                for job in tables:
+                    rows, seconds = job.result()
                     cpu += seconds
-            print("band table (GHz) at vctrl " + "  ".join(f"{vctrl:.2f} V" for vctrl in CONTROL))
-            for band in range(16):
-                print(f"  band {band:2d}: " + "  ".join(f"{table[band, vctrl] / 1e9:.4f}" for vctrl in CONTROL))
-            for name, value in qvco.band_figures(table, CONTROL).items():
-                print(f"{name} = {value:.4f}")
+                    table.update({(band, vctrl): frequency for band, vctrl, frequency in rows})
+                print(f"band table (GHz) at vctrl " + "  ".join(f"{vctrl:.2f} V" for vctrl in voltages))
+                for band in range(16):
+                    print(f"  band {band:2d}: " + "  ".join(f"{table[band, vctrl] / 1e9:.4f}" for vctrl in voltages))
+                figures = qvco.band_figures(table, low, high)
+                for name in ("band_low_ghz", "band_high_ghz", "overlap_steps"):
+                    print(f"{name} = {figures[name]:.4f}")
+                print(f"overlap_worst_band = {figures['overlap_worst_band']}")
+                print(f"step_min_pct = {figures['step_min_pct']:.3f}")
+                print(f"step_max_pct = {figures['step_max_pct']:.3f}")
+                print(f"span_min_steps = {figures['span_min_steps']:.3f}")
+                window_gain = (table[START_BAND, high] - table[START_BAND, low]) / (high - low)
+                print(f"gain_window_mhz_per_v = {window_gain / 1e6:.1f}")
+                if arguments_.full:
+                    gain = (table[START_BAND, round(middle + 0.05, 4)]
+                            - table[START_BAND, round(middle - 0.05, 4)]) / 0.1
+                    print(f"gain_mid_mhz_per_v = {gain / 1e6:.1f}")
+            except (SimulationError, measure.MeasureError) as error:
+                failed = failed or error
+                print(f"band table failed: {error}")
             sys.stdout.flush()
 
-            orders = list(pool.map(order_job, [options.corner] * 2, range(2), (+1, -1)))
-            for (sense, forced, settled, seconds) in orders:
-                cpu += seconds
-                label = "lagging" if sense > 0 else "leading"
-                print(f"order_forced_{label}_deg = {forced:.2f}")
-                print(f"order_after_{label}_deg = {settled:.2f}")
-            sys.stdout.flush()
+        try:
+            start_figures, seconds = start.result()
+            cpu += seconds
+            print(f"start_ns = {start_figures['start_ns']:.3f}")
+            print(f"amplitude_v = {start_figures['amplitude_v']:.4f}")
+            print(f"kick_mv = {start_figures['kick_v'] * 1e3:.3f}")
+            print(f"start_frequency_ghz = {start_figures['frequency_ghz']:.4f}")
+            print(f"core_ma = {start_figures['core_ma']:.3f}")
+            print(f"core_op_ma = {start_figures['core_op_ma']:.3f}")
+        except (SimulationError, measure.MeasureError) as error:
+            failed = failed or error
+            print(f"start-up failed: {error}")
+        sys.stdout.flush()
 
-            shares = [TRIM_CODES[index::workers] for index in range(workers)]
-            trim_rows = sorted(row for share in pool.map(trim_job, [options.corner] * workers, range(workers), shares)
-                               for row in share)
-    except (SimulationError, measure.MeasureError) as error:
-        sys.exit(f"qvco_bench: {error}")
+        try:
+            order_figures, seconds = order.result()
+            cpu += seconds
+            print(f"forced_deg = {order_figures['forced_deg']:.2f}")
+            print(f"reverse_start_deg = {order_figures['released_deg']:.2f}")
+        except (SimulationError, measure.MeasureError) as error:
+            failed = failed or error
+            print(f"order run failed: {error}")
+        sys.stdout.flush()
 
-    for code, phase, seconds in trim_rows:
-        cpu += seconds
-        print(f"trim_{code:02d}_iq_deg = {phase:.3f}")
-    codes = np.array([row[0] for row in trim_rows])
-    phases = np.array([row[1] for row in trim_rows])
-    print(f"trim_step_deg = {np.polyfit(codes, phases, 1)[0]:.4f}")
+        if trims:
+            try:
+                rows = []
+                for job in trims:
+                    share, seconds = job.result()
+                    rows += share
+                    cpu += seconds
+                rows.sort()
+                for code, phase in rows:
+                    print(f"trim_{code:02d}_iq_deg = {phase:.3f}")
+                slope = np.polyfit([code for code, _ in rows], [phase for _, phase in rows], 1)[0]
+                print(f"trim_step_deg = {slope:.4f}")
+            except (SimulationError, measure.MeasureError) as error:
+                failed = failed or error
+                print(f"trim sweep failed: {error}")
+
     print(f"cpu_s = {cpu:.1f}")
-    plot(options.plot, table)
-    wrong = [settled for (_, _, settled, _) in orders if not 80.0 < settled < 100.0]
-    if wrong:
-        sys.exit(f"qvco_bench: the quadrature order settled at {wrong} deg, not +90")
+    if arguments_.plot and table and failed is None:
+        plot(arguments_.plot, table, options["corner"] if options["temp"] is None
+             else f"{options['corner']}, {options['temp']:g} C, {vdd:g} V")
+    if failed is not None:
+        sys.exit(f"qvco_bench: {failed}")
 
 
 if __name__ == "__main__":

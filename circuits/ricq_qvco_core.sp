@@ -3,10 +3,15 @@
 * ==============================================================================
 * Two complementary LC cores bias each other through coupling capacitors and
 * self-switched source transistors ("A X-Band Capacitor-Coupled QVCO Using
-* Sinusoidal Current Bias Technique", Section II). Each NMOS source is fed
-* only by the coupling capacitor while its self-switched transistor is off,
-* so the wiring of the coupling capacitors fixes the sense: Q lags I by 90 deg.
-* The other order starves the NMOS pairs and dies out.
+* Sinusoidal Current Bias Technique", Section II). While its self-switched
+* transistor is off, each NMOS source takes its swing from the coupling
+* capacitor, so the wiring of the coupling capacitors fixes the sense: Q lags
+* I by 90 deg. The other order starves the NMOS pairs and dies out.
+*
+* A small always-on device (xd*) returns every NMOS source to ground. Without
+* it the self-switched transistor alone sets the DC path, and near threshold
+* its own gate, driven by the tank, cancels most of the pair's gm, so the
+* cores did not start at ss and 1.14 V.
 
 .subckt ricq_qvco_core vdd vss vctrl vvar band0 band1 band2 band3
 + trim0 trim1 trim2 trim3 trim4 ip in qp qn
@@ -15,31 +20,33 @@
 * Core A (I)
 * ------------------------------------------------------------------------------
 
-xpa1  ip   in   vdd  vdd  sg13_lv_pmos w=60u l=0.13u ng=20   $ about 3 mA per core at 1 V differential peak
-xpa2  in   ip   vdd  vdd  sg13_lv_pmos w=60u l=0.13u ng=20   $ twice the NMOS width for equal gm
-xna1  ip   in   sa1  vss  sg13_lv_nmos w=30u l=0.13u ng=10   $ start-up gm with margin over 320 Ohm tank
-xna2  in   ip   sa2  vss  sg13_lv_nmos w=30u l=0.13u ng=10
-xsa1  sa1  ip   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10   $ triode when on, a few tens of mV drop
+xpa1  ip   in   vdd  vdd  sg13_lv_pmos w=120u l=0.13u ng=40  $ start-up gm at ss, -40 C and 1.14 V
+xpa2  in   ip   vdd  vdd  sg13_lv_pmos w=120u l=0.13u ng=40
+xna1  ip   in   sa1  vss  sg13_lv_nmos w=60u l=0.13u ng=20   $ half the PMOS width for equal gm
+xna2  in   ip   sa2  vss  sg13_lv_nmos w=60u l=0.13u ng=20
+xsa1  sa1  ip   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10   $ self-switched source, a few tens of mV when on
 xsa2  sa2  in   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10
-xcca1 sa1  qp   cap_cmim w=16.3u l=16.3u                     $ 400 fF, sinusoidal bias current for 1.5 mA per side
-xcca2 sa2  qn   cap_cmim w=16.3u l=16.3u
-xpada ip   in   cap_cmim w=8.65u l=8.65u                     $ 114 fF pad puts band 0 at 6.86 GHz
+xda1  sa1  vdd  vss  vss  sg13_lv_nmos w=40u l=0.13u ng=10   $ DC path, 16 Ohm, gate off the tank
+xda2  sa2  vdd  vss  vss  sg13_lv_nmos w=40u l=0.13u ng=10
+xcca1 sa1  qp   cap_cmim w=14.1u l=14.1u                     $ 300 fF, coupling against start-up loss
+xcca2 sa2  qn   cap_cmim w=14.1u l=14.1u
 
 * ------------------------------------------------------------------------------
 * Core B (Q)
 * ------------------------------------------------------------------------------
 
-xpb1  qp   qn   vdd  vdd  sg13_lv_pmos w=60u l=0.13u ng=20   $ copy of core A
-xpb2  qn   qp   vdd  vdd  sg13_lv_pmos w=60u l=0.13u ng=20
-xnb1  qp   qn   sb1  vss  sg13_lv_nmos w=30u l=0.13u ng=10
-xnb2  qn   qp   sb2  vss  sg13_lv_nmos w=30u l=0.13u ng=10
+xpb1  qp   qn   vdd  vdd  sg13_lv_pmos w=120u l=0.13u ng=40  $ copy of core A
+xpb2  qn   qp   vdd  vdd  sg13_lv_pmos w=120u l=0.13u ng=40
+xnb1  qp   qn   sb1  vss  sg13_lv_nmos w=60u l=0.13u ng=20
+xnb2  qn   qp   sb2  vss  sg13_lv_nmos w=60u l=0.13u ng=20
 xsb1  sb1  qp   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10
 xsb2  sb2  qn   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10
+xdb1  sb1  vdd  vss  vss  sg13_lv_nmos w=40u l=0.13u ng=10
+xdb2  sb2  vdd  vss  vss  sg13_lv_nmos w=40u l=0.13u ng=10
 * Core B's sources couple to the inverted I phase, which closes the ring
 * with the one inversion that quadrature needs.
-xccb1 sb1  in   cap_cmim w=16.3u l=16.3u
-xccb2 sb2  ip   cap_cmim w=16.3u l=16.3u
-xpadb qp   qn   cap_cmim w=8.65u l=8.65u
+xccb1 sb1  in   cap_cmim w=14.1u l=14.1u
+xccb2 sb2  ip   cap_cmim w=14.1u l=14.1u
 
 * ------------------------------------------------------------------------------
 * Varactor bias ladders
@@ -63,31 +70,31 @@ xldb3 gb3   vss  vss rppd w=0.5u l=192u b=0
 * ladder level and the channel at vctrl, so a rising vctrl lowers the
 * capacitance and raises the frequency. The middle section is turned round
 * to balance the two tank nodes.
-xva1  da1  ha1  da1  vss  sg13_lv_nmos w=2.6u l=0.5u ng=2 rfmode=1   $ long channel for a gentle C-V slope
-xva2  da2  ha2  da2  vss  sg13_lv_nmos w=2.6u l=0.5u ng=2 rfmode=1
-xva3  da3  ha3  da3  vss  sg13_lv_nmos w=2.6u l=0.5u ng=2 rfmode=1
-xvga1 ip   ha1  cap_cmim w=11u l=11u                          $ 200 fF, five times the varactor
-xvga2 in   ha2  cap_cmim w=11u l=11u
-xvga3 ip   ha3  cap_cmim w=11u l=11u
-xvda1 da1  in   cap_cmim w=11u l=11u
-xvda2 da2  ip   cap_cmim w=11u l=11u
-xvda3 da3  in   cap_cmim w=11u l=11u
+xva1  da1  ha1  da1  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2 rfmode=1   $ about 170 MHz/V over the window, long channel
+xva2  da2  ha2  da2  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2 rfmode=1
+xva3  da3  ha3  da3  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2 rfmode=1
+xvga1 ip   ha1  cap_cmim w=14.2u l=14.2u                          $ 300 fF, about four times the varactor
+xvga2 in   ha2  cap_cmim w=14.2u l=14.2u
+xvga3 ip   ha3  cap_cmim w=14.2u l=14.2u
+xvda1 da1  in   cap_cmim w=14.2u l=14.2u
+xvda2 da2  ip   cap_cmim w=14.2u l=14.2u
+xvda3 da3  in   cap_cmim w=14.2u l=14.2u
 xrga1 vvar ha1  vss rppd w=0.5u l=96u b=0                     $ 50 kOhm feeds keep the tank Q
 xrga2 ga2  ha2  vss rppd w=0.5u l=96u b=0
 xrga3 ga3  ha3  vss rppd w=0.5u l=96u b=0
-xrda1 vctrl da1 vss rppd w=0.5u l=38u b=0                     $ 20 kOhm, 5 ns to the varactor, a pole far above the loop
+xrda1 vctrl da1 vss rppd w=0.5u l=38u b=0                     $ 20 kOhm, 7 ns to the varactor, a pole far above the loop
 xrda2 vctrl da2 vss rppd w=0.5u l=38u b=0
 xrda3 vctrl da3 vss rppd w=0.5u l=38u b=0
 
-xvb1  db1  hb1  db1  vss  sg13_lv_nmos w=2.6u l=0.5u ng=2 rfmode=1
-xvb2  db2  hb2  db2  vss  sg13_lv_nmos w=2.6u l=0.5u ng=2 rfmode=1
-xvb3  db3  hb3  db3  vss  sg13_lv_nmos w=2.6u l=0.5u ng=2 rfmode=1
-xvgb1 qp   hb1  cap_cmim w=11u l=11u
-xvgb2 qn   hb2  cap_cmim w=11u l=11u
-xvgb3 qp   hb3  cap_cmim w=11u l=11u
-xvdb1 db1  qn   cap_cmim w=11u l=11u
-xvdb2 db2  qp   cap_cmim w=11u l=11u
-xvdb3 db3  qn   cap_cmim w=11u l=11u
+xvb1  db1  hb1  db1  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2 rfmode=1
+xvb2  db2  hb2  db2  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2 rfmode=1
+xvb3  db3  hb3  db3  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2 rfmode=1
+xvgb1 qp   hb1  cap_cmim w=14.2u l=14.2u
+xvgb2 qn   hb2  cap_cmim w=14.2u l=14.2u
+xvgb3 qp   hb3  cap_cmim w=14.2u l=14.2u
+xvdb1 db1  qn   cap_cmim w=14.2u l=14.2u
+xvdb2 db2  qp   cap_cmim w=14.2u l=14.2u
+xvdb3 db3  qn   cap_cmim w=14.2u l=14.2u
 xrgb1 vvar hb1  vss rppd w=0.5u l=96u b=0
 xrgb2 gb2  hb2  vss rppd w=0.5u l=96u b=0
 xrgb3 gb3  hb3  vss rppd w=0.5u l=96u b=0
@@ -122,97 +129,170 @@ xtin4 tn4  trim4 vss  vss  sg13_lv_nmos w=1u l=0.13u
 xtip4 tn4  trim4 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
 
 * ------------------------------------------------------------------------------
-* Band bank, switches and bias
+* Band bank
 * ------------------------------------------------------------------------------
+* Bit k is 2^k copies of one unit cell, each with its own switch and bias
+* resistors, so that every bit carries exactly its share of junction and
+* plate capacitance in both states. One wide switch per bit has less junction
+* per micron than the unit and makes the step from band 7 to 8 too large.
 
-* Unit cell: 4.5 um cap_cmim on each side of a 12 um switch, about 13 fF
-* differential step. Bit k has 2^k units and a switch 2^k units wide.
-xswa0 ba0l bn0 ba0r vss sg13_lv_nmos w=10u l=0.13u ng=5     $ switch Q near 28 at 6.4 GHz
-xswa1 ba1l bn1 ba1r vss sg13_lv_nmos w=20u l=0.13u ng=10
-xswa2 ba2l bn2 ba2r vss sg13_lv_nmos w=40u l=0.13u ng=20
-xswa3 ba3l bn3 ba3r vss sg13_lv_nmos w=80u l=0.13u ng=40
-xswb0 bb0l bn0 bb0r vss sg13_lv_nmos w=10u l=0.13u ng=5
-xswb1 bb1l bn1 bb1r vss sg13_lv_nmos w=20u l=0.13u ng=10
-xswb2 bb2l bn2 bb2r vss sg13_lv_nmos w=40u l=0.13u ng=20
-xswb3 bb3l bn3 bb3r vss sg13_lv_nmos w=80u l=0.13u ng=40
-xrba0l ba0l  band0 vss rppd w=0.5u l=100u b=0    $ 52 kOhm, off-state Q above 10
-xrba0r ba0r  band0 vss rppd w=0.5u l=100u b=0
-xrba1l ba1l  band1 vss rppd w=0.5u l=100u b=0
-xrba1r ba1r  band1 vss rppd w=0.5u l=100u b=0
-xrba2l ba2l  band2 vss rppd w=0.5u l=100u b=0
-xrba2r ba2r  band2 vss rppd w=0.5u l=100u b=0
-xrba3l ba3l  band3 vss rppd w=0.5u l=100u b=0
-xrba3r ba3r  band3 vss rppd w=0.5u l=100u b=0
-xrbb0l bb0l  band0 vss rppd w=0.5u l=100u b=0
-xrbb0r bb0r  band0 vss rppd w=0.5u l=100u b=0
-xrbb1l bb1l  band1 vss rppd w=0.5u l=100u b=0
-xrbb1r bb1r  band1 vss rppd w=0.5u l=100u b=0
-xrbb2l bb2l  band2 vss rppd w=0.5u l=100u b=0
-xrbb2r bb2r  band2 vss rppd w=0.5u l=100u b=0
-xrbb3l bb3l  band3 vss rppd w=0.5u l=100u b=0
-xrbb3r bb3r  band3 vss rppd w=0.5u l=100u b=0
+* Core A
+xswa0u0  ba0l0   bn0 ba0r0   vss sg13_lv_nmos w=10u l=0.13u ng=2   $ unit switch, Q near 28 at 6.4 GHz
+xswa1u0  ba1l0   bn1 ba1r0   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswa1u1  ba1l1   bn1 ba1r1   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswa2u0  ba2l0   bn2 ba2r0   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswa2u1  ba2l1   bn2 ba2r1   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswa2u2  ba2l2   bn2 ba2r2   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswa2u3  ba2l3   bn2 ba2r3   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswa3u0  ba3l0   bn3 ba3r0   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswa3u1  ba3l1   bn3 ba3r1   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswa3u2  ba3l2   bn3 ba3r2   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswa3u3  ba3l3   bn3 ba3r3   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswa3u4  ba3l4   bn3 ba3r4   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswa3u5  ba3l5   bn3 ba3r5   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswa3u6  ba3l6   bn3 ba3r6   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswa3u7  ba3l7   bn3 ba3r7   vss sg13_lv_nmos w=10u l=0.13u ng=2
 
-xbanka0l0   ip     ba0l   cap_cmim w=3.9u l=3.9u
-xbanka0r0   ba0r   in     cap_cmim w=3.9u l=3.9u
-xbanka1l0   ip     ba1l   cap_cmim w=3.9u l=3.9u
-xbanka1r0   ba1r   in     cap_cmim w=3.9u l=3.9u
-xbanka1l1   ip     ba1l   cap_cmim w=3.9u l=3.9u
-xbanka1r1   ba1r   in     cap_cmim w=3.9u l=3.9u
-xbanka2l0   ip     ba2l   cap_cmim w=3.9u l=3.9u
-xbanka2r0   ba2r   in     cap_cmim w=3.9u l=3.9u
-xbanka2l1   ip     ba2l   cap_cmim w=3.9u l=3.9u
-xbanka2r1   ba2r   in     cap_cmim w=3.9u l=3.9u
-xbanka2l2   ip     ba2l   cap_cmim w=3.9u l=3.9u
-xbanka2r2   ba2r   in     cap_cmim w=3.9u l=3.9u
-xbanka2l3   ip     ba2l   cap_cmim w=3.9u l=3.9u
-xbanka2r3   ba2r   in     cap_cmim w=3.9u l=3.9u
-xbanka3l0   ip     ba3l   cap_cmim w=3.9u l=3.9u
-xbanka3r0   ba3r   in     cap_cmim w=3.9u l=3.9u
-xbanka3l1   ip     ba3l   cap_cmim w=3.9u l=3.9u
-xbanka3r1   ba3r   in     cap_cmim w=3.9u l=3.9u
-xbanka3l2   ip     ba3l   cap_cmim w=3.9u l=3.9u
-xbanka3r2   ba3r   in     cap_cmim w=3.9u l=3.9u
-xbanka3l3   ip     ba3l   cap_cmim w=3.9u l=3.9u
-xbanka3r3   ba3r   in     cap_cmim w=3.9u l=3.9u
-xbanka3l4   ip     ba3l   cap_cmim w=3.9u l=3.9u
-xbanka3r4   ba3r   in     cap_cmim w=3.9u l=3.9u
-xbanka3l5   ip     ba3l   cap_cmim w=3.9u l=3.9u
-xbanka3r5   ba3r   in     cap_cmim w=3.9u l=3.9u
-xbanka3l6   ip     ba3l   cap_cmim w=3.9u l=3.9u
-xbanka3r6   ba3r   in     cap_cmim w=3.9u l=3.9u
-xbanka3l7   ip     ba3l   cap_cmim w=3.9u l=3.9u
-xbanka3r7   ba3r   in     cap_cmim w=3.9u l=3.9u
+xrba0l0  ba0l0   band0 vss rppd w=0.5u l=100u b=0   $ 52 kOhm, off-state Q above 10
+xrba0r0  ba0r0   band0 vss rppd w=0.5u l=100u b=0
+xrba1l0  ba1l0   band1 vss rppd w=0.5u l=100u b=0
+xrba1r0  ba1r0   band1 vss rppd w=0.5u l=100u b=0
+xrba1l1  ba1l1   band1 vss rppd w=0.5u l=100u b=0
+xrba1r1  ba1r1   band1 vss rppd w=0.5u l=100u b=0
+xrba2l0  ba2l0   band2 vss rppd w=0.5u l=100u b=0
+xrba2r0  ba2r0   band2 vss rppd w=0.5u l=100u b=0
+xrba2l1  ba2l1   band2 vss rppd w=0.5u l=100u b=0
+xrba2r1  ba2r1   band2 vss rppd w=0.5u l=100u b=0
+xrba2l2  ba2l2   band2 vss rppd w=0.5u l=100u b=0
+xrba2r2  ba2r2   band2 vss rppd w=0.5u l=100u b=0
+xrba2l3  ba2l3   band2 vss rppd w=0.5u l=100u b=0
+xrba2r3  ba2r3   band2 vss rppd w=0.5u l=100u b=0
+xrba3l0  ba3l0   band3 vss rppd w=0.5u l=100u b=0
+xrba3r0  ba3r0   band3 vss rppd w=0.5u l=100u b=0
+xrba3l1  ba3l1   band3 vss rppd w=0.5u l=100u b=0
+xrba3r1  ba3r1   band3 vss rppd w=0.5u l=100u b=0
+xrba3l2  ba3l2   band3 vss rppd w=0.5u l=100u b=0
+xrba3r2  ba3r2   band3 vss rppd w=0.5u l=100u b=0
+xrba3l3  ba3l3   band3 vss rppd w=0.5u l=100u b=0
+xrba3r3  ba3r3   band3 vss rppd w=0.5u l=100u b=0
+xrba3l4  ba3l4   band3 vss rppd w=0.5u l=100u b=0
+xrba3r4  ba3r4   band3 vss rppd w=0.5u l=100u b=0
+xrba3l5  ba3l5   band3 vss rppd w=0.5u l=100u b=0
+xrba3r5  ba3r5   band3 vss rppd w=0.5u l=100u b=0
+xrba3l6  ba3l6   band3 vss rppd w=0.5u l=100u b=0
+xrba3r6  ba3r6   band3 vss rppd w=0.5u l=100u b=0
+xrba3l7  ba3l7   band3 vss rppd w=0.5u l=100u b=0
+xrba3r7  ba3r7   band3 vss rppd w=0.5u l=100u b=0
 
-xbankb0l0   qp     bb0l   cap_cmim w=3.9u l=3.9u
-xbankb0r0   bb0r   qn     cap_cmim w=3.9u l=3.9u
-xbankb1l0   qp     bb1l   cap_cmim w=3.9u l=3.9u
-xbankb1r0   bb1r   qn     cap_cmim w=3.9u l=3.9u
-xbankb1l1   qp     bb1l   cap_cmim w=3.9u l=3.9u
-xbankb1r1   bb1r   qn     cap_cmim w=3.9u l=3.9u
-xbankb2l0   qp     bb2l   cap_cmim w=3.9u l=3.9u
-xbankb2r0   bb2r   qn     cap_cmim w=3.9u l=3.9u
-xbankb2l1   qp     bb2l   cap_cmim w=3.9u l=3.9u
-xbankb2r1   bb2r   qn     cap_cmim w=3.9u l=3.9u
-xbankb2l2   qp     bb2l   cap_cmim w=3.9u l=3.9u
-xbankb2r2   bb2r   qn     cap_cmim w=3.9u l=3.9u
-xbankb2l3   qp     bb2l   cap_cmim w=3.9u l=3.9u
-xbankb2r3   bb2r   qn     cap_cmim w=3.9u l=3.9u
-xbankb3l0   qp     bb3l   cap_cmim w=3.9u l=3.9u
-xbankb3r0   bb3r   qn     cap_cmim w=3.9u l=3.9u
-xbankb3l1   qp     bb3l   cap_cmim w=3.9u l=3.9u
-xbankb3r1   bb3r   qn     cap_cmim w=3.9u l=3.9u
-xbankb3l2   qp     bb3l   cap_cmim w=3.9u l=3.9u
-xbankb3r2   bb3r   qn     cap_cmim w=3.9u l=3.9u
-xbankb3l3   qp     bb3l   cap_cmim w=3.9u l=3.9u
-xbankb3r3   bb3r   qn     cap_cmim w=3.9u l=3.9u
-xbankb3l4   qp     bb3l   cap_cmim w=3.9u l=3.9u
-xbankb3r4   bb3r   qn     cap_cmim w=3.9u l=3.9u
-xbankb3l5   qp     bb3l   cap_cmim w=3.9u l=3.9u
-xbankb3r5   bb3r   qn     cap_cmim w=3.9u l=3.9u
-xbankb3l6   qp     bb3l   cap_cmim w=3.9u l=3.9u
-xbankb3r6   bb3r   qn     cap_cmim w=3.9u l=3.9u
-xbankb3l7   qp     bb3l   cap_cmim w=3.9u l=3.9u
-xbankb3r7   bb3r   qn     cap_cmim w=3.9u l=3.9u
+xcba0l0  ip  ba0l0   cap_cmim w=4.5u l=4.5u   $ 30 fF, 11.5 fF a unit between the states
+xcba0r0  ba0r0   in  cap_cmim w=4.5u l=4.5u
+xcba1l0  ip  ba1l0   cap_cmim w=4.5u l=4.5u
+xcba1r0  ba1r0   in  cap_cmim w=4.5u l=4.5u
+xcba1l1  ip  ba1l1   cap_cmim w=4.5u l=4.5u
+xcba1r1  ba1r1   in  cap_cmim w=4.5u l=4.5u
+xcba2l0  ip  ba2l0   cap_cmim w=4.5u l=4.5u
+xcba2r0  ba2r0   in  cap_cmim w=4.5u l=4.5u
+xcba2l1  ip  ba2l1   cap_cmim w=4.5u l=4.5u
+xcba2r1  ba2r1   in  cap_cmim w=4.5u l=4.5u
+xcba2l2  ip  ba2l2   cap_cmim w=4.5u l=4.5u
+xcba2r2  ba2r2   in  cap_cmim w=4.5u l=4.5u
+xcba2l3  ip  ba2l3   cap_cmim w=4.5u l=4.5u
+xcba2r3  ba2r3   in  cap_cmim w=4.5u l=4.5u
+xcba3l0  ip  ba3l0   cap_cmim w=4.5u l=4.5u
+xcba3r0  ba3r0   in  cap_cmim w=4.5u l=4.5u
+xcba3l1  ip  ba3l1   cap_cmim w=4.5u l=4.5u
+xcba3r1  ba3r1   in  cap_cmim w=4.5u l=4.5u
+xcba3l2  ip  ba3l2   cap_cmim w=4.5u l=4.5u
+xcba3r2  ba3r2   in  cap_cmim w=4.5u l=4.5u
+xcba3l3  ip  ba3l3   cap_cmim w=4.5u l=4.5u
+xcba3r3  ba3r3   in  cap_cmim w=4.5u l=4.5u
+xcba3l4  ip  ba3l4   cap_cmim w=4.5u l=4.5u
+xcba3r4  ba3r4   in  cap_cmim w=4.5u l=4.5u
+xcba3l5  ip  ba3l5   cap_cmim w=4.5u l=4.5u
+xcba3r5  ba3r5   in  cap_cmim w=4.5u l=4.5u
+xcba3l6  ip  ba3l6   cap_cmim w=4.5u l=4.5u
+xcba3r6  ba3r6   in  cap_cmim w=4.5u l=4.5u
+xcba3l7  ip  ba3l7   cap_cmim w=4.5u l=4.5u
+xcba3r7  ba3r7   in  cap_cmim w=4.5u l=4.5u
+
+* Core B
+xswb0u0  bb0l0   bn0 bb0r0   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswb1u0  bb1l0   bn1 bb1r0   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswb1u1  bb1l1   bn1 bb1r1   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswb2u0  bb2l0   bn2 bb2r0   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswb2u1  bb2l1   bn2 bb2r1   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswb2u2  bb2l2   bn2 bb2r2   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswb2u3  bb2l3   bn2 bb2r3   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswb3u0  bb3l0   bn3 bb3r0   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswb3u1  bb3l1   bn3 bb3r1   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswb3u2  bb3l2   bn3 bb3r2   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswb3u3  bb3l3   bn3 bb3r3   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswb3u4  bb3l4   bn3 bb3r4   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswb3u5  bb3l5   bn3 bb3r5   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswb3u6  bb3l6   bn3 bb3r6   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswb3u7  bb3l7   bn3 bb3r7   vss sg13_lv_nmos w=10u l=0.13u ng=2
+
+xrbb0l0  bb0l0   band0 vss rppd w=0.5u l=100u b=0
+xrbb0r0  bb0r0   band0 vss rppd w=0.5u l=100u b=0
+xrbb1l0  bb1l0   band1 vss rppd w=0.5u l=100u b=0
+xrbb1r0  bb1r0   band1 vss rppd w=0.5u l=100u b=0
+xrbb1l1  bb1l1   band1 vss rppd w=0.5u l=100u b=0
+xrbb1r1  bb1r1   band1 vss rppd w=0.5u l=100u b=0
+xrbb2l0  bb2l0   band2 vss rppd w=0.5u l=100u b=0
+xrbb2r0  bb2r0   band2 vss rppd w=0.5u l=100u b=0
+xrbb2l1  bb2l1   band2 vss rppd w=0.5u l=100u b=0
+xrbb2r1  bb2r1   band2 vss rppd w=0.5u l=100u b=0
+xrbb2l2  bb2l2   band2 vss rppd w=0.5u l=100u b=0
+xrbb2r2  bb2r2   band2 vss rppd w=0.5u l=100u b=0
+xrbb2l3  bb2l3   band2 vss rppd w=0.5u l=100u b=0
+xrbb2r3  bb2r3   band2 vss rppd w=0.5u l=100u b=0
+xrbb3l0  bb3l0   band3 vss rppd w=0.5u l=100u b=0
+xrbb3r0  bb3r0   band3 vss rppd w=0.5u l=100u b=0
+xrbb3l1  bb3l1   band3 vss rppd w=0.5u l=100u b=0
+xrbb3r1  bb3r1   band3 vss rppd w=0.5u l=100u b=0
+xrbb3l2  bb3l2   band3 vss rppd w=0.5u l=100u b=0
+xrbb3r2  bb3r2   band3 vss rppd w=0.5u l=100u b=0
+xrbb3l3  bb3l3   band3 vss rppd w=0.5u l=100u b=0
+xrbb3r3  bb3r3   band3 vss rppd w=0.5u l=100u b=0
+xrbb3l4  bb3l4   band3 vss rppd w=0.5u l=100u b=0
+xrbb3r4  bb3r4   band3 vss rppd w=0.5u l=100u b=0
+xrbb3l5  bb3l5   band3 vss rppd w=0.5u l=100u b=0
+xrbb3r5  bb3r5   band3 vss rppd w=0.5u l=100u b=0
+xrbb3l6  bb3l6   band3 vss rppd w=0.5u l=100u b=0
+xrbb3r6  bb3r6   band3 vss rppd w=0.5u l=100u b=0
+xrbb3l7  bb3l7   band3 vss rppd w=0.5u l=100u b=0
+xrbb3r7  bb3r7   band3 vss rppd w=0.5u l=100u b=0
+
+xcbb0l0  qp  bb0l0   cap_cmim w=4.5u l=4.5u
+xcbb0r0  bb0r0   qn  cap_cmim w=4.5u l=4.5u
+xcbb1l0  qp  bb1l0   cap_cmim w=4.5u l=4.5u
+xcbb1r0  bb1r0   qn  cap_cmim w=4.5u l=4.5u
+xcbb1l1  qp  bb1l1   cap_cmim w=4.5u l=4.5u
+xcbb1r1  bb1r1   qn  cap_cmim w=4.5u l=4.5u
+xcbb2l0  qp  bb2l0   cap_cmim w=4.5u l=4.5u
+xcbb2r0  bb2r0   qn  cap_cmim w=4.5u l=4.5u
+xcbb2l1  qp  bb2l1   cap_cmim w=4.5u l=4.5u
+xcbb2r1  bb2r1   qn  cap_cmim w=4.5u l=4.5u
+xcbb2l2  qp  bb2l2   cap_cmim w=4.5u l=4.5u
+xcbb2r2  bb2r2   qn  cap_cmim w=4.5u l=4.5u
+xcbb2l3  qp  bb2l3   cap_cmim w=4.5u l=4.5u
+xcbb2r3  bb2r3   qn  cap_cmim w=4.5u l=4.5u
+xcbb3l0  qp  bb3l0   cap_cmim w=4.5u l=4.5u
+xcbb3r0  bb3r0   qn  cap_cmim w=4.5u l=4.5u
+xcbb3l1  qp  bb3l1   cap_cmim w=4.5u l=4.5u
+xcbb3r1  bb3r1   qn  cap_cmim w=4.5u l=4.5u
+xcbb3l2  qp  bb3l2   cap_cmim w=4.5u l=4.5u
+xcbb3r2  bb3r2   qn  cap_cmim w=4.5u l=4.5u
+xcbb3l3  qp  bb3l3   cap_cmim w=4.5u l=4.5u
+xcbb3r3  bb3r3   qn  cap_cmim w=4.5u l=4.5u
+xcbb3l4  qp  bb3l4   cap_cmim w=4.5u l=4.5u
+xcbb3r4  bb3r4   qn  cap_cmim w=4.5u l=4.5u
+xcbb3l5  qp  bb3l5   cap_cmim w=4.5u l=4.5u
+xcbb3r5  bb3r5   qn  cap_cmim w=4.5u l=4.5u
+xcbb3l6  qp  bb3l6   cap_cmim w=4.5u l=4.5u
+xcbb3r6  bb3r6   qn  cap_cmim w=4.5u l=4.5u
+xcbb3l7  qp  bb3l7   cap_cmim w=4.5u l=4.5u
+xcbb3r7  bb3r7   qn  cap_cmim w=4.5u l=4.5u
 
 * ------------------------------------------------------------------------------
 * Quadrature trim

@@ -1,53 +1,247 @@
 # ==============================================================================
-# ricq/qvco.py    QVCO band figures, quadrature order and trim runs
+# ricq/qvco.py    QVCO decks, band figures, start-up and order runs
 # ==============================================================================
+
+import math
+import re
 
 import numpy as np
 
 from ricq import loop, measure
+from ricq.spice import CIRCUITS, SimulationError
+
+STEP = 3.1e-12
+START_KICK = 1e-3
+BAND_KICK = 0.4
+TANK = ("v(ip)", "v(in)", "v(qp)", "v(qn)")
+CLOCKS = ("v(clk_ip)", "v(clk_in)", "v(clk_qp)", "v(clk_qn)")
+
+
+# ------------------------------------------------------------------------------
+# Oscillator deck
+# ------------------------------------------------------------------------------
+
+def oscillator_deck(setup, title, band, trim, vctrl, stop, analysis="tran", initial=None, extra="",
+                    saved=TANK, supply_current=False):
+    """QVCO with its bias, buffers and the buffers' own loads, codes and vctrl held.
+
+    vctrl is held through the loop filter from a 1 kOhm bench source. Each
+    buffer drives a first divider stage, the detector and the serializer load,
+    as on the top level, where the Q side's divider stage is the dummy.
+    """
+    vdd = setup.vdd
+    loads = "\n".join(f"xser{name} {name} 0 {loop.SERIALIZER_LOAD}" for name in ("clk_ip", "clk_in", "clk_qp", "clk_qn"))
+    if analysis == "op":
+        control = "op\nprint v(ip) v(in) v(qp) v(qn) i(vcore)"
+    else:
+        names = " ".join(saved + (("i(vcore)",) if supply_current else ()))
+        control = f"""tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt {names}"""
+    ic = "" if not initial else ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items())
+    return f"""* {title}
+{setup.includes()}.include {CIRCUITS / 'ricq_qvco.sp'}
+.options method=trap
+vsup vdd 0 {vdd}
+vcore vdd vdd_core 0
+ven en 0 {vdd}
+{loop.code_sources(band, trim, vdd)}
+
+* Bias block, its pump output returned to the supply
+xbias vdd 0 en ibias_cp vbn_cml vvar vmid ricq_bias
+xrcp vdd ibias_cp 0 rppd w=1u l=19.5u b=0
+
+* Oscillator and held control voltage
+vset vset 0 {vctrl:.6f}
+rset vset vctrl 1k
+xlf vctrl 0 ricq_lf
+xosc vdd_core 0 vctrl vvar band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 ip in qp qn ricq_qvco
+
+* Buffers and their loads
+xbufi vdd 0 vbn_cml ip in clk_ip clk_in ricq_buf
+xbufq vdd 0 vbn_cml qp qn clk_qp clk_qn ricq_buf
+xdivi vdd 0 vbn_cml clk_ip clk_in divi_p divi_n ricq_div2_cml
+xdivq vdd 0 vbn_cml clk_qp clk_qn divq_p divq_n ricq_div2_cml
+xiqdet vdd 0 vbn_cml clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
+{loads}
+{extra}
+{ic}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def printed_values(text, names):
+    """Values that an ngspice print wrote as "name = value", one a line."""
+    values = {}
+    for name in names:
+        found = re.findall(r"^\s*" + re.escape(name) + r"\s*=(.*)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise measure.MeasureError(f"{len(found)} lines print {name}")
+        try:
+            (value,) = [float(field) for field in found[0].split()]
+        except ValueError:
+            raise measure.MeasureError(f"{name} reads {found[0].strip()!r}") from None
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"{name} reads {value}")
+        values[name] = value
+    return values
+
+
+def operating_point(setup, band, trim, vctrl):
+    """Tank voltages and core supply current at the balanced operating point."""
+    deck = oscillator_deck(setup, "operating point", band, trim, vctrl, 0.0, analysis="op")
+    text, cpu = setup.run(deck, f"op_{band:02d}")
+    return printed_values(text, ("v(ip)", "v(in)", "v(qp)", "v(qn)", "i(vcore)")), cpu
+
+
+def kicked(point, kick, common=None):
+    """Initial tank voltages for a differential kick on the I tank about the operating point."""
+    centre = point["v(ip)"] if common is None else common
+    return {"ip": centre + kick / 2, "in": centre - kick / 2, "qp": point["v(qp)"], "qn": point["v(qn)"]}
+
+
+# ------------------------------------------------------------------------------
+# Band points
+# ------------------------------------------------------------------------------
+
+def band_point(setup, band, vctrl, trim=loop.MID_TRIM, settle=3e-9, measure_time=2e-9, point=None):
+    """Frequency of the I tank with vctrl held, started from a large kick."""
+    cpu = 0.0
+    if point is None:
+        point, cpu = operating_point(setup, band, trim, vctrl)
+    stop = settle + measure_time
+    deck = oscillator_deck(setup, f"band {band} at vctrl {vctrl:.3f}", band, trim, vctrl, stop,
+                           initial=kicked(point, BAND_KICK), saved=("v(ip)", "v(in)"))
+    _, seconds = setup.run(deck, f"band{band:02d}_{vctrl:.3f}")
+    wave = measure.load_wrdata(setup.folder / "wave.txt")
+    i_diff = wave["v(ip)"] - wave["v(in)"]
+    envelope_times, envelope = measure_envelope(wave["time"], i_diff)
+    late = envelope[envelope_times > settle]
+    if len(late) < 4 or np.min(late) < 0.5 * np.max(late):
+        raise SimulationError(f"band {band} at {vctrl:.3f} V has no steady oscillation after {settle:g} s")
+    return measure.frequency(wave["time"], i_diff, 0.0, settle, stop), cpu + seconds
 
 
 # ------------------------------------------------------------------------------
 # Band table figures
 # ------------------------------------------------------------------------------
 
-def band_figures(table, control):
-    """Coverage and overlap of a band table {(band, vctrl): Hz}.
+def band_figures(table, low, high):
+    """Coverage, overlap and steps of a band table {(band, vctrl): Hz}.
 
-    Band codes rise with frequency. The overlap of two neighbours is the top of
-    the lower band less the bottom of the upper one, as a share of the spacing
-    of their centres (the middle control point).
+    Band codes rise with frequency. A band's centre is the mean of its two
+    ends, and the overlap of two neighbouring codes is the top of the lower
+    band less the bottom of the upper one, as a share of the spacing of their
+    centres. A code that lands below its lower neighbour reads negative.
     """
-    low, middle, high = control[0], control[len(control) // 2], control[-1]
     bands = sorted({band for band, _ in table})
-    if bands != list(range(bands[0], bands[-1] + 1)) or len(bands) < 2:
+    if len(bands) < 2 or bands != list(range(bands[0], bands[-1] + 1)):
         raise measure.MeasureError(f"band table holds bands {bands}")
-    overlaps = []
-    spans = []
     for band in bands:
-        spans.append(table[band, high] - table[band, low])
-        if spans[-1] <= 0:
+        for vctrl in (low, high):
+            if (band, vctrl) not in table:
+                raise measure.MeasureError(f"band table has no point for band {band} at {vctrl} V")
+            if not math.isfinite(table[band, vctrl]) or table[band, vctrl] <= 0:
+                raise measure.MeasureError(f"band {band} at {vctrl} V reads {table[band, vctrl]}")
+    centres = {band: (table[band, low] + table[band, high]) / 2 for band in bands}
+    spans = {band: table[band, high] - table[band, low] for band in bands}
+    for band in bands:
+        if spans[band] <= 0:
             raise measure.MeasureError(f"band {band} does not tune upwards")
-    for lower, upper in zip(bands[:-1], bands[1:]):
-        spacing = table[upper, middle] - table[lower, middle]
-        if spacing <= 0:
-            raise measure.MeasureError(f"band {upper} is not above band {lower}")
-        overlaps.append((table[lower, high] - table[upper, low]) / spacing)
-    steps = [(table[upper, middle] - table[lower, middle]) / table[lower, middle]
-             for lower, upper in zip(bands[:-1], bands[1:])]
-    spacings = [table[upper, middle] - table[lower, middle] for lower, upper in zip(bands[:-1], bands[1:])]
+    pairs = list(zip(bands[:-1], bands[1:]))
+    spacings = [centres[upper] - centres[lower] for lower, upper in pairs]
+    if 0.0 in spacings:
+        lower, upper = pairs[spacings.index(0.0)]
+        raise measure.MeasureError(f"bands {lower} and {upper} have the same centre")
+    overlaps = [(table[lower, high] - table[upper, low]) / spacing
+                for (lower, upper), spacing in zip(pairs, spacings)]
+    steps = [spacing / centres[lower] for (lower, _), spacing in zip(pairs, spacings)]
+    worst = int(np.argmin(overlaps))
     return {
         "band_low_ghz": table[bands[0], low] / 1e9,
         "band_high_ghz": table[bands[-1], high] / 1e9,
         "overlap_steps": min(overlaps),
+        "overlap_worst_band": pairs[worst][0],
         "step_min_pct": 100 * min(steps),
         "step_max_pct": 100 * max(steps),
-        "span_min_steps": min(span / spacing for span, spacing in zip(spans, spacings + spacings[-1:])),
+        "span_min_steps": min(spans[band] / spacing for (band, _), spacing in zip(pairs, spacings)),
     }
 
 
 # ------------------------------------------------------------------------------
-# Quadrature order and trim
+# Start-up
+# ------------------------------------------------------------------------------
+
+def measure_envelope(time, value):
+    """Peak of |value| in every half cycle, between zero crossings, with its time."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 3 or time.size != value.size or not np.all(np.isfinite(value)):
+        raise measure.MeasureError("waveform is too short or does not match its time")
+    sign = np.signbit(value)
+    edges = np.nonzero(sign[1:] != sign[:-1])[0] + 1
+    if len(edges) < 3:
+        raise measure.MeasureError(f"{len(edges)} zero crossings, no envelope")
+    times, peaks = [], []
+    for first, last in zip(edges[:-1], edges[1:]):
+        index = first + int(np.argmax(np.abs(value[first:last])))
+        times.append(time[index])
+        peaks.append(abs(value[index]))
+    return np.array(times), np.array(peaks)
+
+
+def start_figures(time, value, settled_from, share=0.9, least_gain=10.0):
+    """Start time to share of the settled amplitude, with the settled amplitude and kick.
+
+    The settled amplitude is the mean envelope from settled_from on. The
+    start time is the first envelope peak at or above share of it. A run whose
+    amplitude has not risen least_gain times above its kick, or whose envelope
+    still drifts, has not started.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 3 or time.size != value.size:
+        raise measure.MeasureError("waveform is too short or does not match its time")
+    kick = abs(float(value[0]))
+    if kick <= 0:
+        raise measure.MeasureError("no kick at the start of the run")
+    times, peaks = measure_envelope(time, value)
+    late = peaks[times >= settled_from]
+    if len(late) < 8:
+        raise measure.MeasureError(f"{len(late)} envelope peaks after {settled_from:g} s")
+    settled = float(np.mean(late))
+    if settled < least_gain * kick:
+        raise measure.MeasureError(f"amplitude {settled:.3g} V after a {kick:.3g} V kick, no start")
+    half = len(late) // 2
+    if abs(np.mean(late[half:]) - np.mean(late[:half])) > 0.02 * settled:
+        raise measure.MeasureError("the envelope is still moving in the settled window")
+    reached = np.nonzero(peaks >= share * settled)[0]
+    return {"start_ns": float(times[reached[0]]) * 1e9, "amplitude_v": settled, "kick_v": kick}
+
+
+def start_run(setup, band, trim, vctrl, stop=30e-9, settled_from=20e-9, kick=START_KICK, point=None):
+    """I tank after a differential kick of kick volts about the operating point."""
+    cpu = 0.0
+    if point is None:
+        point, cpu = operating_point(setup, band, trim, vctrl)
+    deck = oscillator_deck(setup, f"start-up from a {kick * 1e3:g} mV kick", band, trim, vctrl, stop,
+                           initial=kicked(point, kick), saved=TANK, supply_current=True)
+    _, seconds = setup.run(deck, "start")
+    wave = measure.load_wrdata(setup.folder / "wave.txt")
+    figures = start_figures(wave["time"], wave["v(ip)"] - wave["v(in)"], settled_from)
+    figures["core_ma"] = 1e3 * measure.average(wave["time"], wave["i(vcore)"], settled_from, stop)
+    figures["core_op_ma"] = 1e3 * point["i(vcore)"]
+    figures["frequency_ghz"] = measure.frequency(wave["time"], wave["v(ip)"] - wave["v(in)"], 0.0,
+                                                 settled_from, stop) / 1e9
+    return figures, cpu + seconds
+
+
+# ------------------------------------------------------------------------------
+# Quadrature order
 # ------------------------------------------------------------------------------
 
 def injection(sense, frequency, amplitude=12e-3, rise=0.5e-9, hold=4e-9, fade=1e-9):
@@ -58,36 +252,47 @@ def injection(sense, frequency, amplitude=12e-3, rise=0.5e-9, hold=4e-9, fade=1e
     envelope = (f"(time < {rise:g} ? time / {rise:g} : (time < {hold:g} ? 1 : "
                 f"(time < {hold + fade:g} ? ({hold + fade:g} - time) / {fade:g} : 0)))")
     angle = f"2 * pi * {frequency:.6e} * time"
-    return (f"bforce_i xtop.in xtop.ip i = {amplitude:g} * {envelope} * cos({angle})\n"
-            f"bforce_q xtop.qn xtop.qp i = {sense} * {amplitude:g} * {envelope} * sin({angle})\n")
+    return (f"bforce_i in ip i = {amplitude:g} * {envelope} * cos({angle})\n"
+            f"bforce_q qn qp i = {sense} * {amplitude:g} * {envelope} * sin({angle})\n")
 
 
-def tank_phase(wave, start, stop):
-    time = wave["time"]
-    i_diff = wave["v(xtop.ip)"] - wave["v(xtop.in)"]
-    q_diff = wave["v(xtop.qp)"] - wave["v(xtop.qn)"]
-    return measure.delay_degrees(time, i_diff, q_diff, 0.0, start, stop)
+def clock_delay(wave, start, stop):
+    """Delay of the Q clock after the I clock at the buffer outputs, in degrees."""
+    clock_i = wave["v(clk_ip)"] - wave["v(clk_in)"]
+    clock_q = wave["v(clk_qp)"] - wave["v(clk_qn)"]
+    return measure.delay_degrees(wave["time"], clock_i, clock_q, 0.0, start, stop)
 
 
-TANK = ("v(xtop.ip)", "v(xtop.in)", "v(xtop.qp)", "v(xtop.qn)")
-
-
-def forced_order(setup, band, sense, vctrl=None, stop=20e-9):
-    """Quadrature delay while forced into one order and after the force is gone."""
-    vctrl = setup.vdd / 2 if vctrl is None else vctrl
-    deck = loop.top_deck(setup, f"quadrature order forced {sense:+d}", band, loop.MID_TRIM, stop,
-                         forced_vctrl=vctrl, saved=TANK)
-    deck = deck.replace(".ic ", injection(sense, 6.4e9) + ".ic ", 1)
-    _, cpu = setup.run(deck, f"order_{'lag' if sense > 0 else 'lead'}")
+def forced_order(setup, band, trim, vctrl, sense=-1, after=20e-9, window=2e-9, hold=4e-9, fade=1e-9,
+                 point=None):
+    """Delay of Q after I while forced into one order, and after the force is released."""
+    cpu = 0.0
+    if point is None:
+        point, cpu = operating_point(setup, band, trim, vctrl)
+    release = hold + fade
+    stop = release + after
+    deck = oscillator_deck(setup, f"quadrature order forced {sense:+d}", band, trim, vctrl, stop,
+                           initial=kicked(point, BAND_KICK), extra=injection(sense, 6.4e9, hold=hold, fade=fade),
+                           saved=CLOCKS)
+    _, seconds = setup.run(deck, f"order_{'lag' if sense > 0 else 'lead'}")
     wave = measure.load_wrdata(setup.folder / "wave.txt")
-    return sense, tank_phase(wave, 1e-9, 4e-9), tank_phase(wave, stop - 5e-9, stop), cpu
+    forced = clock_delay(wave, hold - window, hold)
+    released = clock_delay(wave, stop - window, stop)
+    return {"forced_deg": forced, "released_deg": released}, cpu + seconds
 
 
-def trim_point(setup, band, code, vctrl=None, settle=8e-9, measure_time=4e-9):
-    """Tank quadrature delay at one trim code."""
-    vctrl = setup.vdd / 2 if vctrl is None else vctrl
+# ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+
+def trim_point(setup, band, code, vctrl, settle=8e-9, measure_time=4e-9):
+    """Delay of Q after I at the tanks at one trim code."""
+    point, cpu = operating_point(setup, band, code, vctrl)
     stop = settle + measure_time
-    deck = loop.top_deck(setup, f"trim code {code}", band, code, stop, forced_vctrl=vctrl, saved=TANK)
-    _, cpu = setup.run(deck, f"trim{code:02d}")
+    deck = oscillator_deck(setup, f"trim code {code}", band, code, vctrl, stop,
+                           initial=kicked(point, BAND_KICK), saved=TANK)
+    _, seconds = setup.run(deck, f"trim{code:02d}")
     wave = measure.load_wrdata(setup.folder / "wave.txt")
-    return tank_phase(wave, settle, stop), cpu
+    i_diff = wave["v(ip)"] - wave["v(in)"]
+    q_diff = wave["v(qp)"] - wave["v(qn)"]
+    return measure.delay_degrees(wave["time"], i_diff, q_diff, 0.0, settle, stop), cpu + seconds

@@ -138,7 +138,7 @@ def main():
                 print(f"band table (GHz) at vctrl " + "  ".join(f"{vctrl:.2f} V" for vctrl in voltages))
                 for band in range(16):
                     print(f"  band {band:2d}: " + "  ".join(f"{table[band, vctrl] / 1e9:.4f}" for vctrl in voltages))
-                figures = qvco.band_figures(table, low, high)
+                figures = qvco.band_figures(table, (low, high))
                 for name in ("band_low_ghz", "band_high_ghz", "overlap_steps"):
                     print(f"{name} = {figures[name]:.4f}")
                 print(f"overlap_worst_band = {figures['overlap_worst_band']}")

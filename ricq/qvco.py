@@ -130,14 +130,16 @@ def band_point(setup, band, vctrl, trim=loop.MID_TRIM, settle=3e-9, measure_time
 # Band table figures
 # ------------------------------------------------------------------------------
 
-def band_figures(table, low, high):
+def band_figures(table, control):
     """Coverage, overlap and steps of a band table {(band, vctrl): Hz}.
 
+    Only the ends of the control window, control[0] and control[-1], are used.
     Band codes rise with frequency. A band's centre is the mean of its two
     ends, and the overlap of two neighbouring codes is the top of the lower
     band less the bottom of the upper one, as a share of the spacing of their
     centres. A code that lands below its lower neighbour reads negative.
     """
+    low, high = control[0], control[-1]
     bands = sorted({band for band, _ in table})
     if len(bands) < 2 or bands != list(range(bands[0], bands[-1] + 1)):
         raise measure.MeasureError(f"band table holds bands {bands}")

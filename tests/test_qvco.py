@@ -104,7 +104,7 @@ def test_band_figures_of_a_known_table():
     # Four bands, spacings 50, 80 and 40 MHz, every span 100 MHz
     centres = [6.00e9, 6.05e9, 6.13e9, 6.17e9]
     table = table_from(centres, [100e6] * 4)
-    figures = qvco.band_figures(table, LOW, HIGH)
+    figures = qvco.band_figures(table, (LOW, HIGH))
     assert figures["band_low_ghz"] == pytest.approx(5.95)
     assert figures["band_high_ghz"] == pytest.approx(6.22)
     assert figures["overlap_steps"] == pytest.approx((100e6 - 80e6) / 80e6)
@@ -118,20 +118,20 @@ def test_band_overlap_picks_the_worst_pair_in_either_order(order):
     spacings = [60e6, 45e6, 50e6, 52e6] if order == "wide step low" else [52e6, 50e6, 45e6, 60e6]
     centres = list(6.0e9 + np.concatenate([[0.0], np.cumsum(spacings)]))
     table = table_from(centres, [90e6] * 5)
-    figures = qvco.band_figures(table, LOW, HIGH)
+    figures = qvco.band_figures(table, (LOW, HIGH))
     assert figures["overlap_steps"] == pytest.approx((90e6 - 60e6) / 60e6)
     assert figures["overlap_worst_band"] == (0 if order == "wide step low" else 3)
 
 
 def test_a_gap_between_bands_reads_negative():
     table = table_from([6.00e9, 6.12e9], [100e6, 100e6])
-    assert qvco.band_figures(table, LOW, HIGH)["overlap_steps"] == pytest.approx(-20 / 120)
+    assert qvco.band_figures(table, (LOW, HIGH))["overlap_steps"] == pytest.approx(-20 / 120)
 
 
 def test_a_code_below_its_neighbour_reads_negative():
     # Code 2 lands 80 MHz below code 1, so the pair reads (100 + 80) / -80
     table = table_from([6.00e9, 6.13e9, 6.05e9, 6.15e9], [100e6] * 4)
-    figures = qvco.band_figures(table, LOW, HIGH)
+    figures = qvco.band_figures(table, (LOW, HIGH))
     assert figures["overlap_steps"] == pytest.approx(-180 / 80)
     assert figures["overlap_worst_band"] == 1
 
@@ -139,13 +139,13 @@ def test_a_code_below_its_neighbour_reads_negative():
 def test_equal_centres_raise():
     table = table_from([6.00e9, 6.05e9, 6.05e9], [100e6] * 3)
     with pytest.raises(measure.MeasureError, match="same centre"):
-        qvco.band_figures(table, LOW, HIGH)
+        qvco.band_figures(table, (LOW, HIGH))
 
 
 def test_a_band_tuning_downwards_raises():
     table = table_from([6.00e9, 6.05e9], [100e6, -100e6])
     with pytest.raises(measure.MeasureError, match="tune"):
-        qvco.band_figures(table, LOW, HIGH)
+        qvco.band_figures(table, (LOW, HIGH))
 
 
 @pytest.mark.parametrize("case", ["missing point", "missing band", "one band", "nan"])
@@ -161,7 +161,7 @@ def test_an_incomplete_table_raises(case):
     else:
         table[2, LOW] = math.nan
     with pytest.raises(measure.MeasureError):
-        qvco.band_figures(table, LOW, HIGH)
+        qvco.band_figures(table, (LOW, HIGH))
 
 
 # ------------------------------------------------------------------------------

@@ -46,10 +46,9 @@ def worker_setup(options, name):
 
 def table_job(options, index, jobs):
     setup = worker_setup(options, f"table{index}")
-    point, cpu = qvco.operating_point(setup, START_BAND, loop.MID_TRIM, setup.vdd / 2)
-    rows = []
+    rows, cpu = [], 0.0
     for band, vctrl in jobs:
-        frequency, seconds = qvco.band_point(setup, band, vctrl, point=point)
+        frequency, seconds = qvco.band_point(setup, band, vctrl)
         rows.append((band, vctrl, frequency))
         cpu += seconds
     return rows, cpu

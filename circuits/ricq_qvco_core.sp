@@ -70,9 +70,12 @@ xldb3 gb3   vss  vss rppd w=0.5u l=192u b=0
 * ladder level and the channel at vctrl, so a rising vctrl lowers the
 * capacitance and raises the frequency. The middle section is turned round
 * to balance the two tank nodes.
-xva1  da1  ha1  da1  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2 rfmode=1   $ about 170 MHz/V over the window, long channel
-xva2  da2  ha2  da2  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2 rfmode=1
-xva3  da3  ha3  da3  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2 rfmode=1
+* The varactors are the plain device (rfmode=0). With the RF variant the
+* trapezoidal transient stalls at ff in band 15, where the swing reaches
+* 1.37 V, on a time step too small at the tank.
+xva1  da1  ha1  da1  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2            $ about 170 MHz/V over the window, long channel
+xva2  da2  ha2  da2  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2
+xva3  da3  ha3  da3  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2
 xvga1 ip   ha1  cap_cmim w=14.2u l=14.2u                          $ 300 fF, about four times the varactor
 xvga2 in   ha2  cap_cmim w=14.2u l=14.2u
 xvga3 ip   ha3  cap_cmim w=14.2u l=14.2u
@@ -86,9 +89,9 @@ xrda1 vctrl da1 vss rppd w=0.5u l=38u b=0                     $ 20 kOhm, 7 ns to
 xrda2 vctrl da2 vss rppd w=0.5u l=38u b=0
 xrda3 vctrl da3 vss rppd w=0.5u l=38u b=0
 
-xvb1  db1  hb1  db1  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2 rfmode=1
-xvb2  db2  hb2  db2  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2 rfmode=1
-xvb3  db3  hb3  db3  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2 rfmode=1
+xvb1  db1  hb1  db1  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2
+xvb2  db2  hb2  db2  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2
+xvb3  db3  hb3  db3  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2
 xvgb1 qp   hb1  cap_cmim w=14.2u l=14.2u
 xvgb2 qn   hb2  cap_cmim w=14.2u l=14.2u
 xvgb3 qp   hb3  cap_cmim w=14.2u l=14.2u

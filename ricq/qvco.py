@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import re
 
 import numpy as np
 
@@ -12,7 +11,9 @@ from ricq.spice import CIRCUITS, SimulationError
 
 STEP = 3.1e-12
 START_KICK = 1e-3
-BAND_KICK = 0.4
+BAND_KICK = 0.1
+TANK_FARADS = 0.70e-12
+KICK_WIDTH = 20e-12
 TANK = ("v(ip)", "v(in)", "v(qp)", "v(qn)")
 CLOCKS = ("v(clk_ip)", "v(clk_in)", "v(clk_qp)", "v(clk_qn)")
 
@@ -21,25 +22,20 @@ CLOCKS = ("v(clk_ip)", "v(clk_in)", "v(clk_qp)", "v(clk_qn)")
 # Oscillator deck
 # ------------------------------------------------------------------------------
 
-def oscillator_deck(setup, title, band, trim, vctrl, stop, analysis="tran", initial=None, extra="",
-                    saved=TANK, supply_current=False):
+def oscillator_deck(setup, title, band, trim, vctrl, stop, kick=None, extra="", saved=TANK,
+                    supply_current=False):
     """QVCO with its bias, buffers and the buffers' own loads, codes and vctrl held.
 
     vctrl is held through the loop filter from a 1 kOhm bench source. Each
     buffer drives a first divider stage, the detector and the serializer load,
-    as on the top level, where the Q side's divider stage is the dummy.
+    as on the top level, where the Q side's divider stage is the dummy. The
+    run starts from the operating point, and kick volts are put across the I
+    tank by a short current pulse.
     """
     vdd = setup.vdd
     loads = "\n".join(f"xser{name} {name} 0 {loop.SERIALIZER_LOAD}" for name in ("clk_ip", "clk_in", "clk_qp", "clk_qn"))
-    if analysis == "op":
-        control = "op\nprint v(ip) v(in) v(qp) v(qn) i(vcore)"
-    else:
-        names = " ".join(saved + (("i(vcore)",) if supply_current else ()))
-        control = f"""tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt {names}"""
-    ic = "" if not initial else ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items())
+    names = " ".join(saved + (("i(vcore)",) if supply_current else ()))
+    pulse = "" if not kick else kick_source(kick)
     return f"""* {title}
 {setup.includes()}.include {CIRCUITS / 'ricq_qvco.sp'}
 .options method=trap
@@ -65,65 +61,63 @@ xdivi vdd 0 vbn_cml clk_ip clk_in divi_p divi_n ricq_div2_cml
 xdivq vdd 0 vbn_cml clk_qp clk_qn divq_p divq_n ricq_div2_cml
 xiqdet vdd 0 vbn_cml clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
 {loads}
+{pulse}
 {extra}
-{ic}
 .control
-{control}
+tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt {names}
 .endc
 .end
 """
 
 
-def printed_values(text, names):
-    """Values that an ngspice print wrote as "name = value", one a line."""
-    values = {}
-    for name in names:
-        found = re.findall(r"^\s*" + re.escape(name) + r"\s*=(.*)$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise measure.MeasureError(f"{len(found)} lines print {name}")
-        try:
-            (value,) = [float(field) for field in found[0].split()]
-        except ValueError:
-            raise measure.MeasureError(f"{name} reads {found[0].strip()!r}") from None
-        if not math.isfinite(value):
-            raise measure.MeasureError(f"{name} reads {value}")
-        values[name] = value
-    return values
+def kick_source(kick, farads=TANK_FARADS, width=KICK_WIDTH):
+    """Bench current pulse that puts about kick volts across the I tank.
+
+    The charge is kick times the tank's differential capacitance at mid band,
+    so the kick at another band or corner differs by a few percent. The
+    measured kick is printed by the start-up run. A pulse is used rather than
+    an initial condition, because an initial voltage across the coil also
+    sets a coil current of kick over its 3.5 Ohm, ten times the energy.
+    """
+    current = kick * farads / width
+    return f"ikick in ip pulse(0 {current:.6e} 0 1p 1p {width - 1e-12:.4e} 1)"
 
 
-def operating_point(setup, band, trim, vctrl):
-    """Tank voltages and core supply current at the balanced operating point."""
-    deck = oscillator_deck(setup, "operating point", band, trim, vctrl, 0.0, analysis="op")
-    text, cpu = setup.run(deck, f"op_{band:02d}")
-    return printed_values(text, ("v(ip)", "v(in)", "v(qp)", "v(qn)", "i(vcore)")), cpu
+def run_deck(setup, deck, name, stop):
+    """Run a deck and read its waveforms, which must reach stop.
 
-
-def kicked(point, kick, common=None):
-    """Initial tank voltages for a differential kick on the I tank about the operating point."""
-    centre = point["v(ip)"] if common is None else common
-    return {"ip": centre + kick / 2, "in": centre - kick / 2, "qp": point["v(qp)"], "qn": point["v(qn)"]}
+    The old waveform file is removed first, and the last time point is
+    checked, because ngspice can end a transient early on a time step too
+    small without an error status.
+    """
+    path = setup.folder / "wave.txt"
+    path.unlink(missing_ok=True)
+    _, cpu = setup.run(deck, name)
+    wave = measure.load_wrdata(path)
+    if wave["time"][-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"{name} in {setup.folder} ended at {wave['time'][-1]:.4g} s, not {stop:.4g} s")
+    return wave, cpu
 
 
 # ------------------------------------------------------------------------------
 # Band points
 # ------------------------------------------------------------------------------
 
-def band_point(setup, band, vctrl, trim=loop.MID_TRIM, settle=3e-9, measure_time=2e-9, point=None):
+def band_point(setup, band, vctrl, trim=loop.MID_TRIM, settle=3e-9, measure_time=2e-9):
     """Frequency of the I tank with vctrl held, started from a large kick."""
-    cpu = 0.0
-    if point is None:
-        point, cpu = operating_point(setup, band, trim, vctrl)
     stop = settle + measure_time
     deck = oscillator_deck(setup, f"band {band} at vctrl {vctrl:.3f}", band, trim, vctrl, stop,
-                           initial=kicked(point, BAND_KICK), saved=("v(ip)", "v(in)"))
-    _, seconds = setup.run(deck, f"band{band:02d}_{vctrl:.3f}")
-    wave = measure.load_wrdata(setup.folder / "wave.txt")
+                           kick=BAND_KICK, saved=("v(ip)", "v(in)"))
+    wave, cpu = run_deck(setup, deck, f"band{band:02d}_{vctrl:.3f}", stop)
     i_diff = wave["v(ip)"] - wave["v(in)"]
     envelope_times, envelope = measure_envelope(wave["time"], i_diff)
     late = envelope[envelope_times > settle]
     if len(late) < 4 or np.min(late) < 0.5 * np.max(late):
         raise SimulationError(f"band {band} at {vctrl:.3f} V has no steady oscillation after {settle:g} s")
-    return measure.frequency(wave["time"], i_diff, 0.0, settle, stop), cpu + seconds
+    return measure.frequency(wave["time"], i_diff, 0.0, settle, stop), cpu
 
 
 # ------------------------------------------------------------------------------
@@ -196,22 +190,27 @@ def measure_envelope(time, value):
     return np.array(times), np.array(peaks)
 
 
-def start_figures(time, value, settled_from, share=0.9, least_gain=10.0):
+def start_figures(time, value, settled_from, kick_time=0.0, share=0.9, least_gain=10.0):
     """Start time to share of the settled amplitude, with the settled amplitude and kick.
 
-    The settled amplitude is the mean envelope from settled_from on. The
-    start time is the first envelope peak at or above share of it. A run whose
-    amplitude has not risen least_gain times above its kick, or whose envelope
-    still drifts, has not started.
+    The kick is the value at kick_time, the end of the kick. The settled
+    amplitude is the mean envelope from settled_from on, and the start time is
+    the first envelope peak at or above share of it. A run whose amplitude has
+    not risen least_gain times above its kick, or whose envelope still drifts,
+    has not started.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.size < 3 or time.size != value.size:
         raise measure.MeasureError("waveform is too short or does not match its time")
-    kick = abs(float(value[0]))
-    if kick <= 0:
+    if not time[0] <= kick_time < settled_from < time[-1]:
+        raise measure.MeasureError(f"kick at {kick_time:g} s and settling from {settled_from:g} s "
+                                   f"do not fit a run of {time[-1]:g} s")
+    kick = abs(float(np.interp(kick_time, time, value)))
+    if not kick > 0:
         raise measure.MeasureError("no kick at the start of the run")
-    times, peaks = measure_envelope(time, value)
+    after = time >= kick_time
+    times, peaks = measure_envelope(time[after], value[after])
     late = peaks[times >= settled_from]
     if len(late) < 8:
         raise measure.MeasureError(f"{len(late)} envelope peaks after {settled_from:g} s")
@@ -225,20 +224,27 @@ def start_figures(time, value, settled_from, share=0.9, least_gain=10.0):
     return {"start_ns": float(times[reached[0]]) * 1e9, "amplitude_v": settled, "kick_v": kick}
 
 
-def start_run(setup, band, trim, vctrl, stop=30e-9, settled_from=20e-9, kick=START_KICK, point=None):
-    """I tank after a differential kick of kick volts about the operating point."""
-    cpu = 0.0
-    if point is None:
-        point, cpu = operating_point(setup, band, trim, vctrl)
+def start_run(setup, band, trim, vctrl, stop=30e-9, settled_from=20e-9, kick=START_KICK):
+    """I tank after a differential kick of kick volts at the operating point.
+
+    A first run of 0.1 ns measures the kick that the nominal charge gives at
+    this corner, and the charge of the start-up run is scaled to match.
+    """
+    reading = KICK_WIDTH + 1e-12
+    deck = oscillator_deck(setup, "kick calibration", band, trim, vctrl, 0.1e-9, kick=kick, saved=("v(ip)", "v(in)"))
+    wave, cpu = run_deck(setup, deck, "kick", 0.1e-9)
+    measured = float(np.interp(reading, wave["time"], wave["v(ip)"] - wave["v(in)"]))
+    if not 0.5 * kick < measured < 2 * kick:
+        raise measure.MeasureError(f"a nominal {kick:g} V kick measured {measured:g} V")
+
     deck = oscillator_deck(setup, f"start-up from a {kick * 1e3:g} mV kick", band, trim, vctrl, stop,
-                           initial=kicked(point, kick), saved=TANK, supply_current=True)
-    _, seconds = setup.run(deck, "start")
-    wave = measure.load_wrdata(setup.folder / "wave.txt")
-    figures = start_figures(wave["time"], wave["v(ip)"] - wave["v(in)"], settled_from)
+                           kick=kick * kick / measured, saved=TANK, supply_current=True)
+    wave, seconds = run_deck(setup, deck, "start", stop)
+    i_diff = wave["v(ip)"] - wave["v(in)"]
+    figures = start_figures(wave["time"], i_diff, settled_from, kick_time=reading)
     figures["core_ma"] = 1e3 * measure.average(wave["time"], wave["i(vcore)"], settled_from, stop)
-    figures["core_op_ma"] = 1e3 * point["i(vcore)"]
-    figures["frequency_ghz"] = measure.frequency(wave["time"], wave["v(ip)"] - wave["v(in)"], 0.0,
-                                                 settled_from, stop) / 1e9
+    figures["core_op_ma"] = 1e3 * float(wave["i(vcore)"][0])
+    figures["frequency_ghz"] = measure.frequency(wave["time"], i_diff, 0.0, settled_from, stop) / 1e9
     return figures, cpu + seconds
 
 
@@ -265,22 +271,16 @@ def clock_delay(wave, start, stop):
     return measure.delay_degrees(wave["time"], clock_i, clock_q, 0.0, start, stop)
 
 
-def forced_order(setup, band, trim, vctrl, sense=-1, after=20e-9, window=2e-9, hold=4e-9, fade=1e-9,
-                 point=None):
+def forced_order(setup, band, trim, vctrl, sense=-1, after=20e-9, window=2e-9, hold=4e-9, fade=1e-9):
     """Delay of Q after I while forced into one order, and after the force is released."""
-    cpu = 0.0
-    if point is None:
-        point, cpu = operating_point(setup, band, trim, vctrl)
     release = hold + fade
     stop = release + after
     deck = oscillator_deck(setup, f"quadrature order forced {sense:+d}", band, trim, vctrl, stop,
-                           initial=kicked(point, BAND_KICK), extra=injection(sense, 6.4e9, hold=hold, fade=fade),
-                           saved=CLOCKS)
-    _, seconds = setup.run(deck, f"order_{'lag' if sense > 0 else 'lead'}")
-    wave = measure.load_wrdata(setup.folder / "wave.txt")
+                           kick=BAND_KICK, extra=injection(sense, 6.4e9, hold=hold, fade=fade), saved=CLOCKS)
+    wave, cpu = run_deck(setup, deck, f"order_{'lag' if sense > 0 else 'lead'}", stop)
     forced = clock_delay(wave, hold - window, hold)
     released = clock_delay(wave, stop - window, stop)
-    return {"forced_deg": forced, "released_deg": released}, cpu + seconds
+    return {"forced_deg": forced, "released_deg": released}, cpu
 
 
 # ------------------------------------------------------------------------------
@@ -289,12 +289,9 @@ def forced_order(setup, band, trim, vctrl, sense=-1, after=20e-9, window=2e-9, h
 
 def trim_point(setup, band, code, vctrl, settle=8e-9, measure_time=4e-9):
     """Delay of Q after I at the tanks at one trim code."""
-    point, cpu = operating_point(setup, band, code, vctrl)
     stop = settle + measure_time
-    deck = oscillator_deck(setup, f"trim code {code}", band, code, vctrl, stop,
-                           initial=kicked(point, BAND_KICK), saved=TANK)
-    _, seconds = setup.run(deck, f"trim{code:02d}")
-    wave = measure.load_wrdata(setup.folder / "wave.txt")
+    deck = oscillator_deck(setup, f"trim code {code}", band, code, vctrl, stop, kick=BAND_KICK, saved=TANK)
+    wave, cpu = run_deck(setup, deck, f"trim{code:02d}", stop)
     i_diff = wave["v(ip)"] - wave["v(in)"]
     q_diff = wave["v(qp)"] - wave["v(qn)"]
-    return measure.delay_degrees(wave["time"], i_diff, q_diff, 0.0, settle, stop), cpu + seconds
+    return measure.delay_degrees(wave["time"], i_diff, q_diff, 0.0, settle, stop), cpu

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from ricq import measure, qvco
+from ricq.spice import SimulationError
 
 FREQUENCY = 6.4e9
 PERIOD = 1 / FREQUENCY
@@ -60,13 +61,23 @@ def test_a_decaying_kick_is_no_start():
         qvco.start_figures(time, value, 20e-9)
 
 
+def test_the_kick_is_read_at_the_end_of_the_pulse():
+    time, value = logistic(1e-3, 0.8, 1.2e9)
+    delay = 40e-12
+    shifted = np.where(time < delay, 0.0, np.interp(time - delay, time, value))
+    figures = qvco.start_figures(time, shifted, 20e-9, kick_time=delay)
+    assert figures["kick_v"] == pytest.approx(1e-3, rel=1e-3)
+    expected = logistic_time(1e-3, 0.8, 1.2e9, 0.9) + delay
+    assert figures["start_ns"] == pytest.approx(expected * 1e9, abs=0.6 * PERIOD * 1e9)
+
+
 def test_an_envelope_still_growing_is_refused():
     time, value = logistic(1e-3, 0.8, 0.25e9)
     with pytest.raises(measure.MeasureError):
         qvco.start_figures(time, value, 20e-9)
 
 
-@pytest.mark.parametrize("case", ["empty", "short", "nan", "mismatched", "no kick"])
+@pytest.mark.parametrize("case", ["empty", "short", "nan", "mismatched", "no kick", "kick after the run"])
 def test_a_garbled_waveform_raises(case):
     time, value = logistic(1e-3, 0.8, 1.2e9)
     if case == "empty":
@@ -78,11 +89,11 @@ def test_a_garbled_waveform_raises(case):
         value[500] = np.nan
     elif case == "mismatched":
         value = value[:-1]
-    else:
+    elif case == "no kick":
         value = value.copy()
         value[0] = 0.0
     with pytest.raises(measure.MeasureError):
-        qvco.start_figures(time, value, 20e-9)
+        qvco.start_figures(time, value, 20e-9, kick_time=40e-9 if case == "kick after the run" else 0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -165,15 +176,29 @@ def test_an_incomplete_table_raises(case):
 
 
 # ------------------------------------------------------------------------------
-# Operating point log
+# Runs that end early
 # ------------------------------------------------------------------------------
 
-def test_operating_point_values_are_read_from_the_log():
-    text = "Note: ok\nv(ip) = 6.1123e-01\nv(in) = 6.1123e-01\ni(vcore) = 1.25e-03\n"
-    assert qvco.printed_values(text, ("v(ip)", "i(vcore)")) == {"v(ip)": 0.61123, "i(vcore)": 1.25e-3}
+class FakeSetup:
+    def __init__(self, folder, last_time):
+        self.folder = folder
+        self.last_time = last_time
+
+    def run(self, deck, name):
+        assert not (self.folder / "wave.txt").exists()
+        times = np.linspace(0.0, self.last_time, 50)
+        lines = ["time v(ip)"] + [f"{time:.6e} {0.1 * np.sin(4e10 * time):.6e}" for time in times]
+        (self.folder / "wave.txt").write_text("\n".join(lines) + "\n")
+        return "", 1.5
 
 
-@pytest.mark.parametrize("text", ["", "v(ip) = \n", "v(ip) = nan\n", "v(ipx) = 0.6\n", "v(ip) = 0.6 0.7\n"])
-def test_a_missing_or_garbled_operating_point_raises(text):
-    with pytest.raises(measure.MeasureError):
-        qvco.printed_values(text, ("v(ip)",))
+def test_a_run_that_reaches_its_stop_is_read(tmp_path):
+    (tmp_path / "wave.txt").write_text("stale\n")
+    wave, cpu = qvco.run_deck(FakeSetup(tmp_path, 5e-9), "", "band", 5e-9)
+    assert wave["time"][-1] == pytest.approx(5e-9)
+    assert cpu == 1.5
+
+
+def test_a_run_that_ends_early_raises(tmp_path):
+    with pytest.raises(SimulationError, match="ended at"):
+        qvco.run_deck(FakeSetup(tmp_path, 0.66e-9), "", "band", 5e-9)

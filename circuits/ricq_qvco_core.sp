@@ -73,15 +73,15 @@ xldb3 gb3   vss  vss rppd w=0.5u l=192u b=0
 * The varactors are the plain device (rfmode=0). With the RF variant the
 * trapezoidal transient stalls at ff in band 15, where the swing reaches
 * 1.37 V, on a time step too small at the tank.
-xva1  da1  ha1  da1  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2            $ about 170 MHz/V over the window, long channel
-xva2  da2  ha2  da2  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2
-xva3  da3  ha3  da3  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2
-xvga1 ip   ha1  cap_cmim w=14.2u l=14.2u                          $ 300 fF, about four times the varactor
-xvga2 in   ha2  cap_cmim w=14.2u l=14.2u
-xvga3 ip   ha3  cap_cmim w=14.2u l=14.2u
-xvda1 da1  in   cap_cmim w=14.2u l=14.2u
-xvda2 da2  ip   cap_cmim w=14.2u l=14.2u
-xvda3 da3  in   cap_cmim w=14.2u l=14.2u
+xva1  da1  ha1  da1  vss  sg13_lv_nmos w=5.1u l=0.5u ng=2            $ about 170 MHz/V over the window, long channel
+xva2  da2  ha2  da2  vss  sg13_lv_nmos w=5.1u l=0.5u ng=2
+xva3  da3  ha3  da3  vss  sg13_lv_nmos w=5.1u l=0.5u ng=2
+xvga1 ip   ha1  cap_cmim w=15.3u l=15.3u                          $ 350 fF, about four times the varactor
+xvga2 in   ha2  cap_cmim w=15.3u l=15.3u
+xvga3 ip   ha3  cap_cmim w=15.3u l=15.3u
+xvda1 da1  in   cap_cmim w=15.3u l=15.3u
+xvda2 da2  ip   cap_cmim w=15.3u l=15.3u
+xvda3 da3  in   cap_cmim w=15.3u l=15.3u
 xrga1 vvar ha1  vss rppd w=0.5u l=96u b=0                     $ 50 kOhm feeds keep the tank Q
 xrga2 ga2  ha2  vss rppd w=0.5u l=96u b=0
 xrga3 ga3  ha3  vss rppd w=0.5u l=96u b=0
@@ -89,15 +89,15 @@ xrda1 vctrl da1 vss rppd w=0.5u l=38u b=0                     $ 20 kOhm, 7 ns to
 xrda2 vctrl da2 vss rppd w=0.5u l=38u b=0
 xrda3 vctrl da3 vss rppd w=0.5u l=38u b=0
 
-xvb1  db1  hb1  db1  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2
-xvb2  db2  hb2  db2  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2
-xvb3  db3  hb3  db3  vss  sg13_lv_nmos w=4.4u l=0.5u ng=2
-xvgb1 qp   hb1  cap_cmim w=14.2u l=14.2u
-xvgb2 qn   hb2  cap_cmim w=14.2u l=14.2u
-xvgb3 qp   hb3  cap_cmim w=14.2u l=14.2u
-xvdb1 db1  qn   cap_cmim w=14.2u l=14.2u
-xvdb2 db2  qp   cap_cmim w=14.2u l=14.2u
-xvdb3 db3  qn   cap_cmim w=14.2u l=14.2u
+xvb1  db1  hb1  db1  vss  sg13_lv_nmos w=5.1u l=0.5u ng=2
+xvb2  db2  hb2  db2  vss  sg13_lv_nmos w=5.1u l=0.5u ng=2
+xvb3  db3  hb3  db3  vss  sg13_lv_nmos w=5.1u l=0.5u ng=2
+xvgb1 qp   hb1  cap_cmim w=15.3u l=15.3u
+xvgb2 qn   hb2  cap_cmim w=15.3u l=15.3u
+xvgb3 qp   hb3  cap_cmim w=15.3u l=15.3u
+xvdb1 db1  qn   cap_cmim w=15.3u l=15.3u
+xvdb2 db2  qp   cap_cmim w=15.3u l=15.3u
+xvdb3 db3  qn   cap_cmim w=15.3u l=15.3u
 xrgb1 vvar hb1  vss rppd w=0.5u l=96u b=0
 xrgb2 gb2  hb2  vss rppd w=0.5u l=96u b=0
 xrgb3 gb3  hb3  vss rppd w=0.5u l=96u b=0

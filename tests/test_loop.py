@@ -167,16 +167,11 @@ def test_band_figures_refuse_a_missing_band():
         qvco.band_figures(table, CONTROL)
 
 
-def test_band_figures_refuse_swapped_bands():
+def test_band_figures_read_swapped_bands_negative():
     centres = [6.0e9 + 50e6 * band for band in range(16)]
     centres[4], centres[5] = centres[5], centres[4]
-    with pytest.raises(measure.MeasureError):
-        qvco.band_figures(band_table(centres, 50e6), CONTROL)
-
-
-# ------------------------------------------------------------------------------
-# Start of the lock run
-# ------------------------------------------------------------------------------
+    # Band 5 lands below band 4: the pair reads (50 + 50) / -50
+    assert qvco.band_figures(band_table(centres, 50e6), CONTROL)["overlap_steps"] == pytest.approx(-2.0)
 
 def test_detector_state_pairs_edges():
     assert loop.detector_state(False, False, [1.0], [1.2], 2.0) == (False, False)

@@ -62,3 +62,34 @@ $(addprefix bench-,$(BENCHES)): bench-%: setup
 	{ echo "# Written by 'make bench-$*' (benches/$*_bench.py at $(CORNER), schematic), exit status $$status"; \
 	  cat build/$*_bench.txt; } > doc/results/$*.txt; \
 	cat doc/results/$*.txt; exit $$status
+
+# ------------------------------------------------------------------------------
+# Quadrature trim benches at every corner, results recorded in doc/results
+# ------------------------------------------------------------------------------
+
+IQ_CORNERS := tt ss ff
+
+.PHONY: iq-blocks iq-signoff
+
+iq-blocks: $(foreach corner,$(IQ_CORNERS),bench-iqdet-$(corner) bench-comp-$(corner))
+
+iq-signoff: $(addprefix bench-iq-,$(IQ_CORNERS))
+
+bench-iqdet-% bench-comp-%: BLOCK = $(word 2,$(subst -, ,$@))
+
+bench-iqdet-% bench-comp-%: setup
+	@mkdir -p doc/results build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/$(BLOCK)_bench.py --corner $* > build/$(BLOCK)_$*.txt 2>&1; \
+	status=$$?; \
+	{ echo "# Written by 'make bench-$(BLOCK)-$*' (benches/$(BLOCK)_bench.py --corner $*, schematic), exit status $$status"; \
+	  cat build/$(BLOCK)_$*.txt; } > doc/results/$(BLOCK)_$*.txt; \
+	cat doc/results/$(BLOCK)_$*.txt; exit $$status
+
+# signoff runs the samples; at most two run at once on a shared machine
+bench-iq-%: setup
+	@mkdir -p doc/results build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ricq.toml iq --corner $* --samples 8 > build/iq_$*.txt 2>&1; \
+	status=$$?; \
+	{ echo "# Written by 'make bench-iq-$*' (signoff sim signoff/ricq.toml iq --corner $* --samples 8, schematic), exit status $$status"; \
+	  cat build/iq_$*.txt; } > doc/results/iq_$*.txt; \
+	cat doc/results/iq_$*.txt; exit $$status

@@ -3,16 +3,20 @@
 # benches/comp_bench.py    comparator decisions, timing and idle current
 # ==============================================================================
 
+import argparse
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from ricq.iq_measure import decisions, first_crossing_after
-from ricq.measure import MeasureError, average, crossings, load_wrdata
-from ricq.spice import ROOT, SimulationError, Setup
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-FOLDER = ROOT / "build" / "buf" / "comp_bench"
+from ricq.iq_measure import decisions, first_crossing_after, ramp_threshold, worst  # noqa: E402
+from ricq.measure import MeasureError, average, crossings, load_wrdata  # noqa: E402
+from ricq.spice import ROOT, SimulationError, Setup  # noqa: E402
+
+FOLDER = ROOT / "build" / "comp"
 CELLS = ["ricq_comp"]
 
 PERIOD = 10e-9                 # 100 MHz
@@ -24,6 +28,9 @@ CONDITIONS = [(2.0, 0), (-2.0, 0), (0.5, 0), (-0.5, 0), (2.0, 1), (-2.0, 1), (0.
 TOGGLE_CYCLES = 16
 IDLE = 40e-9                   # clock held low at the end
 SAMPLE_DELAY = 4e-9            # dec is read this long after each rising edge
+RAMP_SPAN = 12e-3              # offset ramp from -RAMP_SPAN to +RAMP_SPAN and back
+RAMP_CYCLES = 96               # 0.25 mV a decision
+SEEDS = tuple(range(1, 9))
 
 
 # ------------------------------------------------------------------------------
@@ -91,6 +98,57 @@ wrdata comp_bench.dat v(clk) v(dec) v(dec_t) v(xtime.out_a) v(xtime.out_b) i(vdd
 """
 
 
+def ramp_deck(setup, name):
+    """Slow differential ramp up and back down through the detector's source, swap low."""
+    rise = RAMP_CYCLES * PERIOD
+    stop = 2 * rise + PERIOD
+    points = [(0.0, -RAMP_SPAN), (PERIOD / 2, -RAMP_SPAN), (PERIOD / 2 + rise, RAMP_SPAN),
+              (PERIOD / 2 + 2 * rise, -RAMP_SPAN)]
+    ramp_p = " ".join(f"{time:.6e} {COMMON_MODE + value / 2:.7g}" for time, value in points)
+    ramp_n = " ".join(f"{time:.6e} {COMMON_MODE - value / 2:.7g}" for time, value in points)
+    return f"""* comp_bench {name}
+{setup.includes()}
+vdd_dut     vdd_dut  0 {{vdd}}
+vdd_load    vdd_load 0 {{vdd}}
+vclk        clk      0 pulse(0 {{vdd}} {PERIOD:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
+vswap       swap     0 0
+vsource_p   source_p 0 pwl({ramp_p})
+vsource_n   source_n 0 pwl({ramp_n})
+rsource_p   source_p in_p {SOURCE_OHMS:g}
+rsource_n   source_n in_n {SOURCE_OHMS:g}
+xcsource    in_p     in_n cap_cmim w=12.9u l=12.9u
+xdut        vdd_dut  0 clk swap in_p in_n dec ricq_comp
+xload_p     dec_in   dec   vdd_load vdd_load sg13_lv_pmos w=0.5u l=0.13u
+xload_n     dec_in   dec   0        0        sg13_lv_nmos w=0.3u l=0.13u
+
+.tran 2p {stop:g} 0 10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.dat v(clk) v(dec) v(in_p) v(in_n)
+.endc
+.end
+"""
+
+
+def ramp_offset(setup, name):
+    """Mean of the rising and falling thresholds, and their difference (hysteresis)."""
+    _, cpu = setup.run(ramp_deck(setup, name), name)
+    data = load_wrdata(pathlib.Path(setup.folder) / f"{name}.dat")
+    time = data["time"]
+    if time[-1] < 2 * RAMP_CYCLES * PERIOD * (1 - 1e-6):
+        raise MeasureError(f"{name} stopped at {time[-1]:g} s")
+    edges, levels = decisions(time, data["v(clk)"], data["v(dec)"], setup.vdd / 2, SAMPLE_DELAY)
+    # The input is read at the clock edge, where the comparator samples it
+    inputs = np.interp(edges, time, data["v(in_p)"] - data["v(in_n)"])
+    turn = PERIOD / 2 + RAMP_CYCLES * PERIOD
+    up = ramp_threshold(inputs[edges < turn], levels[edges < turn])
+    down = ramp_threshold(inputs[edges > turn], levels[edges > turn])
+    return 0.5 * (up + down), up - down, cpu
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -129,15 +187,33 @@ def figures(data, vdd):
     return rows, wrong, float(resolve.max()), float(clock_to_dec.max()), idle, running
 
 
+def arguments():
+    parser = argparse.ArgumentParser(description="comparator decisions, timing and offset at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--workers", type=int, default=2)
+    return parser.parse_args()
+
+
 def main():
-    setup = Setup(FOLDER, "tt", cells=CELLS)
+    options = arguments()
+    folder = FOLDER / options.corner
+
+    def seeded(seed):
+        setup = Setup(folder / f"seed{seed}", options.corner, cells=CELLS, seed=seed)
+        return ramp_offset(setup, f"ramp{seed}")
+
     try:
-        _, cpu = setup.run(deck(setup), "comp_bench")
+        setup = Setup(folder / "nominal", options.corner, cells=CELLS)
+        with ThreadPoolExecutor(max_workers=max(1, min(2, options.workers))) as pool:
+            nominal = pool.submit(setup.run, deck(setup), "comp_bench")
+            offsets = list(pool.map(seeded, SEEDS))
+            _, cpu = nominal.result()
         rows, wrong, resolve, clock_to_dec, idle, running = figures(
             load_wrdata(pathlib.Path(setup.folder) / "comp_bench.dat"), setup.vdd)
     except (SimulationError, MeasureError) as error:
         print(f"comp_bench failed: {error}", file=sys.stderr)
         return 1
+    print(f"{'corner':<20} = {options.corner}")
     for millivolts, state, seen in rows:
         name = f"dec_{'p' if millivolts > 0 else 'm'}{abs(millivolts):g}mv_swap{state}"
         print(f"{name:<20} = {seen}")
@@ -146,6 +222,10 @@ def main():
     print(f"{'clk_to_dec_ps':<20} = {1e12 * clock_to_dec:.0f}")
     print(f"{'current_clk_low_na':<20} = {1e9 * idle:.2f}")
     print(f"{'current_100mhz_ua':<20} = {1e6 * running:.2f}")
+    for seed, (offset, hysteresis, seconds) in zip(SEEDS, offsets):
+        print(f"seed {seed}: offset_mv = {1e3 * offset:+.2f}  hysteresis_mv = {1e3 * hysteresis:+.2f}")
+        cpu += seconds
+    print(f"{'offset_worst_mv':<20} = {1e3 * worst(offset for offset, _, _ in offsets):+.2f}")
     print(f"{'cpu_s':<20} = {cpu:.1f}")
     return 0
 

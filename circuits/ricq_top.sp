@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt ricq_top vdd vss en ref_in preset band0 band1 band2 band3
-+ trim0 trim1 trim2 trim3 trim4 comp_clk comp_swap comp_dec fb vctrl
++ trim0 trim1 trim2 trim3 trim4 comp_clk comp_swap det_chop comp_dec fb vctrl
 + clk_ip clk_in clk_qp clk_qn
 
 * Reference path and loop
@@ -36,7 +36,7 @@ xdiv5   vdd vss ck400 fb ricq_div2_tspc
 xdummy  vdd vss vbn_cml clk_qp clk_qn dummy_p dummy_n ricq_div2_cml
 
 * Quadrature error detector
-xiqdet  vdd vss vbn_cml clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
+xiqdet  vdd vss vbn_cml det_chop clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
 xcomp   vdd vss comp_clk comp_swap det_p det_n comp_dec ricq_comp
 
 .ends ricq_top

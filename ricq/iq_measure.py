@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from ricq.measure import MeasureError, crossings
+from ricq.measure import MeasureError, average, crossings, delay_degrees
 
 
 # ------------------------------------------------------------------------------
@@ -96,3 +96,185 @@ def first_crossing_after(time, value, level, instants, limit):
             raise MeasureError(f"no crossing of {level:g} within {limit:g} s of {instant:g} s")
         delays.append(later[0] - instant)
     return np.array(delays)
+
+
+# ------------------------------------------------------------------------------
+# Offsets
+# ------------------------------------------------------------------------------
+
+def chopped_offset(plain, chopped):
+    """Own offset with the chop low, and what is left in the mean of both chop levels."""
+    values = np.array([plain, chopped], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("an offset that is not finite")
+    return float(plain), float(values.mean())
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to pick a worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def ramp_threshold(inputs, levels):
+    """Input at the single change of decision along a monotonic ramp.
+
+    The threshold is taken halfway between the last input before the change
+    and the first after it. Decisions that change more than once, or never,
+    give no threshold.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    levels = np.asarray(levels, dtype=bool)
+    if inputs.size != levels.size or inputs.size < 2:
+        raise MeasureError("a ramp needs at least two decisions, one per input")
+    changes = np.nonzero(levels[1:] != levels[:-1])[0]
+    if len(changes) != 1:
+        raise MeasureError(f"the decision changed {len(changes)} times along the ramp")
+    index = changes[0]
+    rising = inputs[-1] > inputs[0]
+    if levels[index + 1] != rising:
+        raise MeasureError("the decision turned against the ramp")
+    return float(0.5 * (inputs[index] + inputs[index + 1]))
+
+
+# ------------------------------------------------------------------------------
+# Trim searches
+# ------------------------------------------------------------------------------
+
+TRIM_BITS = 5
+DECISIONS = 2 * TRIM_BITS
+
+
+def level_at(time, value, instant, level):
+    """Logic level of a sampled line at one instant."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"{instant:g} s is outside the run")
+    return bool(np.interp(instant, time, np.asarray(value, dtype=float)) > level)
+
+
+def clock_edges(time, clock, level, count):
+    """The rising clock edges, which must number exactly count."""
+    edges = crossings(time, clock, level)
+    if len(edges) != count:
+        raise MeasureError(f"{len(edges)} rising clock edges, {count} expected")
+    return edges
+
+
+def check_order(decisions, swaps):
+    if len(decisions) != DECISIONS or len(swaps) != DECISIONS:
+        raise MeasureError(f"{len(decisions)} decisions and {len(swaps)} swap levels, {DECISIONS} expected")
+    expected = [index % 2 == 1 for index in range(DECISIONS)]
+    if [bool(swap) for swap in swaps] != expected:
+        raise MeasureError("the decisions do not alternate straight and swapped, straight first")
+
+
+def trial_codes(decisions, swaps):
+    """Code applied at each of the interleaved decisions.
+
+    A decision with the swap undone (decision XOR swap) of 1 means Q lags by
+    more than 90 deg, and keeps the trial bit, since a higher code reduces
+    the lag.
+    """
+    check_order(decisions, swaps)
+    trial = [1 << (TRIM_BITS - 1)] * 2
+    applied = []
+    for index, (decision, swap) in enumerate(zip(decisions, swaps)):
+        search = index % 2
+        bit = 1 << (TRIM_BITS - 1 - index // 2)
+        applied.append(trial[search])
+        if not bool(decision) ^ bool(swap):
+            trial[search] &= ~bit
+        if bit > 1:
+            trial[search] |= bit >> 1
+    return applied
+
+
+def trim_searches(decisions, swaps):
+    """Final codes of the straight and the swapped search."""
+    applied = trial_codes(decisions, swaps)
+    finals = []
+    for search in (0, 1):
+        code = applied[DECISIONS - 2 + search]
+        if not bool(decisions[DECISIONS - 2 + search]) ^ bool(swaps[DECISIONS - 2 + search]):
+            code &= ~1
+        finals.append(code)
+    return tuple(finals)
+
+
+def loaded_code(straight, swapped):
+    """Mean of the two codes, halves rounded up."""
+    return (straight + swapped + 1) // 2
+
+
+def search_failed(straight, swapped):
+    ends = (0, (1 << TRIM_BITS) - 1)
+    return straight in ends or swapped in ends
+
+
+# ------------------------------------------------------------------------------
+# Detector and comparator in the run
+# ------------------------------------------------------------------------------
+
+def residual(time, value, end, window):
+    """Movement still to come at end, from three window averages (Aitken).
+
+    Where the last three averages do not shrink geometrically, the last
+    change is returned instead, which overstates a settled value's residual.
+    """
+    means = [average(time, value, end - (3 - index) * window, end - (2 - index) * window) for index in range(3)]
+    first, last = means[1] - means[0], means[2] - means[1]
+    if first == 0.0:
+        return float(-last)
+    ratio = last / first
+    if not 0.0 < ratio < 1.0:
+        return float(-last)
+    return float(-last * ratio / (1.0 - ratio))
+
+
+def detector_fit(errors, detector, chops):
+    """Gain and the offset at each chop level, fitted to detector = gain * error + offset."""
+    errors = np.asarray(errors, dtype=float)
+    detector = np.asarray(detector, dtype=float)
+    chops = np.asarray(chops, dtype=bool)
+    if not (errors.size == detector.size == chops.size) or errors.size < 3:
+        raise MeasureError("the fit needs at least three points with matching lengths")
+    if chops.all() or not chops.any():
+        raise MeasureError("the fit needs points at both chop levels")
+    if np.ptp(errors) <= 0:
+        raise MeasureError("the fit needs more than one phase")
+    matrix = np.column_stack([errors, ~chops, chops]).astype(float)
+    (gain, low, high), *_ = np.linalg.lstsq(matrix, detector, rcond=None)
+    if gain <= 0:
+        raise MeasureError(f"the fitted detector gain is {gain:g} V/deg, not positive")
+    return float(gain), (float(low), float(high))
+
+
+def comparator_bounds(detector, swaps, decisions):
+    """Interval that holds the comparator's offset, from its decisions.
+
+    With the swap low the latch sees the detector output, with it high the
+    inverse. It decides high above its offset, so every decision bounds the
+    offset from one side. A side with no bound is infinite.
+    """
+    detector = np.asarray(detector, dtype=float)
+    swaps = np.asarray(swaps, dtype=bool)
+    decisions = np.asarray(decisions, dtype=bool)
+    if not (detector.size == swaps.size == decisions.size) or detector.size == 0:
+        raise MeasureError("detector, swap and decision lists do not match")
+    seen = np.where(swaps, -detector, detector)
+    low = float(seen[~decisions].max()) if (~decisions).any() else -np.inf
+    high = float(seen[decisions].min()) if decisions.any() else np.inf
+    return low, high
+
+
+def quadrature_delay(wave, start, stop):
+    """Delay of Q after I at the buffer outputs, in degrees, from the differential crossings."""
+    for name in ("v(clk_ip)", "v(clk_in)", "v(clk_qp)", "v(clk_qn)"):
+        if name not in wave:
+            raise MeasureError(f"no {name} in the waveforms")
+    time = wave["time"]
+    return delay_degrees(time, wave["v(clk_ip)"] - wave["v(clk_in)"], wave["v(clk_qp)"] - wave["v(clk_qn)"],
+                         0.0, start, stop)

@@ -7,8 +7,10 @@ import math
 import numpy as np
 import pytest
 
-from ricq.iq_measure import (decisions, first_crossing_after, input_capacitance, peak_to_peak, phasor,
-                             settling_time)
+from ricq.iq_measure import (chopped_offset, clock_edges, comparator_bounds, decisions, detector_fit,
+                             first_crossing_after, input_capacitance, level_at, loaded_code, peak_to_peak, phasor,
+                             quadrature_delay, ramp_threshold, residual, search_failed, settling_time, trial_codes,
+                             trim_searches, worst)
 from ricq.measure import MeasureError
 
 FREQUENCY = 6.4e9
@@ -131,3 +133,165 @@ def test_crossing_missing_within_limit():
     output = np.where(time < 8e-9, 0.0, 1.2)
     with pytest.raises(MeasureError):
         first_crossing_after(time, output, 0.6, [5e-9], 2e-9)
+
+
+# ------------------------------------------------------------------------------
+# Offsets and ramps
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, expected", [([1.0, -3.0, 2.0], -3.0), ([-1.0, 3.0, -2.0], 3.0)])
+def test_worst_keeps_the_sign(values, expected):
+    assert worst(values) == expected
+    assert worst(reversed(values)) == expected
+
+
+def test_worst_refuses_nothing_or_nan():
+    with pytest.raises(MeasureError):
+        worst([])
+    with pytest.raises(MeasureError):
+        worst([1.0, math.nan])
+
+
+def test_chopped_offset_cancels_a_sign_change():
+    own, left = chopped_offset(-6e-3, 5e-3)
+    assert own == -6e-3
+    assert left == pytest.approx(-0.5e-3)
+    with pytest.raises(MeasureError):
+        chopped_offset(math.nan, 1e-3)
+
+
+@pytest.mark.parametrize("threshold", [3.1e-3, -5.4e-3])
+def test_ramp_threshold_both_ways(threshold):
+    inputs = np.linspace(-12e-3, 12e-3, 97)
+    assert ramp_threshold(inputs, inputs > threshold) == pytest.approx(threshold, abs=0.13e-3)
+    falling = inputs[::-1]
+    assert ramp_threshold(falling, falling > threshold) == pytest.approx(threshold, abs=0.13e-3)
+
+
+def test_ramp_threshold_refuses_chatter_and_wrong_sense():
+    inputs = np.linspace(-12e-3, 12e-3, 97)
+    chatter = (inputs > 0) ^ (np.abs(inputs - 5e-3) < 0.2e-3)
+    with pytest.raises(MeasureError):
+        ramp_threshold(inputs, chatter)
+    with pytest.raises(MeasureError):
+        ramp_threshold(inputs, inputs < 0)
+    with pytest.raises(MeasureError):
+        ramp_threshold(inputs, np.zeros_like(inputs, dtype=bool))
+
+
+# ------------------------------------------------------------------------------
+# Trim searches
+# ------------------------------------------------------------------------------
+
+def run_searches(straight_null, swapped_null):
+    """Decisions of a comparator whose effective thresholds sit at the given codes."""
+    decisions, swaps = [], []
+    for index in range(10):
+        swap = index % 2 == 1
+        swaps.append(swap)
+        code = partial_code(decisions)
+        above = code < (swapped_null if swap else straight_null)
+        decisions.append(above != swap)
+    return decisions, swaps
+
+
+def partial_code(decisions):
+    """Code of the next decision, from the decisions made so far."""
+    padded = list(decisions) + [False] * (10 - len(decisions))
+    return trial_codes(padded, [index % 2 == 1 for index in range(10)])[len(decisions)]
+
+
+def test_searches_known_codes():
+    decisions, swaps = run_searches(19.3, 12.7)
+    assert trial_codes(decisions, swaps) == [16, 16, 24, 8, 20, 12, 18, 14, 19, 13]
+    assert trim_searches(decisions, swaps) == (19, 12)
+    assert loaded_code(19, 12) == 16
+    assert not search_failed(19, 12)
+
+
+def test_searches_with_the_offsets_the_other_way():
+    decisions, swaps = run_searches(12.7, 19.3)
+    assert trim_searches(decisions, swaps) == (12, 19)
+
+
+def test_search_at_an_end_fails():
+    decisions, swaps = run_searches(40.0, 6.2)
+    straight, swapped = trim_searches(decisions, swaps)
+    assert (straight, swapped) == (31, 6)
+    assert search_failed(straight, swapped)
+    assert search_failed(0, 17)
+
+
+def test_searches_refuse_a_wrong_sequence():
+    decisions, swaps = run_searches(19.3, 12.7)
+    with pytest.raises(MeasureError):
+        trim_searches(decisions[:-1], swaps[:-1])
+    with pytest.raises(MeasureError):
+        trim_searches(decisions, [not swap for swap in swaps])
+
+
+# ------------------------------------------------------------------------------
+# Detector and comparator in the run
+# ------------------------------------------------------------------------------
+
+def test_residual_of_an_exponential():
+    tau, end, width = 4e-9, 20e-9, 1e-9
+    time = np.linspace(0, 25e-9, 25001)
+    value = 0.05 * (1 - np.exp(-time / tau))
+    last_mean = 0.05 * (1 - tau / width * (np.exp(-(end - width) / tau) - np.exp(-end / tau)))
+    assert residual(time, value, end, width) == pytest.approx(last_mean - 0.05, rel=1e-2)
+    assert residual(time, -value, end, width) == pytest.approx(0.05 - last_mean, rel=1e-2)
+
+
+def test_detector_fit_recovers_gain_and_offsets():
+    errors = np.array([-0.9, -0.9, 2.2, -3.6, 0.5, -1.8, -0.2, -1.0, 0.1, -0.6])
+    chops = np.array([index % 2 == 1 for index in range(10)])
+    detector = 4.3e-3 * errors + np.where(chops, 5.1e-3, -7.2e-3)
+    gain, (low, high) = detector_fit(errors, detector, chops)
+    assert gain == pytest.approx(4.3e-3, rel=1e-6)
+    assert low == pytest.approx(-7.2e-3, rel=1e-6)
+    assert high == pytest.approx(5.1e-3, rel=1e-6)
+    with pytest.raises(MeasureError):
+        detector_fit(errors, detector, np.zeros(10, dtype=bool))
+    with pytest.raises(MeasureError):
+        detector_fit(errors, -detector, chops)
+
+
+@pytest.mark.parametrize("offset, expected", [(2e-3, (1.5e-3, 2.5e-3)), (-3e-3, (-6e-3, -2.5e-3))])
+def test_comparator_bounds_hold_the_offset(offset, expected):
+    # With the swap high the latch sees the detector inverted
+    detector = np.array([-8e-3, 6e-3, -1e-3, 2.5e-3, 1.5e-3, -2.5e-3, 4e-3, -4e-3])
+    swaps = np.array([index % 2 == 1 for index in range(8)])
+    seen = np.where(swaps, -detector, detector)
+    assert comparator_bounds(detector, swaps, seen > offset) == pytest.approx(expected)
+
+
+def test_comparator_bounds_one_sided_and_mismatched():
+    low, high = comparator_bounds([1e-3, 2e-3], [False, False], [True, True])
+    assert low == -math.inf and high == pytest.approx(1e-3)
+    with pytest.raises(MeasureError):
+        comparator_bounds([1e-3], [False, True], [True])
+
+
+def test_level_and_edges():
+    time, clock = clock_run()
+    assert level_at(time, clock, 7e-9, 0.6)
+    assert not level_at(time, clock, 12e-9, 0.6)
+    with pytest.raises(MeasureError):
+        level_at(time, clock, 50e-9, 0.6)
+    assert len(clock_edges(time, clock, 0.6, 4)) == 4
+    with pytest.raises(MeasureError):
+        clock_edges(time, clock, 0.6, 10)
+
+
+@pytest.mark.parametrize("lag", [88.0, 93.5])
+def test_quadrature_delay_known_lag(lag):
+    time = np.linspace(0, 20 / FREQUENCY, 40001)
+    angle = 2 * np.pi * FREQUENCY * time
+    shift = math.radians(lag)
+    wave = {"time": time, "v(clk_ip)": 1.0 + 0.2 * np.sin(angle), "v(clk_in)": 1.0 - 0.2 * np.sin(angle),
+            "v(clk_qp)": 1.0 + 0.2 * np.sin(angle - shift), "v(clk_qn)": 1.0 - 0.2 * np.sin(angle - shift)}
+    assert quadrature_delay(wave, 2 / FREQUENCY, 18 / FREQUENCY) == pytest.approx(lag, abs=0.05)
+    del wave["v(clk_qn)"]
+    with pytest.raises(MeasureError):
+        quadrature_delay(wave, 2 / FREQUENCY, 18 / FREQUENCY)

@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# benches/iq_bench.py    quadrature trim closed by the comparator
+# ==============================================================================
+
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from ricq import iq_measure  # noqa: E402
+from ricq.measure import MeasureError, average, load_wrdata  # noqa: E402
+from ricq.qvco import injection  # noqa: E402
+from ricq.spice import ROOT, SimulationError, Setup  # noqa: E402
+
+SEARCHER = ROOT / "benches" / "logic" / "iq_trim_search.v"
+
+FREQUENCY = 6.4e9
+BAND = 8
+STEP = 3.1e-12
+START_UP = 20e-9              # first decision, after the order has settled
+READ = 1.5e-9                  # comp_dec read after the comp_clk edge
+HIGH = 3e-9                    # comp_clk high time
+FINAL = 10e-9                  # loaded code held to the end
+LOGIC_OHMS = 200               # logic output resistance on every control line
+LOGIC_EDGE = 50e-12
+SERIALIZER = "cap_cmim w=6.3u l=6.3u"     # 60 fF per clock output
+PHASE_WINDOW = 6e-9            # true phase at code 16 and at the loaded code
+DETECTOR_WINDOW = 0.5e-9
+
+# Detector settling to 1 % of an 80 to 100 deg step, from the detector bench
+# at each corner, rounded up.
+SPACING = {"tt": 6e-9, "ss": 7e-9, "ff": 6e-9}
+
+TANK = ("v(ip)", "v(in)", "v(qp)", "v(qn)")
+SAVED = TANK + ("v(clk_ip)", "v(clk_in)", "v(clk_qp)", "v(clk_qn)", "v(det_p)", "v(det_n)",
+                "v(comp_clk)", "v(comp_swap)", "v(det_chop)", "v(comp_dec)",
+                "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "v(trim4)", "v(trim_fail)")
+
+
+# ------------------------------------------------------------------------------
+# Searcher
+# ------------------------------------------------------------------------------
+
+def compile_searcher(folder, first, spacing):
+    target = pathlib.Path(folder) / "iq_trim_search.vvp"
+    parameters = {"FIRST": first, "SPACING": spacing, "READ": READ, "HIGH": HIGH}
+    command = ["iverilog", "-o", str(target)]
+    command += [f"-Piq_trim_search.{name}={round(value * 1e12)}" for name, value in parameters.items()]
+    command.append(str(SEARCHER))
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"iverilog failed on {SEARCHER}: {result.stderr.strip()}")
+    return target
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def deck(setup, searcher, stop, forced, vctrl):
+    vdd = setup.vdd
+    loads = "\n".join(f"xser_{name} {name} 0 {SERIALIZER}" for name in ("clk_ip", "clk_in", "clk_qp", "clk_qn"))
+    bands = "\n".join(f"vband{bit} band{bit} 0 {vdd if BAND >> bit & 1 else 0}" for bit in range(4))
+    # The searcher's outputs are listed from the top bit down
+    lines = ["trim_fail", "trim4", "trim3", "trim2", "trim1", "trim0", "det_chop", "comp_swap", "comp_clk"]
+    digital = " ".join(f"{name}_d" for name in lines)
+    analog = " ".join(f"{name}_a" for name in lines)
+    drive = "\n".join(f"xr_{name} {name}_a {name} 0 rppd w=1u l=0.75u b=0" for name in lines)
+    kick = injection(-1, FREQUENCY).replace("xtop.", "") if forced else ""
+    return f"""* iq_bench {setup.corner}, {'forced into the other order' if forced else 'natural start'}
+{setup.includes()}
+vsup     vdd 0 {vdd}
+ven      en  0 {vdd}
+vforce   vctrl 0 {vctrl:.4f}
+{bands}
+
+* Bias, with the pump's reference mirror on ibias_cp
+xbias    vdd 0 en ibias_cp vbn_cml vvar vmid ricq_bias
+xcpref   ibias_cp ibias_cp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+
+* Oscillator
+xcore    vdd 0 vctrl vvar band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 ip in qp qn ricq_qvco_core
+xcoila   ip in ricq_coil
+xcoilb   qp qn ricq_coil
+
+* Buffers and their loads
+xbufi    vdd 0 vbn_cml ip in clk_ip clk_in ricq_buf
+xbufq    vdd 0 vbn_cml qp qn clk_qp clk_qn ricq_buf
+{loads}
+xdiv1    vdd 0 vbn_cml clk_ip clk_in div_p div_n ricq_div2_cml
+xdummy   vdd 0 vbn_cml clk_qp clk_qn dummy_p dummy_n ricq_div2_cml
+
+* Detector and comparator
+xiqdet   vdd 0 vbn_cml det_chop clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
+xcomp    vdd 0 comp_clk comp_swap det_p det_n comp_dec ricq_comp
+xlogic_p dec_in comp_dec vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xlogic_n dec_in comp_dec 0   0   sg13_lv_nmos w=0.3u l=0.13u
+
+* Trim searcher
+.model searcher   d_cosim simulation="ivlng" sim_args=["{searcher}"] delay=1p
+.model to_digital adc_bridge in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} rise_delay=1p fall_delay=1p
+.model to_analog  dac_bridge out_low=0 out_high={vdd} t_rise={LOGIC_EDGE:g} t_fall={LOGIC_EDGE:g}
+adec     [comp_dec] [comp_dec_d] to_digital
+asearch  [comp_dec_d] [{digital}] searcher
+alogic   [{digital}] [{analog}] to_analog
+{drive}
+
+{kick}.ic v(ip)=0.65 v(in)=0.55
+.options method=trap
+.tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt {" ".join(SAVED)}
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def code_at(wave, instant, level):
+    return sum((1 << bit) for bit in range(5)
+               if iq_measure.level_at(wave["time"], wave[f"v(trim{bit})"], instant, level))
+
+
+def phase_before(wave, instant, window):
+    """Delay of Q after I at the buffer outputs, over a window ending 0.5 ns before instant."""
+    return iq_measure.quadrature_delay(wave, instant - window - 0.5e-9, instant - 0.5e-9)
+
+
+def figures(wave, vdd, stop, spacing):
+    time = wave["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the run stopped at {time[-1]:g} s")
+    level = vdd / 2
+    edges = iq_measure.clock_edges(time, wave["v(comp_clk)"], level, 10)
+    detector = wave["v(det_p)"] - wave["v(det_n)"]
+
+    rows = []
+    for edge in edges:
+        rows.append({
+            "time": edge,
+            "code": code_at(wave, edge - 0.5e-9, level),
+            "swap": iq_measure.level_at(time, wave["v(comp_swap)"], edge - 0.5e-9, level),
+            "chop": iq_measure.level_at(time, wave["v(det_chop)"], edge - 0.5e-9, level),
+            "decision": iq_measure.level_at(time, wave["v(comp_dec)"], edge + READ - 0.2e-9, level),
+            "detector": average(time, detector, edge - 0.5e-9 - DETECTOR_WINDOW, edge - 0.5e-9),
+            "residual": iq_measure.residual(time, detector, edge - 0.5e-9, DETECTOR_WINDOW),
+            "phase": phase_before(wave, edge, spacing / 2 - 0.5e-9),
+        })
+
+    straight, swapped = iq_measure.trim_searches([row["decision"] for row in rows],
+                                                 [row["swap"] for row in rows])
+    loaded = iq_measure.loaded_code(straight, swapped)
+    trials = iq_measure.trial_codes([row["decision"] for row in rows], [row["swap"] for row in rows])
+    seen = [row["code"] for row in rows]
+    if seen != trials:
+        raise MeasureError(f"the searcher applied codes {seen}, the decisions give {trials}")
+    final_code = code_at(wave, stop - 0.5e-9, level)
+    if final_code != loaded:
+        raise MeasureError(f"the searcher loaded code {final_code}, the decisions give {loaded}")
+    failed = iq_measure.level_at(time, wave["v(trim_fail)"], stop - 0.5e-9, level)
+    if failed != iq_measure.search_failed(straight, swapped):
+        raise MeasureError("the searcher's failure flag disagrees with its codes")
+
+    untrimmed = phase_before(wave, edges[1], PHASE_WINDOW)
+    trimmed = phase_before(wave, stop, FINAL - READ - 3e-9)
+    loaded_detector = average(time, detector, stop - 0.5e-9 - DETECTOR_WINDOW, stop - 0.5e-9)
+    gain, offsets = iq_measure.detector_fit([row["phase"] - 90.0 for row in rows],
+                                            [row["detector"] for row in rows],
+                                            [row["chop"] for row in rows])
+    comparator = iq_measure.comparator_bounds([row["detector"] for row in rows],
+                                              [row["swap"] for row in rows],
+                                              [row["decision"] for row in rows])
+    return {
+        "rows": rows, "straight": straight, "swapped": swapped, "loaded": loaded, "failed": failed,
+        "untrimmed": untrimmed, "trimmed": trimmed, "loaded_detector": loaded_detector,
+        "gain": gain, "offsets": offsets, "comparator": comparator,
+    }
+
+
+def print_figures(results, cpu, forced):
+    print("start: " + ("forced into the other order (Q leading) by 12 mA across each tank for 4 ns" if forced else "natural, 100 mV differential kick on the I tank"))
+    print(f"start_forced = {int(forced)}")
+    for index, row in enumerate(results["rows"]):
+        print(f"decision {index}: code {row['code']:2d}  swap {int(row['swap'])}  chop {int(row['chop'])}"
+              f"  dec {int(row['decision'])}  det_mv {1e3 * row['detector']:+8.3f}"
+              f"  residual_mv {1e3 * row['residual']:+7.3f}  iq_deg {row['phase']:8.3f}")
+    for index, row in enumerate(results["rows"]):
+        print(f"residual_{index}_mv = {1e3 * row['residual']:.4f}")
+    print(f"code_straight = {results['straight']}")
+    print(f"code_swapped = {results['swapped']}")
+    print(f"code_loaded = {results['loaded']}")
+    print(f"trim_failed = {int(results['failed'])}")
+    print(f"iq_untrimmed_deg = {results['untrimmed']:.3f}")
+    print(f"iq_trimmed_deg = {results['trimmed']:.3f}")
+    print(f"det_loaded_mv = {1e3 * results['loaded_detector']:.3f}")
+    print(f"det_gain_mv_per_deg = {1e3 * results['gain']:.3f}")
+    print(f"det_offset_chop0_mv = {1e3 * results['offsets'][0]:.3f}")
+    print(f"det_offset_chop1_mv = {1e3 * results['offsets'][1]:.3f}")
+    low, high = results["comparator"]
+    print(f"comparator offset between {1e3 * low:.3f} and {1e3 * high:.3f} mV, from its decisions")
+    print(f"error_untrimmed_deg = {results['untrimmed'] - 90.0:.3f}")
+    print(f"error_trimmed_deg = {results['trimmed'] - 90.0:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def arguments():
+    parser = argparse.ArgumentParser(description="I/Q trim on transistors at one corner and mismatch seed")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--seed", type=int, default=None)
+    parser.add_argument("--order", choices=("auto", "natural", "forced"), default="auto",
+                        help="auto forces the other order at the start on even seeds")
+    parser.add_argument("--vctrl", type=float, default=None, help="held control voltage, vdd / 2 unless given")
+    return parser.parse_args()
+
+
+def main():
+    options = arguments()
+    seed = options.seed
+    if os.environ.get("SIGNOFF_SEED"):
+        seed = int(os.environ["SIGNOFF_SEED"])
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = ROOT / "build" / "iq" / f"{options.corner}_{'nominal' if seed is None else seed}"
+    if options.order == "auto":
+        forced = seed is not None and seed % 2 == 0
+    else:
+        forced = options.order == "forced"
+
+    try:
+        setup = Setup(folder, options.corner, seed=seed)
+        if setup.corner not in SPACING:
+            raise SimulationError(f"no detector settling time for corner {setup.corner}")
+        spacing = SPACING[setup.corner]
+        first = START_UP
+        stop = first + 9 * spacing + FINAL
+        searcher = compile_searcher(setup.folder, first, spacing)
+        vctrl = setup.vdd / 2 if options.vctrl is None else options.vctrl
+        _, cpu = setup.run(deck(setup, searcher, stop, forced, vctrl), "iq")
+        results = figures(load_wrdata(setup.folder / "wave.txt"), setup.vdd, stop, spacing)
+    except (SimulationError, MeasureError) as error:
+        print(f"iq_bench failed: {error}", file=sys.stderr)
+        return 1
+    print_figures(results, cpu, forced)
+
+    wrong = [phase for phase in (results["untrimmed"], results["trimmed"]) if not 80.0 < phase < 100.0]
+    if wrong:
+        print(f"iq_bench: Q is {wrong} deg after I, not near +90, so the quadrature order is wrong",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

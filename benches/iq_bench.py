@@ -22,7 +22,7 @@ FREQUENCY = 6.4e9
 BAND = 8
 STEP = 3.1e-12
 START_UP = 20e-9              # first decision, after the order has settled
-READ = 1.5e-9                  # comp_dec read after the comp_clk edge
+READ = 2e-9                    # comp_dec read after the comp_clk edge
 HIGH = 3e-9                    # comp_clk high time
 FINAL = 10e-9                  # loaded code held to the end
 LOGIC_OHMS = 200               # logic output resistance on every control line
@@ -33,7 +33,7 @@ DETECTOR_WINDOW = 0.5e-9
 
 # Detector settling to 1 % of an 80 to 100 deg step, from the detector bench
 # at each corner, rounded up.
-SPACING = {"tt": 6e-9, "ss": 7e-9, "ff": 6e-9}
+SPACING = {"tt": 7e-9, "ss": 8e-9, "ff": 7e-9}
 
 TANK = ("v(ip)", "v(in)", "v(qp)", "v(qn)")
 SAVED = TANK + ("v(clk_ip)", "v(clk_in)", "v(clk_qp)", "v(clk_qn)", "v(det_p)", "v(det_n)",

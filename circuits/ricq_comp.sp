@@ -13,15 +13,15 @@ xsw_na   gate_a  swap    in_n   vss   sg13_lv_nmos w=4u    l=0.13u ng=2   $ near
 xsw_nb   gate_b  swap    in_p   vss   sg13_lv_nmos w=4u    l=0.13u ng=2   $ near threshold at 0.6 V, wide to clear kickback
 
 * StrongARM latch
-xmtail   tail    clk     vss    vss   sg13_lv_nmos w=4u    l=0.13u ng=2   $ matches the pair
-xmin_a   mid_a   gate_a  tail   vss   sg13_lv_nmos w=4u    l=0.13u ng=2   $ resolves 0.5 mV in 0.5 ns
-xmin_b   mid_b   gate_b  tail   vss   sg13_lv_nmos w=4u    l=0.13u ng=2   $ resolves 0.5 mV in 0.5 ns
-xmn_a    out_a   out_b   mid_a  vss   sg13_lv_nmos w=2u    l=0.13u ng=1   $ half the pair
-xmn_b    out_b   out_a   mid_b  vss   sg13_lv_nmos w=2u    l=0.13u ng=1   $ half the pair
-xmp_a    out_a   out_b   vdd    vdd   sg13_lv_pmos w=2u    l=0.13u ng=1   $ half the pair
-xmp_b    out_b   out_a   vdd    vdd   sg13_lv_pmos w=2u    l=0.13u ng=1   $ half the pair
-xmpre_a  out_a   clk     vdd    vdd   sg13_lv_pmos w=1u    l=0.13u ng=1   $ resets in 0.2 ns
-xmpre_b  out_b   clk     vdd    vdd   sg13_lv_pmos w=1u    l=0.13u ng=1   $ resets in 0.2 ns
+xmtail   tail    clk     vss    vss   sg13_lv_nmos w=16u   l=0.13u ng=8   $ matches the pair
+xmin_a   mid_a   gate_a  tail   vss   sg13_lv_nmos w=16u   l=0.13u ng=8   $ four times the first area, worst of 8 seeds was 11.7 mV
+xmin_b   mid_b   gate_b  tail   vss   sg13_lv_nmos w=16u   l=0.13u ng=8   $ four times the first area, worst of 8 seeds was 11.7 mV
+xmn_a    out_a   out_b   mid_a  vss   sg13_lv_nmos w=8u    l=0.13u ng=4   $ half the pair
+xmn_b    out_b   out_a   mid_b  vss   sg13_lv_nmos w=8u    l=0.13u ng=4   $ half the pair
+xmp_a    out_a   out_b   vdd    vdd   sg13_lv_pmos w=8u    l=0.13u ng=4   $ half the pair
+xmp_b    out_b   out_a   vdd    vdd   sg13_lv_pmos w=8u    l=0.13u ng=4   $ half the pair
+xmpre_a  out_a   clk     vdd    vdd   sg13_lv_pmos w=4u    l=0.13u ng=2   $ resets in 0.2 ns
+xmpre_b  out_b   clk     vdd    vdd   sg13_lv_pmos w=4u    l=0.13u ng=2   $ resets in 0.2 ns
 
 * Output latch
 * Set and reset are minimum width. Their gate charge depends on the held

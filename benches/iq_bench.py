@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import os
 import pathlib
 import subprocess
@@ -21,19 +22,21 @@ SEARCHER = ROOT / "benches" / "logic" / "iq_trim_search.v"
 FREQUENCY = 6.4e9
 BAND = 8
 STEP = 3.1e-12
-START_UP = 20e-9              # first decision, after the order has settled
-READ = 2e-9                    # comp_dec read after the comp_clk edge
-HIGH = 3e-9                    # comp_clk high time
-FINAL = 10e-9                  # loaded code held to the end
+START_UP = 16e-9              # first decision, after the order has settled
+READ = 2.5e-9                  # comp_dec read after the comp_clk edge
+HIGH = 4e-9                    # comp_clk high time
+FINAL = 8e-9                   # loaded code held to the end
 LOGIC_OHMS = 200               # logic output resistance on every control line
 LOGIC_EDGE = 50e-12
 SERIALIZER = "cap_cmim w=6.3u l=6.3u"     # 60 fF per clock output
 PHASE_WINDOW = 6e-9            # true phase at code 16 and at the loaded code
 DETECTOR_WINDOW = 0.5e-9
 
-# Detector settling to 1 % of an 80 to 100 deg step, from the detector bench
-# at each corner, rounded up.
-SPACING = {"tt": 7e-9, "ss": 8e-9, "ff": 7e-9}
+# Decision spacing: READ plus the time the detector output takes to come
+# within 1 % of a code step in the oscillator (7 ns at tt, code 16 to 8, with
+# the trim's and the cores' own response). The ss and ff values scale the tt
+# figure by the detector bench's settling at those corners.
+SPACING = {"tt": 9.5e-9, "ss": 11.5e-9, "ff": 9.5e-9}
 
 TANK = ("v(ip)", "v(in)", "v(qp)", "v(qn)")
 SAVED = TANK + ("v(clk_ip)", "v(clk_in)", "v(clk_qp)", "v(clk_qn)", "v(det_p)", "v(det_n)",
@@ -153,7 +156,8 @@ def figures(wave, vdd, stop, spacing):
             "chop": iq_measure.level_at(time, wave["v(det_chop)"], edge - 0.5e-9, level),
             "decision": iq_measure.level_at(time, wave["v(comp_dec)"], edge + READ - 0.2e-9, level),
             "detector": average(time, detector, edge - 0.5e-9 - DETECTOR_WINDOW, edge - 0.5e-9),
-            "residual": iq_measure.residual(time, detector, edge - 0.5e-9, DETECTOR_WINDOW),
+            "residual": iq_measure.residual(time, detector, edge - 0.5e-9, DETECTOR_WINDOW,
+                                            spacing / math.log(100)),
             "phase": phase_before(wave, edge, spacing / 2 - 0.5e-9),
         })
 
@@ -172,7 +176,7 @@ def figures(wave, vdd, stop, spacing):
         raise MeasureError("the searcher's failure flag disagrees with its codes")
 
     untrimmed = phase_before(wave, edges[1], PHASE_WINDOW)
-    trimmed = phase_before(wave, stop, FINAL - READ - 3e-9)
+    trimmed = phase_before(wave, stop, FINAL - READ - 2e-9)
     loaded_detector = average(time, detector, stop - 0.5e-9 - DETECTOR_WINDOW, stop - 0.5e-9)
     gain, offsets = iq_measure.detector_fit([row["phase"] - 90.0 for row in rows],
                                             [row["detector"] for row in rows],
@@ -206,8 +210,9 @@ def print_figures(results, cpu, forced):
     print(f"det_gain_mv_per_deg = {1e3 * results['gain']:.3f}")
     print(f"det_offset_chop0_mv = {1e3 * results['offsets'][0]:.3f}")
     print(f"det_offset_chop1_mv = {1e3 * results['offsets'][1]:.3f}")
-    low, high = results["comparator"]
-    print(f"comparator offset between {1e3 * low:.3f} and {1e3 * high:.3f} mV, from its decisions")
+    for state, name in ((False, "straight"), (True, "swapped")):
+        low, high = results["comparator"][state]
+        print(f"comparator offset {name}: between {1e3 * low:.3f} and {1e3 * high:.3f} mV, from its decisions")
     print(f"error_untrimmed_deg = {results['untrimmed'] - 90.0:.3f}")
     print(f"error_trimmed_deg = {results['trimmed'] - 90.0:.3f}")
     print(f"cpu_s = {cpu:.1f}")
@@ -224,6 +229,7 @@ def arguments():
     parser.add_argument("--order", choices=("auto", "natural", "forced"), default="auto",
                         help="auto forces the other order at the start on even seeds")
     parser.add_argument("--vctrl", type=float, default=None, help="held control voltage, vdd / 2 unless given")
+    parser.add_argument("--spacing", type=float, default=None, help="decision spacing in seconds, for characterisation")
     return parser.parse_args()
 
 
@@ -245,7 +251,7 @@ def main():
         setup = Setup(folder, options.corner, seed=seed)
         if setup.corner not in SPACING:
             raise SimulationError(f"no detector settling time for corner {setup.corner}")
-        spacing = SPACING[setup.corner]
+        spacing = SPACING[setup.corner] if options.spacing is None else options.spacing
         first = START_UP
         stop = first + 9 * spacing + FINAL
         searcher = compile_searcher(setup.folder, first, spacing)

@@ -220,6 +220,9 @@ xbankb3r7   bb3r   qn     cap_cmim w=3.9u l=3.9u
 * t units on core A and 31 - t on core B, so the sum and with it the
 * frequency stay put while the tank balance moves. Unit: 1.5 um cap_cmim on
 * each side of a 2 um switch, about 1.8 fF differential, near 0.5 deg a code.
+* The plate bias resistors are 10 kOhm. A switch cannot turn on until its
+* plates fall through that resistor, and 52 kOhm held the MSB for over 10 ns
+* and added a fixed 4.7 fF per plate that shrank the small bits.
 xtsa0 ta0l trim0 ta0r vss sg13_lv_nmos w=2u l=0.13u           $ unit switch
 xtsa1 ta1l trim1 ta1r vss sg13_lv_nmos w=4u l=0.13u ng=2
 xtsa2 ta2l trim2 ta2r vss sg13_lv_nmos w=8u l=0.13u ng=4
@@ -230,26 +233,26 @@ xtsb1 tb1l tn1   tb1r vss sg13_lv_nmos w=4u l=0.13u ng=2
 xtsb2 tb2l tn2   tb2r vss sg13_lv_nmos w=8u l=0.13u ng=4
 xtsb3 tb3l tn3   tb3r vss sg13_lv_nmos w=16u l=0.13u ng=8
 xtsb4 tb4l tn4   tb4r vss sg13_lv_nmos w=32u l=0.13u ng=16
-xrta0l ta0l  tn0   vss rppd w=0.5u l=100u b=0
-xrta0r ta0r  tn0   vss rppd w=0.5u l=100u b=0
-xrta1l ta1l  tn1   vss rppd w=0.5u l=100u b=0
-xrta1r ta1r  tn1   vss rppd w=0.5u l=100u b=0
-xrta2l ta2l  tn2   vss rppd w=0.5u l=100u b=0
-xrta2r ta2r  tn2   vss rppd w=0.5u l=100u b=0
-xrta3l ta3l  tn3   vss rppd w=0.5u l=100u b=0
-xrta3r ta3r  tn3   vss rppd w=0.5u l=100u b=0
-xrta4l ta4l  tn4   vss rppd w=0.5u l=100u b=0
-xrta4r ta4r  tn4   vss rppd w=0.5u l=100u b=0
-xrtb0l tb0l  trim0 vss rppd w=0.5u l=100u b=0
-xrtb0r tb0r  trim0 vss rppd w=0.5u l=100u b=0
-xrtb1l tb1l  trim1 vss rppd w=0.5u l=100u b=0
-xrtb1r tb1r  trim1 vss rppd w=0.5u l=100u b=0
-xrtb2l tb2l  trim2 vss rppd w=0.5u l=100u b=0
-xrtb2r tb2r  trim2 vss rppd w=0.5u l=100u b=0
-xrtb3l tb3l  trim3 vss rppd w=0.5u l=100u b=0
-xrtb3r tb3r  trim3 vss rppd w=0.5u l=100u b=0
-xrtb4l tb4l  trim4 vss rppd w=0.5u l=100u b=0
-xrtb4r tb4r  trim4 vss rppd w=0.5u l=100u b=0
+xrta0l ta0l  tn0   vss rppd w=0.5u l=19.2u b=0   $ 10 kOhm, the MSB plates settle in about 3 ns
+xrta0r ta0r  tn0   vss rppd w=0.5u l=19.2u b=0
+xrta1l ta1l  tn1   vss rppd w=0.5u l=19.2u b=0
+xrta1r ta1r  tn1   vss rppd w=0.5u l=19.2u b=0
+xrta2l ta2l  tn2   vss rppd w=0.5u l=19.2u b=0
+xrta2r ta2r  tn2   vss rppd w=0.5u l=19.2u b=0
+xrta3l ta3l  tn3   vss rppd w=0.5u l=19.2u b=0
+xrta3r ta3r  tn3   vss rppd w=0.5u l=19.2u b=0
+xrta4l ta4l  tn4   vss rppd w=0.5u l=19.2u b=0
+xrta4r ta4r  tn4   vss rppd w=0.5u l=19.2u b=0
+xrtb0l tb0l  trim0 vss rppd w=0.5u l=19.2u b=0
+xrtb0r tb0r  trim0 vss rppd w=0.5u l=19.2u b=0
+xrtb1l tb1l  trim1 vss rppd w=0.5u l=19.2u b=0
+xrtb1r tb1r  trim1 vss rppd w=0.5u l=19.2u b=0
+xrtb2l tb2l  trim2 vss rppd w=0.5u l=19.2u b=0
+xrtb2r tb2r  trim2 vss rppd w=0.5u l=19.2u b=0
+xrtb3l tb3l  trim3 vss rppd w=0.5u l=19.2u b=0
+xrtb3r tb3r  trim3 vss rppd w=0.5u l=19.2u b=0
+xrtb4l tb4l  trim4 vss rppd w=0.5u l=19.2u b=0
+xrtb4r tb4r  trim4 vss rppd w=0.5u l=19.2u b=0
 
 xtrima0l0   ip     ta0l   cap_cmim w=1.5u l=1.5u
 xtrima0r0   ta0r   in     cap_cmim w=1.5u l=1.5u

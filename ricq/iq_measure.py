@@ -218,20 +218,17 @@ def search_failed(straight, swapped):
 # Detector and comparator in the run
 # ------------------------------------------------------------------------------
 
-def residual(time, value, end, window):
-    """Movement still to come at end, from three window averages (Aitken).
+def residual(time, value, end, window, tau):
+    """Movement still to come at end, for a first-order settling with time constant tau.
 
-    Where the last three averages do not shrink geometrically, the last
-    change is returned instead, which overstates a settled value's residual.
+    The slope between the last two window averages times tau is the distance
+    left to the final value, returned as value minus final value.
     """
-    means = [average(time, value, end - (3 - index) * window, end - (2 - index) * window) for index in range(3)]
-    first, last = means[1] - means[0], means[2] - means[1]
-    if first == 0.0:
-        return float(-last)
-    ratio = last / first
-    if not 0.0 < ratio < 1.0:
-        return float(-last)
-    return float(-last * ratio / (1.0 - ratio))
+    if tau <= 0 or window <= 0:
+        raise MeasureError("the time constant and the window must be positive")
+    earlier = average(time, value, end - 2 * window, end - window)
+    later = average(time, value, end - window, end)
+    return float(-(later - earlier) / window * tau)
 
 
 def detector_fit(errors, detector, chops):
@@ -257,7 +254,9 @@ def comparator_bounds(detector, swaps, decisions):
 
     With the swap low the latch sees the detector output, with it high the
     inverse. It decides high above its offset, so every decision bounds the
-    offset from one side. A side with no bound is infinite.
+    offset from one side. A side with no bound is infinite. The swap path
+    can add its own offset, so the two swap levels are bounded apart, as
+    {False: (low, high), True: (low, high)}.
     """
     detector = np.asarray(detector, dtype=float)
     swaps = np.asarray(swaps, dtype=bool)
@@ -265,9 +264,14 @@ def comparator_bounds(detector, swaps, decisions):
     if not (detector.size == swaps.size == decisions.size) or detector.size == 0:
         raise MeasureError("detector, swap and decision lists do not match")
     seen = np.where(swaps, -detector, detector)
-    low = float(seen[~decisions].max()) if (~decisions).any() else -np.inf
-    high = float(seen[decisions].min()) if decisions.any() else np.inf
-    return low, high
+    bounds = {}
+    for state in (False, True):
+        chosen = swaps == state
+        below = seen[chosen & ~decisions]
+        above = seen[chosen & decisions]
+        bounds[state] = (float(below.max()) if below.size else -np.inf,
+                         float(above.min()) if above.size else np.inf)
+    return bounds
 
 
 def quadrature_delay(wave, start, stop):

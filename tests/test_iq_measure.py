@@ -235,12 +235,14 @@ def test_searches_refuse_a_wrong_sequence():
 # ------------------------------------------------------------------------------
 
 def test_residual_of_an_exponential():
-    tau, end, width = 4e-9, 20e-9, 1e-9
+    tau, end, width = 4e-9, 20e-9, 0.2e-9
     time = np.linspace(0, 25e-9, 25001)
     value = 0.05 * (1 - np.exp(-time / tau))
-    last_mean = 0.05 * (1 - tau / width * (np.exp(-(end - width) / tau) - np.exp(-end / tau)))
-    assert residual(time, value, end, width) == pytest.approx(last_mean - 0.05, rel=1e-2)
-    assert residual(time, -value, end, width) == pytest.approx(0.05 - last_mean, rel=1e-2)
+    left = 0.05 * np.exp(-(end - width / 2) / tau)
+    assert residual(time, value, end, width, tau) == pytest.approx(-left, rel=0.03)
+    assert residual(time, -value, end, width, tau) == pytest.approx(left, rel=0.03)
+    with pytest.raises(MeasureError):
+        residual(time, value, end, width, 0.0)
 
 
 def test_detector_fit_recovers_gain_and_offsets():
@@ -257,18 +259,24 @@ def test_detector_fit_recovers_gain_and_offsets():
         detector_fit(errors, -detector, chops)
 
 
-@pytest.mark.parametrize("offset, expected", [(2e-3, (1.5e-3, 2.5e-3)), (-3e-3, (-6e-3, -2.5e-3))])
-def test_comparator_bounds_hold_the_offset(offset, expected):
+@pytest.mark.parametrize("offset", [2e-3, -3e-3])
+def test_comparator_bounds_hold_the_offset(offset):
     # With the swap high the latch sees the detector inverted
     detector = np.array([-8e-3, 6e-3, -1e-3, 2.5e-3, 1.5e-3, -2.5e-3, 4e-3, -4e-3])
     swaps = np.array([index % 2 == 1 for index in range(8)])
     seen = np.where(swaps, -detector, detector)
-    assert comparator_bounds(detector, swaps, seen > offset) == pytest.approx(expected)
+    bounds = comparator_bounds(detector, swaps, seen > offset)
+    expected = {2e-3: {False: (1.5e-3, 4e-3), True: (-2.5e-3, 2.5e-3)},
+                -3e-3: {False: (-8e-3, -1e-3), True: (-6e-3, -2.5e-3)}}[offset]
+    for state in (False, True):
+        assert bounds[state] == pytest.approx(expected[state])
+        assert bounds[state][0] < offset < bounds[state][1]
 
 
 def test_comparator_bounds_one_sided_and_mismatched():
-    low, high = comparator_bounds([1e-3, 2e-3], [False, False], [True, True])
-    assert low == -math.inf and high == pytest.approx(1e-3)
+    bounds = comparator_bounds([1e-3, 2e-3], [False, False], [True, True])
+    assert bounds[False][0] == -math.inf and bounds[False][1] == pytest.approx(1e-3)
+    assert bounds[True] == (-math.inf, math.inf)
     with pytest.raises(MeasureError):
         comparator_bounds([1e-3], [False, True], [True])
 

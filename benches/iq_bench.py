@@ -22,11 +22,10 @@ SEARCHER = ROOT / "benches" / "logic" / "iq_trim_search.v"
 FREQUENCY = 6.4e9
 BAND = 8
 STEP = 3.1e-12
-START_UP = 16e-9              # first decision, after the order has settled
+START_UP = 16e-9               # first decision, after the order has settled
 READ = 2.5e-9                  # comp_dec read after the comp_clk edge
 HIGH = 4e-9                    # comp_clk high time
 FINAL = 8e-9                   # loaded code held to the end
-LOGIC_OHMS = 200               # logic output resistance on every control line
 LOGIC_EDGE = 50e-12
 SERIALIZER = "cap_cmim w=6.3u l=6.3u"     # 60 fF per clock output
 PHASE_WINDOW = 6e-9            # true phase at code 16 and at the loaded code
@@ -72,6 +71,7 @@ def deck(setup, searcher, stop, forced, vctrl):
     lines = ["trim_fail", "trim4", "trim3", "trim2", "trim1", "trim0", "det_chop", "comp_swap", "comp_clk"]
     digital = " ".join(f"{name}_d" for name in lines)
     analog = " ".join(f"{name}_a" for name in lines)
+    # About 200 Ohm of logic output resistance on every control line
     drive = "\n".join(f"xr_{name} {name}_a {name} 0 rppd w=1u l=0.75u b=0" for name in lines)
     kick = injection(-1, FREQUENCY).replace("xtop.", "") if forced else ""
     return f"""* iq_bench {setup.corner}, {'forced into the other order' if forced else 'natural start'}

@@ -92,7 +92,7 @@ xbuf_q  vdd_buf 0 vbn_cml in_q_p in_q_n buf_q_p buf_q_n ricq_buf
 """ + "\n".join(loads) + """
 
 * Detector
-xdet    vdd_det 0 vbn_cml buf_i_p buf_i_n buf_q_p buf_q_n det_p det_n ricq_iqdet
+xdet    vdd_det 0 vbn_cml 0 buf_i_p buf_i_n buf_q_p buf_q_n det_p det_n ricq_iqdet
 """
 
 

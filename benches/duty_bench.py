@@ -86,7 +86,7 @@ xdiv2  vdd_div 0 vbn_cml d1_p d1_n d2_p d2_n ricq_div2_cml ratio=2
 xdummy vdd_div 0 vbn_cml clk_qp clk_qn dummy_p dummy_n ricq_div2_cml
 
 * quadrature detector
-xiqdet vdd_det 0 vbn_cml clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
+xiqdet vdd_det 0 vbn_cml 0 clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
 
 .ic v(ip)={middle + KICK_V / 2:g} v(in)={middle - KICK_V / 2:g}
 .options method=trap

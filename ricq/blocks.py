@@ -102,7 +102,7 @@ xbufi  vdd 0 vbn_cml ip in clk_ip clk_in ricq_buf
 xbufq  vdd 0 vbn_cml qp qn clk_qp clk_qn ricq_buf
 xdiv1  vdd 0 vbn_cml clk_ip clk_in d1_p d1_n ricq_div2_cml
 xdummy vdd 0 vbn_cml clk_qp clk_qn dummy_p dummy_n ricq_div2_cml
-xiqdet vdd 0 vbn_cml clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
+xiqdet vdd 0 vbn_cml 0 clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
 {loads}
 """
 

@@ -59,7 +59,7 @@ xbufi vdd 0 vbn_cml ip in clk_ip clk_in ricq_buf
 xbufq vdd 0 vbn_cml qp qn clk_qp clk_qn ricq_buf
 xdivi vdd 0 vbn_cml clk_ip clk_in divi_p divi_n ricq_div2_cml
 xdivq vdd 0 vbn_cml clk_qp clk_qn divq_p divq_n ricq_div2_cml
-xiqdet vdd 0 vbn_cml clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
+xiqdet vdd 0 vbn_cml 0 clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
 {loads}
 {pulse}
 {extra}

@@ -528,10 +528,12 @@ module ricq_logic #(
                     // Interleaved trim searches, one decision every ctrl_settle + 4 cycles
                     TRIM: begin
                         timer <= timer + 8'd1;
+                        // The swapped search also chops the detector, so the mean of the two
+                        // codes cancels the detector's offset as well as the comparator's.
                         if (timer == 8'd0) begin
                             trim_code <= trim_trial;
                             comp_swap <= search[0];
-                            det_chop  <= search[1];
+                            det_chop  <= ctrl_chop ? search[1] : search[0];
                         end
                         if (timer == ctrl_settle)        comp_clk <= 1'b1;
                         if (timer == ctrl_settle + 8'd2) comp_clk <= 1'b0;

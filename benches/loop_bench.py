@@ -1,98 +1,373 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# benches/loop_bench.py    closed ricq loop from a phase error
+# benches/loop_bench.py    ricq loop: settling run, transistor run, model
 # ==============================================================================
 
 import argparse
+import concurrent.futures
+import math
 import os
 import pathlib
 import sys
+import time as clock
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ricq import loop, measure  # noqa: E402
-from ricq.spice import LEAVES, ROOT, Setup, SimulationError  # noqa: E402
+import numpy as np  # noqa: E402
+
+from ricq import divider_measure, loop, measure  # noqa: E402
+from ricq.model import timedomain  # noqa: E402
+from ricq.model.parameters import LoopParameters  # noqa: E402
+from ricq.spice import BEHAVIOURAL, ROOT, Setup, SimulationError  # noqa: E402
+
+TARGET_HZ = loop.REFERENCE_HZ * loop.DIVISION
+PERIOD = 1.0 / loop.REFERENCE_HZ
+
+# A held oscillator still drifts by a few MHz with a time constant of about
+# 28 ns at tt after it starts, so counts and steps share one window.
+HELD_SETTLE = 4e-9
+HELD_STOP = 60e-9
+SECANT_V = 0.03
+RESIDUAL_V = 2e-3
+TRIES = 3
+
+STEP_ERROR = 30e-12
+STEP_CYCLES = 10
+SETTLING_ERROR = 250e-12
+SETTLING_STOP = 1.0e-6
+SETTLING_MAX_STEP = 20e-12
+
+STEP_SAVED = ("v(xtop.ref)", "v(fb)", "v(vctrl)", "i(vsup)", "v(clk_ip)", "v(clk_in)", "v(clk_qp)", "v(clk_qn)")
+SETTLING_SAVED = ("v(xtop.ref)", "v(fb)", "v(vctrl)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.xvco.excess)")
+SETTLING_PARENTS = (BEHAVIOURAL / "loop_vco.sp", BEHAVIOURAL / "loop_settling_top.sp")
 
 
 def arguments():
-    parser = argparse.ArgumentParser(description="ricq closed-loop lock run")
+    parser = argparse.ArgumentParser(description="ricq loop bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR or build/loop/CORNER)")
-    parser.add_argument("--behavioural", default="",
-                        help="comma-separated leaves taken from benches/behavioural, or 'all'")
-    parser.add_argument("--stop", type=float, default=1.0e-6, help="length of the lock run in s")
-    parser.add_argument("--plot", help="PNG of the lock transient")
+    parser.add_argument("--runs", default="both", choices=("both", "settling", "transistor", "full"),
+                        help="settling and transistor runs, one of them, or the full transistor lock")
+    parser.add_argument("--step-ps", type=float, default=STEP_ERROR * 1e12,
+                        help="transistor run step; 0 runs the held start alone, with no step")
+    parser.add_argument("--stop", type=float, default=1.0e-6, help="length of the full lock run in s")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
+    parser.add_argument("--plot", help="PNG of both runs against the model")
     return parser.parse_args()
 
 
-def plot(path, times, offsets, wave, figures, kind):
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+class Runner:
+    def __init__(self, setup, jobs):
+        self.setup = setup
+        self.jobs = jobs
+        self.cpu = {}
+
+    def __call__(self, label, decks):
+        """Run (deck, name) pairs, jobs at a time; CPU seconds are booked under label."""
+        before = os.times()
+        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            logs = list(pool.map(lambda item: self.setup.run(item[0], item[1])[0], decks))
+        after = os.times()
+        spent = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        self.cpu[label] = self.cpu.get(label, 0.0) + spent
+        return logs
+
+    def wave(self, name):
+        return measure.load_wrdata(self.setup.folder / f"{name}.txt")
+
+
+def vco_parameters(local, feed, delay, rise):
+    """Deck parameters of the behavioural oscillator."""
+    sharp = 2 * math.atanh(0.8) / (2 * math.pi * TARGET_HZ / 16 * rise)
+    values = {
+        "vco_vlock": local["vctrl"], "vco_gain": local["gain"],
+        "vco_feed_r": feed[0], "vco_feed_c": feed[1], "vco_nominal": TARGET_HZ,
+        "vco_delay": delay, "vco_sharp": sharp,
+    }
+    return "\n".join(f".param {name} = {value:.9g}" for name, value in values.items())
+
+
+def lock_point(run, setup, start, log):
+    """Held vctrl corrected by counting cycles until the residual is under RESIDUAL_V.
+
+    Two held runs a little apart give the gain and the first correction, and
+    each count covers the ten reference cycles that the step runs will use,
+    so the oscillator's own slow drift after start-up is counted alike.
+    """
+    band = start["band"]
+    low, high = 0.30, setup.vdd - 0.30
+
+    def count(label, voltages):
+        names = [f"held_{label}{index}" for index in range(len(voltages))]
+        run("lock point", [(loop.held_deck(setup, band, vctrl, HELD_SETTLE, HELD_STOP, name), name)
+                           for vctrl, name in zip(voltages, names)])
+        results = [loop.held_figures(run.wave(name), setup.vdd, HELD_SETTLE, periods=STEP_CYCLES)
+                   for name in names]
+        for vctrl, held in zip(voltages, results):
+            log(f"band {band} held at {vctrl:.4f} V: {held['frequency'] / 1e9:.6f} GHz")
+        return results
+
+    first = start["vctrl"]
+    second = first + SECANT_V if first + SECANT_V <= high else first - SECANT_V
+    pair = count("secant", (first, second))
+    gain = (pair[1]["frequency"] - pair[0]["frequency"]) / (second - first)
+    if not gain > 0:
+        raise SimulationError(f"band {band} does not tune upwards near {first:.3f} V ({gain:g} Hz/V)")
+    vctrl = first + (TARGET_HZ - pair[0]["frequency"]) / gain
+    if not low <= vctrl <= high:
+        raise SimulationError(f"band {band} needs vctrl {vctrl:.3f} V, outside the control window")
+    for attempt in range(TRIES):
+        held = count(f"lock{attempt}_", (vctrl,))[0]
+        residual = (TARGET_HZ - held["frequency"]) / gain
+        log(f"residual {residual * 1e3:+.2f} mV")
+        if abs(residual) < RESIDUAL_V:
+            return {"band": band, "vctrl": vctrl, "gain": gain, "held": held, "residual": residual}
+        vctrl += residual
+    raise SimulationError(f"vctrl residual {residual * 1e3:.2f} mV after {TRIES} corrections")
+
+
+# ------------------------------------------------------------------------------
+# Settling run
+# ------------------------------------------------------------------------------
+
+def settling_run(run, setup, band, extra):
+    """Behavioural QVCO and prescaler from the model's lock point with a 250 ps error."""
+    vctrl = float(extra["vctrl"])
+    deck_extra = extra["deck"]
+    common = {"top": "loop_settling_top", "parents": SETTLING_PARENTS, "extra": deck_extra}
+    settle, stop = 3e-9, 15e-9
+    deck = loop.held_deck(setup, band, vctrl, settle, stop, "settling_held", **common)
+    run("settling", [(deck, "settling_held")])
+    held = loop.held_figures(run.wave("settling_held"), setup.vdd, settle, counted=False)
+    cycles = int(round((SETTLING_STOP - held["first_edge"]) / PERIOD))
+    deck = loop.step_deck(setup, band, vctrl, held, SETTLING_ERROR, cycles, "settling", SETTLING_SAVED,
+                          max_step=SETTLING_MAX_STEP, **common)
+    run("settling", [(deck, "settling")])
+    wave = run.wave("settling")
+    edges, offsets = loop.edge_trajectory(wave, setup.vdd, held["first_edge"])
+    mean, spread, _ = measure.phase_error(wave["time"], wave["v(xtop.ref)"], wave["v(fb)"], setup.vdd / 2,
+                                          loop.WINDOW_CYCLES)
+    return {"wave": wave, "edges": edges, "offsets": offsets, "mean": mean, "spread": spread,
+            "reset": reset_delay(wave, setup.vdd)}
+
+
+def reset_delay(wave, vdd, cycles=loop.WINDOW_CYCLES):
+    """Median time that UP and DN are both high over the last reference cycles."""
+    time = wave["time"]
+    both = np.minimum(wave["v(xtop.up)"], wave["v(xtop.dn)"])
+    rises = measure.crossings(time, both, vdd / 2, "rise")
+    falls = measure.crossings(time, both, vdd / 2, "fall")
+    widths = []
+    for rise in rises[-cycles:]:
+        later = falls[falls > rise]
+        if len(later):
+            widths.append(later[0] - rise)
+    if len(widths) < cycles // 2:
+        raise measure.MeasureError(f"{len(widths)} reset pulses in the last {cycles} cycles")
+    return float(np.median(widths))
+
+
+# ------------------------------------------------------------------------------
+# Transistor run
+# ------------------------------------------------------------------------------
+
+def transistor_run(run, setup, point, step):
+    held = point["held"]
+    errors = (step, -step) if step > 0 else (0.0,)
+    decks = []
+    for error in errors:
+        name = f"step_{'plus' if error > 0 else 'minus' if error < 0 else 'none'}"
+        decks.append((loop.step_deck(setup, point["band"], point["vctrl"], held, error, STEP_CYCLES, name,
+                                     STEP_SAVED), name))
+    run("transistor", decks)
+    results = []
+    for _, name in decks:
+        wave = run.wave(name)
+        edges, offsets = loop.edge_trajectory(wave, setup.vdd, held["first_edge"])
+        time = wave["time"]
+        clock_i = wave["v(clk_ip)"] - wave["v(clk_in)"]
+        clock_q = wave["v(clk_qp)"] - wave["v(clk_qn)"]
+        start, stop = edges[0] - PERIOD / 2, time[-1]
+        counts = divider_measure.cycle_counts(time, clock_i, wave["v(fb)"], start, stop, 0.0, setup.vdd / 2)
+        results.append({
+            "name": name, "edges": edges, "offsets": offsets, "counts": counts,
+            "iq": measure.delay_degrees(time, clock_i, clock_q, 0.0, stop - 2 * PERIOD, stop),
+            "power": -measure.average(time, wave["i(vsup)"], edges[0], stop) * setup.vdd,
+        })
+    return results
+
+
+# ------------------------------------------------------------------------------
+# Plot
+# ------------------------------------------------------------------------------
+
+def plot(path, corner, settling, settling_model, step, step_model):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    top.plot(times * 1e6, offsets * 1e12, ".-", markersize=2, linewidth=0.8)
-    top.axhline(0.0, color="grey", linewidth=0.5)
-    top.set_ylabel("feedback - reference (ps)")
-    top.set_title(f"ricq lock at {figures['corner']} ({kind}): "
-                  f"{figures['phase_error_ps']:.1f} ps mean, {figures['phase_wander_ps']:.1f} ps p-p", fontsize=9)
-    step = max(1, len(wave["time"]) // 4000)
-    bottom.plot(wave["time"][::step] * 1e6, wave["v(vctrl)"][::step], linewidth=0.8)
-    bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("time (us)")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6))
+    if settling is not None:
+        time = (settling["edges"] - settling["edges"][0]) * 1e6
+        top.plot(time, settling["offsets"] * 1e12, ".", markersize=3, label="settling run (schematic)")
+        model_time = np.arange(len(settling_model)) * PERIOD * 1e6
+        top.plot(model_time, settling_model * 1e12, "-", linewidth=0.8, label="model")
+        top.set_xlabel("time from the first edge (us)")
+        top.set_ylabel("feedback - reference (ps)")
+        top.set_title(f"ricq loop at {corner}: 250 ps start, behavioural QVCO and prescaler", fontsize=9)
+        top.axhline(0.0, color="grey", linewidth=0.5)
+        top.legend(fontsize=8)
+    if step is not None:
+        cycles = np.arange(len(step))
+        bottom.plot(cycles, step * 1e12, "o", markersize=4, label="transistor run, half difference")
+        bottom.plot(np.arange(len(step_model)), step_model * 1e12, "-", linewidth=0.8, label="model")
+        bottom.set_xlabel("reference cycle")
+        bottom.set_ylabel("step response (ps)")
+        bottom.set_title(f"every block on transistors: +-{STEP_ERROR * 1e12:.0f} ps steps from lock", fontsize=9)
+        bottom.axhline(0.0, color="grey", linewidth=0.5)
+        bottom.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
 
 
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def full_lock(setup, options):
+    """The whole loop on transistors from a 250 ps error (loop-corners)."""
+    start = loop.find_start(setup, TARGET_HZ)
+    held = loop.held_run(setup, start["band"], start["vctrl"])
+    wave, cpu_lock = loop.lock_run(setup, start["band"], start["vctrl"], held, stop=options.stop)
+    figures = loop.lock_figures(wave, setup.vdd)
+    times, offsets = loop.edge_trajectory(wave, setup.vdd, held["first_edge"])
+    print(f"full_start_band = {start['band']}")
+    print(f"full_start_vctrl_v = {start['vctrl']:.4f}")
+    print(f"full_start_offset_ps = {loop.start_offset(wave, setup.vdd, held['first_edge']) * 1e12:.2f}")
+    for name in ("phase_error_ps", "phase_wander_ps", "power_mw", "vctrl_v", "iq_phase_deg", "output_ghz"):
+        print(f"full_{name} = {figures[name]:.4f}")
+    print(f"full_settle_20ps_us = {loop.settling_time(times, offsets) * 1e6:.4f}")
+    print(f"full_cpu_s = {cpu_lock + held['cpu'] + start['cpu']:.1f}")
+
+
 def main():
     options = arguments()
-    if options.behavioural == "all":
-        behavioural = set(LEAVES)
-    else:
-        behavioural = {name for name in options.behavioural.split(",") if name}
-    unknown = behavioural - set(LEAVES)
-    if unknown:
-        sys.exit(f"loop_bench: unknown leaves {sorted(unknown)}")
     folder = options.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / options.corner
-    setup = Setup(folder, options.corner, behavioural=behavioural)
+    setup = Setup(folder, options.corner)
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    if options.runs == "full":
+        full_lock(setup, options)
+        return
+    run = Runner(setup, options.jobs)
+    started = clock.time()
+    figures = {}
 
-    try:
-        target = loop.REFERENCE_HZ * loop.DIVISION
-        start = loop.find_start(setup, target)
-        print(f"start: band {start['band']}, vctrl {start['vctrl']:.4f} V, "
-              f"gain {start['gain_hz_per_v'] / 1e6:.0f} MHz/V at {target / 1e9:.3f} GHz")
-        held = loop.held_run(setup, start["band"], start["vctrl"])
-        print(f"feedback edge at {held['first_edge'] * 1e9:.3f} ns with vctrl held, "
-              f"reference path {held['path'] * 1e12:.1f} ps, detector up {held['up']} dn {held['dn']} at start")
-        wave, cpu_lock = loop.lock_run(setup, start["band"], start["vctrl"], held, stop=options.stop)
-        offset = loop.start_offset(wave, setup.vdd, held["first_edge"])
-        figures = loop.lock_figures(wave, setup.vdd)
-        times, offsets = loop.edge_trajectory(wave, setup.vdd, held["first_edge"])
-    except (SimulationError, measure.MeasureError) as error:
-        sys.exit(f"loop_bench: {error}")
+    # Band and the transistor lock point
+    start = loop.locate_band(setup, TARGET_HZ)
+    run.cpu["band search"] = start["cpu"]
+    band = start["band"]
+    point = lock_point(run, setup, start, print)
+    held = point["held"]
 
-    settle = loop.settling_time(times, offsets)
-    figures["corner"] = setup.corner
-    print(f"start_band = {start['band']}")
-    print(f"start_vctrl_v = {start['vctrl']:.4f}")
-    print(f"start_gain_mhz_per_v = {start['gain_hz_per_v'] / 1e6:.1f}")
-    print(f"start_offset_ps = {offset * 1e12:.2f}")
-    print(f"phase_error_ps = {figures['phase_error_ps']:.3f}")
-    print(f"phase_wander_ps = {figures['phase_wander_ps']:.3f}")
-    print(f"settle_20ps_us = {settle * 1e6:.4f}")
-    print(f"power_mw = {figures['power_mw']:.3f}")
-    print(f"vctrl_v = {figures['vctrl_v']:.4f}")
-    print(f"output_ghz = {figures['output_ghz']:.5f}")
-    print(f"iq_phase_deg = {figures['iq_phase_deg']:.3f}")
-    print(f"cpu_lock_s = {cpu_lock:.1f}")
-    print(f"cpu_total_s = {cpu_lock + held['cpu'] + start['cpu']:.1f}")
+    # Blocks of the model at this corner
+    name = "control"
+    run("blocks", [(loop.control_deck(setup, band, point["vctrl"], name), name)])
+    wave = run.wave(name)
+    scale = next(iter(wave))
+    node = loop.control_fit(wave[scale], -(wave["real(i(vforce))"] + 1j * wave["imag(i(vforce))"]))
+    name = "pump"
+    log = run("blocks", [(loop.pump_deck(setup, point["vctrl"], name), name)])[0]
+    icp_up, icp_dn = loop.pump_currents(log)
+    feed = (node["feed_ohm"], node["feed_f"])
+
+    # Settling run
+    settling = None
+    if options.runs in ("both", "settling"):
+        extra = {"vctrl": point["vctrl"],
+                 "deck": vco_parameters(point, feed, held["divider_delay"], held["ck400_rise"])}
+        settling = settling_run(run, setup, band, extra)
+    reset = settling["reset"] if settling else 150e-12
+
+    parameters = LoopParameters(reference_hz=loop.REFERENCE_HZ, division=loop.DIVISION, icp_up_a=icp_up,
+                                icp_dn_a=icp_dn, r_ohm=node["r_ohm"], c1_f=node["c1_f"], c2_f=node["c2_f"],
+                                kvco_hz_per_v=point["gain"], vctrl_lock_v=point["vctrl"], reset_delay_s=reset)
+
+    # Transistor run
+    transistor = None
+    if options.runs in ("both", "transistor"):
+        transistor = transistor_run(run, setup, point, options.step_ps * 1e-12)
+
+    # Figures
+    figures["band"] = band
+    figures["vctrl_lock_v"] = point["vctrl"]
+    figures["v1_residual_mv"] = point["residual"] * 1e3
+    figures["kvco_mhz_per_v"] = point["gain"] / 1e6
+    figures["icp_up_ua"] = icp_up * 1e6
+    figures["icp_dn_ua"] = icp_dn * 1e6
+    figures["r_kohm"] = node["r_ohm"] / 1e3
+    figures["c1_pf"] = node["c1_f"] * 1e12
+    figures["c2_pf"] = node["c2_f"] * 1e12
+    figures["feed_kohm"] = node["feed_ohm"] / 1e3
+    figures["feed_pf"] = node["feed_f"] * 1e12
+    figures["control_fit_error_pct"] = node["fit_error"] * 100
+    figures["divider_delay_ps"] = held["divider_delay"] * 1e12
+    figures["ck400_rise_ps"] = held["ck400_rise"] * 1e12
+    figures["reset_delay_ps"] = reset * 1e12
+
+    settling_model = step = step_model = None
+    if settling is not None:
+        start_error = settling["offsets"][0]
+        model = timedomain.response(parameters, start_error, len(settling["offsets"]) - 1, feed=feed)
+        settling_model = model.offsets
+        figures["settling_start_ps"] = start_error * 1e12
+        figures["phase_error_ps"] = settling["mean"] * 1e12
+        figures["phase_wander_ps"] = settling["spread"] * 1e12
+        figures["settling_offset_ps"] = settling["mean"] * 1e12
+        figures["settling_model_error_pct"] = loop.largest_gap_pct(settling["offsets"], settling_model, start_error)
+        figures["settling_vctrl_v"] = measure.average(settling["wave"]["time"], settling["wave"]["v(vctrl)"],
+                                                      settling["edges"][-loop.WINDOW_CYCLES - 1],
+                                                      settling["edges"][-1])
+        figures["settling_20ps_us"] = loop.settling_time(settling["edges"], settling["offsets"]) * 1e6
+
+    if transistor is not None and len(transistor) == 2:
+        plus, minus = transistor
+        step, drift = loop.odd_even(plus["offsets"], minus["offsets"])
+        model_plus = timedomain.response(parameters, plus["offsets"][0], STEP_CYCLES, feed=feed)
+        model_minus = timedomain.response(parameters, minus["offsets"][0], STEP_CYCLES, feed=feed)
+        step_model = (model_plus.offsets - model_minus.offsets) / 2
+        figures["transistor_step_ps"] = step[0] * 1e12
+        figures["transistor_step_10_ps"] = step[STEP_CYCLES] * 1e12
+        figures["correction_pct"] = loop.correction_pct(step, STEP_CYCLES)
+        figures["model_correction_pct"] = loop.correction_pct(step_model, STEP_CYCLES)
+        figures["model_error_pct"] = loop.largest_gap_pct(step[:STEP_CYCLES + 1], step_model, step[0])
+        figures["transistor_drift_ps"] = drift[STEP_CYCLES] * 1e12
+        figures["transistor_offset_ps"] = float(np.mean(drift[:STEP_CYCLES + 1])) * 1e12
+    if transistor is not None:
+        figures["count_error"] = max(loop.count_error(result["counts"]) for result in transistor)
+        figures["iq_phase_deg"] = loop.farthest([result["iq"] for result in transistor], 90.0)
+        figures["power_mw"] = float(np.mean([result["power"] for result in transistor])) * 1e3
+        if len(transistor) == 1:
+            offsets = transistor[0]["offsets"]
+            figures["transistor_nostep_move_ps"] = (offsets[STEP_CYCLES] - offsets[0]) * 1e12
+
+    for label, seconds in run.cpu.items():
+        figures[f"cpu_{label.replace(' ', '_')}_s"] = seconds
+    figures["cpu_total_s"] = sum(run.cpu.values())
+    figures["wall_s"] = clock.time() - started
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
     if options.plot:
-        kind = "schematic" if not behavioural else "behavioural " + ", ".join(sorted(behavioural))
-        if behavioural == set(LEAVES):
-            kind = "behavioural blocks"
-        plot(options.plot, times, offsets, wave, figures, kind)
+        plot(options.plot, setup.corner, settling, settling_model, step, step_model)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, timedomain.ModelError) as error:
+        sys.exit(f"loop_bench: {error}")

@@ -34,12 +34,16 @@ def code_sources(band, trim, vdd):
 
 
 def top_deck(setup, title, band, trim, stop, reference_delay=None, reference_edges=None,
-             forced_vctrl=None, release=None, saved=("v(xtop.ref)", "v(fb)", "v(vctrl)", "i(vsup)")):
+             forced_vctrl=None, release=None, saved=("v(xtop.ref)", "v(fb)", "v(vctrl)", "i(vsup)"),
+             top="ricq_top", parents=None, extra="", output="wave.txt", max_step=STEP):
     """The top level with its bench around it.
 
     The reference is a pulse train from reference_delay, or pulses that start
     at the times in reference_edges, or held low. forced_vctrl holds vctrl
     from an ideal source, for good unless release gives the time it lets go.
+    top names a stand-in with the ports of ricq_top, read from the files in
+    parents, and extra adds lines (parameters of that stand-in). Only
+    ricq_top gets the tank kick.
     """
     vdd = setup.vdd
     period = 1.0 / REFERENCE_HZ
@@ -56,7 +60,7 @@ def top_deck(setup, title, band, trim, stop, reference_delay=None, reference_edg
         reference = f"vref refsrc 0 pulse(0 {vdd} {reference_delay:.6e} 50p 50p {high:.6e} {period:.6e})"
     else:
         reference = "vref refsrc 0 0"
-    initial = KICK
+    initial = KICK if top == "ricq_top" else ""
     force = ""
     if forced_vctrl is not None and release is None:
         force = f"vforce vctrl 0 {forced_vctrl:.6f}"
@@ -68,8 +72,14 @@ def top_deck(setup, title, band, trim, stop, reference_delay=None, reference_edg
                  f"vgrip grip 0 pwl(0 1 {release:.6e} 1 {release + 10e-12:.6e} 0)\n"
                  f".model hold_switch sw(vt=0.5 vh=0 ron=10 roff=1e13)")
     loads = "\n".join(f"xser{name} {name} 0 {SERIALIZER_LOAD}" for name in ("clk_ip", "clk_in", "clk_qp", "clk_qn"))
+    if parents is None:
+        includes = setup.includes(parents=("ricq_top",))
+    else:
+        includes = setup.includes() + "".join(f".include {path}\n" for path in parents)
+    initial = f".ic {initial}" if initial else ""
     return f"""* {title}
-{setup.includes(parents=("ricq_top",))}
+{includes}
+{extra}
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vpreset preset 0 0
@@ -79,16 +89,16 @@ vcompswap comp_swap 0 0
 {reference}
 rref refsrc ref_in 50
 xtop vdd 0 en ref_in preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
-+ comp_clk comp_swap comp_dec fb vctrl clk_ip clk_in clk_qp clk_qn ricq_top
++ comp_clk comp_swap comp_dec fb vctrl clk_ip clk_in clk_qp clk_qn {top}
 {loads}
 {force}
-.ic {initial}
-.tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}
+{initial}
+.tran {STEP:.4g} {stop:.6e} 0 {max_step:.4g}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt {" ".join(saved)}
+wrdata {output} {" ".join(saved)}
 .endc
 .end
 """
@@ -308,3 +318,314 @@ def settling_time(times, offsets, band=20e-12):
     if outside[-1] == len(offsets) - 1:
         return math.inf
     return float(times[outside[-1] + 1] - times[0])
+
+
+# ------------------------------------------------------------------------------
+# Held oscillator: cycle count, feedback edges, divider edge
+# ------------------------------------------------------------------------------
+
+HELD_SAVED = ("v(xtop.ref)", "v(fb)", "v(xtop.up)", "v(xtop.dn)", "v(clk_ip)", "v(clk_in)", "v(xtop.ck400)")
+
+
+def cycles_between(time, clock, start, stop):
+    """Oscillator cycles between two instants, fractions interpolated between rising edges."""
+    edges = measure.crossings(time, clock, 0.0)
+    if len(edges) < 2 or edges[0] > start or edges[-1] < stop:
+        raise measure.MeasureError(f"the clock edges do not span {start:g} to {stop:g} s")
+    position = np.interp([start, stop], edges, np.arange(len(edges)))
+    return float(position[1] - position[0])
+
+
+def counted_frequency(wave, vdd, settle, periods=None):
+    """Oscillator frequency counted over reference periods from the first reference edge after settle.
+
+    periods sets how many; by default every whole period to the end.
+    """
+    time = wave["time"]
+    reference_edges = measure.window(measure.crossings(time, wave["v(xtop.ref)"], vdd / 2), settle, time[-1])
+    clock = wave["v(clk_ip)"] - wave["v(clk_in)"]
+    needed = 2 if periods is None else periods + 1
+    if len(reference_edges) < needed:
+        raise measure.MeasureError(f"{len(reference_edges)} reference edges after {settle:g} s, {needed} needed")
+    start = reference_edges[0]
+    stop = reference_edges[-1] if periods is None else reference_edges[periods]
+    return cycles_between(time, clock, start, stop) / (stop - start)
+
+
+def rise_time(time, value, low, high, start, stop):
+    """Mean 10 to 90 % time of the rising edges that start in the window."""
+    lower = measure.window(measure.crossings(time, value, low + 0.1 * (high - low)), start, stop)
+    upper = measure.crossings(time, value, low + 0.9 * (high - low))
+    times = []
+    for edge in lower:
+        later = upper[upper > edge]
+        if len(later):
+            times.append(later[0] - edge)
+    if not times:
+        raise measure.MeasureError(f"no rising edge between {start:g} and {stop:g} s")
+    return float(np.mean(times))
+
+
+def divider_delay(time, clock, output, level, start, stop):
+    """Delay from the last oscillator edge to each divider output edge, averaged."""
+    clock_edges = measure.crossings(time, clock, 0.0)
+    output_edges = measure.window(measure.crossings(time, output, level), start, stop)
+    delays = []
+    for edge in output_edges:
+        before = clock_edges[clock_edges < edge]
+        if len(before):
+            delays.append(edge - before[-1])
+    if not delays:
+        raise measure.MeasureError(f"no divider edge between {start:g} and {stop:g} s")
+    return float(np.mean(delays))
+
+
+def held_deck(setup, band, vctrl, settle, stop, name, top="ricq_top", parents=None, extra="",
+               trial_delay=1e-9):
+    """Held vctrl: counted frequency, feedback edges, detector flags and the reference path.
+
+    vctrl is held, so the feedback edges do not depend on the reference, which
+    runs to time its path to the detector and to count the oscillator.
+    """
+    saved = HELD_SAVED if top == "ricq_top" else ("v(xtop.ref)", "v(fb)", "v(xtop.up)", "v(xtop.dn)")
+    deck = top_deck(setup, f"vctrl held at {vctrl:.4f} V", band, MID_TRIM, stop, reference_delay=trial_delay,
+                    forced_vctrl=vctrl, saved=saved, top=top, parents=parents, extra=extra,
+                    output=f"{name}.txt")
+    return deck
+
+
+def held_figures(wave, vdd, settle, trial_delay=1e-9, counted=True, periods=None):
+    level = vdd / 2
+    time = wave["time"]
+    edges = measure.crossings(time, wave["v(fb)"], level)
+    later = measure.window(edges, settle, time[-1])
+    if len(later) == 0:
+        raise SimulationError(f"no feedback edge after {settle:g} s")
+    reference_edges = measure.crossings(time, wave["v(xtop.ref)"], level)
+    if len(reference_edges) == 0:
+        raise SimulationError("no reference edge at the detector")
+    figures = {
+        "first_edge": float(later[0]),
+        "edges": edges,
+        "path": float(reference_edges[0] - trial_delay),
+        "up": bool(wave["v(xtop.up)"][0] > level),
+        "dn": bool(wave["v(xtop.dn)"][0] > level),
+    }
+    if counted:
+        clock = wave["v(clk_ip)"] - wave["v(clk_in)"]
+        figures["frequency"] = counted_frequency(wave, vdd, settle, periods)
+        figures["ck400_rise"] = rise_time(time, wave["v(xtop.ck400)"], 0.0, vdd, settle, time[-1])
+        figures["divider_delay"] = divider_delay(time, clock, wave["v(xtop.ck400)"], level, settle, time[-1])
+    return figures
+
+
+def step_deck(setup, band, vctrl, held, error, cycles, name, saved, top="ricq_top", parents=None, extra="",
+              max_step=STEP):
+    """Loop let go just before the edge that carries error, run for cycles reference periods."""
+    starts, release = reference_train(held, error)
+    period = 1.0 / REFERENCE_HZ
+    stop = held["first_edge"] + cycles * period + 1e-9
+    starts += list(np.arange(starts[-1] + period, stop, period))
+    deck = top_deck(setup, f"loop from a {error * 1e12:+.0f} ps error", band, MID_TRIM, stop,
+                    reference_edges=starts, forced_vctrl=vctrl, release=release, saved=saved, top=top,
+                    parents=parents, extra=extra, output=f"{name}.txt", max_step=max_step)
+    return deck
+
+
+# ------------------------------------------------------------------------------
+# Control node and pump
+# ------------------------------------------------------------------------------
+
+def control_deck(setup, band, vctrl, name):
+    """Admittance at vctrl of the filter, the idle pump and the QVCO with its bias.
+
+    The detector is left out and the pump driven idle, because the top level's
+    operating point has DN set and would add the DN source's output conductance.
+    """
+    from ricq import bench
+
+    vdd = setup.vdd
+    return f"""* admittance at vctrl, band {band}
+{setup.includes(parents=("ricq_qvco",))}
+vsup vdd 0 {vdd}
+{bench.bias_lines("vdd")}
+{code_sources(band, MID_TRIM, vdd)}
+vup   up   0 0
+vupb  up_b 0 {vdd}
+vdn   dn   0 0
+vdnb  dn_b 0 {vdd}
+vpre  preset 0 0
+xcp   vdd 0 ibias up up_b dn dn_b preset vmid vctrl ricq_cp
+xlf   vctrl 0 ricq_lf
+xqvco vdd 0 vctrl vvar band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 ip in qp qn ricq_qvco
+vforce vctrl 0 dc {vctrl:.6f} ac 1
+.control
+ac dec 10 1k 300meg
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt real(i(vforce)) imag(i(vforce))
+.endc
+.end
+"""
+
+
+def control_fit(frequency, admittance):
+    """R, C1, C2 and the varactor feed from the admittance at vctrl.
+
+    The node is C2 in parallel with R in series with C1, and with the feed
+    resistance in series with the capacitance behind it.
+    """
+    from scipy.optimize import least_squares
+
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.size < 10 or frequency.size != admittance.size or not np.all(np.isfinite(admittance)):
+        raise measure.MeasureError("the admittance sweep is short or not finite")
+    omega = 2 * np.pi * frequency
+    scale = np.array([1e4, 1e-11, 1e-12, 1e3, 1e-12])
+
+    def model(values):
+        r, c1, c2, feed_r, feed_c = values * scale
+        return (1j * omega * c2 + 1 / (r + 1 / (1j * omega * c1))
+                + 1 / (feed_r + 1 / (1j * omega * feed_c)))
+
+    def residual(values):
+        error = (model(values) - admittance) / np.abs(admittance)
+        return np.concatenate((error.real, error.imag))
+
+    fit = least_squares(residual, [1.0, 5.6, 1.1, 3.3, 1.4], bounds=(1e-3, 1e3))
+    worst = float(np.max(np.abs(fit.fun)))
+    if not fit.success or worst > 0.02:
+        raise measure.MeasureError(f"the admittance at vctrl does not fit the filter and feed ({worst:.3f})")
+    r, c1, c2, feed_r, feed_c = fit.x * scale
+    return {"r_ohm": r, "c1_f": c1, "c2_f": c2, "feed_ohm": feed_r, "feed_f": feed_c, "fit_error": worst}
+
+
+def pump_deck(setup, vctrl, name):
+    """Pump currents into a held vctrl at rest, UP on and DN on."""
+    from ricq import bench
+
+    vdd = setup.vdd
+    return f"""* pump currents at {vctrl:.4f} V
+{setup.includes()}
+vbias vdd_bias 0 {vdd}
+vpump vdd_pump 0 {vdd}
+{bench.bias_lines("vdd_bias")}
+vup   up   0 0
+vupb  up_b 0 {vdd}
+vdn   dn   0 0
+vdnb  dn_b 0 {vdd}
+vpre  preset 0 0
+xcp vdd_pump 0 ibias up up_b dn dn_b preset vmid vctrl ricq_cp
+vhold vctrl 0 {vctrl:.6f}
+.control
+op
+let current = i(vhold)
+echo "idle = $&current"
+alter vup dc={vdd}
+alter vupb dc=0
+op
+let current = i(vhold)
+echo "source = $&current"
+alter vup dc=0
+alter vupb dc={vdd}
+alter vdn dc={vdd}
+alter vdnb dc=0
+op
+let current = i(vhold)
+echo "sink = $&current"
+.endc
+.end
+"""
+
+
+def pump_currents(log):
+    """UP and DN currents (A) from the pump deck's printed branch currents."""
+    from ricq.cp_measure import printed
+
+    values = printed(log, ("idle", "source", "sink"))
+    up = values["source"] - values["idle"]
+    dn = values["idle"] - values["sink"]
+    if not (up > 0 and dn > 0):
+        raise measure.MeasureError(f"pump currents {up:g} and {dn:g} A are not both positive")
+    return up, dn
+
+
+# ------------------------------------------------------------------------------
+# Step response and comparison
+# ------------------------------------------------------------------------------
+
+def odd_even(plus, minus):
+    """Half the difference and half the sum of two offset trajectories."""
+    length = min(len(plus), len(minus))
+    plus, minus = np.asarray(plus[:length]), np.asarray(minus[:length])
+    if length < 2 or not (plus[0] > 0 > minus[0]):
+        raise measure.MeasureError("the step runs do not start on either side of zero")
+    return (plus - minus) / 2, (plus + minus) / 2
+
+
+def correction_pct(response, cycles=10):
+    """Share of the start of a step response removed after cycles edges, negative if it grew."""
+    response = np.asarray(response, dtype=float)
+    if len(response) <= cycles:
+        raise measure.MeasureError(f"{len(response)} edges, {cycles + 1} needed")
+    if response[0] == 0:
+        raise measure.MeasureError("the step response starts at zero")
+    return float(100.0 * (1.0 - response[cycles] / response[0]))
+
+
+def largest_gap_pct(run, model, scale):
+    """Largest gap between two trajectories at the same edges, as a share of scale."""
+    length = min(len(run), len(model))
+    if length < 2 or scale == 0:
+        raise measure.MeasureError("nothing to compare")
+    gaps = np.abs(np.asarray(run[:length]) - np.asarray(model[:length]))
+    if not np.all(np.isfinite(gaps)):
+        raise measure.MeasureError("a trajectory is not finite")
+    return float(100.0 * np.max(gaps) / abs(scale))
+
+
+def count_error(counts, division=DIVISION):
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise measure.MeasureError("no feedback period counted")
+    return int(np.max(np.abs(counts - division)))
+
+
+def farthest(values, centre):
+    """The value farthest from centre, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("no finite values to compare")
+    return float(values[np.argmax(np.abs(values - centre))])
+
+
+def locate_band(setup, target_hz, gain_hz_per_v=160e6, log=print, settle=4e-9, measure_time=2e-9):
+    """Band and first vctrl for target_hz by bisection at mid control.
+
+    Short points serve here, because the held runs that follow count the
+    oscillator properly.
+    """
+    middle = setup.vdd / 2
+    cpu = 0.0
+    table = {}
+
+    def point(band):
+        nonlocal cpu
+        if band not in table:
+            table[band], seconds = band_point(setup, band, middle, settle=settle, measure_time=measure_time)
+            cpu += seconds
+            log(f"band {band:2d} at {middle:.3f} V: {table[band] / 1e9:.4f} GHz")
+        return table[band]
+
+    lower, upper = 0, 15
+    while upper - lower > 1:
+        band = (lower + upper) // 2
+        if point(band) < target_hz:
+            lower = band
+        else:
+            upper = band
+    band = min((lower, upper), key=lambda code: abs(point(code) - target_hz))
+    vctrl = middle + (target_hz - point(band)) / gain_hz_per_v
+    vctrl = float(np.clip(vctrl, 0.30, setup.vdd - 0.30))
+    return {"band": band, "vctrl": vctrl, "table": table, "cpu": cpu}

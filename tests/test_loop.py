@@ -243,3 +243,160 @@ def test_edge_trajectory_starts_at_the_first_edge():
     times, offsets = loop.edge_trajectory(wave, 1.2, start=11.02e-9)
     assert times * 1e9 == pytest.approx([11.0, 16.0, 21.0, 26.0], abs=2e-3)
     assert offsets * 1e12 == pytest.approx([-20.0] * 4, abs=2.0)
+
+
+# ------------------------------------------------------------------------------
+# Held runs: cycle count and divider edge
+# ------------------------------------------------------------------------------
+
+def test_cycles_between_counts_fractions():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    clock = np.sin(2 * np.pi * 6.4e9 * time)
+    assert loop.cycles_between(time, clock, 1.0e-9, 6.0e-9) == pytest.approx(32.0, abs=1e-3)
+    assert loop.cycles_between(time, clock, 1.0e-9, 1.5e-9) == pytest.approx(3.2, abs=1e-3)
+
+
+def test_cycles_between_refuses_a_short_clock():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    clock = np.where(time < 4e-9, np.sin(2 * np.pi * 6.4e9 * time), 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.cycles_between(time, clock, 1e-9, 6e-9)
+
+
+def held_wave(frequency=6.401e9, cycles=6):
+    time = np.arange(0.0, cycles * 5e-9, 1e-12)
+    angle = 2 * np.pi * frequency * time
+    return {
+        "time": time,
+        "v(xtop.ref)": clock(time, 1.088e-9 + 5e-9 * np.arange(cycles)),
+        "v(clk_ip)": 1.0 + 0.2 * np.sin(angle),
+        "v(clk_in)": 1.0 - 0.2 * np.sin(angle),
+    }
+
+
+@pytest.mark.parametrize("frequency", [6.3936e9, 6.4064e9])
+def test_counted_frequency_of_known_clock(frequency):
+    counted = loop.counted_frequency(held_wave(frequency), VDD, 2e-9, periods=3)
+    assert counted == pytest.approx(frequency, rel=2e-6)
+
+
+def test_counted_frequency_needs_the_periods():
+    with pytest.raises(measure.MeasureError):
+        loop.counted_frequency(held_wave(cycles=3), VDD, 2e-9, periods=5)
+
+
+def test_rise_time_of_a_ramp():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    value = clock(time, [2e-9, 7e-9], ramp=60e-12)
+    assert loop.rise_time(time, value, 0.0, VDD, 0.0, 10e-9) == pytest.approx(48e-12, abs=1e-12)
+
+
+def test_divider_delay_reads_the_lag_after_the_clock():
+    time = np.arange(0.0, 6e-9, 0.5e-12)
+    oscillator = np.sin(2 * np.pi * 6.4e9 * time)
+    edges = np.array([1.25, 3.75]) * 1e-9 + 60e-12
+    output = clock(time, edges, high=1.25e-9)
+    assert loop.divider_delay(time, oscillator, output, VDD / 2, 0.5e-9, 6e-9) == pytest.approx(60e-12, abs=0.5e-12)
+
+
+# ------------------------------------------------------------------------------
+# Control node and pump
+# ------------------------------------------------------------------------------
+
+def control_admittance(frequency, r=10e3, c1=56e-12, c2=1.2e-12, feed_r=3.5e3, feed_c=1.1e-12):
+    omega = 2j * np.pi * frequency
+    return omega * c2 + 1 / (r + 1 / (omega * c1)) + 1 / (feed_r + 1 / (omega * feed_c))
+
+
+def test_control_fit_of_known_network():
+    frequency = np.logspace(3, 8.5, 56)
+    fit = loop.control_fit(frequency, control_admittance(frequency, c1=28e-12))
+    assert fit["r_ohm"] == pytest.approx(10e3, rel=1e-3)
+    assert fit["c1_f"] == pytest.approx(28e-12, rel=1e-3)
+    assert fit["c2_f"] == pytest.approx(1.2e-12, rel=1e-2)
+    assert fit["feed_ohm"] == pytest.approx(3.5e3, rel=1e-2)
+    assert fit["feed_f"] == pytest.approx(1.1e-12, rel=1e-2)
+
+
+def test_control_fit_refuses_a_leaking_node():
+    frequency = np.logspace(3, 8.5, 56)
+    with pytest.raises(measure.MeasureError):
+        loop.control_fit(frequency, control_admittance(frequency) + 4e-5)
+
+
+def test_control_fit_refuses_a_short_sweep():
+    with pytest.raises(measure.MeasureError):
+        loop.control_fit([1e3, 1e4], control_admittance(np.array([1e3, 1e4])))
+
+
+PUMP_LOG = "Doing analysis\nidle = 1.2e-09\nsource = 3.142e-04\nNote\nsink = -3.139e-04\n"
+
+
+def test_pump_currents_from_the_log():
+    up, dn = loop.pump_currents(PUMP_LOG)
+    assert up == pytest.approx(314.2e-6, rel=1e-4)
+    assert dn == pytest.approx(313.9e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("log", [PUMP_LOG.replace("sink", "sunk"), PUMP_LOG.replace("3.142e-04", "-3.142e-04"),
+                                 PUMP_LOG.replace("1.2e-09", "nan")])
+def test_pump_currents_refuse_a_garbled_log(log):
+    with pytest.raises(measure.MeasureError):
+        loop.pump_currents(log)
+
+
+# ------------------------------------------------------------------------------
+# Step response and comparison
+# ------------------------------------------------------------------------------
+
+def test_odd_even_split_step_and_drift():
+    decay = 30e-12 * 0.8 ** np.arange(11)
+    drift = -0.4e-12 * np.arange(11)
+    step, common = loop.odd_even(decay + drift, -decay + drift)
+    assert step == pytest.approx(decay)
+    assert common == pytest.approx(drift)
+
+
+def test_odd_even_refuses_swapped_runs():
+    decay = 30e-12 * 0.8 ** np.arange(11)
+    with pytest.raises(measure.MeasureError):
+        loop.odd_even(-decay, decay)
+
+
+def test_correction_sign():
+    assert loop.correction_pct(30e-12 * 0.8 ** np.arange(11)) == pytest.approx(100 * (1 - 0.8 ** 10))
+    assert loop.correction_pct(30e-12 * 1.05 ** np.arange(11)) == pytest.approx(100 * (1 - 1.05 ** 10))
+    assert loop.correction_pct(np.full(11, 30e-12)) == pytest.approx(0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.correction_pct(np.full(10, 30e-12))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_gap_takes_the_worst_edge(order):
+    run = np.array([250, 200, 150, 100, 50]) * 1e-12
+    model = run + np.array([0, 5, -30, 10, 0])[::order] * 1e-12
+    assert loop.largest_gap_pct(run, model, 250e-12) == pytest.approx(12.0)
+
+
+def test_count_error_and_farthest_in_both_orders():
+    assert loop.count_error([32, 32, 31, 32]) == 1
+    assert loop.count_error([32, 34, 32][::-1]) == 2
+    assert loop.farthest([88.0, 93.5], 90.0) == 93.5
+    assert loop.farthest([93.5, 88.0], 90.0) == 93.5
+    assert loop.farthest([91.0, -89.0], 90.0) == -89.0
+    with pytest.raises(measure.MeasureError):
+        loop.count_error([])
+
+
+def test_locate_band_bisects_at_mid_control(monkeypatch):
+    seen = []
+
+    def band_point(setup, band, vctrl, trim=16, settle=6e-9, measure_time=3e-9):
+        seen.append(band)
+        return 5.98e9 * 1.0083 ** band + 180e6 * (vctrl - 0.6), 1.0
+    monkeypatch.setattr(loop, "band_point", band_point)
+    start = loop.locate_band(FakeSetup(), 6.4e9, gain_hz_per_v=180e6, log=lambda text: None)
+    assert start["band"] == 8
+    frequency = 5.98e9 * 1.0083 ** 8 + 180e6 * (start["vctrl"] - 0.6)
+    assert frequency == pytest.approx(6.4e9, rel=1e-6)
+    assert len(seen) == len(set(seen)) <= 5

@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 from ricq import divider_measure, loop, measure  # noqa: E402
 from ricq.model import timedomain  # noqa: E402
 from ricq.model.parameters import LoopParameters  # noqa: E402
-from ricq.spice import BEHAVIOURAL, ROOT, Setup, SimulationError  # noqa: E402
+from ricq.spice import BEHAVIOURAL, LEAVES, ROOT, Setup, SimulationError  # noqa: E402
 
 TARGET_HZ = loop.REFERENCE_HZ * loop.DIVISION
 PERIOD = 1.0 / loop.REFERENCE_HZ
@@ -26,7 +26,9 @@ PERIOD = 1.0 / loop.REFERENCE_HZ
 # A held oscillator still drifts by a few MHz with a time constant of about
 # 28 ns at tt after it starts, so counts and steps share one window.
 HELD_SETTLE = 4e-9
-HELD_STOP = 60e-9
+HELD_STOP = 57.5e-9
+SECANT_STOP = 27.5e-9
+SECANT_PERIODS = 4
 SECANT_V = 0.03
 RESIDUAL_V = 2e-3
 TRIES = 3
@@ -48,6 +50,8 @@ def arguments():
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR or build/loop/CORNER)")
     parser.add_argument("--runs", default="both", choices=("both", "settling", "transistor", "full"),
                         help="settling and transistor runs, one of them, or the full transistor lock")
+    parser.add_argument("--behavioural", default="",
+                        help="full run only: comma-separated leaves taken from benches/behavioural, or 'all'")
     parser.add_argument("--step-ps", type=float, default=STEP_ERROR * 1e12,
                         help="transistor run step; 0 runs the held start alone, with no step")
     parser.add_argument("--stop", type=float, default=1.0e-6, help="length of the full lock run in s")
@@ -94,36 +98,39 @@ def vco_parameters(local, feed, delay, rise):
 def lock_point(run, setup, start, log):
     """Held vctrl corrected by counting cycles until the residual is under RESIDUAL_V.
 
-    Two held runs a little apart give the gain and the first correction, and
-    each count covers the ten reference cycles that the step runs will use,
-    so the oscillator's own slow drift after start-up is counted alike.
+    Two held runs a little apart give the gain and the first correction.
+    The corrections count the ten reference cycles that the step runs will
+    use, so the oscillator's own slow drift after start-up is counted alike.
     """
     band = start["band"]
     low, high = 0.30, setup.vdd - 0.30
 
-    def count(label, voltages):
+    def count(label, voltages, stop):
         names = [f"held_{label}{index}" for index in range(len(voltages))]
-        run("lock point", [(loop.held_deck(setup, band, vctrl, HELD_SETTLE, HELD_STOP, name), name)
-                           for vctrl, name in zip(voltages, names)])
-        results = [loop.held_figures(run.wave(name), setup.vdd, HELD_SETTLE, periods=STEP_CYCLES)
-                   for name in names]
-        for vctrl, held in zip(voltages, results):
-            log(f"band {band} held at {vctrl:.4f} V: {held['frequency'] / 1e9:.6f} GHz")
-        return results
+        run("lock point", [(loop.held_deck(setup, band, vctrl, HELD_SETTLE, held_stop, name), name)
+                           for vctrl, name, held_stop in zip(voltages, names, stop)])
+        return [run.wave(name) for name in names]
 
+    # The gain comes from the first SECANT_PERIODS of both points, where the
+    # drift is common, and the correction from the whole window of the first.
     first = start["vctrl"]
     second = first + SECANT_V if first + SECANT_V <= high else first - SECANT_V
-    pair = count("secant", (first, second))
-    gain = (pair[1]["frequency"] - pair[0]["frequency"]) / (second - first)
+    waves = count("secant", (first, second), (HELD_STOP, SECANT_STOP))
+    short = [loop.counted_frequency(wave, setup.vdd, HELD_SETTLE, SECANT_PERIODS) for wave in waves]
+    whole = loop.counted_frequency(waves[0], setup.vdd, HELD_SETTLE, STEP_CYCLES)
+    gain = (short[1] - short[0]) / (second - first)
+    log(f"band {band} held at {first:.4f} and {second:.4f} V: {short[0] / 1e9:.6f} and {short[1] / 1e9:.6f} GHz "
+        f"over {SECANT_PERIODS} cycles, {whole / 1e9:.6f} GHz over {STEP_CYCLES} at the first")
     if not gain > 0:
         raise SimulationError(f"band {band} does not tune upwards near {first:.3f} V ({gain:g} Hz/V)")
-    vctrl = first + (TARGET_HZ - pair[0]["frequency"]) / gain
+    vctrl = first + (TARGET_HZ - whole) / gain
     if not low <= vctrl <= high:
         raise SimulationError(f"band {band} needs vctrl {vctrl:.3f} V, outside the control window")
     for attempt in range(TRIES):
-        held = count(f"lock{attempt}_", (vctrl,))[0]
+        wave = count(f"lock{attempt}_", (vctrl,), (HELD_STOP,))[0]
+        held = loop.held_figures(wave, setup.vdd, HELD_SETTLE, periods=STEP_CYCLES)
         residual = (TARGET_HZ - held["frequency"]) / gain
-        log(f"residual {residual * 1e3:+.2f} mV")
+        log(f"band {band} held at {vctrl:.4f} V: {held['frequency'] / 1e9:.6f} GHz, residual {residual * 1e3:+.2f} mV")
         if abs(residual) < RESIDUAL_V:
             return {"band": band, "vctrl": vctrl, "gain": gain, "held": held, "residual": residual}
         vctrl += residual
@@ -257,12 +264,17 @@ def full_lock(setup, options):
 
 def main():
     options = arguments()
+    sys.stdout.reconfigure(line_buffering=True)
     folder = options.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / options.corner
-    setup = Setup(folder, options.corner)
     os.environ.setdefault("OMP_NUM_THREADS", "1")
-    if options.runs == "full":
-        full_lock(setup, options)
+    if options.runs == "full" or options.behavioural:
+        leaves = set(LEAVES) if options.behavioural == "all" else {name for name in options.behavioural.split(",")
+                                                                  if name}
+        if leaves - set(LEAVES):
+            raise SimulationError(f"unknown leaves {sorted(leaves - set(LEAVES))}")
+        full_lock(Setup(folder, options.corner, behavioural=leaves), options)
         return
+    setup = Setup(folder, options.corner)
     run = Runner(setup, options.jobs)
     started = clock.time()
     figures = {}

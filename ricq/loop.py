@@ -424,7 +424,8 @@ def step_deck(setup, band, vctrl, held, error, cycles, name, saved, top="ricq_to
     """Loop let go just before the edge that carries error, run for cycles reference periods."""
     starts, release = reference_train(held, error)
     period = 1.0 / REFERENCE_HZ
-    stop = held["first_edge"] + cycles * period + 1e-9
+    # The last edge needs half a period after it to be paired
+    stop = held["first_edge"] + (cycles + 0.7) * period
     starts += list(np.arange(starts[-1] + period, stop, period))
     deck = top_deck(setup, f"loop from a {error * 1e12:+.0f} ps error", band, MID_TRIM, stop,
                     reference_edges=starts, forced_vctrl=vctrl, release=release, saved=saved, top=top,

@@ -56,7 +56,7 @@ def arguments():
                         help="transistor run step; 0 runs the held start alone, with no step")
     parser.add_argument("--stop", type=float, default=1.0e-6, help="length of the full lock run in s")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
-    parser.add_argument("--plot", help="PNG of both runs against the model")
+    parser.add_argument("--plot", help="PNG of both runs against the model (default: lock.png in the run folder)")
     return parser.parse_args()
 
 
@@ -374,8 +374,7 @@ def main():
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
 
-    if options.plot:
-        plot(options.plot, setup.corner, settling, settling_model, step, step_model)
+    plot(options.plot or setup.folder / "lock.png", setup.corner, settling, settling_model, step, step_model)
 
 
 if __name__ == "__main__":

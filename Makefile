@@ -69,6 +69,8 @@ $(addprefix bench-,$(BENCHES)): bench-%: setup
 
 .PHONY: loop-corners loop-checks
 
+LOOP_JOBS ?= 2
+
 # The whole loop on transistors, 1.0 us from a 250 ps error, about 70 CPU minutes
 loop-corners: setup
 	@mkdir -p doc/results build/loop-corners
@@ -86,7 +88,7 @@ define loop_check
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/checks/$(1)/tree
 	$(if $(2),patch -p1 -s -d build/checks/$(1)/tree < tests/faults/$(2).patch)
 	cd build/checks/$(1)/tree && PYTHONPATH=$$PWD PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
-	    python3 benches/loop_bench.py --corner tt --runs $(3) --step-ps $(4) --folder ../run \
+	    python3 benches/loop_bench.py --corner tt --runs $(3) --step-ps $(4) --jobs $(LOOP_JOBS) --folder ../run \
 	    > ../output.txt 2>&1; \
 	status=$$?; \
 	{ echo; echo "## $(1): $(if $(2),tests/faults/$(2).patch,no patch), --runs $(3) --step-ps $(4), exit status $$status"; \

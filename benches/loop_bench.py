@@ -55,7 +55,8 @@ def arguments():
     parser.add_argument("--step-ps", type=float, default=STEP_ERROR * 1e12,
                         help="transistor run step; 0 runs the held start alone, with no step")
     parser.add_argument("--stop", type=float, default=1.0e-6, help="length of the full lock run in s")
-    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOOP_BENCH_JOBS", "2")), choices=(1, 2),
+                        help="ngspice runs at once (default: $LOOP_BENCH_JOBS or 2)")
     parser.add_argument("--plot", help="PNG of both runs against the model (default: lock.png in the run folder)")
     return parser.parse_args()
 

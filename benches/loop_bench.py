@@ -27,8 +27,8 @@ PERIOD = 1.0 / loop.REFERENCE_HZ
 # 28 ns at tt after it starts, so counts and steps share one window.
 HELD_SETTLE = 4e-9
 HELD_STOP = 57.5e-9
-SECANT_STOP = 27.5e-9
-SECANT_PERIODS = 4
+SECANT_STOP = 17.5e-9
+SECANT_PERIODS = 2
 SECANT_V = 0.03
 RESIDUAL_V = 2e-3
 TRIES = 3

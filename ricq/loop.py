@@ -601,7 +601,7 @@ def farthest(values, centre):
     return float(values[np.argmax(np.abs(values - centre))])
 
 
-def locate_band(setup, target_hz, gain_hz_per_v=160e6, log=print, settle=4e-9, measure_time=2e-9):
+def locate_band(setup, target_hz, gain_hz_per_v=160e6, log=print, settle=3.5e-9, measure_time=1.5e-9):
     """Band and first vctrl for target_hz by bisection at mid control.
 
     Short points serve here, because the held runs that follow count the

@@ -324,6 +324,8 @@ def settling_time(times, offsets, band=20e-12):
 # Held oscillator: cycle count, feedback edges, divider edge
 # ------------------------------------------------------------------------------
 
+MIN_SWING = 0.1
+
 HELD_SAVED = ("v(xtop.ref)", "v(fb)", "v(xtop.up)", "v(xtop.dn)", "v(clk_ip)", "v(clk_in)", "v(xtop.ck400)")
 
 
@@ -349,6 +351,14 @@ def counted_frequency(wave, vdd, settle, periods=None):
         raise measure.MeasureError(f"{len(reference_edges)} reference edges after {settle:g} s, {needed} needed")
     start = reference_edges[0]
     stop = reference_edges[-1] if periods is None else reference_edges[periods]
+    # A kicked tank that dies still rings for a few ns, so every period must swing
+    for first, second in zip(reference_edges[:-1], reference_edges[1:]):
+        if second > stop:
+            break
+        swing = np.ptp(clock[(time >= first) & (time <= second)])
+        if swing < MIN_SWING:
+            raise measure.MeasureError(f"the oscillator is not running: the I clock swings {swing * 1e3:.2f} mV "
+                                       f"from {first:g} s")
     return cycles_between(time, clock, start, stop) / (stop - start)
 
 

@@ -280,6 +280,15 @@ def test_counted_frequency_of_known_clock(frequency):
     assert counted == pytest.approx(frequency, rel=2e-6)
 
 
+def test_counted_frequency_refuses_a_dying_tank():
+    wave = held_wave()
+    decay = np.exp(-wave["time"] / 2e-9)
+    wave["v(clk_ip)"] = 1.0 + (wave["v(clk_ip)"] - 1.0) * decay
+    wave["v(clk_in)"] = 1.0 + (wave["v(clk_in)"] - 1.0) * decay
+    with pytest.raises(measure.MeasureError):
+        loop.counted_frequency(wave, VDD, 2e-9, periods=3)
+
+
 def test_counted_frequency_needs_the_periods():
     with pytest.raises(measure.MeasureError):
         loop.counted_frequency(held_wave(cycles=3), VDD, 2e-9, periods=5)

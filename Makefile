@@ -91,7 +91,7 @@ define loop_check
 	    python3 benches/loop_bench.py --corner tt --runs $(3) --step-ps $(4) --jobs $(LOOP_JOBS) --folder ../run \
 	    > ../output.txt 2>&1; \
 	status=$$?; \
-	{ echo; echo "## $(1): $(if $(2),tests/faults/$(2).patch,no patch), --runs $(3) --step-ps $(4), exit status $$status"; \
+	{ echo; echo "## $(1): $(if $(2),tests/faults/$(2).patch,no patch), --runs $(3) --step-ps $(4), exit status $$status, tree at $$(git rev-parse --short HEAD)"; \
 	  cat ../output.txt; } >> $(CURDIR)/doc/results/loop_checks.txt
 endef
 

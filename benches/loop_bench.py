@@ -159,36 +159,20 @@ def settling_run(run, setup, band, extra):
     edges, offsets = loop.edge_trajectory(wave, setup.vdd, held["first_edge"])
     mean, spread, _ = measure.phase_error(wave["time"], wave["v(xtop.ref)"], wave["v(fb)"], setup.vdd / 2,
                                           loop.WINDOW_CYCLES)
-    return {"wave": wave, "edges": edges, "offsets": offsets, "mean": mean, "spread": spread,
-            "reset": reset_delay(wave, setup.vdd)}
-
-
-def reset_delay(wave, vdd, cycles=loop.WINDOW_CYCLES):
-    """Median time that UP and DN are both high over the last reference cycles."""
-    time = wave["time"]
-    both = np.minimum(wave["v(xtop.up)"], wave["v(xtop.dn)"])
-    rises = measure.crossings(time, both, vdd / 2, "rise")
-    falls = measure.crossings(time, both, vdd / 2, "fall")
-    widths = []
-    for rise in rises[-cycles:]:
-        later = falls[falls > rise]
-        if len(later):
-            widths.append(later[0] - rise)
-    if len(widths) < cycles // 2:
-        raise measure.MeasureError(f"{len(widths)} reset pulses in the last {cycles} cycles")
-    return float(np.median(widths))
+    return {"wave": wave, "edges": edges, "offsets": offsets, "mean": mean, "spread": spread}
 
 
 # ------------------------------------------------------------------------------
 # Transistor run
 # ------------------------------------------------------------------------------
 
-def transistor_run(run, setup, point, step):
+def transistor_run(run, setup, point, step, offset):
+    """Steps of +step and -step about the static offset, or none."""
     held = point["held"]
-    errors = (step, -step) if step > 0 else (0.0,)
+    errors = (offset + step, offset - step) if step > 0 else (offset,)
     decks = []
     for error in errors:
-        name = f"step_{'plus' if error > 0 else 'minus' if error < 0 else 'none'}"
+        name = f"step_{'plus' if error > offset else 'minus' if error < offset else 'none'}"
         decks.append((loop.step_deck(setup, point["band"], point["vctrl"], held, error, STEP_CYCLES, name,
                                      STEP_SAVED), name))
     run("transistor", decks)
@@ -297,6 +281,12 @@ def main():
     log = run("blocks", [(loop.pump_deck(setup, point["vctrl"], name), name)])[0]
     icp_up, icp_dn = loop.pump_currents(log)
     feed = (node["feed_ohm"], node["feed_f"])
+    name = "offset"
+    deck, _ = loop.offset_deck(setup, point["vctrl"], held["ck400_rise"], name)
+    run("blocks", [(deck, name)])
+    wave = run.wave(name)
+    offset, charge_slope = loop.static_offset(wave, setup.vdd)
+    reset = loop.overlap_width(wave["time"], wave["v(up)"], wave["v(dn)"], setup.vdd / 2, len(loop.OFFSET_PLAN))
 
     # Settling run
     settling = None
@@ -304,16 +294,17 @@ def main():
         extra = {"vctrl": point["vctrl"],
                  "deck": vco_parameters(point, feed, held["divider_delay"], held["ck400_rise"])}
         settling = settling_run(run, setup, band, extra)
-    reset = settling["reset"] if settling else 150e-12
 
     parameters = LoopParameters(reference_hz=loop.REFERENCE_HZ, division=loop.DIVISION, icp_up_a=icp_up,
                                 icp_dn_a=icp_dn, r_ohm=node["r_ohm"], c1_f=node["c1_f"], c2_f=node["c2_f"],
-                                kvco_hz_per_v=point["gain"], vctrl_lock_v=point["vctrl"], reset_delay_s=reset)
+                                kvco_hz_per_v=point["gain"], vctrl_lock_v=point["vctrl"], reset_delay_s=reset,
+                                pfd_gain=charge_slope / ((icp_up + icp_dn) / 2))
+    parameters.lock_offset_s = offset - timedomain.current_offset(parameters)
 
     # Transistor run
     transistor = None
     if options.runs in ("both", "transistor"):
-        transistor = transistor_run(run, setup, point, options.step_ps * 1e-12)
+        transistor = transistor_run(run, setup, point, options.step_ps * 1e-12, offset)
 
     # Figures
     figures["band"] = band
@@ -331,6 +322,8 @@ def main():
     figures["divider_delay_ps"] = held["divider_delay"] * 1e12
     figures["ck400_rise_ps"] = held["ck400_rise"] * 1e12
     figures["reset_delay_ps"] = reset * 1e12
+    figures["static_offset_ps"] = offset * 1e12
+    figures["pfd_gain"] = parameters.pfd_gain
 
     settling_model = step = step_model = None
     if settling is not None:
@@ -358,7 +351,7 @@ def main():
         figures["correction_pct"] = loop.correction_pct(step, STEP_CYCLES)
         figures["model_correction_pct"] = loop.correction_pct(step_model, STEP_CYCLES)
         figures["model_error_pct"] = loop.largest_gap_pct(step[:STEP_CYCLES + 1], step_model, step[0])
-        figures["transistor_drift_ps"] = drift[STEP_CYCLES] * 1e12
+        figures["transistor_drift_ps"] = (drift[STEP_CYCLES] - drift[0]) * 1e12
         figures["transistor_offset_ps"] = float(np.mean(drift[:STEP_CYCLES + 1])) * 1e12
     if transistor is not None:
         figures["count_error"] = max(loop.count_error(result["counts"]) for result in transistor)

@@ -570,8 +570,8 @@ def odd_even(plus, minus):
     """Half the difference and half the sum of two offset trajectories."""
     length = min(len(plus), len(minus))
     plus, minus = np.asarray(plus[:length]), np.asarray(minus[:length])
-    if length < 2 or not (plus[0] > 0 > minus[0]):
-        raise measure.MeasureError("the step runs do not start on either side of zero")
+    if length < 2 or not plus[0] > minus[0]:
+        raise measure.MeasureError("the step runs do not start on either side of the lock offset")
     return (plus - minus) / 2, (plus + minus) / 2
 
 
@@ -640,3 +640,107 @@ def locate_band(setup, target_hz, gain_hz_per_v=160e6, log=print, settle=3.5e-9,
     vctrl = middle + (target_hz - point(band)) / gain_hz_per_v
     vctrl = float(np.clip(vctrl, 0.30, setup.vdd - 0.30))
     return {"band": band, "vctrl": vctrl, "table": table, "cpu": cpu}
+
+
+# ------------------------------------------------------------------------------
+# Static offset of the detector and pump
+# ------------------------------------------------------------------------------
+
+OFFSET_PLAN = (0.0, 0.0, -30e-12, -30e-12, 0.0, 0.0, 30e-12, 30e-12)
+OFFSET_LEAD = 26e-12
+
+
+def offset_deck(setup, vctrl, rise, name, first=1e-9):
+    """Reference buffer, PFD and pump at a held vctrl, fb from the last TSPC stage.
+
+    The 400 MHz clock is placed so that fb falls near each planned offset after
+    ref. Returns the deck and the reference source's rising points.
+    """
+    from ricq import bench
+
+    vdd = setup.vdd
+    period = 1.0 / REFERENCE_HZ
+    rises = [first + number * period for number in range(len(OFFSET_PLAN))]
+    stop = rises[-1] + period - 0.5e-9
+
+    def points(edges, high, ramp):
+        corners = [(0.0, 0.0)]
+        for edge in edges:
+            corners += [(edge - ramp / 2, 0.0), (edge + ramp / 2, vdd), (edge + high - ramp / 2, vdd),
+                        (edge + high + ramp / 2, 0.0)]
+        return " ".join(f"{time:.6e} {level:g}" for time, level in corners)
+
+    clock = []
+    for edge, offset in zip(rises, OFFSET_PLAN):
+        clock += [edge + offset - OFFSET_LEAD, edge + offset - OFFSET_LEAD + period / 2]
+    ramp = rise / 0.8
+    return f"""* static offset of the detector and pump at {vctrl:.4f} V
+{setup.includes()}
+vsup vdd 0 {vdd}
+{bench.bias_lines("vdd")}
+vref src_ref 0 pwl({points(rises, period / 2 - 50e-12, 50e-12)})
+rref src_ref ref_in 50
+xbuf vdd 0 ref_in ref ricq_refbuf
+vck src_ck 0 pwl({points(clock, period / 4, ramp)})
+rck src_ck ck 50
+xdiv vdd 0 ck fb ricq_div2_tspc
+xpfd vdd 0 ref fb up up_b dn dn_b ricq_pfd
+vpre preset 0 0
+xcp vdd 0 ibias up up_b dn dn_b preset vmid vctrl ricq_cp
+vhold vctrl 0 {vctrl:.6f}
+.ic v(fb)=0
+.options method=trap
+.tran 1p {stop:.6e} 0 2p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(ref) v(fb) i(vhold) v(up) v(dn)
+.endc
+.end
+""", rises
+
+
+def static_offset(wave, vdd):
+    """Feedback offset at which the detector and pump put no net charge into vctrl.
+
+    Each reference cycle gives its offset at the detector and the charge into
+    the held vctrl. The first cycle of each planned offset is skipped, and a
+    line through the rest is taken to zero charge.
+    """
+    time = wave["time"]
+    period = 1.0 / REFERENCE_HZ
+    reference_edges = measure.crossings(time, wave["v(ref)"], vdd / 2)
+    feedback_edges = measure.crossings(time, wave["v(fb)"], vdd / 2)
+    if len(reference_edges) != len(OFFSET_PLAN):
+        raise measure.MeasureError(f"{len(reference_edges)} reference edges, {len(OFFSET_PLAN)} planned")
+    offsets = measure.edge_offsets(reference_edges, feedback_edges)
+    charges = []
+    for edge in reference_edges:
+        start, stop = edge - 1e-9, min(edge + period - 1e-9, time[-1])
+        # i(vhold) is the current that the pump pushes into vctrl
+        charges.append(measure.integral(time, wave["i(vhold)"], start, stop))
+    chosen = [index for index in range(len(OFFSET_PLAN))
+              if index >= 2 and OFFSET_PLAN[index] == OFFSET_PLAN[index - 1]]
+    x, y = offsets[chosen], np.array(charges)[chosen]
+    if np.ptp(x) < 20e-12:
+        raise measure.MeasureError("the feedback offsets do not spread")
+    slope, intercept = np.polyfit(x, y, 1)
+    if not slope > 0:
+        raise measure.MeasureError(f"a later feedback edge does not add UP charge ({slope:g} C/s)")
+    return float(-intercept / slope), float(slope)
+
+
+def overlap_width(time, up, dn, level, count):
+    """Median time that UP and DN are both high, over the last count pulses."""
+    both = np.minimum(up, dn)
+    rises = measure.crossings(time, both, level, "rise")
+    falls = measure.crossings(time, both, level, "fall")
+    widths = []
+    for rise in rises[-count:]:
+        later = falls[falls > rise]
+        if len(later):
+            widths.append(later[0] - rise)
+    if len(widths) < max(1, count // 2):
+        raise measure.MeasureError(f"{len(widths)} overlap pulses of UP and DN, {count} looked for")
+    return float(np.median(widths))

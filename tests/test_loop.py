@@ -409,3 +409,48 @@ def test_locate_band_bisects_at_mid_control(monkeypatch):
     frequency = 5.98e9 * 1.0083 ** 8 + 180e6 * (start["vctrl"] - 0.6)
     assert frequency == pytest.approx(6.4e9, rel=1e-6)
     assert len(seen) == len(set(seen)) <= 5
+
+
+# ------------------------------------------------------------------------------
+# Static offset of the detector and pump
+# ------------------------------------------------------------------------------
+
+def offset_wave(lock=-8e-12, current=320e-6, sign=1.0):
+    time = np.arange(0.0, 40e-9, 1e-12)
+    reference_edges = 1e-9 + 5e-9 * np.arange(len(loop.OFFSET_PLAN))
+    offsets = np.array(loop.OFFSET_PLAN) + 4e-12
+    pump = np.zeros_like(time)
+    for edge, offset in zip(reference_edges, offsets):
+        # Net charge current * (offset - lock), spread over 0.5 ns after the edge
+        pump += np.where((time >= edge) & (time < edge + 0.5e-9), sign * current * (offset - lock) / 0.5e-9, 0.0)
+    return {"time": time, "v(ref)": clock(time, reference_edges), "v(fb)": clock(time, reference_edges + offsets),
+            "i(vhold)": pump}
+
+
+@pytest.mark.parametrize("lock", [-8e-12, 5e-12])
+def test_static_offset_of_known_charges(lock):
+    offset, slope = loop.static_offset(offset_wave(lock), VDD)
+    assert offset == pytest.approx(lock, abs=0.05e-12)
+    assert slope == pytest.approx(320e-6, rel=1e-2)
+
+
+def test_static_offset_refuses_a_crossed_pump():
+    with pytest.raises(measure.MeasureError):
+        loop.static_offset(offset_wave(sign=-1.0), VDD)
+
+
+def test_static_offset_needs_every_reference_edge():
+    wave = offset_wave()
+    wave["v(ref)"] = np.where(wave["time"] > 20e-9, 0.0, wave["v(ref)"])
+    with pytest.raises(measure.MeasureError):
+        loop.static_offset(wave, VDD)
+
+
+def test_overlap_width_of_known_pulses():
+    time = np.arange(0.0, 20e-9, 1e-12)
+    up = clock(time, [1e-9, 6e-9, 11e-9], high=180e-12)
+    dn = clock(time, [1.04e-9, 6.04e-9, 11.04e-9], high=140e-12)
+    assert loop.overlap_width(time, up, dn, VDD / 2, 3) == pytest.approx(140e-12, abs=1e-12)
+    assert loop.overlap_width(time, dn, up, VDD / 2, 3) == pytest.approx(140e-12, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.overlap_width(time, up, np.zeros_like(time), VDD / 2, 3)

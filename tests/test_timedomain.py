@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from ricq.model.parameters import LoopParameters
-from ricq.model.timedomain import ModelError, response, step_response
+from ricq.model.timedomain import ModelError, current_offset, response, step_response
 
 PLAN = LoopParameters(icp_up_a=320e-6, icp_dn_a=320e-6, r_ohm=10e3, c1_f=56e-12, c2_f=1.1e-12,
                       kvco_hz_per_v=160e6, reset_delay_s=150e-12)
@@ -56,6 +56,20 @@ def test_unequal_currents_lock_with_an_offset():
     weak_dn = dataclasses.replace(PLAN, icp_dn_a=300e-6)
     trajectory = response(weak_dn, 0.0, 400)
     assert trajectory.offsets[-1] == pytest.approx(-150e-12 * 20e-6 / 300e-6, abs=0.05e-12)
+
+
+def test_current_offset_in_both_orders():
+    assert current_offset(dataclasses.replace(PLAN, icp_up_a=300e-6)) == pytest.approx(10e-12)
+    assert current_offset(dataclasses.replace(PLAN, icp_dn_a=300e-6)) == pytest.approx(-10e-12)
+
+
+def test_lock_offset_moves_the_settled_offset():
+    shifted = dataclasses.replace(PLAN, lock_offset_s=-8e-12)
+    trajectory = response(shifted, 30e-12, 400)
+    assert trajectory.offsets[0] == pytest.approx(30e-12, abs=0.5e-12)
+    assert trajectory.offsets[-1] == pytest.approx(-8e-12, abs=0.3e-12)
+    at_rest = response(shifted, -8e-12, 10)
+    assert at_rest.offsets == pytest.approx(np.full(11, -8e-12), abs=0.01e-12)
 
 
 # ------------------------------------------------------------------------------

@@ -25,7 +25,7 @@ class Trajectory:
 # ------------------------------------------------------------------------------
 
 def check(parameters):
-    for name in ("reference_hz", "icp_up_a", "icp_dn_a", "r_ohm", "c1_f", "c2_f", "kvco_hz_per_v"):
+    for name in ("reference_hz", "icp_up_a", "icp_dn_a", "r_ohm", "c1_f", "c2_f", "kvco_hz_per_v", "pfd_gain"):
         value = getattr(parameters, name)
         if not np.isfinite(value) or value < 0:
             raise ModelError(f"{name} = {value!r} is not a finite, positive figure")
@@ -93,6 +93,14 @@ class Loop:
 # Edge by edge
 # ------------------------------------------------------------------------------
 
+def current_offset(parameters):
+    """Settled feedback offset that unequal UP and DN currents give with the reset delay."""
+    p = parameters
+    if p.icp_up_a >= p.icp_dn_a:
+        return -p.reset_delay_s * (p.icp_up_a - p.icp_dn_a) / p.icp_dn_a
+    return p.reset_delay_s * (p.icp_dn_a - p.icp_up_a) / p.icp_up_a
+
+
 def response(parameters, phase_error_s, cycles, vctrl_error_v=0.0, frequency_error_hz=None, feed=None):
     """Feedback offset at each reference edge after a start error.
 
@@ -100,8 +108,11 @@ def response(parameters, phase_error_s, cycles, vctrl_error_v=0.0, frequency_err
     loop at rest with every filter node at vctrl_error_v from its lock
     value (or at the vctrl for frequency_error_hz), the detector idle, and
     the feedback edge that meets the first reference edge phase_error_s late
-    at the detector (positive: feedback late). Offsets are the feedback edge
-    nearest each reference edge less that edge, as the benches measure them.
+    (positive: feedback late). Offsets are the feedback edge nearest each
+    reference edge less that edge, as the benches measure them. The
+    detector sees feedback edges lock_offset_s earlier than they are
+    measured, which carries whatever static offset the currents do not,
+    and pfd_gain scales the pump charge for each picosecond of pulse.
     """
     loop = Loop(parameters, feed)
     p = parameters
@@ -114,7 +125,7 @@ def response(parameters, phase_error_s, cycles, vctrl_error_v=0.0, frequency_err
 
     # Start half a period early: the oscillator runs freely until then
     time = -0.5 * period
-    crossing = phase_error_s - p.divider_delay_s
+    crossing = phase_error_s - p.lock_offset_s - p.divider_delay_s
     state = np.array([vctrl_error_v, vctrl_error_v, vctrl_error_v,
                       -crossing / period + drift * (time - crossing), 1.0])
     target = 0
@@ -130,7 +141,7 @@ def response(parameters, phase_error_s, cycles, vctrl_error_v=0.0, frequency_err
         return at_time / period + at_state[3] - target
 
     while time < stop:
-        current = (p.icp_up_a if up else 0.0) - (p.icp_dn_a if dn else 0.0)
+        current = p.pfd_gain * ((p.icp_up_a if up else 0.0) - (p.icp_dn_a if dn else 0.0))
         events = [reference_index * period, stop]
         if reset is not None:
             events.append(reset)
@@ -175,7 +186,8 @@ def response(parameters, phase_error_s, cycles, vctrl_error_v=0.0, frequency_err
     index = np.clip(np.searchsorted(feedback_edges, reference_edges), 1, len(feedback_edges) - 1)
     before, after = feedback_edges[index - 1], feedback_edges[index]
     nearest = np.where(np.abs(before - reference_edges) <= np.abs(after - reference_edges), before, after)
-    return Trajectory(reference_edges, nearest - reference_edges, np.array(vctrl) + p.vctrl_lock_v)
+    offsets = nearest + p.lock_offset_s - reference_edges
+    return Trajectory(reference_edges, offsets, np.array(vctrl) + p.vctrl_lock_v)
 
 
 def step_response(parameters, step_s, cycles, feed=None):

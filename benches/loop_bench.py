@@ -108,7 +108,7 @@ def lock_point(run, setup, start, log):
 
     def count(label, voltages, stop):
         names = [f"held_{label}{index}" for index in range(len(voltages))]
-        run("lock point", [(loop.held_deck(setup, band, vctrl, HELD_SETTLE, held_stop, name), name)
+        run("lock point", [(loop.held_deck(setup, band, vctrl, held_stop, name), name)
                            for vctrl, name, held_stop in zip(voltages, names, stop)])
         return [run.wave(name) for name in names]
 
@@ -148,7 +148,7 @@ def settling_run(run, setup, band, extra):
     deck_extra = extra["deck"]
     common = {"top": "loop_settling_top", "parents": SETTLING_PARENTS, "extra": deck_extra}
     settle, stop = 3e-9, 15e-9
-    deck = loop.held_deck(setup, band, vctrl, settle, stop, "settling_held", **common)
+    deck = loop.held_deck(setup, band, vctrl, stop, "settling_held", **common)
     run("settling", [(deck, "settling_held")])
     held = loop.held_figures(run.wave("settling_held"), setup.vdd, settle, counted=False)
     cycles = int(round((SETTLING_STOP - held["first_edge"]) / PERIOD))

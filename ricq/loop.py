@@ -390,21 +390,20 @@ def divider_delay(time, clock, output, level, start, stop):
     return float(np.mean(delays))
 
 
-def held_deck(setup, band, vctrl, settle, stop, name, top="ricq_top", parents=None, extra="",
-               trial_delay=1e-9):
-    """Held vctrl: counted frequency, feedback edges, detector flags and the reference path.
+def held_deck(setup, band, vctrl, stop, name, top="ricq_top", parents=None, extra="", trial_delay=1e-9):
+    """Deck of the loop with vctrl held and the reference running from trial_delay.
 
     vctrl is held, so the feedback edges do not depend on the reference, which
     runs to time its path to the detector and to count the oscillator.
     """
     saved = HELD_SAVED if top == "ricq_top" else ("v(xtop.ref)", "v(fb)", "v(xtop.up)", "v(xtop.dn)")
-    deck = top_deck(setup, f"vctrl held at {vctrl:.4f} V", band, MID_TRIM, stop, reference_delay=trial_delay,
-                    forced_vctrl=vctrl, saved=saved, top=top, parents=parents, extra=extra,
-                    output=f"{name}.txt")
-    return deck
+    return top_deck(setup, f"vctrl held at {vctrl:.4f} V", band, MID_TRIM, stop, reference_delay=trial_delay,
+                    forced_vctrl=vctrl, saved=saved, top=top, parents=parents, extra=extra, output=f"{name}.txt")
 
 
 def held_figures(wave, vdd, settle, trial_delay=1e-9, counted=True, periods=None):
+    """Feedback edges after settle, detector flags at the start, the reference path and,
+    if counted, the oscillator count over periods, the ck400 ramp and the divider delay."""
     level = vdd / 2
     time = wave["time"]
     edges = measure.crossings(time, wave["v(fb)"], level)

@@ -53,7 +53,7 @@ def arguments():
     parser.add_argument("--behavioural", default="",
                         help="full run only: comma-separated leaves taken from benches/behavioural, or 'all'")
     parser.add_argument("--step-ps", type=float, default=STEP_ERROR * 1e12,
-                        help="transistor run step; 0 runs the held start alone, with no step")
+                        help="transistor run step; 0 runs once from the static offset, with no step")
     parser.add_argument("--stop", type=float, default=1.0e-6, help="length of the full lock run in s")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOOP_BENCH_JOBS", "2")), choices=(1, 2),
                         help="ngspice runs at once (default: $LOOP_BENCH_JOBS or 2)")

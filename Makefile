@@ -86,12 +86,13 @@ loop-corners: setup
 define loop_check
 	rm -rf build/checks/$(1) && mkdir -p build/checks/$(1)/tree
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/checks/$(1)/tree
+	git describe --always --dirty > build/checks/$(1)/tree.rev
 	$(if $(2),patch -p1 -s -d build/checks/$(1)/tree < tests/faults/$(2).patch)
 	cd build/checks/$(1)/tree && PYTHONPATH=$$PWD PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
 	    python3 benches/loop_bench.py --corner tt --runs $(3) --step-ps $(4) --jobs $(LOOP_JOBS) --folder ../run \
 	    > ../output.txt 2>&1; \
 	status=$$?; \
-	{ echo; echo "## $(1): $(if $(2),tests/faults/$(2).patch,no patch), --runs $(3) --step-ps $(4), exit status $$status, tree at $$(git rev-parse --short HEAD)"; \
+	{ echo; echo "## $(1): $(if $(2),tests/faults/$(2).patch,no patch), --runs $(3) --step-ps $(4), exit status $$status, tree at $$(cat ../tree.rev)"; \
 	  cat ../output.txt; } >> $(CURDIR)/doc/results/loop_checks.txt
 endef
 

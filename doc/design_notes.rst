@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. design_notes.rst    first-cut design of the ricq blocks and loop
+.. design_notes.rst    design of the ricq blocks, loop, model and logic
 .. ==============================================================================
 
 ricq design notes
@@ -78,19 +78,23 @@ Pump and filter UP 300 to 315 uA, DN 302 to 319 uA, worst          ``make bench-
 
 Each core is a complementary cross-coupled pair with no head or tail source.
 Every NMOS source has its own self-switched transistor to vss, gated by the
-drain of that NMOS, and its own 400 fF coupling capacitor to the other core
-(core A to qp and qn, core B to in and ip). While the self-switched
-transistor is off, the NMOS current can only flow through the coupling
-capacitor, which feeds the other tank, so the two cores bias each other as in
-"A X-Band Capacitor-Coupled QVCO Using Sinusoidal Current Bias Technique",
-Section II.
+drain of that NMOS, its own 300 fF coupling capacitor to the other core
+(core A to qp and qn, core B to in and ip), and a 40 um NMOS with its gate at
+vdd (xda1, xda2, xdb1, xdb2) that returns the source to vss at DC. While the
+self-switched transistor is off, the NMOS source takes its swing from the
+coupling capacitor, which feeds the other tank, so the two cores bias each
+other as in "A X-Band Capacitor-Coupled QVCO Using Sinusoidal Current Bias
+Technique", Section II. The pairs are 120 um (PMOS) and 60 um (NMOS) at
+0.13 um.
 
-The coils are pi models of 1.0 nH with a port Q of 10 at 6.4 GHz. The tank
-holds a 114 fF pad, a 4-bit bank of 3.9 um unit MIMs on 10 um switches, a
-5-bit trim of 1.5 um unit MIMs on 2 um switches (t units on core A and
-31 - t on core B), and three floating varactor sections of 2.6 um by 0.5 um
-whose gates sit at vvar and two ladder steps below it and whose channels
-sit at vctrl.
+The coils are pi models of 0.885 nH with a port Q of 10 at 6.4 GHz. The tank
+holds a 4-bit bank of unit cells (a 4.5 um MIM on each side of a 10 um,
+two-finger switch, with its own pair of 52 kOhm bias resistors), repeated 2^k
+times for bit k, a 5-bit trim of 1.5 um unit MIMs on 2 um switches (t units on
+core A and 31 - t on core B), and three floating varactor sections of 5.1 um
+by 0.5 um behind 350 fF MIMs, whose gates sit at vvar and two ladder steps
+below it and whose channels sit at vctrl. The varactors are the plain
+sg13_lv_nmos (rfmode=0).
 
 2.2 Quadrature order
 ~~~~~~~~~~~~~~~~~~~~
@@ -127,6 +131,126 @@ force had faded Q sat at +89.1 deg, as it does when forced the right way.
 - The varactor feed resistors were first 50 kOhm, a 12 ns pole with the
   varactor node. They are 20 kOhm now (5 ns, a pole far above the loop).
 
+Start-up at ss and 1.14 V
+"""""""""""""""""""""""""
+
+The first core did not start at ss and 1.14 V. At its operating point at
+125 C each branch carried 0.31 mA, and the self-switched transistor, 69 mV
+from drain to source with 0.16 V of gate overdrive, had a gate
+transconductance of 2.65 mS against a channel conductance of 2.94 mS. Its gate
+is the tank node on the same side, so a swing that raises the NMOS current
+also raises its source. A small-signal estimate from these values gives the
+NMOS branch about 0.16 mS of negative conductance per tank node beside 3.5 mS
+from the PMOS, against about 5 mS of coil loss. At -40 C each branch carried 0.08 mA, and the self-switched
+transistor was in weak inversion, where its gate transconductance exceeds its
+channel conductance and the NMOS branch adds loss. A wider self-switched
+transistor (90 um) alone made it worse, because the NMOS source then sits at a
+resistance close to the coupling capacitor's reactance (62 Ohm at 400 fF), and
+the coupling path becomes a loss on the other tank.
+
+The fix keeps the technique and adds a DC path: an always-on 40 um NMOS from
+each NMOS source to vss (16 Ohm, its gate at vdd and off the tank), with the
+pairs doubled to 120 um and 60 um and the coupling capacitors cut from 400 to
+300 fF. At ss, -40 C and 1.14 V each branch now carries 0.26 mA with its
+source 4 mV above vss, and the NMOS and PMOS give 4.7 and 5.3 mS per node.
+The signed-off bench reaches 90 % of the settled amplitude 1.3, 2.3 and
+0.8 ns after a 1 mV kick at tt, ss and ff, and 7.1 ns at ss, -40 C and
+1.14 V and 1.0 ns at ff, 125 C and 1.14 V.
+
+The attempts, all at band 8 and mid control with nominal models, were the
+following. At ss and 125 C, 12 ns after a kick, PMOS pairs of 120 um or
+coupling capacitors of 100 to 200 fF made the first core grow, but at ss and -40 C
+none of six sizings without a DC path (PMOS up to 160 um, NMOS up to 60 um,
+self-switched transistor up to 90 um, coupling 200 to 400 fF) rose above
+7 mV. A resistive DC path of 120 or 250 Ohm (rppd) decayed at -40 C, because
+it loads the coupling capacitor like the wide switch. With the always-on NMOS
+the core started at -40 C for PMOS pairs of 120 um or more and NMOS pairs of
+60 um, with coupling capacitors of 200 to 400 fF, but not for PMOS pairs of
+60 or 90 um with NMOS pairs of 30 um.
+
+Core current
+""""""""""""
+
+The two cores draw 8.46 mA at tt while oscillating (5.31 mA at the operating
+point), against 6.0 mA in the budget, 7.44 mA at ss and 10.07 mA at ff. The
+swing is limited by the supply (1.28 V differential peak at tt), so the extra
+gm needed at ss and -40 C only adds current at tt. Coupling capacitors of
+200 fF gave 7.8 mA and PMOS pairs of 90 um gave 8.0 mA at tt, but the first
+would weaken the coupling further (see the trim step below) and the second
+took about 12 ns to reach full swing at ss and -40 C. Added to the other
+blocks' budgets this gives about 20 mA (24 mW) at tt, an estimate from the
+budget table, inside the 36 mW limit.
+
+Band plan
+"""""""""
+
+The first bank took 7 and 8 units of one wide switch per bit, and the step
+from band 7 to 8 was 1.17 % against 0.65 to 0.9 % elsewhere. A switch with
+more fingers shares more of its diffusions, so the 80 um switch of bit 3 had
+less junction per micron than the 10 um switch of bit 0, and opening it
+removed more than eight units of capacitance. Every bit is now 2^k copies of
+one unit cell, and the steps rise smoothly with frequency (0.73 to 0.91 % at
+tt). The larger pairs added about 90 fF of differential capacitance, judged
+from the frequency shift, so the
+pad capacitor was removed, the coil went from 1.0 to 0.885 nH at the same Q,
+the unit grew from 3.9 to 4.5 um and the varactor sections from 2.6 to 5.1 um.
+The tt bank now covers 5.972 to 6.856 GHz with a span of at least 1.98 steps
+over the control window. The gain of band 8 at mid-window is 176.6, 189.0 and
+167.4 MHz/V at tt, ss and ff, so it is 10 % above the nominal 160 MHz/V at tt
+and 18 % above it at ss, outside the 15 % that the plan allows. The smaller
+varactor of the previous attempt (4.4 um) gave 153.6 MHz/V over the window at
+tt but a span of only 1.70 steps, and the span was kept.
+
+Varactor model at ff
+""""""""""""""""""""
+
+With the RF variant of sg13_lv_nmos (rfmode=1) as varactor, band 15 at ff and
+vctrl 0.96 V stopped on a time step too small at the tank node about 0.66 ns
+into the run, once the swing reached 1.37 V differential peak. A tighter
+reltol (5e-4 or 1e-4) or trtol of 1 let it through at two to four times the
+CPU time, which the signed-off bench cannot spend. The plain device
+(rfmode=0) runs through at the usual cost. ngspice can also end such a run
+without an error status, so every QVCO run now checks that its waveform
+reaches the stop time.
+
+Kick size
+"""""""""
+
+The first bench kicked the tank with an initial condition across it. The coil
+is a short at DC, so an initial 1 mV across a 3.5 Ohm coil also sets 0.28 mA
+in it, which holds ten times the energy of the voltage and acts as a kick of
+about 10 mV. The kick is now a 20 ps current pulse from the bench, scaled at
+each corner by a 0.1 ns run so that the differential voltage at its end is
+1.000 mV, and the bench prints it.
+
+Quadrature trim step
+""""""""""""""""""""
+
+The trim sweep (band 8, mid control, ``make bench-qvco``) moves the delay of
+Q after I at the tanks from 120.9 deg at code 0 to 59.0 deg at code 31 at tt,
+a slope of -2.02 deg a code (-2.05 at ss), where the first core gave
+-0.39 deg a code and the plan asks for 0.6 deg or less. Code 16 sits at
+86.5 deg. The coupling capacitors are a quarter smaller, and the always-on
+device (16 Ohm, against the 83 Ohm reactance of a 300 fF capacitor) returns
+most of the coupling current to vss, which the NMOS source used to take, so
+the slope suggests a coupling about five times weaker. This is not mended
+yet. Three attempts, each a trim slope from codes 8 and 24 at tt and a start
+from 1 mV at ss, -40 C and 1.14 V (nominal models, band 8, mid control), show
+the trade against start-up. The final core gives -2.09 deg a code between
+those codes and starts in 7.1 ns.
+
+==========================  ================  ==============================
+Change                      Trim slope (tt)   Start at ss, -40 C, 1.14 V
+==========================  ================  ==============================
+DC path 10 um               -1.35 deg/code    not settled by 20 ns
+Coupling 400 fF             -1.56 deg/code    17.3 ns
+Both                        -0.93 deg/code    no start (65 uV at 20 to 30 ns)
+==========================  ================  ==============================
+
+Holding the start-up margin with a stronger coupling needs a DC path that is
+stiff at DC and light at 6.4 GHz, which neither a resistor nor an always-on
+device gives.
+
 3.2 Divider
 ~~~~~~~~~~~
 
@@ -142,15 +266,28 @@ force had faded Q sat at +89.1 deg, as it does when forced the right way.
 - Slow settling of the coupling networks made the first feedback cycles up
   to 13 ps short. The converter's feedback resistor went to 25 kOhm and the
   bias decoupling to 54 fF.
-- At ss the loop did not lock (``signoff run`` of the loop bench): fb came
-  once every two reference periods and vctrl rose to 1.1 V. A run of the
-  divider chain alone at ss and 6.4 GHz (a script in ``build/``, not kept)
-  showed the cause: the first stage divides, but its output swing falls to
-  0.57 V differential, and the second and third stages run free at about
-  2.5 and 3.4 GHz instead of following it. Alone, the same stage divides
-  3.2 GHz at ss from the bench's 0.8 V differential clock. The stage needs
-  more clock swing or less free-running gain at ss; this is corner work
-  and is not done yet.
+- At ss (1.14 V, 125 C) the loop did not lock, because the second and third
+  CML stages ran free. They were copies of the first stage, sized to divide
+  6.4 GHz, and at ss they oscillated on their own at about 2.8 and 3.5 GHz
+  instead of following 3.2 and 1.6 GHz clocks. The first stage still divided
+  there, but at 6.86 GHz its output fell to 0.43 V peak to peak
+  differential, because the bias reference drops from 99.9 to 82.6 uA and
+  the tails from 433 to 316 uA, and that output also carried a clock pair as
+  wide as its own. Each later stage now takes a parameter ratio (2 and 4),
+  and runs 1/ratio of the tail current into loads ratio times larger, with
+  clock pairs 1/ratio as wide. The swing is kept, gm R rises with ratio, the
+  stage's own oscillation falls to match its clock and it loads the stage
+  before it less. The chain counts 32 from 5.97 to 6.86 GHz at tt, ss, ff and
+  at the four crossings, the first stage divides to 9.0 GHz or more at every
+  one of them, and the divider draws 1.70 mA at tt instead of 2.87 mA
+  (``make corner-divider-CORNER``, ``make divider-crossings``). The bias
+  block was left as it is, so vbn_cml and the buffer and detector tails did
+  not move.
+- fb rose in 65 ps at tt and 88 ps at ss into the PFD, against about 35 ps
+  for ref, which put several picoseconds of the lock offset into the PFD's
+  answer to fb. The last TSPC stage's output devices are twice as wide now,
+  and fb rises in 51.9 ps at tt, 70.3 ps at ss and 40.0 ps at ff
+  (10 to 90 %, divider bench).
 
 3.3 Detector, pump and bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -196,6 +333,13 @@ force had faded Q sat at +89.1 deg, as it does when forced the right way.
   It is gated from the divider foot and starts the core in 25 to 38 ns.
 - vvar came out at 0.86 V because its feed PMOS ran in triode. It is 36 um
   wide now, for 1.10 V.
+- With en low the bias generator drew under 25 nA, but the pump's dummy
+  follower kept drawing 118 uA at ss and 143 uA at ff through its resistor
+  tail. The tail now returns through an NMOS switch gated by a node (alive)
+  that a 10 uA copy of the pump reference pulls up against a 2 uA pull-down.
+  With the bias disabled the reference dies and alive falls to vss. The bias
+  and the pump together draw 57 nA at tt, 786 nA at ss and 14 nA at ff with
+  en low (``make corner-bias-CORNER``).
 
 3.4 Buffers and comparator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -235,6 +379,65 @@ force had faded Q sat at +89.1 deg, as it does when forced the right way.
   figure. The clearing edge may now also sit 0.3 ns after any feedback edge
   before the release (1.50 ns at ff).
 
+3.6 Quadrature detector, comparator and trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector is chopped once per comparator decision. Each XOR cell has a
+second lower pair with crossed drains on the same tail, and det_chop selects
+one pair through series switches. Transmission gates between the
+level-shift divider and the output capacitor invert the output at the same
+time. They carry no DC current, so their mismatch adds no offset. The signal
+keeps its sign, while the offset of the quad devices, loads and divider
+changes sign with det_chop. The logic drives det_chop at the level of
+comp_swap, so the straight search stops where the detector reads minus the
+sum of the detector and comparator offsets and the swapped search where it
+reads plus that sum. The mean of the two codes cancels both offsets.
+
+- The detector's own offset reached 4.1 deg at tt and 5.3 deg at ss on 8
+  seeds, with ideal quadrature through the buffer's 167 Ohm load. With the
+  chop the mean of both levels leaves at most 0.62 mV (0.19 deg) at tt and
+  0.50 mV (0.22 deg) at ss.
+- The first filter (0.3 pF across the sum nodes, 0.25 pF behind 7.5 kOhm)
+  settled in 20.3 ns, and in 25.9 ns with the output gates. Ten decisions
+  at that spacing cost about 23 CPU minutes a sample at 8.4 CPU s per
+  simulated ns. The two poles are now 0.5 ns (162 fF across the sum nodes)
+  and about 0.7 ns (35 fF across the output, with the comparator's gates),
+  for 6.3 ns at tt and 8.0 ns at ss.
+- The first comparator's offset on 8 seeds at tt was -11.7 to +8.3 mV, from
+  ramps up and down. Its input pair, tail and latch have four times the
+  area now, for -8.5 to +8.4 mV at tt and -9.0 to +9.9 mV at ss. At the
+  2.24 mV/deg of ss that is 4.4 deg against the 2.5 deg the trim allows.
+  The swap path adds its own offset. In the iq runs the straight and
+  swapped decisions bound two offsets that lie 1 to 10 mV apart.
+- The held output of the larger comparator takes up to 1.9 ns to flip, so
+  comp_dec is read 2.5 ns after comp_clk rises.
+- The trim plates were biased through 52 kOhm rppd. A switch cannot turn
+  on until its plates fall through that resistor, so the cores' phase moved
+  about 3 ns after a code change. With 10 kOhm it settles within 2 ns.
+- The trim is not binary. At tt the phase is 92.19, 91.08, 90.64, 90.50 and
+  89.28 deg at codes 8, 12, 14, 15 and 16, so the step from 15 to 16 is
+  1.22 deg against 0.14 to 0.28 deg a code for the lower bits. Each bit has
+  one pair of plate resistors and one switch whatever its weight, so in the
+  off state the resistor or its 4.7 fF of parasitic loads a small bit's
+  plates far more than a large bit's. The 10 kOhm bias did not change this.
+  Quadrature at tt falls between codes 15 and 16 (15.4 by interpolation).
+- In the oscillator the detector output comes within 1 % of a code step
+  (code 16 to 8) 7 ns after the code changes, the trim and the cores taking
+  about 2 ns of it. At 7 ns decision spacing with the 52 kOhm bias the
+  detector was still 1 to 7 mV from its final value at the decisions.
+  Decisions are now 9.5 ns apart at tt, and the residual at every decision
+  is under 0.4 mV.
+- In the oscillator the chop leaves more than on the detector bench. Fitted
+  against the true phase at the buffer outputs, the mean of the two chop
+  levels is -2.3 to +4.0 mV (up to 0.9 deg at 4.3 mV/deg) on the 8 seeds
+  at tt, against 0.62 mV with ideal inputs. The chop cannot cancel what
+  reaches the detector as timing, such as the coupling capacitors and lower
+  pairs that differ between the I and Q paths.
+- On seed 3 at tt the swapped search ended at code 0 and raised the trim
+  failure, because the detector (+10.5 mV) and comparator (about -9 mV)
+  offsets together moved its stop beyond the end of the trim. Its loaded
+  code still gave -0.07 deg, which is luck and not a trim that converged.
+
 4. Lock at tt
 -------------
 
@@ -266,13 +469,13 @@ the specification's all-corner rows lock and lock_hold stay open.
 
 - The pump's preset stops the UP and DN currents rather than steering them
   into the dummy, which would need an inverted preset and two more devices.
-- The bank's step is 1.17 % between bands 7 and 8 against 0.65 to 0.9 %
-  elsewhere, because the 8-unit bit removes more than eight units' worth of
-  switch capacitance. The span there is 1.44 steps, below the 1.9 planned,
-  although the overlap is still 0.46 step at tt.
-- The QVCO sits 0.9 deg short of quadrature at trim code 16, of which half a
-  unit (0.2 deg) is the odd split of 31 units.
-- The loop run's CPU time is section 6.
+- With en low the pump still leaks 762 nA at ss and 125 C, mostly through
+  the follower mirror (xmp_out 444 nA, xmp_diode 145 nA) and the UP mirror
+  (106 nA), whose gates sit 0.1 V below vdd. A PMOS that parks ibias at vdd
+  removes only the UP share (658 nA), so it was not kept. Parking the
+  follower mirror and the DN mirror gate as well would be needed.
+- The first loop's CPU time is section 6. The loop bench no longer runs the
+  whole loop on transistors (section 7).
 
 6. Loop run time
 ----------------
@@ -303,3 +506,538 @@ down.
 The limit is out of reach with every planned block on transistors on this
 machine and stays on the pending list (loop_cpu) with its best figure of
 69 minutes. CI still runs the whole loop, at every corner in parallel.
+
+7. Loop bench in two runs
+-------------------------
+
+The whole loop on transistors costs about 70 CPU minutes a simulated
+microsecond, so the loop bench (``benches/loop_bench.py``) stands in for the
+full lock at every corner with two runs and a time-domain model, all in one
+script and all measured at the bench's own corner. The full lock remains a
+make target (``make loop-corners CORNER=x``).
+
+7.1 Time-domain model
+~~~~~~~~~~~~~~~~~~~~~
+
+``ricq/model/timedomain.py`` follows the loop from one detector event to the
+next. Between events the pump current is constant, so the state (vctrl on
+C2, the voltage of C1 behind R, the varactor feed node and the feedback's
+excess phase) is advanced exactly by the matrix exponential of its linear
+equations, and a feedback edge falls where the divided phase reaches the
+next whole cycle. A reference edge sets UP, a feedback edge sets DN, and
+both clear after the reset delay. With the first loop's block figures
+(310 uA, 10 kOhm, 56 pF, 1.1 pF, 191 MHz/V) it gives 125.8 ps after 8
+reference cycles and 16.3 ps after 20 from a 250 ps step, and 157.8 and
+64.0 ps with a 33.7 mV start error, which are the figures of the linear
+calculation in finding T3 of the design review.
+
+The bench gives the model UP and DN currents, R, C1, C2, the oscillator gain
+at lock, N and the reset delay, all measured at its corner, and three
+further figures. The varactor feed branch is described in section 7.2. The
+static offset of the detector and pump is found from a deck of the
+reference buffer, PFD, pump and the last TSPC stage at the held lock
+vctrl, in which fb is stepped to 30 ps before and after ref and the net
+charge into vctrl is taken to zero. The slope of that charge against the
+offset, over the mean pump current, is the detector's gain (pfd_gain).
+The model carries the part of the static offset that unequal currents do
+not explain as lock_offset_s.
+
+7.2 Control node and varactor feed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vctrl reaches the varactor channels through six 20 kOhm feed resistors,
+each into a node that carries a 200 fF coupling capacitor and the varactor
+behind it. Seen from vctrl this is a branch of about 3.4 kOhm in series
+with 1.1 pF (3.9 ns), which is larger than C2 itself, and the oscillator
+follows the voltage behind it rather than vctrl. The bench fits the
+small-signal admittance at vctrl from 1 kHz to 300 MHz to C2 in parallel
+with R plus C1 and with the feed branch. Its deck holds the filter, the
+pump driven idle and the QVCO with its bias. The top level itself cannot
+serve, because its operating point has DN set and adds the DN source's
+output conductance (38.5 uS at 1 kHz at tt).
+
+The elements found at vctrl at tt are given in the following table.
+
+==============  ============  =====================================
+Element         tt            Made of
+==============  ============  =====================================
+R               9.99 kOhm     filter
+C1              56.06 pF      filter
+C2              1.24 pF       filter 1.10 pF and the idle pump
+Feed R          3.45 kOhm     six 20 kOhm feeds
+Feed C          1.12 pF       six coupling capacitors and varactors
+==============  ============  =====================================
+
+The fit's largest error is 0.63 % at tt.
+
+7.3 Settling run
+~~~~~~~~~~~~~~~~
+
+The reference buffer, PFD, pump, filter, bias and the last TSPC stage are
+transistors. The QVCO and the first four divider stages are one testbench
+model (``benches/behavioural/loop_vco.sp``) that integrates the excess phase
+over 6.4 GHz on a node and draws only the 400 MHz clock. Its clock has the
+10 to 90 % rise time measured on ck400 in the transistor run (67.5 ps at
+tt) and drives the TSPC stage through 50 Ohm. The model carries the
+measured feed branch and the gain counted on the transistor QVCO at its
+own lock point. The run starts there with the reference 250 ps ahead and
+lasts 1.0 us, with a time step set by the detector and divider edges
+(20 ps at most).
+
+7.4 Transistor run
+~~~~~~~~~~~~~~~~~~
+
+A held oscillator keeps drifting after it starts. With vctrl held at
+0.504 V at tt the counted frequency fell from 6.4063 GHz at 4 ns to
+6.4016 GHz at 38 ns, with a time constant of about 28 ns. The transistor
+run therefore counts the oscillator over the same ten reference cycles in
+which it later steps it. Two held runs 30 mV apart give the gain (over
+their first two cycles, where the drift is common to both) and the first
+correction (over the whole window), and a third run at the corrected vctrl
+must leave a residual under 2 mV. The +30 ps and -30 ps runs then start
+from that run's feedback edges at the static offset plus and minus the
+step, with vctrl held until 1 ns before the stepped edge. Half their
+difference is the step response and half their sum the start drift. The
+drift still carries the curvature of the oscillator's own drift over the
+window, which the difference cancels.
+
+7.5 Early cycles of the first transistor lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From 250 ps at tt the first transistor lock was at 223 ps after 4 reference
+cycles, 180 ps after 8 and 53 ps after 20, against 213, 158 and 63 ps from
+its block gains with the 33.7 mV start error. Two causes account for it,
+and neither is in the pump.
+
+The varactor feed branch (section 7.2) was not in the calculation. It
+delays the oscillator's answer to each pump pulse by about 4 ns, close to a
+reference period, and near the crossover it about doubles C2. With it the
+model gives 220 ps after 4 cycles from a pure 250 ps step, against 197 ps
+without it.
+
+The start error was smaller than 33.7 mV in the first cycles. The band
+table's points settled for only 6 ns, while the held oscillator keeps
+falling in frequency for tens of nanoseconds (section 7.4). The table read
+about 6 MHz high, which is where the 33.7 mV came from, and in the first
+cycles of the lock run the oscillator was still above its settled
+frequency. With the feed branch the model gives 240, 197 and 67 ps after 4,
+8 and 20 cycles for the whole 33.7 mV, and 230, 180 and 39 ps for half of
+it, which bracket the 223, 180 and 53 ps seen.
+
+The pump's charge per picosecond in the loop is close to what its bench
+gives. The detector and pump deck gives 1.04 times the mean pump current at
+tt, and the settling run, with the transistor PFD, pump and filter,
+follows the model within 3.95 % of the start error over 1.0 us.
+
+7.6 Results
+~~~~~~~~~~~
+
+The loop bench results are given in the following table. Every figure is
+a schematic simulation with no mismatch seed, from ``signoff sim
+signoff/ricq.toml loop --corner CORNER``. At ss the bench stops before any
+run (section 7.8).
+
+=================================  =============  =============  =================
+Figure                             tt             ff             Limit
+=================================  =============  =============  =================
+Settling run: phase_error_ps       -17.52         -14.29         -20 to 20
+Settling run: phase_wander_ps      1.32           1.43           at most 10
+settling_model_error_pct (model)   3.95           4.98           at most 20
+Transistor run: correction_pct     45.96          37.90          at least 20
+Model: model_correction_pct        50.24          41.30
+model_error_pct (model)            4.28           3.41           at most 20
+Transistor run: count_error        0              0              0
+Transistor run: iq_phase_deg       89.20          88.51          80 to 100
+Transistor run: power_mw           19.03          26.38          at most 36 at tt
+settling_offset_ps                 -17.52         -14.29
+transistor_offset_ps               -13.39         -8.42
+Start drift after 10 cycles (ps)   +0.23          +1.58
+Static offset, detector deck (ps)  -7.77          -6.12
+Lock vctrl (V)                     0.4888         0.7476
+vctrl residual (mV)                +0.37          -0.41          under 2
+Gain at lock (MHz/V)               192.3          136.4
+UP, DN (uA)                        314.3, 313.3   357.4, 371.9
+pfd_gain                           1.042          1.017
+CPU (s)                            1384           1402           1500
+=================================  =============  =============  =================
+
+transistor_offset_ps is the mean of both step runs over their ten cycles,
+which carries the oscillator's own start-up drift (section 7.7). The
+settling run is still in its slow tail at 1.0 us (section 7.9), so its
+offset is not its settled value.
+
+7.7 Design failures of the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The first transistor steps were placed about zero offset. The loop then
+  pulled each run towards its own static offset, and the run with no step
+  moved -3.20 ps in ten cycles against the 3 ps allowed, with a vctrl
+  residual of 0.37 mV (0.55 ps in ten cycles). The steps now start at the
+  static offset measured by the detector and pump deck (-7.77 ps at tt),
+  and the run with no step moves +0.37 ps in ten cycles. On the way it
+  still dips to -17.2 ps at the fourth cycle and comes back, because the
+  held oscillator runs about 10 MHz fast in the first cycle after its
+  start and slower later (section 7.4). Its mean over the window is
+  corrected, its shape is not, and the step response cancels it.
+- The first admittance deck used the top level, whose DN source is on at
+  the operating point. Section 7.2 gives the deck used now.
+- The pump deck first read UP and DN with the wrong sign, and the bench
+  stopped on its own check that both are positive.
+- At ss the bench stops in the held runs, because the QVCO does not
+  oscillate there (section 7.8). The held counts now refuse a clock that
+  swings less than 0.1 V in any reference period, so the bench says so in
+  place of asking for an impossible vctrl.
+- The first ff run with one ngspice at a time did not finish within the
+  25 minute guard of the bench on the loaded machine, although its CPU
+  time was within budget. The guard is 40 minutes of wall time now.
+
+7.8 Loop at ss
+~~~~~~~~~~~~~~
+
+At ss the loop bench ends without a figure. In a held run of the top level
+at ss (band 7, vctrl 0.57 V held, trim 16, reference running, a probe
+script in ``build/``, not kept) each block did the following.
+
+==============  ================================================================
+Block           At ss, 15 to 25 ns after the start
+==============  ================================================================
+QVCO            kicked tank rings at 7.5 GHz and dies within 5 ns, then all
+                four tank nodes sit at 0.611 V
+Buffers         clk_ip and clk_in at 0.995 V, under 1 mV apart
+Divider         CML stages run free at 3.1, 3.1 and 3.5 GHz with 90 to 150 mV
+                single-ended swing, ck800 and ck400 full swing at 0.96 and
+                0.20 GHz, fb at about 100 MHz
+Bias            vbn_cml 0.588 V, vvar 1.032 V, vmid 0.561 V, steady
+PFD             UP high most of the time, because ref comes twice as often as fb
+Supply          8.2 mA at 1.14 V with the oscillator dead
+==============  ================================================================
+
+These are the open findings T7 (QVCO start at ss) and T1 (divider at ss).
+
+7.9 Settling run tail
+~~~~~~~~~~~~~~~~~~~~~
+
+The settling run undershoots to -44 ps at 0.2 us at tt and returns with the
+time constant of R and C1, so at 1.0 us it is still at -17.5 ps, about
+10 ps from the static offset of -7.77 ps that the detector and pump deck
+gives. The model, which carries that offset, follows the same tail (3.95 %
+of the start error at its worst edge). The row's mean over the last 20
+cycles is therefore partly the tail, and a corner with a slower tail or a
+larger static offset leaves the lock row little margin.
+
+7.10 A halved C1 and model_agreement_settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A copy with C1 halved cannot fail model_agreement_settling. The model takes
+C1 from the admittance at vctrl of the same netlist, so it follows the
+fault: the recorded copy read 28.03 pF and agreed within 4.19 % at tt
+(``make loop-checks``). Even against the planned 56 pF, the model's largest gap over 1.0 us
+from 250 ps is 7.8 % of the start error at tt (an undershoot of 53 ps
+against 34 ps, from the model alone). A halved C1 shows in the model's
+bandwidth and peaking rows instead.
+
+8. Phase-domain model
+---------------------
+
+The model in ``ricq/model/`` is a linear phase-domain loop. The detector
+and pump deliver the measured charge per second of offset, divided by 2 pi
+per radian. The filter is R in series with C1, both in parallel with C2, the
+oscillator is Kvco/s and the divider 1/N. The detector samples once a
+reference period, which is taken as half a period of delay, and the
+measured divider delay is added to it. Bandwidth is the highest -3 dB
+frequency of the closed loop and peaking its maximum. Phase noise is
+summed by source (oscillator, pump, reference buffer, divider and the
+filter resistor) through the closed-loop and error transfers, and jitter is
+integrated from 10 kHz to 100 MHz. The reference spur is the narrow-band FM
+sideband of the vctrl ripple at the reference frequency, times the
+oscillator gain at the locked vctrl.
+
+The ``model`` bench measures everything the model takes at its own corner.
+The band table comes from a bank fit of 1/f^2 over bands 0, 1, 2, 4, 8 and
+15 at vmid, and the bands that the sequencer's search would choose for 196,
+200 and 204 MHz are measured at 0.30 V, vmid and VDD - 0.30 V. A quadratic
+through those three points gives the locked vctrl and the gain there. The
+same table is measured at the other end of the temperature range for the
+drift case (125 C for tt and ff, -40 C for ss).
+
+The oscillator's noise is estimated from its impulse sensitivity and from
+``.noise`` at twelve frozen points of its cycle. Twenty kicks of 10 fC
+(12 ps triangles between ip and in, about 1 % of the tank charge swing,
+alternating in sign) step through the cycle by 1/16 of a period in one
+transient. All rising crossings are fitted at once with a fourth-order
+drift and one time step for each kick. The tank nodes are held by
+sources at each frozen point, and the coupling nodes are held through 1 H.
+The noise at the carrier is weighted by the ISF squared, and the excess at
+each offset by the ISF mean. The pump's on-state noise is folded through
+its switching window, and the reference buffer's and converter's edge
+noise is referred to their inputs and divided by the input slew.
+
+8.1 Measurement failures met
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A start of 1.0 V and 0.2 V on the I tank stopped ngspice with "timestep too
+small" within 100 ps on band 10 at vctrl 0.3 V at tt. A start of 0.9 V and
+0.3 V did the same on band 15 at tt, and on band 8 at ff so did 0.8 V and
+0.4 V. The cause is numerical, at the release of the initial condition. A
+stopped run is repeated from the next smaller of four starts (0.6, 0.4, 0.2
+and 0.1 V differential). At ff the tank reaches its amplitude within 1 ns
+even from 0.1 V, and the frequency after 2.5 ns moves by about 1 MHz with
+the start.
+
+The detector and pump run stopped with "timestep too small" on the sense
+source in series with the filter at a 2 ps maximum step. It runs at 1 ps,
+as the PFD bench does, for 40 to 60 CPU s.
+
+The ripple was first read from vctrl over one cycle at each offset. The
+filter's time constant with C2 (10.8 ns) spans two reference periods, so
+the waveform carried the earlier offsets and did not return to its start
+(0.8 mV short over 5 ns). The pump current at the balance offset, taken
+through the measured filter impedance, gives the ripple instead.
+
+The edge noise of the reference buffer and converter was first taken at
+their outputs, frozen at the trip point, over the output slew. The static
+gain of the chain at its trip point exceeds the gain an edge sees, so this
+gave 0.97 ps and 2.46 ps per edge. Referred to the input and divided by the
+input slew it gives 29 fs and 220 fs. The converter is AC-coupled, so its
+low-frequency noise is referred through its gain at 800 MHz.
+
+The first ISF read each kick from two straight lines, through the
+crossings before it and after its recovery. The tank frequency still
+drifts after 2.5 ns (6.3996 GHz then, 6.3960 GHz after 6 ns at the tt lock
+point), and the two lines read that drift as a phase step of about 2 mrad
+after every kick. With 10 fC kicks the ISF mean came out at 0.214 rad/pC
+and with 5 fC at 0.425 rad/pC, which showed the error. The tank also ran
+8 MHz below the planned 6.4 GHz during the run, so steps of 1/20 of a
+period covered only 0.8 of a cycle. The kicks now alternate in sign, step
+by 1/16, and are fitted together with the drift. 10 fC and 5 fC kicks
+then give an ISF rms of 0.641 and 0.649 rad/pC and a mean of -0.002 and
+0.002 rad/pC. The false mean had weighted the devices' flicker noise into
+the oscillator, which read -109.4 dBc/Hz at 1 MHz and now reads -115.5.
+
+The first tank noise runs showed 4e-21 A^2/Hz from 10 MHz down. That is
+4kT over the 3.97 Ohm coil resistance, a loop current through the held tank
+nodes that never reaches the devices. The slow noise is now taken from a
+second run without the coils. With the first ISF the free-running noise
+at 1 MHz moved from -107.8 to -109.4 dBc/Hz.
+
+The pump's on-state noise was first scaled by its duty (0.032). That is
+right for white noise but overstates slow noise by the inverse of the
+duty, and the pump then gave 0.24 ps of the 0.27 ps jitter at tt. Folded
+through the window it gives 0.08 ps of 0.14 ps.
+
+8.2 Findings for the blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt the oscillator gain at the locked vctrl is 159 MHz/V at 196 MHz and
+189.6 MHz/V at 200 MHz, a spread of 19 %, against the plan's 15 % over the
+window. The loop budget Icp x R x Kvco is 0.98 to 1.16 of nominal, inside
+0.65 to 1.35. The 200 MHz lock sits at 0.435 V, below vmid, on band 8. At
+ff the gain is 122.9 to 150.1 MHz/V and the budget 0.78 to 0.95, with
+1.14 dB of peaking at 196 MHz.
+
+9. Sequencer logic
+------------------
+
+The sequencer (``rtl/ricq_logic.sv``) runs on the reference divided by
+two. After reset it raises ``en`` and ``preset`` together, so that the bias
+and vctrl settle during the same 1 us wait. It then runs a binary search on
+the band code with vctrl held at vmid, comparing the count of both fb edges
+in 400 reference cycles with 800. Frequency rises with the band code, so a
+slow count keeps the trial bit. A fifth window measures the neighbour of the
+last trial, and the nearer of the two codes is taken. A search that ends at
+code 0 or 15 fails only if its error exceeds the band reach (``BAND`` bits
+19 to 16, reset value 4 counts, 0.7 of a 0.8 % step). The preset is then
+released and lock is declared after two consecutive windows of 256
+reference cycles within one count of 512. The windows continue without a
+gap, and their errors are summed, so a slip of four counts raises loss of
+lock. Two interleaved successive-approximation searches on the trim code
+follow, one on straight and one on swapped comparator decisions, and the
+mean of their codes is loaded. The swapped search also chops the detector,
+so the mean cancels the detector's offset as well as the comparator's. With
+``CTRL.chop`` set, four searches run instead (straight and swapped, each
+with and without ``det_chop``) and the mean of four is loaded. A search that ends at code 0 or 31 raises the trim failure
+and leaves the trim output at that end.
+
+9.1 Ports
+~~~~~~~~~
+
+The ports of ``ricq_logic`` are listed in the following table.
+
+=============  =====  =====  ===================================================
+Port           Dir    Width  Function
+=============  =====  =====  ===================================================
+clk            in         1  logic clock, 100 MHz (reference divided by two)
+rst_n          in         1  asynchronous reset, released through two flops
+fb             in         1  divider output, both edges counted
+comp_dec       in         1  comparator decision, synchronised by two flops
+reg_addr       in         3  register address
+reg_write      in         1  write strobe, taken on the rising edge of clk
+reg_wdata      in        32  write data
+reg_rdata      out       32  read data of reg_addr, combinational
+en             out        1  bias enable
+preset         out        1  vctrl held at vmid, pump off
+band           out        4  band code (override or search result)
+trim           out        5  trim code (override, trial or loaded mean)
+comp_clk       out        1  comparator clock, high for two cycles a decision
+comp_swap      out        1  comparator input swap
+det_chop       out        1  detector chop
+=============  =====  =====  ===================================================
+
+9.2 Registers
+~~~~~~~~~~~~~
+
+The registers are listed in the following table. A write is refused, and
+``register_error`` is set, when it sets a reserved or read-only bit, puts
+zero into ``settle``, or goes to a read-only or unmapped address. Registers
+are held for two clock cycles after rst_n rises.
+
+=======  ======  =======  ==============================================  ======  =====
+Address  Name    Bits     Field                                           Access  Reset
+=======  ======  =======  ==============================================  ======  =====
+0        CTRL    0        start (low holds the sequencer idle, bias off)  rw      1
+0        CTRL    1        mode (0 run, 1 trim-hold)                       rw      0
+0        CTRL    2        relock enable                                   rw      1
+0        CTRL    3        band override enable                            rw      0
+0        CTRL    4        trim override enable                            rw      0
+0        CTRL    5        chop (four trim searches)                       rw      0
+0        CTRL    15:8     settle, detector cycles before each decision    rw      6
+1        STATUS  3:0      state (table below)                             ro      0
+1        STATUS  4        locked                                          ro      0
+1        STATUS  5        loss of lock, sticky                            w1c     0
+1        STATUS  6        band failure                                    ro      0
+1        STATUS  7        trim failure                                    ro      0
+1        STATUS  8        lock failure (12 windows without lock)          ro      0
+1        STATUS  9        register error, sticky                          w1c     0
+1        STATUS  10       trim done                                       ro      0
+2        BAND     3:0     override code                                   rw      8
+2        BAND     11:8    band code in use                                ro      8
+2        BAND     19:16   band reach at the end codes, in counts of 800   rw      4
+3        TRIM     4:0     override code                                   rw      16
+3        TRIM     12:8    trim code in use                                ro      16
+4        COUNT    15:0    count of the last window                        ro      0
+4        COUNT    23:16   slip since lock, signed                         ro      0
+5        SEARCH   4:0     code of search 0 (straight)                     ro      16
+5        SEARCH   12:8    code of search 1 (swapped)                      ro      16
+5        SEARCH   20:16   code of search 2 (chopped)                      ro      16
+5        SEARCH   28:24   code of search 3 (swapped and chopped)          ro      16
+=======  ======  =======  ==============================================  ======  =====
+
+The state field takes the values in the following table.
+
+=====  =======  ==================================================
+Value  State    Meaning
+=====  =======  ==================================================
+0      idle     CTRL.start low
+1      bias     en and preset raised, 1 us wait
+2      settle   band code applied, 100 ns (500 ns before a relock)
+3      measure  one count window of the band search
+4      lock     loop closed, waiting for two good windows
+5      trim     interleaved trim decisions
+6      load     mean of the search codes loaded
+7      run      locked and trimmed, slip watched
+8      fail     band or lock failure, codes left as they ended
+=====  =======  ==================================================
+
+Loss of lock restarts the band search when CTRL.mode is run and relock is
+enabled. In trim-hold mode, or with relock disabled, it only clears
+``locked`` and sets the sticky flag. A failed sequence is restarted by
+writing start low and then high.
+
+9.3 Feedback count
+~~~~~~~~~~~~~~~~~~
+
+Each edge of fb drives its own free-running 16-bit counter in the fb
+domain. A toggle of a request, synchronised into each edge domain by two
+flops, captures the counter and is returned as an acknowledge through two
+more flops into the clk domain, where the two snapshots are added once both
+acknowledges match. Every window boundary takes one snapshot, so a window
+count is the difference of two snapshots and the running slip loses no edge.
+A snapshot not answered within 15 cycles counts the window as zero, so a
+stopped oscillator reads as slow and the search ends at band 15 with the
+band failure.
+
+9.4 Trim decisions
+~~~~~~~~~~~~~~~~~~
+
+The trim code, ``comp_swap`` and ``det_chop`` change together at the start
+of a decision. ``comp_clk`` rises ``settle`` cycles later and stays high for
+two cycles, and ``comp_dec`` is read three cycles after it rose. A decision
+therefore takes settle + 4 cycles, 100 ns at the reset value, and the ten
+decisions of the two searches take 1.0 us. The logic reads ``comp_dec``
+high (after undoing the swap) as a positive detector output, and raises the
+trim code for it, because the I/Q error falls as the code rises (-0.391 deg a
+code in the tt qvco bench). With ``comp_swap`` high the comparator inverts
+its decision and the logic inverts it back. ``det_chop`` is taken to invert
+the detector's own offset while its signal keeps its sign, so the logic does
+not invert the decision for it. It follows ``comp_swap`` in the two
+searches, is high only on searches 2 and 3 with CTRL.chop set, and is low at
+every other time.
+
+9.5 Verification
+~~~~~~~~~~~~~~~~
+
+``benches/logic_bench.py`` synthesises the RTL with yosys (``read_slang``,
+``synth``, no latch allowed), runs the cocotb cases of
+``tests/logic/sequencer_cases.py`` on Icarus around the plant, and runs the
+Icarus reset test ``tests/logic/reset_test.sv``, which counts the outputs
+(every port and every register address of reg_rdata) that hold an unknown
+or floating bit after reset. The cases and their outcomes are given in the
+following table.
+
+==============================  ================================================  ====================================
+Case                            Expected outcome                                  Result
+==============================  ================================================  ====================================
+cold_start_nominal              locked and trimmed within 20 us, band 7           16.81 us, band 7, 0.10 deg left
+comparator_offset_over_signal   +-12 mV against 2.2 mV of signal, within a step   codes 24 and 10, 0.10 deg left
+one_band_off_never_locks        band 9 forced, never locked, lock failure         lock failure, never locked
+drift_after_lock_caught         0.1 % beyond the rail caught within 12 us         7.59 us
+end_codes                       bands 0 and 15 reachable lock, short ones fail    as expected in all five runs
+reference_and_bank_sweep        196 to 204 MHz, bank x 0.958 to 1.042 all lock    nine locks, vctrl 0.465 to 0.717 V
+relock_in_run_mode              every band 1.5 % down, relock on band 9           lost after 5.36 us, relocked band 9
+flag_in_trim_hold               same drift, flag only, codes held                 flagged, band 7 and trim 18 held
+trim_search_at_end              null at 28, 10 steps of offset, trim failure      codes 31 and 17, trim 31, failure
+worst_error_and_offset          +1.5 and -1.9 deg, +-7.9 mV at 3.17 mV/deg        codes 4 to 26, 0.10 deg left
+chopped_detector_offset         8 mV of detector offset removed by chopping       codes 24, 18, 15, 9, 0.10 deg left
+calibration_cannot_succeed      bands 10 % slow, and no oscillation               band failure at 15, preset held
+reset_mid_sequence              reset outputs at once, then a full cold start     outputs at reset values, locked
+register_write_out_of_range     nine bad writes refused and flagged               all refused, sequence unharmed
+synthesis_without_latches       yosys synth with no latch                         1917 generic cells
+==============================  ================================================  ====================================
+
+The planted fault ``tests/faults/search_direction.patch`` inverts the
+keep decision of the band search. Applied with ``patch -p1`` to a copy, it
+makes 13 of the 15 cases fail.
+
+9.6 Design failures
+~~~~~~~~~~~~~~~~~~~
+
+- The first bench drove the logic clock at twice its frequency, because
+  the reference period was taken as half of 1/f. The band search then
+  counted 417 in place of 800 and failed. The bench now derives the
+  reference period from 1/f and the clock from twice that.
+- Register writes made in the first two cycles after rst_n rose were lost,
+  because the reset synchroniser holds the registers that long. Three cases
+  lost their override, mode and chop settings this way. The bench now waits
+  three cycles after the release, and the datasheet gives the rule.
+- The reset test first reported 13 unknown outputs. rst_n was initialised
+  to 0 in its declaration, which Icarus does not treat as an edge, so no
+  asynchronous reset fired. The test now drives rst_n from unknown to low at
+  1 ns.
+- A band 0.3 % short of the target, accepted at an end code with a widened
+  reach, passed the lock check (counts of 510 and 511 in 512) and was then
+  caught by the slip monitor, so run mode went round the relock again and
+  again. The slip monitor works as intended here, and the reach register
+  must be set from the measured end steps to avoid the cycle. The end-code
+  case was moved to 1.6 steps short, where the lock check refuses it.
+
+10. Duty cycle
+--------------
+
+The duty bench starts the QVCO at band 8, trim 16 and mid-window vctrl with
+a 100 mV kick, and drives both buffers into their real loads: 60 fF of
+cap_cmim on every output, the first divider stage (with its second stage) on
+the I buffer, the dummy stage on the Q buffer, and the I/Q detector on both.
+Duty is taken at the crossings of each output with its complement over about
+77 cycles after 20 ns, and the worse buffer is printed. On 8 mismatch
+samples it gives 50.12 to 50.51 % at tt and 50.14 to 50.41 % at ff. At ss
+the oscillator does not start, so the row has no figure there.

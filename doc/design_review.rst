@@ -28,16 +28,16 @@ names the test or run that covers it, or says that the part is not built yet.
      - high
      - Two interleaved searches, one on straight and one on swapped
        decisions, with the mean of their codes loaded.
-     - iq bench at 8 seeds and three corners, and a logic bench case with an
-       offset above the signal. Not built yet.
+     - iq bench at 8 seeds and three corners (both search codes printed),
+       and the logic bench case comparator_offset_over_signal.
    * - R2
      - Lock declared within one count of 64 misses a loop railed one band
        off or drifting 0.1 %, so trim runs and relock never starts.
      - high
      - Lock after two windows of 256 reference cycles within one count of
        512, then a running slip count that flags loss of lock at four.
-     - Logic bench cases for a loop one band off and a 0.1 % drift. Not
-       built yet.
+     - Logic bench cases one_band_off_never_locks and
+       drift_after_lock_caught (caught after 7.59 us).
    * - R3
      - At ss the bank step grows and the control window shrinks, so a
        1.5-step span falls below 4/3 step and the top of the range misses
@@ -45,41 +45,45 @@ names the test or run that covers it, or says that the part is not built yet.
      - high
      - Span of 1.9 steps or more at tt over a 5.97 to 6.86 GHz bank with a
        0.8 % step.
-     - qvco bench at tt (run here): the span is 1.44 steps at the widest
-       step, between bands 7 and 8, below the 1.9 planned, with 0.46 step of
-       overlap. The corners and crossing runs are not built yet.
+     - qvco bench at tt, ss and ff in signoff (band_low, band_high,
+       band_overlap). The bank is now built from unit cells and spans 1.98
+       steps at tt and 1.68 at ss. The crossings were run for start-up only.
    * - R4
      - At ff with 196 MHz only band 0 reaches, and at ss with 204 MHz only
        band 15, yet a search that ended at either end was failed.
      - high
      - An end code fails only if its count error is beyond the band's reach
        (0.7 step).
-     - Logic bench cases at both end codes and the model's cold start at
-       ff 196 MHz and ss 204 MHz. Not built yet.
+     - Logic bench case end_codes (bands 0 and 15, reachable and not). The
+       model bench runs its cold start at 200 MHz only, so the cold start at
+       ff 196 MHz and ss 204 MHz is not run.
    * - R5
      - A lock 0.67 step off the band centre on a single varactor gives 0.6
        of nominal gain, so bandwidth and peaking leave their limits.
      - high
      - Varactor in three staggered sections, C1 56 pF, C2 1.1 pF, Icp
        320 uA, gain budget 0.65 to 1.35 at the locked vctrl.
-     - qvco bench tuning curve at tt (run here), then the model bench at
-       196, 200 and 204 MHz at every corner. Model not built yet.
+     - model bench at 196, 200 and 204 MHz at every corner, which reads
+       the gain at the locked vctrl and prints bandwidth and peaking for
+       each reference.
    * - R6
      - A lock at -40 C high in its band cannot follow warming to 125 C,
        because the varactor's C-V curve moves with threshold.
      - high
      - Varactor gates biased from vvar, a replica that tracks threshold,
        and a span sized for the drift.
-     - Model case heating from -40 C to 125 C in both modes. Not built
-       yet.
+     - model bench drift case (drift_margin_run_v, drift_margin_hold_v),
+       run through the RTL with the band table at both ends of the range,
+       and the logic bench cases relock_in_run_mode and flag_in_trim_hold.
    * - R7
      - A head current source has no headroom above the stacked NMOS and
        PMOS gate-source voltages at 1.14 V.
      - medium
      - No head or tail source. The pair widths set the current, and
        start-up is checked at ss and 1.14 V.
-     - qvco bench amplitude at tt (run here). The ss and crossing runs are
-       not built yet.
+     - qvco bench start_ns and settled amplitude at tt, ss and ff, and the
+       start-up runs at ss -40 C 1.14 V and ff 125 C 1.14 V
+       (``make qvco-crossings``).
    * - R8
      - The loop, iq and model benches together need 350 to 560 CPU minutes.
      - medium
@@ -87,13 +91,13 @@ names the test or run that covers it, or says that the part is not built yet.
        iq decisions spaced by the detector's settling, 250 CPU minutes in
        all.
      - CPU seconds printed by every bench and recorded in the README. The
-       loop run's own limit of 25 CPU minutes is not met (see the design
-       notes).
+       whole transistor loop is now a make target, and CI runs the two loop
+       runs of finding T2 instead.
 
 2. Findings of the second review
 --------------------------------
 
-A second reading of the plan raised the case below. It was checked by
+A second reading of the plan raised the cases below. S1 was checked by
 simulation of the oscillator at tt.
 
 .. list-table::
@@ -116,7 +120,165 @@ simulation of the oscillator at tt.
        wiring of the coupling capacitors fixes the order (Q lags I). Forced
        into the other order, the oscillation collapses and restarts at
        +90 deg. The figures are signed.
-     - qvco bench (order forced both ways, run here) and the loop bench's
-       signed iq_phase_deg with its own row. The iq bench, which must start
-       from both orders at every corner and fail on the wrong sign, is not
-       built yet and is listed as pending.
+     - qvco bench reverse_start_deg (quadrature_start) at every corner,
+       the loop bench's signed iq_phase_deg (quadrature_order), and the iq
+       bench, which forces the other order on even seeds and exits non-zero
+       on a wrong signed order.
+   * - S2
+     - A true null at code 28 with a comparator offset worth ten steps sends
+       the straight search to 31 and the swapped one to 18, and their mean
+       (24.5) is 2.1 deg from the null.
+     - high
+     - The trim range covers the worst untrimmed error plus the worst
+       comparator offset, and a search that ends at 0 or 31 raises the trim
+       failure.
+     - The RTL raises the trim failure (logic bench case
+       trim_search_at_end), and the iq bench prints both search codes and
+       trim_failed at every seed. The trim range itself is not yet wide
+       enough (pending rows iq_trim_range and qvco_trim_step).
+   * - S3
+     - Near-sine outputs of 300 mV peak to peak with 20 mV between p and n
+       give 52.1 % at the differential crossings, where the serializer
+       switches, but 50.0 % about each output's own midpoint.
+     - medium
+     - Duty cycle is measured at the crossings of each output with its
+       complement.
+     - duty bench at 8 seeds and three corners, and its measurement test
+       on two sine waves 20 mV apart (52.1 %).
+
+3. Findings of the review of the first loop
+-------------------------------------------
+
+The first loop was read as it had landed, and short runs were made on its
+blocks at ss, ff and on mismatch seeds. The findings below were fixed in the
+blocks and benches, and each names what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ss the second and third CML divider stages, copies of the first,
+       ran free at 2.5 and 3.4 GHz and the loop could not lock.
+     - high
+     - Stages 2 and 3 take 1/2 and 1/4 of the tail current into loads 2
+       and 4 times larger. The chain counts 32 from 5.97 to 6.86 GHz at
+       every corner and crossing, fed from the bias block and a buffer.
+     - divider bench at tt, ss, ff and four crossings
+       (doc/results/divider_*.txt), and the transistor run's count_error.
+   * - T2
+     - The whole loop on transistors costs 69 CPU minutes a simulated
+       microsecond, so it cannot run at three corners in CI.
+     - high
+     - Two runs per corner (settling run with a behavioural oscillator and
+       prescaler, transistor run of ten reference cycles from its own lock
+       point), and the full lock as the make target loop-corners.
+     - loop bench at every corner, and ``make loop-corners``, recorded.
+   * - T3
+     - The first transistor lock was slower in its first cycles than the
+       block gains predicted.
+     - medium
+     - Cause found: the varactor feed branch (about 3.4 kOhm and 1.1 pF seen
+       from vctrl) delays the oscillator and adds to C2, and the held
+       oscillator drifts for tens of ns after start-up, so short band points
+       read about 6 MHz high. Both are in the time-domain model.
+     - model_agreement and model_agreement_settling at every corner.
+   * - T4
+     - The pump's dummy follower drew 118 uA at ss and 143 uA at ff with the
+       bias disabled.
+     - medium
+     - The follower's tail switches off when the pump's reference dies with
+       en. The disabled current is 57 nA at tt, 786 nA at ss and 14 nA at
+       ff, mostly leakage at 125 C.
+     - bias bench at tt, ss and ff (doc/results/bias_*.txt).
+   * - T5
+     - Block benches ran at tt only and with ideal neighbours, which hid T1.
+     - medium
+     - Every block bench takes a corner and runs from the bias block with
+       its real neighbours.
+     - doc/results/NAME_CORNER.txt for the divider, bias, pump, PFD,
+       buffers, detector and comparator. Only the divider and QVCO start-up
+       were run at the crossings.
+   * - T6
+     - The detector's own offset reached 1.9 deg with ideal inputs and about
+       3.7 deg in the oscillator.
+     - high
+     - The detector is chopped on the swapped trim search (input pair and
+       output inverted together), so the mean of the two searches cancels
+       its offset and the comparator's.
+     - detector bench at 8 seeds (0.22 deg left with ideal inputs), and the
+       iq bench, which prints the detector output and the true phase at the
+       loaded code.
+   * - T7
+     - At ss and 1.14 V the QVCO did not start from any kick.
+     - high
+     - An always-on NMOS returns each NMOS source to vss at DC, and the
+       pairs are twice as wide. The core starts from a 1 mV kick within
+       2.3 ns at ss and 7.1 ns at ss, -40 C and 1.14 V.
+     - qvco_start at every corner, and the start-up crossing runs.
+
+4. Findings of the review of the revised plan
+---------------------------------------------
+
+The plan revised after the first loop was read once more. Its findings were
+taken into the loop bench, the iq bench and the CI budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Started at the settling run's vctrl, the transistor run would drift
+       48 ps in ten cycles, and a loop with its pump tied off or its UP and
+       DN crossed would pass.
+     - high
+     - The transistor run first corrects its held vctrl by counting
+       oscillator cycles, then runs steps of +30 and -30 ps. Half their
+       difference is the step response and half their sum the start drift.
+     - lock_correction and model_agreement at every corner, and the
+       recorded runs in doc/results/loop_checks.txt (no step, pump tied
+       off, UP and DN crossed).
+   * - V2
+     - The CI budget could not hold the runs it listed.
+     - high
+     - The budget is taken from the measured cost, the settling run
+       integrates phase, and the iq decisions are spaced by the detector's
+       settling at the corner.
+     - the CPU time printed by every bench, and the detector residual
+       printed at each iq decision. An iq sample still takes about 15 CPU
+       minutes against 11 (pending row iq_cpu).
+   * - V3
+     - A comparator offset of 4.6 to 5.6 deg would send one trim search to
+       an end code.
+     - high
+     - The comparator's pair, tail and latch were made four times larger.
+     - comparator bench at 8 seeds, and the logic bench case
+       worst_error_and_offset. The comparator offset is still 4.4 deg at ss
+       (pending row iq_comparator_offset).
+   * - V4
+     - A behavioural fb edge would put the settling run's offset several
+       picoseconds away from the transistor loop's.
+     - medium
+     - The settling run keeps the last TSPC stage on transistors, and the
+       stage is twice as wide, so fb rises in 52 ps at tt.
+     - the settling and transistor offsets printed side by side, and
+       ``make loop-corners``.
+   * - V5
+     - Ten cycles after a step test only the proportional path.
+     - medium
+     - The model is also compared with the settling run over 1.0 us from
+       250 ps (model_agreement_settling).
+     - model_agreement_settling at every corner. The recorded copy with C1
+       halved does not fail it, because the model reads C1 from the same
+       netlist (doc/results/loop_checks.txt); a halved C1 shows in the
+       model's bandwidth and peaking instead.

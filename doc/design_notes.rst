@@ -1041,3 +1041,104 @@ Duty is taken at the crossings of each output with its complement over about
 77 cycles after 20 ns, and the worse buffer is printed. On 8 mismatch
 samples it gives 50.12 to 50.51 % at tt and 50.14 to 50.41 % at ff. At ss
 the oscillator does not start, so the row has no figure there.
+
+11. Merging the parts
+---------------------
+
+The oscillator, divider, I/Q chain, logic, model and loop were designed side
+by side, each in its own tree, and then merged. Figures in sections 3 and 7
+to 10 come from those trees, before the merge, unless a line says otherwise.
+The merge itself needed the changes below.
+
+- ricq_top still built the divider from three copies of the first CML
+  stage, which run free at ss. Its second and third stages now take
+  ratio=2 and ratio=4, as ricq_divider does, and the behavioural stage
+  declares the parameter.
+- ricq_iqdet and ricq_top gained the det_chop port. Every bench that loads
+  the buffers with the detector ties it low, and the loop decks drive it
+  low.
+- The sequencer drove det_chop low in its two trim searches, so only the
+  comparator's offset cancelled. It now chops the detector on the swapped
+  search, as the iq bench's searcher does, and the mean of the two codes
+  cancels both offsets. The logic bench passes all 15 cases with it.
+
+11.1 Runs of the merged design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench was run on the merged design at each corner with
+``signoff sim signoff/ricq.toml loop --corner X`` (commit 6726f32,
+schematic). Every loop row is met at tt, ss and ff, as the following table
+gives.
+
+==========================  ==========  ==========  ==========  ================
+Figure                      tt          ss          ff          Limit
+==========================  ==========  ==========  ==========  ================
+Settling run offset (ps)    -13.78      -17.66      -5.29       -20 to 20
+Settling run wander (ps)    1.21        0.86        0.70        10
+Settling run vs model (%)   4.08        3.54        4.74        20
+Step removed (%)            37.08       28.47       38.93       20 or more
+Transistor run vs model (%) 0.73        3.36        3.96        20
+Count error                 0           0           0           0
+Q after I (deg)             87.73       88.03       87.61       80 to 100
+Power (mW)                  20.79       16.19       25.58       36 at tt
+==========================  ==========  ==========  ==========  ================
+
+The whole loop on transistors was run once at ss (``make loop-corners
+CORNER=ss``, doc/results/loop_corners_ss.txt) on the merged design before
+the I/Q part's changes (chopped detector, larger comparator, 10 kOhm trim
+plate bias) were taken in. From band 8 and 0.578 V with a 250.3 ps start
+error it settled within 20 ps in 0.53 us, and over the last 20 reference
+cycles of 1.0 us the feedback was 4.94 ps late on average with 2.35 ps peak
+to peak, at 0.621 V, 6.4001 GHz, Q 86.65 deg behind I and 16.21 mW, in
+4717 CPU s. The settling run at ss reads -17.66 ps, 22.6 ps away from the
+full lock, against the 2 ps that finding V4 of the design review aims at.
+The settling run is still recovering from its undershoot at 1.0 us (section
+7.9), and its settled offset at tt was put near -7.8 ps by the detector and
+pump deck, so part of the gap is that slow tail. The rest is not explained
+yet, and the full lock has not been run at tt or ff on the present design.
+
+11.2 I/Q trim on the present core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The iq bench in the clean-clone CI run of commit 17170a5 (8 samples at each
+corner, schematic) met the duty, band and start-up rows at every corner but
+missed iq_error. The worst trimmed errors are 2.18 deg at tt, -2.04 deg at ss
+and 2.55 deg at ff, against 2.0 deg. No search ended at an end code. Almost
+every sample loads code 15 or 16, and on tt sample 8 the error is -2.23 deg
+at code 16 and +2.18 deg at code 15, so the trim moves the quadrature by
+about 4.4 deg between those two codes. The step from code 15 to 16 was
+already 1.22 deg on the first core, because each bit has one pair of plate
+resistors and one switch whatever its weight (section 3.6), and the present
+core, whose coupling is about five times weaker (section 3.1, quadrature
+trim step), multiplies every trim step by about 3.6. The attempts so far are
+listed below.
+
+1. First core, first trim, chopped detector and the larger comparator: met
+   on 8 seeds at tt (-0.26 to +0.83 deg), not run at ss or ff.
+2. Present core with the same trim: missed at every corner, as above.
+
+The mend is a binary trim of 0.6 deg or less a code on the present core,
+with the plate bias scaled with the bit weight, and it is not made yet. The
+row stays on the pending list with these figures.
+
+11.3 Bench records
+~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of commit 17170a5 is recorded in
+doc/results/ci_run.txt and its table of rows in doc/results/signoff_ci.md.
+It failed only because iq_error was not yet on the pending list. The planted
+faults were all caught: the swapped bank bits gave an overlap of -1.25 to
+-1.35 step, and the quarter pump mirror and the reversed band search failed
+their rows. In that run an iq sample took at most 9.0 CPU minutes, under the
+11 planned, where the I/Q part's tree had taken 13 to 15.
+
+The other records in doc/results/ were written in each part's own tree
+before the merge, and their first line names the command. The divider,
+bias, pump, PFD, buffer, detector and comparator records hold for the
+merged blocks, because the merge changed none of those circuits but the
+detector's tied det_chop. The QVCO records (qvco_*.txt) predate the I/Q
+part's 10 kOhm trim plate bias. The duty records at tt and ff, the model
+record at ff, iq_tt.txt and the loop records (loop_*.txt, loop_checks.txt)
+were made on the first QVCO core and are superseded by the CI run. The duty
+record at ss and the model record at ss were made on the merged oscillator
+and divider.

@@ -1140,5 +1140,5 @@ detector's tied det_chop. The QVCO records (qvco_*.txt) predate the I/Q
 part's 10 kOhm trim plate bias. The duty records at tt and ff, the model
 record at ff, iq_tt.txt and the loop records (loop_*.txt, loop_checks.txt)
 were made on the first QVCO core and are superseded by the CI run. The duty
-record at ss and the model record at ss were made on the merged oscillator
-and divider.
+record at ss and the model record at ss (commit c84d0b6) were made on the
+merged oscillator and divider.

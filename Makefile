@@ -44,7 +44,7 @@ loop: setup
 	    --plot build/loop/$(CORNER)/lock.png
 
 loop-behavioural: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/loop_bench.py --corner $(CORNER) --behavioural all \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/loop_bench.py --corner $(CORNER) --runs full --behavioural all \
 	    --folder build/loop/behavioural --plot build/loop/behavioural/lock.png
 
 # ------------------------------------------------------------------------------

@@ -9,11 +9,10 @@ import pathlib
 import sys
 
 import numpy as np
-from scipy.optimize import least_squares
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ricq import bench, cp_measure  # noqa: E402
+from ricq import bench, blocks, cp_measure  # noqa: E402
 from ricq.measure import MeasureError, average, load_wrdata  # noqa: E402
 from ricq.spice import ROOT, Setup, transient  # noqa: E402
 
@@ -258,22 +257,13 @@ def preset_figures(wave, figures):
 
 
 def filter_figures(wave, figures):
-    frequency = wave[next(iter(wave))]
-    omega = 2 * np.pi * frequency
-    admittance = -(wave["real(i(vfil))"] + 1j * wave["imag(i(vfil))"])
-
-    def residual(values):
-        r, c1, c2 = values[0] * 1e4, values[1] * 1e-11, values[2] * 1e-12
-        model = 1j * omega * c2 + 1 / (r + 1 / (1j * omega * c1))
-        error = (model - admittance) / np.abs(admittance)
-        return np.concatenate((error.real, error.imag))
-
-    fit = least_squares(residual, [1.0, 5.0, 1.0])
-    if not fit.success or np.max(np.abs(fit.fun)) > 1e-2:
-        raise MeasureError("the filter admittance does not fit R + C1 in parallel with C2")
-    for name, value in zip(FILTER, (fit.x[0] * 1e4, fit.x[1] * 10, fit.x[2])):
+    found = blocks.filter_values(wave, source="vfil")
+    measured = (found["r_ohm"], found["c1_f"] * 1e12, found["c2_f"] * 1e12)
+    for name, value in zip(FILTER, measured):
         figures[f"filter_{name}"] = value
         figures[f"filter_{name.split('_')[0]}_error_pct"] = (value / FILTER[name] - 1) * 100
+    frequency = wave[next(iter(wave))]
+    omega = 2 * np.pi * frequency
     pump = -(wave["real(i(vac))"] + 1j * wave["imag(i(vac))"])
     chosen = np.argmin(np.abs(frequency - 100e6))
     figures["pump_vctrl_cap_ff"] = pump.imag[chosen] / omega[chosen] * 1e15

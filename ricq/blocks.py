@@ -490,11 +490,11 @@ wrdata filter.txt real(i(vac)) imag(i(vac))
 """
 
 
-def filter_values(wave):
-    """R, C1 and C2 of the filter from its admittance."""
+def filter_values(wave, source="vac"):
+    """R, C1 and C2 of the filter from its admittance, read through source."""
     frequency = wave[next(iter(wave))]
     omega = 2 * np.pi * frequency
-    admittance = -(wave["real(i(vac))"] + 1j * wave["imag(i(vac))"])
+    admittance = -(wave[f"real(i({source}))"] + 1j * wave[f"imag(i({source}))"])
 
     def residual(values):
         r, c1, c2 = values[0] * 1e4, values[1] * 1e-11, values[2] * 1e-12

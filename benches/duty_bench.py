@@ -15,7 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from ricq import duty_measure  # noqa: E402
 from ricq.iq_measure import peak_to_peak  # noqa: E402
 from ricq.measure import MeasureError, average, delay_degrees, frequency, load_wrdata  # noqa: E402
-from ricq.spice import ROOT, Setup, SimulationError  # noqa: E402
+from ricq.spice import ROOT, Setup, SimulationError, transient  # noqa: E402
 
 BAND = 8
 TRIM = 16
@@ -89,16 +89,7 @@ xdummy vdd_div 0 vbn_cml clk_qp clk_qn dummy_p dummy_n ricq_div2_cml
 xiqdet vdd_det 0 vbn_cml 0 clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
 
 .ic v(ip)={middle + KICK_V / 2:g} v(in)={middle - KICK_V / 2:g}
-.options method=trap
-.tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata duty.txt {saved}
-.endc
-.end
-"""
+{transient(f"{STEP:.4g}", stop, f"{STEP:.4g}", saved.split(), "duty")}"""
 
 
 # ------------------------------------------------------------------------------

@@ -15,7 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from ricq import iq_measure  # noqa: E402
 from ricq.measure import MeasureError, average, load_wrdata  # noqa: E402
 from ricq.qvco import injection  # noqa: E402
-from ricq.spice import ROOT, SimulationError, Setup  # noqa: E402
+from ricq.spice import ROOT, SimulationError, Setup, transient  # noqa: E402
 
 SEARCHER = ROOT / "benches" / "logic" / "iq_trim_search.v"
 
@@ -113,16 +113,7 @@ alogic   [{digital}] [{analog}] to_analog
 {drive}
 
 {kick}.ic v(ip)=0.65 v(in)=0.55
-.options method=trap
-.tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt {" ".join(SAVED)}
-.endc
-.end
-"""
+{transient(f"{STEP:.4g}", stop, f"{STEP:.4g}", SAVED, "wave")}"""
 
 
 # ------------------------------------------------------------------------------

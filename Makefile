@@ -28,7 +28,7 @@ test: setup
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \
@@ -249,3 +249,18 @@ loop-checks: setup
 	$(call loop_check,up_dn_crossed,loop_up_dn_crossed,transistor,30)
 	$(call loop_check,c1_halved,loop_c1_halved,settling,30)
 	cat doc/results/loop_checks.txt
+
+# ------------------------------------------------------------------------------
+# QVCO core layout
+# ------------------------------------------------------------------------------
+
+.PHONY: layout layout-plot
+
+# The kit's PCells need KLayout's own Python, which the machine names PYTHON_EXE.
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/ricq_qvco_core.py
+
+layout-plot:
+	$(PYTHON_EXE) layout/ricq_qvco_core.py --png doc/qvco_core_layout.png

@@ -28,8 +28,8 @@ xsa1  sa1  ip   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10   $ self-switched sou
 xsa2  sa2  in   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10
 xda1  sa1  vdd  vss  vss  sg13_lv_nmos w=40u l=0.13u ng=10   $ DC path, 16 Ohm, gate off the tank
 xda2  sa2  vdd  vss  vss  sg13_lv_nmos w=40u l=0.13u ng=10
-xcca1 sa1  qp   cap_cmim w=14.1u l=14.1u                     $ 300 fF, coupling against start-up loss
-xcca2 sa2  qn   cap_cmim w=14.1u l=14.1u
+xcca1 qp  sa1   cap_cmim w=14.1u l=14.1u                     $ 300 fF, coupling against start-up loss
+xcca2 qn  sa2   cap_cmim w=14.1u l=14.1u
 
 * ------------------------------------------------------------------------------
 * Core B (Q)
@@ -45,8 +45,8 @@ xdb1  sb1  vdd  vss  vss  sg13_lv_nmos w=40u l=0.13u ng=10
 xdb2  sb2  vdd  vss  vss  sg13_lv_nmos w=40u l=0.13u ng=10
 * Core B's sources couple to the inverted I phase, which closes the ring
 * with the one inversion that quadrature needs.
-xccb1 sb1  in   cap_cmim w=14.1u l=14.1u
-xccb2 sb2  ip   cap_cmim w=14.1u l=14.1u
+xccb1 in  sb1   cap_cmim w=14.1u l=14.1u
+xccb2 ip  sb2   cap_cmim w=14.1u l=14.1u
 
 * ------------------------------------------------------------------------------
 * Varactor bias ladders
@@ -56,10 +56,12 @@ xccb2 sb2  ip   cap_cmim w=14.1u l=14.1u
 * that the gain stays flat across the control window.
 xlda1 vvar  ga2  vss rppd w=0.5u l=38u b=0                    $ 20 kOhm step
 xlda2 ga2   ga3  vss rppd w=0.5u l=38u b=0                    $ 20 kOhm step
-xlda3 ga3   vss  vss rppd w=0.5u l=192u b=0                   $ 100 kOhm to ground, 7 uA from vvar
+xlda3a ga3  gl3  vss rppd w=0.5u l=96u b=0                    $ 100 kOhm to ground in two, 7 uA from vvar
+xlda3b gl3  vss  vss rppd w=0.5u l=96u b=0
 xldb1 vvar  gb2  vss rppd w=0.5u l=38u b=0
 xldb2 gb2   gb3  vss rppd w=0.5u l=38u b=0
-xldb3 gb3   vss  vss rppd w=0.5u l=192u b=0
+xldb3a gb3  gl3b vss rppd w=0.5u l=96u b=0
+xldb3b gl3b vss  vss rppd w=0.5u l=96u b=0
 
 * ------------------------------------------------------------------------------
 * Varactors
@@ -79,9 +81,9 @@ xva3  da3  ha3  da3  vss  sg13_lv_nmos w=5.1u l=0.5u ng=2
 xvga1 ip   ha1  cap_cmim w=15.3u l=15.3u                          $ 350 fF, about four times the varactor
 xvga2 in   ha2  cap_cmim w=15.3u l=15.3u
 xvga3 ip   ha3  cap_cmim w=15.3u l=15.3u
-xvda1 da1  in   cap_cmim w=15.3u l=15.3u
-xvda2 da2  ip   cap_cmim w=15.3u l=15.3u
-xvda3 da3  in   cap_cmim w=15.3u l=15.3u
+xvda1 in  da1   cap_cmim w=15.3u l=15.3u
+xvda2 ip  da2   cap_cmim w=15.3u l=15.3u
+xvda3 in  da3   cap_cmim w=15.3u l=15.3u
 xrga1 vvar ha1  vss rppd w=0.5u l=96u b=0                     $ 50 kOhm feeds keep the tank Q
 xrga2 ga2  ha2  vss rppd w=0.5u l=96u b=0
 xrga3 ga3  ha3  vss rppd w=0.5u l=96u b=0
@@ -95,9 +97,9 @@ xvb3  db3  hb3  db3  vss  sg13_lv_nmos w=5.1u l=0.5u ng=2
 xvgb1 qp   hb1  cap_cmim w=15.3u l=15.3u
 xvgb2 qn   hb2  cap_cmim w=15.3u l=15.3u
 xvgb3 qp   hb3  cap_cmim w=15.3u l=15.3u
-xvdb1 db1  qn   cap_cmim w=15.3u l=15.3u
-xvdb2 db2  qp   cap_cmim w=15.3u l=15.3u
-xvdb3 db3  qn   cap_cmim w=15.3u l=15.3u
+xvdb1 qn  db1   cap_cmim w=15.3u l=15.3u
+xvdb2 qp  db2   cap_cmim w=15.3u l=15.3u
+xvdb3 qn  db3   cap_cmim w=15.3u l=15.3u
 xrgb1 vvar hb1  vss rppd w=0.5u l=96u b=0
 xrgb2 gb2  hb2  vss rppd w=0.5u l=96u b=0
 xrgb3 gb3  hb3  vss rppd w=0.5u l=96u b=0
@@ -188,35 +190,35 @@ xrba3l7  ba3l7   band3 vss rppd w=0.5u l=100u b=0
 xrba3r7  ba3r7   band3 vss rppd w=0.5u l=100u b=0
 
 xcba0l0  ip  ba0l0   cap_cmim w=4.5u l=4.5u   $ 30 fF, 11.5 fF a unit between the states
-xcba0r0  ba0r0   in  cap_cmim w=4.5u l=4.5u
+xcba0r0  in   ba0r0  cap_cmim w=4.5u l=4.5u
 xcba1l0  ip  ba1l0   cap_cmim w=4.5u l=4.5u
-xcba1r0  ba1r0   in  cap_cmim w=4.5u l=4.5u
+xcba1r0  in   ba1r0  cap_cmim w=4.5u l=4.5u
 xcba1l1  ip  ba1l1   cap_cmim w=4.5u l=4.5u
-xcba1r1  ba1r1   in  cap_cmim w=4.5u l=4.5u
+xcba1r1  in   ba1r1  cap_cmim w=4.5u l=4.5u
 xcba2l0  ip  ba2l0   cap_cmim w=4.5u l=4.5u
-xcba2r0  ba2r0   in  cap_cmim w=4.5u l=4.5u
+xcba2r0  in   ba2r0  cap_cmim w=4.5u l=4.5u
 xcba2l1  ip  ba2l1   cap_cmim w=4.5u l=4.5u
-xcba2r1  ba2r1   in  cap_cmim w=4.5u l=4.5u
+xcba2r1  in   ba2r1  cap_cmim w=4.5u l=4.5u
 xcba2l2  ip  ba2l2   cap_cmim w=4.5u l=4.5u
-xcba2r2  ba2r2   in  cap_cmim w=4.5u l=4.5u
+xcba2r2  in   ba2r2  cap_cmim w=4.5u l=4.5u
 xcba2l3  ip  ba2l3   cap_cmim w=4.5u l=4.5u
-xcba2r3  ba2r3   in  cap_cmim w=4.5u l=4.5u
+xcba2r3  in   ba2r3  cap_cmim w=4.5u l=4.5u
 xcba3l0  ip  ba3l0   cap_cmim w=4.5u l=4.5u
-xcba3r0  ba3r0   in  cap_cmim w=4.5u l=4.5u
+xcba3r0  in   ba3r0  cap_cmim w=4.5u l=4.5u
 xcba3l1  ip  ba3l1   cap_cmim w=4.5u l=4.5u
-xcba3r1  ba3r1   in  cap_cmim w=4.5u l=4.5u
+xcba3r1  in   ba3r1  cap_cmim w=4.5u l=4.5u
 xcba3l2  ip  ba3l2   cap_cmim w=4.5u l=4.5u
-xcba3r2  ba3r2   in  cap_cmim w=4.5u l=4.5u
+xcba3r2  in   ba3r2  cap_cmim w=4.5u l=4.5u
 xcba3l3  ip  ba3l3   cap_cmim w=4.5u l=4.5u
-xcba3r3  ba3r3   in  cap_cmim w=4.5u l=4.5u
+xcba3r3  in   ba3r3  cap_cmim w=4.5u l=4.5u
 xcba3l4  ip  ba3l4   cap_cmim w=4.5u l=4.5u
-xcba3r4  ba3r4   in  cap_cmim w=4.5u l=4.5u
+xcba3r4  in   ba3r4  cap_cmim w=4.5u l=4.5u
 xcba3l5  ip  ba3l5   cap_cmim w=4.5u l=4.5u
-xcba3r5  ba3r5   in  cap_cmim w=4.5u l=4.5u
+xcba3r5  in   ba3r5  cap_cmim w=4.5u l=4.5u
 xcba3l6  ip  ba3l6   cap_cmim w=4.5u l=4.5u
-xcba3r6  ba3r6   in  cap_cmim w=4.5u l=4.5u
+xcba3r6  in   ba3r6  cap_cmim w=4.5u l=4.5u
 xcba3l7  ip  ba3l7   cap_cmim w=4.5u l=4.5u
-xcba3r7  ba3r7   in  cap_cmim w=4.5u l=4.5u
+xcba3r7  in   ba3r7  cap_cmim w=4.5u l=4.5u
 
 * Core B
 xswb0u0  bb0l0   bn0 bb0r0   vss sg13_lv_nmos w=10u l=0.13u ng=2
@@ -267,35 +269,35 @@ xrbb3l7  bb3l7   band3 vss rppd w=0.5u l=100u b=0
 xrbb3r7  bb3r7   band3 vss rppd w=0.5u l=100u b=0
 
 xcbb0l0  qp  bb0l0   cap_cmim w=4.5u l=4.5u
-xcbb0r0  bb0r0   qn  cap_cmim w=4.5u l=4.5u
+xcbb0r0  qn   bb0r0  cap_cmim w=4.5u l=4.5u
 xcbb1l0  qp  bb1l0   cap_cmim w=4.5u l=4.5u
-xcbb1r0  bb1r0   qn  cap_cmim w=4.5u l=4.5u
+xcbb1r0  qn   bb1r0  cap_cmim w=4.5u l=4.5u
 xcbb1l1  qp  bb1l1   cap_cmim w=4.5u l=4.5u
-xcbb1r1  bb1r1   qn  cap_cmim w=4.5u l=4.5u
+xcbb1r1  qn   bb1r1  cap_cmim w=4.5u l=4.5u
 xcbb2l0  qp  bb2l0   cap_cmim w=4.5u l=4.5u
-xcbb2r0  bb2r0   qn  cap_cmim w=4.5u l=4.5u
+xcbb2r0  qn   bb2r0  cap_cmim w=4.5u l=4.5u
 xcbb2l1  qp  bb2l1   cap_cmim w=4.5u l=4.5u
-xcbb2r1  bb2r1   qn  cap_cmim w=4.5u l=4.5u
+xcbb2r1  qn   bb2r1  cap_cmim w=4.5u l=4.5u
 xcbb2l2  qp  bb2l2   cap_cmim w=4.5u l=4.5u
-xcbb2r2  bb2r2   qn  cap_cmim w=4.5u l=4.5u
+xcbb2r2  qn   bb2r2  cap_cmim w=4.5u l=4.5u
 xcbb2l3  qp  bb2l3   cap_cmim w=4.5u l=4.5u
-xcbb2r3  bb2r3   qn  cap_cmim w=4.5u l=4.5u
+xcbb2r3  qn   bb2r3  cap_cmim w=4.5u l=4.5u
 xcbb3l0  qp  bb3l0   cap_cmim w=4.5u l=4.5u
-xcbb3r0  bb3r0   qn  cap_cmim w=4.5u l=4.5u
+xcbb3r0  qn   bb3r0  cap_cmim w=4.5u l=4.5u
 xcbb3l1  qp  bb3l1   cap_cmim w=4.5u l=4.5u
-xcbb3r1  bb3r1   qn  cap_cmim w=4.5u l=4.5u
+xcbb3r1  qn   bb3r1  cap_cmim w=4.5u l=4.5u
 xcbb3l2  qp  bb3l2   cap_cmim w=4.5u l=4.5u
-xcbb3r2  bb3r2   qn  cap_cmim w=4.5u l=4.5u
+xcbb3r2  qn   bb3r2  cap_cmim w=4.5u l=4.5u
 xcbb3l3  qp  bb3l3   cap_cmim w=4.5u l=4.5u
-xcbb3r3  bb3r3   qn  cap_cmim w=4.5u l=4.5u
+xcbb3r3  qn   bb3r3  cap_cmim w=4.5u l=4.5u
 xcbb3l4  qp  bb3l4   cap_cmim w=4.5u l=4.5u
-xcbb3r4  bb3r4   qn  cap_cmim w=4.5u l=4.5u
+xcbb3r4  qn   bb3r4  cap_cmim w=4.5u l=4.5u
 xcbb3l5  qp  bb3l5   cap_cmim w=4.5u l=4.5u
-xcbb3r5  bb3r5   qn  cap_cmim w=4.5u l=4.5u
+xcbb3r5  qn   bb3r5  cap_cmim w=4.5u l=4.5u
 xcbb3l6  qp  bb3l6   cap_cmim w=4.5u l=4.5u
-xcbb3r6  bb3r6   qn  cap_cmim w=4.5u l=4.5u
+xcbb3r6  qn   bb3r6  cap_cmim w=4.5u l=4.5u
 xcbb3l7  qp  bb3l7   cap_cmim w=4.5u l=4.5u
-xcbb3r7  bb3r7   qn  cap_cmim w=4.5u l=4.5u
+xcbb3r7  qn   bb3r7  cap_cmim w=4.5u l=4.5u
 
 * ------------------------------------------------------------------------------
 * Quadrature trim
@@ -338,141 +340,129 @@ xrtb4l tb4l  trim4 vss rppd w=0.5u l=19.2u b=0
 xrtb4r tb4r  trim4 vss rppd w=0.5u l=19.2u b=0
 
 xtrima0l0   ip     ta0l   cap_cmim w=1.5u l=1.5u
-xtrima0r0   ta0r   in     cap_cmim w=1.5u l=1.5u
+xtrima0r0   in   ta0r     cap_cmim w=1.5u l=1.5u
 xtrima1l0   ip     ta1l   cap_cmim w=1.5u l=1.5u
-xtrima1r0   ta1r   in     cap_cmim w=1.5u l=1.5u
+xtrima1r0   in   ta1r     cap_cmim w=1.5u l=1.5u
 xtrima1l1   ip     ta1l   cap_cmim w=1.5u l=1.5u
-xtrima1r1   ta1r   in     cap_cmim w=1.5u l=1.5u
+xtrima1r1   in   ta1r     cap_cmim w=1.5u l=1.5u
 xtrima2l0   ip     ta2l   cap_cmim w=1.5u l=1.5u
-xtrima2r0   ta2r   in     cap_cmim w=1.5u l=1.5u
+xtrima2r0   in   ta2r     cap_cmim w=1.5u l=1.5u
 xtrima2l1   ip     ta2l   cap_cmim w=1.5u l=1.5u
-xtrima2r1   ta2r   in     cap_cmim w=1.5u l=1.5u
+xtrima2r1   in   ta2r     cap_cmim w=1.5u l=1.5u
 xtrima2l2   ip     ta2l   cap_cmim w=1.5u l=1.5u
-xtrima2r2   ta2r   in     cap_cmim w=1.5u l=1.5u
+xtrima2r2   in   ta2r     cap_cmim w=1.5u l=1.5u
 xtrima2l3   ip     ta2l   cap_cmim w=1.5u l=1.5u
-xtrima2r3   ta2r   in     cap_cmim w=1.5u l=1.5u
+xtrima2r3   in   ta2r     cap_cmim w=1.5u l=1.5u
 xtrima3l0   ip     ta3l   cap_cmim w=1.5u l=1.5u
-xtrima3r0   ta3r   in     cap_cmim w=1.5u l=1.5u
+xtrima3r0   in   ta3r     cap_cmim w=1.5u l=1.5u
 xtrima3l1   ip     ta3l   cap_cmim w=1.5u l=1.5u
-xtrima3r1   ta3r   in     cap_cmim w=1.5u l=1.5u
+xtrima3r1   in   ta3r     cap_cmim w=1.5u l=1.5u
 xtrima3l2   ip     ta3l   cap_cmim w=1.5u l=1.5u
-xtrima3r2   ta3r   in     cap_cmim w=1.5u l=1.5u
+xtrima3r2   in   ta3r     cap_cmim w=1.5u l=1.5u
 xtrima3l3   ip     ta3l   cap_cmim w=1.5u l=1.5u
-xtrima3r3   ta3r   in     cap_cmim w=1.5u l=1.5u
+xtrima3r3   in   ta3r     cap_cmim w=1.5u l=1.5u
 xtrima3l4   ip     ta3l   cap_cmim w=1.5u l=1.5u
-xtrima3r4   ta3r   in     cap_cmim w=1.5u l=1.5u
+xtrima3r4   in   ta3r     cap_cmim w=1.5u l=1.5u
 xtrima3l5   ip     ta3l   cap_cmim w=1.5u l=1.5u
-xtrima3r5   ta3r   in     cap_cmim w=1.5u l=1.5u
+xtrima3r5   in   ta3r     cap_cmim w=1.5u l=1.5u
 xtrima3l6   ip     ta3l   cap_cmim w=1.5u l=1.5u
-xtrima3r6   ta3r   in     cap_cmim w=1.5u l=1.5u
+xtrima3r6   in   ta3r     cap_cmim w=1.5u l=1.5u
 xtrima3l7   ip     ta3l   cap_cmim w=1.5u l=1.5u
-xtrima3r7   ta3r   in     cap_cmim w=1.5u l=1.5u
+xtrima3r7   in   ta3r     cap_cmim w=1.5u l=1.5u
 xtrima4l0   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r0   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4r0   in   ta4r     cap_cmim w=1.5u l=1.5u
 xtrima4l1   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r1   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4r1   in   ta4r     cap_cmim w=1.5u l=1.5u
 xtrima4l2   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r2   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4r2   in   ta4r     cap_cmim w=1.5u l=1.5u
 xtrima4l3   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r3   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4r3   in   ta4r     cap_cmim w=1.5u l=1.5u
 xtrima4l4   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r4   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4r4   in   ta4r     cap_cmim w=1.5u l=1.5u
 xtrima4l5   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r5   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4r5   in   ta4r     cap_cmim w=1.5u l=1.5u
 xtrima4l6   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r6   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4r6   in   ta4r     cap_cmim w=1.5u l=1.5u
 xtrima4l7   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r7   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4r7   in   ta4r     cap_cmim w=1.5u l=1.5u
 xtrima4l8   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r8   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4r8   in   ta4r     cap_cmim w=1.5u l=1.5u
 xtrima4l9   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r9   ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4r9   in   ta4r     cap_cmim w=1.5u l=1.5u
 xtrima4l10  ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r10  ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4r10  in   ta4r     cap_cmim w=1.5u l=1.5u
 xtrima4l11  ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r11  ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4r11  in   ta4r     cap_cmim w=1.5u l=1.5u
 xtrima4l12  ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r12  ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4r12  in   ta4r     cap_cmim w=1.5u l=1.5u
 xtrima4l13  ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r13  ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4r13  in   ta4r     cap_cmim w=1.5u l=1.5u
 xtrima4l14  ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r14  ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4r14  in   ta4r     cap_cmim w=1.5u l=1.5u
 xtrima4l15  ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r15  ta4r   in     cap_cmim w=1.5u l=1.5u
+xtrima4r15  in   ta4r     cap_cmim w=1.5u l=1.5u
 
 xtrimb0l0   qp     tb0l   cap_cmim w=1.5u l=1.5u
-xtrimb0r0   tb0r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb0r0   qn   tb0r     cap_cmim w=1.5u l=1.5u
 xtrimb1l0   qp     tb1l   cap_cmim w=1.5u l=1.5u
-xtrimb1r0   tb1r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb1r0   qn   tb1r     cap_cmim w=1.5u l=1.5u
 xtrimb1l1   qp     tb1l   cap_cmim w=1.5u l=1.5u
-xtrimb1r1   tb1r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb1r1   qn   tb1r     cap_cmim w=1.5u l=1.5u
 xtrimb2l0   qp     tb2l   cap_cmim w=1.5u l=1.5u
-xtrimb2r0   tb2r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb2r0   qn   tb2r     cap_cmim w=1.5u l=1.5u
 xtrimb2l1   qp     tb2l   cap_cmim w=1.5u l=1.5u
-xtrimb2r1   tb2r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb2r1   qn   tb2r     cap_cmim w=1.5u l=1.5u
 xtrimb2l2   qp     tb2l   cap_cmim w=1.5u l=1.5u
-xtrimb2r2   tb2r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb2r2   qn   tb2r     cap_cmim w=1.5u l=1.5u
 xtrimb2l3   qp     tb2l   cap_cmim w=1.5u l=1.5u
-xtrimb2r3   tb2r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb2r3   qn   tb2r     cap_cmim w=1.5u l=1.5u
 xtrimb3l0   qp     tb3l   cap_cmim w=1.5u l=1.5u
-xtrimb3r0   tb3r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb3r0   qn   tb3r     cap_cmim w=1.5u l=1.5u
 xtrimb3l1   qp     tb3l   cap_cmim w=1.5u l=1.5u
-xtrimb3r1   tb3r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb3r1   qn   tb3r     cap_cmim w=1.5u l=1.5u
 xtrimb3l2   qp     tb3l   cap_cmim w=1.5u l=1.5u
-xtrimb3r2   tb3r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb3r2   qn   tb3r     cap_cmim w=1.5u l=1.5u
 xtrimb3l3   qp     tb3l   cap_cmim w=1.5u l=1.5u
-xtrimb3r3   tb3r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb3r3   qn   tb3r     cap_cmim w=1.5u l=1.5u
 xtrimb3l4   qp     tb3l   cap_cmim w=1.5u l=1.5u
-xtrimb3r4   tb3r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb3r4   qn   tb3r     cap_cmim w=1.5u l=1.5u
 xtrimb3l5   qp     tb3l   cap_cmim w=1.5u l=1.5u
-xtrimb3r5   tb3r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb3r5   qn   tb3r     cap_cmim w=1.5u l=1.5u
 xtrimb3l6   qp     tb3l   cap_cmim w=1.5u l=1.5u
-xtrimb3r6   tb3r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb3r6   qn   tb3r     cap_cmim w=1.5u l=1.5u
 xtrimb3l7   qp     tb3l   cap_cmim w=1.5u l=1.5u
-xtrimb3r7   tb3r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb3r7   qn   tb3r     cap_cmim w=1.5u l=1.5u
 xtrimb4l0   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r0   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4r0   qn   tb4r     cap_cmim w=1.5u l=1.5u
 xtrimb4l1   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r1   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4r1   qn   tb4r     cap_cmim w=1.5u l=1.5u
 xtrimb4l2   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r2   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4r2   qn   tb4r     cap_cmim w=1.5u l=1.5u
 xtrimb4l3   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r3   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4r3   qn   tb4r     cap_cmim w=1.5u l=1.5u
 xtrimb4l4   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r4   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4r4   qn   tb4r     cap_cmim w=1.5u l=1.5u
 xtrimb4l5   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r5   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4r5   qn   tb4r     cap_cmim w=1.5u l=1.5u
 xtrimb4l6   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r6   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4r6   qn   tb4r     cap_cmim w=1.5u l=1.5u
 xtrimb4l7   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r7   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4r7   qn   tb4r     cap_cmim w=1.5u l=1.5u
 xtrimb4l8   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r8   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4r8   qn   tb4r     cap_cmim w=1.5u l=1.5u
 xtrimb4l9   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r9   tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4r9   qn   tb4r     cap_cmim w=1.5u l=1.5u
 xtrimb4l10  qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r10  tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4r10  qn   tb4r     cap_cmim w=1.5u l=1.5u
 xtrimb4l11  qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r11  tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4r11  qn   tb4r     cap_cmim w=1.5u l=1.5u
 xtrimb4l12  qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r12  tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4r12  qn   tb4r     cap_cmim w=1.5u l=1.5u
 xtrimb4l13  qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r13  tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4r13  qn   tb4r     cap_cmim w=1.5u l=1.5u
 xtrimb4l14  qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r14  tb4r   qn     cap_cmim w=1.5u l=1.5u
+xtrimb4r14  qn   tb4r     cap_cmim w=1.5u l=1.5u
 xtrimb4l15  qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r15  tb4r   qn     cap_cmim w=1.5u l=1.5u
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-cwip  ip   vss  12f      $ tank node to coil, buffer and divider taps
-cwin  in   vss  12f
-cwqp  qp   vss  12f
-cwqn  qn   vss  12f
-cwsa1 sa1  vss  4f       $ coupling node, short local run
-cwsa2 sa2  vss  4f
-cwsb1 sb1  vss  4f
-cwsb2 sb2  vss  4f
+xtrimb4r15  qn   tb4r     cap_cmim w=1.5u l=1.5u
 
 .ends ricq_qvco_core

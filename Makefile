@@ -28,7 +28,7 @@ test: setup
 pytest:
 	python3 -m pytest -q tests
 
-signoff: layout
+signoff: extract
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \
@@ -254,7 +254,7 @@ loop-checks: setup
 # QVCO core layout
 # ------------------------------------------------------------------------------
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot extract
 
 # The kit's PCells need KLayout's own Python, which the machine names PYTHON_EXE.
 PYTHON_EXE ?= python3
@@ -264,3 +264,8 @@ layout:
 
 layout-plot:
 	$(PYTHON_EXE) layout/ricq_qvco_core.py --png doc/qvco_core_layout.png
+
+# Magic's extraction, its fingers merged and small couplings grounded
+extract: layout
+	signoff extract signoff/ricq.toml ricq_qvco_core -D core_netlist=
+	python3 -m ricq.extraction build/extracted/ricq_qvco_core.spice build/extracted/ricq_qvco_core.reduced.spice

@@ -1142,3 +1142,125 @@ record at ff, iq_tt.txt and the loop records (loop_*.txt, loop_checks.txt)
 were made on the first QVCO core and are superseded by the CI run. The duty
 record at ss and the model record at ss (commit c84d0b6) were made on the
 merged oscillator and divider.
+
+12. QVCO core layout
+--------------------
+
+The core (ricq_qvco_core) is drawn by layout/ricq_qvco_core.py from the
+kit's PCells: sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd, ptap1 and ntap1.
+`make layout` writes build/gds/ricq_qvco_core.gds and `make layout-plot`
+draws doc/qvco_core_layout.png. The cell is 576.4 um by 268.0 um
+(154 480 um2). It passes the kit's KLayout DRC deck and netgen LVS (380
+devices and 17 ports) through `signoff run signoff/ricq_qvco_core.toml`.
+The coils stay pi models outside the cell.
+
+12.1 Floorplan
+~~~~~~~~~~~~~~
+
+Core A (I) is drawn to the left of a 60 um spine and core B (Q) as its
+mirror image to the right. Each core is a row of columns between two tank
+rails. The upper rail (ip or qp) is TopMetal1 and takes the top plates of
+the upper capacitor row. The lower rail (in or qn) is TopMetal1 and takes
+the lower row. Every column holds one unit between its two capacitors: a
+bank unit (switch, two 52 kOhm bias resistors, two 4.5 um capacitors), a
+trim bit (switch, two 10 kOhm resistors, 2^k pairs of 1.5 um capacitors on
+one shared bottom plate), or a varactor section (varactor, gate and
+channel feeds, two 15.3 um capacitors). One more column holds the varactor
+gate ladder. The bottom plates reach their unit on Metal5 strips, the
+gates and resistor ends reach Metal3 buses between the resistor field and
+the upper capacitor row, and a substrate tie row runs under the switches.
+
+The cross-coupled pairs, the self-switched source transistors and the DC
+paths sit in one row above the upper rail, under six Metal3 lines (ip, in,
+sa1, sa2, vdd, vss). The lower tank node reaches this row on a TopMetal2
+strip at the spine side, and the coil connects at the outer edge (ip and
+qp on TopMetal1, in and qn on TopMetal2).
+
+The spine holds the band and trim code inverters, the crossing of the trim
+codes (core A's switches take trimK and core B's take its inverse), and the
+four coupling capacitors stacked one per level. Each level joins one core's
+source node on a Metal5 line to the other core's tank strip on TopMetal1 or
+TopMetal2, so the I and Q sides see mirror-image wiring of equal length.
+
+12.2 Where the capacitance went
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracted 3974 fF of wiring capacitance in 2679 capacitors. Each
+upper tank node (ip, qp) carries 140 fF: 63 fF to the substrate, 25 fF to
+vdd (the core's Metal3 lines run side by side), 17 fF to the other tank
+node and 12 fF to the source nodes. Each lower tank node (in, qn) carries
+156 fF, the extra 16 fF on its two TopMetal2 strips. The source nodes carry
+50 to 59 fF. The schematic's estimates were 12 fF on each tank node and 4
+fF on each source node, and they leave the schematic now that the drawing
+exists.
+
+The kit's transistor model adds overlap and fringe capacitance as a layout
+estimate when pre_layout is 1, which the schematic uses. The extraction
+runs with pre_layout 0 and its own wiring. The two come out close at the
+bottom of the band and apart at the top. With the 0.885 nH coil, band 0 at
+0.30 V moved from 6.0026 GHz (schematic) to 5.9908 GHz (extracted) at tt,
+and band 15 at 0.90 V from 6.9021 to 6.7361 GHz, because the fixed wiring
+is a larger share of the tank when the bank is open. The oscillator gain
+over the control window fell from 179.1 to 160.2 MHz/V.
+
+12.3 Extracted netlist for simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic writes every finger as a transistor of its own: 472 PSP instances
+against the schematic's 80. One band point at tt (band 0, 0.30 V, 5 ns)
+took 18.4 CPU seconds on the schematic and 103.5 s on Magic's netlist, and
+ran at 5.7514 GHz against 6.0026 GHz. The kit's model gives a 60 um NMOS of
+20 fingers 50.7 fF of gate capacitance at 0.6 V as one device with ng=20
+and 73.4 fF as twenty 3 um devices. The model's notes say that the
+extractor must make the finger adjustment when it passes junction areas,
+so the fingers belong in one device.
+
+`make extract` runs `signoff extract` and ricq/extraction.py, which merges
+fingers that share every terminal into one device with ng fingers and the
+summed width, areas and perimeters, and moves couplings under 1 fF (2240
+of the 2679 capacitors, 250 fF in all) to ground at both ends. Magic's
+floating pieces of resistor poly go, and their capacitance goes to ground
+at the other end. The same band point then took 22.4 s and ran at 5.9914
+GHz (5.9986 GHz merged but not reduced, 63 s). The signed-off netlist holds
+3214 fF of wiring, and signoff's pex check compares it with the schematic.
+
+12.4 Re-centring
+~~~~~~~~~~~~~~~~
+
+The band was re-centred on the measured extracted figures by the coil,
+0.885 to 0.875 nH at the same port Q of 10. The qvco bench on the extracted
+core then gave these figures (`signoff sim signoff/ricq.toml qvco`, commit
+after the coil change, one run a corner).
+
+=====================  ============  ============  ============  ===========
+Figure                 tt            ss            ff            Limit
+=====================  ============  ============  ============  ===========
+band_low (GHz)         6.0259        5.9572        6.0678        <= 6.272
+band_high (GHz)        6.7757        6.7770        6.7397        >= 6.528
+band_overlap (step)    1.119         0.802         1.582         >= 0.3334
+Gain, window (MHz/V)   161.1         170.7         155.2
+qvco_start (ns)        1.278         2.295         0.820         <= 10
+quadrature_start (deg) 86.56         86.71         86.68         80 to 100
+Core current (mA)      8.51          7.46          10.14
+CPU (s)                777           750           782
+=====================  ============  ============  ============  ===========
+
+On the schematic with the old coil the same bench took 640 CPU s at tt, so
+the extracted core costs about a fifth more in every bench that holds it.
+
+12.5 Design failures
+~~~~~~~~~~~~~~~~~~~~
+
+1. DRC M2.b, 1628 notches. The drain Metal2 over each odd finger was a
+   0.3 um strip under 0.42 um via pads 0.6 um apart, which left 0.18 um
+   notches. The strip is now 0.42 um wide.
+2. DRC M2.b, four notches on the least significant trim column, where a
+   0.3 um resistor lead ran 0.14 um between two 0.42 um pads. The leads
+   are now 0.42 um wide.
+3. Extraction cost: Magic's netlist ran a band point 5.6 times slower than
+   the schematic, which would have put the loop bench far past its 40
+   minute guard. Cause and mend as in section 12.3.
+
+LVS matched on the first drawing. The planted fault
+tests/faults/trim_one_core.patch leaves the least significant trim unit
+out of core B and must fail LVS.

@@ -282,3 +282,38 @@ taken into the loop bench, the iq bench and the CI budget.
        halved does not fail it, because the model reads C1 from the same
        netlist (doc/results/loop_checks.txt); a halved C1 shows in the
        model's bandwidth and peaking instead.
+
+5. Findings of the drawn core
+-----------------------------
+
+The drawn QVCO core was read against its schematic once it passed DRC and
+LVS. The findings below came from its extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Magic's netlist holds every finger as a transistor of its own, 472
+       against 80, and ran a band point 5.6 times slower than the schematic
+       and 4 % lower in frequency, because the kit's model gives separate
+       fingers about 45 % more gate capacitance than one device with ng
+       fingers.
+     - high
+     - ``make extract`` merges fingers that share every terminal and
+       grounds couplings under 1 fF at both ends. A band point then costs
+       1.2 times the schematic's.
+     - signoff's lvs and pex checks on the simulated netlist, and the unit
+       tests of ricq/extraction.py.
+   * - L2
+     - The extracted wiring took band 15 from 6.90 to 6.74 GHz at tt, which
+       left band_high 3 % of margin at ff.
+     - medium
+     - Coil 0.885 to 0.875 nH at the same Q, from the measured band ends.
+     - band_low, band_high, band_overlap and core_band_overlap at every
+       corner on the extracted core.

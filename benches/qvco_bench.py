@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ricq import loop, measure, qvco  # noqa: E402
+from ricq import core, loop, measure, qvco  # noqa: E402
 from ricq.spice import ROOT, Setup, SimulationError  # noqa: E402
 
 MARGIN = 0.30
@@ -52,6 +52,11 @@ def table_job(options, index, jobs):
         rows.append((band, vctrl, frequency))
         cpu += seconds
     return rows, cpu
+
+
+def lock_job(options, band, vctrl):
+    setup = worker_setup(options, f"lock_{vctrl:.4f}")
+    return qvco.band_point(setup, band, vctrl)
 
 
 def start_job(options):
@@ -118,6 +123,7 @@ def main():
     cpu = 0.0
     table = {}
     failed = None
+    locks = []
 
     with concurrent.futures.ProcessPoolExecutor(workers) as pool:
         start = pool.submit(start_job, options)
@@ -150,6 +156,12 @@ def main():
                     gain = (table[START_BAND, round(middle + 0.05, 4)]
                             - table[START_BAND, round(middle - 0.05, 4)]) / 0.1
                     print(f"gain_mid_mhz_per_v = {gain / 1e6:.1f}")
+
+                # Gain where the loop settles, from two points either side
+                lock_band = core.lock_band(table, low, high)
+                lock = round(core.lock_voltage((low, table[lock_band, low]), (high, table[lock_band, high])), 4)
+                locks = [(lock_band, vctrl, pool.submit(lock_job, options, lock_band, vctrl))
+                         for vctrl in (round(lock - core.LOCK_DELTA, 4), round(lock + core.LOCK_DELTA, 4))]
             except (SimulationError, measure.MeasureError) as error:
                 failed = failed or error
                 print(f"band table failed: {error}")
@@ -178,6 +190,21 @@ def main():
             failed = failed or error
             print(f"order run failed: {error}")
         sys.stdout.flush()
+
+        if locks:
+            try:
+                points = []
+                for lock_band, vctrl, job in locks:
+                    frequency, seconds = job.result()
+                    cpu += seconds
+                    points.append((vctrl, frequency))
+                print(f"lock_band = {lock_band}")
+                print(f"vctrl_lock_v = {(points[0][0] + points[1][0]) / 2:.4f}")
+                print(f"gain_lock_mhz_per_v = {core.gain(*points) / 1e6:.1f}")
+            except (SimulationError, measure.MeasureError) as error:
+                failed = failed or error
+                print(f"gain at lock failed: {error}")
+            sys.stdout.flush()
 
         if trims:
             try:

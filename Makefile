@@ -249,3 +249,32 @@ loop-checks: setup
 	$(call loop_check,up_dn_crossed,loop_up_dn_crossed,transistor,30)
 	$(call loop_check,c1_halved,loop_c1_halved,settling,30)
 	cat doc/results/loop_checks.txt
+
+# ------------------------------------------------------------------------------
+# Drawn QVCO core: core bench and the extracted core against its schematic
+# ------------------------------------------------------------------------------
+
+CORE_VIEW ?= schematic
+core_view_schematic := --schematic
+core_view_extracted :=
+
+.PHONY: core core-extract core-compare
+
+# One corner of the core bench on one view, recorded in doc/results/core_CORNER_VIEW.txt
+core: setup
+	$(if $(filter schematic extracted,$(CORE_VIEW)),,$(error CORE_VIEW is schematic or extracted))
+	@mkdir -p doc/results build/results
+	@run=core_$(CORNER)_$(CORE_VIEW); \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ricq_qvco_core.toml core --corner $(CORNER) \
+	    $(core_view_$(CORE_VIEW)) --out build/signoff/$$run > build/results/$$run.txt 2>&1; status=$$?; \
+	{ echo "# signoff sim signoff/ricq_qvco_core.toml core --corner $(CORNER) $(core_view_$(CORE_VIEW)) ($(CORE_VIEW)), exit status $$status"; \
+	  cat build/results/$$run.txt; echo; \
+	  cat build/signoff/$$run/spec/core/*/command.log; } > doc/results/$$run.txt; \
+	cat doc/results/$$run.txt; exit $$status
+
+core-extract: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/ricq_qvco_core.toml ricq_qvco_core
+
+# qvco and iq benches through signoff/ricq.toml with and without --schematic
+core-compare: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/core_compare.py --corner $(CORNER)

@@ -257,6 +257,8 @@ loop-checks: setup
 CORE_VIEW ?= schematic
 core_view_schematic := --schematic
 core_view_extracted :=
+core_note_schematic :=
+core_note_extracted  = ; layout md5 $$(md5sum < build/gds/ricq_qvco_core.gds | cut -c1-32)
 
 .PHONY: core core-extract core-compare
 
@@ -267,7 +269,7 @@ core: setup
 	@run=core_$(CORNER)_$(CORE_VIEW); \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ricq_qvco_core.toml core --corner $(CORNER) \
 	    $(core_view_$(CORE_VIEW)) --out build/signoff/$$run > build/results/$$run.txt 2>&1; status=$$?; \
-	{ echo "# signoff sim signoff/ricq_qvco_core.toml core --corner $(CORNER) $(core_view_$(CORE_VIEW)) ($(CORE_VIEW)), exit status $$status"; \
+	{ echo "# signoff sim signoff/ricq_qvco_core.toml core --corner $(CORNER) $(core_view_$(CORE_VIEW)) ($(CORE_VIEW)$(core_note_$(CORE_VIEW))), exit status $$status"; \
 	  cat build/results/$$run.txt; echo; \
 	  cat build/signoff/$$run/spec/core/*/command.log; } > doc/results/$$run.txt; \
 	cat doc/results/$$run.txt; exit $$status

@@ -16,7 +16,7 @@ from ricq.spice import ROOT, corners  # noqa: E402
 
 MARGIN = 0.30
 VIEWS = ("schematic", "extracted")
-PROCESSES = {"qvco": 2, "iq": 1}
+PROCESSES = {"qvco": 2, "iq": 2}
 LIMIT = 2
 
 
@@ -44,17 +44,21 @@ def core_layout(config):
 
 
 def command(config, bench, corner, view, folder):
-    words = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
-    if bench == "iq":
-        words += ["--samples", "1"]
+    """signoff sim of one bench on one view.
+
+    signoff runs no single sample, so the iq bench runs two side by side and
+    sample 1 (seed 1) is read.
+    """
+    words = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(folder)]
+    words += ["-j", "2", "--samples", "2"] if bench == "iq" else ["-j", "1"]
     if view == "schematic":
         words.append("--schematic")
     return words
 
 
-def bench_log(folder, bench):
-    """The one command log of a bench's run under signoff."""
-    logs = sorted(pathlib.Path(folder).glob(f"spec/{bench}/*/command.log"))
+def bench_log(folder, bench, run="*"):
+    """The one command log of a bench's run under signoff, or of one of its samples."""
+    logs = sorted(pathlib.Path(folder).glob(f"spec/{bench}/{run}/command.log"))
     if len(logs) != 1:
         raise measure.MeasureError(f"{len(logs)} command logs of {bench} under {folder}")
     return logs[0]
@@ -148,7 +152,7 @@ def main():
     views = VIEWS if layout and (ROOT / layout).is_file() else ("schematic",)
     jobs = [((view, bench), command(options.config, bench, options.corner, view, folder / view / bench),
              PROCESSES[bench])
-            for bench in ("iq", "qvco") for view in views]
+            for bench in ("qvco", "iq") for view in views]
     for (view, bench), words, _ in jobs:
         (folder / view).mkdir(parents=True, exist_ok=True)
     statuses = run_all(jobs)
@@ -161,8 +165,8 @@ def main():
                          + (f"the layout {layout}, which is missing" if layout else "no layout"))
             continue
         try:
-            texts = {bench: bench_log(folder / view / bench, bench).read_text(errors="replace")
-                     for bench in ("qvco", "iq")}
+            texts = {"qvco": bench_log(folder / view / "qvco", "qvco").read_text(errors="replace"),
+                     "iq": bench_log(folder / view / "iq", "iq", f"{options.corner}_sample_1").read_text(errors="replace")}
             results[view] = view_figures(texts["qvco"], texts["iq"], vdd)
         except (OSError, measure.MeasureError) as error:
             results[view] = None
@@ -173,7 +177,7 @@ def main():
                              f"see {folder / view / bench}.txt")
 
     lines = [f"# make core-compare CORNER={options.corner}: signoff sim {options.config} qvco and iq "
-             f"(--samples 1) --corner {options.corner}, with --schematic (schematic) and without (extracted)"]
+             f"(sample 1 of --samples 2, seed 1) --corner {options.corner}, with --schematic (schematic) and without (extracted)"]
     text = "\n".join(lines) + "\n\n" + table_text(results)
     if notes:
         text += "\n" + "\n".join(notes) + "\n"

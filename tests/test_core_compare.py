@@ -75,3 +75,12 @@ def test_one_command_log_per_bench(tmp_path):
         (tmp_path / "spec" / "iq" / sample / "command.log").write_text("cpu_s = 1\n")
     with pytest.raises(measure.MeasureError, match="2 command logs"):
         core_compare.bench_log(tmp_path, "iq")
+
+
+def test_commands_of_the_two_views():
+    qvco = core_compare.command("signoff/ricq.toml", "qvco", "ss", "extracted", "build/x")
+    assert qvco == ["signoff", "sim", "signoff/ricq.toml", "qvco", "--corner", "ss", "--out", "build/x", "-j", "1"]
+    iq = core_compare.command("signoff/ricq.toml", "iq", "ss", "schematic", "build/y")
+    assert iq[-5:] == ["-j", "2", "--samples", "2", "--schematic"]
+    assert sum(core_compare.PROCESSES.values()) <= 2 * core_compare.LIMIT
+    assert all(processes <= core_compare.LIMIT for processes in core_compare.PROCESSES.values())

@@ -28,7 +28,7 @@ test: setup
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: extract
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \
@@ -251,6 +251,26 @@ loop-checks: setup
 	cat doc/results/loop_checks.txt
 
 # ------------------------------------------------------------------------------
+# QVCO core layout
+# ------------------------------------------------------------------------------
+
+.PHONY: layout layout-plot extract
+
+# The kit's PCells need KLayout's own Python, which the machine names PYTHON_EXE.
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/ricq_qvco_core.py
+
+layout-plot:
+	$(PYTHON_EXE) layout/ricq_qvco_core.py --png doc/qvco_core_layout.png
+
+# Magic's extraction, its fingers merged and small couplings grounded
+extract: layout
+	signoff extract signoff/ricq.toml ricq_qvco_core -D core_netlist=
+	python3 -m ricq.extraction build/extracted/ricq_qvco_core.spice build/extracted/ricq_qvco_core.reduced.spice
+
+# ------------------------------------------------------------------------------
 # Drawn QVCO core: core bench and the extracted core against its schematic
 # ------------------------------------------------------------------------------
 
@@ -260,7 +280,7 @@ core_view_extracted :=
 core_note_schematic :=
 core_note_extracted  = ; layout md5 $$(md5sum < build/gds/ricq_qvco_core.gds | cut -c1-32)
 
-.PHONY: core core-extract core-compare
+.PHONY: core core-compare
 
 # One corner of the core bench on one view, recorded in doc/results/core_CORNER_VIEW.txt
 core: setup
@@ -273,9 +293,6 @@ core: setup
 	  cat build/results/$$run.txt; echo; \
 	  cat build/signoff/$$run/spec/core/*/command.log; } > doc/results/$$run.txt; \
 	cat doc/results/$$run.txt; exit $$status
-
-core-extract: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/ricq_qvco_core.toml ricq_qvco_core
 
 # qvco and iq benches through signoff/ricq.toml with and without --schematic
 core-compare: setup

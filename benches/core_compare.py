@@ -26,6 +26,8 @@ def arguments():
     parser.add_argument("--config", default="signoff/ricq.toml")
     parser.add_argument("--folder", help="run folders (default build/core_compare/CORNER)")
     parser.add_argument("--output", help="result file (default doc/results/core_compare_CORNER.txt)")
+    parser.add_argument("--collect", action="store_true",
+                        help="run nothing and read the runs already in the folder; a missing run reads 'not run'")
     return parser.parse_args()
 
 
@@ -88,27 +90,35 @@ def run_all(jobs):
 # Figures
 # ------------------------------------------------------------------------------
 
-def view_figures(qvco_text, iq_text, vdd):
-    """Compared figures from the printed output of the qvco and iq benches."""
-    figures, table = core.parse_figures(qvco_text)
+def qvco_figures(text, vdd):
+    """Compared figures from the printed output of the qvco bench."""
+    figures, table = core.parse_figures(text)
     low, high = MARGIN, round(vdd - MARGIN, 4)
-    band_low, band_high, overlap, gain, start, amplitude = core.required(
-        figures, ("band_low_ghz", "band_high_ghz", "overlap_steps", "gain_lock_mhz_per_v",
-                  "start_ns", "amplitude_v"))
-    iq_figures, _ = core.parse_figures(iq_text)
-    (error,) = core.required(iq_figures, ("error_untrimmed_deg",))
+    band_low, band_high, overlap, lock_band, gain, start, amplitude, cpu = core.required(
+        figures, ("band_low_ghz", "band_high_ghz", "overlap_steps", "lock_band", "gain_lock_mhz_per_v",
+                  "start_ns", "amplitude_v", "cpu_s"))
     return {
         "band_low_ghz": band_low,
         "band_high_ghz": band_high,
         "overlap_steps": overlap,
         "step_7_8_pct": core.band_step_pct(table, 7, 8, low, high),
+        "lock_band": lock_band,
         "gain_lock_mhz_per_v": gain,
         "start_ns": start,
         "amplitude_v": amplitude,
-        "error_untrimmed_deg": error,
-        "qvco_cpu_s": core.required(figures, ("cpu_s",))[0],
-        "iq_cpu_s": core.required(iq_figures, ("cpu_s",))[0],
+        "qvco_cpu_s": cpu,
     }
+
+
+def iq_figures(text):
+    """Compared figures from the printed output of one sample of the iq bench."""
+    figures, _ = core.parse_figures(text)
+    error, cpu = core.required(figures, ("error_untrimmed_deg", "cpu_s"))
+    return {"error_untrimmed_deg": error, "iq_cpu_s": cpu}
+
+
+def view_figures(qvco_text, iq_text, vdd):
+    return {**qvco_figures(qvco_text, vdd), **iq_figures(iq_text)}
 
 
 ROWS = (
@@ -116,6 +126,7 @@ ROWS = (
     ("band_high_ghz", "band 15 at VDD - 0.30 V", "GHz", "{:.4f}"),
     ("overlap_steps", "smallest band overlap", "step", "{:.4f}"),
     ("step_7_8_pct", "step from band 7 to 8", "% of centre", "{:.3f}"),
+    ("lock_band", "band that holds 6.4 GHz", "", "{:.0f}"),
     ("gain_lock_mhz_per_v", "gain at the locked vctrl", "MHz/V", "{:.1f}"),
     ("start_ns", "start-up from a 1 mV kick", "ns", "{:.3f}"),
     ("amplitude_v", "settled amplitude, I tank", "V", "{:.4f}"),
@@ -131,8 +142,8 @@ def table_text(results):
     for key, label, unit, form in ROWS:
         cells = []
         for view in VIEWS:
-            value = results.get(view)
-            cells.append(form.format(value[key]) if isinstance(value, dict) else "not run")
+            value = results.get(view) or {}
+            cells.append(form.format(value[key]) if key in value else "not run")
         lines.append(f"{label:<30} {unit:<12} {cells[0]:>12} {cells[1]:>12}")
     return "\n".join(lines) + "\n"
 
@@ -155,7 +166,7 @@ def main():
             for bench in ("qvco", "iq") for view in views]
     for (view, bench), words, _ in jobs:
         (folder / view).mkdir(parents=True, exist_ok=True)
-    statuses = run_all(jobs)
+    statuses = {} if options.collect else run_all(jobs)
 
     results, notes = {}, []
     for view in VIEWS:
@@ -164,19 +175,25 @@ def main():
             notes.append(f"extracted: not run, {options.config} gives {core.CORE} "
                          + (f"the layout {layout}, which is missing" if layout else "no layout"))
             continue
+        results[view] = {}
         try:
-            texts = {"qvco": bench_log(folder / view / "qvco", "qvco").read_text(errors="replace"),
-                     "iq": bench_log(folder / view / "iq", "iq", f"{options.corner}_sample_1").read_text(errors="replace")}
-            results[view] = view_figures(texts["qvco"], texts["iq"], vdd)
+            text = bench_log(folder / view / "qvco", "qvco").read_text(errors="replace")
+            results[view].update(qvco_figures(text, vdd))
         except (OSError, measure.MeasureError) as error:
-            results[view] = None
-            notes.append(f"{view}: {error}")
+            notes.append(f"{view}, qvco: {error}")
+        try:
+            text = bench_log(folder / view / "iq", "iq", f"{options.corner}_sample_1").read_text(errors="replace")
+            results[view].update(iq_figures(text))
+        except (OSError, measure.MeasureError) as error:
+            notes.append(f"{view}, iq: {error}")
         for bench in ("qvco", "iq"):
-            if statuses[view, bench] != 0:
+            if statuses.get((view, bench), 0) != 0:
                 notes.append(f"{view}: signoff sim {bench} exited {statuses[view, bench]}, "
                              f"see {folder / view / bench}.txt")
 
-    lines = [f"# make core-compare CORNER={options.corner}: signoff sim {options.config} qvco and iq "
+    how = (f"benches/core_compare.py --collect, from the runs in {folder.relative_to(ROOT)}" if options.collect
+           else f"make core-compare CORNER={options.corner}")
+    lines = [f"# {how}: signoff sim {options.config} qvco and iq "
              f"(sample 1 of --samples 2, seed 1) --corner {options.corner}, with --schematic (schematic) and without (extracted)"]
     text = "\n".join(lines) + "\n\n" + table_text(results)
     if notes:

@@ -269,3 +269,31 @@ layout-plot:
 extract: layout
 	signoff extract signoff/ricq.toml ricq_qvco_core -D core_netlist=
 	python3 -m ricq.extraction build/extracted/ricq_qvco_core.spice build/extracted/ricq_qvco_core.reduced.spice
+
+# ------------------------------------------------------------------------------
+# Drawn QVCO core: core bench and the extracted core against its schematic
+# ------------------------------------------------------------------------------
+
+CORE_VIEW ?= schematic
+core_view_schematic := --schematic
+core_view_extracted :=
+core_note_schematic :=
+core_note_extracted  = ; layout md5 $$(md5sum < build/gds/ricq_qvco_core.gds | cut -c1-32)
+
+.PHONY: core core-compare
+
+# One corner of the core bench on one view, recorded in doc/results/core_CORNER_VIEW.txt
+core: setup
+	$(if $(filter schematic extracted,$(CORE_VIEW)),,$(error CORE_VIEW is schematic or extracted))
+	@mkdir -p doc/results build/results
+	@run=core_$(CORNER)_$(CORE_VIEW); \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ricq_qvco_core.toml core --corner $(CORNER) \
+	    $(core_view_$(CORE_VIEW)) --out build/signoff/$$run > build/results/$$run.txt 2>&1; status=$$?; \
+	{ echo "# signoff sim signoff/ricq_qvco_core.toml core --corner $(CORNER) $(core_view_$(CORE_VIEW)) ($(CORE_VIEW)$(core_note_$(CORE_VIEW))), exit status $$status"; \
+	  cat build/results/$$run.txt; echo; \
+	  cat build/signoff/$$run/spec/core/*/command.log; } > doc/results/$$run.txt; \
+	cat doc/results/$$run.txt; exit $$status
+
+# qvco and iq benches through signoff/ricq.toml with and without --schematic
+core-compare: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/core_compare.py --corner $(CORNER)

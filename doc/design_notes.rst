@@ -1210,10 +1210,14 @@ Magic writes every finger as a transistor of its own: 472 PSP instances
 against the schematic's 80. One band point at tt (band 0, 0.30 V, 5 ns)
 took 18.4 CPU seconds on the schematic and 103.5 s on Magic's netlist, and
 ran at 5.7514 GHz against 6.0026 GHz. The kit's model gives a 60 um NMOS of
-20 fingers 50.7 fF of gate capacitance at 0.6 V as one device with ng=20
-and 73.4 fF as twenty 3 um devices. The model's notes say that the
-extractor must make the finger adjustment when it passes junction areas,
-so the fingers belong in one device.
+20 fingers 50.7 fF of gate capacitance at 0.6 V and 1 MHz as one device
+with ng=20, 73.4 fF as twenty 3 um devices and 74.8 fF as one 60 um finger.
+The model card scales its fringe term with 1/ng, and its notes say that the
+extractor must make the finger adjustment when it passes junction areas, so
+the fingers are simulated as one device, as the schematic has them. The
+per-finger form is the pessimistic reading: on Magic's own netlist the core
+bench put band 15 at 6.416 GHz at tt with the 0.885 nH coil
+(doc/results/core_tt_extracted.txt), below the 6.528 GHz of band_high.
 
 `make extract` runs `signoff extract` and ricq/extraction.py, which merges
 fingers that share every terminal into one device with ng fingers and the

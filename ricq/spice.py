@@ -53,6 +53,7 @@ def header_text(corner_name, seed=None, **crossing):
         f".lib {models}/cornerRES.lib res_{res}{suffix}",
         f".lib {models}/cornerCAP.lib cap_{cap}{suffix}",
         f".option seed={1 if seed is None else seed}",
+        ".option rshunt=1e12",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]

@@ -1124,8 +1124,9 @@ row stays on the pending list with these figures.
 11.3 Bench records
 ~~~~~~~~~~~~~~~~~~
 
-The clean-clone CI run of commit 17170a5 is recorded in
-doc/results/ci_run.txt and its table of rows in doc/results/signoff_ci.md.
+The clean-clone CI run of commit 17170a5 was recorded in
+doc/results/ci_run.txt and doc/results/signoff_ci.md, which now hold the
+run of commit e9dfb2a on the drawn core (section 12.7).
 It failed only because iq_error was not yet on the pending list. The planted
 faults were all caught: the swapped bank bits gave an overlap of -1.25 to
 -1.35 step, and the quarter pump mirror and the reversed band search failed
@@ -1265,6 +1266,51 @@ the extracted core costs about a fifth more in every bench that holds it.
    the schematic, which would have put the loop bench far past its 40
    minute guard. Cause and mend as in section 12.3.
 
+4. Loop bench at ff, operating point. In the first clean-clone CI run on
+   the extracted core (commit 7951308) the whole loop's band point for band
+   11 at 0.63 V failed its operating point at ff: gmin stepping, source
+   stepping and the transient start all failed, and the bench stopped. The
+   same deck converged with a 1 TOhm shunt on every node (rshunt), and with
+   none of a larger gmin, gear integration or more stepping. The shunt is
+   now in the spice options of both configurations and in the header that
+   the benches write outside signoff. It draws at most about 1 pA a node.
+
+5. iq_error, worse on the drawn core. In the same run the trim moved the
+   quadrature by 7.4 to 7.7 deg between codes 15 and 16 at tt and ff and by
+   6.9 to 7.1 deg at ss, where the other codes move it by 1.0 to 2.2 deg
+   each and the schematic before the layout moved it by about 4.4 deg. The
+   binary search loads the lower of the two codes around the null, so a
+   sample that nulls there keeps up to the whole step: the worst trimmed
+   errors were 5.64 deg at tt, 4.72 deg at ss and 5.46 deg at ff (untrimmed
+   -1.83, -2.08 and -2.13 deg on those samples). The row was already
+   pending, and it stays so. The mend is the finer binary trim of section
+   11.2 with the largest bit built from the same units as the others.
+
 LVS matched on the first drawing. The planted fault
 tests/faults/trim_one_core.patch leaves the least significant trim unit
 out of core B and must fail LVS.
+
+12.6 Oscillator gain on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run of commit e9dfb2a the model bench measured the oscillator gain
+at the locked vctrl for the 196, 200 and 204 MHz references at 140.6 to
+156.7 MHz/V at tt, 142.3 to 155.3 at ss and 137.4 to 154.6 at ff. All of it
+lies within 15 % of the nominal 160 MHz/V, which the schematic's 159 to 190
+MHz/V did not, and the loop budget (pump current times R times gain) is 0.79
+to 0.98 of nominal. The wiring's share of the tank lowered the gain, so the
+pending row on the gain's spread is closed.
+
+12.7 CI run on the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A clean clone of commit e9dfb2a ran `.ci/run` (CI=true, empty HOME) in
+5063 s of wall time. signoff/ricq.toml ended SIGNOFF OPEN: 24 of its 29 rows
+were met on the extracted core at every corner, and iq_error and the four
+flow rows failed under their pending rows. Its three planted faults were
+caught (810 s). signoff/ricq_qvco_core.toml ended SIGNOFF PASS: DRC, LVS,
+pex, core_band_overlap at 1.119, 0.802 and 1.582 step at tt, ss and ff, and
+the planted trim unit on one core, which failed LVS. The records are
+doc/results/ci_run.txt and doc/results/signoff_ci.md. The first CI run on
+the drawn core (commit 7951308) stopped at the loop bench's ff operating
+point (section 12.5).

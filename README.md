@@ -35,41 +35,65 @@ logic (100 MHz): en, preset, band[3:0], trim[4:0], comp_clk, comp_swap, det_chop
 
 ## 2. Results
 
-Every figure below comes from the clean-clone CI run of commit 17170a5
-(`bash .ci/run`, which runs `signoff run signoff/ricq.toml`), on schematics
-in ngspice with the kit's mismatch libraries, at the three corners of the
-specification: tt (27 C, 1.2 V), ss (125 C, 1.14 V, wcs passives) and ff
-(-40 C, 1.26 V, bcs passives). Rows with samples give the worst of 8
-mismatch seeds. No figure comes from an extracted layout, since the QVCO core
-is not drawn yet. Jitter, phase noise and the figure of merit are model
-estimates from `.noise` and the impulse sensitivity function, not from a
-noisy transient.
+Every figure below comes from the clean-clone CI run of commit e9dfb2a
+(`bash .ci/run`, which runs `signoff run` on signoff/ricq.toml and
+signoff/ricq_qvco_core.toml) in ngspice with the kit's mismatch libraries,
+at the three corners of the specification: tt (27 C, 1.2 V), ss (125 C,
+1.14 V, wcs passives) and ff (-40 C, 1.26 V, bcs passives). The QVCO core is
+simulated from its extracted layout (capacitance only, fingers merged, as
+section 12 of the design notes describes) in every bench that holds it, and
+every other block from its schematic. signoff's own table calls every row of
+signoff/ricq.toml "met on the schematic", because that configuration is of
+kind models; the run's cells.spice shows the extracted core. Rows with
+samples give the worst of 8 mismatch seeds. Jitter, phase noise and the
+figure of merit are model estimates from `.noise` and the impulse
+sensitivity function, not from a noisy transient.
 
 | Row | Bench and source | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| band_low: band 0 at the bottom of the window (GHz) | qvco, schematic | 5.980 | 5.938 | 5.991 | at most 6.272 |
-| band_high: band 15 at the top of the window (GHz) | qvco, schematic | 6.867 | 6.916 | 6.780 | at least 6.528 |
-| band_overlap: smallest overlap (step) | qvco, schematic | 1.004 | 0.705 | 1.429 | at least 1/3 |
-| qvco_start: 1 mV kick to 90 % amplitude (ns) | qvco, schematic | 1.27 | 2.27 | 0.82 | at most 10 |
-| quadrature_start: Q after I after a forced reverse start (deg) | qvco, schematic | 87.82 | 87.96 | 87.76 | 80 to 100 |
-| iq_error: trimmed I/Q error, worst of 8 (deg) | iq, schematic | 2.18 | -2.04 | 2.55 | -2.0 to 2.0, **missed** (pending) |
-| I/Q error at code 16, worst of 8 (deg) | iq, schematic | -4.15 | -4.05 | -4.24 | printed only |
-| duty_cycle: worst buffer, worst of 8 (%) | duty, schematic | 50.36 | 50.35 | 50.39 | 48 to 52 |
-| jitter: 10 kHz to 100 MHz, worst reference (ps) | model, estimate | | 1.00 | | at most 1.5 at ss |
-| ref_spur: worst reference (dBc) | model | -71.8 | -69.2 | -73.1 | at most -42 |
-| bandwidth at 196, 200 and 204 MHz (MHz) | model | 3.08 to 3.48 | 2.60 to 3.22 | 3.07 to 3.51 | 2 to 5 |
-| peaking, worst reference (dB) | model | 0.82 | 0.79 | 0.97 | at most 1.5 |
-| cold_start: RTL around the model (us) | model and RTL | 16.8 | 16.8 | 15.5 | at most 20 |
-| qvco_fom at 1 MHz (dB) | model, estimate | 181.0 | 181.1 | 180.4 | 185, stretch, missed |
-| lock and lock_typical: mean feedback offset (ps) | loop, settling run | -13.78 | -17.66 | -5.29 | -20 to 20 |
-| lock_hold and lock_hold_typical: peak to peak (ps) | loop, settling run | 1.21 | 0.86 | 0.70 | at most 10 |
-| model_agreement_settling (%) | loop, settling run and model | 4.08 | 3.54 | 4.74 | at most 20 |
-| lock_correction: share of a 30 ps step removed (%) | loop, transistor run | 37.1 | 28.5 | 38.9 | at least 20 |
-| model_agreement (%) | loop, transistor run and model | 0.73 | 3.36 | 3.96 | at most 20 |
+| band_low: band 0 at the bottom of the window (GHz) | qvco, extracted core | 6.026 | 5.957 | 6.068 | at most 6.272 |
+| band_high: band 15 at the top of the window (GHz) | qvco, extracted core | 6.776 | 6.777 | 6.740 | at least 6.528 |
+| band_overlap: smallest overlap (step) | qvco, extracted core | 1.119 | 0.802 | 1.582 | at least 1/3 |
+| core_band_overlap: the same with the coils and buffer loads alone (step) | core, extracted core | 1.119 | 0.802 | 1.582 | at least 1/3 |
+| qvco_start: 1 mV kick to 90 % amplitude (ns) | qvco, extracted core | 1.28 | 2.30 | 0.82 | at most 10 |
+| quadrature_start: Q after I after a forced reverse start (deg) | qvco, extracted core | 86.56 | 86.71 | 86.68 | 80 to 100 |
+| iq_error: trimmed I/Q error, worst of 8 (deg) | iq, extracted core | 5.64 | 4.72 | 5.46 | -2.0 to 2.0, **missed** (pending) |
+| I/Q error at code 16, worst of 8 (deg) | iq, extracted core | -4.79 | -4.19 | -5.01 | printed only |
+| duty_cycle: worst buffer, worst of 8 (%) | duty, extracted core | 50.32 | 50.31 | 50.31 | 48 to 52 |
+| jitter: 10 kHz to 100 MHz, worst reference (ps) | model, estimate | | 0.98 | | at most 1.5 at ss |
+| ref_spur: worst reference (dBc) | model | -72.4 | -70.0 | -74.3 | at most -42 |
+| bandwidth at 196, 200 and 204 MHz (MHz) | model | 2.87 to 3.22 | 2.56 to 2.81 | 2.87 to 3.24 | 2 to 5 |
+| peaking, worst reference (dB) | model | 0.86 | 0.80 | 1.02 | at most 1.5 |
+| cold_start: RTL around the model (us) | model and RTL | 16.8 | 15.5 | 16.8 | at most 20 |
+| qvco_fom at 1 MHz (dB) | model, estimate | 181.1 | 181.3 | 180.4 | 185, stretch, missed |
+| lock and lock_typical: mean feedback offset (ps) | loop, settling run | -16.09 | -18.28 | -5.49 | -20 to 20 |
+| lock_hold and lock_hold_typical: peak to peak (ps) | loop, settling run | 2.69 | 1.03 | 2.20 | at most 10 |
+| model_agreement_settling (%) | loop, settling run and model | 4.19 | 3.18 | 3.99 | at most 20 |
+| lock_correction: share of a 30 ps step removed (%) | loop, transistor run | 32.3 | 25.2 | 36.4 | at least 20 |
+| model_agreement (%) | loop, transistor run and model | 0.76 | 3.27 | 1.45 | at most 20 |
 | lock_count: count error | loop, transistor run | 0 | 0 | 0 | 0 |
-| quadrature_order: Q after I (deg) | loop, transistor run | 87.73 | 88.03 | 87.61 | 80 to 100 |
-| power (mW) | loop, transistor run | 20.79 | 16.19 | 25.58 | at most 36 at tt |
+| quadrature_order: Q after I (deg) | loop, transistor run | 86.47 | 86.76 | 86.54 | 80 to 100 |
+| power (mW) | loop, transistor run | 20.82 | 16.15 | 25.62 | at most 36 at tt |
 | logic_bench, logic_cases, logic_reset | logic, RTL in Icarus | 0, 15, 0 | | | 0, at least 6, 0 |
+
+The drawn core is 576.4 um by 268.0 um (154 480 um2) and passes DRC and LVS
+(380 devices, 17 ports) in the same run. Side by side with its schematic,
+with the same 0.875 nH coil, the qvco bench gave these figures
+(`signoff sim signoff/ricq.toml qvco`, with and without `--schematic`;
+doc/results/core_compare_tt.txt at tt).
+
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|
+| band 0 at 0.30 V (GHz) | 6.038 | 6.026 | 5.995 | 5.957 | 6.050 | 6.068 |
+| band 15 at VDD - 0.30 V (GHz) | 6.943 | 6.776 | 6.992 | 6.777 | 6.854 | 6.740 |
+| smallest overlap (step) | 1.005 | 1.119 | 0.705 | 0.802 | 1.427 | 1.582 |
+| step from band 7 to 8 (% of centre) | 0.815 | 0.692 | 0.912 | 0.772 | 0.713 | 0.603 |
+| gain at the locked vctrl (MHz/V) | 181.3 (band 7) | 159.3 | 192.7 (band 7) | 156.1 | 179.9 | 154.3 |
+| start-up from a 1 mV kick (ns) | 1.26 | 1.28 | 2.25 | 2.30 | 0.81 | 0.82 |
+| settled amplitude, I tank (V) | 1.271 | 1.275 | 1.132 | 1.135 | 1.370 | 1.375 |
+| untrimmed I/Q error, seed 1 (deg) | -0.59 | -1.83 | not run | -1.46 | not run | -2.13 |
+
+![QVCO core layout, drawn by make layout-plot](doc/qvco_core_layout.png)
 
 The settling run keeps the reference buffer, PFD, pump, filter, bias and the
 last TSPC stage on transistors, with the QVCO and the first four divider
@@ -77,11 +101,13 @@ stages as testbench models fitted at the same corner. The transistor run has
 every block on transistors and starts from its own lock point. The whole loop
 on transistors (`make loop-corners CORNER=ss`, doc/results/loop_corners_ss.txt)
 locked at ss from a 250 ps error, 4.94 ps late with 2.35 ps peak to peak after
-1.0 us, on the merged design less the I/Q chain's last changes. It has not
-been run at tt or ff on this design. The model bench's drift case (lock at
-one end of the temperature range, drift to the other) relocks in run mode at
-every corner with 0.13 to 0.25 V of control margin left, but in trim-hold
-mode at ss it rails (margin -0.30 V) and only flags.
+1.0 us, on the merged design less the I/Q chain's last changes and with the
+core's schematic. It has not been run on the extracted core. At ss the
+settling run's lock figure, -18.28 ps, leaves 1.7 ps to the limit, because of
+the slow tail that section 7.9 of the design notes describes. The model
+bench's drift case (lock at one end of the temperature range, drift to the
+other) relocks in run mode at every corner, but in trim-hold mode at ss it
+rails (margin -0.30 V) and only flags.
 
 ![Lock at tt: settling run and transistor run against the model](doc/lock_tt.png)
 
@@ -90,9 +116,9 @@ mode at ss it rails (margin -0.30 V) and only flags.
 ![QVCO bands at tt](doc/qvco_tuning_tt.png)
 
 The lock plot was written by the loop bench at tt and the phase-noise plot by
-the model bench at ss, both in `signoff sim` runs of commit 6726f32, which
-has the same circuits as 17170a5 (doc/lock_ff.png and doc/phase_noise_tt.png
-are the same benches at ff and tt). The band plots (doc/qvco_tuning_*.png)
+the model bench at ss, both in `signoff sim` runs of commit 6726f32, before
+the core was drawn (doc/lock_ff.png and doc/phase_noise_tt.png are the same
+benches at ff and tt). The band plots (doc/qvco_tuning_*.png)
 come from `make bench-qvco` in the oscillator's own tree before the merge, on
 the same core with the first trim plate bias. The design notes
 (`doc/design_notes.rst`) give the sizes, every design failure met, the
@@ -120,6 +146,9 @@ listed below. Each takes `CORNER=tt|ss|ff` where it says so.
 | `make logic`, `make logic-lint` | sequencer cases, reset test and synthesis; Verilator lint |
 | `make loop-corners CORNER=x` | the whole loop on transistors from a 250 ps error over 1.0 us (about 70 CPU minutes) |
 | `make loop-checks` | the recorded loop checks at tt (no step, and the deliberate test bugs of `tests/faults/loop_*.patch`) |
+| `make layout`, `make layout-plot` | draws the QVCO core into `build/gds/` with KLayout's Python (`PYTHON_EXE`), and its picture `doc/qvco_core_layout.png` |
+| `make extract` | Magic's extraction of the core through `signoff extract`, reduced by `ricq/extraction.py` into the netlist that every bench simulates |
+| `make core CORNER=x CORE_VIEW=schematic\|extracted`, `make core-compare CORNER=x` | the drawn core's bench on one view; qvco and iq figures of the extracted core beside its schematic |
 
 The machine must have ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3.11 with venv, Icarus Verilog, yosys with read_slang, and `signoff`,
@@ -127,33 +156,38 @@ the sign-off command that the project needs. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. The design ends SIGNOFF OPEN today:
 every row that the benches measure is met at every corner except iq_error,
 and that row, the flow rows and every part not built or figure not met stand
-in `signoff/pending` with their reasons.
+in `signoff/pending` with their reasons. The drawn core's own configuration
+ends SIGNOFF PASS.
 
 ## 4. Verification time
 
-The CI command (`make setup`, then `make test`) runs the unit tests and
-`signoff run signoff/ricq.toml`, which runs every bench at every corner and
-sample, one ngspice thread each, and then plants the three faults. The CPU
-time of each bench in the clean-clone CI run of commit 17170a5 is given in
-the following table, against the budget of the plan.
+The CI command (`make setup`, `make extract`, then `make test`) runs the unit
+tests and `signoff run` on both configurations, one ngspice thread a run.
+signoff/ricq.toml runs every bench at every corner and sample and then plants
+its three faults. signoff/ricq_qvco_core.toml runs DRC, LVS, the core bench
+at three corners and the fourth fault. The CPU time of each bench in the
+clean-clone CI run of commit e9dfb2a, on the extracted core, is given in the
+following table, against the budget of the plan.
 
 | Bench | Runs | CPU minutes a run (tt / ss / ff) | CPU minutes in all | Budget a run |
 |---|---|---|---|---|
-| qvco | 3 corners | 12.2 / 11.7 / 12.6 | 36.5 | 15 |
-| iq | 3 corners x 8 samples | at most 8.7 / 7.1 / 9.0 | 187.5 | 11 |
-| duty | 3 corners x 8 samples | at most 1.9 / 1.8 / 2.0 | 42.5 | 3 |
-| model | 3 corners | 7.1 / 7.2 / 7.1 | 21.4 | 10 |
-| loop | 3 corners | 24.4 / 22.5 / 24.5 | 71.4 | 20 (no run over 25) |
-| logic | once | 0.8 | 0.8 | 15 |
+| qvco | 3 corners | 14.5 / 13.3 / 14.4 | 42.2 | 15 |
+| iq | 3 corners x 8 samples | at most 9.1 / 7.6 / 10.6 | 208.6 | 11 |
+| duty | 3 corners x 8 samples | at most 2.1 / 2.1 / 2.3 | 50.3 | 3 |
+| model | 3 corners | 9.5 / 9.4 / 9.3 | 28.2 | 10 |
+| loop | 3 corners | 26.9 / 25.9 / 28.2 | 81.0 | 20 (no run over 25) |
+| logic | once | 0.9 | 0.9 | 15 |
+| core | 3 corners | 10.5 / 9.8 / 10.6 | 30.9 | 15 |
 
-The benches took 360 CPU minutes in all, and the spec stage of signoff took
-3538 s of wall time on 8 cores. The whole CI run, with the three planted
-faults, took 4605 s (77 minutes), with 1003 s of it for the faults, inside the 120 minute limit but
-against the 30 minutes that the specification aims at (pending row ci_time).
-The loop bench runs over its 20 minute budget at every corner but under the
-25 minutes that no run may pass. The whole loop on transistors takes about
-70 CPU minutes a simulated microsecond (4717 CPU s for the 1.0 us lock at
-ss), so it stays the make target loop-corners.
+The spec stage of signoff/ricq.toml took 3783 s of wall time on 8 cores, and
+the whole CI run took 5063 s (84 minutes), with 810 s for the faults of
+signoff/ricq.toml, inside the 120 minute limit but against the 30
+minutes that the specification aims at (pending row ci_time). The extracted
+core costs about a fifth more than its schematic in every bench that holds
+it. The loop bench now passes the 25 CPU minutes that no run may pass at
+every corner (pending row loop_cpu_budget). The whole loop on transistors
+takes about 70 CPU minutes a simulated microsecond on the schematic (4717 CPU
+s for the 1.0 us lock at ss), so it stays the make target loop-corners.
 
 ## 5. Layout of the repository
 

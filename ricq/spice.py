@@ -76,7 +76,9 @@ class Setup:
     (every leaf, or only the cells named). Cells named in behavioural are
     taken from the testbench models in benches/behavioural/ instead. A seed
     selects the kit's mismatch libraries with that seed, and temp, vdd, res
-    and cap make a crossing of the corner.
+    and cap make a crossing of the corner. Outside signoff, $RICQ_CORE_NETLIST
+    names a netlist that replaces the core's schematic (make extract writes
+    the drawn core's).
     """
 
     def __init__(self, folder, corner_name=None, cells=None, behavioural=(), seed=None, **crossing):
@@ -98,6 +100,11 @@ class Setup:
         self.netlist = self.folder / "cells.spice"
         chosen = leaf_files() if cells is None else [CIRCUITS / f"{name}.sp" for name in cells]
         chosen = [BEHAVIOURAL / path.name if path.stem in behavioural else path for path in chosen]
+        core = os.environ.get("RICQ_CORE_NETLIST")
+        if core:
+            if not pathlib.Path(core).is_file():
+                raise SimulationError(f"core netlist {core} does not exist")
+            chosen = [pathlib.Path(core) if path == CIRCUITS / "ricq_qvco_core.sp" else path for path in chosen]
         self.netlist.write_text("".join(path.read_text() for path in chosen))
         self.spiceinit = self.folder / ".spiceinit"
         osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"

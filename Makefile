@@ -216,13 +216,18 @@ bench-iq-%: setup
 
 LOOP_JOBS ?= 2
 
-# The whole loop on transistors, 1.0 us from a 250 ps error, about 70 CPU minutes
+# The whole loop on transistors with the drawn core, 1.0 us from a 250 ps error,
+# about 90 CPU minutes a corner, and the model from the same start
+CORE_NETLIST := build/extracted/ricq_qvco_core.reduced.spice
+
 loop-corners: setup
+	@test -f $(CORE_NETLIST) || { echo "$(CORE_NETLIST) is missing: run make extract" >&2; exit 1; }
 	@mkdir -p doc/results build/loop-corners
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/loop_bench.py --runs full --corner $(CORNER) \
-	    --folder build/loop-corners/$(CORNER) > build/loop-corners/$(CORNER).txt 2>&1; \
+	RICQ_CORE_NETLIST=$(CURDIR)/$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	    python3 benches/loop_bench.py --runs full --corner $(CORNER) --folder build/loop-corners/$(CORNER) \
+	    > build/loop-corners/$(CORNER).txt 2>&1; \
 	status=$$?; \
-	{ echo "# Written by 'make loop-corners CORNER=$(CORNER)' (benches/loop_bench.py --runs full, schematic), exit status $$status"; \
+	{ echo "# Written by 'make loop-corners CORNER=$(CORNER)' (benches/loop_bench.py --runs full, core extracted, netlist md5 $$(md5sum < $(CORE_NETLIST) | cut -c1-32), tree at $$(git describe --always --dirty)), exit status $$status"; \
 	  cat build/loop-corners/$(CORNER).txt; } > doc/results/loop_corners_$(CORNER).txt; \
 	cat doc/results/loop_corners_$(CORNER).txt; exit $$status
 

@@ -139,6 +139,35 @@ def lock_point(run, setup, start, log):
 
 
 # ------------------------------------------------------------------------------
+# Model of the loop at this corner
+# ------------------------------------------------------------------------------
+
+def model_blocks(run, setup, band, vctrl, gain, rise):
+    """Control node, pump and detector decks at vctrl, and the model's parameters from them."""
+    name = "control"
+    run("blocks", [(loop.control_deck(setup, band, vctrl, name), name)])
+    wave = run.wave(name)
+    scale = next(iter(wave))
+    node = loop.control_fit(wave[scale], -(wave["real(i(vforce))"] + 1j * wave["imag(i(vforce))"]))
+    name = "pump"
+    log = run("blocks", [(loop.pump_deck(setup, vctrl, name), name)])[0]
+    icp_up, icp_dn = loop.pump_currents(log)
+    name = "offset"
+    deck, _ = loop.offset_deck(setup, vctrl, rise, name)
+    run("blocks", [(deck, name)])
+    wave = run.wave(name)
+    offset, charge_slope = loop.static_offset(wave, setup.vdd)
+    reset = loop.overlap_width(wave["time"], wave["v(up)"], wave["v(dn)"], setup.vdd / 2, len(loop.OFFSET_PLAN))
+    parameters = LoopParameters(reference_hz=loop.REFERENCE_HZ, division=loop.DIVISION, icp_up_a=icp_up,
+                                icp_dn_a=icp_dn, r_ohm=node["r_ohm"], c1_f=node["c1_f"], c2_f=node["c2_f"],
+                                kvco_hz_per_v=gain, vctrl_lock_v=vctrl, reset_delay_s=reset,
+                                pfd_gain=charge_slope / ((icp_up + icp_dn) / 2))
+    parameters.lock_offset_s = offset - timedomain.current_offset(parameters)
+    return {"node": node, "feed": (node["feed_ohm"], node["feed_f"]), "icp_up": icp_up, "icp_dn": icp_dn,
+            "offset": offset, "charge_slope": charge_slope, "reset": reset, "parameters": parameters}
+
+
+# ------------------------------------------------------------------------------
 # Settling run
 # ------------------------------------------------------------------------------
 
@@ -227,12 +256,32 @@ def plot(path, corner, settling, settling_model, step, step_model):
     plt.close(figure)
 
 
+def plot_full(path, corner, times, offsets, model):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.4))
+    time = (times - times[0]) * 1e6
+    view = "extracted core" if os.environ.get("RICQ_CORE_NETLIST") else "core schematic"
+    axes.plot(time, offsets * 1e12, ".", markersize=2, label=f"every block on transistors ({view})")
+    axes.plot(time[:len(model)], model[:len(time)] * 1e12, "-", linewidth=0.8, label="model")
+    axes.set_xlabel("time from the first edge (us)")
+    axes.set_ylabel("feedback - reference (ps)")
+    axes.set_title(f"ricq full lock at {corner} from a 250 ps error (make loop-corners)", fontsize=9)
+    axes.axhline(0.0, color="grey", linewidth=0.5)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
-def full_lock(setup, options):
-    """The whole loop on transistors from a 250 ps error (loop-corners)."""
+def full_lock(setup, options, behavioural):
+    """The whole loop on transistors from a 250 ps error (loop-corners), against the model."""
     start = loop.find_start(setup, TARGET_HZ)
     held = loop.held_run(setup, start["band"], start["vctrl"])
     wave, cpu_lock = loop.lock_run(setup, start["band"], start["vctrl"], held, stop=options.stop)
@@ -245,6 +294,25 @@ def full_lock(setup, options):
         print(f"full_{name} = {figures[name]:.4f}")
     print(f"full_settle_20ps_us = {loop.settling_time(times, offsets) * 1e6:.4f}")
     print(f"full_cpu_s = {cpu_lock + held['cpu'] + start['cpu']:.1f}")
+    if behavioural:
+        print("full_model: not compared, because the run has behavioural leaves")
+        return
+
+    # The model from the same start, its blocks measured at the start point
+    run = Runner(setup, 1)
+    name = "model_held"
+    run("model", [(loop.held_deck(setup, start["band"], start["vctrl"], SECANT_STOP, name), name)])
+    counted = loop.held_figures(run.wave(name), setup.vdd, HELD_SETTLE, periods=SECANT_PERIODS)
+    blocks = model_blocks(run, setup, start["band"], start["vctrl"], start["gain_hz_per_v"], counted["ck400_rise"])
+    model = timedomain.response(blocks["parameters"], offsets[0], len(offsets) - 1, feed=blocks["feed"]).offsets
+    model_times = times[0] + np.arange(len(model)) * PERIOD
+    print(f"model_kvco_mhz_per_v = {start['gain_hz_per_v'] / 1e6:.2f}")
+    print(f"model_static_offset_ps = {blocks['offset'] * 1e12:.3f}")
+    print(f"model_error_pct = {loop.largest_gap_pct(offsets, model, offsets[0]):.3f}")
+    print(f"model_settle_20ps_us = {loop.settling_time(model_times, model) * 1e6:.4f}")
+    print(f"model_final_ps = {float(np.mean(model[-loop.WINDOW_CYCLES:])) * 1e12:.3f}")
+    print(f"model_cpu_s = {sum(run.cpu.values()):.1f}")
+    plot_full(options.plot or setup.folder / "lock.png", setup.corner, times, offsets, model)
 
 
 def main():
@@ -257,7 +325,7 @@ def main():
                                                                   if name}
         if leaves - set(LEAVES):
             raise SimulationError(f"unknown leaves {sorted(leaves - set(LEAVES))}")
-        full_lock(Setup(folder, options.corner, behavioural=leaves), options)
+        full_lock(Setup(folder, options.corner, behavioural=leaves), options, leaves)
         return
     setup = Setup(folder, options.corner)
     run = Runner(setup, options.jobs)
@@ -272,21 +340,9 @@ def main():
     held = point["held"]
 
     # Blocks of the model at this corner
-    name = "control"
-    run("blocks", [(loop.control_deck(setup, band, point["vctrl"], name), name)])
-    wave = run.wave(name)
-    scale = next(iter(wave))
-    node = loop.control_fit(wave[scale], -(wave["real(i(vforce))"] + 1j * wave["imag(i(vforce))"]))
-    name = "pump"
-    log = run("blocks", [(loop.pump_deck(setup, point["vctrl"], name), name)])[0]
-    icp_up, icp_dn = loop.pump_currents(log)
-    feed = (node["feed_ohm"], node["feed_f"])
-    name = "offset"
-    deck, _ = loop.offset_deck(setup, point["vctrl"], held["ck400_rise"], name)
-    run("blocks", [(deck, name)])
-    wave = run.wave(name)
-    offset, charge_slope = loop.static_offset(wave, setup.vdd)
-    reset = loop.overlap_width(wave["time"], wave["v(up)"], wave["v(dn)"], setup.vdd / 2, len(loop.OFFSET_PLAN))
+    blocks = model_blocks(run, setup, band, point["vctrl"], point["gain"], held["ck400_rise"])
+    node, feed, parameters = blocks["node"], blocks["feed"], blocks["parameters"]
+    icp_up, icp_dn, offset, reset = blocks["icp_up"], blocks["icp_dn"], blocks["offset"], blocks["reset"]
 
     # Settling run
     settling = None
@@ -294,12 +350,6 @@ def main():
         extra = {"vctrl": point["vctrl"],
                  "deck": vco_parameters(point, feed, held["divider_delay"], held["ck400_rise"])}
         settling = settling_run(run, setup, band, extra)
-
-    parameters = LoopParameters(reference_hz=loop.REFERENCE_HZ, division=loop.DIVISION, icp_up_a=icp_up,
-                                icp_dn_a=icp_dn, r_ohm=node["r_ohm"], c1_f=node["c1_f"], c2_f=node["c2_f"],
-                                kvco_hz_per_v=point["gain"], vctrl_lock_v=point["vctrl"], reset_delay_s=reset,
-                                pfd_gain=charge_slope / ((icp_up + icp_dn) / 2))
-    parameters.lock_offset_s = offset - timedomain.current_offset(parameters)
 
     # Transistor run
     transistor = None

@@ -1,0 +1,359 @@
+# ==============================================================================
+# ricq/datasheet.py    datasheet rows from a signoff run folder
+# ==============================================================================
+
+import argparse
+import csv
+import json
+import math
+import pathlib
+import re
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ff")
+
+# Configurations of signoff/: limits file, run folder name, whether required
+CONFIGURATIONS = (
+    ("ricq", "signoff/ricq.limits.toml", True),
+    ("ricq_qvco_core", "signoff/ricq_qvco_core.limits.toml", False),
+)
+
+BENCHES = {
+    "qvco": "QVCO bench",
+    "core": "drawn core's own bench",
+    "iq": "quadrature trim bench",
+    "duty": "duty-cycle bench",
+    "model": "model bench",
+    "loop": "loop bench",
+    "logic": "logic bench",
+    "flow": "flow",
+}
+
+# Benches that hold the QVCO core in the top level
+CORE_BENCHES = ("qvco", "iq", "duty", "loop")
+
+# Loop figures of the settling run; the loop's others come from its transistor run
+SETTLING_FIGURES = ("phase_error_ps", "phase_wander_ps", "settling_model_error_pct")
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Rows and limits
+# ------------------------------------------------------------------------------
+
+class Row:
+    def __init__(self, spec, configuration, all_corners):
+        self.name = spec["name"]
+        self.bench, _, self.figure = spec["figure"].partition(".")
+        self.minimum = spec.get("min")
+        self.maximum = spec.get("max")
+        self.unit = spec.get("unit", "")
+        self.about = spec.get("about", "")
+        self.stretch = bool(spec.get("stretch", False))
+        self.corners = tuple(spec.get("corners", all_corners))
+        self.configuration = configuration
+
+    def limit_text(self):
+        if self.minimum is not None and self.maximum is not None:
+            return f"{number(self.minimum)} to {number(self.maximum)}"
+        if self.minimum is not None:
+            return f"at least {number(self.minimum)}"
+        if self.maximum is not None:
+            return f"at most {number(self.maximum)}"
+        return "printed only"
+
+    def margin(self, value):
+        """Distance to the nearer limit, positive when the value meets it; None without a limit."""
+        margins = []
+        if self.minimum is not None:
+            margins.append(value - self.minimum)
+        if self.maximum is not None:
+            margins.append(self.maximum - value)
+        return min(margins) if margins else None
+
+    def worst(self, values):
+        """The value with the smallest margin, or the largest magnitude for a row without limit."""
+        if not values:
+            raise DatasheetError(f"{self.name}: no value to choose from")
+        if self.minimum is None and self.maximum is None:
+            return max(values, key=abs)
+        return min(values, key=self.margin)
+
+
+def load_rows(limits_path, configuration):
+    path = pathlib.Path(limits_path)
+    if not path.is_file():
+        raise DatasheetError(f"no limits file {path}")
+    with open(path, "rb") as handle:
+        try:
+            table = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+    all_corners = tuple(corner["name"] for corner in table.get("corner", []))
+    rows = [Row(spec, configuration, all_corners) for spec in table.get("spec", [])]
+    if not rows:
+        raise DatasheetError(f"{path} holds no [[spec]] row")
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------------------
+
+WHERE = re.compile(r"^(?P<corner>[a-z]+)(?: sample (?P<sample>\d+))?$")
+
+
+def load_values(path, rows):
+    """values.csv as {row: {corner: [(value, sample, netlist), ...]}}; every line must parse."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no values file {path}")
+    known = {row.name for row in rows}
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        expected = {"row", "where", "value", "unit", "netlist"}
+        if reader.fieldnames is None or not expected <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: columns {reader.fieldnames}, expected {sorted(expected)}")
+        for line, entry in enumerate(reader, start=2):
+            name = entry["row"]
+            if name not in known:
+                raise DatasheetError(f"{path}:{line}: row {name!r} is not in the limits")
+            where = WHERE.match(entry["where"] or "")
+            if not where:
+                raise DatasheetError(f"{path}:{line}: unreadable place {entry['where']!r}")
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}:{line}: unreadable value {entry['value']!r}") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}:{line}: value {entry['value']!r} is not finite")
+            sample = where["sample"]
+            values.setdefault(name, {}).setdefault(where["corner"], []).append(
+                (value, None if sample is None else int(sample), entry["netlist"]))
+    return values
+
+
+def load_report(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no report {path}")
+    try:
+        report = json.loads(path.read_text())
+        items = report["checks"]["spec"]["items"]
+        verdict = report["verdict"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path}: unreadable report ({error})") from None
+    return {"verdict": verdict, "items": {item["name"]: item for item in items if "name" in item},
+            "inputs": report.get("inputs", {})}
+
+
+# ------------------------------------------------------------------------------
+# Entries
+# ------------------------------------------------------------------------------
+
+def source(row, netlists, inputs):
+    if row.bench == "model":
+        return "model"
+    if row.bench == "logic":
+        return "RTL"
+    if row.bench == "flow":
+        return "routed block"
+    if "layout" in netlists:
+        return "extracted"
+    if row.bench in CORE_BENCHES:
+        extracted = any("extracted" in name and "qvco_core" in name for name in inputs)
+        view = "extracted core" if extracted else "schematic"
+        if row.bench == "loop":
+            view += ", settling run" if row.figure in SETTLING_FIGURES else ", transistor run"
+        return view
+    return "schematic"
+
+
+def entry(row, corner, measured):
+    """Figure, count, margin and status of one row at one corner."""
+    if corner not in row.corners:
+        return {"figure": "", "count": "", "margin": "", "status": "not required"}
+    if not measured:
+        return {"figure": "", "count": "", "margin": "", "status": "not measured"}
+    values = [value for value, _, _ in measured]
+    samples = {sample for _, sample, _ in measured if sample is not None}
+    worst = row.worst(values)
+    margin = row.margin(worst)
+    if samples:
+        count = f"{len(samples)} samples"
+    elif len(values) > 1:
+        count = f"{len(values)} values"
+    else:
+        count = ""
+    if margin is None:
+        status = "printed"
+    else:
+        status = "met" if margin >= 0 else "missed"
+    return {"figure": number(worst), "count": count, "margin": "" if margin is None else signed(margin),
+            "status": status}
+
+
+def check_against_report(row, entries, report):
+    """signoff's own pass or fail must agree with the statuses, so a sign or factor slip shows."""
+    item = report["items"].get(row.name)
+    if item is None or item.get("status") not in ("pass", "fail"):
+        return
+    judged = [entries[corner]["status"] for corner in CORNERS if entries[corner]["status"] in ("met", "missed")]
+    if not judged:
+        return
+    missed = "missed" in judged
+    if missed != (item["status"] == "fail"):
+        raise DatasheetError(f"{row.name}: signoff reports {item['status']} where the values give "
+                             f"{', '.join(judged)}")
+
+
+def number(value):
+    if value == int(value) and abs(value) < 1e6:
+        return str(int(value))
+    return f"{value:.4g}"
+
+
+def signed(value):
+    if value == 0:
+        return "0"
+    text = number(value)
+    return text if text.startswith("-") else "+" + text
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+COLUMNS = ("Row", "Limit", "Unit", "Corner", "Figure", "Worst of", "Margin", "Status", "Source")
+SPANNED = {"Row", "Limit", "Unit", "Source"}
+
+
+def grid_table(groups):
+    """reStructuredText grid table, one group of three corner lines a row."""
+    widths = [len(title) for title in COLUMNS]
+    for lines in groups:
+        for line in lines:
+            for column, cell in enumerate(line):
+                widths[column] = max(widths[column], len(cell))
+    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
+    head = "+" + "+".join("=" * (width + 2) for width in widths) + "+"
+
+    def text(cells):
+        return "|" + "|".join(f" {cell:<{width}} " for cell, width in zip(cells, widths)) + "|"
+
+    def inner_rule():
+        parts = [" " * (width + 2) if title in SPANNED else "-" * (width + 2)
+                 for title, width in zip(COLUMNS, widths)]
+        line = "|"
+        for index, part in enumerate(parts):
+            line += part
+            right_spanned = index + 1 < len(parts) and COLUMNS[index + 1] in SPANNED
+            left_spanned = COLUMNS[index] in SPANNED
+            if index + 1 == len(parts):
+                line += "|"
+            else:
+                line += "|" if (left_spanned and right_spanned) else "+"
+        return line
+
+    out = [rule, text(COLUMNS), head]
+    for lines in groups:
+        for index, line in enumerate(lines):
+            out.append(text(line))
+            out.append(inner_rule() if index + 1 < len(lines) else rule)
+    return "\n".join(out)
+
+
+def row_lines(row, entries, row_source):
+    lines = []
+    for index, corner in enumerate(CORNERS):
+        item = entries[corner]
+        first = index == 0
+        lines.append([row.name if first else "", row.limit_text() if first else "", row.unit if first else "",
+                      corner, item["figure"], item["count"], item["margin"], item["status"],
+                      row_source if first else ""])
+    return lines
+
+
+def render(run_name, command, folder, configurations):
+    """The generated file: one table a bench, then the stretch rows, then the pending notes."""
+    out = [
+        ".. Generated file, do not edit.",
+        f".. Written by {command}",
+        f".. from the signoff run folder {folder} ({run_name}).",
+        "",
+    ]
+    verdicts = ", ".join(f"{name} {report['verdict']}" if report else f"{name} not run"
+                         for name, (_, _, report) in configurations.items())
+    out += [f"Every figure below comes from the {run_name} (signoff verdicts: {verdicts}).", ""]
+
+    binding, stretch, pending = {}, [], []
+    for name, (rows, values, report) in configurations.items():
+        for row in rows:
+            measured = values.get(row.name, {})
+            entries = {corner: entry(row, corner, measured.get(corner, [])) for corner in CORNERS}
+            if report:
+                check_against_report(row, entries, report)
+                item = report["items"].get(row.name, {})
+                if item.get("pending") is not None:
+                    pending.append(row.name)
+            netlists = {netlist for corner in measured.values() for _, _, netlist in corner}
+            lines = row_lines(row, entries, source(row, netlists, report["inputs"] if report else {}))
+            if row.stretch:
+                stretch.append(lines)
+            else:
+                binding.setdefault(row.bench, []).append(lines)
+
+    order = list(BENCHES) + sorted(set(binding) - set(BENCHES))
+    for bench in [name for name in order if name in binding]:
+        groups = binding[bench]
+        out += [f"The rows of the {BENCHES.get(bench, bench)} are given in the following table.", "",
+                grid_table(groups), ""]
+    if stretch:
+        out += ["The stretch rows, which gate nothing, are given in the following table.", "",
+                grid_table(stretch), ""]
+    if pending:
+        out += [f"Rows on the pending list in that run: {', '.join(pending)}.", ""]
+    return "\n".join(out)
+
+
+def collect(folder, root=ROOT, configurations_listed=CONFIGURATIONS):
+    folder = pathlib.Path(folder)
+    configurations = {}
+    for name, limits, required in configurations_listed:
+        rows = load_rows(root / limits, name)
+        run = folder / name
+        if not required and not run.is_dir():
+            configurations[name] = (rows, {}, None)
+            continue
+        report = load_report(run / "report.json")
+        values_path = run / "spec" / "values.csv"
+        values = load_values(values_path, rows) if (required or values_path.is_file()) else {}
+        configurations[name] = (rows, values, report)
+    return configurations
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ricq.datasheet",
+                                     description="Write the datasheet's row tables from a signoff run folder")
+    parser.add_argument("--folder", default="build/signoff", help="signoff run folder")
+    parser.add_argument("--run", required=True, help='name of the run, for example "CI run of commit abc1234"')
+    parser.add_argument("--output", default="doc/datasheet_rows.rst")
+    arguments = parser.parse_args(argv)
+    command = f'python3 -m ricq.datasheet --folder {arguments.folder} --run "{arguments.run}"'
+    try:
+        text = render(arguments.run, command, arguments.folder, collect(arguments.folder))
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    pathlib.Path(arguments.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

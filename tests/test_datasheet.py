@@ -1,0 +1,148 @@
+# ==============================================================================
+# tests/test_datasheet.py    datasheet rows from a signoff run folder
+# ==============================================================================
+
+import pathlib
+import shutil
+
+import pytest
+
+from ricq import datasheet
+from ricq.datasheet import DatasheetError
+
+CASES = pathlib.Path(__file__).parent / "cases" / "datasheet"
+ONLY_RICQ = (("ricq", "signoff/ricq.limits.toml", True),)
+
+
+def run_folder(tmp_path, values="values.csv", report="report.json"):
+    root = tmp_path / "tree"
+    (root / "signoff").mkdir(parents=True)
+    shutil.copy(CASES / "limits.toml", root / "signoff" / "ricq.limits.toml")
+    folder = tmp_path / "signoff"
+    (folder / "ricq" / "spec").mkdir(parents=True)
+    if values:
+        shutil.copy(CASES / values, folder / "ricq" / "spec" / "values.csv")
+    if report:
+        shutil.copy(CASES / report, folder / "ricq" / "report.json")
+    return root, folder
+
+
+def entries(tmp_path, **files):
+    root, folder = run_folder(tmp_path, **files)
+    rows, values, report = datasheet.collect(folder, root, ONLY_RICQ)["ricq"]
+    table = {}
+    for row in rows:
+        measured = values.get(row.name, {})
+        table[row.name] = {corner: datasheet.entry(row, corner, measured.get(corner, []))
+                           for corner in datasheet.CORNERS}
+    return table
+
+
+def rows_by_name():
+    return {row.name: row for row in datasheet.load_rows(CASES / "limits.toml", "ricq")}
+
+
+# ------------------------------------------------------------------------------
+# Margins
+# ------------------------------------------------------------------------------
+
+def test_margin_of_one_sided_and_two_sided_rows():
+    rows = rows_by_name()
+    assert rows["correction"].margin(25.0) == pytest.approx(5.0)
+    assert rows["correction"].margin(12.0) == pytest.approx(-8.0)
+    assert rows["spur"].margin(-50.0) == pytest.approx(8.0)
+    assert rows["spur"].margin(-40.0) == pytest.approx(-2.0)
+    assert rows["duty"].margin(50.5) == pytest.approx(1.5)
+    assert rows["duty"].margin(48.8) == pytest.approx(0.8)
+    assert rows["duty"].margin(47.0) == pytest.approx(-1.0)
+    assert rows["duty"].margin(53.0) == pytest.approx(-1.0)
+    assert rows["untrimmed"].margin(-4.0) is None
+
+
+def test_limit_text():
+    rows = rows_by_name()
+    assert rows["spur"].limit_text() == "at most -42"
+    assert rows["correction"].limit_text() == "at least 20"
+    assert rows["duty"].limit_text() == "48 to 52"
+    assert rows["untrimmed"].limit_text() == "printed only"
+
+
+# ------------------------------------------------------------------------------
+# Worst values in both orders
+# ------------------------------------------------------------------------------
+
+def test_worst_in_both_orders(tmp_path):
+    table = entries(tmp_path)
+    for corner in ("tt", "ss"):
+        assert table["spur"][corner]["figure"] == "-50"
+        assert table["spur"][corner]["margin"] == "+8"
+        assert table["correction"][corner]["figure"] == "25"
+        assert table["correction"][corner]["margin"] == "+5"
+        assert table["duty"][corner]["figure"] == "48.8"
+        assert table["duty"][corner]["margin"] == "+0.8"
+        assert table["duty"][corner]["count"] == "2 samples"
+        assert table["untrimmed"][corner]["figure"] == "-4"
+        assert table["untrimmed"][corner]["status"] == "printed"
+    assert table["spur"]["tt"]["count"] == "2 values"
+
+
+def test_missed_rows_are_missed(tmp_path):
+    table = entries(tmp_path)
+    assert table["spur"]["ff"] == {"figure": "-40", "count": "", "margin": "-2", "status": "missed"}
+    assert table["correction"]["ff"]["margin"] == "-50"
+    assert table["correction"]["ff"]["status"] == "missed"
+    assert table["duty"]["ff"]["figure"] == "52.5"
+    assert table["duty"]["ff"]["status"] == "missed"
+    assert table["duty"]["tt"]["status"] == "met"
+
+
+# ------------------------------------------------------------------------------
+# Rows not measured, and inputs that must fail
+# ------------------------------------------------------------------------------
+
+def test_missing_rows_are_printed_as_not_measured(tmp_path):
+    table = entries(tmp_path)
+    assert [table["setup"][corner]["status"] for corner in datasheet.CORNERS] == ["not measured"] * 3
+    assert table["untrimmed"]["ff"]["status"] == "not measured"
+    assert table["power"]["tt"]["status"] == "met"
+    assert table["power"]["ss"]["status"] == "not required"
+
+
+def test_rendered_file_keeps_every_row(tmp_path):
+    root, folder = run_folder(tmp_path)
+    text = datasheet.render("test run", "python3 -m ricq.datasheet", folder,
+                            datasheet.collect(folder, root, ONLY_RICQ))
+    assert text.startswith(".. Generated file")
+    for name in ("spur", "correction", "duty", "untrimmed", "power", "setup"):
+        assert f"| {name} " in text
+    assert "test run" in text.splitlines()[2]
+    assert "Rows on the pending list in that run: setup." in text
+
+
+@pytest.mark.parametrize("values", ["values_garbled.csv", "values_nan.csv", "values_unknown_row.csv"])
+def test_garbled_values_raise(tmp_path, values):
+    with pytest.raises(DatasheetError):
+        entries(tmp_path, values=values)
+
+
+def test_missing_values_file_raises(tmp_path):
+    with pytest.raises(DatasheetError, match="no values file"):
+        entries(tmp_path, values=None)
+
+
+def test_missing_report_raises(tmp_path):
+    with pytest.raises(DatasheetError, match="no report"):
+        entries(tmp_path, report=None)
+
+
+def test_report_that_disagrees_raises(tmp_path):
+    root, folder = run_folder(tmp_path, report="report_disagrees.json")
+    with pytest.raises(DatasheetError, match="power"):
+        datasheet.render("test run", "command", folder, datasheet.collect(folder, root, ONLY_RICQ))
+
+
+def test_command_line_fails_without_a_run_folder(tmp_path, capsys):
+    status = datasheet.main(["--folder", str(tmp_path / "absent"), "--run", "none",
+                             "--output", str(tmp_path / "rows.rst")])
+    assert status == 1
+    assert not (tmp_path / "rows.rst").exists()

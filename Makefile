@@ -297,3 +297,35 @@ core: setup
 # qvco and iq benches through signoff/ricq.toml with and without --schematic
 core-compare: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/core_compare.py --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+SIGNOFF_RUN ?= build/signoff
+RUN         ?= signoff run in build/signoff
+
+.PHONY: datasheet datasheet-plots power
+
+# Row tables of doc/datasheet.rst from a signoff run folder
+datasheet: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 -m ricq.datasheet --folder $(SIGNOFF_RUN) --run "$(RUN)"
+
+# Band ends from the run's QVCO bench, and the lock and phase-noise plots that its loop and model benches wrote
+datasheet-plots: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 -m ricq.datasheet --folder $(SIGNOFF_RUN) --run "$(RUN)" \
+	    --output build/datasheet_rows.rst --band-plot doc/qvco_bands.png
+	@for corner in tt ss ff; do \
+	    cp $(SIGNOFF_RUN)/ricq/spec/loop/$$corner/lock.png doc/lock_$$corner.png || exit 1; \
+	    cp $(SIGNOFF_RUN)/ricq/spec/model/$$corner/phase_noise_$$corner.png doc/phase_noise_$$corner.png || exit 1; \
+	done
+
+# Supply current of each block at tt, enabled and with en low, on the core that make extract wrote
+power: setup
+	@mkdir -p doc/results build/power
+	RICQ_CORE_NETLIST=build/extracted/ricq_qvco_core.reduced.spice PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	    python3 benches/power_bench.py --corner tt --folder build/power/tt > build/power/tt.txt 2>&1; \
+	status=$$?; \
+	{ echo "# Written by 'make power' (benches/power_bench.py --corner tt, extracted core), exit status $$status"; \
+	  cat build/power/tt.txt; } > doc/results/power_tt.txt; \
+	cat doc/results/power_tt.txt; exit $$status

@@ -322,6 +322,72 @@ def render(run_name, command, folder, configurations):
     return "\n".join(out)
 
 
+# ------------------------------------------------------------------------------
+# Band ends of the QVCO bench
+# ------------------------------------------------------------------------------
+
+TABLE_HEAD = re.compile(r"^band table \(GHz\) at vctrl\s+(?P<points>(?:[-\d.]+ V\s*)+)$")
+TABLE_LINE = re.compile(r"^\s+band\s+(?P<band>\d+):(?P<values>.*)$")
+
+
+def band_table(path, bands=16):
+    """The QVCO bench's band table from its log: control voltages and {band: [GHz, ...]}."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no QVCO bench log {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    heads = [index for index, line in enumerate(lines) if TABLE_HEAD.match(line.strip())]
+    if len(heads) != 1:
+        raise DatasheetError(f"{path}: {len(heads)} band tables where one is expected")
+    head = TABLE_HEAD.match(lines[heads[0]].strip())
+    voltages = [float(text) for text in re.findall(r"([-\d.]+) V", head["points"])]
+    table = {}
+    for line in lines[heads[0] + 1:heads[0] + 1 + bands]:
+        found = TABLE_LINE.match(line)
+        if not found:
+            raise DatasheetError(f"{path}: unreadable band line {line!r}")
+        try:
+            values = [float(text) for text in found["values"].split()]
+        except ValueError:
+            raise DatasheetError(f"{path}: unreadable band line {line!r}") from None
+        if len(values) != len(voltages) or not all(math.isfinite(value) for value in values):
+            raise DatasheetError(f"{path}: band line {line!r} does not match {len(voltages)} control voltages")
+        table[int(found["band"])] = values
+    if sorted(table) != list(range(bands)):
+        raise DatasheetError(f"{path}: bands {sorted(table)} where 0 to {bands - 1} are expected")
+    return voltages, table
+
+
+def plot_bands(folder, run_name, path, low_ghz=6.272, high_ghz=6.528):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = pathlib.Path(folder)
+    report = load_report(folder / "ricq" / "report.json")
+    extracted = any("extracted" in name and "qvco_core" in name for name in report["inputs"])
+    tables = {corner: band_table(folder / "ricq" / "spec" / "qvco" / corner / "command.log") for corner in CORNERS}
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(8.0, 3.4), sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        voltages, table = tables[corner]
+        axis.axhspan(low_ghz, high_ghz, color="0.9", label="196 to 204 MHz x 32")
+        for band, values in table.items():
+            axis.plot(voltages, values, "o-", markersize=2.5, linewidth=0.8, color=plt.cm.viridis(band / 15))
+            axis.annotate(str(band), (voltages[-1], values[-1]), xytext=(2, -2), textcoords="offset points",
+                          fontsize=5)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("vctrl (V)", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(linewidth=0.3)
+    axes[0].set_ylabel("frequency (GHz)", fontsize=8)
+    axes[0].legend(fontsize=6, loc="upper left")
+    view = "extracted core" if extracted else "schematic core"
+    figure.suptitle(f"QVCO band ends, bands 0 to 15, {view}: {run_name}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 def collect(folder, root=ROOT, configurations_listed=CONFIGURATIONS):
     folder = pathlib.Path(folder)
     configurations = {}
@@ -344,10 +410,13 @@ def main(argv=None):
     parser.add_argument("--folder", default="build/signoff", help="signoff run folder")
     parser.add_argument("--run", required=True, help='name of the run, for example "CI run of commit abc1234"')
     parser.add_argument("--output", default="doc/datasheet_rows.rst")
+    parser.add_argument("--band-plot", help="also draw the QVCO bench's band ends at every corner into this PNG")
     arguments = parser.parse_args(argv)
     command = f'python3 -m ricq.datasheet --folder {arguments.folder} --run "{arguments.run}"'
     try:
         text = render(arguments.run, command, arguments.folder, collect(arguments.folder))
+        if arguments.band_plot:
+            plot_bands(arguments.folder, arguments.run, arguments.band_plot)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -146,3 +146,20 @@ def test_command_line_fails_without_a_run_folder(tmp_path, capsys):
                              "--output", str(tmp_path / "rows.rst")])
     assert status == 1
     assert not (tmp_path / "rows.rst").exists()
+
+
+# ------------------------------------------------------------------------------
+# Band table of the QVCO bench
+# ------------------------------------------------------------------------------
+
+def test_band_table_reads_both_ends():
+    voltages, table = datasheet.band_table(CASES / "qvco_log.txt", bands=4)
+    assert voltages == [0.30, 0.90]
+    assert table[0] == [6.0259, 6.1103]
+    assert table[3] == [6.1384, 6.2271]
+
+
+@pytest.mark.parametrize("name", ["qvco_log_short_line.txt", "qvco_log_missing_band.txt", "absent.txt"])
+def test_band_table_rejects_broken_logs(name):
+    with pytest.raises(DatasheetError):
+        datasheet.band_table(CASES / name, bands=4)

@@ -1,0 +1,432 @@
+.. ==============================================================================
+.. datasheet.rst    ricq quadrature clock PLL datasheet
+.. ==============================================================================
+
+ricq datasheet
+==============
+
+1. Design
+---------
+
+ricq is a 6.4 GHz integer-N PLL for the transmitter of a 25.6 Gb/s
+quarter-rate serial link, on IHP SG13G2 at 1.2 V. It multiplies a 196 to
+204 MHz reference by 32 and takes its four clock phases straight from a
+capacitor-coupled quadrature oscillator biased with sinusoidal current, as
+in "A X-Band Capacitor-Coupled QVCO Using Sinusoidal Current Bias
+Technique", Section II. Two complementary LC cores bias each other through
+coupling capacitors and self-switched source transistors, so each tank
+runs at resonance and no coupling transistor adds noise. Each core has a
+4-bit capacitor bank for the band, and a 5-bit differential trim between
+the cores sets the I/Q skew.
+
+The IP contains the analog top level (ricq_top, transistor-level
+subcircuits on sg13_lv devices, rppd and cap_cmim), the SystemVerilog
+sequencer and register block (ricq_logic, clocked at 100 MHz from the
+reference divided by two) and a NumPy/SciPy phase-domain model for the link
+team. The QVCO core (ricq_qvco_core) is drawn and simulated from its
+extraction. The coils are pi models of 0.885 nH with a Q of 10 and are
+placed outside the drawn cell.
+
+The block diagram is given below.
+
+::
+
+   ref_in -> refbuf -> PFD -> CP -> LF --vctrl--> QVCO core A (I) -> buf_i -> clk_ip, clk_in
+                        ^                band, trim   |                  |-> iqdet -> comp -> comp_dec
+                        |                      QVCO core B (Q) -> buf_q -> clk_qp, clk_qn
+                        |                                            '-> dummy divider stage
+                        '-- fb <- TSPC /2 <- TSPC /2 <- CML to CMOS <- CML /2 x3 <- buf_i
+
+   bias: ibias_cp to the pump, vbn_cml to every CML tail, vvar to the varactors, vmid to the preset
+   ricq_logic (100 MHz): en, preset, band[3:0], trim[4:0], comp_clk, comp_swap, det_chop <- comp_dec, fb
+
+The drawn core is 576.4 um by 268.0 um (154 480 um2). It passes the kit's
+KLayout DRC deck and netgen LVS (380 devices, 17 ports).
+
+.. figure:: qvco_core_layout.png
+
+   QVCO core layout (``make layout-plot``). Core A (I) is left of the
+   spine and core B (Q) is its mirror image on the right.
+
+2. Ports
+--------
+
+2.1 Analog top level
+~~~~~~~~~~~~~~~~~~~~
+
+The ports of ricq_top are listed in the following table. Logic levels are
+vss and vdd.
+
+=======================  ======  ==============================================================
+Port                     Dir     Function
+=======================  ======  ==============================================================
+vdd, vss                 supply  1.2 V +-5 %, one supply for every block
+ref_in                   in      reference, 196 to 204 MHz, CMOS levels
+en                       in      bias enable
+preset                   in      holds vctrl at vmid and stops the pump
+band0 to band3           in      band code, band3 the most significant bit
+trim0 to trim4           in      trim code, t units on core A and 31 - t on core B
+comp_clk                 in      comparator clock
+comp_swap                in      comparator input swap
+det_chop                 in      I/Q detector chop
+comp_dec                 out     comparator decision
+fb                       out     feedback clock, output divided by 32
+vctrl                    inout   control voltage, the loop filter node
+clk_ip, clk_in           out     I clock pair to the serializer, CML, 60 fF load each
+clk_qp, clk_qn           out     Q clock pair to the serializer, CML, 60 fF load each
+=======================  ======  ==============================================================
+
+2.2 Logic
+~~~~~~~~~
+
+The ports of ricq_logic are listed in the following table. Its outputs
+from en to det_chop drive the top-level inputs of the same names.
+
+=============  =====  =====  ===================================================
+Port           Dir    Width  Function
+=============  =====  =====  ===================================================
+clk            in         1  logic clock, 100 MHz (reference divided by two)
+rst_n          in         1  asynchronous reset, released through two flops
+fb             in         1  divider output, both edges counted
+comp_dec       in         1  comparator decision, synchronised by two flops
+reg_addr       in         3  register address
+reg_write      in         1  write strobe, taken on the rising edge of clk
+reg_wdata      in        32  write data
+reg_rdata      out       32  read data of reg_addr, combinational
+en             out        1  bias enable
+preset         out        1  vctrl held at vmid, pump off
+band           out        4  band code (override or search result)
+trim           out        5  trim code (override, trial or loaded mean)
+comp_clk       out        1  comparator clock, high for two cycles a decision
+comp_swap      out        1  comparator input swap
+det_chop       out        1  detector chop
+=============  =====  =====  ===================================================
+
+3. Registers and modes
+----------------------
+
+The registers are listed in the following table. A write is refused, and
+the register error is set, when it sets a reserved or read-only bit, puts
+zero into ``settle``, or goes to a read-only or unmapped address. Registers
+are held for two clock cycles after rst_n rises.
+
+=======  ======  =======  ==============================================  ======  =====
+Address  Name    Bits     Field                                           Access  Reset
+=======  ======  =======  ==============================================  ======  =====
+0        CTRL    0        start (low holds the sequencer idle, bias off)  rw      1
+0        CTRL    1        mode (0 run, 1 trim-hold)                       rw      0
+0        CTRL    2        relock enable                                   rw      1
+0        CTRL    3        band override enable                            rw      0
+0        CTRL    4        trim override enable                            rw      0
+0        CTRL    5        chop (four trim searches)                       rw      0
+0        CTRL    15:8     settle, detector cycles before each decision    rw      6
+1        STATUS  3:0      state (table below)                             ro      0
+1        STATUS  4        locked                                          ro      0
+1        STATUS  5        loss of lock, sticky                            w1c     0
+1        STATUS  6        band failure                                    ro      0
+1        STATUS  7        trim failure                                    ro      0
+1        STATUS  8        lock failure (12 windows without lock)          ro      0
+1        STATUS  9        register error, sticky                          w1c     0
+1        STATUS  10       trim done                                       ro      0
+2        BAND     3:0     override code                                   rw      8
+2        BAND     11:8    band code in use                                ro      8
+2        BAND     19:16   band reach at the end codes, in counts of 800   rw      4
+3        TRIM     4:0     override code                                   rw      16
+3        TRIM     12:8    trim code in use                                ro      16
+4        COUNT    15:0    count of the last window                        ro      0
+4        COUNT    23:16   slip since lock, signed                         ro      0
+5        SEARCH   4:0     code of search 0 (straight)                     ro      16
+5        SEARCH   12:8    code of search 1 (swapped)                      ro      16
+5        SEARCH   20:16   code of search 2 (chopped)                      ro      16
+5        SEARCH   28:24   code of search 3 (swapped and chopped)          ro      16
+=======  ======  =======  ==============================================  ======  =====
+
+The state field takes the values in the following table.
+
+=====  =======  ==================================================
+Value  State    Meaning
+=====  =======  ==================================================
+0      idle     CTRL.start low
+1      bias     en and preset raised, 1 us wait
+2      settle   band code applied, 100 ns (500 ns before a relock)
+3      measure  one count window of the band search
+4      lock     loop closed, waiting for two good windows
+5      trim     interleaved trim decisions
+6      load     mean of the search codes loaded
+7      run      locked and trimmed, slip watched
+8      fail     band or lock failure, codes left as they ended
+=====  =======  ==================================================
+
+In run mode a loss of lock (a slip of four feedback counts against the
+reference) restarts the band search, if relock is enabled. In trim-hold
+mode, or with relock disabled, it only clears ``locked`` and sets the
+sticky flag, and the band and trim codes are held. A failed sequence is
+restarted by writing start low and then high. The band and trim override
+enables put the override codes on the outputs in place of the search
+results.
+
+4. Start-up sequence
+--------------------
+
+After reset, with CTRL.start at its reset value, the sequencer raises en
+and preset together, so that the bias and vctrl settle during the same
+wait. It then searches the band with vctrl held at vmid, counting both fb
+edges against the reference, releases the preset, declares lock and trims
+the I/Q skew. The steps are given in the following table, with their
+durations from the logic's parameters at a 200 MHz reference.
+
+==================  ============================================================  ==============
+Step                Action                                                        Duration
+==================  ============================================================  ==============
+Bias                en and preset high, bias and vctrl settle                     1.0 us
+Band search         four binary trials and one neighbour window, each 100 ns      10.5 us
+                    of settling and a count of 400 reference cycles against 800
+Lock                preset released, two consecutive windows of 256 reference     2.56 us or more
+                    cycles within one count of 512
+Trim                two interleaved searches of five decisions, 100 ns each       1.0 us
+Load and run        mean of the two codes loaded, slip watched from then on       under 0.1 us
+==================  ============================================================  ==============
+
+Lock is declared at the end of the first two consecutive good windows, so
+the lock step lasts longer while the loop is still settling. The whole
+cold start, with the RTL in Icarus around the model of each corner, took
+16.8 us at tt, 15.53 us at ss and 16.8 us at ff in the clean-clone CI run
+of commit e9dfb2a (cold_start row, section 5). The specification's limit
+is 20 us.
+
+5. Specification rows
+---------------------
+
+Every row of the specification is given below at tt (27 C, 1.2 V), ss
+(125 C, 1.14 V, wcs passives) and ff (-40 C, 1.26 V, bcs passives). The
+figure is the worst over the run's values at that corner: over the 8
+mismatch samples where a row has samples, and over the three references
+(196, 200 and 204 MHz) where the model bench prints one value each. The
+margin is the distance to the nearer limit, positive when the limit is
+met. A row that the specification sets at one corner only is marked not
+required at the others. A row that the run did not measure is printed as
+not measured.
+
+The source column gives the view. On the extracted core, the QVCO core is
+simulated from its extracted layout (capacitance only, fingers merged) and
+every other block from its schematic. The loop bench's settling run keeps
+the reference buffer, PFD, pump, filter, bias and the last TSPC stage on
+transistors, with the QVCO and the first four divider stages as testbench
+models fitted at the same corner to the extracted core. Its transistor run
+has every block on transistors. Rows from the model are estimates from the
+phase-domain model fed by the corner's block benches, and jitter, phase
+noise and the figure of merit come from ``.noise`` and the impulse
+sensitivity function, not from a noisy transient. The logic rows come from
+the RTL in Icarus. The flow rows come from the routed block.
+
+.. include:: datasheet_rows.rst
+
+iq_error is missed at every corner on the drawn core. The trim moves the
+quadrature by 6.9 to 7.7 deg between codes 15 and 16, against 1.0 to 2.2
+deg a code elsewhere, and the search loads the lower code of the two. The
+mend is a binary trim of 0.6 deg or less a code, which is not made yet.
+The flow rows are not measured, because the logic has not been taken
+through the OpenROAD flow yet (section 9). Both stand on the pending list.
+
+6. Characteristic curves
+------------------------
+
+.. figure:: qvco_bands.png
+
+   Band ends of the QVCO bench at 0.30 V and vdd - 0.30 V of vctrl, on the
+   extracted core, in the clean-clone CI run of commit e9dfb2a. The lines
+   join the two measured ends of each band. The grey band is 6.272 to
+   6.528 GHz (``make datasheet-plots``).
+
+The full tuning curves with their trim sweep (``make bench-qvco``, plots
+doc/qvco_tuning_CORNER.png) were last drawn on the core's schematic before
+the layout, and are not repeated on the extracted core.
+
+.. figure:: lock_ss.png
+
+   Lock at ss, written by the loop bench in the clean-clone CI run of commit
+   e9dfb2a (doc/lock_tt.png and doc/lock_ff.png are the same run at tt and
+   ff). Top, the settling run from a 250 ps error against the model. Bottom,
+   the transistor run's response to a 30 ps step against the model. The
+   legend's "schematic" is the bench's fixed label, and the QVCO that the
+   settling run's model is fitted to, and that the transistor run holds, is
+   the extracted core.
+
+.. figure:: phase_noise_ss.png
+
+   Phase noise by source at ss, a model estimate, written by the model bench
+   in the clean-clone CI run of commit e9dfb2a (doc/phase_noise_tt.png and
+   doc/phase_noise_ff.png are the same run at tt and ff). The shaded span is
+   the jitter band, 10 kHz to 100 MHz. The title's "schematic" is the
+   bench's fixed label, and the oscillator was the extracted core.
+
+7. Power
+--------
+
+The supply current of each block at tt is given in the following table.
+It was measured by ``make power`` (benches/power_bench.py, record
+doc/results/power_tt.txt) on the extracted core, with a 0 V probe in the
+supply of every block of ricq_top. The loop runs at band 8 and trim code
+16 with vctrl held at 0.6471 V, the lock point that the loop bench found at
+tt in the clean-clone CI run of commit e9dfb2a, and with the 200 MHz
+reference running. The currents are averaged over 10 to 20 ns, after a 100
+mV tank kick, with 60 fF on every clock output.
+
+===================================================  ============  ==========
+Block                                                Current (mA)  Power (mW)
+===================================================  ============  ==========
+QVCO cores                                                  8.509       10.21
+Quadrature buffers, two                                     4.853        5.82
+Divider: three CML stages, converter, two TSPC              1.705        2.05
+Dummy divider stage on the Q buffer                         0.942        1.13
+I/Q detector                                                0.537        0.64
+Charge pump                                                 0.412        0.49
+Bias                                                        0.186        0.22
+PFD                                                         0.062        0.07
+Reference buffer                                            0.007        0.01
+Comparator, idle with comp_clk low                          0.000        0.00
+Total                                                       17.21       20.65
+===================================================  ============  ==========
+
+The total agrees with the power row (20.82 mW at tt, section 5), which the
+loop bench's transistor run averages over its own window. The
+specification's limit is 36 mW at tt.
+
+7.1 Disabled current
+~~~~~~~~~~~~~~~~~~~~
+
+With en low (and preset low, the reference held low) the same bench gives
+8.80 mA (10.57 mW) at tt. The bias, pump, PFD, reference buffer and
+comparator draw under 0.1 uA, and the buffers, divider stages, dummy stage and
+detector draw 0.31 mA together, but the QVCO cores keep oscillating at full swing
+(2.55 V peak to peak across the I tank) and draw 8.49 mA. Note that en
+does not stop the oscillator. The cores have no head or tail source, so
+nothing in the bias reaches them, and at the operating point alone they
+draw 5.31 mA (qvco bench, same run). The divider does not toggle with the
+CML tails off, so fb stops. A power-down of the cores is not built, and
+the specification has no row for the disabled current.
+
+8. Crossings
+------------
+
+Each block's shortest bench is to run once at the crossings of the
+specification's ranges (ss at -40 C and 1.14 V, ff at 125 C and 1.14 V,
+and ss and ff devices with the opposite passive corners). Only the records
+below exist today. They were made on the schematic, before the layout and
+before the parts were merged, and ``make crossings`` is not built.
+
+The QVCO start-up at two crossings (``make qvco-crossings``, record
+doc/results/qvco_crossings.txt, oscillator tree before the merge, core
+schematic) is given in the following table.
+
+=======================  ===========  ==========================  ===============================
+Crossing                 Start (ns)   Settled amplitude, I (V)    Q after I, reverse start (deg)
+=======================  ===========  ==========================  ===============================
+ss, -40 C, 1.14 V              7.147                      1.171                            86.16
+ff, 125 C, 1.14 V              0.965                      1.204                            86.88
+=======================  ===========  ==========================  ===============================
+
+The divider at the four crossings (``make divider-crossings``, records
+doc/results/divider_ss_cold.txt, divider_ff_hot_low.txt, divider_ss_bcs.txt
+and divider_ff_wcs.txt, divider tree before the merge, schematic) is given
+in the following table. The chain counted 32 at 5.97, 6.53 and 6.86 GHz at
+every crossing.
+
+=======================  ==================  ==============================  ==================
+Crossing                 vbn_cml (V)         Supply at 6.53 GHz (mA)         First stage to (GHz)
+=======================  ==================  ==============================  ==================
+ss, -40 C, 1.14 V                     0.612                           1.379                10.0
+ff, 125 C, 1.14 V                     0.483                           1.517                 9.5
+ss, bcs passives                      0.624                           1.393                 9.0
+ff, wcs passives                      0.499                           1.680                 9.0
+=======================  ==================  ==============================  ==================
+
+These records will be replaced by the crossing runs of the drawn core.
+
+9. Full transistor lock
+-----------------------
+
+The whole loop on transistors from a 250 ps error over 1.0 us is the make
+target loop-corners. One record exists, at ss (``make loop-corners
+CORNER=ss``, record doc/results/loop_corners_ss.txt). It was run on the
+merged design of commit 6726f32 less the I/Q chain's last changes, with
+the core's schematic, and took 4717 CPU s. Its figures are given in the
+following table.
+
+==========================================  ==========  ================
+Figure                                      ss          Limit
+==========================================  ==========  ================
+Start band and vctrl                        8, 0.578 V
+Start error (ps)                            250.3
+Settled within 20 ps after (us)             0.53
+Mean feedback offset, last 20 cycles (ps)   4.94        -20 to 20
+Peak to peak, same cycles (ps)              2.35        at most 10
+vctrl at the end (V)                        0.621
+Output (GHz)                                6.4001
+Q after I (deg)                             86.65       80 to 100
+Power (mW)                                  16.21
+==========================================  ==========  ================
+
+The full lock has not been run at tt or ff, nor at any corner on the
+extracted core. This record will be replaced by those runs.
+
+10. Logic implementation
+------------------------
+
+The logic bench synthesises ricq_logic with yosys (``read_slang``,
+``synth``) into 1917 generic cells with no latch. The logic has not yet
+been taken through the kit's stock OpenROAD flow, so its routed area, cell
+count and slack are not known, and the flow rows of section 5 are not
+measured.
+
+11. Using the model
+-------------------
+
+The phase-domain model is the Python package ``ricq.model`` (NumPy and
+SciPy). ``ricq.model.parameters.LoopParameters`` holds the loop's figures
+at one corner: pump currents (icp_up_a, icp_dn_a), filter (r_ohm, c1_f,
+c2_f), oscillator gain (kvco_hz_per_v), locked vctrl, reference frequency,
+division, reset delay, detector gain and delays. Every figure is in SI
+units. ``ricq.model.linear.Loop`` gives the small-signal loop and
+``linear.figures`` its bandwidth, peaking, crossover and phase margin.
+``ricq.model.timedomain.response`` gives the feedback offset at each
+reference edge after a phase or frequency error, event by event through
+the tri-state detector, and ``timedomain.step_response`` the response to
+a phase step. The model bench prints the figures of each corner
+(``make model CORNER=x``), and the example below takes those of tt at
+200 MHz from the clean-clone CI run of commit e9dfb2a.
+
+.. code-block:: python
+
+   from ricq.model import linear, timedomain
+   from ricq.model.parameters import LoopParameters
+
+   # Model bench at tt, 200 MHz reference
+   tt = LoopParameters(icp_up_a=313.7e-6, icp_dn_a=316.3e-6, r_ohm=10.0e3, c1_f=56.05e-12, c2_f=1.103e-12,
+                       kvco_hz_per_v=148.2e6, vctrl_lock_v=0.5831, divider_delay_s=535.4e-12)
+
+   # Bandwidth and peaking of the linear loop
+   charge_a = 303.4e-6
+   small = linear.Loop.sampled(charge_a, tt.r_ohm, tt.c1_f, tt.c2_f, tt.kvco_hz_per_v, tt.division,
+                               tt.reference_hz, tt.divider_delay_s)
+   print({name: round(value, 3) for name, value in linear.figures(small).items()})
+
+   # Feedback offset at reference edges 0, 10, 20 and 40 after a 30 ps phase error
+   track = timedomain.response(tt, 30e-12, cycles=40)
+   print((track.offsets[[0, 10, 20, 40]] * 1e12).round(2))
+
+Run from the top of the tree with ``PYTHONPATH`` set to it, it prints the
+following lines. The bandwidth and peaking are those of the bandwidth and
+peaking rows at tt and 200 MHz.
+
+::
+
+   {'bandwidth_mhz': 3.032, 'peaking_db': 0.829, 'crossover_mhz': 2.188, 'phase_margin_deg': 71.757}
+   [30.   15.53  5.79 -0.49]
+
+charge_a is the detector and pump's charge per second of phase error
+(the model bench's pump_charge_fc_per_ps), which the linear loop takes in
+place of the pump current. The sequencer's plant, with the band table,
+trim and comparator that the logic sees, is ``ricq.model.plant.Plant``
+with ``parameters.PlantParameters``. The logic bench and the cold start
+run the RTL around it through cocotb.

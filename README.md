@@ -35,18 +35,20 @@ logic (100 MHz): en, preset, band[3:0], trim[4:0], comp_clk, comp_swap, det_chop
 
 ## 2. Results
 
-Every figure below comes from the clean-clone CI run of commit e9dfb2a
-(`bash .ci/run`, which runs `signoff run` on signoff/ricq.toml and
-signoff/ricq_qvco_core.toml) in ngspice with the kit's mismatch libraries,
-at the three corners of the specification: tt (27 C, 1.2 V), ss (125 C,
-1.14 V, wcs passives) and ff (-40 C, 1.26 V, bcs passives). The QVCO core is
-simulated from its extracted layout (capacitance only, fingers merged, as
-section 12 of the design notes describes) in every bench that holds it, and
-every other block from its schematic. signoff's own table calls every row of
-signoff/ricq.toml "met on the schematic", because that configuration is of
-kind models; the run's cells.spice shows the extracted core. Rows with
-samples give the worst of 8 mismatch seeds. Jitter, phase noise and the
-figure of merit are model estimates from `.noise` and the impulse
+The datasheet, `doc/datasheet.rst`, gives every row of the specification at
+tt, ss and ff with its limit, worst figure, margin and source, and the ports,
+registers, start-up sequence, power by block and the model's use. Its row
+tables (`doc/datasheet_rows.rst`) are written by `make datasheet` from a
+signoff run folder. The headline figures below come from the clean-clone CI
+run of commit e9dfb2a (`bash .ci/run`, which runs `signoff run` on
+signoff/ricq.toml and signoff/ricq_qvco_core.toml) in ngspice with the
+kit's mismatch libraries, at tt (27 C, 1.2 V), ss (125 C, 1.14 V, wcs
+passives) and ff (-40 C, 1.26 V, bcs passives). The QVCO core is simulated
+from its extracted layout (capacitance only, fingers merged) in every bench
+that holds it, and every other block from its schematic. signoff's own
+table calls every row of signoff/ricq.toml "met on the schematic", because
+that configuration is of kind models. Rows with samples give the worst of 8
+mismatch seeds. Jitter is a model estimate from `.noise` and the impulse
 sensitivity function, not from a noisy transient.
 
 | Row | Bench and source | tt | ss | ff | Limit |
@@ -54,27 +56,16 @@ sensitivity function, not from a noisy transient.
 | band_low: band 0 at the bottom of the window (GHz) | qvco, extracted core | 6.026 | 5.957 | 6.068 | at most 6.272 |
 | band_high: band 15 at the top of the window (GHz) | qvco, extracted core | 6.776 | 6.777 | 6.740 | at least 6.528 |
 | band_overlap: smallest overlap (step) | qvco, extracted core | 1.119 | 0.802 | 1.582 | at least 1/3 |
-| core_band_overlap: the same with the coils and buffer loads alone (step) | core, extracted core | 1.119 | 0.802 | 1.582 | at least 1/3 |
-| qvco_start: 1 mV kick to 90 % amplitude (ns) | qvco, extracted core | 1.28 | 2.30 | 0.82 | at most 10 |
-| quadrature_start: Q after I after a forced reverse start (deg) | qvco, extracted core | 86.56 | 86.71 | 86.68 | 80 to 100 |
 | iq_error: trimmed I/Q error, worst of 8 (deg) | iq, extracted core | 5.64 | 4.72 | 5.46 | -2.0 to 2.0, **missed** (pending) |
-| I/Q error at code 16, worst of 8 (deg) | iq, extracted core | -4.79 | -4.19 | -5.01 | printed only |
-| duty_cycle: worst buffer, worst of 8 (%) | duty, extracted core | 50.32 | 50.31 | 50.31 | 48 to 52 |
 | jitter: 10 kHz to 100 MHz, worst reference (ps) | model, estimate | | 0.98 | | at most 1.5 at ss |
-| ref_spur: worst reference (dBc) | model | -72.4 | -70.0 | -74.3 | at most -42 |
-| bandwidth at 196, 200 and 204 MHz (MHz) | model | 2.87 to 3.22 | 2.56 to 2.81 | 2.87 to 3.24 | 2 to 5 |
-| peaking, worst reference (dB) | model | 0.86 | 0.80 | 1.02 | at most 1.5 |
-| cold_start: RTL around the model (us) | model and RTL | 16.8 | 15.5 | 16.8 | at most 20 |
-| qvco_fom at 1 MHz (dB) | model, estimate | 181.1 | 181.3 | 180.4 | 185, stretch, missed |
-| lock and lock_typical: mean feedback offset (ps) | loop, settling run | -16.09 | -18.28 | -5.49 | -20 to 20 |
-| lock_hold and lock_hold_typical: peak to peak (ps) | loop, settling run | 2.69 | 1.03 | 2.20 | at most 10 |
-| model_agreement_settling (%) | loop, settling run and model | 4.19 | 3.18 | 3.99 | at most 20 |
-| lock_correction: share of a 30 ps step removed (%) | loop, transistor run | 32.3 | 25.2 | 36.4 | at least 20 |
-| model_agreement (%) | loop, transistor run and model | 0.76 | 3.27 | 1.45 | at most 20 |
-| lock_count: count error | loop, transistor run | 0 | 0 | 0 | 0 |
-| quadrature_order: Q after I (deg) | loop, transistor run | 86.47 | 86.76 | 86.54 | 80 to 100 |
-| power (mW) | loop, transistor run | 20.82 | 16.15 | 25.62 | at most 36 at tt |
-| logic_bench, logic_cases, logic_reset | logic, RTL in Icarus | 0, 15, 0 | | | 0, at least 6, 0 |
+| lock: mean feedback offset (ps) | loop, settling run | -16.09 | -18.28 | -5.49 | -20 to 20 |
+| power (mW) | loop, transistor run | 20.82 | | | at most 36 at tt |
+
+Every other binding row is met at every corner except the flow rows, which are not
+measured yet. The power by block and the current with en low are in the
+datasheet (`make power`, doc/results/power_tt.txt). With en low the QVCO
+cores keep oscillating and draw 8.5 mA at tt, because en only turns off the
+bias.
 
 The drawn core is 576.4 um by 268.0 um (154 480 um2) and passes DRC and LVS
 (380 devices, 17 ports) in the same run. Side by side with its schematic,
@@ -95,35 +86,20 @@ doc/results/core_compare_tt.txt at tt).
 
 ![QVCO core layout, drawn by make layout-plot](doc/qvco_core_layout.png)
 
-The settling run keeps the reference buffer, PFD, pump, filter, bias and the
-last TSPC stage on transistors, with the QVCO and the first four divider
-stages as testbench models fitted at the same corner. The transistor run has
-every block on transistors and starts from its own lock point. The whole loop
-on transistors (`make loop-corners CORNER=ss`, doc/results/loop_corners_ss.txt)
-locked at ss from a 250 ps error, 4.94 ps late with 2.35 ps peak to peak after
-1.0 us, on the merged design less the I/Q chain's last changes and with the
-core's schematic. It has not been run on the extracted core. At ss the
-settling run's lock figure, -18.28 ps, leaves 1.7 ps to the limit, because of
-the slow tail that section 7.9 of the design notes describes. The model
-bench's drift case (lock at one end of the temperature range, drift to the
-other) relocks in run mode at every corner, but in trim-hold mode at ss it
-rails (margin -0.30 V) and only flags.
+![QVCO band ends at tt, ss and ff on the extracted core, CI run of commit e9dfb2a](doc/qvco_bands.png)
 
-![Lock at tt: settling run and transistor run against the model](doc/lock_tt.png)
+![Lock at tt in the CI run of commit e9dfb2a: settling run and transistor run against the model](doc/lock_tt.png)
 
-![Phase noise by source at ss, a model estimate](doc/phase_noise_ss.png)
-
-![QVCO bands at tt](doc/qvco_tuning_tt.png)
-
-The lock plot was written by the loop bench at tt and the phase-noise plot by
-the model bench at ss, both in `signoff sim` runs of commit 6726f32, before
-the core was drawn (doc/lock_ff.png and doc/phase_noise_tt.png are the same
-benches at ff and tt). The band plots (doc/qvco_tuning_*.png)
-come from `make bench-qvco` in the oscillator's own tree before the merge, on
-the same core with the first trim plate bias. The design notes
-(`doc/design_notes.rst`) give the sizes, every design failure met, the
-attempts on each missed figure, and which bench records in `doc/results/`
-predate the merge.
+The band plot is drawn by `make datasheet-plots` from the CI run's qvco
+bench, and the lock and phase-noise plots (doc/lock_CORNER.png,
+doc/phase_noise_CORNER.png) are the ones that the loop and model benches
+wrote in that run, copied by the same target. Their legends say
+"schematic", which is the benches' fixed label. The whole loop on
+transistors (`make loop-corners`) has been run once, at ss on the core's
+schematic before the layout (doc/results/loop_corners_ss.txt), and not yet
+on the extracted core. The design notes (`doc/design_notes.rst`) give the
+sizes, every design failure met, the attempts on each missed figure, and
+which bench records in `doc/results/` predate the merge.
 
 ## 3. Use
 

@@ -61,9 +61,9 @@ sensitivity function, not from a noisy transient.
 | lock: mean feedback offset (ps) | loop, settling run | -16.09 | -18.28 | -5.49 | -20 to 20 |
 | power (mW) | loop, transistor run | 20.82 | | | at most 36 at tt |
 
-Every other binding row is met at every corner except the flow rows, which are not
-measured yet. The power by block and the current with en low are in the
-datasheet (`make power`, doc/results/power_tt.txt). With en low the QVCO
+Every other binding row is met at every corner except the flow rows, which
+are not measured yet. The power by block and the current with en low are in
+the datasheet (`make power`, doc/results/power_tt.txt). With en low the QVCO
 cores keep oscillating and draw 8.5 mA at tt, because en only turns off the
 bias.
 

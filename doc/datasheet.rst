@@ -24,7 +24,7 @@ subcircuits on sg13_lv devices, rppd and cap_cmim), the SystemVerilog
 sequencer and register block (ricq_logic, clocked at 100 MHz from the
 reference divided by two) and a NumPy/SciPy phase-domain model for the link
 team. The QVCO core (ricq_qvco_core) is drawn and simulated from its
-extraction. The coils are pi models of 0.885 nH with a Q of 10 and are
+extraction. The coils are pi models of 0.875 nH with a Q of 10 and are
 placed outside the drawn cell.
 
 The block diagram is given below.
@@ -184,7 +184,7 @@ Band search         four binary trials and one neighbour window, each 100 ns    
 Lock                preset released, two consecutive windows of 256 reference     2.56 us or more
                     cycles within one count of 512
 Trim                two interleaved searches of five decisions, 100 ns each       1.0 us
-Load and run        mean of the two codes loaded, slip watched from then on       under 0.1 us
+Load and run        mean of the two codes loaded, slip watched from then on       one state
 ==================  ============================================================  ==============
 
 Lock is declared at the end of the first two consecutive good windows, so
@@ -226,7 +226,7 @@ quadrature by 6.9 to 7.7 deg between codes 15 and 16, against 1.0 to 2.2
 deg a code elsewhere, and the search loads the lower code of the two. The
 mend is a binary trim of 0.6 deg or less a code, which is not made yet.
 The flow rows are not measured, because the logic has not been taken
-through the OpenROAD flow yet (section 9). Both stand on the pending list.
+through the OpenROAD flow yet (section 10). Both stand on the pending list.
 
 6. Characteristic curves
 ------------------------

@@ -226,7 +226,7 @@ def transistor_run(run, setup, point, step, offset):
 # Plot
 # ------------------------------------------------------------------------------
 
-def plot(path, corner, settling, settling_model, step, step_model):
+def plot(path, corner, view, settling, settling_model, step, step_model):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -234,7 +234,7 @@ def plot(path, corner, settling, settling_model, step, step_model):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6))
     if settling is not None:
         time = (settling["edges"] - settling["edges"][0]) * 1e6
-        top.plot(time, settling["offsets"] * 1e12, ".", markersize=3, label="settling run (schematic)")
+        top.plot(time, settling["offsets"] * 1e12, ".", markersize=3, label=f"settling run ({view} core)")
         model_time = np.arange(len(settling_model)) * PERIOD * 1e6
         top.plot(model_time, settling_model * 1e12, "-", linewidth=0.8, label="model")
         top.set_xlabel("time from the first edge (us)")
@@ -248,7 +248,8 @@ def plot(path, corner, settling, settling_model, step, step_model):
         bottom.plot(np.arange(len(step_model)), step_model * 1e12, "-", linewidth=0.8, label="model")
         bottom.set_xlabel("reference cycle")
         bottom.set_ylabel("step response (ps)")
-        bottom.set_title(f"every block on transistors: +-{STEP_ERROR * 1e12:.0f} ps steps from lock", fontsize=9)
+        bottom.set_title(f"every block on transistors ({view} core): +-{STEP_ERROR * 1e12:.0f} ps steps from lock",
+                         fontsize=9)
         bottom.axhline(0.0, color="grey", linewidth=0.5)
         bottom.legend(fontsize=8)
     figure.tight_layout()
@@ -256,15 +257,14 @@ def plot(path, corner, settling, settling_model, step, step_model):
     plt.close(figure)
 
 
-def plot_full(path, corner, times, offsets, model):
+def plot_full(path, corner, view, times, offsets, model):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6.4, 3.4))
     time = (times - times[0]) * 1e6
-    view = "extracted core" if os.environ.get("RICQ_CORE_NETLIST") else "core schematic"
-    axes.plot(time, offsets * 1e12, ".", markersize=2, label=f"every block on transistors ({view})")
+    axes.plot(time, offsets * 1e12, ".", markersize=2, label=f"every block on transistors ({view} core)")
     axes.plot(time[:len(model)], model[:len(time)] * 1e12, "-", linewidth=0.8, label="model")
     axes.set_xlabel("time from the first edge (us)")
     axes.set_ylabel("feedback - reference (ps)")
@@ -312,7 +312,7 @@ def full_lock(setup, options, behavioural):
     print(f"model_settle_20ps_us = {loop.settling_time(model_times, model) * 1e6:.4f}")
     print(f"model_final_ps = {float(np.mean(model[-loop.WINDOW_CYCLES:])) * 1e12:.3f}")
     print(f"model_cpu_s = {sum(run.cpu.values()):.1f}")
-    plot_full(options.plot or setup.folder / "lock.png", setup.corner, times, offsets, model)
+    plot_full(options.plot or setup.folder / "lock.png", setup.corner, setup.core_view(), times, offsets, model)
 
 
 def main():
@@ -418,7 +418,7 @@ def main():
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
 
-    plot(options.plot or setup.folder / "lock.png", setup.corner, settling, settling_model, step, step_model)
+    plot(options.plot or setup.folder / "lock.png", setup.corner, setup.core_view(), settling, settling_model, step, step_model)
 
 
 if __name__ == "__main__":

@@ -125,7 +125,7 @@ def oscillator_noise(setup, ledger, band, vctrl, bias_points):
 # Plot
 # ------------------------------------------------------------------------------
 
-def plot(path, offsets, shaped_noise, corner, reference):
+def plot(path, offsets, shaped_noise, corner, reference, view):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -140,7 +140,7 @@ def plot(path, offsets, shaped_noise, corner, reference):
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L (dBc/Hz)")
     axis.set_title(f"ricq phase noise by source at {corner}, {reference / 1e6:.0f} MHz reference "
-                   "(model estimate, schematic)", fontsize=8)
+                   f"(model estimate, {view} core)", fontsize=8)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
@@ -270,7 +270,7 @@ def print_blocks(found):
     show("isf_mean_rad_per_pc", coefficients[0] * 1e-12)
 
 
-def model_figures(found, corner, temperature, plot_path):
+def model_figures(found, corner, temperature, plot_path, view):
     filter_values = found["filter"]
     detector = found["detector"]
     reference_up, reference_dn = found["pump"][1]
@@ -327,7 +327,7 @@ def model_figures(found, corner, temperature, plot_path):
     at_1mhz = float(noise.ssb_dbc_hz(np.interp(1e6, offsets, oscillator)))
     show("qvco_phase_noise_1mhz_dbc_hz", at_1mhz)
     show("qvco_fom_db", noise.figure_of_merit_db(at_1mhz, 1e6, carrier, found["core_power"]))
-    plot(plot_path, offsets, results[1], corner, blocks.REFERENCES_HZ[1])
+    plot(plot_path, offsets, results[1], corner, blocks.REFERENCES_HZ[1], view)
 
 
 def plant_parameters(found):
@@ -353,12 +353,13 @@ def main():
     ledger = Ledger()
     temperature = float(os.environ.get("SIGNOFF_TEMP", corners()[setup.corner]["temp"]))
     plot_path = options.plot or setup.folder / f"phase_noise_{setup.corner}.png"
-    print(f"model bench at {setup.corner} ({temperature:g} C, {setup.vdd:g} V), schematic blocks")
+    print(f"model bench at {setup.corner} ({temperature:g} C, {setup.vdd:g} V), {setup.core_view()} core, "
+          "other blocks schematic")
 
     try:
         found = measure_blocks(setup, ledger)
         print_blocks(found)
-        model_figures(found, setup.corner, temperature, plot_path)
+        model_figures(found, setup.corner, temperature, plot_path, setup.core_view())
         parameters = plant_parameters(found)
         parameters_path = setup.folder / "PARAMS.json"
         parameters.to_json(parameters_path)

@@ -113,6 +113,14 @@ class Setup:
             + "".join(f"osdi {osdi}/{name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
         )
 
+    def core_view(self):
+        """'extracted' or 'schematic', read from the comment above the core in the netlist."""
+        text = self.netlist.read_text(errors="replace")
+        start = text.find(".subckt ricq_qvco_core")
+        if start < 0:
+            return "no core"
+        return "extracted" if "extracted" in text[max(0, start - 300):start] else "schematic"
+
     def includes(self, parents=()):
         lines = [f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {CIRCUITS / (name + '.sp')}" for name in parents]

@@ -36,3 +36,12 @@ def test_a_missing_core_netlist_raises(outside_signoff, tmp_path):
     outside_signoff.setenv("RICQ_CORE_NETLIST", str(tmp_path / "absent.spice"))
     with pytest.raises(spice.SimulationError):
         spice.Setup(tmp_path / "run", "tt")
+
+
+def test_the_core_view_is_read_from_the_netlist(outside_signoff, tmp_path):
+    assert spice.Setup(tmp_path / "schematic", "tt").core_view() == "schematic"
+    core = tmp_path / "core.spice"
+    core.write_text("* ricq_qvco_core, extracted by Magic\n.subckt ricq_qvco_core a b\n.ends\n")
+    outside_signoff.setenv("RICQ_CORE_NETLIST", str(core))
+    assert spice.Setup(tmp_path / "extracted", "tt").core_view() == "extracted"
+    assert spice.Setup(tmp_path / "none", "tt", cells=["ricq_coil"]).core_view() == "no core"

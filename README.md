@@ -120,11 +120,12 @@ listed below. Each takes `CORNER=tt|ss|ff` where it says so.
 | `make duty CORNER=x`, `make bench-iq-x`, `make iq-blocks` | duty and iq benches on 8 mismatch samples, detector and comparator on 8 seeds |
 | `make model CORNER=x`, `make model-corners` | model bench with its phase-noise plot |
 | `make logic`, `make logic-lint` | sequencer cases, reset test and synthesis; Verilator lint |
-| `make loop-corners CORNER=x` | the whole loop on transistors from a 250 ps error over 1.0 us (about 70 CPU minutes) |
+| `make loop-corners CORNER=x` | the whole loop on transistors with the extracted core from a 250 ps error over 1.0 us (about 90 CPU minutes), beside the model from the same start |
 | `make loop-checks` | the recorded loop checks at tt (no step, and the deliberate test bugs of `tests/faults/loop_*.patch`) |
 | `make layout`, `make layout-plot` | draws the QVCO core into `build/gds/` with KLayout's Python (`PYTHON_EXE`), and its picture `doc/qvco_core_layout.png` |
 | `make extract` | Magic's extraction of the core through `signoff extract`, reduced by `ricq/extraction.py` into the netlist that every bench simulates |
 | `make core CORNER=x CORE_VIEW=schematic\|extracted`, `make core-compare CORNER=x` | the drawn core's bench on one view; qvco and iq figures of the extracted core beside its schematic |
+| `make datasheet RUN="name" SIGNOFF_RUN=folder`, `make datasheet-plots`, `make power` | the datasheet's row tables from a signoff run folder; band-end, lock and phase-noise plots of that run; supply current of each block at tt, enabled and with en low, on the extracted core |
 
 The machine must have ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3.11 with venv, Icarus Verilog, yosys with read_slang, and `signoff`,

@@ -13,19 +13,26 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ricq import bench, loop, measure                         # noqa: E402
+from ricq import bench, loop, measure, qvco                   # noqa: E402
 from ricq.spice import CIRCUITS, SimulationError, Setup       # noqa: E402
 
 # Locked point of the loop bench at tt in the clean-clone CI run of e9dfb2a
 LOCKED_BAND = 8
 LOCKED_VCTRL = 0.6471
 
+CASES = ("enabled", "disabled", "start")
+TANKS = {"I": ("v(xtop.ip)", "v(xtop.in)"), "Q": ("v(xtop.qp)", "v(xtop.qn)")}
+CORE_SUPPLY = "v(xtop.vqvco)"
+ENABLE_AT = 2e-9
+ENABLE_EDGE = 100e-12
+
 BLOCKS = {
     "xrefbuf": "reference buffer",
     "xpfd": "PFD",
     "xcp": "charge pump",
     "xbias": "bias",
-    "xcore": "QVCO cores",
+    "xhead": "QVCO cores, via header",
+    "xenp": "header driver",
     "xbufi": "I buffer",
     "xbufq": "Q buffer",
     "xdiv1": "divider, CML stage 1",
@@ -86,22 +93,38 @@ def probe_vector(instance):
     return f"v.xtop.vp_{instance}#branch"
 
 
-def deck(setup, top_file, probed, enabled, band, vctrl, stop, name):
-    """Transient from the tank kick, enabled with vctrl held and the reference running, or with en low."""
+def deck(setup, top_file, probed, case, band, vctrl, stop, name):
+    """Transient of the top level for one case.
+
+    enabled: from the tank kick, vctrl held and the reference running.
+    disabled: from the same kick with en low, vctrl left on the filter.
+    start: from the disabled operating point, with no kick, en rising at
+    ENABLE_AT, vctrl held and the reference low.
+    """
+    if case not in CASES:
+        raise SimulationError(f"unknown case {case!r}")
     vdd = setup.vdd
     loads = "\n".join(f"xser{node} {node} 0 {loop.SERIALIZER_LOAD}" for node in ("clk_ip", "clk_in", "clk_qp", "clk_qn"))
-    vectors = " ".join(probe_vector(instance) for instance in probed)
+    tanks = [node for pair in TANKS.values() for node in pair]
+    vectors = " ".join(tanks + [CORE_SUPPLY] + [probe_vector(instance) for instance in probed])
     period = 1.0 / loop.REFERENCE_HZ
-    if enabled:
+    reference = "vref refsrc 0 0"
+    force = f"vforce vctrl 0 {vctrl:.6f}"
+    initial = f".ic {loop.KICK}"
+    enable = f"ven en 0 {vdd}"
+    if case == "enabled":
         reference = f"vref refsrc 0 pulse(0 {vdd} 1n 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})"
-        force = f"vforce vctrl 0 {vctrl:.6f}"
-    else:
-        reference = "vref refsrc 0 0"
+    elif case == "disabled":
         force = ""
-    return f"""* supply current a block, {"enabled with vctrl held" if enabled else "en low"}
+        enable = "ven en 0 0"
+    else:
+        initial = ""
+        enable = f"ven en 0 pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + ENABLE_EDGE:.6e} {vdd})"
+    titles = {"enabled": "enabled with vctrl held", "disabled": "en low", "start": "start at en"}
+    return f"""* supply current a block, {titles[case]}
 {setup.includes()}.include {top_file}
 vsup vdd 0 {vdd}
-ven en 0 {vdd if enabled else 0}
+{enable}
 vpreset preset 0 0
 vcompclk comp_clk 0 0
 vcompswap comp_swap 0 0
@@ -113,14 +136,14 @@ xtop vdd 0 en ref_in preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim
 + comp_clk comp_swap det_chop comp_dec fb vctrl clk_ip clk_in clk_qp clk_qn ricq_top_probed
 {loads}
 {force}
-.ic {loop.KICK}
+{initial}
 .options method=trap
 .tran {loop.STEP:.4g} {stop:.6e} 0 {loop.STEP:.4g}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(fb) v(xtop.ip) v(xtop.in) {vectors}
+wrdata {name}.txt v(en) v(fb) {vectors}
 .endc
 .end
 """
@@ -150,42 +173,109 @@ def report(title, currents, vdd):
     return total
 
 
-def tank_swing(wave, start, stop):
-    """Peak to peak of the I tank's differential voltage over the window."""
+def tank_swing(wave, start, stop, tank="I"):
+    """Peak to peak of one tank's differential voltage over the window."""
     time = wave["time"]
     chosen = (time >= start) & (time <= stop)
-    return float(np.ptp(wave["v(xtop.ip)"][chosen] - wave["v(xtop.in)"][chosen]))
+    plus, minus = TANKS[tank]
+    return float(np.ptp(wave[plus][chosen] - wave[minus][chosen]))
 
+
+def supply_drop(wave, vdd, start, stop):
+    """Mean drop across the header and the peak to peak of the core supply."""
+    time = wave["time"]
+    core = wave[CORE_SUPPLY]
+    chosen = (time >= start) & (time <= stop)
+    return vdd - measure.average(time, core, start, stop), float(np.ptp(core[chosen]))
+
+
+# ------------------------------------------------------------------------------
+# Start at enable
+# ------------------------------------------------------------------------------
+
+def start_times(wave, vdd, settled_from, share=0.9, least=0.1):
+    """Time from the rising en edge until each tank's envelope stays at or
+    above share of its settled amplitude, with that amplitude.
+
+    The settled amplitude is the mean envelope from settled_from on. A tank
+    under least volts there, or whose envelope still moves, has not started.
+    """
+    time = wave["time"]
+    edges = measure.crossings(time, wave["v(en)"], vdd / 2, "rise")
+    if len(edges) == 0:
+        raise measure.MeasureError("en never rises")
+    enabled_at = float(edges[0])
+    if not enabled_at < settled_from < time[-1]:
+        raise measure.MeasureError(f"en at {enabled_at:g} s and settling from {settled_from:g} s "
+                                   f"do not fit a run of {time[-1]:g} s")
+    after = time >= enabled_at
+    starts, amplitudes = {}, {}
+    for tank, (plus, minus) in TANKS.items():
+        if plus not in wave or minus not in wave:
+            raise measure.MeasureError(f"no waveform for the {tank} tank")
+        times, peaks = qvco.measure_envelope(time[after], wave[plus][after] - wave[minus][after])
+        late = peaks[times >= settled_from]
+        if len(late) < 8:
+            raise measure.MeasureError(f"{tank} tank: {len(late)} envelope peaks after {settled_from:g} s, no start")
+        settled = float(np.mean(late))
+        if settled < least:
+            raise measure.MeasureError(f"{tank} tank: amplitude {settled:.3g} V, no start")
+        half = len(late) // 2
+        if abs(np.mean(late[half:]) - np.mean(late[:half])) > 0.02 * settled:
+            raise measure.MeasureError(f"{tank} tank: the envelope is still moving in the settled window")
+        below = np.nonzero(peaks < share * settled)[0]
+        reached = 0 if len(below) == 0 else below[-1] + 1
+        starts[tank] = float(times[reached]) - enabled_at
+        amplitudes[tank] = settled
+    return starts, amplitudes
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description="Supply current of each block, enabled and with en low")
+    parser = argparse.ArgumentParser(description="Supply current of each block, enabled and with en low, "
+                                                 "and the start of the cores at en")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, help="crossing: temperature in C")
+    parser.add_argument("--vdd", type=float, help="crossing: supply in V")
+    parser.add_argument("--cases", default=",".join(CASES), help="comma-separated subset of " + ", ".join(CASES))
     parser.add_argument("--band", type=int, default=LOCKED_BAND)
     parser.add_argument("--vctrl", type=float, default=LOCKED_VCTRL)
     parser.add_argument("--stop", type=float, default=20e-9, help="transient length in s")
     parser.add_argument("--window", type=float, default=10e-9, help="averaging window before the end, in s")
+    parser.add_argument("--start-stop", type=float, default=25e-9, help="length of the start case in s")
+    parser.add_argument("--start-window", type=float, default=5e-9,
+                        help="settled window before the end of the start case, in s")
     parser.add_argument("--folder", default=None)
     arguments = parser.parse_args()
+    cases = [case for case in arguments.cases.split(",") if case]
+    unknown = sorted(set(cases) - set(CASES))
+    if unknown or not cases:
+        parser.error(f"cases are among {', '.join(CASES)}, not {unknown or 'none'}")
 
     folder = pathlib.Path(arguments.folder or ROOT / "build" / "power" / arguments.corner)
-    setup = Setup(folder, arguments.corner)
+    setup = Setup(folder, arguments.corner, temp=arguments.temp, vdd=arguments.vdd)
     top_text, probed = probed_top((CIRCUITS / "ricq_top.sp").read_text())
     top_file = setup.folder / "ricq_top_probed.sp"
     top_file.write_text(top_text)
     core = os.environ.get("RICQ_CORE_NETLIST") or "schematic"
-    print(f"corner {setup.corner}, vdd {setup.vdd} V, core {core}")
+    crossing = "" if arguments.temp is None and arguments.vdd is None else f", crossing {arguments.temp} C"
+    print(f"corner {setup.corner}{crossing}, vdd {setup.vdd} V, core {core}")
     start = arguments.stop - arguments.window
     figures = {}
 
-    for enabled, name in ((True, "enabled"), (False, "disabled")):
-        _, cpu = setup.run(deck(setup, top_file, probed, enabled, arguments.band, arguments.vctrl, arguments.stop,
+    for name in [case for case in CASES if case in cases and case != "start"]:
+        enabled = name == "enabled"
+        _, cpu = setup.run(deck(setup, top_file, probed, name, arguments.band, arguments.vctrl, arguments.stop,
                                 name), name)
         wave = measure.load_wrdata(setup.folder / f"{name}.txt")
         currents = averaged_currents(wave, probed, start, arguments.stop)
         edges = measure.window(measure.crossings(wave["time"], wave["v(fb)"], setup.vdd / 2), start, arguments.stop)
-        swing = tank_swing(wave, start, arguments.stop)
         if enabled and len(edges) < 2:
             raise measure.MeasureError("fewer than two feedback edges in the window, so the loop is not running")
+        drop, ripple = supply_drop(wave, setup.vdd, start, arguments.stop)
         title = (f"Enabled: band {arguments.band}, vctrl held at {arguments.vctrl:.4f} V, trim {loop.MID_TRIM}, "
                  f"200 MHz reference" if enabled else "Disabled: en low, preset low, reference held low")
         print()
@@ -193,9 +283,38 @@ def main():
                        currents, setup.vdd)
         figures[f"{name}_ma"] = total * 1e3
         figures[f"{name}_mw"] = total * setup.vdd * 1e3
-        figures[f"{name}_tank_swing_v"] = swing
+        if not enabled:
+            figures["disabled_ua"] = total * 1e6
+        figures[f"{name}_tank_swing_v"] = tank_swing(wave, start, arguments.stop, "I")
+        figures[f"{name}_q_tank_swing_v"] = tank_swing(wave, start, arguments.stop, "Q")
+        figures[f"{name}_header_drop_mv"] = drop * 1e3
+        figures[f"{name}_core_supply_ripple_mv"] = ripple * 1e3
         figures[f"{name}_feedback_edges"] = len(edges)
         figures[f"cpu_{name}_s"] = cpu
+
+    if "start" in cases:
+        stop = arguments.start_stop
+        settled_from = stop - arguments.start_window
+        _, cpu = setup.run(deck(setup, top_file, probed, "start", arguments.band, arguments.vctrl, stop, "start"),
+                           "start")
+        wave = measure.load_wrdata(setup.folder / "start.txt")
+        if wave["time"][-1] < stop * (1 - 1e-6):
+            raise measure.MeasureError(f"transient ended at {wave['time'][-1]:g} s, before {stop:g} s")
+        starts, amplitudes = start_times(wave, setup.vdd, settled_from)
+        drop, _ = supply_drop(wave, setup.vdd, settled_from, stop)
+        print()
+        print(f"Start: en rising at {ENABLE_AT * 1e9:g} ns in {ENABLE_EDGE * 1e12:g} ps from the disabled operating "
+              f"point, no kick, vctrl held at {arguments.vctrl:.4f} V, reference held low, 90 % of the amplitude "
+              f"settled from {settled_from * 1e9:.1f} to {stop * 1e9:.1f} ns")
+        print(f"{'tank':<6} {'start (ns)':>11} {'amplitude (V)':>14}")
+        for tank in TANKS:
+            print(f"{tank:<6} {starts[tank] * 1e9:11.3f} {amplitudes[tank]:14.4f}")
+        figures["start_ns"] = max(starts.values()) * 1e9
+        for tank in TANKS:
+            figures[f"start_{tank.lower()}_ns"] = starts[tank] * 1e9
+            figures[f"start_{tank.lower()}_amplitude_v"] = amplitudes[tank]
+        figures["start_header_drop_mv"] = drop * 1e3
+        figures["cpu_start_s"] = cpu
 
     print()
     bench.print_figures(figures)

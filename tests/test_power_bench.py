@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import power_bench                                            # noqa: E402
+from ricq import measure                                       # noqa: E402
 from ricq.measure import MeasureError                         # noqa: E402
 from ricq.spice import SimulationError                        # noqa: E402
 
@@ -67,3 +68,69 @@ def test_tank_swing_is_peak_to_peak_of_the_difference():
     data = {"time": time, "v(xtop.ip)": 0.6 + 0.3 * np.sin(2 * np.pi * 6.4e9 * time),
             "v(xtop.in)": 0.6 - 0.3 * np.sin(2 * np.pi * 6.4e9 * time)}
     assert power_bench.tank_swing(data, 10e-9, 20e-9) == pytest.approx(1.2, rel=1e-3)
+
+
+def started(stop=25e-9, enable_at=2e-9, onsets=(3e-9, 3e-9), taus=(1e-9, 1e-9), amplitudes=(1.0, 1.0)):
+    """Tanks whose envelopes rise as 1 - exp(-(t - onset) / tau) after en rises."""
+    time = np.linspace(0.0, stop, 40001)
+    data = {"time": time, "v(en)": np.clip((time - enable_at) / 100e-12, 0.0, 1.0) * 1.2}
+    for (plus, minus), onset, tau, amplitude in zip(power_bench.TANKS.values(), onsets, taus, amplitudes):
+        envelope = amplitude * np.where(time > onset, 1.0 - np.exp(-(time - onset) / tau), 0.0)
+        carrier = np.sin(2 * np.pi * 6.4e9 * time)
+        data[plus] = 0.6 + envelope * carrier / 2
+        data[minus] = 0.6 - envelope * carrier / 2
+    return data
+
+
+def test_start_time_is_ninety_percent_from_the_en_edge():
+    # 90 % of 1 - exp(-t / tau) is reached tau ln 10 after onset
+    data = started(onsets=(3e-9, 3e-9), taus=(1e-9, 2e-9), amplitudes=(1.0, 0.6))
+    starts, amplitudes = power_bench.start_times(data, 1.2, 20e-9)
+    enabled_at = 2e-9 + 50e-12
+    assert starts["I"] == pytest.approx(3e-9 + 1e-9 * np.log(10) - enabled_at, abs=80e-12)
+    assert starts["Q"] == pytest.approx(3e-9 + 2e-9 * np.log(10) - enabled_at, abs=80e-12)
+    assert amplitudes["I"] == pytest.approx(1.0, rel=0.01)
+    assert amplitudes["Q"] == pytest.approx(0.6, rel=0.01)
+
+
+def test_start_time_names_each_tank_in_both_orders():
+    early_q = started(onsets=(6e-9, 3e-9))
+    starts, _ = power_bench.start_times(early_q, 1.2, 20e-9)
+    assert starts["I"] > starts["Q"] + 2.5e-9
+    early_i = started(onsets=(3e-9, 6e-9))
+    starts, _ = power_bench.start_times(early_i, 1.2, 20e-9)
+    assert starts["Q"] > starts["I"] + 2.5e-9
+
+
+def test_start_without_a_rising_en_or_an_oscillation_fails():
+    data = started()
+    data["v(en)"] = 1.2 - data["v(en)"]
+    with pytest.raises(MeasureError, match="en never rises"):
+        power_bench.start_times(data, 1.2, 20e-9)
+    data = started(amplitudes=(1.0, 0.01))
+    with pytest.raises(MeasureError, match="Q tank"):
+        power_bench.start_times(data, 1.2, 20e-9)
+    data = started(taus=(1e-9, 20e-9))
+    with pytest.raises(MeasureError, match="still moving"):
+        power_bench.start_times(data, 1.2, 20e-9)
+    data = started()
+    del data["v(xtop.qn)"]
+    with pytest.raises(MeasureError, match="Q tank"):
+        power_bench.start_times(data, 1.2, 20e-9)
+    with pytest.raises(MeasureError, match="do not fit"):
+        power_bench.start_times(started(), 1.2, 30e-9)
+
+
+def test_start_from_a_garbled_record_fails(tmp_path):
+    record = tmp_path / "start.txt"
+    record.write_text("time v(en) v(xtop.ip)\n0 0 0.6\n1e-9 garbled 0.6\n")
+    with pytest.raises(MeasureError):
+        power_bench.start_times(measure.load_wrdata(record), 1.2, 0.5e-9)
+
+
+def test_supply_drop_is_the_mean_below_vdd():
+    time = np.linspace(0.0, 20e-9, 4001)
+    data = {"time": time, power_bench.CORE_SUPPLY: 1.192 + 0.003 * np.sin(2 * np.pi * 12.8e9 * time)}
+    drop, ripple = power_bench.supply_drop(data, 1.2, 10e-9, 20e-9)
+    assert drop == pytest.approx(8e-3, rel=0.01)
+    assert ripple == pytest.approx(6e-3, rel=0.02)

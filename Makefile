@@ -334,3 +334,35 @@ power: setup
 	{ echo "# Written by 'make power' (benches/power_bench.py --corner tt, extracted core), exit status $$status"; \
 	  cat build/power/tt.txt; } > doc/results/power_tt.txt; \
 	cat doc/results/power_tt.txt; exit $$status
+
+# ------------------------------------------------------------------------------
+# Power-down
+# ------------------------------------------------------------------------------
+
+.PHONY: power-corners
+
+# Header drop with the loop running at the corners and crossings, and the start
+# at en where the cores are slowest and fastest, on the core that make extract wrote
+power_case_ss         := --corner ss --cases enabled
+power_case_ff         := --corner ff --cases enabled
+power_case_ff_warm    := --corner ff --temp 27 --cases enabled
+power_case_ss_cold    := --corner ss --temp -40 --vdd 1.14 --cases start --start-stop 40e-9
+power_case_ff_hot_low := --corner ff --temp 125 --vdd 1.14 --cases enabled,start
+
+POWER_CASES := ss ff ff_warm ss_cold ff_hot_low
+POWER_RUNS  := $(addprefix power-,$(POWER_CASES))
+
+.PHONY: $(POWER_RUNS)
+
+power-corners: $(POWER_RUNS)
+
+# One case, recorded in doc/results/power_CASE.txt
+$(POWER_RUNS): power-%: setup
+	@test -f $(CORE_NETLIST) || { echo "$(CORE_NETLIST) is missing: run make extract" >&2; exit 1; }
+	@mkdir -p doc/results build/power
+	@RICQ_CORE_NETLIST=$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	    python3 benches/power_bench.py $(power_case_$*) --folder build/power/$* > build/power/$*.txt 2>&1; \
+	status=$$?; \
+	{ echo "# Written by 'make power-$*' (benches/power_bench.py $(power_case_$*), extracted core), exit status $$status"; \
+	  cat build/power/$*.txt; } > doc/results/power_$*.txt; \
+	cat doc/results/power_$*.txt; exit $$status

@@ -341,15 +341,17 @@ power: setup
 
 .PHONY: power-corners
 
-# Header drop with the loop running at the corners and crossings, and the start
-# at en where the cores are slowest and fastest, on the core that make extract wrote
+# Header drop with the loop running at the corners and crossings, the start at
+# en where the cores are slowest and fastest, and the leakage where it is
+# largest, on the core that make extract wrote
 power_case_ss         := --corner ss --cases enabled
 power_case_ff         := --corner ff --cases enabled
 power_case_ff_warm    := --corner ff --temp 27 --cases enabled
 power_case_ss_cold    := --corner ss --temp -40 --vdd 1.14 --cases start --start-stop 40e-9
 power_case_ff_hot_low := --corner ff --temp 125 --vdd 1.14 --cases enabled,start
+power_case_ff_hot_off := --corner ff --temp 125 --vdd 1.14 --cases disabled
 
-POWER_CASES := ss ff ff_warm ss_cold ff_hot_low
+POWER_CASES := ss ff ff_warm ss_cold ff_hot_low ff_hot_off
 POWER_RUNS  := $(addprefix power-,$(POWER_CASES))
 
 .PHONY: $(POWER_RUNS)

@@ -23,6 +23,7 @@ LOCKED_VCTRL = 0.6471
 CASES = ("enabled", "disabled", "start")
 TANKS = {"I": ("v(xtop.ip)", "v(xtop.in)"), "Q": ("v(xtop.qp)", "v(xtop.qn)")}
 CORE_SUPPLY = "v(xtop.vqvco)"
+CORE_PATH = ("xhead", "xenp")
 ENABLE_AT = 2e-9
 ENABLE_EDGE = 100e-12
 
@@ -285,6 +286,7 @@ def main():
         figures[f"{name}_mw"] = total * setup.vdd * 1e3
         if not enabled:
             figures["disabled_ua"] = total * 1e6
+            figures["disabled_core_path_ua"] = sum(currents[instance] for instance in CORE_PATH) * 1e6
         figures[f"{name}_tank_swing_v"] = tank_swing(wave, start, arguments.stop, "I")
         figures[f"{name}_q_tank_swing_v"] = tank_swing(wave, start, arguments.stop, "Q")
         figures[f"{name}_header_drop_mv"] = drop * 1e3
@@ -302,10 +304,12 @@ def main():
             raise measure.MeasureError(f"transient ended at {wave['time'][-1]:g} s, before {stop:g} s")
         starts, amplitudes = start_times(wave, setup.vdd, settled_from)
         drop, _ = supply_drop(wave, setup.vdd, settled_from, stop)
+        off = averaged_currents(wave, probed, ENABLE_AT / 4, ENABLE_AT * 3 / 4)
         print()
         print(f"Start: en rising at {ENABLE_AT * 1e9:g} ns in {ENABLE_EDGE * 1e12:g} ps from the disabled operating "
               f"point, no kick, vctrl held at {arguments.vctrl:.4f} V, reference held low, 90 % of the amplitude "
-              f"settled from {settled_from * 1e9:.1f} to {stop * 1e9:.1f} ns")
+              f"settled from {settled_from * 1e9:.1f} to {stop * 1e9:.1f} ns, currents with en low "
+              f"averaged from {ENABLE_AT / 4 * 1e9:g} to {ENABLE_AT * 3 / 4 * 1e9:g} ns")
         print(f"{'tank':<6} {'start (ns)':>11} {'amplitude (V)':>14}")
         for tank in TANKS:
             print(f"{tank:<6} {starts[tank] * 1e9:11.3f} {amplitudes[tank]:14.4f}")
@@ -314,6 +318,10 @@ def main():
             figures[f"start_{tank.lower()}_ns"] = starts[tank] * 1e9
             figures[f"start_{tank.lower()}_amplitude_v"] = amplitudes[tank]
         figures["start_header_drop_mv"] = drop * 1e3
+        figures["start_off_ua"] = sum(off.values()) * 1e6
+        figures["start_off_core_path_ua"] = sum(off[instance] for instance in CORE_PATH) * 1e6
+        figures["start_off_core_supply_v"] = setup.vdd - supply_drop(wave, setup.vdd, ENABLE_AT / 4,
+                                                                     ENABLE_AT * 3 / 4)[0]
         figures["cpu_start_s"] = cpu
 
     print()

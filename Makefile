@@ -344,7 +344,7 @@ power: setup
 # Header drop with the loop running at the corners and crossings, the start at
 # en where the cores are slowest and fastest, and the leakage where it is
 # largest, on the core that make extract wrote
-power_case_ss         := --corner ss --cases enabled
+power_case_ss         := --corner ss --cases enabled,start
 power_case_ff         := --corner ff --cases enabled
 power_case_ff_warm    := --corner ff --temp 27 --cases enabled
 power_case_ss_cold    := --corner ss --temp -40 --vdd 1.14 --cases start --start-stop 40e-9

@@ -345,9 +345,9 @@ power: setup
 # en where the cores are slowest and fastest, and the leakage where it is
 # largest, on the core that make extract wrote
 power_case_ss         := --corner ss --cases enabled,start
-power_case_ff         := --corner ff --cases enabled
+power_case_ff         := --corner ff --cases enabled,start
 power_case_ff_warm    := --corner ff --temp 27 --cases enabled
-power_case_ss_cold    := --corner ss --temp -40 --vdd 1.14 --cases start --start-stop 40e-9
+power_case_ss_cold    := --corner ss --temp -40 --vdd 1.14 --cases enabled,start --start-stop 40e-9
 power_case_ff_hot_low := --corner ff --temp 125 --vdd 1.14 --cases enabled,start
 power_case_ff_hot_off := --corner ff --temp 125 --vdd 1.14 --cases disabled
 

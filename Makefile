@@ -297,3 +297,29 @@ core: setup
 # qvco and iq benches through signoff/ricq.toml with and without --schematic
 core-compare: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/core_compare.py --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Logic through the OpenROAD flow
+# ------------------------------------------------------------------------------
+
+.PHONY: flow flow-plot
+
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+
+# flow/run.sh on one core, then the routed block timed at the slow and fast corners
+flow: setup
+	@mkdir -p doc/results build/results
+	@start=$$(date +%s); \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/flow_bench.py > build/results/flow.txt 2>&1; status=$$?; \
+	{ echo "# python3 benches/flow_bench.py (flow/run.sh, FLOW_HOME $(FLOW_HOME)), exit status $$status"; \
+	  cat build/results/flow.txt; \
+	  echo "wall_s           = $$(( $$(date +%s) - start ))"; } > doc/results/flow.txt; \
+	cat doc/results/flow.txt; exit $$status
+
+# Picture of the last routed block, titled with the figures of its run
+flow_figure = $$(awk '$$1 == "$(1)" {print $$3}' doc/results/flow.txt)
+
+flow-plot:
+	$(PYTHON_EXE) flow/plot.py build/flow/results/ihp-sg13g2/ricq_logic/base/6_final.gds doc/logic_layout.png \
+	    --title "ricq_logic, make flow: setup $(call flow_figure,setup_slack_ns) ns, hold $(call flow_figure,hold_slack_ns) ns, $(call flow_figure,route_violations) violations"

@@ -9,6 +9,9 @@ tree=$(cd "$(dirname "$0")/.." && pwd)
 work=${RICQ_FLOW_WORK:-$tree/build/flow}
 flow_home=${FLOW_HOME:?FLOW_HOME names the OpenROAD flow}
 
+# abc hangs under a long TMPDIR when TERM is unset or dumb, as in CI
+export TMPDIR=/tmp
+
 platform_dir=$flow_home/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/ricq_logic/base
 timing=$work/timing

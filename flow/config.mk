@@ -35,9 +35,9 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # Floorplan and placement
 # ------------------------------------------------------------------------------
 
-export CORE_UTILIZATION  = 40
+export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1.0
-export PLACE_DENSITY     = 0.60
+export PLACE_DENSITY     = 0.45
 
 # Tracks on the cells' own grid (0.48 by 0.42) route in a third of the time
 export MAKE_TRACKS   = $(FLOW_SOURCE)/tracks.tcl

@@ -17,10 +17,11 @@ export VERILOG_FILES      = $(TREE)/rtl/ricq_sync.sv $(TREE)/rtl/ricq_fb_count.s
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_SOURCE)/constraint.sdc
 
-# SDC_FILE is unset after placement, so the tree's own hook reads this name
+# The flow unsets SDC_FILE before clock tree synthesis, so the post-CTS hook
+# reads the SDC under a name of its own
 export RICQ_SDC_FILE      = $(FLOW_SOURCE)/constraint.sdc
 
-# The SDC's period is in a variable, so abc is told it here
+# abc's target, the period of clk
 export ABC_CLOCK_PERIOD_IN_PS = 10000
 
 # ------------------------------------------------------------------------------
@@ -39,12 +40,13 @@ export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1.0
 export PLACE_DENSITY     = 0.45
 
-# Tracks on the cells' own grid (0.48 by 0.42) route in a third of the time
+# Tracks on the cells' own grid (0.48 by 0.42), which the platform's miss
 export MAKE_TRACKS   = $(FLOW_SOURCE)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_SOURCE)/fastroute.tcl
 
-# Decap cells left out of the fill
+# Decap cells left out of the fill, and no metal density fill
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export USE_FILL   = 0
 
 # ------------------------------------------------------------------------------
 # Clock tree and repair
@@ -62,4 +64,3 @@ export TNS_END_PERCENT    = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_SOURCE)/post_cts.tcl
 
-export USE_FILL = 0

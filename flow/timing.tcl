@@ -2,9 +2,7 @@
 # timing.tcl    routed block timed at one library corner
 # ==============================================================================
 
-# Run by run.sh in openroad, once for each corner, with RICQ_CORNER (slow or
-# fast), RICQ_RESULTS (the flow's results folder), RICQ_PLATFORM and
-# RICQ_REPORT set.
+# One openroad session a corner, so that no other corner's latency leaks in
 
 set corner   $::env(RICQ_CORNER)
 set results  $::env(RICQ_RESULTS)

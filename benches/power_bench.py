@@ -20,12 +20,13 @@ from ricq.spice import CIRCUITS, SimulationError, Setup       # noqa: E402
 LOCKED_BAND = 8
 LOCKED_VCTRL = 0.6471
 
-CASES = ("enabled", "disabled", "start")
+CASES = ("enabled", "disabled", "start", "stop")
 TANKS = {"I": ("v(xtop.ip)", "v(xtop.in)"), "Q": ("v(xtop.qp)", "v(xtop.qn)")}
 CORE_SUPPLY = "v(xtop.vqvco)"
 CORE_PATH = ("xhead", "xenp")
 ENABLE_AT = 2e-9
 ENABLE_EDGE = 100e-12
+DISABLE_AT = 10e-9
 
 BLOCKS = {
     "xrefbuf": "reference buffer",
@@ -101,6 +102,8 @@ def deck(setup, top_file, probed, case, band, vctrl, stop, name):
     disabled: from the same kick with en low, vctrl left on the filter.
     start: from the disabled operating point, with no kick, en rising at
     ENABLE_AT, vctrl held and the reference low.
+    stop: from the tank kick with en high, vctrl held and the reference low,
+    en falling at DISABLE_AT.
     """
     if case not in CASES:
         raise SimulationError(f"unknown case {case!r}")
@@ -118,10 +121,13 @@ def deck(setup, top_file, probed, case, band, vctrl, stop, name):
     elif case == "disabled":
         force = ""
         enable = "ven en 0 0"
-    else:
+    elif case == "start":
         initial = ""
         enable = f"ven en 0 pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + ENABLE_EDGE:.6e} {vdd})"
-    titles = {"enabled": "enabled with vctrl held", "disabled": "en low", "start": "start at en"}
+    else:
+        enable = f"ven en 0 pwl(0 {vdd} {DISABLE_AT:.6e} {vdd} {DISABLE_AT + ENABLE_EDGE:.6e} 0)"
+    titles = {"enabled": "enabled with vctrl held", "disabled": "en low", "start": "start at en",
+              "stop": "stop at en"}
     return f"""* supply current a block, {titles[case]}
 {setup.includes()}.include {top_file}
 vsup vdd 0 {vdd}
@@ -231,6 +237,43 @@ def start_times(wave, vdd, settled_from, share=0.9, least=0.1):
     return starts, amplitudes
 
 
+def stop_times(wave, vdd, running_from, share=0.1, least=0.1, quiet=1e-9):
+    """Time from the falling en edge until each tank's differential voltage
+    stays under share of its running amplitude, with that amplitude.
+
+    The running amplitude is the mean envelope from running_from to the edge.
+    A tank must then stay under share for at least quiet before the end.
+    """
+    time = wave["time"]
+    edges = measure.crossings(time, wave["v(en)"], vdd / 2, "fall")
+    if len(edges) == 0:
+        raise measure.MeasureError("en never falls")
+    disabled_at = float(edges[0])
+    if not time[0] <= running_from < disabled_at:
+        raise measure.MeasureError(f"running from {running_from:g} s does not come before en falls at "
+                                   f"{disabled_at:g} s")
+    stops, amplitudes = {}, {}
+    for tank, (plus, minus) in TANKS.items():
+        if plus not in wave or minus not in wave:
+            raise measure.MeasureError(f"no waveform for the {tank} tank")
+        value = wave[plus] - wave[minus]
+        running = (time >= running_from) & (time <= disabled_at)
+        times, peaks = qvco.measure_envelope(time[running], value[running])
+        if len(peaks) < 8:
+            raise measure.MeasureError(f"{tank} tank: {len(peaks)} envelope peaks before en falls")
+        amplitude = float(np.mean(peaks))
+        if amplitude < least:
+            raise measure.MeasureError(f"{tank} tank: amplitude {amplitude:.3g} V before en falls, not running")
+        above = np.nonzero((time >= disabled_at) & (np.abs(value) >= share * amplitude))[0]
+        last = above[-1] + 1 if len(above) else np.searchsorted(time, disabled_at)
+        if last >= len(time) or time[-1] - time[last] < quiet:
+            raise measure.MeasureError(f"{tank} tank: still above {share:g} of its amplitude within "
+                                       f"{quiet:g} s of the end")
+        stops[tank] = float(time[last]) - disabled_at
+        amplitudes[tank] = amplitude
+    return stops, amplitudes
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -267,7 +310,7 @@ def main():
     start = arguments.stop - arguments.window
     figures = {}
 
-    for name in [case for case in CASES if case in cases and case != "start"]:
+    for name in [case for case in ("enabled", "disabled") if case in cases]:
         enabled = name == "enabled"
         _, cpu = setup.run(deck(setup, top_file, probed, name, arguments.band, arguments.vctrl, arguments.stop,
                                 name), name)
@@ -323,6 +366,28 @@ def main():
         figures["start_off_core_supply_v"] = setup.vdd - supply_drop(wave, setup.vdd, ENABLE_AT / 4,
                                                                      ENABLE_AT * 3 / 4)[0]
         figures["cpu_start_s"] = cpu
+
+    if "stop" in cases:
+        stop = arguments.stop
+        running_from = DISABLE_AT - arguments.start_window / 2
+        _, cpu = setup.run(deck(setup, top_file, probed, "stop", arguments.band, arguments.vctrl, stop, "stop"),
+                           "stop")
+        wave = measure.load_wrdata(setup.folder / "stop.txt")
+        if wave["time"][-1] < stop * (1 - 1e-6):
+            raise measure.MeasureError(f"transient ended at {wave['time'][-1]:g} s, before {stop:g} s")
+        stops, amplitudes = stop_times(wave, setup.vdd, running_from)
+        print()
+        print(f"Stop: from the 100 mV tank kick with en high, en falling at {DISABLE_AT * 1e9:g} ns in "
+              f"{ENABLE_EDGE * 1e12:g} ps, vctrl held at {arguments.vctrl:.4f} V, reference held low, running "
+              f"amplitude from {running_from * 1e9:.1f} ns, stopped under 10 % of it")
+        print(f"{'tank':<6} {'stop (ns)':>10} {'amplitude (V)':>14}")
+        for tank in TANKS:
+            print(f"{tank:<6} {stops[tank] * 1e9:10.3f} {amplitudes[tank]:14.4f}")
+        figures["stop_ns"] = max(stops.values()) * 1e9
+        for tank in TANKS:
+            figures[f"stop_{tank.lower()}_ns"] = stops[tank] * 1e9
+        figures["stop_end_tank_swing_v"] = tank_swing(wave, stop - 1e-9, stop, "I")
+        figures["cpu_stop_s"] = cpu
 
     print()
     bench.print_figures(figures)

@@ -134,3 +134,44 @@ def test_supply_drop_is_the_mean_below_vdd():
     drop, ripple = power_bench.supply_drop(data, 1.2, 10e-9, 20e-9)
     assert drop == pytest.approx(8e-3, rel=0.01)
     assert ripple == pytest.approx(6e-3, rel=0.02)
+
+
+def stopped(stop=20e-9, disable_at=10e-9, taus=(0.5e-9, 0.5e-9), amplitudes=(1.0, 1.0)):
+    """Running tanks that decay as exp(-(t - edge) / tau) once en falls."""
+    time = np.linspace(0.0, stop, 40001)
+    data = {"time": time, "v(en)": (1.0 - np.clip((time - disable_at) / 100e-12, 0.0, 1.0)) * 1.2}
+    edge = disable_at + 50e-12
+    for (plus, minus), tau, amplitude in zip(power_bench.TANKS.values(), taus, amplitudes):
+        envelope = amplitude * np.where(time > edge, np.exp(-(time - edge) / tau), 1.0)
+        carrier = np.sin(2 * np.pi * 6.4e9 * time)
+        data[plus] = 0.6 + envelope * carrier / 2
+        data[minus] = 0.6 - envelope * carrier / 2
+    return data
+
+
+def test_stop_time_is_ten_percent_from_the_falling_en_edge():
+    # under 10 % of the amplitude tau ln 10 after the edge, to within a half cycle
+    stops, amplitudes = power_bench.stop_times(stopped(taus=(0.5e-9, 1e-9), amplitudes=(1.0, 0.6)), 1.2, 7e-9)
+    assert stops["I"] == pytest.approx(0.5e-9 * np.log(10), abs=80e-12)
+    assert stops["Q"] == pytest.approx(1e-9 * np.log(10), abs=80e-12)
+    assert amplitudes["I"] == pytest.approx(1.0, rel=0.01)
+    assert amplitudes["Q"] == pytest.approx(0.6, rel=0.01)
+    stops, _ = power_bench.stop_times(stopped(taus=(1e-9, 0.5e-9)), 1.2, 7e-9)
+    assert stops["I"] > stops["Q"] + 0.9e-9
+
+
+def test_stop_without_a_falling_en_or_a_running_core_fails():
+    data = stopped()
+    data["v(en)"] = 1.2 - data["v(en)"]
+    with pytest.raises(MeasureError, match="en never falls"):
+        power_bench.stop_times(data, 1.2, 7e-9)
+    with pytest.raises(MeasureError, match="Q tank"):
+        power_bench.stop_times(stopped(amplitudes=(1.0, 0.01)), 1.2, 7e-9)
+    with pytest.raises(MeasureError, match="still above"):
+        power_bench.stop_times(stopped(taus=(0.5e-9, 50e-9)), 1.2, 7e-9)
+    with pytest.raises(MeasureError, match="does not come before"):
+        power_bench.stop_times(stopped(), 1.2, 12e-9)
+    data = stopped()
+    del data["v(xtop.ip)"]
+    with pytest.raises(MeasureError, match="I tank"):
+        power_bench.stop_times(data, 1.2, 7e-9)

@@ -303,166 +303,333 @@ xcbb3r7  qn   bb3r7  cap_cmim w=4.5u l=4.5u
 * Quadrature trim
 * ------------------------------------------------------------------------------
 * t units on core A and 31 - t on core B, so the sum and with it the
-* frequency stay put while the tank balance moves. Unit: 1.5 um cap_cmim on
-* each side of a 2 um switch, about 1.8 fF differential, near 0.5 deg a code.
-* The plate bias resistors are 10 kOhm. A switch cannot turn on until its
-* plates fall through that resistor, and 52 kOhm held the MSB for over 10 ns
-* and added a fixed 4.7 fF per plate that shrank the small bits.
-xtsa0 ta0l trim0 ta0r vss sg13_lv_nmos w=2u l=0.13u           $ unit switch
-xtsa1 ta1l trim1 ta1r vss sg13_lv_nmos w=4u l=0.13u ng=2
-xtsa2 ta2l trim2 ta2r vss sg13_lv_nmos w=8u l=0.13u ng=4
-xtsa3 ta3l trim3 ta3r vss sg13_lv_nmos w=16u l=0.13u ng=8
-xtsa4 ta4l trim4 ta4r vss sg13_lv_nmos w=32u l=0.13u ng=16
-xtsb0 tb0l tn0   tb0r vss sg13_lv_nmos w=2u l=0.13u
-xtsb1 tb1l tn1   tb1r vss sg13_lv_nmos w=4u l=0.13u ng=2
-xtsb2 tb2l tn2   tb2r vss sg13_lv_nmos w=8u l=0.13u ng=4
-xtsb3 tb3l tn3   tb3r vss sg13_lv_nmos w=16u l=0.13u ng=8
-xtsb4 tb4l tn4   tb4r vss sg13_lv_nmos w=32u l=0.13u ng=16
-xrta0l ta0l  tn0   vss rppd w=0.5u l=19.2u b=0   $ 10 kOhm, the MSB plates settle in about 3 ns
-xrta0r ta0r  tn0   vss rppd w=0.5u l=19.2u b=0
-xrta1l ta1l  tn1   vss rppd w=0.5u l=19.2u b=0
-xrta1r ta1r  tn1   vss rppd w=0.5u l=19.2u b=0
-xrta2l ta2l  tn2   vss rppd w=0.5u l=19.2u b=0
-xrta2r ta2r  tn2   vss rppd w=0.5u l=19.2u b=0
-xrta3l ta3l  tn3   vss rppd w=0.5u l=19.2u b=0
-xrta3r ta3r  tn3   vss rppd w=0.5u l=19.2u b=0
-xrta4l ta4l  tn4   vss rppd w=0.5u l=19.2u b=0
-xrta4r ta4r  tn4   vss rppd w=0.5u l=19.2u b=0
-xrtb0l tb0l  trim0 vss rppd w=0.5u l=19.2u b=0
-xrtb0r tb0r  trim0 vss rppd w=0.5u l=19.2u b=0
-xrtb1l tb1l  trim1 vss rppd w=0.5u l=19.2u b=0
-xrtb1r tb1r  trim1 vss rppd w=0.5u l=19.2u b=0
-xrtb2l tb2l  trim2 vss rppd w=0.5u l=19.2u b=0
-xrtb2r tb2r  trim2 vss rppd w=0.5u l=19.2u b=0
-xrtb3l tb3l  trim3 vss rppd w=0.5u l=19.2u b=0
-xrtb3r tb3r  trim3 vss rppd w=0.5u l=19.2u b=0
-xrtb4l tb4l  trim4 vss rppd w=0.5u l=19.2u b=0
-xrtb4r tb4r  trim4 vss rppd w=0.5u l=19.2u b=0
+* frequency stay put while the tank balance moves. A unit is a 1.5 um cap_cmim
+* on each side of a 2 um switch, with its own pair of 10 kOhm plate bias
+* resistors, and bit k is 2^k units. Every unit then carries the same resistor
+* and junction capacitance in the off state, so the off capacitance scales
+* with the weight. One switch and one resistor pair a bit made the MSB's step
+* far larger than the sum of the lower bits.
 
-xtrima0l0   ip     ta0l   cap_cmim w=1.5u l=1.5u
-xtrima0r0   in   ta0r     cap_cmim w=1.5u l=1.5u
-xtrima1l0   ip     ta1l   cap_cmim w=1.5u l=1.5u
-xtrima1r0   in   ta1r     cap_cmim w=1.5u l=1.5u
-xtrima1l1   ip     ta1l   cap_cmim w=1.5u l=1.5u
-xtrima1r1   in   ta1r     cap_cmim w=1.5u l=1.5u
-xtrima2l0   ip     ta2l   cap_cmim w=1.5u l=1.5u
-xtrima2r0   in   ta2r     cap_cmim w=1.5u l=1.5u
-xtrima2l1   ip     ta2l   cap_cmim w=1.5u l=1.5u
-xtrima2r1   in   ta2r     cap_cmim w=1.5u l=1.5u
-xtrima2l2   ip     ta2l   cap_cmim w=1.5u l=1.5u
-xtrima2r2   in   ta2r     cap_cmim w=1.5u l=1.5u
-xtrima2l3   ip     ta2l   cap_cmim w=1.5u l=1.5u
-xtrima2r3   in   ta2r     cap_cmim w=1.5u l=1.5u
-xtrima3l0   ip     ta3l   cap_cmim w=1.5u l=1.5u
-xtrima3r0   in   ta3r     cap_cmim w=1.5u l=1.5u
-xtrima3l1   ip     ta3l   cap_cmim w=1.5u l=1.5u
-xtrima3r1   in   ta3r     cap_cmim w=1.5u l=1.5u
-xtrima3l2   ip     ta3l   cap_cmim w=1.5u l=1.5u
-xtrima3r2   in   ta3r     cap_cmim w=1.5u l=1.5u
-xtrima3l3   ip     ta3l   cap_cmim w=1.5u l=1.5u
-xtrima3r3   in   ta3r     cap_cmim w=1.5u l=1.5u
-xtrima3l4   ip     ta3l   cap_cmim w=1.5u l=1.5u
-xtrima3r4   in   ta3r     cap_cmim w=1.5u l=1.5u
-xtrima3l5   ip     ta3l   cap_cmim w=1.5u l=1.5u
-xtrima3r5   in   ta3r     cap_cmim w=1.5u l=1.5u
-xtrima3l6   ip     ta3l   cap_cmim w=1.5u l=1.5u
-xtrima3r6   in   ta3r     cap_cmim w=1.5u l=1.5u
-xtrima3l7   ip     ta3l   cap_cmim w=1.5u l=1.5u
-xtrima3r7   in   ta3r     cap_cmim w=1.5u l=1.5u
-xtrima4l0   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r0   in   ta4r     cap_cmim w=1.5u l=1.5u
-xtrima4l1   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r1   in   ta4r     cap_cmim w=1.5u l=1.5u
-xtrima4l2   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r2   in   ta4r     cap_cmim w=1.5u l=1.5u
-xtrima4l3   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r3   in   ta4r     cap_cmim w=1.5u l=1.5u
-xtrima4l4   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r4   in   ta4r     cap_cmim w=1.5u l=1.5u
-xtrima4l5   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r5   in   ta4r     cap_cmim w=1.5u l=1.5u
-xtrima4l6   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r6   in   ta4r     cap_cmim w=1.5u l=1.5u
-xtrima4l7   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r7   in   ta4r     cap_cmim w=1.5u l=1.5u
-xtrima4l8   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r8   in   ta4r     cap_cmim w=1.5u l=1.5u
-xtrima4l9   ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r9   in   ta4r     cap_cmim w=1.5u l=1.5u
-xtrima4l10  ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r10  in   ta4r     cap_cmim w=1.5u l=1.5u
-xtrima4l11  ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r11  in   ta4r     cap_cmim w=1.5u l=1.5u
-xtrima4l12  ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r12  in   ta4r     cap_cmim w=1.5u l=1.5u
-xtrima4l13  ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r13  in   ta4r     cap_cmim w=1.5u l=1.5u
-xtrima4l14  ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r14  in   ta4r     cap_cmim w=1.5u l=1.5u
-xtrima4l15  ip     ta4l   cap_cmim w=1.5u l=1.5u
-xtrima4r15  in   ta4r     cap_cmim w=1.5u l=1.5u
+* Core A
+xtsa0u0    ta0l0   trim0  ta0r0   vss sg13_lv_nmos w=2u l=0.13u  $ unit switch
+xrta0l0    ta0l0   tn0    vss     rppd w=0.5u l=19.2u b=0       $ 10 kOhm, a unit's plates settle in about 0.1 ns
+xrta0r0    ta0r0   tn0    vss     rppd w=0.5u l=19.2u b=0
+xcta0l0    ip      ta0l0  cap_cmim w=1.5u l=1.5u
+xcta0r0    in      ta0r0  cap_cmim w=1.5u l=1.5u
 
-xtrimb0l0   qp     tb0l   cap_cmim w=1.5u l=1.5u
-xtrimb0r0   qn   tb0r     cap_cmim w=1.5u l=1.5u
-xtrimb1l0   qp     tb1l   cap_cmim w=1.5u l=1.5u
-xtrimb1r0   qn   tb1r     cap_cmim w=1.5u l=1.5u
-xtrimb1l1   qp     tb1l   cap_cmim w=1.5u l=1.5u
-xtrimb1r1   qn   tb1r     cap_cmim w=1.5u l=1.5u
-xtrimb2l0   qp     tb2l   cap_cmim w=1.5u l=1.5u
-xtrimb2r0   qn   tb2r     cap_cmim w=1.5u l=1.5u
-xtrimb2l1   qp     tb2l   cap_cmim w=1.5u l=1.5u
-xtrimb2r1   qn   tb2r     cap_cmim w=1.5u l=1.5u
-xtrimb2l2   qp     tb2l   cap_cmim w=1.5u l=1.5u
-xtrimb2r2   qn   tb2r     cap_cmim w=1.5u l=1.5u
-xtrimb2l3   qp     tb2l   cap_cmim w=1.5u l=1.5u
-xtrimb2r3   qn   tb2r     cap_cmim w=1.5u l=1.5u
-xtrimb3l0   qp     tb3l   cap_cmim w=1.5u l=1.5u
-xtrimb3r0   qn   tb3r     cap_cmim w=1.5u l=1.5u
-xtrimb3l1   qp     tb3l   cap_cmim w=1.5u l=1.5u
-xtrimb3r1   qn   tb3r     cap_cmim w=1.5u l=1.5u
-xtrimb3l2   qp     tb3l   cap_cmim w=1.5u l=1.5u
-xtrimb3r2   qn   tb3r     cap_cmim w=1.5u l=1.5u
-xtrimb3l3   qp     tb3l   cap_cmim w=1.5u l=1.5u
-xtrimb3r3   qn   tb3r     cap_cmim w=1.5u l=1.5u
-xtrimb3l4   qp     tb3l   cap_cmim w=1.5u l=1.5u
-xtrimb3r4   qn   tb3r     cap_cmim w=1.5u l=1.5u
-xtrimb3l5   qp     tb3l   cap_cmim w=1.5u l=1.5u
-xtrimb3r5   qn   tb3r     cap_cmim w=1.5u l=1.5u
-xtrimb3l6   qp     tb3l   cap_cmim w=1.5u l=1.5u
-xtrimb3r6   qn   tb3r     cap_cmim w=1.5u l=1.5u
-xtrimb3l7   qp     tb3l   cap_cmim w=1.5u l=1.5u
-xtrimb3r7   qn   tb3r     cap_cmim w=1.5u l=1.5u
-xtrimb4l0   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r0   qn   tb4r     cap_cmim w=1.5u l=1.5u
-xtrimb4l1   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r1   qn   tb4r     cap_cmim w=1.5u l=1.5u
-xtrimb4l2   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r2   qn   tb4r     cap_cmim w=1.5u l=1.5u
-xtrimb4l3   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r3   qn   tb4r     cap_cmim w=1.5u l=1.5u
-xtrimb4l4   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r4   qn   tb4r     cap_cmim w=1.5u l=1.5u
-xtrimb4l5   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r5   qn   tb4r     cap_cmim w=1.5u l=1.5u
-xtrimb4l6   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r6   qn   tb4r     cap_cmim w=1.5u l=1.5u
-xtrimb4l7   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r7   qn   tb4r     cap_cmim w=1.5u l=1.5u
-xtrimb4l8   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r8   qn   tb4r     cap_cmim w=1.5u l=1.5u
-xtrimb4l9   qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r9   qn   tb4r     cap_cmim w=1.5u l=1.5u
-xtrimb4l10  qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r10  qn   tb4r     cap_cmim w=1.5u l=1.5u
-xtrimb4l11  qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r11  qn   tb4r     cap_cmim w=1.5u l=1.5u
-xtrimb4l12  qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r12  qn   tb4r     cap_cmim w=1.5u l=1.5u
-xtrimb4l13  qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r13  qn   tb4r     cap_cmim w=1.5u l=1.5u
-xtrimb4l14  qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r14  qn   tb4r     cap_cmim w=1.5u l=1.5u
-xtrimb4l15  qp     tb4l   cap_cmim w=1.5u l=1.5u
-xtrimb4r15  qn   tb4r     cap_cmim w=1.5u l=1.5u
+xtsa1u0    ta1l0   trim1  ta1r0   vss sg13_lv_nmos w=2u l=0.13u
+xrta1l0    ta1l0   tn1    vss     rppd w=0.5u l=19.2u b=0
+xrta1r0    ta1r0   tn1    vss     rppd w=0.5u l=19.2u b=0
+xcta1l0    ip      ta1l0  cap_cmim w=1.5u l=1.5u
+xcta1r0    in      ta1r0  cap_cmim w=1.5u l=1.5u
+xtsa1u1    ta1l1   trim1  ta1r1   vss sg13_lv_nmos w=2u l=0.13u
+xrta1l1    ta1l1   tn1    vss     rppd w=0.5u l=19.2u b=0
+xrta1r1    ta1r1   tn1    vss     rppd w=0.5u l=19.2u b=0
+xcta1l1    ip      ta1l1  cap_cmim w=1.5u l=1.5u
+xcta1r1    in      ta1r1  cap_cmim w=1.5u l=1.5u
+
+xtsa2u0    ta2l0   trim2  ta2r0   vss sg13_lv_nmos w=2u l=0.13u
+xrta2l0    ta2l0   tn2    vss     rppd w=0.5u l=19.2u b=0
+xrta2r0    ta2r0   tn2    vss     rppd w=0.5u l=19.2u b=0
+xcta2l0    ip      ta2l0  cap_cmim w=1.5u l=1.5u
+xcta2r0    in      ta2r0  cap_cmim w=1.5u l=1.5u
+xtsa2u1    ta2l1   trim2  ta2r1   vss sg13_lv_nmos w=2u l=0.13u
+xrta2l1    ta2l1   tn2    vss     rppd w=0.5u l=19.2u b=0
+xrta2r1    ta2r1   tn2    vss     rppd w=0.5u l=19.2u b=0
+xcta2l1    ip      ta2l1  cap_cmim w=1.5u l=1.5u
+xcta2r1    in      ta2r1  cap_cmim w=1.5u l=1.5u
+xtsa2u2    ta2l2   trim2  ta2r2   vss sg13_lv_nmos w=2u l=0.13u
+xrta2l2    ta2l2   tn2    vss     rppd w=0.5u l=19.2u b=0
+xrta2r2    ta2r2   tn2    vss     rppd w=0.5u l=19.2u b=0
+xcta2l2    ip      ta2l2  cap_cmim w=1.5u l=1.5u
+xcta2r2    in      ta2r2  cap_cmim w=1.5u l=1.5u
+xtsa2u3    ta2l3   trim2  ta2r3   vss sg13_lv_nmos w=2u l=0.13u
+xrta2l3    ta2l3   tn2    vss     rppd w=0.5u l=19.2u b=0
+xrta2r3    ta2r3   tn2    vss     rppd w=0.5u l=19.2u b=0
+xcta2l3    ip      ta2l3  cap_cmim w=1.5u l=1.5u
+xcta2r3    in      ta2r3  cap_cmim w=1.5u l=1.5u
+
+xtsa3u0    ta3l0   trim3  ta3r0   vss sg13_lv_nmos w=2u l=0.13u
+xrta3l0    ta3l0   tn3    vss     rppd w=0.5u l=19.2u b=0
+xrta3r0    ta3r0   tn3    vss     rppd w=0.5u l=19.2u b=0
+xcta3l0    ip      ta3l0  cap_cmim w=1.5u l=1.5u
+xcta3r0    in      ta3r0  cap_cmim w=1.5u l=1.5u
+xtsa3u1    ta3l1   trim3  ta3r1   vss sg13_lv_nmos w=2u l=0.13u
+xrta3l1    ta3l1   tn3    vss     rppd w=0.5u l=19.2u b=0
+xrta3r1    ta3r1   tn3    vss     rppd w=0.5u l=19.2u b=0
+xcta3l1    ip      ta3l1  cap_cmim w=1.5u l=1.5u
+xcta3r1    in      ta3r1  cap_cmim w=1.5u l=1.5u
+xtsa3u2    ta3l2   trim3  ta3r2   vss sg13_lv_nmos w=2u l=0.13u
+xrta3l2    ta3l2   tn3    vss     rppd w=0.5u l=19.2u b=0
+xrta3r2    ta3r2   tn3    vss     rppd w=0.5u l=19.2u b=0
+xcta3l2    ip      ta3l2  cap_cmim w=1.5u l=1.5u
+xcta3r2    in      ta3r2  cap_cmim w=1.5u l=1.5u
+xtsa3u3    ta3l3   trim3  ta3r3   vss sg13_lv_nmos w=2u l=0.13u
+xrta3l3    ta3l3   tn3    vss     rppd w=0.5u l=19.2u b=0
+xrta3r3    ta3r3   tn3    vss     rppd w=0.5u l=19.2u b=0
+xcta3l3    ip      ta3l3  cap_cmim w=1.5u l=1.5u
+xcta3r3    in      ta3r3  cap_cmim w=1.5u l=1.5u
+xtsa3u4    ta3l4   trim3  ta3r4   vss sg13_lv_nmos w=2u l=0.13u
+xrta3l4    ta3l4   tn3    vss     rppd w=0.5u l=19.2u b=0
+xrta3r4    ta3r4   tn3    vss     rppd w=0.5u l=19.2u b=0
+xcta3l4    ip      ta3l4  cap_cmim w=1.5u l=1.5u
+xcta3r4    in      ta3r4  cap_cmim w=1.5u l=1.5u
+xtsa3u5    ta3l5   trim3  ta3r5   vss sg13_lv_nmos w=2u l=0.13u
+xrta3l5    ta3l5   tn3    vss     rppd w=0.5u l=19.2u b=0
+xrta3r5    ta3r5   tn3    vss     rppd w=0.5u l=19.2u b=0
+xcta3l5    ip      ta3l5  cap_cmim w=1.5u l=1.5u
+xcta3r5    in      ta3r5  cap_cmim w=1.5u l=1.5u
+xtsa3u6    ta3l6   trim3  ta3r6   vss sg13_lv_nmos w=2u l=0.13u
+xrta3l6    ta3l6   tn3    vss     rppd w=0.5u l=19.2u b=0
+xrta3r6    ta3r6   tn3    vss     rppd w=0.5u l=19.2u b=0
+xcta3l6    ip      ta3l6  cap_cmim w=1.5u l=1.5u
+xcta3r6    in      ta3r6  cap_cmim w=1.5u l=1.5u
+xtsa3u7    ta3l7   trim3  ta3r7   vss sg13_lv_nmos w=2u l=0.13u
+xrta3l7    ta3l7   tn3    vss     rppd w=0.5u l=19.2u b=0
+xrta3r7    ta3r7   tn3    vss     rppd w=0.5u l=19.2u b=0
+xcta3l7    ip      ta3l7  cap_cmim w=1.5u l=1.5u
+xcta3r7    in      ta3r7  cap_cmim w=1.5u l=1.5u
+
+xtsa4u0    ta4l0   trim4  ta4r0   vss sg13_lv_nmos w=2u l=0.13u
+xrta4l0    ta4l0   tn4    vss     rppd w=0.5u l=19.2u b=0
+xrta4r0    ta4r0   tn4    vss     rppd w=0.5u l=19.2u b=0
+xcta4l0    ip      ta4l0  cap_cmim w=1.5u l=1.5u
+xcta4r0    in      ta4r0  cap_cmim w=1.5u l=1.5u
+xtsa4u1    ta4l1   trim4  ta4r1   vss sg13_lv_nmos w=2u l=0.13u
+xrta4l1    ta4l1   tn4    vss     rppd w=0.5u l=19.2u b=0
+xrta4r1    ta4r1   tn4    vss     rppd w=0.5u l=19.2u b=0
+xcta4l1    ip      ta4l1  cap_cmim w=1.5u l=1.5u
+xcta4r1    in      ta4r1  cap_cmim w=1.5u l=1.5u
+xtsa4u2    ta4l2   trim4  ta4r2   vss sg13_lv_nmos w=2u l=0.13u
+xrta4l2    ta4l2   tn4    vss     rppd w=0.5u l=19.2u b=0
+xrta4r2    ta4r2   tn4    vss     rppd w=0.5u l=19.2u b=0
+xcta4l2    ip      ta4l2  cap_cmim w=1.5u l=1.5u
+xcta4r2    in      ta4r2  cap_cmim w=1.5u l=1.5u
+xtsa4u3    ta4l3   trim4  ta4r3   vss sg13_lv_nmos w=2u l=0.13u
+xrta4l3    ta4l3   tn4    vss     rppd w=0.5u l=19.2u b=0
+xrta4r3    ta4r3   tn4    vss     rppd w=0.5u l=19.2u b=0
+xcta4l3    ip      ta4l3  cap_cmim w=1.5u l=1.5u
+xcta4r3    in      ta4r3  cap_cmim w=1.5u l=1.5u
+xtsa4u4    ta4l4   trim4  ta4r4   vss sg13_lv_nmos w=2u l=0.13u
+xrta4l4    ta4l4   tn4    vss     rppd w=0.5u l=19.2u b=0
+xrta4r4    ta4r4   tn4    vss     rppd w=0.5u l=19.2u b=0
+xcta4l4    ip      ta4l4  cap_cmim w=1.5u l=1.5u
+xcta4r4    in      ta4r4  cap_cmim w=1.5u l=1.5u
+xtsa4u5    ta4l5   trim4  ta4r5   vss sg13_lv_nmos w=2u l=0.13u
+xrta4l5    ta4l5   tn4    vss     rppd w=0.5u l=19.2u b=0
+xrta4r5    ta4r5   tn4    vss     rppd w=0.5u l=19.2u b=0
+xcta4l5    ip      ta4l5  cap_cmim w=1.5u l=1.5u
+xcta4r5    in      ta4r5  cap_cmim w=1.5u l=1.5u
+xtsa4u6    ta4l6   trim4  ta4r6   vss sg13_lv_nmos w=2u l=0.13u
+xrta4l6    ta4l6   tn4    vss     rppd w=0.5u l=19.2u b=0
+xrta4r6    ta4r6   tn4    vss     rppd w=0.5u l=19.2u b=0
+xcta4l6    ip      ta4l6  cap_cmim w=1.5u l=1.5u
+xcta4r6    in      ta4r6  cap_cmim w=1.5u l=1.5u
+xtsa4u7    ta4l7   trim4  ta4r7   vss sg13_lv_nmos w=2u l=0.13u
+xrta4l7    ta4l7   tn4    vss     rppd w=0.5u l=19.2u b=0
+xrta4r7    ta4r7   tn4    vss     rppd w=0.5u l=19.2u b=0
+xcta4l7    ip      ta4l7  cap_cmim w=1.5u l=1.5u
+xcta4r7    in      ta4r7  cap_cmim w=1.5u l=1.5u
+xtsa4u8    ta4l8   trim4  ta4r8   vss sg13_lv_nmos w=2u l=0.13u
+xrta4l8    ta4l8   tn4    vss     rppd w=0.5u l=19.2u b=0
+xrta4r8    ta4r8   tn4    vss     rppd w=0.5u l=19.2u b=0
+xcta4l8    ip      ta4l8  cap_cmim w=1.5u l=1.5u
+xcta4r8    in      ta4r8  cap_cmim w=1.5u l=1.5u
+xtsa4u9    ta4l9   trim4  ta4r9   vss sg13_lv_nmos w=2u l=0.13u
+xrta4l9    ta4l9   tn4    vss     rppd w=0.5u l=19.2u b=0
+xrta4r9    ta4r9   tn4    vss     rppd w=0.5u l=19.2u b=0
+xcta4l9    ip      ta4l9  cap_cmim w=1.5u l=1.5u
+xcta4r9    in      ta4r9  cap_cmim w=1.5u l=1.5u
+xtsa4u10   ta4l10  trim4  ta4r10  vss sg13_lv_nmos w=2u l=0.13u
+xrta4l10   ta4l10  tn4    vss     rppd w=0.5u l=19.2u b=0
+xrta4r10   ta4r10  tn4    vss     rppd w=0.5u l=19.2u b=0
+xcta4l10   ip      ta4l10 cap_cmim w=1.5u l=1.5u
+xcta4r10   in      ta4r10 cap_cmim w=1.5u l=1.5u
+xtsa4u11   ta4l11  trim4  ta4r11  vss sg13_lv_nmos w=2u l=0.13u
+xrta4l11   ta4l11  tn4    vss     rppd w=0.5u l=19.2u b=0
+xrta4r11   ta4r11  tn4    vss     rppd w=0.5u l=19.2u b=0
+xcta4l11   ip      ta4l11 cap_cmim w=1.5u l=1.5u
+xcta4r11   in      ta4r11 cap_cmim w=1.5u l=1.5u
+xtsa4u12   ta4l12  trim4  ta4r12  vss sg13_lv_nmos w=2u l=0.13u
+xrta4l12   ta4l12  tn4    vss     rppd w=0.5u l=19.2u b=0
+xrta4r12   ta4r12  tn4    vss     rppd w=0.5u l=19.2u b=0
+xcta4l12   ip      ta4l12 cap_cmim w=1.5u l=1.5u
+xcta4r12   in      ta4r12 cap_cmim w=1.5u l=1.5u
+xtsa4u13   ta4l13  trim4  ta4r13  vss sg13_lv_nmos w=2u l=0.13u
+xrta4l13   ta4l13  tn4    vss     rppd w=0.5u l=19.2u b=0
+xrta4r13   ta4r13  tn4    vss     rppd w=0.5u l=19.2u b=0
+xcta4l13   ip      ta4l13 cap_cmim w=1.5u l=1.5u
+xcta4r13   in      ta4r13 cap_cmim w=1.5u l=1.5u
+xtsa4u14   ta4l14  trim4  ta4r14  vss sg13_lv_nmos w=2u l=0.13u
+xrta4l14   ta4l14  tn4    vss     rppd w=0.5u l=19.2u b=0
+xrta4r14   ta4r14  tn4    vss     rppd w=0.5u l=19.2u b=0
+xcta4l14   ip      ta4l14 cap_cmim w=1.5u l=1.5u
+xcta4r14   in      ta4r14 cap_cmim w=1.5u l=1.5u
+xtsa4u15   ta4l15  trim4  ta4r15  vss sg13_lv_nmos w=2u l=0.13u
+xrta4l15   ta4l15  tn4    vss     rppd w=0.5u l=19.2u b=0
+xrta4r15   ta4r15  tn4    vss     rppd w=0.5u l=19.2u b=0
+xcta4l15   ip      ta4l15 cap_cmim w=1.5u l=1.5u
+xcta4r15   in      ta4r15 cap_cmim w=1.5u l=1.5u
+
+* Core B
+xtsb0u0    tb0l0   tn0    tb0r0   vss sg13_lv_nmos w=2u l=0.13u
+xrtb0l0    tb0l0   trim0  vss     rppd w=0.5u l=19.2u b=0
+xrtb0r0    tb0r0   trim0  vss     rppd w=0.5u l=19.2u b=0
+xctb0l0    qp      tb0l0  cap_cmim w=1.5u l=1.5u
+xctb0r0    qn      tb0r0  cap_cmim w=1.5u l=1.5u
+
+xtsb1u0    tb1l0   tn1    tb1r0   vss sg13_lv_nmos w=2u l=0.13u
+xrtb1l0    tb1l0   trim1  vss     rppd w=0.5u l=19.2u b=0
+xrtb1r0    tb1r0   trim1  vss     rppd w=0.5u l=19.2u b=0
+xctb1l0    qp      tb1l0  cap_cmim w=1.5u l=1.5u
+xctb1r0    qn      tb1r0  cap_cmim w=1.5u l=1.5u
+xtsb1u1    tb1l1   tn1    tb1r1   vss sg13_lv_nmos w=2u l=0.13u
+xrtb1l1    tb1l1   trim1  vss     rppd w=0.5u l=19.2u b=0
+xrtb1r1    tb1r1   trim1  vss     rppd w=0.5u l=19.2u b=0
+xctb1l1    qp      tb1l1  cap_cmim w=1.5u l=1.5u
+xctb1r1    qn      tb1r1  cap_cmim w=1.5u l=1.5u
+
+xtsb2u0    tb2l0   tn2    tb2r0   vss sg13_lv_nmos w=2u l=0.13u
+xrtb2l0    tb2l0   trim2  vss     rppd w=0.5u l=19.2u b=0
+xrtb2r0    tb2r0   trim2  vss     rppd w=0.5u l=19.2u b=0
+xctb2l0    qp      tb2l0  cap_cmim w=1.5u l=1.5u
+xctb2r0    qn      tb2r0  cap_cmim w=1.5u l=1.5u
+xtsb2u1    tb2l1   tn2    tb2r1   vss sg13_lv_nmos w=2u l=0.13u
+xrtb2l1    tb2l1   trim2  vss     rppd w=0.5u l=19.2u b=0
+xrtb2r1    tb2r1   trim2  vss     rppd w=0.5u l=19.2u b=0
+xctb2l1    qp      tb2l1  cap_cmim w=1.5u l=1.5u
+xctb2r1    qn      tb2r1  cap_cmim w=1.5u l=1.5u
+xtsb2u2    tb2l2   tn2    tb2r2   vss sg13_lv_nmos w=2u l=0.13u
+xrtb2l2    tb2l2   trim2  vss     rppd w=0.5u l=19.2u b=0
+xrtb2r2    tb2r2   trim2  vss     rppd w=0.5u l=19.2u b=0
+xctb2l2    qp      tb2l2  cap_cmim w=1.5u l=1.5u
+xctb2r2    qn      tb2r2  cap_cmim w=1.5u l=1.5u
+xtsb2u3    tb2l3   tn2    tb2r3   vss sg13_lv_nmos w=2u l=0.13u
+xrtb2l3    tb2l3   trim2  vss     rppd w=0.5u l=19.2u b=0
+xrtb2r3    tb2r3   trim2  vss     rppd w=0.5u l=19.2u b=0
+xctb2l3    qp      tb2l3  cap_cmim w=1.5u l=1.5u
+xctb2r3    qn      tb2r3  cap_cmim w=1.5u l=1.5u
+
+xtsb3u0    tb3l0   tn3    tb3r0   vss sg13_lv_nmos w=2u l=0.13u
+xrtb3l0    tb3l0   trim3  vss     rppd w=0.5u l=19.2u b=0
+xrtb3r0    tb3r0   trim3  vss     rppd w=0.5u l=19.2u b=0
+xctb3l0    qp      tb3l0  cap_cmim w=1.5u l=1.5u
+xctb3r0    qn      tb3r0  cap_cmim w=1.5u l=1.5u
+xtsb3u1    tb3l1   tn3    tb3r1   vss sg13_lv_nmos w=2u l=0.13u
+xrtb3l1    tb3l1   trim3  vss     rppd w=0.5u l=19.2u b=0
+xrtb3r1    tb3r1   trim3  vss     rppd w=0.5u l=19.2u b=0
+xctb3l1    qp      tb3l1  cap_cmim w=1.5u l=1.5u
+xctb3r1    qn      tb3r1  cap_cmim w=1.5u l=1.5u
+xtsb3u2    tb3l2   tn3    tb3r2   vss sg13_lv_nmos w=2u l=0.13u
+xrtb3l2    tb3l2   trim3  vss     rppd w=0.5u l=19.2u b=0
+xrtb3r2    tb3r2   trim3  vss     rppd w=0.5u l=19.2u b=0
+xctb3l2    qp      tb3l2  cap_cmim w=1.5u l=1.5u
+xctb3r2    qn      tb3r2  cap_cmim w=1.5u l=1.5u
+xtsb3u3    tb3l3   tn3    tb3r3   vss sg13_lv_nmos w=2u l=0.13u
+xrtb3l3    tb3l3   trim3  vss     rppd w=0.5u l=19.2u b=0
+xrtb3r3    tb3r3   trim3  vss     rppd w=0.5u l=19.2u b=0
+xctb3l3    qp      tb3l3  cap_cmim w=1.5u l=1.5u
+xctb3r3    qn      tb3r3  cap_cmim w=1.5u l=1.5u
+xtsb3u4    tb3l4   tn3    tb3r4   vss sg13_lv_nmos w=2u l=0.13u
+xrtb3l4    tb3l4   trim3  vss     rppd w=0.5u l=19.2u b=0
+xrtb3r4    tb3r4   trim3  vss     rppd w=0.5u l=19.2u b=0
+xctb3l4    qp      tb3l4  cap_cmim w=1.5u l=1.5u
+xctb3r4    qn      tb3r4  cap_cmim w=1.5u l=1.5u
+xtsb3u5    tb3l5   tn3    tb3r5   vss sg13_lv_nmos w=2u l=0.13u
+xrtb3l5    tb3l5   trim3  vss     rppd w=0.5u l=19.2u b=0
+xrtb3r5    tb3r5   trim3  vss     rppd w=0.5u l=19.2u b=0
+xctb3l5    qp      tb3l5  cap_cmim w=1.5u l=1.5u
+xctb3r5    qn      tb3r5  cap_cmim w=1.5u l=1.5u
+xtsb3u6    tb3l6   tn3    tb3r6   vss sg13_lv_nmos w=2u l=0.13u
+xrtb3l6    tb3l6   trim3  vss     rppd w=0.5u l=19.2u b=0
+xrtb3r6    tb3r6   trim3  vss     rppd w=0.5u l=19.2u b=0
+xctb3l6    qp      tb3l6  cap_cmim w=1.5u l=1.5u
+xctb3r6    qn      tb3r6  cap_cmim w=1.5u l=1.5u
+xtsb3u7    tb3l7   tn3    tb3r7   vss sg13_lv_nmos w=2u l=0.13u
+xrtb3l7    tb3l7   trim3  vss     rppd w=0.5u l=19.2u b=0
+xrtb3r7    tb3r7   trim3  vss     rppd w=0.5u l=19.2u b=0
+xctb3l7    qp      tb3l7  cap_cmim w=1.5u l=1.5u
+xctb3r7    qn      tb3r7  cap_cmim w=1.5u l=1.5u
+
+xtsb4u0    tb4l0   tn4    tb4r0   vss sg13_lv_nmos w=2u l=0.13u
+xrtb4l0    tb4l0   trim4  vss     rppd w=0.5u l=19.2u b=0
+xrtb4r0    tb4r0   trim4  vss     rppd w=0.5u l=19.2u b=0
+xctb4l0    qp      tb4l0  cap_cmim w=1.5u l=1.5u
+xctb4r0    qn      tb4r0  cap_cmim w=1.5u l=1.5u
+xtsb4u1    tb4l1   tn4    tb4r1   vss sg13_lv_nmos w=2u l=0.13u
+xrtb4l1    tb4l1   trim4  vss     rppd w=0.5u l=19.2u b=0
+xrtb4r1    tb4r1   trim4  vss     rppd w=0.5u l=19.2u b=0
+xctb4l1    qp      tb4l1  cap_cmim w=1.5u l=1.5u
+xctb4r1    qn      tb4r1  cap_cmim w=1.5u l=1.5u
+xtsb4u2    tb4l2   tn4    tb4r2   vss sg13_lv_nmos w=2u l=0.13u
+xrtb4l2    tb4l2   trim4  vss     rppd w=0.5u l=19.2u b=0
+xrtb4r2    tb4r2   trim4  vss     rppd w=0.5u l=19.2u b=0
+xctb4l2    qp      tb4l2  cap_cmim w=1.5u l=1.5u
+xctb4r2    qn      tb4r2  cap_cmim w=1.5u l=1.5u
+xtsb4u3    tb4l3   tn4    tb4r3   vss sg13_lv_nmos w=2u l=0.13u
+xrtb4l3    tb4l3   trim4  vss     rppd w=0.5u l=19.2u b=0
+xrtb4r3    tb4r3   trim4  vss     rppd w=0.5u l=19.2u b=0
+xctb4l3    qp      tb4l3  cap_cmim w=1.5u l=1.5u
+xctb4r3    qn      tb4r3  cap_cmim w=1.5u l=1.5u
+xtsb4u4    tb4l4   tn4    tb4r4   vss sg13_lv_nmos w=2u l=0.13u
+xrtb4l4    tb4l4   trim4  vss     rppd w=0.5u l=19.2u b=0
+xrtb4r4    tb4r4   trim4  vss     rppd w=0.5u l=19.2u b=0
+xctb4l4    qp      tb4l4  cap_cmim w=1.5u l=1.5u
+xctb4r4    qn      tb4r4  cap_cmim w=1.5u l=1.5u
+xtsb4u5    tb4l5   tn4    tb4r5   vss sg13_lv_nmos w=2u l=0.13u
+xrtb4l5    tb4l5   trim4  vss     rppd w=0.5u l=19.2u b=0
+xrtb4r5    tb4r5   trim4  vss     rppd w=0.5u l=19.2u b=0
+xctb4l5    qp      tb4l5  cap_cmim w=1.5u l=1.5u
+xctb4r5    qn      tb4r5  cap_cmim w=1.5u l=1.5u
+xtsb4u6    tb4l6   tn4    tb4r6   vss sg13_lv_nmos w=2u l=0.13u
+xrtb4l6    tb4l6   trim4  vss     rppd w=0.5u l=19.2u b=0
+xrtb4r6    tb4r6   trim4  vss     rppd w=0.5u l=19.2u b=0
+xctb4l6    qp      tb4l6  cap_cmim w=1.5u l=1.5u
+xctb4r6    qn      tb4r6  cap_cmim w=1.5u l=1.5u
+xtsb4u7    tb4l7   tn4    tb4r7   vss sg13_lv_nmos w=2u l=0.13u
+xrtb4l7    tb4l7   trim4  vss     rppd w=0.5u l=19.2u b=0
+xrtb4r7    tb4r7   trim4  vss     rppd w=0.5u l=19.2u b=0
+xctb4l7    qp      tb4l7  cap_cmim w=1.5u l=1.5u
+xctb4r7    qn      tb4r7  cap_cmim w=1.5u l=1.5u
+xtsb4u8    tb4l8   tn4    tb4r8   vss sg13_lv_nmos w=2u l=0.13u
+xrtb4l8    tb4l8   trim4  vss     rppd w=0.5u l=19.2u b=0
+xrtb4r8    tb4r8   trim4  vss     rppd w=0.5u l=19.2u b=0
+xctb4l8    qp      tb4l8  cap_cmim w=1.5u l=1.5u
+xctb4r8    qn      tb4r8  cap_cmim w=1.5u l=1.5u
+xtsb4u9    tb4l9   tn4    tb4r9   vss sg13_lv_nmos w=2u l=0.13u
+xrtb4l9    tb4l9   trim4  vss     rppd w=0.5u l=19.2u b=0
+xrtb4r9    tb4r9   trim4  vss     rppd w=0.5u l=19.2u b=0
+xctb4l9    qp      tb4l9  cap_cmim w=1.5u l=1.5u
+xctb4r9    qn      tb4r9  cap_cmim w=1.5u l=1.5u
+xtsb4u10   tb4l10  tn4    tb4r10  vss sg13_lv_nmos w=2u l=0.13u
+xrtb4l10   tb4l10  trim4  vss     rppd w=0.5u l=19.2u b=0
+xrtb4r10   tb4r10  trim4  vss     rppd w=0.5u l=19.2u b=0
+xctb4l10   qp      tb4l10 cap_cmim w=1.5u l=1.5u
+xctb4r10   qn      tb4r10 cap_cmim w=1.5u l=1.5u
+xtsb4u11   tb4l11  tn4    tb4r11  vss sg13_lv_nmos w=2u l=0.13u
+xrtb4l11   tb4l11  trim4  vss     rppd w=0.5u l=19.2u b=0
+xrtb4r11   tb4r11  trim4  vss     rppd w=0.5u l=19.2u b=0
+xctb4l11   qp      tb4l11 cap_cmim w=1.5u l=1.5u
+xctb4r11   qn      tb4r11 cap_cmim w=1.5u l=1.5u
+xtsb4u12   tb4l12  tn4    tb4r12  vss sg13_lv_nmos w=2u l=0.13u
+xrtb4l12   tb4l12  trim4  vss     rppd w=0.5u l=19.2u b=0
+xrtb4r12   tb4r12  trim4  vss     rppd w=0.5u l=19.2u b=0
+xctb4l12   qp      tb4l12 cap_cmim w=1.5u l=1.5u
+xctb4r12   qn      tb4r12 cap_cmim w=1.5u l=1.5u
+xtsb4u13   tb4l13  tn4    tb4r13  vss sg13_lv_nmos w=2u l=0.13u
+xrtb4l13   tb4l13  trim4  vss     rppd w=0.5u l=19.2u b=0
+xrtb4r13   tb4r13  trim4  vss     rppd w=0.5u l=19.2u b=0
+xctb4l13   qp      tb4l13 cap_cmim w=1.5u l=1.5u
+xctb4r13   qn      tb4r13 cap_cmim w=1.5u l=1.5u
+xtsb4u14   tb4l14  tn4    tb4r14  vss sg13_lv_nmos w=2u l=0.13u
+xrtb4l14   tb4l14  trim4  vss     rppd w=0.5u l=19.2u b=0
+xrtb4r14   tb4r14  trim4  vss     rppd w=0.5u l=19.2u b=0
+xctb4l14   qp      tb4l14 cap_cmim w=1.5u l=1.5u
+xctb4r14   qn      tb4r14 cap_cmim w=1.5u l=1.5u
+xtsb4u15   tb4l15  tn4    tb4r15  vss sg13_lv_nmos w=2u l=0.13u
+xrtb4l15   tb4l15  trim4  vss     rppd w=0.5u l=19.2u b=0
+xrtb4r15   tb4r15  trim4  vss     rppd w=0.5u l=19.2u b=0
+xctb4l15   qp      tb4l15 cap_cmim w=1.5u l=1.5u
+xctb4r15   qn      tb4r15 cap_cmim w=1.5u l=1.5u
 
 .ends ricq_qvco_core

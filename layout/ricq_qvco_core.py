@@ -337,10 +337,12 @@ def columns(half):
         cx = column(half, cx, (5.1, 2, 0.5, True), 15.3, 1,
                     [(96, "g", var_bus[section]), (38, "s", "vctrl")],
                     {"g": gate, "s": channel})
+    # trim bit k is 2^k unit columns, so that its off-state plate load scales with its weight
     for bit in (4, 3, 2, 1, 0):
-        cx = column(half, cx, (2 * 2 ** bit, 2 ** bit, 0.13, False), 1.5, 2 ** bit,
-                    [(19.2, "s", f"tb{bit}"), (19.2, "d", f"tb{bit}")],
-                    {"g": f"tg{bit}", "s": "down", "d": "up"})
+        for unit in range(2 ** bit):
+            cx = column(half, cx, (2, 1, 0.13, False), 1.5, 1,
+                        [(19.2, "s", f"tb{bit}"), (19.2, "d", f"tb{bit}")],
+                        {"g": f"tg{bit}", "s": "down", "d": "up"})
     for bit in (3, 2, 1, 0):
         for unit in range(2 ** bit):
             cx = column(half, cx, (10, 2, 0.13, False), 4.5, 1,

@@ -122,16 +122,16 @@ xbin2 bn2  band2 vss  vss  sg13_lv_nmos w=1u l=0.13u
 xbip2 bn2  band2 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
 xbin3 bn3  band3 vss  vss  sg13_lv_nmos w=1u l=0.13u
 xbip3 bn3  band3 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
-xtin0 tn0  trim0 vss  vss  sg13_lv_nmos w=1u l=0.13u
+xtin0 tn0  trim0 vss  vss  sg13_lv_nmos w=1u l=0.13u           $ one finger a trim unit, so every bias line slews alike
 xtip0 tn0  trim0 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
-xtin1 tn1  trim1 vss  vss  sg13_lv_nmos w=1u l=0.13u
-xtip1 tn1  trim1 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
-xtin2 tn2  trim2 vss  vss  sg13_lv_nmos w=1u l=0.13u
-xtip2 tn2  trim2 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
-xtin3 tn3  trim3 vss  vss  sg13_lv_nmos w=1u l=0.13u
-xtip3 tn3  trim3 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
-xtin4 tn4  trim4 vss  vss  sg13_lv_nmos w=1u l=0.13u
-xtip4 tn4  trim4 vdd  vdd  sg13_lv_pmos w=2u l=0.13u
+xtin1 tn1  trim1 vss  vss  sg13_lv_nmos w=2u l=0.13u ng=2
+xtip1 tn1  trim1 vdd  vdd  sg13_lv_pmos w=4u l=0.13u ng=2
+xtin2 tn2  trim2 vss  vss  sg13_lv_nmos w=4u l=0.13u ng=4
+xtip2 tn2  trim2 vdd  vdd  sg13_lv_pmos w=8u l=0.13u ng=4
+xtin3 tn3  trim3 vss  vss  sg13_lv_nmos w=8u l=0.13u ng=8
+xtip3 tn3  trim3 vdd  vdd  sg13_lv_pmos w=16u l=0.13u ng=8
+xtin4 tn4  trim4 vss  vss  sg13_lv_nmos w=16u l=0.13u ng=16
+xtip4 tn4  trim4 vdd  vdd  sg13_lv_pmos w=32u l=0.13u ng=16
 
 * ------------------------------------------------------------------------------
 * Band bank

@@ -459,9 +459,9 @@ def buses(half, end, common_from, trim_from):
 # Spine: code inverters, trim crossings, coupling capacitors, ports
 # ------------------------------------------------------------------------------
 
-def inverter(spine, x, input_net, output_net, input_y, output_y):
-    nexit = spine.mos("nmos", 1, 0.13, 1, x, 30.0)
-    pexit = spine.mos("pmos", 2, 0.13, 1, x, 35.0)
+def inverter(spine, x, input_net, output_net, input_y, output_y, fingers=1):
+    nexit = spine.mos("nmos", fingers, 0.13, fingers, x, 30.0)
+    pexit = spine.mos("pmos", 2 * fingers, 0.13, fingers, x, 35.0)
     spine.vwire("Metal1", x - 1.5, nexit["g"][1], pexit["g"][1])
     spine.vwire("Metal2", nexit["d"][0], nexit["d"][1], pexit["d"][1])
     spine.via(pexit["g"][0], pexit["g"][1], "Metal1", "Metal4")
@@ -480,6 +480,7 @@ def inverter(spine, x, input_net, output_net, input_y, output_y):
     spine.via(sx, sy, "Metal1", "Metal2")
     spine.vwire("Metal2", sx, sy, line_y("vdd"))
     spine.via(sx, line_y("vdd"), "Metal2", "Metal3")
+    return pexit
 
 
 def well_tie(spine, x):
@@ -520,12 +521,15 @@ def spine_cell(spine, extent):
     for bit in range(4):
         x = -24.0 + 4.5 * bit
         inverter(spine, x, f"band{bit}", f"bn{bit}", bus_y(f"band{bit}"), bus_y(f"bn{bit}"))
+    # one finger a trim unit, so the row runs on past the spine into core B's half
+    x = 6.0
     for bit in range(5):
-        x = 6.0 + 4.5 * bit
-        inverter(spine, x, f"trim{bit}", f"tn{bit}", bus_y(f"tb{bit}"), bus_y(f"tg{bit}"))
+        exits = inverter(spine, x, f"trim{bit}", f"tn{bit}", bus_y(f"tb{bit}"), bus_y(f"tg{bit}"), 2 ** bit)
+        right = exits["right"]
+        x = right + 3.69
     spine.rect("NWell", -26.5, 34.3, -6.5, 37.7)
-    spine.rect("NWell", 3.5, 34.3, 27.5, 37.7)
-    for x in (-26.0, -7.3, 4.5, 26.6):
+    spine.rect("NWell", 3.5, 34.3, right + 2.69, 37.7)
+    for x in (-26.0, -7.3, 4.5, right + 1.79):
         well_tie(spine, x)
 
     # substrate ties and the vss spine

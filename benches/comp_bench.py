@@ -190,23 +190,39 @@ def figures(data, vdd):
 def arguments():
     parser = argparse.ArgumentParser(description="comparator decisions, timing and offset at one corner")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, help="crossing: temperature in C")
+    parser.add_argument("--vdd", type=float, help="crossing: supply in V")
+    parser.add_argument("--res", choices=("typ", "bcs", "wcs"), help="crossing: rppd corner")
+    parser.add_argument("--cap", choices=("typ", "bcs", "wcs"), help="crossing: cap_cmim corner")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--nominal", action="store_true", help="nominal devices only, no mismatch seeds")
     return parser.parse_args()
+
+
+def crossing_of(options):
+    """The crossing keywords given, and a folder label such as ss_temp-40_vdd1.14."""
+    crossing = {key: getattr(options, key) for key in ("temp", "vdd", "res", "cap")
+                if getattr(options, key) is not None}
+    label = options.corner + "".join(f"_{key}{value:g}" if isinstance(value, float) else f"_{key}{value}"
+                                     for key, value in crossing.items())
+    return crossing, label
 
 
 def main():
     options = arguments()
-    folder = FOLDER / options.corner
+    crossing, label = crossing_of(options)
+    folder = FOLDER / label
+    seeds_run = () if options.nominal else SEEDS
 
     def seeded(seed):
-        setup = Setup(folder / f"seed{seed}", options.corner, cells=CELLS, seed=seed)
+        setup = Setup(folder / f"seed{seed}", options.corner, cells=CELLS, seed=seed, **crossing)
         return ramp_offset(setup, f"ramp{seed}")
 
     try:
-        setup = Setup(folder / "nominal", options.corner, cells=CELLS)
+        setup = Setup(folder / "nominal", options.corner, cells=CELLS, **crossing)
         with ThreadPoolExecutor(max_workers=max(1, min(2, options.workers))) as pool:
             nominal = pool.submit(setup.run, deck(setup), "comp_bench")
-            offsets = list(pool.map(seeded, SEEDS))
+            offsets = list(pool.map(seeded, seeds_run))
             _, cpu = nominal.result()
         rows, wrong, resolve, clock_to_dec, idle, running = figures(
             load_wrdata(pathlib.Path(setup.folder) / "comp_bench.dat"), setup.vdd)
@@ -222,10 +238,11 @@ def main():
     print(f"{'clk_to_dec_ps':<20} = {1e12 * clock_to_dec:.0f}")
     print(f"{'current_clk_low_na':<20} = {1e9 * idle:.2f}")
     print(f"{'current_100mhz_ua':<20} = {1e6 * running:.2f}")
-    for seed, (offset, hysteresis, seconds) in zip(SEEDS, offsets):
+    for seed, (offset, hysteresis, seconds) in zip(seeds_run, offsets):
         print(f"seed {seed}: offset_mv = {1e3 * offset:+.2f}  hysteresis_mv = {1e3 * hysteresis:+.2f}")
         cpu += seconds
-    print(f"{'offset_worst_mv':<20} = {1e3 * worst(offset for offset, _, _ in offsets):+.2f}")
+    if not options.nominal:
+        print(f"{'offset_worst_mv':<20} = {1e3 * worst(offset for offset, _, _ in offsets):+.2f}")
     print(f"{'cpu_s':<20} = {cpu:.1f}")
     return 0
 

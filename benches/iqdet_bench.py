@@ -135,30 +135,46 @@ def seed_offsets(data):
 def arguments():
     parser = argparse.ArgumentParser(description="I/Q detector at one corner, nominal and on mismatch seeds")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, help="crossing: temperature in C")
+    parser.add_argument("--vdd", type=float, help="crossing: supply in V")
+    parser.add_argument("--res", choices=("typ", "bcs", "wcs"), help="crossing: rppd corner")
+    parser.add_argument("--cap", choices=("typ", "bcs", "wcs"), help="crossing: cap_cmim corner")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--nominal", action="store_true", help="nominal devices only, no mismatch seeds")
     return parser.parse_args()
+
+
+def crossing_of(options):
+    """The crossing keywords given, and a folder label such as ss_temp-40_vdd1.14."""
+    crossing = {key: getattr(options, key) for key in ("temp", "vdd", "res", "cap")
+                if getattr(options, key) is not None}
+    label = options.corner + "".join(f"_{key}{value:g}" if isinstance(value, float) else f"_{key}{value}"
+                                     for key, value in crossing.items())
+    return crossing, label
 
 
 def main():
     options = arguments()
-    folder = ROOT / "build" / "iqdet" / options.corner
+    crossing, label = crossing_of(options)
+    folder = ROOT / "build" / "iqdet" / label
+    seeds_run = () if options.nominal else SEEDS
     before = os.times()
 
     def nominal(job):
         name, first, step = job
-        return simulate(Setup(folder / name, options.corner, cells=CELLS), name, first, step)
+        return simulate(Setup(folder / name, options.corner, cells=CELLS, **crossing), name, first, step)
 
     def seeded(seed):
-        setup = Setup(folder / f"seed{seed}", options.corner, cells=CELLS, seed=seed)
+        setup = Setup(folder / f"seed{seed}", options.corner, cells=CELLS, seed=seed, **crossing)
         return simulate(setup, f"seed{seed}", 90.0, chop_switch=CHOP_TIME, stop=CHOP_STOP)
 
     try:
         with ThreadPoolExecutor(max_workers=max(1, min(2, options.workers))) as pool:
             step_run, gain_run = pool.map(nominal, [("step", 80.0, (STEP_TIME, 100.0)),
                                                     ("gain", 85.0, (STEP_TIME, 95.0))])
-            seeds = list(pool.map(seeded, SEEDS))
+            seeds = list(pool.map(seeded, seeds_run))
         gain, settle, current = nominal_figures(step_run, gain_run)
-        offsets = {seed: chopped_offset(*seed_offsets(data)) for seed, data in zip(SEEDS, seeds)}
+        offsets = {seed: chopped_offset(*seed_offsets(data)) for seed, data in zip(seeds_run, seeds)}
     except (SimulationError, MeasureError) as error:
         print(f"iqdet_bench failed: {error}", file=sys.stderr)
         return 1
@@ -172,10 +188,11 @@ def main():
     for seed, (own, residual) in offsets.items():
         print(f"seed {seed}: offset_mv = {1e3 * own:+.2f}  chopped_mv = {1e3 * residual:+.2f}"
               f"  offset_deg = {own / gain:+.2f}  chopped_deg = {residual / gain:+.2f}")
-    print(f"offset_worst_mv  = {1e3 * worst([own for own, _ in offsets.values()]):+.2f}")
-    print(f"chopped_worst_mv = {1e3 * worst([residual for _, residual in offsets.values()]):+.2f}")
-    print(f"offset_worst_deg = {worst([own for own, _ in offsets.values()]) / gain:+.2f}")
-    print(f"chopped_worst_deg = {worst([residual for _, residual in offsets.values()]) / gain:+.2f}")
+    if not options.nominal:
+        print(f"offset_worst_mv  = {1e3 * worst([own for own, _ in offsets.values()]):+.2f}")
+        print(f"chopped_worst_mv = {1e3 * worst([residual for _, residual in offsets.values()]):+.2f}")
+        print(f"offset_worst_deg = {worst([own for own, _ in offsets.values()]) / gain:+.2f}")
+        print(f"chopped_worst_deg = {worst([residual for _, residual in offsets.values()]) / gain:+.2f}")
     print(f"cpu_s            = {cpu:.1f}")
     return 0
 

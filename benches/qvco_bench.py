@@ -26,11 +26,15 @@ def arguments():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--temp", type=float, help="crossing: temperature in C")
     parser.add_argument("--vdd", type=float, help="crossing: supply in V")
+    parser.add_argument("--res", choices=("typ", "bcs", "wcs"), help="crossing: rppd corner")
+    parser.add_argument("--cap", choices=("typ", "bcs", "wcs"), help="crossing: cap_cmim corner")
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR or build/qvco/CORNER)")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--full", action="store_true",
                         help="add the mid-window points, the gain at mid-window and the trim sweep")
     parser.add_argument("--start-only", action="store_true", help="start-up and order runs only")
+    parser.add_argument("--band-ends", action="store_true",
+                        help="start-up and order runs, band 0 at the bottom and band 15 at the top of the window")
     parser.add_argument("--plot", help="PNG of the tuning curves (with --full)")
     return parser.parse_args()
 
@@ -39,9 +43,13 @@ def arguments():
 # Workers
 # ------------------------------------------------------------------------------
 
+def crossing_of(options):
+    return {key: options[key] for key in ("temp", "vdd", "res", "cap") if options[key] is not None}
+
+
 def worker_setup(options, name):
     folder = pathlib.Path(options["folder"]) / name
-    return Setup(folder, options["corner"], temp=options["temp"], vdd=options["vdd"])
+    return Setup(folder, options["corner"], **crossing_of(options))
 
 
 def table_job(options, index, jobs):
@@ -110,8 +118,9 @@ def plot(path, table, corner):
 def main():
     arguments_ = arguments()
     folder = arguments_.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "qvco" / arguments_.corner
-    options = {"folder": str(folder), "corner": arguments_.corner, "temp": arguments_.temp, "vdd": arguments_.vdd}
-    vdd = Setup(pathlib.Path(folder) / "header", options["corner"], temp=options["temp"], vdd=options["vdd"]).vdd
+    options = {"folder": str(folder), "corner": arguments_.corner}
+    options.update({key: getattr(arguments_, key) for key in ("temp", "vdd", "res", "cap")})
+    vdd = Setup(pathlib.Path(folder) / "header", options["corner"], **crossing_of(options)).vdd
     low, high, middle = MARGIN, round(vdd - MARGIN, 4), round(vdd / 2, 4)
     voltages = (low, middle, high) if arguments_.full else (low, high)
     points = [(band, vctrl) for band in range(16) for vctrl in voltages]
@@ -119,6 +128,10 @@ def main():
         points += [(START_BAND, round(middle - 0.05, 4)), (START_BAND, round(middle + 0.05, 4))]
     if arguments_.start_only:
         points = []
+    ends = []
+    if arguments_.band_ends:
+        points = []
+        ends = [(0, low), (15, high)]
     workers = max(1, arguments_.workers)
     cpu = 0.0
     table = {}
@@ -131,6 +144,7 @@ def main():
         shares = [points[index::workers] for index in range(workers)] if points else []
         tables = [pool.submit(table_job, options, index, share) for index, share in enumerate(shares)]
         trims = []
+        end_jobs = [(band, vctrl, pool.submit(lock_job, options, band, vctrl)) for band, vctrl in ends]
         if arguments_.full:
             trims = [pool.submit(trim_job, options, index, TRIM_CODES[index::workers]) for index in range(workers)]
 
@@ -165,6 +179,21 @@ def main():
             except (SimulationError, measure.MeasureError) as error:
                 failed = failed or error
                 print(f"band table failed: {error}")
+            sys.stdout.flush()
+
+        if end_jobs:
+            try:
+                frequencies = {}
+                for band, vctrl, job in end_jobs:
+                    frequency, seconds = job.result()
+                    cpu += seconds
+                    frequencies[band, vctrl] = frequency
+                    print(f"band {band:2d} at {vctrl:.2f} V = {frequency / 1e9:.4f} GHz")
+                print(f"band_low_ghz = {frequencies[0, low] / 1e9:.4f}")
+                print(f"band_high_ghz = {frequencies[15, high] / 1e9:.4f}")
+            except (SimulationError, measure.MeasureError) as error:
+                failed = failed or error
+                print(f"band ends failed: {error}")
             sys.stdout.flush()
 
         try:

@@ -297,3 +297,56 @@ core: setup
 # qvco and iq benches through signoff/ricq.toml with and without --schematic
 core-compare: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/core_compare.py --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Crossings: each block's shortest bench once at every crossing
+# ------------------------------------------------------------------------------
+
+CROSSING_BLOCKS := qvco bias buf cp pfd comp iqdet
+CROSSING_CORE   := build/extracted/ricq_qvco_core.reduced.spice
+CROSSING_GDS    := build/gds/ricq_qvco_core.gds
+
+crossing_args_pfd   :=
+crossing_args_cp    :=
+crossing_args_bias  :=
+crossing_args_buf   :=
+crossing_args_iqdet := --nominal --workers 1
+crossing_args_comp  := --nominal --workers 1
+crossing_args_qvco   = --band-ends --workers 1 --folder build/qvco/crossing_$(2)
+
+crossing_view_qvco   = extracted, reduced netlist, layout md5 $$(md5sum < $(CROSSING_GDS) | cut -c1-32)
+
+CROSSING_TARGETS := $(foreach b,$(CROSSING_BLOCKS),$(addprefix crossing-$(b)-,$(CROSSINGS)))
+
+.PHONY: crossings crossings-table $(CROSSING_TARGETS)
+
+# One run after another, so that only one ngspice runs at a time
+crossings: setup
+	@status=0; \
+	for block in $(CROSSING_BLOCKS) divider; do \
+	    for crossing in $(CROSSINGS); do \
+	        $(MAKE) --no-print-directory crossing-$$block-$$crossing || status=1; \
+	    done; \
+	done; \
+	$(MAKE) --no-print-directory crossings-table || status=1; \
+	exit $$status
+
+crossings-table: setup
+	@PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/crossing_table.py --results doc/results \
+	    > build/results/crossings.txt; status=$$?; \
+	cp build/results/crossings.txt doc/results/crossings.txt; cat doc/results/crossings.txt; exit $$status
+
+# One block at one crossing, recorded in doc/results/BLOCK_CROSSING.txt
+$(CROSSING_TARGETS): crossing-%: setup
+	@mkdir -p doc/results build/results
+	@block=$(word 1,$(subst -, ,$*)); crossing=$(word 2,$(subst -, ,$*)); \
+	$(if $(filter crossing-qvco-%,$@),test -f $(CROSSING_CORE) || { echo "$(CROSSING_CORE) missing: make extract" >&2; exit 1; }; \
+	    export RICQ_CORE_NETLIST=$(CROSSING_CORE); view="$(call crossing_view_qvco)";,view=schematic;) \
+	arguments="$(crossing_$(word 2,$(subst -, ,$*))) $(call crossing_args_$(word 1,$(subst -, ,$*)),,$(word 2,$(subst -, ,$*)))"; \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH /usr/bin/time -f "%U %S" -o build/results/$*.cpu \
+	    python3 benches/$${block}_bench.py $$arguments > build/results/$*.txt 2>&1; status=$$?; \
+	{ echo "# benches/$${block}_bench.py $$arguments at $$crossing ($$view), exit status $$status"; \
+	  cat build/results/$*.txt; \
+	  awk 'NF == 2 { printf "# CPU of the run: %.1f s, user and system with every child\n", $$1 + $$2 }' \
+	      build/results/$*.cpu; } > doc/results/$${block}_$$crossing.txt; \
+	cat doc/results/$${block}_$$crossing.txt; exit $$status

@@ -20,6 +20,10 @@ MARGIN = 0.30
 START_BAND = 8
 TRIM_CODES = (0, 8, 16, 24, 31)
 
+# At ss and -40 C the tank takes about 4.1 ns to settle from the band kick, so
+# the band ends are measured after 6 ns instead of the table's 3 ns.
+END_SETTLE = 6e-9
+
 
 def arguments():
     parser = argparse.ArgumentParser(description="QVCO band ends, start-up and quadrature order at one corner")
@@ -65,6 +69,11 @@ def table_job(options, index, jobs):
 def lock_job(options, band, vctrl):
     setup = worker_setup(options, f"lock_{vctrl:.4f}")
     return qvco.band_point(setup, band, vctrl)
+
+
+def end_job(options, band, vctrl):
+    setup = worker_setup(options, f"end{band:02d}_{vctrl:.4f}")
+    return qvco.band_point(setup, band, vctrl, settle=END_SETTLE)
 
 
 def start_job(options):
@@ -144,7 +153,7 @@ def main():
         shares = [points[index::workers] for index in range(workers)] if points else []
         tables = [pool.submit(table_job, options, index, share) for index, share in enumerate(shares)]
         trims = []
-        end_jobs = [(band, vctrl, pool.submit(lock_job, options, band, vctrl)) for band, vctrl in ends]
+        end_jobs = [(band, vctrl, pool.submit(end_job, options, band, vctrl)) for band, vctrl in ends]
         if arguments_.full:
             trims = [pool.submit(trim_job, options, index, TRIM_CODES[index::workers]) for index in range(workers)]
 

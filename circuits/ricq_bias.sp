@@ -30,7 +30,12 @@ xr_bot     vmid    foot    vss     rppd         w=1u   l=38.65u b=0       $ 10.0
 xmn_div    foot    en      vss     vss   sg13_lv_nmos w=4u   l=0.13u      $ 59 uA, 9 mV drop
 
 * varactor bias, vmid plus one NMOS threshold with body effect
-xmp_var    vvar    tap     vdd     vdd   sg13_lv_pmos w=36u  l=0.5u ng=4  $ 23 uA, ladders plus replica
+* xmp_var mirrors a copy of the CML reference, not tap. At ss, -40 C and 1.14 V
+* the reference loop saturates (drive near 35 mV), tap leaves xmp_var 8 uA and
+* the replica goes dark, so vvar fell to 0.61 V.
+xmn_vref   pvar    vbn_cml vss     vss   sg13_lv_nmos w=0.5u l=0.5u       $ 12 uA, 1/8 of the reference
+xmp_vref   pvar    pvar    vdd     vdd   sg13_lv_pmos w=12u  l=0.5u ng=2  $ moderate inversion, low Vsg
+xmp_var    vvar    pvar    vdd     vdd   sg13_lv_pmos w=28u  l=0.5u ng=4  $ 23 uA at 0.1 V headroom, vvar 1.10 V at tt
 xmn_var    vvar    vvar    vmid    vss   sg13_lv_nmos w=1u   l=0.5u       $ 7 uA replica, 1.10 V at tt
 
 .ends ricq_bias

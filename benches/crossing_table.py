@@ -33,7 +33,7 @@ def read_record(path):
     """Command, view, exit status, figures and CPU seconds of one crossing record."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path} does not exist")
+        raise MeasureError(f"no record {path.name}")
     lines = path.read_text().splitlines()
     if not lines:
         raise MeasureError(f"{path} is empty")
@@ -119,6 +119,8 @@ CHECKS = (
      {"min": 0.0, "source": "bench, detector gain positive"}),
     ("pfd",     None,                "gain_ps_per_ps",      plain("gain_ps_per_ps"),
      {"source": "no limit, printed"}),
+    ("bias",    None,                "vvar_replica_ua",     plain("vvar_replica_ua"),
+     {"min": 1.0, "source": "bench, vvar replica conducting"}),
     ("bias",    None,                "reference_ua",        plain("reference_ua"),
      {"source": "no limit, printed"}),
 )

@@ -139,7 +139,12 @@ def test_whole_table_on_cases():
 
     assert rows_of(lines, "cp")["R x C1 / 560 ns"][6] == "missed"
 
+    bias = rows_of(lines, "bias")
+    assert bias["vvar_replica_ua"][6] == "missed"
+    assert bias["reference_ua"][6] == "printed"
+    assert bias["reference_ua"][7] == "8"
+
     # no record at all is a failure, never a pass or a skip
-    assert rows_of(lines, "bias")["reference_ua"][6].startswith("failed")
+    assert rows_of(lines, "bias", "ff_wcs")["reference_ua"][6].startswith("failed")
     assert rows_of(lines, "qvco", "ff_wcs")["start_ns"][6].startswith("failed")
     assert len(lines) == len(crossing_table.CHECKS) * len(crossing_table.CROSSINGS)

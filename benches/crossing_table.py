@@ -19,6 +19,7 @@ CROSSINGS = ("ss_cold", "ff_hot_low", "ss_bcs", "ff_wcs")
 BLOCKS = ("pfd", "cp", "bias", "buf", "iqdet", "comp", "divider", "qvco")
 RATIO = 32
 FILTER_RC_S = 10e3 * 56e-12
+PUMP_R_V = 320e-6 * 10e3
 
 FIRST_LINE = re.compile(r"^# (?P<command>benches/\S+\.py.*?)\s*\((?P<view>[^()]*)\), exit status (?P<status>\d+)\s*$")
 FIGURE_LINE = re.compile(r"^(?P<name>[A-Za-z_][\w\[\].+-]*)\s*=\s*(?P<value>\S.*?)\s*$")
@@ -97,6 +98,12 @@ def filter_rc_ratio(figures):
     return number(figures, "filter_r_ohm") * number(figures, "filter_c1_pf") * 1e-12 / FILTER_RC_S
 
 
+def pump_r_ratio(figures):
+    """Mean of UP and DN at 0.6 V times the filter's R, against 320 uA times 10 kOhm."""
+    pump = (number(figures, "up_ua[0.60]") + number(figures, "dn_ua[0.60]")) / 2 * 1e-6
+    return pump * number(figures, "filter_r_ohm") / PUMP_R_V
+
+
 def plain(name):
     return lambda figures: number(figures, name)
 
@@ -113,6 +120,8 @@ CHECKS = (
     ("buf",     "quadrature_order",  "i_to_q_deg",          plain("i_to_q_deg"),          None),
     ("cp",      "bandwidth",         "R x C1 / 560 ns",     filter_rc_ratio,
      {"min": 0.81, "max": 1.21, "source": "plan, loop budget"}),
+    ("cp",      "bandwidth",         "Icp x R / 3.2 V",     pump_r_ratio,
+     {"min": 0.65, "max": 1.35, "source": "plan, loop budget with Kvco"}),
     ("comp",    "iq_error",          "wrong_decisions",     plain("wrong_decisions"),
      {"max": 0, "source": "bench, +-0.5 mV decided right"}),
     ("iqdet",   None,                "gain_mv_per_deg",     plain("gain_mv_per_deg"),
@@ -159,7 +168,7 @@ def limit_text(low, high):
 
 
 def table(results, limits_path):
-    """Rows of block, crossing, row, figure, value, limit, verdict, CPU s."""
+    """Rows of block, crossing, row, figure, value, limit, verdict, CPU s, limit source."""
     rows = locked_rows(limits_path)
     lines = []
     for crossing in CROSSINGS:
@@ -170,19 +179,20 @@ def table(results, limits_path):
                 record = read_record(record_path)
             except MeasureError as error:
                 lines.append((block, crossing, row or "-", label, "none", limit_text(low, high),
-                              f"failed ({error})", "-"))
+                              f"failed ({error})", "-", source))
                 continue
             cpu = "-" if record["cpu_s"] is None else f"{record['cpu_s']:.0f}"
             try:
                 value = read(record["figures"])
             except MeasureError as error:
                 lines.append((block, crossing, row or "-", label, "none", limit_text(low, high),
-                              f"failed, exit status {record['status']} ({error})", cpu))
+                              f"failed, exit status {record['status']} ({error})", cpu, source))
                 continue
             state = verdict(value, low, high)
             if record["status"] != 0:
                 state = f"failed, exit status {record['status']}"
-            lines.append((block, crossing, row or "-", label, f"{value:.4g}", limit_text(low, high), state, cpu))
+            lines.append((block, crossing, row or "-", label, f"{value:.4g}", limit_text(low, high), state, cpu,
+                          source))
     return lines
 
 
@@ -193,7 +203,7 @@ def main():
     options = parser.parse_args()
 
     lines = table(options.results, options.limits)
-    heading = ("block", "crossing", "row", "figure", "value", "limit", "verdict", "cpu_s")
+    heading = ("block", "crossing", "row", "figure", "value", "limit", "verdict", "cpu_s", "limit from")
     widths = [max(len(str(line[column])) for line in lines + [heading]) for column in range(len(heading))]
     for line in [heading] + lines:
         print("  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip())

@@ -96,6 +96,16 @@ def test_filter_rc_ratio():
     assert crossing_table.filter_rc_ratio({"filter_r_ohm": "5e3", "filter_c1_pf": "56"}) == pytest.approx(0.5)
 
 
+def test_pump_r_ratio():
+    figures = {"up_ua[0.60]": "330", "dn_ua[0.60]": "310", "filter_r_ohm": "1e4"}
+    assert crossing_table.pump_r_ratio(figures) == pytest.approx(1.0)
+    figures["filter_r_ohm"] = "5e3"
+    assert crossing_table.pump_r_ratio(figures) == pytest.approx(0.5)
+    del figures["dn_ua[0.60]"]
+    with pytest.raises(MeasureError):
+        crossing_table.pump_r_ratio(figures)
+
+
 # ------------------------------------------------------------------------------
 # Verdicts
 # ------------------------------------------------------------------------------

@@ -303,6 +303,7 @@ core-compare: setup
 # ------------------------------------------------------------------------------
 
 CROSSING_BLOCKS := qvco bias buf cp pfd comp iqdet
+CROSSING_ORDER  := qvco bias buf cp comp iqdet divider pfd
 CROSSING_CORE   := build/extracted/ricq_qvco_core.reduced.spice
 CROSSING_GDS    := build/gds/ricq_qvco_core.gds
 
@@ -323,7 +324,7 @@ CROSSING_TARGETS := $(foreach b,$(CROSSING_BLOCKS),$(addprefix crossing-$(b)-,$(
 # One run after another, so that only one ngspice runs at a time
 crossings: setup
 	@status=0; \
-	for block in $(CROSSING_BLOCKS) divider; do \
+	for block in $(CROSSING_ORDER); do \
 	    for crossing in $(CROSSINGS); do \
 	        $(MAKE) --no-print-directory crossing-$$block-$$crossing || status=1; \
 	    done; \

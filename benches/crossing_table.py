@@ -126,6 +126,7 @@ CHECKS = (
      {"max": 0, "source": "bench, +-0.5 mV decided right"}),
     ("iqdet",   None,                "gain_mv_per_deg",     plain("gain_mv_per_deg"),
      {"min": 0.0, "source": "bench, detector gain positive"}),
+    ("pfd",     "lock",              "pump balance, ps",    plain("loop_drivers_pump_balance_ps[0.50]"), None),
     ("pfd",     None,                "gain_ps_per_ps",      plain("gain_ps_per_ps"),
      {"source": "no limit, printed"}),
     ("bias",    None,                "vvar_replica_ua",     plain("vvar_replica_ua"),

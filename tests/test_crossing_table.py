@@ -149,6 +149,12 @@ def test_whole_table_on_cases():
 
     assert rows_of(lines, "cp")["R x C1 / 560 ns"][6] == "missed"
 
+    pfd = rows_of(lines, "pfd")
+    assert pfd["pump balance, ps"][4] == "-21.3"
+    assert pfd["pump balance, ps"][5] == "-20 to 20"
+    assert pfd["pump balance, ps"][6] == "missed"
+    assert pfd["gain_ps_per_ps"][6] == "printed"
+
     bias = rows_of(lines, "bias")
     assert bias["vvar_replica_ua"][6] == "missed"
     assert bias["reference_ua"][6] == "printed"

@@ -333,6 +333,7 @@ crossings: setup
 	exit $$status
 
 crossings-table: setup
+	@mkdir -p doc/results build/results
 	@PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/crossing_table.py --results doc/results \
 	    > build/results/crossings.txt; status=$$?; \
 	cp build/results/crossings.txt doc/results/crossings.txt; cat doc/results/crossings.txt; exit $$status

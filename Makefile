@@ -336,7 +336,9 @@ crossings-table: setup
 	@mkdir -p doc/results build/results
 	@PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/crossing_table.py --results doc/results \
 	    > build/results/crossings.txt; status=$$?; \
-	cp build/results/crossings.txt doc/results/crossings.txt; cat doc/results/crossings.txt; exit $$status
+	{ echo "# benches/crossing_table.py on doc/results/BLOCK_CROSSING.txt, exit status $$status"; \
+	  cat build/results/crossings.txt; } > doc/results/crossings.txt; \
+	cat doc/results/crossings.txt; exit $$status
 
 # One block at one crossing, recorded in doc/results/BLOCK_CROSSING.txt
 $(CROSSING_TARGETS): crossing-%: setup

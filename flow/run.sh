@@ -12,6 +12,9 @@ flow_home=${FLOW_HOME:?FLOW_HOME names the OpenROAD flow}
 # abc hangs under a long TMPDIR when TERM is unset or dumb, as in CI
 export TMPDIR=/tmp
 
+# The flow's make must not inherit an outer make's variables or job server
+unset MAKEFLAGS MAKEOVERRIDES MAKELEVEL MFLAGS
+
 platform_dir=$flow_home/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/ricq_logic/base
 timing=$work/timing

@@ -251,6 +251,12 @@ Holding the start-up margin with a stronger coupling needs a DC path that is
 stiff at DC and light at 6.4 GHz, which neither a resistor nor an always-on
 device gives.
 
+With the trim built from units (section 3.6) the slope from code 12 to 20
+at tt (band 8, mid control, at the tanks) is -1.48 deg a code on the
+schematic and -0.90 deg a code on the extracted core. The extracted core's
+wiring puts about 9 fF on each unit's upper plate, so a unit swings 0.84 to
+0.96 fF between its states there against 1.80 fF on the schematic.
+
 3.2 Divider
 ~~~~~~~~~~~
 
@@ -421,6 +427,40 @@ reads plus that sum. The mean of the two codes cancels both offsets.
   off state the resistor or its 4.7 fF of parasitic loads a small bit's
   plates far more than a large bit's. The 10 kOhm bias did not change this.
   Quadrature at tt falls between codes 15 and 16 (15.4 by interpolation).
+- On the drawn core the trim was still not binary. Each bit had one switch
+  and one pair of plate resistors whatever its weight, and one Metal5 riser
+  to its upper capacitor row. In the off state that fixed load (0.95 fF of
+  resistor, 1.44 fF of junction for the 2 um switch and 9 to 22 fF of
+  wiring a plate) weighed far more on a unit of a small bit than on one of
+  the MSB. On the extracted core a tank node saw 3.61 fF a unit with the
+  switch on and, off, 2.77 fF a unit for bit 0 but 1.45 fF for bit 4, so
+  the MSB moved 38.5 fF and the four lower bits together 27.0 fF. From code
+  15 to 16 each tank then moved 11.4 fF, 13.6 times the LSB's 0.84 fF, and
+  the quadrature at the tanks moved 7.48 deg against 1.03 to 1.50 deg a code
+  elsewhere (4.36 deg on the schematic).
+- Each bit is now 2^k copies of one unit (a 2 um switch, two 10 kOhm rppd
+  and two 1.5 um cap_cmim), drawn as identical columns. Off, every unit
+  presents 2.64 to 2.77 fF (1.81 fF on the schematic). From code 12 to 20
+  the steps at the tanks are 0.74 to 1.01 deg on the extracted core and 1.48
+  to 1.49 deg on the schematic, and the step from 15 to 16 is the smallest
+  of them. A step that turns on bit 0 alone is 1.0 deg and a carry 0.74 to
+  0.83 deg, which the small-signal capacitances do not explain
+  (doc/results/core_trim_tt.txt, core_trim_units.txt).
+- With units, core A's bias line of bit 4 (tn4) feeds 32 resistors and 415
+  fF of wiring, and the minimum code inverter took about 3.5 ns to swing it.
+  The quadrature settled within 5 % of a step 3.9 ns after the code changed
+  (codes 12 to 18 and back, extracted, tt), so the detector was still moving
+  by up to 6.3 mV at the decisions, and one sample read its loaded code
+  while the phase still swung through 96 deg. Each code inverter now has one
+  finger a unit (1 um NMOS and 2 um PMOS a finger). The line swings in about
+  0.5 ns and the quadrature settles in 2.05 and 1.81 ns
+  (doc/results/core_trim_settle_tt.txt). In the iq runs at tt the residual
+  is then at most 1.9 mV after the jumps of 8 to 16 codes and 1.1 mV at the
+  last five decisions.
+- Core B's bias lines are the trim ports themselves, so the logic that
+  drives trim4 charges 32 plates of core B (about 0.4 pF with the wiring)
+  as well as the gates. The benches drive the ports through 195 Ohm, and the
+  logic's output drivers must swing that load within about 0.5 ns.
 - In the oscillator the detector output comes within 1 % of a code step
   (code 16 to 8) 7 ns after the code changes, the trim and the cores taking
   about 2 ns of it. At 7 ns decision spacing with the 52 kOhm bias the
@@ -1117,9 +1157,21 @@ listed below.
    on 8 seeds at tt (-0.26 to +0.83 deg), not run at ss or ff.
 2. Present core with the same trim: missed at every corner, as above.
 
-The mend is a binary trim of 0.6 deg or less a code on the present core,
-with the plate bias scaled with the bit weight, and it is not made yet. The
-row stays on the pending list with these figures.
+3. Drawn core, every bit built from 2^k units with their own switch and
+   plate resistors, minimum code inverters (extracted): the step from 15 to
+   16 at the tanks fell from 7.48 to 0.74 deg, but the trim settled 3.9 ns
+   after a code change. Six of 8 samples at tt gave trimmed errors of -1.35
+   to +2.81 deg, the worst read while its loaded code was still settling
+   (doc/results/iq_tt_trim_units.txt). The run was stopped there.
+4. As attempt 3, with code inverters of one finger a unit (extracted): met
+   at tt on 8 seeds, -0.63 to +1.08 deg (untrimmed -2.34 to +2.11 deg),
+   loaded codes 14 to 18, no search at an end code
+   (doc/results/iq_tt_trim.txt, 4380 CPU s).
+
+The slope is -0.90 deg a code on the extracted core, so the quantisation
+leaves at most 0.45 deg, and the rest of the trimmed error is the detector
+and comparator offsets that the chop does not cancel (section 3.6). The
+figures at ss and ff are in section 13.
 
 11.3 Bench records
 ~~~~~~~~~~~~~~~~~~
@@ -1150,9 +1202,11 @@ merged oscillator and divider.
 The core (ricq_qvco_core) is drawn by layout/ricq_qvco_core.py from the
 kit's PCells: sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd, ptap1 and ntap1.
 `make layout` writes build/gds/ricq_qvco_core.gds and `make layout-plot`
-draws doc/qvco_core_layout.png. The cell is 576.4 um by 268.0 um
-(154 480 um2). It passes the kit's KLayout DRC deck and netgen LVS (380
-devices and 17 ports) through `signoff run signoff/ricq_qvco_core.toml`.
+draws doc/qvco_core_layout.png. The cell is 880.9 um by 268.0 um
+(236 076 um2) since the trim was built from units (section 13.3), and
+576.4 um by 268.0 um before. It passes the kit's KLayout DRC deck and
+netgen LVS (536 devices and 17 ports) through
+`signoff run signoff/ricq_qvco_core.toml`.
 The coils stay pi models outside the cell.
 
 12.1 Floorplan

@@ -47,7 +47,9 @@ names the test or run that covers it, or says that the part is not built yet.
        0.8 % step.
      - qvco bench at tt, ss and ff in signoff (band_low, band_high,
        band_overlap). The bank is now built from unit cells and spans 1.98
-       steps at tt and 1.68 at ss. The crossings were run for start-up only.
+       steps at tt and 1.68 at ss. ``make crossings`` runs the band ends at
+       the four crossings (doc/results/crossings.txt), where the passive
+       crossings miss by about 0.2 % (finding C1).
    * - R4
      - At ff with 196 MHz only band 0 reaches, and at ss with 204 MHz only
        band 15, yet a search that ended at either end was failed.
@@ -82,8 +84,7 @@ names the test or run that covers it, or says that the part is not built yet.
      - No head or tail source. The pair widths set the current, and
        start-up is checked at ss and 1.14 V.
      - qvco bench start_ns and settled amplitude at tt, ss and ff, and the
-       start-up runs at ss -40 C 1.14 V and ff 125 C 1.14 V
-       (``make qvco-crossings``).
+       start-up runs at the four crossings (``make crossings``).
    * - R8
      - The loop, iq and model benches together need 350 to 560 CPU minutes.
      - medium
@@ -134,8 +135,8 @@ simulation of the oscillator at tt.
        failure.
      - The RTL raises the trim failure (logic bench case
        trim_search_at_end), and the iq bench prints both search codes and
-       trim_failed at every seed. The trim range itself is not yet wide
-       enough (pending rows iq_trim_range and qvco_trim_step).
+       trim_failed at every seed. The trim range itself is narrower than the
+       plan's (pending rows iq_trim_range and qvco_trim_step).
    * - S3
      - Near-sine outputs of 300 mV peak to peak with 20 mV between p and n
        give 52.1 % at the differential crossings, where the serializer
@@ -202,8 +203,8 @@ blocks and benches, and each names what covers it now.
      - Every block bench takes a corner and runs from the bias block with
        its real neighbours.
      - doc/results/NAME_CORNER.txt for the divider, bias, pump, PFD,
-       buffers, detector and comparator. Only the divider and QVCO start-up
-       were run at the crossings.
+       buffers, detector and comparator, and every block's shortest bench at
+       the four crossings (``make crossings``, doc/results/crossings.txt).
    * - T6
      - The detector's own offset reached 1.9 deg with ideal inputs and about
        3.7 deg in the oscillator.
@@ -220,7 +221,8 @@ blocks and benches, and each names what covers it now.
      - An always-on NMOS returns each NMOS source to vss at DC, and the
        pairs are twice as wide. The core starts from a 1 mV kick within
        2.3 ns at ss and 7.1 ns at ss, -40 C and 1.14 V.
-     - qvco_start at every corner, and the start-up crossing runs.
+     - qvco_start at every corner, and the QVCO runs of ``make crossings``
+       (9.1 ns at ss, -40 C and 1.14 V on the drawn core with the unit trim).
 
 4. Findings of the review of the revised plan
 ---------------------------------------------
@@ -317,3 +319,69 @@ LVS. The findings below came from its extraction.
      - Coil 0.885 to 0.875 nH at the same Q, from the measured band ends.
      - band_low, band_high, band_overlap and core_band_overlap at every
        corner on the extracted core.
+
+6. Findings of the last step
+----------------------------
+
+The flow, the crossings, the trim on the drawn core and the power-down were
+read once they ran. Each finding names what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The corners pair ss devices with wcs passives and ff devices with bcs
+       passives, so the device shift and the MIM spread partly cancel. At ss
+       devices with bcs passives band 0 at the bottom of the window ran
+       above 6.272 GHz, and at ff devices with wcs passives band 15 at the
+       top ran below 6.528 GHz.
+     - medium
+     - Not mended. The bank needs about 0.4 % more range, and vvar is at
+       its headroom at ss.
+     - ``make crossing-qvco-ss_bcs`` and ``make crossing-qvco-ff_wcs``,
+       recorded in doc/results/crossings.txt, and the pending rows
+       crossing_band_low and crossing_band_high.
+   * - C2
+     - At ss, -40 C and 1.14 V the bias block's reference loop saturates,
+       and the varactor bias fell from 1.1 to 0.61 V with no current in its
+       replica.
+     - high
+     - The varactor feed mirrors a 12 uA copy of the CML reference instead
+       of the loop's tap. vvar is 1.068 V there.
+     - ``make crossing-bias-ss_cold`` (vvar_replica_ua judged in
+       doc/results/crossings.txt) and the bias bench at tt, ss and ff.
+   * - C3
+     - On the drawn core each trim bit had one switch, one resistor pair and
+       one riser whatever its weight, and the step from code 15 to 16 was
+       7.5 deg against about 1 deg elsewhere, so iq_error was missed at
+       every corner.
+     - high
+     - Every bit is 2^k identical units with their own switch and plate
+       resistors, and the code inverters have one finger a unit.
+     - iq_error at every corner in signoff, the trim sweep of
+       doc/results/core_trim_tt.txt, and the planted fault trim_one_core.
+   * - C4
+     - With en low the QVCO cores kept oscillating and drew 8.5 mA, because
+       nothing that en controls reached them.
+     - high
+     - A PMOS header in the top level, switched by en, supplies the cores.
+       Its drop is 6 to 8.5 mV over the corners.
+     - ``make power`` and ``make power-corners`` (doc/results/power_*.txt).
+       The other blocks still draw 0.31 mA at tt with en low (pending row
+       power_down_total).
+   * - F1
+     - The stock flow repairs one corner, and the sequencer's reset and
+       detector inputs enter synchronisers that a plain SDC would time as
+       paths of one cycle.
+     - medium
+     - The flow is given the slow and fast libraries together, each corner
+       is timed alone after routing, and the synchroniser inputs carry a
+       2 ns bound with no hold check.
+     - the flow bench in signoff (flow_setup, flow_hold, flow_routing,
+       flow_derate) and its report-reading tests.

@@ -40,8 +40,10 @@ The block diagram is given below.
    bias: ibias_cp to the pump, vbn_cml to every CML tail, vvar to the varactors, vmid to the preset
    ricq_logic (100 MHz): en, preset, band[3:0], trim[4:0], comp_clk, comp_swap, det_chop <- comp_dec, fb
 
-The drawn core is 576.4 um by 268.0 um (154 480 um2). It passes the kit's
-KLayout DRC deck and netgen LVS (380 devices, 17 ports).
+The drawn core is 880.9 um by 268.0 um (236 076 um2). It passes the kit's
+KLayout DRC deck and netgen LVS (536 devices, 17 ports). The top level
+feeds it through a PMOS header that en switches, so that en low stops the
+oscillator.
 
 .. figure:: qvco_core_layout.png
 
@@ -265,19 +267,20 @@ the layout, and are not repeated on the extracted core.
 
 The supply current of each block at tt is given in the following table.
 It was measured by ``make power`` (benches/power_bench.py, record
-doc/results/power_tt.txt) on the extracted core, with a 0 V probe in the
-supply of every block of ricq_top. The loop runs at band 8 and trim code
-16 with vctrl held at 0.6471 V, the lock point that the loop bench found at
-tt in the clean-clone CI run of commit e9dfb2a, and with the 200 MHz
-reference running. The currents are averaged over 10 to 20 ns, after a 100
-mV tank kick, with 60 fF on every clock output.
+doc/results/power_tt.txt) with a 0 V probe in the supply of every block of
+ricq_top, on the extracted core as drawn before the trim was built from
+units. The loop runs at band 8 and trim code 16 with vctrl held at
+0.6471 V, the lock point that the loop bench found at tt in the clean-clone
+CI run of commit e9dfb2a, and with the 200 MHz reference running. The
+currents are averaged over 10 to 20 ns, after a 100 mV tank kick, with
+60 fF on every clock output.
 
 ===================================================  ============  ==========
 Block                                                Current (mA)  Power (mW)
 ===================================================  ============  ==========
-QVCO cores                                                  8.509       10.21
-Quadrature buffers, two                                     4.853        5.82
-Divider: three CML stages, converter, two TSPC              1.705        2.05
+QVCO cores, through the header                              8.401       10.08
+Quadrature buffers, two                                     4.850        5.82
+Divider: three CML stages, converter, two TSPC              1.706        2.05
 Dummy divider stage on the Q buffer                         0.942        1.13
 I/Q detector                                                0.537        0.64
 Charge pump                                                 0.412        0.49
@@ -285,26 +288,31 @@ Bias                                                        0.186        0.22
 PFD                                                         0.062        0.07
 Reference buffer                                            0.007        0.01
 Comparator, idle with comp_clk low                          0.000        0.00
-Total                                                       17.21       20.65
+Total                                                       17.10       20.52
 ===================================================  ============  ==========
 
-The total agrees with the power row (20.82 mW at tt, section 5), which the
-loop bench's transistor run averages over its own window. The
-specification's limit is 36 mW at tt.
+The power row of section 5 is measured by the loop bench's transistor run
+over its own window. The specification's limit is 36 mW at tt. The header
+drops 7.2 mV at tt, 8.5 mV at ss and 6.0 mV at ff (``make power-corners``,
+doc/results/power_*.txt), which raises the oscillator by 3.9 MHz at band 8
+and 0.6 V at tt. The supply pushing of the cores is about -0.54 GHz/V, 3.4
+times the tuning gain, from that one pair of points.
 
 7.1 Disabled current
 ~~~~~~~~~~~~~~~~~~~~
 
-With en low (and preset low, the reference held low) the same bench gives
-8.80 mA (10.57 mW) at tt. The bias, pump, PFD, reference buffer and
-comparator draw under 0.1 uA, and the buffers, divider stages, dummy stage and
-detector draw 0.31 mA together, but the QVCO cores keep oscillating at full swing
-(2.55 V peak to peak across the I tank) and draw 8.49 mA. Note that en
-does not stop the oscillator. The cores have no head or tail source, so
-nothing in the bias reaches them, and at the operating point alone they
-draw 5.31 mA (qvco bench, same run). The divider does not toggle with the
-CML tails off, so fb stops. A power-down of the cores is not built, and
-the specification has no row for the disabled current.
+With en low (and preset low, the reference held low) the header opens and
+the cores stop within microvolts. The same bench then gives 0.31 mA at tt
+(0.52 mA at ff, 125 C and 1.14 V), of which the cores' path draws 0.3 uA
+while the kick decays and 0.067 uA at the operating point (20.6 uA at ff,
+125 C and 1.14 V). The rest flows in bias dividers and self-biased stages
+that en does not reach: the converter from CML to CMOS (91 uA), the I/Q
+detector (89 uA), the four CML divider stages (24 uA each) and the two
+buffers (13 to 15 uA each). The specification has no row for the disabled
+current, and the remaining 0.31 mA is listed as open (power_down_total).
+When en rises the cores reach 90 % of their amplitude in 1.90 ns at tt,
+3.97 ns at ss and 9.77 ns at ss, -40 C and 1.14 V, and when en falls they
+drop under 10 % of their amplitude in 3.2 ns at tt.
 
 8. Crossings
 ------------
@@ -373,11 +381,34 @@ extracted core. This record will be replaced by those runs.
 10. Logic implementation
 ------------------------
 
-The logic bench synthesises ricq_logic with yosys (``read_slang``,
-``synth``) into 1917 generic cells with no latch. The logic has not yet
-been taken through the kit's stock OpenROAD flow, so its routed area, cell
-count and slack are not known, and the flow rows of section 5 are not
-measured.
+The sequencer is taken through the kit's stock OpenROAD flow for
+ihp-sg13g2 by ``make flow`` (flow/run.sh, one core), from synthesis with
+yosys' ``read_slang`` to detailed routing, and is then timed with its
+extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+library corners, one corner a session, with a derate of 5 % early and late
+on cells and nets. clk runs at 100 MHz and fb at 200 MHz. The figures of
+the run recorded in doc/results/flow.txt are given in the following table.
+
+======================================  ============  ============  ==============
+Figure                                  Slow          Fast          Limit
+======================================  ============  ============  ==============
+Worst setup slack (ns)                  +1.625        +1.849        0 or more
+Worst hold slack (ns)                   +0.285        +0.108        0 or more
+Detailed-routing violations             0                           0
+Derate (%)                              5.0                         5 or more
+======================================  ============  ============  ==============
+
+The routed block holds 2519 cells (275 flip-flops) in 38 157 um2 of cell
+area, on a core of 314.9 um by 313.7 um (98 790 um2, 38.6 % utilised) and
+a die of 350.1 um by 350.1 um. Both corners are timed on the platform's one
+RC corner. The flow takes about 14 CPU minutes, most of it in detailed
+routing. The flow rows of section 5 are measured by the same bench under
+signoff.
+
+.. figure:: logic_layout.png
+
+   The routed sequencer (``make flow-plot``, from the run of
+   doc/results/flow.txt).
 
 11. Using the model
 -------------------

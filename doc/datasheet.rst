@@ -317,39 +317,40 @@ drop under 10 % of their amplitude in 3.2 ns at tt.
 8. Crossings
 ------------
 
-Each block's shortest bench is to run once at the crossings of the
-specification's ranges (ss at -40 C and 1.14 V, ff at 125 C and 1.14 V,
-and ss and ff devices with the opposite passive corners). Only the records
-below exist today. They were made on the schematic, before the layout and
-before the parts were merged, and ``make crossings`` is not built.
+Each block's shortest bench runs once at the four crossings of the
+specification's ranges (``make crossings``, table doc/results/crossings.txt,
+one record a block and crossing in doc/results): ss devices at -40 C and
+1.14 V, ff devices at 125 C and 1.14 V, ss devices with bcs passives at
+125 C and 1.14 V, and ff devices with wcs passives at -40 C and 1.26 V. The
+QVCO runs on the extracted core as drawn now, and every other block on its
+schematic and nominal devices. The QVCO's figures are given in the
+following table.
 
-The QVCO start-up at two crossings (``make qvco-crossings``, record
-doc/results/qvco_crossings.txt, oscillator tree before the merge, core
-schematic) is given in the following table.
+=========================  =============  ==============  ===========  ==================
+Crossing                   Band 0 at      Band 15 at      Start from   Q after I after a
+                           0.30 V (GHz)   0.84 or 0.96 V  1 mV (ns)    reverse start (deg)
+                                          (GHz)
+=========================  =============  ==============  ===========  ==================
+ss, -40 C, 1.14 V                  5.885           6.671        9.143               89.92
+ff, 125 C, 1.14 V                  6.067           6.725        1.052               90.07
+ss, bcs passives                   6.204           6.906        2.075               90.08
+ff, wcs passives                   5.699           6.422        0.947               89.94
+Limit                           <= 6.272        >= 6.528         <= 10            80 to 100
+=========================  =============  ==============  ===========  ==================
 
-=======================  ===========  ==========================  ===============================
-Crossing                 Start (ns)   Settled amplitude, I (V)    Q after I, reverse start (deg)
-=======================  ===========  ==========================  ===============================
-ss, -40 C, 1.14 V              7.147                      1.171                            86.16
-ff, 125 C, 1.14 V              0.965                      1.204                            86.88
-=======================  ===========  ==========================  ===============================
-
-The divider at the four crossings (``make divider-crossings``, records
-doc/results/divider_ss_cold.txt, divider_ff_hot_low.txt, divider_ss_bcs.txt
-and divider_ff_wcs.txt, divider tree before the merge, schematic) is given
-in the following table. The chain counted 32 at 5.97, 6.53 and 6.86 GHz at
-every crossing.
-
-=======================  ==================  ==============================  ==================
-Crossing                 vbn_cml (V)         Supply at 6.53 GHz (mA)         First stage to (GHz)
-=======================  ==================  ==============================  ==================
-ss, -40 C, 1.14 V                     0.612                           1.379                10.0
-ff, 125 C, 1.14 V                     0.483                           1.517                 9.5
-ss, bcs passives                      0.624                           1.393                 9.0
-ff, wcs passives                      0.499                           1.680                 9.0
-=======================  ==================  ==============================  ==================
-
-These records will be replaced by the crossing runs of the drawn core.
+Every block works at every crossing. The divider counts 32, the buffers'
+duty cycle lies within 49.99 to 50.00 %, the pump and PFD balance point
+lies within -11.3 to +8.1 ps with the loop's drivers, the comparator
+decides every 0.5 mV input right on nominal devices, and the bias keeps its
+varactor replica conducting. One row is missed. At ff devices with wcs
+passives band 15 reaches only 6.422 GHz at the top of the window, against
+at least 6.528 GHz, because the corners pair ss devices with wcs passives
+and ff devices with bcs passives, so the device shift and the MIM spread
+add at this crossing. The bank needs about 0.6 % more range to hold it
+together with band 0 at ss devices with bcs passives. The varactor bias
+was mended for the crossing at ss, -40 C and 1.14 V, where the bias block's
+reference loop saturated and vvar fell to 0.61 V (design notes, section
+13.2).
 
 9. Full transistor lock
 -----------------------

@@ -10,6 +10,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from ricq import bench  # noqa: E402
 from ricq import cp_measure  # noqa: E402
 from ricq.duty_measure import crossing_duty  # noqa: E402
 from ricq.iq_measure import input_capacitance, peak_to_peak  # noqa: E402
@@ -153,25 +154,13 @@ def figures(data):
 def arguments():
     parser = argparse.ArgumentParser(description="ricq quadrature buffers at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--temp", type=float, help="crossing: temperature in C")
-    parser.add_argument("--vdd", type=float, help="crossing: supply in V")
-    parser.add_argument("--res", choices=("typ", "bcs", "wcs"), help="crossing: rppd corner")
-    parser.add_argument("--cap", choices=("typ", "bcs", "wcs"), help="crossing: cap_cmim corner")
+    bench.crossing_arguments(parser)
     return parser.parse_args()
-
-
-def crossing_of(options):
-    """The crossing keywords given, and a folder label such as ss_temp-40_vdd1.14."""
-    crossing = {key: getattr(options, key) for key in ("temp", "vdd", "res", "cap")
-                if getattr(options, key) is not None}
-    label = options.corner + "".join(f"_{key}{value:g}" if isinstance(value, float) else f"_{key}{value}"
-                                     for key, value in crossing.items())
-    return crossing, label
 
 
 def main():
     options = arguments()
-    crossing, label = crossing_of(options)
+    crossing, label = bench.crossing_of(options)
     setup = Setup(ROOT / "build" / "buf" / label, options.corner, cells=CELLS, **crossing)
     try:
         log, cpu = setup.run(deck(setup), "buf_bench")

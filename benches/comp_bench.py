@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from ricq import bench  # noqa: E402
 from ricq.iq_measure import decisions, first_crossing_after, ramp_threshold, worst  # noqa: E402
 from ricq.measure import MeasureError, average, crossings, load_wrdata  # noqa: E402
 from ricq.spice import ROOT, SimulationError, Setup  # noqa: E402
@@ -190,27 +191,15 @@ def figures(data, vdd):
 def arguments():
     parser = argparse.ArgumentParser(description="comparator decisions, timing and offset at one corner")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float, help="crossing: temperature in C")
-    parser.add_argument("--vdd", type=float, help="crossing: supply in V")
-    parser.add_argument("--res", choices=("typ", "bcs", "wcs"), help="crossing: rppd corner")
-    parser.add_argument("--cap", choices=("typ", "bcs", "wcs"), help="crossing: cap_cmim corner")
+    bench.crossing_arguments(parser)
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--nominal", action="store_true", help="nominal devices only, no mismatch seeds")
     return parser.parse_args()
 
 
-def crossing_of(options):
-    """The crossing keywords given, and a folder label such as ss_temp-40_vdd1.14."""
-    crossing = {key: getattr(options, key) for key in ("temp", "vdd", "res", "cap")
-                if getattr(options, key) is not None}
-    label = options.corner + "".join(f"_{key}{value:g}" if isinstance(value, float) else f"_{key}{value}"
-                                     for key, value in crossing.items())
-    return crossing, label
-
-
 def main():
     options = arguments()
-    crossing, label = crossing_of(options)
+    crossing, label = bench.crossing_of(options)
     folder = FOLDER / label
     seeds_run = () if options.nominal else SEEDS
 

@@ -324,25 +324,13 @@ def pump_figures(found, label, figures, prefix=""):
 def arguments():
     parser = argparse.ArgumentParser(description=DESCRIPTION)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--temp", type=float, help="crossing: temperature in C")
-    parser.add_argument("--vdd", type=float, help="crossing: supply in V")
-    parser.add_argument("--res", choices=("typ", "bcs", "wcs"), help="crossing: rppd corner")
-    parser.add_argument("--cap", choices=("typ", "bcs", "wcs"), help="crossing: cap_cmim corner")
+    bench.crossing_arguments(parser)
     return parser.parse_args()
-
-
-def crossing_of(options):
-    """The crossing keywords given, and a folder label such as ss_temp-40_vdd1.14."""
-    crossing = {key: getattr(options, key) for key in ("temp", "vdd", "res", "cap")
-                if getattr(options, key) is not None}
-    label = options.corner + "".join(f"_{key}{value:g}" if isinstance(value, float) else f"_{key}{value}"
-                                     for key, value in crossing.items())
-    return crossing, label
 
 
 def main():
     options = arguments()
-    crossing, label = crossing_of(options)
+    crossing, label = bench.crossing_of(options)
     setup = Setup(ROOT / "build" / "pfd" / label, options.corner, cells=CELLS, **crossing)
     figures = {"corner_vdd_v": setup.vdd}
     spent = 0.0

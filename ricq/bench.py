@@ -13,6 +13,23 @@ def print_figures(figures):
         print(f"{name} = {value:.4g}")
 
 
+def crossing_arguments(parser):
+    """--temp, --vdd, --res and --cap, which move a corner to a crossing of the ranges."""
+    parser.add_argument("--temp", type=float, help="crossing: temperature in C")
+    parser.add_argument("--vdd", type=float, help="crossing: supply in V")
+    parser.add_argument("--res", choices=("typ", "bcs", "wcs"), help="crossing: rppd corner")
+    parser.add_argument("--cap", choices=("typ", "bcs", "wcs"), help="crossing: cap_cmim corner")
+
+
+def crossing_of(options):
+    """The crossing keywords given, and a folder label such as ss_temp-40_vdd1.14."""
+    crossing = {key: getattr(options, key) for key in ("temp", "vdd", "res", "cap")
+                if getattr(options, key) is not None}
+    label = options.corner + "".join(f"_{key}{value:g}" if isinstance(value, float) else f"_{key}{value}"
+                                     for key, value in crossing.items())
+    return crossing, label
+
+
 def run(main, name):
     """Run a bench's main; a failed simulation or measurement exits 1."""
     try:

@@ -223,12 +223,12 @@ the RTL in Icarus. The flow rows come from the routed block.
 
 .. include:: datasheet_rows.rst
 
-iq_error is missed at every corner on the drawn core. The trim moves the
-quadrature by 6.9 to 7.7 deg between codes 15 and 16, against 1.0 to 2.2
-deg a code elsewhere, and the search loads the lower code of the two. The
-mend is a binary trim of 0.6 deg or less a code, which is not made yet.
-The flow rows are not measured, because the logic has not been taken
-through the OpenROAD flow yet (section 10). Both stand on the pending list.
+iq_error is met at tt and ff and missed at ss by one of the 8 seeds
+(2.20 deg against 2.0). On that seed the comparator's straight and swapped
+offsets (+3.5 to +6.1 mV and -7.2 to -4.6 mV) do not cancel, so both
+searches end at the same code, 5.2 mV (2.2 deg) from quadrature. The trim
+itself now moves 0.74 to 1.01 deg a code at tt, with every bit built from
+identical units. The row stands on the pending list with its figures.
 
 6. Characteristic curves
 ------------------------

@@ -1170,8 +1170,19 @@ listed below.
 
 The slope is -0.90 deg a code on the extracted core, so the quantisation
 leaves at most 0.45 deg, and the rest of the trimmed error is the detector
-and comparator offsets that the chop does not cancel (section 3.6). The
-figures at ss and ff are in section 13.
+and comparator offsets that the chop does not cancel (section 3.6).
+
+In the clean-clone CI run of commit 5d1f6f9 (attempt 4 with the core
+header of section 13.4) the worst trimmed errors of 8 seeds were 1.30 deg
+at tt, 2.20 deg at ss and 0.96 deg at ff. The row is met at tt and ff and
+missed at ss by one seed. On ss sample 6 the comparator's decisions bound
+its straight offset between +3.5 and +6.1 mV and its swapped offset
+between -7.2 and -4.6 mV. The swap should turn one offset into the other
+with the sign changed, but the swap path's own mismatch makes the two
+nearly equal and opposite, so both searches stopped at code 12, where the
+detector reads 5.2 mV (2.2 deg at 2.40 mV/deg). The mend left is the
+comparator's swap path and its offset (iq_comparator_offset), which the
+trim cannot reach.
 
 11.3 Bench records
 ~~~~~~~~~~~~~~~~~~

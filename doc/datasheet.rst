@@ -267,33 +267,34 @@ the layout, and are not repeated on the extracted core.
 
 The supply current of each block at tt is given in the following table.
 It was measured by ``make power`` (benches/power_bench.py, record
-doc/results/power_tt.txt) with a 0 V probe in the supply of every block of
-ricq_top, on the extracted core as drawn before the trim was built from
-units. The loop runs at band 8 and trim code 16 with vctrl held at
-0.6471 V, the lock point that the loop bench found at tt in the clean-clone
-CI run of commit e9dfb2a, and with the 200 MHz reference running. The
-currents are averaged over 10 to 20 ns, after a 100 mV tank kick, with
-60 fF on every clock output.
+doc/results/power_tt.txt) on commit 6a4f92c, the design as it stands, with
+a 0 V probe in the supply of every block of ricq_top and the QVCO core
+from its extracted layout. The loop runs at band 8 and trim code 16 with
+vctrl held at 0.6471 V, the lock point that the loop bench found at tt in
+the clean-clone CI run of commit e9dfb2a, and with the 200 MHz reference
+running. The currents are averaged over 10 to 20 ns, after a 100 mV tank
+kick, with 60 fF on every clock output.
 
 ===================================================  ============  ==========
 Block                                                Current (mA)  Power (mW)
 ===================================================  ============  ==========
-QVCO cores, through the header                              8.401       10.08
-Quadrature buffers, two                                     4.850        5.82
-Divider: three CML stages, converter, two TSPC              1.706        2.05
-Dummy divider stage on the Q buffer                         0.942        1.13
+QVCO cores, through the header                              8.479       10.17
+Quadrature buffers, two                                     4.846        5.82
+Divider: three CML stages, converter, two TSPC              1.707        2.05
+Dummy divider stage on the Q buffer                         0.943        1.13
 I/Q detector                                                0.537        0.64
-Charge pump                                                 0.412        0.49
-Bias                                                        0.186        0.22
+Charge pump                                                 0.417        0.50
+Bias                                                        0.199        0.24
 PFD                                                         0.062        0.07
 Reference buffer                                            0.007        0.01
 Comparator, idle with comp_clk low                          0.000        0.00
-Total                                                       17.10       20.52
+Total                                                       17.20       20.64
 ===================================================  ============  ==========
 
 The power row of section 5 is measured by the loop bench's transistor run
 over its own window. The specification's limit is 36 mW at tt. The header
-drops 7.2 mV at tt, 8.5 mV at ss and 6.0 mV at ff (``make power-corners``,
+drops 7.2 mV at tt (the run above), and 8.5 mV at ss and 6.0 mV at ff on
+the core before the unit trim (``make power-corners``,
 doc/results/power_*.txt), which raises the oscillator by 3.9 MHz at band 8
 and 0.6 V at tt. The supply pushing of the cores is about -0.54 GHz/V, 3.4
 times the tuning gain, from that one pair of points.
@@ -303,16 +304,18 @@ times the tuning gain, from that one pair of points.
 
 With en low (and preset low, the reference held low) the header opens and
 the cores stop within microvolts. The same bench then gives 0.31 mA at tt
-(0.52 mA at ff, 125 C and 1.14 V), of which the cores' path draws 0.3 uA
+(0.52 mA at ff, 125 C and 1.14 V), of which the cores' path draws 0.7 uA
 while the kick decays and 0.067 uA at the operating point (20.6 uA at ff,
-125 C and 1.14 V). The rest flows in bias dividers and self-biased stages
+125 C and 1.14 V, doc/results/power_ff_hot_off.txt, on the core before
+the unit trim). The rest flows in bias dividers and self-biased stages
 that en does not reach: the converter from CML to CMOS (91 uA), the I/Q
 detector (89 uA), the four CML divider stages (24 uA each) and the two
 buffers (13 to 15 uA each). The specification has no row for the disabled
 current, and the remaining 0.31 mA is listed as open (power_down_total).
-When en rises the cores reach 90 % of their amplitude in 1.90 ns at tt,
-3.97 ns at ss and 9.77 ns at ss, -40 C and 1.14 V, and when en falls they
-drop under 10 % of their amplitude in 3.2 ns at tt.
+When en rises the cores reach 90 % of their amplitude in 1.92 ns at tt
+(3.97 ns at ss and 9.77 ns at ss, -40 C and 1.14 V, on the core before the
+unit trim), and when en falls they drop under 10 % of their amplitude in
+3.3 ns at tt.
 
 8. Crossings
 ------------

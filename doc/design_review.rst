@@ -339,14 +339,17 @@ read once they ran. Each finding names what covers it now.
      - The corners pair ss devices with wcs passives and ff devices with bcs
        passives, so the device shift and the MIM spread partly cancel. At ss
        devices with bcs passives band 0 at the bottom of the window ran
-       above 6.272 GHz, and at ff devices with wcs passives band 15 at the
-       top ran below 6.528 GHz.
+       above 6.272 GHz on the core before the unit trim, and at ff devices
+       with wcs passives band 15 at the top runs at 6.422 GHz, below
+       6.528 GHz.
      - medium
-     - Not mended. The bank needs about 0.4 % more range, and vvar is at
-       its headroom at ss.
+     - Not mended. On the present core band 0 at ss devices with bcs
+       passives is 6.204 GHz and met, and band 15 at ff devices with wcs
+       passives still misses. Holding both needs about 0.6 % more range
+       from the bank, and vvar is at its headroom at ss.
      - ``make crossing-qvco-ss_bcs`` and ``make crossing-qvco-ff_wcs``,
-       recorded in doc/results/crossings.txt, and the pending rows
-       crossing_band_low and crossing_band_high.
+       recorded in doc/results/crossings.txt, and the pending row
+       crossing_band_high.
    * - C2
      - At ss, -40 C and 1.14 V the bias block's reference loop saturates,
        and the varactor bias fell from 1.1 to 0.61 V with no current in its

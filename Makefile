@@ -155,12 +155,15 @@ model-corners:
 .PHONY: qvco-crossings
 
 # Replaces the generic block bench rule for the QVCO, which has no corner.
+# The full band table, trim sweep and tuning plot on the extracted core
 bench-qvco: setup
+	@test -f $(CORE_NETLIST) || { echo "$(CORE_NETLIST) is missing: run make extract" >&2; exit 1; }
 	@mkdir -p doc/results build/qvco
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/qvco_bench.py --corner $(CORNER) --full \
+	RICQ_CORE_NETLIST=$(CURDIR)/$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	    python3 benches/qvco_bench.py --corner $(CORNER) --full \
 	    --folder build/qvco/full_$(CORNER) --plot doc/qvco_tuning_$(CORNER).png > build/qvco/full_$(CORNER).txt 2>&1; \
 	status=$$?; \
-	{ echo "# Written by 'make bench-qvco CORNER=$(CORNER)' (benches/qvco_bench.py --full, schematic), exit status $$status"; \
+	{ echo "# Written by 'make bench-qvco CORNER=$(CORNER)' (benches/qvco_bench.py --full, core extracted, netlist md5 $$(md5sum < $(CORE_NETLIST) | cut -c1-32), tree at $$(git describe --always --dirty)), exit status $$status"; \
 	  cat build/qvco/full_$(CORNER).txt; } > doc/results/qvco_$(CORNER).txt; \
 	cat doc/results/qvco_$(CORNER).txt; exit $$status
 

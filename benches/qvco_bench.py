@@ -100,7 +100,7 @@ def trim_job(options, index, codes):
 # Plot
 # ------------------------------------------------------------------------------
 
-def plot(path, table, corner):
+def plot(path, table, corner, view):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -113,7 +113,7 @@ def plot(path, table, corner):
     axis.axhspan(6.272, 6.528, color="grey", alpha=0.15)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"ricq QVCO bands 0 to 15 at {corner} (schematic, qvco bench)", fontsize=9)
+    axis.set_title(f"ricq QVCO bands 0 to 15 at {corner} ({view} core, qvco bench)", fontsize=9)
     figure.tight_layout()
     pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=80)
@@ -262,8 +262,9 @@ def main():
 
     print(f"cpu_s = {cpu:.1f}")
     if arguments_.plot and table and failed is None:
+        view = worker_setup(options, "view").core_view()
         plot(arguments_.plot, table, options["corner"] if options["temp"] is None
-             else f"{options['corner']}, {options['temp']:g} C, {vdd:g} V")
+             else f"{options['corner']}, {options['temp']:g} C, {vdd:g} V", view)
     if failed is not None:
         sys.exit(f"qvco_bench: {failed}")
 

@@ -159,11 +159,12 @@ model-corners:
 bench-qvco: setup
 	@test -f $(CORE_NETLIST) || { echo "$(CORE_NETLIST) is missing: run make extract" >&2; exit 1; }
 	@mkdir -p doc/results build/qvco
+	tree=$$(git describe --always --dirty); \
 	RICQ_CORE_NETLIST=$(CURDIR)/$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
 	    python3 benches/qvco_bench.py --corner $(CORNER) --full \
 	    --folder build/qvco/full_$(CORNER) --plot doc/qvco_tuning_$(CORNER).png > build/qvco/full_$(CORNER).txt 2>&1; \
 	status=$$?; \
-	{ echo "# Written by 'make bench-qvco CORNER=$(CORNER)' (benches/qvco_bench.py --full, core extracted, netlist md5 $$(md5sum < $(CORE_NETLIST) | cut -c1-32), tree at $$(git describe --always --dirty)), exit status $$status"; \
+	{ echo "# Written by 'make bench-qvco CORNER=$(CORNER)' (benches/qvco_bench.py --full, core extracted, netlist md5 $$(md5sum < $(CORE_NETLIST) | cut -c1-32), tree at $$tree before the run), exit status $$status"; \
 	  cat build/qvco/full_$(CORNER).txt; } > doc/results/qvco_$(CORNER).txt; \
 	cat doc/results/qvco_$(CORNER).txt; exit $$status
 
@@ -226,11 +227,12 @@ CORE_NETLIST := build/extracted/ricq_qvco_core.reduced.spice
 loop-corners: setup
 	@test -f $(CORE_NETLIST) || { echo "$(CORE_NETLIST) is missing: run make extract" >&2; exit 1; }
 	@mkdir -p doc/results build/loop-corners
+	tree=$$(git describe --always --dirty); \
 	RICQ_CORE_NETLIST=$(CURDIR)/$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
 	    python3 benches/loop_bench.py --runs full --corner $(CORNER) --folder build/loop-corners/$(CORNER) \
 	    > build/loop-corners/$(CORNER).txt 2>&1; \
 	status=$$?; \
-	{ echo "# Written by 'make loop-corners CORNER=$(CORNER)' (benches/loop_bench.py --runs full, core extracted, netlist md5 $$(md5sum < $(CORE_NETLIST) | cut -c1-32), tree at $$(git describe --always --dirty)), exit status $$status"; \
+	{ echo "# Written by 'make loop-corners CORNER=$(CORNER)' (benches/loop_bench.py --runs full, core extracted, netlist md5 $$(md5sum < $(CORE_NETLIST) | cut -c1-32), tree at $$tree before the run), exit status $$status"; \
 	  cat build/loop-corners/$(CORNER).txt; } > doc/results/loop_corners_$(CORNER).txt; \
 	cat doc/results/loop_corners_$(CORNER).txt; exit $$status
 

@@ -240,9 +240,34 @@ identical units. The row stands on the pending list with its figures.
    join the two measured ends of each band. The grey band is 6.272 to
    6.528 GHz (``make datasheet-plots``).
 
-The full tuning curves with their trim sweep (``make bench-qvco``, plots
-doc/qvco_tuning_CORNER.png) were last drawn on the core's schematic before
-the layout, and are not repeated on the extracted core.
+The full tuning curves were drawn by ``make bench-qvco CORNER=x`` on the
+extracted core of commit 2f4b6dd, the core as it stands (records
+doc/results/qvco_CORNER.txt, 643 to 736 CPU s a corner). Each band is
+measured at the two ends and the middle of the control window, 0.30 V to
+vdd - 0.30 V. The figures of those runs are given in the following table.
+
+======================================  ==========  ==========  ==========  ==============
+Figure                                  tt          ss          ff          Limit
+======================================  ==========  ==========  ==========  ==============
+Band 0 at 0.30 V (GHz)                  5.953       5.883       5.997       at most 6.272
+Band 15 at vdd - 0.30 V (GHz)           6.675       6.670       6.645       at least 6.528
+Smallest overlap (step)                 1.131       0.814       1.586       at least 1/3
+Gain over the window (MHz/V)            155.7       165.0       149.9
+Gain at the lock point (MHz/V)          159.6       178.2       152.7
+Trim, Q after I at code 0 (deg)         104.65      105.31      102.68
+Trim, Q after I at code 16 (deg)        89.99       89.96       90.06
+Trim, Q after I at code 31 (deg)        76.11       75.44       78.08
+Trim slope (deg a code)                 -0.918      -0.961      -0.793
+Start from a 1 mV kick (ns)             1.294       2.487       0.829       at most 10
+Core current (mA)                       8.59        7.50        10.25
+======================================  ==========  ==========  ==========  ==============
+
+.. figure:: qvco_tuning_tt.png
+
+   Tuning curves of bands 0 to 15 at tt on the extracted core, from
+   ``make bench-qvco CORNER=tt`` on commit 2f4b6dd
+   (doc/qvco_tuning_ss.png and doc/qvco_tuning_ff.png are the same target
+   at ss and ff). The grey band is 6.272 to 6.528 GHz.
 
 .. figure:: lock_ss.png
 

@@ -1200,8 +1200,9 @@ The other records in doc/results/ were written in each part's own tree
 before the merge, and their first line names the command. The divider,
 bias, pump, PFD, buffer, detector and comparator records hold for the
 merged blocks, because the merge changed none of those circuits but the
-detector's tied det_chop. The QVCO records (qvco_*.txt) predate the I/Q
-part's 10 kOhm trim plate bias. The duty records at tt and ff, the model
+detector's tied det_chop. The QVCO records at tt, ss and ff (qvco_tt.txt,
+qvco_ss.txt, qvco_ff.txt) were made again on the extracted core as it
+stands (section 13.3). The duty records at tt and ff, the model
 record at ff, iq_tt.txt and the loop records (loop_*.txt, loop_checks.txt)
 were made on the first QVCO core and are superseded by the CI run. The duty
 record at ss and the model record at ss (commit c84d0b6) were made on the

@@ -1135,7 +1135,7 @@ full lock, against the 2 ps that finding V4 of the design review aims at.
 The settling run is still recovering from its undershoot at 1.0 us (section
 7.9), and its settled offset at tt was put near -7.8 ps by the detector and
 pump deck, so part of the gap is that slow tail. The rest is not explained
-yet, and the full lock has not been run at tt or ff on the present design.
+yet, and the full lock had not yet been run at tt or ff (section 13.6).
 
 11.2 I/Q trim on the present core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1380,3 +1380,208 @@ the planted trim unit on one core, which failed LVS. The records are
 doc/results/ci_run.txt and doc/results/signoff_ci.md. The first CI run on
 the drawn core (commit 7951308) stopped at the loop bench's ff operating
 point (section 12.5).
+
+13. Closing the specification
+-----------------------------
+
+The last step routed the sequencer, ran every block at the crossings of the
+specification's ranges, rebuilt the trim from units, switched the cores off
+with en, ran the whole loop on transistors at tt, ss and ff on the drawn
+core, and wrote the datasheet. Each part was made in its own tree and then
+merged.
+
+13.1 Logic through the stock flow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+flow/run.sh takes rtl/ through the kit's stock OpenROAD flow for
+ihp-sg13g2 under ``$FLOW_HOME`` (flow/config.mk, flow/constraint.sdc), from
+yosys with ``read_slang`` to detailed routing on one core, and then times
+the routed block with its extracted parasitics at the slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) library corners, one corner an OpenROAD
+session (flow/timing.tcl). The SDC derates cells and nets by 5 % early and
+late. ``make flow`` ran it on the committed settings (doc/results/flow.txt,
+benches/flow_bench.py, 1025 CPU s): worst setup slack +1.625 ns at slow,
+worst hold slack +0.108 ns at fast, no detailed-routing violation, 2519
+cells in 38 157 um2 on a core of 98 790 um2 (38.6 %). The flow bench in
+signoff/ricq.toml prints the same four figures for flow_setup, flow_hold,
+flow_routing and flow_derate, and a missing report or an unread line fails
+it (tests/test_flow_bench.py).
+
+The following failures were met on the way.
+
+1. The stock flow repairs timing at one corner, and the synchroniser
+   inputs (rst_n, comp_dec) would be timed as paths of one clock cycle.
+   The flow takes the slow and fast libraries together (CORNERS), each
+   corner is timed alone after routing, and the synchroniser inputs carry a
+   2 ns bound with no hold check (design review, finding F1).
+2. At 40 % utilisation and a placement density of 0.60, detailed routing
+   took most of the run. At 35 % and 0.45 it takes about half as long.
+3. abc stopped making progress under CI's long TMPDIR with TERM unset, so
+   run.sh sets TMPDIR to /tmp.
+4. Run from an outer make (``make flow``, ``make test``), the flow's make
+   inherits the outer make's flags and job server. run.sh clears
+   MAKEFLAGS, MAKEOVERRIDES, MAKELEVEL and MFLAGS before it starts.
+
+13.2 Crossings
+~~~~~~~~~~~~~~
+
+``make crossings`` runs each block's shortest bench once at ss devices at
+-40 C and 1.14 V (ss_cold), ff devices at 125 C and 1.14 V (ff_hot_low), ss
+devices with bcs passives (ss_bcs, 125 C, 1.14 V) and ff devices with wcs
+passives (ff_wcs, -40 C, 1.26 V), and benches/crossing_table.py gathers the
+records into doc/results/crossings.txt against the specification's rows,
+or, where a bench has no row of its own, against the plan's figure or a
+bench check that the table names. The QVCO runs on the extracted core, and
+every other block on its schematic with nominal devices. The table holds
+60 rows, and one is missed.
+
+- ss_cold, bias. The bias block's reference loop saturated, and vvar fell
+  from 1.1 V to 0.61 V with no current in its replica, which would have
+  left the varactors far off their bias and the band low. The varactor
+  feed now mirrors a 12 uA copy of the CML reference instead of the loop's
+  tap, and vvar is 1.068 V there (doc/results/bias_ss_cold.txt). The bias
+  bench at tt, ss and ff in signoff covers the same branch.
+- ss_cold, QVCO. The tank settles late there (start 9.143 ns from a 1 mV
+  kick against 10 ns), so the band-end points are measured after 6 ns.
+- PFD. The pump and PFD's balance point is judged with the loop's own
+  drivers against the lock row: -11.25 to +8.10 ps over the four
+  crossings.
+- ff_wcs, QVCO, band_high. Band 15 at 0.96 V reaches 6.422 GHz against at
+  least 6.528 GHz. The corners pair ss devices with wcs passives and ff
+  devices with bcs passives, so that the device shift and the MIM spread
+  partly cancel; here they add. ss_bcs, the other such crossing, put
+  band 0 above 6.272 GHz on the core before the unit trim and is met now
+  at 6.204 GHz. Holding both would take about 0.6 % more tuning range
+  from the bank. One run was made on the final core, and the miss is
+  listed (pending row crossing_band_high), not mended.
+
+The QVCO part of the table was run again on the core as it is now (unit
+trim, mended varactor feed, extracted): band 0 at 0.30 V and band 15 at the
+top of the window were 5.885 and 6.671 GHz at ss_cold, 6.067 and 6.725 GHz
+at ff_hot_low, 6.204 and 6.906 GHz at ss_bcs and 5.699 and 6.422 GHz at
+ff_wcs, and it started within 9.143, 1.052, 2.075 and 0.947 ns. The
+detector, comparator, duty, iq, model and loop benches were not run at the
+crossings: the detector's gain and the comparator's decisions were, on
+nominal devices.
+
+13.3 Trim from units
+~~~~~~~~~~~~~~~~~~~~
+
+On the drawn core each trim bit had one switch, one pair of plate
+resistors and one riser whatever its weight. The switch's off-state
+capacitance and the riser's wiring do not scale with the bit, so the bits
+were not binary: on the extracted core bit 4 switched 2.40 fF a unit and
+bit 0 0.84 fF (doc/results/core_trim_units.txt), and the step from code 15
+to 16 was 7.48 deg against about 1 deg elsewhere
+(doc/results/core_trim_tt.txt). Every bit is now 2^k identical units, each
+with its own switch, plate resistors and column, and the extracted units
+switch 0.84 to 0.96 fF each. The step from 15 to 16 fell to 0.74 deg, and
+the slope is -0.90 deg a code extracted (-1.48 on the schematic).
+
+The first drawing kept the minimum code inverters. Bit 4's plate bias line
+then fed 32 resistors and 415 fF of wiring, took 4 ns to swing, and the
+quadrature settled 3.9 ns after a code step, so the iq search decided
+before the detector had settled (attempt 3 of section 11.2). The code
+inverters now have one finger a unit, the line swings in 0.5 ns and the
+quadrature settles within 5 % in about 2 ns
+(doc/results/core_trim_settle_tt.txt). The core is 880.9 um by 268.0 um
+with 536 devices, and passes DRC and LVS. The planted fault
+trim_one_core was written again for the unit columns.
+
+``make bench-qvco`` now runs on the extracted core. On commit 2f4b6dd it
+swept the trim from code 0 to 31 at band 8 and mid control: the quadrature
+moved from 104.65 to 76.11 deg at tt, 105.31 to 75.44 deg at ss and
+102.68 to 78.08 deg at ff, about 12 to 15 deg either side of code 16, at
+-0.92, -0.96 and -0.79 deg a code (doc/results/qvco_CORNER.txt). The same
+runs put band 0 at 0.30 V at 5.953, 5.883 and 5.997 GHz and band 15 at
+the top of the window at 6.675, 6.670 and 6.645 GHz, with a smallest
+overlap of 1.131, 0.814 and 1.586 step. The unit trim, with its switches
+and wiring, lowered band 15 at ss by 0.106 GHz from the core before it
+with the same varactor feed (6.776 GHz, doc/results/qvco_band_ends_ss.txt),
+and band 0 by 0.074 GHz.
+
+13.4 Power-down
+~~~~~~~~~~~~~~~
+
+With en low the cores kept oscillating and drew 8.5 mA, because en only
+switched the bias and each core biases itself through its coupling
+capacitors. ricq_top now supplies both cores through a PMOS header of
+2400 um (0.85 Ohm, 7 mV at the 8.4 mA of tt), switched by an inverter on
+en, with 4 pF of MIM decoupling at the cores' supply (ripple 7.0 mV peak
+to peak against 8.6 mV without). The header drops 8.5, 7.2 and
+6.0 mV at ss, tt and ff and raises band 8 at 0.6 V by 3.875 MHz at tt
+(doc/results/power_band_point.txt). The decoupling and the supply pushing
+were checked in copies of the tree at tt
+(doc/results/power_header_checks_tt.txt). With en low the cores' path draws
+0.067 uA at tt and 20.6 uA at ff, 125 C and 1.14 V, and the whole top
+level 0.31 mA at tt and 0.52 mA at ff, 125 C and 1.14 V, most of it in
+bias dividers and self-biased stages that en does not reach (the converter
+from CML to CMOS, the detector, the divider's CML stages and the buffers).
+That current has no row in the specification and stands as pending row
+power_down_total. When en rises the cores reach 90 % of their amplitude in
+1.90 ns at tt and 9.77 ns at ss, -40 C and 1.14 V (doc/results/power_*.txt,
+``make power`` and ``make power-corners``).
+
+13.5 Datasheet
+~~~~~~~~~~~~~~
+
+doc/datasheet.rst gives the design, ports, registers, modes, start-up
+sequence, every row at tt, ss and ff with its limit, figure, margin and
+source, the crossings, the full transistor lock at each corner, power by
+block, the disabled current, the routed logic and the model's use. Its row
+tables (doc/datasheet_rows.rst) are written by ``make datasheet`` from a
+signoff run folder (ricq/datasheet.py, tests/test_datasheet.py), and its
+band-end plot by ``make datasheet-plots``.
+
+13.6 Full transistor lock at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make loop-corners CORNER=x`` ran the whole loop on transistors with the
+extracted core at tt, ss and ff, one ngspice thread each, on commit
+a8732ef (doc/results/loop_corners_CORNER.txt, plots
+doc/loop_corners_CORNER.png). Each run finds the band and vctrl for
+6.4 GHz with vctrl held, starts 250 ps late and runs 1.0 us. The model
+runs from the same start with the pump, filter and detector measured at
+the start point. The figures are given in the following table.
+
+==========================================  ==========  ==========  ==========  ==============
+Figure                                      tt          ss          ff          Limit
+==========================================  ==========  ==========  ==========  ==============
+Start band and vctrl (V)                    10, 0.6158  11, 0.4731  10, 0.6601
+Start error (ps)                            249.98      250.47      249.94
+Settled within 20 ps after (us)             0.165       0.530       0.155
+Mean feedback offset, last 20 cycles (ps)   0.43        4.85        -2.59       -20 to 20
+Peak to peak, same cycles (ps)              1.07        2.04        0.45        at most 10
+vctrl at the end (V)                        0.6526      0.5125      0.6912
+Output (GHz)                                6.4001      6.4001      6.4001
+Q after I (deg)                             89.94       89.87       90.03       80 to 100
+Power (mW)                                  20.71       16.00       25.50       36 at tt
+Model: settled within 20 ps after (us)      0.375       0.395       0.395
+Model: offset at the end (ps)               -9.06       -14.63      -5.71
+Largest gap to the model (% of start)       26.5        31.4        21.6        20
+CPU (s)                                     2685        2483        2699
+==========================================  ==========  ==========  ==========  ==============
+
+The loop locks at every corner. It reaches its end offset with about
+10 ps of undershoot at ff and almost none at tt and ss, against the
+model's 47 to 70 ps, and at each corner it ends 31 to
+39 mV above the vctrl that gave 6.4 GHz with vctrl held. The held run that
+finds the start lasts 15 ns from power-up. With vctrl held at the locked
+0.5125 V at ss for 60 ns, the oscillator ran at 6.4070 GHz at 5 to 15 ns
+and fell steadily to 6.4037 GHz at 55 to 60 ns while vvar rose from
+1.020 to 1.032 V, and the same vctrl gave 6.4001 GHz at the end of the
+lock (doc/results/loop_drift_ss.txt). The oscillator therefore drifts down
+by about 7 MHz over the first few hundred nanoseconds, which the loop
+tracks and the model, started at rest, does not have. The current into the
+core's vctrl pin falls from 2.8 uA to 19 nA over the same 60 ns, so the
+core does not load the filter once settled. That drift explains the shape
+of the trajectory but not the end offsets, 9.5, 19.5 and 3.1 ps later than
+the model's, because vctrl is flat to 0.1 mV over the last 0.25 us at ss.
+Both stand as pending rows (loop_corners_model, settling_full_gap). The
+loop bench's own comparisons in CI, the settling run from the model's
+lock point and the 30 ps step on transistors from lock, have no such
+start-up drift in them.
+
+Each run took 41 to 45 CPU minutes for 1.0 us, against the 69 CPU minutes
+a microsecond of section 6 and the 4717 CPU s of the earlier run at ss on
+the schematic (section 11.1).

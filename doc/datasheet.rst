@@ -383,29 +383,43 @@ reference loop saturated and vvar fell to 0.61 V (design notes, section
 9. Full transistor lock
 -----------------------
 
-The whole loop on transistors from a 250 ps error over 1.0 us is the make
-target loop-corners. One record exists, at ss (``make loop-corners
-CORNER=ss``, record doc/results/loop_corners_ss.txt). It was run on the
-merged design of commit 6726f32 less the I/Q chain's last changes, with
-the core's schematic, and took 4717 CPU s. Its figures are given in the
-following table.
+The whole loop on transistors, with the QVCO core from its extracted layout,
+from a 250 ps error over 1.0 us is the make target loop-corners. It was run
+at tt, ss and ff on commit a8732ef (``make loop-corners CORNER=x``, records
+doc/results/loop_corners_CORNER.txt). Its figures are given in the
+following table, beside the model's from the same start.
 
-==========================================  ==========  ================
-Figure                                      ss          Limit
-==========================================  ==========  ================
-Start band and vctrl                        8, 0.578 V
-Start error (ps)                            250.3
-Settled within 20 ps after (us)             0.53
-Mean feedback offset, last 20 cycles (ps)   4.94        -20 to 20
-Peak to peak, same cycles (ps)              2.35        at most 10
-vctrl at the end (V)                        0.621
-Output (GHz)                                6.4001
-Q after I (deg)                             86.65       80 to 100
-Power (mW)                                  16.21
-==========================================  ==========  ================
+==========================================  ==========  ==========  ==========  ================
+Figure                                      tt          ss          ff          Limit
+==========================================  ==========  ==========  ==========  ================
+Start band and vctrl (V)                    10, 0.6158  11, 0.4731  10, 0.6601
+Start error (ps)                            249.98      250.47      249.94
+Settled within 20 ps after (us)             0.165       0.530       0.155
+Mean feedback offset, last 20 cycles (ps)   0.43        4.85        -2.59       -20 to 20
+Peak to peak, same cycles (ps)              1.07        2.04        0.45        at most 10
+vctrl at the end (V)                        0.6526      0.5125      0.6912
+Output (GHz)                                6.4001      6.4001      6.4001
+Q after I (deg)                             89.94       89.87       90.03       80 to 100
+Power (mW)                                  20.71       16.00       25.50       at most 36 at tt
+Model: settled within 20 ps after (us)      0.375       0.395       0.395
+Model: offset at the end (ps)               -9.06       -14.63      -5.71
+Largest gap to the model (% of start)       26.5        31.4        21.6
+CPU (s)                                     2685        2483        2699
+==========================================  ==========  ==========  ==========  ================
 
-The full lock has not been run at tt or ff, nor at any corner on the
-extracted core. This record will be replaced by those runs.
+The loop locks at every corner. The gap to the model comes from the
+oscillator's drift of about 7 MHz in the first few hundred nanoseconds
+after the held start, which the model does not have
+(doc/results/loop_drift_ss.txt), and from end offsets 3 to 20 ps later
+than the model's, whose cause is not found. Both are open (design notes,
+section 13.6).
+
+.. figure:: loop_corners_ss.png
+
+   Full transistor lock at ss from a 250 ps error against the model from the
+   same start, ``make loop-corners CORNER=ss`` on commit a8732ef, extracted
+   core (doc/loop_corners_tt.png and doc/loop_corners_ff.png are the same
+   target at tt and ff).
 
 10. Logic implementation
 ------------------------

@@ -192,8 +192,8 @@ Load and run        mean of the two codes loaded, slip watched from then on     
 Lock is declared at the end of the first two consecutive good windows, so
 the lock step lasts longer while the loop is still settling. The whole
 cold start, with the RTL in Icarus around the model of each corner, took
-16.8 us at tt, 15.53 us at ss and 16.8 us at ff in the clean-clone CI run
-of commit e9dfb2a (cold_start row, section 5). The specification's limit
+15.53 us at tt, ss and ff in the clean-clone CI run of commit 7b7152d
+(cold_start row, section 5). The specification's limit
 is 20 us.
 
 5. Specification rows
@@ -223,12 +223,17 @@ the RTL in Icarus. The flow rows come from the routed block.
 
 .. include:: datasheet_rows.rst
 
+The flow rows are printed under tt, signoff's label for a bench that
+simulates no corner. Each is the worse of the slow and fast library
+corners of the routed block (section 10).
+
 iq_error is met at tt and ff and missed at ss by one of the 8 seeds
-(2.20 deg against 2.0). On that seed the comparator's straight and swapped
-offsets (+3.5 to +6.1 mV and -7.2 to -4.6 mV) do not cancel, so both
-searches end at the same code, 5.2 mV (2.2 deg) from quadrature. The trim
-itself now moves 0.74 to 1.01 deg a code at tt, with every bit built from
-identical units. The row stands on the pending list with its figures.
+(2.20 deg against 2.0, sample 6). On that seed the comparator's decisions
+bound its straight offset between +3.46 and +6.12 mV and its swapped
+offset between -7.23 and -4.59 mV, and both searches end at code 12, where
+the detector reads 5.23 mV (2.2 deg at 2.40 mV/deg). The trim itself moves
+0.74 to 1.01 deg a code at tt, with every bit built from identical units.
+The row stands on the pending list with its figures.
 
 6. Characteristic curves
 ------------------------
@@ -236,7 +241,7 @@ identical units. The row stands on the pending list with its figures.
 .. figure:: qvco_bands.png
 
    Band ends of the QVCO bench at 0.30 V and vdd - 0.30 V of vctrl, on the
-   extracted core, in the clean-clone CI run of commit e9dfb2a. The lines
+   extracted core, in the clean-clone CI run of commit 7b7152d. The lines
    join the two measured ends of each band. The grey band is 6.272 to
    6.528 GHz (``make datasheet-plots``).
 
@@ -272,20 +277,18 @@ Core current (mA)                       8.59        7.50        10.25
 .. figure:: lock_ss.png
 
    Lock at ss, written by the loop bench in the clean-clone CI run of commit
-   e9dfb2a (doc/lock_tt.png and doc/lock_ff.png are the same run at tt and
-   ff). Top, the settling run from a 250 ps error against the model. Bottom,
-   the transistor run's response to a 30 ps step against the model. The
-   legend's "schematic" is the bench's fixed label, and the QVCO that the
-   settling run's model is fitted to, and that the transistor run holds, is
-   the extracted core.
+   7b7152d (doc/lock_tt.png and doc/lock_ff.png are the same run at tt and
+   ff). Top, the settling run from a 250 ps error against the model, with
+   the behavioural QVCO fitted to the extracted core. Bottom, the transistor
+   run's response to a 30 ps step against the model, with the extracted
+   core.
 
 .. figure:: phase_noise_ss.png
 
    Phase noise by source at ss, a model estimate, written by the model bench
-   in the clean-clone CI run of commit e9dfb2a (doc/phase_noise_tt.png and
-   doc/phase_noise_ff.png are the same run at tt and ff). The shaded span is
-   the jitter band, 10 kHz to 100 MHz. The title's "schematic" is the
-   bench's fixed label, and the oscillator was the extracted core.
+   in the clean-clone CI run of commit 7b7152d (doc/phase_noise_tt.png and
+   doc/phase_noise_ff.png are the same run at tt and ff), with the extracted
+   core. The shaded span is the jitter band, 10 kHz to 100 MHz.
 
 7. Power
 --------

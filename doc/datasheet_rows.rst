@@ -1,43 +1,43 @@
 .. Generated file, do not edit.
-.. Written by python3 -m ricq.datasheet --folder /work/ci/main/build/signoff --run "clean-clone CI run of commit e9dfb2a"
-.. from the signoff run folder /work/ci/main/build/signoff (clean-clone CI run of commit e9dfb2a).
+.. Written by python3 -m ricq.datasheet --folder /work/ci/signoff_7b7152d --run "clean-clone CI run of commit 7b7152d"
+.. from the signoff run folder /work/ci/signoff_7b7152d (clean-clone CI run of commit 7b7152d).
 
-Every figure below comes from the clean-clone CI run of commit e9dfb2a (signoff verdicts: ricq OPEN, ricq_qvco_core PASS).
+Every figure below comes from the clean-clone CI run of commit 7b7152d (signoff verdicts: ricq OPEN, ricq_qvco_core PASS).
 
 The rows of the QVCO bench are given in the following table.
 
 +------------------+-----------------+------+--------+--------+----------+---------+--------+----------------+
 | Row              | Limit           | Unit | Corner | Figure | Worst of | Margin  | Status | Source         |
 +==================+=================+======+========+========+==========+=========+========+================+
-| band_low         | at most 6.272   | GHz  | tt     | 6.026  |          | +0.2461 | met    | extracted core |
+| band_low         | at most 6.272   | GHz  | tt     | 5.953  |          | +0.3188 | met    | extracted core |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
-|                  |                 |      | ss     | 5.957  |          | +0.3148 | met    |                |
+|                  |                 |      | ss     | 5.883  |          | +0.3889 | met    |                |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
-|                  |                 |      | ff     | 6.068  |          | +0.2042 | met    |                |
+|                  |                 |      | ff     | 5.997  |          | +0.2748 | met    |                |
 +------------------+-----------------+------+--------+--------+----------+---------+--------+----------------+
-| band_high        | at least 6.528  | GHz  | tt     | 6.776  |          | +0.2477 | met    | extracted core |
+| band_high        | at least 6.528  | GHz  | tt     | 6.675  |          | +0.1465 | met    | extracted core |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
-|                  |                 |      | ss     | 6.777  |          | +0.249  | met    |                |
+|                  |                 |      | ss     | 6.67   |          | +0.1422 | met    |                |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
-|                  |                 |      | ff     | 6.74   |          | +0.2117 | met    |                |
+|                  |                 |      | ff     | 6.645  |          | +0.1166 | met    |                |
 +------------------+-----------------+------+--------+--------+----------+---------+--------+----------------+
-| band_overlap     | at least 0.3334 | step | tt     | 1.119  |          | +0.7858 | met    | extracted core |
+| band_overlap     | at least 0.3334 | step | tt     | 1.131  |          | +0.7975 | met    | extracted core |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
-|                  |                 |      | ss     | 0.802  |          | +0.4686 | met    |                |
+|                  |                 |      | ss     | 0.8143 |          | +0.4809 | met    |                |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
-|                  |                 |      | ff     | 1.582  |          | +1.248  | met    |                |
+|                  |                 |      | ff     | 1.586  |          | +1.252  | met    |                |
 +------------------+-----------------+------+--------+--------+----------+---------+--------+----------------+
-| qvco_start       | at most 10      | ns   | tt     | 1.278  |          | +8.722  | met    | extracted core |
+| qvco_start       | at most 10      | ns   | tt     | 1.294  |          | +8.706  | met    | extracted core |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
-|                  |                 |      | ss     | 2.295  |          | +7.705  | met    |                |
+|                  |                 |      | ss     | 2.487  |          | +7.513  | met    |                |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
-|                  |                 |      | ff     | 0.82   |          | +9.18   | met    |                |
+|                  |                 |      | ff     | 0.829  |          | +9.171  | met    |                |
 +------------------+-----------------+------+--------+--------+----------+---------+--------+----------------+
-| quadrature_start | 80 to 100       | deg  | tt     | 86.56  |          | +6.56   | met    | extracted core |
+| quadrature_start | 80 to 100       | deg  | tt     | 89.99  |          | +9.99   | met    | extracted core |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
-|                  |                 |      | ss     | 86.71  |          | +6.71   | met    |                |
+|                  |                 |      | ss     | 89.96  |          | +9.96   | met    |                |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
-|                  |                 |      | ff     | 86.68  |          | +6.68   | met    |                |
+|                  |                 |      | ff     | 90.07  |          | +9.93   | met    |                |
 +------------------+-----------------+------+--------+--------+----------+---------+--------+----------------+
 
 The rows of the drawn core's own bench are given in the following table.
@@ -45,11 +45,11 @@ The rows of the drawn core's own bench are given in the following table.
 +-------------------+-----------------+------+--------+--------+----------+---------+--------+-----------+
 | Row               | Limit           | Unit | Corner | Figure | Worst of | Margin  | Status | Source    |
 +===================+=================+======+========+========+==========+=========+========+===========+
-| core_band_overlap | at least 0.3334 | step | tt     | 1.119  |          | +0.7858 | met    | extracted |
+| core_band_overlap | at least 0.3334 | step | tt     | 1.131  |          | +0.7975 | met    | extracted |
 |                   |                 |      +--------+--------+----------+---------+--------+           |
-|                   |                 |      | ss     | 0.802  |          | +0.4686 | met    |           |
+|                   |                 |      | ss     | 0.8143 |          | +0.4809 | met    |           |
 |                   |                 |      +--------+--------+----------+---------+--------+           |
-|                   |                 |      | ff     | 1.582  |          | +1.248  | met    |           |
+|                   |                 |      | ff     | 1.586  |          | +1.252  | met    |           |
 +-------------------+-----------------+------+--------+--------+----------+---------+--------+-----------+
 
 The rows of the quadrature trim bench are given in the following table.
@@ -57,11 +57,11 @@ The rows of the quadrature trim bench are given in the following table.
 +----------+---------+------+--------+--------+-----------+--------+--------+----------------+
 | Row      | Limit   | Unit | Corner | Figure | Worst of  | Margin | Status | Source         |
 +==========+=========+======+========+========+===========+========+========+================+
-| iq_error | -2 to 2 | deg  | tt     | 5.643  | 8 samples | -3.643 | missed | extracted core |
+| iq_error | -2 to 2 | deg  | tt     | 1.303  | 8 samples | +0.697 | met    | extracted core |
 |          |         |      +--------+--------+-----------+--------+--------+                |
-|          |         |      | ss     | 4.719  | 8 samples | -2.719 | missed |                |
+|          |         |      | ss     | 2.2    | 8 samples | -0.2   | missed |                |
 |          |         |      +--------+--------+-----------+--------+--------+                |
-|          |         |      | ff     | 5.462  | 8 samples | -3.462 | missed |                |
+|          |         |      | ff     | 0.96   | 8 samples | +1.04  | met    |                |
 +----------+---------+------+--------+--------+-----------+--------+--------+----------------+
 
 The rows of the duty-cycle bench are given in the following table.
@@ -69,11 +69,11 @@ The rows of the duty-cycle bench are given in the following table.
 +------------+----------+------+--------+--------+-----------+--------+--------+----------------+
 | Row        | Limit    | Unit | Corner | Figure | Worst of  | Margin | Status | Source         |
 +============+==========+======+========+========+===========+========+========+================+
-| duty_cycle | 48 to 52 | %    | tt     | 50.32  | 8 samples | +1.682 | met    | extracted core |
+| duty_cycle | 48 to 52 | %    | tt     | 50.26  | 8 samples | +1.738 | met    | extracted core |
 |            |          |      +--------+--------+-----------+--------+--------+                |
-|            |          |      | ss     | 50.31  | 8 samples | +1.687 | met    |                |
+|            |          |      | ss     | 50.24  | 8 samples | +1.756 | met    |                |
 |            |          |      +--------+--------+-----------+--------+--------+                |
-|            |          |      | ff     | 50.31  | 8 samples | +1.689 | met    |                |
+|            |          |      | ff     | 50.26  | 8 samples | +1.742 | met    |                |
 +------------+----------+------+--------+--------+-----------+--------+--------+----------------+
 
 The rows of the model bench are given in the following table.
@@ -83,33 +83,33 @@ The rows of the model bench are given in the following table.
 +============+=============+======+========+========+==========+=========+==============+========+
 | jitter     | at most 1.5 | ps   | tt     |        |          |         | not required | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | 0.977  | 3 values | +0.523  | met          |        |
+|            |             |      | ss     | 0.9735 | 3 values | +0.5265 | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
 |            |             |      | ff     |        |          |         | not required |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| ref_spur   | at most -42 | dBc  | tt     | -72.43 | 3 values | +30.43  | met          | model  |
+| ref_spur   | at most -42 | dBc  | tt     | -72.42 | 3 values | +30.42  | met          | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | -69.97 | 3 values | +27.97  | met          |        |
+|            |             |      | ss     | -69.76 | 3 values | +27.76  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | -74.29 | 3 values | +32.29  | met          |        |
+|            |             |      | ff     | -74.22 | 3 values | +32.22  | met          |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| bandwidth  | 2 to 5      | MHz  | tt     | 2.865  | 3 values | +0.865  | met          | model  |
+| bandwidth  | 2 to 5      | MHz  | tt     | 2.864  | 3 values | +0.864  | met          | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | 2.56   | 3 values | +0.56   | met          |        |
+|            |             |      | ss     | 2.356  | 3 values | +0.356  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | 2.869  | 3 values | +0.869  | met          |        |
+|            |             |      | ff     | 2.846  | 3 values | +0.846  | met          |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| peaking    | at most 1.5 | dB   | tt     | 0.8632 | 3 values | +0.6368 | met          | model  |
+| peaking    | at most 1.5 | dB   | tt     | 0.8634 | 3 values | +0.6366 | met          | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | 0.7992 | 3 values | +0.7008 | met          |        |
+|            |             |      | ss     | 0.8455 | 3 values | +0.6545 | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | 1.018  | 3 values | +0.482  | met          |        |
+|            |             |      | ff     | 1.024  | 3 values | +0.476  | met          |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| cold_start | at most 20  | us   | tt     | 16.8   |          | +3.2    | met          | model  |
+| cold_start | at most 20  | us   | tt     | 15.53  |          | +4.47   | met          | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
 |            |             |      | ss     | 15.53  |          | +4.47   | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | 16.8   |          | +3.2    | met          |        |
+|            |             |      | ff     | 15.53  |          | +4.47   | met          |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
 
 The rows of the loop bench are given in the following table.
@@ -117,19 +117,19 @@ The rows of the loop bench are given in the following table.
 +--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
 | Row                      | Limit       | Unit | Corner | Figure | Worst of | Margin | Status       | Source                         |
 +==========================+=============+======+========+========+==========+========+==============+================================+
-| power                    | at most 36  | mW   | tt     | 20.82  |          | +15.18 | met          | extracted core, transistor run |
+| power                    | at most 36  | mW   | tt     | 20.71  |          | +15.29 | met          | extracted core, transistor run |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
 |                          |             |      | ss     |        |          |        | not required |                                |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
 |                          |             |      | ff     |        |          |        | not required |                                |
 +--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| lock_typical             | -20 to 20   | ps   | tt     | -16.09 |          | +3.906 | met          | extracted core, settling run   |
+| lock_typical             | -20 to 20   | ps   | tt     | -15.56 |          | +4.443 | met          | extracted core, settling run   |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
 |                          |             |      | ss     |        |          |        | not required |                                |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
 |                          |             |      | ff     |        |          |        | not required |                                |
 +--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| lock_hold_typical        | at most 10  | ps   | tt     | 2.687  |          | +7.313 | met          | extracted core, settling run   |
+| lock_hold_typical        | at most 10  | ps   | tt     | 1.152  |          | +8.848 | met          | extracted core, settling run   |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
 |                          |             |      | ss     |        |          |        | not required |                                |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
@@ -141,41 +141,41 @@ The rows of the loop bench are given in the following table.
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
 |                          |             |      | ff     | 0      |          | 0      | met          |                                |
 +--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| lock_correction          | at least 20 | %    | tt     | 32.25  |          | +12.25 | met          | extracted core, transistor run |
+| lock_correction          | at least 20 | %    | tt     | 32.33  |          | +12.33 | met          | extracted core, transistor run |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 25.16  |          | +5.163 | met          |                                |
+|                          |             |      | ss     | 24.98  |          | +4.978 | met          |                                |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 36.35  |          | +16.35 | met          |                                |
+|                          |             |      | ff     | 36.21  |          | +16.21 | met          |                                |
 +--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| quadrature_order         | 80 to 100   | deg  | tt     | 86.47  |          | +6.473 | met          | extracted core, transistor run |
+| quadrature_order         | 80 to 100   | deg  | tt     | 89.92  |          | +9.924 | met          | extracted core, transistor run |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 86.76  |          | +6.761 | met          |                                |
+|                          |             |      | ss     | 90.03  |          | +9.965 | met          |                                |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 86.54  |          | +6.54  | met          |                                |
+|                          |             |      | ff     | 89.93  |          | +9.931 | met          |                                |
 +--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| lock                     | -20 to 20   | ps   | tt     | -16.09 |          | +3.906 | met          | extracted core, settling run   |
+| lock                     | -20 to 20   | ps   | tt     | -15.56 |          | +4.443 | met          | extracted core, settling run   |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss     | -18.28 |          | +1.724 | met          |                                |
+|                          |             |      | ss     | -18.79 |          | +1.205 | met          |                                |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff     | -5.486 |          | +14.51 | met          |                                |
+|                          |             |      | ff     | -6.358 |          | +13.64 | met          |                                |
 +--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| lock_hold                | at most 10  | ps   | tt     | 2.687  |          | +7.313 | met          | extracted core, settling run   |
+| lock_hold                | at most 10  | ps   | tt     | 1.152  |          | +8.848 | met          | extracted core, settling run   |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 1.029  |          | +8.971 | met          |                                |
+|                          |             |      | ss     | 0.8987 |          | +9.101 | met          |                                |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 2.203  |          | +7.797 | met          |                                |
+|                          |             |      | ff     | 2.777  |          | +7.223 | met          |                                |
 +--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| model_agreement          | at most 20  | %    | tt     | 0.7588 |          | +19.24 | met          | extracted core, transistor run |
+| model_agreement          | at most 20  | %    | tt     | 0.7937 |          | +19.21 | met          | extracted core, transistor run |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 3.265  |          | +16.73 | met          |                                |
+|                          |             |      | ss     | 3.828  |          | +16.17 | met          |                                |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 1.448  |          | +18.55 | met          |                                |
+|                          |             |      | ff     | 1.262  |          | +18.74 | met          |                                |
 +--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| model_agreement_settling | at most 20  | %    | tt     | 4.19   |          | +15.81 | met          | extracted core, settling run   |
+| model_agreement_settling | at most 20  | %    | tt     | 3.93   |          | +16.07 | met          | extracted core, settling run   |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 3.185  |          | +16.82 | met          |                                |
+|                          |             |      | ss     | 3.496  |          | +16.5  | met          |                                |
 |                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 3.988  |          | +16.01 | met          |                                |
+|                          |             |      | ff     | 3.881  |          | +16.12 | met          |                                |
 +--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
 
 The rows of the logic bench are given in the following table.
@@ -204,62 +204,62 @@ The rows of the logic bench are given in the following table.
 
 The rows of the flow are given in the following table.
 
-+--------------+------------+------+--------+--------+----------+--------+--------------+--------------+
-| Row          | Limit      | Unit | Corner | Figure | Worst of | Margin | Status       | Source       |
-+==============+============+======+========+========+==========+========+==============+==============+
-| flow_setup   | at least 0 | ns   | tt     |        |          |        | not measured | routed block |
-|              |            |      +--------+--------+----------+--------+--------------+              |
-|              |            |      | ss     |        |          |        | not required |              |
-|              |            |      +--------+--------+----------+--------+--------------+              |
-|              |            |      | ff     |        |          |        | not required |              |
-+--------------+------------+------+--------+--------+----------+--------+--------------+--------------+
-| flow_hold    | at least 0 | ns   | tt     |        |          |        | not measured | routed block |
-|              |            |      +--------+--------+----------+--------+--------------+              |
-|              |            |      | ss     |        |          |        | not required |              |
-|              |            |      +--------+--------+----------+--------+--------------+              |
-|              |            |      | ff     |        |          |        | not required |              |
-+--------------+------------+------+--------+--------+----------+--------+--------------+--------------+
-| flow_routing | at most 0  |      | tt     |        |          |        | not measured | routed block |
-|              |            |      +--------+--------+----------+--------+--------------+              |
-|              |            |      | ss     |        |          |        | not required |              |
-|              |            |      +--------+--------+----------+--------+--------------+              |
-|              |            |      | ff     |        |          |        | not required |              |
-+--------------+------------+------+--------+--------+----------+--------+--------------+--------------+
-| flow_derate  | at least 5 | %    | tt     |        |          |        | not measured | routed block |
-|              |            |      +--------+--------+----------+--------+--------------+              |
-|              |            |      | ss     |        |          |        | not required |              |
-|              |            |      +--------+--------+----------+--------+--------------+              |
-|              |            |      | ff     |        |          |        | not required |              |
-+--------------+------------+------+--------+--------+----------+--------+--------------+--------------+
++--------------+------------+------+--------+--------+----------+---------+--------------+--------------+
+| Row          | Limit      | Unit | Corner | Figure | Worst of | Margin  | Status       | Source       |
++==============+============+======+========+========+==========+=========+==============+==============+
+| flow_setup   | at least 0 | ns   | tt     | 1.625  |          | +1.625  | met          | routed block |
+|              |            |      +--------+--------+----------+---------+--------------+              |
+|              |            |      | ss     |        |          |         | not required |              |
+|              |            |      +--------+--------+----------+---------+--------------+              |
+|              |            |      | ff     |        |          |         | not required |              |
++--------------+------------+------+--------+--------+----------+---------+--------------+--------------+
+| flow_hold    | at least 0 | ns   | tt     | 0.1076 |          | +0.1076 | met          | routed block |
+|              |            |      +--------+--------+----------+---------+--------------+              |
+|              |            |      | ss     |        |          |         | not required |              |
+|              |            |      +--------+--------+----------+---------+--------------+              |
+|              |            |      | ff     |        |          |         | not required |              |
++--------------+------------+------+--------+--------+----------+---------+--------------+--------------+
+| flow_routing | at most 0  |      | tt     | 0      |          | 0       | met          | routed block |
+|              |            |      +--------+--------+----------+---------+--------------+              |
+|              |            |      | ss     |        |          |         | not required |              |
+|              |            |      +--------+--------+----------+---------+--------------+              |
+|              |            |      | ff     |        |          |         | not required |              |
++--------------+------------+------+--------+--------+----------+---------+--------------+--------------+
+| flow_derate  | at least 5 | %    | tt     | 5      |          | 0       | met          | routed block |
+|              |            |      +--------+--------+----------+---------+--------------+              |
+|              |            |      | ss     |        |          |         | not required |              |
+|              |            |      +--------+--------+----------+---------+--------------+              |
+|              |            |      | ff     |        |          |         | not required |              |
++--------------+------------+------+--------+--------+----------+---------+--------------+--------------+
 
 The stretch rows, which gate nothing, are given in the following table.
 
-+--------------------+--------------+------+--------+--------+-----------+--------+--------------+----------------+
-| Row                | Limit        | Unit | Corner | Figure | Worst of  | Margin | Status       | Source         |
-+====================+==============+======+========+========+===========+========+==============+================+
-| iq_error_stretch   | -1 to 1      | deg  | tt     | 5.643  | 8 samples | -4.643 | missed       | extracted core |
-|                    |              |      +--------+--------+-----------+--------+--------------+                |
-|                    |              |      | ss     | 4.719  | 8 samples | -3.719 | missed       |                |
-|                    |              |      +--------+--------+-----------+--------+--------------+                |
-|                    |              |      | ff     | 5.462  | 8 samples | -4.462 | missed       |                |
-+--------------------+--------------+------+--------+--------+-----------+--------+--------------+----------------+
-| iq_error_untrimmed | printed only | deg  | tt     | -4.785 | 8 samples |        | printed      | extracted core |
-|                    |              |      +--------+--------+-----------+--------+--------------+                |
-|                    |              |      | ss     | -4.186 | 8 samples |        | printed      |                |
-|                    |              |      +--------+--------+-----------+--------+--------------+                |
-|                    |              |      | ff     | -5.005 | 8 samples |        | printed      |                |
-+--------------------+--------------+------+--------+--------+-----------+--------+--------------+----------------+
-| jitter_stretch     | at most 1    | ps   | tt     |        |           |        | not required | model          |
-|                    |              |      +--------+--------+-----------+--------+--------------+                |
-|                    |              |      | ss     | 0.977  | 3 values  | +0.023 | met          |                |
-|                    |              |      +--------+--------+-----------+--------+--------------+                |
-|                    |              |      | ff     |        |           |        | not required |                |
-+--------------------+--------------+------+--------+--------+-----------+--------+--------------+----------------+
-| qvco_fom           | at least 185 | dB   | tt     | 181.1  |           | -3.9   | missed       | model          |
-|                    |              |      +--------+--------+-----------+--------+--------------+                |
-|                    |              |      | ss     | 181.3  |           | -3.7   | missed       |                |
-|                    |              |      +--------+--------+-----------+--------+--------------+                |
-|                    |              |      | ff     | 180.4  |           | -4.6   | missed       |                |
-+--------------------+--------------+------+--------+--------+-----------+--------+--------------+----------------+
++--------------------+--------------+------+--------+--------+-----------+---------+--------------+----------------+
+| Row                | Limit        | Unit | Corner | Figure | Worst of  | Margin  | Status       | Source         |
++====================+==============+======+========+========+===========+=========+==============+================+
+| iq_error_stretch   | -1 to 1      | deg  | tt     | 1.303  | 8 samples | -0.303  | missed       | extracted core |
+|                    |              |      +--------+--------+-----------+---------+--------------+                |
+|                    |              |      | ss     | 2.2    | 8 samples | -1.2    | missed       |                |
+|                    |              |      +--------+--------+-----------+---------+--------------+                |
+|                    |              |      | ff     | 0.96   | 8 samples | +0.04   | met          |                |
++--------------------+--------------+------+--------+--------+-----------+---------+--------------+----------------+
+| iq_error_untrimmed | printed only | deg  | tt     | -1.939 | 8 samples |         | printed      | extracted core |
+|                    |              |      +--------+--------+-----------+---------+--------------+                |
+|                    |              |      | ss     | -1.563 | 8 samples |         | printed      |                |
+|                    |              |      +--------+--------+-----------+---------+--------------+                |
+|                    |              |      | ff     | -2.166 | 8 samples |         | printed      |                |
++--------------------+--------------+------+--------+--------+-----------+---------+--------------+----------------+
+| jitter_stretch     | at most 1    | ps   | tt     |        |           |         | not required | model          |
+|                    |              |      +--------+--------+-----------+---------+--------------+                |
+|                    |              |      | ss     | 0.9735 | 3 values  | +0.0265 | met          |                |
+|                    |              |      +--------+--------+-----------+---------+--------------+                |
+|                    |              |      | ff     |        |           |         | not required |                |
++--------------------+--------------+------+--------+--------+-----------+---------+--------------+----------------+
+| qvco_fom           | at least 185 | dB   | tt     | 181.1  |           | -3.9    | missed       | model          |
+|                    |              |      +--------+--------+-----------+---------+--------------+                |
+|                    |              |      | ss     | 181.2  |           | -3.8    | missed       |                |
+|                    |              |      +--------+--------+-----------+---------+--------------+                |
+|                    |              |      | ff     | 180.3  |           | -4.7    | missed       |                |
++--------------------+--------------+------+--------+--------+-----------+---------+--------------+----------------+
 
-Rows on the pending list in that run: iq_error, flow_setup, flow_hold, flow_routing, flow_derate.
+Rows on the pending list in that run: iq_error.

@@ -1585,3 +1585,50 @@ start-up drift in them.
 Each run took 41 to 45 CPU minutes for 1.0 us, against the 69 CPU minutes
 a microsecond of section 6 and the 4717 CPU s of the earlier run at ss on
 the schematic (section 11.1).
+
+13.7 CI run of the closed design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A clean clone of commit 7b7152d ran `.ci/run` (CI=true, empty HOME) in
+3137 s of wall time and exited 0 (doc/results/ci_run.txt,
+doc/results/signoff_ci.md). signoff/ricq.toml ended SIGNOFF OPEN: 28 of its
+29 rows were met at every corner, with the QVCO core from its extracted
+layout, and iq_error failed under its pending row, at ss sample 6 only
+(2.20 deg; 1.30 deg worst at tt and 0.96 deg at ff). The four flow rows
+were met: setup slack +1.625 ns, hold slack +0.108 ns, no routing
+violation, 5 % derate. Its three planted faults were caught in 953 s.
+signoff/ricq_qvco_core.toml ended SIGNOFF PASS: DRC, LVS (536 devices),
+pex, core_band_overlap at 1.131, 0.814 and 1.586 step, and the trim unit
+left out of one core, which failed LVS.
+
+Three figures that stood open were met in that run.
+
+1. Loop bench CPU time: 13.9, 12.6 and 15.0 CPU minutes at tt, ss and ff,
+   under the 20 planned a corner and the 25 that no run may pass. Every
+   bench took about half the CPU time of the CI run of commit e9dfb2a,
+   where the loop bench took 26.9 to 28.2 minutes, and the cause of the
+   difference was not examined.
+2. Drift case in trim-hold mode at ss (locked at 125 C, drifted to
+   -40 C): the model bench's control margin is +0.090 V (+0.260 V at tt and
+   +0.118 V at ff), where the CI run of commit e9dfb2a, before the
+   varactor feed was mended (section 13.2), railed at -0.30 V. The two
+   changes were not run apart, so the mend is the likely cause, not a
+   shown one.
+3. Trim range. The plan asks the trim to reach the worst untrimmed error
+   plus the worst comparator offset, in degrees through the lowest detector
+   gain, with a margin of 1.5. The worst untrimmed error of the 24 samples
+   was 2.17 deg (ff sample 8), the worst comparator offset of the
+   comparator bench 9.92 mV at ss, and the lowest detector gain 2.31 mV/deg
+   (ss sample 5), which asks (2.17 + 4.30) x 1.5 = 9.7 deg. The trim sweep
+   of ``make bench-qvco`` reaches at least 12.0 deg either side of code 16
+   at every corner (section 13.3), on nominal devices at band 8, and no
+   search of the 24 samples ended at an end code (codes 8 to 20).
+
+The rows and figures still open are on the pending list, each with its
+best figure: iq_error at ss (four attempts, section 11.2), the crossing at
+ff devices with wcs passives (one run), the full lock against the model
+(one run a corner), the trim step (four attempts), the QVCO current (two
+attempts), the comparator offset (two attempts), the recorded C1 check,
+the CI time, the per-finger extraction and the disabled current. The rows
+other than iq_error are the plan's or the project's own figures, and
+fewer than three attempts stand behind some of them, as each row says.

@@ -40,7 +40,7 @@ tt, ss and ff with its limit, worst figure, margin and source, and the ports,
 registers, start-up sequence, power by block and the model's use. Its row
 tables (`doc/datasheet_rows.rst`) are written by `make datasheet` from a
 signoff run folder. The headline figures below come from the clean-clone CI
-run of commit e9dfb2a (`bash .ci/run`, which runs `signoff run` on
+run of commit 7b7152d (`bash .ci/run`, which runs `signoff run` on
 signoff/ricq.toml and signoff/ricq_qvco_core.toml) in ngspice with the
 kit's mismatch libraries, at tt (27 C, 1.2 V), ss (125 C, 1.14 V, wcs
 passives) and ff (-40 C, 1.26 V, bcs passives). The QVCO core is simulated
@@ -53,25 +53,35 @@ sensitivity function, not from a noisy transient.
 
 | Row | Bench and source | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| band_low: band 0 at the bottom of the window (GHz) | qvco, extracted core | 6.026 | 5.957 | 6.068 | at most 6.272 |
-| band_high: band 15 at the top of the window (GHz) | qvco, extracted core | 6.776 | 6.777 | 6.740 | at least 6.528 |
-| band_overlap: smallest overlap (step) | qvco, extracted core | 1.119 | 0.802 | 1.582 | at least 1/3 |
-| iq_error: trimmed I/Q error, worst of 8 (deg) | iq, extracted core | 5.64 | 4.72 | 5.46 | -2.0 to 2.0, **missed** (pending) |
-| jitter: 10 kHz to 100 MHz, worst reference (ps) | model, estimate | | 0.98 | | at most 1.5 at ss |
-| lock: mean feedback offset (ps) | loop, settling run | -16.09 | -18.28 | -5.49 | -20 to 20 |
-| power (mW) | loop, transistor run | 20.82 | | | at most 36 at tt |
+| band_low: band 0 at the bottom of the window (GHz) | qvco, extracted core | 5.953 | 5.883 | 5.997 | at most 6.272 |
+| band_high: band 15 at the top of the window (GHz) | qvco, extracted core | 6.675 | 6.670 | 6.645 | at least 6.528 |
+| band_overlap: smallest overlap (step) | qvco, extracted core | 1.131 | 0.814 | 1.586 | at least 1/3 |
+| iq_error: trimmed I/Q error, worst of 8 (deg) | iq, extracted core | 1.303 | 2.200 | 0.960 | -2.0 to 2.0, **missed at ss** (pending) |
+| jitter: 10 kHz to 100 MHz, worst reference (ps) | model, estimate | | 0.974 | | at most 1.5 at ss |
+| lock: mean feedback offset (ps) | loop, settling run | -15.56 | -18.79 | -6.36 | -20 to 20 |
+| power (mW) | loop, transistor run | 20.71 | | | at most 36 at tt |
+| flow_setup, flow_hold: worst slack with a 5 % derate (ns) | flow, routed block | setup +1.625 (slow), hold +0.108 (fast) | | | at least 0 |
 
-Every other binding row is met at every corner except the flow rows, which
-are not measured yet. The power by block and the current with en low are in
-the datasheet (`make power`, doc/results/power_tt.txt). With en low the QVCO
-cores keep oscillating and draw 8.5 mA at tt, because en only turns off the
-bias.
+Every other binding row is met at every corner, and the flow rows are met
+with no detailed-routing violation. iq_error is met at tt and ff and
+missed at ss by one of 8 seeds (sample 6), where the comparator's
+straight and swapped searches end at the same code. The whole loop on
+transistors from a 250 ps error over 1.0 us locked at tt, ss and ff on the
+extracted core (`make loop-corners`, 0.43, 4.85 and -2.59 ps; datasheet,
+section 9).
 
-The drawn core is 576.4 um by 268.0 um (154 480 um2) and passes DRC and LVS
-(380 devices, 17 ports) in the same run. Side by side with its schematic,
-with the same 0.875 nH coil, the qvco bench gave these figures
-(`signoff sim signoff/ricq.toml qvco`, with and without `--schematic`;
-doc/results/core_compare_tt.txt at tt).
+The power by block and the current with en low are in the datasheet
+(`make power`, doc/results/power_tt.txt). A PMOS header that en switches
+supplies the QVCO cores, and with en low the whole top level draws 0.31 mA
+at tt, of which the cores draw 0.07 uA.
+
+The drawn core is 880.9 um by 268.0 um (236 076 um2) and passes DRC and LVS
+(536 devices, 17 ports) in the same run. Before the trim was built from
+units, when the core was 576.4 um by 268.0 um with 380 devices, side by
+side with its schematic and the same 0.875 nH coil, the qvco bench gave
+these figures (`signoff sim signoff/ricq.toml qvco`, with and without
+`--schematic`; doc/results/core_compare_tt.txt at tt). They were not run
+again on the present core.
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|
@@ -86,17 +96,18 @@ doc/results/core_compare_tt.txt at tt).
 
 ![QVCO core layout, drawn by make layout-plot](doc/qvco_core_layout.png)
 
-![QVCO band ends at tt, ss and ff on the extracted core, CI run of commit e9dfb2a](doc/qvco_bands.png)
+![QVCO band ends at tt, ss and ff on the extracted core, CI run of commit 7b7152d](doc/qvco_bands.png)
 
-![Lock at tt in the CI run of commit e9dfb2a: settling run and transistor run against the model](doc/lock_tt.png)
+![Lock at tt in the CI run of commit 7b7152d: settling run and transistor run against the model](doc/lock_tt.png)
+
+![Full transistor lock at ss from a 250 ps error, make loop-corners on commit a8732ef, extracted core](doc/loop_corners_ss.png)
 
 The band plot is drawn by `make datasheet-plots` from the CI run's qvco
 bench, and the lock and phase-noise plots (doc/lock_CORNER.png,
 doc/phase_noise_CORNER.png) are the ones that the loop and model benches
-wrote in that run, copied by the same target. Their legends say
-"schematic", which is the benches' fixed label. The whole loop on
-transistors (`make loop-corners`) has been run once, at ss on the core's
-schematic before the layout (doc/results/loop_corners_ss.txt), and not yet
+wrote in that run, copied by the same target. Their legends name the core's view. The full-lock plots
+(doc/loop_corners_CORNER.png) are those of `make loop-corners`, and the
+tuning curves (doc/qvco_tuning_CORNER.png) those of `make bench-qvco`, both
 on the extracted core. The design notes (`doc/design_notes.rst`) give the
 sizes, every design failure met, the attempts on each missed figure, and
 which bench records in `doc/results/` predate the merge.
@@ -115,7 +126,7 @@ listed below. Each takes `CORNER=tt|ss|ff` where it says so.
 
 | Target | Bench |
 |---|---|
-| `make bench-qvco CORNER=x`, `make qvco-crossings` | full band table, trim sweep and tuning plot; start-up at the crossings |
+| `make bench-qvco CORNER=x`, `make qvco-crossings` | full band table, trim sweep and tuning plot on the extracted core; start-up at the crossings |
 | `make corner-NAME-x`, `make block-corners`, `make divider-crossings` | divider, bias, pump, PFD and buffers at one corner or all, and the divider at four crossings |
 | `make duty CORNER=x`, `make bench-iq-x`, `make iq-blocks` | duty and iq benches on 8 mismatch samples, detector and comparator on 8 seeds |
 | `make model CORNER=x`, `make model-corners` | model bench with its phase-noise plot |
@@ -126,15 +137,19 @@ listed below. Each takes `CORNER=tt|ss|ff` where it says so.
 | `make extract` | Magic's extraction of the core through `signoff extract`, reduced by `ricq/extraction.py` into the netlist that every bench simulates |
 | `make core CORNER=x CORE_VIEW=schematic\|extracted`, `make core-compare CORNER=x` | the drawn core's bench on one view; qvco and iq figures of the extracted core beside its schematic |
 | `make datasheet RUN="name" SIGNOFF_RUN=folder`, `make datasheet-plots`, `make power` | the datasheet's row tables from a signoff run folder; band-end, lock and phase-noise plots of that run; supply current of each block at tt, enabled and with en low, on the extracted core |
+| `make power-corners` | the same supply currents, start at en and header drop at ss and ff and at crossings |
+| `make crossings`, `make crossings-table` | each block's shortest bench at the four crossings of the specification's ranges, one record a block and crossing, and the table doc/results/crossings.txt |
+| `make flow`, `make flow-plot` | the sequencer through the stock OpenROAD flow for ihp-sg13g2 (flow/run.sh) and its timing at the slow and fast corners, recorded in doc/results/flow.txt; the routed block's picture |
 
 The machine must have ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3.11 with venv, Icarus Verilog, yosys with read_slang, and `signoff`,
-the sign-off command that the project needs. Its last line is the verdict,
+Python 3.11 with venv, Icarus Verilog, yosys with read_slang, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` (by default /opt/orfs/flow), KLayout's
+Python module in `$PYTHON_EXE`, Magic and netgen, and `signoff`, the
+sign-off command that the project needs. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. The design ends SIGNOFF OPEN today:
-every row that the benches measure is met at every corner except iq_error,
-and that row, the flow rows and every part not built or figure not met stand
-in `signoff/pending` with their reasons. The drawn core's own configuration
-ends SIGNOFF PASS.
+every row that the benches measure is met at every corner except iq_error
+at ss, which stands in `signoff/pending` with every figure not yet met and
+its reason. The drawn core's own configuration ends SIGNOFF PASS.
 
 ## 4. Verification time
 
@@ -143,28 +158,30 @@ tests and `signoff run` on both configurations, one ngspice thread a run.
 signoff/ricq.toml runs every bench at every corner and sample and then plants
 its three faults. signoff/ricq_qvco_core.toml runs DRC, LVS, the core bench
 at three corners and the fourth fault. The CPU time of each bench in the
-clean-clone CI run of commit e9dfb2a, on the extracted core, is given in the
+clean-clone CI run of commit 7b7152d, on the extracted core, is given in the
 following table, against the budget of the plan.
 
 | Bench | Runs | CPU minutes a run (tt / ss / ff) | CPU minutes in all | Budget a run |
 |---|---|---|---|---|
-| qvco | 3 corners | 14.5 / 13.3 / 14.4 | 42.2 | 15 |
-| iq | 3 corners x 8 samples | at most 9.1 / 7.6 / 10.6 | 208.6 | 11 |
-| duty | 3 corners x 8 samples | at most 2.1 / 2.1 / 2.3 | 50.3 | 3 |
-| model | 3 corners | 9.5 / 9.4 / 9.3 | 28.2 | 10 |
-| loop | 3 corners | 26.9 / 25.9 / 28.2 | 81.0 | 20 (no run over 25) |
-| logic | once | 0.9 | 0.9 | 15 |
-| core | 3 corners | 10.5 / 9.8 / 10.6 | 30.9 | 15 |
+| qvco | 3 corners | 6.7 / 6.3 / 7.1 | 20.1 | 15 |
+| iq | 3 corners x 8 samples | at most 4.7 / 4.3 / 5.2 | 106.3 | 11 |
+| duty | 3 corners x 8 samples | at most 1.1 / 1.0 / 1.1 | 24.8 | 3 |
+| model | 3 corners | 4.9 / 4.4 / 5.0 | 14.2 | 10 |
+| loop | 3 corners | 13.9 / 12.6 / 15.0 | 41.5 | 20 (no run over 25) |
+| logic | once | 0.3 | 0.3 | 15 |
+| flow | once | 8.9 | 8.9 | none in the plan (45 minute guard) |
+| core | 3 corners | 8.3 / 7.5 / 8.8 | 24.6 | 15 |
 
-The spec stage of signoff/ricq.toml took 3783 s of wall time on 8 cores, and
-the whole CI run took 5063 s (84 minutes), with 810 s for the faults of
-signoff/ricq.toml, inside the 120 minute limit but against the 30
-minutes that the specification aims at (pending row ci_time). The extracted
-core costs about a fifth more than its schematic in every bench that holds
-it. The loop bench now passes the 25 CPU minutes that no run may pass at
-every corner (pending row loop_cpu_budget). The whole loop on transistors
-takes about 70 CPU minutes a simulated microsecond on the schematic (4717 CPU
-s for the 1.0 us lock at ss), so it stays the make target loop-corners.
+The spec stage of signoff/ricq.toml took 1828 s of wall time on 8 cores, its
+three faults 953 s, and the whole CI run 3137 s (52 minutes), inside the
+120 minute limit and the hour of the plan but against the 30 minutes that
+the specification aims at (pending row ci_time). Every bench took about
+half the CPU time that it took in the clean-clone CI run of commit e9dfb2a
+(the loop bench 26.9, 25.9 and 28.2 CPU minutes then), though the circuits
+changed little between the two; the cause was not examined. The whole
+loop on transistors took 41 to 45 CPU minutes for the 1.0 us lock at each
+corner on the extracted core (`make loop-corners`), so it stays a make
+target.
 
 ## 5. Layout of the repository
 

@@ -135,8 +135,11 @@ simulation of the oscillator at tt.
        failure.
      - The RTL raises the trim failure (logic bench case
        trim_search_at_end), and the iq bench prints both search codes and
-       trim_failed at every seed. The trim range itself is narrower than the
-       plan's (pending rows iq_trim_range and qvco_trim_step).
+       trim_failed at every seed. With every bit built from units the
+       trim reaches at least 12.0 deg either side of code 16 against the
+       9.7 deg that the CI run of commit 7b7152d asks (design notes,
+       section 13.7), and its step is still coarser than the plan's
+       (pending row qvco_trim_step).
    * - S3
      - Near-sine outputs of 300 mV peak to peak with 20 mV between p and n
        give 52.1 % at the differential crossings, where the serializer
@@ -179,7 +182,9 @@ blocks and benches, and each names what covers it now.
      - Two runs per corner (settling run with a behavioural oscillator and
        prescaler, transistor run of ten reference cycles from its own lock
        point), and the full lock as the make target loop-corners.
-     - loop bench at every corner, and ``make loop-corners``, recorded.
+     - loop bench at every corner, and ``make loop-corners``, recorded at
+       tt, ss and ff on the extracted core (41 to 45 CPU minutes each,
+       doc/results/loop_corners_*.txt).
    * - T3
      - The first transistor lock was slower in its first cycles than the
        block gains predicted.
@@ -257,8 +262,10 @@ taken into the loop bench, the iq bench and the CI budget.
        integrates phase, and the iq decisions are spaced by the detector's
        settling at the corner.
      - the CPU time printed by every bench, and the detector residual
-       printed at each iq decision. An iq sample still takes about 15 CPU
-       minutes against 11 (pending row iq_cpu).
+       printed at each iq decision. In the clean-clone CI run of commit
+       7b7152d an iq sample took at most 5.2 CPU minutes against 11, and
+       the whole run 52 minutes of wall time against the 30 aimed at
+       (pending row ci_time).
    * - V3
      - A comparator offset of 4.6 to 5.6 deg would send one trim search to
        an end code.

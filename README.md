@@ -192,5 +192,7 @@ target.
 | `benches/` | Block, signoff and loop benches, the cold start bench, and testbench-only models (`benches/behavioural/`, `benches/logic/`) |
 | `ricq/` | Deck set-up, block measurements, and the model (`ricq/model/`: parameters, linear loop, noise, spur, time domain, sequencer plant) |
 | `tests/` | Unit tests, the cocotb cases (`tests/logic/`), the planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
-| `signoff/` | The locked limits, the configuration and the pending list |
-| `doc/` | Design notes, design review, bench records and plots |
+| `layout/` | The KLayout script that draws the QVCO core from the kit's PCells |
+| `flow/` | The script and settings that take `rtl/` through the stock OpenROAD flow and time it per corner |
+| `signoff/` | The locked limits, the configurations of the design and of the drawn core, and the pending list |
+| `doc/` | Datasheet, design notes, design review, bench records and plots |

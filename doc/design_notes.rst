@@ -1632,3 +1632,10 @@ attempts), the comparator offset (two attempts), the recorded C1 check,
 the CI time, the per-finger extraction and the disabled current. The rows
 other than iq_error are the plan's or the project's own figures, and
 fewer than three attempts stand behind some of them, as each row says.
+
+``signoff run --release`` was run once on each configuration in the same
+clean clone. signoff/ricq_qvco_core.toml ended SIGNOFF PASS (exit 0), and
+signoff/ricq.toml ended SIGNOFF FAIL (exit 1), because the release bars
+allow nothing open: its spec check failed on iq_error at ss sample 6
+(2.20 deg) with 28 of 29 rows met in 2585 s, and its three faults were
+caught in 996 s.

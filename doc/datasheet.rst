@@ -223,9 +223,9 @@ the RTL in Icarus. The flow rows come from the routed block.
 
 .. include:: datasheet_rows.rst
 
-The flow rows are printed under tt, signoff's label for a bench that
-simulates no corner. Each is the worse of the slow and fast library
-corners of the routed block (section 10).
+The logic and flow benches simulate no analog corner, and their rows have
+one line, with corner none. Each flow row is the worse of the slow and
+fast library corners of the routed block (section 10).
 
 iq_error is met at tt and ff and missed at ss by one of the 8 seeds
 (2.20 deg against 2.0, sample 6). On that seed the comparator's decisions

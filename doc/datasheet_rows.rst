@@ -180,57 +180,29 @@ The rows of the loop bench are given in the following table.
 
 The rows of the logic bench are given in the following table.
 
-+-------------+------------+------+--------+--------+----------+--------+--------------+--------+
-| Row         | Limit      | Unit | Corner | Figure | Worst of | Margin | Status       | Source |
-+=============+============+======+========+========+==========+========+==============+========+
-| logic_bench | at most 0  |      | tt     | 0      |          | 0      | met          | RTL    |
-|             |            |      +--------+--------+----------+--------+--------------+        |
-|             |            |      | ss     |        |          |        | not required |        |
-|             |            |      +--------+--------+----------+--------+--------------+        |
-|             |            |      | ff     |        |          |        | not required |        |
-+-------------+------------+------+--------+--------+----------+--------+--------------+--------+
-| logic_cases | at least 6 |      | tt     | 15     |          | +9     | met          | RTL    |
-|             |            |      +--------+--------+----------+--------+--------------+        |
-|             |            |      | ss     |        |          |        | not required |        |
-|             |            |      +--------+--------+----------+--------+--------------+        |
-|             |            |      | ff     |        |          |        | not required |        |
-+-------------+------------+------+--------+--------+----------+--------+--------------+--------+
-| logic_reset | at most 0  |      | tt     | 0      |          | 0      | met          | RTL    |
-|             |            |      +--------+--------+----------+--------+--------------+        |
-|             |            |      | ss     |        |          |        | not required |        |
-|             |            |      +--------+--------+----------+--------+--------------+        |
-|             |            |      | ff     |        |          |        | not required |        |
-+-------------+------------+------+--------+--------+----------+--------+--------------+--------+
++-------------+------------+------+--------+--------+----------+--------+--------+--------+
+| Row         | Limit      | Unit | Corner | Figure | Worst of | Margin | Status | Source |
++=============+============+======+========+========+==========+========+========+========+
+| logic_bench | at most 0  |      | none   | 0      |          | 0      | met    | RTL    |
++-------------+------------+------+--------+--------+----------+--------+--------+--------+
+| logic_cases | at least 6 |      | none   | 15     |          | +9     | met    | RTL    |
++-------------+------------+------+--------+--------+----------+--------+--------+--------+
+| logic_reset | at most 0  |      | none   | 0      |          | 0      | met    | RTL    |
++-------------+------------+------+--------+--------+----------+--------+--------+--------+
 
 The rows of the flow are given in the following table.
 
-+--------------+------------+------+--------+--------+----------+---------+--------------+--------------+
-| Row          | Limit      | Unit | Corner | Figure | Worst of | Margin  | Status       | Source       |
-+==============+============+======+========+========+==========+=========+==============+==============+
-| flow_setup   | at least 0 | ns   | tt     | 1.625  |          | +1.625  | met          | routed block |
-|              |            |      +--------+--------+----------+---------+--------------+              |
-|              |            |      | ss     |        |          |         | not required |              |
-|              |            |      +--------+--------+----------+---------+--------------+              |
-|              |            |      | ff     |        |          |         | not required |              |
-+--------------+------------+------+--------+--------+----------+---------+--------------+--------------+
-| flow_hold    | at least 0 | ns   | tt     | 0.1076 |          | +0.1076 | met          | routed block |
-|              |            |      +--------+--------+----------+---------+--------------+              |
-|              |            |      | ss     |        |          |         | not required |              |
-|              |            |      +--------+--------+----------+---------+--------------+              |
-|              |            |      | ff     |        |          |         | not required |              |
-+--------------+------------+------+--------+--------+----------+---------+--------------+--------------+
-| flow_routing | at most 0  |      | tt     | 0      |          | 0       | met          | routed block |
-|              |            |      +--------+--------+----------+---------+--------------+              |
-|              |            |      | ss     |        |          |         | not required |              |
-|              |            |      +--------+--------+----------+---------+--------------+              |
-|              |            |      | ff     |        |          |         | not required |              |
-+--------------+------------+------+--------+--------+----------+---------+--------------+--------------+
-| flow_derate  | at least 5 | %    | tt     | 5      |          | 0       | met          | routed block |
-|              |            |      +--------+--------+----------+---------+--------------+              |
-|              |            |      | ss     |        |          |         | not required |              |
-|              |            |      +--------+--------+----------+---------+--------------+              |
-|              |            |      | ff     |        |          |         | not required |              |
-+--------------+------------+------+--------+--------+----------+---------+--------------+--------------+
++--------------+------------+------+--------+--------+----------+---------+--------+--------------+
+| Row          | Limit      | Unit | Corner | Figure | Worst of | Margin  | Status | Source       |
++==============+============+======+========+========+==========+=========+========+==============+
+| flow_setup   | at least 0 | ns   | none   | 1.625  |          | +1.625  | met    | routed block |
++--------------+------------+------+--------+--------+----------+---------+--------+--------------+
+| flow_hold    | at least 0 | ns   | none   | 0.1076 |          | +0.1076 | met    | routed block |
++--------------+------------+------+--------+--------+----------+---------+--------+--------------+
+| flow_routing | at most 0  |      | none   | 0      |          | 0       | met    | routed block |
++--------------+------------+------+--------+--------+----------+---------+--------+--------------+
+| flow_derate  | at least 5 | %    | none   | 5      |          | 0       | met    | routed block |
++--------------+------------+------+--------+--------+----------+---------+--------+--------------+
 
 The stretch rows, which gate nothing, are given in the following table.
 

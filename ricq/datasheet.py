@@ -34,6 +34,10 @@ BENCHES = {
 # Benches that hold the QVCO core in the top level
 CORE_BENCHES = ("qvco", "iq", "duty", "loop")
 
+# Benches that simulate no corner (no_corners in signoff/ricq.toml); signoff
+# files their figures under tt, and the datasheet gives them one line
+NO_CORNER_BENCHES = ("logic", "flow")
+
 # Loop figures of the settling run; the loop's others come from its transistor run
 SETTLING_FIGURES = ("phase_error_ps", "phase_wander_ps", "settling_model_error_pct")
 
@@ -235,7 +239,7 @@ SPANNED = {"Row", "Limit", "Unit", "Source"}
 
 
 def grid_table(groups):
-    """reStructuredText grid table, one group of three corner lines a row."""
+    """reStructuredText grid table, one group of corner lines a row."""
     widths = [len(title) for title in COLUMNS]
     for lines in groups:
         for line in lines:
@@ -270,6 +274,10 @@ def grid_table(groups):
 
 
 def row_lines(row, entries, row_source):
+    if row.bench in NO_CORNER_BENCHES:
+        item = entries[row.corners[0]]
+        return [[row.name, row.limit_text(), row.unit, "none", item["figure"], item["count"], item["margin"],
+                 item["status"], row_source]]
     lines = []
     for index, corner in enumerate(CORNERS):
         item = entries[corner]

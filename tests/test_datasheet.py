@@ -4,6 +4,7 @@
 
 import pathlib
 import shutil
+import tomllib
 
 import pytest
 
@@ -117,6 +118,22 @@ def test_rendered_file_keeps_every_row(tmp_path):
         assert f"| {name} " in text
     assert "test run" in text.splitlines()[2]
     assert "Rows on the pending list in that run: setup." in text
+
+
+def test_benches_with_no_corner_get_one_line(tmp_path):
+    root, folder = run_folder(tmp_path)
+    text = datasheet.render("test run", "python3 -m ricq.datasheet", folder,
+                            datasheet.collect(folder, root, ONLY_RICQ))
+    setup_lines = [line for line in text.splitlines() if line.startswith("| setup ")]
+    assert len(setup_lines) == 1 and "| none " in setup_lines[0]
+    power = text.splitlines().index(next(line for line in text.splitlines() if line.startswith("| power ")))
+    assert [line.split("|")[4].strip() for line in text.splitlines()[power:power + 5:2]] == ["tt", "ss", "ff"]
+
+
+def test_no_corner_benches_match_the_configuration():
+    with open(datasheet.ROOT / "signoff" / "ricq.toml", "rb") as handle:
+        benches = tomllib.load(handle)["bench"]
+    assert sorted(datasheet.NO_CORNER_BENCHES) == sorted(bench["name"] for bench in benches if "no_corners" in bench)
 
 
 @pytest.mark.parametrize("values", ["values_garbled.csv", "values_nan.csv", "values_unknown_row.csv"])

@@ -12,7 +12,6 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from ricq import bench  # noqa: E402
-from ricq.bench import bias_lines  # noqa: E402
 from ricq.iq_measure import chopped_offset, settling_time, worst  # noqa: E402
 from ricq.measure import MeasureError, average, load_wrdata  # noqa: E402
 from ricq.spice import ROOT, SimulationError, Setup  # noqa: E402
@@ -66,7 +65,7 @@ def deck(setup, name, first, step, chop, stop):
 {setup.includes()}
 vdd_det  vdd_det 0 {{vdd}}
 vdd_bias vdd_bias 0 {{vdd}}
-{bias_lines("vdd_bias")}vchop    chop_src 0 {chop}
+{bench.bias_lines("vdd_bias")}vchop    chop_src 0 {chop}
 xrchop   chop_src det_chop 0 rppd w=0.5u l=2u b=0
 
 * Sources

@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ricq import core, loop, measure, qvco  # noqa: E402
+from ricq import bench, core, loop, measure, qvco  # noqa: E402
 from ricq.spice import ROOT, Setup, SimulationError  # noqa: E402
 
 MARGIN = 0.30
@@ -28,10 +28,7 @@ END_SETTLE = 6e-9
 def arguments():
     parser = argparse.ArgumentParser(description="QVCO band ends, start-up and quadrature order at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--temp", type=float, help="crossing: temperature in C")
-    parser.add_argument("--vdd", type=float, help="crossing: supply in V")
-    parser.add_argument("--res", choices=("typ", "bcs", "wcs"), help="crossing: rppd corner")
-    parser.add_argument("--cap", choices=("typ", "bcs", "wcs"), help="crossing: cap_cmim corner")
+    bench.crossing_arguments(parser)
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR or build/qvco/CORNER)")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--full", action="store_true",

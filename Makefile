@@ -7,6 +7,12 @@ CORNER  ?= tt
 VENV    := build/venv
 export PYTHONPATH := $(CURDIR)
 
+# The drawn core as make extract writes it, which the long runs simulate
+CORE_NETLIST := build/extracted/ricq_qvco_core.reduced.spice
+NEED_CORE    = @test -f $(CORE_NETLIST) || { echo "$(CORE_NETLIST) is missing: run make extract" >&2; exit 1; }
+# Record tag of a run on that core; the recipe sets tree before the run
+CORE_TAG     = core extracted, netlist md5 $$(md5sum < $(CORE_NETLIST) | cut -c1-32), tree at $$tree before the run
+
 .PHONY: setup test pytest signoff loop loop-behavioural benches \
         bench-divider bench-pfd bench-cp bench-bias bench-buf bench-iqdet bench-comp
 
@@ -157,14 +163,14 @@ model-corners:
 # Replaces the generic block bench rule for the QVCO, which has no corner.
 # The full band table, trim sweep and tuning plot on the extracted core
 bench-qvco: setup
-	@test -f $(CORE_NETLIST) || { echo "$(CORE_NETLIST) is missing: run make extract" >&2; exit 1; }
+	$(NEED_CORE)
 	@mkdir -p doc/results build/qvco
 	tree=$$(git describe --always --dirty); \
 	RICQ_CORE_NETLIST=$(CURDIR)/$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
 	    python3 benches/qvco_bench.py --corner $(CORNER) --full \
 	    --folder build/qvco/full_$(CORNER) --plot doc/qvco_tuning_$(CORNER).png > build/qvco/full_$(CORNER).txt 2>&1; \
 	status=$$?; \
-	{ echo "# Written by 'make bench-qvco CORNER=$(CORNER)' (benches/qvco_bench.py --full, core extracted, netlist md5 $$(md5sum < $(CORE_NETLIST) | cut -c1-32), tree at $$tree before the run), exit status $$status"; \
+	{ echo "# Written by 'make bench-qvco CORNER=$(CORNER)' (benches/qvco_bench.py --full, $(CORE_TAG)), exit status $$status"; \
 	  cat build/qvco/full_$(CORNER).txt; } > doc/results/qvco_$(CORNER).txt; \
 	cat doc/results/qvco_$(CORNER).txt; exit $$status
 
@@ -221,18 +227,17 @@ bench-iq-%: setup
 LOOP_JOBS ?= 2
 
 # The whole loop on transistors with the drawn core, 1.0 us from a 250 ps error,
-# about 90 CPU minutes a corner, and the model from the same start
-CORE_NETLIST := build/extracted/ricq_qvco_core.reduced.spice
+# about 45 CPU minutes a corner, and the model from the same start
 
 loop-corners: setup
-	@test -f $(CORE_NETLIST) || { echo "$(CORE_NETLIST) is missing: run make extract" >&2; exit 1; }
+	$(NEED_CORE)
 	@mkdir -p doc/results build/loop-corners
 	tree=$$(git describe --always --dirty); \
 	RICQ_CORE_NETLIST=$(CURDIR)/$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
 	    python3 benches/loop_bench.py --runs full --corner $(CORNER) --folder build/loop-corners/$(CORNER) \
 	    > build/loop-corners/$(CORNER).txt 2>&1; \
 	status=$$?; \
-	{ echo "# Written by 'make loop-corners CORNER=$(CORNER)' (benches/loop_bench.py --runs full, core extracted, netlist md5 $$(md5sum < $(CORE_NETLIST) | cut -c1-32), tree at $$tree before the run), exit status $$status"; \
+	{ echo "# Written by 'make loop-corners CORNER=$(CORNER)' (benches/loop_bench.py --runs full, $(CORE_TAG)), exit status $$status"; \
 	  cat build/loop-corners/$(CORNER).txt; } > doc/results/loop_corners_$(CORNER).txt; \
 	cat doc/results/loop_corners_$(CORNER).txt; exit $$status
 
@@ -278,7 +283,7 @@ layout-plot:
 # Magic's extraction, its fingers merged and small couplings grounded
 extract: layout
 	signoff extract signoff/ricq.toml ricq_qvco_core -D core_netlist=
-	python3 -m ricq.extraction build/extracted/ricq_qvco_core.spice build/extracted/ricq_qvco_core.reduced.spice
+	python3 -m ricq.extraction build/extracted/ricq_qvco_core.spice $(CORE_NETLIST)
 
 # ------------------------------------------------------------------------------
 # Drawn QVCO core: core bench and the extracted core against its schematic
@@ -332,11 +337,13 @@ datasheet-plots: setup
 
 # Supply current of each block at tt, enabled and with en low, on the core that make extract wrote
 power: setup
+	$(NEED_CORE)
 	@mkdir -p doc/results build/power
-	RICQ_CORE_NETLIST=build/extracted/ricq_qvco_core.reduced.spice PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	tree=$$(git describe --always --dirty); \
+	RICQ_CORE_NETLIST=$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
 	    python3 benches/power_bench.py --corner tt --folder build/power/tt > build/power/tt.txt 2>&1; \
 	status=$$?; \
-	{ echo "# Written by 'make power' (benches/power_bench.py --corner tt, extracted core), exit status $$status"; \
+	{ echo "# Written by 'make power' (benches/power_bench.py --corner tt, $(CORE_TAG)), exit status $$status"; \
 	  cat build/power/tt.txt; } > doc/results/power_tt.txt; \
 	cat doc/results/power_tt.txt; exit $$status
 
@@ -365,12 +372,13 @@ power-corners: $(POWER_RUNS)
 
 # One case, recorded in doc/results/power_CASE.txt
 $(POWER_RUNS): power-%: setup
-	@test -f $(CORE_NETLIST) || { echo "$(CORE_NETLIST) is missing: run make extract" >&2; exit 1; }
+	$(NEED_CORE)
 	@mkdir -p doc/results build/power
-	@RICQ_CORE_NETLIST=$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	@tree=$$(git describe --always --dirty); \
+	RICQ_CORE_NETLIST=$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
 	    python3 benches/power_bench.py $(power_case_$*) --folder build/power/$* > build/power/$*.txt 2>&1; \
 	status=$$?; \
-	{ echo "# Written by 'make power-$*' (benches/power_bench.py $(power_case_$*), extracted core), exit status $$status"; \
+	{ echo "# Written by 'make power-$*' (benches/power_bench.py $(power_case_$*), $(CORE_TAG)), exit status $$status"; \
 	  cat build/power/$*.txt; } > doc/results/power_$*.txt; \
 	cat doc/results/power_$*.txt; exit $$status
 
@@ -404,7 +412,6 @@ flow-plot:
 
 CROSSING_BLOCKS := qvco bias buf cp pfd comp iqdet
 CROSSING_ORDER  := qvco bias buf cp comp iqdet divider pfd
-CROSSING_CORE   := build/extracted/ricq_qvco_core.reduced.spice
 CROSSING_GDS    := build/gds/ricq_qvco_core.gds
 
 crossing_args_pfd   :=
@@ -444,8 +451,8 @@ crossings-table: setup
 $(CROSSING_TARGETS): crossing-%: setup
 	@mkdir -p doc/results build/results
 	@block=$(word 1,$(subst -, ,$*)); crossing=$(word 2,$(subst -, ,$*)); \
-	$(if $(filter crossing-qvco-%,$@),test -f $(CROSSING_CORE) || { echo "$(CROSSING_CORE) missing: make extract" >&2; exit 1; }; \
-	    export RICQ_CORE_NETLIST=$(CROSSING_CORE); view="$(call crossing_view_qvco)";,view=schematic;) \
+	$(if $(filter crossing-qvco-%,$@),test -f $(CORE_NETLIST) || { echo "$(CORE_NETLIST) missing: make extract" >&2; exit 1; }; \
+	    export RICQ_CORE_NETLIST=$(CORE_NETLIST); view="$(call crossing_view_qvco)";,view=schematic;) \
 	arguments="$(crossing_$(word 2,$(subst -, ,$*))) $(call crossing_args_$(word 1,$(subst -, ,$*)),,$(word 2,$(subst -, ,$*)))"; \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH /usr/bin/time -f "%U %S" -o build/results/$*.cpu \
 	    python3 benches/$${block}_bench.py $$arguments > build/results/$*.txt 2>&1; status=$$?; \

@@ -1586,6 +1586,14 @@ Each run took 41 to 45 CPU minutes for 1.0 us, against the 69 CPU minutes
 a microsecond of section 6 and the 4717 CPU s of the earlier run at ss on
 the schematic (section 11.1).
 
+Design failure of the records: the three records first said "tree at
+a8732ef-dirty", because the recipe read the tree after it had opened the
+record for writing, and the full QVCO records the same after the bench had
+drawn its plot. The long-run targets (loop-corners, bench-qvco, power and
+power-corners) now read the tree before the run and tag each record with
+it and the core netlist's md5; the records made before say so on their
+second line.
+
 13.7 CI run of the closed design
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

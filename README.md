@@ -131,7 +131,7 @@ listed below. Each takes `CORNER=tt|ss|ff` where it says so.
 | `make duty CORNER=x`, `make bench-iq-x`, `make iq-blocks` | duty and iq benches on 8 mismatch samples, detector and comparator on 8 seeds |
 | `make model CORNER=x`, `make model-corners` | model bench with its phase-noise plot |
 | `make logic`, `make logic-lint` | sequencer cases, reset test and synthesis; Verilator lint |
-| `make loop-corners CORNER=x` | the whole loop on transistors with the extracted core from a 250 ps error over 1.0 us (about 90 CPU minutes), beside the model from the same start |
+| `make loop-corners CORNER=x` | the whole loop on transistors with the extracted core from a 250 ps error over 1.0 us (about 45 CPU minutes), beside the model from the same start |
 | `make loop-checks` | the recorded loop checks at tt (no step, and the deliberate test bugs of `tests/faults/loop_*.patch`) |
 | `make layout`, `make layout-plot` | draws the QVCO core into `build/gds/` with KLayout's Python (`PYTHON_EXE`), and its picture `doc/qvco_core_layout.png` |
 | `make extract` | Magic's extraction of the core through `signoff extract`, reduced by `ricq/extraction.py` into the netlist that every bench simulates |

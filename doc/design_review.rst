@@ -395,3 +395,124 @@ read once they ran. Each finding names what covers it now.
        2 ns bound with no hold check.
      - the flow bench in signoff (flow_setup, flow_hold, flow_routing,
        flow_derate) and its report-reading tests.
+
+7. Findings of the fourth review
+--------------------------------
+
+The design as it stood when every row of the specification had been built
+was read from its netlists, CI tables, full-lock plots, design notes and
+pending list, with runs of the QVCO start-up at five conditions and of the
+comparator's swap on eight seeds that no bench of the project uses. The plan
+for the work beyond the specification was then read for faults in ordinary
+operation, at limits and mode changes, and against the budgets. No limit was
+eased. Findings W4 to W8, W10 and W11 belong to later steps, which the last
+column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The comparator's straight path was a PMOS and its crossed path an
+       NMOS, both near threshold at the detector's 0.6 V, so the swap did
+       not turn the offset round. At ss sample 6 both searches stopped at
+       code 12 (2.20 deg), and on eight other seeds the comparator alone
+       left up to 2.56 mV at ss and 2.88 mV at ff after the mean.
+     - high
+     - Four identical transmission gates ahead of a preamplifier that keeps
+       the latch's kickback off the gates and the detector's filter.
+       Residual at most 0.5 mV on 16 seeds, offset at most 5.8 mV.
+     - The comparator bench on 16 seeds at tt, ss and ff
+       (doc/results/comp_*.txt), and iq_error and iq_error_stretch at 8
+       samples and three corners.
+   * - W2
+     - The iq bench's trim searcher is a testbench copy of the search,
+       written apart from the RTL, so a change to the RTL's order of chop,
+       swap or rounding would leave iq_error judging another search.
+     - medium
+     - A unit test feeds both the same decision sequences and compares
+       every code.
+     - tests/test_trim_searcher.py in the unit tests.
+   * - W3
+     - With ff devices and wcs passives band 15 reached 6.422 GHz against
+       6.528, and with ss devices and bcs passives band 0 sat 1.1 % inside
+       its bound.
+     - high
+     - The two crossings are corners of the limits, and the bank has about
+       1.5 % more range, re-centred.
+     - band_low, band_high, band_overlap and core_band_overlap at five
+       corners.
+   * - W4
+     - The bandwidth lay at 2.36 to 3.23 MHz, 18 % above its lower limit at
+       ss.
+     - medium
+     - Icp x R x Kvco about 1.2 times larger, partly from the larger
+       varactor of W9.
+     - The next step, the loop to margin (bandwidth_centred and
+       peaking_stretch at five corners, printed now).
+   * - W5
+     - The full transistor lock started 15 ns after power-up, while vvar
+       still rose and the oscillator drifted down about 7 MHz.
+     - medium
+     - Start from the bias as the sequencer leaves it.
+     - The next step, the loop to margin (make loop-corners).
+   * - W6
+     - The settling run, the full lock and the model read the static
+       offset at -18.79, +4.85 and -14.63 ps at ss.
+     - medium
+     - Find the source and bring the settling run within 5 ps of the full
+       lock, with 10 ps of margin to the lock row.
+     - The next step, the loop to margin (lock and lock_stretch).
+   * - W7
+     - The model's jitter at ss came almost entirely from the CML-to-CMOS
+       converter, by an estimate from .noise alone.
+     - medium
+     - Measure the converter's edge jitter in a seeded transient and
+       reduce it.
+     - The next step, the loop to margin (jitter by source at ss).
+   * - W8
+     - With en low the top level drew 0.31 mA at tt and 0.52 mA at ff,
+       125 C and 1.14 V, because en reached few blocks.
+     - medium
+     - Every block obeys en, and power-down comes before the I/Q path is
+       drawn. The comparator gets its enable now.
+     - The power-down step (a row of at most 10 uA at five corners). The
+       comparator bench prints its current with en low.
+   * - W9
+     - A larger bank unit alone would shrink the span below 1.9 steps at
+       tt and 1.5 at ss.
+     - medium
+     - The varactor grows with the unit and the coil is re-centred.
+     - span_min_steps of make bench-qvco at five corners, band_overlap,
+       and qvco_start at ss, -40 C and 1.14 V.
+   * - W10
+     - A background tracker reading straight and swapped decisions at the
+       running code cannot see a drift smaller than the combined offset.
+     - high
+     - Dropped. A commanded re-trim runs both searches again.
+     - The power-down step (a logic case of re-trim after a drift).
+   * - W11
+     - With en alone forced low the sequencer would trip its slip limit,
+       climb to band 15 and fail.
+     - high
+     - Power-down returns the sequencer to IDLE with its windows stopped.
+     - The power-down step (a logic case of lock, power-down and wake).
+   * - W12
+     - A failed trim loaded the end code, 12 to 15 deg from quadrature.
+     - medium
+     - The mean of the two codes is loaded, both stay readable and the
+       flag is raised.
+     - The logic bench case with an offset beyond the trim range.
+   * - W13
+     - The iq bench decided every 9.5 to 11.5 ns while the detector still
+       moved 0.6 to 1 mV a nanosecond, a third of a trim step short of its
+       settled value.
+     - high
+     - Decisions spaced so that the detector is within 0.1 mV of its
+       settled value, shown by a residual taken over whole ripple periods.
+     - The iq bench's residual at every decision of every sample.

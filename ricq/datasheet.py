@@ -12,7 +12,6 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss", "ff")
 
 # Configurations of signoff/: limits file, run folder name, whether required
 CONFIGURATIONS = (
@@ -24,7 +23,6 @@ BENCHES = {
     "qvco": "QVCO bench",
     "core": "drawn core's own bench",
     "iq": "quadrature trim bench",
-    "duty": "duty-cycle bench",
     "model": "model bench",
     "loop": "loop bench",
     "logic": "logic bench",
@@ -32,7 +30,7 @@ BENCHES = {
 }
 
 # Benches that hold the QVCO core in the top level
-CORE_BENCHES = ("qvco", "iq", "duty", "loop")
+CORE_BENCHES = ("qvco", "iq", "loop")
 
 # Benches that simulate no corner (no_corners in signoff/ricq.toml); signoff
 # files their figures under tt, and the datasheet gives them one line
@@ -59,6 +57,7 @@ class Row:
         self.unit = spec.get("unit", "")
         self.about = spec.get("about", "")
         self.stretch = bool(spec.get("stretch", False))
+        self.all_corners = tuple(all_corners)
         self.corners = tuple(spec.get("corners", all_corners))
         self.configuration = configuration
 
@@ -99,6 +98,8 @@ def load_rows(limits_path, configuration):
         except tomllib.TOMLDecodeError as error:
             raise DatasheetError(f"{path}: {error}") from None
     all_corners = tuple(corner["name"] for corner in table.get("corner", []))
+    if not all_corners:
+        raise DatasheetError(f"{path} holds no [[corner]]")
     rows = [Row(spec, configuration, all_corners) for spec in table.get("spec", [])]
     if not rows:
         raise DatasheetError(f"{path} holds no [[spec]] row")
@@ -109,7 +110,7 @@ def load_rows(limits_path, configuration):
 # Run folder
 # ------------------------------------------------------------------------------
 
-WHERE = re.compile(r"^(?P<corner>[a-z]+)(?: sample (?P<sample>\d+))?$")
+WHERE = re.compile(r"^(?P<corner>[a-z][a-z0-9_]*)(?: sample (?P<sample>\d+))?$")
 
 
 def load_values(path, rows):
@@ -208,7 +209,7 @@ def check_against_report(row, entries, report):
     item = report["items"].get(row.name)
     if item is None or item.get("status") not in ("pass", "fail"):
         return
-    judged = [entries[corner]["status"] for corner in CORNERS if entries[corner]["status"] in ("met", "missed")]
+    judged = [entries[corner]["status"] for corner in row.all_corners if entries[corner]["status"] in ("met", "missed")]
     if not judged:
         return
     missed = "missed" in judged
@@ -279,7 +280,7 @@ def row_lines(row, entries, row_source):
         return [[row.name, row.limit_text(), row.unit, "none", item["figure"], item["count"], item["margin"],
                  item["status"], row_source]]
     lines = []
-    for index, corner in enumerate(CORNERS):
+    for index, corner in enumerate(row.all_corners):
         item = entries[corner]
         first = index == 0
         lines.append([row.name if first else "", row.limit_text() if first else "", row.unit if first else "",
@@ -304,7 +305,10 @@ def render(run_name, command, folder, configurations):
     for name, (rows, values, report) in configurations.items():
         for row in rows:
             measured = values.get(row.name, {})
-            entries = {corner: entry(row, corner, measured.get(corner, [])) for corner in CORNERS}
+            unknown = set(measured) - set(row.all_corners)
+            if unknown:
+                raise DatasheetError(f"{row.name}: values at {sorted(unknown)}, which the limits do not name")
+            entries = {corner: entry(row, corner, measured.get(corner, [])) for corner in row.all_corners}
             if report:
                 check_against_report(row, entries, report)
                 item = report["items"].get(row.name, {})
@@ -366,7 +370,7 @@ def band_table(path, bands=16):
     return voltages, table
 
 
-def plot_bands(folder, run_name, path, low_ghz=6.272, high_ghz=6.528):
+def plot_bands(folder, run_name, path, corners, low_ghz=6.272, high_ghz=6.528):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -374,9 +378,9 @@ def plot_bands(folder, run_name, path, low_ghz=6.272, high_ghz=6.528):
     folder = pathlib.Path(folder)
     report = load_report(folder / "ricq" / "report.json")
     extracted = any("extracted" in name and "qvco_core" in name for name in report["inputs"])
-    tables = {corner: band_table(folder / "ricq" / "spec" / "qvco" / corner / "command.log") for corner in CORNERS}
-    figure, axes = plt.subplots(1, len(CORNERS), figsize=(8.0, 3.4), sharey=True)
-    for axis, corner in zip(axes, CORNERS):
+    tables = {corner: band_table(folder / "ricq" / "spec" / "qvco" / corner / "command.log") for corner in corners}
+    figure, axes = plt.subplots(1, len(corners), figsize=(2.7 * len(corners), 3.4), sharey=True)
+    for axis, corner in zip(axes, corners):
         voltages, table = tables[corner]
         axis.axhspan(low_ghz, high_ghz, color="0.9", label="196 to 204 MHz x 32")
         for band, values in table.items():
@@ -422,9 +426,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     command = f'python3 -m ricq.datasheet --folder {arguments.folder} --run "{arguments.run}"'
     try:
-        text = render(arguments.run, command, arguments.folder, collect(arguments.folder))
+        configurations = collect(arguments.folder)
+        text = render(arguments.run, command, arguments.folder, configurations)
         if arguments.band_plot:
-            plot_bands(arguments.folder, arguments.run, arguments.band_plot)
+            rows = configurations["ricq"][0]
+            plot_bands(arguments.folder, arguments.run, arguments.band_plot, rows[0].all_corners)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

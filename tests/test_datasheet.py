@@ -35,7 +35,7 @@ def entries(tmp_path, **files):
     for row in rows:
         measured = values.get(row.name, {})
         table[row.name] = {corner: datasheet.entry(row, corner, measured.get(corner, []))
-                           for corner in datasheet.CORNERS}
+                           for corner in row.all_corners}
     return table
 
 
@@ -87,6 +87,18 @@ def test_worst_in_both_orders(tmp_path):
     assert table["spur"]["tt"]["count"] == "2 values"
 
 
+def test_corner_names_with_an_underscore(tmp_path):
+    table = entries(tmp_path)
+    assert table["spur"]["ss_bcs"] == {"figure": "-43", "count": "", "margin": "+1", "status": "met"}
+    assert table["duty"]["ss_bcs"]["status"] == "not required"
+
+
+def test_value_at_a_corner_the_limits_do_not_name_raises(tmp_path):
+    root, folder = run_folder(tmp_path, values="values_unknown_corner.csv")
+    with pytest.raises(DatasheetError, match="tt_hot"):
+        datasheet.render("test run", "command", folder, datasheet.collect(folder, root, ONLY_RICQ))
+
+
 def test_missed_rows_are_missed(tmp_path):
     table = entries(tmp_path)
     assert table["spur"]["ff"] == {"figure": "-40", "count": "", "margin": "-2", "status": "missed"}
@@ -103,7 +115,7 @@ def test_missed_rows_are_missed(tmp_path):
 
 def test_missing_rows_are_printed_as_not_measured(tmp_path):
     table = entries(tmp_path)
-    assert [table["setup"][corner]["status"] for corner in datasheet.CORNERS] == ["not measured"] * 3
+    assert [table["setup"][corner]["status"] for corner in table["setup"]] == ["not measured"] * 4
     assert table["untrimmed"]["ff"]["status"] == "not measured"
     assert table["power"]["tt"]["status"] == "met"
     assert table["power"]["ss"]["status"] == "not required"
@@ -127,7 +139,7 @@ def test_benches_with_no_corner_get_one_line(tmp_path):
     setup_lines = [line for line in text.splitlines() if line.startswith("| setup ")]
     assert len(setup_lines) == 1 and "| none " in setup_lines[0]
     power = text.splitlines().index(next(line for line in text.splitlines() if line.startswith("| power ")))
-    assert [line.split("|")[4].strip() for line in text.splitlines()[power:power + 5:2]] == ["tt", "ss", "ff"]
+    assert [line.split("|")[4].strip() for line in text.splitlines()[power:power + 7:2]] == ["tt", "ss", "ff", "ss_bcs"]
 
 
 def test_no_corner_benches_match_the_configuration():

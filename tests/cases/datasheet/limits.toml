@@ -13,6 +13,9 @@ name = "ss"
 [[corner]]
 name = "ff"
 
+[[corner]]
+name = "ss_bcs"
+
 [[spec]]
 name   = "spur"
 figure = "model.spur_dbc"
@@ -32,6 +35,7 @@ min     = 48.0
 max     = 52.0
 unit    = "%"
 samples = 2
+corners = ["tt", "ss", "ff"]
 
 [[spec]]
 name    = "untrimmed"

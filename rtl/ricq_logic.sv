@@ -281,7 +281,6 @@ module ricq_logic #(
     logic [6:0]         code_sum;
     logic [4:0]         code_mean;
     logic               trim_at_end;
-    logic [4:0]         trim_end_code;
 
     // Window errors
     always_comb begin
@@ -312,13 +311,11 @@ module ricq_logic #(
                  : 7'(search_code[0]) + 7'(search_code[1]) + 7'd1;
         code_mean = 5'(code_sum >> (ctrl_chop ? 2 : 1));
 
-        trim_at_end   = 1'b0;
-        trim_end_code = 5'd0;
-        for (int index = 3; index >= 0; index--) begin
-            if (index <= int'(last_search) && (search_code[index] == 5'd0 || search_code[index] == 5'd31)) begin
-                trim_at_end   = 1'b1;
-                trim_end_code = search_code[index];
-            end
+        // A search that ends at either end code has not converged
+        trim_at_end = 1'b0;
+        for (int index = 0; index < 4; index++) begin
+            if (index <= int'(last_search) && (search_code[index] == 5'd0 || search_code[index] == 5'd31))
+                trim_at_end = 1'b1;
         end
     end
 
@@ -550,18 +547,16 @@ module ricq_logic #(
                         end
                     end
 
-                    // Mean of the search codes, unless one ended at an end code
+                    // The mean is loaded on a trim failure too. An end code sits 12 to 15 deg
+                    // from quadrature, and the mean of the codes is the nearest bound the
+                    // searches give.
                     LOAD: begin
                         state     <= RUN;
                         comp_swap <= 1'b0;
                         det_chop  <= 1'b0;
                         trim_done <= 1'b1;
-                        if (trim_at_end) begin
-                            trim_fail <= 1'b1;
-                            trim_code <= trim_end_code;
-                        end else begin
-                            trim_code <= code_mean;
-                        end
+                        trim_code <= code_mean;
+                        trim_fail <= trim_at_end;
                     end
 
                     RUN: ;

@@ -20,25 +20,29 @@ module iq_trim_search (decision, control);
     parameter READ      = 2000;    // comp_dec read after the clock edge
     parameter HIGH      = 5000;    // comp_clk high time
     parameter CHOP      = 1;       // det_chop follows comp_swap when set
+    parameter SEARCHES  = 2;       // 4 runs the chopped searches of CTRL.chop
 
-    reg [4:0] trial [0:1];
+    localparam STEPS = 5 * SEARCHES;
+
+    reg [4:0] trial [0:3];
     reg [4:0] mask;
-    reg [5:0] sum;
+    reg [6:0] sum;
     reg       swapped;
     reg       above;
     integer   step;
     integer   search;
+    integer   next;
 
     initial begin
-        trial[0] = 5'd16;
-        trial[1] = 5'd16;
+        for (search = 0; search < 4; search = search + 1)
+            trial[search] = 5'd16;
         mask     = 5'd16;
         control  = {1'b0, 5'd16, 3'b000};
         #(FIRST);
 
-        for (step = 0; step < 10; step = step + 1) begin
-            search  = step % 2;
-            swapped = search;
+        for (step = 0; step < STEPS; step = step + 1) begin
+            search  = step % SEARCHES;
+            swapped = search % 2;
             control[0] = 1'b1;
             #(READ);
 
@@ -47,23 +51,29 @@ module iq_trim_search (decision, control);
             above = decision[0] ^ swapped;
             if (!above)
                 trial[search] = trial[search] & ~mask;
-            if (search == 1) begin
-                mask     = mask >> 1;
-                trial[0] = trial[0] | mask;
-                trial[1] = trial[1] | mask;
+            if (search == SEARCHES - 1) begin
+                mask = mask >> 1;
+                for (next = 0; next < SEARCHES; next = next + 1)
+                    trial[next] = trial[next] | mask;
             end
 
-            if (step < 9) begin
-                control[7:3] = trial[1 - search];
-                control[1]   = ~swapped;
-                control[2]   = CHOP ? ~swapped : 1'b0;
+            // Four searches chop the detector on searches 2 and 3, whatever CHOP says
+            if (step < STEPS - 1) begin
+                next = (step + 1) % SEARCHES;
+                control[7:3] = trial[next];
+                control[1]   = next % 2;
+                control[2]   = SEARCHES == 4 ? next / 2 : (CHOP ? next % 2 : 1'b0);
             end else begin
-                sum = trial[0] + trial[1] + 6'd1;
-                control[7:3] = sum[5:1];
+                sum = SEARCHES / 2;
+                control[8] = 1'b0;
+                for (next = 0; next < SEARCHES; next = next + 1) begin
+                    sum = sum + trial[next];
+                    if (trial[next] == 5'd0 || trial[next] == 5'd31)
+                        control[8] = 1'b1;
+                end
+                control[7:3] = sum / SEARCHES;
                 control[1]   = 1'b0;
                 control[2]   = 1'b0;
-                control[8]   = (trial[0] == 5'd0) || (trial[0] == 5'd31) ||
-                               (trial[1] == 5'd0) || (trial[1] == 5'd31);
             end
             #(HIGH - READ);
             control[0] = 1'b0;

@@ -236,7 +236,30 @@ async def trim_search_at_end(dut):
     report(dut, "null at 28", searches=codes["search"][:2], trim=codes["trim"], trim_fail=status.trim_fail)
     assert status.trim_fail and status.locked
     assert codes["search"][0] == 31 and 16 <= codes["search"][1] <= 19
-    assert codes["trim"] == 31 and bench.output("trim") == 31
+    mean = (codes["search"][0] + codes["search"][1] + 1) // 2
+    assert codes["trim"] == mean and bench.output("trim") == mean
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def trim_offset_beyond_range(dut):
+    # 20 steps of comparator offset rail every search, two and four of them
+    async def chop(bench):
+        await bench.write(CTRL, control(chop=True))
+
+    offset = 20 * 0.4 * 4.3e-3
+    for sign, chopped in ((1, False), (-1, False), (1, True)):
+        parameters = nominal(iq_error_code16_deg=0.5, comparator_offset_v=sign * offset)
+        bench, status = await cold_start(dut, parameters, setup=chop if chopped else None)
+        assert status is not None and done(status), f"no lock and trim: {status}"
+        codes = await bench.codes()
+        searches = codes["search"][:4 if chopped else 2]
+        report(dut, f"offset {sign * offset * 1e3:+.1f} mV{', chopped' if chopped else ''}", searches=searches,
+               trim=codes["trim"], trim_fail=status.trim_fail)
+        ends = [31, 0] if sign > 0 else [0, 31]
+        assert searches == ends * (2 if chopped else 1)
+        assert status.trim_fail and status.state == "run"
+        assert codes["trim"] == 16 and bench.output("trim") == 16
+        bench.stop()
 
 
 @cocotb.test(timeout_time=300, timeout_unit="us")

@@ -895,8 +895,10 @@ follow, one on straight and one on swapped comparator decisions, and the
 mean of their codes is loaded. The swapped search also chops the detector,
 so the mean cancels the detector's offset as well as the comparator's. With
 ``CTRL.chop`` set, four searches run instead (straight and swapped, each
-with and without ``det_chop``) and the mean of four is loaded. A search that ends at code 0 or 31 raises the trim failure
-and leaves the trim output at that end.
+with and without ``det_chop``) and the mean of four is loaded. A search
+that ends at code 0 or 31 has not converged. It raises the trim failure,
+the mean is loaded all the same, and every search code stays readable in
+``SEARCH`` (section 14.4).
 
 9.1 Ports
 ~~~~~~~~~
@@ -945,7 +947,7 @@ Address  Name    Bits     Field                                           Access
 1        STATUS  4        locked                                          ro      0
 1        STATUS  5        loss of lock, sticky                            w1c     0
 1        STATUS  6        band failure                                    ro      0
-1        STATUS  7        trim failure                                    ro      0
+1        STATUS  7        trim failure, a search ended at code 0 or 31    ro      0
 1        STATUS  8        lock failure (12 windows without lock)          ro      0
 1        STATUS  9        register error, sticky                          w1c     0
 1        STATUS  10       trim done                                       ro      0
@@ -961,6 +963,10 @@ Address  Name    Bits     Field                                           Access
 5        SEARCH   20:16   code of search 2 (chopped)                      ro      16
 5        SEARCH   28:24   code of search 3 (swapped and chopped)          ro      16
 =======  ======  =======  ==============================================  ======  =====
+
+The search codes are cleared when a trim starts and keep their final values
+after it, a trim failure included. With CTRL.chop clear, searches 2 and 3
+therefore read 0 after a trim.
 
 The state field takes the values in the following table.
 
@@ -1021,13 +1027,14 @@ every other time.
 ``tests/logic/sequencer_cases.py`` on Icarus around the plant, and runs the
 Icarus reset test ``tests/logic/reset_test.sv``, which counts the outputs
 (every port and every register address of reg_rdata) that hold an unknown
-or floating bit after reset. The cases and their outcomes are given in the
-following table.
+or floating bit after reset. The cases and their outcomes in the run of
+tree 952cbf3 (``signoff sim signoff/ricq.toml logic``, doc/results/logic.txt)
+are given in the following table.
 
 ==============================  ================================================  ====================================
 Case                            Expected outcome                                  Result
 ==============================  ================================================  ====================================
-cold_start_nominal              locked and trimmed within 20 us, band 7           16.81 us, band 7, 0.10 deg left
+cold_start_nominal              locked and trimmed within 20 us, band 7           16.81 us, band 7, trim 18
 comparator_offset_over_signal   +-12 mV against 2.2 mV of signal, within a step   codes 24 and 10, 0.10 deg left
 one_band_off_never_locks        band 9 forced, never locked, lock failure         lock failure, never locked
 drift_after_lock_caught         0.1 % beyond the rail caught within 12 us         7.59 us
@@ -1035,18 +1042,23 @@ end_codes                       bands 0 and 15 reachable lock, short ones fail  
 reference_and_bank_sweep        196 to 204 MHz, bank x 0.958 to 1.042 all lock    nine locks, vctrl 0.465 to 0.717 V
 relock_in_run_mode              every band 1.5 % down, relock on band 9           lost after 5.36 us, relocked band 9
 flag_in_trim_hold               same drift, flag only, codes held                 flagged, band 7 and trim 18 held
-trim_search_at_end              null at 28, 10 steps of offset, trim failure      codes 31 and 17, trim 31, failure
+trim_search_at_end              null at 28, 10 steps of offset, mean and failure  codes 31 and 17, trim 24, failure
+trim_offset_beyond_range        +-34.4 mV (20 steps), two and four searches       codes at 31 and 0, trim 16, failure
 worst_error_and_offset          +1.5 and -1.9 deg, +-7.9 mV at 3.17 mV/deg        codes 4 to 26, 0.10 deg left
 chopped_detector_offset         8 mV of detector offset removed by chopping       codes 24, 18, 15, 9, 0.10 deg left
 calibration_cannot_succeed      bands 10 % slow, and no oscillation               band failure at 15, preset held
 reset_mid_sequence              reset outputs at once, then a full cold start     outputs at reset values, locked
 register_write_out_of_range     nine bad writes refused and flagged               all refused, sequence unharmed
-synthesis_without_latches       yosys synth with no latch                         1917 generic cells
+synthesis_without_latches       yosys synth with no latch                         1884 generic cells
 ==============================  ================================================  ====================================
 
 The planted fault ``tests/faults/search_direction.patch`` inverts the
 keep decision of the band search. Applied with ``patch -p1`` to a copy, it
-makes 13 of the 15 cases fail.
+makes 14 of the 16 cases fail.
+
+The trim searches are also held to the iq bench's testbench searcher by
+``tests/test_trim_search.py``, which feeds both the same decisions in
+Icarus and compares every code (section 14.4).
 
 9.6 Design failures
 ~~~~~~~~~~~~~~~~~~~
@@ -1399,13 +1411,14 @@ yosys with ``read_slang`` to detailed routing on one core, and then times
 the routed block with its extracted parasitics at the slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) library corners, one corner an OpenROAD
 session (flow/timing.tcl). The SDC derates cells and nets by 5 % early and
-late. ``make flow`` ran it on the committed settings (doc/results/flow.txt,
-benches/flow_bench.py, 1025 CPU s): worst setup slack +1.625 ns at slow,
+late. ``make flow`` ran it on the committed settings (benches/flow_bench.py,
+1025 CPU s): worst setup slack +1.625 ns at slow,
 worst hold slack +0.108 ns at fast, no detailed-routing violation, 2519
 cells in 38 157 um2 on a core of 98 790 um2 (38.6 %). The flow bench in
 signoff/ricq.toml prints the same four figures for flow_setup, flow_hold,
 flow_routing and flow_derate, and a missing report or an unread line fails
-it (tests/test_flow_bench.py).
+it (tests/test_flow_bench.py). doc/results/flow.txt now holds the run
+of the sequencer as changed in section 14.4.
 
 The following failures were met on the way.
 
@@ -1647,3 +1660,103 @@ signoff/ricq.toml ended SIGNOFF FAIL (exit 1), because the release bars
 allow nothing open: its spec check failed on iq_error at ss sample 6
 (2.20 deg) with 28 of 29 rows met in 2585 s, and its three faults were
 caught in 996 s.
+
+14. Margin on the I/Q path and the tank
+---------------------------------------
+
+14.4 Trim failure and the testbench searcher
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When either trim search ends at code 0 or 31 it has not converged. The
+sequencer now loads the mean of the search codes in that case too, with the
+same rounding as after a converged trim (halves up), raises the trim failure
+(``STATUS`` bit 7) and keeps every search code in ``SEARCH``. Before, it
+loaded the end code, which sits 15.5 codes from the middle of the range,
+12 to 15 deg at the 0.79 to 0.96 deg a code of the extracted core. The
+register map is unchanged, because ``SEARCH`` (address 5) already held all
+four codes, read-only, with reset value 16 in each field.
+
+The mean is not always the nearer of the two. With the true null at code
+28 and ten steps of comparator offset (case trim_search_at_end) the
+searches end at 31 and 17, and the mean, 24, lies four codes from the null
+where the end code lay three. The straight search would need code 38
+there, outside the trim range, and the flag is raised either way.
+
+The iq bench decides its trim with a testbench searcher
+(``benches/logic/iq_trim_search.v``) in Icarus under d_cosim. The searcher
+gained the parameter ``SEARCHES``. Its default of 2 leaves it as the iq
+bench uses it, and 4 runs the sequencer's mode with CTRL.chop set (straight,
+swapped, chopped, both, mean of four). With ``CHOP`` set, its default, it
+runs as the sequencer with CTRL.chop clear. ``CHOP`` clear holds
+``det_chop`` low, which no mode of the sequencer does, so it is not
+compared.
+
+``tests/test_trim_search.py`` compiles ``tests/logic/trim_search_compare.sv``
+with the RTL and the searcher in Icarus. Both receive the same raw
+``comp_dec`` bit at each decision. The sequencer runs its whole start-up
+with fb at exactly 32 times the reference, so the band search and lock
+always pass. At every rising edge of ``comp_clk`` the test compares the
+trim code, ``comp_swap`` and ``det_chop``, and then the loaded code, the
+failure flag, the swap and chop levels after the load, the search codes and
+the count of decisions. The sequences are 11 listed with their known codes
+and loaded code (both end codes, both signs, both searches at one end, one
+search at an end with the other inside, and converged pairs, each with two
+and four searches), and six pseudo-random ones in each mode (seeds 1 to 6).
+The test also checks the known trial codes and levels of one sequence in
+each mode, holds the searcher to the reading in ``ricq/iq_measure.py`` that
+the iq bench uses, and applies three deliberate changes to a copy of the
+RTL (``tests/faults/trim_*.patch``: the mean rounded down, the swapped
+search first, the chop on searches 0 and 1), each of which it must see as a
+difference.
+
+The comparison found the differences in the following table
+(doc/results/trim_search_compare.txt). Every trial code, swap and chop
+level agreed in every run, and the only difference was the loaded code
+after a failed trim.
+
+===========================================  =========  ===================================================
+Compared                                     Sequences  Differences
+===========================================  =========  ===================================================
+RTL before the change, CTRL.chop clear       13         4, searcher loaded 16, 16, 20, 12, the RTL 31 or 0
+RTL before the change, CTRL.chop set         10         5, searcher loaded 16, 16, 21, 16, 10, the RTL 31 or 0
+searcher before SEARCHES, changed RTL        13         none
+changed RTL and searcher, both modes         23         none
+===========================================  =========  ===================================================
+
+The searcher had loaded the mean on a failure all along, so the iq bench
+judged a code that the product did not load whenever a search ended at an
+end code. None of the 24 samples of the CI run of 7b7152d did (codes 8 to
+20, section 13.7), so no iq_error figure of that run is affected.
+
+The runs of the changed sequencer are given in the following table, all on
+tree 952cbf3.
+
+===================================================  ===========================================================  =====
+Run                                                  Result                                                       CPU s
+===================================================  ===========================================================  =====
+``signoff sim signoff/ricq.toml logic``              16 cases, no failure, reset_unknown_outputs 0, 1884 cells    26.2
+search_direction.patch on a copy, logic bench        14 of 16 cases fail                                          13.1
+``python3 -m pytest -q tests/test_trim_search.py``   63 passed                                                    2.4
+``signoff sim signoff/ricq.toml flow``               setup +1.635 ns (slow), hold +0.114 ns (fast), 0 violations  394
+``signoff sim signoff/ricq.toml model --corner tt``  cold_start_us 15.53                                          322
+===================================================  ===========================================================  =====
+
+The flow routed 2563 cells in 38 458 um2 on a core of 99 694 um2 (38.6 %)
+with a 5 % derate (doc/results/flow.txt). The cold start runs the RTL
+through cocotb around the model at tt, with the QVCO core from its extracted
+layout and every other block from its schematic
+(doc/results/model_tt_cold_start.txt). ``make logic-lint`` (Verilator 5.046,
+-Wall) printed no warning. The logic bench record is doc/results/logic.txt.
+
+The following failures were met.
+
+1. On a trim failure the sequencer loaded the end code, 12 to 15 deg from
+   quadrature, because its failure path took the failing search's code in
+   place of the mean. The mean, the nearest bound that the searches give,
+   is now loaded on both paths, and the flag alone marks the failure.
+2. The iq bench's searcher loaded the mean on a trim failure while the
+   sequencer loaded the end code, and no test tied the two. The sequencer
+   change closes the difference, and the comparison test keeps them tied.
+3. The case trim_search_at_end asserted that the end code was loaded. Its
+   setting and its other checks are unchanged, and it now asserts that the
+   mean of its two codes is loaded.

@@ -437,7 +437,8 @@ column names.
      - medium
      - A unit test feeds both the same decision sequences and compares
        every code.
-     - tests/test_trim_searcher.py in the unit tests.
+     - tests/test_trim_search.py in the unit tests (every trial code, swap and
+       chop level, loaded code and flag, two and four searches).
    * - W3
      - With ff devices and wcs passives band 15 reached 6.422 GHz against
        6.528, and with ss devices and bcs passives band 0 sat 1.1 % inside
@@ -507,7 +508,7 @@ column names.
      - medium
      - The mean of the two codes is loaded, both stay readable and the
        flag is raised.
-     - The logic bench case with an offset beyond the trim range.
+     - The logic bench case trim_offset_beyond_range.
    * - W13
      - The iq bench decided every 9.5 to 11.5 ns while the detector still
        moved 0.6 to 1 mV a nanosecond, a third of a trim step short of its

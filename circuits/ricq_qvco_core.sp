@@ -22,8 +22,8 @@
 
 xpa1  ip   in   vdd  vdd  sg13_lv_pmos w=120u l=0.13u ng=40  $ start-up gm at ss, -40 C and 1.14 V
 xpa2  in   ip   vdd  vdd  sg13_lv_pmos w=120u l=0.13u ng=40
-xna1  ip   in   sa1  vss  sg13_lv_nmos w=60u l=0.13u ng=20   $ half the PMOS width for equal gm
-xna2  in   ip   sa2  vss  sg13_lv_nmos w=60u l=0.13u ng=20
+xna1  ip   in   sa1  vss  sg13_lv_nmos w=72u l=0.13u ng=24   $ start-up at ss, -40 C and 1.14 V with the 0.778 nH coil
+xna2  in   ip   sa2  vss  sg13_lv_nmos w=72u l=0.13u ng=24
 xsa1  sa1  ip   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10   $ self-switched source, a few tens of mV when on
 xsa2  sa2  in   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10
 xda1  sa1  vdd  vss  vss  sg13_lv_nmos w=40u l=0.13u ng=10   $ DC path, 16 Ohm, gate off the tank
@@ -37,8 +37,8 @@ xcca2 qn  sa2   cap_cmim w=14.1u l=14.1u
 
 xpb1  qp   qn   vdd  vdd  sg13_lv_pmos w=120u l=0.13u ng=40  $ copy of core A
 xpb2  qn   qp   vdd  vdd  sg13_lv_pmos w=120u l=0.13u ng=40
-xnb1  qp   qn   sb1  vss  sg13_lv_nmos w=60u l=0.13u ng=20
-xnb2  qn   qp   sb2  vss  sg13_lv_nmos w=60u l=0.13u ng=20
+xnb1  qp   qn   sb1  vss  sg13_lv_nmos w=72u l=0.13u ng=24
+xnb2  qn   qp   sb2  vss  sg13_lv_nmos w=72u l=0.13u ng=24
 xsb1  sb1  qp   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10
 xsb2  sb2  qn   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10
 xdb1  sb1  vdd  vss  vss  sg13_lv_nmos w=40u l=0.13u ng=10
@@ -75,10 +75,10 @@ xldb3b gl3b vss  vss rppd w=0.5u l=96u b=0
 * The varactors are the plain device (rfmode=0). With the RF variant the
 * trapezoidal transient stalls at ff in band 15, where the swing reaches
 * 1.37 V, on a time step too small at the tank.
-xva1  da1  ha1  da1  vss  sg13_lv_nmos w=5.1u l=0.5u ng=2            $ about 170 MHz/V over the window, long channel
-xva2  da2  ha2  da2  vss  sg13_lv_nmos w=5.1u l=0.5u ng=2
-xva3  da3  ha3  da3  vss  sg13_lv_nmos w=5.1u l=0.5u ng=2
-xvga1 ip   ha1  cap_cmim w=15.3u l=15.3u                          $ 350 fF, about four times the varactor
+xva1  da1  ha1  da1  vss  sg13_lv_nmos w=6.9u l=0.5u ng=2            $ span of two steps of the wider bank, 190 MHz/V at band 8, long channel
+xva2  da2  ha2  da2  vss  sg13_lv_nmos w=6.9u l=0.5u ng=2
+xva3  da3  ha3  da3  vss  sg13_lv_nmos w=6.9u l=0.5u ng=2
+xvga1 ip   ha1  cap_cmim w=15.3u l=15.3u                          $ 350 fF, eight times the varactor at its largest
 xvga2 in   ha2  cap_cmim w=15.3u l=15.3u
 xvga3 ip   ha3  cap_cmim w=15.3u l=15.3u
 xvda1 in  da1   cap_cmim w=15.3u l=15.3u
@@ -87,13 +87,13 @@ xvda3 in  da3   cap_cmim w=15.3u l=15.3u
 xrga1 vvar ha1  vss rppd w=0.5u l=96u b=0                     $ 50 kOhm feeds keep the tank Q
 xrga2 ga2  ha2  vss rppd w=0.5u l=96u b=0
 xrga3 ga3  ha3  vss rppd w=0.5u l=96u b=0
-xrda1 vctrl da1 vss rppd w=0.5u l=38u b=0                     $ 20 kOhm, 7 ns to the varactor, a pole far above the loop
+xrda1 vctrl da1 vss rppd w=0.5u l=38u b=0                     $ 20 kOhm, 8 ns to the varactor, a pole far above the loop
 xrda2 vctrl da2 vss rppd w=0.5u l=38u b=0
 xrda3 vctrl da3 vss rppd w=0.5u l=38u b=0
 
-xvb1  db1  hb1  db1  vss  sg13_lv_nmos w=5.1u l=0.5u ng=2
-xvb2  db2  hb2  db2  vss  sg13_lv_nmos w=5.1u l=0.5u ng=2
-xvb3  db3  hb3  db3  vss  sg13_lv_nmos w=5.1u l=0.5u ng=2
+xvb1  db1  hb1  db1  vss  sg13_lv_nmos w=6.9u l=0.5u ng=2
+xvb2  db2  hb2  db2  vss  sg13_lv_nmos w=6.9u l=0.5u ng=2
+xvb3  db3  hb3  db3  vss  sg13_lv_nmos w=6.9u l=0.5u ng=2
 xvgb1 qp   hb1  cap_cmim w=15.3u l=15.3u
 xvgb2 qn   hb2  cap_cmim w=15.3u l=15.3u
 xvgb3 qp   hb3  cap_cmim w=15.3u l=15.3u
@@ -142,21 +142,21 @@ xtip4 tn4  trim4 vdd  vdd  sg13_lv_pmos w=32u l=0.13u ng=16
 * per micron than the unit and makes the step from band 7 to 8 too large.
 
 * Core A
-xswa0u0  ba0l0   bn0 ba0r0   vss sg13_lv_nmos w=10u l=0.13u ng=2   $ unit switch, Q near 28 at 6.4 GHz
-xswa1u0  ba1l0   bn1 ba1r0   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswa1u1  ba1l1   bn1 ba1r1   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswa2u0  ba2l0   bn2 ba2r0   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswa2u1  ba2l1   bn2 ba2r1   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswa2u2  ba2l2   bn2 ba2r2   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswa2u3  ba2l3   bn2 ba2r3   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswa3u0  ba3l0   bn3 ba3r0   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswa3u1  ba3l1   bn3 ba3r1   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswa3u2  ba3l2   bn3 ba3r2   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswa3u3  ba3l3   bn3 ba3r3   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswa3u4  ba3l4   bn3 ba3r4   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswa3u5  ba3l5   bn3 ba3r5   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswa3u6  ba3l6   bn3 ba3r6   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswa3u7  ba3l7   bn3 ba3r7   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswa0u0  ba0l0   bn0 ba0r0   vss sg13_lv_nmos w=12u l=0.13u ng=2   $ unit switch, grown with the plates, Q near 24 at 6.4 GHz
+xswa1u0  ba1l0   bn1 ba1r0   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswa1u1  ba1l1   bn1 ba1r1   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswa2u0  ba2l0   bn2 ba2r0   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswa2u1  ba2l1   bn2 ba2r1   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswa2u2  ba2l2   bn2 ba2r2   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswa2u3  ba2l3   bn2 ba2r3   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswa3u0  ba3l0   bn3 ba3r0   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswa3u1  ba3l1   bn3 ba3r1   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswa3u2  ba3l2   bn3 ba3r2   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswa3u3  ba3l3   bn3 ba3r3   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswa3u4  ba3l4   bn3 ba3r4   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswa3u5  ba3l5   bn3 ba3r5   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswa3u6  ba3l6   bn3 ba3r6   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswa3u7  ba3l7   bn3 ba3r7   vss sg13_lv_nmos w=12u l=0.13u ng=2
 
 xrba0l0  ba0l0   band0 vss rppd w=0.5u l=100u b=0   $ 52 kOhm, off-state Q above 10
 xrba0r0  ba0r0   band0 vss rppd w=0.5u l=100u b=0
@@ -189,53 +189,53 @@ xrba3r6  ba3r6   band3 vss rppd w=0.5u l=100u b=0
 xrba3l7  ba3l7   band3 vss rppd w=0.5u l=100u b=0
 xrba3r7  ba3r7   band3 vss rppd w=0.5u l=100u b=0
 
-xcba0l0  ip  ba0l0   cap_cmim w=4.5u l=4.5u   $ 30 fF, 11.5 fF a unit between the states
-xcba0r0  in   ba0r0  cap_cmim w=4.5u l=4.5u
-xcba1l0  ip  ba1l0   cap_cmim w=4.5u l=4.5u
-xcba1r0  in   ba1r0  cap_cmim w=4.5u l=4.5u
-xcba1l1  ip  ba1l1   cap_cmim w=4.5u l=4.5u
-xcba1r1  in   ba1r1  cap_cmim w=4.5u l=4.5u
-xcba2l0  ip  ba2l0   cap_cmim w=4.5u l=4.5u
-xcba2r0  in   ba2r0  cap_cmim w=4.5u l=4.5u
-xcba2l1  ip  ba2l1   cap_cmim w=4.5u l=4.5u
-xcba2r1  in   ba2r1  cap_cmim w=4.5u l=4.5u
-xcba2l2  ip  ba2l2   cap_cmim w=4.5u l=4.5u
-xcba2r2  in   ba2r2  cap_cmim w=4.5u l=4.5u
-xcba2l3  ip  ba2l3   cap_cmim w=4.5u l=4.5u
-xcba2r3  in   ba2r3  cap_cmim w=4.5u l=4.5u
-xcba3l0  ip  ba3l0   cap_cmim w=4.5u l=4.5u
-xcba3r0  in   ba3r0  cap_cmim w=4.5u l=4.5u
-xcba3l1  ip  ba3l1   cap_cmim w=4.5u l=4.5u
-xcba3r1  in   ba3r1  cap_cmim w=4.5u l=4.5u
-xcba3l2  ip  ba3l2   cap_cmim w=4.5u l=4.5u
-xcba3r2  in   ba3r2  cap_cmim w=4.5u l=4.5u
-xcba3l3  ip  ba3l3   cap_cmim w=4.5u l=4.5u
-xcba3r3  in   ba3r3  cap_cmim w=4.5u l=4.5u
-xcba3l4  ip  ba3l4   cap_cmim w=4.5u l=4.5u
-xcba3r4  in   ba3r4  cap_cmim w=4.5u l=4.5u
-xcba3l5  ip  ba3l5   cap_cmim w=4.5u l=4.5u
-xcba3r5  in   ba3r5  cap_cmim w=4.5u l=4.5u
-xcba3l6  ip  ba3l6   cap_cmim w=4.5u l=4.5u
-xcba3r6  in   ba3r6  cap_cmim w=4.5u l=4.5u
-xcba3l7  ip  ba3l7   cap_cmim w=4.5u l=4.5u
-xcba3r7  in   ba3r7  cap_cmim w=4.5u l=4.5u
+xcba0l0  ip  ba0l0   cap_cmim w=5.1u l=5.1u   $ 39 fF, 15.3 fF a unit between the states for 1.5 % more range
+xcba0r0  in   ba0r0  cap_cmim w=5.1u l=5.1u
+xcba1l0  ip  ba1l0   cap_cmim w=5.1u l=5.1u
+xcba1r0  in   ba1r0  cap_cmim w=5.1u l=5.1u
+xcba1l1  ip  ba1l1   cap_cmim w=5.1u l=5.1u
+xcba1r1  in   ba1r1  cap_cmim w=5.1u l=5.1u
+xcba2l0  ip  ba2l0   cap_cmim w=5.1u l=5.1u
+xcba2r0  in   ba2r0  cap_cmim w=5.1u l=5.1u
+xcba2l1  ip  ba2l1   cap_cmim w=5.1u l=5.1u
+xcba2r1  in   ba2r1  cap_cmim w=5.1u l=5.1u
+xcba2l2  ip  ba2l2   cap_cmim w=5.1u l=5.1u
+xcba2r2  in   ba2r2  cap_cmim w=5.1u l=5.1u
+xcba2l3  ip  ba2l3   cap_cmim w=5.1u l=5.1u
+xcba2r3  in   ba2r3  cap_cmim w=5.1u l=5.1u
+xcba3l0  ip  ba3l0   cap_cmim w=5.1u l=5.1u
+xcba3r0  in   ba3r0  cap_cmim w=5.1u l=5.1u
+xcba3l1  ip  ba3l1   cap_cmim w=5.1u l=5.1u
+xcba3r1  in   ba3r1  cap_cmim w=5.1u l=5.1u
+xcba3l2  ip  ba3l2   cap_cmim w=5.1u l=5.1u
+xcba3r2  in   ba3r2  cap_cmim w=5.1u l=5.1u
+xcba3l3  ip  ba3l3   cap_cmim w=5.1u l=5.1u
+xcba3r3  in   ba3r3  cap_cmim w=5.1u l=5.1u
+xcba3l4  ip  ba3l4   cap_cmim w=5.1u l=5.1u
+xcba3r4  in   ba3r4  cap_cmim w=5.1u l=5.1u
+xcba3l5  ip  ba3l5   cap_cmim w=5.1u l=5.1u
+xcba3r5  in   ba3r5  cap_cmim w=5.1u l=5.1u
+xcba3l6  ip  ba3l6   cap_cmim w=5.1u l=5.1u
+xcba3r6  in   ba3r6  cap_cmim w=5.1u l=5.1u
+xcba3l7  ip  ba3l7   cap_cmim w=5.1u l=5.1u
+xcba3r7  in   ba3r7  cap_cmim w=5.1u l=5.1u
 
 * Core B
-xswb0u0  bb0l0   bn0 bb0r0   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswb1u0  bb1l0   bn1 bb1r0   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswb1u1  bb1l1   bn1 bb1r1   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswb2u0  bb2l0   bn2 bb2r0   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswb2u1  bb2l1   bn2 bb2r1   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswb2u2  bb2l2   bn2 bb2r2   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswb2u3  bb2l3   bn2 bb2r3   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswb3u0  bb3l0   bn3 bb3r0   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswb3u1  bb3l1   bn3 bb3r1   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswb3u2  bb3l2   bn3 bb3r2   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswb3u3  bb3l3   bn3 bb3r3   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswb3u4  bb3l4   bn3 bb3r4   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswb3u5  bb3l5   bn3 bb3r5   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswb3u6  bb3l6   bn3 bb3r6   vss sg13_lv_nmos w=10u l=0.13u ng=2
-xswb3u7  bb3l7   bn3 bb3r7   vss sg13_lv_nmos w=10u l=0.13u ng=2
+xswb0u0  bb0l0   bn0 bb0r0   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswb1u0  bb1l0   bn1 bb1r0   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswb1u1  bb1l1   bn1 bb1r1   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswb2u0  bb2l0   bn2 bb2r0   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswb2u1  bb2l1   bn2 bb2r1   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswb2u2  bb2l2   bn2 bb2r2   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswb2u3  bb2l3   bn2 bb2r3   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswb3u0  bb3l0   bn3 bb3r0   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswb3u1  bb3l1   bn3 bb3r1   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswb3u2  bb3l2   bn3 bb3r2   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswb3u3  bb3l3   bn3 bb3r3   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswb3u4  bb3l4   bn3 bb3r4   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswb3u5  bb3l5   bn3 bb3r5   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswb3u6  bb3l6   bn3 bb3r6   vss sg13_lv_nmos w=12u l=0.13u ng=2
+xswb3u7  bb3l7   bn3 bb3r7   vss sg13_lv_nmos w=12u l=0.13u ng=2
 
 xrbb0l0  bb0l0   band0 vss rppd w=0.5u l=100u b=0
 xrbb0r0  bb0r0   band0 vss rppd w=0.5u l=100u b=0
@@ -268,36 +268,36 @@ xrbb3r6  bb3r6   band3 vss rppd w=0.5u l=100u b=0
 xrbb3l7  bb3l7   band3 vss rppd w=0.5u l=100u b=0
 xrbb3r7  bb3r7   band3 vss rppd w=0.5u l=100u b=0
 
-xcbb0l0  qp  bb0l0   cap_cmim w=4.5u l=4.5u
-xcbb0r0  qn   bb0r0  cap_cmim w=4.5u l=4.5u
-xcbb1l0  qp  bb1l0   cap_cmim w=4.5u l=4.5u
-xcbb1r0  qn   bb1r0  cap_cmim w=4.5u l=4.5u
-xcbb1l1  qp  bb1l1   cap_cmim w=4.5u l=4.5u
-xcbb1r1  qn   bb1r1  cap_cmim w=4.5u l=4.5u
-xcbb2l0  qp  bb2l0   cap_cmim w=4.5u l=4.5u
-xcbb2r0  qn   bb2r0  cap_cmim w=4.5u l=4.5u
-xcbb2l1  qp  bb2l1   cap_cmim w=4.5u l=4.5u
-xcbb2r1  qn   bb2r1  cap_cmim w=4.5u l=4.5u
-xcbb2l2  qp  bb2l2   cap_cmim w=4.5u l=4.5u
-xcbb2r2  qn   bb2r2  cap_cmim w=4.5u l=4.5u
-xcbb2l3  qp  bb2l3   cap_cmim w=4.5u l=4.5u
-xcbb2r3  qn   bb2r3  cap_cmim w=4.5u l=4.5u
-xcbb3l0  qp  bb3l0   cap_cmim w=4.5u l=4.5u
-xcbb3r0  qn   bb3r0  cap_cmim w=4.5u l=4.5u
-xcbb3l1  qp  bb3l1   cap_cmim w=4.5u l=4.5u
-xcbb3r1  qn   bb3r1  cap_cmim w=4.5u l=4.5u
-xcbb3l2  qp  bb3l2   cap_cmim w=4.5u l=4.5u
-xcbb3r2  qn   bb3r2  cap_cmim w=4.5u l=4.5u
-xcbb3l3  qp  bb3l3   cap_cmim w=4.5u l=4.5u
-xcbb3r3  qn   bb3r3  cap_cmim w=4.5u l=4.5u
-xcbb3l4  qp  bb3l4   cap_cmim w=4.5u l=4.5u
-xcbb3r4  qn   bb3r4  cap_cmim w=4.5u l=4.5u
-xcbb3l5  qp  bb3l5   cap_cmim w=4.5u l=4.5u
-xcbb3r5  qn   bb3r5  cap_cmim w=4.5u l=4.5u
-xcbb3l6  qp  bb3l6   cap_cmim w=4.5u l=4.5u
-xcbb3r6  qn   bb3r6  cap_cmim w=4.5u l=4.5u
-xcbb3l7  qp  bb3l7   cap_cmim w=4.5u l=4.5u
-xcbb3r7  qn   bb3r7  cap_cmim w=4.5u l=4.5u
+xcbb0l0  qp  bb0l0   cap_cmim w=5.1u l=5.1u
+xcbb0r0  qn   bb0r0  cap_cmim w=5.1u l=5.1u
+xcbb1l0  qp  bb1l0   cap_cmim w=5.1u l=5.1u
+xcbb1r0  qn   bb1r0  cap_cmim w=5.1u l=5.1u
+xcbb1l1  qp  bb1l1   cap_cmim w=5.1u l=5.1u
+xcbb1r1  qn   bb1r1  cap_cmim w=5.1u l=5.1u
+xcbb2l0  qp  bb2l0   cap_cmim w=5.1u l=5.1u
+xcbb2r0  qn   bb2r0  cap_cmim w=5.1u l=5.1u
+xcbb2l1  qp  bb2l1   cap_cmim w=5.1u l=5.1u
+xcbb2r1  qn   bb2r1  cap_cmim w=5.1u l=5.1u
+xcbb2l2  qp  bb2l2   cap_cmim w=5.1u l=5.1u
+xcbb2r2  qn   bb2r2  cap_cmim w=5.1u l=5.1u
+xcbb2l3  qp  bb2l3   cap_cmim w=5.1u l=5.1u
+xcbb2r3  qn   bb2r3  cap_cmim w=5.1u l=5.1u
+xcbb3l0  qp  bb3l0   cap_cmim w=5.1u l=5.1u
+xcbb3r0  qn   bb3r0  cap_cmim w=5.1u l=5.1u
+xcbb3l1  qp  bb3l1   cap_cmim w=5.1u l=5.1u
+xcbb3r1  qn   bb3r1  cap_cmim w=5.1u l=5.1u
+xcbb3l2  qp  bb3l2   cap_cmim w=5.1u l=5.1u
+xcbb3r2  qn   bb3r2  cap_cmim w=5.1u l=5.1u
+xcbb3l3  qp  bb3l3   cap_cmim w=5.1u l=5.1u
+xcbb3r3  qn   bb3r3  cap_cmim w=5.1u l=5.1u
+xcbb3l4  qp  bb3l4   cap_cmim w=5.1u l=5.1u
+xcbb3r4  qn   bb3r4  cap_cmim w=5.1u l=5.1u
+xcbb3l5  qp  bb3l5   cap_cmim w=5.1u l=5.1u
+xcbb3r5  qn   bb3r5  cap_cmim w=5.1u l=5.1u
+xcbb3l6  qp  bb3l6   cap_cmim w=5.1u l=5.1u
+xcbb3r6  qn   bb3r6  cap_cmim w=5.1u l=5.1u
+xcbb3l7  qp  bb3l7   cap_cmim w=5.1u l=5.1u
+xcbb3r7  qn   bb3r7  cap_cmim w=5.1u l=5.1u
 
 * ------------------------------------------------------------------------------
 * Quadrature trim

@@ -56,7 +56,7 @@ N_RAIL    = (0.0, 3.0)
 CAP_R_Y   = 3.6     # Metal5 bottom of the lower capacitor row
 TAP_Y     = 21.0    # substrate tie row under the switches
 SWITCH_Y  = 23.0
-RES_Y     = 30.5
+RES_Y     = 31.5    # clears the 6 um fingers of the bank switches
 BUS_Y     = 134.0
 BUS_PITCH = 0.9
 CAP_L_Y   = 154.5
@@ -65,6 +65,12 @@ CORE_TAP  = 177.0
 CORE_Y    = 179.5
 LINE_Y    = 186.5   # first of the core's Metal3 lines
 COUPLE_Y  = 196.0   # first coupling capacitor in the spine
+
+# sizes of the repeated columns, as in the schematic
+VARACTOR_W    = 6.9
+VARACTOR_CAP  = 15.3
+BANK_SWITCH_W = 12
+BANK_CAP      = 5.1
 
 # spine-side strips of each half (local x)
 SA_X      = {1: 1.0, 2: 2.0}
@@ -334,7 +340,7 @@ def columns(half):
     for section in (1, 2, 3):
         # the middle section is turned round to balance the tank nodes
         gate, channel = ("down", "up") if section == 2 else ("up", "down")
-        cx = column(half, cx, (5.1, 2, 0.5, True), 15.3, 1,
+        cx = column(half, cx, (VARACTOR_W, 2, 0.5, True), VARACTOR_CAP, 1,
                     [(96, "g", var_bus[section]), (38, "s", "vctrl")],
                     {"g": gate, "s": channel})
     # trim bit k is 2^k unit columns, so that its off-state plate load scales with its weight
@@ -345,7 +351,7 @@ def columns(half):
                         {"g": f"tg{bit}", "s": "down", "d": "up"})
     for bit in (3, 2, 1, 0):
         for unit in range(2 ** bit):
-            cx = column(half, cx, (10, 2, 0.13, False), 4.5, 1,
+            cx = column(half, cx, (BANK_SWITCH_W, 2, 0.13, False), BANK_CAP, 1,
                         [(100, "s", f"band{bit}"), (100, "d", f"band{bit}")],
                         {"g": f"bn{bit}", "s": "down", "d": "up"})
     return cx
@@ -360,8 +366,8 @@ def core_row(half):
     devices = [
         ("da1", "nmos", 40, 10, {"d": "sa1", "g": "vdd", "s": "vss"}),
         ("sa1", "nmos", 30, 10, {"d": "sa1", "g": "ip", "s": "vss"}),
-        ("na1", "nmos", 60, 20, {"d": "ip", "g": "in", "s": "sa1"}),
-        ("na2", "nmos", 60, 20, {"d": "in", "g": "ip", "s": "sa2"}),
+        ("na1", "nmos", 72, 24, {"d": "ip", "g": "in", "s": "sa1"}),
+        ("na2", "nmos", 72, 24, {"d": "in", "g": "ip", "s": "sa2"}),
         ("sa2", "nmos", 30, 10, {"d": "sa2", "g": "in", "s": "vss"}),
         ("da2", "nmos", 40, 10, {"d": "sa2", "g": "vdd", "s": "vss"}),
         ("pa1", "pmos", 120, 40, {"d": "ip", "g": "in", "s": "vdd"}),

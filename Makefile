@@ -13,6 +13,9 @@ NEED_CORE    = @test -f $(CORE_NETLIST) || { echo "$(CORE_NETLIST) is missing: r
 # Record tag of a run on that core; the recipe sets tree before the run
 CORE_TAG     = core extracted, netlist md5 $$(md5sum < $(CORE_NETLIST) | cut -c1-32), tree at $$tree before the run
 
+# Corners of the specification, read from its limits file
+LIMIT_CORNERS = $(shell $(PYTHON) -c 'from ricq.spice import corners; print(*corners())')
+
 .PHONY: setup test pytest signoff loop loop-behavioural benches \
         bench-divider bench-pfd bench-cp bench-bias bench-buf bench-iqdet bench-comp
 
@@ -140,17 +143,24 @@ duty: setup
 
 .PHONY: model model-corners
 
+# On the core that make extract wrote, as signoff simulates it. The plot stays
+# in build/model, because doc/phase_noise_CORNER.png are the CI run's.
 model: setup
+	$(NEED_CORE)
 	@mkdir -p doc/results build/model
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/model_bench.py --corner $(CORNER) \
-	    --plot doc/phase_noise_$(CORNER).png > build/model/$(CORNER).txt 2>&1; \
+	tree=$$(git describe --always --dirty); \
+	RICQ_CORE_NETLIST=$(CURDIR)/$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	    /usr/bin/time -f "%U %S" -o build/model/$(CORNER).cpu python3 benches/model_bench.py --corner $(CORNER) \
+	    --plot build/model/phase_noise_$(CORNER).png > build/model/$(CORNER).txt 2>&1; \
 	status=$$?; \
-	{ echo "# Written by 'make model CORNER=$(CORNER)' (benches/model_bench.py, schematic), exit status $$status"; \
-	  cat build/model/$(CORNER).txt; } > doc/results/model_$(CORNER).txt; \
+	{ echo "# Written by 'make model CORNER=$(CORNER)' (benches/model_bench.py, $(CORE_TAG)), exit status $$status"; \
+	  cat build/model/$(CORNER).txt; \
+	  awk 'NF == 2 { printf "# CPU of the run: %.1f s, user and system with every child\n", $$1 + $$2 }' \
+	      build/model/$(CORNER).cpu; } > doc/results/model_$(CORNER).txt; \
 	cat doc/results/model_$(CORNER).txt; exit $$status
 
 model-corners:
-	@status=0; for corner in tt ss ff; do \
+	@status=0; for corner in $(LIMIT_CORNERS); do \
 	    $(MAKE) --no-print-directory model CORNER=$$corner || status=1; \
 	done; exit $$status
 
@@ -158,7 +168,7 @@ model-corners:
 # QVCO at one corner and at the crossings, results recorded in doc/results
 # ------------------------------------------------------------------------------
 
-.PHONY: qvco-crossings
+.PHONY: qvco-crossings sim-qvco
 
 # Replaces the generic block bench rule for the QVCO, which has no corner.
 # The full band table, trim sweep and tuning plot on the extracted core
@@ -173,6 +183,22 @@ bench-qvco: setup
 	{ echo "# Written by 'make bench-qvco CORNER=$(CORNER)' (benches/qvco_bench.py --full, $(CORE_TAG)), exit status $$status"; \
 	  cat build/qvco/full_$(CORNER).txt; } > doc/results/qvco_$(CORNER).txt; \
 	cat doc/results/qvco_$(CORNER).txt; exit $$status
+
+# The qvco bench under signoff at one corner, on the core that make extract
+# wrote, recorded in doc/results/signoff_qvco_CORNER.txt
+sim-qvco: setup
+	$(NEED_CORE)
+	@mkdir -p doc/results build/results
+	@run=signoff_qvco_$(CORNER); tree=$$(git describe --always --dirty); \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH /usr/bin/time -f "%U %S" -o build/results/$$run.cpu \
+	    signoff sim signoff/ricq.toml qvco --corner $(CORNER) --out build/signoff/$$run > build/results/$$run.txt 2>&1; \
+	status=$$?; \
+	{ echo "# signoff sim signoff/ricq.toml qvco --corner $(CORNER) ($(CORE_TAG)), exit status $$status"; \
+	  cat build/results/$$run.txt; echo; \
+	  cat build/signoff/$$run/spec/qvco/*/command.log; \
+	  awk 'NF == 2 { printf "# CPU of the run: %.1f s, user and system with every child\n", $$1 + $$2 }' \
+	      build/results/$$run.cpu; } > doc/results/$$run.txt; \
+	cat doc/results/$$run.txt; exit $$status
 
 qvco-crossings: setup
 	@mkdir -p doc/results build/qvco
@@ -293,7 +319,7 @@ CORE_VIEW ?= schematic
 core_view_schematic := --schematic
 core_view_extracted :=
 core_note_schematic :=
-core_note_extracted  = ; layout md5 $$(md5sum < build/gds/ricq_qvco_core.gds | cut -c1-32)
+core_note_extracted  = ; layout md5 $$(md5sum < build/gds/ricq_qvco_core.gds | cut -c1-32), netlist md5 $$(md5sum < $(CORE_NETLIST) | cut -c1-32), tree at $$tree before the run
 
 .PHONY: core core-compare
 
@@ -301,12 +327,15 @@ core_note_extracted  = ; layout md5 $$(md5sum < build/gds/ricq_qvco_core.gds | c
 core: setup
 	$(if $(filter schematic extracted,$(CORE_VIEW)),,$(error CORE_VIEW is schematic or extracted))
 	@mkdir -p doc/results build/results
-	@run=core_$(CORNER)_$(CORE_VIEW); \
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ricq_qvco_core.toml core --corner $(CORNER) \
+	@run=core_$(CORNER)_$(CORE_VIEW); tree=$$(git describe --always --dirty); \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH /usr/bin/time -f "%U %S" -o build/results/$$run.cpu \
+	    signoff sim signoff/ricq_qvco_core.toml core --corner $(CORNER) \
 	    $(core_view_$(CORE_VIEW)) --out build/signoff/$$run > build/results/$$run.txt 2>&1; status=$$?; \
 	{ echo "# signoff sim signoff/ricq_qvco_core.toml core --corner $(CORNER) $(core_view_$(CORE_VIEW)) ($(CORE_VIEW)$(core_note_$(CORE_VIEW))), exit status $$status"; \
 	  cat build/results/$$run.txt; echo; \
-	  cat build/signoff/$$run/spec/core/*/command.log; } > doc/results/$$run.txt; \
+	  cat build/signoff/$$run/spec/core/*/command.log; \
+	  awk 'NF == 2 { printf "# CPU of the run: %.1f s, user and system with every child\n", $$1 + $$2 }' \
+	      build/results/$$run.cpu; } > doc/results/$$run.txt; \
 	cat doc/results/$$run.txt; exit $$status
 
 # qvco and iq benches through signoff/ricq.toml with and without --schematic

@@ -22,8 +22,8 @@
 
 xpa1  ip   in   vdd  vdd  sg13_lv_pmos w=120u l=0.13u ng=40  $ start-up gm at ss, -40 C and 1.14 V
 xpa2  in   ip   vdd  vdd  sg13_lv_pmos w=120u l=0.13u ng=40
-xna1  ip   in   sa1  vss  sg13_lv_nmos w=72u l=0.13u ng=24   $ start-up at ss, -40 C and 1.14 V with the 0.778 nH coil
-xna2  in   ip   sa2  vss  sg13_lv_nmos w=72u l=0.13u ng=24
+xna1  ip   in   sa1  vss  sg13_lv_nmos w=78u l=0.13u ng=26   $ start-up at ss, -40 C and 1.14 V on the 0.77 nH coil, band 0 too
+xna2  in   ip   sa2  vss  sg13_lv_nmos w=78u l=0.13u ng=26
 xsa1  sa1  ip   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10   $ self-switched source, a few tens of mV when on
 xsa2  sa2  in   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10
 xda1  sa1  vdd  vss  vss  sg13_lv_nmos w=40u l=0.13u ng=10   $ DC path, 16 Ohm, gate off the tank
@@ -37,8 +37,8 @@ xcca2 qn  sa2   cap_cmim w=14.1u l=14.1u
 
 xpb1  qp   qn   vdd  vdd  sg13_lv_pmos w=120u l=0.13u ng=40  $ copy of core A
 xpb2  qn   qp   vdd  vdd  sg13_lv_pmos w=120u l=0.13u ng=40
-xnb1  qp   qn   sb1  vss  sg13_lv_nmos w=72u l=0.13u ng=24
-xnb2  qn   qp   sb2  vss  sg13_lv_nmos w=72u l=0.13u ng=24
+xnb1  qp   qn   sb1  vss  sg13_lv_nmos w=78u l=0.13u ng=26
+xnb2  qn   qp   sb2  vss  sg13_lv_nmos w=78u l=0.13u ng=26
 xsb1  sb1  qp   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10
 xsb2  sb2  qn   vss  vss  sg13_lv_nmos w=30u l=0.13u ng=10
 xdb1  sb1  vdd  vss  vss  sg13_lv_nmos w=40u l=0.13u ng=10

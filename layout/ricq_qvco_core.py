@@ -366,8 +366,8 @@ def core_row(half):
     devices = [
         ("da1", "nmos", 40, 10, {"d": "sa1", "g": "vdd", "s": "vss"}),
         ("sa1", "nmos", 30, 10, {"d": "sa1", "g": "ip", "s": "vss"}),
-        ("na1", "nmos", 72, 24, {"d": "ip", "g": "in", "s": "sa1"}),
-        ("na2", "nmos", 72, 24, {"d": "in", "g": "ip", "s": "sa2"}),
+        ("na1", "nmos", 78, 26, {"d": "ip", "g": "in", "s": "sa1"}),
+        ("na2", "nmos", 78, 26, {"d": "in", "g": "ip", "s": "sa2"}),
         ("sa2", "nmos", 30, 10, {"d": "sa2", "g": "in", "s": "vss"}),
         ("da2", "nmos", 40, 10, {"d": "sa2", "g": "vdd", "s": "vss"}),
         ("pa1", "pmos", 120, 40, {"d": "ip", "g": "in", "s": "vdd"}),

@@ -321,7 +321,7 @@ core_view_extracted :=
 core_note_schematic :=
 core_note_extracted  = ; layout md5 $$(md5sum < build/gds/ricq_qvco_core.gds | cut -c1-32), netlist md5 $$(md5sum < $(CORE_NETLIST) | cut -c1-32), tree at $$tree before the run
 
-.PHONY: core core-compare
+.PHONY: core core-compare core-checks
 
 # One corner of the core bench on one view, recorded in doc/results/core_CORNER_VIEW.txt
 core: setup
@@ -338,9 +338,46 @@ core: setup
 	      build/results/$$run.cpu; } > doc/results/$$run.txt; \
 	cat doc/results/$$run.txt; exit $$status
 
+# DRC, LVS and extraction of the drawn core and its planted fault, recorded in
+# doc/results/core_checks.txt
+core-checks: layout
+	@mkdir -p doc/results build/results
+	@tree=$$(git describe --always --dirty); \
+	signoff run signoff/ricq_qvco_core.toml --only drc,lvs,pex,faults -v > build/results/core_checks.txt 2>&1; \
+	status=$$?; \
+	{ echo "# signoff run signoff/ricq_qvco_core.toml --only drc,lvs,pex,faults -v (layout md5 $$(md5sum < build/gds/ricq_qvco_core.gds | cut -c1-32), tree at $$tree before the run), exit status $$status"; \
+	  cat build/results/core_checks.txt; } > doc/results/core_checks.txt; \
+	cat doc/results/core_checks.txt; exit $$status
+
 # qvco and iq benches through signoff/ricq.toml with and without --schematic
 core-compare: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/core_compare.py --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# The bank's planted fault, once, in a scratch copy
+# ------------------------------------------------------------------------------
+
+.PHONY: fault-bank
+
+# tests/faults/bank_bits_swapped.patch in a copy of the tree with this tree's
+# drawn and extracted core, through signoff's qvco bench at tt, where
+# band_overlap must fail; recorded in doc/results/fault_bank_bits_swapped_tt.txt
+fault-bank: setup
+	$(NEED_CORE)
+	@mkdir -p doc/results
+	rm -rf build/checks/bank_bits_swapped && mkdir -p build/checks/bank_bits_swapped/tree/build
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/checks/bank_bits_swapped/tree
+	cp -r build/gds build/extracted build/checks/bank_bits_swapped/tree/build/
+	patch -p1 -s -d build/checks/bank_bits_swapped/tree < tests/faults/bank_bits_swapped.patch
+	@tree=$$(git describe --always --dirty); \
+	cd build/checks/bank_bits_swapped/tree && PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	    signoff sim signoff/ricq.toml qvco --corner tt --out ../run > ../output.txt 2>&1; \
+	status=$$?; \
+	{ echo "# signoff sim signoff/ricq.toml qvco --corner tt in a copy with tests/faults/bank_bits_swapped.patch ($(CORE_TAG)), exit status $$status"; \
+	  cat ../output.txt; echo; cat ../run/spec/qvco/tt/command.log; } > $(CURDIR)/doc/results/fault_bank_bits_swapped_tt.txt; \
+	cat $(CURDIR)/doc/results/fault_bank_bits_swapped_tt.txt; \
+	grep -q "^row band_overlap, met" ../output.txt && { echo "the planted fault did not fail band_overlap" >&2; exit 1; }; \
+	grep -q "^row band_overlap, " ../output.txt
 
 # ------------------------------------------------------------------------------
 # Datasheet

@@ -171,7 +171,11 @@ model-corners:
 .PHONY: qvco-crossings sim-qvco
 
 # Replaces the generic block bench rule for the QVCO, which has no corner.
-# The full band table, trim sweep and tuning plot on the extracted core
+# The full band table, trim sweep and tuning plot on the extracted core.
+# ss_bcs and ff_wcs are crossings too, whose records take qvco_CROSSING.txt,
+# so the full bench's record there is qvco_full_CORNER.txt.
+QVCO_RECORD = doc/results/$(if $(filter $(CROSSINGS),$(CORNER)),qvco_full,qvco)_$(CORNER).txt
+
 bench-qvco: setup
 	$(NEED_CORE)
 	@mkdir -p doc/results build/qvco
@@ -181,8 +185,8 @@ bench-qvco: setup
 	    --folder build/qvco/full_$(CORNER) --plot doc/qvco_tuning_$(CORNER).png > build/qvco/full_$(CORNER).txt 2>&1; \
 	status=$$?; \
 	{ echo "# Written by 'make bench-qvco CORNER=$(CORNER)' (benches/qvco_bench.py --full, $(CORE_TAG)), exit status $$status"; \
-	  cat build/qvco/full_$(CORNER).txt; } > doc/results/qvco_$(CORNER).txt; \
-	cat doc/results/qvco_$(CORNER).txt; exit $$status
+	  cat build/qvco/full_$(CORNER).txt; } > $(QVCO_RECORD); \
+	cat $(QVCO_RECORD); exit $$status
 
 # The qvco bench under signoff at one corner, on the core that make extract
 # wrote, recorded in doc/results/signoff_qvco_CORNER.txt

@@ -1647,3 +1647,221 @@ signoff/ricq.toml ended SIGNOFF FAIL (exit 1), because the release bars
 allow nothing open: its spec check failed on iq_error at ss sample 6
 (2.20 deg) with 28 of 29 rows met in 2585 s, and its three faults were
 caught in 996 s.
+
+14. Margin on the I/Q path and the tank
+---------------------------------------
+
+14.3 Bank and varactor over the passive corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lock judges the band rows at ss devices with bcs passives (ss_bcs,
+125 C, 1.14 V) and at ff devices with wcs passives (ff_wcs, -40 C, 1.26 V)
+as well as at tt, ss and ff. On the extracted core of commit d2719f7 band
+15 reached only 6.422 GHz at ff_wcs, and band 0 sat at 6.204 GHz at ss_bcs
+(section 13.2). The bank now has about 1.5 % more range, and the coil
+centres it so that every one of the five corners keeps at least half a
+step beyond each end of the window. Band 0 at 0.30 V must lie at or below
+6.272 GHz less half a step, and band 15 at VDD - 0.30 V at or above
+6.528 GHz plus half a step. A step here is the spacing of the centres of
+the two end bands (0 and 1 at the bottom, 14 and 15 at the top) in the
+same band table.
+
+A larger unit alone would have raised the step by about a fifth while the
+varactor's span over the window stayed put, so the varactor grew with the
+unit. The smaller coil and the larger bank lower the tank's parallel
+resistance, so the NMOS pairs grew to keep the start-up at ss, -40 C and
+1.14 V. The sizes that changed are given in the following table. The
+trim, the PMOS pairs, the coupling capacitors, the self-switched and DC
+path devices and every resistor are as before.
+
+====================  ==================  ==================  ==================================================
+Device                Before              Now                 Reason
+====================  ==================  ==================  ==================================================
+Bank unit capacitors  4.5 um, 30 fF       5.1 um, 39 fF       15.3 fF a unit between the states, against 11.5 fF
+Bank unit switch      10 um, 2 fingers    12 um, 2 fingers    unit Q near 24 at 6.4 GHz with the larger plates
+Varactor sections     5.1 um              6.9 um              span of about two of the larger steps at tt
+NMOS pairs            60 um, 20 fingers   78 um, 26 fingers   start-up at ss, -40 C and 1.14 V, band 0 included
+Coil                  0.875 nH, 3.47 Ohm  0.770 nH, 3.05 Ohm  centres the wider bank, port Q of 10 at 6.4 GHz
+====================  ==================  ==================  ==================================================
+
+The unit's figures come from an AC analysis at 6.4 GHz of one unit between
+two ideal differential ports at tt, on schematic devices, with the switch
+on (gate at 1.2 V, plates at 0 V) and off (gate at 0 V, plates at 1.2 V).
+It was run by hand and not recorded. The old unit gave 15.5 and 4.0 fF
+(Q 25 on), the new one 19.9 and 4.6 fF (Q 24 on). The same kind of run
+gave the 6.9 um varactor 43 fF at its largest (1.0 V from gate to
+channel), an eighth of its 350 fF coupling capacitors.
+
+The drawn core is 898.9 um by 268.0 um (240 900 um2). The resistor row
+moved up by 1 um to clear the 6 um fingers of the bank switches. DRC, LVS
+(536 devices and 17 ports) and extraction pass, the extracted wiring is
+5453 fF, and the planted trim unit on one core fails LVS
+(``make core-checks``, doc/results/core_checks.txt).
+
+Band coverage at the five corners
+"""""""""""""""""""""""""""""""""
+
+``make sim-qvco CORNER=X`` runs ``signoff sim signoff/ricq.toml qvco`` on
+the extracted core (netlist md5 7be1f2b7, commit eb50140 and the records
+after it, doc/results/signoff_qvco_X.txt). Every row of the qvco bench is
+met at every corner, with the figures of the following table.
+
+==================================  ==========  ==========  ==========  ==========  ==========  ==============
+Figure                              tt          ss          ff          ss_bcs      ff_wcs      Limit or aim
+==================================  ==========  ==========  ==========  ==========  ==========  ==============
+band_low, band 0 at 0.30 V (GHz)    5.9691      5.8899      6.0272      6.2209      5.7185      at most 6.272
+Below 6.272 GHz (step of 0 to 1)    7.06        8.22        6.38        1.22        12.92       at least 0.5
+band_high, band 15 at top (GHz)     6.8580      6.8548      6.8295      7.0845      6.6102      at least 6.528
+Above 6.528 GHz (step of 14 to 15)  5.45        4.80        5.77        9.64        1.34        at least 0.5
+band_overlap (step)                 1.058       0.761       1.484       1.177       0.990       at least 1/3
+span_min_steps                      2.034       1.740       2.459       2.154       1.964       1.9 at tt, 1.5
+Step, smallest and largest (%)      0.71, 0.92  0.78, 1.03  0.63, 0.80  0.67, 0.85  0.74, 0.96
+Gain at lock (MHz/V), band          184.7, 8    179.5, 8    183.9, 8    196.5, 3    190.9, 13
+qvco_start (ns)                     1.353       2.376       0.817       2.047       0.934       at most 10
+quadrature_start (deg)              90.00       89.95       90.08       90.07       89.96       80 to 100
+Core current, oscillating (mA)      9.37        8.18        11.17       7.53        11.97
+CPU of the run (s)                  508         455         420         449         517
+==================================  ==========  ==========  ==========  ==========  ==========  ==============
+
+The worst overlap is between bands 13 and 14 at every corner. At tt the
+full bench on commit 2f4b6dd gave band 0 at 5.953 GHz, band 15 at
+6.675 GHz, steps of 0.59 to 0.74 %, a span of 2.11 steps and 159.6 MHz/V
+at lock (doc/results/qvco_tt.txt before this change), so the gain at lock
+rose by about 16 % at tt.
+
+``make bench-qvco CORNER=X`` repeats the table with the mid-window points
+and sweeps the trim at band 8 and mid control. Its records are
+doc/results/qvco_X.txt at tt, ss and ff and doc/results/qvco_full_X.txt at
+ss_bcs and ff_wcs, where qvco_X.txt holds the crossing record, and its
+tuning plots doc/qvco_tuning_X.png. Its band figures equal the signoff
+runs', and its own figures are given in the following table.
+
+=============================  ======  ======  ======  ======  ======
+Figure                         tt      ss      ff      ss_bcs  ff_wcs
+=============================  ======  ======  ======  ======  ======
+Gain of band 8 at mid (MHz/V)  186.7   198.5   178.8   213.5   163.8
+Quadrature at code 0 (deg)     103.01  103.66  101.39  102.29  102.92
+Quadrature at code 16 (deg)    90.00   89.96   90.06   90.07   89.95
+Quadrature at code 31 (deg)    77.66   76.99   79.30   78.50   77.65
+Trim step (deg a code)         -0.816  -0.858  -0.712  -0.765  -0.814
+CPU of its simulations (s)     759     768     824     686     781
+=============================  ======  ======  ======  ======  ======
+
+The trim is unchanged. The larger tank takes a smaller share of each trim
+unit, so its step fell from -0.92, -0.96 and -0.79 deg a code at tt, ss
+and ff, and its reach from code 16 fell to 10.8 to 13.7 deg. The 9.7 deg
+that section 13.7 asks of it is still reached at every corner, with
+1.1 deg to spare at ff.
+
+At the crossings (``make crossing-qvco-CROSSING``, doc/results/qvco_*.txt,
+``make crossings-table``) band 0 at 0.30 V and band 15 at the top of the
+window are 5.8936 and 6.8582 GHz at ss, -40 C and 1.14 V and 6.0910 and
+6.9026 GHz at ff, 125 C and 1.14 V, and the core starts in 7.692 and
+1.037 ns (9.143 and 1.052 ns before). The records at ss_bcs and ff_wcs
+agree with the corner runs, and the crossing table holds 60 rows with none
+missed.
+
+Loop model and drawn core
+"""""""""""""""""""""""""
+
+``make model CORNER=X`` now runs the model bench on the extracted core,
+and ``make model-corners`` takes its corners from the limits file
+(doc/results/model_X.txt). The larger varactor raises the loop budget
+(pump current times R times gain) to 0.89 to 1.13 of nominal. Bandwidth
+and peaking stay inside their limits, as the following table gives for
+the 196, 200 and 204 MHz references. The loop is not re-centred here.
+
+=====================  ===================  ===================  ===================  ===================  ===================
+Figure                 tt                   ss                   ff                   ss_bcs               ff_wcs
+=====================  ===================  ===================  ===================  ===================  ===================
+Gain at lock (MHz/V)   160.2, 173.9, 179.1  160.3, 181.6, 188.4  155.5, 164.7, 177.9  170.6, 179.5, 178.0  160.1, 166.9, 175.0
+bandwidth (MHz)        3.306, 3.624, 3.748  2.900, 3.337, 3.487  3.190, 3.393, 3.691  3.001, 3.164, 3.123  2.933, 3.070, 3.232
+peaking (dB)           0.78, 0.74, 0.72     0.73, 0.67, 0.65     0.94, 0.90, 0.85     0.97, 0.93, 0.94     0.74, 0.72, 0.69
+ref_spur, worst (dBc)  -71.2                -68.7                -72.7                -66.0                -75.4
+cold_start (us)        15.53                16.8                 15.53                16.8                 15.53
+CPU of the run (s)     336                  289                  310                  289                  351
+=====================  ===================  ===================  ===================  ===================  ===================
+
+The jitter estimate at ss is 0.926, 0.971 and 1.006 ps (at most 1.5),
+against 0.974 ps at worst in the CI run of commit 7b7152d, and 0.969 to
+1.029 ps at ss_bcs.
+
+``make core CORNER=X CORE_VIEW=extracted`` runs the drawn core's own bench
+(doc/results/core_X_extracted.txt), whose band figures equal the qvco
+bench's because both run the same deck around the core. core_band_overlap
+is met at every corner, as the following table gives.
+
+=============================  =====  =====  =====  ======  ======
+Figure                         tt     ss     ff     ss_bcs  ff_wcs
+=============================  =====  =====  =====  ======  ======
+core_band_overlap (step)       1.058  0.762  1.484  1.177   0.990
+Settled amplitude, I tank (V)  1.266  1.122  1.370  1.148   1.361
+Start from a 1 mV kick (ns)    1.353  2.376  0.817  2.047   0.934
+CPU of the run (s)             369    376    422    324     377
+=============================  =====  =====  =====  ======  ======
+
+The planted bank fault, band2 and band3 swapped at the core's ports, still
+applies to the new schematic. In a scratch copy through the qvco bench at
+tt it put bands 4 to 7 above bands 8 to 11 and band_overlap at -1.308 step
+(``make fault-bank``, doc/results/fault_bank_bits_swapped_tt.txt). The trim
+fault was regenerated for the moved lines of the layout script.
+
+Design failures
+"""""""""""""""
+
+1. LVS at the first extraction with the 12 um switch. Its 6 um fingers
+   brought the switch's drain bar on Metal2 under the lower pad of the
+   left bias resistor, which shorted the switch's source to its drain, so
+   the unit's two bias resistors merged (30 rppd fewer in the layout). The
+   resistor row now starts 1 um higher.
+2. Start-up at ss, -40 C and 1.14 V. The first sizing (unit 4.9 um with
+   the 10 um switch, varactor 6.5 um, NMOS 60 um, coil 0.815 nH) took
+   12.28 ns from a 1 mV kick at band 8 against 10. The smaller coil lowers
+   the tank's parallel resistance and the larger plates lower the unit's
+   Q. Widening the switch to 12 um gave 11.69 ns. With that switch, PMOS
+   pairs of 132 um gave 9.59 ns and NMOS pairs of 66 and 72 um 9.32 and
+   7.88 ns, each before the coil was re-centred. The 66 um NMOS pairs
+   started faster than the 132 um PMOS pairs while lowering the frequency
+   less (0.5 % against 0.9 %) and drawing less current there (7.15
+   against 7.19 mA), so the NMOS pairs grew. These start times are the
+   qvco bench's (``--start-only`` at that crossing) on each extracted
+   sizing before it was committed, and were not recorded.
+3. Band 0 at ss, -40 C and 1.14 V. With NMOS pairs of 72 um and a
+   0.778 nH coil (commit ce5b918) every row was met at the five corners
+   (doc/results/signoff_qvco_*.txt at commits 2a7f9c4 to c62727f), but
+   the crossing run found no steady oscillation in band 0 at 0.30 V after
+   the bench's 6 ns (doc/results/qvco_ss_cold.txt at commit 7437dfa).
+   Band 0 has all fifteen units switched in, through their switches'
+   resistance, at the lowest frequency of the bank. From a 1 mV kick it
+   started in 26.0 ns, against 20.4 ns on the core of commit d2719f7.
+   NMOS pairs of 78 um with the coil at 0.770 nH start it in 18.4 ns, and
+   the crossing now settles. These three start times came from the qvco
+   bench's start-up run (ricq.qvco.start_run at band 0 and 0.30 V, 40 ns,
+   settled from 30 ns) called by hand on each extracted core, and were not
+   recorded.
+
+Attempts at band_high at ff_wcs
+"""""""""""""""""""""""""""""""
+
+1. The core of commit d2719f7, one run at the crossing: 6.422 GHz
+   (section 13.2), no mend.
+2. Unit 4.9 um, 10 um switch, varactor 6.1 um, NMOS 60 um, coil 0.82 nH,
+   from band points run by hand at the window ends. Band 15 reached
+   6.5903 GHz at ff_wcs and band 0 6.2208 GHz at ss_bcs, 1.03 and 1.24
+   steps inside, with a span of 1.98 steps at tt. It was not kept, because
+   the span sat close to 1.9 steps and the next sizing of the same kind
+   (varactor 6.5 um, coil 0.815 nH) missed the start-up at ss and -40 C
+   (failure 2).
+3. Unit 5.1 um, 12 um switch, varactor 6.9 um, NMOS 72 um, coil 0.778 nH
+   (commit ce5b918). Band 15 reached 6.6153 GHz at ff_wcs and every row
+   was met at the five corners in recorded runs, but band 0 did not
+   settle at ss and -40 C (failure 3).
+4. As attempt 3 with NMOS 78 um and a 0.770 nH coil (commit eb50140).
+   Band 15 reaches 6.6102 GHz at ff_wcs, and every row is met at every
+   corner and crossing, as above.
+
+The two cores draw 9.37 mA at tt while oscillating on the qvco bench, where
+the core of commit 2f4b6dd drew 8.59 mA, so the current moves further from
+the budget's 6.0 mA (pending row qvco_current). The behavioural oscillator
+of ``benches/behavioural/`` still holds the older table's band 0, step and
+gain, and the loop and iq benches were not run on this core.

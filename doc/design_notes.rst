@@ -1664,52 +1664,6 @@ caught in 996 s.
 14. Margin on the I/Q path and the tank
 ---------------------------------------
 
-Compared                                     Sequences  Differences
-===========================================  =========  ===================================================
-RTL before the change, CTRL.chop clear       13         4, searcher loaded 16, 16, 20, 12, the RTL 31 or 0
-RTL before the change, CTRL.chop set         10         5, searcher loaded 16, 16, 21, 16, 10, the RTL 31 or 0
-searcher before SEARCHES, changed RTL        13         none
-changed RTL and searcher, both modes         23         none
-===========================================  =========  ===================================================
-
-The searcher had loaded the mean on a failure all along, so the iq bench
-judged a code that the product did not load whenever a search ended at an
-end code. None of the 24 samples of the CI run of 7b7152d did (codes 8 to
-20, section 13.7), so no iq_error figure of that run is affected.
-
-The runs of the changed sequencer are given in the following table, all on
-tree 952cbf3.
-
-===================================================  ===========================================================  =====
-Run                                                  Result                                                       CPU s
-===================================================  ===========================================================  =====
-``signoff sim signoff/ricq.toml logic``              16 cases, no failure, reset_unknown_outputs 0, 1884 cells    26.2
-search_direction.patch on a copy, logic bench        14 of 16 cases fail                                          13.1
-``python3 -m pytest -q tests/test_trim_search.py``   63 passed                                                    2.4
-``signoff sim signoff/ricq.toml flow``               setup +1.635 ns (slow), hold +0.114 ns (fast), 0 violations  394
-``signoff sim signoff/ricq.toml model --corner tt``  cold_start_us 15.53                                          322
-===================================================  ===========================================================  =====
-
-The flow routed 2563 cells in 38 458 um2 on a core of 99 694 um2 (38.6 %)
-with a 5 % derate (doc/results/flow.txt). The cold start runs the RTL
-through cocotb around the model at tt, with the QVCO core from its extracted
-layout and every other block from its schematic
-(doc/results/model_tt_cold_start.txt). ``make logic-lint`` (Verilator 5.046,
--Wall) printed no warning. The logic bench record is doc/results/logic.txt.
-
-The following failures were met.
-
-1. On a trim failure the sequencer loaded the end code, 12 to 15 deg from
-   quadrature, because its failure path took the failing search's code in
-   place of the mean. The mean, the nearest bound that the searches give,
-   is now loaded on both paths, and the flag alone marks the failure.
-2. The iq bench's searcher loaded the mean on a trim failure while the
-   sequencer loaded the end code, and no test tied the two. The sequencer
-   change closes the difference, and the comparison test keeps them tied.
-3. The case trim_search_at_end asserted that the end code was loaded. Its
-   setting and its other checks are unchanged, and it now asserts that the
-   mean of its two codes is loaded.
-=======
 14.3 Bank and varactor over the passive corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1975,4 +1929,49 @@ The comparison found the differences in the following table
 level agreed in every run, and the only difference was the loaded code
 after a failed trim.
 
-===========================================  =========  ============================================
+===========================================  =========  ===================================================
+Compared                                     Sequences  Differences
+===========================================  =========  ===================================================
+RTL before the change, CTRL.chop clear       13         4, searcher loaded 16, 16, 20, 12, the RTL 31 or 0
+RTL before the change, CTRL.chop set         10         5, searcher loaded 16, 16, 21, 16, 10, the RTL 31 or 0
+searcher before SEARCHES, changed RTL        13         none
+changed RTL and searcher, both modes         23         none
+===========================================  =========  ===================================================
+
+The searcher had loaded the mean on a failure all along, so the iq bench
+judged a code that the product did not load whenever a search ended at an
+end code. None of the 24 samples of the CI run of 7b7152d did (codes 8 to
+20, section 13.7), so no iq_error figure of that run is affected.
+
+The runs of the changed sequencer are given in the following table, all on
+tree 952cbf3.
+
+===================================================  ===========================================================  =====
+Run                                                  Result                                                       CPU s
+===================================================  ===========================================================  =====
+``signoff sim signoff/ricq.toml logic``              16 cases, no failure, reset_unknown_outputs 0, 1884 cells    26.2
+search_direction.patch on a copy, logic bench        14 of 16 cases fail                                          13.1
+``python3 -m pytest -q tests/test_trim_search.py``   63 passed                                                    2.4
+``signoff sim signoff/ricq.toml flow``               setup +1.635 ns (slow), hold +0.114 ns (fast), 0 violations  394
+``signoff sim signoff/ricq.toml model --corner tt``  cold_start_us 15.53                                          322
+===================================================  ===========================================================  =====
+
+The flow routed 2563 cells in 38 458 um2 on a core of 99 694 um2 (38.6 %)
+with a 5 % derate (doc/results/flow.txt). The cold start runs the RTL
+through cocotb around the model at tt, with the QVCO core from its extracted
+layout and every other block from its schematic
+(doc/results/model_tt_cold_start.txt). ``make logic-lint`` (Verilator 5.046,
+-Wall) printed no warning. The logic bench record is doc/results/logic.txt.
+
+The following failures were met.
+
+1. On a trim failure the sequencer loaded the end code, 12 to 15 deg from
+   quadrature, because its failure path took the failing search's code in
+   place of the mean. The mean, the nearest bound that the searches give,
+   is now loaded on both paths, and the flag alone marks the failure.
+2. The iq bench's searcher loaded the mean on a trim failure while the
+   sequencer loaded the end code, and no test tied the two. The sequencer
+   change closes the difference, and the comparison test keeps them tied.
+3. The case trim_search_at_end asserted that the end code was loaded. Its
+   setting and its other checks are unchanged, and it now asserts that the
+   mean of its two codes is loaded.

@@ -203,9 +203,10 @@ bench-iqdet-% bench-comp-%: BLOCK = $(word 2,$(subst -, ,$@))
 
 bench-iqdet-% bench-comp-%: setup
 	@mkdir -p doc/results build
+	tree=$$(git describe --always --dirty); \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/$(BLOCK)_bench.py --corner $* > build/$(BLOCK)_$*.txt 2>&1; \
 	status=$$?; \
-	{ echo "# Written by 'make bench-$(BLOCK)-$*' (benches/$(BLOCK)_bench.py --corner $*, schematic), exit status $$status"; \
+	{ echo "# Written by 'make bench-$(BLOCK)-$*' (benches/$(BLOCK)_bench.py --corner $*, schematic, tree at $$tree before the run), exit status $$status"; \
 	  cat build/$(BLOCK)_$*.txt; } > doc/results/$(BLOCK)_$*.txt; \
 	cat doc/results/$(BLOCK)_$*.txt; exit $$status
 
@@ -453,6 +454,7 @@ $(CROSSING_TARGETS): crossing-%: setup
 	@block=$(word 1,$(subst -, ,$*)); crossing=$(word 2,$(subst -, ,$*)); \
 	$(if $(filter crossing-qvco-%,$@),test -f $(CORE_NETLIST) || { echo "$(CORE_NETLIST) missing: make extract" >&2; exit 1; }; \
 	    export RICQ_CORE_NETLIST=$(CORE_NETLIST); view="$(call crossing_view_qvco)";,view=schematic;) \
+	view="$$view, tree at $$(git describe --always --dirty) before the run"; \
 	arguments="$(crossing_$(word 2,$(subst -, ,$*))) $(call crossing_args_$(word 1,$(subst -, ,$*)),,$(word 2,$(subst -, ,$*)))"; \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH /usr/bin/time -f "%U %S" -o build/results/$*.cpu \
 	    python3 benches/$${block}_bench.py $$arguments > build/results/$*.txt 2>&1; status=$$?; \

@@ -99,7 +99,7 @@ xdummy   vdd 0 vbn_cml clk_qp clk_qn dummy_p dummy_n ricq_div2_cml
 
 * Detector and comparator
 xiqdet   vdd 0 vbn_cml det_chop clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
-xcomp    vdd 0 comp_clk comp_swap det_p det_n comp_dec ricq_comp
+xcomp    vdd 0 en vbn_cml comp_clk comp_swap det_p det_n comp_dec ricq_comp
 xlogic_p dec_in comp_dec vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xlogic_n dec_in comp_dec 0   0   sg13_lv_nmos w=0.3u l=0.13u
 

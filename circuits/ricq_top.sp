@@ -46,6 +46,6 @@ xdummy  vdd vss vbn_cml clk_qp clk_qn dummy_p dummy_n ricq_div2_cml
 
 * Quadrature error detector
 xiqdet  vdd vss vbn_cml det_chop clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
-xcomp   vdd vss comp_clk comp_swap det_p det_n comp_dec ricq_comp
+xcomp   vdd vss en vbn_cml comp_clk comp_swap det_p det_n comp_dec ricq_comp
 
 .ends ricq_top

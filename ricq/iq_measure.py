@@ -139,6 +139,83 @@ def ramp_threshold(inputs, levels):
     return float(0.5 * (inputs[index] + inputs[index + 1]))
 
 
+def swap_trip_points(inputs, levels, swaps, rising):
+    """Trip points of each swap level from interleaved decisions on a ramp up and back down.
+
+    A swapped decision is inverted before it is judged, so that both levels
+    rise with the input. Returns {False: (up, down), True: (up, down)} for
+    straight and swapped.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    levels = np.asarray(levels, dtype=bool)
+    swaps = np.asarray(swaps, dtype=bool)
+    rising = np.asarray(rising, dtype=bool)
+    if not (inputs.size == levels.size == swaps.size == rising.size) or inputs.size == 0:
+        raise MeasureError("inputs, decisions, swap levels and ramp directions do not match")
+    if not np.all(np.isfinite(inputs)):
+        raise MeasureError("an input that is not finite")
+    trips = {}
+    for state in (False, True):
+        pair = []
+        for direction in (True, False):
+            chosen = (swaps == state) & (rising == direction)
+            pair.append(ramp_threshold(inputs[chosen], levels[chosen] ^ state))
+        trips[state] = tuple(pair)
+    return trips
+
+
+def swap_figures(trips):
+    """Straight and swapped trip points, their residual and offset, and each level's hysteresis.
+
+    With an exact swap the swapped trip point is minus the straight one, so the
+    residual (half their sum) is zero and the offset is half their difference.
+    """
+    try:
+        (straight_up, straight_down), (swapped_up, swapped_down) = trips[False], trips[True]
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("trip points of both swap levels, up and down, are needed") from None
+    values = np.array([straight_up, straight_down, swapped_up, swapped_down], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a trip point that is not finite")
+    straight = 0.5 * (straight_up + straight_down)
+    swapped = 0.5 * (swapped_up + swapped_down)
+    return {"straight": straight, "swapped": swapped,
+            "residual": 0.5 * (straight + swapped), "offset": 0.5 * (straight - swapped),
+            "hysteresis_straight": straight_up - straight_down,
+            "hysteresis_swapped": swapped_up - swapped_down}
+
+
+def misjudged(inputs, levels, trip, margin):
+    """Decisions at least margin away from trip that disagree with the input."""
+    inputs = np.asarray(inputs, dtype=float)
+    levels = np.asarray(levels, dtype=bool)
+    if inputs.size != levels.size or inputs.size == 0:
+        raise MeasureError("inputs and decisions do not match")
+    if not (np.all(np.isfinite(inputs)) and np.isfinite(trip)) or margin <= 0:
+        raise MeasureError("inputs, trip point and a positive margin are needed")
+    clear = np.abs(inputs - trip) >= margin
+    return int(np.count_nonzero(clear & (levels != (inputs > trip))))
+
+
+def kickback(time, value, edges, span):
+    """Largest movement of value within span after each edge, from its level at the edge."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    edges = np.atleast_1d(np.asarray(edges, dtype=float))
+    if edges.size == 0 or span <= 0:
+        raise MeasureError("edges and a positive span are needed")
+    if edges.min() < time[0] or edges.max() + span > time[-1]:
+        raise MeasureError("an edge window lies outside the run")
+    largest = 0.0
+    for edge in edges:
+        inside = (time > edge) & (time <= edge + span)
+        if not np.any(inside):
+            raise MeasureError(f"no samples within {span:g} s after {edge:g} s")
+        start = np.interp(edge, time, value)
+        largest = max(largest, float(np.max(np.abs(value[inside] - start))))
+    return largest
+
+
 # ------------------------------------------------------------------------------
 # Trim searches
 # ------------------------------------------------------------------------------

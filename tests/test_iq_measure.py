@@ -8,9 +8,9 @@ import numpy as np
 import pytest
 
 from ricq.iq_measure import (chopped_offset, clock_edges, comparator_bounds, decisions, detector_fit,
-                             first_crossing_after, input_capacitance, level_at, loaded_code, peak_to_peak, phasor,
-                             quadrature_delay, ramp_threshold, residual, search_failed, settling_time, trial_codes,
-                             trim_searches, worst)
+                             first_crossing_after, input_capacitance, kickback, level_at, loaded_code, misjudged,
+                             peak_to_peak, phasor, quadrature_delay, ramp_threshold, residual, search_failed,
+                             settling_time, swap_figures, swap_trip_points, trial_codes, trim_searches, worst)
 from ricq.measure import MeasureError
 
 FREQUENCY = 6.4e9
@@ -177,6 +177,95 @@ def test_ramp_threshold_refuses_chatter_and_wrong_sense():
         ramp_threshold(inputs, inputs < 0)
     with pytest.raises(MeasureError):
         ramp_threshold(inputs, np.zeros_like(inputs, dtype=bool))
+
+
+# ------------------------------------------------------------------------------
+# Swap trip points
+# ------------------------------------------------------------------------------
+
+def interleaved_ramp(straight, swapped, hysteresis=0.0, step=0.125e-3, span=12e-3):
+    """Decisions of a comparator on a ramp up and back down, straight and swapped in turn.
+
+    Straight decisions are high above the straight trip point, swapped ones
+    high below the swapped trip point, each moved by half the hysteresis
+    against the ramp's direction.
+    """
+    up = np.arange(-span, span, step)
+    inputs = np.concatenate([up, up[::-1] + step / 2])
+    rising = np.arange(inputs.size) < up.size
+    swaps = np.arange(inputs.size) % 2 == 1
+    shift = np.where(rising, hysteresis / 2, -hysteresis / 2)
+    levels = np.where(swaps, inputs < swapped - shift, inputs > straight + shift)
+    return inputs, levels, swaps, rising
+
+
+@pytest.mark.parametrize("straight, swapped", [(2.1e-3, -1.7e-3), (-3.3e-3, 2.9e-3)])
+def test_swap_trip_points_known_answer(straight, swapped):
+    trips = swap_trip_points(*interleaved_ramp(straight, swapped, hysteresis=0.6e-3))
+    figures = swap_figures(trips)
+    assert figures["straight"] == pytest.approx(straight, abs=0.13e-3)
+    assert figures["swapped"] == pytest.approx(swapped, abs=0.13e-3)
+    assert figures["residual"] == pytest.approx((straight + swapped) / 2, abs=0.13e-3)
+    assert figures["offset"] == pytest.approx((straight - swapped) / 2, abs=0.13e-3)
+    assert figures["hysteresis_straight"] == pytest.approx(0.6e-3, abs=0.26e-3)
+    assert figures["hysteresis_swapped"] == pytest.approx(-0.6e-3, abs=0.26e-3)
+
+
+def test_swap_figures_exact():
+    figures = swap_figures({False: (1.0e-3, 0.6e-3), True: (-0.2e-3, -0.8e-3)})
+    assert figures["straight"] == pytest.approx(0.8e-3)
+    assert figures["swapped"] == pytest.approx(-0.5e-3)
+    assert figures["residual"] == pytest.approx(0.15e-3)
+    assert figures["offset"] == pytest.approx(0.65e-3)
+    assert figures["hysteresis_straight"] == pytest.approx(0.4e-3)
+    assert figures["hysteresis_swapped"] == pytest.approx(0.6e-3)
+
+
+def test_swap_figures_refuse_missing_or_nan():
+    with pytest.raises(MeasureError):
+        swap_figures({False: (1.0e-3, 0.6e-3)})
+    with pytest.raises(MeasureError):
+        swap_figures({False: (1.0e-3, 0.6e-3), True: (math.nan, -0.8e-3)})
+
+
+def test_swap_trip_points_refuse_garbled_input():
+    inputs, levels, swaps, rising = interleaved_ramp(1e-3, -1e-3)
+    with pytest.raises(MeasureError):
+        swap_trip_points(inputs[:-1], levels, swaps, rising)
+    with pytest.raises(MeasureError):
+        swap_trip_points(inputs, levels, np.zeros_like(swaps), rising)
+    garbled = inputs.copy()
+    garbled[7] = math.nan
+    with pytest.raises(MeasureError):
+        swap_trip_points(garbled, levels, swaps, rising)
+    # A swapped decision that is not inverted turns against the ramp
+    with pytest.raises(MeasureError):
+        swap_trip_points(inputs, np.where(swaps, ~levels, levels), swaps, rising)
+
+
+def test_misjudged_counts_clear_errors_only():
+    inputs = np.array([-2.0, -0.6, -0.2, 0.2, 0.6, 2.0]) * 1e-3
+    levels = np.array([False, True, True, False, True, False])
+    assert misjudged(inputs, levels, 0.0, 0.5e-3) == 2
+    assert misjudged(inputs, levels, 1.0e-3, 0.5e-3) == 3
+    assert misjudged(inputs, inputs > 0, 0.0, 0.5e-3) == 0
+    with pytest.raises(MeasureError):
+        misjudged(inputs[:-1], levels, 0.0, 0.5e-3)
+    with pytest.raises(MeasureError):
+        misjudged(inputs, levels, 0.0, 0.0)
+
+
+def test_kickback_largest_movement_after_edges():
+    time = np.linspace(0, 40e-9, 40001)
+    value = np.full_like(time, 1e-3)
+    value += np.where((time > 15.2e-9) & (time < 16e-9), -3e-3, 0.0)
+    value += np.where((time > 25.1e-9) & (time < 25.5e-9), 1e-3, 0.0)
+    assert kickback(time, value, [5e-9, 15e-9, 25e-9], 4e-9) == pytest.approx(3e-3)
+    assert kickback(time, value, [25e-9, 5e-9], 4e-9) == pytest.approx(1e-3)
+    with pytest.raises(MeasureError):
+        kickback(time, value, [38e-9], 4e-9)
+    with pytest.raises(MeasureError):
+        kickback(time, value, [], 4e-9)
 
 
 # ------------------------------------------------------------------------------

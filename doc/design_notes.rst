@@ -1647,3 +1647,136 @@ signoff/ricq.toml ended SIGNOFF FAIL (exit 1), because the release bars
 allow nothing open: its spec check failed on iq_error at ss sample 6
 (2.20 deg) with 28 of 29 rows met in 2585 s, and its three faults were
 caught in 996 s.
+
+14. Margin on the I/Q path and the tank
+---------------------------------------
+
+14.1 Comparator with matched swap and preamplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator swaps its inputs through four identical transmission gates,
+each a 0.5 um NMOS and a 1 um PMOS whose well sits on its own input, so
+either level of comp_swap puts the same devices between the detector and
+the amplifier. Swap's inverse is made inside the cell. Two NMOS source
+followers (10 um by 1 um, 9 uA each into 30 kOhm) take the 0.6 V input down
+to about 0.28 V, where PMOS stages have headroom at 1.14 V. The first stage
+is a pair of 24 um by 0.5 um with PMOS cascodes whose gates sit at vss, a
+40 uA tail and 16 kOhm loads. The second is a pair of 8 um by 0.5 um with a
+40 uA tail and 20 kOhm loads. A StrongARM latch with PMOS inputs decides on
+the second stage's outputs and sets the held output dec as before, so dec is
+valid 2.5 ns after comp_clk rises. Every tail mirrors a 10 uA copy of
+vbn_cml. With en low the tails and the followers' loads are open, so with
+the clock low only leakage flows. The cell holds 45 MOS devices and 6 rppd.
+
+The ports are given in the following table.
+
+==========  =========  ==========================================================
+Port        Direction  Use
+==========  =========  ==========================================================
+vdd, vss    supply
+en          input      high biases the preamplifier, low leaves no bias current
+vbn_cml     input      CML bias from ricq_bias, sets every tail
+clk         input      comp_clk, decides on its rising edge and resets while low
+swap        input      comp_swap, high crosses the inputs
+in_p, in_n  input      detector output (det_p, det_n)
+dec         output     held decision, high for in_p above in_n with swap low
+==========  =========  ==========================================================
+
+A trip point is the input difference (in_p - in_n) at which the decision
+flips. The comparator bench ramps the input up and back down over +-12 mV
+through 7.5 kOhm a side with 35 fF across, deciding straight and swapped in
+turn, so that each level decides every 0.25 mV. Swap changes when a
+decision has been read, 2.5 ns after comp_clk rises, as the logic does.
+The residual is half the sum of the straight and swapped trip points and
+the offset half their difference. A seed also counts the decisions made at
+least 0.5 mV away from its trip points that disagree with the input.
+
+The figures of ``make bench-comp-CORNER`` on 16 seeds (doc/results/comp_tt.txt,
+comp_ss.txt and comp_ff.txt, circuit of commit cc1a32e, schematic) are given
+in the following table. The input capacitance is across the inputs, from
+the current of a 2 mV sine at 30 MHz with the clock held, and the kickback
+is the largest movement of the input difference after a decision.
+
+==============================  ==========  ==========  ==========  ==============
+Figure                          tt          ss          ff          Budget
+==============================  ==========  ==========  ==========  ==============
+Residual, worst of 16 (mV)      -0.063      -0.063      +0.063      0.5
+Offset, worst of 16 (mV)        +4.125      +4.751      +3.813      5.8
+Misjudged near a trip point     0           0           0           0
+Wrong at +-0.5 mV, nominal      0           0           0           0
+Hysteresis (mV)                 -0.14 to    -0.14 to    -0.14 to
+                                +0.11       +0.11       +0.11
+Resolve time (ps)               755         1098        532
+Clock to dec (ps)               1114        1588        794         2500
+Input capacitance (fF)          14.19       14.73       14.05
+Kickback at the input (mV)      0.002       0.002       0.004
+Current at 100 MHz (uA)         109.4       91.1        129.5
+Current, clock low (uA)         98.4        80.2        117.4
+Current, en low (nA)            153.7       208.7       125.3
+CPU of the run (s)              1238        1226        1219
+==============================  ==========  ==========  ==========  ==============
+
+The trip points are read on a 0.125 mV grid, so the residual is at the
+resolution of the bench and the hysteresis is within one decision step.
+At the four crossings, on nominal devices (``make crossing-comp-CROSSING``),
+no decision at +-0.5 mV was wrong, dec was valid 1.35, 1.16, 1.57 and
+0.81 ns after the clock at ss_cold, ff_hot_low, ss_bcs and ff_wcs, the input
+capacitance was 13.47, 15.48, 15.16 and 13.72 fF and the current with en
+low 117, 290, 209 and 125 nA. The bench keeps vbn_cml alive from an enabled
+bias block while en is low, so those currents are the cell's own leakage.
+
+The previous cell, run on the same bench at ss with its ports widened and
+en and vbn_cml left unused (doc/results/comp_previous_ss.txt), left a
+residual of up to 4.37 mV and offsets of up to 9.83 mV, and kicked the
+input by 13.2 mV at each decision. Its input capacitance was 9.38 fF with
+the clock low and 14.55 fF with it high. The new cell presents 13.47 to
+15.48 fF in either phase at every corner and crossing, more than the previous cell while reset and about
+as much while deciding, and no kick. The followers set that figure and the
+offset together. The kit's threshold mismatch of 3.9 mV um gives the
+10 um2 followers 1.74 mV (one sigma) between them. Their capacitance grows
+with their area and their offset falls with its square root, so followers
+with half the capacitance would leave about 1.4 times the offset. With the
+new cell as its load the detector settles in 6.2 ns at tt (``make
+bench-iqdet-tt``, doc/results/iqdet_tt.txt), where the record made with the
+previous cell gave 6.3 ns. That bench holds the comparator's clock low.
+
+The iq bench ran at ss on 8 samples with the new cell (``signoff sim
+signoff/ricq.toml iq --corner ss --samples 8 -j 2``, extracted core,
+doc/results/iq_ss_comp.txt). The trimmed errors were -0.67 to +0.87 deg
+against -1.56 to +1.54 deg untrimmed, the loaded codes 14 to 17, and no
+search ended at an end code, so both iq_error and iq_error_stretch were met
+there. Sample 6, which left 2.20 deg in the CI run of commit 7b7152d, gave
+-0.67 deg with its searches ending at codes 14 and 15. A sample took 252 to
+290 CPU s. The iq bench was not run at tt or ff, and it does not print the
+duty cycle yet.
+
+The attempts on the way are listed below. They ran on versions of the cell
+that were not committed, with the comparator bench and, for the gains and
+the latch's share, with DC sweeps and ramps of the same decks.
+
+1. NMOS pair preamplifier, 16 um by 0.5 um with NMOS cascodes and 60 kOhm
+   loads, ahead of the NMOS StrongARM: 26.2 fF at the input at tt, and
+   offsets of 7.4 and 4.6 mV on the first two seeds. A pair's gate sees its
+   gate-source and gate-bulk capacitance and, through the cascode node,
+   twice its gate-drain overlap, where a follower bootstraps its
+   gate-source part. The latch's own mismatch also reached the input
+   through a gain of only 5.6. Fixed by the followers and PMOS stages.
+2. Loads of 120 kOhm for 2.5 uA a side: the amplifier had not settled
+   5 ns after the swap, which scales both trip points up by the missing
+   part (a gain of 4.1 in the ramp against 6.7 at DC), so offsets grew
+   while the residual stayed at the bench's resolution. Fixed with
+   20 uA a side and 16 to 20 kOhm loads.
+3. One PMOS stage behind the followers (gain 3.3 at ss) with a StrongARM of
+   0.13 um devices: with mismatch in the latch alone, 8 seeds at ss gave a
+   spread of 2.3 mV (one sigma) at the input. Fixed with a slower latch
+   tail, input and cross-coupled devices of 0.26 and 0.5 um, and the second
+   stage, which leave 0.53 mV.
+4. With swap changing at the clock's falling edge, 5 ns before the next
+   decision, the offsets were magnified by 1.1 to 1.3. The logic changes
+   comp_swap six 100 MHz cycles before comp_clk rises (ctrl_settle at its
+   reset value), and the iq bench's searcher 7 ns before, so the bench now
+   changes it once the decision has been read.
+
+The offset budget of 5.8 mV (2.5 deg at the lowest detector gain) was
+missed twice before (section 13.7 and the pending row
+iq_comparator_offset), and this cell meets it at tt, ss and ff on 16 seeds.

@@ -96,7 +96,7 @@ crossing_ff_hot_low := --corner ff --temp 125 --vdd 1.14
 crossing_ss_bcs     := --corner ss --res bcs --cap bcs
 crossing_ff_wcs     := --corner ff --res wcs --cap wcs
 
-.PHONY: block-corners divider-crossings duty \
+.PHONY: block-corners divider-crossings \
         $(foreach b,$(CORNER_BENCHES),$(addprefix corner-$(b)-,$(CORNERS))) \
         $(addprefix crossing-divider-,$(CROSSINGS))
 
@@ -121,18 +121,6 @@ $(addprefix crossing-divider-,$(CROSSINGS)): crossing-divider-%: setup
 	{ echo "# benches/divider_bench.py $(crossing_$*) (schematic), exit status $$status"; \
 	  cat build/results/divider_$*.txt; } > doc/results/divider_$*.txt; \
 	cat doc/results/divider_$*.txt; exit $$status
-
-# Eight mismatch samples under signoff, two at a time, with each sample's figures
-duty: setup
-	@mkdir -p doc/results build/results
-	@PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ricq.toml duty --corner $(CORNER) --samples 8 -j 2 \
-	    --out build/signoff/duty_$(CORNER) > build/results/duty_$(CORNER).txt 2>&1; status=$$?; \
-	{ echo "# signoff sim signoff/ricq.toml duty --corner $(CORNER) --samples 8 -j 2 (schematic), exit status $$status"; \
-	  cat build/results/duty_$(CORNER).txt; \
-	  for run in build/signoff/duty_$(CORNER)/spec/duty/*; do \
-	    echo; echo "## $$(basename $$run)"; grep -h -E "^[a-z_]+ = |^duty_bench|Error" $$run/command.log; \
-	  done; } > doc/results/duty_$(CORNER).txt; \
-	cat doc/results/duty_$(CORNER).txt; exit $$status
 
 # ------------------------------------------------------------------------------
 # Phase-domain model bench, results recorded in doc/results
@@ -208,6 +196,32 @@ bench-iqdet-% bench-comp-%: setup
 	{ echo "# Written by 'make bench-$(BLOCK)-$*' (benches/$(BLOCK)_bench.py --corner $*, schematic), exit status $$status"; \
 	  cat build/$(BLOCK)_$*.txt; } > doc/results/$(BLOCK)_$*.txt; \
 	cat doc/results/$(BLOCK)_$*.txt; exit $$status
+
+# One sample straight from the bench, and the detector's settling after fixed
+# code jumps, both on the drawn core, recorded with the CPU time of the run
+SEED  ?= 1
+ORDER ?= natural
+
+.PHONY: iq-sample iq-settling
+
+iq-sample iq-settling: setup
+	$(NEED_CORE)
+	@mkdir -p doc/results build/results
+	@case $@ in \
+	    iq-sample)   arguments="benches/iq_bench.py --corner $(CORNER) --seed $(SEED)"; \
+	                 record=iq_$(CORNER)_seed$(SEED) ;; \
+	    iq-settling) arguments="benches/iq_settling.py --corner $(CORNER) --seed $(SEED) --order $(ORDER)"; \
+	                 record=iq_settling_$(CORNER) ;; \
+	esac; \
+	tree=$$(git describe --always --dirty); \
+	RICQ_CORE_NETLIST=$(CURDIR)/$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	    /usr/bin/time -f "%U %S" -o build/results/$$record.cpu \
+	    python3 $$arguments > build/results/$$record.txt 2>&1; status=$$?; \
+	{ echo "# python3 $$arguments ($(CORE_TAG)), exit status $$status"; \
+	  cat build/results/$$record.txt; \
+	  awk 'NF == 2 { printf "# CPU of the run: %.1f s, user and system with every child\n", $$1 + $$2 }' \
+	      build/results/$$record.cpu; } > doc/results/$$record.txt; \
+	cat doc/results/$$record.txt; exit $$status
 
 # signoff runs the samples; at most two run at once on a shared machine
 bench-iq-%: setup

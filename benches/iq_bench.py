@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import math
 import os
 import pathlib
 import subprocess
@@ -12,8 +11,8 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ricq import iq_measure  # noqa: E402
-from ricq.measure import MeasureError, average, load_wrdata  # noqa: E402
+from ricq import duty_measure, iq_measure  # noqa: E402
+from ricq.measure import MeasureError, load_wrdata  # noqa: E402
 from ricq.qvco import injection  # noqa: E402
 from ricq.spice import ROOT, SimulationError, Setup, transient  # noqa: E402
 
@@ -22,20 +21,32 @@ SEARCHER = ROOT / "benches" / "logic" / "iq_trim_search.v"
 FREQUENCY = 6.4e9
 BAND = 8
 STEP = 3.1e-12
-START_UP = 16e-9               # first decision, after the order has settled
 READ = 2.5e-9                  # comp_dec read after the comp_clk edge
 HIGH = 4e-9                    # comp_clk high time
-FINAL = 8e-9                   # loaded code held to the end
 LOGIC_EDGE = 50e-12
 SERIALIZER = "cap_cmim w=6.3u l=6.3u"     # 60 fF per clock output
-PHASE_WINDOW = 6e-9            # true phase at code 16 and at the loaded code
-DETECTOR_WINDOW = 0.5e-9
 
-# Decision spacing: READ plus the time the detector output takes to come
-# within 1 % of a code step in the oscillator (7 ns at tt, code 16 to 8, with
-# the trim's and the cores' own response). The ss and ff values scale the tt
-# figure by the detector bench's settling at those corners.
-SPACING = {"tt": 9.5e-9, "ss": 11.5e-9, "ff": 9.5e-9}
+# Decision timing, one for every corner
+# The first decision waits for the cores' varactor bias, which the start of
+# the oscillation disturbs, and each later one for the detector after a jump
+# of 16 codes with the chop flipped. Both end in a tail of about 41 ns at ss.
+# The loaded code's phase and duty are read over the last PHASE_WINDOW.
+START_UP = 90e-9
+SPACING = 55e-9
+FINAL = 20e-9
+
+# Detector residual from window means over whole ripple periods, ending just
+# before each comp_clk edge, for a tail with the slowest time constant seen
+RESIDUAL_LIMIT = 0.1e-3
+TAIL = 45e-9
+WINDOW_PERIODS = 12
+WINDOWS = 4
+GUARD = 0.1e-9
+PHASE_WINDOW = 6e-9            # true phase and duty, ending 0.5 ns before an edge or the stop
+
+# Short run that finds the tanks' running common mode
+COMMON_STOP = 10e-9
+COMMON_WINDOW = 4e-9
 
 TANK = ("v(ip)", "v(in)", "v(qp)", "v(qn)")
 SAVED = TANK + ("v(clk_ip)", "v(clk_in)", "v(clk_qp)", "v(clk_qn)", "v(det_p)", "v(det_n)",
@@ -47,8 +58,8 @@ SAVED = TANK + ("v(clk_ip)", "v(clk_in)", "v(clk_qp)", "v(clk_qn)", "v(det_p)", 
 # Searcher
 # ------------------------------------------------------------------------------
 
-def compile_searcher(folder, first, spacing):
-    target = pathlib.Path(folder) / "iq_trim_search.vvp"
+def compile_searcher(folder, first, spacing, name="iq_trim_search"):
+    target = pathlib.Path(folder) / f"{name}.vvp"
     parameters = {"FIRST": first, "SPACING": spacing, "READ": READ, "HIGH": HIGH}
     command = ["iverilog", "-o", str(target)]
     command += [f"-Piq_trim_search.{name}={round(value * 1e12)}" for name, value in parameters.items()]
@@ -63,17 +74,36 @@ def compile_searcher(folder, first, spacing):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(setup, searcher, stop, forced, vctrl):
+# The searcher's outputs, listed from the top bit down
+CONTROLS = ("trim_fail", "trim4", "trim3", "trim2", "trim1", "trim0", "det_chop", "comp_swap", "comp_clk")
+
+
+def searcher_controls(setup, searcher):
+    """The searcher under d_cosim, driving the control lines' logic outputs (NAME_a)."""
+    vdd = setup.vdd
+    digital = " ".join(f"{name}_d" for name in CONTROLS)
+    analog = " ".join(f"{name}_a" for name in CONTROLS)
+    return f""".model searcher   d_cosim simulation="ivlng" sim_args=["{searcher}"] delay=1p
+.model to_digital adc_bridge in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} rise_delay=1p fall_delay=1p
+.model to_analog  dac_bridge out_low=0 out_high={vdd} t_rise={LOGIC_EDGE:g} t_fall={LOGIC_EDGE:g}
+adec     [comp_dec] [comp_dec_d] to_digital
+asearch  [comp_dec_d] [{digital}] searcher
+alogic   [{digital}] [{analog}] to_analog"""
+
+
+def deck(setup, controls, stop, forced, vctrl, common=None, wave="wave"):
     vdd = setup.vdd
     loads = "\n".join(f"xser_{name} {name} 0 {SERIALIZER}" for name in ("clk_ip", "clk_in", "clk_qp", "clk_qn"))
     bands = "\n".join(f"vband{bit} band{bit} 0 {vdd if BAND >> bit & 1 else 0}" for bit in range(4))
-    # The searcher's outputs are listed from the top bit down
-    lines = ["trim_fail", "trim4", "trim3", "trim2", "trim1", "trim0", "det_chop", "comp_swap", "comp_clk"]
-    digital = " ".join(f"{name}_d" for name in lines)
-    analog = " ".join(f"{name}_a" for name in lines)
     # About 200 Ohm of logic output resistance on every control line
-    drive = "\n".join(f"xr_{name} {name}_a {name} 0 rppd w=1u l=0.75u b=0" for name in lines)
+    drive = "\n".join(f"xr_{name} {name}_a {name} 0 rppd w=1u l=0.75u b=0" for name in CONTROLS)
     kick = injection(-1, FREQUENCY).replace("xtop.", "") if forced else ""
+    # 100 mV across the I tank, about the running common mode when it is known
+    if common is None:
+        initial = ".ic v(ip)=0.65 v(in)=0.55"
+    else:
+        initial = (f".ic v(ip)={common[0] + 0.05:.4f} v(in)={common[0] - 0.05:.4f}"
+                   f" v(qp)={common[1]:.4f} v(qn)={common[1]:.4f}")
     return f"""* iq_bench {setup.corner}, {'forced into the other order' if forced else 'natural start'}
 {setup.includes()}
 vsup     vdd 0 {vdd}
@@ -103,17 +133,38 @@ xcomp    vdd 0 comp_clk comp_swap det_p det_n comp_dec ricq_comp
 xlogic_p dec_in comp_dec vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xlogic_n dec_in comp_dec 0   0   sg13_lv_nmos w=0.3u l=0.13u
 
-* Trim searcher
-.model searcher   d_cosim simulation="ivlng" sim_args=["{searcher}"] delay=1p
-.model to_digital adc_bridge in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} rise_delay=1p fall_delay=1p
-.model to_analog  dac_bridge out_low=0 out_high={vdd} t_rise={LOGIC_EDGE:g} t_fall={LOGIC_EDGE:g}
-adec     [comp_dec] [comp_dec_d] to_digital
-asearch  [comp_dec_d] [{digital}] searcher
-alogic   [{digital}] [{analog}] to_analog
+* Trim control
+{controls}
 {drive}
 
-{kick}.ic v(ip)=0.65 v(in)=0.55
-{transient(f"{STEP:.4g}", stop, f"{STEP:.4g}", SAVED, "wave")}"""
+{kick}{initial}
+{transient(f"{STEP:.4g}", stop, f"{STEP:.4g}", SAVED, wave)}"""
+
+
+def running_common(setup, vctrl):
+    """Common mode of each tank once running, from a short natural start with the trim idle.
+
+    The tanks settle about 36 mV below their operating point when they
+    oscillate, and the varactor gates, which are coupled to them, take
+    hundreds of nanoseconds to recover through their feeds. The main run
+    starts from this common mode, so that its varactors begin near their
+    running bias.
+    """
+    searcher = compile_searcher(setup.folder, 1e-6, SPACING, "iq_trim_idle")
+    _, cpu = setup.run(deck(setup, searcher_controls(setup, searcher), COMMON_STOP, False, vctrl, wave="common"),
+                       "common")
+    wave = load_wrdata(setup.folder / "common.txt")
+    time = wave["time"]
+    if time[-1] < COMMON_STOP * (1 - 1e-6):
+        raise MeasureError(f"the common-mode run stopped at {time[-1]:g} s")
+    period = 2 * iq_measure.ripple_period(time, wave["v(ip)"], wave["v(in)"], COMMON_STOP - COMMON_WINDOW,
+                                          COMMON_STOP)
+    cycles = int(COMMON_WINDOW / period)
+    levels = []
+    for positive, negative in (("v(ip)", "v(in)"), ("v(qp)", "v(qn)")):
+        middle = (wave[positive] + wave[negative]) / 2
+        levels.append(float(iq_measure.window_means(time, middle, COMMON_STOP, period, cycles * period, 1)[0]))
+    return tuple(levels), cpu
 
 
 # ------------------------------------------------------------------------------
@@ -125,12 +176,35 @@ def code_at(wave, instant, level):
                if iq_measure.level_at(wave["time"], wave[f"v(trim{bit})"], instant, level))
 
 
-def phase_before(wave, instant, window):
+def phase_before(wave, instant, window=PHASE_WINDOW):
     """Delay of Q after I at the buffer outputs, over a window ending 0.5 ns before instant."""
     return iq_measure.quadrature_delay(wave, instant - window - 0.5e-9, instant - 0.5e-9)
 
 
-def figures(wave, vdd, stop, spacing):
+def detector_before(wave, detector, instant):
+    """Mean of the detector over the last window before instant, and its residual there.
+
+    The ripple period is measured at the I buffer over the windows used.
+    """
+    time = wave["time"]
+    end = instant - GUARD
+    span = WINDOWS * WINDOW_PERIODS / (2 * FREQUENCY)
+    period = iq_measure.ripple_period(time, wave["v(clk_ip)"], wave["v(clk_in)"], end - 1.2 * span, end)
+    window = WINDOW_PERIODS * period
+    mean = iq_measure.window_means(time, detector, end, period, window, 1)[0]
+    left = iq_measure.settled_residual(time, detector, end, period, window, WINDOWS, TAIL)
+    return float(mean), left, period
+
+
+def duty_before(wave, instant):
+    """Duty of each buffer at the crossings of its outputs, over the window before instant."""
+    time = wave["time"]
+    start, stop = instant - PHASE_WINDOW - 0.5e-9, instant - 0.5e-9
+    return {side: duty_measure.crossing_duty(time, wave[f"v(clk_{side}p)"], wave[f"v(clk_{side}n)"], start, stop)
+            for side in "iq"}
+
+
+def figures(wave, vdd, stop):
     time = wave["time"]
     if time[-1] < stop * (1 - 1e-6):
         raise MeasureError(f"the run stopped at {time[-1]:g} s")
@@ -140,16 +214,17 @@ def figures(wave, vdd, stop, spacing):
 
     rows = []
     for edge in edges:
+        mean, left, period = detector_before(wave, detector, edge)
         rows.append({
             "time": edge,
             "code": code_at(wave, edge - 0.5e-9, level),
             "swap": iq_measure.level_at(time, wave["v(comp_swap)"], edge - 0.5e-9, level),
             "chop": iq_measure.level_at(time, wave["v(det_chop)"], edge - 0.5e-9, level),
             "decision": iq_measure.level_at(time, wave["v(comp_dec)"], edge + READ - 0.2e-9, level),
-            "detector": average(time, detector, edge - 0.5e-9 - DETECTOR_WINDOW, edge - 0.5e-9),
-            "residual": iq_measure.residual(time, detector, edge - 0.5e-9, DETECTOR_WINDOW,
-                                            spacing / math.log(100)),
-            "phase": phase_before(wave, edge, spacing / 2 - 0.5e-9),
+            "detector": mean,
+            "residual": left,
+            "period": period,
+            "phase": phase_before(wave, edge),
         })
 
     straight, swapped = iq_measure.trim_searches([row["decision"] for row in rows],
@@ -166,9 +241,10 @@ def figures(wave, vdd, stop, spacing):
     if failed != iq_measure.search_failed(straight, swapped):
         raise MeasureError("the searcher's failure flag disagrees with its codes")
 
-    untrimmed = phase_before(wave, edges[1], PHASE_WINDOW)
-    trimmed = phase_before(wave, stop, FINAL - READ - 2e-9)
-    loaded_detector = average(time, detector, stop - 0.5e-9 - DETECTOR_WINDOW, stop - 0.5e-9)
+    untrimmed = phase_before(wave, edges[1])
+    trimmed = phase_before(wave, stop)
+    loaded_detector, loaded_residual, _ = detector_before(wave, detector, stop)
+    duties = duty_before(wave, stop)
     gain, offsets = iq_measure.detector_fit([row["phase"] - 90.0 for row in rows],
                                             [row["detector"] for row in rows],
                                             [row["chop"] for row in rows])
@@ -178,19 +254,26 @@ def figures(wave, vdd, stop, spacing):
     return {
         "rows": rows, "straight": straight, "swapped": swapped, "loaded": loaded, "failed": failed,
         "untrimmed": untrimmed, "trimmed": trimmed, "loaded_detector": loaded_detector,
+        "loaded_residual": loaded_residual, "duties": duties, "duty": duty_measure.worst(duties.values()),
+        "residual_worst": iq_measure.worst(row["residual"] for row in rows),
         "gain": gain, "offsets": offsets, "comparator": comparator,
     }
 
 
-def print_figures(results, cpu, forced):
+def print_figures(results, cpu, forced, timing):
     print("start: " + ("forced into the other order (Q leading) by 12 mA across each tank for 4 ns" if forced else "natural, 100 mV differential kick on the I tank"))
     print(f"start_forced = {int(forced)}")
+    first, spacing = timing
+    print(f"first_decision_ns = {first * 1e9:.1f}")
+    print(f"decision_spacing_ns = {spacing * 1e9:.1f}")
     for index, row in enumerate(results["rows"]):
         print(f"decision {index}: code {row['code']:2d}  swap {int(row['swap'])}  chop {int(row['chop'])}"
               f"  dec {int(row['decision'])}  det_mv {1e3 * row['detector']:+8.3f}"
-              f"  residual_mv {1e3 * row['residual']:+7.3f}  iq_deg {row['phase']:8.3f}")
+              f"  residual_mv {1e3 * row['residual']:+7.3f}  iq_deg {row['phase']:8.3f}"
+              f"  ripple_ps {1e12 * row['period']:6.2f}")
     for index, row in enumerate(results["rows"]):
         print(f"residual_{index}_mv = {1e3 * row['residual']:.4f}")
+    print(f"residual_worst_mv = {1e3 * results['residual_worst']:.4f}")
     print(f"code_straight = {results['straight']}")
     print(f"code_swapped = {results['swapped']}")
     print(f"code_loaded = {results['loaded']}")
@@ -198,12 +281,16 @@ def print_figures(results, cpu, forced):
     print(f"iq_untrimmed_deg = {results['untrimmed']:.3f}")
     print(f"iq_trimmed_deg = {results['trimmed']:.3f}")
     print(f"det_loaded_mv = {1e3 * results['loaded_detector']:.3f}")
+    print(f"residual_loaded_mv = {1e3 * results['loaded_residual']:.4f}")
     print(f"det_gain_mv_per_deg = {1e3 * results['gain']:.3f}")
     print(f"det_offset_chop0_mv = {1e3 * results['offsets'][0]:.3f}")
     print(f"det_offset_chop1_mv = {1e3 * results['offsets'][1]:.3f}")
     for state, name in ((False, "straight"), (True, "swapped")):
         low, high = results["comparator"][state]
         print(f"comparator offset {name}: between {1e3 * low:.3f} and {1e3 * high:.3f} mV, from its decisions")
+    print(f"duty_i_pct = {results['duties']['i']:.3f}")
+    print(f"duty_q_pct = {results['duties']['q']:.3f}")
+    print(f"duty_pct = {results['duty']:.3f}")
     print(f"error_untrimmed_deg = {results['untrimmed'] - 90.0:.3f}")
     print(f"error_trimmed_deg = {results['trimmed'] - 90.0:.3f}")
     print(f"cpu_s = {cpu:.1f}")
@@ -220,7 +307,8 @@ def arguments():
     parser.add_argument("--order", choices=("auto", "natural", "forced"), default="auto",
                         help="auto forces the other order at the start on even seeds")
     parser.add_argument("--vctrl", type=float, default=None, help="held control voltage, vdd / 2 unless given")
-    parser.add_argument("--spacing", type=float, default=None, help="decision spacing in seconds, for characterisation")
+    parser.add_argument("--spacing", type=float, default=SPACING, help="decision spacing in seconds")
+    parser.add_argument("--first", type=float, default=START_UP, help="first decision in seconds")
     return parser.parse_args()
 
 
@@ -240,26 +328,34 @@ def main():
 
     try:
         setup = Setup(folder, options.corner, seed=seed)
-        if setup.corner not in SPACING:
-            raise SimulationError(f"no detector settling time for corner {setup.corner}")
-        spacing = SPACING[setup.corner] if options.spacing is None else options.spacing
-        first = START_UP
+        spacing, first = options.spacing, options.first
+        if spacing < HIGH + LOGIC_EDGE or first < READ:
+            raise SimulationError(f"decisions {spacing:g} s apart from {first:g} s leave comp_clk no low time")
         stop = first + 9 * spacing + FINAL
-        searcher = compile_searcher(setup.folder, first, spacing)
         vctrl = setup.vdd / 2 if options.vctrl is None else options.vctrl
-        _, cpu = setup.run(deck(setup, searcher, stop, forced, vctrl), "iq")
-        results = figures(load_wrdata(setup.folder / "wave.txt"), setup.vdd, stop, spacing)
+        common, cpu_common = running_common(setup, vctrl)
+        searcher = compile_searcher(setup.folder, first, spacing)
+        _, cpu = setup.run(deck(setup, searcher_controls(setup, searcher), stop, forced, vctrl, common), "iq")
+        cpu += cpu_common
+        results = figures(load_wrdata(setup.folder / "wave.txt"), setup.vdd, stop)
     except (SimulationError, MeasureError) as error:
         print(f"iq_bench failed: {error}", file=sys.stderr)
         return 1
-    print_figures(results, cpu, forced)
+    print(f"seed = {'none' if seed is None else seed}")
+    print(f"tank_common_v = {common[0]:.4f} {common[1]:.4f}")
+    print_figures(results, cpu, forced, (first, spacing))
 
+    status = 0
     wrong = [phase for phase in (results["untrimmed"], results["trimmed"]) if not 80.0 < phase < 100.0]
     if wrong:
         print(f"iq_bench: Q is {wrong} deg after I, not near +90, so the quadrature order is wrong",
               file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+    if abs(results["residual_worst"]) > RESIDUAL_LIMIT:
+        print(f"iq_bench: the detector was {1e3 * results['residual_worst']:+.3f} mV from its settled value "
+              f"at a decision, more than {1e3 * RESIDUAL_LIMIT:.1f} mV", file=sys.stderr)
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from ricq.measure import MeasureError, average, crossings, delay_degrees
+from ricq.measure import MeasureError, crossings, delay_degrees
 
 
 # ------------------------------------------------------------------------------
@@ -218,19 +218,6 @@ def search_failed(straight, swapped):
 # Detector and comparator in the run
 # ------------------------------------------------------------------------------
 
-def residual(time, value, end, window, tau):
-    """Movement still to come at end, for a first-order settling with time constant tau.
-
-    The slope between the last two window averages times tau is the distance
-    left to the final value, returned as value minus final value.
-    """
-    if tau <= 0 or window <= 0:
-        raise MeasureError("the time constant and the window must be positive")
-    earlier = average(time, value, end - 2 * window, end - window)
-    later = average(time, value, end - window, end)
-    return float(-(later - earlier) / window * tau)
-
-
 def detector_fit(errors, detector, chops):
     """Gain and the offset at each chop level, fitted to detector = gain * error + offset."""
     errors = np.asarray(errors, dtype=float)
@@ -282,3 +269,80 @@ def quadrature_delay(wave, start, stop):
     time = wave["time"]
     return delay_degrees(time, wave["v(clk_ip)"] - wave["v(clk_in)"], wave["v(clk_qp)"] - wave["v(clk_qn)"],
                          0.0, start, stop)
+
+
+# ------------------------------------------------------------------------------
+# Settling over whole ripple periods
+# ------------------------------------------------------------------------------
+
+WHOLE = 1e-3
+
+
+def _trace(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.size < 2 or value.shape != time.shape:
+        raise MeasureError("time and value must be matching lists of at least two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a sample that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise")
+    return time, value
+
+
+def _integral_to(time, value, running, instants):
+    """Integral of the linearly interpolated value from the first sample to each instant."""
+    index = np.clip(np.searchsorted(time, instants, side="right") - 1, 0, time.size - 2)
+    at = np.interp(instants, time, value)
+    return running[index] + (instants - time[index]) * (value[index] + at) / 2.0
+
+
+def window_means(time, value, end, period, window, count):
+    """Means of count consecutive windows ending at end, each exactly window long.
+
+    The window must hold a whole number of periods, so that a ripple of that
+    period averages out of every mean.
+    """
+    time, value = _trace(time, value)
+    if not (period > 0 and window > 0 and count >= 1):
+        raise MeasureError("the period, the window and the count must be positive")
+    cycles = window / period
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > WHOLE:
+        raise MeasureError(f"a window of {window:g} s holds {cycles:.4f} periods of {period:g} s, not a whole number")
+    edges = end - window * np.arange(count, -1, -1)
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError(f"the run does not cover {edges[0]:g} to {edges[-1]:g} s")
+    running = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2.0)])
+    return np.diff(_integral_to(time, value, running, edges)) / window
+
+
+def ripple_period(time, positive, negative, start, stop):
+    """Detector ripple period, half the clock period at the crossings of positive with negative."""
+    time, positive = _trace(time, positive)
+    _, negative = _trace(time, negative)
+    edges = crossings(time, positive - negative, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} clock edges between {start:g} and {stop:g} s, at least 3 needed")
+    return float((edges[-1] - edges[0]) / (len(edges) - 1) / 2.0)
+
+
+def settled_residual(time, value, end, period, window, count, tau):
+    """Value at end minus the value it settles to, for a tail with time constant tau.
+
+    A tail A exp(-t / tau) puts the mean of a window starting at s at
+    A exp(-s / tau) tau (1 - exp(-window / tau)) / window above the settled
+    value. The settled value and the residual at end are fitted to the
+    window means by least squares, with tau given.
+    """
+    if not tau > 0:
+        raise MeasureError("the time constant must be positive")
+    if count < 2:
+        raise MeasureError("at least two windows are needed to see a slope")
+    means = window_means(time, value, end, period, window, count)
+    starts = end - window * np.arange(count, 0, -1)
+    scale = tau * -np.expm1(-window / tau) / window
+    shape = scale * np.exp(-(starts - end) / tau)
+    matrix = np.column_stack([np.ones(count), shape])
+    (settled, left), *_ = np.linalg.lstsq(matrix, means, rcond=None)
+    return float(left)

@@ -9,8 +9,8 @@ import pytest
 
 from ricq.iq_measure import (chopped_offset, clock_edges, comparator_bounds, decisions, detector_fit,
                              first_crossing_after, input_capacitance, level_at, loaded_code, peak_to_peak, phasor,
-                             quadrature_delay, ramp_threshold, residual, search_failed, settling_time, trial_codes,
-                             trim_searches, worst)
+                             quadrature_delay, ramp_threshold, ripple_period, search_failed, settled_residual,
+                             settling_time, trial_codes, trim_searches, window_means, worst)
 from ricq.measure import MeasureError
 
 FREQUENCY = 6.4e9
@@ -234,17 +234,6 @@ def test_searches_refuse_a_wrong_sequence():
 # Detector and comparator in the run
 # ------------------------------------------------------------------------------
 
-def test_residual_of_an_exponential():
-    tau, end, width = 4e-9, 20e-9, 0.2e-9
-    time = np.linspace(0, 25e-9, 25001)
-    value = 0.05 * (1 - np.exp(-time / tau))
-    left = 0.05 * np.exp(-(end - width / 2) / tau)
-    assert residual(time, value, end, width, tau) == pytest.approx(-left, rel=0.03)
-    assert residual(time, -value, end, width, tau) == pytest.approx(left, rel=0.03)
-    with pytest.raises(MeasureError):
-        residual(time, value, end, width, 0.0)
-
-
 def test_detector_fit_recovers_gain_and_offsets():
     errors = np.array([-0.9, -0.9, 2.2, -3.6, 0.5, -1.8, -0.2, -1.0, 0.1, -0.6])
     chops = np.array([index % 2 == 1 for index in range(10)])
@@ -303,3 +292,75 @@ def test_quadrature_delay_known_lag(lag):
     del wave["v(clk_qn)"]
     with pytest.raises(MeasureError):
         quadrature_delay(wave, 2 / FREQUENCY, 18 / FREQUENCY)
+
+
+# ------------------------------------------------------------------------------
+# Settling over whole ripple periods
+# ------------------------------------------------------------------------------
+
+RIPPLE = 1 / (2 * FREQUENCY)
+
+
+def settling_run(amplitude, tau, ripple=3e-3, stop=30e-9):
+    """Detector output settling from amplitude with time constant tau, under a ripple at twice the clock."""
+    time = np.sort(np.concatenate([np.linspace(0.0, stop, 60001),
+                                   np.random.default_rng(2).uniform(0.0, stop, 20000)]))
+    angle = 2 * np.pi * time / RIPPLE
+    value = 4e-3 + amplitude * np.exp(-time / tau) + ripple * np.sin(angle + 0.3) + 0.4 * ripple * np.cos(2 * angle)
+    return time, value
+
+
+@pytest.mark.parametrize("amplitude", [2e-3, -2e-3])
+def test_residual_of_an_exponential_under_ripple(amplitude):
+    tau, end = 5e-9, 20e-9
+    time, value = settling_run(amplitude, tau)
+    expected = amplitude * math.exp(-end / tau)
+    found = settled_residual(time, value, end, RIPPLE, 12 * RIPPLE, 4, tau)
+    assert found == pytest.approx(expected, rel=0.02)
+
+
+def test_residual_of_ripple_alone_is_nil():
+    time, value = settling_run(0.0, 5e-9)
+    assert abs(settled_residual(time, value, 20e-9, RIPPLE, 12 * RIPPLE, 4, 5e-9)) < 1e-6
+
+
+def test_window_means_over_whole_periods():
+    time, value = settling_run(0.0, 5e-9)
+    means = window_means(time, value, 20e-9, RIPPLE, 4 * RIPPLE, 3)
+    assert means == pytest.approx([4e-3] * 3, abs=2e-6)
+
+
+def test_residual_refuses_a_window_of_part_periods():
+    time, value = settling_run(2e-3, 5e-9)
+    with pytest.raises(MeasureError):
+        settled_residual(time, value, 20e-9, RIPPLE, 12.5 * RIPPLE, 4, 5e-9)
+    with pytest.raises(MeasureError):
+        window_means(time, value, 20e-9, RIPPLE, 0.5 * RIPPLE, 4)
+
+
+def test_residual_refuses_missing_or_garbled_input():
+    time, value = settling_run(2e-3, 5e-9)
+    with pytest.raises(MeasureError):
+        settled_residual(time, value, 40e-9, RIPPLE, 12 * RIPPLE, 4, 5e-9)
+    with pytest.raises(MeasureError):
+        settled_residual(time, value[:-3], 20e-9, RIPPLE, 12 * RIPPLE, 4, 5e-9)
+    broken = value.copy()
+    broken[1000] = np.nan
+    with pytest.raises(MeasureError):
+        settled_residual(time, broken, 20e-9, RIPPLE, 12 * RIPPLE, 4, 5e-9)
+    with pytest.raises(MeasureError):
+        settled_residual(time[::-1], value, 20e-9, RIPPLE, 12 * RIPPLE, 4, 5e-9)
+    with pytest.raises(MeasureError):
+        settled_residual(time, value, 20e-9, RIPPLE, 12 * RIPPLE, 1, 5e-9)
+    with pytest.raises(MeasureError):
+        settled_residual(time, value, 20e-9, RIPPLE, 12 * RIPPLE, 4, 0.0)
+
+
+@pytest.mark.parametrize("frequency", [6.4e9, 6.25e9])
+def test_ripple_period_is_half_the_clock_period(frequency):
+    time = np.linspace(0.0, 4e-9, 40001)
+    angle = 2 * np.pi * frequency * time
+    positive, negative = 0.9 + 0.2 * np.sin(angle), 0.9 - 0.2 * np.sin(angle)
+    assert ripple_period(time, positive, negative, 0.5e-9, 3.5e-9) == pytest.approx(0.5 / frequency, rel=1e-4)
+    with pytest.raises(MeasureError):
+        ripple_period(time, positive, positive, 0.5e-9, 3.5e-9)

@@ -31,7 +31,7 @@ SERIALIZER = "cap_cmim w=6.3u l=6.3u"     # 60 fF per clock output
 # the oscillation disturbs, and each later one for the detector after a jump
 # of 16 codes with the chop flipped. Both end in a tail of about 41 ns at ss.
 # The loaded code's phase and duty are read over the last PHASE_WINDOW.
-START_UP = 90e-9
+START_UP = 100e-9
 SPACING = 55e-9
 FINAL = 20e-9
 

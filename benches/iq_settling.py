@@ -6,9 +6,10 @@
 import argparse
 import pathlib
 import sys
+import warnings
 
 import numpy as np
-from scipy.optimize import curve_fit
+from scipy.optimize import OptimizeWarning, curve_fit
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
@@ -92,10 +93,15 @@ def slow_tail(times, means, start):
     def model(t, settled, amplitude, tau):
         return settled + amplitude * np.exp(-t / tau)
 
-    try:
-        (settled, amplitude, tau), _ = curve_fit(model, x, y, p0=(y[-1], 2 * (y[0] - y[-1]), 40.0), maxfev=20000)
-    except RuntimeError as error:
-        raise MeasureError(f"the tail fit failed: {error}") from None
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", OptimizeWarning)
+        try:
+            (settled, amplitude, tau), covariance = curve_fit(model, x, y, p0=(y[-1], 2 * (y[0] - y[-1]), 40.0),
+                                                              maxfev=20000)
+        except RuntimeError as error:
+            raise MeasureError(f"the tail fit failed: {error}") from None
+    if not np.all(np.isfinite(covariance)):
+        raise MeasureError("the tail is too small for its time constant to be fitted")
     if not 1.0 < tau < 1000.0:
         raise MeasureError(f"the tail fit gave a time constant of {tau:g} ns")
     spread = float(np.std(y - model(x, settled, amplitude, tau))) * 1e-3

@@ -246,7 +246,7 @@ def figures(wave, vdd, stop):
 
     untrimmed = phase_before(wave, edges[1])
     trimmed = phase_before(wave, stop)
-    loaded_detector, loaded_residual, _ = detector_before(wave, detector, stop)
+    loaded_detector = detector_before(wave, detector, stop)[0]
     duties = duty_before(wave, stop)
     gain, offsets = iq_measure.detector_fit([row["phase"] - 90.0 for row in rows],
                                             [row["detector"] for row in rows],
@@ -257,7 +257,7 @@ def figures(wave, vdd, stop):
     return {
         "rows": rows, "straight": straight, "swapped": swapped, "loaded": loaded, "failed": failed,
         "untrimmed": untrimmed, "trimmed": trimmed, "loaded_detector": loaded_detector,
-        "loaded_residual": loaded_residual, "duties": duties, "duty": duty_measure.worst(duties.values()),
+        "duties": duties, "duty": duty_measure.worst(duties.values()),
         "residual_worst": iq_measure.worst(row["residual"] for row in rows),
         "gain": gain, "offsets": offsets, "comparator": comparator,
     }
@@ -284,7 +284,6 @@ def print_figures(results, cpu, forced, timing):
     print(f"iq_untrimmed_deg = {results['untrimmed']:.3f}")
     print(f"iq_trimmed_deg = {results['trimmed']:.3f}")
     print(f"det_loaded_mv = {1e3 * results['loaded_detector']:.3f}")
-    print(f"residual_loaded_mv = {1e3 * results['loaded_residual']:.4f}")
     print(f"det_gain_mv_per_deg = {1e3 * results['gain']:.3f}")
     print(f"det_offset_chop0_mv = {1e3 * results['offsets'][0]:.3f}")
     print(f"det_offset_chop1_mv = {1e3 * results['offsets'][1]:.3f}")

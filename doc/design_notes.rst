@@ -1647,3 +1647,168 @@ signoff/ricq.toml ended SIGNOFF FAIL (exit 1), because the release bars
 allow nothing open: its spec check failed on iq_error at ss sample 6
 (2.20 deg) with 28 of 29 rows met in 2585 s, and its three faults were
 caught in 996 s.
+
+14. Margin on the I/Q path and the tank
+---------------------------------------
+
+14.2 Settled decisions in the iq bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The iq bench runs the trim search of the product on the extracted core, its
+buffers with their serializer and divider loads, the detector and the
+comparator. It first runs the deck for 10 ns with the trim idle to find the
+tanks' running common mode, and then starts the main run with its 100 mV kick
+about that level. The searcher makes the first decision at 100 ns and the
+rest 38 ns apart, at every corner, and holds the loaded code for 20 ns. The
+trimmed phase and the duty cycle are read over the last 6 ns, and the duty
+is taken at the crossings of each buffer output with its complement, where
+the serializer switches. The bench prints the worse buffer as duty_pct with
+both buffers beside it.
+
+At every decision the bench prints the detector's distance from its settled
+value (residual_N_mv and residual_worst_mv). The ripple period is half the
+clock period measured at the I buffer before the decision, and the detector
+is averaged over eight windows of 24 ripple periods (about 15 ns) that end
+0.1 ns before the comp_clk edge. A settled value and a tail with a 45 ns
+time constant are fitted to the window means by least squares, and the
+residual is the tail left at the edge (ricq/iq_measure.py). The 45 ns is the
+slowest tail measured below, so that a faster tail reads larger than it is.
+The row iq_settled_decisions of signoff/ricq.toml judges residual_worst_mv
+against 0.1 mV. It stands apart from the bench's own checks (the searcher's
+codes against the decisions, the quadrature order and the failure flag), so
+that a miss leaves iq_error and duty_cycle standing.
+
+Settling
+^^^^^^^^
+
+``make iq-settling CORNER=x SEED=n ORDER=o`` runs benches/iq_settling.py,
+the same deck with the searcher replaced by sources that clock the
+comparator as the searcher does and step the trim from code 16 to 24 at
+150 ns (chop unchanged) and from 24 to 8 at 300 ns with the chop and swap
+flipped, each held 150 ns. A settled value and one tail are fitted from
+30 ns after each change (40 ns after power-up for the start). The runs were
+made on the extracted core at commits 676b5cc (ss, tt) and 6110213 (ff)
+(doc/results/iq_settling_CORNER.txt) and gave the figures in the following
+table, times counted from the code change.
+
+========================================  ==============  ==============  ==============
+Figure                                    tt, seed 1      ss, seed 6      ff, seed 2
+========================================  ==============  ==============  ==============
+Start                                     natural         forced          forced
+Fast time constant, 10 to 1 mV (ns)       1.36            1.82            1.08
+16 codes down: within 1 mV (ns)           7.44            5.55            5.75
+16 codes down: tail (mV)                  -0.295          -0.327          -0.204
+16 codes down: tail time constant (ns)    33.9            41.2            29.5
+16 codes down: within 0.1 mV (ns)         36.0            48.7            21.9
+8 codes up, chop held: tail (mV)          +0.075          +0.136          -0.009
+8 codes up: within 0.1 mV (ns)            10.3            13.3            7.7
+Power-up: tail (mV), time constant (ns)   +1.36, 27.5     +0.97, 27.7     +1.62, 22.7
+Power-up: within 0.1 mV (ns)              70.9            61.8            62.5
+CPU of the run (s)                        921             895             1046
+========================================  ==============  ==============  ==============
+
+The fast time constant is the detector's two poles and the trim. What is
+left after about 10 ns is the quadrature itself still moving, by 0.04 to
+0.07 deg at the buffer outputs. A code change moves the tanks' common mode,
+the varactor gates follow it through their 350 fF coupling capacitors, and
+they recover through the 50 kOhm gate feeds and the 100 kOhm ladder. The
+tail scales with the jump (about 0.02 mV a code at ss), and a flip of the
+chop alone leaves none. The start is the same mechanism on a larger scale:
+at ss the tanks run about 36 mV below their operating point, which an
+exploratory run that was not recorded put at 0.581 V against 0.5447 V
+running, so the gates began about 100 mV low.
+
+The bench's residual, applied to the waveforms of these runs at its own
+decision instant (35.4 ns after the jump of 16 codes), read -0.143, -0.103
+and -0.112 mV at tt, ss and ff, where the fitted deviation was -0.106,
+-0.140 and -0.062 mV. It reads high where a faster part of the tail is
+still in its span, and a quarter low at ss, where that part has the
+opposite sign. The records' own lines for the residual were printed with
+the shorter fit of design failure 5.
+
+The product decides every 100 ns, where the tail is below 0.03 mV at every
+corner. In the bench the criterion of 0.1 mV after a jump of 16 codes needs
+a spacing of about 51 ns at ss (48.7 ns plus the 2.5 ns read), and the
+decisions of a real search, which alternate between the two searches, need
+about as much.
+
+Design failures
+^^^^^^^^^^^^^^^
+
+1. Decisions 9.5 ns (tt, ff) and 11.5 ns (ss) apart, from a corner
+   dictionary in the bench, read the detector before its fast part had
+   settled, and the first decision at 16 ns read it while the varactor bias
+   was still recovering from the start. The spacing is now one for every
+   corner, and the first decision waits for the start.
+2. The residual was the slope between two 0.5 ns windows times the spacing
+   over ln 100, so ripple leaked into it and its time constant was assumed.
+   It is now fitted to window means over whole ripple periods of the
+   measured clock, with the slowest measured tail.
+3. The first characterisation stepped the code from 30 ns, while the start
+   was still recovering, and put a flip of the chop alone at 23 ns to
+   0.1 mV at ss. The steps now begin at 150 ns.
+4. A kick about 0.60 V left the tanks 36 to 55 mV above their running
+   common mode, and the detector drifted 1.3 mV over the first 150 ns at
+   ss (0.1 mV at about 100 ns, exploratory run, not recorded). The kick is
+   now about the running common mode from the 10 ns run (0.544 V at ss,
+   0.581 V at tt, 0.623 V at ff), and the start is within 0.1 mV by 62 to
+   71 ns.
+5. Residuals fitted over four windows of 12 ripple periods (3.8 ns) read
+   up to 0.23 mV where the detector had settled to a few hundredths, because
+   numerical wiggles of a few microvolts in one window were multiplied by
+   the 45 ns tail. The fit now spans 15 ns. On the waveforms of the three
+   runs at 55 ns below it reads 0.062, 0.117 and 0.080 mV at ss, tt and ff,
+   where the shorter fit had printed 0.063, 0.124 and 0.233 mV.
+6. The loaded code's residual was printed from the same 15 ns fit, which
+   20 ns after the load reaches back into the fast settling, and it read
+   -4.25 mV at ss. The loaded code's phase settles within about 2 ns, so
+   the figure is no longer printed. The records of tree d7b6d4c still
+   carry it as residual_loaded_mv.
+
+Attempts at the settled decisions
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The row iq_settled_decisions and the CPU limit of 25 minutes a sample
+cannot both be met on the present core. Each attempt after the first ran one
+sample a corner straight from the bench (``make iq-sample CORNER=x SEED=n``,
+extracted core), as the following table records.
+
+======================  ========  ==========================  ==========================  =====================
+Spacing, first          Tree      Worst residual (mV)         CPU a sample (s)            Record
+======================  ========  ==========================  ==========================  =====================
+9.5 or 11.5 ns, 16 ns   7b7152d   about 1 after 16 codes      at most 282, 258, 312       CI run
+55 ns, 100 ns           6110213   ss 0.062, tt 0.117,         ss 1306, tt 1591, ff 1797   iq_CORNER_seedN_55ns
+                                  ff 0.080 (15 ns fit)
+38 ns, 100 ns           d7b6d4c   ss -0.074, tt TT38,         ss 953, tt TTCPU, ff FFCPU  iq_CORNER_seedN
+                                  ff FF38
+======================  ========  ==========================  ==========================  =====================
+
+The first line is read from the settling runs, which put the detector about
+1 mV from its settled value 7 ns after a jump of 16 codes, and its CPU is
+that of the clean-clone CI run of commit 7b7152d at tt, ss and ff. The
+samples were tt seed 1, ss seed 6 and ff seed 2.
+
+At 55 ns the samples at tt and ff took 26.5 and 30.0 CPU minutes on a
+machine shared with other runs, over the 25 that no run may pass, and one
+decision at tt still read 0.117 mV. The 38 ns spacing keeps ff under 25
+minutes with about a tenth to spare at the same load. Each simulated
+nanosecond cost 2.0 CPU s at ss, 2.5 at tt and 2.9 at ff in these runs,
+against 2.0 to 2.3 in the settling runs, which clock the comparator only
+twice. The mend is in the core: a tail of about half the amplitude, or a
+time constant nearer 20 ns, would let a spacing under 40 ns meet 0.1 mV.
+A lower resistance in the varactor gate feeds and ladder shortens the tail
+at some cost in tank Q, and a trim that moves the tanks' common mode less
+shrinks it. Either needs the core bench and the band rows run again.
+
+Signoff's sample N carries ``.option seed=N`` with the corner's mismatch
+libraries (the header of a signoff run started and stopped for the
+purpose), and the bench forces the start on even seeds from SIGNOFF_SEED as
+from --seed. A run with ``--seed 6`` is therefore signoff's sample 6 on the
+same devices, and the bench's own header leaves out only the libraries of
+devices that the deck does not use.
+
+On ss sample 6 both searches still end at code 12 and the trimmed error is
+2.168 deg at 38 ns and 2.193 deg at 55 ns, against 2.20 deg in the CI run,
+so the longer settling does not mend iq_error there. The comparator's
+straight and swapped offsets (+3.43 to +5.91 mV and -6.85 to -4.39 mV) are
+the cause, as section 11.2 gives.

@@ -228,7 +228,7 @@ bench-iq-%: setup
 	@mkdir -p doc/results build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ricq.toml iq --corner $* --samples 8 > build/iq_$*.txt 2>&1; \
 	status=$$?; \
-	{ echo "# Written by 'make bench-iq-$*' (signoff sim signoff/ricq.toml iq --corner $* --samples 8, schematic), exit status $$status"; \
+	{ echo "# Written by 'make bench-iq-$*' (signoff sim signoff/ricq.toml iq --corner $* --samples 8, core extracted), exit status $$status"; \
 	  cat build/iq_$*.txt; } > doc/results/iq_$*.txt; \
 	cat doc/results/iq_$*.txt; exit $$status
 

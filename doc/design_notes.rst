@@ -1671,8 +1671,8 @@ clock period measured at the I buffer before the decision, and the detector
 is averaged over eight windows of 24 ripple periods (about 15 ns) that end
 0.1 ns before the comp_clk edge. A settled value and a tail with a 45 ns
 time constant are fitted to the window means by least squares, and the
-residual is the tail left at the edge (ricq/iq_measure.py). The 45 ns is the
-slowest tail measured below, so that a faster tail reads larger than it is.
+residual is the tail left at the edge (ricq/iq_measure.py). The 45 ns is a
+little above the slowest tail measured below (41.4 ns at ss).
 The row iq_settled_decisions of signoff/ricq.toml judges residual_worst_mv
 against 0.1 mV. It stands apart from the bench's own checks (the searcher's
 codes against the decisions, the quadrature order and the failure flag), so
@@ -1687,33 +1687,37 @@ comparator as the searcher does and step the trim from code 16 to 24 at
 150 ns (chop unchanged) and from 24 to 8 at 300 ns with the chop and swap
 flipped, each held 150 ns. A settled value and one tail are fitted from
 30 ns after each change (40 ns after power-up for the start). The runs were
-made on the extracted core at commits 676b5cc (ss, tt) and 6110213 (ff)
-(doc/results/iq_settling_CORNER.txt) and gave the figures in the following
-table, times counted from the code change.
+made on the extracted core at commits 676b5cc (tt), 6110213 (ff) and
+0426b45 (ss) (doc/results/iq_settling_CORNER.txt) and gave the figures in
+the following table, times counted from the code change. The time constant
+to 1 mV at ss is that of the run at commit 676b5cc
+(doc/results/iq_settling_ss_676b5cc.txt), whose windows were half as long
+and gave the same tails within 4 %.
 
 ========================================  ==============  ==============  ==============
 Figure                                    tt, seed 1      ss, seed 6      ff, seed 2
 ========================================  ==============  ==============  ==============
 Start                                     natural         forced          forced
-Fast time constant, 10 to 1 mV (ns)       1.36            1.82            1.08
+8 codes up: time constant to 1 mV (ns)    1.36            1.82            1.08
 16 codes down: within 1 mV (ns)           7.44            5.55            5.75
-16 codes down: tail (mV)                  -0.295          -0.327          -0.204
-16 codes down: tail time constant (ns)    33.9            41.2            29.5
-16 codes down: within 0.1 mV (ns)         36.0            48.7            21.9
-8 codes up, chop held: tail (mV)          +0.075          +0.136          -0.009
+16 codes down: tail (mV)                  -0.295          -0.329          -0.204
+16 codes down: tail time constant (ns)    33.9            41.4            29.5
+16 codes down: within 0.1 mV (ns)         36.0            47.7            21.9
+8 codes up, chop held: tail (mV)          +0.075          +0.137          -0.009
 8 codes up: within 0.1 mV (ns)            10.3            13.3            7.7
-Power-up: tail (mV), time constant (ns)   +1.36, 27.5     +0.97, 27.7     +1.62, 22.7
+Power-up: tail (mV), time constant (ns)   +1.36, 27.5     +1.00, 27.4     +1.62, 22.7
 Power-up: within 0.1 mV (ns)              70.9            61.8            62.5
-CPU of the run (s)                        921             895             1046
+CPU of the run (s)                        921             959             1046
 ========================================  ==============  ==============  ==============
 
 The fast time constant is the detector's two poles and the trim. What is
-left after about 10 ns is the quadrature itself still moving, by 0.04 to
-0.07 deg at the buffer outputs. A code change moves the tanks' common mode,
-the varactor gates follow it through their 350 fF coupling capacitors, and
-they recover through the 50 kOhm gate feeds and the 100 kOhm ladder. The
-tail scales with the jump (about 0.02 mV a code at ss), and a flip of the
-chop alone leaves none. The start is the same mechanism on a larger scale:
+left after about 10 ns is the quadrature itself still moving, by the tail
+over the detector gain, 0.04 to 0.14 deg at the change. A code change moves
+the tanks' common mode, the varactor gates follow it through their 350 fF
+coupling capacitors, and they recover through the 50 kOhm gate feeds and
+the 100 kOhm ladder. The tail scales with the jump (about 0.02 mV a code at
+ss). In an exploratory run with steps from 150 ns, not recorded, a flip of
+the chop alone left under 0.02 mV after 20 ns. The start is the same mechanism on a larger scale:
 at ss the tanks run about 36 mV below their operating point, which an
 exploratory run that was not recorded put at 0.581 V against 0.5447 V
 running, so the gates began about 100 mV low.
@@ -1723,12 +1727,12 @@ decision instant (35.4 ns after the jump of 16 codes), read -0.143, -0.103
 and -0.112 mV at tt, ss and ff, where the fitted deviation was -0.106,
 -0.140 and -0.062 mV. It reads high where a faster part of the tail is
 still in its span, and a quarter low at ss, where that part has the
-opposite sign. The records' own lines for the residual were printed with
-the shorter fit of design failure 5.
+opposite sign. The records at tt and ff print their residual lines with
+the shorter fit of design failure 5, and the ss record with the bench's.
 
 The product decides every 100 ns, where the tail is below 0.03 mV at every
 corner. In the bench the criterion of 0.1 mV after a jump of 16 codes needs
-a spacing of about 51 ns at ss (48.7 ns plus the 2.5 ns read), and the
+a spacing of about 50 ns at ss (47.7 ns plus the 2.5 ns read), and the
 decisions of a real search, which alternate between the two searches, need
 about as much.
 
@@ -1748,15 +1752,14 @@ Design failures
    was still recovering, and put a flip of the chop alone at 23 ns to
    0.1 mV at ss. The steps now begin at 150 ns.
 4. A kick about 0.60 V left the tanks 36 to 55 mV above their running
-   common mode, and the detector drifted 1.3 mV over the first 150 ns at
-   ss (0.1 mV at about 100 ns, exploratory run, not recorded). The kick is
+   common mode, and the detector drifted 1.2 mV after the first 10 ns at
+   ss (within 0.1 mV at about 100 ns, exploratory run, not recorded). The kick is
    now about the running common mode from the 10 ns run (0.544 V at ss,
    0.581 V at tt, 0.623 V at ff), and the start is within 0.1 mV by 62 to
    71 ns.
 5. Residuals fitted over four windows of 12 ripple periods (3.8 ns) read
-   up to 0.23 mV where the detector had settled to a few hundredths, because
-   numerical wiggles of a few microvolts in one window were multiplied by
-   the 45 ns tail. The fit now spans 15 ns. On the waveforms of the three
+   up to 0.23 mV at single decisions, because numerical wiggles of a few
+   microvolts in one window were multiplied by the 45 ns tail. The fit now spans 15 ns. On the waveforms of the three
    runs at 55 ns below it reads 0.062, 0.117 and 0.080 mV at ss, tt and ff,
    where the shorter fit had printed 0.063, 0.124 and 0.233 mV.
 6. The loaded code's residual was printed from the same 15 ns fit, which
@@ -1779,26 +1782,45 @@ Spacing, first          Tree      Worst residual (mV)         CPU a sample (s)  
 9.5 or 11.5 ns, 16 ns   7b7152d   about 1 after 16 codes      at most 282, 258, 312       CI run
 55 ns, 100 ns           6110213   ss 0.062, tt 0.117,         ss 1306, tt 1591, ff 1797   iq_CORNER_seedN_55ns
                                   ff 0.080 (15 ns fit)
-38 ns, 100 ns           d7b6d4c   ss -0.074, tt TT38,         ss 953, tt TTCPU, ff FFCPU  iq_CORNER_seedN
-                                  ff FF38
+38 ns, 100 ns           d7b6d4c   ss -0.074, tt -0.232,       ss 953, tt 1256, ff 1391    iq_CORNER_seedN
+                                  ff -0.142
 ======================  ========  ==========================  ==========================  =====================
 
 The first line is read from the settling runs, which put the detector about
 1 mV from its settled value 7 ns after a jump of 16 codes, and its CPU is
 that of the clean-clone CI run of commit 7b7152d at tt, ss and ff. The
-samples were tt seed 1, ss seed 6 and ff seed 2.
+residuals of the 55 ns line are the 15 ns fit applied afterwards to the
+waveforms of those runs, whose records print the shorter fit. The samples
+were tt seed 1, ss seed 6 and ff seed 2.
 
-At 55 ns the samples at tt and ff took 26.5 and 30.0 CPU minutes on a
-machine shared with other runs, over the 25 that no run may pass, and one
-decision at tt still read 0.117 mV. The 38 ns spacing keeps ff under 25
-minutes with about a tenth to spare at the same load. Each simulated
-nanosecond cost 2.0 CPU s at ss, 2.5 at tt and 2.9 at ff in these runs,
-against 2.0 to 2.3 in the settling runs, which clock the comparator only
-twice. The mend is in the core: a tail of about half the amplitude, or a
-time constant nearer 20 ns, would let a spacing under 40 ns meet 0.1 mV.
-A lower resistance in the varactor gate feeds and ladder shortens the tail
-at some cost in tank Q, and a trim that moves the tanks' common mode less
-shrinks it. Either needs the core bench and the band rows run again.
+At 55 ns the samples at tt and ff took 26.5 and 30.0 CPU minutes, over the
+25 that no run may pass, and one decision at tt still read 0.117 mV. At
+38 ns they took 15.9, 20.9 and 23.2 CPU minutes at ss, tt and ff, the last
+with 7 % to spare on a machine less loaded than for the 55 ns runs, and the
+residual read 0.142 mV at ff and 0.232 mV at tt. Each simulated nanosecond
+cost 2.0 CPU s at ss, 2.7 at tt and 2.9 at ff in these runs. The mend is in
+the core: a tail of about half the amplitude, or a time constant nearer
+20 ns, would let a spacing under 40 ns meet 0.1 mV. A lower resistance in
+the varactor gate feeds and ladder shortens the tail at some cost in tank
+Q, and a trim that moves the tanks' common mode less shrinks it. Either
+needs the core bench and the band rows run again. A comparator with more
+devices will also raise the cost of a sample at ff past 25 minutes unless
+the spacing falls.
+
+The three samples at 38 ns gave the trim and duty figures in the following
+table.
+
+==============================  ==============  ==============  ==============
+Figure                          tt, seed 1      ss, seed 6      ff, seed 2
+==============================  ==============  ==============  ==============
+Straight and swapped codes      16, 15          12, 12          14, 16
+Loaded code                     16              12              15
+Untrimmed error (deg)           +0.093          -1.446          -0.471
+Trimmed error (deg)             +0.103          +2.168          +0.198
+Duty, I and Q buffers (%)       50.200, 50.169  49.922, 50.163  50.100, 49.989
+duty_pct (%)                    50.200          50.163          50.100
+Detector gain (mV/deg)          4.020           2.409           4.903
+==============================  ==============  ==============  ==============
 
 Signoff's sample N carries ``.option seed=N`` with the corner's mismatch
 libraries (the header of a signoff run started and stopped for the

@@ -54,13 +54,16 @@ xccb2 ip  sb2   cap_cmim w=14.1u l=14.1u
 
 * Three gate levels, vvar and two steps below it, stagger the sections so
 * that the gain stays flat across the control window.
+* Both cores hang on one ladder, drawn as two in parallel, so that the
+* opposite kicks that a trim code change gives the two cores' gates cancel.
+* With a ladder for each core their varactor bias parted for 30 to 40 ns.
 xlda1 vvar  ga2  vss rppd w=0.5u l=38u b=0                    $ 20 kOhm step
 xlda2 ga2   ga3  vss rppd w=0.5u l=38u b=0                    $ 20 kOhm step
 xlda3a ga3  gl3  vss rppd w=0.5u l=96u b=0                    $ 100 kOhm to ground in two, 7 uA from vvar
 xlda3b gl3  vss  vss rppd w=0.5u l=96u b=0
-xldb1 vvar  gb2  vss rppd w=0.5u l=38u b=0
-xldb2 gb2   gb3  vss rppd w=0.5u l=38u b=0
-xldb3a gb3  gl3b vss rppd w=0.5u l=96u b=0
+xldb1 vvar  ga2  vss rppd w=0.5u l=38u b=0                    $ second ladder in parallel, drawn in core B's half
+xldb2 ga2   ga3  vss rppd w=0.5u l=38u b=0
+xldb3a ga3  gl3b vss rppd w=0.5u l=96u b=0
 xldb3b gl3b vss  vss rppd w=0.5u l=96u b=0
 
 * ------------------------------------------------------------------------------
@@ -84,9 +87,9 @@ xvga3 ip   ha3  cap_cmim w=15.3u l=15.3u
 xvda1 in  da1   cap_cmim w=15.3u l=15.3u
 xvda2 ip  da2   cap_cmim w=15.3u l=15.3u
 xvda3 in  da3   cap_cmim w=15.3u l=15.3u
-xrga1 vvar ha1  vss rppd w=0.5u l=96u b=0                     $ 50 kOhm feeds keep the tank Q
-xrga2 ga2  ha2  vss rppd w=0.5u l=96u b=0
-xrga3 ga3  ha3  vss rppd w=0.5u l=96u b=0
+xrga1 vvar ha1  vss rppd w=0.5u l=38u b=0                     $ 20 kOhm as the channel feed, so gate and channel recover together
+xrga2 ga2  ha2  vss rppd w=0.5u l=38u b=0
+xrga3 ga3  ha3  vss rppd w=0.5u l=38u b=0
 xrda1 vctrl da1 vss rppd w=0.5u l=38u b=0                     $ 20 kOhm, 8 ns to the varactor, a pole far above the loop
 xrda2 vctrl da2 vss rppd w=0.5u l=38u b=0
 xrda3 vctrl da3 vss rppd w=0.5u l=38u b=0
@@ -100,9 +103,9 @@ xvgb3 qp   hb3  cap_cmim w=15.3u l=15.3u
 xvdb1 qn  db1   cap_cmim w=15.3u l=15.3u
 xvdb2 qp  db2   cap_cmim w=15.3u l=15.3u
 xvdb3 qn  db3   cap_cmim w=15.3u l=15.3u
-xrgb1 vvar hb1  vss rppd w=0.5u l=96u b=0
-xrgb2 gb2  hb2  vss rppd w=0.5u l=96u b=0
-xrgb3 gb3  hb3  vss rppd w=0.5u l=96u b=0
+xrgb1 vvar hb1  vss rppd w=0.5u l=38u b=0
+xrgb2 ga2  hb2  vss rppd w=0.5u l=38u b=0
+xrgb3 ga3  hb3  vss rppd w=0.5u l=38u b=0
 xrdb1 vctrl db1 vss rppd w=0.5u l=38u b=0
 xrdb2 vctrl db2 vss rppd w=0.5u l=38u b=0
 xrdb3 vctrl db3 vss rppd w=0.5u l=38u b=0

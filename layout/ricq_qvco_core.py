@@ -341,7 +341,7 @@ def columns(half):
         # the middle section is turned round to balance the tank nodes
         gate, channel = ("down", "up") if section == 2 else ("up", "down")
         cx = column(half, cx, (VARACTOR_W, 2, 0.5, True), VARACTOR_CAP, 1,
-                    [(96, "g", var_bus[section]), (38, "s", "vctrl")],
+                    [(38, "g", var_bus[section]), (38, "s", "vctrl")],
                     {"g": gate, "s": channel})
     # trim bit k is 2^k unit columns, so that its off-state plate load scales with its weight
     for bit in (4, 3, 2, 1, 0):
@@ -452,9 +452,7 @@ def rails(half, end, top):
 
 def buses(half, end, common_from, trim_from):
     for name in BUSES:
-        if name in ("ga2", "ga3"):
-            start = FIRST_COL
-        elif name.startswith("tg") or name.startswith("tb"):
+        if name.startswith("tg") or name.startswith("tb"):
             start = trim_from[name]
         else:
             start = common_from
@@ -498,12 +496,12 @@ def well_tie(spine, x):
 
 
 def spine_cell(spine, extent):
-    # common buses run straight across
+    # common buses run straight across, the ladder's too, so both cores share it
     for name in BUSES:
-        if name in ("ga2", "ga3") or name[:2] in ("tg", "tb"):
+        if name[:2] in ("tg", "tb"):
             continue
         spine.hwire("Metal3", -SPINE, SPINE, bus_y(name))
-        if not name.startswith("bn"):
+        if not name.startswith("bn") and name not in ("ga2", "ga3"):
             spine.label("Metal3", -SPINE + 1.0, bus_y(name), name)
 
     # trim codes change sides: core A's gate bus carries trimK, core B's carries tnK

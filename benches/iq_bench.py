@@ -27,23 +27,23 @@ LOGIC_EDGE = 50e-12
 SERIALIZER = "cap_cmim w=6.3u l=6.3u"     # 60 fF per clock output
 
 # Decision timing, one for every corner
-# The first decision waits for the cores' varactor bias, which the start of
-# the oscillation disturbs. Each later one waits for the detector after a code
-# jump, whose last 0.2 to 0.3 mV settle with the varactor bias in 30 to 41 ns.
-# The spacing is the longest that keeps a sample at ff under 25 CPU minutes,
-# so the residual is judged by its own row.
-START_UP = 100e-9
-SPACING = 38e-9
+# The first decision waits for the varactor bias to recover from the start of
+# the oscillation, within 0.1 mV of settled by about 30 ns. Each later one waits
+# for the detector after a code jump of up to 16 codes, which is within
+# 0.1 mV after 10 to 11 ns and 0.03 mV after 13 ns at ss.
+START_UP = 50e-9
+SPACING = 16e-9
 FINAL = 20e-9
 
 # Detector residual from window means over whole ripple periods, ending just
-# before each comp_clk edge, for a tail with the slowest time constant seen.
-# The windows span 15 ns, so that a few microvolts of numerical noise in one
-# window are not multiplied by the tail's 45 ns.
+# before each comp_clk edge, for a tail with the detector's own slowest time
+# constant (1.8 ns at ss). The windows start after the code change. A slow
+# tail of the varactor bias, as the cores had on a ladder each, is read only
+# in part here, so the settling runs are what bound it.
 RESIDUAL_LIMIT = 0.1e-3
-TAIL = 45e-9
-WINDOW_PERIODS = 24
-WINDOWS = 8
+TAIL = 2e-9
+WINDOW_PERIODS = 12
+WINDOWS = 6
 GUARD = 0.1e-9
 PHASE_WINDOW = 6e-9            # true phase and duty, ending 0.5 ns before an edge or the stop
 
@@ -182,6 +182,11 @@ def code_at(wave, instant, level):
 def phase_before(wave, instant, window=PHASE_WINDOW):
     """Delay of Q after I at the buffer outputs, over a window ending 0.5 ns before instant."""
     return iq_measure.quadrature_delay(wave, instant - window - 0.5e-9, instant - 0.5e-9)
+
+
+def residual_span():
+    """Time that the residual's windows cover before an edge, with 5 % for a slow clock."""
+    return 1.05 * WINDOWS * WINDOW_PERIODS / (2 * FREQUENCY)
 
 
 def detector_before(wave, detector, instant):
@@ -333,6 +338,8 @@ def main():
         spacing, first = options.spacing, options.first
         if spacing < HIGH + LOGIC_EDGE or first < READ:
             raise SimulationError(f"decisions {spacing:g} s apart from {first:g} s leave comp_clk no low time")
+        if residual_span() > spacing - READ - GUARD:
+            raise SimulationError(f"decisions {spacing:g} s apart leave the residual's windows no time after a code change")
         stop = first + 9 * spacing + FINAL
         vctrl = setup.vdd / 2 if options.vctrl is None else options.vctrl
         common, cpu_common = running_common(setup, vctrl)

@@ -29,10 +29,13 @@ BANDS = (1e-3, 0.3e-3, 0.1e-3)
 # long after power-up
 TAIL_FROM = 30e-9
 START_FROM = 40e-9
+# Where no tail can be fitted, the window means must stay this close to their
+# mean, which then stands for the settled value
+FLAT = 5e-6
 # The bench's residual is checked at these first decisions, and at these
 # changes of its spacing
-START_CHECKS = (70e-9, 90e-9, 110e-9, 130e-9)
-SPACING_CHECKS = (-10e-9, -5e-9, 0.0, 5e-9)
+START_CHECKS = (30e-9, 40e-9, 50e-9, 60e-9)
+SPACING_CHECKS = (-2e-9, -1e-9, 0.0, 2e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -108,6 +111,19 @@ def slow_tail(times, means, start):
     return settled * 1e-3, amplitude * 1e-3, tau * 1e-9, spread
 
 
+def flat_level(times, means, start, bound=FLAT):
+    """Mean of the window means after start, which must all lie within bound of it."""
+    chosen = times >= start
+    if np.count_nonzero(chosen) < 10:
+        raise MeasureError(f"too few window means after {start:g} s to take a level")
+    values = means[chosen]
+    level = float(np.mean(values))
+    spread = float(np.max(np.abs(values - level)))
+    if not spread <= bound:
+        raise MeasureError(f"no tail could be fitted, and the means move by {spread:g} V about their level")
+    return level, float(np.std(values - level))
+
+
 def interval(wave, start, stop, label, fit_from, checks):
     """Window means of the detector from start to stop, against the settled value of the fitted tail."""
     time = wave["time"]
@@ -117,7 +133,10 @@ def interval(wave, start, stop, label, fit_from, checks):
     count = int((stop - start) / window)
     means = iq_measure.window_means(time, detector, stop, period, window, count)
     ends = stop - window * np.arange(count - 1, -1, -1) - start
-    settled, amplitude, tau, spread = slow_tail(ends, means, fit_from)
+    try:
+        settled, amplitude, tau, spread = slow_tail(ends, means, fit_from)
+    except MeasureError:
+        (settled, spread), amplitude, tau = flat_level(ends, means, fit_from), 0.0, float("nan")
     deviations = means - settled
     row = {"label": label, "period": period, "settled": settled, "tail": amplitude, "tau_tail": tau,
            "spread": spread, "start_deviation": float(deviations[0]),
@@ -158,6 +177,8 @@ def print_figures(options, results, cpu):
           f"first decision {options.first * 1e9:g} ns, hold {options.hold * 1e9:g} ns")
     print("Deviation of the detector from the settled value of its fitted tail, by window means over "
           f"{iq_bench.WINDOW_PERIODS} ripple periods; times from the code change (from power-up for the start).")
+    print(f"Where no tail can be fitted and the means stay within {FLAT * 1e6:g} uV of their level, the tail is "
+          "printed as zero with no time constant.")
     print()
     print("step            from (mV)  peak (mV)  settled (mV)  to 1 mV (ns)  to 0.3 mV  to 0.1 mV"
           "  tau 10..1 mV (ns)  tail (mV)  tail tau (ns)  fit rms (uV)")

@@ -41,11 +41,11 @@ def running_wave(amplitude, tau, stop=30e-9, duty_offset=0.0):
 # Detector before a decision
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("amplitude", [0.5e-3, -0.5e-3])
+@pytest.mark.parametrize("amplitude", [20e-3, -20e-3])
 def test_detector_residual_from_the_measured_ripple(amplitude):
     wave = running_wave(amplitude, iq_bench.TAIL)
     detector = wave["v(det_p)"] - wave["v(det_n)"]
-    instant = 25e-9
+    instant = 5 * iq_bench.TAIL
     mean, left, period = iq_bench.detector_before(wave, detector, instant)
     end = instant - iq_bench.GUARD
     assert period == pytest.approx(0.5 / CLOCK, rel=1e-4)
@@ -54,6 +54,12 @@ def test_detector_residual_from_the_measured_ripple(amplitude):
     expected = 3e-3 + amplitude * iq_bench.TAIL / window * (math.exp(-(end - window) / iq_bench.TAIL)
                                                            - math.exp(-end / iq_bench.TAIL))
     assert mean == pytest.approx(expected, abs=2e-6)
+
+
+def test_residual_windows_follow_the_code_change():
+    # 6 windows of 12 ripple periods at 6.4 GHz, 5 % longer for a slow clock
+    assert iq_bench.residual_span() == pytest.approx(1.05 * 72 / 12.8e9, rel=1e-9)
+    assert iq_bench.residual_span() < iq_bench.SPACING - iq_bench.READ - iq_bench.GUARD
 
 
 def test_detector_without_a_clock_fails():
@@ -98,6 +104,27 @@ def test_slow_tail_needs_a_tail():
         iq_settling.slow_tail(times, np.full(times.size, 1e-3), 30e-9)
     with pytest.raises(MeasureError):
         iq_settling.slow_tail(times[:35], np.exp(-times[:35] / 40e-9), 30e-9)
+
+
+def test_flat_level_without_a_tail():
+    times = np.arange(0.0, 150e-9, 1e-9)
+    wiggle = 2e-6 * np.sin(times / 3e-9)
+    level, spread = iq_settling.flat_level(times, 15e-3 + wiggle, 30e-9)
+    assert level == pytest.approx(15e-3 + np.mean(wiggle[times >= 30e-9]), abs=1e-12)
+    assert spread == pytest.approx(np.std(wiggle[times >= 30e-9]), rel=1e-6)
+
+
+@pytest.mark.parametrize("amplitude", [20e-6, -20e-6])
+def test_flat_level_refuses_a_tail(amplitude):
+    times = np.arange(0.0, 150e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        iq_settling.flat_level(times, 15e-3 + amplitude * np.exp(-times / 40e-9), 30e-9)
+    with pytest.raises(MeasureError):
+        iq_settling.flat_level(times[:35], np.full(35, 15e-3), 30e-9)
+    broken = np.full(times.size, 15e-3)
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        iq_settling.flat_level(times, broken, 30e-9)
 
 
 def test_pattern_drives_code_swap_and_chop():

@@ -1801,8 +1801,9 @@ The iq bench runs the trim search of the product on the extracted core, its
 buffers with their serializer and divider loads, the detector and the
 comparator. It first runs the deck for 10 ns with the trim idle to find the
 tanks' running common mode, and then starts the main run with its 100 mV kick
-about that level. The searcher makes the first decision at 100 ns and the
-rest 38 ns apart, at every corner, and holds the loaded code for 20 ns. The
+about that level. The searcher made the first decision at 100 ns and the
+rest 38 ns apart, at every corner, and holds the loaded code for 20 ns; on
+the shared varactor ladder of section 14.5 it decides from 50 ns every 16 ns. The
 trimmed phase and the duty cycle are read over the last 6 ns, and the duty
 is taken at the crossings of each buffer output with its complement, where
 the serializer switches. The bench prints the worse buffer as duty_pct with
@@ -2289,3 +2290,68 @@ The following failures were met.
 3. The case trim_search_at_end asserted that the end code was loaded. Its
    setting and its other checks are unchanged, and it now asserts that the
    mean of its two codes is loaded.
+
+14.5 One varactor ladder for both cores
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slow tail of section 14.2 came from the varactor gates: each core had
+its own ladder from vvar, a trim code change moves the two tanks' common
+modes in opposite directions, and each core's gates recovered on their own
+through 50 kOhm feeds and the 100 kOhm ladder, so the two cores' varactor
+bias parted for 30 to 40 ns and the quadrature moved with it. Both cores
+now hang on one ladder (ga2, ga3), drawn as two ladders in parallel, one in
+each core's half, so that the opposite kicks cancel on the shared nodes, and
+the gate feeds are 20 kOhm like the channel feeds, so that gate and channel
+recover together (circuits/ricq_qvco_core.sp, commit 10824f9). The drawn
+core passes DRC, LVS (536 devices, 17 ports) and extraction at commit
+fcf7583 (doc/results/core_checks.txt).
+
+Settling runs on the extracted core at commit b615ee2
+(doc/results/iq_settling_CORNER.txt, same steps as section 14.2):
+
+========================================  ==============  ==============  ==============
+Figure                                    tt, seed 1      ss, seed 6      ff, seed 2
+========================================  ==============  ==============  ==============
+16 codes down: within 0.1 mV (ns)         9.56            10.43           7.19
+16 codes down: deviation at 15.4 ns (mV)  -0.0113         -0.0089         -0.0071
+8 codes up: within 0.1 mV (ns)            8.65            9.52            6.28
+Power-up: within 0.1 mV (ns)              30.9            30.0            26.6
+Power-up: deviation at 49.9 ns (mV)       +0.0102         +0.0137         +0.0038
+CPU of the run (s)                        898             868             939
+========================================  ==============  ==============  ==============
+
+At 16 codes down the slow tail fell from -0.30, -0.33 and -0.20 mV to
+-0.04, -0.03 and 0.00 mV. The iq bench now decides first at 50 ns and then
+every 16 ns, and fits its residual over six windows of 12 ripple periods
+with the detector's own 2 ns time constant; a slow tail of the varactor
+bias is read only in part there, so the settling runs are what bound it.
+At ff the fit of the 8-code step found no slow tail and printed a
+meaningless amplitude (+37671 mV with 1.8 ns); the window means there are
+within 0.005 mV of settled from 11.4 ns, and the fit's output at that step
+is not used.
+
+One sample a corner straight from the bench (``make iq-sample``, extracted
+core, tree b615ee2): tt seed 1 residual_worst 0.0071 mV, codes 16 and 20,
+loaded 18, 626 CPU s; ss seed 6 -0.0184 mV, codes 14 and 15, loaded 15,
+520 CPU s (the sample that missed iq_error in the CI run of 7b7152d); ff
+seed 2 0.0028 mV, codes 13 and 16, loaded 15, 660 CPU s
+(doc/results/iq_CORNER_seedN.txt). The cost a sample is about half that of
+the 38 ns spacing.
+
+The change moved the bank little (extracted core, signoff sim, records
+doc/results/signoff_qvco_CORNER.txt at tree b615ee2): band_low 5.9735,
+5.8944, 6.0315, 6.2258 and 5.7224 GHz and band_high 6.8650, 6.8622, 6.8363,
+7.0922 and 6.6167 GHz at tt, ss, ff, ss_bcs and ff_wcs; overlap 1.066,
+0.770, 1.497, 1.188 and 0.994 steps; start 1.353, 2.373, 0.817, 2.044 and
+0.931 ns. The full qvco bench at tt reads a trim step of -0.815 deg a code
+and a core current of 9.39 mA (doc/results/qvco_tt.txt).
+
+Design failure
+^^^^^^^^^^^^^^
+
+1. A ladder for each core let a trim code change part the two cores'
+   varactor bias for 30 to 40 ns, so a bench that decided within 0.1 mV of
+   settled needed 38 to 50 ns between decisions and up to 23 CPU minutes a
+   sample at ff. Cause: the opposite common-mode kicks of the two tanks
+   recovered separately through 50 kOhm. Fix: one shared ladder and
+   20 kOhm gate feeds.

@@ -87,7 +87,7 @@ def log_slope_tau(times, deviations, low, high):
 
 
 def slow_tail(times, means, start):
-    """Settled value, amplitude at time zero and time constant of the tail after start."""
+    """Settled value, amplitude at the first mean after start and time constant of the tail after start."""
     chosen = times >= start
     if np.count_nonzero(chosen) < 10:
         raise MeasureError(f"too few window means after {start:g} s to fit a tail")
@@ -107,8 +107,13 @@ def slow_tail(times, means, start):
         raise MeasureError("the tail is too small for its time constant to be fitted")
     if not 1.0 < tau < 1000.0:
         raise MeasureError(f"the tail fit gave a time constant of {tau:g} ns")
+    # The tail is given where the fit starts: a fast decay fitted from there
+    # extrapolates to an amplitude at time zero that means nothing
+    at_start = amplitude * np.exp(-x[0] / tau) * 1e-3
+    if not abs(at_start) >= FLAT:
+        raise MeasureError(f"the fitted tail is {at_start * 1e6:.3g} uV where the fit starts, within the flat bound")
     spread = float(np.std(y - model(x, settled, amplitude, tau))) * 1e-3
-    return settled * 1e-3, amplitude * 1e-3, tau * 1e-9, spread
+    return settled * 1e-3, float(at_start), tau * 1e-9, spread
 
 
 def flat_level(times, means, start, bound=FLAT):
@@ -182,6 +187,7 @@ def print_figures(options, results, cpu):
     print()
     print("step            from (mV)  peak (mV)  settled (mV)  to 1 mV (ns)  to 0.3 mV  to 0.1 mV"
           "  tau 10..1 mV (ns)  tail (mV)  tail tau (ns)  fit rms (uV)")
+    print(f"The tail is the fitted slow term at the first window mean from {TAIL_FROM * 1e9:g} ns after the change.")
     for row in results:
         print(f"{row['label']:<14}  {1e3 * row['start_deviation']:+9.3f}  {1e3 * row['peak']:+9.3f}"
               f"  {1e3 * row['settled']:+12.3f}  {1e9 * row[BANDS[0]]:12.2f}  {1e9 * row[BANDS[1]]:9.2f}"

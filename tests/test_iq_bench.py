@@ -93,9 +93,21 @@ def test_slow_tail_fit(amplitude):
     means = 15e-3 + amplitude * np.exp(-times / 41e-9) + 5e-3 * np.exp(-times / 1.4e-9)
     settled, found, tau, spread = iq_settling.slow_tail(times, means, 30e-9)
     assert settled == pytest.approx(15e-3, abs=1e-7)
-    assert found == pytest.approx(amplitude, rel=0.01)
+    assert found == pytest.approx(amplitude * np.exp(-30 / 41), rel=0.01)
     assert tau == pytest.approx(41e-9, rel=0.01)
     assert spread < 1e-7
+
+
+@pytest.mark.parametrize("amplitude", [5e-3, -5e-3])
+def test_slow_tail_refuses_a_fast_decay(amplitude):
+    # A decay of 1.8 ns fitted from 30 ns leaves a few nanovolts there; it
+    # once printed as a tail of 37.7 V at time zero
+    times = np.arange(0.0, 150e-9, 1e-9)
+    means = 15e-3 + amplitude * np.exp(-times / 1.8e-9) + 0.5e-6 * np.sin(times / 3e-9)
+    with pytest.raises(MeasureError):
+        iq_settling.slow_tail(times, means, 30e-9)
+    level, _ = iq_settling.flat_level(times, means, 30e-9)
+    assert level == pytest.approx(15e-3, abs=1e-6)
 
 
 def test_slow_tail_needs_a_tail():

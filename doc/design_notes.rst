@@ -16,27 +16,30 @@ block on transistors. Figures below are schematic simulations at tt unless a
 line says otherwise, and each names the command that made it. Block bench
 outputs are kept in ``doc/results/`` by ``make bench-NAME``.
 
-The device count of the top level is given in the following table.
+The device count of the top level, counted from the subcircuit files of
+circuits/ as they stand (one line a device, fingers in one line), is given
+in the following table.
 
 =================  =====  =====  =====  ========
 Cell               PSP    rppd   MIM    Copies
 =================  =====  =====  =====  ========
 ricq_refbuf            4      0      0         1
 ricq_pfd              24      0      0         1
-ricq_cp               16      1      1         1
+ricq_cp               19      1      1         1
 ricq_lf                0      1      5         1
-ricq_bias             10      3      0         1
-ricq_qvco_core        54     54    202         1
+ricq_bias             12      3      0         1
+ricq_qvco_core       132    204    200         1
 ricq_buf               3      6      3         2
 ricq_div2_cml         14      8      3         4
 ricq_cml2cmos          6      1      2         1
 ricq_div2_tspc         9      0      0         2
-ricq_iqdet            14     12      7         1
-ricq_comp             19      0      0         1
+ricq_iqdet            34     12      7         1
+ricq_comp             45      6      0         1
 =================  =====  =====  =====  ========
 
-Six of the QVCO's devices are the rfmode=1 varactors. The fourth copy of
-ricq_div2_cml is the dummy load on the Q buffer.
+Six of the QVCO's PSP devices are the varactors (plain sg13_lv_nmos,
+rfmode=0), three a core. The fourth copy of ricq_div2_cml is the dummy
+load on the Q buffer.
 
 1.1 Block benches
 ~~~~~~~~~~~~~~~~~

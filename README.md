@@ -122,17 +122,19 @@ Two commands do all the set-up on a fresh machine and run the work.
 | `make test` | Installs the same packages, runs the unit tests (pytest) and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 Further targets run one bench and record its output in `doc/results/`, as
-listed below. Each takes `CORNER=tt|ss|ff` where it says so.
+listed below. Each takes `CORNER=tt|ss|ff|ss_bcs|ff_wcs` where it says so.
 
 | Target | Bench |
 |---|---|
 | `make bench-qvco CORNER=x`, `make qvco-crossings` | full band table, trim sweep and tuning plot on the extracted core; start-up at the crossings |
 | `make corner-NAME-x`, `make block-corners`, `make divider-crossings` | divider, bias, pump, PFD and buffers at one corner or all, and the divider at four crossings |
-| `make duty CORNER=x`, `make bench-iq-x`, `make iq-blocks` | duty and iq benches on 8 mismatch samples, detector and comparator on 8 seeds |
+| `make bench-iq-x`, `make iq-sample CORNER=x SEED=n`, `make iq-settling CORNER=x SEED=n ORDER=forced`, `make iq-blocks` | the iq bench (trimmed I/Q error and duty cycle at the loaded code) on 8 mismatch samples through signoff, or on one seed; the detector's settling after a code step; detector and comparator on 16 seeds |
+| `make sim-qvco CORNER=x`, `make fault-bank` | the qvco bench through signoff at one corner, and the bank's planted fault in a scratch copy |
 | `make model CORNER=x`, `make model-corners` | model bench with its phase-noise plot |
 | `make logic`, `make logic-lint` | sequencer cases, reset test and synthesis; Verilator lint |
 | `make loop-corners CORNER=x` | the whole loop on transistors with the extracted core from a 250 ps error over 1.0 us (about 45 CPU minutes), beside the model from the same start |
 | `make loop-checks` | the recorded loop checks at tt (no step, and the deliberate test bugs of `tests/faults/loop_*.patch`) |
+| `make core-checks` | DRC, LVS, extraction and the planted layout fault of the drawn core, recorded in doc/results/core_checks.txt |
 | `make layout`, `make layout-plot` | draws the QVCO core into `build/gds/` with KLayout's Python (`PYTHON_EXE`), and its picture `doc/qvco_core_layout.png` |
 | `make extract` | Magic's extraction of the core through `signoff extract`, reduced by `ricq/extraction.py` into the netlist that every bench simulates |
 | `make core CORNER=x CORE_VIEW=schematic\|extracted`, `make core-compare CORNER=x` | the drawn core's bench on one view; qvco and iq figures of the extracted core beside its schematic |

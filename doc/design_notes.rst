@@ -2329,9 +2329,13 @@ every 16 ns, and fits its residual over six windows of 12 ripple periods
 with the detector's own 2 ns time constant; a slow tail of the varactor
 bias is read only in part there, so the settling runs are what bound it.
 At ff the fit of the 8-code step found no slow tail and printed a
-meaningless amplitude (+37671 mV with 1.8 ns); the window means there are
-within 0.005 mV of settled from 11.4 ns, and the fit's output at that step
-is not used.
+meaningless amplitude (+37671 mV with 1.8 ns, extrapolated to the code
+change from a decay fitted from 30 ns). benches/iq_settling.py now gives
+the tail where its fit starts and refuses a fitted tail within the 5 uV
+flat bound there, so that the level of the window means stands for the
+settled value; the run at ff again at tree 07bb49a (same netlist, 1046 CPU
+s) prints no slow tail at either code step, a start tail of +0.016 mV, and
+the same settling times as the table.
 
 One sample a corner straight from the bench (``make iq-sample``, extracted
 core, tree b615ee2): tt seed 1 residual_worst 0.0071 mV, codes 16 and 20,
@@ -2358,3 +2362,25 @@ Design failure
    sample at ff. Cause: the opposite common-mode kicks of the two tanks
    recovered separately through 50 kOhm. Fix: one shared ladder and
    20 kOhm gate feeds.
+2. The settling script printed a tail of +37671 mV at ff. Cause: the
+   amplitude of the fitted tail was given at the code change, 30 ns before
+   the data that it was fitted to, and a fast decay fitted there has no
+   meaning at that instant. Fix: the tail is given at the fit's start, and
+   a tail within the flat bound there falls back to the level of the
+   means (tests/test_iq_bench.py, the fast decay in both signs).
+
+14.6 The iq bench on 16 samples at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once, outside CI, the iq bench ran on 16 mismatch samples at ss through
+signoff (``signoff sim signoff/ricq.toml iq --corner ss --samples 16``,
+extracted core, tree 07bb49a, record doc/results/iq_ss_16samples.txt, 21
+minutes on 8 cores, 537 to 595 CPU s a sample). Samples 9 to 16 are seeds
+beyond the 8 of CI, on which nothing was sized. The trimmed error lies
+within -0.831 to +0.986 deg (worst sample 3, codes 20 and 14, loaded 17),
+inside the 2.0 deg of iq_error and the 1.0 deg of iq_error_stretch; the
+untrimmed error within -2.196 to +1.873 deg; the duty cycle within 50.054
+to 50.469 %; and the bench's worst residual at a decision within -0.0285
+to +0.0315 mV. No search ended at code 0 or 31; the straight codes span 11
+to 20 and the swapped codes 10 to 21. Sample 6, which missed at 2.20 deg
+in the CI run of 7b7152d, read codes 14 and 15 and -0.514 deg.

@@ -24,7 +24,7 @@ subcircuits on sg13_lv devices, rppd and cap_cmim), the SystemVerilog
 sequencer and register block (ricq_logic, clocked at 100 MHz from the
 reference divided by two) and a NumPy/SciPy phase-domain model for the link
 team. The QVCO core (ricq_qvco_core) is drawn and simulated from its
-extraction. The coils are pi models of 0.875 nH with a Q of 10 and are
+extraction. The coils are pi models of 0.770 nH with a Q of 10 and are
 placed outside the drawn cell.
 
 The block diagram is given below.
@@ -295,13 +295,18 @@ Core current (mA)                       8.59        7.50        10.25
 
 The supply current of each block at tt is given in the following table.
 It was measured by ``make power`` (benches/power_bench.py, record
-doc/results/power_tt.txt) on commit 6a4f92c, the design as it stands, with
+doc/results/power_tt.txt) on commit 6a4f92c, before the trim was built
+from units and before the wider bank and the shared varactor ladder, with
 a 0 V probe in the supply of every block of ricq_top and the QVCO core
 from its extracted layout. The loop runs at band 8 and trim code 16 with
 vctrl held at 0.6471 V, the lock point that the loop bench found at tt in
 the clean-clone CI run of commit e9dfb2a, and with the 200 MHz reference
 running. The currents are averaged over 10 to 20 ns, after a 100 mV tank
-kick, with 60 fF on every clock output.
+kick, with 60 fF on every clock output. It was not run again on the
+present core, whose two cores draw 9.39 mA at tt while oscillating in the
+qvco bench (doc/results/qvco_tt.txt, tree b2cd227), against 8.48 mA on
+the core of the table's run and 6.0 mA in the plan's budget
+(qvco_current, open).
 
 ===================================================  ============  ==========
 Block                                                Current (mA)  Power (mW)
@@ -348,40 +353,43 @@ unit trim), and when en falls they drop under 10 % of their amplitude in
 8. Crossings
 ------------
 
-Each block's shortest bench runs once at the four crossings of the
+Each block's shortest bench runs once at four crossings of the
 specification's ranges (``make crossings``, table doc/results/crossings.txt,
 one record a block and crossing in doc/results): ss devices at -40 C and
-1.14 V, ff devices at 125 C and 1.14 V, ss devices with bcs passives at
-125 C and 1.14 V, and ff devices with wcs passives at -40 C and 1.26 V. The
-QVCO runs on the extracted core as drawn now, and every other block on its
-schematic and nominal devices. The QVCO's figures are given in the
-following table.
+1.14 V (ss_cold), ff devices at 125 C and 1.14 V (ff_hot_low), ss devices
+with bcs passives at 125 C and 1.14 V (ss_bcs) and ff devices with wcs
+passives at -40 C and 1.26 V (ff_wcs). The last two are also corners of
+the specification, where every row is judged in CI (section 5). The QVCO
+runs on the extracted core with the shared varactor ladder (records
+doc/results/qvco_CROSSING.txt: ss_cold and ff_hot_low at tree b615ee2,
+ss_bcs and ff_wcs at tree fcf7583 with uncommitted edits, marked
+fcf7583-dirty in the records), and every other block on its schematic and nominal
+devices. The QVCO's figures are given in the following table.
 
-=========================  =============  ==============  ===========  ==================
-Crossing                   Band 0 at      Band 15 at      Start from   Q after I after a
-                           0.30 V (GHz)   0.84 or 0.96 V  1 mV (ns)    reverse start (deg)
-                                          (GHz)
-=========================  =============  ==============  ===========  ==================
-ss, -40 C, 1.14 V                  5.885           6.671        9.143               89.92
-ff, 125 C, 1.14 V                  6.067           6.725        1.052               90.07
-ss, bcs passives                   6.204           6.906        2.075               90.08
-ff, wcs passives                   5.699           6.422        0.947               89.94
-Limit                           <= 6.272        >= 6.528         <= 10            80 to 100
-=========================  =============  ==============  ===========  ==================
+==========================  =============  ==============  ===========  ==================
+Crossing                    Band 0 at      Band 15 at      Start from   Q after I after a
+                            0.30 V (GHz)   0.84 or 0.96 V  1 mV (ns)    reverse start (deg)
+                                           (GHz)
+==========================  =============  ==============  ===========  ==================
+ss, -40 C, 1.14 V                   5.898           6.865        7.764               89.94
+ff, 125 C, 1.14 V                   6.095           6.909        1.037               90.07
+ss, bcs passives, 125 C             6.226           7.092        2.044               90.07
+ff, wcs passives, -40 C             5.723           6.617        0.931               89.97
+Limit                            <= 6.272        >= 6.528         <= 10            80 to 100
+==========================  =============  ==============  ===========  ==================
 
-Every block works at every crossing. The divider counts 32, the buffers'
-duty cycle lies within 49.99 to 50.00 %, the pump and PFD balance point
-lies within -11.3 to +8.1 ps with the loop's drivers, the comparator
-decides every 0.5 mV input right on nominal devices, and the bias keeps its
-varactor replica conducting. One row is missed. At ff devices with wcs
-passives band 15 reaches only 6.422 GHz at the top of the window, against
-at least 6.528 GHz, because the corners pair ss devices with wcs passives
-and ff devices with bcs passives, so the device shift and the MIM spread
-add at this crossing. The bank needs about 0.6 % more range to hold it
-together with band 0 at ss devices with bcs passives. The varactor bias
-was mended for the crossing at ss, -40 C and 1.14 V, where the bias block's
-reference loop saturated and vvar fell to 0.61 V (design notes, section
-13.2).
+Every block works at every crossing, and every row is met. The divider
+counts 32, the buffers' duty cycle lies within 49.99 to 50.00 %, the pump
+and PFD balance point lies within -11.3 to +8.1 ps with the loop's
+drivers, the comparator decides every 0.5 mV input right on nominal
+devices, and the bias keeps its varactor replica conducting. The tightest
+QVCO figures are band 0 at ss with bcs passives (0.046 GHz below the
+window's bottom) and band 15 at ff with wcs passives
+(0.089 GHz above its top), where the device shift and the MIM spread add;
+the wider bank of the design notes, section 14.3, was sized for them. The
+varactor bias was mended for the crossing at ss, -40 C and 1.14 V, where
+the bias block's reference loop saturated and vvar fell to 0.61 V (design
+notes, section 13.2).
 
 9. Full transistor lock
 -----------------------
@@ -389,8 +397,10 @@ reference loop saturated and vvar fell to 0.61 V (design notes, section
 The whole loop on transistors, with the QVCO core from its extracted layout,
 from a 250 ps error over 1.0 us is the make target loop-corners. It was run
 at tt, ss and ff on commit a8732ef (``make loop-corners CORNER=x``, records
-doc/results/loop_corners_CORNER.txt). Its figures are given in the
-following table, beside the model's from the same start.
+doc/results/loop_corners_CORNER.txt), on the core of that commit, before
+the wider bank and the shared varactor ladder; it was not run again on
+the present core. Its figures are given in the following table, beside the
+model's from the same start.
 
 ==========================================  ==========  ==========  ==========  ================
 Figure                                      tt          ss          ff          Limit

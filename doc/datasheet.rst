@@ -295,8 +295,8 @@ Core current (mA)                       8.59        7.50        10.25
 
 The supply current of each block at tt is given in the following table.
 It was measured by ``make power`` (benches/power_bench.py, record
-doc/results/power_tt.txt) on commit 6a4f92c, before the trim was built
-from units and before the wider bank and the shared varactor ladder, with
+doc/results/power_tt.txt) on commit 6a4f92c, before the wider bank and
+the shared varactor ladder, with
 a 0 V probe in the supply of every block of ricq_top and the QVCO core
 from its extracted layout. The loop runs at band 8 and trim code 16 with
 vctrl held at 0.6471 V, the lock point that the loop bench found at tt in

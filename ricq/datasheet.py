@@ -14,9 +14,11 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Configurations of signoff/: limits file, run folder name, whether required
+# (name, limits file, run required, configuration file whose own [[spec]]
+# rows are judged beside the limits' rows)
 CONFIGURATIONS = (
-    ("ricq", "signoff/ricq.limits.toml", True),
-    ("ricq_qvco_core", "signoff/ricq_qvco_core.limits.toml", False),
+    ("ricq", "signoff/ricq.limits.toml", True, "signoff/ricq.toml"),
+    ("ricq_qvco_core", "signoff/ricq_qvco_core.limits.toml", False, "signoff/ricq_qvco_core.toml"),
 )
 
 BENCHES = {
@@ -88,21 +90,33 @@ class Row:
         return min(values, key=self.margin)
 
 
-def load_rows(limits_path, configuration):
-    path = pathlib.Path(limits_path)
+def read_toml(path, what):
+    path = pathlib.Path(path)
     if not path.is_file():
-        raise DatasheetError(f"no limits file {path}")
+        raise DatasheetError(f"no {what} {path}")
     with open(path, "rb") as handle:
         try:
-            table = tomllib.load(handle)
+            return tomllib.load(handle)
         except tomllib.TOMLDecodeError as error:
             raise DatasheetError(f"{path}: {error}") from None
+
+
+def load_rows(limits_path, configuration, own_path=None):
+    """Rows of the limits file, then the configuration file's own rows, at the limits' corners."""
+    table = read_toml(limits_path, "limits file")
     all_corners = tuple(corner["name"] for corner in table.get("corner", []))
     if not all_corners:
-        raise DatasheetError(f"{path} holds no [[corner]]")
+        raise DatasheetError(f"{limits_path} holds no [[corner]]")
     rows = [Row(spec, configuration, all_corners) for spec in table.get("spec", [])]
     if not rows:
-        raise DatasheetError(f"{path} holds no [[spec]] row")
+        raise DatasheetError(f"{limits_path} holds no [[spec]] row")
+    if own_path is not None:
+        names = {row.name for row in rows}
+        for spec in read_toml(own_path, "configuration file").get("spec", []):
+            if spec.get("name") in names:
+                raise DatasheetError(f"{own_path}: row {spec.get('name')} is also in {limits_path}")
+            rows.append(Row(spec, configuration, all_corners))
+            names.add(spec["name"])
     return rows
 
 
@@ -403,8 +417,8 @@ def plot_bands(folder, run_name, path, corners, low_ghz=6.272, high_ghz=6.528):
 def collect(folder, root=ROOT, configurations_listed=CONFIGURATIONS):
     folder = pathlib.Path(folder)
     configurations = {}
-    for name, limits, required in configurations_listed:
-        rows = load_rows(root / limits, name)
+    for name, limits, required, *own in configurations_listed:
+        rows = load_rows(root / limits, name, root / own[0] if own else None)
         run = folder / name
         if not required and not run.is_dir():
             configurations[name] = (rows, {}, None)

@@ -192,3 +192,45 @@ def test_band_table_reads_both_ends():
 def test_band_table_rejects_broken_logs(name):
     with pytest.raises(DatasheetError):
         datasheet.band_table(CASES / name, bands=4)
+
+
+# ------------------------------------------------------------------------------
+# Rows of the configuration itself
+# ------------------------------------------------------------------------------
+
+def own_row_folder(tmp_path, configuration):
+    root, folder = run_folder(tmp_path, values="values_own_row.csv")
+    shutil.copy(CASES / configuration, root / "signoff" / "ricq.toml")
+    return root, folder
+
+
+def test_rows_of_the_configuration_are_read(tmp_path):
+    root, folder = own_row_folder(tmp_path, "configuration.toml")
+    listed = (("ricq", "signoff/ricq.limits.toml", True, "signoff/ricq.toml"),)
+    rows, values, _ = datasheet.collect(folder, root, listed)["ricq"]
+    row = {row.name: row for row in rows}["settled"]
+    assert row.corners == ("tt", "ss")
+    assert datasheet.entry(row, "tt", values["settled"]["tt"])["figure"] == "-0.03"
+    assert datasheet.entry(row, "ss", values["settled"]["ss"])["status"] == "missed"
+    assert datasheet.entry(row, "ss", values["settled"]["ss"])["figure"] == "-0.12"
+    assert datasheet.entry(row, "ff", [])["status"] == "not required"
+
+
+def test_own_rows_are_unknown_without_the_configuration(tmp_path):
+    root, folder = own_row_folder(tmp_path, "configuration.toml")
+    with pytest.raises(DatasheetError, match="settled"):
+        datasheet.collect(folder, root, ONLY_RICQ)
+
+
+def test_a_row_in_both_files_raises(tmp_path):
+    root, folder = own_row_folder(tmp_path, "configuration_repeat.toml")
+    listed = (("ricq", "signoff/ricq.limits.toml", True, "signoff/ricq.toml"),)
+    with pytest.raises(DatasheetError, match="power"):
+        datasheet.collect(folder, root, listed)
+
+
+def test_missing_configuration_raises(tmp_path):
+    root, folder = run_folder(tmp_path, values="values_own_row.csv")
+    listed = (("ricq", "signoff/ricq.limits.toml", True, "signoff/ricq.toml"),)
+    with pytest.raises(DatasheetError, match="no configuration file"):
+        datasheet.collect(folder, root, listed)

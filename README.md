@@ -36,47 +36,72 @@ logic (100 MHz): en, preset, band[3:0], trim[4:0], comp_clk, comp_swap, det_chop
 ## 2. Results
 
 The datasheet, `doc/datasheet.rst`, gives every row of the specification at
-tt, ss and ff with its limit, worst figure, margin and source, and the ports,
-registers, start-up sequence, power by block and the model's use. Its row
-tables (`doc/datasheet_rows.rst`) are written by `make datasheet` from a
-signoff run folder. The headline figures below come from the clean-clone CI
-run of commit 7b7152d (`bash .ci/run`, which runs `signoff run` on
-signoff/ricq.toml and signoff/ricq_qvco_core.toml) in ngspice with the
-kit's mismatch libraries, at tt (27 C, 1.2 V), ss (125 C, 1.14 V, wcs
-passives) and ff (-40 C, 1.26 V, bcs passives). The QVCO core is simulated
-from its extracted layout (capacitance only, fingers merged) in every bench
-that holds it, and every other block from its schematic. signoff's own
-table calls every row of signoff/ricq.toml "met on the schematic", because
-that configuration is of kind models. Rows with samples give the worst of 8
-mismatch seeds. Jitter is a model estimate from `.noise` and the impulse
-sensitivity function, not from a noisy transient.
+the five corners of the lock with its limit, worst figure, margin and
+source, and the ports, registers, start-up sequence, power by block and the
+model's use. Its row tables (`doc/datasheet_rows.rst`) are written by
+`make datasheet` from a signoff run folder. The figures below come from
+the clean-clone CI run of commit 7cdd51c (`bash .ci/run` with an empty
+HOME, which runs `signoff run` on signoff/ricq.toml and
+signoff/ricq_qvco_core.toml; record doc/results/ci_run.txt) in ngspice with
+the kit's mismatch libraries, at tt (27 C, 1.2 V), ss (125 C, 1.14 V, wcs
+passives), ff (-40 C, 1.26 V, bcs passives), ss_bcs (ss devices, 125 C,
+1.14 V, bcs passives) and ff_wcs (ff devices, -40 C, 1.26 V, wcs
+passives). signoff/ricq.toml ended SIGNOFF PASS. The QVCO core is
+simulated from its extracted layout (capacitance only, fingers merged) in
+every bench that holds it, and every other block from its schematic.
+signoff's own table calls every row of signoff/ricq.toml "met on the
+schematic", because that configuration is of kind models. Rows with
+samples give the worst of 8 mismatch seeds, and the model's rows the worst
+of the 196, 200 and 204 MHz references. Jitter is a model estimate from
+`.noise` and the impulse sensitivity function, not from a noisy
+transient. The loop bench's rows are judged at tt, ss and ff only, as the
+lock says.
 
-| Row | Bench and source | tt | ss | ff | Limit |
-|---|---|---|---|---|---|
-| band_low: band 0 at the bottom of the window (GHz) | qvco, extracted core | 5.953 | 5.883 | 5.997 | at most 6.272 |
-| band_high: band 15 at the top of the window (GHz) | qvco, extracted core | 6.675 | 6.670 | 6.645 | at least 6.528 |
-| band_overlap: smallest overlap (step) | qvco, extracted core | 1.131 | 0.814 | 1.586 | at least 1/3 |
-| iq_error: trimmed I/Q error, worst of 8 (deg) | iq, extracted core | 1.303 | 2.200 | 0.960 | -2.0 to 2.0, **missed at ss** (pending) |
-| jitter: 10 kHz to 100 MHz, worst reference (ps) | model, estimate | | 0.974 | | at most 1.5 at ss |
-| lock: mean feedback offset (ps) | loop, settling run | -15.56 | -18.79 | -6.36 | -20 to 20 |
-| power (mW) | loop, transistor run | 20.71 | | | at most 36 at tt |
-| flow_setup, flow_hold: worst slack with a 5 % derate (ns) | flow, routed block | setup +1.625 (slow), hold +0.108 (fast) | | | at least 0 |
+| Row | Bench and source | tt | ss | ff | ss_bcs | ff_wcs | Limit |
+|---|---|---|---|---|---|---|---|
+| band_low: band 0 at the bottom of the window (GHz) | qvco, extracted core | 5.974 | 5.894 | 6.032 | 6.226 | 5.722 | at most 6.272 |
+| band_high: band 15 at the top of the window (GHz) | qvco, extracted core | 6.865 | 6.862 | 6.836 | 7.092 | 6.617 | at least 6.528 |
+| band_overlap: smallest overlap (step) | qvco, extracted core | 1.066 | 0.770 | 1.497 | 1.188 | 0.994 | at least 1/3 |
+| qvco_start: start from a 1 mV kick (ns) | qvco, extracted core | 1.353 | 2.373 | 0.817 | 2.044 | 0.931 | at most 10 |
+| iq_error: trimmed I/Q error, worst of 8 (deg) | iq, extracted core | 0.753 | 0.986 | 0.507 | | | -2.0 to 2.0 (stretch -1.0 to 1.0) |
+| duty_cycle: worst buffer at the loaded code, worst of 8 (%) | iq, extracted core | 50.31 | 50.31 | 50.29 | | | 48 to 52 |
+| iq_settled_decisions: detector at the worst decision (mV) | iq, extracted core | -0.014 | 0.031 | 0.009 | | | -0.1 to 0.1 |
+| bandwidth: closed loop, over the references (MHz) | model, estimate | 3.38 to 3.82 | 2.87 to 3.41 | 3.30 to 3.80 | 3.04 to 3.21 | 3.04 to 3.38 | 2 to 5 (stretch 2.5 to 4.0) |
+| peaking (dB) | model, estimate | 0.77 | 0.74 | 0.92 | 0.96 | 0.72 | at most 1.5 (stretch 1.2) |
+| ref_spur (dBc) | model, estimate | -71.07 | -68.02 | -72.63 | -65.88 | -75.39 | at most -42 |
+| jitter: 10 kHz to 100 MHz, worst reference (ps) | model, estimate | | 1.004 | | | | at most 1.5 at ss |
+| cold_start (us) | model with the RTL | 16.80 | 15.53 | 16.80 | 15.53 | 15.53 | at most 20 |
+| lock: mean feedback offset (ps) | loop, settling run | -13.37 | -17.92 | -9.22 | | | -20 to 20 |
+| power (mW) | loop, transistor run | 21.81 | | | | | at most 36 at tt |
+| flow_setup, flow_hold: worst slack with a 5 % derate (ns) | flow, routed block | setup +1.635, hold +0.114 | | | | | at least 0 |
 
-Every other binding row is met at every corner, and the flow rows are met
-with no detailed-routing violation. iq_error is met at tt and ff and
-missed at ss by one of 8 seeds (sample 6), where the comparator's
-straight and swapped searches end at the same code. The whole loop on
-transistors from a 250 ps error over 1.0 us locked at tt, ss and ff on the
-extracted core (`make loop-corners`, 0.43, 4.85 and -2.59 ps; datasheet,
-section 9).
+Every binding row of the specification is met at every corner that it
+names, the three planted faults of signoff/ricq.toml are caught, and the
+stretch rows print the margins still to win: jitter_stretch (1.004 ps
+against 1.0 at ss), qvco_fom (180.9 to 182.1 dB against 185) and
+lock_stretch (-17.92 ps at ss against plus or minus 10) miss and gate
+nothing. On the same run's 24 samples the trim searches' codes lie
+within 10 to 21 and no search ended at code 0 or 31. Once, outside CI,
+the iq bench ran on 16 samples at ss (doc/results/iq_ss_16samples.txt,
+extracted core, tree 07bb49a): the trimmed error lies within -0.831 to
++0.986 deg and the duty cycle within 50.05 to 50.47 %, on 8 seeds beyond
+those of CI. The whole loop on transistors from a 250 ps error over 1.0 us
+locked at tt, ss and ff on the extracted core of commit a8732ef, before
+the wider bank and the shared varactor ladder (`make loop-corners`, 0.43,
+4.85 and -2.59 ps; datasheet, section 9); it was not run on the present
+core.
 
 The power by block and the current with en low are in the datasheet
-(`make power`, doc/results/power_tt.txt). A PMOS header that en switches
-supplies the QVCO cores, and with en low the whole top level draws 0.31 mA
-at tt, of which the cores draw 0.07 uA.
+(`make power`, doc/results/power_tt.txt, commit 6a4f92c, before the wider
+bank). A PMOS header that en switches supplies the QVCO cores, and with en
+low the whole top level drew 0.31 mA at tt there, of which the cores drew
+0.07 uA. The two cores draw 9.39 mA at tt on the present core
+(doc/results/qvco_tt.txt), against 6.0 mA in the plan (pending
+qvco_current).
 
 The drawn core is 880.9 um by 268.0 um (236 076 um2) and passes DRC and LVS
-(536 devices, 17 ports) in the same run. Before the trim was built from
+(536 devices, 17 ports) in the same run, where its own configuration,
+signoff/ricq_qvco_core.toml, runs the core bench at the five corners. Before the trim was built from
 units, when the core was 576.4 um by 268.0 um with 380 devices, side by
 side with its schematic and the same 0.875 nH coil, the qvco bench gave
 these figures (`signoff sim signoff/ricq.toml qvco`, with and without
@@ -96,11 +121,11 @@ again on the present core.
 
 ![QVCO core layout, drawn by make layout-plot](doc/qvco_core_layout.png)
 
-![QVCO band ends at tt, ss and ff on the extracted core, CI run of commit 7b7152d](doc/qvco_bands.png)
+![QVCO band ends at the five corners on the extracted core, CI run of commit 7cdd51c](doc/qvco_bands.png)
 
-![Lock at tt in the CI run of commit 7b7152d: settling run and transistor run against the model](doc/lock_tt.png)
+![Lock at tt in the CI run of commit 7cdd51c: settling run and transistor run against the model](doc/lock_tt.png)
 
-![Full transistor lock at ss from a 250 ps error, make loop-corners on commit a8732ef, extracted core](doc/loop_corners_ss.png)
+![Full transistor lock at ss from a 250 ps error, make loop-corners on commit a8732ef, extracted core before the wider bank](doc/loop_corners_ss.png)
 
 The band plot is drawn by `make datasheet-plots` from the CI run's qvco
 bench, and the lock and phase-noise plots (doc/lock_CORNER.png,
@@ -148,10 +173,11 @@ Python 3.11 with venv, Icarus Verilog, yosys with read_slang, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME` (by default /opt/orfs/flow), KLayout's
 Python module in `$PYTHON_EXE`, Magic and netgen, and `signoff`, the
 sign-off command that the project needs. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. The design ends SIGNOFF OPEN today:
-every row that the benches measure is met at every corner except iq_error
-at ss, which stands in `signoff/pending` with every figure not yet met and
-its reason. The drawn core's own configuration ends SIGNOFF PASS.
+and only SIGNOFF PASS is signed off. In the clean-clone CI run of commit
+7cdd51c both configurations ended SIGNOFF PASS: every row that the benches
+measure is met at every corner that it names. `signoff/pending` holds the
+project's own open items (none of them a row of the specification), each
+with its best figure and reason, and CI prints it.
 
 ## 4. Verification time
 

@@ -40,7 +40,8 @@ The block diagram is given below.
    bias: ibias_cp to the pump, vbn_cml to every CML tail, vvar to the varactors, vmid to the preset
    ricq_logic (100 MHz): en, preset, band[3:0], trim[4:0], comp_clk, comp_swap, det_chop <- comp_dec, fb
 
-The drawn core is 880.9 um by 268.0 um (236 076 um2). It passes the kit's
+The drawn core is 898.9 um by 268.0 um (240 905 um2), as ``make layout``
+drew it in the clean-clone CI run of commit 7cdd51c. It passes the kit's
 KLayout DRC deck and netgen LVS (536 devices, 17 ports). The top level
 feeds it through a PMOS header that en switches, so that en low stops the
 oscillator.
@@ -192,15 +193,18 @@ Load and run        mean of the two codes loaded, slip watched from then on     
 Lock is declared at the end of the first two consecutive good windows, so
 the lock step lasts longer while the loop is still settling. The whole
 cold start, with the RTL in Icarus around the model of each corner, took
-15.53 us at tt, ss and ff in the clean-clone CI run of commit 7b7152d
-(cold_start row, section 5). The specification's limit
+16.80, 15.53, 16.80, 15.53 and 15.53 us at tt, ss, ff, ss_bcs and ff_wcs in
+the clean-clone CI run of commit 7cdd51c (cold_start row, section 5). The specification's limit
 is 20 us.
 
 5. Specification rows
 ---------------------
 
 Every row of the specification is given below at tt (27 C, 1.2 V), ss
-(125 C, 1.14 V, wcs passives) and ff (-40 C, 1.26 V, bcs passives). The
+(125 C, 1.14 V, wcs passives), ff (-40 C, 1.26 V, bcs passives), ss_bcs
+(ss devices, 125 C, 1.14 V, bcs passives) and ff_wcs (ff devices, -40 C,
+1.26 V, wcs passives). The loop bench's rows are judged at tt, ss and ff
+only, as the lock says. The
 figure is the worst over the run's values at that corner: over the 8
 mismatch samples where a row has samples, and over the three references
 (196, 200 and 204 MHz) where the model bench prints one value each. The
@@ -227,13 +231,22 @@ The logic and flow benches simulate no analog corner, and their rows have
 one line, with corner none. Each flow row is the worse of the slow and
 fast library corners of the routed block (section 10).
 
-iq_error is met at tt and ff and missed at ss by one of the 8 seeds
-(2.20 deg against 2.0, sample 6). On that seed the comparator's decisions
-bound its straight offset between +3.46 and +6.12 mV and its swapped
-offset between -7.23 and -4.59 mV, and both searches end at code 12, where
-the detector reads 5.23 mV (2.2 deg at 2.40 mV/deg). The trim itself moves
-0.74 to 1.01 deg a code at tt, with every bit built from identical units.
-The row stands on the pending list with its figures.
+Every binding row is met at every corner that it names, and both
+configurations ended SIGNOFF PASS in that run. iq_error lies within
+-0.378 to +0.753, -0.514 to +0.986 and -0.440 to +0.507 deg at tt, ss and
+ff over the 8 samples, and the duty cycle at the loaded code within 50.05
+to 50.31 %. The trim searches' codes of the 24 samples lie within 10 to 21,
+so no search ended at code 0 or 31. On 16 samples at ss, run once outside
+CI (doc/results/iq_ss_16samples.txt, tree 07bb49a), the trimmed error lies
+within -0.831 to +0.986 deg and the duty cycle within 50.05 to 50.47 %.
+The comparator's swap is four identical transmission gates ahead of a
+preamplifier (design notes, section 14.1); on 16 seeds, on its schematic,
+its residual after
+the two searches is at most 0.063 mV and its offset at most 4.751 mV at
+tt, ss and ff (``make iq-blocks``, doc/results/comp_CORNER.txt). The stretch
+rows jitter_stretch (1.004 ps at ss against 1.0), qvco_fom (180.9 dB at ff
+against 185) and lock_stretch (-17.92 ps at ss against plus or minus 10)
+miss; they gate nothing.
 
 6. Characteristic curves
 ------------------------
@@ -241,7 +254,8 @@ The row stands on the pending list with its figures.
 .. figure:: qvco_bands.png
 
    Band ends of the QVCO bench at 0.30 V and vdd - 0.30 V of vctrl, on the
-   extracted core, in the clean-clone CI run of commit 7b7152d. The lines
+   extracted core, at the five corners in the clean-clone CI run of commit
+   7cdd51c. The lines
    join the two measured ends of each band. The grey band is 6.272 to
    6.528 GHz (``make datasheet-plots``).
 
@@ -277,7 +291,7 @@ Core current (mA)                       8.59        7.50        10.25
 .. figure:: lock_ss.png
 
    Lock at ss, written by the loop bench in the clean-clone CI run of commit
-   7b7152d (doc/lock_tt.png and doc/lock_ff.png are the same run at tt and
+   7cdd51c (doc/lock_tt.png and doc/lock_ff.png are the same run at tt and
    ff). Top, the settling run from a 250 ps error against the model, with
    the behavioural QVCO fitted to the extracted core. Bottom, the transistor
    run's response to a 30 ps step against the model, with the extracted
@@ -286,7 +300,7 @@ Core current (mA)                       8.59        7.50        10.25
 .. figure:: phase_noise_ss.png
 
    Phase noise by source at ss, a model estimate, written by the model bench
-   in the clean-clone CI run of commit 7b7152d (doc/phase_noise_tt.png and
+   in the clean-clone CI run of commit 7cdd51c (doc/phase_noise_tt.png and
    doc/phase_noise_ff.png are the same run at tt and ff), with the extracted
    core. The shaded span is the jitter band, 10 kHz to 100 MHz.
 

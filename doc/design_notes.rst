@@ -1229,9 +1229,11 @@ merged oscillator and divider.
 The core (ricq_qvco_core) is drawn by layout/ricq_qvco_core.py from the
 kit's PCells: sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd, ptap1 and ntap1.
 `make layout` writes build/gds/ricq_qvco_core.gds and `make layout-plot`
-draws doc/qvco_core_layout.png. The cell is 880.9 um by 268.0 um
-(236 076 um2) since the trim was built from units (section 13.3), and
-576.4 um by 268.0 um before. It passes the kit's KLayout DRC deck and
+draws doc/qvco_core_layout.png. The cell is 898.9 um by 268.0 um
+(240 905 um2) with the wider bank and the shared varactor ladder (sections
+14.3 and 14.5; clean-clone CI run of commit 7cdd51c), 880.9 um by 268.0 um
+after the trim was built from units (section 13.3), and 576.4 um by
+268.0 um before. It passes the kit's KLayout DRC deck and
 netgen LVS (536 devices and 17 ports) through
 `signoff run signoff/ricq_qvco_core.toml`.
 The coils stay pi models outside the cell.

@@ -260,33 +260,45 @@ miss; they gate nothing.
    6.528 GHz (``make datasheet-plots``).
 
 The full tuning curves were drawn by ``make bench-qvco CORNER=x`` on the
-extracted core of commit 2f4b6dd, the core as it stands (records
-doc/results/qvco_CORNER.txt, 643 to 736 CPU s a corner). Each band is
-measured at the two ends and the middle of the control window, 0.30 V to
-vdd - 0.30 V. The figures of those runs are given in the following table.
+extracted core as it stands, with the wider bank and the shared varactor
+ladder (same reduced netlist, md5 5a03535a, in every run): at tt in the
+run recorded in commit b2cd227, and at ss, ff, ss_bcs and ff_wcs at tree
+7cdd51c (records doc/results/qvco_tt.txt, qvco_ss.txt, qvco_ff.txt,
+qvco_full_ss_bcs.txt and qvco_full_ff_wcs.txt, 683 to 834 CPU s a corner).
+Each band is measured at the two ends and the middle of the control
+window, 0.30 V to vdd - 0.30 V. The figures of those runs are given in the
+following table.
 
-======================================  ==========  ==========  ==========  ==============
-Figure                                  tt          ss          ff          Limit
-======================================  ==========  ==========  ==========  ==============
-Band 0 at 0.30 V (GHz)                  5.953       5.883       5.997       at most 6.272
-Band 15 at vdd - 0.30 V (GHz)           6.675       6.670       6.645       at least 6.528
-Smallest overlap (step)                 1.131       0.814       1.586       at least 1/3
-Gain over the window (MHz/V)            155.7       165.0       149.9
-Gain at the lock point (MHz/V)          159.6       178.2       152.7
-Trim, Q after I at code 0 (deg)         104.65      105.31      102.68
-Trim, Q after I at code 16 (deg)        89.99       89.96       90.06
-Trim, Q after I at code 31 (deg)        76.11       75.44       78.08
-Trim slope (deg a code)                 -0.918      -0.961      -0.793
-Start from a 1 mV kick (ns)             1.294       2.487       0.829       at most 10
-Core current (mA)                       8.59        7.50        10.25
-======================================  ==========  ==========  ==========  ==============
+======================================  ========  ========  ========  ========  ========  ==============
+Figure                                  tt        ss        ff        ss_bcs    ff_wcs    Limit
+======================================  ========  ========  ========  ========  ========  ==============
+Band 0 at 0.30 V (GHz)                  5.974     5.894     6.032     6.226     5.722     at most 6.272
+Band 15 at vdd - 0.30 V (GHz)           6.865     6.862     6.836     7.092     6.617     at least 6.528
+Smallest overlap (step)                 1.066     0.770     1.497     1.188     0.994     at least 1/3
+Smallest span over the window (step)    2.042     1.748     2.469     2.166     1.968
+Gain over the window (MHz/V)            186.8     198.2     180.0     213.4     164.7
+Band at the lock point                  8         8         8         3         13
+Gain at the lock point (MHz/V)          188.3     183.5     186.7     199.5     193.6
+Trim, Q after I at code 0 (deg)         103.01    103.69    101.37    102.32    102.91
+Trim, Q after I at code 16 (deg)        90.00     89.96     90.06     90.08     89.95
+Trim, Q after I at code 31 (deg)        77.67     76.96     79.32     78.47     77.66
+Trim slope (deg a code)                 -0.815    -0.860    -0.710    -0.767    -0.813
+Start from a 1 mV kick (ns)             1.353     2.373     0.817     2.044     0.931     at most 10
+Core current (mA)                       9.39      8.19      11.19     7.54      11.99
+======================================  ========  ========  ========  ========  ========  ==============
+
+The span keeps at least 1.9 steps at tt and 1.5 at every other corner, and
+the overlap at least 0.5 step everywhere, as the wider bank was sized to.
+The trim slope is above the plan's 0.6 deg a code and the core current
+above its 6.0 mA (pending qvco_trim_step and qvco_current); the iq_error
+row holds with that slope.
 
 .. figure:: qvco_tuning_tt.png
 
    Tuning curves of bands 0 to 15 at tt on the extracted core, from
-   ``make bench-qvco CORNER=tt`` on commit 2f4b6dd
-   (doc/qvco_tuning_ss.png and doc/qvco_tuning_ff.png are the same target
-   at ss and ff). The grey band is 6.272 to 6.528 GHz.
+   ``make bench-qvco CORNER=tt`` (doc/qvco_tuning_CORNER.png are the same
+   target at the other four corners, at tree 7cdd51c). The grey band is
+   6.272 to 6.528 GHz.
 
 .. figure:: lock_ss.png
 
@@ -380,17 +392,17 @@ ss_bcs and ff_wcs at tree fcf7583 with uncommitted edits, marked
 fcf7583-dirty in the records), and every other block on its schematic and nominal
 devices. The QVCO's figures are given in the following table.
 
-==========================  =============  ==============  ===========  ==================
+==========================  =============  ==============  ===========  ===================
 Crossing                    Band 0 at      Band 15 at      Start from   Q after I after a
                             0.30 V (GHz)   0.84 or 0.96 V  1 mV (ns)    reverse start (deg)
                                            (GHz)
-==========================  =============  ==============  ===========  ==================
-ss, -40 C, 1.14 V                   5.898           6.865        7.764               89.94
-ff, 125 C, 1.14 V                   6.095           6.909        1.037               90.07
-ss, bcs passives, 125 C             6.226           7.092        2.044               90.07
-ff, wcs passives, -40 C             5.723           6.617        0.931               89.97
-Limit                            <= 6.272        >= 6.528         <= 10            80 to 100
-==========================  =============  ==============  ===========  ==================
+==========================  =============  ==============  ===========  ===================
+ss, -40 C, 1.14 V                   5.898           6.865        7.764                89.94
+ff, 125 C, 1.14 V                   6.095           6.909        1.037                90.07
+ss, bcs passives, 125 C             6.226           7.092        2.044                90.07
+ff, wcs passives, -40 C             5.723           6.617        0.931                89.97
+Limit                            <= 6.272        >= 6.528        <= 10            80 to 100
+==========================  =============  ==============  ===========  ===================
 
 Every block works at every crossing, and every row is met. The divider
 counts 32, the buffers' duty cycle lies within 49.99 to 50.00 %, the pump

@@ -67,7 +67,7 @@ PFD             up and dn widths balance 89 ps after ref_in (65.8   ``make bench
                 ps of it the reference buffer), gain 1.005 ps/ps,
                 reset delay 139 ps, net charge with the pump
                 +2.8 to -4.2 ps x Icp over 0.35 to 0.85 V
-Pump and filter UP 300 to 315 uA, DN 302 to 319 uA, worst          ``make bench-cp``
+Pump, filter    UP 300 to 315 uA, DN 302 to 319 uA, worst          ``make bench-cp``
                 mismatch -6.1 % at 0.9 V and 4.2 % at 0.3 V,
                 preset holds 0.6004 V, filter 10.0 kOhm, 56.05
                 pF and 1.103 pF
@@ -1132,7 +1132,7 @@ Settling run offset (ps)    -13.78      -17.66      -5.29       -20 to 20
 Settling run wander (ps)    1.21        0.86        0.70        10
 Settling run vs model (%)   4.08        3.54        4.74        20
 Step removed (%)            37.08       28.47       38.93       20 or more
-Transistor run vs model (%) 0.73        3.36        3.96        20
+Transistor vs model (%)     0.73        3.36        3.96        20
 Count error                 0           0           0           0
 Q after I (deg)             87.73       88.03       87.61       80 to 100
 Power (mW)                  20.79       16.19       25.58       36 at tt
@@ -1328,7 +1328,7 @@ band_high (GHz)        6.7757        6.7770        6.7397        >= 6.528
 band_overlap (step)    1.119         0.802         1.582         >= 0.3334
 Gain, window (MHz/V)   161.1         170.7         155.2
 qvco_start (ns)        1.278         2.295         0.820         <= 10
-quadrature_start (deg) 86.56         86.71         86.68         80 to 100
+reverse start (deg)    86.56         86.71         86.68         80 to 100
 Core current (mA)      8.51          7.46          10.14
 CPU (s)                777           750           782
 =====================  ============  ============  ============  ===========
@@ -1828,7 +1828,7 @@ codes against the decisions, the quadrature order and the failure flag), so
 that a miss leaves iq_error and duty_cycle standing.
 
 Settling
-^^^^^^^^
+""""""""
 
 ``make iq-settling CORNER=x SEED=n ORDER=o`` runs benches/iq_settling.py,
 the same deck with the searcher replaced by sources that clock the
@@ -1886,7 +1886,7 @@ decisions of a real search, which alternate between the two searches, need
 about as much.
 
 Design failures
-^^^^^^^^^^^^^^^
+"""""""""""""""
 
 1. Decisions 9.5 ns (tt, ff) and 11.5 ns (ss) apart, from a corner
    dictionary in the bench, read the detector before its fast part had
@@ -1918,7 +1918,7 @@ Design failures
    carry it as residual_loaded_mv.
 
 Attempts at the settled decisions
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+"""""""""""""""""""""""""""""""""
 
 The row iq_settled_decisions and the CPU limit of 25 minutes a sample
 cannot both be met on the present core. Each attempt after the first ran one
@@ -2356,7 +2356,7 @@ doc/results/signoff_qvco_CORNER.txt at tree b615ee2): band_low 5.9735,
 and a core current of 9.39 mA (doc/results/qvco_tt.txt).
 
 Design failure
-^^^^^^^^^^^^^^
+""""""""""""""
 
 1. A ladder for each core let a trim code change part the two cores'
    varactor bias for 30 to 40 ns, so a bench that decided within 0.1 mV of
@@ -2386,3 +2386,39 @@ to 50.469 %; and the bench's worst residual at a decision within -0.0285
 to +0.0315 mV. No search ended at code 0 or 31; the straight codes span 11
 to 20 and the swapped codes 10 to 21. Sample 6, which missed at 2.20 deg
 in the CI run of 7b7152d, read codes 14 and 15 and -0.514 deg.
+
+14.7 Clean-clone CI run of commit 7cdd51c
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bash .ci/run`` in a clean clone of commit 7cdd51c with an empty HOME
+(record doc/results/ci_run.txt) took 4007 s of wall time on 8 cores, and
+both configurations ended SIGNOFF PASS: the 30 rows of signoff/ricq.toml at
+every corner that they name, its three planted faults, and the drawn
+core's DRC, LVS (536 devices, 17 ports), extraction, core bench at five
+corners and planted fault. The model's rows on the shared ladder, over the
+196, 200 and 204 MHz references:
+
+==============================  ===========  ===========  ===========  ===========  ===========
+Figure                          tt           ss           ff           ss_bcs       ff_wcs
+==============================  ===========  ===========  ===========  ===========  ===========
+Bandwidth (MHz)                 3.38..3.82   2.87..3.41   3.30..3.80   3.04..3.21   3.04..3.38
+Peaking, worst (dB)             0.77         0.74         0.92         0.96         0.72
+Reference spur, worst (dBc)     -71.07       -68.02       -72.63       -65.88       -75.39
+Cold start (us)                 16.80        15.53        16.80        15.53        15.53
+Figure of merit (dB)            181.4        182.1        180.9        181.4        181.1
+==============================  ===========  ===========  ===========  ===========  ===========
+
+The peaking stays under 1.5 dB at every corner with the larger oscillator
+gain of the wider bank, and under the 1.2 dB of peaking_stretch; the
+bandwidth lies inside the 2.5 to 4.0 MHz of bandwidth_centred at every
+reference and corner. The jitter at ss is
+1.004 ps against 1.5 (jitter_stretch 1.0 is missed by 0.004 ps). The
+settling run's lock offset reads -13.37, -17.92 and -9.22 ps at tt, ss
+and ff, within the lock row and outside lock_stretch at tt and ss.
+
+After the run the full qvco bench ran at ss, ff, ss_bcs and ff_wcs on the
+same netlist (``make bench-qvco CORNER=x`` at tree 7cdd51c, 734 to 834
+CPU s): trim slope -0.860, -0.710, -0.767 and -0.813 deg a code and core
+current 8.19, 11.19, 7.54 and 11.99 mA (pending qvco_trim_step and
+qvco_current), smallest span 1.748, 2.469, 2.166 and 1.968 steps.
+

@@ -204,7 +204,8 @@ section 4).
 The spec stage of signoff/ricq.toml took 2931 s of wall time on 8 cores,
 its three faults 781 s, the core's configuration 268 s, and the whole CI
 run 4007 s (67 minutes), inside the 75 minutes that CI aims at and the 120
-minute limit. No run took more than 12 CPU minutes. The iq bench is the
+minute limit. The longest run was the loop bench at ff, 854 CPU s (14.2
+minutes), under the 25 of the plan. The iq bench is the
 largest share: each sample decides first at 50 ns and then every 16 ns, so
 that the detector is within 0.1 mV of settled at every decision (design
 notes, sections 14.2 and 14.5). The whole loop on transistors took 41 to 45

@@ -184,10 +184,10 @@ def print_figures(options, results, cpu):
           f"{iq_bench.WINDOW_PERIODS} ripple periods; times from the code change (from power-up for the start).")
     print(f"Where no tail can be fitted and the means stay within {FLAT * 1e6:g} uV of their level, the tail is "
           "printed as zero with no time constant.")
+    print(f"The tail is the fitted slow term at the first window mean from {TAIL_FROM * 1e9:g} ns after the change.")
     print()
     print("step            from (mV)  peak (mV)  settled (mV)  to 1 mV (ns)  to 0.3 mV  to 0.1 mV"
           "  tau 10..1 mV (ns)  tail (mV)  tail tau (ns)  fit rms (uV)")
-    print(f"The tail is the fitted slow term at the first window mean from {TAIL_FROM * 1e9:g} ns after the change.")
     for row in results:
         print(f"{row['label']:<14}  {1e3 * row['start_deviation']:+9.3f}  {1e3 * row['peak']:+9.3f}"
               f"  {1e3 * row['settled']:+12.3f}  {1e9 * row[BANDS[0]]:12.2f}  {1e9 * row[BANDS[1]]:9.2f}"

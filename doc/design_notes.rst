@@ -2422,3 +2422,13 @@ CPU s): trim slope -0.860, -0.710, -0.767 and -0.813 deg a code and core
 current 8.19, 11.19, 7.54 and 11.99 mA (pending qvco_trim_step and
 qvco_current), smallest span 1.748, 2.469, 2.166 and 1.968 steps.
 
+Design failure
+""""""""""""""
+
+1. ``make datasheet`` refused the run folder of this CI run: "row
+   'iq_settled_decisions' is not in the limits". Cause: ricq/datasheet.py
+   read its rows from the limits files only, and iq_settled_decisions is a
+   row of signoff/ricq.toml itself. Fix: it reads each configuration's own
+   [[spec]] rows beside the limits' rows and refuses a name that is in both
+   (tests/test_datasheet.py, with cases in tests/cases/datasheet/).
+

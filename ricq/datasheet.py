@@ -13,9 +13,9 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Configurations of signoff/: limits file, run folder name, whether required
-# (name, limits file, run required, configuration file whose own [[spec]]
-# rows are judged beside the limits' rows)
+# Configurations of signoff/: run folder name, limits file, whether its run
+# is required, and the configuration file, whose own [[spec]] rows are
+# judged beside the limits' rows
 CONFIGURATIONS = (
     ("ricq", "signoff/ricq.limits.toml", True, "signoff/ricq.toml"),
     ("ricq_qvco_core", "signoff/ricq_qvco_core.limits.toml", False, "signoff/ricq_qvco_core.toml"),
@@ -417,8 +417,8 @@ def plot_bands(folder, run_name, path, corners, low_ghz=6.272, high_ghz=6.528):
 def collect(folder, root=ROOT, configurations_listed=CONFIGURATIONS):
     folder = pathlib.Path(folder)
     configurations = {}
-    for name, limits, required, *own in configurations_listed:
-        rows = load_rows(root / limits, name, root / own[0] if own else None)
+    for name, limits, required, own in configurations_listed:
+        rows = load_rows(root / limits, name, root / own)
         run = folder / name
         if not required and not run.is_dir():
             configurations[name] = (rows, {}, None)

@@ -12,13 +12,15 @@ from ricq import datasheet
 from ricq.datasheet import DatasheetError
 
 CASES = pathlib.Path(__file__).parent / "cases" / "datasheet"
-ONLY_RICQ = (("ricq", "signoff/ricq.limits.toml", True),)
+ONLY_RICQ = (("ricq", "signoff/ricq.limits.toml", True, "signoff/ricq.toml"),)
 
 
-def run_folder(tmp_path, values="values.csv", report="report.json"):
+def run_folder(tmp_path, values="values.csv", report="report.json", configuration="configuration_plain.toml"):
     root = tmp_path / "tree"
     (root / "signoff").mkdir(parents=True)
     shutil.copy(CASES / "limits.toml", root / "signoff" / "ricq.limits.toml")
+    if configuration:
+        shutil.copy(CASES / configuration, root / "signoff" / "ricq.toml")
     folder = tmp_path / "signoff"
     (folder / "ricq" / "spec").mkdir(parents=True)
     if values:
@@ -199,15 +201,12 @@ def test_band_table_rejects_broken_logs(name):
 # ------------------------------------------------------------------------------
 
 def own_row_folder(tmp_path, configuration):
-    root, folder = run_folder(tmp_path, values="values_own_row.csv")
-    shutil.copy(CASES / configuration, root / "signoff" / "ricq.toml")
-    return root, folder
+    return run_folder(tmp_path, values="values_own_row.csv", configuration=configuration)
 
 
 def test_rows_of_the_configuration_are_read(tmp_path):
     root, folder = own_row_folder(tmp_path, "configuration.toml")
-    listed = (("ricq", "signoff/ricq.limits.toml", True, "signoff/ricq.toml"),)
-    rows, values, _ = datasheet.collect(folder, root, listed)["ricq"]
+    rows, values, _ = datasheet.collect(folder, root, ONLY_RICQ)["ricq"]
     row = {row.name: row for row in rows}["settled"]
     assert row.corners == ("tt", "ss")
     assert datasheet.entry(row, "tt", values["settled"]["tt"])["figure"] == "-0.03"
@@ -216,21 +215,19 @@ def test_rows_of_the_configuration_are_read(tmp_path):
     assert datasheet.entry(row, "ff", [])["status"] == "not required"
 
 
-def test_own_rows_are_unknown_without_the_configuration(tmp_path):
-    root, folder = own_row_folder(tmp_path, "configuration.toml")
+def test_own_rows_are_unknown_without_their_configuration(tmp_path):
+    root, folder = own_row_folder(tmp_path, "configuration_plain.toml")
     with pytest.raises(DatasheetError, match="settled"):
         datasheet.collect(folder, root, ONLY_RICQ)
 
 
 def test_a_row_in_both_files_raises(tmp_path):
     root, folder = own_row_folder(tmp_path, "configuration_repeat.toml")
-    listed = (("ricq", "signoff/ricq.limits.toml", True, "signoff/ricq.toml"),)
     with pytest.raises(DatasheetError, match="power"):
-        datasheet.collect(folder, root, listed)
+        datasheet.collect(folder, root, ONLY_RICQ)
 
 
 def test_missing_configuration_raises(tmp_path):
-    root, folder = run_folder(tmp_path, values="values_own_row.csv")
-    listed = (("ricq", "signoff/ricq.limits.toml", True, "signoff/ricq.toml"),)
+    root, folder = run_folder(tmp_path, configuration=None)
     with pytest.raises(DatasheetError, match="no configuration file"):
-        datasheet.collect(folder, root, listed)
+        datasheet.collect(folder, root, ONLY_RICQ)

@@ -1,0 +1,5 @@
+# ==============================================================================
+# tests/cases/datasheet/configuration_plain.toml    a configuration with no row of its own
+# ==============================================================================
+
+include = "signoff/ricq.limits.toml"

@@ -95,9 +95,9 @@ The power by block and the current with en low are in the datasheet
 (`make power`, doc/results/power_tt.txt, commit 6a4f92c, before the wider
 bank). A PMOS header that en switches supplies the QVCO cores, and with en
 low the whole top level drew 0.31 mA at tt there, of which the cores drew
-0.07 uA. The two cores draw 9.39 mA at tt on the present core
-(doc/results/qvco_tt.txt), against 6.0 mA in the plan (pending
-qvco_current).
+0.07 uA. The two cores draw 9.39 mA at tt on the present core, extracted
+(`make bench-qvco`, doc/results/qvco_tt.txt), against 6.0 mA in the plan
+(pending qvco_current).
 
 The drawn core is 898.9 um by 268.0 um (240 905 um2) and passes DRC and LVS
 (536 devices, 17 ports) in the same run, where its own configuration,

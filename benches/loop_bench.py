@@ -281,19 +281,59 @@ def plot_full(path, corner, view, times, offsets, model):
 # ------------------------------------------------------------------------------
 
 def full_lock(setup, options, behavioural):
-    """The whole loop on transistors from a 250 ps error (loop-corners), against the model."""
+    """The whole loop on transistors from a settled start and a 250 ps error (loop-corners), against the model.
+
+    The bias is settled as the sequencer leaves it: the tanks are kicked about
+    their running common mode, vvar must move less than SETTLED_VVAR_V over
+    the last SETTLED_SPAN of a held run, and vctrl is corrected by the count
+    at its end.
+    """
     start = loop.find_start(setup, TARGET_HZ)
-    held = loop.held_run(setup, start["band"], start["vctrl"])
-    wave, cpu_lock = loop.lock_run(setup, start["band"], start["vctrl"], held, stop=options.stop)
+    band, gain = start["band"], start["gain_hz_per_v"]
+    print(f"full_start_band = {band}")
+    print(f"full_table_vctrl_v = {start['vctrl']:.4f}")
+    if behavioural:
+        # Behavioural leaves have no tank to settle
+        kick, vctrl = loop.KICK, start["vctrl"]
+        held = loop.held_run(setup, band, vctrl)
+        cpu_settle = held["cpu"]
+    else:
+        common_i, common_q, cpu_common = loop.running_common_mode(setup, band, start["vctrl"])
+        kick = loop.settled_kick((common_i, common_q))
+        settled = loop.settled_start(setup, band, start["vctrl"], (common_i, common_q))
+        cpu_settle = cpu_common + settled["cpu"]
+        print(f"full_common_i_v = {common_i:.4f}")
+        print(f"full_common_q_v = {common_q:.4f}")
+        print(f"full_kick_mv = {loop.KICK_V * 1e3:.0f}")
+        print(f"full_hold_ns = {loop.SETTLED_HOLD * 1e9:.0f}")
+        print(f"full_settled_vvar_v = {settled['vvar_v']:.5f}")
+        print(f"full_settled_vvar_move_mv = {settled['vvar_move_v'] * 1e3:.4f}")
+        print(f"full_settled_ghz = {settled['frequency'] / 1e9:.6f}")
+        if not abs(settled["vvar_move_v"]) < loop.SETTLED_VVAR_V:
+            raise SimulationError(f"vvar moved {settled['vvar_move_v'] * 1e3:.3f} mV over the "
+                                  f"{loop.SETTLED_SPAN * 1e9:.0f} ns before the end of the hold, not settled")
+
+        # vctrl corrected by the count, and the held run's edges moved to match
+        vctrl = start["vctrl"] + (TARGET_HZ - settled["frequency"]) / gain
+        held = loop.retimed(settled, TARGET_HZ / settled["frequency"])
+    wave, cpu_lock = loop.lock_run(setup, band, vctrl, held, stop=held["first_edge"] + options.stop, kick=kick)
     figures = loop.lock_figures(wave, setup.vdd)
     times, offsets = loop.edge_trajectory(wave, setup.vdd, held["first_edge"])
-    print(f"full_start_band = {start['band']}")
-    print(f"full_start_vctrl_v = {start['vctrl']:.4f}")
-    print(f"full_start_offset_ps = {loop.start_offset(wave, setup.vdd, held['first_edge']) * 1e12:.2f}")
+    time = wave["time"]
+    clock = wave["v(clk_ip)"] - wave["v(clk_in)"]
+    before = times[0] - 1.5 / loop.REFERENCE_HZ
+    start_frequency = loop.cycles_between(time, clock, before - 4 / loop.REFERENCE_HZ, before) * loop.REFERENCE_HZ / 4
+    print(f"full_start_vctrl_v = {vctrl:.4f}")
+    print(f"full_start_frequency_error_mhz = {(start_frequency - TARGET_HZ) / 1e6:.4f}")
+    print(f"full_start_offset_ps = {offsets[0] * 1e12:.2f}")
+    if not behavioural:
+        vvar = [loop.window_mean(time, wave["v(xtop.vvar)"], begin - 5e-9, begin)
+                for begin in (times[0], time[-1])]
+        print(f"full_vvar_move_mv = {(vvar[1] - vvar[0]) * 1e3:.4f}")
     for name in ("phase_error_ps", "phase_wander_ps", "power_mw", "vctrl_v", "iq_phase_deg", "output_ghz"):
         print(f"full_{name} = {figures[name]:.4f}")
     print(f"full_settle_20ps_us = {loop.settling_time(times, offsets) * 1e6:.4f}")
-    print(f"full_cpu_s = {cpu_lock + held['cpu'] + start['cpu']:.1f}")
+    print(f"full_cpu_s = {cpu_lock + start['cpu'] + cpu_settle:.1f}")
     if behavioural:
         print("full_model: not compared, because the run has behavioural leaves")
         return
@@ -301,12 +341,13 @@ def full_lock(setup, options, behavioural):
     # The model from the same start, its blocks measured at the start point
     run = Runner(setup, 1)
     name = "model_held"
-    run("model", [(loop.held_deck(setup, start["band"], start["vctrl"], SECANT_STOP, name), name)])
+    run("model", [(loop.held_deck(setup, band, vctrl, SECANT_STOP, name), name)])
     counted = loop.held_figures(run.wave(name), setup.vdd, HELD_SETTLE, periods=SECANT_PERIODS)
-    blocks = model_blocks(run, setup, start["band"], start["vctrl"], start["gain_hz_per_v"], counted["ck400_rise"])
-    model = timedomain.response(blocks["parameters"], offsets[0], len(offsets) - 1, feed=blocks["feed"]).offsets
+    blocks = model_blocks(run, setup, band, vctrl, gain, counted["ck400_rise"])
+    model = timedomain.response(blocks["parameters"], offsets[0], len(offsets) - 1,
+                                frequency_error_hz=start_frequency - TARGET_HZ, feed=blocks["feed"]).offsets
     model_times = times[0] + np.arange(len(model)) * PERIOD
-    print(f"model_kvco_mhz_per_v = {start['gain_hz_per_v'] / 1e6:.2f}")
+    print(f"model_kvco_mhz_per_v = {gain / 1e6:.2f}")
     print(f"model_static_offset_ps = {blocks['offset'] * 1e12:.3f}")
     print(f"model_error_pct = {loop.largest_gap_pct(offsets, model, offsets[0]):.3f}")
     print(f"model_settle_20ps_us = {loop.settling_time(model_times, model) * 1e6:.4f}")

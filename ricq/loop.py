@@ -21,6 +21,14 @@ SERIALIZER_LOAD = "cap_cmim w=6.3u l=6.3u"
 
 # Tank kick for start-up from the balanced operating point
 KICK = "v(xtop.ip)=0.65 v(xtop.in)=0.55"
+KICK_V = 0.1
+TANK_NODES = ("xtop.ip", "xtop.in", "xtop.qp", "xtop.qn")
+
+
+def settled_kick(common):
+    """The same 100 mV kick across the I tank, placed about the tanks' running common mode."""
+    return (f"v(xtop.ip)={common[0] + KICK_V / 2:.5f} v(xtop.in)={common[0] - KICK_V / 2:.5f}"
+            f" v(xtop.qp)={common[1]:.5f} v(xtop.qn)={common[1]:.5f}")
 
 
 # ------------------------------------------------------------------------------
@@ -35,7 +43,7 @@ def code_sources(band, trim, vdd):
 
 def top_deck(setup, title, band, trim, stop, reference_delay=None, reference_edges=None,
              forced_vctrl=None, release=None, saved=("v(xtop.ref)", "v(fb)", "v(vctrl)", "i(vsup)"),
-             top="ricq_top", parents=None, extra="", output="wave.txt", max_step=STEP):
+             top="ricq_top", parents=None, extra="", output="wave.txt", max_step=STEP, kick=KICK):
     """The top level with its bench around it.
 
     The reference is a pulse train from reference_delay, or pulses that start
@@ -43,7 +51,7 @@ def top_deck(setup, title, band, trim, stop, reference_delay=None, reference_edg
     from an ideal source, for good unless release gives the time it lets go.
     top names a stand-in with the ports of ricq_top, read from the files in
     parents, and extra adds lines (parameters of that stand-in). Only
-    ricq_top gets the tank kick.
+    ricq_top gets the tank kick, which kick can place elsewhere.
     """
     vdd = setup.vdd
     period = 1.0 / REFERENCE_HZ
@@ -60,7 +68,7 @@ def top_deck(setup, title, band, trim, stop, reference_delay=None, reference_edg
         reference = f"vref refsrc 0 pulse(0 {vdd} {reference_delay:.6e} 50p 50p {high:.6e} {period:.6e})"
     else:
         reference = "vref refsrc 0 0"
-    initial = KICK if top == "ricq_top" else ""
+    initial = kick if top == "ricq_top" else ""
     force = ""
     if forced_vctrl is not None and release is None:
         force = f"vforce vctrl 0 {forced_vctrl:.6f}"
@@ -179,15 +187,16 @@ def find_start(setup, target_hz, low=0.30, high=None, log=print):
 # Lock run
 # ------------------------------------------------------------------------------
 
-def held_run(setup, band, vctrl, settle=3e-9, stop=15e-9, trial_delay=1e-9):
+def held_run(setup, band, vctrl, settle=3e-9, stop=15e-9, trial_delay=1e-9, kick=KICK):
     """Feedback edges with vctrl held, the detector's power-up state and the reference path delay.
 
     vctrl is held, so the feedback edges do not depend on the reference, which
-    runs only to time its way from the source to the detector.
+    runs only to time its way from the source to the detector. The oscillator
+    is counted from settle on.
     """
     deck = top_deck(setup, "feedback edges with vctrl held", band, MID_TRIM, stop,
-                    reference_delay=trial_delay, forced_vctrl=vctrl,
-                    saved=("v(xtop.ref)", "v(fb)", "v(xtop.up)", "v(xtop.dn)"))
+                    reference_delay=trial_delay, forced_vctrl=vctrl, kick=kick,
+                    saved=("v(xtop.ref)", "v(fb)", "v(xtop.up)", "v(xtop.dn)", "v(clk_ip)", "v(clk_in)"))
     _, cpu = setup.run(deck, "held")
     wave = measure.load_wrdata(setup.folder / "wave.txt")
     level = setup.vdd / 2
@@ -204,8 +213,87 @@ def held_run(setup, band, vctrl, settle=3e-9, stop=15e-9, trial_delay=1e-9):
         "path": float(reference_edges[0] - trial_delay),
         "up": bool(wave["v(xtop.up)"][0] > level),
         "dn": bool(wave["v(xtop.dn)"][0] > level),
+        "frequency": measure.frequency(wave["time"], wave["v(clk_ip)"] - wave["v(clk_in)"], 0.0, settle, stop),
         "cpu": cpu,
     }
+
+
+# ------------------------------------------------------------------------------
+# Settled start
+# ------------------------------------------------------------------------------
+
+# The kick of the balanced operating point leaves the tanks about 70 mV above
+# the common mode they run at, and the swing's growth moves the mean of every
+# varactor's floating node. Both reach vvar through the varactor coupling
+# capacitors, and vvar recovers with a time constant of about 40 ns at ss, so
+# the settled start kicks the tanks about their running common mode and holds
+# vctrl for SETTLED_HOLD before the loop is let go.
+COMMON_STOP = 40e-9
+COMMON_WINDOW = 5e-9
+SETTLED_HOLD = 320e-9
+SETTLED_SPAN = 100e-9
+SETTLED_VVAR_V = 0.1e-3
+SETTLED_CYCLES = 10
+
+
+def window_mean(time, value, start, stop):
+    """Time-weighted mean of value from start to stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"no samples between {start:g} and {stop:g} s")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def running_common_mode(setup, band, vctrl, stop=COMMON_STOP, window=COMMON_WINDOW):
+    """Common mode of the I and Q tanks over the last window of a held run from the balanced start."""
+    saved = tuple(f"v({node})" for node in TANK_NODES)
+    deck = top_deck(setup, "running common mode of the tanks", band, MID_TRIM, stop, forced_vctrl=vctrl,
+                    saved=saved, output="common.txt")
+    _, cpu = setup.run(deck, "common")
+    wave = measure.load_wrdata(setup.folder / "common.txt")
+    time = wave["time"]
+    means = [window_mean(time, wave[name], stop - window, stop) for name in saved]
+    return (means[0] + means[1]) / 2, (means[2] + means[3]) / 2, cpu
+
+
+def settled_start(setup, band, vctrl, common, hold=SETTLED_HOLD, span=SETTLED_SPAN, window=COMMON_WINDOW,
+                  trial_delay=1e-9):
+    """Held run of hold and one reference cycle more, from the kick about the running common mode.
+
+    Gives the move of vvar over the span before hold (means over window at
+    both ends), the oscillator counted over the SETTLED_CYCLES reference
+    cycles before hold, and the feedback edges and detector flags that a
+    lock run needs to place its reference train.
+    """
+    stop = hold + 3 / REFERENCE_HZ
+    deck = top_deck(setup, "settled start with vctrl held", band, MID_TRIM, stop, reference_delay=trial_delay,
+                    forced_vctrl=vctrl, kick=settled_kick(common),
+                    saved=("v(xtop.vvar)", "v(xtop.ref)", "v(fb)", "v(xtop.up)", "v(xtop.dn)", "v(clk_ip)",
+                           "v(clk_in)"), output="settled.txt")
+    _, cpu = setup.run(deck, "settled")
+    wave = measure.load_wrdata(setup.folder / "settled.txt")
+    time = wave["time"]
+    early = window_mean(time, wave["v(xtop.vvar)"], hold - span - window, hold - span)
+    late = window_mean(time, wave["v(xtop.vvar)"], hold - window, hold)
+    clock = wave["v(clk_ip)"] - wave["v(clk_in)"]
+    counted = cycles_between(time, clock, hold - SETTLED_CYCLES / REFERENCE_HZ, hold) * REFERENCE_HZ / SETTLED_CYCLES
+    level = setup.vdd / 2
+    edges = measure.crossings(time, wave["v(fb)"], level)
+    later = measure.window(edges, hold, stop)
+    reference_edges = measure.crossings(time, wave["v(xtop.ref)"], level)
+    if len(later) == 0 or len(reference_edges) == 0:
+        raise SimulationError(f"no feedback or reference edge after the {hold * 1e9:.0f} ns hold")
+    return {"vvar_v": late, "vvar_move_v": late - early, "frequency": counted, "cpu": cpu,
+            "first_edge": float(later[0]), "edges": edges, "path": float(reference_edges[0] - trial_delay),
+            "up": bool(wave["v(xtop.up)"][0] > level), "dn": bool(wave["v(xtop.dn)"][0] > level)}
+
+
+def retimed(held, ratio):
+    """Feedback edges of a held run moved to an oscillator ratio times as fast, from power-up."""
+    moved = dict(held)
+    moved["first_edge"] = held["first_edge"] / ratio
+    moved["edges"] = np.asarray(held["edges"]) / ratio
+    return moved
 
 
 def detector_state(up, dn, reference_edges, feedback_edges, until):
@@ -262,7 +350,7 @@ def start_offset(wave, vdd, first_edge):
     return float(measure.edge_offsets(near, feedback_edges)[0])
 
 
-def lock_run(setup, band, vctrl, held, stop=1.0e-6, error=PHASE_ERROR):
+def lock_run(setup, band, vctrl, held, stop=1.0e-6, error=PHASE_ERROR, kick=KICK):
     """Closed loop from the band table's start, the reference error ahead at the first edge.
 
     Until just before that edge vctrl is held at its start value, so the
@@ -272,8 +360,8 @@ def lock_run(setup, band, vctrl, held, stop=1.0e-6, error=PHASE_ERROR):
     period = 1.0 / REFERENCE_HZ
     starts += list(np.arange(starts[-1] + period, stop, period))
     deck = top_deck(setup, "closed loop from a phase error", band, MID_TRIM, stop,
-                    reference_edges=starts, forced_vctrl=vctrl, release=release,
-                    saved=("v(xtop.ref)", "v(fb)", "v(vctrl)", "i(vsup)",
+                    reference_edges=starts, forced_vctrl=vctrl, release=release, kick=kick,
+                    saved=("v(xtop.ref)", "v(fb)", "v(vctrl)", "i(vsup)", "v(xtop.vvar)",
                            "v(clk_ip)", "v(clk_in)", "v(clk_qp)", "v(clk_qn)"))
     _, cpu = setup.run(deck, "lock")
     return measure.load_wrdata(setup.folder / "wave.txt"), cpu

@@ -330,6 +330,16 @@ extract: layout
 	signoff extract signoff/ricq.toml ricq_qvco_core -D core_netlist=
 	python3 -m ricq.extraction build/extracted/ricq_qvco_core.spice $(CORE_NETLIST)
 
+.PHONY: finger-reading
+
+# The core's cross-coupled NMOS drawn alone, read by Magic, the kit's KLayout
+# LVS deck and the schematic at tt, in doc/results/finger_reading.txt
+finger-reading: setup
+	@mkdir -p build/fingers doc/results
+	$(PYTHON_EXE) layout/finger_check.py
+	@tree=$$(git describe --always --dirty); \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/finger_reading.py --tree $$tree --kit-python $(PYTHON_EXE)
+
 # ------------------------------------------------------------------------------
 # Drawn QVCO core: core bench and the extracted core against its schematic
 # ------------------------------------------------------------------------------

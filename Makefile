@@ -125,6 +125,18 @@ $(addprefix crossing-divider-,$(CROSSINGS)): crossing-divider-%: setup
 	  cat build/results/divider_$*.txt; } > doc/results/divider_$*.txt; \
 	cat doc/results/divider_$*.txt; exit $$status
 
+# Converter edge jitter from seeded device noise, at one corner
+.PHONY: converter-jitter
+
+converter-jitter: setup
+	@mkdir -p doc/results build/results
+	@tree=$$(git describe --always --dirty); \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/converter_jitter.py --corner $(CORNER) \
+	    > build/results/converter_jitter_$(CORNER).txt 2>&1; status=$$?; \
+	{ echo "# Written by 'make converter-jitter CORNER=$(CORNER)' (benches/converter_jitter.py, schematic, tree at $$tree before the run), exit status $$status"; \
+	  cat build/results/converter_jitter_$(CORNER).txt; } > doc/results/converter_jitter_$(CORNER).txt; \
+	cat doc/results/converter_jitter_$(CORNER).txt; exit $$status
+
 # ------------------------------------------------------------------------------
 # Phase-domain model bench, results recorded in doc/results
 # ------------------------------------------------------------------------------

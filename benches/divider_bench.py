@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ricq import cp_measure  # noqa: E402
+from ricq import blocks, cp_measure  # noqa: E402
 from ricq.divider_measure import cycle_counts, division_ratio, highest_passing, rise_time  # noqa: E402
 from ricq.measure import MeasureError, average, crossings, load_wrdata, window  # noqa: E402
 from ricq.spice import ROOT, Setup, SimulationError  # noqa: E402
@@ -156,8 +156,23 @@ def run_chain(setup, frequency):
     edges = window(crossings(time, data["v(fb)"], level), SETTLE, end)
     result["supply_ma"] = -average(time, data["i(vdd)"], edges[0], edges[-1]) * 1e3
     result["fb_rise_ps"] = rise_time(time, data["v(fb)"], 0.1 * setup.vdd, 0.9 * setup.vdd, SETTLE, end) * 1e12
+    result["delays_ps"] = stage_delays(data, setup.vdd, frequency)
     result["cpu_s"] = cpu
     return result
+
+
+def stage_delays(data, vdd, frequency):
+    """Delay of each stage from the clock crossing that moves it, as the model bench takes it."""
+    wave = dict(data, **{"v(in_p)": data["v(clk_p)"], "v(in_n)": data["v(clk_n)"]})
+    delays = {}
+    period = 1.0 / frequency
+    for name, source, target, edge in blocks.STAGES:
+        clock, clock_level = blocks.stage_signal(wave, source, vdd)
+        output, output_level = blocks.stage_signal(wave, target, vdd)
+        delays[name] = blocks.stage_delay(data["time"], clock, clock_level, output, output_level, edge, SETTLE,
+                                          period) * 1e12
+        period *= 2
+    return delays
 
 
 def stage_divides(setup, frequency):
@@ -220,6 +235,8 @@ def main():
         figure(f"ratio_{mhz}_mhz", f"{result['ratio']:.3f}")
         figure(f"supply_ma_{mhz}_mhz", f"{result['supply_ma']:.3f}")
         figure(f"fb_rise_ps_{mhz}_mhz", f"{result['fb_rise_ps']:.1f}")
+        figure(f"delay_conv_ps_{mhz}_mhz", f"{result['delays_ps']['conv']:.1f}")
+        figure(f"divider_delay_ps_{mhz}_mhz", f"{sum(result['delays_ps'].values()):.1f}")
         figure(f"cpu_s_{mhz}_mhz", f"{result['cpu_s']:.1f}")
         if np.any(result["counts"] != RATIO) or abs(result["ratio"] - RATIO) > 0.01:
             failures.append(mhz)

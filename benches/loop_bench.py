@@ -36,8 +36,10 @@ TRIES = 3
 STEP_ERROR = 30e-12
 STEP_CYCLES = 10
 SETTLING_ERROR = 250e-12
-SETTLING_STOP = 1.0e-6
-SETTLING_MAX_STEP = 20e-12
+SETTLING_STOP = 2.5e-6
+SETTLING_MARK = 1.0e-6
+SETTLING_TAIL = 1e-12
+SETTLING_MAX_STEP = 10e-12
 
 STEP_SAVED = ("v(xtop.ref)", "v(fb)", "v(vctrl)", "i(vsup)", "v(clk_ip)", "v(clk_in)", "v(clk_qp)", "v(clk_qn)")
 SETTLING_SAVED = ("v(xtop.ref)", "v(fb)", "v(vctrl)", "v(xtop.up)", "v(xtop.dn)", "v(xtop.xvco.excess)")
@@ -181,6 +183,7 @@ def settling_run(run, setup, band, extra):
     run("settling", [(deck, "settling_held")])
     held = loop.held_figures(run.wave("settling_held"), setup.vdd, settle, counted=False)
     cycles = int(round((SETTLING_STOP - held["first_edge"]) / PERIOD))
+    marked = int(round((SETTLING_MARK - held["first_edge"]) / PERIOD))
     deck = loop.step_deck(setup, band, vctrl, held, SETTLING_ERROR, cycles, "settling", SETTLING_SAVED,
                           max_step=SETTLING_MAX_STEP, **common)
     run("settling", [(deck, "settling")])
@@ -188,7 +191,7 @@ def settling_run(run, setup, band, extra):
     edges, offsets = loop.edge_trajectory(wave, setup.vdd, held["first_edge"])
     mean, spread, _ = measure.phase_error(wave["time"], wave["v(xtop.ref)"], wave["v(fb)"], setup.vdd / 2,
                                           loop.WINDOW_CYCLES)
-    return {"wave": wave, "edges": edges, "offsets": offsets, "mean": mean, "spread": spread}
+    return {"wave": wave, "edges": edges, "offsets": offsets, "mean": mean, "spread": spread, "marked": marked}
 
 
 # ------------------------------------------------------------------------------
@@ -241,6 +244,7 @@ def plot(path, corner, view, settling, settling_model, step, step_model):
         top.set_ylabel("feedback - reference (ps)")
         top.set_title(f"ricq loop at {corner}: 250 ps start, behavioural QVCO and prescaler", fontsize=9)
         top.axhline(0.0, color="grey", linewidth=0.5)
+        top.axvline((SETTLING_MARK - settling["edges"][0]) * 1e6, color="grey", linewidth=0.5, linestyle=":")
         top.legend(fontsize=8)
     if step is not None:
         cycles = np.arange(len(step))
@@ -425,6 +429,14 @@ def main():
         figures["phase_error_ps"] = settling["mean"] * 1e12
         figures["phase_wander_ps"] = settling["spread"] * 1e12
         figures["settling_offset_ps"] = settling["mean"] * 1e12
+        figures["settling_us"] = (settling["edges"][-1] - settling["edges"][0]) * 1e6
+        model_end = loop.mean_ending_at(settling_model, len(settling_model) - 1)
+        figures["settling_model_tail_ps"] = (model_end - offset) * 1e12
+        if not abs(figures["settling_model_tail_ps"]) < SETTLING_TAIL * 1e12:
+            raise SimulationError(f"the model is still {figures['settling_model_tail_ps']:.2f} ps from its static "
+                                  f"offset at the end of the settling run")
+        figures["settling_offset_1us_ps"] = loop.mean_ending_at(settling["offsets"], settling["marked"]) * 1e12
+        figures["settling_model_1us_ps"] = loop.mean_ending_at(settling_model, settling["marked"]) * 1e12
         figures["settling_model_error_pct"] = loop.largest_gap_pct(settling["offsets"], settling_model, start_error)
         figures["settling_vctrl_v"] = measure.average(settling["wave"]["time"], settling["wave"]["v(vctrl)"],
                                                       settling["edges"][-loop.WINDOW_CYCLES - 1],

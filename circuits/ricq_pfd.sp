@@ -51,9 +51,12 @@ xmp9  pulse_dn    dn        vdd         vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $
 
 * Outputs
 * dn drives the vctrl switch and dn_b follows it, in the same order as on
-* the up side.
+* the up side. xmn12 is kept narrow so that the DN switch opens late at
+* reset. That extra DN charge cancels the UP charge which the switch edges
+* and the vctrl ripple leave in the closed loop, about 11 ps of static
+* offset at ss with a 3 um device.
 xmp10 dn          pulse_dn  vdd         vdd sg13_lv_pmos w=6u    l=0.13u ng=2  $ 45 ps edges into the 20 fF switch gate and the stacks
-xmn12 dn          pulse_dn  vss         vss sg13_lv_nmos w=3u    l=0.13u ng=2  $ with xmp10, sets the DN window equal to the UP window
+xmn12 dn          pulse_dn  vss         vss sg13_lv_nmos w=2u    l=0.13u ng=2  $ slow dn fall, balances the charge of the closed loop
 xmp11 dn_b        dn        vdd         vdd sg13_lv_pmos w=6u    l=0.13u ng=2  $ 27 ps rise, 24 ps after dn falls
 xmn13 dn_b        dn        vss         vss sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ weak, dn_b falls only once dn is high
 

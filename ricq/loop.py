@@ -102,6 +102,8 @@ xtop vdd 0 en ref_in preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim
 {loads}
 {force}
 {initial}
+* Only the written vectors are kept, so a microsecond of the top level fits in memory
+.save {" ".join(saved)}
 .tran {STEP:.4g} {stop:.6e} 0 {max_step:.4g}
 .control
 run
@@ -407,6 +409,17 @@ def settling_time(times, offsets, band=20e-12):
     if outside[-1] == len(offsets) - 1:
         return math.inf
     return float(times[outside[-1] + 1] - times[0])
+
+
+def mean_ending_at(offsets, last, window=WINDOW_CYCLES):
+    """Mean of the window offsets that end at index last."""
+    offsets = np.asarray(offsets, dtype=float)
+    if not window - 1 <= last < len(offsets):
+        raise measure.MeasureError(f"no {window} offsets end at edge {last} of {len(offsets)}")
+    chosen = offsets[last + 1 - window:last + 1]
+    if not np.all(np.isfinite(chosen)):
+        raise measure.MeasureError("an offset in the window is not finite")
+    return float(np.mean(chosen))
 
 
 # ------------------------------------------------------------------------------

@@ -476,3 +476,28 @@ def test_settled_kick_is_about_the_common_mode():
     assert (float(values["v(xtop.ip)"]) + float(values["v(xtop.in)"])) / 2 == pytest.approx(0.53)
     assert float(values["v(xtop.qp)"]) == pytest.approx(0.52)
     assert float(values["v(xtop.qn)"]) == pytest.approx(0.52)
+
+
+# ------------------------------------------------------------------------------
+# Settling run windows
+# ------------------------------------------------------------------------------
+
+def test_mean_ending_at_takes_the_window_before_the_mark():
+    offsets = np.arange(100) * 1e-12
+    assert loop.mean_ending_at(offsets, 59, 20) == pytest.approx(49.5e-12)
+    assert loop.mean_ending_at(offsets, 99) == pytest.approx(89.5e-12)
+    assert loop.mean_ending_at(-offsets, 19, 20) == pytest.approx(-9.5e-12)
+
+
+@pytest.mark.parametrize("last", [18, 100, -1])
+def test_mean_ending_at_needs_a_whole_window(last):
+    with pytest.raises(measure.MeasureError):
+        loop.mean_ending_at(np.zeros(100), last, 20)
+
+
+def test_mean_ending_at_refuses_a_garbled_offset():
+    offsets = np.zeros(40)
+    offsets[30] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.mean_ending_at(offsets, 39, 20)
+    assert loop.mean_ending_at(offsets, 29, 20) == 0.0

@@ -35,7 +35,7 @@ SAMPLES = 1024
 HARMONICS = 16
 
 # Noise sources hold each sample for NOISE_STEP, which keeps their density
-# flat to within 1 % up to 20 GHz, beyond the converter's unity gain.
+# flat to within 1 % up to 10 GHz, above the converter's unity gain.
 NOISE_STEP = 5e-12
 MAX_STEP = "2.5p"
 WHITE_HZ = 2e9
@@ -150,11 +150,11 @@ def trip_point(setup, devices):
     nodes = sorted({node for device in devices for node in device["nodes"]} - {"vss"})
     vectors = [f"v({node_name(node, FROZEN_PORTS)})" for node in nodes]
     loads = [f"load_{side}_ff" for side in ("p", "n")]
-    admittance = "".join(f"let {name} = 1e15*imag((v(drive_{side})-v(in_{side}))/{blocks.CONVERTER_SOURCE_OHMS}"
+    admittance = "".join(f"let {name} = 1e15*imag((v(in_common)-v(in_{side}))/{blocks.CONVERTER_SOURCE_OHMS}"
                          f"/v(in_{side}))/(2*pi*{CK800_HZ:.4g})\nprint {name}\n"
                          for name, side in zip(loads, ("p", "n")))
     deck = ("* converter trip point\n" + setup.includes() + blocks.converter_circuit(setup)
-            + ".control\n" + blocks.converter_trip(setup) + "op\nprint " + " ".join(vectors)
+            + ".control\nop\nprint " + " ".join(vectors)
             + f"\nac lin 1 {CK800_HZ:.4g} {CK800_HZ:.4g}\n" + admittance + ".endc\n.end\n")
     log, _ = setup.run(deck, "trip_point")
     values = printed(log, vectors + loads)

@@ -50,7 +50,6 @@ HELD = ("xcore.sa1", "xcore.sa2", "xcore.sb1", "xcore.sb2")
 NOISE_SWEEP = "dec 10 1e3 2e10"
 
 CONVERTER_SOURCE_OHMS = 150
-CML_COMMON_DROP = 0.25
 
 # Detector and pump
 PERIOD = 5e-9
@@ -65,7 +64,7 @@ OFFSET_TOLERANCE = 100e-12
 
 # Divider
 DIVIDER_SETTLE = 6e-9
-DIVIDER_STOP = 16.5e-9
+DIVIDER_STOP = 11.5e-9
 
 
 class BlockError(MeasureError):
@@ -685,7 +684,7 @@ def divider_delays(wave, vdd, frequency):
         output, output_level = stage_signal(wave, target, vdd)
         delays[name] = stage_delay(time, clock, clock_level, output, output_level, edge, DIVIDER_SETTLE, period)
         period *= 2
-    edges = measure.window(measure.crossings(time, wave["v(fb)"], vdd / 2), DIVIDER_SETTLE - 2.5e-9, DIVIDER_STOP)
+    edges = measure.window(measure.crossings(time, wave["v(fb)"], vdd / 2), 1e-9, DIVIDER_STOP)
     input_edges = measure.crossings(time, wave["v(in_p)"] - wave["v(in_n)"], 0.0)
     counts = [np.count_nonzero((input_edges > first) & (input_edges <= second))
               for first, second in zip(edges[:-1], edges[1:])]
@@ -748,36 +747,22 @@ wrdata {name}.txt noise1.onoise_spectrum noise1.inoise_spectrum
 
 
 def converter_circuit(setup):
-    """The CML to CMOS converter driven differentially through 150 Ohm, loaded by the next TSPC stage.
-
-    vin is half the differential input, as the model takes the converter's
-    slew, and in_n follows it.
-    """
+    """The CML to CMOS converter, self-biased at its trip point, loaded by the next TSPC stage."""
     return f"""vdd vdd 0 {setup.vdd}
 ven en 0 {setup.vdd}
 xbias vdd 0 en ibias vbn_cml vvar vmid ricq_bias
 xibload ibias ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
-vcommon common 0 dc {setup.vdd - CML_COMMON_DROP:.3f}
-vin drive_n common dc 0 ac 1
-edrive drive_p common drive_n common -1
-rin_p drive_p in_p {CONVERTER_SOURCE_OHMS}
-rin_n drive_n in_n {CONVERTER_SOURCE_OHMS}
+vin in_common 0 dc 1.0 ac 1
+rin_p in_common in_p {CONVERTER_SOURCE_OHMS}
+rin_n in_common in_n {CONVERTER_SOURCE_OHMS}
 xconv vdd 0 vbn_cml in_p in_n ck800 ricq_cml2cmos
 xtspc vdd 0 ck800 ck400 ricq_div2_tspc
 """
 
 
-def converter_trip(setup):
-    """Control lines that sweep the input and hold it where ck800 crosses mid-rail."""
-    return f"""dc vin -0.2 0.2 0.0002
-meas dc input_trip when v(ck800)={setup.vdd / 2:.4f}
-alter vin dc = input_trip
-"""
-
-
 def converter_noise_deck(setup, name):
     return "* converter noise at its trip point\n" + setup.includes() + converter_circuit(setup) + f""".control
-{converter_trip(setup)}set wr_singlescale
+set wr_singlescale
 set wr_vecnames
 noise v(ck800) vin {NOISE_SWEEP}
 wrdata {name}.txt noise1.onoise_spectrum noise1.inoise_spectrum

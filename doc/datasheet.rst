@@ -194,7 +194,7 @@ Lock is declared at the end of the first two consecutive good windows, so
 the lock step lasts longer while the loop is still settling. The whole
 cold start, with the RTL in Icarus around the model of each corner, took
 16.80, 15.53, 16.80, 15.53 and 15.53 us at tt, ss, ff, ss_bcs and ff_wcs in
-the clean-clone CI run of commit 7cdd51c (cold_start row, section 5). The specification's limit
+the clean-clone CI run of commit 9436a09 (cold_start row, section 5). The specification's limit
 is 20 us.
 
 5. Specification rows
@@ -232,21 +232,18 @@ one line, with corner none. Each flow row is the worse of the slow and
 fast library corners of the routed block (section 10).
 
 Every binding row is met at every corner that it names, and both
-configurations ended SIGNOFF PASS in that run. iq_error lies within
--0.378 to +0.753, -0.514 to +0.986 and -0.440 to +0.507 deg at tt, ss and
-ff over the 8 samples, and the duty cycle at the loaded code within 50.05
-to 50.31 %. The trim searches' codes of the 24 samples lie within 10 to 21,
-so no search ended at code 0 or 31. On 16 samples at ss, run once outside
-CI (doc/results/iq_ss_16samples.txt, tree 07bb49a), the trimmed error lies
-within -0.831 to +0.986 deg and the duty cycle within 50.05 to 50.47 %.
-The comparator's swap is four identical transmission gates ahead of a
-preamplifier (design notes, section 14.1); on 16 seeds, on its schematic,
-its residual after
-the two searches is at most 0.063 mV and its offset at most 4.751 mV at
-tt, ss and ff (``make iq-blocks``, doc/results/comp_CORNER.txt). The stretch
-rows jitter_stretch (1.004 ps at ss against 1.0), qvco_fom (180.9 dB at ff
-against 185) and lock_stretch (-17.92 ps at ss against plus or minus 10)
-miss; they gate nothing.
+configurations ended SIGNOFF PASS in that run. The lock row reads +1.14,
+-2.12 and -0.35 ps at tt, ss and ff, within lock_stretch, from a settling
+run of 2.5 us that ends with the model's tail under 1 ps (section 9). The
+stretch rows jitter_stretch (1.003 ps at ss against 1.0) and qvco_fom
+(180.9 dB at ff against 185) miss; they gate nothing. The iq rows were
+run on the same netlists as in the CI run of commit 7cdd51c, whose
+figures are in design notes, section 14.7, and on 16 samples at ss
+outside CI (doc/results/iq_ss_16samples.txt, tree 07bb49a) the trimmed
+error lies within -0.831 to +0.986 deg and the duty cycle within 50.05 to
+50.47 %. The comparator's residual after the two searches is at most
+0.063 mV and its offset at most 4.751 mV at tt, ss and ff on 16 seeds, on
+its schematic (``make iq-blocks``, doc/results/comp_CORNER.txt).
 
 6. Characteristic curves
 ------------------------
@@ -255,7 +252,7 @@ miss; they gate nothing.
 
    Band ends of the QVCO bench at 0.30 V and vdd - 0.30 V of vctrl, on the
    extracted core, at the five corners in the clean-clone CI run of commit
-   7cdd51c. The lines
+   9436a09. The lines
    join the two measured ends of each band. The grey band is 6.272 to
    6.528 GHz (``make datasheet-plots``).
 
@@ -303,7 +300,7 @@ row holds with that slope.
 .. figure:: lock_ss.png
 
    Lock at ss, written by the loop bench in the clean-clone CI run of commit
-   7cdd51c (doc/lock_tt.png and doc/lock_ff.png are the same run at tt and
+   9436a09 (doc/lock_tt.png and doc/lock_ff.png are the same run at tt and
    ff). Top, the settling run from a 250 ps error against the model, with
    the behavioural QVCO fitted to the extracted core. Bottom, the transistor
    run's response to a 30 ps step against the model, with the extracted
@@ -312,7 +309,7 @@ row holds with that slope.
 .. figure:: phase_noise_ss.png
 
    Phase noise by source at ss, a model estimate, written by the model bench
-   in the clean-clone CI run of commit 7cdd51c (doc/phase_noise_tt.png and
+   in the clean-clone CI run of commit 9436a09 (doc/phase_noise_tt.png and
    doc/phase_noise_ff.png are the same run at tt and ff), with the extracted
    core. The shaded span is the jitter band, 10 kHz to 100 MHz.
 
@@ -417,48 +414,64 @@ varactor bias was mended for the crossing at ss, -40 C and 1.14 V, where
 the bias block's reference loop saturated and vvar fell to 0.61 V (design
 notes, section 13.2).
 
-9. Full transistor lock
------------------------
+9. Loop readings side by side
+-----------------------------
 
-The whole loop on transistors, with the QVCO core from its extracted layout,
-from a 250 ps error over 1.0 us is the make target loop-corners. It was run
-at tt, ss and ff on commit a8732ef (``make loop-corners CORNER=x``, records
-doc/results/loop_corners_CORNER.txt), on the core of that commit, before
-the wider bank and the shared varactor ladder; it was not run again on
-the present core. Its figures are given in the following table, beside the
-model's from the same start.
+The loop is read three ways at tt, ss and ff: the phase-domain model, the
+loop bench's settling run (in CI, with the QVCO and the first four divider
+stages as testbench models fitted at the corner), and the whole loop on
+transistors with the extracted core (``make loop-corners CORNER=x``,
+1.0 us from a 250 ps error, about 80 CPU minutes a corner, so outside CI).
+The full lock starts from a settled bias: the tanks are kicked by 100 mV
+about their running common mode and held 320 ns, vvar must then move less
+than 0.1 mV in 100 ns, and vctrl is corrected by the oscillator count
+before the loop is let go (design notes, section 15.2). The model runs
+from each run's own start. The settling run lasts 2.5 us, until the
+model's tail at its end is under 1 ps, and its lock row is the mean over
+its last 20 reference cycles; the mean over the 20 cycles that end at
+1.0 us is set beside the full lock's end. The figures are given in the
+following table, from the clean-clone CI run of commit 9436a09 (settling run)
+and the loop-corners runs at tree 9436a09 (records
+doc/results/loop_corners_CORNER.txt), both on the same netlists.
 
-==========================================  ==========  ==========  ==========  ================
-Figure                                      tt          ss          ff          Limit
-==========================================  ==========  ==========  ==========  ================
-Start band and vctrl (V)                    10, 0.6158  11, 0.4731  10, 0.6601
-Start error (ps)                            249.98      250.47      249.94
-Settled within 20 ps after (us)             0.165       0.530       0.155
-Mean feedback offset, last 20 cycles (ps)   0.43        4.85        -2.59       -20 to 20
-Peak to peak, same cycles (ps)              1.07        2.04        0.45        at most 10
-vctrl at the end (V)                        0.6526      0.5125      0.6912
-Output (GHz)                                6.4001      6.4001      6.4001
-Q after I (deg)                             89.94       89.87       90.03       80 to 100
-Power (mW)                                  20.71       16.00       25.50       at most 36 at tt
-Model: settled within 20 ps after (us)      0.375       0.395       0.395
-Model: offset at the end (ps)               -9.06       -14.63      -5.71
-Largest gap to the model (% of start)       26.5        31.4        21.6
-CPU (s)                                     2685        2483        2699
-==========================================  ==========  ==========  ==========  ================
+============================================  ==========  ==========  ==========  ================
+Figure                                        tt          ss          ff          Limit
+============================================  ==========  ==========  ==========  ================
+Settling run: lock row, last 20 cycles (ps)   +1.14       -2.12       -0.35       -20 to 20
+Settling run: peak to peak, same cycles (ps)  0.04        0.10        0.02        at most 10
+Settling run: 20 cycles to 1.0 us (ps)        -3.56       -7.27       -4.23
+Model from its start: same cycles (ps)        -1.19       -4.24       -1.26
+Settling run against the model (%)            2.62        3.15        3.76        at most 20
+Detector and pump deck: static offset (ps)    +3.43       +1.08       +2.89
+Full lock: vvar move before release (mV)      +0.0132     +0.0490     +0.0088     under 0.1
+Full lock: start error (ps)                   246.25      250.27      243.77
+Full lock: start frequency error (MHz)        +0.095      +0.011      +0.136
+Full lock: 20 cycles to 1.0 us (ps)           -2.96       -4.59       -4.21       -20 to 20
+Full lock: peak to peak, same cycles (ps)     1.00        0.69        1.12        at most 10
+Full lock: within 20 ps after (us)            0.310       0.325       0.360
+Full lock: vctrl at the end (V)               0.5918      0.5042      0.7699
+Full lock: Q after I (deg)                    89.95       89.89       89.98       80 to 100
+Full lock: power (mW)                         21.80       16.88       26.96       at most 36 at tt
+Model from its start: end (ps)                -1.50       -3.96       -1.25
+Full lock against the model (%)               6.29        6.89        6.01        at most 20
+Full lock CPU (s)                             4800        4618        5064
+Full lock less settling run at 1.0 us (ps)    +0.60       +2.68       +0.02       within 5
+============================================  ==========  ==========  ==========  ================
 
-The loop locks at every corner. The gap to the model comes from the
-oscillator's drift of about 7 MHz in the first few hundred nanoseconds
-after the held start, which the model does not have
-(doc/results/loop_drift_ss.txt), and from end offsets 3 to 20 ps later
-than the model's, whose cause is not found. Both are open (design notes,
-section 13.6).
+The three readings agree. The full lock ends within 2.7 ps of the
+settling run at 1.0 us and follows the model within 6.9 % of its start
+error at every corner, and the settling run follows the model within
+3.8 %. At 1.0 us all three still carry the tail of the 250 ps start, which
+the settling run's 2.5 us lets die. The detector and pump deck holds
+vctrl, so it misses the ripple of the staggered UP and DN switches and
+reads 2.3 to 3.2 ps above the settled loop (design notes, section 15.3).
 
 .. figure:: loop_corners_ss.png
 
    Full transistor lock at ss from a 250 ps error against the model from the
-   same start, ``make loop-corners CORNER=ss`` on commit a8732ef, extracted
-   core (doc/loop_corners_tt.png and doc/loop_corners_ff.png are the same
-   target at tt and ff).
+   same start, ``make loop-corners CORNER=ss`` at tree 9436a09, extracted core
+   (doc/loop_corners_tt.png and doc/loop_corners_ff.png are the same target
+   at tt and ff).
 
 10. Logic implementation
 ------------------------

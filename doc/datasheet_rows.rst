@@ -1,8 +1,8 @@
 .. Generated file, do not edit.
-.. Written by python3 -m ricq.datasheet --folder /work/ci-check/build/signoff --run "clean-clone CI run of commit 7cdd51c"
-.. from the signoff run folder /work/ci-check/build/signoff (clean-clone CI run of commit 7cdd51c).
+.. Written by python3 -m ricq.datasheet --folder /work/ci-check/build/signoff --run "clean-clone CI run of commit 9436a09"
+.. from the signoff run folder /work/ci-check/build/signoff (clean-clone CI run of commit 9436a09).
 
-Every figure below comes from the clean-clone CI run of commit 7cdd51c (signoff verdicts: ricq PASS, ricq_qvco_core PASS).
+Every figure below comes from the clean-clone CI run of commit 9436a09 (signoff verdicts: ricq PASS, ricq_qvco_core PASS).
 
 The rows of the QVCO bench are given in the following table.
 
@@ -119,7 +119,7 @@ The rows of the model bench are given in the following table.
 +============+=============+======+========+========+==========+=========+==============+========+
 | jitter     | at most 1.5 | ps   | tt     |        |          |         | not required | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | 1.004  | 3 values | +0.496  | met          |        |
+|            |             |      | ss     | 1.003  | 3 values | +0.497  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
 |            |             |      | ff     |        |          |         | not required |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
@@ -127,35 +127,35 @@ The rows of the model bench are given in the following table.
 |            |             |      +--------+--------+----------+---------+--------------+        |
 |            |             |      | ff_wcs |        |          |         | not required |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| ref_spur   | at most -42 | dBc  | tt     | -71.07 | 3 values | +29.07  | met          | model  |
+| ref_spur   | at most -42 | dBc  | tt     | -71.64 | 3 values | +29.64  | met          | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | -68.02 | 3 values | +26.02  | met          |        |
+|            |             |      | ss     | -68.45 | 3 values | +26.45  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | -72.63 | 3 values | +30.63  | met          |        |
+|            |             |      | ff     | -73.18 | 3 values | +31.18  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss_bcs | -65.88 | 3 values | +23.88  | met          |        |
+|            |             |      | ss_bcs | -66.39 | 3 values | +24.39  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff_wcs | -75.39 | 3 values | +33.39  | met          |        |
+|            |             |      | ff_wcs | -76.16 | 3 values | +34.16  | met          |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| bandwidth  | 2 to 5      | MHz  | tt     | 3.815  | 3 values | +1.185  | met          | model  |
+| bandwidth  | 2 to 5      | MHz  | tt     | 3.788  | 3 values | +1.212  | met          | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | 2.871  | 3 values | +0.871  | met          |        |
+|            |             |      | ss     | 2.857  | 3 values | +0.857  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | 3.8    | 3 values | +1.2    | met          |        |
+|            |             |      | ff     | 3.775  | 3 values | +1.225  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss_bcs | 3.043  | 3 values | +1.043  | met          |        |
+|            |             |      | ss_bcs | 3.02   | 3 values | +1.02   | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff_wcs | 3.04   | 3 values | +1.04   | met          |        |
+|            |             |      | ff_wcs | 3.014  | 3 values | +1.014  | met          |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| peaking    | at most 1.5 | dB   | tt     | 0.7718 | 3 values | +0.7282 | met          | model  |
+| peaking    | at most 1.5 | dB   | tt     | 0.7754 | 3 values | +0.7246 | met          | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | 0.7397 | 3 values | +0.7603 | met          |        |
+|            |             |      | ss     | 0.7422 | 3 values | +0.7578 | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | 0.9219 | 3 values | +0.5781 | met          |        |
+|            |             |      | ff     | 0.9259 | 3 values | +0.5741 | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss_bcs | 0.9601 | 3 values | +0.5399 | met          |        |
+|            |             |      | ss_bcs | 0.9652 | 3 values | +0.5348 | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff_wcs | 0.7243 | 3 values | +0.7757 | met          |        |
+|            |             |      | ff_wcs | 0.7285 | 3 values | +0.7715 | met          |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
 | cold_start | at most 20  | us   | tt     | 16.8   |          | +3.2    | met          | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
@@ -170,109 +170,109 @@ The rows of the model bench are given in the following table.
 
 The rows of the loop bench are given in the following table.
 
-+--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| Row                      | Limit       | Unit | Corner | Figure | Worst of | Margin | Status       | Source                         |
-+==========================+=============+======+========+========+==========+========+==============+================================+
-| power                    | at most 36  | mW   | tt     | 21.81  |          | +14.19 | met          | extracted core, transistor run |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss     |        |          |        | not required |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff     |        |          |        | not required |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss_bcs |        |          |        | not required |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff_wcs |        |          |        | not required |                                |
-+--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| lock_typical             | -20 to 20   | ps   | tt     | -13.37 |          | +6.63  | met          | extracted core, settling run   |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss     |        |          |        | not required |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff     |        |          |        | not required |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss_bcs |        |          |        | not required |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff_wcs |        |          |        | not required |                                |
-+--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| lock_hold_typical        | at most 10  | ps   | tt     | 2.59   |          | +7.41  | met          | extracted core, settling run   |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss     |        |          |        | not required |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff     |        |          |        | not required |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss_bcs |        |          |        | not required |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff_wcs |        |          |        | not required |                                |
-+--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| lock_count               | at most 0   |      | tt     | 0      |          | 0      | met          | extracted core, transistor run |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 0      |          | 0      | met          |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 0      |          | 0      | met          |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss_bcs |        |          |        | not required |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff_wcs |        |          |        | not required |                                |
-+--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| lock_correction          | at least 20 | %    | tt     | 36.87  |          | +16.87 | met          | extracted core, transistor run |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 28.27  |          | +8.272 | met          |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 40.04  |          | +20.04 | met          |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss_bcs |        |          |        | not required |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff_wcs |        |          |        | not required |                                |
-+--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| quadrature_order         | 80 to 100   | deg  | tt     | 89.94  |          | +9.941 | met          | extracted core, transistor run |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 89.89  |          | +9.886 | met          |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 89.98  |          | +9.978 | met          |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss_bcs |        |          |        | not required |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff_wcs |        |          |        | not required |                                |
-+--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| lock                     | -20 to 20   | ps   | tt     | -13.37 |          | +6.63  | met          | extracted core, settling run   |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss     | -17.92 |          | +2.082 | met          |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff     | -9.219 |          | +10.78 | met          |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss_bcs |        |          |        | not required |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff_wcs |        |          |        | not required |                                |
-+--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| lock_hold                | at most 10  | ps   | tt     | 2.59   |          | +7.41  | met          | extracted core, settling run   |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 0.7469 |          | +9.253 | met          |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 0.7293 |          | +9.271 | met          |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss_bcs |        |          |        | not required |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff_wcs |        |          |        | not required |                                |
-+--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| model_agreement          | at most 20  | %    | tt     | 1.792  |          | +18.21 | met          | extracted core, transistor run |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 4.988  |          | +15.01 | met          |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 1.181  |          | +18.82 | met          |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss_bcs |        |          |        | not required |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff_wcs |        |          |        | not required |                                |
-+--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
-| model_agreement_settling | at most 20  | %    | tt     | 3.642  |          | +16.36 | met          | extracted core, settling run   |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 3.771  |          | +16.23 | met          |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 4.304  |          | +15.7  | met          |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ss_bcs |        |          |        | not required |                                |
-|                          |             |      +--------+--------+----------+--------+--------------+                                |
-|                          |             |      | ff_wcs |        |          |        | not required |                                |
-+--------------------------+-------------+------+--------+--------+----------+--------+--------------+--------------------------------+
++--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
+| Row                      | Limit       | Unit | Corner | Figure  | Worst of | Margin | Status       | Source                         |
++==========================+=============+======+========+=========+==========+========+==============+================================+
+| power                    | at most 36  | mW   | tt     | 21.8    |          | +14.2  | met          | extracted core, transistor run |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss     |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff     |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss_bcs |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff_wcs |         |          |        | not required |                                |
++--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
+| lock_typical             | -20 to 20   | ps   | tt     | 1.141   |          | +18.86 | met          | extracted core, settling run   |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss     |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff     |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss_bcs |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff_wcs |         |          |        | not required |                                |
++--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
+| lock_hold_typical        | at most 10  | ps   | tt     | 0.04467 |          | +9.955 | met          | extracted core, settling run   |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss     |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff     |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss_bcs |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff_wcs |         |          |        | not required |                                |
++--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
+| lock_count               | at most 0   |      | tt     | 0       |          | 0      | met          | extracted core, transistor run |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss     | 0       |          | 0      | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff     | 0       |          | 0      | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss_bcs |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff_wcs |         |          |        | not required |                                |
++--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
+| lock_correction          | at least 20 | %    | tt     | 37.01   |          | +17.01 | met          | extracted core, transistor run |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss     | 28.3    |          | +8.305 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff     | 40.29   |          | +20.29 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss_bcs |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff_wcs |         |          |        | not required |                                |
++--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
+| quadrature_order         | 80 to 100   | deg  | tt     | 89.94   |          | +9.94  | met          | extracted core, transistor run |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss     | 89.89   |          | +9.886 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff     | 89.97   |          | +9.975 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss_bcs |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff_wcs |         |          |        | not required |                                |
++--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
+| lock                     | -20 to 20   | ps   | tt     | 1.141   |          | +18.86 | met          | extracted core, settling run   |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss     | -2.123  |          | +17.88 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff     | -0.3485 |          | +19.65 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss_bcs |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff_wcs |         |          |        | not required |                                |
++--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
+| lock_hold                | at most 10  | ps   | tt     | 0.04467 |          | +9.955 | met          | extracted core, settling run   |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss     | 0.0989  |          | +9.901 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff     | 0.02256 |          | +9.977 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss_bcs |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff_wcs |         |          |        | not required |                                |
++--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
+| model_agreement          | at most 20  | %    | tt     | 1.492   |          | +18.51 | met          | extracted core, transistor run |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss     | 4.869   |          | +15.13 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff     | 0.7311  |          | +19.27 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss_bcs |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff_wcs |         |          |        | not required |                                |
++--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
+| model_agreement_settling | at most 20  | %    | tt     | 2.623   |          | +17.38 | met          | extracted core, settling run   |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss     | 3.154   |          | +16.85 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff     | 3.759   |          | +16.24 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss_bcs |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff_wcs |         |          |        | not required |                                |
++--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
 
 The rows of the logic bench are given in the following table.
 
@@ -302,76 +302,76 @@ The rows of the flow are given in the following table.
 
 The stretch rows, which gate nothing, are given in the following table.
 
-+--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+
-| Row                | Limit        | Unit | Corner | Figure | Worst of  | Margin  | Status       | Source                       |
-+====================+==============+======+========+========+===========+=========+==============+==============================+
-| iq_error_stretch   | -1 to 1      | deg  | tt     | 0.753  | 8 samples | +0.247  | met          | extracted core               |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 0.986  | 8 samples | +0.014  | met          |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 0.507  | 8 samples | +0.493  | met          |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs |        |           |         | not required |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs |        |           |         | not required |                              |
-+--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+
-| iq_error_untrimmed | printed only | deg  | tt     | 2.278  | 8 samples |         | printed      | extracted core               |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | -2.196 | 8 samples |         | printed      |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 2.773  | 8 samples |         | printed      |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs |        |           |         | not required |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs |        |           |         | not required |                              |
-+--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+
-| jitter_stretch     | at most 1    | ps   | tt     |        |           |         | not required | model                        |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 1.004  | 3 values  | -0.004  | missed       |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ff     |        |           |         | not required |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs |        |           |         | not required |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs |        |           |         | not required |                              |
-+--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+
-| bandwidth_centred  | 2.5 to 4     | MHz  | tt     | 3.815  | 3 values  | +0.185  | met          | model                        |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 2.871  | 3 values  | +0.371  | met          |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 3.8    | 3 values  | +0.2    | met          |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs | 3.043  | 3 values  | +0.543  | met          |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs | 3.04   | 3 values  | +0.54   | met          |                              |
-+--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+
-| peaking_stretch    | at most 1.2  | dB   | tt     | 0.7718 | 3 values  | +0.4282 | met          | model                        |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 0.7397 | 3 values  | +0.4603 | met          |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 0.9219 | 3 values  | +0.2781 | met          |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs | 0.9601 | 3 values  | +0.2399 | met          |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs | 0.7243 | 3 values  | +0.4757 | met          |                              |
-+--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+
-| qvco_fom           | at least 185 | dB   | tt     | 181.4  |           | -3.6    | missed       | model                        |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 182.1  |           | -2.9    | missed       |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 180.9  |           | -4.1    | missed       |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs | 181.4  |           | -3.6    | missed       |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs | 181.1  |           | -3.9    | missed       |                              |
-+--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+
-| lock_stretch       | -10 to 10    | ps   | tt     | -13.37 |           | -3.37   | missed       | extracted core, settling run |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | -17.92 |           | -7.918  | missed       |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | -9.219 |           | +0.7811 | met          |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs |        |           |         | not required |                              |
-|                    |              |      +--------+--------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs |        |           |         | not required |                              |
-+--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+
++--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
+| Row                | Limit        | Unit | Corner | Figure  | Worst of  | Margin  | Status       | Source                       |
++====================+==============+======+========+=========+===========+=========+==============+==============================+
+| iq_error_stretch   | -1 to 1      | deg  | tt     | 0.753   | 8 samples | +0.247  | met          | extracted core               |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ss     | 0.986   | 8 samples | +0.014  | met          |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ff     | 0.507   | 8 samples | +0.493  | met          |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ss_bcs |         |           |         | not required |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ff_wcs |         |           |         | not required |                              |
++--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
+| iq_error_untrimmed | printed only | deg  | tt     | 2.278   | 8 samples |         | printed      | extracted core               |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ss     | -2.196  | 8 samples |         | printed      |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ff     | 2.773   | 8 samples |         | printed      |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ss_bcs |         |           |         | not required |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ff_wcs |         |           |         | not required |                              |
++--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
+| jitter_stretch     | at most 1    | ps   | tt     |         |           |         | not required | model                        |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ss     | 1.003   | 3 values  | -0.003  | missed       |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ff     |         |           |         | not required |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ss_bcs |         |           |         | not required |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ff_wcs |         |           |         | not required |                              |
++--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
+| bandwidth_centred  | 2.5 to 4     | MHz  | tt     | 3.788   | 3 values  | +0.212  | met          | model                        |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ss     | 2.857   | 3 values  | +0.357  | met          |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ff     | 3.775   | 3 values  | +0.225  | met          |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ss_bcs | 3.02    | 3 values  | +0.52   | met          |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ff_wcs | 3.014   | 3 values  | +0.514  | met          |                              |
++--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
+| peaking_stretch    | at most 1.2  | dB   | tt     | 0.7754  | 3 values  | +0.4246 | met          | model                        |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ss     | 0.7422  | 3 values  | +0.4578 | met          |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ff     | 0.9259  | 3 values  | +0.2741 | met          |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ss_bcs | 0.9652  | 3 values  | +0.2348 | met          |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ff_wcs | 0.7285  | 3 values  | +0.4715 | met          |                              |
++--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
+| qvco_fom           | at least 185 | dB   | tt     | 181.4   |           | -3.6    | missed       | model                        |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ss     | 182.1   |           | -2.9    | missed       |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ff     | 180.9   |           | -4.1    | missed       |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ss_bcs | 181.4   |           | -3.6    | missed       |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ff_wcs | 181.1   |           | -3.9    | missed       |                              |
++--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
+| lock_stretch       | -10 to 10    | ps   | tt     | 1.141   |           | +8.859  | met          | extracted core, settling run |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ss     | -2.123  |           | +7.877  | met          |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ff     | -0.3485 |           | +9.652  | met          |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ss_bcs |         |           |         | not required |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ff_wcs |         |           |         | not required |                              |
++--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+

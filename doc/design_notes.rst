@@ -2432,3 +2432,742 @@ Design failure
    [[spec]] rows beside the limits' rows and refuses a name that is in both
    (tests/test_datasheet.py, with cases in tests/cases/datasheet/).
 
+15. The loop to margin
+----------------------
+
+The loop's rows were taken to margin at every corner, and its three
+readings were set side by side: the model, the settling run of the loop
+bench and the whole loop on transistors (``make loop-corners``).
+
+15.1 Bandwidth and peaking
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The larger varactor of the wider bank (section 14.3) carried the
+re-centring that the plan asked of Icp x R x Kvco. The pump, R, C1 and C2
+were left as they were, so R x C1 and the ratio of C1 to C2 are those of
+the first loop, and the filter's area is unchanged (four 96.6 um squares
+of cap_cmim for C1, 37 300 um2, and one 27.0 um square for C2). In the
+clean-clone CI run of commit 9436a09 the model gave the following figures
+over the 196, 200 and 204 MHz references.
+
+==============================  ============  ============  ============  ============  ============
+Figure                          tt            ss            ff            ss_bcs        ff_wcs
+==============================  ============  ============  ============  ============  ============
+Bandwidth (MHz)                 3.36..3.79    2.86..3.39    3.28..3.77    3.02..3.18    3.01..3.35
+Peaking, worst (dB)             0.78          0.74          0.93          0.97          0.73
+Reference spur, worst (dBc)     -71.64        -68.45        -73.18        -66.39        -76.16
+Jitter, worst reference (ps)    0.372         1.003         0.198         1.032         0.217
+==============================  ============  ============  ============  ============  ============
+
+Every reference at every corner lies inside the 2.5 to 4.0 MHz of
+bandwidth_centred, and the peaking under the 1.2 dB of peaking_stretch.
+The reference spur stays at least 11 dB under the -55 dBc
+design target of the plan, and the planted fault pump_mirror_quarter still
+fails bandwidth in the same run. The jitter at ss is that of section 15.4.
+
+15.2 Full transistor lock from a settled start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The full lock of commit a8732ef started 15 ns after power-up, while vvar
+still rose and the oscillator drifted down by about 7 MHz (section 13.6).
+Two held runs at ss, band 9, vctrl 0.476 V on the extracted core found the
+cause (doc/results/settled_start_ss.txt). The balanced operating point
+puts the I tank at 0.65 and 0.55 V, a common mode of 0.600 V, and the
+running tanks settle at 0.529 V within 10 ns. The step, and the growth of
+the swing, which moves the mean of every varactor's floating gate and
+channel node, reach vvar through the 350 fF coupling capacitors. vvar
+fell from its operating point of 1.0406 V to 1.011 V and was still
+recovering at 1.025 V after 35 ns. Kicked by the same 100 mV about the
+running common mode instead, vvar dipped by 7 mV and then recovered with
+a time constant of about 40 ns (0.96, 0.57 and 0.36 mV in successive
+20 ns from 60 ns on). Why vvar recovers that slowly was not run apart.
+
+``make loop-corners`` therefore starts as follows (benches/loop_bench.py,
+full_lock, and ricq/loop.py).
+
+1. The band table finds the band and vctrl for 6.4 GHz as before.
+2. A 40 ns held run from the balanced start gives the tanks' running
+   common mode.
+3. A held run of 320 ns more three reference cycles starts from the same
+   100 mV kick across the I tank, placed about that common mode. vvar must
+   move by less than 0.1 mV between its 5 ns means 100 ns apart at the end
+   of the hold, or the run stops. The oscillator is counted over the last
+   ten reference cycles, and vctrl is corrected by that count and the
+   band table's gain.
+4. The lock run repeats the hold at the corrected vctrl and lets the loop
+   go 250 ps late at the first feedback edge after it. Its reference
+   train is placed from the held run's feedback edges, moved in time by
+   the ratio of the target to the counted frequency.
+5. The model runs from the run's own first offset and from the frequency
+   counted over the four reference cycles before the release, with its
+   blocks measured at the corrected vctrl.
+
+Every lock deck now keeps only the vectors that it writes (a .save line).
+The first runs kept every node, and the lock run at ss of commit e6890bf
+was stopped by the kernel's out-of-memory killer at 8.3 GB while tt and ff
+ran beside it (doc/results/loop_corners_e6890bf_ss.txt).
+
+The first runs of this start, on commit e6890bf (the detector before the
+mend of section 15.3), locked at tt and ff (doc/results/loop_corners_e6890bf_*.txt).
+vvar moved by 0.014 and 0.010 mV over the last 100 ns of the hold, and by
+0.023 and -0.018 mV over the whole lock, against the 1.020 to 1.032 V
+rise of the old start. The count put the start within 0.09 and 0.14 MHz
+of 6.4 GHz, and the loop now undershoots as the model does. At 1.0 us
+the feedback ended -9.54 and -9.35 ps from the reference against the
+model's -7.77 and -6.05 ps from the same start, and the largest gap to
+the model was 6.6 and 6.4 % of the start error, against 26.5 and 21.6 %
+from the old start. The settling run of the clean-clone CI run of commit
+7cdd51c, the same detector, read -13.37 and -9.22 ps at 1.0 us, 3.8 and
+0.1 ps from the full lock. Each run took 5152 and 5357 CPU s.
+
+On the tree of commit 9436a09, the design that CI signed, the full lock ran
+at tt, ss and ff (doc/results/loop_corners_CORNER.txt). vvar moved by +0.0132,
++0.0490, +0.0088 mV over the last 100 ns of the hold. At 1.0 us the
+feedback ended -2.96, -4.59, -4.21 ps from the reference, +0.60, +2.68,
++0.02 ps from the settling run's mean over the 20 cycles to 1.0 us in the
+CI run of the same commit, and the largest gap to the model from the same
+start was 6.29, 6.89, 6.01 % of the start error. Each run took 4800, 4618,
+5064 CPU s.
+
+Both figures that the plan set are met at tt, ss and ff: the trajectory
+lies within 20 % of the model's and the end offset within 5 ps of the
+settling run's, so pending loop_corners_model and settling_full_gap leave
+the list. The datasheet, section 9, sets the three readings side by side.
+The detector and pump deck, which holds vctrl, still reads 2.3 to 3.2 ps
+above the settling run's settled offset (section 15.3).
+
+
+
+
+15.3 Static offset of the settling run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gap between the settling run's end offset and the static offset was
+found by the experiments below. Each sub-subsection names its records.
+
+Length of the settling run
+""""""""""""""""""""""""""
+
+The loop bench's settling run starts 250 ps late from the model's lock
+point and now runs 2.5 us (SETTLING_STOP) with a maximum time step of
+10 ps. The lock rows read the mean offset over its last 20 reference
+cycles. Beside that figure the bench prints the mean over the 20 cycles
+that end at 1.0 us (settling_offset_1us_ps), the model's value over the
+same cycles (settling_model_1us_ps), the run's length (settling_us) and
+the model's distance from its own static offset over the last 20 cycles
+(settling_model_tail_ps). The bench fails if that distance is 1 ps or
+more, because the run would then end before its phase error has settled.
+settling_model_error_pct is taken over the whole run.
+
+The length comes from the model's slow tail, which returns with about the
+time constant of R and C1. With the figures of the clean-clone CI run of
+commit 7cdd51c the model's tail from 250 ps fell as given in the following
+table (doc/results/offset_tail.txt).
+
+======  ===========  ============  ==============  ==============  ==============
+Corner  Decay (ns)   R C1 (ns)     At 1.0 us (ps)  At 2.0 us (ps)  At 3.0 us (ps)
+======  ===========  ============  ==============  ==============  ==============
+tt      506          560           -4.62           -0.64           -0.09
+ss      636          690           -5.42           -1.12           -0.23
+ff      387          450           -4.09           -0.31           -0.02
+======  ===========  ============  ==============  ==============  ==============
+
+At ss, the slowest corner, every edge of the model is within 1 ps of the
+static offset after 2.03 us and within 0.5 ps after 2.47 us, so 2.5 us
+leaves the tail at about half the 1 ps bound. From 0 ps the model stays within
+0.17 ps of its static offset at every corner.
+
+The three readings
+""""""""""""""""""
+
+In the CI run of 7cdd51c the settling run ended at -13.37, -17.92 and
+-9.22 ps at tt, ss and ff, the detector and pump deck read -2.78, -8.07
+and -1.87 ps, and the transistor run's mean -4.54, -15.10 and -4.96 ps.
+The run's own decks, re-run to 4.0 us, settle at -6.57, -12.57 and
+-2.24 ps, so at 1.0 us about 6.8, 5.3 and 7.0 ps of each end offset was
+the tail. The rest is no tail, and the experiments in
+doc/results/offset_variants.txt split it as given in the following table.
+
+==============================================  =======  =======  =======
+Reading (ps)                                    tt       ss       ff
+==============================================  =======  =======  =======
+Detector and pump deck, CI                      -2.78    -8.07    -1.87
+Same, plan centred on the zero                  -2.88    -8.47    -1.88
+Settled loop, 5 ps step                         -4.88    -11.21   -5.46
+Settled loop, 10 ps step                        -5.21    -11.38   -5.17
+Settled loop, 20 ps step (old bench)            -6.40    -12.53   -2.26
+CI decks at 4.0 us, 20 ps step                  -6.57    -12.57   -2.24
+==============================================  =======  =======  =======
+
+Three causes remain once the tail is gone.
+
+1. The vctrl ripple. The DN switch closes about 45 ps before the UP switch
+   and opens about as much earlier at reset, because dn is one inverter
+   from pulse_dn and up_b is two from pulse_up. Each cycle therefore
+   carries about 15 fC of DN charge alone and then about 14 fC of UP
+   charge alone, which moves vctrl by 11 to 15 mV on C2 and back. The
+   switches then close and open at a vctrl that differs from the dummy
+   node, and the charge shared with the pump nodes is not the same as
+   with vctrl held. The settled loop lies 2.0, 2.7 and 3.6 ps below the
+   held deck at tt, ss and ff, and the deck with the filter and feed on
+   vctrl behind an ammeter reads -5.02, -11.36 and -5.21 ps.
+2. The time step. With 20 ps the settling run read 1.5 and 1.3 ps low at
+   tt and ss and 3.2 ps high at ff against 5 ps. With 10 ps the error is
+   -0.33, -0.17 and +0.29 ps. The held deck moves by 0.07 ps from 5 ps to
+   0.5 ps and by 0.02 ps from 2 ps.
+3. The deck's plan. OFFSET_LEAD puts the plan's zero at +10.4, +28.3 and
+   -0.5 ps, so at ss the static offset is extrapolated from points at
+   -1.7 ps and above. Centred, the deck reads up to 0.4 ps lower.
+
+The transistor run's mean is no static offset. The half sum of its two
+runs starts at the planned offset (-2.72, -7.66 and -1.83 ps) and moves
+by -2.1, -11.6 and -2.0 ps on the first edge in both runs alike before it
+drifts back. A move common to both runs is a frequency error, most likely
+the oscillator's own drift after power-up, since the lock point is
+counted over ten cycles while it drifts.
+
+The other candidates
+""""""""""""""""""""
+
+The pump's balance over vctrl was measured with vctrl held, every 50 mV
+from 0.40 to 0.80 V (doc/results/offset_pump.txt). The range of each
+figure is given in the following table.
+
+======  =================  ====================  =========================
+Corner  UP less DN (%)     Static offset (ps)    At the CI lock vctrl (ps)
+======  =================  ====================  =========================
+tt      +1.88 to -3.21     -2.3 to -4.5          -2.78 at 0.571 V
+ss      +2.01 to -2.38     -3.9 to -11.2         -8.07 at 0.476 V
+ff      +1.45 to -4.53     +0.29 to -1.86        -1.87 at 0.756 V
+======  =================  ====================  =========================
+
+Between the CI lock vctrl and 40 mV above it the static offset moves by
+less than 0.6 ps at every corner, so the 30 to 40 mV by
+which the full transistor lock of a8732ef ends above its held start does
+not explain its end offsets (+0.43, +4.85 and -2.59 ps).
+
+The last TSPC stage sees a behavioural clock in the settling run and the
+converter's in the transistor run. The two are compared in the following
+table, from the re-run settling decks (last 0.2 us) and the CI run's held
+transistor decks.
+
+======  =====================  ===================  ====================
+Corner  ck400 rise (ps)        fb rise (ps)         ck400 to fb (ps)
+======  =====================  ===================  ====================
+tt      58.96 and 56.09        57.89 and 54.44      95.10 and 99.65
+ss      78.73 and 76.93        74.98 and 73.49      136.19 and 139.15
+ff      47.87 and 42.81        43.84 and 41.59      73.99 and 74.94
+======  =====================  ===================  ====================
+
+The fb edge at the detector is at most 3.5 ps slower in the settling run,
+and both offsets are read at the detector's inputs, so the stage's delay
+does not enter them.
+
+With real edges on both inputs, UP and DN overlap for 92.5, 127.5 and
+71.8 ps in the settled loop and 92.7, 127.7 and 70.5 ps in the centred
+deck. The CI deck's 99.1, 147.0 and 71.2 ps come from its later plan.
+The model takes the overlap only for the current mismatch, where the
+difference is worth less than 0.1 ps.
+
+Detector mend
+"""""""""""""
+
+With the tail gone the settled loop reads -11.2 ps at ss, beyond the
+stretch limit. xmn12, which pulls dn down at reset, is narrowed from 3 um
+to 2 um (two fingers). The DN switch then opens later, which adds DN
+charge and shortens the UP charge alone at the end of each cycle. The
+change grows with the gate delays, as the offset does. The held deck
+(plan centred) and the settled loop (5 ps step, CI lock point) read as
+given in the following table for each width tried.
+
+========================================  =======  =======  =======
+Detector (ps)                             tt       ss       ff
+========================================  =======  =======  =======
+xmn12 3 um, held deck                     -2.88    -8.47    -1.88
+xmn12 3 um, settled loop                  -4.88    -11.21   -5.46
+xmn12 2.5 um, held deck                            -4.36
+xmn12 2 um, held deck                     +3.44    +0.91    +2.89
+xmn12 2 um, settled loop                  +1.58    -1.55    -0.22
+xmn12 1.5 um, held deck                            +8.52
+========================================  =======  =======  =======
+
+A copy that drove the DN switch through two more inverters, to close and
+open it as late as the UP switch, moved the held deck by only +0.9 ps at
+ss and stretched the overlap to 197 ps, so it was not kept.
+
+The mended loop bench
+"""""""""""""""""""""
+
+The loop bench with the 2.5 us settling run and the mended detector was
+run at tt, ss and ff with the extracted core (``benches/loop_bench.py
+--corner x --jobs 1``, RICQ_CORE_NETLIST set, on the tree of commit
+fec1000 before its converter change, doc/results/offset_loop.txt). Its
+figures are given in the following table.
+
+===================================  =======  =======  =======  ==========
+Figure                               tt       ss       ff       Limit
+===================================  =======  =======  =======  ==========
+Detector and pump deck (ps)          +3.43    +1.08    +2.89
+Lock, last 20 cycles (ps)            +1.14    -2.12    -0.35    -10 to 10
+Peak to peak, same cycles (ps)       0.04     0.10     0.02     at most 10
+Run length (us)                      2.49     2.49     2.50
+Model's tail at the end (ps)         -0.24    -0.50    -0.09    under 1
+Offset, 20 cycles to 1.0 us (ps)     -3.56    -7.27    -4.17
+Model, same cycles (ps)              -1.19    -4.24    -1.21
+Largest gap to the model (%)         2.62     3.15     3.40     20
+Settled within 20 ps after (us)      0.305    0.325    0.375
+Transistor run's mean (ps)           +1.69    -5.89    -3.46
+Correction after 10 cycles (%)       37.0     28.3     38.5     at least 20
+Settling run CPU (s)                 234      243      205
+Bench CPU (s)                        1181     1085     1129     1500
+===================================  =======  =======  =======  ==========
+
+The settled loop still reads 2.3 to 3.2 ps below the held deck, which is
+the ripple described under the three readings, so the model (which takes the held deck's
+static offset) ends that far from the run. The settling run now costs
+160 to 195 CPU s more than at 1.0 us with 20 ps steps, and the bench
+stays under 20 CPU minutes at every corner on a machine that ran the CI
+run's other parts 10 to 40 % slower.
+
+The detector bench moved as given in the following table
+(``make corner-pfd-x``, doc/results/pfd_x.txt). The DN widths grow by 8 to
+15 ps and skew_dn_fall_ps by 2.4 to 5.3 ps, while the UP widths, the reset
+delay and the gains stay within 0.3 % and the detector's current falls by
+about 1.2 %.
+
+=====================================  ================  ================  ================
+Figure                                 tt                ss                ff
+=====================================  ================  ================  ================
+balance_offset_ps                      89.29 to 99.56    123.4 to 138.1    64.95 to 72.81
+transition_dn_ps                       45.12 to 57.35    60.41 to 80.59    33.75 to 46.15
+pump_balance_ps[0.60]                  1.11 to 7.29      -2.59 to 6.33     3.30 to 8.10
+loop_drivers_pump_balance_ps[0.50]     -2.37 to 4.04     -7.56 to 1.48     0.35 to 5.47
+=====================================  ================  ================  ================
+
+The held readings now sit 1 to 5.5 ps positive, and the closed loop's
+ripple takes 2.3 to 3.2 ps of that back, which is the intent of the mend.
+
+The detector bench's crossings were run again as well (``make
+crossing-pfd-x``). loop_drivers_pump_balance_ps[0.50], the held reading
+that the crossing table sets against the lock row, moved as given in the
+following table.
+
+==========  ==============  ==============
+Crossing    xmn12 3 um      xmn12 2 um
+==========  ==============  ==============
+ss_cold     -11.25          -4.05
+ff_hot_low  -3.98           +3.45
+ss_bcs      -8.68           +0.47
+ff_wcs      +8.10           +13.25
+==========  ==============  ==============
+
+The loop bench does not run at the crossings. If the ripple takes 2 to
+4 ps there as at the process corners, ff_wcs would settle near +10 ps and
+ss_cold near -7 ps, so one width of xmn12 cannot take both much closer to
+zero.
+
+Design failures
+"""""""""""""""
+
+1. The settling run ended at 1.0 us, in its slow tail, so the lock row
+   read 5 to 7 ps of tail with the static offset. It now runs 2.5 us.
+2. Its 20 ps maximum step moved the end offset by -1.5 to +3.2 ps. The
+   step is now 10 ps.
+3. With the tail and the step error gone the loop settled at -11.2 ps at
+   ss, beyond the stretch limit, because the staggered UP and DN windows
+   ripple vctrl. xmn12 was narrowed from 3 um to 2 um. A 2.5 um device
+   left -4.4 ps in the held deck at ss, about -7 ps in the loop, and
+   1.5 um overshot to +8.5 ps held.
+4. Driving the DN switch two inverters later, to remove the stagger
+   itself, barely moved the offset and lengthened the overlap to 197 ps,
+   so it was dropped.
+
+The planted loop faults
+"""""""""""""""""""""""
+
+``make loop-checks LOOP_JOBS=1`` was run again at tt on the schematic
+core, because its c1_halved check reads the settling run and every check
+runs the mended detector (doc/results/loop_checks.txt). The results are
+given in the following table.
+
+=============  ===================================  ==============  ==============
+Check          Figure                               xmn12 3 um      xmn12 2 um
+=============  ===================================  ==============  ==============
+no_step        transistor_nostep_move_ps            0.37            2.47
+pump_tied_off  correction_pct                       -0.06           0.56
+up_dn_crossed  correction_pct                       -59.69          -46.17
+c1_halved      settling_model_error_pct             4.19            4.16
+=============  ===================================  ==============  ==============
+
+The two pump faults still fail lock_correction by far. With C1 halved the
+settling run now lasts 2.49 us and ends at +1.12 ps, and the model still
+follows the fault, as section 7.10 says, because it takes C1 from the
+same netlist. The no_step run, started at the held deck's +3.17 ps, moved
+by 2.47 ps over ten cycles against 0.37 ps before, and the cause of the
+difference was not examined.
+
+Open items
+""""""""""
+
+1. The detector and pump deck holds vctrl, so it misses the ripple, and
+   the model's end offset lies 2.3 to 3.2 ps above the settling run's.
+   A deck with the filter on vctrl read within 0.3 ps of the settled loop
+   at every corner but let vctrl wander by 20 mV, so it was not taken
+   into the bench.
+2. The stagger of the UP and DN windows itself remains, and with it a
+   vctrl ripple of 11 to 15 mV each reference cycle.
+3. The about text of the locked row model_agreement_settling still
+   speaks of 1.0 us, and sections 7.9 and 7.10 describe the run of that
+   length. The row is now taken over the whole 2.5 us.
+4. The effect of the stagger's ripple on the reference spur was not run
+   apart. The spur row is read from the pump bench's ripple, as before.
+
+
+15.4 Jitter of the divider's CML-to-CMOS converter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run of commit 7b7152d the model gave 0.93 ps of random jitter at
+ss, 0.92 ps of it from the divider, and the converter's edge jitter of
+1.64 ps rms had been estimated only from ``.noise`` at its frozen trip
+point. The converter's edge jitter has now been measured in a transient
+with seeded device noise. Its fast noise agrees with the estimate, and its
+slow noise is 6.4 times smaller than the estimate, so the divider's share
+of the jitter figure was read mostly from slow noise that moves the edges
+far less than the frozen gain suggests.
+
+Transient with seeded device noise
+""""""""""""""""""""""""""""""""""
+
+``make converter-jitter CORNER=ss`` (benches/converter_jitter.py, schematic)
+writes doc/results/converter_jitter_ss.txt. The bench first runs the
+noiseless divider chain of the model bench and takes one settled period of
+d2, which is rebuilt from 16 harmonics (0.64 mV worst error) and drives the
+third CML stage through 150 Ohm. d3 is therefore made by the real stage,
+loaded by the converter, and the converter drives both TSPC stages and the
+PFD as in ricq_top. A sampled PWL of d2 set a breakpoint every sample and
+cut the time step to 0.3 ps, so the harmonic sum replaced it.
+
+Every transistor and resistor of the converter gets a current source
+across it. The source is a Gaussian trrandom held for 5 ps, so its density
+is 2 sigma^2 times 5 ps and stays flat within 1 % to 10 GHz. Each device is
+simulated alone at the converter's trip-point voltages, its noise current
+read through a 1 Ohm CCVS, and its density at 2 GHz sizes the source. A
+kT/C run of a 1 kOhm and 1 pF pair gave 63.6 and 65.0 uV against 64.4 uV
+for two seeds, which checks the sizing. The seed is set by ``setseed``
+before the run, because the header's ``.option seed`` wins over a second
+one. The first record used two seeds that gave identical runs for that
+reason, and was discarded.
+
+The rising ck800 edges of each seeded run are paired with those of a
+noiseless twin of the same deck, which removes the start-up and the 5.3 ps
+alternation that the first TSPC stage's two states put on ck800. Noise
+below 100 MHz is taken separately, because a transient of a few hundred
+edges cannot hold it. A current step of +-0.5 uA in each device gives the
+response of the edges, and its transform weights the device's full density
+(flicker included) from 1 kHz to 100 MHz. ricq/jitter_measure.py pairs
+the edges and gives the rms, its error (rms over the square root of twice
+the edge count, the count reduced for neighbour correlation) and the step
+transfer. Its tests are in tests/test_jitter_measure.py.
+
+Result on the self-biased converter
+"""""""""""""""""""""""""""""""""""
+
+The following table compares the measurement with the estimate at ss
+(1.14 V, 125 C, schematic). The estimate is split where the model splits
+it, at half the reference frequency.
+
+==================================  =================  ======================
+Part of the edge jitter             Model (fs rms)     Measured (fs rms)
+==================================  =================  ======================
+Above 100 MHz (white)               965                921 +- 28
+1 kHz to 100 MHz                    1361               214
+Total                               1668               946 +- 28
+==================================  =================  ======================
+
+The white figure pools 602 rising ck800 edges from seeds 11 (948 +- 41 fs)
+and 12 (894 +- 40 fs). The lag-one correlation of the edges was 0.05 and
+0.08. Its 18 transients took 2925 CPU s, the longest about 400 CPU s.
+
+The step responses show why the slow part is over-estimated. A step into
+the gain stage's output (xna, xpa) moves the next edge by 4.80 ps/uA, but
+the 25 kOhm self-bias resistor pulls the input back towards the trip point
+and the shift settles at 2.07 ps/uA. A step in the first restoring inverter
+(xnb, xpb) moves the edges by 2.31 ps/uA and the output stage's by
+0.29 ps/uA. The frozen ``.noise`` refers the slow output noise at ck800
+through the converter's small-signal gain at 800 MHz (60), which takes
+neither the tracking of the bias nor the full-swing edges at y and z into
+account. Its slow part corresponds to about 15 ps/uA at y.
+
+The converter draws 44.3 uA at ss while it switches. Its inputs load
+d3_p with 6.9 fF (the dummy capacitor) and d3_n with 1.3 fF at 800 MHz.
+
+Differential converter
+""""""""""""""""""""""
+
+A converter that uses both inputs was designed: an NMOS pair DC-coupled to
+d3_p and d3_n, a tail of w=8u l=0.5u from vbn_cml, a PMOS mirror load whose
+output device is 5u against 4u, and the two restoring inverters unchanged.
+It has no bias loop, so its frozen ``.noise`` represents the slow noise as
+the edges see it. The wider mirror device puts ck800 high while the inputs
+are balanced, which leaves the TSPC stages driven rather than floating at
+the operating point.
+
+In a copy of the tree the model bench gave the following figures at ss
+(extracted core, other blocks schematic), with the divider deck changed as the
+subsection on the divider deck below describes.
+
+=====================================  ============  ============  ============
+Figure at ss                           196 MHz       200 MHz       204 MHz
+=====================================  ============  ============  ============
+jitter_estimate_ps                     0.2026        0.2015        0.2077
+jitter_divider_ps                      0.1453        0.1453        0.1509
+jitter_pump_ps                         0.1143        0.1134        0.1176
+converter_edge_jitter_fs               623.3         624.2         623.1
+=====================================  ============  ============  ============
+
+Its converter delay in the model's divider deck is 244.3 ps at ss (279.2 ps
+before) and the divider delay 715.3 ps (689.9 ps before). The transient of
+the first subsection on this converter (200 edges a seed, same copy of the tree) is
+compared with the estimate in the following table.
+
+==================================  =================  ======================
+Part of the edge jitter             Model (fs rms)     Measured (fs rms)
+==================================  =================  ======================
+Above 100 MHz (white)               610                468 +- 17
+1 kHz to 100 MHz                    130                172
+Total                               624                499 +- 17
+==================================  =================  ======================
+
+Seeds 11 and 12 gave 465 +- 23 and 471 +- 24 fs. Here the estimate of the
+fast part is 30 % high and that of the slow part 25 % low, both near
+enough for the model, because the frozen point of a stage without a bias
+loop is the point the edges pass through. The edge response to a step in
+the pair or the mirror grows over the 40 edges after it (to 0.9 to
+1.3 ps/uA), while the first edge moves by under 0.04 ps/uA.
+
+The divider bench (benches/divider_bench.py, schematic) divided by 32 at
+5970, 6530 and 6860 MHz at tt, ss, ff, ss_bcs, ff_wcs, ss_cold and
+ff_hot_low with the differential converter, and its first stage still
+divided to 9.0 GHz or more. The delays at 6400 MHz (``--no-sweep --mhz
+6400``) before and after the change are given in the following table,
+together with the divider's supply current.
+
+======  ==================  ==================  ===================  ===================
+Corner  Converter (ps)      Divider (ps)        Supply before (mA)   Supply after (mA)
+        before / after      before / after
+======  ==================  ==================  ===================  ===================
+tt      167.1 / 161.7       533.2 / 527.0       1.703                1.861
+ss      280.1 / 221.2       683.7 / 764.2       1.252                1.384
+ff      97.7 / 132.8        393.1 / 451.4       2.029                2.205
+======  ==================  ==================  ===================  ===================
+
+The loop's divider delay therefore moves by -6, +81 and +58 ps at tt, ss
+and ff. The converter draws 175.8 uA at ss while it switches (44.3 uA
+before), of which its tail carries about 113 uA (8 um at the third CML
+tail's 70.6 uA for 5 um).
+
+Divider deck of the model bench
+"""""""""""""""""""""""""""""""
+
+The model bench's divider deck ran to 11.5 ns and required 32 input
+cycles between every pair of fb edges from 1 ns on, so it counted the
+first fb cycle, which holds the third CML stage's start-up. With the
+differential converter that cycle spanned 33 input cycles at ss, because
+the stage's first d3 period is 1.334 ns against 1.250 ns and fb rises at
+the first ck800 edge once ck800 starts high. The sizes tried on the way
+are listed below.
+
+1. Tail 4u, mirror 4u and 4u. Model edge jitter 761 fs at ss, converter
+   delay 280 ps. ck800 starts low.
+2. Tail 8u, mirror 4u and 4u. 632 fs and 222 ps at ss, and the divider deck
+   passed at tt and ss. At ff fb started at 0.54 V from a floating TSPC
+   node, hovered at the 0.63 V threshold and was counted four times before
+   its first edge, so the deck failed.
+3. Tail 8u, mirror 5u against 4u (the design above). ck800 starts high and
+   no node floats. The deck passed at tt, ss_bcs and ff and failed at ss
+   with 33 input cycles.
+4. As 3 with tails of 6u and 10u. The fb edges moved by under 6 ps and the
+   count stayed 33 at ss.
+
+The divider itself divides correctly, and only the start-up fell inside
+the counted window. With the deck run to 16.5 ns and counted from 3.5 ns,
+after the start-up, the differential converter went into the tree in
+commit fec1000.
+
+Converter in the tree and out again
+"""""""""""""""""""""""""""""""""""
+
+On commit fec1000 the divider bench divided by 32 at 5970, 6530 and
+6860 MHz at tt, ss, ff, ss_bcs, ff_wcs, ss_cold and ff_hot_low, the
+transient of the first subsection gave 510 +- 14 fs at ss (480 +- 14 fs
+white from 602 edges, seeds 11 and 12, and 172 fs slow) against the
+model's 624 fs in 3311 CPU s (doc/results/converter_jitter_ss_differential.txt),
+and ``make model CORNER=x`` gave the following jitter over the three
+references (model estimate, extracted core; the records were set back
+with the converter).
+
+======  ======================  ==========================
+Corner  jitter_estimate_ps      Largest source (ps)
+======  ======================  ==========================
+tt      0.146 to 0.147          0.106 (divider)
+ss      0.202 to 0.208          0.151 (divider)
+ff      0.118 to 0.119          0.086 (divider)
+ss_bcs  0.204 to 0.207          0.162 (divider)
+ff_wcs  0.139                   0.103 (divider)
+======  ======================  ==========================
+
+The whole loop on transistors then stalled in its band table. At tt,
+band 8 with vctrl held at 0.35 V, ngspice failed dynamic gmin, true gmin
+and source stepping at the top level's operating point and spent more than
+15 CPU minutes in its transient operating point before the run was
+stopped. The
+same deck with the self-biased converter found its operating point by
+dynamic gmin stepping, and so did the differential converter
+with its mirror at 4u and 4u (size 2 above, which fails at ff). A first
+guess for the converter's three internal nodes (.nodeset) let band 8
+converge at 0.35, 0.6 and 0.85 V at ss and ff and at 0.35 and 0.85 V at
+tt, but then 0.6 V at tt failed in the same way (operating-point runs
+outside the tree). A block whose
+operating point the simulator cannot find from every start does not go
+into the loop, so commit efdd4d1 returned to the self-biased converter and
+to the divider deck as it was, and the jitter target of the plan stays
+open (pending converter_jitter). The measured transient says that the
+model over-states the present converter's slow noise, so the 1.004 ps at
+ss errs on the safe side, but the model was not mended.
+
+Open items
+""""""""""
+
+The next converter needs a well-defined operating point as well as both
+inputs: for example the differential pair with a resistive or
+diode-connected load that sets y at the inverter's trip point, or the
+present converter's slow noise taken from the measured step response in
+the model bench. The differential design also loaded d3_n with 22.6 fF
+and d3_p with 6.4 fF at 800 MHz, which a cascode on the pair would
+balance.
+
+
+15.5 Extraction of fingered devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core's cross-coupled NMOS (xna1, w=78u l=0.13u ng=26, fingers of 3 um)
+is drawn alone by layout/finger_check.py, with the core's own device
+routine and a substrate tie row below it. `make finger-reading` extracts
+it with Magic through `signoff extract` and with the kit's KLayout LVS
+deck, simulates every reading beside the schematic instance in one ngspice
+deck at tt and writes doc/results/finger_reading.txt. Both extractions
+matched the schematic, and the merged Magic device has the sizes, areas
+and perimeters of xna1 in the core's signed-off netlist. The wiring that
+Magic extracts (6.49 fF on the gate) is left out of every reading, because
+it is the same in all of them.
+
+The extractors write the device as follows.
+
+==============================  =======  ======  ====  ==========  ==========  ==========
+Netlist                         Devices  w (um)  ng    as (um2)    ad (um2)    pre_layout
+==============================  =======  ======  ====  ==========  ==========  ==========
+Magic, signoff extract          26       3       none  0.57 each   0.57 each   0
+Magic, ricq/extraction.py       1        78      26    15.72       14.82       0
+KLayout LVS deck                1        78      none  15.27       15.27       none
+==============================  =======  ======  ====  ==========  ==========  ==========
+
+Magic halves each shared strip between its two fingers, and gives the two
+outer strips 1.02 um2 each. ricq/extraction.py sums the areas on the nodes
+they belong to, while the KLayout deck sums them whichever way round a
+finger lies.
+
+The KLayout deck extracts one device a finger, with Magic's widths and
+areas (run_lvs.py with --no_simplify --net_only), and merges parallel
+fingers before it compares. It compares the total w and l only: a
+schematic with ng=1 matched the drawn 26 fingers, and one with w=39u did
+not. Its netlist therefore serves the comparison, not simulation. Read
+by the model card as written, it is one finger 78 um wide, which draws
+3.10 mA where the drawn device draws 1.48 mA.
+
+The readings were compared at the core's operating point at tt, taken from
+the schematic ricq_qvco with its bias block (tank nodes 0.606 V, NMOS
+sources 21.5 mV, bulk 0 V). The capacitances are read from an AC run at
+1 MHz.
+
+=============================  =======  =======  ========  ========  ========  ========
+Reading                        Devices  Id (mA)  Cgg (fF)  Cgd (fF)  Cdb (fF)  Csb (fF)
+=============================  =======  =======  ========  ========  ========  ========
+Schematic (pre_layout 1)       1        1.4772   94.62     32.44     14.33     20.67
+Schematic with pre_layout 0    1        1.4772   64.85     22.70     14.31     19.86
+Magic merged (signed off)      1        1.4772   64.85     22.70     14.31     19.86
+Magic per finger               26       1.4772   94.75     37.65     14.31     19.86
+KLayout netlist as written     1        3.0952   127.60    47.47     14.76     19.93
+=============================  =======  =======  ========  ========  ========  ========
+
+The merged and the per-finger readings draw the same current and have the
+same junctions at every bias point of the record. The per-finger reading
+adds 29.90 fF of gate capacitance at the core's bias (46 %), and all of it
+is the model's outer fringe. The kit's card sets cfrw to 2e-16/ng, and
+PSP 103 scales cfrw with the width of one finger and multiplies it by nf.
+A device of 26 fingers therefore carries the fringe of one 3 um finger,
+0.598 fF on each side, while 26 one-finger devices carry 15.55 fF on each
+side. The lp_cfr that ngspice reports for each reading confirms both
+figures, and 2 x (15.55 - 0.598) fF is the whole difference.
+
+The kit's model card describes a fingered device as one instance with ng.
+It passes ng to PSP as nf, divides the fringe by ng, computes the shared
+diffusion from ng, and notes that an extractor which passes junction areas
+must make the finger adjustment itself. The merged Magic netlist does
+exactly that: its areas equal the card's own, and it agrees with the
+schematic instance at pre_layout 0 to 0.01 fF and 0.1 uA at every bias
+point. The kit's LVS deck agrees that the 26 fingers are one device of
+78 um. The card and the kit's extraction therefore support the merged
+reading, which the signed-off runs already use, and ricq/extraction.py is
+unchanged. Nothing in the core changes.
+
+Neither reading is backed by a measurement. The kit's maintainers state
+that the finger scaling follows the original Spectre model and that their
+measurements hold no multi-finger devices (IHP-Open-PDK pull request 58),
+and a change that modelled fingers as parallel one-finger devices was
+closed without merging (pull request 984). No foundry extractor for the
+kit is installed here.
+
+One difference between the schematic and the drawn core remains open. The
+schematic instance carries 94.62 fF at the core's bias, and the merged
+reading 64.85 fF plus 6.49 fF of Magic's wiring on the gate, so the drawn
+device has 23.3 fF less. This is the kit's pre-layout estimate (9 nm more
+overlap and 20 nm more dlq when pre_layout is 1), which Magic's wiring does
+not replace, as section 12.2 found for the whole tank. The per-finger
+reading comes within 0.13 fF of the schematic at this bias, but it adds a
+fringe, not the overlap: it is 9.0 fF above the schematic with the gate
+off and 5.8 fF below it at 1.2 V. The PMOS pair (120 um in 40 fingers)
+has cfrw = 1e-16/ng in the card and was not run.
+
+The following failures were met while building the bench.
+
+1. The first KLayout comparison read no schematic circuit, because the
+   deck's reader takes CDL transistor lines (M) and not subcircuit
+   instances (X). The layout script now writes the schematic in CDL.
+2. The next comparison failed on the bulk. The deck extracts the ptap1 tie
+   as a device between the pin and the substrate, and compares its area
+   and perimeter (a 1 um2 tie failed). The CDL now holds the drawn tie.
+3. The first readout of lp_cfr named the kit's wrapper and not the PSP
+   device inside it, and ngspice printed an empty value. The parser refused
+   the result line, and the deck now names the device.
+
+
+15.6 CI run of commit 9436a09
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A clean clone of commit 9436a09 ran ``.ci/run`` (CI=true, empty HOME) in
+5496 s of wall time and exited 0 (doc/results/ci_run.txt). Three runs of
+``make loop-corners`` shared the eight cores with it throughout, so the
+time is longer than a run alone would take, and it lies beyond the 75
+minutes that CI aims at and inside the 120 minute limit. Both
+configurations ended SIGNOFF PASS: signoff/ricq.toml with 30 of 30 rows in
+4294 s and its three planted faults in 846 s, and the drawn core's
+configuration with DRC, LVS, extraction, the core bench at five corners
+and its fault. The loop bench took 1062, 967 and 1082 CPU s at tt, ss and
+ff, under the 25 CPU minutes that no run may pass.
+
+The lock row reads +1.14, -2.12 and -0.35 ps at tt, ss and ff (lock_stretch
+met), the settling run follows the model within 2.62, 3.15 and 3.76 % of
+its start error over 2.5 us, and the transistor run's step within 1.49,
+4.87 and 0.73 %. jitter_stretch misses by 0.003 ps at ss (1.003 ps) and
+qvco_fom (180.9 dB at ff against 185); neither gates anything.
+

@@ -452,30 +452,41 @@ column names.
      - The bandwidth lay at 2.36 to 3.23 MHz, 18 % above its lower limit at
        ss.
      - medium
-     - Icp x R x Kvco about 1.2 times larger, partly from the larger
-       varactor of W9.
-     - The next step, the loop to margin (bandwidth_centred and
-       peaking_stretch at five corners, printed now).
+     - Icp x R x Kvco about 1.2 times larger, from the larger varactor of
+       W9, with the pump and filter unchanged.
+     - bandwidth_centred and peaking_stretch, met at every reference and
+       corner in the CI runs of commits 7cdd51c and 9436a09; the
+       pump-mirror fault still fails bandwidth.
    * - W5
      - The full transistor lock started 15 ns after power-up, while vvar
        still rose and the oscillator drifted down about 7 MHz.
      - medium
-     - Start from the bias as the sequencer leaves it.
-     - The next step, the loop to margin (make loop-corners).
+     - The tanks are kicked about their running common mode and held
+       320 ns, until vvar moves less than 0.1 mV in 100 ns, and vctrl is
+       corrected by the count before the loop is let go.
+     - make loop-corners at tt, ss and ff (doc/results/loop_corners_*.txt),
+       which stops when vvar has not settled; design notes, section 15.2.
    * - W6
      - The settling run, the full lock and the model read the static
        offset at -18.79, +4.85 and -14.63 ps at ss.
      - medium
-     - Find the source and bring the settling run within 5 ps of the full
-       lock, with 10 ps of margin to the lock row.
-     - The next step, the loop to margin (lock and lock_stretch).
+     - The settling run ended in its slow tail at 1.0 us, with a 20 ps
+       step. It now runs 2.5 us with a 10 ps step and stops when the
+       model's tail at its end is 1 ps or more. The staggered UP and DN
+       switches left about -11 ps at ss, and the DN driver's pull-down was
+       narrowed to balance the closed loop's charge.
+     - lock and lock_stretch at tt, ss and ff; the settling run's offset
+       at 1.0 us beside the full lock's; design notes, section 15.3.
    * - W7
      - The model's jitter at ss came almost entirely from the CML-to-CMOS
        converter, by an estimate from .noise alone.
      - medium
-     - Measure the converter's edge jitter in a seeded transient and
-       reduce it.
-     - The next step, the loop to margin (jitter by source at ss).
+     - Measured in a seeded transient: 946 fs against the estimate's
+       1668 fs at ss, the slow part over-stated 6.4 times. A differential
+       converter (model 0.20 ps) was taken out again, because ngspice
+       found no operating point of the top level with it. Open.
+     - make converter-jitter (doc/results/converter_jitter_ss*.txt) and
+       pending converter_jitter; design notes, section 15.4.
    * - W8
      - With en low the top level drew 0.31 mA at tt and 0.52 mA at ff,
        125 C and 1.14 V, because en reached few blocks.

@@ -40,7 +40,7 @@ the five corners of the lock with its limit, worst figure, margin and
 source, and the ports, registers, start-up sequence, power by block and the
 model's use. Its row tables (`doc/datasheet_rows.rst`) are written by
 `make datasheet` from a signoff run folder. The figures below come from
-the clean-clone CI run of commit 7cdd51c (`bash .ci/run` with an empty
+the clean-clone CI run of commit 9436a09 (`bash .ci/run` with an empty
 HOME, which runs `signoff run` on signoff/ricq.toml and
 signoff/ricq_qvco_core.toml; record doc/results/ci_run.txt) in ngspice with
 the kit's mismatch libraries, at tt (27 C, 1.2 V), ss (125 C, 1.14 V, wcs
@@ -66,30 +66,31 @@ lock says.
 | iq_error: trimmed I/Q error, worst of 8 (deg) | iq, extracted core | 0.753 | 0.986 | 0.507 | | | -2.0 to 2.0 (stretch -1.0 to 1.0) |
 | duty_cycle: worst buffer at the loaded code, worst of 8 (%) | iq, extracted core | 50.31 | 50.31 | 50.29 | | | 48 to 52 |
 | iq_settled_decisions: detector at the worst decision (mV) | iq, extracted core | -0.014 | 0.031 | 0.009 | | | -0.1 to 0.1 |
-| bandwidth: closed loop, over the references (MHz) | model, estimate | 3.38 to 3.82 | 2.87 to 3.41 | 3.30 to 3.80 | 3.04 to 3.21 | 3.04 to 3.38 | 2 to 5 (stretch 2.5 to 4.0) |
-| peaking (dB) | model, estimate | 0.77 | 0.74 | 0.92 | 0.96 | 0.72 | at most 1.5 (stretch 1.2) |
-| ref_spur (dBc) | model, estimate | -71.07 | -68.02 | -72.63 | -65.88 | -75.39 | at most -42 |
-| jitter: 10 kHz to 100 MHz, worst reference (ps) | model, estimate | | 1.004 | | | | at most 1.5 at ss |
+| bandwidth: closed loop, over the references (MHz) | model, estimate | 3.36 to 3.79 | 2.86 to 3.39 | 3.28 to 3.77 | 3.02 to 3.18 | 3.01 to 3.35 | 2 to 5 (stretch 2.5 to 4.0) |
+| peaking (dB) | model, estimate | 0.78 | 0.74 | 0.93 | 0.97 | 0.73 | at most 1.5 (stretch 1.2) |
+| ref_spur (dBc) | model, estimate | -71.64 | -68.45 | -73.18 | -66.39 | -76.16 | at most -42 |
+| jitter: 10 kHz to 100 MHz, worst reference (ps) | model, estimate | | 1.003 | | | | at most 1.5 at ss |
 | cold_start (us) | model with the RTL | 16.80 | 15.53 | 16.80 | 15.53 | 15.53 | at most 20 |
-| lock: mean feedback offset (ps) | loop, settling run | -13.37 | -17.92 | -9.22 | | | -20 to 20 |
+| lock: mean feedback offset (ps) | loop, settling run | +1.14 | -2.12 | -0.35 | | | -20 to 20 |
 | power (mW) | loop, transistor run | 21.81 | | | | | at most 36 at tt |
 | flow_setup, flow_hold: worst slack with a 5 % derate (ns) | flow, routed block | setup +1.635, hold +0.114 | | | | | at least 0 |
 
 Every binding row of the specification is met at every corner that it
 names, the three planted faults of signoff/ricq.toml are caught, and the
-stretch rows print the margins still to win: jitter_stretch (1.004 ps
-against 1.0 at ss), qvco_fom (180.9 to 182.1 dB against 185) and
-lock_stretch (-17.92 ps at ss against plus or minus 10) miss and gate
-nothing. On the same run's 24 samples the trim searches' codes lie
-within 10 to 21 and no search ended at code 0 or 31. Once, outside CI,
-the iq bench ran on 16 samples at ss (doc/results/iq_ss_16samples.txt,
-extracted core, tree 07bb49a): the trimmed error lies within -0.831 to
-+0.986 deg and the duty cycle within 50.05 to 50.47 %, on 8 seeds beyond
-those of CI. The whole loop on transistors from a 250 ps error over 1.0 us
-locked at tt, ss and ff on the extracted core of commit a8732ef, before
-the wider bank and the shared varactor ladder (`make loop-corners`, 0.43,
-4.85 and -2.59 ps; datasheet, section 9); it was not run on the present
-core.
+stretch rows print the margins still to win: jitter_stretch (1.003 ps
+against 1.0 at ss) and qvco_fom (180.9 to 182.1 dB against 185) miss and
+gate nothing, while lock_stretch is met. The settling run lasts 2.5 us,
+until the model's tail at its end is under 1 ps. On the same run's 24
+samples the trim searches' codes lie within 10 to 21 and no search ended
+at code 0 or 31. Once, outside CI, the iq bench ran on 16 samples at ss
+(doc/results/iq_ss_16samples.txt, extracted core, tree 07bb49a): the
+trimmed error lies within -0.831 to +0.986 deg and the duty cycle within
+50.05 to 50.47 %, on 8 seeds beyond those of CI. The whole loop on
+transistors, started from a settled bias, is set beside the settling run
+and the model in the datasheet, section 9 (`make loop-corners`). The
+model's jitter at ss still comes almost all from the divider's
+CML-to-CMOS converter, whose edge jitter a seeded transient measures at
+946 fs against the model's 1668 fs (pending converter_jitter).
 
 The power by block and the current with en low are in the datasheet
 (`make power`, doc/results/power_tt.txt, commit 6a4f92c, before the wider
@@ -121,11 +122,11 @@ again on the present core.
 
 ![QVCO core layout, drawn by make layout-plot](doc/qvco_core_layout.png)
 
-![QVCO band ends at the five corners on the extracted core, CI run of commit 7cdd51c](doc/qvco_bands.png)
+![QVCO band ends at the five corners on the extracted core, CI run of commit 9436a09](doc/qvco_bands.png)
 
-![Lock at tt in the CI run of commit 7cdd51c: settling run and transistor run against the model](doc/lock_tt.png)
+![Lock at tt in the CI run of commit 9436a09: settling run and transistor run against the model](doc/lock_tt.png)
 
-![Full transistor lock at ss from a 250 ps error, make loop-corners on commit a8732ef, extracted core before the wider bank](doc/loop_corners_ss.png)
+![Full transistor lock at ss from a settled bias and a 250 ps error, make loop-corners at tree 9436a09, extracted core](doc/loop_corners_ss.png)
 
 The band plot is drawn by `make datasheet-plots` from the CI run's qvco
 bench, and the lock and phase-noise plots (doc/lock_CORNER.png,
@@ -157,7 +158,7 @@ listed below. Each takes `CORNER=tt|ss|ff|ss_bcs|ff_wcs` where it says so.
 | `make sim-qvco CORNER=x`, `make fault-bank` | the qvco bench through signoff at one corner, and the bank's planted fault in a scratch copy |
 | `make model CORNER=x`, `make model-corners` | model bench with its phase-noise plot |
 | `make logic`, `make logic-lint` | sequencer cases, reset test and synthesis; Verilator lint |
-| `make loop-corners CORNER=x` | the whole loop on transistors with the extracted core from a 250 ps error over 1.0 us (about 45 CPU minutes), beside the model from the same start |
+| `make loop-corners CORNER=x` | the whole loop on transistors with the extracted core from a settled bias and a 250 ps error over 1.0 us (about 80 CPU minutes), beside the model from the same start |
 | `make loop-checks` | the recorded loop checks at tt (no step, and the deliberate test bugs of `tests/faults/loop_*.patch`) |
 | `make core-checks` | DRC, LVS, extraction and the planted layout fault of the drawn core, recorded in doc/results/core_checks.txt |
 | `make layout`, `make layout-plot` | draws the QVCO core into `build/gds/` with KLayout's Python (`PYTHON_EXE`), and its picture `doc/qvco_core_layout.png` |
@@ -174,7 +175,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME` (by default /opt/orfs/flow), KLayout's
 Python module in `$PYTHON_EXE`, Magic and netgen, and `signoff`, the
 sign-off command that the project needs. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. In the clean-clone CI run of commit
-7cdd51c both configurations ended SIGNOFF PASS: every row that the benches
+9436a09 both configurations ended SIGNOFF PASS: every row that the benches
 measure is met at every corner that it names. `signoff/pending` holds the
 project's own open items (none of them a row of the specification), each
 with its best figure and reason, and CI prints it.
@@ -208,9 +209,17 @@ minute limit. The longest run was the loop bench at ff, 854 CPU s (14.2
 minutes), under the 25 of the plan. The iq bench is the
 largest share: each sample decides first at 50 ns and then every 16 ns, so
 that the detector is within 0.1 mV of settled at every decision (design
-notes, sections 14.2 and 14.5). The whole loop on transistors took 41 to 45
-CPU minutes for the 1.0 us lock at each corner (`make loop-corners`, on an
-earlier core), so it stays a make target.
+notes, sections 14.2 and 14.5).
+
+The clean-clone CI run of commit 9436a09 (doc/results/ci_run.txt) ran
+while three runs of `make loop-corners` shared the same eight cores, and
+took 5496 s of wall time: 4294 s for the spec stage, 846 s for the
+faults. It is the only CI run of the present design, and it does not show
+the 75 minute aim, because it did not run alone. Its loop bench, whose settling run now
+lasts 2.5 us, took 1062, 967 and 1082 CPU s at tt, ss and ff, under the
+25 CPU minutes that no run may pass. The whole loop on transistors from a
+settled start takes about 80 CPU minutes a corner (`make loop-corners`),
+so it stays a make target.
 
 ## 5. Layout of the repository
 

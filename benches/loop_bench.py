@@ -331,7 +331,7 @@ def full_lock(setup, options, behavioural):
     print(f"full_start_frequency_error_mhz = {(start_frequency - TARGET_HZ) / 1e6:.4f}")
     print(f"full_start_offset_ps = {offsets[0] * 1e12:.2f}")
     if not behavioural:
-        vvar = [loop.window_mean(time, wave["v(xtop.vvar)"], begin - 5e-9, begin)
+        vvar = [measure.average(time, wave["v(xtop.vvar)"], begin - 5e-9, begin)
                 for begin in (times[0], time[-1])]
         print(f"full_vvar_move_mv = {(vvar[1] - vvar[0]) * 1e3:.4f}")
     for name in ("phase_error_ps", "phase_wander_ps", "power_mw", "vctrl_v", "iq_phase_deg", "output_ghz"):

@@ -238,14 +238,6 @@ SETTLED_VVAR_V = 0.1e-3
 SETTLED_CYCLES = 10
 
 
-def window_mean(time, value, start, stop):
-    """Time-weighted mean of value from start to stop."""
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise measure.MeasureError(f"no samples between {start:g} and {stop:g} s")
-    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-
 def running_common_mode(setup, band, vctrl, stop=COMMON_STOP, window=COMMON_WINDOW):
     """Common mode of the I and Q tanks over the last window of a held run from the balanced start."""
     saved = tuple(f"v({node})" for node in TANK_NODES)
@@ -254,7 +246,7 @@ def running_common_mode(setup, band, vctrl, stop=COMMON_STOP, window=COMMON_WIND
     _, cpu = setup.run(deck, "common")
     wave = measure.load_wrdata(setup.folder / "common.txt")
     time = wave["time"]
-    means = [window_mean(time, wave[name], stop - window, stop) for name in saved]
+    means = [measure.average(time, wave[name], stop - window, stop) for name in saved]
     return (means[0] + means[1]) / 2, (means[2] + means[3]) / 2, cpu
 
 
@@ -275,8 +267,8 @@ def settled_start(setup, band, vctrl, common, hold=SETTLED_HOLD, span=SETTLED_SP
     _, cpu = setup.run(deck, "settled")
     wave = measure.load_wrdata(setup.folder / "settled.txt")
     time = wave["time"]
-    early = window_mean(time, wave["v(xtop.vvar)"], hold - span - window, hold - span)
-    late = window_mean(time, wave["v(xtop.vvar)"], hold - window, hold)
+    early = measure.average(time, wave["v(xtop.vvar)"], hold - span - window, hold - span)
+    late = measure.average(time, wave["v(xtop.vvar)"], hold - window, hold)
     clock = wave["v(clk_ip)"] - wave["v(clk_in)"]
     counted = cycles_between(time, clock, hold - SETTLED_CYCLES / REFERENCE_HZ, hold) * REFERENCE_HZ / SETTLED_CYCLES
     level = setup.vdd / 2

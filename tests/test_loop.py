@@ -455,20 +455,6 @@ def test_overlap_width_of_known_pulses():
 # Settled start
 # ------------------------------------------------------------------------------
 
-def test_window_mean_of_ramp_and_sine():
-    time = np.linspace(0.0, 10e-9, 10001)
-    ramp = 1.0 + 2e6 * time
-    assert loop.window_mean(time, ramp, 2e-9, 4e-9) == pytest.approx(1.006, abs=1e-9)
-    ripple = 0.5 + 0.2 * np.sin(2 * np.pi * 6.4e9 * time)
-    assert loop.window_mean(time, ripple, 0.0, 5e-9) == pytest.approx(0.5, abs=1e-4)
-
-
-def test_window_mean_needs_samples():
-    time = np.linspace(0.0, 1e-9, 11)
-    with pytest.raises(measure.MeasureError):
-        loop.window_mean(time, np.ones_like(time), 2e-9, 3e-9)
-
-
 def test_settled_kick_is_about_the_common_mode():
     text = loop.settled_kick((0.53, 0.52))
     values = dict(item.split("=") for item in text.split())

@@ -147,6 +147,18 @@ def test_phase_error_refuses_unlocked_edges():
         measure.phase_error(time, reference, slipped, 0.6, 20)
 
 
+def test_average_of_a_sine_over_whole_cycles():
+    time = np.linspace(0.0, 5e-9, 20001)
+    ripple = 0.5 + 0.2 * np.sin(2 * np.pi * 6.4e9 * time)
+    assert measure.average(time, ripple, 0.0, 5e-9) == pytest.approx(0.5, abs=1e-4)
+
+
+def test_average_needs_samples():
+    time = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, np.ones_like(time), 2e-9, 3e-9)
+
+
 def test_average_of_known_ramp():
     time = np.linspace(0.0, 1.0, 1001)
     assert measure.average(time, 2 * time, 0.0, 1.0) == pytest.approx(1.0)

@@ -528,3 +528,96 @@ column names.
      - Decisions spaced so that the detector is within 0.1 mV of its
        settled value, shown by a residual taken over whole ripple periods.
      - The iq bench's residual at every decision of every sample.
+
+8. Findings of the review of jitter and the four edges
+------------------------------------------------------
+
+The converter, the CML and TSPC stages, the pump, the PFD, the varactor
+feeds of the core, the model's noise code and bench, the converter's
+transient records and the phase noise by source at ss were read once the
+loop had been taken to margin. The iq bench was run on seeds 101 to 108 at
+ss, which no bench of the project uses. Findings X1 to X6 and X8 belong to
+later steps, which the last column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The model refers the converter's slow noise through its gain at
+       800 MHz (1361 fs at ss), while the self-bias loop follows a slow
+       shift of the trip point. The seeded runs carry white sources only,
+       so a check on the sum (946 fs) moves 7 % when the slow part doubles.
+     - high
+     - Slow noise through measured edge sensitivities for every divider
+       stage, with the white and slow parts each held within 20 % of a
+       transient with seeded white and 1/f noise, at ss and tt.
+     - The jitter step. Pending converter_jitter until then.
+   * - X2
+     - At ss the divider gives 0.993 of the model's 1.003 ps, from a
+       1/0.13 um self-biased converter of 44 uA.
+     - high
+     - A quiet divider output for at most 0.5 mA more, with its enable.
+     - The jitter step (jitter by source at five corners, the divider's
+       share at most the pump's).
+   * - X3
+     - Each picosecond rms takes 14.07 ps of the 39.06 ps unit interval at
+       1e-12, so 1.003 ps with the worst I/Q and duty errors closes 39 %.
+     - high
+     - The clock's eye closure at most 15 % of the unit interval, and the
+       stretch row jitter_link (0.3 ps at five corners).
+     - jitter_link, printed at five corners from the model bench; the eye
+       closure table comes with the jitter step.
+   * - X4
+     - The varactor sections' 20 kOhm feeds frequency-modulate the
+       oscillator as the filter resistor does, and the model omits them.
+     - medium
+     - A varactor-bias source from .noise at each section and its gain.
+     - The jitter step.
+   * - X5
+     - The pump's noise is mostly white (duty 0.044 at ss), so longer
+       channels will not lower it.
+     - medium
+     - A shorter overlap, more overdrive or a larger Icp with the filter
+       scaled, with Icp x R x Kvco and R x C1 kept.
+     - The jitter step.
+   * - X6
+     - The converter's step runs as first written took 22 CPU minutes at
+       ss and would break the 25-minute cap in the model bench.
+     - medium
+     - Every device's step in one run, the model bench at most 15 CPU
+       minutes a corner.
+     - The jitter step.
+   * - X7
+     - Independent checks of the comparator's swap and of the QVCO start
+       with the widened bank, on seeds and conditions that no bench uses.
+     - none
+     - None needed: residual 0.00 mV at 0.25 mV resolution, and every
+       condition starts.
+     - The records of the review.
+   * - X8
+     - The XOR detector nulls the mean of the rising and falling skews,
+       while iq_error reads the rising edges. At seed 104 (ss) the duty
+       difference put the rising edge 0.97 deg from the null (+1.379 deg
+       trimmed), and the slot from Q falling to I rising was short on all
+       eight seeds (mean 89.15 deg).
+     - high
+     - A duty-cycle calibration of each buffer ahead of the I/Q trim, a
+       finer trim step, and the four edges' offsets printed.
+     - The step of the four edges (a row on the four edges at tt, ss and
+       ff).
+   * - X9
+     - A clean-clone run beside other runs timed out the qvco bench at 15
+       minutes, the iq bench at 25 and the loop bench at 40. Alone on a
+       slower machine of the same kind the qvco bench needed 14.5 to 15 of
+       its 15 minutes and an iq sample 20 to 25 of its 25.
+     - high
+     - Every bench's minutes at least three times its wall time on that
+       machine: qvco 45, iq 75, loop 90, model 45, core 40.
+     - The minutes of signoff/ricq.toml and signoff/ricq_qvco_core.toml,
+       and the wall times of the CI record.

@@ -45,7 +45,8 @@ module ricq_logic #(
         TRIM    = 4'd5,
         LOAD    = 4'd6,
         RUN     = 4'd7,
-        FAIL    = 4'd8
+        FAIL    = 4'd8,
+        CONFIRM = 4'd9
     } state_t;
 
     localparam logic [2:0] ADDR_CTRL   = 3'd0;
@@ -84,10 +85,14 @@ module ricq_logic #(
     logic        acknowledge_rise_sync, acknowledge_fall_sync;
     logic [15:0] snapshot_rise, snapshot_fall;
     logic        dec_sync;
+    logic        count_run;
 
+    // The fb side is held in reset while the sequencer is idle, so that a
+    // request left unanswered when fb stopped cannot be taken after a wake.
+    // It is released one cycle before en rises, while fb is still stopped.
     ricq_fb_count feedback (
         .fb               (fb),
-        .reset_n          (reset_n),
+        .reset_n          (count_run),
         .request          (request),
         .acknowledge_rise (acknowledge_rise),
         .acknowledge_fall (acknowledge_fall),
@@ -144,6 +149,8 @@ module ricq_logic #(
             if (!window_run) begin
                 window_active <= 1'b0;
                 waiting       <= 1'b0;
+                // en is low whenever the fb side is held in reset
+                if (!en) request <= 1'b0;
             end else if (boundary) begin
                 request        <= ~request;
                 waiting        <= 1'b1;
@@ -184,11 +191,13 @@ module ricq_logic #(
     // ---------------------------------------------------------------------------
 
     logic       ctrl_start, ctrl_hold, ctrl_relock, ctrl_band_override, ctrl_trim_override, ctrl_chop;
+    logic       ctrl_power_down, ctrl_retrim;
     logic [7:0] ctrl_settle;
     logic [3:0] band_override;
     logic [3:0] band_reach;
     logic [4:0] trim_override;
     logic       write_valid;
+    logic       retrim_write;
 
     state_t      state;
     logic        locked, loss_of_lock, band_fail, trim_fail, lock_fail, register_error, trim_done;
@@ -200,13 +209,16 @@ module ricq_logic #(
 
     always_comb begin
         case (reg_addr)
-            ADDR_CTRL:   write_valid = reg_wdata[31:16] == '0 && reg_wdata[7:6] == '0 && reg_wdata[15:8] != '0;
+            ADDR_CTRL:   write_valid = reg_wdata[31:16] == '0 && reg_wdata[15:8] != '0;
             ADDR_STATUS: write_valid = (reg_wdata & ~32'h0000_0220) == '0;
             ADDR_BAND:   write_valid = reg_wdata[31:20] == '0 && reg_wdata[15:4] == '0;
             ADDR_TRIM:   write_valid = reg_wdata[31:5] == '0;
             default:     write_valid = 1'b0;
         endcase
     end
+
+    // CTRL.retrim is set here and cleared by the sequencer when a trim starts
+    assign retrim_write = reg_write && write_valid && reg_addr == ADDR_CTRL && reg_wdata[7];
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -216,6 +228,7 @@ module ricq_logic #(
             ctrl_band_override <= 1'b0;
             ctrl_trim_override <= 1'b0;
             ctrl_chop          <= 1'b0;
+            ctrl_power_down    <= 1'b0;
             ctrl_settle        <= SETTLE_RESET;
             band_override      <= 4'd8;
             band_reach         <= 4'(BAND_REACH);
@@ -229,6 +242,7 @@ module ricq_logic #(
                     ctrl_band_override <= reg_wdata[3];
                     ctrl_trim_override <= reg_wdata[4];
                     ctrl_chop          <= reg_wdata[5];
+                    ctrl_power_down    <= reg_wdata[6];
                     ctrl_settle        <= reg_wdata[15:8];
                 end
                 ADDR_BAND: begin
@@ -243,7 +257,7 @@ module ricq_logic #(
 
     always_comb begin
         case (reg_addr)
-            ADDR_CTRL:   reg_rdata = {16'd0, ctrl_settle, 2'd0, ctrl_chop, ctrl_trim_override,
+            ADDR_CTRL:   reg_rdata = {16'd0, ctrl_settle, ctrl_retrim, ctrl_power_down, ctrl_chop, ctrl_trim_override,
                                       ctrl_band_override, ctrl_relock, ctrl_hold, ctrl_start};
             ADDR_STATUS: reg_rdata = {21'd0, trim_done, register_error, lock_fail, trim_fail, band_fail,
                                       loss_of_lock, locked, state};
@@ -270,6 +284,8 @@ module ricq_logic #(
     logic [2:0]         trim_bit;
     logic [1:0]         search;
     logic               lock_lost;
+    logic               wake_ready;
+    logic               waking;
 
     logic signed [16:0] search_error, lock_error;
     logic [16:0]        search_distance, measured_distance, lock_distance;
@@ -353,6 +369,10 @@ module ricq_logic #(
             lock_tries     <= '0;
             last_count     <= '0;
             slip           <= '0;
+            count_run      <= 1'b0;
+            wake_ready     <= 1'b0;
+            waking         <= 1'b0;
+            ctrl_retrim    <= 1'b0;
         end else begin
 
             // Status writes
@@ -371,15 +391,18 @@ module ricq_logic #(
                 loss_of_lock <= 1'b1;
             end
 
-            if (!ctrl_start) begin
+            // Start low forgets the last lock, power-down keeps it for a fast wake
+            if (!ctrl_start || ctrl_power_down) begin
                 state      <= IDLE;
                 en         <= 1'b0;
                 preset     <= 1'b0;
                 window_run <= 1'b0;
+                count_run  <= 1'b0;
                 locked     <= 1'b0;
                 comp_clk   <= 1'b0;
                 comp_swap  <= 1'b0;
                 det_chop   <= 1'b0;
+                if (!ctrl_start) wake_ready <= 1'b0;
             end else if (lock_lost && !ctrl_hold && ctrl_relock) begin
 
                 // Relock in run mode from the band search
@@ -395,16 +418,23 @@ module ricq_logic #(
                 comp_clk   <= 1'b0;
                 comp_swap  <= 1'b0;
                 det_chop   <= 1'b0;
+                wake_ready <= 1'b0;
+                waking     <= 1'b0;
             end else begin
                 case (state)
 
+                    // A fast wake keeps the codes, trim_done and the flags of the last lock
                     IDLE: begin
                         state     <= BIAS;
                         timer     <= 8'(BIAS_CYCLES);
-                        band_fail <= 1'b0;
-                        trim_fail <= 1'b0;
-                        lock_fail <= 1'b0;
-                        trim_done <= 1'b0;
+                        count_run <= 1'b1;
+                        waking    <= wake_ready;
+                        if (!wake_ready) begin
+                            band_fail <= 1'b0;
+                            trim_fail <= 1'b0;
+                            lock_fail <= 1'b0;
+                            trim_done <= 1'b0;
+                        end
                     end
 
                     // Bias and preset settle together
@@ -412,17 +442,23 @@ module ricq_logic #(
                         en     <= 1'b1;
                         preset <= 1'b1;
                         if (timer == 8'd0) begin
-                            state     <= SETTLE;
-                            timer     <= 8'(SETTLE_CYCLES);
-                            band_step <= '0;
-                            band_kept <= '0;
-                            band_code <= 4'd8;
+                            state <= SETTLE;
+                            timer <= 8'(SETTLE_CYCLES);
+                            if (!waking) begin
+                                band_step  <= '0;
+                                band_kept  <= '0;
+                                band_code  <= 4'd8;
+                                wake_ready <= 1'b0;
+                            end
                         end else begin
                             timer <= timer - 8'd1;
                         end
                     end
 
+                    // Every way into LOCK passes here, so its window counts start afresh
                     SETTLE: begin
+                        good_windows <= '0;
+                        lock_tries   <= '0;
                         if (timer != 8'd0) begin
                             timer <= timer - 8'd1;
                         end else if (ctrl_band_override) begin
@@ -431,8 +467,10 @@ module ricq_logic #(
                             band_code     <= band_override;
                             window_run    <= 1'b1;
                             window_length <= 8'(LOCK_CYCLES);
-                            good_windows  <= '0;
-                            lock_tries    <= '0;
+                        end else if (waking) begin
+                            state         <= CONFIRM;
+                            window_run    <= 1'b1;
+                            window_length <= 8'(SEARCH_CYCLES);
                         end else begin
                             state         <= MEASURE;
                             window_run    <= 1'b1;
@@ -487,6 +525,27 @@ module ricq_logic #(
                         end
                     end
 
+                    // Fast wake, one window at the stored band. Beyond the reach the band
+                    // search runs from its first trial, as after a cold start's bias wait.
+                    CONFIRM: begin
+                        if (window_done) begin
+                            waking <= 1'b0;
+                            if (search_distance <= 17'(band_reach)) begin
+                                state <= LOCK;
+                            end else begin
+                                state      <= SETTLE;
+                                timer      <= 8'(SETTLE_CYCLES);
+                                window_run <= 1'b0;
+                                band_step  <= '0;
+                                band_kept  <= '0;
+                                band_code  <= 4'd8;
+                                wake_ready <= 1'b0;
+                                trim_done  <= 1'b0;
+                                trim_fail  <= 1'b0;
+                            end
+                        end
+                    end
+
                     // Loop closed, two good windows in a row
                     LOCK: begin
                         preset        <= 1'b0;
@@ -497,9 +556,12 @@ module ricq_logic #(
                             if (lock_distance <= 17'(LOCK_TOLERANCE)) begin
                                 good_windows <= good_windows + 2'd1;
                                 if (good_windows == 2'(LOCK_WINDOWS - 1)) begin
-                                    locked <= 1'b1;
-                                    slip   <= '0;
-                                    if (ctrl_trim_override) begin
+                                    locked     <= 1'b1;
+                                    slip       <= '0;
+                                    wake_ready <= 1'b1;
+
+                                    // A fast wake keeps the trim it had, unless it was cut short or a re-trim is asked
+                                    if (ctrl_trim_override || (trim_done && !ctrl_retrim)) begin
                                         state <= RUN;
                                     end else begin
                                         state       <= TRIM;
@@ -510,13 +572,17 @@ module ricq_logic #(
                                         trim_code   <= 5'd16;
                                         comp_swap   <= 1'b0;
                                         det_chop    <= 1'b0;
+                                        trim_done   <= 1'b0;
+                                        trim_fail   <= 1'b0;
+                                        ctrl_retrim <= 1'b0;
                                     end
                                 end
                             end else begin
                                 good_windows <= '0;
                                 if (lock_tries == 4'(LOCK_TRIES - 1)) begin
-                                    state     <= FAIL;
-                                    lock_fail <= 1'b1;
+                                    state      <= FAIL;
+                                    lock_fail  <= 1'b1;
+                                    wake_ready <= 1'b0;
                                 end
                             end
                         end
@@ -559,7 +625,22 @@ module ricq_logic #(
                         trim_fail <= trim_at_end;
                     end
 
-                    RUN: ;
+                    // Re-trim, with the band, the loop and the slip watch left running
+                    RUN: begin
+                        if (locked && ctrl_retrim && !ctrl_trim_override) begin
+                            state       <= TRIM;
+                            timer       <= '0;
+                            trim_bit    <= 3'd4;
+                            search      <= '0;
+                            search_code <= '0;
+                            trim_code   <= 5'd16;
+                            comp_swap   <= 1'b0;
+                            det_chop    <= 1'b0;
+                            trim_done   <= 1'b0;
+                            trim_fail   <= 1'b0;
+                            ctrl_retrim <= 1'b0;
+                        end
+                    end
 
                     FAIL: begin
                         window_run <= 1'b0;
@@ -568,6 +649,9 @@ module ricq_logic #(
                     default: state <= IDLE;
                 endcase
             end
+
+            // A request written as a trim starts is kept for the next one
+            if (retrim_write) ctrl_retrim <= 1'b1;
         end
     end
 

@@ -93,13 +93,20 @@ def reset_test(folder):
         raise BenchError(f"iverilog failed on the reset test:\n{compiled.stderr}")
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=TIMEOUT_S)
     (folder / "reset_test.log").write_text(ran.stdout + ran.stderr)
-    return parse_reset(ran.stdout, ran.returncode)
+    return parse_reset(ran.stdout, ran.returncode), parse_reset_values(ran.stdout, ran.returncode)
 
 
 def parse_reset(text, returncode=0):
     found = re.findall(r"^reset_unknown_outputs\s*=\s*(\d+)\s*$", text, re.MULTILINE)
     if returncode != 0 or len(found) != 1:
         raise BenchError("the reset test did not finish with one count of unknown outputs")
+    return int(found[0])
+
+
+def parse_reset_values(text, returncode=0):
+    found = re.findall(r"^reset_wrong_values\s*=\s*(\d+)\s*$", text, re.MULTILINE)
+    if returncode != 0 or len(found) != 1:
+        raise BenchError("the reset test did not finish with one count of wrong register values")
     return int(found[0])
 
 
@@ -152,12 +159,13 @@ def main():
         clean, cells = synthesise(folder)
         runner = build(folder)
         outcome = run_cases(runner, folder, "sequencer_cases", testcase=arguments.case)
-        unknown = reset_test(folder)
+        unknown, wrong = reset_test(folder)
     except (BenchError, subprocess.SubprocessError, OSError, ImportError, SystemExit) as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 1
 
-    # Synthesis with no latch is a case of its own
+    # Synthesis with no latch and the reset test's register values are cases of their own
+    outcome["reset_register_values"] = wrong == 0
     outcome["synthesis_without_latches"] = clean
     for name, passed in outcome.items():
         print(f"{'pass' if passed else 'MISS'}  {name}")

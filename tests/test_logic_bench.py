@@ -56,6 +56,24 @@ def test_reset_output_without_one_count_raises(text, returncode):
         logic_bench.parse_reset(text, returncode)
 
 
+def test_wrong_reset_values_are_read():
+    text = "wrong value: CTRL after reset = 00000645, 00000605 expected\nreset_unknown_outputs = 0\nreset_wrong_values = 2\n"
+    assert logic_bench.parse_reset_values(text) == 2
+    assert logic_bench.parse_reset(text) == 0
+    assert logic_bench.parse_reset_values("reset_wrong_values = 0\n") == 0
+
+
+@pytest.mark.parametrize("text, returncode", [
+    ("reset_unknown_outputs = 0\n", 0),
+    ("reset_wrong_values = two\n", 0),
+    ("reset_wrong_values = 0\nreset_wrong_values = 0\n", 0),
+    ("reset_wrong_values = 0\n", 1),
+])
+def test_reset_values_without_one_count_raise(text, returncode):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_reset_values(text, returncode)
+
+
 # ------------------------------------------------------------------------------
 # Cold start inputs
 # ------------------------------------------------------------------------------

@@ -24,15 +24,22 @@ RELOCK         = 1 << 2
 BAND_OVERRIDE  = 1 << 3
 TRIM_OVERRIDE  = 1 << 4
 CHOP           = 1 << 5
+POWER_DOWN     = 1 << 6
+RETRIM         = 1 << 7
 SETTLE_DEFAULT = 6
 
-STATES = {0: "idle", 1: "bias", 2: "settle", 3: "measure", 4: "lock", 5: "trim", 6: "load", 7: "run", 8: "fail"}
+STATES = {0: "idle", 1: "bias", 2: "settle", 3: "measure", 4: "lock", 5: "trim", 6: "load", 7: "run", 8: "fail",
+          9: "confirm"}
+
+# Flags that the bench records on every rising edge
+WATCHED = ("locked", "loss_of_lock", "trim_done", "band_fail", "trim_fail", "lock_fail", "register_error")
 
 
 def control(start=True, hold=False, relock=True, band_override=False, trim_override=False, chop=False,
-            settle=SETTLE_DEFAULT):
+            power_down=False, retrim=False, settle=SETTLE_DEFAULT):
     return (START * start | HOLD * hold | RELOCK * relock | BAND_OVERRIDE * band_override
-            | TRIM_OVERRIDE * trim_override | CHOP * chop | settle << 8)
+            | TRIM_OVERRIDE * trim_override | CHOP * chop | POWER_DOWN * power_down | RETRIM * retrim
+            | settle << 8)
 
 
 @dataclasses.dataclass
@@ -72,6 +79,7 @@ class Bench:
         self.reference_fs = round(1e15 / parameters.loop.reference_hz)
         self.plant = Plant(parameters, reference_period_s=self.reference_fs * 1e-15, supply_v=supply_v)
         self.events = []
+        self.states = []
         self.decisions = 0
         self.tasks = []
 
@@ -90,9 +98,8 @@ class Bench:
         self.tasks = [Clock(dut.clk, 2 * self.reference_fs, unit="fs").start(start_high=False),
                       cocotb.start_soon(self._plant()),
                       cocotb.start_soon(self._comparator()),
-                      cocotb.start_soon(self._watch("locked")),
-                      cocotb.start_soon(self._watch("loss_of_lock")),
-                      cocotb.start_soon(self._watch("trim_done"))]
+                      cocotb.start_soon(self._states()),
+                      *[cocotb.start_soon(self._watch(name)) for name in WATCHED]]
         await self.cycles(reset_cycles)
         await FallingEdge(dut.clk)
         dut.rst_n.value = 1
@@ -138,9 +145,25 @@ class Bench:
             await RisingEdge(signal)
             self.events.append((name, self.now_us))
 
+    async def _states(self):
+        signal = self.dut.state
+        while True:
+            await signal.value_change
+            value = signal.value
+            self.states.append((STATES.get(int(value), f"unknown {int(value)}") if value.is_resolvable else "unknown",
+                                self.now_us))
+
     def first(self, name, after_us=0.0):
         times = [time for event, time in self.events if event == name and time >= after_us]
         return times[0] if times else None
+
+    def entered(self, state, after_us=0.0):
+        """Times at which the sequencer entered state, from after_us on."""
+        return [time for name, time in self.states if name == state and time >= after_us]
+
+    def risen(self, after_us, before_us=float("inf")):
+        """Names of the watched flags that rose between after_us and before_us."""
+        return sorted({name for name, time in self.events if after_us <= time < before_us})
 
     # --------------------------------------------------------------------------
     # Register port

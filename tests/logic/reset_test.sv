@@ -1,5 +1,5 @@
 // =============================================================================
-// reset_test.sv    unknown outputs of ricq_logic after reset
+// reset_test.sv    unknown outputs and reset values of ricq_logic
 // =============================================================================
 
 `timescale 1ns / 1ps
@@ -27,7 +27,12 @@ module reset_test;
     // Checks
     // ---------------------------------------------------------------------------
 
+    localparam logic [31:0] CTRL_RESET      = 32'h0000_0605;   // power-down and retrim clear
+    localparam logic [31:0] CTRL_POWER_DOWN = 32'h0000_0645;
+    localparam int          LOCK_LIMIT      = 4000;            // cycles, 40 us
+
     int          unknown = 0;
+    int          wrong   = 0;
     logic [14:0] seen    = '0;
 
     task automatic check(input int index, input string name, input logic [31:0] value);
@@ -53,6 +58,48 @@ module reset_test;
         end
     endtask
 
+    task automatic expect_value(input string name, input logic [31:0] value, input logic [31:0] expected);
+        if (value !== expected) begin
+            wrong++;
+            $display("wrong value: %s = %h, %h expected", name, value, expected);
+        end
+    endtask
+
+    task automatic write_register(input logic [2:0] address, input logic [31:0] value);
+        @(negedge clk);
+        reg_addr  = address;
+        reg_wdata = value;
+        reg_write = 1'b1;
+        @(negedge clk);
+        reg_write = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [2:0] address, output logic [31:0] value);
+        reg_addr = address;
+        #0.1 value = reg_rdata;
+    endtask
+
+    task automatic expect_register(input string name, input logic [2:0] address, input logic [31:0] mask,
+                                   input logic [31:0] expected);
+        logic [31:0] value;
+        read_register(address, value);
+        expect_value(name, value & mask, expected);
+    endtask
+
+    // Waits at most limit cycles for the STATUS bits under mask to equal value
+    task automatic wait_status(input string name, input logic [31:0] mask, input logic [31:0] expected,
+                               input int limit);
+        logic [31:0] value;
+        int          cycles = 0;
+        read_register(3'd1, value);
+        while ((value & mask) !== expected && cycles < limit) begin
+            @(negedge clk);
+            read_register(3'd1, value);
+            cycles++;
+        end
+        expect_value(name, value & mask, expected);
+    endtask
+
     // ---------------------------------------------------------------------------
     // Sequence
     // ---------------------------------------------------------------------------
@@ -65,7 +112,22 @@ module reset_test;
         rst_n = 1'b1;
         repeat (4) @(negedge clk);
         check_all();
+        expect_register("CTRL after reset", 3'd0, '1, CTRL_RESET);
+
+        // Lock, power-down and a fast wake through the confirm window
+        wait_status("locked", 32'h10, 32'h10, LOCK_LIMIT);
+        write_register(3'd0, CTRL_POWER_DOWN);
+        repeat (4) @(negedge clk);
+        check_all();
+        expect_register("CTRL in power-down", 3'd0, '1, CTRL_POWER_DOWN);
+        expect_register("state and locked in power-down", 3'd1, 32'h1F, 32'd0);
+        expect_value("en in power-down", {31'd0, en}, 32'd0);
+        write_register(3'd0, CTRL_RESET);
+        wait_status("confirm state", 32'hF, 32'd9, 400);
+        check_all();
+
         $display("reset_unknown_outputs = %0d", unknown);
+        $display("reset_wrong_values = %0d", wrong);
         $finish;
     end
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import cocotb
+from cocotb.triggers import FallingEdge
 
 from harness import BAND, COUNT, CTRL, SEARCH, STATUS, TRIM, Bench, control, nominal
 from ricq.model.plant import band_table
@@ -195,8 +196,10 @@ async def relock_in_run_mode(dut):
     await rail_after_lock(bench)
     relocked = await bench.wait_for(lambda s: s.loss_of_lock and done(s), 30.0)
     codes = await bench.codes()
-    report(dut, "run mode", lost_us=bench.first("loss_of_lock", moved) and f"{bench.first('loss_of_lock', moved) - moved:.2f}",
-           relocked=relocked is not None, band=codes["band"])
+    lost = bench.first("loss_of_lock", moved)
+    regained = lost and bench.first("locked", lost)
+    report(dut, "run mode", lost_us=lost and f"{lost - moved:.2f}", relocked=relocked is not None,
+           relock_us=regained and f"{regained - lost:.2f}", band=codes["band"])
     assert relocked is not None and not relocked.band_fail and not relocked.trim_fail
     assert codes["band"] == 9
     assert bench.first("locked", moved) is not None
@@ -369,3 +372,327 @@ async def register_write_out_of_range(dut):
 
     status = await bench.wait_for(done, COLD_START_US + 5.0)
     assert status is not None and not status.register_error
+
+
+# ------------------------------------------------------------------------------
+# Power-down, fast wake and re-trim
+# ------------------------------------------------------------------------------
+
+WAKE_US = 0.5 * COLD_START_US  # a fast wake locks within half the cold start limit
+DOWN_US = 50.0
+FLAGS = ("loss_of_lock", "band_fail", "trim_fail", "lock_fail", "register_error")
+HANDSHAKE = ("request", "acknowledge_rise_sync", "acknowledge_fall_sync")
+
+
+def nearest_band(plant):
+    """The band whose vmid frequency is nearest the target, as the band search finds it."""
+    target = plant.loop.reference_hz * plant.loop.division
+    vmid = plant.parameters.vmid_v
+    return min(range(16), key=lambda band: abs(plant.output_hz(band, vmid) - target))
+
+
+async def power_down(bench, microseconds, word, poll_cycles=2):
+    """Holds CTRL at word (power-down set) for microseconds.
+
+    Returns the time of the write, every fault seen on a poll, and the
+    handshake (request and both acknowledges) in the cycle that en fell.
+    """
+    before = await bench.status()
+    codes = (bench.output("band"), bench.output("trim"))
+    await bench.write(CTRL, word)
+    written = bench.now_us
+    await FallingEdge(bench.dut.clk)
+    handshake_at_fall = [bench.output(name) for name in HANDSHAKE]
+    faults = []
+    while bench.now_us < written + microseconds:
+        status = await bench.status()
+        flagged = [name for name in FLAGS if getattr(status, name) and not getattr(before, name)]
+        if status.state != "idle" or status.locked or flagged:
+            faults.append(f"{bench.now_us:.3f} us: state {status.state}, locked {status.locked}, flags {flagged}")
+        outputs = {name: bench.output(name) for name in ("en", "preset", "comp_clk", "comp_swap", "det_chop")}
+        if any(outputs.values()) or (bench.output("band"), bench.output("trim")) != codes:
+            faults.append(f"{bench.now_us:.3f} us: outputs {outputs}, band and trim "
+                          f"{bench.output('band'), bench.output('trim')} against {codes}")
+
+        # The handshake rests at its reset state once the synchronisers have caught up
+        if bench.now_us > written + 0.05:
+            handshake = [bench.output(name) for name in HANDSHAKE]
+            if any(handshake):
+                faults.append(f"{bench.now_us:.3f} us: handshake request and acknowledges {handshake}")
+        await bench.cycles(poll_cycles)
+    faults += [f"{name} rose while down" for name in bench.risen(written, bench.now_us)]
+    return written, faults, handshake_at_fall
+
+
+async def wake(bench, word):
+    await bench.write(CTRL, word)
+    return bench.now_us
+
+
+async def locked_after(bench, since_us, limit_us=COLD_START_US + 5.0):
+    """Waits for the first lock after since_us and returns (status, lock time from since_us)."""
+    status = await bench.wait_for(lambda s: s.locked or s.state == "fail", limit_us)
+    regained = bench.first("locked", since_us)
+    return status, None if regained is None else regained - since_us
+
+
+@cocotb.test(timeout_time=500, timeout_unit="us")
+async def power_down_and_wake(dut):
+    for hold in (False, True):
+        mode = "trim-hold" if hold else "run"
+
+        async def setup(bench):
+            await bench.write(CTRL, control(hold=hold))
+
+        bench, status = await cold_start(dut, nominal(), setup=setup)
+        assert status is not None and done(status), f"{mode}: no cold lock: {status}"
+        before = await bench.codes()
+
+        _, faults, _ = await power_down(bench, DOWN_US, control(hold=hold, power_down=True))
+        assert faults == [], f"{mode}: " + "; ".join(faults[:5])
+
+        released = await wake(bench, control(hold=hold))
+        status, lock_us = await locked_after(bench, released)
+        await bench.run_for(5.0)
+        after = await bench.status()
+        codes = await bench.codes()
+        report(dut, f"wake in {mode} mode", lock_us=lock_us and f"{lock_us:.2f}", band=codes["band"],
+               trim=codes["trim"], states=" ".join(name for name, time in bench.states if time >= released))
+        assert lock_us is not None and lock_us <= WAKE_US, f"{mode}: wake lock after {lock_us} us"
+        assert after.state == "run" and after.locked and after.trim_done
+        assert not any(getattr(after, name) for name in FLAGS), f"{mode}: {after}"
+        assert (codes["band"], codes["trim"]) == (before["band"], before["trim"])
+        assert bench.entered("measure", released) == [] and len(bench.entered("confirm", released)) == 1
+        assert bench.entered("trim", released) == [] and bench.first("trim_done", released) is None
+        bench.stop()
+
+
+@cocotb.test(timeout_time=500, timeout_unit="us")
+async def wake_trims_when_asked(dut):
+    gain = 3.17e-3
+
+    # Re-trim asked while down, with the I/Q error moved by four steps meanwhile
+    parameters = nominal(iq_error_code16_deg=1.5, detector_v_per_deg=gain, comparator_offset_v=2.5 * gain)
+    bench, status = await cold_start(dut, parameters)
+    assert status is not None and done(status)
+    before = await bench.codes()
+    band = before["band"]
+    _, faults, _ = await power_down(bench, 10.0, control(power_down=True))
+    assert faults == [], "; ".join(faults[:5])
+    await bench.write(CTRL, control(power_down=True, retrim=True))
+    assert await bench.read(CTRL) == control(power_down=True, retrim=True)
+    bench.plant.parameters.iq_error_code16_deg += 4 * abs(parameters.trim_step_deg)
+    assert iq_left_deg(bench, before["trim"]) > abs(parameters.trim_step_deg)
+
+    released = await wake(bench, control())
+    status = await bench.wait_for(done, COLD_START_US + 5.0)
+    lock_us = bench.first("locked", released) - released
+    trimmed = bench.first("trim_done", released)
+    codes = await bench.codes()
+    left = iq_left_deg(bench, codes["trim"])
+    report(dut, "re-trim asked before the wake", lock_us=f"{lock_us:.2f}",
+           trim_us=trimmed and f"{trimmed - released - lock_us:.2f}", band=codes["band"], trim=codes["trim"],
+           left_deg=f"{left:.2f}")
+    assert status is not None and trimmed is not None and lock_us <= WAKE_US
+    assert bench.entered("measure", released) == [] and len(bench.entered("trim", released)) == 1
+    assert codes["band"] == band and left <= abs(parameters.trim_step_deg)
+    assert await bench.read(CTRL) == control()
+    assert not any(getattr(status, name) for name in FLAGS)
+    bench.stop()
+
+    # Power-down in the middle of the first trim, which the wake must finish
+    bench = Bench(dut, nominal())
+    await bench.start()
+    assert await bench.wait_for(lambda s: s.state == "trim", COLD_START_US + 5.0, poll_cycles=1) is not None
+    await bench.cycles(30)
+    band = (await bench.codes())["band"]
+    _, faults, _ = await power_down(bench, 10.0, control(power_down=True))
+    assert faults == [], "; ".join(faults[:5])
+    assert not (await bench.status()).trim_done
+    released = await wake(bench, control())
+    status = await bench.wait_for(done, COLD_START_US + 5.0)
+    lock_us = bench.first("locked", released) - released
+    trimmed = bench.first("trim_done", released)
+    codes = await bench.codes()
+    left = iq_left_deg(bench, codes["trim"])
+    report(dut, "wake after a cut trim", lock_us=f"{lock_us:.2f}",
+           trim_us=trimmed and f"{trimmed - released - lock_us:.2f}", band=codes["band"], trim=codes["trim"],
+           left_deg=f"{left:.2f}")
+    assert status is not None and trimmed is not None and lock_us <= WAKE_US
+    assert bench.entered("measure", released) == [] and codes["band"] == band
+    assert left <= abs(bench.plant.parameters.trim_step_deg)
+
+
+@cocotb.test(timeout_time=500, timeout_unit="us")
+async def power_down_mid_window(dut):
+    # window_timer read at a falling edge is the cycles left to the boundary. The
+    # status read and the write take three more cycles, so en falls from three
+    # cycles after a boundary (request just toggled) to four cycles before one.
+    bench, status = await cold_start(dut, nominal())
+    assert status is not None and done(status)
+    plant = bench.plant
+    expected = 800 * plant.output_hz(7, plant.parameters.vmid_v) / (plant.loop.division * plant.loop.reference_hz)
+    seen = []
+    unanswered = 0
+    for left in range(8):
+        while True:
+            await FallingEdge(dut.clk)
+            if bench.output("window_timer") == left and bench.output("window_active"):
+                break
+        _, faults, handshake = await power_down(bench, 5.0, control(power_down=True))
+        after_boundary = 3 - left
+        assert faults == [], f"en {after_boundary} cycles after the boundary: " + "; ".join(faults[:5])
+        if handshake[0] != handshake[1] or handshake[0] != handshake[2]:
+            unanswered += 1
+
+        released = await wake(bench, control())
+        await bench.wait_for(lambda s: s.state in ("lock", "measure", "fail"), 5.0, poll_cycles=1)
+        count = await bench.read(COUNT) & 0xFFFF
+        status, lock_us = await locked_after(bench, released)
+        seen.append((after_boundary, handshake, count, lock_us and round(lock_us, 2)))
+        assert status is not None and status.state == "run" and lock_us <= WAKE_US, f"{seen[-1]}: {status}"
+        assert abs(count - expected) <= 1, f"{seen[-1]}: confirm window counted {count}, {expected:.1f} expected"
+        assert bench.entered("measure", released) == []
+    report(dut, "power-down about a window boundary", expected=f"{expected:.1f}",
+           runs=" ".join(f"{cycles:+d}:{''.join(map(str, shake))}:{count}:{lock}" for cycles, shake, count, lock in seen))
+    assert unanswered >= 1, "no power-down left a request unanswered"
+
+
+@cocotb.test(timeout_time=500, timeout_unit="us")
+async def wake_after_band_drift(dut):
+    # Every band moves 1.2 steps while down, beyond the 0.7 step of BAND.reach
+    for scale in (1.0085 ** 1.2, 1.0085 ** -1.2):
+        bench, status = await cold_start(dut, nominal())
+        assert status is not None and done(status)
+        _, faults, _ = await power_down(bench, 20.0, control(power_down=True))
+        assert faults == [], "; ".join(faults[:5])
+        bench.plant.scale = scale
+        right = nearest_band(bench.plant)
+
+        released = await wake(bench, control())
+        status = await bench.wait_for(lambda s: done(s) or s.state == "fail", COLD_START_US + 5.0)
+        lock_us = bench.first("locked", released)
+        codes = await bench.codes()
+        report(dut, f"bands x {scale:.4f} while down", band=codes["band"], right=right,
+               lock_us=lock_us and f"{lock_us - released:.2f}", vctrl=f"{bench.plant.vctrl:.3f}",
+               states=" ".join(name for name, time in bench.states if time >= released))
+        assert status is not None and done(status), f"no lock after the wake: {status}"
+        assert len(bench.entered("confirm", released)) == 1 and bench.entered("measure", released) != []
+        assert codes["band"] == right != 7
+        assert lock_us - released <= COLD_START_US
+        assert not any(getattr(status, name) for name in FLAGS)
+        assert 0.3 <= bench.plant.vctrl <= 0.9
+        bench.stop()
+
+
+@cocotb.test(timeout_time=500, timeout_unit="us")
+async def retrim_after_iq_drift(dut):
+    # Lowest detector gain with 2.5 deg of comparator offset, then the I/Q error
+    # moves by 1.5 deg (3.75 steps) with the loop locked
+    gain = 3.17e-3
+    runs = [(1.5, 2.5 * gain, 1.5, False), (-1.9, -2.5 * gain, -1.5, False), (1.5, -2.5 * gain, -1.5, True),
+            (-1.9, 2.5 * gain, 1.5, True)]
+    for error, offset, drift, hold in runs:
+        async def setup(bench):
+            await bench.write(CTRL, control(hold=hold))
+
+        parameters = nominal(iq_error_code16_deg=error, detector_v_per_deg=gain, comparator_offset_v=offset)
+        bench, status = await cold_start(dut, parameters, setup=setup)
+        assert status is not None and done(status)
+        before = await bench.codes()
+        step = abs(parameters.trim_step_deg)
+        bench.plant.parameters.iq_error_code16_deg += drift
+        drifted = iq_left_deg(bench, before["trim"])
+        assert drifted > step
+
+        decisions = bench.decisions
+        await bench.write(CTRL, control(hold=hold, retrim=True))
+        asked = bench.now_us
+        faults = []
+        cleared = None
+        while bench.now_us < asked + 5.0:
+            status = await bench.status()
+            if not status.trim_done and cleared is None:
+                cleared = bench.now_us
+            if not status.locked or status.loss_of_lock or status.state not in ("run", "trim", "load"):
+                faults.append(f"{bench.now_us:.3f} us: {status}")
+            if bench.output("preset") or not bench.output("en") or bench.output("band") != before["band"]:
+                faults.append(f"{bench.now_us:.3f} us: preset {bench.output('preset')}, band {bench.output('band')}")
+            if cleared is not None and status.trim_done:
+                break
+            await bench.cycles(1)
+        trimmed = bench.first("trim_done", asked)
+        codes = await bench.codes()
+        left = iq_left_deg(bench, codes["trim"])
+        name = f"error {error:+.1f} deg, offset {offset * 1e3:+.1f} mV, drift {drift:+.1f} deg{', hold' if hold else ''}"
+        report(dut, name, trim=f"{before['trim']} to {codes['trim']}", searches=codes["search"][:2],
+               drifted_deg=f"{drifted:.2f}", left_deg=f"{left:.2f}",
+               trim_us=trimmed and f"{trimmed - asked:.2f}")
+        assert faults == [], "; ".join(faults[:5])
+        assert cleared is not None and trimmed is not None and cleared < trimmed
+        assert bench.decisions - decisions == 10 and await bench.read(CTRL) == control(hold=hold)
+        assert codes["band"] == before["band"] and left <= step
+        status = await bench.status()
+        assert status.state == "run" and status.locked and not status.trim_fail
+        assert bench.first("loss_of_lock", asked) is None
+        bench.stop()
+
+
+@cocotb.test(timeout_time=500, timeout_unit="us")
+async def power_down_mid_search(dut):
+    bench = Bench(dut, nominal())
+    await bench.start()
+    await bench.run_for(6.0)
+    assert (await bench.status()).state == "measure"
+    _, faults, _ = await power_down(bench, 20.0, control(power_down=True))
+    assert faults == [], "; ".join(faults[:5])
+    assert bench.first("locked") is None
+
+    released = await wake(bench, control())
+    status = await bench.wait_for(lambda s: done(s) or s.state == "fail", COLD_START_US + 5.0)
+    trimmed = bench.first("trim_done", released)
+    codes = await bench.codes()
+    report(dut, "power-down in the band search", band=codes["band"], trim=codes["trim"],
+           us=trimmed and f"{trimmed - released:.2f}")
+    assert status is not None and done(status) and codes["band"] == 7
+    assert bench.entered("confirm", released) == [] and len(bench.entered("measure", released)) == 5
+    assert trimmed - released <= COLD_START_US
+    assert not any(getattr(status, name) for name in FLAGS)
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def mode_register_bits(dut):
+    bench = Bench(dut, nominal())
+    await bench.start()
+    assert await bench.read(CTRL) == control() == 0x0605
+
+    # Power-down and a re-trim request before the first lock
+    await bench.write(CTRL, control(power_down=True))
+    await bench.cycles(2)
+    assert await bench.read(CTRL) == control(power_down=True)
+    assert (await bench.status()).state == "idle" and bench.output("en") == 0
+    await bench.write(CTRL, control(power_down=True, retrim=True))
+    await bench.write(CTRL, control(power_down=True))
+    assert await bench.read(CTRL) == control(power_down=True, retrim=True), "a written 0 cleared the request"
+    await bench.write(CTRL, control() | 1 << 16)
+    status = await bench.status()
+    assert status.register_error and status.state == "idle"
+    assert await bench.read(CTRL) == control(power_down=True, retrim=True)
+    await bench.write(STATUS, 1 << 9)
+
+    # The cold start's trim takes the request, so one trim runs
+    released = await wake(bench, control())
+    status = await bench.wait_for(done, COLD_START_US + 5.0)
+    assert status is not None and bench.decisions == 10
+    assert bench.entered("confirm") == [] and bench.first("trim_done", released) - released <= COLD_START_US
+    assert await bench.read(CTRL) == control()
+
+    # Held while the trim override is on, taken once it is off
+    await bench.write(CTRL, control(trim_override=True, retrim=True))
+    await bench.run_for(2.0)
+    assert await bench.read(CTRL) == control(trim_override=True, retrim=True)
+    assert bench.decisions == 10 and (await bench.status()).state == "run"
+    await bench.write(CTRL, control())
+    status = await bench.wait_for(lambda s: s.trim_done and bench.decisions == 20, 3.0)
+    assert status is not None and await bench.read(CTRL) == control()
+    report(dut, "mode bits", decisions=bench.decisions, ctrl=f"{await bench.read(CTRL):#06x}")

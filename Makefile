@@ -498,9 +498,9 @@ export FLOW_HOME
 # flow/run.sh on one core, then the routed block timed at the slow and fast corners
 flow: setup
 	@mkdir -p doc/results build/results
-	@start=$$(date +%s); \
+	@start=$$(date +%s); tree=$$(git describe --always --dirty); \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/flow_bench.py > build/results/flow.txt 2>&1; status=$$?; \
-	{ echo "# python3 benches/flow_bench.py (flow/run.sh, FLOW_HOME $(FLOW_HOME)), exit status $$status"; \
+	{ echo "# python3 benches/flow_bench.py (flow/run.sh, FLOW_HOME $(FLOW_HOME), RTL through the stock OpenROAD flow, tree at $$tree before the run), exit status $$status"; \
 	  cat build/results/flow.txt; \
 	  echo "wall_s           = $$(( $$(date +%s) - start ))"; } > doc/results/flow.txt; \
 	cat doc/results/flow.txt; exit $$status

@@ -457,7 +457,8 @@ async def power_down_and_wake(dut):
         after = await bench.status()
         codes = await bench.codes()
         report(dut, f"wake in {mode} mode", lock_us=lock_us and f"{lock_us:.2f}", band=codes["band"],
-               trim=codes["trim"], states=" ".join(name for name, time in bench.states if time >= released))
+               trim=codes["trim"],
+               states=" ".join(f"{name} {time - released:.2f}" for name, time in bench.states if time >= released))
         assert lock_us is not None and lock_us <= WAKE_US, f"{mode}: wake lock after {lock_us} us"
         assert after.state == "run" and after.locked and after.trim_done
         assert not any(getattr(after, name) for name in FLAGS), f"{mode}: {after}"

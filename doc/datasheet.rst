@@ -111,7 +111,8 @@ det_chop       out        1  detector chop
 The registers are listed in the following table. A write is refused, and
 the register error is set, when it sets a reserved or read-only bit, puts
 zero into ``settle``, or goes to a read-only or unmapped address. Registers
-are held for two clock cycles after rst_n rises.
+are held for two clock cycles after rst_n rises. A w1s bit is set by
+writing 1, is left as it is by writing 0, and is cleared by the sequencer.
 
 =======  ======  =======  ==============================================  ======  =====
 Address  Name    Bits     Field                                           Access  Reset
@@ -122,6 +123,8 @@ Address  Name    Bits     Field                                           Access
 0        CTRL    3        band override enable                            rw      0
 0        CTRL    4        trim override enable                            rw      0
 0        CTRL    5        chop (four trim searches)                       rw      0
+0        CTRL    6        power_down (en low, idle, codes kept)           rw      0
+0        CTRL    7        retrim request, cleared as a trim starts        w1s     0
 0        CTRL    15:8     settle, detector cycles before each decision    rw      6
 1        STATUS  3:0      state (table below)                             ro      0
 1        STATUS  4        locked                                          ro      0
@@ -149,7 +152,7 @@ The state field takes the values in the following table.
 =====  =======  ==================================================
 Value  State    Meaning
 =====  =======  ==================================================
-0      idle     CTRL.start low
+0      idle     CTRL.start low or CTRL.power_down set
 1      bias     en and preset raised, 1 us wait
 2      settle   band code applied, 100 ns (500 ns before a relock)
 3      measure  one count window of the band search
@@ -158,6 +161,7 @@ Value  State    Meaning
 6      load     mean of the search codes loaded
 7      run      locked and trimmed, slip watched
 8      fail     band or lock failure, codes left as they ended
+9      confirm  fast wake, one count window at the stored band
 =====  =======  ==================================================
 
 In run mode a loss of lock (a slip of four feedback counts against the
@@ -167,6 +171,40 @@ sticky flag, and the band and trim codes are held. A failed sequence is
 restarted by writing start low and then high. The band and trim override
 enables put the override codes on the outputs in place of the search
 results.
+
+Power-down. Setting CTRL.power_down holds en low, as reset does, and puts
+the sequencer in idle two clock cycles after the write. The count windows
+stop, the fb side of the feedback counter is held in reset, ``locked`` is
+cleared, and preset, comp_clk, comp_swap and det_chop are held low, so no
+flag rises while fb is stopped. The band and trim codes stay on their
+outputs. CTRL.start low does the same but forgets the last lock, so the
+next start is a cold start.
+
+Fast wake. Clearing CTRL.power_down starts a fast wake when a lock has been
+reached since the last cold start and no band search has begun since. The
+sequencer runs the bias wait, counts one window of 400 reference cycles at
+the stored band with vctrl held at vmid (state confirm), and closes the
+loop if the count error is within BAND.reach, the reach that the end codes
+of the band search use. Lock is declared as after a cold start, and the
+trim is skipped unless CTRL.retrim is set or the power-down cut the last
+trim short. A count error beyond the reach starts the band search from its
+first trial, followed by the trim, as a relock does. A power-down before
+the first lock, during a band search or after a lock failure wakes into a
+cold start. The confirm window counts right only if fb runs by its first
+boundary, 1.1 us after en rises. A later restart reads the window short,
+and the wake falls back to the band search.
+
+Re-trim. Writing 1 to CTRL.retrim asks for the trim searches (two, or four
+with CTRL.chop) to run again. The request is taken in the run state while
+locked, with the trim override off. The band code, the loop and the slip
+watch are left running, ``trim_done`` is cleared when the searches start
+and set when the mean is loaded. The bit reads 1 from the write until a
+trim starts. A request written while powered down is taken after the
+wake's lock, and one written before the first lock is met by the cold
+start's own trim. A background tracker was not built, because at the
+running code a one-bit comparator cannot see a drift smaller than its
+combined offset with the detector, while a commanded re-trim cancels that
+offset as the first trim does.
 
 4. Start-up sequence
 --------------------
@@ -196,6 +234,45 @@ cold start, with the RTL in Icarus around the model of each corner, took
 16.80, 15.53, 16.80, 15.53 and 15.53 us at tt, ss, ff, ss_bcs and ff_wcs in
 the clean-clone CI run of commit 9436a09 (cold_start row, section 5). The specification's limit
 is 20 us.
+
+A fast wake takes the steps in the following table, with durations from
+the logic's parameters at a 200 MHz reference and times counted from the
+write that clears CTRL.power_down.
+
+==================  ============================================================  ==============
+Step                Action                                                        Duration
+==================  ============================================================  ==============
+Bias                en and preset high, stored band and trim codes kept           1.0 us
+Settle              stored band code held                                         100 ns
+Confirm             one count of 400 reference cycles at the stored band          2.0 us
+                    against 800, within BAND.reach
+Lock                preset released, the window after the confirm window, then    4.56 us or more
+                    two consecutive windows of 256 reference cycles within one
+                    count of 512
+Run                 trim kept, or both searches run (CTRL.retrim set, or the      one state, or
+                    last trim cut short)                                          1.0 us
+==================  ============================================================  ==============
+
+The times of the modes in the following table come from the logic bench,
+with the RTL in Icarus around the plant model of the analog blocks, not
+from a simulation of the blocks (``signoff sim signoff/ricq.toml logic`` on
+tree 1b1d18e, doc/results/logic.txt). Each time is counted from the write
+that ends the power-down or asks for the re-trim.
+
+===========================================================  =======================================  ======================
+Event                                                        Time                                     Case
+===========================================================  =======================================  ======================
+Fast wake after 50 us of power-down, run mode                lock 7.74 us                             power_down_and_wake
+Fast wake after 50 us of power-down, trim-hold mode          lock 7.75 us                             power_down_and_wake
+Fast wake with CTRL.retrim set while powered down            lock 7.74 us, trim done 1.01 us later    wake_trims_when_asked
+Fast wake after a power-down in the middle of the trim       lock 7.75 us, trim done 1.01 us later    wake_trims_when_asked
+Wake with every band moved 1.2 steps while powered down      lock 16.66 us after the band search      wake_after_band_drift
+Wake from a power-down in the band search (cold start)       trim done 15.51 us                       power_down_mid_search
+Re-trim in run and trim-hold mode, lock held                 trim done 1.01 to 1.02 us                retrim_after_iq_drift
+===========================================================  =======================================  ======================
+
+In the fast wake of run mode the sequencer entered the confirm state
+1.12 us after the write and left it for the lock state at 3.18 us.
 
 5. Specification rows
 ---------------------

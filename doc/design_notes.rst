@@ -934,7 +934,9 @@ det_chop       out        1  detector chop
 The registers are listed in the following table. A write is refused, and
 ``register_error`` is set, when it sets a reserved or read-only bit, puts
 zero into ``settle``, or goes to a read-only or unmapped address. Registers
-are held for two clock cycles after rst_n rises.
+are held for two clock cycles after rst_n rises. CTRL.retrim (w1s) is set
+by writing 1, left as it is by writing 0, and cleared by the sequencer when
+a trim starts, so it reads 1 while a re-trim waits (section 16.3).
 
 =======  ======  =======  ==============================================  ======  =====
 Address  Name    Bits     Field                                           Access  Reset
@@ -945,6 +947,8 @@ Address  Name    Bits     Field                                           Access
 0        CTRL    3        band override enable                            rw      0
 0        CTRL    4        trim override enable                            rw      0
 0        CTRL    5        chop (four trim searches)                       rw      0
+0        CTRL    6        power_down (en low, idle, codes kept)           rw      0
+0        CTRL    7        retrim request, cleared as a trim starts        w1s     0
 0        CTRL    15:8     settle, detector cycles before each decision    rw      6
 1        STATUS  3:0      state (table below)                             ro      0
 1        STATUS  4        locked                                          ro      0
@@ -976,7 +980,7 @@ The state field takes the values in the following table.
 =====  =======  ==================================================
 Value  State    Meaning
 =====  =======  ==================================================
-0      idle     CTRL.start low
+0      idle     CTRL.start low or CTRL.power_down set
 1      bias     en and preset raised, 1 us wait
 2      settle   band code applied, 100 ns (500 ns before a relock)
 3      measure  one count window of the band search
@@ -985,6 +989,7 @@ Value  State    Meaning
 6      load     mean of the search codes loaded
 7      run      locked and trimmed, slip watched
 8      fail     band or lock failure, codes left as they ended
+9      confirm  fast wake, one count window at the stored band
 =====  =======  ==================================================
 
 Loss of lock restarts the band search when CTRL.mode is run and relock is
@@ -1061,7 +1066,9 @@ makes 14 of the 16 cases fail.
 
 The trim searches are also held to the iq bench's testbench searcher by
 ``tests/test_trim_search.py``, which feeds both the same decisions in
-Icarus and compares every code (section 14.4).
+Icarus and compares every code (section 14.4). The cases of power-down,
+fast wake and re-trim, and the bench's present figures, are given in
+section 16.3.
 
 9.6 Design failures
 ~~~~~~~~~~~~~~~~~~~
@@ -3171,3 +3178,139 @@ its start error over 2.5 us, and the transistor run's step within 1.49,
 4.87 and 0.73 %. jitter_stretch misses by 0.003 ps at ss (1.003 ps) and
 qvco_fom (180.9 dB at ff against 185); neither gates anything.
 
+
+16.3 Sequencer modes
+~~~~~~~~~~~~~~~~~~~~
+
+The sequencer gains three modes: power-down, fast wake and re-trim. Before
+them, as item W11 of the ricq design review has it, en forced low alone
+left the count windows running with fb stopped, so the slip limit
+tripped, the relock counted zero at every band and failed at band 15, and
+the wake ran open loop at band 15 and vmid (6.62 GHz at tt) with loss of
+lock and band failure raised.
+
+CTRL.power_down (bit 6) takes the same branch as CTRL.start low. It holds
+en, preset, comp_clk, comp_swap and det_chop low, stops the count windows,
+clears ``locked`` and puts the sequencer in idle. The band and trim codes
+stay on their outputs, and ``trim_done`` and the flags keep their values.
+The two differ only in what the wake may reuse. CTRL.start low forgets the
+last lock, and power-down keeps it.
+
+The fb side of ``ricq_fb_count`` takes its reset from a flop (count_run)
+that is low in idle and rises on the way out of idle, one cycle before en.
+The clk side clears its request while en is low. A power-down that falls
+just after a window boundary leaves the request toggled and unanswered,
+because fb stops before its synchroniser has passed the toggle on. With
+both sides reset, the first window after the wake starts from the
+handshake's reset state wherever the power-down fell. The reset is
+released while fb is still stopped, so it has no recovery hazard in the fb
+domain. The confirm window counts right only if fb runs by its first
+boundary, which comes 1.1 us after en, the same margin that the cold
+start's first band window has. A scratch copy of the tree ran the case
+power_down_mid_window with the plant's fb restarting 1.15 us after en,
+beyond that margin. With the counter reset every confirm window read 784
+or 785 against 798.4 and the wake fell back to the band search. Without
+it the eight windows read 799, 785, 791, 1299, 784, 784, 784 and 1283,
+because a toggle lost while fb was stopped let the window start from a
+snapshot taken before the power-down. Neither copy is part of the tree.
+
+A fast wake is allowed when a lock has been reached since the last cold
+start and no band search has begun since. The flag that holds this
+(wake_ready) is set when lock is declared and cleared by CTRL.start low, by
+the start of every band search (the cold start's after its bias wait, a
+relock and the fall-back of a wake) and by a lock failure. Leaving idle
+copies it into ``waking``, which makes the bias wait keep the band code and
+the settle state go to confirm instead of measure. The confirm state counts
+one window of 400 reference cycles with the preset held. A count error
+within BAND.reach goes on to lock exactly as the band search does, with the
+windows running on. A larger error starts the band search from its first
+trial with ``trim_done`` cleared, as a relock does, so the trim follows
+the new band.
+
+The lock state skips the trim when ``trim_done`` is still set and no
+re-trim is asked. ``trim_done`` is cleared when any trim starts and set
+when its mean is loaded, so a power-down in the middle of a trim leaves it
+low and the wake runs the trim again.
+
+CTRL.retrim (bit 7) is set by a write of 1 and cleared by the sequencer
+when any trim starts. A write in the same cycle as the clear wins, so a
+request made as a trim starts is kept for the next one. The run state
+takes it while locked with the trim override off, and enters the trim as
+lock does (trim code 16, search codes cleared). The band code, the preset
+and the count windows are not touched, so the slip watch runs through the
+trim. With the trim override on, the request waits.
+
+The cold start's path is unchanged. The case cold_start_nominal still
+locks and trims in 16.81 us, as on tree 952cbf3, and the model bench's
+cold start at tt read 16.8 us (``signoff sim signoff/ricq.toml model
+--corner tt`` on tree 66cecf1, doc/results/model_tt_cold_start_66cecf1.txt)
+against 16.80 us in the clean-clone CI run of commit 9436a09. Synthesis
+gives 1950 generic cells against 1884. The stock flow on tree 7a0256e
+(``make flow``, doc/results/flow.txt) closed with a worst setup slack of
++1.635 ns at the slow corner, a worst hold slack of +0.100 ns at the fast
+corner, no routing violation and the 5 % derate, in 2627 cells and
+322 CPU s.
+
+The new cases of the logic bench, each run with the RTL in Icarus around
+the plant model, are given in the following table with the results of
+``signoff sim signoff/ricq.toml logic`` on tree 1b1d18e
+(doc/results/logic.txt). Times are counted from the write that ends the
+power-down or asks for the re-trim. Every poll while powered down reads
+every flag, the state, en, preset, the comparator lines, the band and trim
+outputs and the handshake, and every rising edge of a flag is recorded.
+
+==============================  ================================================  ====================================
+Case                            Expected outcome                                  Result
+==============================  ================================================  ====================================
+power_down_and_wake             run and trim-hold mode, 50 us down: idle, no      lock 7.74 and 7.75 us, band 7 and
+                                flag, en low, codes kept, lock within 10 us, no   trim 18 kept
+                                band search and no trim
+wake_trims_when_asked           re-trim asked while down after 1.6 deg of drift,  lock 7.74 and 7.75 us, trims of
+                                and a power-down in mid-trim: no band search,     1.01 us, 0.10 and 0.20 deg left
+                                then a trim within one step
+power_down_mid_window           en falls from 3 cycles after to 4 before a        3 of 8 requests left unanswered,
+                                window boundary: handshake at reset while down,   counts 798 and 799, lock 7.74 to
+                                confirm count within 1 of 798.4                   7.75 us
+wake_after_band_drift           every band 1.2 steps up and down while down:      bands 6 and 8, locked 16.66 us
+                                confirm refused, band search, nearest band        after the wake
+retrim_after_iq_drift           2.5 deg of offset at 3.17 mV/deg, drift of        1.40 to 1.60 deg before, 0.00 to
+                                1.5 deg in both signs, run and trim-hold: locked  0.20 deg after, 1.01 to 1.02 us
+                                throughout, band and preset untouched, one step
+power_down_mid_search           power-down in the band search: no flag, then a    five band windows, band 7, trim
+                                cold start                                        done 15.51 us after the wake
+mode_register_bits              reset value, read-back, w1s, a refused write,     as expected, 20 decisions in all
+                                the request met by the cold start's trim and
+                                held under the trim override
+reset_register_values           CTRL at 0x605 after reset, power-down read-back,  no wrong value, no unknown output
+                                confirm state reached in the reset test
+==============================  ================================================  ====================================
+
+All 24 cases passed in 32.5 CPU s, with no unknown output in the reset
+test. The planted fault ``tests/faults/power_down_windows_run.patch``
+stops the count windows only when CTRL.start is low. Applied with
+``patch -p1`` to a copy of tree 1b1d18e, it makes five cases fail
+(power_down_and_wake, wake_trims_when_asked, power_down_mid_window,
+wake_after_band_drift and power_down_mid_search), and
+``tests/faults/search_direction.patch`` still makes 21 of the 24 fail.
+
+No transistor-level run covers the modes. The time at which fb restarts
+after en is the plant's 1.0 us, and how often a link must re-trim follows
+from a drift run of the iq bench (trim at -40 C, read at 125 C) that has
+not been made.
+
+The design failures met are listed below.
+
+1. The lock state's counters (good_windows, lock_tries) were cleared only
+   on the band override's way into lock, so a relock started from the
+   values of the last lock. It then needed four good windows in place of
+   two, because the 2-bit count wrapped, and had fewer tries left. This
+   was found on reading the lock state for the wake, which would have
+   entered it the same way. The settle state now clears both on every way
+   into lock. The relock of relock_in_run_mode took 16.44 us from the loss
+   of lock with the sequencer of tree e3d5197 and 13.88 us after the
+   change, and the cold start, which starts from the reset values, did not
+   change.
+2. Verilator's lint (``make logic-lint``) refused the first cut with
+   SYNCASYNCNET, because the request was cleared on count_run, the flop
+   that resets the fb side. The clear now uses en, which is low whenever
+   count_run is.

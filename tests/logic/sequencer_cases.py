@@ -464,7 +464,7 @@ async def power_down_and_wake(dut):
         assert not any(getattr(after, name) for name in FLAGS), f"{mode}: {after}"
         assert (codes["band"], codes["trim"]) == (before["band"], before["trim"])
         assert bench.entered("measure", released) == [] and len(bench.entered("confirm", released)) == 1
-        assert bench.entered("trim", released) == [] and bench.first("trim_done", released) is None
+        assert bench.entered("trim", released) == [] and bench.risen(released) == ["locked"]
         bench.stop()
 
 

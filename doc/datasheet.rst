@@ -256,7 +256,7 @@ Run                 trim kept, or both searches run (CTRL.retrim set, or the    
 The times of the modes in the following table come from the logic bench,
 with the RTL in Icarus around the plant model of the analog blocks, not
 from a simulation of the blocks (``signoff sim signoff/ricq.toml logic`` on
-tree 1b1d18e, doc/results/logic.txt). Each time is counted from the write
+tree d205736, doc/results/logic.txt). Each time is counted from the write
 that ends the power-down or asks for the re-trim.
 
 ===========================================================  =======================================  ======================

@@ -3253,7 +3253,7 @@ corner, no routing violation and the 5 % derate, in 2627 cells and
 
 The new cases of the logic bench, each run with the RTL in Icarus around
 the plant model, are given in the following table with the results of
-``signoff sim signoff/ricq.toml logic`` on tree 1b1d18e
+``signoff sim signoff/ricq.toml logic`` on tree d205736
 (doc/results/logic.txt). Times are counted from the write that ends the
 power-down or asks for the re-trim. Every poll while powered down reads
 every flag, the state, en, preset, the comparator lines, the band and trim
@@ -3285,10 +3285,10 @@ reset_register_values           CTRL at 0x605 after reset, power-down read-back,
                                 confirm state reached in the reset test
 ==============================  ================================================  ====================================
 
-All 24 cases passed in 32.5 CPU s, with no unknown output in the reset
+All 24 cases passed in 32.4 CPU s, with no unknown output in the reset
 test. The planted fault ``tests/faults/power_down_windows_run.patch``
 stops the count windows only when CTRL.start is low. Applied with
-``patch -p1`` to a copy of tree 1b1d18e, it makes five cases fail
+``patch -p1`` to a copy of tree d205736, it makes five cases fail
 (power_down_and_wake, wake_trims_when_asked, power_down_mid_window,
 wake_after_band_drift and power_down_mid_search), and
 ``tests/faults/search_direction.patch`` still makes 21 of the 24 fail.

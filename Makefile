@@ -110,10 +110,10 @@ divider-crossings: $(addprefix crossing-divider-,$(CROSSINGS))
 # One bench at one corner, recorded in doc/results/BENCH_CORNER.txt
 $(foreach b,$(CORNER_BENCHES),$(addprefix corner-$(b)-,$(CORNERS))): corner-%: setup
 	@mkdir -p doc/results build/results
-	@bench=$(word 1,$(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); \
+	@bench=$(word 1,$(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); tree=$$(git describe --always --dirty); \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/$${bench}_bench.py --corner $$corner \
 	    > build/results/$*.txt 2>&1; status=$$?; \
-	{ echo "# benches/$${bench}_bench.py --corner $$corner (schematic), exit status $$status"; \
+	{ echo "# benches/$${bench}_bench.py --corner $$corner (schematic, tree at $$tree before the run), exit status $$status"; \
 	  cat build/results/$*.txt; } > doc/results/$${bench}_$$corner.txt; \
 	cat doc/results/$${bench}_$$corner.txt; exit $$status
 

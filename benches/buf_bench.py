@@ -70,7 +70,7 @@ def front_end(q_degrees, step=None):
     for node in ("i_p", "i_n", "q_p", "q_n"):
         loads.append(f"xserial_{node} buf_{node} 0 cap_cmim w=6.3u l=6.3u")
     for name in "iq":
-        loads.append(f"xdivider_{name} vdd_load 0 vbn_cml buf_{name}_p buf_{name}_n "
+        loads.append(f"xdivider_{name} vdd_load 0 high vbn_cml buf_{name}_p buf_{name}_n "
                      f"half_{name}_p half_{name}_n ricq_div2_cml")
     return f"""
 * Supplies and bias block
@@ -78,6 +78,7 @@ vdd_buf     vdd_buf     0 {{vdd}}
 vdd_det     vdd_det     0 {{vdd}}
 vdd_load    vdd_load    0 {{vdd}}
 vdd_bias    vdd_bias    0 {{vdd}}
+vhigh       high        0 {{vdd}}
 xbias       vdd_bias 0 vdd_bias ibias vbn_cml vvar vmid ricq_bias
 xcpref      ibias ibias vdd_bias vdd_bias sg13_lv_pmos w=20u l=1u ng=2
 xlad1       vvar 0 0 rppd w=0.5u l=272u b=0
@@ -86,14 +87,14 @@ xlad2       vvar 0 0 rppd w=0.5u l=272u b=0
 * Tank sources
 {tank_sources(q_degrees, step)}
 * Buffers
-xbuf_i  vdd_buf 0 vbn_cml in_i_p in_i_n buf_i_p buf_i_n ricq_buf
-xbuf_q  vdd_buf 0 vbn_cml in_q_p in_q_n buf_q_p buf_q_n ricq_buf
+xbuf_i  vdd_buf 0 high vbn_cml in_i_p in_i_n buf_i_p buf_i_n ricq_buf
+xbuf_q  vdd_buf 0 high vbn_cml in_q_p in_q_n buf_q_p buf_q_n ricq_buf
 
 * Serializer and divider inputs
 """ + "\n".join(loads) + """
 
 * Detector
-xdet    vdd_det 0 vbn_cml 0 buf_i_p buf_i_n buf_q_p buf_q_n det_p det_n ricq_iqdet
+xdet    vdd_det 0 high vbn_cml 0 buf_i_p buf_i_n buf_q_p buf_q_n det_p det_n ricq_iqdet
 """
 
 

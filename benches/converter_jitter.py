@@ -23,7 +23,7 @@ from ricq.spice import ROOT, Setup, SimulationError, corners  # noqa: E402
 
 CELLS = ["ricq_bias", "ricq_div2_cml", "ricq_cml2cmos", "ricq_div2_tspc", "ricq_pfd"]
 CONVERTER = "ricq_cml2cmos"
-FROZEN_PORTS = {"vdd": "vdd", "vss": "0", "vbn_cml": "vbn_cml", "in_p": "in_p", "in_n": "in_n", "out": "ck800"}
+FROZEN_PORTS = {"vdd": "vdd", "vss": "0", "en": "en", "vbn_cml": "vbn_cml", "in_p": "in_p", "in_n": "in_n", "out": "ck800"}
 
 INPUT_HZ = 6.4e9
 REFERENCE_HZ = INPUT_HZ / blocks.DIVISION
@@ -234,11 +234,11 @@ rd2_p d2_source_p d2_p {SOURCE_OHMS}
 rd2_n d2_source_n d2_n {SOURCE_OHMS}
 
 * third CML stage, converter and the TSPC stages with the PFD as in ricq_top
-xdiv3 vdd 0 vbn_cml d2_p d2_n d3_p d3_n ricq_div2_cml ratio=4
+xdiv3 vdd 0 en vbn_cml d2_p d2_n d3_p d3_n ricq_div2_cml ratio=4
 vconv vdd_conv 0 {setup.vdd}
-xconv vdd_conv 0 vbn_cml d3_p d3_n ck800 {CONVERTER}_noisy
-xdiv4 vdd 0 ck800 ck400 ricq_div2_tspc
-xdiv5 vdd 0 ck400 fb ricq_div2_tspc
+xconv vdd_conv 0 en vbn_cml d3_p d3_n ck800 {CONVERTER}_noisy
+xdiv4 vdd 0 en ck800 ck400 ricq_div2_tspc
+xdiv5 vdd 0 en ck400 fb ricq_div2_tspc
 vref ref 0 0
 xpfd vdd 0 ref fb up up_b dn dn_b ricq_pfd
 """ + tran)

@@ -80,7 +80,7 @@ rtank_p tank_p in_p {SOURCE_OHMS}
 rtank_n tank_n in_n {SOURCE_OHMS}
 
 * I buffer with the serializer inputs
-xbuf   vdd_buf 0 vbn_cml in_p in_n clk_p clk_n ricq_buf
+xbuf   vdd_buf 0 high vbn_cml in_p in_n clk_p clk_n ricq_buf
 xser_p clk_p 0 cap_cmim w=6.3u l=6.3u
 xser_n clk_n 0 cap_cmim w=6.3u l=6.3u
 """
@@ -108,7 +108,7 @@ def chain_deck(setup, frequency, stop):
     # fb drives the PFD, whose reference input is held low
     return (f"* ricq_divider at {frequency / 1e6:.0f} MHz\n" + setup.includes(parents=("ricq_divider",))
             + front_end(frequency) + """
-xdivider vdd 0 vbn_cml clk_p clk_n fb ricq_divider
+xdivider vdd 0 high vbn_cml clk_p clk_n fb ricq_divider
 vpfd     vdd_pfd 0 {vdd}
 vref     ref 0 0
 xpfd     vdd_pfd 0 ref fb up up_b dn dn_b ricq_pfd
@@ -119,8 +119,8 @@ def stage_deck(setup, frequency):
     # The first stage is loaded by the second, as in the chain
     return (f"* ricq_div2_cml at {frequency / 1e9:.2f} GHz\n" + setup.includes()
             + front_end(frequency) + """
-xfirst  vdd 0 vbn_cml clk_p clk_n q_p q_n ricq_div2_cml
-xsecond vdd 0 vbn_cml q_p q_n r_p r_n ricq_div2_cml ratio=2
+xfirst  vdd 0 high vbn_cml clk_p clk_n q_p q_n ricq_div2_cml
+xsecond vdd 0 high vbn_cml q_p q_n r_p r_n ricq_div2_cml ratio=2
 """ + tran(STAGE_STOP, ["v(clk_p)", "v(clk_n)", "v(q_p)", "v(q_n)"], "stage"))
 
 

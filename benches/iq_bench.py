@@ -124,14 +124,14 @@ xcoila   ip in ricq_coil
 xcoilb   qp qn ricq_coil
 
 * Buffers and their loads
-xbufi    vdd 0 vbn_cml ip in clk_ip clk_in ricq_buf
-xbufq    vdd 0 vbn_cml qp qn clk_qp clk_qn ricq_buf
+xbufi    vdd 0 en vbn_cml ip in clk_ip clk_in ricq_buf
+xbufq    vdd 0 en vbn_cml qp qn clk_qp clk_qn ricq_buf
 {loads}
-xdiv1    vdd 0 vbn_cml clk_ip clk_in div_p div_n ricq_div2_cml
-xdummy   vdd 0 vbn_cml clk_qp clk_qn dummy_p dummy_n ricq_div2_cml
+xdiv1    vdd 0 en vbn_cml clk_ip clk_in div_p div_n ricq_div2_cml
+xdummy   vdd 0 en vbn_cml clk_qp clk_qn dummy_p dummy_n ricq_div2_cml
 
 * Detector and comparator
-xiqdet   vdd 0 vbn_cml det_chop clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
+xiqdet   vdd 0 en vbn_cml det_chop clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
 xcomp    vdd 0 en vbn_cml comp_clk comp_swap det_p det_n comp_dec ricq_comp
 xlogic_p dec_in comp_dec vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xlogic_n dec_in comp_dec 0   0   sg13_lv_nmos w=0.3u l=0.13u

@@ -70,7 +70,7 @@ xrchop   chop_src det_chop 0 rppd w=0.5u l=2u b=0
 
 * Sources
 {sources(first, step)}
-xdet     vdd_det 0 vbn_cml det_chop buf_i_p buf_i_n buf_q_p buf_q_n det_p det_n ricq_iqdet
+xdet     vdd_det 0 high vbn_cml det_chop buf_i_p buf_i_n buf_q_p buf_q_n det_p det_n ricq_iqdet
 xload    vdd_bias 0 high vbn_cml 0 0 det_p det_n dec ricq_comp
 
 .options method=trap

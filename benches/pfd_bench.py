@@ -96,7 +96,7 @@ rref src_ref ref_in 50
 vfb  src_fb  0 {fb_source}
 rfb  src_fb  fb 50
 
-xbuf vdd_buf 0 ref_in ref ricq_refbuf
+xbuf vdd_buf 0 high ref_in ref ricq_refbuf
 xpfd vdd_pfd 0 ref fb up up_b dn dn_b ricq_pfd
 """ + pump(LOAD_VCTRL)
 
@@ -156,7 +156,7 @@ def pump_deck(setup, vctrl, drivers, name):
         late = [rise + offset for rise, offset in zip(rises, plan)]
         feedback = f"""vfb src_fb 0 pwl({clock_points(late, PERIOD / 2)})
 rfb src_fb fb_in 50
-xbuffb vdd_buf 0 fb_in fb ricq_refbuf"""
+xbuffb vdd_buf 0 high fb_in fb ricq_refbuf"""
     else:
         clock = []
         for rise, offset in zip(rises, plan):
@@ -165,7 +165,7 @@ xbuffb vdd_buf 0 fb_in fb ricq_refbuf"""
         feedback = f"""vdiv vdd_div 0 {{vdd}}
 vck src_ck 0 pwl({clock_points(clock, PERIOD / 4, CLOCK_RAMP)})
 rck src_ck ck 50
-xdiv vdd_div 0 ck fb ricq_div2_tspc
+xdiv vdd_div 0 high ck fb ricq_div2_tspc
 .ic v(fb)=0"""
     deck = f"* detector and pump at vctrl {vctrl} V, {drivers} drivers\n" + setup.includes() + f"""
 * supplies, kept apart to split the current
@@ -175,7 +175,7 @@ vpfd  vdd_pfd  0 {{vdd}}
 * clocks through 50 Ohm
 vref src_ref 0 pwl({clock_points(rises, PERIOD / 2)})
 rref src_ref ref_in 50
-xbuf vdd_buf 0 ref_in ref ricq_refbuf
+xbuf vdd_buf 0 high ref_in ref ricq_refbuf
 {feedback}
 
 xpfd vdd_pfd 0 ref fb up up_b dn dn_b ricq_pfd

@@ -17,8 +17,11 @@ xmn_fb     drive   vbn_cml vss     vss   sg13_lv_nmos w=0.5u l=0.5u       $ 1/8 
 * The gate of xmp_start is the divider foot, which sits at vss when enabled and
 * at vdd when not. It pulls drive out of the zero-current state and is cut off
 * in operation, where drive is near 0.22 V and its well is reverse biased.
+* With en low the diode xmn_ref alone would let vbn_cml rest at a leakage
+* level, 10 mV at tt and more when hot, so xmn_hold ties it to vss.
 xmp_en     drive   en      vdd     vdd   sg13_lv_pmos w=0.5u l=0.13u      $ holds the core off
 xmp_start  vss     foot    drive   vdd   sg13_lv_pmos w=0.3u l=1u         $ weak, off once running
+xmn_hold   vbn_cml foot    vss     vss   sg13_lv_nmos w=1u   l=0.13u      $ holds every CML tail off while foot is high
 
 * pump bias
 xmn_cp     ibias_cp vbn_cml vss    vss   sg13_lv_nmos w=1.6u l=0.5u       $ 40 uA sink

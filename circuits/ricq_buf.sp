@@ -2,15 +2,17 @@
 * ricq_buf.sp    CML buffer from a quadrature tank to its loads
 * ==============================================================================
 
-.subckt ricq_buf vdd vss vbn_cml in_p in_n out_p out_n
+.subckt ricq_buf vdd vss en vbn_cml in_p in_n out_p out_n
 
 * Input coupling and gate bias
 * The tank sits at 0.6 V, too low for a pair over a tail, so the input is
-* AC-coupled and the gates are biased at 1.0 V from vdd.
+* AC-coupled and the gates are biased at 1.0 V from vdd. With en low the
+* divider's foot opens and both gates rise to vdd together.
 xcin_p   in_p    gate_p   cap_cmim w=10u  l=10u                   $ 150 fF, 0.89 of the tank swing reaches the gate
 xcin_n   in_n    gate_n   cap_cmim w=10u  l=10u                   $ 150 fF, 0.89 of the tank swing reaches the gate
 xrtop    vdd     bias     vss rppd w=0.5u l=30.8u b=0             $ 16 k, with xrbot sets 1.0 V
-xrbot    bias    vss      vss rppd w=0.5u l=154u  b=0             $ 80 k, 12.5 uA in the divider
+xrbot    bias    foot     vss rppd w=0.5u l=154u  b=0             $ 80 k, 12.5 uA in the divider
+xfoot    foot    en       vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ off with en low, 9 mV at 12.5 uA moves the gates 1.5 mV
 xcbias   bias    vss      cap_cmim w=10u  l=10u                   $ 150 fF returns the gate resistors to ground at 6.4 GHz
 xrg_p    bias    gate_p   vss rppd w=0.5u l=38u   b=0             $ 20 k, corner at 47 MHz, 12 k seen by the tank
 xrg_n    bias    gate_n   vss rppd w=0.5u l=38u   b=0             $ 20 k, corner at 47 MHz, 12 k seen by the tank

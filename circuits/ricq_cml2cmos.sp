@@ -2,10 +2,14 @@
 * ricq_cml2cmos.sp    CML to rail-to-rail CMOS clock converter
 * ==============================================================================
 
-.subckt ricq_cml2cmos vdd vss vbn_cml in_p in_n out
+.subckt ricq_cml2cmos vdd vss en vbn_cml in_p in_n out
 
 * vbn_cml is not used. The converter draws no tail current and keeps the pin
 * only to match the other CML loads.
+
+* Enable
+xenn    en_b  en    vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ logic input, minimum
+xenp    en_b  en    vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ logic input, minimum
 
 * Input coupling and self bias
 * in_n feeds the gain stage, so that out follows in_p after three inversions.
@@ -14,8 +18,12 @@ xrf     y     a     vss rppd w=0.5u l=48u b=0       $ 25 kOhm, high-pass well be
 xcd     in_p  vss   cap_cmim w=2u l=2u              $ 6 fF dummy, balances the latch outputs
 
 * Self-biased gain stage
+* With en low xhead opens and xclr holds y at vss. a follows y through xrf,
+* so the feedback carries no current, xna is off and out rests at vss.
 xna     y     a     vss   vss sg13_lv_nmos w=1u l=0.13u ng=1   $ 20 uA at the trip point
-xpa     y     a     vdd   vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ trip point near 0.6 V
+xpa     y     a     head  vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ trip point near 0.6 V
+xhead   head  en_b  vdd   vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ 130 Ohm, 3 mV at the trip point, 3 % of the gain stage's gm
+xclr    y     en_b  vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum, 0.4 fF on y while off
 
 * Restoring inverters
 xnb     z     y     vss   vss sg13_lv_nmos w=1u l=0.13u ng=1   $ same ratio as the gain stage

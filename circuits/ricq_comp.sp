@@ -74,11 +74,14 @@ xmrst_b  out_b   clk_b   vss    vss   sg13_lv_nmos w=1u    l=0.13u ng=1   $ rese
 * Set and reset are small, because their gate charge depends on the held
 * state and a larger device makes the next decision favour a change. Behind
 * a preamplifier gain of 7 to 16 that effect is small at the input.
+* Once the clock stops the latch holds nothing, and an operating point would
+* leave it balanced and conducting, so en low clears it.
 xmset    dec_b   out_a   vss    vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ overpowers xminv_p
 xmreset  dec     out_b   vss    vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ overpowers xmhold_p
 xmhold_n dec     dec_b   vss    vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ drives the logic input low
 xmhold_p dec     dec_b   vdd    vdd   sg13_lv_pmos w=0.3u  l=0.5u  ng=1   $ long, so that xmreset wins
 xminv_n  dec_b   dec     vss    vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ mirrors xmhold_n
 xminv_p  dec_b   dec     vdd    vdd   sg13_lv_pmos w=0.3u  l=0.5u  ng=1   $ long, so that xmset wins
+xmclr    dec_b   en      vdd    vdd   sg13_lv_pmos w=2u    l=0.13u ng=1   $ overpowers xminv_n, so dec is low with en low
 
 .ends ricq_comp

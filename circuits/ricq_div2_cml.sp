@@ -6,18 +6,20 @@
 * A later stage takes 1/ratio of the tail current into loads ratio times
 * larger, so the swing is kept and its own oscillation falls to match its
 * slower clock. The latch pairs keep their width, so gm R rises with ratio.
-.subckt ricq_div2_cml vdd vss vbn_cml ck_p ck_n q_p q_n ratio=1
+.subckt ricq_div2_cml vdd vss en vbn_cml ck_p ck_n q_p q_n ratio=1
 
 * Clock coupling and gate bias
 * The clock is AC-coupled and re-biased to 0.9 V, so the clock pair has the
 * same bias behind the buffer (1.0 V common mode) as behind a latch (0.9 V).
 * The first stage then divides to 10 GHz instead of 9.5 GHz.
+* With en low the divider's foot opens and vb rises to vdd.
 xcc_p   ck_p  cg_p  cap_cmim w=8.2u l=8.2u          $ 100 fF, passes 80 % of the clock
 xcc_n   ck_n  cg_n  cap_cmim w=8.2u l=8.2u          $ as xcc_p
 xrb_p   cg_p  vb    vss rppd w=0.5u l=15u  b=0      $ 8 kOhm, 160 MHz high-pass with xcc_p
 xrb_n   cg_n  vb    vss rppd w=0.5u l=15u  b=0      $ as xrb_p
 xrt     vdd   vb    vss rppd w=0.5u l=24u  b=0      $ vb = 0.9 V with xrs, 24 uA
-xrs     vb    vss   vss rppd w=0.5u l=72u  b=0      $ 37 kOhm
+xrs     vb    foot  vss rppd w=0.5u l=72u  b=0      $ 37 kOhm
+xfoot   foot  en    vss vss sg13_lv_nmos w=2u l=0.13u ng=1   $ off with en low, 9 mV at 24 uA moves vb 2 mV
 xcb     vb    vss   cap_cmim w=6u l=6u              $ 54 fF, 0.5 ns time constant
 
 * Master latch, transparent while ck_p is high

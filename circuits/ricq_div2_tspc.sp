@@ -2,10 +2,17 @@
 * ricq_div2_tspc.sp    true single-phase clock divide-by-two
 * ==============================================================================
 
-.subckt ricq_div2_tspc vdd vss ck q
+.subckt ricq_div2_tspc vdd vss en ck q
 
 * q is dynamic. It floats while ck is low and is pushed up to 0.1 V past the
 * rail when b is precharged.
+
+* Enable
+* With en low the clock rests low and xclr holds q at vss. Every node is then
+* driven: a and b high, n3 low. With ck high instead, a would float.
+xenn    en_b  en    vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ logic input, minimum
+xenp    en_b  en    vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ logic input, minimum
+xclr    q     en_b  vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum, 0.5 fF on q while off
 
 * Input stage, transparent while ck is low
 xp1     n1    q     vdd   vdd sg13_lv_pmos w=2u   l=0.13u ng=1   $ stacked pull-up, a rises in 20 ps

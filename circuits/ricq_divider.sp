@@ -2,16 +2,16 @@
 * ricq_divider.sp    feedback divider by 32, CML and TSPC stages
 * ==============================================================================
 
-.subckt ricq_divider vdd vss vbn_cml in_p in_n fb
+.subckt ricq_divider vdd vss en vbn_cml in_p in_n fb
 
 * CML stages, 6.4 to 0.8 GHz
-xdiv1   vdd vss vbn_cml in_p in_n d1_p d1_n ricq_div2_cml
-xdiv2   vdd vss vbn_cml d1_p d1_n d2_p d2_n ricq_div2_cml ratio=2
-xdiv3   vdd vss vbn_cml d2_p d2_n d3_p d3_n ricq_div2_cml ratio=4
+xdiv1   vdd vss en vbn_cml in_p in_n d1_p d1_n ricq_div2_cml
+xdiv2   vdd vss en vbn_cml d1_p d1_n d2_p d2_n ricq_div2_cml ratio=2
+xdiv3   vdd vss en vbn_cml d2_p d2_n d3_p d3_n ricq_div2_cml ratio=4
 
 * Conversion and TSPC stages, 800 to 200 MHz
-xconv   vdd vss vbn_cml d3_p d3_n ck800 ricq_cml2cmos
-xdiv4   vdd vss ck800 ck400 ricq_div2_tspc
-xdiv5   vdd vss ck400 fb ricq_div2_tspc
+xconv   vdd vss en vbn_cml d3_p d3_n ck800 ricq_cml2cmos
+xdiv4   vdd vss en ck800 ck400 ricq_div2_tspc
+xdiv5   vdd vss en ck400 fb ricq_div2_tspc
 
 .ends ricq_divider

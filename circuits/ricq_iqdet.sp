@@ -7,7 +7,7 @@
 * pairs' inputs and the output together, so the offset of the quad devices,
 * loads and filter changes sign with it while the signal does not.
 
-.subckt ricq_iqdet vdd vss vbn_cml det_chop i_p i_n q_p q_n det_p det_n
+.subckt ricq_iqdet vdd vss en vbn_cml det_chop i_p i_n q_p q_n det_p det_n
 
 * Lower pair coupling and bias
 xci_p    i_p     low_i_p  cap_cmim w=8u    l=8u                   $ 96 fF, 0.87 of the swing reaches the gate
@@ -15,7 +15,8 @@ xci_n    i_n     low_i_n  cap_cmim w=8u    l=8u                   $ 96 fF, 0.87 
 xcq_p    q_p     low_q_p  cap_cmim w=8u    l=8u                   $ 96 fF, 0.87 of the swing reaches the gate
 xcq_n    q_n     low_q_n  cap_cmim w=8u    l=8u                   $ 96 fF, 0.87 of the swing reaches the gate
 xrtop    vdd     low_bias vss rppd w=0.5u  l=25.6u b=0            $ 13 k, with xrbot sets 0.8 V
-xrbot    low_bias vss     vss rppd w=0.5u  l=51.3u b=0            $ 27 k, 30 uA in the divider
+xrbot    low_bias foot_b  vss rppd w=0.5u  l=51.3u b=0            $ 27 k, 30 uA in the divider
+xfoot_b  foot_b  en       vss     vss sg13_lv_nmos w=2u l=0.13u      $ off with en low, 10 mV at 30 uA moves the bias 3 mV
 xcbias   low_bias vss     cap_cmim w=10u   l=10u                  $ 150 fF holds the bias against coupled ripple
 xrb_i_p  low_bias low_i_p vss rppd w=0.5u  l=38u   b=0            $ 20 k, corner at 75 MHz
 xrb_i_n  low_bias low_i_n vss rppd w=0.5u  l=38u   b=0            $ 20 k, corner at 75 MHz
@@ -63,10 +64,14 @@ xrl_n    vdd     sum_n    vss rppd w=2u    l=12.3u b=0            $ 1.6 k, 0.4 V
 xcsum    sum_p   sum_n    cap_cmim w=10.4u l=10.4u                $ 162 fF, first pole at 0.5 ns
 
 * Filter and level shift to 0.6 V
+* The sums rise to vdd once the tails are off, so the dividers to vss are
+* opened with en low as well. One foot serves both sides, which keeps the
+* switch's drop and mismatch common to det_p and det_n.
 xrs_p    sum_p   mid_p    vss rppd w=0.5u  l=19.2u b=0            $ 10 k, 7.5 k source with xrg_p
 xrs_n    sum_n   mid_n    vss rppd w=0.5u  l=19.2u b=0            $ 10 k, 7.5 k source with xrg_n
-xrg_p    mid_p   vss      vss rppd w=0.5u  l=57.7u b=0            $ 30 k, 0.75 of the sum node
-xrg_n    mid_n   vss      vss rppd w=0.5u  l=57.7u b=0            $ 30 k, 0.75 of the sum node
+xrg_p    mid_p   foot_f   vss rppd w=0.5u  l=57.7u b=0            $ 30 k, 0.75 of the sum node
+xrg_n    mid_n   foot_f   vss rppd w=0.5u  l=57.7u b=0            $ 30 k, 0.75 of the sum node
+xfoot_f  foot_f  en       vss     vss sg13_lv_nmos w=4u l=0.13u      $ off with en low, 6.5 mV at 40 uA moves both outputs 1.6 mV
 
 * Output inversion
 * The gates sit between the divider and the filter capacitor, so they carry

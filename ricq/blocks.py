@@ -100,11 +100,11 @@ xcore  vdd_core 0 vctrl vvar band0 band1 band2 band3 trim0 trim1 trim2 trim3 tri
 {'xcoila ip in ricq_coil' if coils else ''}
 {'xcoilb qp qn ricq_coil' if coils else ''}
 
-xbufi  vdd 0 vbn_cml ip in clk_ip clk_in ricq_buf
-xbufq  vdd 0 vbn_cml qp qn clk_qp clk_qn ricq_buf
-xdiv1  vdd 0 vbn_cml clk_ip clk_in d1_p d1_n ricq_div2_cml
-xdummy vdd 0 vbn_cml clk_qp clk_qn dummy_p dummy_n ricq_div2_cml
-xiqdet vdd 0 vbn_cml 0 clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
+xbufi  vdd 0 en vbn_cml ip in clk_ip clk_in ricq_buf
+xbufq  vdd 0 en vbn_cml qp qn clk_qp clk_qn ricq_buf
+xdiv1  vdd 0 en vbn_cml clk_ip clk_in d1_p d1_n ricq_div2_cml
+xdummy vdd 0 en vbn_cml clk_qp clk_qn dummy_p dummy_n ricq_div2_cml
+xiqdet vdd 0 en vbn_cml 0 clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
 {loads}
 """
 
@@ -547,10 +547,10 @@ vpfd vdd_pfd 0 {vdd}
 vdiv vdd_div 0 {vdd}
 vref src_ref 0 pwl({clock_points(rises, PERIOD / 2, vdd)})
 rref src_ref ref_in 50
-xrefbuf vdd_buf 0 ref_in ref ricq_refbuf
+xrefbuf vdd_buf 0 en ref_in ref ricq_refbuf
 vck src_ck 0 pwl({clock_points(clock, PERIOD / 4, vdd, CLOCK_RAMP)})
 rck src_ck ck 50
-xdiv5 vdd_div 0 ck fb ricq_div2_tspc
+xdiv5 vdd_div 0 en ck fb ricq_div2_tspc
 xpfd vdd_pfd 0 ref fb up up_b dn dn_b ricq_pfd
 {pump_lines(setup, 'pfd', 'pfd', 'pump_out')}
 vsense pump_out vctrl 0
@@ -639,7 +639,7 @@ vclock_p clock_p 0 pulse(0.8 1.2 0 {edge:.4g} {edge:.4g} {high:.4g} {period:.6g}
 vclock_n clock_n 0 pulse(1.2 0.8 0 {edge:.4g} {edge:.4g} {high:.4g} {period:.6g})
 rsource_p clock_p in_p 150
 rsource_n clock_n in_n 150
-xdivider vdd 0 vbn_cml in_p in_n fb ricq_divider
+xdivider vdd 0 en vbn_cml in_p in_n fb ricq_divider
 vrefhold ref 0 0
 xpfd vdd 0 ref fb up up_b dn dn_b ricq_pfd
 """ + transient("1p", DIVIDER_STOP, f"{OSCILLATOR_STEP:.4g}",
@@ -705,8 +705,9 @@ def divider_delays(wave, vdd, frequency):
 
 def refbuf_sweep_deck(setup):
     return "* reference buffer transfer\n" + setup.includes() + f"""vdd vdd 0 {setup.vdd}
+ven en 0 {setup.vdd}
 vin ref_in 0 0.6
-xrefbuf vdd 0 ref_in ref ricq_refbuf
+xrefbuf vdd 0 en ref_in ref ricq_refbuf
 vfb fb 0 0
 xpfd vdd 0 ref fb up up_b dn dn_b ricq_pfd
 .control
@@ -732,8 +733,9 @@ def trip_point(wave, level):
 
 def refbuf_noise_deck(setup, trip, name):
     return "* reference buffer noise at its trip point\n" + setup.includes() + f"""vdd vdd 0 {setup.vdd}
+ven en 0 {setup.vdd}
 vin ref_in 0 dc {trip:.7f} ac 1
-xrefbuf vdd 0 ref_in ref ricq_refbuf
+xrefbuf vdd 0 en ref_in ref ricq_refbuf
 vfb fb 0 0
 xpfd vdd 0 ref fb up up_b dn dn_b ricq_pfd
 .control
@@ -755,8 +757,8 @@ xibload ibias ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 vin in_common 0 dc 1.0 ac 1
 rin_p in_common in_p {CONVERTER_SOURCE_OHMS}
 rin_n in_common in_n {CONVERTER_SOURCE_OHMS}
-xconv vdd 0 vbn_cml in_p in_n ck800 ricq_cml2cmos
-xtspc vdd 0 ck800 ck400 ricq_div2_tspc
+xconv vdd 0 en vbn_cml in_p in_n ck800 ricq_cml2cmos
+xtspc vdd 0 en ck800 ck400 ricq_div2_tspc
 """
 
 

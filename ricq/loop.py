@@ -773,10 +773,10 @@ vsup vdd 0 {vdd}
 {bench.bias_lines("vdd")}
 vref src_ref 0 pwl({points(rises, period / 2 - 50e-12, 50e-12)})
 rref src_ref ref_in 50
-xbuf vdd 0 ref_in ref ricq_refbuf
+xbuf vdd 0 high ref_in ref ricq_refbuf
 vck src_ck 0 pwl({points(clock, period / 4, ramp)})
 rck src_ck ck 50
-xdiv vdd 0 ck fb ricq_div2_tspc
+xdiv vdd 0 high ck fb ricq_div2_tspc
 xpfd vdd 0 ref fb up up_b dn dn_b ricq_pfd
 vpre preset 0 0
 xcp vdd 0 ibias up up_b dn dn_b preset vmid vctrl ricq_cp

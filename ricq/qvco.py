@@ -55,11 +55,11 @@ xlf vctrl 0 ricq_lf
 xosc vdd_core 0 vctrl vvar band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 ip in qp qn ricq_qvco
 
 * Buffers and their loads
-xbufi vdd 0 vbn_cml ip in clk_ip clk_in ricq_buf
-xbufq vdd 0 vbn_cml qp qn clk_qp clk_qn ricq_buf
-xdivi vdd 0 vbn_cml clk_ip clk_in divi_p divi_n ricq_div2_cml
-xdivq vdd 0 vbn_cml clk_qp clk_qn divq_p divq_n ricq_div2_cml
-xiqdet vdd 0 vbn_cml 0 clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
+xbufi vdd 0 en vbn_cml ip in clk_ip clk_in ricq_buf
+xbufq vdd 0 en vbn_cml qp qn clk_qp clk_qn ricq_buf
+xdivi vdd 0 en vbn_cml clk_ip clk_in divi_p divi_n ricq_div2_cml
+xdivq vdd 0 en vbn_cml clk_qp clk_qn divq_p divq_n ricq_div2_cml
+xiqdet vdd 0 en vbn_cml 0 clk_ip clk_in clk_qp clk_qn det_p det_n ricq_iqdet
 {loads}
 {pulse}
 {extra}

@@ -7,7 +7,7 @@
 + clk_ip clk_in clk_qp clk_qn
 
 * Reference path and loop on transistors
-xrefbuf vdd vss ref_in ref ricq_refbuf
+xrefbuf vdd vss en ref_in ref ricq_refbuf
 xpfd    vdd vss ref fb up up_b dn dn_b ricq_pfd
 xcp     vdd vss ibias_cp up up_b dn dn_b preset vmid vctrl ricq_cp
 xlf     vctrl vss ricq_lf
@@ -17,7 +17,7 @@ xbias   vdd vss en ibias_cp vbn_cml vvar vmid ricq_bias
 xvco    vdd vss vctrl ck400 loop_vco
 
 * Last divider stage on transistors
-xdiv5   vdd vss ck400 fb ricq_div2_tspc
+xdiv5   vdd vss en ck400 fb ricq_div2_tspc
 
 * Bias loads of the top level: both varactor ladders and the CML tails
 xlad1   vvar 0 0 rppd w=0.5u l=272u b=0

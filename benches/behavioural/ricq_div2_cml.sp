@@ -2,7 +2,7 @@
 * ricq_div2_cml.sp    behavioural divide-by-two, CML levels, testbench only
 * ==============================================================================
 
-.subckt ricq_div2_cml vdd vss vbn_cml ck_p ck_n q_p q_n ratio=1
+.subckt ricq_div2_cml vdd vss en vbn_cml ck_p ck_n q_p q_n ratio=1
 bdiff  ck  vss v = v(ck_p) - v(ck_n)
 aadc   [ck] [ck_d] div_adc
 aflop  q_bd ck_d null null q_d q_bd div_flop

@@ -2,7 +2,7 @@
 * ricq_div2_tspc.sp    behavioural divide-by-two, CMOS levels, testbench only
 * ==============================================================================
 
-.subckt ricq_div2_tspc vdd vss ck q
+.subckt ricq_div2_tspc vdd vss en ck q
 aadc   [ck] [ck_d] tspc_adc
 aflop  q_bd ck_d null null q_d q_bd tspc_flop
 adac   [q_d] [q] tspc_dac

@@ -18,12 +18,14 @@ xrf     y     a     vss rppd w=0.5u l=48u b=0       $ 25 kOhm, high-pass well be
 xcd     in_p  vss   cap_cmim w=2u l=2u              $ 6 fF dummy, balances the latch outputs
 
 * Self-biased gain stage
-* With en low xhead opens and xclr holds y at vss. a follows y through xrf,
-* so the feedback carries no current, xna is off and out rests at vss.
+* With en low xhead opens and xclr holds a at vss. y follows a through xrf,
+* so the feedback carries no current, xna is off and out rests at vss. xclr
+* sits on a, where 100 fF of coupling swamps it, and not on y, where it
+* slowed the converter by 4 ps.
 xna     y     a     vss   vss sg13_lv_nmos w=1u l=0.13u ng=1   $ 20 uA at the trip point
 xpa     y     a     head  vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ trip point near 0.6 V
-xhead   head  en_b  vdd   vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ 130 Ohm, 3 mV at the trip point, 3 % of the gain stage's gm
-xclr    y     en_b  vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum, 0.4 fF on y while off
+xhead   head  en_b  vdd   vdd sg13_lv_pmos w=32u l=0.13u ng=8  $ 65 Ohm, costs 1.4 % of xpa's gm at the trip point
+xclr    a     en_b  vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, 0.3 fF on a while off
 
 * Restoring inverters
 xnb     z     y     vss   vss sg13_lv_nmos w=1u l=0.13u ng=1   $ same ratio as the gain stage

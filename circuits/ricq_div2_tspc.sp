@@ -12,7 +12,7 @@
 * driven: a and b high, n3 low. With ck high instead, a would float.
 xenn    en_b  en    vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ logic input, minimum
 xenp    en_b  en    vdd   vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ logic input, minimum
-xclr    q     en_b  vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum, 0.5 fF on q while off
+xclr    q     en_b  vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ minimum, 0.3 fF on q while off
 
 * Input stage, transparent while ck is low
 xp1     n1    q     vdd   vdd sg13_lv_pmos w=2u   l=0.13u ng=1   $ stacked pull-up, a rises in 20 ps

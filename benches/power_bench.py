@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ricq import bench, loop, measure, qvco                   # noqa: E402
+from ricq import bench, cp_measure, loop, measure, qvco       # noqa: E402
 from ricq.spice import CIRCUITS, SimulationError, Setup       # noqa: E402
 
 # Locked point of the loop bench at tt in the clean-clone CI run of e9dfb2a
@@ -27,6 +27,15 @@ CORE_PATH = ("xhead", "xenp")
 ENABLE_AT = 2e-9
 ENABLE_EDGE = 100e-12
 DISABLE_AT = 10e-9
+
+# Wake from en: bias nodes against the enabled operating point, and the divider
+BIAS_NODES = {"vbn_cml": "v(xtop.vbn_cml)", "ibias_cp": "v(xtop.ibias_cp)", "vvar": "v(xtop.vvar)",
+              "vmid": "v(xtop.vmid)"}
+BIAS_TOLERANCE = 2e-3
+BIAS_WINDOW = 1e-9
+DIVISION = 32
+DIVIDER_PERIODS = 4
+SEQUENCER_WAIT = 1e-6
 
 BLOCKS = {
     "xrefbuf": "reference buffer",
@@ -96,14 +105,15 @@ def probe_vector(instance):
 
 
 def deck(setup, top_file, probed, case, band, vctrl, stop, name):
-    """Transient of the top level for one case.
+    """Top level for one case.
 
-    enabled: from the tank kick, vctrl held and the reference running.
-    disabled: from the same kick with en low, vctrl left on the filter.
-    start: from the disabled operating point, with no kick, en rising at
-    ENABLE_AT, vctrl held and the reference low.
-    stop: from the tank kick with en high, vctrl held and the reference low,
-    en falling at DISABLE_AT.
+    enabled: transient from the tank kick, vctrl held and the reference running.
+    disabled: operating point with en low, vctrl left on the filter, as the
+    power_down row's deck has it.
+    start: transient from the disabled operating point, with no kick, en
+    rising at ENABLE_AT, vctrl held and the reference low.
+    stop: transient from the tank kick with en high, vctrl held and the
+    reference low, en falling at DISABLE_AT.
     """
     if case not in CASES:
         raise SimulationError(f"unknown case {case!r}")
@@ -111,6 +121,14 @@ def deck(setup, top_file, probed, case, band, vctrl, stop, name):
     loads = "\n".join(f"xser{node} {node} 0 {loop.SERIALIZER_LOAD}" for node in ("clk_ip", "clk_in", "clk_qp", "clk_qn"))
     tanks = [node for pair in TANKS.values() for node in pair]
     vectors = " ".join(tanks + [CORE_SUPPLY] + [probe_vector(instance) for instance in probed])
+    analysis = f""".options method=trap
+.tran {loop.STEP:.4g} {stop:.6e} 0 {loop.STEP:.4g}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(en) v(fb) {vectors}
+.endc"""
     period = 1.0 / loop.REFERENCE_HZ
     reference = "vref refsrc 0 0"
     force = f"vforce vctrl 0 {vctrl:.6f}"
@@ -120,10 +138,14 @@ def deck(setup, top_file, probed, case, band, vctrl, stop, name):
         reference = f"vref refsrc 0 pulse(0 {vdd} 1n 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})"
     elif case == "disabled":
         force = ""
+        initial = ""
         enable = "ven en 0 0"
+        analysis = ".control\nop\n" + "".join(f"print {probe_vector(instance)}\n" for instance in probed) + ".endc"
     elif case == "start":
         initial = ""
         enable = f"ven en 0 pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + ENABLE_EDGE:.6e} {vdd})"
+        analysis = analysis.replace(f"wrdata {name}.txt v(en) v(fb) ",
+                                    f"wrdata {name}.txt v(en) v(fb) {' '.join(BIAS_NODES.values())} ")
     else:
         enable = f"ven en 0 pwl(0 {vdd} {DISABLE_AT:.6e} {vdd} {DISABLE_AT + ENABLE_EDGE:.6e} 0)"
     titles = {"enabled": "enabled with vctrl held", "disabled": "en low", "start": "start at en",
@@ -144,13 +166,33 @@ xtop vdd 0 en ref_in preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim
 {loads}
 {force}
 {initial}
-.options method=trap
-.tran {loop.STEP:.4g} {stop:.6e} 0 {loop.STEP:.4g}
+{analysis}
+.end
+"""
+
+
+def enabled_point_deck(setup, top_file, band, vctrl, name):
+    """Operating point with en high, vctrl held and the reference low: the bias that a wake must reach."""
+    vdd = setup.vdd
+    loads = "\n".join(f"xser{node} {node} 0 {loop.SERIALIZER_LOAD}" for node in ("clk_ip", "clk_in", "clk_qp", "clk_qn"))
+    return f"""* enabled operating point of the bias
+{setup.includes()}.include {top_file}
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+vpreset preset 0 0
+vcompclk comp_clk 0 0
+vcompswap comp_swap 0 0
+vdetchop det_chop 0 0
+{loop.code_sources(band, loop.MID_TRIM, vdd)}
+vref refsrc 0 0
+rref refsrc ref_in 50
+xtop vdd 0 en ref_in preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
++ comp_clk comp_swap det_chop comp_dec fb vctrl clk_ip clk_in clk_qp clk_qn ricq_top_probed
+{loads}
+vforce vctrl 0 {vctrl:.6f}
 .control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt v(en) v(fb) {vectors}
+op
+print {' '.join(BIAS_NODES.values())}
 .endc
 .end
 """
@@ -168,6 +210,22 @@ def averaged_currents(wave, probed, start, stop):
     if missing:
         raise measure.MeasureError(f"no current written for {missing}")
     return {instance: measure.average(time, wave[probe_vector(instance)], start, stop) for instance in probed}
+
+
+def operating_currents(log, probed):
+    """Supply current of each block from the printed operating point."""
+    values = cp_measure.printed(log, [probe_vector(instance) for instance in probed])
+    return {instance: values[probe_vector(instance)] for instance in probed}
+
+
+def report_microamps(title, currents, vdd):
+    print(f"{title}")
+    print(f"{'block':<24} {'instance':<8} {'current (uA)':>13} {'power (uW)':>11}")
+    for instance, current in currents.items():
+        print(f"{BLOCKS[instance]:<24} {instance:<8} {current * 1e6:13.4f} {current * vdd * 1e6:11.4f}")
+    total = sum(currents.values())
+    print(f"{'total':<24} {'':<8} {total * 1e6:13.4f} {total * vdd * 1e6:11.4f}")
+    return total
 
 
 def report(title, currents, vdd):
@@ -275,12 +333,73 @@ def stop_times(wave, vdd, running_from, share=0.1, least=0.1, quiet=1e-9):
 
 
 # ------------------------------------------------------------------------------
+# Wake at enable
+# ------------------------------------------------------------------------------
+
+def rising_en(wave, vdd):
+    edges = measure.crossings(wave["time"], wave["v(en)"], vdd / 2, "rise")
+    if len(edges) == 0:
+        raise measure.MeasureError("en never rises")
+    return float(edges[0])
+
+
+def bias_back_times(wave, vdd, enabled, tolerance=BIAS_TOLERANCE, width=BIAS_WINDOW):
+    """Time from the rising en edge after which each bias node's mean over every
+    window of width stays within tolerance of its enabled operating point, with
+    the node's mean over the last window.
+
+    A node whose last window is still outside the tolerance is never back.
+    """
+    time = wave["time"]
+    enabled_at = rising_en(wave, vdd)
+    edges = enabled_at + width * np.arange(int((time[-1] - enabled_at) / width) + 1)
+    if len(edges) < 3:
+        raise measure.MeasureError(f"the run ends {time[-1] - enabled_at:g} s after en rises, under three windows")
+    backs, lasts = {}, {}
+    for name, target in enabled.items():
+        vector = BIAS_NODES[name]
+        if vector not in wave:
+            raise measure.MeasureError(f"no waveform for {name}")
+        means = np.array([measure.average(time, wave[vector], first, second)
+                          for first, second in zip(edges[:-1], edges[1:])])
+        outside = np.nonzero(np.abs(means - target) > tolerance)[0]
+        if len(outside) and outside[-1] == len(means) - 1:
+            raise measure.MeasureError(f"{name} is never back: {means[-1]:.4f} V at the end against "
+                                       f"{target:.4f} V enabled")
+        backs[name] = float(edges[outside[-1] + 1] - enabled_at) if len(outside) else 0.0
+        lasts[name] = float(means[-1])
+    return backs, lasts
+
+
+def divider_back_time(wave, vdd, division=DIVISION, least=DIVIDER_PERIODS):
+    """Time from the rising en edge to the fb rising edge from which every fb
+    period holds exactly division cycles of the I tank, at least least periods
+    of them to the end of the run, with the number of such periods.
+    """
+    time = wave["time"]
+    enabled_at = rising_en(wave, vdd)
+    plus, minus = TANKS["I"]
+    if plus not in wave or minus not in wave or "v(fb)" not in wave:
+        raise measure.MeasureError("no waveform for fb or the I tank")
+    feedback = measure.window(measure.crossings(time, wave["v(fb)"], vdd / 2, "rise"), enabled_at, time[-1])
+    cycles = measure.crossings(time, wave[plus] - wave[minus], 0.0, "rise")
+    counts = np.array([np.count_nonzero((cycles > first) & (cycles <= second))
+                       for first, second in zip(feedback[:-1], feedback[1:])], dtype=int)
+    wrong = np.nonzero(counts != division)[0]
+    first = wrong[-1] + 1 if len(wrong) else 0
+    if len(counts) - first < least:
+        raise measure.MeasureError(f"the divider is never back: the last {len(counts) - first} of {len(counts)} fb "
+                                   f"periods count {division} tank cycles, {least} are needed")
+    return float(feedback[first] - enabled_at), len(counts) - first
+
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser(description="Supply current of each block, enabled and with en low, "
-                                                 "and the start of the cores at en")
+                                                 "and the wake of the bias, cores and divider at en")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, help="crossing: temperature in C")
     parser.add_argument("--vdd", type=float, help="crossing: supply in V")
@@ -289,7 +408,7 @@ def main():
     parser.add_argument("--vctrl", type=float, default=LOCKED_VCTRL)
     parser.add_argument("--stop", type=float, default=20e-9, help="transient length in s")
     parser.add_argument("--window", type=float, default=10e-9, help="averaging window before the end, in s")
-    parser.add_argument("--start-stop", type=float, default=25e-9, help="length of the start case in s")
+    parser.add_argument("--start-stop", type=float, default=200e-9, help="length of the start case in s")
     parser.add_argument("--start-window", type=float, default=5e-9,
                         help="settled window before the end of the start case, in s")
     parser.add_argument("--folder", default=None)
@@ -310,62 +429,93 @@ def main():
     start = arguments.stop - arguments.window
     figures = {}
 
-    for name in [case for case in ("enabled", "disabled") if case in cases]:
-        enabled = name == "enabled"
-        _, cpu = setup.run(deck(setup, top_file, probed, name, arguments.band, arguments.vctrl, arguments.stop,
-                                name), name)
-        wave = measure.load_wrdata(setup.folder / f"{name}.txt")
+    if "enabled" in cases:
+        _, cpu = setup.run(deck(setup, top_file, probed, "enabled", arguments.band, arguments.vctrl, arguments.stop,
+                                "enabled"), "enabled")
+        wave = measure.load_wrdata(setup.folder / "enabled.txt")
         currents = averaged_currents(wave, probed, start, arguments.stop)
         edges = measure.window(measure.crossings(wave["time"], wave["v(fb)"], setup.vdd / 2), start, arguments.stop)
-        if enabled and len(edges) < 2:
+        if len(edges) < 2:
             raise measure.MeasureError("fewer than two feedback edges in the window, so the loop is not running")
         drop, ripple = supply_drop(wave, setup.vdd, start, arguments.stop)
-        title = (f"Enabled: band {arguments.band}, vctrl held at {arguments.vctrl:.4f} V, trim {loop.MID_TRIM}, "
-                 f"200 MHz reference" if enabled else "Disabled: en low, preset low, reference held low")
         print()
-        total = report(f"{title}, 100 mV tank kick, mean from {start * 1e9:.1f} to {arguments.stop * 1e9:.1f} ns",
-                       currents, setup.vdd)
-        figures[f"{name}_ma"] = total * 1e3
-        figures[f"{name}_mw"] = total * setup.vdd * 1e3
-        if not enabled:
-            figures["disabled_ua"] = total * 1e6
-            figures["disabled_core_path_ua"] = sum(currents[instance] for instance in CORE_PATH) * 1e6
-        figures[f"{name}_tank_swing_v"] = tank_swing(wave, start, arguments.stop, "I")
-        figures[f"{name}_q_tank_swing_v"] = tank_swing(wave, start, arguments.stop, "Q")
-        figures[f"{name}_header_drop_mv"] = drop * 1e3
-        figures[f"{name}_core_supply_ripple_mv"] = ripple * 1e3
-        figures[f"{name}_feedback_edges"] = len(edges)
-        figures[f"cpu_{name}_s"] = cpu
+        total = report(f"Enabled: band {arguments.band}, vctrl held at {arguments.vctrl:.4f} V, trim {loop.MID_TRIM}, "
+                       f"200 MHz reference, 100 mV tank kick, mean from {start * 1e9:.1f} to "
+                       f"{arguments.stop * 1e9:.1f} ns", currents, setup.vdd)
+        figures["enabled_ma"] = total * 1e3
+        figures["enabled_mw"] = total * setup.vdd * 1e3
+        figures["enabled_tank_swing_v"] = tank_swing(wave, start, arguments.stop, "I")
+        figures["enabled_q_tank_swing_v"] = tank_swing(wave, start, arguments.stop, "Q")
+        figures["enabled_header_drop_mv"] = drop * 1e3
+        figures["enabled_core_supply_ripple_mv"] = ripple * 1e3
+        figures["enabled_feedback_edges"] = len(edges)
+        figures["cpu_enabled_s"] = cpu
+
+    if "disabled" in cases:
+        log, cpu = setup.run(deck(setup, top_file, probed, "disabled", arguments.band, arguments.vctrl,
+                                  arguments.stop, "disabled"), "disabled")
+        currents = operating_currents(log, probed)
+        print()
+        total = report_microamps(f"Disabled: operating point with en low, preset and the logic inputs low, band "
+                                 f"{arguments.band}, trim {loop.MID_TRIM}, reference held low through 50 Ohm",
+                                 currents, setup.vdd)
+        figures["disabled_ua"] = total * 1e6
+        figures["disabled_uw"] = total * setup.vdd * 1e6
+        figures["disabled_core_path_ua"] = sum(currents[instance] for instance in CORE_PATH) * 1e6
+        figures["cpu_disabled_s"] = cpu
 
     if "start" in cases:
         stop = arguments.start_stop
         settled_from = stop - arguments.start_window
+        log, cpu_point = setup.run(enabled_point_deck(setup, top_file, arguments.band, arguments.vctrl, "enabled_point"),
+                                   "enabled_point")
+        values = cp_measure.printed(log, list(BIAS_NODES.values()))
+        enabled_point = {name: values[vector] for name, vector in BIAS_NODES.items()}
         _, cpu = setup.run(deck(setup, top_file, probed, "start", arguments.band, arguments.vctrl, stop, "start"),
                            "start")
         wave = measure.load_wrdata(setup.folder / "start.txt")
         if wave["time"][-1] < stop * (1 - 1e-6):
             raise measure.MeasureError(f"transient ended at {wave['time'][-1]:g} s, before {stop:g} s")
         starts, amplitudes = start_times(wave, setup.vdd, settled_from)
+        biases, lasts = bias_back_times(wave, setup.vdd, enabled_point)
+        divider, periods = divider_back_time(wave, setup.vdd)
         drop, _ = supply_drop(wave, setup.vdd, settled_from, stop)
         off = averaged_currents(wave, probed, ENABLE_AT / 4, ENABLE_AT * 3 / 4)
         print()
         print(f"Start: en rising at {ENABLE_AT * 1e9:g} ns in {ENABLE_EDGE * 1e12:g} ps from the disabled operating "
-              f"point, no kick, vctrl held at {arguments.vctrl:.4f} V, reference held low, 90 % of the amplitude "
-              f"settled from {settled_from * 1e9:.1f} to {stop * 1e9:.1f} ns, currents with en low "
-              f"averaged from {ENABLE_AT / 4 * 1e9:g} to {ENABLE_AT * 3 / 4 * 1e9:g} ns")
-        print(f"{'tank':<6} {'start (ns)':>11} {'amplitude (V)':>14}")
+              f"point, no kick, vctrl held at {arguments.vctrl:.4f} V, reference held low, run to "
+              f"{stop * 1e9:g} ns, currents with en low averaged from {ENABLE_AT / 4 * 1e9:g} to "
+              f"{ENABLE_AT * 3 / 4 * 1e9:g} ns")
+        print(f"Back: a bias node once every {BIAS_WINDOW * 1e9:g} ns mean stays within {BIAS_TOLERANCE * 1e3:g} mV "
+              f"of the operating point with en high, a tank at 90 % of its amplitude settled from "
+              f"{settled_from * 1e9:.1f} ns, the divider from the fb edge after which every period holds "
+              f"{DIVISION} tank cycles")
+        print(f"{'block':<10} {'back (ns)':>10} {'enabled':>10} {'at the end':>11}")
+        for name in BIAS_NODES:
+            print(f"{name:<10} {biases[name] * 1e9:10.3f} {enabled_point[name]:9.4f}V {lasts[name]:10.4f}V")
         for tank in TANKS:
-            print(f"{tank:<6} {starts[tank] * 1e9:11.3f} {amplitudes[tank]:14.4f}")
+            print(f"{tank + ' tank':<10} {starts[tank] * 1e9:10.3f} {'':>10} {amplitudes[tank]:10.4f}V")
+        print(f"{'divider':<10} {divider * 1e9:10.3f} {'':>10} {periods:>7} periods")
+        wake = max([*biases.values(), *starts.values(), divider])
+        if wake > SEQUENCER_WAIT:
+            raise measure.MeasureError(f"the top level is back {wake * 1e9:.1f} ns after en, beyond the "
+                                       f"{SEQUENCER_WAIT * 1e9:g} ns that the sequencer waits")
         figures["start_ns"] = max(starts.values()) * 1e9
         for tank in TANKS:
             figures[f"start_{tank.lower()}_ns"] = starts[tank] * 1e9
             figures[f"start_{tank.lower()}_amplitude_v"] = amplitudes[tank]
+        for name in BIAS_NODES:
+            figures[f"wake_{name}_ns"] = biases[name] * 1e9
+            figures[f"enabled_{name}_v"] = enabled_point[name]
+        figures["wake_divider_ns"] = divider * 1e9
+        figures["wake_divider_periods"] = periods
+        figures["wake_ns"] = wake * 1e9
         figures["start_header_drop_mv"] = drop * 1e3
         figures["start_off_ua"] = sum(off.values()) * 1e6
         figures["start_off_core_path_ua"] = sum(off[instance] for instance in CORE_PATH) * 1e6
         figures["start_off_core_supply_v"] = setup.vdd - supply_drop(wave, setup.vdd, ENABLE_AT / 4,
                                                                      ENABLE_AT * 3 / 4)[0]
-        figures["cpu_start_s"] = cpu
+        figures["cpu_start_s"] = cpu + cpu_point
 
     if "stop" in cases:
         stop = arguments.stop

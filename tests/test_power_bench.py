@@ -175,3 +175,150 @@ def test_stop_without_a_falling_en_or_a_running_core_fails():
     del data["v(xtop.ip)"]
     with pytest.raises(MeasureError, match="I tank"):
         power_bench.stop_times(data, 1.2, 7e-9)
+
+
+# ------------------------------------------------------------------------------
+# Disabled operating point
+# ------------------------------------------------------------------------------
+
+def test_disabled_case_is_an_operating_point_with_every_probe_printed():
+    text, probed = power_bench.probed_top((ROOT / "circuits" / "ricq_top.sp").read_text())
+
+    class Corner:
+        vdd = 1.2
+
+        def includes(self):
+            return ""
+
+    deck = power_bench.deck(Corner(), "top.sp", probed, "disabled", 8, 0.6, 20e-9, "disabled")
+    assert "\nop\n" in deck and ".tran" not in deck
+    assert "ven en 0 0" in deck and "vforce" not in deck and ".ic" not in deck
+    assert "vref refsrc 0 0" in deck and "rref refsrc ref_in 50" in deck
+    for instance in probed:
+        assert f"print {power_bench.probe_vector(instance)}\n" in deck
+
+
+def printed_log(currents):
+    return "\n".join(f"{power_bench.probe_vector(instance)} = {value:.10e}" for instance, value in currents.items())
+
+
+def test_operating_currents_read_each_block():
+    currents = {"xbufi": 3.2e-8, "xhead": 7.3e-7}
+    found = power_bench.operating_currents("Doing analysis\n" + printed_log(currents) + "\n", list(currents))
+    assert found == pytest.approx(currents, rel=1e-9)
+
+
+def test_operating_currents_missing_or_garbled_fail():
+    with pytest.raises(MeasureError, match="not printed"):
+        power_bench.operating_currents(printed_log({"xbufi": 1e-8}), ["xbufi", "xhead"])
+    garbled = printed_log({"xbufi": 1e-8}) + f"\n{power_bench.probe_vector('xhead')} = garbled"
+    with pytest.raises(MeasureError, match="not a number"):
+        power_bench.operating_currents(garbled, ["xbufi", "xhead"])
+
+
+def test_microamp_report_totals_every_block(capsys):
+    total = power_bench.report_microamps("Disabled", {"xbufi": 1.5e-6, "xhead": 0.25e-6}, 1.2)
+    assert total == pytest.approx(1.75e-6)
+    assert "1.5000" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Wake at enable
+# ------------------------------------------------------------------------------
+
+ENABLED = {"vbn_cml": 0.564, "ibias_cp": 0.72, "vvar": 1.10, "vmid": 0.60}
+
+
+def waking(stop=200e-9, enable_at=2e-9, taus=None, offsets=None):
+    """Bias nodes that rise from vss to their enabled value as 1 - exp(-t / tau) after en."""
+    taus = taus or {"vbn_cml": 5e-9, "ibias_cp": 8e-9, "vvar": 12e-9, "vmid": 3e-9}
+    offsets = offsets or {}
+    time = np.linspace(0.0, stop, 20001)
+    data = {"time": time, "v(en)": np.clip((time - enable_at) / 100e-12, 0.0, 1.0) * 1.2}
+    edge = enable_at + 50e-12
+    for name, target in ENABLED.items():
+        rise = np.where(time > edge, 1.0 - np.exp(-(time - edge) / taus[name]), 0.0)
+        data[power_bench.BIAS_NODES[name]] = target * rise + offsets.get(name, 0.0)
+    return data, edge
+
+
+def test_bias_back_time_is_where_each_node_enters_its_tolerance():
+    # within 2 mV of the target tau ln(target / 2 mV) after the edge, to a 1 ns window
+    data, edge = waking()
+    backs, lasts = power_bench.bias_back_times(data, 1.2, ENABLED)
+    for name, tau in {"vbn_cml": 5e-9, "ibias_cp": 8e-9, "vvar": 12e-9, "vmid": 3e-9}.items():
+        expected = tau * np.log(ENABLED[name] / power_bench.BIAS_TOLERANCE)
+        assert backs[name] == pytest.approx(expected, abs=1.1e-9), name
+        assert lasts[name] == pytest.approx(ENABLED[name], abs=1e-4)
+
+
+def test_bias_back_time_names_each_node_in_both_orders():
+    data, _ = waking(taus={"vbn_cml": 20e-9, "ibias_cp": 2e-9, "vvar": 2e-9, "vmid": 2e-9})
+    backs, _ = power_bench.bias_back_times(data, 1.2, ENABLED)
+    assert backs["vbn_cml"] > backs["vvar"] + 80e-9
+    data, _ = waking(taus={"vbn_cml": 2e-9, "ibias_cp": 2e-9, "vvar": 20e-9, "vmid": 2e-9})
+    backs, _ = power_bench.bias_back_times(data, 1.2, ENABLED)
+    assert backs["vvar"] > backs["vbn_cml"] + 80e-9
+
+
+def test_bias_that_never_reaches_its_point_fails():
+    data, _ = waking(offsets={"vmid": -5e-3})
+    with pytest.raises(MeasureError, match="vmid is never back"):
+        power_bench.bias_back_times(data, 1.2, ENABLED)
+    data, _ = waking(offsets={"vvar": +2.5e-3})
+    with pytest.raises(MeasureError, match="vvar is never back"):
+        power_bench.bias_back_times(data, 1.2, ENABLED)
+    data, _ = waking()
+    del data[power_bench.BIAS_NODES["ibias_cp"]]
+    with pytest.raises(MeasureError, match="ibias_cp"):
+        power_bench.bias_back_times(data, 1.2, ENABLED)
+    data, _ = waking()
+    data["v(en)"] = 1.2 - data["v(en)"]
+    with pytest.raises(MeasureError, match="en never rises"):
+        power_bench.bias_back_times(data, 1.2, ENABLED)
+
+
+def divided(wrong_periods=3, wrong_cycles=20, good_periods=6, tank_hz=6.4e9, enable_at=2e-9):
+    """An I tank and fb whose first periods hold wrong_cycles tank cycles and the rest 32."""
+    cycle = 1 / tank_hz
+    start = enable_at + 5e-9
+    edges = [start]
+    for _ in range(wrong_periods):
+        edges.append(edges[-1] + wrong_cycles * cycle)
+    first_good = edges[-1]
+    for _ in range(good_periods):
+        edges.append(edges[-1] + 32 * cycle)
+    stop = edges[-1] + 0.5 * 32 * cycle
+    time = np.arange(0.0, stop, cycle / 40)
+    # the tank's zero crossings sit a quarter cycle from the fb edges
+    phase = 2 * np.pi * tank_hz * (time - cycle / 4)
+    data = {"time": time, "v(en)": np.clip((time - enable_at) / 100e-12, 0.0, 1.0) * 1.2,
+            "v(xtop.ip)": 0.6 + 0.3 * np.sin(phase), "v(xtop.in)": 0.6 - 0.3 * np.sin(phase)}
+    fb = np.zeros_like(time)
+    for first, second in zip(edges, edges[1:] + [stop]):
+        fb[(time >= first) & (time < first + (second - first) / 2)] = 1.2
+    data["v(fb)"] = fb
+    return data, first_good - (enable_at + 50e-12)
+
+
+def test_divider_back_time_is_the_first_edge_of_the_counted_periods():
+    data, expected = divided(wrong_periods=3, wrong_cycles=20)
+    back, periods = power_bench.divider_back_time(data, 1.2)
+    assert back == pytest.approx(expected, abs=20e-12)
+    assert periods == 6
+    data, expected = divided(wrong_periods=2, wrong_cycles=64)
+    back, periods = power_bench.divider_back_time(data, 1.2)
+    assert back == pytest.approx(expected, abs=20e-12)
+
+
+def test_divider_that_counts_wrong_or_stops_fails():
+    data, _ = divided(good_periods=3)
+    with pytest.raises(MeasureError, match="never back"):
+        power_bench.divider_back_time(data, 1.2)
+    data, _ = divided(wrong_periods=8, wrong_cycles=16, good_periods=0)
+    with pytest.raises(MeasureError, match="never back"):
+        power_bench.divider_back_time(data, 1.2)
+    data, _ = divided()
+    del data["v(fb)"]
+    with pytest.raises(MeasureError, match="fb"):
+        power_bench.divider_back_time(data, 1.2)

@@ -418,6 +418,26 @@ fault-bank: setup
 	  cat ../output.txt; echo; cat ../run/spec/qvco/tt/command.log; } > $(CURDIR)/doc/results/fault_bank_bits_swapped_tt.txt; \
 	cat $(CURDIR)/doc/results/fault_bank_bits_swapped_tt.txt
 
+# tests/faults/cml_bias_unswitched.patch in a copy of the tree with this tree's
+# drawn and extracted core, through signoff's power_down bench at tt, recorded in
+# doc/results/fault_cml_bias_unswitched_tt.txt
+.PHONY: fault-power-down
+
+fault-power-down: setup
+	$(NEED_CORE)
+	@mkdir -p doc/results
+	rm -rf build/checks/cml_bias_unswitched && mkdir -p build/checks/cml_bias_unswitched/tree/build
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/checks/cml_bias_unswitched/tree
+	cp -r build/gds build/extracted build/checks/cml_bias_unswitched/tree/build/
+	patch -p1 -s -d build/checks/cml_bias_unswitched/tree < tests/faults/cml_bias_unswitched.patch
+	@tree=$$(git describe --always --dirty); \
+	cd build/checks/cml_bias_unswitched/tree && PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	    signoff sim signoff/ricq.toml power_down --corner tt --out ../run > ../output.txt 2>&1; \
+	status=$$?; \
+	{ echo "# signoff sim signoff/ricq.toml power_down --corner tt in a copy with tests/faults/cml_bias_unswitched.patch ($(CORE_TAG)), exit status $$status"; \
+	  cat ../output.txt; } > $(CURDIR)/doc/results/fault_cml_bias_unswitched_tt.txt; \
+	cat $(CURDIR)/doc/results/fault_cml_bias_unswitched_tt.txt
+
 # ------------------------------------------------------------------------------
 # Datasheet
 # ------------------------------------------------------------------------------

@@ -478,22 +478,42 @@ power: setup
 
 .PHONY: power-corners
 
-# Header drop with the loop running at the corners and crossings, the start at
-# en where the cores are slowest and fastest, and the leakage where it is
-# largest, on the core that make extract wrote
-power_case_ss         := --corner ss --cases enabled,start
-power_case_ff         := --corner ff --cases enabled,start
+# Header drop with the loop running at the corners and crossings, and the
+# start at en where the cores are slowest and fastest, on the core that make
+# extract wrote
+power_case_ss         := --corner ss --cases enabled
+power_case_ff         := --corner ff --cases enabled
 power_case_ff_warm    := --corner ff --temp 27 --cases enabled
-power_case_ss_cold    := --corner ss --temp -40 --vdd 1.14 --cases enabled,start --start-stop 40e-9
+power_case_ss_cold    := --corner ss --temp -40 --vdd 1.14 --cases enabled,start
 power_case_ff_hot_low := --corner ff --temp 125 --vdd 1.14 --cases enabled,start
+
+# Current with en low at the operating point, at the five corners of the lock
+# and where the leakage is largest
+power_case_tt_off     := --corner tt --cases disabled
+power_case_ss_off     := --corner ss --cases disabled
+power_case_ff_off     := --corner ff --cases disabled
+power_case_ss_bcs_off := --corner ss_bcs --cases disabled
+power_case_ff_wcs_off := --corner ff_wcs --cases disabled
 power_case_ff_hot_off := --corner ff --temp 125 --vdd 1.14 --cases disabled
 
-POWER_CASES := ss ff ff_warm ss_cold ff_hot_low ff_hot_off
+# Wake of the bias, cores and divider from en, about 15 CPU minutes each; the
+# three are meant to run side by side (make -j3 power-wake)
+power_case_tt_wake    := --corner tt --cases start
+power_case_ss_wake    := --corner ss --cases start
+power_case_ff_wake    := --corner ff --cases start
+
+POWER_OFF   := tt_off ss_off ff_off ss_bcs_off ff_wcs_off ff_hot_off
+POWER_WAKE  := tt_wake ss_wake ff_wake
+POWER_CASES := ss ff ff_warm ss_cold ff_hot_low $(POWER_OFF) $(POWER_WAKE)
 POWER_RUNS  := $(addprefix power-,$(POWER_CASES))
 
-.PHONY: $(POWER_RUNS)
+.PHONY: $(POWER_RUNS) power-off power-wake
 
 power-corners: $(POWER_RUNS)
+
+power-off: $(addprefix power-,$(POWER_OFF))
+
+power-wake: $(addprefix power-,$(POWER_WAKE))
 
 # One case, recorded in doc/results/power_CASE.txt
 $(POWER_RUNS): power-%: setup

@@ -496,7 +496,7 @@ power_case_ss_bcs_off := --corner ss_bcs --cases disabled
 power_case_ff_wcs_off := --corner ff_wcs --cases disabled
 power_case_ff_hot_off := --corner ff --temp 125 --vdd 1.14 --cases disabled
 
-# Wake of the bias, cores and divider from en, about 15 CPU minutes each; the
+# Wake of the bias, cores and divider from en over 500 ns, about 35 CPU minutes each; the
 # three are meant to run side by side (make -j3 power-wake)
 power_case_tt_wake    := --corner tt --cases start
 power_case_ss_wake    := --corner ss --cases start

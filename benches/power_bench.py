@@ -408,7 +408,7 @@ def main():
     parser.add_argument("--vctrl", type=float, default=LOCKED_VCTRL)
     parser.add_argument("--stop", type=float, default=20e-9, help="transient length in s")
     parser.add_argument("--window", type=float, default=10e-9, help="averaging window before the end, in s")
-    parser.add_argument("--start-stop", type=float, default=200e-9, help="length of the start case in s")
+    parser.add_argument("--start-stop", type=float, default=500e-9, help="length of the start case in s")
     parser.add_argument("--start-window", type=float, default=5e-9,
                         help="settled window before the end of the start case, in s")
     parser.add_argument("--folder", default=None)

@@ -496,6 +496,9 @@ power_case_ss_bcs_off := --corner ss_bcs --cases disabled
 power_case_ff_wcs_off := --corner ff_wcs --cases disabled
 power_case_ff_hot_off := --corner ff --temp 125 --vdd 1.14 --cases disabled
 
+# The 200 MHz reference left running with en low
+power_case_tt_reference := --corner tt --cases reference
+
 # Wake of the bias, cores and divider from en over 500 ns, about 35 CPU minutes each; the
 # three are meant to run side by side (make -j3 power-wake)
 power_case_tt_wake    := --corner tt --cases start
@@ -504,7 +507,7 @@ power_case_ff_wake    := --corner ff --cases start
 
 POWER_OFF   := tt_off ss_off ff_off ss_bcs_off ff_wcs_off ff_hot_off
 POWER_WAKE  := tt_wake ss_wake ff_wake
-POWER_CASES := ss ff ff_warm ss_cold ff_hot_low $(POWER_OFF) $(POWER_WAKE)
+POWER_CASES := ss ff ff_warm ss_cold ff_hot_low $(POWER_OFF) tt_reference $(POWER_WAKE)
 POWER_RUNS  := $(addprefix power-,$(POWER_CASES))
 
 .PHONY: $(POWER_RUNS) power-off power-wake

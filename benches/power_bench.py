@@ -20,7 +20,7 @@ from ricq.spice import CIRCUITS, SimulationError, Setup       # noqa: E402
 LOCKED_BAND = 8
 LOCKED_VCTRL = 0.6471
 
-CASES = ("enabled", "disabled", "start", "stop")
+CASES = ("enabled", "disabled", "reference", "start", "stop")
 TANKS = {"I": ("v(xtop.ip)", "v(xtop.in)"), "Q": ("v(xtop.qp)", "v(xtop.qn)")}
 CORE_SUPPLY = "v(xtop.vqvco)"
 CORE_PATH = ("xhead", "xenp")
@@ -110,6 +110,8 @@ def deck(setup, top_file, probed, case, band, vctrl, stop, name):
     enabled: transient from the tank kick, vctrl held and the reference running.
     disabled: operating point with en low, vctrl left on the filter, as the
     power_down row's deck has it.
+    reference: transient from the disabled operating point with en low and
+    the reference running.
     start: transient from the disabled operating point, with no kick, en
     rising at ENABLE_AT, vctrl held and the reference low.
     stop: transient from the tank kick with en high, vctrl held and the
@@ -141,6 +143,11 @@ wrdata {name}.txt v(en) v(fb) {vectors}
         initial = ""
         enable = "ven en 0 0"
         analysis = ".control\nop\n" + "".join(f"print {probe_vector(instance)}\n" for instance in probed) + ".endc"
+    elif case == "reference":
+        force = ""
+        initial = ""
+        enable = "ven en 0 0"
+        reference = f"vref refsrc 0 pulse(0 {vdd} 1n 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})"
     elif case == "start":
         initial = ""
         enable = f"ven en 0 pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + ENABLE_EDGE:.6e} {vdd})"
@@ -148,7 +155,8 @@ wrdata {name}.txt v(en) v(fb) {vectors}
                                     f"wrdata {name}.txt v(en) v(fb) {' '.join(BIAS_NODES.values())} ")
     else:
         enable = f"ven en 0 pwl(0 {vdd} {DISABLE_AT:.6e} {vdd} {DISABLE_AT + ENABLE_EDGE:.6e} 0)"
-    titles = {"enabled": "enabled with vctrl held", "disabled": "en low", "start": "start at en",
+    titles = {"enabled": "enabled with vctrl held", "disabled": "en low", "reference": "en low, reference running",
+              "start": "start at en",
               "stop": "stop at en"}
     return f"""* supply current a block, {titles[case]}
 {setup.includes()}.include {top_file}
@@ -463,6 +471,20 @@ def main():
         figures["disabled_uw"] = total * setup.vdd * 1e6
         figures["disabled_core_path_ua"] = sum(currents[instance] for instance in CORE_PATH) * 1e6
         figures["cpu_disabled_s"] = cpu
+
+    if "reference" in cases:
+        _, cpu = setup.run(deck(setup, top_file, probed, "reference", arguments.band, arguments.vctrl,
+                                arguments.stop, "reference"), "reference")
+        wave = measure.load_wrdata(setup.folder / "reference.txt")
+        currents = averaged_currents(wave, probed, start, arguments.stop)
+        print()
+        total = report_microamps(f"Reference running with en low: transient from the disabled operating point, "
+                                 f"200 MHz reference through 50 Ohm, mean from {start * 1e9:.1f} to "
+                                 f"{arguments.stop * 1e9:.1f} ns", currents, setup.vdd)
+        figures["reference_ua"] = total * 1e6
+        figures["reference_refbuf_ua"] = currents["xrefbuf"] * 1e6
+        figures["reference_pfd_ua"] = currents["xpfd"] * 1e6
+        figures["cpu_reference_s"] = cpu
 
     if "start" in cases:
         stop = arguments.start_stop

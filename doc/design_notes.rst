@@ -3171,3 +3171,154 @@ its start error over 2.5 us, and the transistor run's step within 1.49,
 4.87 and 0.73 %. jitter_stretch misses by 0.003 ps at ss (1.003 ps) and
 qvco_fom (180.9 dB at ff against 185); neither gates anything.
 
+
+16. Power-down and modes
+------------------------
+
+16.1 Enable of every block
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every analog block now obeys en. The cells that gained the port take it
+right after vss, as ricq_bias and ricq_comp already did. With en low every
+bias divider is open, every CML tail is off and every clock node from the
+converter to the PFD rests at vss, so no node of the top level floats and
+none sits between the rails. The changes are listed in the following
+table.
+
+==============  ==================================================================================
+Cell            With en low
+==============  ==================================================================================
+ricq_bias       xmn_hold, gated by the divider foot, ties vbn_cml to vss (it rested at 10 mV at tt on the diode alone)
+ricq_buf        an NMOS foot opens the gate-bias divider, and both gates rise to vdd together
+ricq_div2_cml   an NMOS foot opens the clock-bias divider, and vb rises to vdd
+ricq_iqdet      one foot opens the lower-pair bias divider and one, common to both sides, the output dividers
+ricq_cml2cmos   a 32 um PMOS header opens the gain stage's pull-up and xclr holds a at vss, so y follows a through the feedback resistor with no current and out rests at vss
+ricq_div2_tspc  xclr holds q at vss while the clock rests low, so every node is driven
+ricq_refbuf     the input stage is a NAND with en, so a reference left running stops at the buffer and ref rests at vss
+ricq_comp       xmclr lifts dec_b, so the output latch holds dec low
+==============  ==================================================================================
+
+Each foot switch carries its divider's current with en high. At tt it
+drops 9 mV in the buffer (the gates move 1.5 mV), 9 mV in a CML stage (vb
+moves 2 mV), 10 mV under the detector's lower-pair divider (its bias moves
+3 mV) and 6.5 mV under the output dividers (both outputs move 1.6 mV).
+A foot shared by the two halves of a block keeps its drop and its mismatch
+common-mode.
+
+The converter sets the loop's jitter, so nothing is switched in its signal
+path but the pull-up of the gain stage. The header is 65 Ohm at tt, 1.4 mV
+at the 22 uA of the trip point, and it costs 1.4 % of xpa's gm there.
+With every enable in place the converter's delay in the divider bench rose
+from 162.0 to 164.2 ps at 5.97 GHz at tt, and fb's rise from 51.9 to
+52.3 ps (benches/divider_bench.py on commit e3d5197 in a scratch copy
+against doc/results/divider_tt.txt).
+
+The cores' header was kept at 2400 um by 0.13 um. A longer header leaks
+less at ff, 125 C and 1.14 V, but it must be wider to keep 0.85 Ohm, and at
+ss, 125 C, a corner of the lock, it then leaks more. The figures below come
+from one PMOS at 7 mV (on) and at 0.86 V with its gate at its source (off),
+scaled to 0.85 Ohm at tt.
+
+=======  ==========  ===========  ===========  ======================
+Length   Width (um)  Off at tt    Off at ss    Off at ff, 125 C, 1.14 V
+=======  ==========  ===========  ===========  ======================
+0.13 um  2406        0.060 uA     0.727 uA     20.72 uA
+0.15 um  2849        0.045 uA     0.825 uA     14.80 uA
+0.18 um  3442        0.037 uA     0.946 uA     11.68 uA
+0.25 um  4697        0.032 uA     1.157 uA     9.89 uA
+=======  ==========  ===========  ===========  ======================
+
+The row power_down holds at the lock's five corners with the present
+header, and the hot ff crossing is recorded beside it.
+
+Current with en low
+"""""""""""""""""""
+
+The row power_down is the supply current of the whole top level at its
+operating point with en, preset and every logic input at a rail and the
+reference held low through 50 Ohm (benches/power_down.sp, a plain deck of
+ricq_top with the serializer loads). ``signoff sim signoff/ricq.toml
+power_down --corner C`` gave 0.2377, 2.920, 0.0593, 2.920 and 0.0593 uA
+at tt, ss, ff, ss_bcs and ff_wcs on tree 9976024, against 10 uA, in about
+7 s of wall time a corner. The passive corners move it by under 0.1 %.
+The power bench's disabled case is the same operating point with a probe
+in every block's supply and gives the same totals (``make power-off``,
+doc/results/power_*_off.txt), 41.33 uA at ff, 125 C and 1.14 V, of which
+the cores' header leaks 20.70 uA, the two buffers 4.42 uA each and the
+pump 4.26 uA. Before, the top level drew 312 uA at tt and 518 uA at ff,
+125 C and 1.14 V (section 13.4). The planted fault cml_bias_unswitched,
+every CML stage's divider returned straight to vss, gave 98.13 uA at tt in
+a scratch copy (``make fault-power-down``,
+doc/results/fault_cml_bias_unswitched_tt.txt).
+
+With the 200 MHz reference running and en low, a 41 ns transient at tt
+averaged from 21 to 41 ns gave 7.42 uA in the reference buffer of commit
+2549e6b's parent design and 0.005 uA with the NAND, and the PFD 2.3 nA in
+both, so the buffer obeys en. Its delay in the PFD bench at tt moved from
+65.81 to 63.66 ps, its edge from 35.35 to 35.15 ps and its duty cycle from
+50.02 to 50.16 %, with 7.09 uA against 6.68 uA of supply
+(doc/results/pfd_tt.txt against benches/pfd_bench.py on commit e3d5197).
+The PFD's balance offset follows the buffer, 97.46 ps against 99.56 ps.
+
+Wake from en
+""""""""""""
+
+WAKE_PLACEHOLDER
+
+Block benches with every block enabled
+""""""""""""""""""""""""""""""""""""""
+
+Each block bench ran at tt on the present tree and on commit e3d5197 in a
+scratch copy. The buffer bench (doc/results/buf_tt.txt) moved by under
+0.2 % (buffer tails 2149.9 against 2146.2 uA, detector tails 219.1 against
+218.0 uA, current 4.706 against 4.703 mA). The divider counts 32 at every
+input frequency with 1.705 mA. The comparator on nominal devices
+(doc/results/comp_tt_nominal.txt) decides as before and reaches dec
+1144 ps after the clock against 1114 ps, since xmclr loads dec_b. The
+detector bench (doc/results/iqdet_tt.txt) gives 3.343 mV/deg and 0.526 mA,
+and on its 8 seeds an offset of at most 7.95 mV and 0.40 mV chopped.
+Note that the added devices take their own draws from the mismatch
+libraries, so a seed no longer gives the same draw to a device as before,
+and the seeds are compared as sets.
+
+Through signoff at tt the loop bench gave a lock of +1.04 ps against
++1.14 ps in the clean-clone CI run of 9436a09, a correction of 36.98 %
+against 37.01 %, model agreement of 1.58 and 2.64 % against 1.49 and
+2.62 % and 21.81 mW against 21.8 mW (doc/results/signoff_loop_tt.txt).
+The iq bench gave a trimmed error of -0.432 deg and a duty cycle of
+50.21 % on sample 1, and -0.349 deg and 50.08 % on sample 2, against a
+worst of 0.753 deg and 50.31 % over the CI run's 8 samples
+(doc/results/signoff_iq_tt.txt). signoff refuses --samples 1, so two
+samples ran. The model bench at ss gave 0.893 ps of jitter against 1.003 ps
+in the CI run and a cold start of 15.53 us, as before
+(doc/results/signoff_model_ss.txt). Its converter figure fell from 1695 to
+1590 fs at 204 MHz. That figure is the frozen ``.noise`` estimate of
+section 15.4 (pending converter_jitter), and make converter-jitter was not
+run again, so the fall is not read as a gain.
+
+Design failures
+"""""""""""""""
+
+1. The first operating point of the top level with en low gave 4.9 uA in
+   the comparator at tt. Cause: with the clock stopped the output latch
+   has no forcing input, and the operating point left it balanced and
+   conducting. Fix: xmclr, a 2 um PMOS gated by en, lifts dec_b. It must
+   overpower xminv_n, so that no state with dec high survives.
+2. The reference buffer drew 7.4 uA at tt with the reference running and
+   en low, and every edge reached the PFD. Fix: the NAND input stage.
+3. A feedback gate in the converter's self-bias loop would have opened the
+   loop with en low and left the signal path alone, but at the 0.6 V trip
+   point a gate of 1 um and 2 um measured 5.1 kOhm at tt and 51.5 kOhm at
+   ss, -40 C and 1.14 V, three times the 25 kOhm of the loop. Fix: the
+   header in the gain stage's pull-up, which is on at full gate drive.
+4. The converter's clear on y slowed it by 3.8 ps at tt and the 16 um
+   header by 3.0 ps. Fix: the clear moved to a, where 100 fF of coupling
+   swamps it, and the header widened to 32 um. The converter is 2.2 ps
+   slower than before at tt.
+5. The first wake run, 80 ns at tt, failed with vvar never back: 0.854 V
+   at the end against 1.101 V enabled. Cause: vvar charges six varactor
+   gates, each with 350 fF of coupling behind 20 kOhm, from xmp_var, which
+   starts only once vbn_cml is up. A deck of the bias with the core's
+   varactor network and the tanks held at vdd/2 put vvar within 2 mV of its
+   final value 227, 293, 188 and 308 ns after en at tt, ss, ff and ss,
+   -40 C and 1.14 V. Fix: the wake case runs 500 ns.

@@ -198,6 +198,20 @@ def test_disabled_case_is_an_operating_point_with_every_probe_printed():
         assert f"print {power_bench.probe_vector(instance)}\n" in deck
 
 
+def test_reference_case_runs_the_clock_with_en_low():
+    text, probed = power_bench.probed_top((ROOT / "circuits" / "ricq_top.sp").read_text())
+
+    class Corner:
+        vdd = 1.2
+
+        def includes(self):
+            return ""
+
+    deck = power_bench.deck(Corner(), "top.sp", probed, "reference", 8, 0.6, 20e-9, "reference")
+    assert "ven en 0 0" in deck and "vref refsrc 0 pulse(0 1.2 1n" in deck
+    assert ".tran" in deck and "vforce" not in deck and ".ic" not in deck
+
+
 def printed_log(currents):
     return "\n".join(f"{power_bench.probe_vector(instance)} = {value:.10e}" for instance, value in currents.items())
 

@@ -19,7 +19,7 @@ xrb_p   cg_p  vb    vss rppd w=0.5u l=15u  b=0      $ 8 kOhm, 160 MHz high-pass 
 xrb_n   cg_n  vb    vss rppd w=0.5u l=15u  b=0      $ as xrb_p
 xrt     vdd   vb    vss rppd w=0.5u l=24u  b=0      $ vb = 0.9 V with xrs, 24 uA
 xrs     vb    foot  vss rppd w=0.5u l=72u  b=0      $ 37 kOhm
-xfoot   foot  en    vss vss sg13_lv_nmos w=2u l=0.13u ng=1   $ off with en low, 9 mV at 24 uA moves vb 2 mV
+xfoot   foot  en    vss vss sg13_lv_nmos w=2u l=0.13u ng=1   $ off with en low, 8 mV at 24 uA moves vb 2 mV
 xcb     vb    vss   cap_cmim w=6u l=6u              $ 54 fF, 0.5 ns time constant
 
 * Master latch, transparent while ck_p is high

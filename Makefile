@@ -499,7 +499,7 @@ power_case_ff_hot_off := --corner ff --temp 125 --vdd 1.14 --cases disabled
 # The 200 MHz reference left running with en low
 power_case_tt_reference := --corner tt --cases reference
 
-# Wake of the bias, cores and divider from en over 500 ns, about 35 CPU minutes each; the
+# Wake of the bias, cores and divider from en over 500 ns, about 24 CPU minutes each; the
 # three are meant to run side by side (make -j3 power-wake)
 power_case_tt_wake    := --corner tt --cases start
 power_case_ss_wake    := --corner ss --cases start

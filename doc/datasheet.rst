@@ -358,20 +358,85 @@ times the tuning gain, from that one pair of points.
 7.1 Disabled current
 ~~~~~~~~~~~~~~~~~~~~
 
-With en low (and preset low, the reference held low) the header opens and
-the cores stop within microvolts. The same bench then gives 0.31 mA at tt
-(0.52 mA at ff, 125 C and 1.14 V), of which the cores' path draws 0.7 uA
-while the kick decays and 0.067 uA at the operating point (20.6 uA at ff,
-125 C and 1.14 V, doc/results/power_ff_hot_off.txt, on the core before
-the unit trim). The rest flows in bias dividers and self-biased stages
-that en does not reach: the converter from CML to CMOS (91 uA), the I/Q
-detector (89 uA), the four CML divider stages (24 uA each) and the two
-buffers (13 to 15 uA each). The specification has no row for the disabled
-current, and the remaining 0.31 mA is listed as open (power_down_total).
-When en rises the cores reach 90 % of their amplitude in 1.92 ns at tt
-(3.97 ns at ss and 9.77 ns at ss, -40 C and 1.14 V, on the core before the
-unit trim), and when en falls they drop under 10 % of their amplitude in
-3.3 ns at tt.
+Every block obeys en. With en low the header opens and the cores stop,
+every bias divider is open, vbn_cml is held at vss so that every CML tail
+is off, and the converter output, both TSPC outputs and fb rest at vss.
+The reference buffer's input stage is a NAND with en, so ref rests at vss
+even with the reference running. The current with en low is the row
+power_down, at most 10 uA at every corner of the lock, measured at the
+operating point of the whole top level with en, preset and every logic
+input at a rail, the reference held low through 50 Ohm and the serializer
+loads in place (benches/power_down.sp). Run by ``signoff sim
+signoff/ricq.toml power_down`` at each corner on a clean copy of commit
+1d88006 outside CI (doc/results/signoff_power_down.txt), it gave
+0.2377 uA at tt, 2.920 uA at ss and ss_bcs and 0.0593 uA at ff and ff_wcs.
+
+The current of each block with en low is given in the following table,
+in uA. It was measured by the power bench's disabled case, the same
+operating point with a 0 V probe in the supply of every block of ricq_top
+and the QVCO core from its extracted layout (``make power-off``, records
+doc/results/power_CORNER_off.txt, tree 75320cc). The last column is the
+crossing of ff devices at 125 C and 1.14 V, where leakage is largest and
+which is recorded beside the row.
+
+================================  =======  =======  =======  =======  =======  ============
+Block                                  tt       ss       ff   ss_bcs   ff_wcs     ff, 125 C
+================================  =======  =======  =======  =======  =======  ============
+Reference buffer                    0.000    0.002    0.000    0.002    0.000         0.052
+PFD                                 0.002    0.009    0.004    0.009    0.004         0.283
+Charge pump                         0.053    0.727    0.013    0.727    0.013         4.255
+Bias                                0.001    0.024    0.001    0.024    0.001         0.258
+QVCO cores, through the header      0.066    0.730    0.021    0.730    0.021        20.703
+Header driver                       0.002    0.003    0.004    0.003    0.004         0.067
+I buffer                            0.032    0.410    0.004    0.410    0.004         4.418
+Q buffer                            0.032    0.410    0.004    0.410    0.004         4.418
+Divider, CML stage 1                0.015    0.190    0.002    0.190    0.002         2.008
+Divider, CML stage 2                0.006    0.072    0.001    0.072    0.001         0.826
+Divider, CML stage 3                0.002    0.029    0.000    0.029    0.000         0.389
+Divider, CML to CMOS                0.001    0.012    0.001    0.012    0.001         0.348
+Divider, TSPC stage 1               0.000    0.002    0.001    0.002    0.001         0.061
+Divider, TSPC stage 2               0.000    0.002    0.001    0.002    0.001         0.061
+Dummy divider stage                 0.015    0.190    0.002    0.190    0.002         2.008
+I/Q detector                        0.008    0.097    0.002    0.097    0.002         1.066
+Comparator                          0.001    0.010    0.001    0.010    0.001         0.105
+================================  =======  =======  =======  =======  =======  ============
+Total                               0.238    2.920    0.059    2.920    0.059        41.325
+================================  =======  =======  =======  =======  =======  ============
+
+The cores' header (2400 um by 0.13 um) leaks most at ff, 125 C and
+1.14 V. It is kept, because a longer header must be wider to keep its
+0.85 Ohm, and at ss, 125 C, a corner of the lock, it then leaks more
+(design notes, section 16.1). With the reference left running and en low
+the top level draws 0.246 uA at tt (``make power-tt_reference``,
+doc/results/power_tt_reference.txt).
+
+When en rises, the bias, the cores and the divider are back within the
+1 us that the sequencer waits. The time from en to each block's return is
+given in the following table. It was measured by the power bench's start
+case (``make -j3 power-wake``, records doc/results/power_CORNER_wake.txt,
+tree 8161b68, extracted core) over 500 ns from the disabled operating
+point, with vctrl held at 0.6471 V, band 8, trim 16 and the reference low.
+A bias node is back once its mean over every 1 ns window stays within
+2 mV of its operating point with en high, a tank once its envelope stays
+at 90 % of its settled amplitude, and the divider from the fb edge after
+which every period holds 32 tank cycles to the end of the run. vvar comes
+last, because it charges the varactor gates from xmp_var once vbn_cml is
+up.
+
+================  ==========  ==========  ==========
+Block             tt (ns)     ss (ns)     ff (ns)
+================  ==========  ==========  ==========
+vbn_cml           39          56          27
+ibias_cp          76          69          57
+vvar              235         289         200
+vmid              194         238         167
+I and Q tanks     1.96        4.17        1.22
+Divider (fb)      33.4        48.2        22.8
+Whole top level   235         289         200
+================  ==========  ==========  ==========
+
+When en falls the cores drop under 10 % of their amplitude in 3.3 ns at
+tt (doc/results/power_tt.txt, commit 6a4f92c).
 
 8. Crossings
 ------------

@@ -3199,7 +3199,7 @@ ricq_comp       xmclr lifts dec_b, so the output latch holds dec low
 ==============  ==================================================================================
 
 Each foot switch carries its divider's current with en high. At tt it
-drops 9 mV in the buffer (the gates move 1.5 mV), 9 mV in a CML stage (vb
+drops 9 mV in the buffer (the gates move 1.5 mV), 8 mV in a CML stage (vb
 moves 2 mV), 10 mV under the detector's lower-pair divider (its bias moves
 3 mV) and 6.5 mV under the output dividers (both outputs move 1.6 mV).
 A foot shared by the two halves of a block keeps its drop and its mismatch
@@ -3210,14 +3210,14 @@ path but the pull-up of the gain stage. The header is 65 Ohm at tt, 1.4 mV
 at the 22 uA of the trip point, and it costs 1.4 % of xpa's gm there.
 With every enable in place the converter's delay in the divider bench rose
 from 162.0 to 164.2 ps at 5.97 GHz at tt, and fb's rise from 51.9 to
-52.3 ps (benches/divider_bench.py on commit e3d5197 in a scratch copy
-against doc/results/divider_tt.txt).
+52.3 ps (doc/results/divider_tt_e3d5197.txt, a scratch copy of commit
+e3d5197, against doc/results/divider_tt.txt).
 
 The cores' header was kept at 2400 um by 0.13 um. A longer header leaks
 less at ff, 125 C and 1.14 V, but it must be wider to keep 0.85 Ohm, and at
 ss, 125 C, a corner of the lock, it then leaks more. The figures below come
 from one PMOS at 7 mV (on) and at 0.86 V with its gate at its source (off),
-scaled to 0.85 Ohm at tt.
+scaled to 0.85 Ohm at tt (doc/results/enable_checks.txt).
 
 =======  ==========  ===========  ===========  ======================
 Length   Width (um)  Off at tt    Off at ss    Off at ff, 125 C, 1.14 V
@@ -3239,9 +3239,10 @@ operating point with en, preset and every logic input at a rail and the
 reference held low through 50 Ohm (benches/power_down.sp, a plain deck of
 ricq_top with the serializer loads). ``signoff sim signoff/ricq.toml
 power_down --corner C`` gave 0.2377, 2.920, 0.0593, 2.920 and 0.0593 uA
-at tt, ss, ff, ss_bcs and ff_wcs on tree 9976024, against 10 uA, in about
-7 s of wall time a corner. The passive corners move it by under 0.1 %.
-The power bench's disabled case is the same operating point with a probe
+at tt, ss, ff, ss_bcs and ff_wcs on a clean copy of commit 1d88006,
+against 10 uA, in 5.6 to 6.5 s of wall time a corner
+(doc/results/signoff_power_down.txt). The passive corners move it by
+under 0.1 %. The power bench's disabled case is the same operating point with a probe
 in every block's supply and gives the same totals (``make power-off``,
 doc/results/power_*_off.txt), 41.33 uA at ff, 125 C and 1.14 V, of which
 the cores' header leaks 20.70 uA, the two buffers 4.42 uA each and the
@@ -3251,27 +3252,61 @@ every CML stage's divider returned straight to vss, gave 98.13 uA at tt in
 a scratch copy (``make fault-power-down``,
 doc/results/fault_cml_bias_unswitched_tt.txt).
 
-With the 200 MHz reference running and en low, a 41 ns transient at tt
-averaged from 21 to 41 ns gave 7.42 uA in the reference buffer of commit
-2549e6b's parent design and 0.005 uA with the NAND, and the PFD 2.3 nA in
-both, so the buffer obeys en. Its delay in the PFD bench at tt moved from
+With the 200 MHz reference running and en low, the power bench's
+reference case at tt (a 20 ns transient from the disabled operating point,
+averaged over its last two periods) gave 7.42 uA in the former inverter
+input stage and 0.008 uA with the NAND, and 0.005 and 0.002 uA in the PFD
+(doc/results/power_tt_reference_inverter.txt, a copy with the former
+buffer, and doc/results/power_tt_reference.txt from ``make
+power-tt_reference``). The whole top level then draws 0.246 uA, so the
+buffer obeys en. Its delay in the PFD bench at tt moved from
 65.81 to 63.66 ps, its edge from 35.35 to 35.15 ps and its duty cycle from
 50.02 to 50.16 %, with 7.09 uA against 6.68 uA of supply
-(doc/results/pfd_tt.txt against benches/pfd_bench.py on commit e3d5197).
+(doc/results/pfd_tt.txt against doc/results/pfd_tt_e3d5197.txt).
 The PFD's balance offset follows the buffer, 97.46 ps against 99.56 ps.
 
 Wake from en
 """"""""""""
 
-WAKE_PLACEHOLDER
+The power bench's start case begins at the disabled operating point, with
+en rising at 2 ns, vctrl held at the tt lock point (0.6471 V), band 8,
+trim 16 and the reference low, and runs 500 ns. It takes the bias nodes'
+targets from an operating point with en high and otherwise the same
+inputs. A bias node is back once its mean over every 1 ns window stays
+within 2 mV of its target, a tank once its envelope stays at 90 % of its
+settled amplitude, and the divider from the fb edge after which every
+period holds 32 tank cycles, at least four of them, to the end. A block
+that is not back by the end fails the run, and so does a top level back
+later than the sequencer's 1 us. ``make -j3 power-wake`` ran tt, ss and ff
+side by side on tree 8161b68 with the extracted core
+(doc/results/power_CORNER_wake.txt, 1437, 1371 and 1470 CPU s).
+
+================  ==========  ==========  ==========
+Block             tt (ns)     ss (ns)     ff (ns)
+================  ==========  ==========  ==========
+vbn_cml           39          56          27
+ibias_cp          76          69          57
+vvar              235         289         200
+vmid              194         238         167
+I and Q tanks     1.96        4.17        1.22
+Divider (fb)      33.4        48.2        22.8
+Whole top level   235         289         200
+================  ==========  ==========  ==========
+
+The tanks at the end of the runs are 1.255, 1.108 and 1.361 V, and every
+bias node ends within 1 mV of its target. vvar is last at every corner.
+It starts once vbn_cml is up, and xmp_var then charges six varactor gates
+(design failure 5 below), so the wake is 235 ns at tt and 289 ns at ss,
+under a third of the sequencer's wait.
 
 Block benches with every block enabled
 """"""""""""""""""""""""""""""""""""""
 
 Each block bench ran at tt on the present tree and on commit e3d5197 in a
-scratch copy. The buffer bench (doc/results/buf_tt.txt) moved by under
-0.2 % (buffer tails 2149.9 against 2146.2 uA, detector tails 219.1 against
-218.0 uA, current 4.706 against 4.703 mA). The divider counts 32 at every
+scratch copy (doc/results/BENCH_tt_e3d5197.txt). The buffer bench
+(doc/results/buf_tt.txt) moved by under 0.2 % (buffer tails 2149.9
+against 2146.2 uA, detector tails 219.1 against 218.0 uA, current 4.706
+against 4.703 mA). The divider counts 32 at every
 input frequency with 1.705 mA. The comparator on nominal devices
 (doc/results/comp_tt_nominal.txt) decides as before and reaches dec
 1144 ps after the clock against 1114 ps, since xmclr loads dec_b. The
@@ -3299,20 +3334,23 @@ run again, so the fall is not read as a gain.
 Design failures
 """""""""""""""
 
-1. The first operating point of the top level with en low gave 4.9 uA in
-   the comparator at tt. Cause: with the clock stopped the output latch
+1. The first operating point of the top level with en low gave 4.93 uA in
+   the comparator at tt (doc/results/power_tt_off_no_latch_clear.txt, a
+   copy without xmclr). Cause: with the clock stopped the output latch
    has no forcing input, and the operating point left it balanced and
    conducting. Fix: xmclr, a 2 um PMOS gated by en, lifts dec_b. It must
    overpower xminv_n, so that no state with dec high survives.
-2. The reference buffer drew 7.4 uA at tt with the reference running and
+2. The reference buffer drew 7.42 uA at tt with the reference running and
    en low, and every edge reached the PFD. Fix: the NAND input stage.
 3. A feedback gate in the converter's self-bias loop would have opened the
    loop with en low and left the signal path alone, but at the 0.6 V trip
    point a gate of 1 um and 2 um measured 5.1 kOhm at tt and 51.5 kOhm at
-   ss, -40 C and 1.14 V, three times the 25 kOhm of the loop. Fix: the
+   ss, -40 C and 1.14 V, twice the 25 kOhm of the loop
+   (doc/results/enable_checks.txt). Fix: the
    header in the gain stage's pull-up, which is on at full gate drive.
 4. The converter's clear on y slowed it by 3.8 ps at tt and the 16 um
-   header by 3.0 ps. Fix: the clear moved to a, where 100 fF of coupling
+   header by 3.0 ps (the divider bench at 5.97 GHz in scratch copies, one
+   without the clear, not recorded). Fix: the clear moved to a, where 100 fF of coupling
    swamps it, and the header widened to 32 um. The converter is 2.2 ps
    slower than before at tt.
 5. The first wake run, 80 ns at tt, failed with vvar never back: 0.854 V
@@ -3321,4 +3359,5 @@ Design failures
    starts only once vbn_cml is up. A deck of the bias with the core's
    varactor network and the tanks held at vdd/2 put vvar within 2 mV of its
    final value 227, 293, 188 and 308 ns after en at tt, ss, ff and ss,
-   -40 C and 1.14 V. Fix: the wake case runs 500 ns.
+   -40 C and 1.14 V (doc/results/enable_checks.txt). Fix: the wake case
+   runs 500 ns.

@@ -92,13 +92,23 @@ model's jitter at ss still comes almost all from the divider's
 CML-to-CMOS converter, whose edge jitter a seeded transient measures at
 946 fs against the model's 1668 fs (pending converter_jitter).
 
-The power by block and the current with en low are in the datasheet
-(`make power`, doc/results/power_tt.txt, commit 6a4f92c, before the wider
-bank). A PMOS header that en switches supplies the QVCO cores, and with en
-low the whole top level drew 0.31 mA at tt there, of which the cores drew
-0.07 uA. The two cores draw 9.39 mA at tt on the present core, extracted
-(`make bench-qvco`, doc/results/qvco_tt.txt), against 6.0 mA in the plan
-(pending qvco_current).
+The power by block is in the datasheet (`make power`,
+doc/results/power_tt.txt, commit 6a4f92c, before the wider bank). The two
+cores draw 9.39 mA at tt on the present core, extracted (`make
+bench-qvco`, doc/results/qvco_tt.txt), against 6.0 mA in the plan
+(pending qvco_current). Every analog block obeys en: a PMOS header opens
+the cores' supply, every bias divider is switched, every CML tail is off,
+and the clock nodes from the converter to fb rest at vss. With en low the
+whole top level draws 0.238, 2.920, 0.059, 2.920 and 0.059 uA at tt, ss,
+ff, ss_bcs and ff_wcs at its operating point, against the 10 uA of the
+row power_down (`signoff sim signoff/ricq.toml power_down` outside CI on
+a clean copy of commit 1d88006, doc/results/signoff_power_down.txt), and
+41.3 uA at ff, 125 C and 1.14 V, half of it leakage of the cores' header
+(`make power-off`, doc/results/power_*_off.txt). It drew 0.31 mA at tt
+before. From en rising, the bias, cores and divider are back within 235, 289
+and 200 ns at tt, ss and ff (`make -j3 power-wake`,
+doc/results/power_CORNER_wake.txt), against the 1 us that the sequencer
+waits. The CI run of 9436a09 predates the row.
 
 The drawn core is 898.9 um by 268.0 um (240 905 um2) and passes DRC and LVS
 (536 devices, 17 ports) in the same run, where its own configuration,
@@ -165,7 +175,8 @@ listed below. Each takes `CORNER=tt|ss|ff|ss_bcs|ff_wcs` where it says so.
 | `make extract` | Magic's extraction of the core through `signoff extract`, reduced by `ricq/extraction.py` into the netlist that every bench simulates |
 | `make core CORNER=x CORE_VIEW=schematic\|extracted`, `make core-compare CORNER=x` | the drawn core's bench on one view; qvco and iq figures of the extracted core beside its schematic |
 | `make datasheet RUN="name" SIGNOFF_RUN=folder`, `make datasheet-plots`, `make power` | the datasheet's row tables from a signoff run folder; band-end, lock and phase-noise plots of that run; supply current of each block at tt, enabled and with en low, on the extracted core |
-| `make power-corners` | the same supply currents, start at en and header drop at ss and ff and at crossings |
+| `make power-corners`, `make power-off`, `make -j3 power-wake`, `make power-tt_reference` | the same supply currents and header drop at ss and ff and at crossings; the current with en low at the operating point at the five corners and at ff, 125 C and 1.14 V; the wake of the bias, cores and divider from en at tt, ss and ff; the reference left running with en low |
+| `make fault-power-down` | the planted fault cml_bias_unswitched in a scratch copy through signoff's power_down bench at tt |
 | `make crossings`, `make crossings-table` | each block's shortest bench at the four crossings of the specification's ranges, one record a block and crossing, and the table doc/results/crossings.txt |
 | `make flow`, `make flow-plot` | the sequencer through the stock OpenROAD flow for ihp-sg13g2 (flow/run.sh) and its timing at the slow and fast corners, recorded in doc/results/flow.txt; the routed block's picture |
 

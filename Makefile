@@ -110,10 +110,10 @@ divider-crossings: $(addprefix crossing-divider-,$(CROSSINGS))
 # One bench at one corner, recorded in doc/results/BENCH_CORNER.txt
 $(foreach b,$(CORNER_BENCHES),$(addprefix corner-$(b)-,$(CORNERS))): corner-%: setup
 	@mkdir -p doc/results build/results
-	@bench=$(word 1,$(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); \
+	@bench=$(word 1,$(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); tree=$$(git describe --always --dirty); \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/$${bench}_bench.py --corner $$corner \
 	    > build/results/$*.txt 2>&1; status=$$?; \
-	{ echo "# benches/$${bench}_bench.py --corner $$corner (schematic), exit status $$status"; \
+	{ echo "# benches/$${bench}_bench.py --corner $$corner (schematic, tree at $$tree before the run), exit status $$status"; \
 	  cat build/results/$*.txt; } > doc/results/$${bench}_$$corner.txt; \
 	cat doc/results/$${bench}_$$corner.txt; exit $$status
 
@@ -418,6 +418,26 @@ fault-bank: setup
 	  cat ../output.txt; echo; cat ../run/spec/qvco/tt/command.log; } > $(CURDIR)/doc/results/fault_bank_bits_swapped_tt.txt; \
 	cat $(CURDIR)/doc/results/fault_bank_bits_swapped_tt.txt
 
+# tests/faults/cml_bias_unswitched.patch in a copy of the tree with this tree's
+# drawn and extracted core, through signoff's power_down bench at tt, recorded in
+# doc/results/fault_cml_bias_unswitched_tt.txt
+.PHONY: fault-power-down
+
+fault-power-down: setup
+	$(NEED_CORE)
+	@mkdir -p doc/results
+	rm -rf build/checks/cml_bias_unswitched && mkdir -p build/checks/cml_bias_unswitched/tree/build
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/checks/cml_bias_unswitched/tree
+	cp -r build/gds build/extracted build/checks/cml_bias_unswitched/tree/build/
+	patch -p1 -s -d build/checks/cml_bias_unswitched/tree < tests/faults/cml_bias_unswitched.patch
+	@tree=$$(git describe --always --dirty); \
+	cd build/checks/cml_bias_unswitched/tree && PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	    signoff sim signoff/ricq.toml power_down --corner tt --out ../run > ../output.txt 2>&1; \
+	status=$$?; \
+	{ echo "# signoff sim signoff/ricq.toml power_down --corner tt in a copy with tests/faults/cml_bias_unswitched.patch ($(CORE_TAG)), exit status $$status"; \
+	  cat ../output.txt; } > $(CURDIR)/doc/results/fault_cml_bias_unswitched_tt.txt; \
+	cat $(CURDIR)/doc/results/fault_cml_bias_unswitched_tt.txt
+
 # ------------------------------------------------------------------------------
 # Datasheet
 # ------------------------------------------------------------------------------
@@ -458,22 +478,45 @@ power: setup
 
 .PHONY: power-corners
 
-# Header drop with the loop running at the corners and crossings, the start at
-# en where the cores are slowest and fastest, and the leakage where it is
-# largest, on the core that make extract wrote
-power_case_ss         := --corner ss --cases enabled,start
-power_case_ff         := --corner ff --cases enabled,start
+# Header drop with the loop running at the corners and crossings, and the
+# start at en where the cores are slowest and fastest, on the core that make
+# extract wrote
+power_case_ss         := --corner ss --cases enabled
+power_case_ff         := --corner ff --cases enabled
 power_case_ff_warm    := --corner ff --temp 27 --cases enabled
-power_case_ss_cold    := --corner ss --temp -40 --vdd 1.14 --cases enabled,start --start-stop 40e-9
+power_case_ss_cold    := --corner ss --temp -40 --vdd 1.14 --cases enabled,start
 power_case_ff_hot_low := --corner ff --temp 125 --vdd 1.14 --cases enabled,start
+
+# Current with en low at the operating point, at the five corners of the lock
+# and where the leakage is largest
+power_case_tt_off     := --corner tt --cases disabled
+power_case_ss_off     := --corner ss --cases disabled
+power_case_ff_off     := --corner ff --cases disabled
+power_case_ss_bcs_off := --corner ss_bcs --cases disabled
+power_case_ff_wcs_off := --corner ff_wcs --cases disabled
 power_case_ff_hot_off := --corner ff --temp 125 --vdd 1.14 --cases disabled
 
-POWER_CASES := ss ff ff_warm ss_cold ff_hot_low ff_hot_off
+# The 200 MHz reference left running with en low
+power_case_tt_reference := --corner tt --cases reference
+
+# Wake of the bias, cores and divider from en over 500 ns, about 24 CPU minutes each; the
+# three are meant to run side by side (make -j3 power-wake)
+power_case_tt_wake    := --corner tt --cases start
+power_case_ss_wake    := --corner ss --cases start
+power_case_ff_wake    := --corner ff --cases start
+
+POWER_OFF   := tt_off ss_off ff_off ss_bcs_off ff_wcs_off ff_hot_off
+POWER_WAKE  := tt_wake ss_wake ff_wake
+POWER_CASES := ss ff ff_warm ss_cold ff_hot_low $(POWER_OFF) tt_reference $(POWER_WAKE)
 POWER_RUNS  := $(addprefix power-,$(POWER_CASES))
 
-.PHONY: $(POWER_RUNS)
+.PHONY: $(POWER_RUNS) power-off power-wake
 
 power-corners: $(POWER_RUNS)
+
+power-off: $(addprefix power-,$(POWER_OFF))
+
+power-wake: $(addprefix power-,$(POWER_WAKE))
 
 # One case, recorded in doc/results/power_CASE.txt
 $(POWER_RUNS): power-%: setup

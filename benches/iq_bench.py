@@ -4,17 +4,20 @@
 # ==============================================================================
 
 import argparse
+import math
 import os
 import pathlib
 import subprocess
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ricq import duty_measure, iq_measure  # noqa: E402
+from ricq import duty_measure, iq_measure, measure  # noqa: E402
 from ricq.measure import MeasureError, load_wrdata  # noqa: E402
 from ricq.qvco import injection  # noqa: E402
-from ricq.spice import ROOT, SimulationError, Setup, transient  # noqa: E402
+from ricq.spice import ROOT, SimulationError, Setup, corners, transient  # noqa: E402
 
 SEARCHER = ROOT / "benches" / "logic" / "iq_trim_search.v"
 
@@ -50,6 +53,14 @@ PHASE_WINDOW = 6e-9            # true phase and duty, ending 0.5 ns before an ed
 # Short run that finds the tanks' running common mode
 COMMON_STOP = 10e-9
 COMMON_WINDOW = 4e-9
+
+# Control voltage for 6.4 GHz at a crossing, on band 8. After the start the
+# frequency falls by about 6 MHz over 200 ns while the varactor bias recovers,
+# so the correction comes from a longer run, read over its last phase window,
+# which still ends about 1 MHz above the settled frequency.
+LOCK_STOP = 60e-9
+GAIN_GUESS = 188e6             # band 8 at tt, extracted core
+CONTROL_MARGIN = 0.30          # control window, from each rail
 
 TANK = ("v(ip)", "v(in)", "v(qp)", "v(qn)")
 SAVED = TANK + ("v(clk_ip)", "v(clk_in)", "v(clk_qp)", "v(clk_qn)", "v(det_p)", "v(det_n)",
@@ -92,6 +103,15 @@ def searcher_controls(setup, searcher):
 adec     [comp_dec] [comp_dec_d] to_digital
 asearch  [comp_dec_d] [{digital}] searcher
 alogic   [{digital}] [{analog}] to_analog"""
+
+
+def held_controls(vdd, code):
+    """Sources in place of the searcher that hold the trim at code, with clock, swap, chop and flag low."""
+    if not 0 <= code <= 31:
+        raise SimulationError(f"trim code {code} is outside 0 to 31")
+    levels = {name: 0.0 for name in CONTROLS}
+    levels.update({f"trim{bit}": vdd if code >> bit & 1 else 0.0 for bit in range(5)})
+    return "\n".join(f"vhold_{name} {name}_a 0 {level:g}" for name, level in levels.items())
 
 
 def deck(setup, controls, stop, forced, vctrl, common=None, wave="wave"):
@@ -144,19 +164,15 @@ xlogic_n dec_in comp_dec 0   0   sg13_lv_nmos w=0.3u l=0.13u
 {transient(f"{STEP:.4g}", stop, f"{STEP:.4g}", SAVED, wave)}"""
 
 
-def running_common(setup, vctrl):
-    """Common mode of each tank once running, from a short natural start with the trim idle.
+def idle_controls(setup):
+    """The searcher with its first decision beyond a short run, so the trim stays at 16."""
+    return searcher_controls(setup, compile_searcher(setup.folder, 1e-6, SPACING, "iq_trim_idle"))
 
-    The tanks settle about 36 mV below their operating point when they
-    oscillate, and the varactor gates, which are coupled to them, take
-    hundreds of nanoseconds to recover through their feeds. The main run
-    starts from this common mode, so that its varactors begin near their
-    running bias.
-    """
-    searcher = compile_searcher(setup.folder, 1e-6, SPACING, "iq_trim_idle")
-    _, cpu = setup.run(deck(setup, searcher_controls(setup, searcher), COMMON_STOP, False, vctrl, wave="common"),
-                       "common")
-    wave = load_wrdata(setup.folder / "common.txt")
+
+def tank_run(setup, controls, vctrl, name="common"):
+    """Common mode of each tank and the frequency at the end of a short natural start."""
+    _, cpu = setup.run(deck(setup, controls, COMMON_STOP, False, vctrl, wave=name), name)
+    wave = load_wrdata(setup.folder / f"{name}.txt")
     time = wave["time"]
     if time[-1] < COMMON_STOP * (1 - 1e-6):
         raise MeasureError(f"the common-mode run stopped at {time[-1]:g} s")
@@ -167,7 +183,53 @@ def running_common(setup, vctrl):
     for positive, negative in (("v(ip)", "v(in)"), ("v(qp)", "v(qn)")):
         middle = (wave[positive] + wave[negative]) / 2
         levels.append(float(iq_measure.window_means(time, middle, COMMON_STOP, period, cycles * period, 1)[0]))
-    return tuple(levels), cpu
+    return tuple(levels), 1.0 / period, cpu
+
+
+def running_common(setup, vctrl):
+    """Common mode of each tank once running, from a short natural start with the trim idle.
+
+    The tanks settle about 36 mV below their operating point when they
+    oscillate, and the varactor gates, which are coupled to them, take
+    hundreds of nanoseconds to recover through their feeds. The main run
+    starts from this common mode, so that its varactors begin near their
+    running bias.
+    """
+    levels, _, cpu = tank_run(setup, idle_controls(setup), vctrl)
+    return levels, cpu
+
+
+def next_vctrl(vctrl, frequency_hz, target, low, high, gain=GAIN_GUESS):
+    """Control voltage for target from one (V, Hz) point and the expected gain, inside low to high."""
+    if not (math.isfinite(vctrl) and math.isfinite(frequency_hz) and frequency_hz > 0):
+        raise MeasureError(f"frequency point ({vctrl}, {frequency_hz}) is not a positive number")
+    chosen = vctrl + (target - frequency_hz) / gain
+    if not low <= chosen <= high:
+        raise MeasureError(f"{target / 1e9:.4f} GHz needs vctrl {chosen:.3f} V, outside {low:.2f} to {high:.2f} V")
+    return chosen
+
+
+def locked_vctrl(setup, controls, target=FREQUENCY):
+    """vctrl that runs the held band at target, the tanks' running common mode, the points and CPU.
+
+    A short natural start at vdd / 2 gives the common mode and a first
+    estimate, and a run of LOCK_STOP from that common mode the correction.
+    Each point is the vctrl, the frequency and the window it was read over.
+    """
+    low, high = CONTROL_MARGIN, setup.vdd - CONTROL_MARGIN
+    vctrl = setup.vdd / 2
+    common, early, cpu = tank_run(setup, controls, vctrl, name="lock_start")
+    points = [(vctrl, early, COMMON_STOP - COMMON_WINDOW, COMMON_STOP)]
+    vctrl = next_vctrl(vctrl, early, target, low, high)
+
+    _, seconds = setup.run(deck(setup, controls, LOCK_STOP, False, vctrl, common, wave="lock"), "lock")
+    cpu += seconds
+    wave = load_wrdata(setup.folder / "lock.txt")
+    if wave["time"][-1] < LOCK_STOP * (1 - 1e-6):
+        raise MeasureError(f"the lock run stopped at {wave['time'][-1]:g} s")
+    late = frequency_before(wave, LOCK_STOP)
+    points.append((vctrl, late, LOCK_STOP - PHASE_WINDOW - 0.5e-9, LOCK_STOP - 0.5e-9))
+    return next_vctrl(vctrl, late, target, low, high), common, points, cpu
 
 
 # ------------------------------------------------------------------------------
@@ -210,6 +272,42 @@ def duty_before(wave, instant):
     start, stop = instant - PHASE_WINDOW - 0.5e-9, instant - 0.5e-9
     return {side: duty_measure.crossing_duty(time, wave[f"v(clk_{side}p)"], wave[f"v(clk_{side}n)"], start, stop)
             for side in "iq"}
+
+
+def frequency_before(wave, instant, window=PHASE_WINDOW):
+    """Frequency of the I buffer output over the phase window before instant."""
+    time = wave["time"]
+    clock = wave["v(clk_ip)"] - wave["v(clk_in)"]
+    return measure.frequency(time, clock, 0.0, instant - window - 0.5e-9, instant - 0.5e-9)
+
+
+def trim_step(codes, phases):
+    """Degrees of I/Q delay a code, the least-squares slope over the codes that the searches tried."""
+    codes = np.asarray(codes, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if codes.size != phases.size or not np.all(np.isfinite(phases)):
+        raise MeasureError("codes and phases do not match")
+    if np.unique(codes).size < 3:
+        raise MeasureError(f"the searches tried {np.unique(codes).size} codes, at least 3 are needed for a step")
+    return float(np.polyfit(codes, phases, 1)[0])
+
+
+def held_figures(wave, vdd, stop, code):
+    """Delay, duty, detector and frequency at a held code, read as the bench reads its loaded code."""
+    time = wave["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the run stopped at {time[-1]:g} s")
+    level = vdd / 2
+    iq_measure.clock_edges(time, wave["v(comp_clk)"], level, 0)
+    applied = code_at(wave, stop - 0.5e-9, level)
+    if applied != code:
+        raise MeasureError(f"code {applied} was applied, not the held {code}")
+    detector = wave["v(det_p)"] - wave["v(det_n)"]
+    duties = duty_before(wave, stop)
+    return {
+        "held": phase_before(wave, stop), "detector": detector_before(wave, detector, stop)[0],
+        "duties": duties, "duty": duty_measure.worst(duties.values()), "frequency": frequency_before(wave, stop),
+    }
 
 
 def figures(wave, vdd, stop):
@@ -268,8 +366,13 @@ def figures(wave, vdd, stop):
     }
 
 
+def start_text(forced):
+    return "start: " + ("forced into the other order (Q leading) by 12 mA across each tank for 4 ns" if forced
+                        else "natural, 100 mV differential kick on the I tank")
+
+
 def print_figures(results, cpu, forced, timing):
-    print("start: " + ("forced into the other order (Q leading) by 12 mA across each tank for 4 ns" if forced else "natural, 100 mV differential kick on the I tank"))
+    print(start_text(forced))
     print(f"start_forced = {int(forced)}")
     first, spacing = timing
     print(f"first_decision_ns = {first * 1e9:.1f}")
@@ -316,7 +419,37 @@ def arguments():
     parser.add_argument("--vctrl", type=float, default=None, help="held control voltage, vdd / 2 unless given")
     parser.add_argument("--spacing", type=float, default=SPACING, help="decision spacing in seconds")
     parser.add_argument("--first", type=float, default=START_UP, help="first decision in seconds")
+    parser.add_argument("--temp", type=float, default=None, help="crossing: temperature in C")
+    parser.add_argument("--vdd", type=float, default=None, help="crossing: supply in V")
+    parser.add_argument("--hold-code", type=int, default=None,
+                        help="hold the trim at this code with no search and read it as the loaded code is read")
+    parser.add_argument("--lock-vctrl", action="store_true",
+                        help="hold the vctrl at which band 8 runs at 6.4 GHz, found from short runs")
+    parser.add_argument("--folder", default=None, help="run folder outside signoff")
     return parser.parse_args()
+
+
+def print_crossing(setup, temperature, vctrl, points, frequency_hz):
+    print(f"temp_c = {temperature:g}")
+    print(f"vdd_v = {setup.vdd:.3f}")
+    print(f"core_view = {setup.core_view()}")
+    for index, (voltage, point, start, end) in enumerate(points):
+        print(f"lock run {index}: vctrl {voltage:.4f} V, {point / 1e9:.5f} GHz from {start * 1e9:g} to {end * 1e9:g} ns")
+    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"frequency_ghz = {frequency_hz / 1e9:.5f}")
+
+
+def print_held(results, cpu, forced, code):
+    print(start_text(forced))
+    print(f"start_forced = {int(forced)}")
+    print(f"code_held = {code}")
+    print(f"iq_held_deg = {results['held']:.3f}")
+    print(f"det_held_mv = {1e3 * results['detector']:.3f}")
+    print(f"duty_i_pct = {results['duties']['i']:.3f}")
+    print(f"duty_q_pct = {results['duties']['q']:.3f}")
+    print(f"duty_pct = {results['duty']:.3f}")
+    print(f"error_held_deg = {results['held'] - 90.0:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 def main():
@@ -326,41 +459,74 @@ def main():
         seed = int(os.environ["SIGNOFF_SEED"])
     if os.environ.get("SIGNOFF_DIR"):
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    elif options.folder:
+        folder = pathlib.Path(options.folder)
     else:
         folder = ROOT / "build" / "iq" / f"{options.corner}_{'nominal' if seed is None else seed}"
     if options.order == "auto":
         forced = seed is not None and seed % 2 == 0
     else:
         forced = options.order == "forced"
+    crossing = options.temp is not None or options.vdd is not None
+    extended = crossing or options.hold_code is not None or options.lock_vctrl
+    held = options.hold_code
 
     try:
-        setup = Setup(folder, options.corner, seed=seed)
+        if crossing and os.environ.get("SIGNOFF_HEADER"):
+            raise SimulationError("a crossing needs the bench's own header, and signoff gives its corner's")
+        if options.lock_vctrl and options.vctrl is not None:
+            raise SimulationError("--vctrl and --lock-vctrl exclude each other")
+        setup = Setup(folder, options.corner, seed=seed, temp=options.temp, vdd=options.vdd)
         spacing, first = options.spacing, options.first
         if spacing < HIGH + LOGIC_EDGE or first < READ:
             raise SimulationError(f"decisions {spacing:g} s apart from {first:g} s leave comp_clk no low time")
         if residual_span() > spacing - READ - GUARD:
             raise SimulationError(f"decisions {spacing:g} s apart leave the residual's windows no time after a code change")
         stop = first + 9 * spacing + FINAL
-        vctrl = setup.vdd / 2 if options.vctrl is None else options.vctrl
-        common, cpu_common = running_common(setup, vctrl)
-        searcher = compile_searcher(setup.folder, first, spacing)
-        _, cpu = setup.run(deck(setup, searcher_controls(setup, searcher), stop, forced, vctrl, common), "iq")
+        controls = None if held is None else held_controls(setup.vdd, held)
+        points = []
+        if options.lock_vctrl:
+            vctrl, common, points, cpu_common = locked_vctrl(setup, controls or idle_controls(setup))
+        else:
+            vctrl = setup.vdd / 2 if options.vctrl is None else options.vctrl
+            common, cpu_common = running_common(setup, vctrl)
+        if held is None:
+            searcher = compile_searcher(setup.folder, first, spacing)
+            _, cpu = setup.run(deck(setup, searcher_controls(setup, searcher), stop, forced, vctrl, common), "iq")
+            wave = load_wrdata(setup.folder / "wave.txt")
+            results = figures(wave, setup.vdd, stop)
+            if extended:
+                results["step"] = trim_step([row["code"] for row in results["rows"]],
+                                            [row["phase"] for row in results["rows"]])
+                results["frequency"] = frequency_before(wave, stop)
+        else:
+            _, cpu = setup.run(deck(setup, controls, stop, forced, vctrl, common), "held")
+            results = held_figures(load_wrdata(setup.folder / "wave.txt"), setup.vdd, stop, held)
         cpu += cpu_common
-        results = figures(load_wrdata(setup.folder / "wave.txt"), setup.vdd, stop)
     except (SimulationError, MeasureError) as error:
         print(f"iq_bench failed: {error}", file=sys.stderr)
         return 1
     print(f"seed = {'none' if seed is None else seed}")
     print(f"tank_common_v = {common[0]:.4f} {common[1]:.4f}")
-    print_figures(results, cpu, forced, (first, spacing))
+    if extended:
+        temperature = options.temp if options.temp is not None else corners()[setup.corner]["temp"]
+        print_crossing(setup, temperature, vctrl, points, results["frequency"])
+    if held is not None:
+        print_held(results, cpu, forced, held)
+        phases = [results["held"]]
+    else:
+        if extended:
+            print(f"trim_step_deg = {results['step']:.4f}")
+        print_figures(results, cpu, forced, (first, spacing))
+        phases = [results["untrimmed"], results["trimmed"]]
 
     status = 0
-    wrong = [phase for phase in (results["untrimmed"], results["trimmed"]) if not 80.0 < phase < 100.0]
+    wrong = [phase for phase in phases if not 80.0 < phase < 100.0]
     if wrong:
         print(f"iq_bench: Q is {wrong} deg after I, not near +90, so the quadrature order is wrong",
               file=sys.stderr)
         status = 1
-    if abs(results["residual_worst"]) > RESIDUAL_LIMIT:
+    if held is None and abs(results["residual_worst"]) > RESIDUAL_LIMIT:
         print(f"iq_bench: note, the detector was {1e3 * results['residual_worst']:+.3f} mV from its settled value "
               f"at a decision, more than {1e3 * RESIDUAL_LIMIT:.1f} mV", file=sys.stderr)
     return status

@@ -266,6 +266,26 @@ iq-sample iq-settling: setup
 	      build/results/$$record.cpu; } > doc/results/$$record.txt; \
 	cat doc/results/$$record.txt; exit $$status
 
+# Drift of the I/Q error at the code trimmed at -40 C, read at 125 C, at tt and
+# 1.2 V on the drawn core. Seeds other than 1 to 8 take a record of their own.
+SEEDS ?= 1 2 3 4 5 6 7 8
+JOBS  ?= 2
+
+.PHONY: iq-drift
+
+iq-drift: setup
+	$(NEED_CORE)
+	@mkdir -p doc/results build/iq_drift
+	@seeds="$(strip $(SEEDS))"; \
+	if [ "$$seeds" = "1 2 3 4 5 6 7 8" ]; then record=iq_drift; else record=iq_drift_seeds_$$(echo $$seeds | tr ' ' _); fi; \
+	tree=$$(git describe --always --dirty); \
+	RICQ_CORE_NETLIST=$(CURDIR)/$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	    python3 benches/iq_drift.py --seeds $$seeds --jobs $(JOBS) --folder build/iq_drift/$$record \
+	    > build/iq_drift/$$record.txt 2>&1; status=$$?; \
+	{ echo "# Written by 'make iq-drift SEEDS=\"$$seeds\" JOBS=$(JOBS)' (benches/iq_drift.py --seeds $$seeds --jobs $(JOBS), $(CORE_TAG)), exit status $$status"; \
+	  cat build/iq_drift/$$record.txt; } > doc/results/$$record.txt; \
+	cat doc/results/$$record.txt; exit $$status
+
 # signoff runs the samples; at most two run at once on a shared machine
 bench-iq-%: setup
 	@mkdir -p doc/results build

@@ -25,7 +25,7 @@ HOT = 125.0
 
 # Wall time of a clean run of each kind at tt on the extracted core, two at a
 # time on a shared machine, and the factor that makes its time-out
-CLEAN_WALL = {"trim": 760.0, "held": 560.0, "listing": 1.0}
+CLEAN_WALL = {"trim": 775.0, "held": 575.0, "listing": 1.0}
 TIMEOUT_FACTOR = 3
 
 # A main run whose frequency is further than this from 6.4 GHz is not locked
@@ -270,6 +270,7 @@ def drift_rows(seeds):
             "seed": entry["seed"], "code": trim["code"], "step": trim["step"], "failed": trim["failed"],
             "trimmed": trim["error"], "cold": cold["error"], "hot": hot["error"],
             "drift": drift, "steps": drift / abs(trim["step"]), "check": cold["error"] - trim["error"],
+            "held_drift": hot["error"] - cold["error"],
             "duty_cold": trim["duty"], "duty_hot": hot["duty"],
         })
     return rows
@@ -287,6 +288,8 @@ def summary(rows):
         "mean": sum(drifts) / len(drifts), "mean_abs": sum(map(abs, drifts)) / len(drifts),
         "step_low": min(steps), "step_high": max(steps),
         "check": worst(row["check"] for row in rows),
+        "held_worst": worst(row["held_drift"] for row in rows),
+        "held_mean": sum(row["held_drift"] for row in rows) / len(rows),
     }
 
 
@@ -308,16 +311,18 @@ def report(seeds, rows, figures):
         "Errors are Q after I at the buffer outputs less 90 deg, over the bench's reading window before its stop.",
         "The drift is the held error at 125 C less the trimmed error at -40 C, and the check is the held error at "
         "-40 C less the trimmed one.",
+        "The held drift is the held error at 125 C less the held error at -40 C, both read the same way.",
         "The step is the slope of the delay over the codes that the searches tried at -40 C.",
         "",
         "seed  code  step (deg)  trimmed -40 C  held -40 C  held 125 C  drift (deg)  drift (steps)  check (deg)"
-        "  duty -40 C  duty 125 C",
+        "  held drift (deg)  duty -40 C  duty 125 C",
     ]
     for row in rows:
         flag = "  trim failed" if row["failed"] else ""
         lines.append(f"{row['seed']:4d}  {row['code']:4d}  {row['step']:10.4f}  {row['trimmed']:+13.3f}"
                      f"  {row['cold']:+10.3f}  {row['hot']:+10.3f}  {row['drift']:+11.3f}  {row['steps']:+13.2f}"
-                     f"  {row['check']:+11.3f}  {row['duty_cold']:10.3f}  {row['duty_hot']:10.3f}{flag}")
+                     f"  {row['check']:+11.3f}  {row['held_drift']:+16.3f}  {row['duty_cold']:10.3f}"
+                     f"  {row['duty_hot']:10.3f}{flag}")
     lines += ["", "seed  run        temp (C)  vctrl (V)  frequency (GHz)  CPU (s)  wall (s)  device lines"]
     for entry in seeds:
         for name, label in (("trim", "trim"), ("cold", "held cold"), ("hot", "held hot")):
@@ -327,8 +332,8 @@ def report(seeds, rows, figures):
                          f"  {entry['lines']:12d}")
     lines += [
         "",
-        "Device lines are the expanded instance and model lines of the kit's devices, mismatch included, which "
-        "agreed one for one between the three decks of each seed.",
+        "Device lines are the expanded instance lines of every device in ngspice's listing, with the mismatch that "
+        "the kit drew for each, and they agreed one for one between the three decks of each seed.",
         "",
         f"drift_worst_deg    = {figures['worst']:+.3f}",
         f"drift_worst_seed   = {figures['worst_seed']}",
@@ -337,6 +342,8 @@ def report(seeds, rows, figures):
         f"drift_mean_abs_deg = {figures['mean_abs']:.3f}",
         f"step_deg           = {figures['step_low']:.4f} to {figures['step_high']:.4f}",
         f"held_check_deg     = {figures['check']:+.3f}",
+        f"held_drift_worst_deg = {figures['held_worst']:+.3f}",
+        f"held_drift_mean_deg  = {figures['held_mean']:+.3f}",
     ]
     return "\n".join(lines)
 

@@ -34,21 +34,25 @@ def test_trim_reading_known_answer():
     result = iq_drift.reading(case("trim_cold_seed1.txt"), held=False)
     assert result["seed"] == 1 and result["temp"] == -40.0 and result["vdd"] == 1.2
     assert result["code"] == 19
-    assert result["error"] == pytest.approx(-0.178)
-    assert result["untrimmed"] == pytest.approx(2.513)
-    assert result["step"] == pytest.approx(-0.8471)
-    assert result["vctrl"] == pytest.approx(0.5869)
-    assert result["frequency"] == pytest.approx(6.39394e9)
-    assert result["cpu"] == pytest.approx(661.7)
+    assert result["error"] == pytest.approx(-0.195)
+    assert result["untrimmed"] == pytest.approx(2.483)
+    assert result["step"] == pytest.approx(-0.8456)
+    assert result["vctrl"] == pytest.approx(0.6143)
+    assert result["frequency"] == pytest.approx(6.39910e9)
+    assert result["cpu"] == pytest.approx(758.3)
     assert result["failed"] is False
 
 
 def test_held_reading_known_answer():
     result = iq_drift.reading(case("held_cold_seed1.txt"), held=True)
-    assert result["code"] == 18
-    assert result["error"] == pytest.approx(0.778)
-    assert result["duty"] == pytest.approx(50.221)
+    assert result["code"] == 19 and result["temp"] == -40.0
+    assert result["error"] == pytest.approx(-0.168)
+    assert result["duty"] == pytest.approx(50.220)
     assert "step" not in result
+    hot = iq_drift.reading(case("held_hot_seed2.txt"), held=True)
+    assert (hot["seed"], hot["temp"], hot["code"]) == (2, 125.0, 15)
+    assert hot["error"] == pytest.approx(0.046)
+    assert hot["vctrl"] == pytest.approx(0.5791)
 
 
 def test_a_trim_output_is_not_a_held_one():
@@ -57,11 +61,11 @@ def test_a_trim_output_is_not_a_held_one():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("error_trimmed_deg = -0.178", "error_trimmed_deg = -0.1x8"),
-    ("error_trimmed_deg = -0.178", "error_trimmed_deg = nan"),
-    ("error_trimmed_deg = -0.178\n", ""),
+    ("error_trimmed_deg = -0.195", "error_trimmed_deg = -0.1x5"),
+    ("error_trimmed_deg = -0.195", "error_trimmed_deg = nan"),
+    ("error_trimmed_deg = -0.195\n", ""),
     ("code_loaded = 19", "code_loaded = 19.5"),
-    ("trim_step_deg = -0.8471\n", "trim_step_deg = -0.8471\ntrim_step_deg = -0.8471\n"),
+    ("trim_step_deg = -0.8456\n", "trim_step_deg = -0.8456\ntrim_step_deg = -0.8456\n"),
     ("core_view = extracted", "core_view = schematic"),
     ("core_view = extracted\n", ""),
 ])
@@ -93,6 +97,7 @@ def test_drift_is_hot_less_trimmed():
     assert row["drift"] == pytest.approx(0.678)
     assert row["steps"] == pytest.approx(0.678 / 0.8471)
     assert row["check"] == pytest.approx(0.008)
+    assert row["held_drift"] == pytest.approx(0.670)
 
 
 def test_a_rising_step_is_refused():
@@ -111,6 +116,8 @@ def test_summary_takes_the_largest_drift_in_either_order(order):
     assert figures["mean"] == pytest.approx(-0.3)
     assert figures["mean_abs"] == pytest.approx(0.6)
     assert figures["check"] == pytest.approx(0.05)
+    assert figures["held_worst"] == pytest.approx(-0.95)
+    assert figures["held_mean"] == pytest.approx(-0.325)
     assert (figures["step_low"], figures["step_high"]) == pytest.approx((0.8, 0.9))
 
 
@@ -194,11 +201,11 @@ def test_a_bench_run_at_the_wrong_code_fails(tmp_path, monkeypatch):
     script = f"print({text!r}, end='')"
     monkeypatch.setattr(iq_drift, "bench_command", lambda *arguments: [sys.executable, "-c", script])
     runner = iq_drift.Runner(tmp_path, 1)
-    assert runner.bench(1, "held_cold", iq_drift.COLD, 18)["error"] == pytest.approx(0.778)
+    assert runner.bench(1, "held_cold", iq_drift.COLD, 19)["error"] == pytest.approx(-0.168)
     with pytest.raises(DriftError):
-        runner.bench(1, "held_cold", iq_drift.COLD, 19)
+        runner.bench(1, "held_cold", iq_drift.COLD, 18)
     with pytest.raises(DriftError):
-        runner.bench(1, "held_hot", iq_drift.HOT, 18)
+        runner.bench(1, "held_hot", iq_drift.HOT, 19)
 
 
 def test_bench_command_names_the_crossing_and_code(tmp_path):

@@ -155,6 +155,7 @@ listed below. Each takes `CORNER=tt|ss|ff|ss_bcs|ff_wcs` where it says so.
 | `make bench-qvco CORNER=x`, `make qvco-crossings` | full band table, trim sweep and tuning plot on the extracted core; start-up at the crossings |
 | `make corner-NAME-x`, `make block-corners`, `make divider-crossings` | divider, bias, pump, PFD and buffers at one corner or all, and the divider at four crossings |
 | `make bench-iq-x`, `make iq-sample CORNER=x SEED=n`, `make iq-settling CORNER=x SEED=n ORDER=forced`, `make iq-blocks` | the iq bench (trimmed I/Q error and duty cycle at the loaded code) on 8 mismatch samples through signoff, or on one seed; the detector's settling after a code step; detector and comparator on 16 seeds |
+| `make iq-drift SEEDS="1 2 ..." JOBS=2` | drift of the I/Q error with temperature at tt and 1.2 V: both trim searches at -40 C, then the loaded code held at -40 and 125 C, with band 8 and the vctrl for 6.4 GHz found at each temperature, on seeds 1 to 8 unless named (doc/results/iq_drift.txt, or iq_drift_seeds_N_M.txt) |
 | `make sim-qvco CORNER=x`, `make fault-bank` | the qvco bench through signoff at one corner, and the bank's planted fault in a scratch copy |
 | `make model CORNER=x`, `make model-corners` | model bench with its phase-noise plot |
 | `make logic`, `make logic-lint` | sequencer cases, reset test and synthesis; Verilator lint |

@@ -268,6 +268,7 @@ iq-sample iq-settling: setup
 
 # Drift of the I/Q error at the code trimmed at -40 C, read at 125 C, at tt and
 # 1.2 V on the drawn core. Seeds other than 1 to 8 take a record of their own.
+# The run folders are cleared first, so that no waveform of an earlier run is read.
 SEEDS ?= 1 2 3 4 5 6 7 8
 JOBS  ?= 2
 
@@ -278,7 +279,7 @@ iq-drift: setup
 	@mkdir -p doc/results build/iq_drift
 	@seeds="$(strip $(SEEDS))"; \
 	if [ "$$seeds" = "1 2 3 4 5 6 7 8" ]; then record=iq_drift; else record=iq_drift_seeds_$$(echo $$seeds | tr ' ' _); fi; \
-	tree=$$(git describe --always --dirty); \
+	rm -rf build/iq_drift/$$record; tree=$$(git describe --always --dirty); \
 	RICQ_CORE_NETLIST=$(CURDIR)/$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
 	    python3 benches/iq_drift.py --seeds $$seeds --jobs $(JOBS) --folder build/iq_drift/$$record \
 	    > build/iq_drift/$$record.txt 2>&1; status=$$?; \

@@ -3171,3 +3171,123 @@ its start error over 2.5 us, and the transistor run's step within 1.49,
 4.87 and 0.73 %. jitter_stretch misses by 0.003 ps at ss (1.003 ps) and
 qvco_fom (180.9 dB at ff against 185); neither gates anything.
 
+
+16.4 I/Q drift with temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+How often a link must command a re-trim follows from the drift of the I/Q
+error with temperature at a fixed trim code. ``make iq-drift`` measures it
+at tt devices and 1.2 V on the extracted core. For each mismatch seed the
+iq bench first runs both interleaved searches at -40 C, as signoff runs
+it. Two more runs then hold the code that the searches loaded, with no
+search, at -40 C and at 125 C. The drift is the error at 125 C less the
+trimmed error at -40 C, and the drift in steps divides it by the trim step
+that the seed's own -40 C run gives. Even seeds start forced into the
+other order in all three runs, as they do in signoff.
+
+Method
+""""""
+
+The bench options that the target uses are listed in the following table.
+Without them the bench writes the same decks and prints the same lines as
+before, so its signoff rows are unchanged.
+
+==================  ==========================================================
+Option              Effect
+==================  ==========================================================
+``--temp``          temperature of the bench's own header (refused under
+                    signoff, which gives its corner's)
+``--vdd``           supply of the same header
+``--hold-code N``   sources in place of the searcher hold the trim at N, with
+                    comp_clk, comp_swap, det_chop and trim_fail low
+``--lock-vctrl``    band 8 and the vctrl at which it runs at 6.4 GHz at the
+                    run's temperature
+``--folder``        run folder outside signoff
+==================  ==========================================================
+
+A held run has the start, the 214 ns stop and the reading windows of the
+trim run, so the held code is read exactly as the loaded code is read:
+delay and duty over the 6 ns that end 0.5 ns before the stop. With any of
+these options the bench also prints the temperature, supply, core view,
+its search for vctrl, the held vctrl and the frequency over the reading
+window, and a trim run prints the trim step. The step is the least-squares
+slope of the delay over the ten codes that the searches tried.
+
+The locked loop keeps 6.4 GHz while the temperature moves, with the band
+held and vctrl moving, so every run looks for its own vctrl with its own
+controls (the held code, or the idle searcher at code 16). A 10 ns natural
+start at 0.6 V gives the tanks' running common mode and a first frequency
+over 6 to 10 ns. A run of 60 ns from that common mode, at the vctrl that
+this point gives through 188 MHz/V (the gain at lock of band 8 at tt), is
+read over 53.5 to 59.5 ns, and one more step of the same gain gives the
+held vctrl. The frequency still falls by about 1 MHz after 60 ns, so the
+main runs end slightly below 6.4 GHz. The drift script refuses a run more
+than 0.2 % away.
+
+The kit draws its mismatch with agauss while ngspice expands the netlist,
+so the same seed must give the same draws at both temperatures. The
+script checks this on the decks that ran. Each deck is listed by ngspice
+(``listing e``, written to a file) with its control block removed, and the
+expanded instance lines of every device must agree one for one between the
+trim deck and both held decks. Those lines carry the threshold and
+mobility shifts and the geometry of every transistor, the rppd draws and
+the MIM scale, and a transistor line without its threshold or mobility
+shift is refused. In the tests, seed 3 gives the same lines at -40 C and
+125 C and seed 4 gives others.
+
+Runs go two at a time (JOBS), each in its own folder, and each time-out is
+three times the wall time of the same kind of run in the first test of
+the target on tree 4fb229f, rounded up (775 s for a trim and 575 s for a
+held run). That test gave the same figures as the record below.
+
+Seeds 1 and 2
+"""""""""""""
+
+``make iq-drift SEEDS="1 2" JOBS=2`` on tree eba57d7, extracted core, gave
+the figures in the following table (doc/results/iq_drift_seeds_1_2.txt).
+Errors are degrees of Q after I at the buffer outputs less 90.
+
+==========================  ==========  ==========
+Figure                      Seed 1      Seed 2
+==========================  ==========  ==========
+Loaded code                 19          15
+Step (deg a code)           -0.8456     -0.8436
+Trimmed error at -40 C      -0.195      +0.076
+Held error at -40 C         -0.168      +0.075
+Held error at 125 C         -0.201      +0.046
+Drift (deg)                 -0.006      -0.030
+Drift (steps)               -0.01       -0.04
+Held at 125 C less -40 C    -0.033      -0.029
+vctrl at -40 C, trim (V)    0.6143      0.6073
+vctrl at 125 C (V)          0.5829      0.5791
+CPU of the three runs (s)   1951        2022
+==========================  ==========  ==========
+
+Both drifts are under a twentieth of a step, so on these seeds the trim
+made cold still holds hot. The held error at -40 C differs from the
+trimmed one by 0.027 deg on seed 1 and 0.001 deg on seed 2, at the same
+code and temperature. The trim run reads its loaded code 11 ns after the
+last code change, and the held run after 214 ns, so about 0.03 deg is the
+resolution of the drift here. The held errors moved by -0.033 and -0.029
+deg from -40 C to 125 C. At a fixed vctrl band 8 runs faster hot, and the
+held vctrl fell by 31 and 28 mV. Every main run read 6.3990 to 6.3993 GHz
+over its reading window. Seeds 3 to 8 were not run, nor the ss and ff
+corners or another supply, so the re-trim interval is not yet derived.
+
+Design failures
+"""""""""""""""
+
+1. The first search for vctrl used three 10 ns runs and stopped within
+   1 MHz of 6.4 GHz over 6 to 10 ns. On seed 1 at -40 C, in a run made
+   before the options were committed (its trim output is the test case
+   tests/cases/iq_drift/trim_cold_seed1.txt of commit 4fb229f), the trim
+   and held runs then read 6.3939 and 6.3938 GHz over their reading windows,
+   0.09 % low, because the frequency falls by about 6 MHz over 200 ns
+   while the varactor bias recovers. Fix: the correction comes from the
+   60 ns run, and the main runs now end about 1 MHz low.
+2. ngspice cuts long lines of a listing that it prints. In the printed
+   listing of the seed 1 trim deck, 3 of the 260 transistor lines were
+   missing and 24 of the others ended before their threshold shift, so
+   a check on them would have compared nothing there. Fix: the listing
+   is written to a file, where every transistor line is whole, and a
+   transistor line without both shifts fails the check.

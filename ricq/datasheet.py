@@ -25,6 +25,7 @@ BENCHES = {
     "qvco": "QVCO bench",
     "core": "drawn core's own bench",
     "iq": "quadrature trim bench",
+    "power_down": "power-down bench",
     "model": "model bench",
     "loop": "loop bench",
     "logic": "logic bench",
@@ -32,7 +33,7 @@ BENCHES = {
 }
 
 # Benches that hold the QVCO core in the top level
-CORE_BENCHES = ("qvco", "iq", "loop")
+CORE_BENCHES = ("qvco", "iq", "loop", "power_down")
 
 # Benches that simulate no corner (no_corners in signoff/ricq.toml); signoff
 # files their figures under tt, and the datasheet gives them one line

@@ -231,3 +231,13 @@ def test_missing_configuration_raises(tmp_path):
     root, folder = run_folder(tmp_path, configuration=None)
     with pytest.raises(DatasheetError, match="no configuration file"):
         datasheet.collect(folder, root, ONLY_RICQ)
+
+
+def test_benches_that_hold_the_core_name_its_view():
+    row = datasheet.Row({"name": "power_down", "figure": "power_down.disabled_ua", "max": 10}, "ricq", ["tt"])
+    extracted = ["build/extracted/ricq_qvco_core.reduced.spice"]
+    assert datasheet.source(row, {}, extracted) == "extracted core"
+    assert datasheet.source(row, {}, ["circuits/ricq_qvco_core.sp"]) == "schematic"
+    configured = tomllib.loads((datasheet.ROOT / "signoff" / "ricq.toml").read_text())
+    holding = {bench["name"] for bench in configured["bench"] if "ricq_qvco_core" in bench.get("cell", [])}
+    assert holding - {"model"} == set(datasheet.CORE_BENCHES)

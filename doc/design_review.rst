@@ -405,8 +405,8 @@ pending list, with runs of the QVCO start-up at five conditions and of the
 comparator's swap on eight seeds that no bench of the project uses. The plan
 for the work beyond the specification was then read for faults in ordinary
 operation, at limits and mode changes, and against the budgets. No limit was
-eased. Findings W4 to W8, W10 and W11 belong to later steps, which the last
-column names.
+eased. Findings W4 to W8, W10 and W11 belonged to later steps, and the last
+column names the tests that now cover them.
 
 .. list-table::
    :header-rows: 1
@@ -493,8 +493,10 @@ column names.
      - medium
      - Every block obeys en, and power-down comes before the I/Q path is
        drawn. The comparator gets its enable now.
-     - The power-down step (a row of at most 10 uA at five corners). The
-       comparator bench prints its current with en low.
+     - The row power_down at five corners (benches/power_down.sp) and its
+       planted fault cml_bias_unswitched; the power bench's disabled and
+       wake cases (make power-off, make power-wake); design notes,
+       section 16.1.
    * - W9
      - A larger bank unit alone would shrink the span below 1.9 steps at
        tt and 1.5 at ss.
@@ -507,13 +509,17 @@ column names.
        running code cannot see a drift smaller than the combined offset.
      - high
      - Dropped. A commanded re-trim runs both searches again.
-     - The power-down step (a logic case of re-trim after a drift).
+     - The logic bench case retrim_after_iq_drift, and make iq-drift
+       (trim at -40 C, read at 125 C, 8 seeds); design notes, sections
+       16.2 and 16.3.
    * - W11
      - With en alone forced low the sequencer would trip its slip limit,
        climb to band 15 and fail.
      - high
      - Power-down returns the sequencer to IDLE with its windows stopped.
-     - The power-down step (a logic case of lock, power-down and wake).
+     - The logic bench cases power_down_and_wake, power_down_mid_window,
+       wake_after_band_drift and power_down_mid_search, and the planted
+       fault power_down_windows_run; design notes, section 16.2.
    * - W12
      - A failed trim loaded the end code, 12 to 15 deg from quadrature.
      - medium

@@ -274,6 +274,26 @@ Re-trim in run and trim-hold mode, lock held                 trim done 1.01 to 1
 In the fast wake of run mode the sequencer entered the confirm state
 1.12 us after the write and left it for the lock state at 3.18 us.
 
+4.1 When to re-trim
+~~~~~~~~~~~~~~~~~~~
+
+A trim holds over the whole temperature range at tt. On eight mismatch
+seeds at tt devices and 1.2 V, trimmed at -40 C through both searches and
+then read at 125 C at the same code with band 8 held and vctrl at
+6.4 GHz, the I/Q error moved by at most 0.359 deg (0.43 of a trim step)
+and by 0.151 deg on average, and the worst error at 125 C was 0.600 deg
+(``make iq-drift``, doc/results/iq_drift.txt, tree b066fe1, extracted
+core). That is about 0.0022 deg a degree C at worst. A link therefore
+needs no periodic re-trim for temperature alone. The cold start's own
+trim serves from power-up, and a fast wake keeps it. A re-trim is worth
+its 1.0 us and its phase steps once the die has moved by more than about
+80 C from its temperature at the last trim, which costs up to 0.17 deg, or
+after any change that moves the buffers or the detector (a supply step,
+a relock onto another band). A link that cannot tell its temperature can
+re-trim at each wake from a long power-down, by setting CTRL.retrim
+before it clears CTRL.power_down. The drift was not measured at ss, ff or
+another supply, so at those corners this advice rests on tt alone.
+
 5. Specification rows
 ---------------------
 

@@ -3573,39 +3573,43 @@ three times the wall time of the same kind of run in the first test of
 the target on tree 4fb229f, rounded up (775 s for a trim and 575 s for a
 held run). That test gave the same figures as the record below.
 
-Seeds 1 and 2
-"""""""""""""
+Eight seeds
+"""""""""""
 
-``make iq-drift SEEDS="1 2" JOBS=2`` on tree eba57d7, extracted core, gave
-the figures in the following table (doc/results/iq_drift_seeds_1_2.txt).
-Errors are degrees of Q after I at the buffer outputs less 90.
+``make iq-drift JOBS=8`` on tree b066fe1, with every block's enable and
+the extracted core, gave the figures in the following table
+(doc/results/iq_drift.txt). Errors are degrees of Q after I at the buffer
+outputs less 90. The check is the held error at -40 C less the trimmed
+one, at the same code and temperature.
 
-==========================  ==========  ==========
-Figure                      Seed 1      Seed 2
-==========================  ==========  ==========
-Loaded code                 19          15
-Step (deg a code)           -0.8456     -0.8436
-Trimmed error at -40 C      -0.195      +0.076
-Held error at -40 C         -0.168      +0.075
-Held error at 125 C         -0.201      +0.046
-Drift (deg)                 -0.006      -0.030
-Drift (steps)               -0.01       -0.04
-Held at 125 C less -40 C    -0.033      -0.029
-vctrl at -40 C, trim (V)    0.6143      0.6073
-vctrl at 125 C (V)          0.5829      0.5791
-CPU of the three runs (s)   1951        2022
-==========================  ==========  ==========
+====  ====  ==========  =============  ==========  ==========  =======  ======  ======
+Seed  Code  Step (deg)  Trimmed -40 C  Held -40 C  Held 125 C    Drift   Steps   Check
+====  ====  ==========  =============  ==========  ==========  =======  ======  ======
+1     15    -0.8464     -0.492         -0.496      -0.392       +0.100   +0.12  -0.004
+2     15    -0.8443     +0.312         +0.304      +0.309       -0.003   -0.00  -0.008
+3     15    -0.8456     -0.138         -0.132      +0.072       +0.210   +0.25  +0.006
+4     19    -0.8476     -0.380         -0.378      -0.319       +0.061   +0.07  +0.002
+5     15    -0.8504     +0.221         +0.209      +0.375       +0.154   +0.18  -0.012
+6     16    -0.8402     +0.456         +0.452      +0.600       +0.144   +0.17  -0.004
+7     15    -0.8422     -0.129         -0.139      -0.307       -0.178   -0.21  -0.010
+8     14    -0.8446     -0.629         -0.616      -0.270       +0.359   +0.43  +0.013
+====  ====  ==========  =============  ==========  ==========  =======  ======  ======
 
-Both drifts are under a twentieth of a step, so on these seeds the trim
-made cold still holds hot. The held error at -40 C differs from the
-trimmed one by 0.027 deg on seed 1 and 0.001 deg on seed 2, at the same
-code and temperature. The trim run reads its loaded code 11 ns after the
-last code change, and the held run after 214 ns, so about 0.03 deg is the
-resolution of the drift here. The held errors moved by -0.033 and -0.029
-deg from -40 C to 125 C. At a fixed vctrl band 8 runs faster hot, and the
-held vctrl fell by 31 and 28 mV. Every main run read 6.3990 to 6.3993 GHz
-over its reading window. Seeds 3 to 8 were not run, nor the ss and ff
-corners or another supply, so the re-trim interval is not yet derived.
+The worst drift over the whole temperature range is +0.359 deg (seed 8,
+0.43 of a step), the mean +0.106 deg and the mean of its size 0.151 deg,
+about 0.0022 deg a degree C at worst. The worst error at 125 C is
++0.600 deg (seed 6), inside the specification's 2.0 deg and its 1.0 deg
+stretch. The check stays within 0.013 deg, so the reading method adds
+little to the drift. Every run read 6.3989 to 6.3994 GHz over its reading
+window, and the held vctrl fell by 36 to 41 mV from -40 C to 125 C. The
+duty cycle moved by under 0.09 %. The 24 runs took 16 650 CPU s, 8 at a
+time. Only tt devices at 1.2 V were run, not ss, ff or another supply.
+
+The first test of the target, on seeds 1 and 2 at tree eba57d7 before the
+enables (doc/results/iq_drift_seeds_1_2.txt), gave drifts of -0.006 and
+-0.030 deg at codes 19 and 15. The enables added devices, and the kit
+draws mismatch for each device in netlist order, so the same seed is
+another die after them and the two records are compared as sets.
 
 Design failures
 """""""""""""""

@@ -3483,10 +3483,11 @@ stops the count windows only when CTRL.start is low. Applied with
 wake_after_band_drift and power_down_mid_search), and
 ``tests/faults/search_direction.patch`` still makes 21 of the 24 fail.
 
-No transistor-level run covers the modes. The time at which fb restarts
-after en is the plant's 1.0 us, and how often a link must re-trim follows
-from a drift run of the iq bench (trim at -40 C, read at 125 C) that has
-not been made.
+No transistor-level run covers the sequencer's modes. The plant restarts
+fb 1.0 us after en, and on transistors fb runs with 32 tank cycles a
+period 22.8 to 48.2 ns after en at ff, tt and ss (section 16.1), inside the
+1.1 us by which the confirm window needs it. How often a link must
+re-trim follows from the drift of section 16.3.
 
 The design failures met are listed below.
 

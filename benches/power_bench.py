@@ -226,23 +226,14 @@ def operating_currents(log, probed):
     return {instance: values[probe_vector(instance)] for instance in probed}
 
 
-def report_microamps(title, currents, vdd):
+def report(title, currents, vdd, unit="mA"):
+    scale, power_unit = {"mA": (1e3, "mW"), "uA": (1e6, "uW")}[unit]
     print(f"{title}")
-    print(f"{'block':<24} {'instance':<8} {'current (uA)':>13} {'power (uW)':>11}")
+    print(f"{'block':<24} {'instance':<8} {f'current ({unit})':>13} {f'power ({power_unit})':>11}")
     for instance, current in currents.items():
-        print(f"{BLOCKS[instance]:<24} {instance:<8} {current * 1e6:13.4f} {current * vdd * 1e6:11.4f}")
+        print(f"{BLOCKS[instance]:<24} {instance:<8} {current * scale:13.4f} {current * vdd * scale:11.4f}")
     total = sum(currents.values())
-    print(f"{'total':<24} {'':<8} {total * 1e6:13.4f} {total * vdd * 1e6:11.4f}")
-    return total
-
-
-def report(title, currents, vdd):
-    print(f"{title}")
-    print(f"{'block':<24} {'instance':<8} {'current (mA)':>13} {'power (mW)':>11}")
-    for instance, current in currents.items():
-        print(f"{BLOCKS[instance]:<24} {instance:<8} {current * 1e3:13.4f} {current * vdd * 1e3:11.4f}")
-    total = sum(currents.values())
-    print(f"{'total':<24} {'':<8} {total * 1e3:13.4f} {total * vdd * 1e3:11.4f}")
+    print(f"{'total':<24} {'':<8} {total * scale:13.4f} {total * vdd * scale:11.4f}")
     return total
 
 
@@ -464,9 +455,9 @@ def main():
                                   arguments.stop, "disabled"), "disabled")
         currents = operating_currents(log, probed)
         print()
-        total = report_microamps(f"Disabled: operating point with en low, preset and the logic inputs low, band "
-                                 f"{arguments.band}, trim {loop.MID_TRIM}, reference held low through 50 Ohm",
-                                 currents, setup.vdd)
+        total = report(f"Disabled: operating point with en low, preset and the logic inputs low, band "
+                       f"{arguments.band}, trim {loop.MID_TRIM}, reference held low through 50 Ohm",
+                       currents, setup.vdd, unit="uA")
         figures["disabled_ua"] = total * 1e6
         figures["disabled_uw"] = total * setup.vdd * 1e6
         figures["disabled_core_path_ua"] = sum(currents[instance] for instance in CORE_PATH) * 1e6
@@ -478,9 +469,9 @@ def main():
         wave = measure.load_wrdata(setup.folder / "reference.txt")
         currents = averaged_currents(wave, probed, start, arguments.stop)
         print()
-        total = report_microamps(f"Reference running with en low: transient from the disabled operating point, "
-                                 f"200 MHz reference through 50 Ohm, mean from {start * 1e9:.1f} to "
-                                 f"{arguments.stop * 1e9:.1f} ns", currents, setup.vdd)
+        total = report(f"Reference running with en low: transient from the disabled operating point, "
+                       f"200 MHz reference through 50 Ohm, mean from {start * 1e9:.1f} to "
+                       f"{arguments.stop * 1e9:.1f} ns", currents, setup.vdd, unit="uA")
         figures["reference_ua"] = total * 1e6
         figures["reference_refbuf_ua"] = currents["xrefbuf"] * 1e6
         figures["reference_pfd_ua"] = currents["xpfd"] * 1e6

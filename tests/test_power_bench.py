@@ -230,10 +230,19 @@ def test_operating_currents_missing_or_garbled_fail():
         power_bench.operating_currents(garbled, ["xbufi", "xhead"])
 
 
-def test_microamp_report_totals_every_block(capsys):
-    total = power_bench.report_microamps("Disabled", {"xbufi": 1.5e-6, "xhead": 0.25e-6}, 1.2)
+def test_report_totals_every_block_in_either_unit(capsys):
+    total = power_bench.report("Disabled", {"xbufi": 1.5e-6, "xhead": 0.25e-6}, 1.2, unit="uA")
     assert total == pytest.approx(1.75e-6)
-    assert "1.5000" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "current (uA)" in printed and "1.5000" in printed and "2.1000" in printed
+    power_bench.report("Enabled", {"xbufi": 2.4e-3, "xhead": 8.5e-3}, 1.2)
+    printed = capsys.readouterr().out
+    assert "current (mA)" in printed and "2.4000" in printed and "13.0800" in printed
+
+
+def test_report_refuses_an_unknown_unit():
+    with pytest.raises(KeyError):
+        power_bench.report("Disabled", {"xbufi": 1.5e-6}, 1.2, unit="A")
 
 
 # ------------------------------------------------------------------------------

@@ -416,48 +416,36 @@ core-compare: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/core_compare.py --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
-# The bank's planted fault, once, in a scratch copy
+# Planted faults of the bank and the power-down, each in a scratch copy
 # ------------------------------------------------------------------------------
 
-.PHONY: fault-bank
+.PHONY: fault-bank fault-power-down
 
-# tests/faults/bank_bits_swapped.patch in a copy of the tree with this tree's
-# drawn and extracted core, through signoff's qvco bench at tt, recorded in
-# doc/results/fault_bank_bits_swapped_tt.txt; signoff run judges the fault itself
-fault-bank: setup
+# tests/faults/PATCH.patch in a copy of the tree with this tree's drawn and
+# extracted core, through signoff's BENCH bench at tt, recorded in
+# doc/results/fault_PATCH_tt.txt; signoff run judges each fault itself
+# $(call fault_in_copy,PATCH,BENCH)
+define fault_in_copy
 	$(NEED_CORE)
 	@mkdir -p doc/results
-	rm -rf build/checks/bank_bits_swapped && mkdir -p build/checks/bank_bits_swapped/tree/build
-	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/checks/bank_bits_swapped/tree
-	cp -r build/gds build/extracted build/checks/bank_bits_swapped/tree/build/
-	patch -p1 -s -d build/checks/bank_bits_swapped/tree < tests/faults/bank_bits_swapped.patch
+	rm -rf build/checks/$1 && mkdir -p build/checks/$1/tree/build
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/checks/$1/tree
+	cp -r build/gds build/extracted build/checks/$1/tree/build/
+	patch -p1 -s -d build/checks/$1/tree < tests/faults/$1.patch
 	@tree=$$(git describe --always --dirty); \
-	cd build/checks/bank_bits_swapped/tree && PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
-	    signoff sim signoff/ricq.toml qvco --corner tt --out ../run > ../output.txt 2>&1; \
+	cd build/checks/$1/tree && PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	    signoff sim signoff/ricq.toml $2 --corner tt --out ../run > ../output.txt 2>&1; \
 	status=$$?; \
-	{ echo "# signoff sim signoff/ricq.toml qvco --corner tt in a copy with tests/faults/bank_bits_swapped.patch ($(CORE_TAG)), exit status $$status"; \
-	  cat ../output.txt; echo; cat ../run/spec/qvco/tt/command.log; } > $(CURDIR)/doc/results/fault_bank_bits_swapped_tt.txt; \
-	cat $(CURDIR)/doc/results/fault_bank_bits_swapped_tt.txt
+	{ echo "# signoff sim signoff/ricq.toml $2 --corner tt in a copy with tests/faults/$1.patch ($(CORE_TAG)), exit status $$status"; \
+	  cat ../output.txt; echo; cat ../run/spec/$2/tt/command.log; } > $(CURDIR)/doc/results/fault_$1_tt.txt; \
+	cat $(CURDIR)/doc/results/fault_$1_tt.txt
+endef
 
-# tests/faults/cml_bias_unswitched.patch in a copy of the tree with this tree's
-# drawn and extracted core, through signoff's power_down bench at tt, recorded in
-# doc/results/fault_cml_bias_unswitched_tt.txt
-.PHONY: fault-power-down
+fault-bank: setup
+	$(call fault_in_copy,bank_bits_swapped,qvco)
 
 fault-power-down: setup
-	$(NEED_CORE)
-	@mkdir -p doc/results
-	rm -rf build/checks/cml_bias_unswitched && mkdir -p build/checks/cml_bias_unswitched/tree/build
-	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/checks/cml_bias_unswitched/tree
-	cp -r build/gds build/extracted build/checks/cml_bias_unswitched/tree/build/
-	patch -p1 -s -d build/checks/cml_bias_unswitched/tree < tests/faults/cml_bias_unswitched.patch
-	@tree=$$(git describe --always --dirty); \
-	cd build/checks/cml_bias_unswitched/tree && PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
-	    signoff sim signoff/ricq.toml power_down --corner tt --out ../run > ../output.txt 2>&1; \
-	status=$$?; \
-	{ echo "# signoff sim signoff/ricq.toml power_down --corner tt in a copy with tests/faults/cml_bias_unswitched.patch ($(CORE_TAG)), exit status $$status"; \
-	  cat ../output.txt; } > $(CURDIR)/doc/results/fault_cml_bias_unswitched_tt.txt; \
-	cat $(CURDIR)/doc/results/fault_cml_bias_unswitched_tt.txt
+	$(call fault_in_copy,cml_bias_unswitched,power_down)
 
 # ------------------------------------------------------------------------------
 # Datasheet

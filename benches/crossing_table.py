@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import math
 import pathlib
 import re
 import sys
@@ -12,7 +11,7 @@ import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ricq.measure import MeasureError  # noqa: E402
+from ricq.measure import MeasureError, printed_number as number  # noqa: E402
 from ricq.spice import ROOT  # noqa: E402
 
 CROSSINGS = ("ss_cold", "ff_hot_low", "ss_bcs", "ff_wcs")
@@ -56,18 +55,6 @@ def read_record(path):
         cpu = number(figures, "cpu_s")
     return {"command": head["command"], "view": head["view"], "status": int(head["status"]),
             "figures": figures, "cpu_s": cpu, "cpu_whole_run": cpu_total is not None}
-
-
-def number(figures, name):
-    if name not in figures:
-        raise MeasureError(f"figure {name} is missing")
-    try:
-        value = float(figures[name])
-    except ValueError:
-        raise MeasureError(f"figure {name} reads {figures[name]!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"figure {name} reads {value}")
-    return value
 
 
 # ------------------------------------------------------------------------------

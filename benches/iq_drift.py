@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import math
 import os
 import pathlib
 import re
@@ -16,6 +15,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ricq.measure import MeasureError, printed_number  # noqa: E402
+
 BENCH = ROOT / "benches" / "iq_bench.py"
 
 CORNER = "tt"
@@ -60,15 +63,10 @@ def parse_figures(text):
 
 
 def number(figures, name):
-    if name not in figures:
-        raise DriftError(f"no {name} in the output")
     try:
-        value = float(figures[name])
-    except ValueError:
-        raise DriftError(f"{name} = {figures[name]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DriftError(f"{name} = {figures[name]} is not finite")
-    return value
+        return printed_number(figures, name)
+    except MeasureError as error:
+        raise DriftError(str(error)) from None
 
 
 def integer(figures, name):

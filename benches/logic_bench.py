@@ -87,7 +87,7 @@ def reset_test(folder):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
     image = folder / "reset_test.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(TESTS / "reset_test.sv"), *map(str, RTL)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(TESTS), "-o", str(image), str(TESTS / "reset_test.sv"), *map(str, RTL)],
                               capture_output=True, text=True, timeout=TIMEOUT_S)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed on the reset test:\n{compiled.stderr}")

@@ -120,7 +120,6 @@ def deck(setup, top_file, probed, case, band, vctrl, stop, name):
     if case not in CASES:
         raise SimulationError(f"unknown case {case!r}")
     vdd = setup.vdd
-    loads = "\n".join(f"xser{node} {node} 0 {loop.SERIALIZER_LOAD}" for node in ("clk_ip", "clk_in", "clk_qp", "clk_qn"))
     tanks = [node for pair in TANKS.values() for node in pair]
     vectors = " ".join(tanks + [CORE_SUPPLY] + [probe_vector(instance) for instance in probed])
     analysis = f""".options method=trap
@@ -160,18 +159,7 @@ wrdata {name}.txt v(en) v(fb) {vectors}
               "stop": "stop at en"}
     return f"""* supply current a block, {titles[case]}
 {setup.includes()}.include {top_file}
-vsup vdd 0 {vdd}
-{enable}
-vpreset preset 0 0
-vcompclk comp_clk 0 0
-vcompswap comp_swap 0 0
-vdetchop det_chop 0 0
-{loop.code_sources(band, loop.MID_TRIM, vdd)}
-{reference}
-rref refsrc ref_in 50
-xtop vdd 0 en ref_in preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
-+ comp_clk comp_swap det_chop comp_dec fb vctrl clk_ip clk_in clk_qp clk_qn ricq_top_probed
-{loads}
+{loop.top_instance(vdd, enable, band, loop.MID_TRIM, reference, "ricq_top_probed")}
 {force}
 {initial}
 {analysis}
@@ -182,21 +170,9 @@ xtop vdd 0 en ref_in preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim
 def enabled_point_deck(setup, top_file, band, vctrl, name):
     """Operating point with en high, vctrl held and the reference low: the bias that a wake must reach."""
     vdd = setup.vdd
-    loads = "\n".join(f"xser{node} {node} 0 {loop.SERIALIZER_LOAD}" for node in ("clk_ip", "clk_in", "clk_qp", "clk_qn"))
     return f"""* enabled operating point of the bias
 {setup.includes()}.include {top_file}
-vsup vdd 0 {vdd}
-ven en 0 {vdd}
-vpreset preset 0 0
-vcompclk comp_clk 0 0
-vcompswap comp_swap 0 0
-vdetchop det_chop 0 0
-{loop.code_sources(band, loop.MID_TRIM, vdd)}
-vref refsrc 0 0
-rref refsrc ref_in 50
-xtop vdd 0 en ref_in preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
-+ comp_clk comp_swap det_chop comp_dec fb vctrl clk_ip clk_in clk_qp clk_qn ricq_top_probed
-{loads}
+{loop.top_instance(vdd, f"ven en 0 {vdd}", band, loop.MID_TRIM, "vref refsrc 0 0", "ricq_top_probed")}
 vforce vctrl 0 {vctrl:.6f}
 .control
 op

@@ -41,6 +41,23 @@ def code_sources(band, trim, vdd):
     return "\n".join(lines)
 
 
+def top_instance(vdd, enable, band, trim, reference, top):
+    """Supply, en, held inputs, reference and the top level with its serializer loads."""
+    loads = "\n".join(f"xser{name} {name} 0 {SERIALIZER_LOAD}" for name in ("clk_ip", "clk_in", "clk_qp", "clk_qn"))
+    return f"""vsup vdd 0 {vdd}
+{enable}
+vpreset preset 0 0
+vcompclk comp_clk 0 0
+vcompswap comp_swap 0 0
+vdetchop det_chop 0 0
+{code_sources(band, trim, vdd)}
+{reference}
+rref refsrc ref_in 50
+xtop vdd 0 en ref_in preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
++ comp_clk comp_swap det_chop comp_dec fb vctrl clk_ip clk_in clk_qp clk_qn {top}
+{loads}"""
+
+
 def top_deck(setup, title, band, trim, stop, reference_delay=None, reference_edges=None,
              forced_vctrl=None, release=None, saved=("v(xtop.ref)", "v(fb)", "v(vctrl)", "i(vsup)"),
              top="ricq_top", parents=None, extra="", output="wave.txt", max_step=STEP, kick=KICK):
@@ -79,7 +96,6 @@ def top_deck(setup, title, band, trim, stop, reference_delay=None, reference_edg
                  f"shold vctrl hold grip 0 hold_switch\n"
                  f"vgrip grip 0 pwl(0 1 {release:.6e} 1 {release + 10e-12:.6e} 0)\n"
                  f".model hold_switch sw(vt=0.5 vh=0 ron=10 roff=1e13)")
-    loads = "\n".join(f"xser{name} {name} 0 {SERIALIZER_LOAD}" for name in ("clk_ip", "clk_in", "clk_qp", "clk_qn"))
     if parents is None:
         includes = setup.includes(parents=("ricq_top",))
     else:
@@ -88,18 +104,7 @@ def top_deck(setup, title, band, trim, stop, reference_delay=None, reference_edg
     return f"""* {title}
 {includes}
 {extra}
-vsup vdd 0 {vdd}
-ven en 0 {vdd}
-vpreset preset 0 0
-vcompclk comp_clk 0 0
-vcompswap comp_swap 0 0
-vdetchop det_chop 0 0
-{code_sources(band, trim, vdd)}
-{reference}
-rref refsrc ref_in 50
-xtop vdd 0 en ref_in preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
-+ comp_clk comp_swap det_chop comp_dec fb vctrl clk_ip clk_in clk_qp clk_qn {top}
-{loads}
+{top_instance(vdd, f"ven en 0 {vdd}", band, trim, reference, top)}
 {force}
 {initial}
 * Only the written vectors are kept, so a microsecond of the top level fits in memory

@@ -165,3 +165,20 @@ def average(time, value, start, stop):
     t = time[inside]
     v = value[inside]
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2.0 / (t[-1] - t[0]))
+
+
+# ------------------------------------------------------------------------------
+# Printed figures
+# ------------------------------------------------------------------------------
+
+def printed_number(figures, name):
+    """Figure NAME of a bench's 'name = value' lines as a finite number."""
+    if name not in figures:
+        raise MeasureError(f"figure {name} is missing")
+    try:
+        value = float(figures[name])
+    except ValueError:
+        raise MeasureError(f"figure {name} reads {figures[name]!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"figure {name} reads {value}")
+    return value

@@ -335,6 +335,21 @@ module ricq_logic #(
         end
     end
 
+    // Entry to the trim searches, after a lock or on a re-trim
+    task automatic start_trim();
+        state       <= TRIM;
+        timer       <= '0;
+        trim_bit    <= 3'd4;
+        search      <= '0;
+        search_code <= '0;
+        trim_code   <= 5'd16;
+        comp_swap   <= 1'b0;
+        det_chop    <= 1'b0;
+        trim_done   <= 1'b0;
+        trim_fail   <= 1'b0;
+        ctrl_retrim <= 1'b0;
+    endtask
+
     // Slip of the running count
     assign lock_lost = locked && window_done && (slip_next >= 9'(SLIP_LIMIT) || slip_next <= -9'(SLIP_LIMIT));
 
@@ -564,17 +579,7 @@ module ricq_logic #(
                                     if (ctrl_trim_override || (trim_done && !ctrl_retrim)) begin
                                         state <= RUN;
                                     end else begin
-                                        state       <= TRIM;
-                                        timer       <= '0;
-                                        trim_bit    <= 3'd4;
-                                        search      <= '0;
-                                        search_code <= '0;
-                                        trim_code   <= 5'd16;
-                                        comp_swap   <= 1'b0;
-                                        det_chop    <= 1'b0;
-                                        trim_done   <= 1'b0;
-                                        trim_fail   <= 1'b0;
-                                        ctrl_retrim <= 1'b0;
+                                        start_trim();
                                     end
                                 end
                             end else begin
@@ -627,19 +632,7 @@ module ricq_logic #(
 
                     // Re-trim, with the band, the loop and the slip watch left running
                     RUN: begin
-                        if (locked && ctrl_retrim && !ctrl_trim_override) begin
-                            state       <= TRIM;
-                            timer       <= '0;
-                            trim_bit    <= 3'd4;
-                            search      <= '0;
-                            search_code <= '0;
-                            trim_code   <= 5'd16;
-                            comp_swap   <= 1'b0;
-                            det_chop    <= 1'b0;
-                            trim_done   <= 1'b0;
-                            trim_fail   <= 1'b0;
-                            ctrl_retrim <= 1'b0;
-                        end
+                        if (locked && ctrl_retrim && !ctrl_trim_override) start_trim();
                     end
 
                     FAIL: begin

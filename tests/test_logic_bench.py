@@ -45,15 +45,21 @@ def test_reset_count_is_read():
     assert logic_bench.parse_reset("reset_unknown_outputs = 0\n") == 0
 
 
+@pytest.mark.parametrize("parse, name, other", [
+    (logic_bench.parse_reset, "reset_unknown_outputs", "reset_wrong_values"),
+    (logic_bench.parse_reset_values, "reset_wrong_values", "reset_unknown_outputs"),
+])
 @pytest.mark.parametrize("text, returncode", [
     ("", 0),
-    ("reset_unknown_outputs = \n", 0),
-    ("reset_unknown_outputs = 0\nreset_unknown_outputs = 2\n", 0),
-    ("reset_unknown_outputs = 0\n", 1),
+    ("{other} = 0\n", 0),
+    ("{name} = \n", 0),
+    ("{name} = two\n", 0),
+    ("{name} = 0\n{name} = 2\n", 0),
+    ("{name} = 0\n", 1),
 ])
-def test_reset_output_without_one_count_raises(text, returncode):
+def test_reset_output_without_one_count_raises(parse, name, other, text, returncode):
     with pytest.raises(logic_bench.BenchError):
-        logic_bench.parse_reset(text, returncode)
+        parse(text.format(name=name, other=other), returncode)
 
 
 def test_wrong_reset_values_are_read():
@@ -61,17 +67,6 @@ def test_wrong_reset_values_are_read():
     assert logic_bench.parse_reset_values(text) == 2
     assert logic_bench.parse_reset(text) == 0
     assert logic_bench.parse_reset_values("reset_wrong_values = 0\n") == 0
-
-
-@pytest.mark.parametrize("text, returncode", [
-    ("reset_unknown_outputs = 0\n", 0),
-    ("reset_wrong_values = two\n", 0),
-    ("reset_wrong_values = 0\nreset_wrong_values = 0\n", 0),
-    ("reset_wrong_values = 0\n", 1),
-])
-def test_reset_values_without_one_count_raise(text, returncode):
-    with pytest.raises(logic_bench.BenchError):
-        logic_bench.parse_reset_values(text, returncode)
 
 
 # ------------------------------------------------------------------------------

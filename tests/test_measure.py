@@ -186,3 +186,20 @@ def test_integral_refuses_bad_window_or_data():
     current[10] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.integral(time, current, 0, 50 * PS)
+
+
+# ------------------------------------------------------------------------------
+# Printed figures
+# ------------------------------------------------------------------------------
+
+def test_printed_number_reads_its_own_figure():
+    figures = {"error_held_deg": "-0.25", "code_held": "17"}
+    assert measure.printed_number(figures, "error_held_deg") == -0.25
+    assert measure.printed_number(figures, "code_held") == 17.0
+
+
+@pytest.mark.parametrize("figures", [{}, {"cpu_s": "1.0"}, {"error_deg": "low"}, {"error_deg": "nan"},
+                                     {"error_deg": "inf"}, {"error_deg": ""}])
+def test_printed_number_refuses_missing_or_garbled(figures):
+    with pytest.raises(measure.MeasureError):
+        measure.printed_number(figures, "error_deg")

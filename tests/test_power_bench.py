@@ -181,16 +181,21 @@ def test_stop_without_a_falling_en_or_a_running_core_fails():
 # Disabled operating point
 # ------------------------------------------------------------------------------
 
+class NominalCorner:
+    vdd = 1.2
+
+    def includes(self):
+        return ""
+
+
+def case_deck(case):
+    """The power bench's deck of one case at 1.2 V, and the probed instances."""
+    _, probed = power_bench.probed_top((ROOT / "circuits" / "ricq_top.sp").read_text())
+    return power_bench.deck(NominalCorner(), "top.sp", probed, case, 8, 0.6, 20e-9, case), probed
+
+
 def test_disabled_case_is_an_operating_point_with_every_probe_printed():
-    text, probed = power_bench.probed_top((ROOT / "circuits" / "ricq_top.sp").read_text())
-
-    class Corner:
-        vdd = 1.2
-
-        def includes(self):
-            return ""
-
-    deck = power_bench.deck(Corner(), "top.sp", probed, "disabled", 8, 0.6, 20e-9, "disabled")
+    deck, probed = case_deck("disabled")
     assert "\nop\n" in deck and ".tran" not in deck
     assert "ven en 0 0" in deck and "vforce" not in deck and ".ic" not in deck
     assert "vref refsrc 0 0" in deck and "rref refsrc ref_in 50" in deck
@@ -199,15 +204,7 @@ def test_disabled_case_is_an_operating_point_with_every_probe_printed():
 
 
 def test_reference_case_runs_the_clock_with_en_low():
-    text, probed = power_bench.probed_top((ROOT / "circuits" / "ricq_top.sp").read_text())
-
-    class Corner:
-        vdd = 1.2
-
-        def includes(self):
-            return ""
-
-    deck = power_bench.deck(Corner(), "top.sp", probed, "reference", 8, 0.6, 20e-9, "reference")
+    deck, _ = case_deck("reference")
     assert "ven en 0 0" in deck and "vref refsrc 0 pulse(0 1.2 1n" in deck
     assert ".tran" in deck and "vforce" not in deck and ".ic" not in deck
 

@@ -50,7 +50,8 @@ def compile_harness(folder, searches, rtl=RTL, searcher=SEARCHER):
         if shutil.which(tool) is None:
             raise CompareError(f"{tool} is not on PATH")
     image = pathlib.Path(folder) / f"trim_compare_{searches}.vvp"
-    command = ["iverilog", "-g2012", f"-Ptrim_search_compare.FOUR={int(searches == 4)}", "-o", str(image),
+    command = ["iverilog", "-g2012", "-I", str(HARNESS.parent), f"-Ptrim_search_compare.FOUR={int(searches == 4)}",
+               "-o", str(image),
                str(HARNESS), str(searcher), *map(str, rtl)]
     compiled = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
     if compiled.returncode != 0:

@@ -65,14 +65,7 @@ module reset_test;
         end
     endtask
 
-    task automatic write_register(input logic [2:0] address, input logic [31:0] value);
-        @(negedge clk);
-        reg_addr  = address;
-        reg_wdata = value;
-        reg_write = 1'b1;
-        @(negedge clk);
-        reg_write = 1'b0;
-    endtask
+    `include "register_write.svh"
 
     task automatic read_register(input logic [2:0] address, output logic [31:0] value);
         reg_addr = address;

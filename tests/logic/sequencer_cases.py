@@ -322,12 +322,18 @@ async def calibration_cannot_succeed(dut):
 # Reset in mid-sequence
 # ------------------------------------------------------------------------------
 
-@cocotb.test(timeout_time=300, timeout_unit="us")
-async def reset_mid_sequence(dut):
+async def in_band_search(dut):
+    """A nominal bench 6 us after start, in the band search."""
     bench = Bench(dut, nominal())
     await bench.start()
     await bench.run_for(6.0)
     assert (await bench.status()).state == "measure"
+    return bench
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def reset_mid_sequence(dut):
+    bench = await in_band_search(dut)
 
     dut.rst_n.value = 0
     await bench.cycles(1)
@@ -468,6 +474,21 @@ async def power_down_and_wake(dut):
         bench.stop()
 
 
+async def wake_and_trim(dut, bench, name):
+    """Releases power-down, waits for lock and trim, prints both times and returns (release, status, codes, I/Q left)."""
+    released = await wake(bench, control())
+    status = await bench.wait_for(done, COLD_START_US + 5.0)
+    lock_us = bench.first("locked", released) - released
+    trimmed = bench.first("trim_done", released)
+    codes = await bench.codes()
+    left = iq_left_deg(bench, codes["trim"])
+    report(dut, name, lock_us=f"{lock_us:.2f}",
+           trim_us=trimmed and f"{trimmed - released - lock_us:.2f}", band=codes["band"], trim=codes["trim"],
+           left_deg=f"{left:.2f}")
+    assert status is not None and trimmed is not None and lock_us <= WAKE_US
+    return released, status, codes, left
+
+
 @cocotb.test(timeout_time=500, timeout_unit="us")
 async def wake_trims_when_asked(dut):
     gain = 3.17e-3
@@ -485,16 +506,7 @@ async def wake_trims_when_asked(dut):
     bench.plant.parameters.iq_error_code16_deg += 4 * abs(parameters.trim_step_deg)
     assert iq_left_deg(bench, before["trim"]) > abs(parameters.trim_step_deg)
 
-    released = await wake(bench, control())
-    status = await bench.wait_for(done, COLD_START_US + 5.0)
-    lock_us = bench.first("locked", released) - released
-    trimmed = bench.first("trim_done", released)
-    codes = await bench.codes()
-    left = iq_left_deg(bench, codes["trim"])
-    report(dut, "re-trim asked before the wake", lock_us=f"{lock_us:.2f}",
-           trim_us=trimmed and f"{trimmed - released - lock_us:.2f}", band=codes["band"], trim=codes["trim"],
-           left_deg=f"{left:.2f}")
-    assert status is not None and trimmed is not None and lock_us <= WAKE_US
+    released, status, codes, left = await wake_and_trim(dut, bench, "re-trim asked before the wake")
     assert bench.entered("measure", released) == [] and len(bench.entered("trim", released)) == 1
     assert codes["band"] == band and left <= abs(parameters.trim_step_deg)
     assert await bench.read(CTRL) == control()
@@ -510,16 +522,7 @@ async def wake_trims_when_asked(dut):
     _, faults, _ = await power_down(bench, 10.0, control(power_down=True))
     assert faults == [], "; ".join(faults[:5])
     assert not (await bench.status()).trim_done
-    released = await wake(bench, control())
-    status = await bench.wait_for(done, COLD_START_US + 5.0)
-    lock_us = bench.first("locked", released) - released
-    trimmed = bench.first("trim_done", released)
-    codes = await bench.codes()
-    left = iq_left_deg(bench, codes["trim"])
-    report(dut, "wake after a cut trim", lock_us=f"{lock_us:.2f}",
-           trim_us=trimmed and f"{trimmed - released - lock_us:.2f}", band=codes["band"], trim=codes["trim"],
-           left_deg=f"{left:.2f}")
-    assert status is not None and trimmed is not None and lock_us <= WAKE_US
+    released, _, codes, left = await wake_and_trim(dut, bench, "wake after a cut trim")
     assert bench.entered("measure", released) == [] and codes["band"] == band
     assert left <= abs(bench.plant.parameters.trim_step_deg)
 
@@ -641,10 +644,7 @@ async def retrim_after_iq_drift(dut):
 
 @cocotb.test(timeout_time=500, timeout_unit="us")
 async def power_down_mid_search(dut):
-    bench = Bench(dut, nominal())
-    await bench.start()
-    await bench.run_for(6.0)
-    assert (await bench.status()).state == "measure"
+    bench = await in_band_search(dut)
     _, faults, _ = await power_down(bench, 20.0, control(power_down=True))
     assert faults == [], "; ".join(faults[:5])
     assert bench.first("locked") is None

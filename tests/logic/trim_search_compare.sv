@@ -63,14 +63,7 @@ module trim_search_compare;
         rtl_count++;
     end
 
-    task automatic write_register(input logic [2:0] address, input logic [31:0] value);
-        @(negedge clk);
-        reg_addr  = address;
-        reg_wdata = value;
-        reg_write = 1'b1;
-        @(negedge clk);
-        reg_write = 1'b0;
-    endtask
+    `include "register_write.svh"
 
     task automatic read_register(input logic [2:0] address, output logic [31:0] value);
         @(negedge clk);

@@ -232,7 +232,7 @@ Lock is declared at the end of the first two consecutive good windows, so
 the lock step lasts longer while the loop is still settling. The whole
 cold start, with the RTL in Icarus around the model of each corner, took
 16.80, 15.53, 16.80, 15.53 and 15.53 us at tt, ss, ff, ss_bcs and ff_wcs in
-the clean-clone CI run of commit 9436a09 (cold_start row, section 5). The specification's limit
+the clean-clone CI run of commit 864b660 (cold_start row, section 5). The specification's limit
 is 20 us.
 
 A fast wake takes the steps in the following table, with durations from
@@ -255,9 +255,11 @@ Run                 trim kept, or both searches run (CTRL.retrim set, or the    
 
 The times of the modes in the following table come from the logic bench,
 with the RTL in Icarus around the plant model of the analog blocks, not
-from a simulation of the blocks (``signoff sim signoff/ricq.toml logic`` on
-tree d205736, doc/results/logic.txt). Each time is counted from the write
-that ends the power-down or asks for the re-trim.
+from a simulation of the blocks (the logic bench of the clean-clone CI run
+of commit 864b660, which gave the same times as ``signoff sim
+signoff/ricq.toml logic`` on tree d205736, doc/results/logic.txt). Each
+time is counted from the write that ends the power-down or asks for the
+re-trim.
 
 ===========================================================  =======================================  ======================
 Event                                                        Time                                     Case
@@ -268,7 +270,7 @@ Fast wake with CTRL.retrim set while powered down            lock 7.74 us, trim 
 Fast wake after a power-down in the middle of the trim       lock 7.75 us, trim done 1.01 us later    wake_trims_when_asked
 Wake with every band moved 1.2 steps while powered down      lock 16.66 us after the band search      wake_after_band_drift
 Wake from a power-down in the band search (cold start)       trim done 15.51 us                       power_down_mid_search
-Re-trim in run and trim-hold mode, lock held                 trim done 1.01 to 1.02 us                retrim_after_iq_drift
+Re-trim in run and trim-hold mode, lock held                 trim done 1.02 us                        retrim_after_iq_drift
 ===========================================================  =======================================  ======================
 
 In the fast wake of run mode the sequencer entered the confirm state
@@ -329,14 +331,13 @@ one line, with corner none. Each flow row is the worse of the slow and
 fast library corners of the routed block (section 10).
 
 Every binding row is met at every corner that it names, and both
-configurations ended SIGNOFF PASS in that run. The lock row reads +1.14,
--2.12 and -0.35 ps at tt, ss and ff, within lock_stretch, from a settling
-run of 2.5 us that ends with the model's tail under 1 ps (section 9). The
-stretch rows jitter_stretch (1.003 ps at ss against 1.0) and qvco_fom
-(180.9 dB at ff against 185) miss; they gate nothing. The iq rows were
-run on the same netlists as in the CI run of commit 7cdd51c, whose
-figures are in design notes, section 14.7, and on 16 samples at ss
-outside CI (doc/results/iq_ss_16samples.txt, tree 07bb49a) the trimmed
+configurations ended SIGNOFF PASS in that run. The lock row reads +1.04,
+-2.42 and -0.31 ps at tt, ss and ff, within lock_stretch, from a settling
+run of 2.5 us that ends with the model's tail under 1 ps (section 9).
+jitter_stretch is met with 0.893 ps at ss. The stretch row jitter_link
+(0.3 ps at every corner) misses at tt, ss and ss_bcs, and qvco_fom
+(180.9 dB at ff against 185) misses at every corner. Neither gates. On
+16 samples at ss outside CI (doc/results/iq_ss_16samples.txt, tree 07bb49a) the trimmed
 error lies within -0.831 to +0.986 deg and the duty cycle within 50.05 to
 50.47 %. The comparator's residual after the two searches is at most
 0.063 mV and its offset at most 4.751 mV at tt, ss and ff on 16 seeds, on
@@ -349,7 +350,7 @@ its schematic (``make iq-blocks``, doc/results/comp_CORNER.txt).
 
    Band ends of the QVCO bench at 0.30 V and vdd - 0.30 V of vctrl, on the
    extracted core, at the five corners in the clean-clone CI run of commit
-   9436a09. The lines
+   864b660. The lines
    join the two measured ends of each band. The grey band is 6.272 to
    6.528 GHz (``make datasheet-plots``).
 
@@ -397,7 +398,7 @@ row holds with that slope.
 .. figure:: lock_ss.png
 
    Lock at ss, written by the loop bench in the clean-clone CI run of commit
-   9436a09 (doc/lock_tt.png and doc/lock_ff.png are the same run at tt and
+   864b660 (doc/lock_tt.png and doc/lock_ff.png are the same run at tt and
    ff). Top, the settling run from a 250 ps error against the model, with
    the behavioural QVCO fitted to the extracted core. Bottom, the transistor
    run's response to a 30 ps step against the model, with the extracted
@@ -406,7 +407,7 @@ row holds with that slope.
 .. figure:: phase_noise_ss.png
 
    Phase noise by source at ss, a model estimate, written by the model bench
-   in the clean-clone CI run of commit 9436a09 (doc/phase_noise_tt.png and
+   in the clean-clone CI run of commit 864b660 (doc/phase_noise_tt.png and
    doc/phase_noise_ff.png are the same run at tt and ff), with the extracted
    core. The shaded span is the jitter band, 10 kHz to 100 MHz.
 
@@ -463,10 +464,11 @@ even with the reference running. The current with en low is the row
 power_down, at most 10 uA at every corner of the lock, measured at the
 operating point of the whole top level with en, preset and every logic
 input at a rail, the reference held low through 50 Ohm and the serializer
-loads in place (benches/power_down.sp). Run by ``signoff sim
-signoff/ricq.toml power_down`` at each corner on a clean copy of commit
-1d88006 outside CI (doc/results/signoff_power_down.txt), it gave
-0.2377 uA at tt, 2.920 uA at ss and ss_bcs and 0.0593 uA at ff and ff_wcs.
+loads in place (benches/power_down.sp). In the clean-clone CI run of
+commit 864b660 it gave 0.2377 uA at tt, 2.920 uA at ss and ss_bcs and
+0.0593 uA at ff and ff_wcs, the same figures as ``signoff sim
+signoff/ricq.toml power_down`` on a clean copy of commit 1d88006
+(doc/results/signoff_power_down.txt).
 
 The current of each block with en low is given in the following table,
 in uA. It was measured by the power bench's disabled case, the same
@@ -594,7 +596,11 @@ its last 20 reference cycles; the mean over the 20 cycles that end at
 1.0 us is set beside the full lock's end. The figures are given in the
 following table, from the clean-clone CI run of commit 9436a09 (settling run)
 and the loop-corners runs at tree 9436a09 (records
-doc/results/loop_corners_CORNER.txt), both on the same netlists.
+doc/results/loop_corners_CORNER.txt), both on the same netlists. They
+predate the enable of every block, and the full lock was not run again
+after it. In the clean-clone CI run of commit 864b660, with the enables
+in place, the settling run's lock row read +1.04, -2.42 and -0.31 ps and
+its agreement with the model 2.64, 3.23 and 3.85 % at tt, ss and ff.
 
 ============================================  ==========  ==========  ==========  ================
 Figure                                        tt          ss          ff          Limit

@@ -1,8 +1,8 @@
 .. Generated file, do not edit.
-.. Written by python3 -m ricq.datasheet --folder /work/ci-check/build/signoff --run "clean-clone CI run of commit 9436a09"
-.. from the signoff run folder /work/ci-check/build/signoff (clean-clone CI run of commit 9436a09).
+.. Written by python3 -m ricq.datasheet --folder /work/ci-check/build/signoff --run "clean-clone CI run of commit 864b660"
+.. from the signoff run folder /work/ci-check/build/signoff (clean-clone CI run of commit 864b660).
 
-Every figure below comes from the clean-clone CI run of commit 9436a09 (signoff verdicts: ricq PASS, ricq_qvco_core PASS).
+Every figure below comes from the clean-clone CI run of commit 864b660 (signoff verdicts: ricq PASS, ricq_qvco_core PASS).
 
 The rows of the QVCO bench are given in the following table.
 
@@ -29,13 +29,13 @@ The rows of the QVCO bench are given in the following table.
 |                  |                 |      +--------+--------+----------+---------+--------+                |
 |                  |                 |      | ff_wcs | 6.617  |          | +0.0887 | met    |                |
 +------------------+-----------------+------+--------+--------+----------+---------+--------+----------------+
-| band_overlap     | at least 0.3334 | step | tt     | 1.066  |          | +0.7329 | met    | extracted core |
+| band_overlap     | at least 0.3334 | step | tt     | 1.066  |          | +0.733  | met    | extracted core |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
 |                  |                 |      | ss     | 0.7695 |          | +0.4361 | met    |                |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
 |                  |                 |      | ff     | 1.497  |          | +1.164  | met    |                |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
-|                  |                 |      | ss_bcs | 1.188  |          | +0.8547 | met    |                |
+|                  |                 |      | ss_bcs | 1.188  |          | +0.8546 | met    |                |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
 |                  |                 |      | ff_wcs | 0.9941 |          | +0.6607 | met    |                |
 +------------------+-----------------+------+--------+--------+----------+---------+--------+----------------+
@@ -65,52 +65,68 @@ The rows of the drawn core's own bench are given in the following table.
 +-------------------+-----------------+------+--------+--------+----------+---------+--------+-----------+
 | Row               | Limit           | Unit | Corner | Figure | Worst of | Margin  | Status | Source    |
 +===================+=================+======+========+========+==========+=========+========+===========+
-| core_band_overlap | at least 0.3334 | step | tt     | 1.066  |          | +0.7329 | met    | extracted |
+| core_band_overlap | at least 0.3334 | step | tt     | 1.066  |          | +0.733  | met    | extracted |
 |                   |                 |      +--------+--------+----------+---------+--------+           |
 |                   |                 |      | ss     | 0.7695 |          | +0.4361 | met    |           |
 |                   |                 |      +--------+--------+----------+---------+--------+           |
 |                   |                 |      | ff     | 1.497  |          | +1.164  | met    |           |
 |                   |                 |      +--------+--------+----------+---------+--------+           |
-|                   |                 |      | ss_bcs | 1.188  |          | +0.8547 | met    |           |
+|                   |                 |      | ss_bcs | 1.188  |          | +0.8546 | met    |           |
 |                   |                 |      +--------+--------+----------+---------+--------+           |
 |                   |                 |      | ff_wcs | 0.9941 |          | +0.6607 | met    |           |
 +-------------------+-----------------+------+--------+--------+----------+---------+--------+-----------+
 
 The rows of the quadrature trim bench are given in the following table.
 
-+----------------------+-------------+------+--------+---------+-----------+---------+--------------+----------------+
-| Row                  | Limit       | Unit | Corner | Figure  | Worst of  | Margin  | Status       | Source         |
-+======================+=============+======+========+=========+===========+=========+==============+================+
-| iq_error             | -2 to 2     | deg  | tt     | 0.753   | 8 samples | +1.247  | met          | extracted core |
-|                      |             |      +--------+---------+-----------+---------+--------------+                |
-|                      |             |      | ss     | 0.986   | 8 samples | +1.014  | met          |                |
-|                      |             |      +--------+---------+-----------+---------+--------------+                |
-|                      |             |      | ff     | 0.507   | 8 samples | +1.493  | met          |                |
-|                      |             |      +--------+---------+-----------+---------+--------------+                |
-|                      |             |      | ss_bcs |         |           |         | not required |                |
-|                      |             |      +--------+---------+-----------+---------+--------------+                |
-|                      |             |      | ff_wcs |         |           |         | not required |                |
-+----------------------+-------------+------+--------+---------+-----------+---------+--------------+----------------+
-| duty_cycle           | 48 to 52    | %    | tt     | 50.31   | 8 samples | +1.69   | met          | extracted core |
-|                      |             |      +--------+---------+-----------+---------+--------------+                |
-|                      |             |      | ss     | 50.31   | 8 samples | +1.693  | met          |                |
-|                      |             |      +--------+---------+-----------+---------+--------------+                |
-|                      |             |      | ff     | 50.29   | 8 samples | +1.709  | met          |                |
-|                      |             |      +--------+---------+-----------+---------+--------------+                |
-|                      |             |      | ss_bcs |         |           |         | not required |                |
-|                      |             |      +--------+---------+-----------+---------+--------------+                |
-|                      |             |      | ff_wcs |         |           |         | not required |                |
-+----------------------+-------------+------+--------+---------+-----------+---------+--------------+----------------+
-| iq_settled_decisions | -0.1 to 0.1 | mV   | tt     | -0.0136 | 8 samples | +0.0864 | met          | extracted core |
-|                      |             |      +--------+---------+-----------+---------+--------------+                |
-|                      |             |      | ss     | 0.0311  | 8 samples | +0.0689 | met          |                |
-|                      |             |      +--------+---------+-----------+---------+--------------+                |
-|                      |             |      | ff     | 0.0092  | 8 samples | +0.0908 | met          |                |
-|                      |             |      +--------+---------+-----------+---------+--------------+                |
-|                      |             |      | ss_bcs |         |           |         | not required |                |
-|                      |             |      +--------+---------+-----------+---------+--------------+                |
-|                      |             |      | ff_wcs |         |           |         | not required |                |
-+----------------------+-------------+------+--------+---------+-----------+---------+--------------+----------------+
++----------------------+-------------+------+--------+--------+-----------+---------+--------------+----------------+
+| Row                  | Limit       | Unit | Corner | Figure | Worst of  | Margin  | Status       | Source         |
++======================+=============+======+========+========+===========+=========+==============+================+
+| iq_error             | -2 to 2     | deg  | tt     | 0.681  | 8 samples | +1.319  | met          | extracted core |
+|                      |             |      +--------+--------+-----------+---------+--------------+                |
+|                      |             |      | ss     | 0.75   | 8 samples | +1.25   | met          |                |
+|                      |             |      +--------+--------+-----------+---------+--------------+                |
+|                      |             |      | ff     | 0.921  | 8 samples | +1.079  | met          |                |
+|                      |             |      +--------+--------+-----------+---------+--------------+                |
+|                      |             |      | ss_bcs |        |           |         | not required |                |
+|                      |             |      +--------+--------+-----------+---------+--------------+                |
+|                      |             |      | ff_wcs |        |           |         | not required |                |
++----------------------+-------------+------+--------+--------+-----------+---------+--------------+----------------+
+| duty_cycle           | 48 to 52    | %    | tt     | 50.37  | 8 samples | +1.631  | met          | extracted core |
+|                      |             |      +--------+--------+-----------+---------+--------------+                |
+|                      |             |      | ss     | 50.33  | 8 samples | +1.672  | met          |                |
+|                      |             |      +--------+--------+-----------+---------+--------------+                |
+|                      |             |      | ff     | 50.4   | 8 samples | +1.596  | met          |                |
+|                      |             |      +--------+--------+-----------+---------+--------------+                |
+|                      |             |      | ss_bcs |        |           |         | not required |                |
+|                      |             |      +--------+--------+-----------+---------+--------------+                |
+|                      |             |      | ff_wcs |        |           |         | not required |                |
++----------------------+-------------+------+--------+--------+-----------+---------+--------------+----------------+
+| iq_settled_decisions | -0.1 to 0.1 | mV   | tt     | 0.0142 | 8 samples | +0.0858 | met          | extracted core |
+|                      |             |      +--------+--------+-----------+---------+--------------+                |
+|                      |             |      | ss     | 0.0319 | 8 samples | +0.0681 | met          |                |
+|                      |             |      +--------+--------+-----------+---------+--------------+                |
+|                      |             |      | ff     | 0.0043 | 8 samples | +0.0957 | met          |                |
+|                      |             |      +--------+--------+-----------+---------+--------------+                |
+|                      |             |      | ss_bcs |        |           |         | not required |                |
+|                      |             |      +--------+--------+-----------+---------+--------------+                |
+|                      |             |      | ff_wcs |        |           |         | not required |                |
++----------------------+-------------+------+--------+--------+-----------+---------+--------------+----------------+
+
+The rows of the power-down bench are given in the following table.
+
++------------+------------+------+--------+---------+----------+--------+--------+----------------+
+| Row        | Limit      | Unit | Corner | Figure  | Worst of | Margin | Status | Source         |
++============+============+======+========+=========+==========+========+========+================+
+| power_down | at most 10 | uA   | tt     | 0.2377  |          | +9.762 | met    | extracted core |
+|            |            |      +--------+---------+----------+--------+--------+                |
+|            |            |      | ss     | 2.92    |          | +7.08  | met    |                |
+|            |            |      +--------+---------+----------+--------+--------+                |
+|            |            |      | ff     | 0.05928 |          | +9.941 | met    |                |
+|            |            |      +--------+---------+----------+--------+--------+                |
+|            |            |      | ss_bcs | 2.92    |          | +7.08  | met    |                |
+|            |            |      +--------+---------+----------+--------+--------+                |
+|            |            |      | ff_wcs | 0.05928 |          | +9.941 | met    |                |
++------------+------------+------+--------+---------+----------+--------+--------+----------------+
 
 The rows of the model bench are given in the following table.
 
@@ -119,7 +135,7 @@ The rows of the model bench are given in the following table.
 +============+=============+======+========+========+==========+=========+==============+========+
 | jitter     | at most 1.5 | ps   | tt     |        |          |         | not required | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | 1.003  | 3 values | +0.497  | met          |        |
+|            |             |      | ss     | 0.8931 | 3 values | +0.6069 | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
 |            |             |      | ff     |        |          |         | not required |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
@@ -127,35 +143,35 @@ The rows of the model bench are given in the following table.
 |            |             |      +--------+--------+----------+---------+--------------+        |
 |            |             |      | ff_wcs |        |          |         | not required |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| ref_spur   | at most -42 | dBc  | tt     | -71.64 | 3 values | +29.64  | met          | model  |
+| ref_spur   | at most -42 | dBc  | tt     | -71.7  | 3 values | +29.7   | met          | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | -68.45 | 3 values | +26.45  | met          |        |
+|            |             |      | ss     | -68.57 | 3 values | +26.57  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | -73.18 | 3 values | +31.18  | met          |        |
+|            |             |      | ff     | -73.2  | 3 values | +31.2   | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss_bcs | -66.39 | 3 values | +24.39  | met          |        |
+|            |             |      | ss_bcs | -66.54 | 3 values | +24.54  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff_wcs | -76.16 | 3 values | +34.16  | met          |        |
+|            |             |      | ff_wcs | -76.08 | 3 values | +34.08  | met          |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| bandwidth  | 2 to 5      | MHz  | tt     | 3.788  | 3 values | +1.212  | met          | model  |
+| bandwidth  | 2 to 5      | MHz  | tt     | 3.805  | 3 values | +1.195  | met          | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | 2.857  | 3 values | +0.857  | met          |        |
+|            |             |      | ss     | 2.866  | 3 values | +0.866  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | 3.775  | 3 values | +1.225  | met          |        |
+|            |             |      | ff     | 3.783  | 3 values | +1.217  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss_bcs | 3.02   | 3 values | +1.02   | met          |        |
+|            |             |      | ss_bcs | 3.037  | 3 values | +1.037  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff_wcs | 3.014  | 3 values | +1.014  | met          |        |
+|            |             |      | ff_wcs | 3.018  | 3 values | +1.018  | met          |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| peaking    | at most 1.5 | dB   | tt     | 0.7754 | 3 values | +0.7246 | met          | model  |
+| peaking    | at most 1.5 | dB   | tt     | 0.7731 | 3 values | +0.7269 | met          | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | 0.7422 | 3 values | +0.7578 | met          |        |
+|            |             |      | ss     | 0.7408 | 3 values | +0.7592 | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | 0.9259 | 3 values | +0.5741 | met          |        |
+|            |             |      | ff     | 0.9247 | 3 values | +0.5753 | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss_bcs | 0.9652 | 3 values | +0.5348 | met          |        |
+|            |             |      | ss_bcs | 0.9615 | 3 values | +0.5385 | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff_wcs | 0.7285 | 3 values | +0.7715 | met          |        |
+|            |             |      | ff_wcs | 0.7278 | 3 values | +0.7722 | met          |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
 | cold_start | at most 20  | us   | tt     | 16.8   |          | +3.2    | met          | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
@@ -173,7 +189,7 @@ The rows of the loop bench are given in the following table.
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
 | Row                      | Limit       | Unit | Corner | Figure  | Worst of | Margin | Status       | Source                         |
 +==========================+=============+======+========+=========+==========+========+==============+================================+
-| power                    | at most 36  | mW   | tt     | 21.8    |          | +14.2  | met          | extracted core, transistor run |
+| power                    | at most 36  | mW   | tt     | 21.81   |          | +14.19 | met          | extracted core, transistor run |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss     |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
@@ -183,7 +199,7 @@ The rows of the loop bench are given in the following table.
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| lock_typical             | -20 to 20   | ps   | tt     | 1.141   |          | +18.86 | met          | extracted core, settling run   |
+| lock_typical             | -20 to 20   | ps   | tt     | 1.04    |          | +18.96 | met          | extracted core, settling run   |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss     |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
@@ -193,7 +209,7 @@ The rows of the loop bench are given in the following table.
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| lock_hold_typical        | at most 10  | ps   | tt     | 0.04467 |          | +9.955 | met          | extracted core, settling run   |
+| lock_hold_typical        | at most 10  | ps   | tt     | 0.04582 |          | +9.954 | met          | extracted core, settling run   |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss     |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
@@ -213,19 +229,19 @@ The rows of the loop bench are given in the following table.
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| lock_correction          | at least 20 | %    | tt     | 37.01   |          | +17.01 | met          | extracted core, transistor run |
+| lock_correction          | at least 20 | %    | tt     | 36.98   |          | +16.98 | met          | extracted core, transistor run |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 28.3    |          | +8.305 | met          |                                |
+|                          |             |      | ss     | 28.46   |          | +8.459 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 40.29   |          | +20.29 | met          |                                |
+|                          |             |      | ff     | 40.06   |          | +20.06 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss_bcs |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| quadrature_order         | 80 to 100   | deg  | tt     | 89.94   |          | +9.94  | met          | extracted core, transistor run |
+| quadrature_order         | 80 to 100   | deg  | tt     | 89.94   |          | +9.941 | met          | extracted core, transistor run |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 89.89   |          | +9.886 | met          |                                |
+|                          |             |      | ss     | 89.88   |          | +9.885 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff     | 89.97   |          | +9.975 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
@@ -233,41 +249,41 @@ The rows of the loop bench are given in the following table.
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| lock                     | -20 to 20   | ps   | tt     | 1.141   |          | +18.86 | met          | extracted core, settling run   |
+| lock                     | -20 to 20   | ps   | tt     | 1.04    |          | +18.96 | met          | extracted core, settling run   |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | -2.123  |          | +17.88 | met          |                                |
+|                          |             |      | ss     | -2.422  |          | +17.58 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | -0.3485 |          | +19.65 | met          |                                |
-|                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss_bcs |         |          |        | not required |                                |
-|                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff_wcs |         |          |        | not required |                                |
-+--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| lock_hold                | at most 10  | ps   | tt     | 0.04467 |          | +9.955 | met          | extracted core, settling run   |
-|                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 0.0989  |          | +9.901 | met          |                                |
-|                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 0.02256 |          | +9.977 | met          |                                |
+|                          |             |      | ff     | -0.3102 |          | +19.69 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss_bcs |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| model_agreement          | at most 20  | %    | tt     | 1.492   |          | +18.51 | met          | extracted core, transistor run |
+| lock_hold                | at most 10  | ps   | tt     | 0.04582 |          | +9.954 | met          | extracted core, settling run   |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 4.869   |          | +15.13 | met          |                                |
+|                          |             |      | ss     | 0.0862  |          | +9.914 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 0.7311  |          | +19.27 | met          |                                |
+|                          |             |      | ff     | 0.02219 |          | +9.978 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss_bcs |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| model_agreement_settling | at most 20  | %    | tt     | 2.623   |          | +17.38 | met          | extracted core, settling run   |
+| model_agreement          | at most 20  | %    | tt     | 1.575   |          | +18.42 | met          | extracted core, transistor run |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 3.154   |          | +16.85 | met          |                                |
+|                          |             |      | ss     | 4.759   |          | +15.24 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 3.759   |          | +16.24 | met          |                                |
+|                          |             |      | ff     | 1.002   |          | +19    | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss_bcs |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff_wcs |         |          |        | not required |                                |
++--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
+| model_agreement_settling | at most 20  | %    | tt     | 2.642   |          | +17.36 | met          | extracted core, settling run   |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss     | 3.231   |          | +16.77 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff     | 3.847   |          | +16.15 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss_bcs |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
@@ -281,7 +297,7 @@ The rows of the logic bench are given in the following table.
 +=============+============+======+========+========+==========+========+========+========+
 | logic_bench | at most 0  |      | none   | 0      |          | 0      | met    | RTL    |
 +-------------+------------+------+--------+--------+----------+--------+--------+--------+
-| logic_cases | at least 6 |      | none   | 16     |          | +10    | met    | RTL    |
+| logic_cases | at least 6 |      | none   | 24     |          | +18    | met    | RTL    |
 +-------------+------------+------+--------+--------+----------+--------+--------+--------+
 | logic_reset | at most 0  |      | none   | 0      |          | 0      | met    | RTL    |
 +-------------+------------+------+--------+--------+----------+--------+--------+--------+
@@ -293,7 +309,7 @@ The rows of the flow are given in the following table.
 +==============+============+======+========+========+==========+=========+========+==============+
 | flow_setup   | at least 0 | ns   | none   | 1.635  |          | +1.635  | met    | routed block |
 +--------------+------------+------+--------+--------+----------+---------+--------+--------------+
-| flow_hold    | at least 0 | ns   | none   | 0.1136 |          | +0.1136 | met    | routed block |
+| flow_hold    | at least 0 | ns   | none   | 0.1001 |          | +0.1001 | met    | routed block |
 +--------------+------------+------+--------+--------+----------+---------+--------+--------------+
 | flow_routing | at most 0  |      | none   | 0      |          | 0       | met    | routed block |
 +--------------+------------+------+--------+--------+----------+---------+--------+--------------+
@@ -305,21 +321,21 @@ The stretch rows, which gate nothing, are given in the following table.
 +--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
 | Row                | Limit        | Unit | Corner | Figure  | Worst of  | Margin  | Status       | Source                       |
 +====================+==============+======+========+=========+===========+=========+==============+==============================+
-| iq_error_stretch   | -1 to 1      | deg  | tt     | 0.753   | 8 samples | +0.247  | met          | extracted core               |
+| iq_error_stretch   | -1 to 1      | deg  | tt     | 0.681   | 8 samples | +0.319  | met          | extracted core               |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 0.986   | 8 samples | +0.014  | met          |                              |
+|                    |              |      | ss     | 0.75    | 8 samples | +0.25   | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 0.507   | 8 samples | +0.493  | met          |                              |
+|                    |              |      | ff     | 0.921   | 8 samples | +0.079  | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
 |                    |              |      | ss_bcs |         |           |         | not required |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
 |                    |              |      | ff_wcs |         |           |         | not required |                              |
 +--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
-| iq_error_untrimmed | printed only | deg  | tt     | 2.278   | 8 samples |         | printed      | extracted core               |
+| iq_error_untrimmed | printed only | deg  | tt     | 2.122   | 8 samples |         | printed      | extracted core               |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | -2.196  | 8 samples |         | printed      |                              |
+|                    |              |      | ss     | 1.671   | 8 samples |         | printed      |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 2.773   | 8 samples |         | printed      |                              |
+|                    |              |      | ff     | 2.752   | 8 samples |         | printed      |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
 |                    |              |      | ss_bcs |         |           |         | not required |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
@@ -327,7 +343,7 @@ The stretch rows, which gate nothing, are given in the following table.
 +--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
 | jitter_stretch     | at most 1    | ps   | tt     |         |           |         | not required | model                        |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 1.003   | 3 values  | -0.003  | missed       |                              |
+|                    |              |      | ss     | 0.8931  | 3 values  | +0.1069 | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
 |                    |              |      | ff     |         |           |         | not required |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
@@ -335,25 +351,35 @@ The stretch rows, which gate nothing, are given in the following table.
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
 |                    |              |      | ff_wcs |         |           |         | not required |                              |
 +--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
-| bandwidth_centred  | 2.5 to 4     | MHz  | tt     | 3.788   | 3 values  | +0.212  | met          | model                        |
+| jitter_link        | at most 0.3  | ps   | tt     | 0.3282  | 3 values  | -0.0282 | missed       | model                        |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 2.857   | 3 values  | +0.357  | met          |                              |
+|                    |              |      | ss     | 0.8931  | 3 values  | -0.5931 | missed       |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 3.775   | 3 values  | +0.225  | met          |                              |
+|                    |              |      | ff     | 0.1737  | 3 values  | +0.1263 | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs | 3.02    | 3 values  | +0.52   | met          |                              |
+|                    |              |      | ss_bcs | 0.9164  | 3 values  | -0.6164 | missed       |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs | 3.014   | 3 values  | +0.514  | met          |                              |
+|                    |              |      | ff_wcs | 0.1914  | 3 values  | +0.1086 | met          |                              |
 +--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
-| peaking_stretch    | at most 1.2  | dB   | tt     | 0.7754  | 3 values  | +0.4246 | met          | model                        |
+| bandwidth_centred  | 2.5 to 4     | MHz  | tt     | 3.805   | 3 values  | +0.195  | met          | model                        |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 0.7422  | 3 values  | +0.4578 | met          |                              |
+|                    |              |      | ss     | 2.866   | 3 values  | +0.366  | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 0.9259  | 3 values  | +0.2741 | met          |                              |
+|                    |              |      | ff     | 3.783   | 3 values  | +0.217  | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs | 0.9652  | 3 values  | +0.2348 | met          |                              |
+|                    |              |      | ss_bcs | 3.037   | 3 values  | +0.537  | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs | 0.7285  | 3 values  | +0.4715 | met          |                              |
+|                    |              |      | ff_wcs | 3.018   | 3 values  | +0.518  | met          |                              |
++--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
+| peaking_stretch    | at most 1.2  | dB   | tt     | 0.7731  | 3 values  | +0.4269 | met          | model                        |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ss     | 0.7408  | 3 values  | +0.4592 | met          |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ff     | 0.9247  | 3 values  | +0.2753 | met          |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ss_bcs | 0.9615  | 3 values  | +0.2385 | met          |                              |
+|                    |              |      +--------+---------+-----------+---------+--------------+                              |
+|                    |              |      | ff_wcs | 0.7278  | 3 values  | +0.4722 | met          |                              |
 +--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
 | qvco_fom           | at least 185 | dB   | tt     | 181.4   |           | -3.6    | missed       | model                        |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
@@ -365,11 +391,11 @@ The stretch rows, which gate nothing, are given in the following table.
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
 |                    |              |      | ff_wcs | 181.1   |           | -3.9    | missed       |                              |
 +--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
-| lock_stretch       | -10 to 10    | ps   | tt     | 1.141   |           | +8.859  | met          | extracted core, settling run |
+| lock_stretch       | -10 to 10    | ps   | tt     | 1.04    |           | +8.96   | met          | extracted core, settling run |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | -2.123  |           | +7.877  | met          |                              |
+|                    |              |      | ss     | -2.422  |           | +7.578  | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | -0.3485 |           | +9.652  | met          |                              |
+|                    |              |      | ff     | -0.3102 |           | +9.69   | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
 |                    |              |      | ss_bcs |         |           |         | not required |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |

@@ -3464,7 +3464,7 @@ power_down_mid_window           en falls from 3 cycles after to 4 before a      
 wake_after_band_drift           every band 1.2 steps up and down while down:      bands 6 and 8, locked 16.66 us
                                 confirm refused, band search, nearest band        after the wake
 retrim_after_iq_drift           2.5 deg of offset at 3.17 mV/deg, drift of        1.40 to 1.60 deg before, 0.00 to
-                                1.5 deg in both signs, run and trim-hold: locked  0.20 deg after, 1.01 to 1.02 us
+                                1.5 deg in both signs, run and trim-hold: locked  0.20 deg after, 1.02 us
                                 throughout, band and preset untouched, one step
 power_down_mid_search           power-down in the band search: no flag, then a    five band windows, band 7, trim
                                 cold start                                        done 15.51 us after the wake

@@ -40,7 +40,7 @@ the five corners of the lock with its limit, worst figure, margin and
 source, and the ports, registers, start-up sequence, power by block and the
 model's use. Its row tables (`doc/datasheet_rows.rst`) are written by
 `make datasheet` from a signoff run folder. The figures below come from
-the clean-clone CI run of commit 9436a09 (`bash .ci/run` with an empty
+the clean-clone CI run of commit 864b660 (`bash .ci/run` with an empty
 HOME, which runs `signoff run` on signoff/ricq.toml and
 signoff/ricq_qvco_core.toml; record doc/results/ci_run.txt) in ngspice with
 the kit's mismatch libraries, at tt (27 C, 1.2 V), ss (125 C, 1.14 V, wcs
@@ -59,38 +59,57 @@ lock says.
 
 | Row | Bench and source | tt | ss | ff | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|---|---|
-| band_low: band 0 at the bottom of the window (GHz) | qvco, extracted core | 5.974 | 5.894 | 6.032 | 6.226 | 5.722 | at most 6.272 |
+| band_low: band 0 at the bottom of the window (GHz) | qvco, extracted core | 5.973 | 5.894 | 6.032 | 6.226 | 5.722 | at most 6.272 |
 | band_high: band 15 at the top of the window (GHz) | qvco, extracted core | 6.865 | 6.862 | 6.836 | 7.092 | 6.617 | at least 6.528 |
 | band_overlap: smallest overlap (step) | qvco, extracted core | 1.066 | 0.770 | 1.497 | 1.188 | 0.994 | at least 1/3 |
 | qvco_start: start from a 1 mV kick (ns) | qvco, extracted core | 1.353 | 2.373 | 0.817 | 2.044 | 0.931 | at most 10 |
-| iq_error: trimmed I/Q error, worst of 8 (deg) | iq, extracted core | 0.753 | 0.986 | 0.507 | | | -2.0 to 2.0 (stretch -1.0 to 1.0) |
-| duty_cycle: worst buffer at the loaded code, worst of 8 (%) | iq, extracted core | 50.31 | 50.31 | 50.29 | | | 48 to 52 |
-| iq_settled_decisions: detector at the worst decision (mV) | iq, extracted core | -0.014 | 0.031 | 0.009 | | | -0.1 to 0.1 |
-| bandwidth: closed loop, over the references (MHz) | model, estimate | 3.36 to 3.79 | 2.86 to 3.39 | 3.28 to 3.77 | 3.02 to 3.18 | 3.01 to 3.35 | 2 to 5 (stretch 2.5 to 4.0) |
-| peaking (dB) | model, estimate | 0.78 | 0.74 | 0.93 | 0.97 | 0.73 | at most 1.5 (stretch 1.2) |
-| ref_spur (dBc) | model, estimate | -71.64 | -68.45 | -73.18 | -66.39 | -76.16 | at most -42 |
-| jitter: 10 kHz to 100 MHz, worst reference (ps) | model, estimate | | 1.003 | | | | at most 1.5 at ss |
+| iq_error: trimmed I/Q error, worst of 8 (deg) | iq, extracted core | 0.681 | 0.750 | 0.921 | | | -2.0 to 2.0 (stretch -1.0 to 1.0) |
+| duty_cycle: worst buffer at the loaded code, worst of 8 (%) | iq, extracted core | 50.37 | 50.33 | 50.40 | | | 48 to 52 |
+| iq_settled_decisions: detector at the worst decision (mV) | iq, extracted core | 0.014 | 0.032 | 0.004 | | | -0.1 to 0.1 |
+| power_down: top level with en low (uA) | power_down, extracted core | 0.238 | 2.920 | 0.059 | 2.920 | 0.059 | at most 10 |
+| bandwidth: closed loop, over the references (MHz) | model, estimate | 3.37 to 3.81 | 2.87 to 3.40 | 3.29 to 3.78 | 3.04 to 3.20 | 3.02 to 3.35 | 2 to 5 (stretch 2.5 to 4.0) |
+| peaking (dB) | model, estimate | 0.77 | 0.74 | 0.92 | 0.96 | 0.73 | at most 1.5 (stretch 1.2) |
+| ref_spur (dBc) | model, estimate | -71.70 | -68.57 | -73.20 | -66.54 | -76.08 | at most -42 |
+| jitter: 10 kHz to 100 MHz, worst reference (ps) | model, estimate | | 0.893 | | | | at most 1.5 at ss |
 | cold_start (us) | model with the RTL | 16.80 | 15.53 | 16.80 | 15.53 | 15.53 | at most 20 |
-| lock: mean feedback offset (ps) | loop, settling run | +1.14 | -2.12 | -0.35 | | | -20 to 20 |
+| lock: mean feedback offset (ps) | loop, settling run | +1.04 | -2.42 | -0.31 | | | -20 to 20 |
 | power (mW) | loop, transistor run | 21.81 | | | | | at most 36 at tt |
-| flow_setup, flow_hold: worst slack with a 5 % derate (ns) | flow, routed block | setup +1.635, hold +0.114 | | | | | at least 0 |
+| logic_cases: sequencer cases passed | logic, RTL | 24 of 24 | | | | | no failure |
+| flow_setup, flow_hold: worst slack with a 5 % derate (ns) | flow, routed block | setup +1.635, hold +0.100 | | | | | at least 0 |
 
 Every binding row of the specification is met at every corner that it
-names, the three planted faults of signoff/ricq.toml are caught, and the
-stretch rows print the margins still to win: jitter_stretch (1.003 ps
-against 1.0 at ss) and qvco_fom (180.9 to 182.1 dB against 185) miss and
-gate nothing, while lock_stretch is met. The settling run lasts 2.5 us,
-until the model's tail at its end is under 1 ps. On the same run's 24
-samples the trim searches' codes lie within 10 to 21 and no search ended
-at code 0 or 31. Once, outside CI, the iq bench ran on 16 samples at ss
-(doc/results/iq_ss_16samples.txt, extracted core, tree 07bb49a): the
-trimmed error lies within -0.831 to +0.986 deg and the duty cycle within
-50.05 to 50.47 %, on 8 seeds beyond those of CI. The whole loop on
-transistors, started from a settled bias, is set beside the settling run
-and the model in the datasheet, section 9 (`make loop-corners`). The
-model's jitter at ss still comes almost all from the divider's
-CML-to-CMOS converter, whose edge jitter a seeded transient measures at
-946 fs against the model's 1668 fs (pending converter_jitter).
+names, the five planted faults of signoff/ricq.toml are caught, and the
+stretch rows print the margins still to win. jitter_stretch is now met
+(0.893 ps against 1.0 at ss), as is lock_stretch. jitter_link (0.3 ps at
+every corner) misses at tt, ss and ss_bcs with 0.328, 0.893 and
+0.916 ps, and qvco_fom (180.9 to 182.1 dB against 185) misses. Neither
+gates. The settling run lasts 2.5 us, until the model's tail at its end
+is under 1 ps. On the same run's 24 samples the trim searches' codes lie
+within 9 to 20 and no search ended at code 0 or 31. Once, outside CI,
+the iq bench ran on 16 samples at ss (doc/results/iq_ss_16samples.txt,
+extracted core, tree 07bb49a): the trimmed error lies within -0.831 to
++0.986 deg and the duty cycle within 50.05 to 50.47 %, on 8 seeds beyond
+those of CI. The whole loop on transistors, started from a settled bias,
+is set beside the settling run and the model in the datasheet, section 9
+(`make loop-corners`, tree 9436a09, before the enable of every block).
+The model's jitter at ss still comes almost all from the divider's
+CML-to-CMOS converter (0.882 of the 0.893 ps), whose edge jitter a
+seeded transient measured at 946 fs against the model's 1668 fs on the
+converter before its enable header (pending converter_jitter).
+
+The sequencer has three modes beyond the cold start, set in CTRL and
+described in the datasheet, section 3. Power-down holds en low and the
+sequencer idle with the band and trim codes kept, and no flag rises while
+the clocks are stopped. A fast wake confirms the stored band in one count
+window and relocks in 7.74 us in run mode and 7.75 us in trim-hold mode,
+and falls back to the band search (16.66 us) when the bands have moved
+beyond the band's reach. A commanded re-trim runs both trim searches
+again in 1.02 us with the band and the loop left running. These times
+come from the logic bench of the same CI run, with the RTL in Icarus
+around the model. A trim at -40 C held to within 0.359 deg at 125 C on
+eight seeds at tt (`make iq-drift`, doc/results/iq_drift.txt), so a link
+needs a re-trim only after a large temperature move (datasheet,
+section 4.1).
 
 The power by block is in the datasheet (`make power`,
 doc/results/power_tt.txt, commit 6a4f92c, before the wider bank). The two
@@ -99,16 +118,13 @@ bench-qvco`, doc/results/qvco_tt.txt), against 6.0 mA in the plan
 (pending qvco_current). Every analog block obeys en: a PMOS header opens
 the cores' supply, every bias divider is switched, every CML tail is off,
 and the clock nodes from the converter to fb rest at vss. With en low the
-whole top level draws 0.238, 2.920, 0.059, 2.920 and 0.059 uA at tt, ss,
-ff, ss_bcs and ff_wcs at its operating point, against the 10 uA of the
-row power_down (`signoff sim signoff/ricq.toml power_down` outside CI on
-a clean copy of commit 1d88006, doc/results/signoff_power_down.txt), and
-41.3 uA at ff, 125 C and 1.14 V, half of it leakage of the cores' header
-(`make power-off`, doc/results/power_*_off.txt). It drew 0.31 mA at tt
-before. From en rising, the bias, cores and divider are back within 235, 289
-and 200 ns at tt, ss and ff (`make -j3 power-wake`,
-doc/results/power_CORNER_wake.txt), against the 1 us that the sequencer
-waits. The CI run of 9436a09 predates the row.
+whole top level draws the currents of the row power_down in the table
+above, at its operating point, and 41.3 uA at ff, 125 C and 1.14 V, half
+of it leakage of the cores' header (`make power-off`,
+doc/results/power_*_off.txt). It drew 0.31 mA at tt before. From en
+rising, the bias, cores and divider are back within 235, 289 and 200 ns
+at tt, ss and ff (`make -j3 power-wake`, doc/results/power_CORNER_wake.txt,
+extracted core), against the 1 us that the sequencer waits.
 
 The drawn core is 898.9 um by 268.0 um (240 905 um2) and passes DRC and LVS
 (536 devices, 17 ports) in the same run, where its own configuration,
@@ -132,9 +148,9 @@ again on the present core.
 
 ![QVCO core layout, drawn by make layout-plot](doc/qvco_core_layout.png)
 
-![QVCO band ends at the five corners on the extracted core, CI run of commit 9436a09](doc/qvco_bands.png)
+![QVCO band ends at the five corners on the extracted core, CI run of commit 864b660](doc/qvco_bands.png)
 
-![Lock at tt in the CI run of commit 9436a09: settling run and transistor run against the model](doc/lock_tt.png)
+![Lock at tt in the CI run of commit 864b660: settling run and transistor run against the model](doc/lock_tt.png)
 
 ![Full transistor lock at ss from a settled bias and a 250 ps error, make loop-corners at tree 9436a09, extracted core](doc/loop_corners_ss.png)
 
@@ -187,7 +203,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME` (by default /opt/orfs/flow), KLayout's
 Python module in `$PYTHON_EXE`, Magic and netgen, and `signoff`, the
 sign-off command that the project needs. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. In the clean-clone CI run of commit
-9436a09 both configurations ended SIGNOFF PASS: every row that the benches
+864b660 both configurations ended SIGNOFF PASS: every row that the benches
 measure is met at every corner that it names. `signoff/pending` holds the
 project's own open items (none of them a row of the specification), each
 with its best figure and reason, and CI prints it.
@@ -197,39 +213,38 @@ with its best figure and reason, and CI prints it.
 The CI command (`make setup`, `make extract`, then `make test`) runs the unit
 tests and `signoff run` on both configurations, one ngspice thread a run.
 signoff/ricq.toml runs every bench at every corner that its rows name, and
-every sample, and then plants its three faults. signoff/ricq_qvco_core.toml
-runs DRC, LVS, extraction, the core bench at the five corners and the
-fourth fault. The CPU time of each bench in the clean-clone CI run of
-commit 7cdd51c, on the extracted core, is given in the following table, as
-each bench printed it, against the budget of the plan (Architecture,
-section 4).
+every sample, and then plants its five faults, each on one thread.
+signoff/ricq_qvco_core.toml runs DRC, LVS, extraction, the core bench at
+the five corners and its own fault. The CPU time of each bench in the
+clean-clone CI run of commit 864b660, on the extracted core, is given in
+the following table, as each bench printed it, against the budget of the
+plan (Architecture, section 4).
 
 | Bench | Runs | CPU seconds a run (tt / ss / ff / ss_bcs / ff_wcs) | CPU minutes in all | Budget a run (minutes) |
 |---|---|---|---|---|
-| qvco | 5 corners | 469 / 432 / 509 / 452 / 505 | 39.5 | 15 |
-| iq | 3 corners x 8 samples | 633 to 682 / 507 to 535 / 677 to 716 | 250.7 | 25 at most |
-| model | 5 corners | 248 / 240 / 265 / 249 / 267 | 21.1 | 10 |
-| loop | 3 corners | 822 / 753 / 854 | 40.5 | 20 (no run over 25) |
-| logic | once | 19 | 0.3 | 15 |
-| flow | once | 342 | 5.7 | none in the plan (45 minute guard) |
-| core | 5 corners | 341 / 319 / 364 / 326 / 359 | 28.5 | 15 |
+| qvco | 5 corners | 564 / 536 / 580 / 540 / 570 | 46.5 | 15 |
+| iq | 3 corners x 8 samples | 719 to 799 / 559 to 590 / 684 to 722 | 270.8 | 25 at most |
+| model | 5 corners | 267 / 261 / 267 / 267 / 298 | 22.7 | 10 |
+| loop | 3 corners | 1153 / 1062 / 1161 | 56.3 | 20 (no run over 25) |
+| power_down | 5 corners | not printed by the deck, about 2 s of wall time a run | under 0.2 | none in the plan |
+| logic | once | 35 | 0.6 | 15 |
+| flow | once | 384 | 6.4 | none in the plan (45 minute guard) |
+| core | 5 corners | 378 / 348 / 382 / 356 / 382 | 30.8 | 15 |
+| faults of ricq.toml | 5 | bank_bits_swapped 2292 (qvco, 5 corners), pump_mirror_quarter 1481 (model, 5 corners), the three others 39 together | 63.5 | none in the plan |
 
-The spec stage of signoff/ricq.toml took 2931 s of wall time on 8 cores,
-its three faults 781 s, the core's configuration 268 s, and the whole CI
-run 4007 s (67 minutes), inside the 75 minutes that CI aims at and the 120
-minute limit. The longest run was the loop bench at ff, 854 CPU s (14.2
-minutes), under the 25 of the plan. The iq bench is the
+The run had the eight cores to itself. The spec stage of signoff/ricq.toml
+took 3408 s of wall time, its five faults 1498 s, the core's
+configuration 282 s, and the whole CI run 5224 s (87 minutes). That is
+inside the 120 minute limit but over the 75 minutes that CI aims at
+(pending ci_wall_time). The benches used about 29 900 CPU s, 62 minutes
+of the eight cores, and the rest is the tail of each stage. The loop
+bench's three runs start after the iq samples, and each planted fault
+runs on one thread, so pump_mirror_quarter's model bench at five corners
+in turn sets the faults stage. The longest run was the loop bench at ff,
+1161 CPU s (19.4 minutes), under the 25 of the plan. The iq bench is the
 largest share: each sample decides first at 50 ns and then every 16 ns, so
 that the detector is within 0.1 mV of settled at every decision (design
-notes, sections 14.2 and 14.5).
-
-The clean-clone CI run of commit 9436a09 (doc/results/ci_run.txt) ran
-while three runs of `make loop-corners` shared the same eight cores, and
-took 5496 s of wall time: 4294 s for the spec stage, 846 s for the
-faults. It is the only CI run of the present design, and it does not show
-the 75 minute aim, because it did not run alone. Its loop bench, whose settling run now
-lasts 2.5 us, took 1062, 967 and 1082 CPU s at tt, ss and ff, under the
-25 CPU minutes that no run may pass. The whole loop on transistors from a
+notes, sections 14.2 and 14.5). The whole loop on transistors from a
 settled start takes about 80 CPU minutes a corner (`make loop-corners`),
 so it stays a make target.
 

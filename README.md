@@ -213,7 +213,7 @@ with its best figure and reason, and CI prints it.
 The CI command (`make setup`, `make extract`, then `make test`) runs the unit
 tests and `signoff run` on both configurations, one ngspice thread a run.
 signoff/ricq.toml runs every bench at every corner that its rows name, and
-every sample, and then plants its five faults, each on one thread.
+every sample, and then plants its five faults.
 signoff/ricq_qvco_core.toml runs DRC, LVS, extraction, the core bench at
 the five corners and its own fault. The CPU time of each bench in the
 clean-clone CI run of commit 864b660, on the extracted core, is given in
@@ -237,10 +237,11 @@ took 3408 s of wall time, its five faults 1498 s, the core's
 configuration 282 s, and the whole CI run 5224 s (87 minutes). That is
 inside the 120 minute limit but over the 75 minutes that CI aims at
 (pending ci_wall_time). The benches used about 29 900 CPU s, 62 minutes
-of the eight cores, and the rest is the tail of each stage. The loop
-bench's three runs start after the iq samples, and each planted fault
-runs on one thread, so pump_mirror_quarter's model bench at five corners
-in turn sets the faults stage. The longest run was the loop bench at ff,
+of the eight cores. The spec stage kept 7.1 cores busy on average, the
+faults stage 2.5: pump_mirror_quarter's model bench took its 1481 CPU s
+in about as much wall time, bank_bits_swapped's qvco bench 2292 CPU s in
+1177 s, and the three other faults ended within 39 CPU s, so those two
+faults set the stage. The longest run was the loop bench at ff,
 1161 CPU s (19.4 minutes), under the 25 of the plan. The iq bench is the
 largest share: each sample decides first at 50 ns and then every 16 ns, so
 that the detector is within 0.1 mV of settled at every decision (design

@@ -121,10 +121,11 @@ and the clock nodes from the converter to fb rest at vss. With en low the
 whole top level draws the currents of the row power_down in the table
 above, at its operating point, and 41.3 uA at ff, 125 C and 1.14 V, half
 of it leakage of the cores' header (`make power-off`,
-doc/results/power_*_off.txt). It drew 0.31 mA at tt before. From en
-rising, the bias, cores and divider are back within 235, 289 and 200 ns
-at tt, ss and ff (`make -j3 power-wake`, doc/results/power_CORNER_wake.txt,
-extracted core), against the 1 us that the sequencer waits.
+doc/results/power_*_off.txt, tree 75320cc, extracted core). It drew
+0.31 mA at tt before. From en rising, the bias, cores and divider are
+back within 235, 289 and 200 ns at tt, ss and ff (`make -j3 power-wake`,
+doc/results/power_CORNER_wake.txt, extracted core), against the 1 us
+that the sequencer waits.
 
 The drawn core is 898.9 um by 268.0 um (240 905 um2) and passes DRC and LVS
 (536 devices, 17 ports) in the same run, where its own configuration,
@@ -241,7 +242,10 @@ of the eight cores. The spec stage kept 7.1 cores busy on average, the
 faults stage 2.5: pump_mirror_quarter's model bench took its 1481 CPU s
 in about as much wall time, bank_bits_swapped's qvco bench 2292 CPU s in
 1177 s, and the three other faults ended within 39 CPU s, so those two
-faults set the stage. The longest run was the loop bench at ff,
+faults set the stage. A later clean-clone CI run of commit 4d01a71,
+which changed only documents and plots, took 5642 s (spec stage 3639 s,
+faults 1652 s) and ended SIGNOFF PASS on both configurations; its log
+was not recorded in doc/results. The longest run was the loop bench at ff,
 1161 CPU s (19.4 minutes), under the 25 of the plan. The iq bench is the
 largest share: each sample decides first at 50 ns and then every 16 ns, so
 that the detector is within 0.1 mV of settled at every decision (design

@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ricq import blocks, measure  # noqa: E402
+from ricq import blocks, divider_noise, measure  # noqa: E402
 from ricq.model import linear, noise, spur  # noqa: E402
 from ricq.model.linear import ModelError  # noqa: E402
 from ricq.model.parameters import LoopParameters, PlantParameters  # noqa: E402
@@ -235,7 +235,51 @@ def measure_blocks(setup, ledger):
     found["refbuf_noise"] = blocks.edge_spectra(setup.folder / "refbuf_noise.txt")
     ledger.run(setup, blocks.converter_noise_deck(setup, "converter_noise"), "converter_noise", "noise")
     found["converter_noise"] = blocks.edge_spectra(setup.folder / "converter_noise.txt")
+
+    # every divider stage: frozen noise, device noise and one run of steps
+    found["divider_noise"] = divider_stages(setup, ledger, targets[1])
     return found
+
+
+def divider_stages(setup, ledger, frequency):
+    wave = measure.load_wrdata(setup.folder / "divider.txt")
+    fb_edges = measure.window(measure.crossings(wave["time"], wave["v(fb)"], setup.vdd / 2, "rise"),
+                              blocks.DIVIDER_SETTLE, blocks.DIVIDER_STOP)
+    return divider_noise.measure_stages(setup, lambda deck, name, step: ledger.run(setup, deck, name, step),
+                                        fb_edges, frequency, blocks.REFERENCES_HZ[1], blocks.NOISE_SWEEP)
+
+
+def converter_white(found, reference):
+    """Fast part of the converter's edge variance at its self-biased trip point, as the model took it."""
+    frequencies, referred, gain_squared = found["converter_noise"]
+    signal = np.exp(np.interp(math.log(4 * reference), np.log(frequencies), np.log(gain_squared)))
+    referral = np.where(frequencies < 4 * reference, np.maximum(gain_squared, signal), gain_squared)
+    output = referred * gain_squared ** 2 / referral
+    return noise.frozen_white_variance(frequencies, output, gain_squared, found["converter_slew"], reference)
+
+
+def divider_edges(found, reference, offsets):
+    """Phase noise of the divider's edges at the detector input, and each stage's white and slow jitter."""
+    stages = divider_noise.stage_noise(found["divider_noise"], reference, converter_white(found, reference))
+    slow_hz = found["divider_noise"]["slow_hz"]
+    density = np.zeros_like(offsets)
+    jitter = {}
+    for label, parts in stages.items():
+        stage_density, white, slow = noise.stage_edge_noise(slow_hz, parts["slow_s2_hz"], parts["white_s2"],
+                                                            reference, offsets)
+        density = density + stage_density
+        jitter[label] = (white, slow)
+    return density, jitter
+
+
+def print_divider_edges(jitter):
+    print("divider edge jitter by stage (model estimate: white from frozen .noise, slow from device noise "
+          "through measured step sensitivities)")
+    for label, (white, slow) in jitter.items():
+        show(f"edge_white_fs[{label}]", white * 1e15)
+        show(f"edge_slow_fs[{label}]", slow * 1e15)
+    show("divider_edge_white_fs", math.sqrt(sum(white ** 2 for white, _ in jitter.values())) * 1e15)
+    show("divider_edge_slow_fs", math.sqrt(sum(slow ** 2 for _, slow in jitter.values())) * 1e15)
 
 
 def print_blocks(found):
@@ -294,10 +338,9 @@ def model_figures(found, corner, temperature, plot_path, view):
         figures = linear.figures(loop)
         refbuf, refbuf_jitter = noise.edge_phase_noise(*found["refbuf_noise"], detector["ref_in_slew_v_per_s"],
                                                        reference, reference, offsets)
-        converter, converter_jitter = noise.edge_phase_noise(*found["converter_noise"], found["converter_slew"],
-                                                             reference, 4 * reference, offsets)
+        divider, stage_jitter = divider_edges(found, reference, offsets)
         sources = {"oscillator": ("oscillator", oscillator), "pump": ("pump", pump_current),
-                   "reference buffer": ("input", refbuf), "divider": ("input", converter)}
+                   "reference buffer": ("input", refbuf), "divider": ("input", divider)}
         shaped_noise = noise.shaped(loop, sources, offsets, temperature)
         total = sum(shaped_noise.values())
         jitter = noise.integrated_jitter_s(offsets, total, reference * blocks.DIVISION)
@@ -318,11 +361,14 @@ def model_figures(found, corner, temperature, plot_path, view):
         show("ref_spur_dbc", ref_spur)
         show(f"ripple_fundamental_uv{label}", ripple * 1e6)
         show(f"refbuf_edge_jitter_fs{label}", refbuf_jitter * 1e15)
-        show(f"converter_edge_jitter_fs{label}", converter_jitter * 1e15)
+        show(f"converter_edge_jitter_fs{label}", math.hypot(*stage_jitter["conv"]) * 1e15)
         for name, density_out in shaped_noise.items():
             show(f"jitter_{name.replace(' ', '_')}_ps{label}", noise.integrated_jitter_s(
                 offsets, density_out, reference * blocks.DIVISION) * 1e12)
         results.append(shaped_noise)
+        if reference == blocks.REFERENCES_HZ[1]:
+            nominal_jitter = stage_jitter
+    print_divider_edges(nominal_jitter)
 
     at_1mhz = float(noise.ssb_dbc_hz(np.interp(1e6, offsets, oscillator)))
     show("qvco_phase_noise_1mhz_dbc_hz", at_1mhz)

@@ -626,12 +626,12 @@ STAGES = (
 )
 
 
-def divider_deck(setup, frequency, name):
-    """The divider fed with CML levels through 150 Ohm from the bias block, fb into a PFD."""
+def divider_input(setup, frequency):
+    """Supply, bias and a CML clock at frequency behind 150 Ohm into in_p and in_n."""
     period = 1.0 / frequency
     edge = period / 5
     high = period / 2 - edge
-    return (f"* divider at {frequency / 1e9:.4f} GHz\n" + setup.includes(parents=("ricq_divider",)) + f"""vdd vdd 0 {setup.vdd}
+    return f"""vdd vdd 0 {setup.vdd}
 ven en 0 {setup.vdd}
 xbias vdd 0 en ibias vbn_cml vvar vmid ricq_bias
 xibload ibias ibias vdd vdd sg13_lv_pmos w=20u l=1u ng=2
@@ -639,7 +639,13 @@ vclock_p clock_p 0 pulse(0.8 1.2 0 {edge:.4g} {edge:.4g} {high:.4g} {period:.6g}
 vclock_n clock_n 0 pulse(1.2 0.8 0 {edge:.4g} {edge:.4g} {high:.4g} {period:.6g})
 rsource_p clock_p in_p 150
 rsource_n clock_n in_n 150
-xdivider vdd 0 en vbn_cml in_p in_n fb ricq_divider
+"""
+
+
+def divider_deck(setup, frequency, name):
+    """The divider fed with CML levels through 150 Ohm from the bias block, fb into a PFD."""
+    return (f"* divider at {frequency / 1e9:.4f} GHz\n" + setup.includes(parents=("ricq_divider",))
+            + divider_input(setup, frequency) + """xdivider vdd 0 en vbn_cml in_p in_n fb ricq_divider
 vrefhold ref 0 0
 xpfd vdd 0 ref fb up up_b dn dn_b ricq_pfd
 """ + transient("1p", DIVIDER_STOP, f"{OSCILLATOR_STEP:.4g}",

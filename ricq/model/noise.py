@@ -213,3 +213,102 @@ def integrated_jitter_s(offsets_hz, phase_density, carrier_hz, band=JITTER_BAND_
     values = np.exp(np.interp(np.log(grid), np.log(offsets_hz), np.log(np.maximum(phase_density, 1e-300))))
     variance = np.trapezoid(values, grid)
     return math.sqrt(variance) / (2 * math.pi * carrier_hz)
+
+
+# ------------------------------------------------------------------------------
+# Divider edges from every stage
+# ------------------------------------------------------------------------------
+
+def slow_edge_density(noise_hz, device_a2_hz, transfer_s_per_a):
+    """Timing density (s^2/Hz) of the edges from slow device currents.
+
+    device_a2_hz maps each device to its noise current density over
+    noise_hz, transfer_s_per_a maps the same devices to the magnitude of the
+    edge's transfer from a current in it. Devices are independent.
+    """
+    noise_hz = np.asarray(noise_hz, dtype=float)
+    if noise_hz.ndim != 1 or noise_hz.size < 2 or np.any(noise_hz <= 0) or np.any(np.diff(noise_hz) <= 0):
+        raise ModelError("slow edge noise needs rising positive frequencies")
+    if set(device_a2_hz) != set(transfer_s_per_a):
+        missing = sorted(set(device_a2_hz) ^ set(transfer_s_per_a))
+        raise ModelError(f"devices without both a density and a transfer: {', '.join(missing)}")
+    if not device_a2_hz:
+        raise ModelError("slow edge noise needs at least one device")
+    total = np.zeros_like(noise_hz)
+    for name, density in device_a2_hz.items():
+        density = np.asarray(density, dtype=float)
+        transfer = np.asarray(transfer_s_per_a[name], dtype=float)
+        if density.shape != noise_hz.shape or transfer.shape != noise_hz.shape:
+            raise ModelError(f"{name}: density or transfer does not match the frequencies")
+        if np.any(density < 0) or not np.all(np.isfinite(density)) or not np.all(np.isfinite(transfer)):
+            raise ModelError(f"{name}: density is negative or not finite")
+        total += density * transfer ** 2
+    return total
+
+
+def stage_edge_noise(noise_hz, slow_s2_hz, white_s2, reference_hz, offsets_hz=OFFSETS_HZ):
+    """Phase noise at the detector input (rad^2/Hz) of one stage's edges, with its white and slow jitter.
+
+    slow_s2_hz is the timing density of slow noise up to half the reference,
+    white_s2 the variance of one edge from noise above it, which the edges
+    sample once a period and so fold into a white floor. Returns the
+    density, the white and the slow rms of one edge.
+    """
+    noise_hz = np.asarray(noise_hz, dtype=float)
+    slow_s2_hz = np.asarray(slow_s2_hz, dtype=float)
+    half = reference_hz / 2
+    if noise_hz.ndim != 1 or slow_s2_hz.shape != noise_hz.shape or noise_hz.size < 2:
+        raise ModelError("the slow timing density does not match its frequencies")
+    if np.any(slow_s2_hz < 0) or not np.all(np.isfinite(slow_s2_hz)) or not white_s2 >= 0:
+        raise ModelError("a timing density or variance is negative or not finite")
+    # the step runs see the edges at 200 MHz, so the slow noise may stop a few percent short of half
+    if not noise_hz[0] < half <= 1.05 * noise_hz[-1]:
+        raise ModelError(f"the slow noise does not reach from below to {half:g} Hz")
+    slow = noise_hz <= half
+    variance_slow = float(np.trapezoid(slow_s2_hz[slow], noise_hz[slow]))
+    offsets_hz = np.asarray(offsets_hz, dtype=float)
+    logarithm = np.log(np.maximum(slow_s2_hz, 1e-300))
+    direct = np.exp(np.interp(np.log(offsets_hz), np.log(noise_hz), logarithm))
+    timing = np.where(offsets_hz <= half, direct, 0.0) + 2 * white_s2 / reference_hz
+    return (2 * math.pi * reference_hz) ** 2 * timing, math.sqrt(white_s2), math.sqrt(variance_slow)
+
+
+def frozen_white_variance(noise_hz, output_v2_hz, gain_squared, slew_v_per_s, reference_hz):
+    """Edge variance from a stage's noise above half the reference, frozen as its input crosses.
+
+    The output noise is referred to the input through the gain there and
+    taken over the input slew, up to the highest frequency at which the
+    stage still amplifies, as for the reference buffer.
+    """
+    noise_hz = np.asarray(noise_hz, dtype=float)
+    density = np.asarray(output_v2_hz, dtype=float)
+    gain_squared = np.asarray(gain_squared, dtype=float)
+    if noise_hz.ndim != 1 or density.shape != noise_hz.shape or gain_squared.shape != noise_hz.shape:
+        raise ModelError("the output noise or gain does not match its frequencies")
+    if (np.any(density < 0) or np.any(gain_squared <= 0) or not np.all(np.isfinite(density))
+            or not np.all(np.isfinite(gain_squared)) or not slew_v_per_s > 0):
+        raise ModelError("frozen noise needs non-negative densities, positive gains and a positive slew")
+    half = reference_hz / 2
+    amplifying = np.nonzero((gain_squared >= 1.0) & (noise_hz >= half))[0]
+    if len(amplifying) == 0:
+        raise ModelError("the stage does not amplify its input above half the reference")
+    top = noise_hz[amplifying[-1]]
+    if not noise_hz[0] < half < top:
+        raise ModelError(f"the sweep does not reach from below {half:g} Hz to {top:g} Hz")
+    fast = (noise_hz >= half) & (noise_hz <= top)
+    return float(np.trapezoid(density[fast] / gain_squared[fast], noise_hz[fast])) / slew_v_per_s ** 2
+
+
+def output_white_variance(noise_hz, output_v2_hz, slew_v_per_s, reference_hz):
+    """Edge variance from a stage's output noise above half the reference, frozen as the output crosses."""
+    noise_hz = np.asarray(noise_hz, dtype=float)
+    density = np.asarray(output_v2_hz, dtype=float)
+    if noise_hz.ndim != 1 or density.shape != noise_hz.shape or noise_hz.size < 2:
+        raise ModelError("the output noise does not match its frequencies")
+    if np.any(density < 0) or not np.all(np.isfinite(density)) or not slew_v_per_s > 0:
+        raise ModelError("output noise needs non-negative densities and a positive slew")
+    half = reference_hz / 2
+    if not noise_hz[0] < half < noise_hz[-1]:
+        raise ModelError(f"the sweep does not reach across {half:g} Hz")
+    fast = noise_hz >= half
+    return float(np.trapezoid(density[fast], noise_hz[fast])) / slew_v_per_s ** 2

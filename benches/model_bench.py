@@ -244,7 +244,7 @@ def measure_blocks(setup, ledger):
 def divider_stages(setup, ledger, frequency):
     wave = measure.load_wrdata(setup.folder / "divider.txt")
     fb_edges = measure.window(measure.crossings(wave["time"], wave["v(fb)"], setup.vdd / 2, "rise"),
-                              blocks.DIVIDER_SETTLE, blocks.DIVIDER_STOP)
+                              1e-9, blocks.DIVIDER_STOP)
     return divider_noise.measure_stages(setup, lambda deck, name, step: ledger.run(setup, deck, name, step),
                                         fb_edges, frequency, blocks.REFERENCES_HZ[1], blocks.NOISE_SWEEP)
 

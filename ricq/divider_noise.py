@@ -198,7 +198,7 @@ def hold_periods(stage):
 # Step run
 # ------------------------------------------------------------------------------
 
-LONG_HOLD = 3
+LONG_HOLD = 4
 SHORT_HOLD = 2
 
 
@@ -290,14 +290,18 @@ def segment_shifts(edges, reference, starts, ends, period):
     return rows
 
 
-def responses(shifts, amps, relative, floor):
+def responses(shifts, amps, relative, floors):
     """Unit step responses of each step at its edges.
 
     Each step switches its own net on while the net before switches off, so
-    the part of the previous net's own response that was still moving at
-    the same edge is added back. The last two edges of every hold must agree within
-    relative of the last plus floor (seconds), else the hold was too short.
+    the part of the previous hold that was still moving at the same edge is
+    added back. The previous hold's shifts are taken as measured, because a
+    chain of corrected responses would carry every edge's error on to all
+    later steps. The last two edges of every hold must agree within
+    relative of the last or within that step's floor (seconds), else the
+    hold was too short.
     """
+    floors = np.broadcast_to(np.asarray(floors, dtype=float), (len(shifts),))
     if not shifts or not amps > 0:
         raise DividerNoiseError("no step shifts, or a step of no current")
     units, previous = [], None
@@ -309,12 +313,12 @@ def responses(shifts, amps, relative, floor):
         if previous is not None:
             tail = previous - previous[-1]
             moving[:min(tail.size, row.size)] = tail[:row.size]
+        previous = row
         row = row + moving
-        if abs(row[-1] - row[-2]) > relative * abs(row[-1]) + floor:
+        if abs(row[-1] - row[-2]) > max(relative * abs(row[-1]), floors[number]):
             raise DividerNoiseError(f"step {number}: the edges still move by {abs(row[-1] - row[-2]) * 1e15:.1f} fs "
                                     "at the end of its hold")
         units.append(row / amps)
-        previous = row
     return units
 
 
@@ -350,6 +354,21 @@ def device_transfers(chain, nets, transfers):
                 parts.append(transfers[top])
             found[f"{stage['name']}.{device['name']}"] = np.abs(parts[1] - parts[0])
     return found
+
+
+def net_noise(chain, nets, device_noise, noise_hz, top_hz):
+    """RMS slow noise current (A) of the devices on each stepped net, from the sweep's start to top_hz."""
+    band = noise_hz <= top_hz
+    power = {net["name"]: 0.0 for net in nets}
+    for stage in chain:
+        for device in stage["devices"]:
+            density = device_noise[f"{stage['name']}.{device['name']}"]
+            for net in device["pair"]:
+                if net not in stage["supplies"]:
+                    power[deck_net(stage, net)] += float(np.trapezoid(density[band], noise_hz[band]))
+    if any(value <= 0 for value in power.values()):
+        raise DividerNoiseError("a stepped net carries no device noise")
+    return {name: math.sqrt(value) for name, value in power.items()}
 
 
 def cycle_density(rows):
@@ -443,13 +462,19 @@ def frozen_deck(includes, stage, voltages, name, sweep):
 TRIGGER = {"ricq_div2_cml": "fall", "ricq_cml2cmos": "rise", "ricq_div2_tspc": "rise", "ricq_pfd": "rise"}
 MAX_STEP = 3.1e-12
 REFERENCE_RAMP = 40e-12
-SETTLE = 20e-9
-CLEAN_STOP = 31.5e-9
+SETTLE = 25e-9
+CLEAN_STOP = 36.5e-9
 CLEAN_PERIODS = 3
 STEP_AMPS = 1e-6
 PHASES = 8
+# A hold has settled when its last two edges agree within 2 % of the shift,
+# or when what still moves, times the slow noise current of the devices on
+# that net, is at most 5 fs of edge jitter. The clock and bias nets of the
+# second CML stage carry tails of tens of nanoseconds through the
+# converter's self-bias, and their noise is a few pA/rtHz, so they end on
+# the second rule.
 SETTLE_RELATIVE = 0.02
-SETTLE_FLOOR = 10e-15
+SETTLE_JITTER = 5e-15
 STEP_AFTER_EDGE = 0.1
 
 # Crossing at which each cell's white noise is read. A CML stage is frozen
@@ -594,11 +619,13 @@ def measure_stages(setup, run, fb_edges, frequency, reference_hz, sweep, amps=ST
     slow_hz = noise_hz[noise_hz <= reference_hz / 2]
     found = {"chain": chain, "nets": nets, "white": white, "device_noise": device_noise, "noise_hz": noise_hz,
              "slow_hz": slow_hz, "period": period}
+    currents = net_noise(chain, nets, device_noise, noise_hz, reference_hz / 2)
+    found["net_noise_a"] = currents
     for node in ("fb", "dn"):
         edges = measure.crossings(stepped["time"], stepped[f"v({node})"], vdd / 2, "rise")
         reference, residual = baseline(edges, period, clean_windows)
-        units = responses(segment_shifts(edges, reference, starts, ends, period), amps, SETTLE_RELATIVE,
-                          SETTLE_FLOOR + 2 * residual)
+        floors = [SETTLE_JITTER / currents[net["name"]] * amps + 2 * residual for net in nets]
+        units = responses(segment_shifts(edges, reference, starts, ends, period), amps, SETTLE_RELATIVE, floors)
         transfers = {net["name"]: transfer(unit, slow_hz, period) for net, unit in zip(nets, units)}
         found[node] = {"units": units, "residual": residual, "devices": device_transfers(chain, nets, transfers)}
     return found

@@ -104,14 +104,20 @@ def test_responses_undo_the_previous_steps_tail():
     second = np.array([0.3, 0.995, 1.0]) * -1e-12
     # the second net switches on as the first switches off
     observed = [first, second + first[-1] - first]
-    units = divider_noise.responses(observed, amps, 0.02, 10e-15)
+    units = divider_noise.responses(observed, amps, 0.02, [10e-15, 10e-15])
     assert units[0] == pytest.approx(first / amps)
     assert units[1] == pytest.approx(second / amps)
 
 
 def test_unsettled_hold_fails():
     with pytest.raises(DividerNoiseError, match="still move"):
-        divider_noise.responses([np.array([0.5e-12, 0.8e-12, 0.9e-12])], 1e-6, 0.02, 10e-15)
+        divider_noise.responses([np.array([0.5e-12, 0.8e-12, 0.9e-12])], 1e-6, 0.02, [10e-15])
+
+
+def test_small_movement_of_a_quiet_net_passes_on_its_floor():
+    row = np.array([0.5e-12, 0.8e-12, 0.9e-12])
+    units = divider_noise.responses([row], 1e-6, 0.02, [150e-15])
+    assert units[0] == pytest.approx(row / 1e-6)
 
 
 def test_transfer_of_a_settled_step_is_flat():

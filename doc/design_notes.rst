@@ -3629,3 +3629,200 @@ Design failures
    a check on them would have compared nothing there. Fix: the listing
    is written to a file, where every transistor line is whole, and a
    transistor line without both shifts fails the check.
+
+
+17. Jitter for the link
+-----------------------
+
+The link's clock needs the random jitter of the loop set by the
+oscillator and the pump, not by the divider. The model's divider source
+therefore holds every stage from the oscillator to the PFD, and each
+stage's slow noise is taken through the response of the fb edges that
+the bias loops leave, measured at every corner.
+
+17.2 Divider noise in the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench (benches/model_bench.py, ricq/divider_noise.py) reads the
+divider's stages from its parent subcircuit and each stage's devices from
+the run's own netlist, so a changed cell is measured as it is drawn in
+circuits/. The chain holds the three CML stages, the converter, the two
+TSPC stages and the gate of the PFD that fb drives. That gate is found
+from the netlist as the shortest path of gate-to-drain steps from fb to
+dn, with every device whose channel reaches a net of the path (the
+precharged gate on pulse_dn with its stack and keeper, and the dn
+driver). Each stage's noise has a white part above half the reference
+and a slow part below it, and the stages add in power.
+
+White part
+""""""""""
+
+Noise above half the reference moves each edge on its own, and the fb
+edges sample it once a period into a white floor. Each stage is read at
+its own crossing with ``.noise``, its nets held through 1 H at their
+voltages in a noiseless run of the chain, as the oscillator's bias points
+are. The crossing depends on the stage, as the following table shows.
+
+==============  ==================================================  ==========================================
+Stage           Frozen point                                        Noise taken
+==============  ==================================================  ==========================================
+CML (three)     as the clock pair's differential input crosses      referred to the clock through the gain, over the clock slew, up to unity gain
+Converter       its own self-biased trip point (unchanged)          referred to in_n through the gain, over the input slew
+TSPC (two)      as the output crosses                               at the output, over the output slew
+PFD fb gate     as dn crosses                                       at dn, over its slew
+==============  ==================================================  ==========================================
+
+The TSPC stages and the PFD have no static trip point, and by the time
+their output moves the input has reached its rail, so their gain from
+the input at the input's crossing is 0.03 to 0.22 and their noise cannot
+be referred to it. Their output noise at the output's crossing
+over-states the jitter wherever the output's own time constant is longer
+than its edge, so those two stages are an upper bound. Held at the
+output's crossing, the converter gave 2181 fs at ss against 921 +- 28 fs
+from its seeded transient (section 15.4), which is why the converter
+keeps its trip point.
+
+Slow part
+"""""""""
+
+Each device's noise current comes from ``.noise`` of the device alone
+at its terminal voltages, read through a 1 Ohm CCVS as in the converter's
+seeded bench, at eight points of its stage's output cycle. Because the
+device's bias moves over the cycle, its slow density is taken as the
+square of the mean root density over the eight points. Flicker noise is
+included.
+
+The response of the edges to a slow current comes from one transient of
+the whole chain, driven at 6.4 GHz as in the divider deck and with the
+reference clock at the fb edges, so that the PFD resets every cycle as
+at lock. A current between two nets is a current into one less a
+current into the other, so a step of 1 uA into each net that a device's
+noise reaches gives every device's response as the difference of its
+two nets', with a supply taken as ground. The steps follow one another,
+each net switched on as the one before is switched off, and each is
+held for four fb periods where resistors or capacitors set the stage's
+bias (the CML stages and the converter) and for two otherwise. The shift
+of the rising fb edges (of dn for the PFD's own gate) against a straight
+fit of the clean edges before the first step and after the last is each
+net's step response. The previous net's tail at the same edge is added
+back, taken from its hold as measured, and the transform of the
+response's increments gives the transfer up to half the reference, as
+in the converter's step runs. A hold has settled when its last two edges
+agree within 2 % of the shift, or when what still moves, times the slow
+noise current of the devices on that net, is at most 5 fs. A hold that
+meets neither stops the bench.
+
+Attempts on the way
+"""""""""""""""""""
+
+The following attempts at ss (schematic divider, run outside the bench
+with the same code, trees 16e2db5 to 950974f) set the method.
+
+1. A step across every distinct device pair (101 steps) with six fb
+   periods each. A run with 24 of the steps took 696 CPU s, so all of
+   them would take about 2900 CPU s. Fix: steps into nets, 65 of them.
+2. Three fb periods for every biased stage. The clock and bias nets of
+   the second CML stage still moved by 15 % (xdiv2.cg_p: 1.77, 1.29 and
+   1.09 ps/uA at the three edges), because a change of d2 moves the
+   converter's self-bias, whose loop settles over about 5 ns. Fix: four
+   periods and the settling rule above.
+3. The previous net's tail taken from its corrected response. An error
+   at one edge then ran on through every later step, and every TSPC step
+   showed the same 14 fs between its two edges. Fix: the tail is taken
+   from the previous hold as measured.
+4. The clean fb edges settle to within 3 fs only 25 ns after the start,
+   and the first clean window began at 20 ns, where the edges were still
+   11 fs off. Fix: the clean window begins at 25 ns.
+5. The reference was aligned from fb edges between 6 and 11.5 ns of the
+   divider deck, which hold one edge. Fix: its edges from 1 ns on.
+
+Results
+"""""""
+
+``make model CORNER=ss`` and ``make model CORNER=tt`` (extracted core,
+other blocks schematic, tree 950974f, doc/results/model_ss.txt and
+model_tt.txt) gave the following model estimates of the jitter from
+10 kHz to 100 MHz, in ps, at the three references. Before the change
+the same bench at ss (tree 16e2db5, a run outside the records) gave
+0.825, 0.851 and 0.893 ps, 0.813, 0.839 and 0.882 ps of it from the
+divider.
+
+==========================  =========================  =========================
+Figure (ps)                 ss: 196 / 200 / 204 MHz    tt: 196 / 200 / 204 MHz
+==========================  =========================  =========================
+jitter_estimate_ps          0.320 / 0.320 / 0.332      0.298 / 0.304 / 0.305
+jitter_divider_ps           0.288 / 0.288 / 0.300      0.279 / 0.286 / 0.287
+jitter_pump_ps              0.114 / 0.113 / 0.118      0.076 / 0.077 / 0.077
+jitter_oscillator_ps        0.058 / 0.056 / 0.052      0.052 / 0.049 / 0.048
+jitter_filter_ps            0.058 / 0.058 / 0.061      0.044 / 0.045 / 0.045
+jitter_reference_buffer_ps  0.008 / 0.008 / 0.008      0.007 / 0.007 / 0.007
+==========================  =========================  =========================
+
+The divider's edge jitter by stage (fs rms of one fb edge, model
+estimate, 200 MHz reference) is given in the following table. The slow
+part runs from 1 kHz to 100 MHz.
+
+=========  ===============  ===============  ===============  ===============
+Stage      White ss         Slow ss          White tt         Slow tt
+=========  ===============  ===============  ===============  ===============
+cml1       30.9             18.4             24.4             20.5
+cml2       91.4             96.9             58.6             49.6
+cml3       174.4            245.3            108.7            116.4
+conv       971.1            235.8            606.5            93.2
+tspc1      445.3 (bound)    195.5            275.6 (bound)    139.4
+tspc2      365.1 (bound)    468.0            965.5 (bound)    348.0
+pfd        75.1 (bound)     16.6             41.4 (bound)     8.2
+Divider    1149             619              1180             407
+=========  ===============  ===============  ===============  ===============
+
+The converter's slow part fell from 1361 fs, its gain at 800 MHz, to
+236 fs at ss, near the 214 fs that its own step runs gave before its
+enable header (section 15.4). Its largest devices are the self-bias
+resistor xrf (168 fs, 18.7 ps/uA) and the gain stage. The largest slow
+term is now the second TSPC stage's clocked foot xn3 (450 fs at ss,
+335 fs at tt, 17.9 ps/uA into its 1 um device), the foot of the first
+TSPC stage follows (179 fs at ss), and the third CML stage's clock bias
+resistors and clock pairs give 80 to 116 fs each at ss. The white part
+of the two TSPC stages is a bound, and at tt the second one's is
+965.5 fs against 365.1 fs at ss, which a frozen output cannot explain
+and a seeded transient of those stages must settle. Of the 65 holds,
+21 at ss ended on the 5 fs rule, the largest remainder being 3.2 fs on
+the second CML stage's foot. The clean fb edges fitted a straight line
+within 2.5 fs at ss and 0.04 fs at tt.
+
+The bench's CPU time per step is given in the following table, in CPU s
+(the two corners ran side by side, one ngspice thread each).
+
+=====================  ==========  ==========
+Step                   ss          tt
+=====================  ==========  ==========
+oscillator             160.7       166.0
+oscillator_hot         85.6        77.4
+isf                    62.7        71.4
+detector               40.5        35.8
+noise                  12.3        11.8
+divider                10.9        12.5
+divider_noise          54.3        60.5
+divider_steps          1063        1081
+cold_start             12.4        12.6
+Whole run              1507.2      1533.9
+=====================  ==========  ==========
+
+The bench therefore misses the 15 CPU minutes a corner (900 s) by 607
+and 634 s and the 25 minutes allowed to one run by 7 and 34 s. The step
+run simulates 1.198 us of the chain at ss, 0.89 CPU s a nanosecond at
+6.4 GHz and 3.1 ps steps, and the 65 holds with their settling need 226
+fb periods. Neither the holds nor the steps were shortened.
+
+Open items
+""""""""""
+
+1. CPU. The step run alone is 1063 s at ss. The white and slow parts
+   have not yet been held to a transient with seeded noise of each
+   device at ss and tt, so no cheaper method can yet be judged against
+   this one.
+2. The white part of the TSPC stages and the PFD is a frozen bound, and
+   it is not consistent between tt and ss.
+3. The model's jitter is now 0.332 ps at ss and 0.305 ps at tt, still
+   above the 0.3 ps of jitter_link, and the divider stays the largest
+   source (0.300 ps at ss), above the pump (0.118 ps).

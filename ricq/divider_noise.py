@@ -487,7 +487,7 @@ STEP_AFTER_EDGE = 0.1
 WHITE_MOMENT = {"ricq_div2_cml": "input", "ricq_cml2cmos": None, "ricq_div2_tspc": "output", "ricq_pfd": "output"}
 
 
-def chain_deck(setup, chain, frequency, reference_delay, period, stop, vectors, name, nets=(), starts=(),
+def chain_deck(setup, chain, frequency, delay, period, stop, vectors, name, nets=(), starts=(),
                ends=(), amps=0.0):
     from ricq import blocks
     from ricq.spice import transient
@@ -496,7 +496,7 @@ def chain_deck(setup, chain, frequency, reference_delay, period, stop, vectors, 
     high = period / 2 - REFERENCE_RAMP
     return (f"* divider stages from {frequency / 1e9:.4f} GHz to the PFD\n" + setup.includes() + subcircuits
             + "\n" + blocks.divider_input(setup, frequency) + placed + "\n"
-            + f"vref ref 0 pulse(0 {setup.vdd} {reference_delay:.6e} {REFERENCE_RAMP:.3g} {REFERENCE_RAMP:.3g} "
+            + f"vref ref 0 pulse(0 {setup.vdd} {delay:.6e} {REFERENCE_RAMP:.3g} {REFERENCE_RAMP:.3g} "
             f"{high:.6g} {period:.6g})\n"
             + transient("1p", stop, f"{MAX_STEP:.4g}", vectors, name))
 

@@ -92,10 +92,16 @@ extracted core, tree 07bb49a): the trimmed error lies within -0.831 to
 those of CI. The whole loop on transistors, started from a settled bias,
 is set beside the settling run and the model in the datasheet, section 9
 (`make loop-corners`, tree 9436a09, before the enable of every block).
-The model's jitter at ss still comes almost all from the divider's
-CML-to-CMOS converter (0.882 of the 0.893 ps), whose edge jitter a
-seeded transient measured at 946 fs against the model's 1668 fs on the
-converter before its enable header (pending converter_jitter).
+In that run the model's jitter at ss came almost all from the divider's
+CML-to-CMOS converter (0.882 of the 0.893 ps), whose slow noise the
+model referred through its gain at 800 MHz. The model's divider source
+now holds every stage from the oscillator to the PFD, each device's
+slow noise taken through the fb edges' measured response to a step in
+it, with the bias loops working (design notes, section 17.2). With it,
+`make model` on the extracted core (tree 950974f) gives 0.332 ps at ss
+and 0.305 ps at tt, 0.300 and 0.287 ps of it from the divider, and the
+bench takes 1507 and 1534 CPU s, over its 15 minutes a corner (pending
+converter_jitter and divider_noise_cpu).
 
 The sequencer has three modes beyond the cold start, set in CTRL and
 described in the datasheet, section 3. Power-down holds en low and the

@@ -3677,7 +3677,7 @@ their output moves the input has reached its rail, so their gain from
 the input at the input's crossing is 0.03 to 0.22 and their noise cannot
 be referred to it. Their output noise at the output's crossing
 over-states the jitter wherever the output's own time constant is longer
-than its edge, so those two stages are an upper bound. Held at the
+than its edge, and they are taken as a rough bound (see the results). Held at the
 output's crossing, the converter gave 2181 fs at ss against 921 +- 28 fs
 from its seeded transient (section 15.4), which is why the converter
 keeps its trip point.
@@ -3783,9 +3783,13 @@ term is now the second TSPC stage's clocked foot xn3 (450 fs at ss,
 335 fs at tt, 17.9 ps/uA into its 1 um device), the foot of the first
 TSPC stage follows (179 fs at ss), and the third CML stage's clock bias
 resistors and clock pairs give 80 to 116 fs each at ss. The white part
-of the two TSPC stages is a bound, and at tt the second one's is
-965.5 fs against 365.1 fs at ss, which a frozen output cannot explain
-and a seeded transient of those stages must settle. Of the 65 holds,
+of the two TSPC stages is not even a safe bound. At tt the second one's
+is 965.5 fs against 365.1 fs at ss, and its frozen output noise peaks at
+2 to 3 GHz (784 nV/rtHz at 3.16 GHz at tt, 160 nV/rtHz at 2.5 GHz at ss,
+against 15 to 30 nV/rtHz at 1 GHz), because the frozen point closes the
+stage's loop of three gates (q, a, b and back to q), which the clock
+opens in operation. The sweep's ten points a decade do not resolve the
+peak, so that figure must come from a seeded transient of those stages. Of the 65 holds,
 21 at ss ended on the 5 fs rule, the largest remainder being 3.2 fs on
 the second CML stage's foot. The clean fb edges fitted a straight line
 within 2.5 fs at ss and 0.04 fs at tt.
@@ -3821,8 +3825,11 @@ Open items
    have not yet been held to a transient with seeded noise of each
    device at ss and tt, so no cheaper method can yet be judged against
    this one.
-2. The white part of the TSPC stages and the PFD is a frozen bound, and
-   it is not consistent between tt and ss.
+2. The white part of the TSPC stages and the PFD is read at a frozen
+   output, where the TSPC stage's own loop peaks, and it is not
+   consistent between tt and ss. It needs its own transient with seeded
+   noise before the divider's white total (1149 fs at ss, 1180 fs at tt)
+   can be trusted.
 3. The model's jitter is now 0.332 ps at ss and 0.305 ps at tt, still
    above the 0.3 ps of jitter_link, and the divider stays the largest
    source (0.300 ps at ss), above the pump (0.118 ps).

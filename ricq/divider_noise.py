@@ -483,7 +483,8 @@ STEP_AFTER_EDGE = 0.1
 # run. The TSPC stages and the PFD have no static trip point and their
 # output is far from the input's crossing when it moves, so their output
 # noise is read as the output crosses, which over-states it where the
-# output's own time constant is longer than its edge.
+# output's own time constant is longer than its edge. A frozen TSPC stage
+# also closes its loop of three gates, which peaks at 2 to 3 GHz.
 WHITE_MOMENT = {"ricq_div2_cml": "input", "ricq_cml2cmos": None, "ricq_div2_tspc": "output", "ricq_pfd": "output"}
 
 

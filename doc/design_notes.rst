@@ -3716,7 +3716,8 @@ Attempts on the way
 """""""""""""""""""
 
 The following attempts at ss (schematic divider, run outside the bench
-with the same code, trees 16e2db5 to 950974f) set the method.
+from working copies of commits 16e2db5 and bacaeec with the code of
+each attempt) set the method.
 
 1. A step across every distinct device pair (101 steps) with six fb
    periods each. A run with 24 of the steps took 696 CPU s, so all of

@@ -19,7 +19,7 @@ from ricq import blocks, jitter_measure, measure  # noqa: E402
 from ricq.cp_measure import printed  # noqa: E402
 from ricq.measure import MeasureError  # noqa: E402
 from ricq.model import noise  # noqa: E402
-from ricq.spice import ROOT, Setup, SimulationError, corners  # noqa: E402
+from ricq.spice import CIRCUITS, ROOT, Setup, SimulationError, corners  # noqa: E402
 
 CELLS = ["ricq_bias", "ricq_div2_cml", "ricq_cml2cmos", "ricq_div2_tspc", "ricq_pfd"]
 CONVERTER = "ricq_cml2cmos"
@@ -97,6 +97,19 @@ def converter_with_sources(setup, waves):
     devices = noisy_devices(body)
     lines = "".join(source_line(device, waves.get(device["name"], "")) for device in devices)
     return f".subckt {CONVERTER}_noisy {' '.join(ports)}\n{body.strip()}\n\n* noise sources\n{lines}.ends\n"
+
+
+def third_stage():
+    """The third CML stage's instance line as the divider holds it, with the bench's own node names."""
+    text = (CIRCUITS / "ricq_divider.sp").read_text()
+    match = re.search(r"^xdiv3\s+(.*?)\s*(?:\$.*)?$", text, re.M)
+    if not match:
+        raise MeasureError("no third CML stage xdiv3 in ricq_divider")
+    words = match.group(1).split()
+    if "ricq_div2_cml" not in words:
+        raise MeasureError(f"xdiv3 is not a ricq_div2_cml: {match.group(0)}")
+    ports = ["vdd", "0", "en", "vbn_cml", "d2_p", "d2_n", "d3_p", "d3_n"]
+    return "xdiv3 " + " ".join(ports + words[words.index("ricq_div2_cml"):])
 
 
 def node_name(node, ports):
@@ -234,7 +247,7 @@ rd2_p d2_source_p d2_p {SOURCE_OHMS}
 rd2_n d2_source_n d2_n {SOURCE_OHMS}
 
 * third CML stage, converter and the TSPC stages with the PFD as in ricq_top
-xdiv3 vdd 0 en vbn_cml d2_p d2_n d3_p d3_n ricq_div2_cml ratio=4
+{third_stage()}
 vconv vdd_conv 0 {setup.vdd}
 xconv vdd_conv 0 en vbn_cml d3_p d3_n ck800 {CONVERTER}_noisy
 xdiv4 vdd 0 en ck800 ck400 ricq_div2_tspc

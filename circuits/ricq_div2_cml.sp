@@ -2,10 +2,11 @@
 * ricq_div2_cml.sp    CML master-slave divide-by-two
 * ==============================================================================
 
-* ratio is the stage's input period over that of the first stage (1, 2, 4).
-* A later stage takes 1/ratio of the tail current into loads ratio times
-* larger, so the swing is kept and its own oscillation falls to match its
-* slower clock. The latch pairs keep their width, so gm R rises with ratio.
+* A stage of a given ratio takes 1/ratio of the first stage's tail current
+* into loads ratio times larger, so the swing is kept and its own oscillation
+* falls with its clock. The latch pairs keep their width, so gm R rises with
+* ratio. The second and third stages both take ratio 2, which gives the
+* converter behind the third stage twice the input slew of ratio 4.
 .subckt ricq_div2_cml vdd vss en vbn_cml ck_p ck_n q_p q_n ratio=1
 
 * Clock coupling and gate bias

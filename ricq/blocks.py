@@ -64,7 +64,7 @@ OFFSET_TOLERANCE = 100e-12
 
 # Divider
 DIVIDER_SETTLE = 6e-9
-DIVIDER_STOP = 11.5e-9
+DIVIDER_STOP = 17.5e-9
 
 
 class BlockError(MeasureError):
@@ -684,7 +684,7 @@ def divider_delays(wave, vdd, frequency):
         output, output_level = stage_signal(wave, target, vdd)
         delays[name] = stage_delay(time, clock, clock_level, output, output_level, edge, DIVIDER_SETTLE, period)
         period *= 2
-    edges = measure.window(measure.crossings(time, wave["v(fb)"], vdd / 2), 1e-9, DIVIDER_STOP)
+    edges = measure.window(measure.crossings(time, wave["v(fb)"], vdd / 2), DIVIDER_SETTLE, DIVIDER_STOP)
     input_edges = measure.crossings(time, wave["v(in_p)"] - wave["v(in_n)"], 0.0)
     counts = [np.count_nonzero((input_edges > first) & (input_edges <= second))
               for first, second in zip(edges[:-1], edges[1:])]

@@ -6,8 +6,10 @@
 * into loads ratio times larger, so the swing is kept and its own oscillation
 * falls with its clock. The latch pairs keep their width, so gm R rises with
 * ratio. The second and third stages both take ratio 2, which gives the
-* converter behind the third stage twice the input slew of ratio 4.
-.subckt ricq_div2_cml vdd vss en vbn_cml ck_p ck_n q_p q_n ratio=1
+* converter behind the third stage twice the input slew of ratio 4. hold
+* widens the cross-coupled pairs. At ratio 2 and hold 1 the third stage
+* stayed balanced and never divided at ff, 125 C and 1.14 V.
+.subckt ricq_div2_cml vdd vss en vbn_cml ck_p ck_n q_p q_n ratio=1 hold=1
 
 * Clock coupling and gate bias
 * The clock is AC-coupled and re-biased to 0.9 V, so the clock pair has the
@@ -31,8 +33,8 @@ xrm_p   vdd   m_p   vss rppd w=1u l={5.1u*ratio}  b=0    $ 1.4 kOhm x ratio, 0.6
 xrm_n   vdd   m_n   vss rppd w=1u l={5.25u*ratio} b=0    $ start-up offset
 xmd_p   m_n   q_n   md    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ 73 uA/um steered, first stage divides to 10 GHz
 xmd_n   m_p   q_p   md    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ as xmd_p
-xmx_p   m_n   m_p   mx    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ gm R = 1.6 with half the tail current
-xmx_n   m_p   m_n   mx    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ as xmx_p
+xmx_p   m_n   m_p   mx    vss sg13_lv_nmos w={6u*hold} l=0.13u ng={2*hold}   $ gm R = 1.6 with half the tail current at hold 1
+xmx_n   m_p   m_n   mx    vss sg13_lv_nmos w={6u*hold} l=0.13u ng={2*hold}   $ as xmx_p
 xmc_d   md    cg_p  mt    vss sg13_lv_nmos w={6u/ratio} l=0.13u ng=2   $ 20 fF / ratio clock load, same current density
 xmc_x   mx    cg_n  mt    vss sg13_lv_nmos w={6u/ratio} l=0.13u ng=2   $ as xmc_d
 xmt     mt    vbn_cml vss vss sg13_lv_nmos w={20u/ratio} l=0.5u ng=4 $ 0.5 mA / ratio at 25 uA/um
@@ -42,8 +44,8 @@ xrs_p   vdd   q_p   vss rppd w=1u l={5.1u*ratio}  b=0    $ as xrm_p
 xrs_n   vdd   q_n   vss rppd w=1u l={5.1u*ratio}  b=0    $ as xrm_p
 xsd_p   q_n   m_p   sd    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ as xmd_p
 xsd_n   q_p   m_n   sd    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ as xmd_p
-xsx_p   q_n   q_p   sx    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ as xmx_p
-xsx_n   q_p   q_n   sx    vss sg13_lv_nmos w=6u  l=0.13u ng=2   $ as xmx_p
+xsx_p   q_n   q_p   sx    vss sg13_lv_nmos w={6u*hold} l=0.13u ng={2*hold}   $ as xmx_p
+xsx_n   q_p   q_n   sx    vss sg13_lv_nmos w={6u*hold} l=0.13u ng={2*hold}   $ as xmx_p
 xsc_d   sd    cg_n  st    vss sg13_lv_nmos w={6u/ratio} l=0.13u ng=2   $ as xmc_d
 xsc_x   sx    cg_p  st    vss sg13_lv_nmos w={6u/ratio} l=0.13u ng=2   $ as xmc_d
 xst     st    vbn_cml vss vss sg13_lv_nmos w={20u/ratio} l=0.5u ng=4 $ as xmt

@@ -35,7 +35,7 @@ xbufq   vdd vss en vbn_cml qp qn clk_qp clk_qn ricq_buf
 * Feedback divider by 32
 xdiv1   vdd vss en vbn_cml clk_ip clk_in d1_p d1_n ricq_div2_cml
 xdiv2   vdd vss en vbn_cml d1_p d1_n d2_p d2_n ricq_div2_cml ratio=2
-xdiv3   vdd vss en vbn_cml d2_p d2_n d3_p d3_n ricq_div2_cml ratio=2
+xdiv3   vdd vss en vbn_cml d2_p d2_n d3_p d3_n ricq_div2_cml ratio=2 hold=2
 xconv   vdd vss en vbn_cml d3_p d3_n ck800 ricq_cml2cmos
 xdiv4   vdd vss en ck800 ck400 ricq_div2_tspc
 xdiv5   vdd vss en ck400 fb ricq_div2_tspc

@@ -99,9 +99,9 @@ def converter_with_sources(setup, waves):
     return f".subckt {CONVERTER}_noisy {' '.join(ports)}\n{body.strip()}\n\n* noise sources\n{lines}.ends\n"
 
 
-def third_stage():
+def third_stage(path=CIRCUITS / "ricq_divider.sp"):
     """The third CML stage's instance line as the divider holds it, with the bench's own node names."""
-    text = (CIRCUITS / "ricq_divider.sp").read_text()
+    text = pathlib.Path(path).read_text()
     match = re.search(r"^xdiv3\s+(.*?)\s*(?:\$.*)?$", text, re.M)
     if not match:
         raise MeasureError("no third CML stage xdiv3 in ricq_divider")

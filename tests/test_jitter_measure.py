@@ -180,3 +180,40 @@ def test_fourier_source_rebuilds_a_square_wave():
     assert text.startswith("v = 0.800000")
     # the fundamental of a 0.4 V square wave is 2/pi times its swing, as a sine
     assert "+0.254" in text.split("\n")[1]
+
+
+# ------------------------------------------------------------------------------
+# Third CML stage read from the divider
+# ------------------------------------------------------------------------------
+
+DIVIDER = """.subckt ricq_divider vdd vss en vbn_cml in_p in_n fb
+xdiv2   vdd vss en vbn_cml d1_p d1_n d2_p d2_n ricq_div2_cml ratio=2
+xdiv3   vdd vss en vbn_cml d2_p d2_n d3_p d3_n ricq_div2_cml ratio=2 hold=2   $ comment
+.ends ricq_divider
+"""
+
+
+def test_third_stage_keeps_its_parameters(tmp_path):
+    path = tmp_path / "divider.sp"
+    path.write_text(DIVIDER)
+    line = converter_jitter.third_stage(path)
+    assert line == "xdiv3 vdd 0 en vbn_cml d2_p d2_n d3_p d3_n ricq_div2_cml ratio=2 hold=2"
+
+
+def test_third_stage_of_another_ratio(tmp_path):
+    path = tmp_path / "divider.sp"
+    path.write_text(DIVIDER.replace("ratio=2 hold=2", "ratio=4"))
+    assert converter_jitter.third_stage(path).endswith("ricq_div2_cml ratio=4")
+
+
+@pytest.mark.parametrize("text", [DIVIDER.replace("xdiv3", "xdiv9"), DIVIDER.replace("d3_n ricq_div2_cml", "d3_n other")])
+def test_a_divider_without_the_third_stage_fails(tmp_path, text):
+    path = tmp_path / "divider.sp"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        converter_jitter.third_stage(path)
+
+
+def test_a_missing_divider_fails(tmp_path):
+    with pytest.raises(OSError):
+        converter_jitter.third_stage(tmp_path / "none.sp")

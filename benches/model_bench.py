@@ -275,6 +275,9 @@ def divider_edges(found, reference, offsets):
 def print_divider_edges(jitter):
     print("divider edge jitter by stage (model estimate: white from frozen .noise, slow from device noise "
           "through measured step sensitivities)")
+    # A frozen TSPC or PFD output closes a loop of three gates that the clock opens in operation
+    bounds = [label for label in jitter if label.startswith(("tspc", "pfd"))]
+    print(f"white parts of {', '.join(bounds)} are read at a frozen output and are rough bounds, not estimates")
     for label, (white, slow) in jitter.items():
         show(f"edge_white_fs[{label}]", white * 1e15)
         show(f"edge_slow_fs[{label}]", slow * 1e15)

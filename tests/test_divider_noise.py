@@ -204,3 +204,80 @@ def test_missing_subcircuit_fails():
 def test_parameters_are_bound_to_the_instance():
     words = divider_noise.bound_words(["xr", "a", "b", "vss", "rppd", "l={5.1u*ratio}"], {"ratio": "4"})
     assert words[-1] == "l={5.1u*(4)}"
+
+
+# ------------------------------------------------------------------------------
+# Split step runs
+# ------------------------------------------------------------------------------
+
+def test_span_compares_the_edge_that_many_places_back():
+    # adjacent edges agree but the edge four places back is 10 % lower
+    row = np.array([0.5, 0.9, 0.92, 0.94, 0.96, 0.98, 0.99, 1.0]) * 1e-12
+    assert divider_noise.responses([row], 1e-6, 0.02, [1e-15])[0] == pytest.approx(row / 1e-6)
+    with pytest.raises(DividerNoiseError, match="still move by 60.0 fs"):
+        divider_noise.responses([row], 1e-6, 0.02, [1e-15], span=4)
+    settled = np.array([0.5, 1.0, 1.0, 1.0, 1.0, 1.0]) * 1e-12
+    assert divider_noise.responses([settled], 1e-6, 0.02, [1e-15], span=4)[0] == pytest.approx(settled / 1e-6)
+
+
+def test_span_longer_than_the_hold_fails():
+    with pytest.raises(DividerNoiseError, match="5 finite edge shifts"):
+        divider_noise.responses([np.ones(4) * 1e-12], 1e-6, 0.02, [1e-15], span=4)
+
+
+def pair(cycle, shift=0.0):
+    time = np.linspace(0, 10 * cycle, 20001)
+    phase = 2 * math.pi * (time - shift) / cycle
+    # a clipped sine has harmonics at every odd order
+    first = 1.0 + 0.2 * np.tanh(3 * np.sin(phase))
+    second = 1.0 - 0.2 * np.tanh(3 * np.sin(phase))
+    return time, first, second
+
+
+def test_harmonics_rebuild_the_pair_from_its_last_rising_crossing():
+    cycle = 625e-12
+    time, first, second = pair(cycle, shift=100e-12)
+    found = divider_noise.harmonics(time, [first, second], 2 * cycle, cycle)
+    assert found["cycle"] == cycle
+    assert found["amplitudes"][0][0].real == pytest.approx(1.0, abs=1e-3)
+    # the rebuilt source starts at a rising crossing of the pair
+    moments = np.linspace(0, cycle, 101)
+    rebuilt = divider_noise.fourier_values(found["amplitudes"][0], moments, cycle)
+    expected = 1.0 + 0.2 * np.tanh(3 * np.sin(2 * math.pi * moments / cycle))
+    assert rebuilt == pytest.approx(expected, abs=0.004)
+    other = divider_noise.fourier_values(found["amplitudes"][1], moments, cycle)
+    assert other == pytest.approx(2.0 - expected, abs=0.004)
+
+
+def test_too_few_harmonics_fail():
+    cycle = 625e-12
+    time, first, second = pair(cycle)
+    with pytest.raises(DividerNoiseError, match="1 harmonics miss"):
+        divider_noise.harmonics(time, [first, second], 2 * cycle, cycle, count=1)
+
+
+def test_a_pair_that_never_toggles_fails():
+    time = np.linspace(0, 5e-9, 1001)
+    with pytest.raises(DividerNoiseError, match="does not toggle"):
+        divider_noise.harmonics(time, [np.ones(1001), np.zeros(1001)], 1e-9, 625e-12)
+
+
+def test_fourier_source_writes_the_spectrum_as_sines_and_cosines():
+    cycle = 1e-9
+    amplitudes = np.array([0.9, 0.1 - 0.05j, 0.0])
+    text = divider_noise.fourier_source(amplitudes, cycle)
+    assert text.startswith("v = 0.900000")
+    assert "+0.100000*cos(6.28318531e+09*time)+0.050000*sin(6.28318531e+09*time)" in text
+    assert "1.25663706e+10" in text
+    # the source's formula and fourier_values agree at a quarter cycle
+    assert divider_noise.fourier_values(amplitudes, [cycle / 4], cycle)[0] == pytest.approx(0.9 + 0.05)
+
+
+def test_front_and_back_hold_every_net_once():
+    stages = chain()
+    front = {net["name"] for net in divider_noise.step_nets(stages[:divider_noise.SPLIT])}
+    back = {net["name"] for net in divider_noise.step_nets(stages[divider_noise.SPLIT:])}
+    assert front.isdisjoint(back)
+    assert front | back == {net["name"] for net in divider_noise.step_nets(stages)}
+    assert stages[divider_noise.SPLIT - 1]["outputs"] == ["d2_p", "d2_n"]
+    assert "xdiv2.vb" in front and "xdiv3.vb" in back

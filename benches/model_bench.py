@@ -121,6 +121,42 @@ def oscillator_noise(setup, ledger, band, vctrl, bias_points):
     return found[0], found[1], found[3]
 
 
+def varactor_feeds(setup, ledger, lock):
+    """Tuning gain of every section's terminals and the frequency noise of their feeds, at lock."""
+    band, vctrl = lock["band"], lock["vctrl"]
+    points = {}
+    for step in (None,) + blocks.FEED_STEPS:
+        name = "feed_base" if step is None else f"feed_{step[1]}{step[0]}"
+        ledger.add("feeds", blocks.run_started(setup, lambda start: blocks.feed_step_deck(
+            setup, band, vctrl, step, name, start), name))
+        points[step] = blocks.feed_point(measure.load_wrdata(setup.folder / f"{name}.txt"))
+    base = points.pop(None)
+    gains = blocks.feed_gains(base, points)
+    name = "feed_noise"
+    ledger.run(setup, blocks.feed_noise_deck(setup, band, vctrl, base[1], gains, name), name, "feeds")
+    frequencies, density = blocks.noise_spectrum(setup.folder / f"{name}_fm.txt")
+    terminals = {}
+    for step in blocks.FEED_STEPS:
+        for node in blocks.feed_nodes(*step)[0]:
+            terminals[node] = blocks.noise_spectrum(setup.folder / f"{name}_{node.split('.')[-1]}.txt")
+    terminals["vvar"] = blocks.noise_spectrum(setup.folder / f"{name}_vvar.txt")
+    return {"gains": gains, "frequency_hz": frequencies, "fm_hz2_hz": density * 1e12, "terminals": terminals,
+            "base_hz": base[0]}
+
+
+def print_feeds(feeds, kvco):
+    for (section, terminal), gain in feeds["gains"].items():
+        show(f"feed_gain_{terminal}{section}_mhz_per_v", gain / 1e6)
+    channel = sum(gain for (_, terminal), gain in feeds["gains"].items() if terminal == "channel")
+    show("feed_gain_channel_sum_mhz_per_v", channel / 1e6)
+    show("feed_gain_channel_sum_over_kvco", channel / kvco)
+    for node, (frequency, density) in feeds["terminals"].items():
+        value = math.sqrt(np.exp(np.interp(math.log(1e6), np.log(frequency), np.log(density))))
+        show(f"feed_noise_{node.split('.')[-1]}_nv_per_rthz_1mhz", value * 1e9)
+    value = math.sqrt(np.exp(np.interp(math.log(1e6), np.log(feeds["frequency_hz"]), np.log(feeds["fm_hz2_hz"]))))
+    show("feed_frequency_noise_hz_per_rthz_1mhz", value)
+
+
 # ------------------------------------------------------------------------------
 # Plot
 # ------------------------------------------------------------------------------
@@ -235,6 +271,9 @@ def measure_blocks(setup, ledger):
     found["refbuf_noise"] = blocks.edge_spectra(setup.folder / "refbuf_noise.txt")
     ledger.run(setup, blocks.converter_noise_deck(setup, "converter_noise"), "converter_noise", "noise")
     found["converter_noise"] = blocks.edge_spectra(setup.folder / "converter_noise.txt")
+
+    # varactor feeds at the nominal lock point
+    found["feeds"] = varactor_feeds(setup, ledger, nominal)
     return found
 
 
@@ -268,6 +307,7 @@ def print_blocks(found):
     fitted = noise.fourier_value(coefficients, np.arange(240) / 240)
     show("isf_rms_rad_per_pc", math.sqrt(np.mean(fitted ** 2)) * 1e-12)
     show("isf_mean_rad_per_pc", coefficients[0] * 1e-12)
+    print_feeds(found["feeds"], found["locks"][1]["kvco"])
 
 
 def model_figures(found, corner, temperature, plot_path, view):
@@ -283,6 +323,7 @@ def model_figures(found, corner, temperature, plot_path, view):
     pump_frequency, pump_density = found["pump_noise"]
     duty = detector["overlap_s"] / blocks.PERIOD
     pump_current = noise.switched_noise(pump_frequency, pump_density, duty, blocks.REFERENCES_HZ[1], offsets)
+    feeds = noise.varactor_feed_noise(found["feeds"]["frequency_hz"], found["feeds"]["fm_hz2_hz"], offsets)
 
     results = []
     for reference, lock, (up, dn) in zip(blocks.REFERENCES_HZ, found["locks"], found["pump"]):
@@ -298,6 +339,7 @@ def model_figures(found, corner, temperature, plot_path, view):
                                                              reference, 4 * reference, offsets)
         sources = {"oscillator": ("oscillator", oscillator), "pump": ("pump", pump_current),
                    "reference buffer": ("input", refbuf), "divider": ("input", converter)}
+        sources["varactor feeds"] = ("frequency", feeds)
         shaped_noise = noise.shaped(loop, sources, offsets, temperature)
         total = sum(shaped_noise.values())
         jitter = noise.integrated_jitter_s(offsets, total, reference * blocks.DIVISION)

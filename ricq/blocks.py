@@ -234,6 +234,131 @@ def full_table(middle_fit, measured, control_v):
 
 
 # ------------------------------------------------------------------------------
+# Varactor feeds
+# ------------------------------------------------------------------------------
+
+# Each section has a gate and a channel terminal in both cores, fed through
+# 20 kOhm from a ladder node or from vctrl. A step raises one terminal of a
+# section in both cores through a floating current source from its own feed
+# node, so no other terminal moves.
+FEED_SECTIONS = (1, 2, 3)
+FEED_GATE_SOURCES = {1: "vvar", 2: "xcore.ga2", 3: "xcore.ga3"}
+FEED_OHMS = 20e3
+FEED_STEP_V = 0.025
+FEED_STEPS = tuple((section, terminal) for section in FEED_SECTIONS for terminal in ("gate", "channel"))
+
+
+def feed_nodes(section, terminal):
+    """The terminal's node in core A and core B, and the node that feeds both."""
+    if section not in FEED_SECTIONS:
+        raise BlockError(f"no varactor section {section}")
+    if terminal == "gate":
+        return (f"xcore.ha{section}", f"xcore.hb{section}"), FEED_GATE_SOURCES[section]
+    if terminal == "channel":
+        return (f"xcore.da{section}", f"xcore.db{section}"), "vctrl"
+    raise BlockError(f"unknown varactor terminal {terminal!r}")
+
+
+def feed_step_deck(setup, band, vctrl, step, name, start=OSCILLATOR_STARTS[0]):
+    """Oscillator with vctrl held and one section's terminal raised by FEED_STEP_V in both cores (step None: none)."""
+    saved = ["v(ip)", "v(in)", "v(qp)", "v(qn)"]
+    sources = ""
+    for section, terminal in FEED_STEPS:
+        nodes, feed = feed_nodes(section, terminal)
+        saved += [f"v({node})" for node in nodes]
+        if (section, terminal) == step:
+            current = FEED_STEP_V / FEED_OHMS
+            sources += "".join(f"ifeed_{node.split('.')[-1]} {feed} {node} dc {current:.6e}\n" for node in nodes)
+    deck = f"* oscillator, band {band}, vctrl {vctrl:.4f} V, varactor step {step}\n"
+    deck += oscillator_circuit(setup, band, vctrl) + sources + f".ic {start}\n"
+    step_size = f"{OSCILLATOR_STEP:.4g}"
+    return deck + transient(step_size, SETTLE + MEASURE, step_size, saved, name)
+
+
+def cycle_average(time, value, edges):
+    """Mean of a sampled value over the whole cycles between the first and last edge."""
+    if len(edges) < 2:
+        raise BlockError("fewer than two edges to average over")
+    return measure.integral(time, value, edges[0], edges[-1]) / (edges[-1] - edges[0])
+
+
+def feed_point(wave):
+    """Frequency of the I tank, mean tank level and mean of every varactor terminal, over whole cycles."""
+    time = wave["time"]
+    differential = wave["v(ip)"] - wave["v(in)"]
+    stop = SETTLE + MEASURE
+    amplitude = np.ptp(differential[time > SETTLE]) / 2
+    if amplitude < 0.1:
+        raise BlockError(f"the oscillator swings {amplitude * 1e3:.1f} mV, it has not started")
+    edges = measure.window(measure.crossings(time, differential, 0.0), SETTLE, stop)
+    levels = {}
+    for section, terminal in FEED_STEPS:
+        for node in feed_nodes(section, terminal)[0]:
+            levels[node] = cycle_average(time, wave[f"v({node})"], edges)
+    tank = np.mean([cycle_average(time, wave[f"v({node})"], edges) for node in FORCED])
+    return measure.frequency(time, differential, 0.0, SETTLE, stop), float(tank), levels
+
+
+def feed_gains(base, stepped):
+    """Tuning gain (Hz/V) of each section's terminal, both cores together.
+
+    base is feed_point's result without a step, stepped maps each step of
+    FEED_STEPS to its result. The step is read from the terminals' mean
+    levels, and it must have moved its own terminals alone.
+    """
+    frequency, _, levels = base
+    if set(stepped) != set(FEED_STEPS):
+        raise BlockError(f"steps {sorted(stepped)} do not match the sections' terminals")
+    gains = {}
+    for step, (moved, _, moved_levels) in stepped.items():
+        nodes = feed_nodes(*step)[0]
+        shifts = {node: moved_levels[node] - levels[node] for node in levels}
+        own = np.mean([shifts[node] for node in nodes])
+        if not 0.5 * FEED_STEP_V < own < 1.5 * FEED_STEP_V:
+            raise BlockError(f"step {step} moved its terminals by {own * 1e3:.2f} mV, "
+                             f"{FEED_STEP_V * 1e3:g} mV planned")
+        others = max(abs(shift) for node, shift in shifts.items() if node not in nodes)
+        if others > 0.1 * own:
+            raise BlockError(f"step {step} moved another terminal by {others * 1e3:.2f} mV")
+        gains[step] = float((moved - frequency) / own)
+    return gains
+
+
+def feed_noise_deck(setup, band, vctrl, tank_level, gains, name):
+    """Noise of the varactor terminals with the tank nodes held, and of their gains' sum.
+
+    The tank nodes are held at their running mean, so the core's own devices
+    are left out and the tank capacitance loads every terminal. Each core's
+    terminal takes half the section's gain. v(fm) is the frequency noise in
+    MHz, with noise that terminals share added in amplitude.
+    """
+    terms = []
+    for step, gain in gains.items():
+        for node in feed_nodes(*step)[0]:
+            terms.append(f"{gain / 2e6:.6e}*v({node})")
+    forced = "\n".join(f"vf_{node} {node} 0 dc {tank_level:.6f}" for node in FORCED)
+    outputs = ["fm", "vvar"] + [node for step in FEED_STEPS for node in feed_nodes(*step)[0]]
+    control = []
+    for number, output in enumerate(outputs):
+        control.append(f"noise v({output}) vnoise {NOISE_SWEEP}")
+        control.append(f"wrdata {name}_{output.split('.')[-1]}.txt noise{2 * number + 1}.onoise_spectrum")
+    body = "\n".join(control)
+    return f"""* varactor feed noise, band {band}, vctrl {vctrl:.4f} V
+{oscillator_circuit(setup, band, vctrl, coils=False)}
+{forced}
+bfm fm 0 v = {' + '.join(terms)}
+vnoise noise_in 0 dc 0 ac 1
+rnoise noise_in 0 1k
+.control
+set wr_singlescale
+set wr_vecnames
+{body}
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
 # Impulse sensitivity
 # ------------------------------------------------------------------------------
 

@@ -160,6 +160,32 @@ def switched_noise(noise_hz, on_a2_hz, duty, reference_hz, offsets_hz=OFFSETS_HZ
 
 
 # ------------------------------------------------------------------------------
+# Frequency noise of the varactor feeds
+# ------------------------------------------------------------------------------
+
+def varactor_feed_noise(noise_hz, fm_hz2_hz, offsets_hz=OFFSETS_HZ):
+    """Frequency noise (Hz^2/Hz) at the offsets from a .noise sweep of the tuning gains' sum.
+
+    fm_hz2_hz is the density of the sum over the varactor terminals of each
+    terminal's voltage times its gain, so noise that several terminals share
+    adds in amplitude. The sweep must reach past both ends of the offsets.
+    """
+    noise_hz = np.asarray(noise_hz, dtype=float)
+    density = np.asarray(fm_hz2_hz, dtype=float)
+    offsets_hz = np.asarray(offsets_hz, dtype=float)
+    if noise_hz.ndim != 1 or noise_hz.size < 2 or density.shape != noise_hz.shape:
+        raise ModelError("feed noise needs one density for every frequency of the sweep")
+    if not (np.all(np.isfinite(noise_hz)) and np.all(np.isfinite(density))):
+        raise ModelError("feed noise holds a value that is not finite")
+    if np.any(noise_hz <= 0) or np.any(np.diff(noise_hz) <= 0) or np.any(density < 0):
+        raise ModelError("feed noise needs rising positive frequencies and densities that are not negative")
+    if offsets_hz[0] < noise_hz[0] or offsets_hz[-1] > noise_hz[-1]:
+        raise ModelError(f"the feed noise sweep {noise_hz[0]:g} to {noise_hz[-1]:g} Hz does not hold the offsets")
+    logarithm = np.log(np.maximum(density, 1e-300))
+    return np.exp(np.interp(np.log(offsets_hz), np.log(noise_hz), logarithm))
+
+
+# ------------------------------------------------------------------------------
 # Shaping by the loop
 # ------------------------------------------------------------------------------
 
@@ -168,8 +194,9 @@ def shaped(loop, sources, offsets_hz=OFFSETS_HZ, temperature_c=27.0):
 
     sources maps a name to (kind, density): 'input' is phase at the detector
     input (rad^2/Hz), 'pump' a current into vctrl (A^2/Hz), 'oscillator' the
-    free-running output phase (rad^2/Hz). The filter resistor's thermal noise
-    is added as 'filter'.
+    free-running output phase (rad^2/Hz), 'frequency' the oscillator's own
+    frequency noise (Hz^2/Hz). The filter resistor's thermal noise is added
+    as 'filter'.
     """
     offsets_hz = np.asarray(offsets_hz, dtype=float)
     closed = loop.closed_loop(offsets_hz)
@@ -185,6 +212,8 @@ def shaped(loop, sources, offsets_hz=OFFSETS_HZ, temperature_c=27.0):
             result[name] = density / loop.detector_a_per_rad ** 2 * loop.division ** 2 * np.abs(closed) ** 2
         elif kind == "oscillator":
             result[name] = density * np.abs(error) ** 2
+        elif kind == "frequency":
+            result[name] = density / offsets_hz ** 2 * np.abs(error) ** 2
         else:
             raise ModelError(f"unknown noise kind {kind!r} for {name}")
     s = 2j * math.pi * offsets_hz

@@ -165,6 +165,27 @@ model-corners:
 	done; exit $$status
 
 # ------------------------------------------------------------------------------
+# Supply pushing at every corner, recorded in doc/results/pushing.txt
+# ------------------------------------------------------------------------------
+
+.PHONY: pushing
+
+# The top level on vdd +-20 mV with vctrl held at the 200 MHz lock of each
+# corner's doc/results/model_CORNER.txt, on the core that make extract wrote
+pushing: setup
+	$(NEED_CORE)
+	@mkdir -p doc/results build/pushing
+	@tree=$$(git describe --always --dirty); rm -rf build/pushing/runs; \
+	RICQ_CORE_NETLIST=$(CURDIR)/$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	    /usr/bin/time -f "%U %S" -o build/pushing/cpu python3 benches/pushing_bench.py --folder build/pushing/runs \
+	    > build/pushing/output.txt 2>&1; status=$$?; \
+	{ echo "# Written by 'make pushing' (benches/pushing_bench.py, $(CORE_TAG)), exit status $$status"; \
+	  cat build/pushing/output.txt; \
+	  awk 'NF == 2 { printf "# CPU of the run: %.1f s, user and system with every child\n", $$1 + $$2 }' \
+	      build/pushing/cpu; } > doc/results/pushing.txt; \
+	cat doc/results/pushing.txt; exit $$status
+
+# ------------------------------------------------------------------------------
 # QVCO at one corner and at the crossings, results recorded in doc/results
 # ------------------------------------------------------------------------------
 

@@ -3629,3 +3629,167 @@ Design failures
    a check on them would have compared nothing there. Fix: the listing
    is written to a file, where every transistor line is whole, and a
    transistor line without both shifts fails the check.
+
+17. Jitter for the link
+-----------------------
+
+17.3 Varactor feeds
+~~~~~~~~~~~~~~~~~~~
+
+Every varactor section of both cores is fed through 20 kOhm on its gate,
+from vvar or the ladder nodes ga2 and ga3, and through 20 kOhm on its
+channel from vctrl, and vvar comes from the replica in the bias block with
+no decoupling. Any noise voltage on these terminals moves the tank
+capacitance and so the frequency, exactly as the filter resistor's noise
+does through vctrl. The model now carries this as the source
+``varactor feeds`` (kind ``frequency``). Its jitter is printed as
+jitter_varactor_feeds_ps[196], [200] and [204] beside the other sources,
+and it is part of jitter_estimate_ps.
+
+The model bench measures the source at the 200 MHz lock point of its
+corner, on the extracted core, in two steps.
+
+1. Gains. Seven oscillator runs with vctrl held, each as the runs that give
+   kvco (2.5 ns settling and 1.5 ns of measurement, the same start state).
+   The first has no step. Each of the other six raises one terminal of one
+   section (gate or channel of section 1, 2 or 3) in both cores by about
+   25 mV, through a floating current source of 1.25 uA from the node that
+   feeds it, so that no other terminal and no ladder node moves. The step
+   is read from the terminals' means over whole cycles, and a run in which
+   another terminal moved by more than a tenth of the step fails. The gain
+   of a section is the frequency change over that step, and each core's
+   terminal takes half of it. The two copies of a section share their
+   gate's ladder level, so their common noise is counted exactly, and an
+   unequal split of the gain between the cores would change their
+   independent feed noise only to second order.
+2. Noise. One ``.noise`` deck holds the tank nodes at their running mean,
+   so that the tank's capacitance loads every terminal and the core's own
+   devices (which the oscillator source already counts) are left out, and
+   holds vctrl at the lock point, so that the filter's own noise stays in
+   its own term. The bias block, the ladder and all twelve feeds are as in
+   the core. The output is a linear sum of the twelve terminal voltages,
+   each times its gain, so noise that several terminals share (vvar, ga2,
+   ga3) adds in amplitude, with its sign.
+
+The frequency noise S_F (Hz^2/Hz) of that sum gives the oscillator's
+phase S_phi = S_F / f^2, which the loop's error transfer shapes as the
+filter term is. The same density serves the loops at 196 and 204 MHz.
+Tests in tests/test_varactor_feeds.py check a white density and gain
+against the closed form K^2 S_v (1/f1 - 1/f2), the loop's high-pass,
+the gains of known steps in both signs, and garbled, missing and crossed
+inputs.
+
+The gains and densities that the model bench measured (``make model
+CORNER=...`` on the extracted core, trees 2ddf0a8 for tt and ss, 23cb4fc
+for ff and ss_bcs, 9c692d4 for ff_wcs, doc/results/model_CORNER.txt; the
+ff and ss_bcs records name 23cb4fc-dirty because the tt and ss records
+were not yet committed) are given in the following table. Gains are for
+the section in both cores, in MHz/V, and densities at 1 MHz. The sum of
+the channel gains differs from kvco by up to 11 %, because kvco is the
+slope of a quadratic through three points across the window and the step
+is local.
+
+=====================================  =======  =======  =======  =======  =======
+Figure (model bench, extracted core)   tt       ss       ff       ss_bcs   ff_wcs
+=====================================  =======  =======  =======  =======  =======
+Band at 200 MHz                        8        8        7        3        12
+Gate gain, sections 1, 2, 3            -58.7    -54.9    -55.8    -60.8    -58.5
+                                       -58.2    -58.0    -53.3    -60.9    -55.3
+                                       -52.1    -44.7    -49.2    -54.1    -50.4
+Channel gain, sections 1, 2, 3         63.3     62.7     54.4     69.1     57.3
+                                       65.1     67.2     51.2     71.7     56.7
+                                       56.7     51.4     47.4     61.7     52.7
+Channel gains over kvco                1.048    1.073    0.908    1.105    0.982
+vvar noise (nV/rtHz)                   54.4     56.7     68.8     48.8     79.2
+Gate 1 noise (nV/rtHz)                 57.2     60.7     70.3     52.6     80.8
+Channel 1 noise (nV/rtHz)              17.9     21.9     14.9     19.8     16.5
+Frequency noise (Hz/rtHz)              8.19     8.09     9.51     7.82     11.3
+=====================================  =======  =======  =======  =======  =======
+
+The jitter of each source at 200 MHz and the total over the three
+references are given in the following table (model estimate, same runs).
+
+=====================================  =======  =======  =======  =======  =======
+Jitter, 10 kHz to 100 MHz (ps)         tt       ss       ff       ss_bcs   ff_wcs
+=====================================  =======  =======  =======  =======  =======
+Varactor feeds, 196 MHz                0.147    0.166    0.167    0.150    0.220
+Varactor feeds, 200 MHz                0.137    0.160    0.157    0.142    0.208
+Varactor feeds, 204 MHz                0.131    0.143    0.146    0.139    0.196
+Pump, 200 MHz                          0.077    0.113    0.058    0.100    0.069
+Filter, 200 MHz                        0.045    0.058    0.036    0.054    0.042
+Oscillator, 200 MHz                    0.049    0.056    0.046    0.058    0.048
+Divider, 200 MHz                       0.304    0.839    0.149    0.883    0.164
+jitter_estimate_ps, worst reference    0.353    0.905    0.237    0.927    0.288
+=====================================  =======  =======  =======  =======  =======
+
+The feeds are the largest source at ff and ff_wcs and the second after
+the divider at tt, ss and ss_bcs, above the pump at every corner. Most of
+it is the bias block's noise on vvar, which reaches all six gates at once
+(the gate gains sum to -158 to -176 MHz/V) or through the ladder. That noise is
+flicker at low offsets (about 1.3 uV/rtHz at 1 kHz, 137 nV/rtHz at
+100 kHz and 26 nV/rtHz at 10 MHz at tt) and comes from the replica's
+mirror (xmn_vref, xmp_vref and xmp_var) through the output resistance of
+the replica diode xmn_var, which carries 7 uA. The feed resistors and
+the ladder alone give 0.044 ps at tt and 0.057 ps at ss.
+
+The feeds step takes 70 to 114 CPU s a corner (cpu_feeds_s), and the
+whole model bench 417 to 522 CPU s, within the 15 CPU minutes that a
+corner may use. The machine was shared during these runs. The oscillator
+runs of the same bench took 148.5 CPU s at tt against 101 s in the
+earlier record on the same netlist, so the figures are upper bounds.
+
+Attempts to quiet the source
+""""""""""""""""""""""""""""
+
+Each attempt reran the model bench's own feed noise deck, with the gains
+that the bench had measured, in a scratch folder with one change to the
+netlist, and took the jitter through the loop of the same record at
+200 MHz (doc/results/feed_attempts.txt holds the script, the commands and
+their output). None of them has been adopted, and the circuits are as
+drawn. The results are given in the following table (model estimate,
+extracted core).
+
+=================================================  ========  ========  ==============
+Change (scratch netlist only)                      tt (ps)   ss (ps)   vvar at tt (V)
+=================================================  ========  ========  ==============
+None                                               0.137     0.160     1.101
+vvar held by 1 F, the bias block's noise removed   0.044     0.057     1.101
+20 pF MIM from vvar to vss                         0.097     0.116     1.101
+50 pF MIM from vvar to vss                         0.075     0.091     1.101
+Gate and channel feeds 10 kOhm                     0.137                1.101
+Feeds 10 kOhm and vvar held by 1 F                 0.037     0.047     1.101
+xmn_vref 2 um by 2 um                              0.059               1.142
+xmn_vref 1.5 um by 2 um                            0.084               1.120
+xmn_vref 1.2 um by 2 um                            0.142               1.089
+Mirror current doubled, xmn_var 3 um               0.060               1.145
+=================================================  ========  ========  ==============
+
+1. Decoupling vvar. A capacitor at vvar is the change outside the drawn
+   core that the bias block can carry. It removes the noise above its
+   pole but leaves the flicker below 1 MHz, which the loop only partly
+   takes out, so 50 pF still leaves 0.075 ps at tt and 0.091 ps at ss.
+   The capacitor also slows the bias. Charged by the whole 23 uA of
+   xmp_var, 50 pF needs at least 2.4 us to reach 1.10 V, against the
+   1 us that the sequencer waits for the bias, so it was not taken. ricq_qvco.sp is not a place for it,
+   because ricq_top and the model bench instantiate the core and the
+   bias block without that parent.
+2. Lower feeds. Halving the twelve feed resistors leaves the jitter
+   unchanged while vvar is noisy, and lowers the feeds' own part from
+   0.044 to 0.037 ps at tt. It would change the drawn core and its layout
+   script, and was not taken.
+3. Larger or stronger replica. A larger xmn_vref lowered the noise only
+   where it also raised the mirror current and with it vvar (2 um by
+   2 um: 0.059 ps at 1.142 V). At the same vvar (1.2 to 1.5 um by 2 um
+   bracket 1.101 V) the noise is as before, so the device's area is not
+   what sets it. A doubled mirror gave 0.060 ps but put vvar at 1.145 V,
+   where xmp_var has 55 mV across it against the 0.1 V that it was sized
+   for, so vvar moves off the level that the band plan was set on. Not
+   taken.
+
+The source therefore stays at 0.13 to 0.22 ps over the corners, and the
+cure is a quieter vvar with a lower output resistance at its present
+level: a replica whose diode carries more current at the same current
+density, with its mirror's headroom restored, or a filtered vvar whose
+filter is bypassed while the bias starts. Either must keep the bias
+wake within the sequencer's 1 us and the vvar level at every corner that
+the band plan uses, and both are open.

@@ -3779,9 +3779,9 @@ Mirror current doubled, xmn_var 3 um               0.060               1.145
    script, and was not taken.
 3. Larger or stronger replica. A larger xmn_vref lowered the noise only
    where it also raised the mirror current and with it vvar (2 um by
-   2 um: 0.059 ps at 1.142 V). At the same vvar (1.2 to 1.5 um by 2 um
-   bracket 1.101 V) the noise is as before, so the device's area is not
-   what sets it. A doubled mirror gave 0.060 ps but put vvar at 1.145 V,
+   2 um: 0.059 ps at 1.142 V). Near the present level (1.2 and 1.5 um by
+   2 um, 0.142 ps at 1.089 V and 0.084 ps at 1.120 V) the noise follows
+   the mirror current and vvar, not the device's area. A doubled mirror gave 0.060 ps but put vvar at 1.145 V,
    where xmp_var has 55 mV across it against the 0.1 V that it was sized
    for, so vvar moves off the level that the band plan was set on. Not
    taken.
@@ -3793,3 +3793,77 @@ density, with its mirror's headroom restored, or a filtered vvar whose
 filter is bypassed while the bias starts. Either must keep the bias
 wake within the sequencer's 1 us and the vvar level at every corner that
 the band plan uses, and both are open.
+
+17.4 Supply pushing
+~~~~~~~~~~~~~~~~~~~
+
+The cores hang on vdd through the PMOS header with 4 pF of MIM at their
+supply and no regulator, and the bias block that makes vvar sits on vdd
+as well, so supply noise moves the frequency directly. ``make pushing``
+(benches/pushing_bench.py) measures the pushing on the extracted core at
+the five corners of the lock. For each corner it reads the band and vctrl
+of the 200 MHz lock from that corner's model bench record, runs the whole
+top level with vctrl held at vdd - 20 mV and vdd + 20 mV (ricq.loop's band
+point: 6 ns from the tank kick, then 3 ns counted), and takes the central
+difference. Band 8 is run as well where another band locks. The loop of
+the same record (the 200 MHz loop of the model bench, ricq.model.linear)
+then shapes the frequency noise of 1 mV rms of white supply noise up to
+100 MHz, (2 pi K)^2 S_v / (2 pi f)^2 times the error transfer squared,
+and the jitter is integrated over 10 kHz to 100 MHz. The pushing is taken
+as flat over the noise band. The header and its 4 pF have their pole far
+above 100 MHz, and the bias block's own response to a fast supply step
+was not measured. Tests in tests/test_pushing_bench.py check the central
+difference in both signs, a known pushing and noise against the closed
+form, the scaling with both, the loop built from a record, and garbled,
+missing, repeated and non-finite inputs.
+
+The figures of ``make pushing`` at tree a5a5f8f (doc/results/pushing.txt,
+668 CPU s for the 16 runs, two at a time) are given in the following
+table. The loops come from the model records of section 17.3.
+
+========  ====  ==========  =========  ===========  ================  ==========
+Corner    Band  vctrl (V)   f (GHz)    Pushing      Band 8 pushing    Jitter of
+                                       (MHz/V)      (MHz/V)           1 mV (ps)
+========  ====  ==========  =========  ===========  ================  ==========
+tt        8     0.5218      6.3939     -483.4                         1.047
+ss        8     0.7346      6.3974     -558.2                         1.340
+ff        7     0.7143      6.3961     -601.3       -614.1            1.295
+ss_bcs    3     0.4634      6.3924     -472.8       -516.7            1.062
+ff_wcs    12    0.7271      6.3956     -608.1       -555.0            1.411
+========  ====  ==========  =========  ===========  ================  ==========
+
+A rising supply lowers the frequency by about three times the oscillator
+gain, and 1 mV rms of white supply noise adds 1.05 to 1.41 ps, three to
+five times the 0.3 ps that the link asks of the whole clock. The jitter
+scales with the noise amplitude, so a supply share of 0.1 ps at every
+corner needs the cores' supply quieter than 0.07 mV rms over that band.
+
+Where the supply enters was split at tt in the model bench's oscillator
+deck, which puts the cores on one source and everything else on another,
+with vvar held by an ideal source and the frequency read from 40 ns, after
+the varactor bias has settled (doc/results/pushing_split_tt.txt, tree
+d030422, scripts and output in the record). The results are given in the
+following table.
+
+=======================================================  ============
+Path at tt, band 8, vctrl 0.5218 V                       MHz/V
+=======================================================  ============
+Core supply alone, vvar held                             -373.0
+vvar alone                                               -144.6
+vvar against the bias block's supply (DC sweep, V/V)     0.769
+Bias block's supply through vvar (-144.6 x 0.769)        -111.2
+Buffers, divider stage and detector, vvar held           -1.6
+Sum                                                      -485.8
+=======================================================  ============
+
+The sum agrees with the top level's -483.4 MHz/V within 0.5 %, so the
+6 ns reading of the bench is not biased by the varactor bias still
+settling. Three quarters of the pushing come through the cores' own
+supply, and a quarter through vvar, which follows vmid and so the supply
+at 0.769 V/V.
+
+Closing the supply share needs a regulator for the cores or a quieter
+supply. Against 1 mV of white noise, 0.1 ps at every corner asks for
+23 dB of rejection up to 100 MHz (1.411 ps at ff_wcs). A vvar that does
+not follow the supply would remove the quarter through vvar, and it is
+the same node that section 17.3 asks to quiet. Both are open.

@@ -3687,7 +3687,10 @@ were not yet committed) are given in the following table. Gains are for
 the section in both cores, in MHz/V, and densities at 1 MHz. The sum of
 the channel gains differs from kvco by up to 11 %, because kvco is the
 slope of a quadratic through three points across the window and the step
-is local.
+is local. Steps of 12.5, 25 and 50 mV on section 1 at tt gave gate gains
+of -58.5, -58.7 and -59.2 MHz/V and channel gains of 64.6, 63.3 and
+64.5 MHz/V (doc/results/feed_step_check_tt.txt, tree bdda32c), so the
+25 mV step reads the gain to within about 2 %.
 
 =====================================  =======  =======  =======  =======  =======
 Figure (model bench, extracted core)   tt       ss       ff       ss_bcs   ff_wcs

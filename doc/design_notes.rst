@@ -3737,7 +3737,12 @@ the ladder alone give 0.044 ps at tt and 0.057 ps at ss.
 
 The feeds step takes 70 to 114 CPU s a corner (cpu_feeds_s), and the
 whole model bench 417 to 522 CPU s, within the 15 CPU minutes that a
-corner may use. The machine was shared during these runs. The oscillator
+corner may use. Under signoff at tt (``signoff sim signoff/ricq.toml
+model --corner tt``, tree bdda32c, doc/results/signoff_model_tt.txt) the
+bench printed the same feed jitter (0.147, 0.137 and 0.131 ps) and
+jitter rows of 0.344 to 0.353 ps in 463 CPU s and 507 s of wall time,
+against the bench's 45 minutes. jitter_link misses there, as it did
+before the source was counted. The machine was shared during these runs. The oscillator
 runs of the same bench took 148.5 CPU s at tt against 101 s in the
 earlier record on the same netlist, so the figures are upper bounds.
 

@@ -3725,26 +3725,27 @@ Divider, 200 MHz                       0.304    0.839    0.149    0.883    0.164
 jitter_estimate_ps, worst reference    0.353    0.905    0.237    0.927    0.288
 =====================================  =======  =======  =======  =======  =======
 
-The feeds are the largest source at ff and ff_wcs and the second after
-the divider at tt, ss and ss_bcs, above the pump at every corner. Most of
-it is the bias block's noise on vvar, which reaches all six gates at once
-(the gate gains sum to -158 to -176 MHz/V) or through the ladder. That noise is
-flicker at low offsets (about 1.3 uV/rtHz at 1 kHz, 137 nV/rtHz at
-100 kHz and 26 nV/rtHz at 10 MHz at tt) and comes from the replica's
-mirror (xmn_vref, xmp_vref and xmp_var) through the output resistance of
-the replica diode xmn_var, which carries 7 uA. The feed resistors and
-the ladder alone give 0.044 ps at tt and 0.057 ps at ss.
+The feeds are the largest source at ff and ff_wcs and the second after the
+divider at tt, ss and ss_bcs, above the pump at every corner. Most of it
+is the bias block's noise on vvar, which reaches all six gates at once
+(the gate gains sum to -158 to -176 MHz/V), directly or through the
+ladder. That noise is flicker at low offsets (about 1.3 uV/rtHz at 1 kHz,
+137 nV/rtHz at 100 kHz and 26 nV/rtHz at 10 MHz at tt) and comes from the
+replica's mirror (xmn_vref, xmp_vref and xmp_var) through the output
+resistance of the replica diode xmn_var, which carries 7 uA. The feed
+resistors and the ladder alone give 0.044 ps at tt and 0.057 ps at ss.
 
 The feeds step takes 70 to 114 CPU s a corner (cpu_feeds_s), and the
 whole model bench 417 to 522 CPU s, within the 15 CPU minutes that a
-corner may use. Under signoff at tt (``signoff sim signoff/ricq.toml
-model --corner tt``, tree bdda32c, doc/results/signoff_model_tt.txt) the
-bench printed the same feed jitter (0.147, 0.137 and 0.131 ps) and
-jitter rows of 0.344 to 0.353 ps in 463 CPU s and 507 s of wall time,
-against the bench's 45 minutes. jitter_link misses there, as it did
-before the source was counted. The machine was shared during these runs. The oscillator
-runs of the same bench took 148.5 CPU s at tt against 101 s in the
-earlier record on the same netlist, so the figures are upper bounds.
+corner may use. The machine was shared during these runs. The
+oscillator runs of the same bench took 148.5 CPU s at tt against 101 s
+in the earlier record on the same netlist, so the figures are upper
+bounds. Under signoff at tt (``signoff sim signoff/ricq.toml model
+--corner tt``, tree bdda32c, doc/results/signoff_model_tt.txt) the bench
+printed the same feed jitter (0.147, 0.137 and 0.131 ps) and jitter rows
+of 0.344 to 0.353 ps in 463 CPU s and 507 s of wall time, against the
+bench's 45 minutes. jitter_link misses there, as it did before the source
+was counted.
 
 Attempts to quiet the source
 """"""""""""""""""""""""""""
@@ -3778,9 +3779,9 @@ Mirror current doubled, xmn_var 3 um               0.060               1.145
    takes out, so 50 pF still leaves 0.075 ps at tt and 0.091 ps at ss.
    The capacitor also slows the bias. Charged by the whole 23 uA of
    xmp_var, 50 pF needs at least 2.4 us to reach 1.10 V, against the
-   1 us that the sequencer waits for the bias, so it was not taken. ricq_qvco.sp is not a place for it,
-   because ricq_top and the model bench instantiate the core and the
-   bias block without that parent.
+   1 us that the sequencer waits for the bias, so it was not taken.
+   ricq_qvco.sp is not a place for it, because ricq_top and the model
+   bench instantiate the core and the bias block without that parent.
 2. Lower feeds. Halving the twelve feed resistors leaves the jitter
    unchanged while vvar is noisy, and lowers the feeds' own part from
    0.044 to 0.037 ps at tt. It would change the drawn core and its layout
@@ -3789,10 +3790,10 @@ Mirror current doubled, xmn_var 3 um               0.060               1.145
    where it also raised the mirror current and with it vvar (2 um by
    2 um: 0.059 ps at 1.142 V). Near the present level (1.2 and 1.5 um by
    2 um, 0.142 ps at 1.089 V and 0.084 ps at 1.120 V) the noise follows
-   the mirror current and vvar, not the device's area. A doubled mirror gave 0.060 ps but put vvar at 1.145 V,
-   where xmp_var has 55 mV across it against the 0.1 V that it was sized
-   for, so vvar moves off the level that the band plan was set on. Not
-   taken.
+   the mirror current and vvar, not the device's area. A doubled mirror
+   gave 0.060 ps but put vvar at 1.145 V, where xmp_var has 55 mV across
+   it against the 0.1 V that it was sized for, so vvar moves off the
+   level that the band plan was set on. Not taken.
 
 The source therefore stays at 0.13 to 0.22 ps over the corners, and the
 cure is a quieter vvar with a lower output resistance at its present
@@ -3840,18 +3841,18 @@ ss_bcs    3     0.4634      6.3924     -472.8       -516.7            1.062
 ff_wcs    12    0.7271      6.3956     -608.1       -555.0            1.411
 ========  ====  ==========  =========  ===========  ================  ==========
 
-A rising supply lowers the frequency by about three times the oscillator
-gain, and 1 mV rms of white supply noise adds 1.05 to 1.41 ps, three to
-five times the 0.3 ps that the link asks of the whole clock. The jitter
+A rising supply lowers the frequency by 2.6 to 3.6 times the oscillator
+gain, and 1 mV rms of white supply noise adds 1.05 to 1.41 ps, 3.5 to
+4.7 times the 0.3 ps that the link asks of the whole clock. The jitter
 scales with the noise amplitude, so a supply share of 0.1 ps at every
 corner needs the cores' supply quieter than 0.07 mV rms over that band.
 
 Where the supply enters was split at tt in the model bench's oscillator
-deck, which puts the cores on one source and everything else on another,
-with vvar held by an ideal source and the frequency read from 40 ns, after
-the varactor bias has settled (doc/results/pushing_split_tt.txt, tree
-d030422, scripts and output in the record). The results are given in the
-following table.
+deck, which puts the cores on one source (without the header) and
+everything else on another, with vvar held by an ideal source and the
+frequency read from 40 ns, after the varactor bias has settled
+(doc/results/pushing_split_tt.txt, tree d030422, scripts and output in the
+record). The results are given in the following table.
 
 =======================================================  ============
 Path at tt, band 8, vctrl 0.5218 V                       MHz/V
@@ -3864,11 +3865,11 @@ Buffers, divider stage and detector, vvar held           -1.6
 Sum                                                      -485.8
 =======================================================  ============
 
-The sum agrees with the top level's -483.4 MHz/V within 0.5 %, so the
-6 ns reading of the bench is not biased by the varactor bias still
-settling. Three quarters of the pushing come through the cores' own
-supply, and a quarter through vvar, which follows vmid and so the supply
-at 0.769 V/V.
+The sum agrees with the top level's -483.4 MHz/V within 0.5 %, so at tt
+the bench's reading at 6 ns, with the varactor bias still settling, agrees
+with the settled one. Three quarters of the pushing come through the
+cores' own supply, and a quarter through vvar, which follows vmid and so
+the supply at 0.769 V/V.
 
 Closing the supply share needs a regulator for the cores or a quieter
 supply. Against 1 mV of white noise, 0.1 ps at every corner asks for

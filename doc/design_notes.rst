@@ -3676,8 +3676,8 @@ phase S_phi = S_F / f^2, which the loop's error transfer shapes as the
 filter term is. The same density serves the loops at 196 and 204 MHz.
 Tests in tests/test_varactor_feeds.py check a white density and gain
 against the closed form K^2 S_v (1/f1 - 1/f2), the loop's high-pass,
-the gains of known steps in both signs, and garbled, missing and crossed
-inputs.
+the gains of known steps in both signs, a step that moved another
+terminal or none, a missing step, and garbled densities and sweeps.
 
 The gains and densities that the model bench measured (``make model
 CORNER=...`` on the extracted core, trees 2ddf0a8 for tt and ss, 23cb4fc

@@ -141,28 +141,58 @@ converter-jitter: setup
 # Phase-domain model bench, results recorded in doc/results
 # ------------------------------------------------------------------------------
 
-.PHONY: model model-corners
+.PHONY: model model-corners model-stages
 
 # On the core that make extract wrote, as signoff simulates it. The plot stays
 # in build/model, because doc/phase_noise_CORNER.png are the CI run's.
+# make model-stages takes the divider source from every stage (the step run
+# of ricq.divider_noise, about 1070 CPU s a corner more) and records it in
+# doc/results/model-stages_CORNER.txt; the CI bench does not run it.
+MODEL_NAME  = model
+MODEL_FLAGS =
 model: setup
 	$(NEED_CORE)
-	@mkdir -p doc/results build/model
+	@mkdir -p doc/results build/$(MODEL_NAME)
 	tree=$$(git describe --always --dirty); \
 	RICQ_CORE_NETLIST=$(CURDIR)/$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
-	    /usr/bin/time -f "%U %S" -o build/model/$(CORNER).cpu python3 benches/model_bench.py --corner $(CORNER) \
-	    --plot build/model/phase_noise_$(CORNER).png > build/model/$(CORNER).txt 2>&1; \
+	    /usr/bin/time -f "%U %S" -o build/$(MODEL_NAME)/$(CORNER).cpu python3 benches/model_bench.py \
+	    --corner $(CORNER) $(MODEL_FLAGS) --folder build/$(MODEL_NAME)/$(CORNER) \
+	    --plot build/$(MODEL_NAME)/phase_noise_$(CORNER).png > build/$(MODEL_NAME)/$(CORNER).txt 2>&1; \
 	status=$$?; \
-	{ echo "# Written by 'make model CORNER=$(CORNER)' (benches/model_bench.py, $(CORE_TAG)), exit status $$status"; \
-	  cat build/model/$(CORNER).txt; \
+	{ echo "# Written by 'make $(MODEL_NAME) CORNER=$(CORNER)' (benches/model_bench.py $(MODEL_FLAGS), $(CORE_TAG)), exit status $$status"; \
+	  cat build/$(MODEL_NAME)/$(CORNER).txt; \
 	  awk 'NF == 2 { printf "# CPU of the run: %.1f s, user and system with every child\n", $$1 + $$2 }' \
-	      build/model/$(CORNER).cpu; } > doc/results/model_$(CORNER).txt; \
-	cat doc/results/model_$(CORNER).txt; exit $$status
+	      build/$(MODEL_NAME)/$(CORNER).cpu; } > doc/results/$(MODEL_NAME)_$(CORNER).txt; \
+	cat doc/results/$(MODEL_NAME)_$(CORNER).txt; exit $$status
+
+model-stages:
+	@$(MAKE) --no-print-directory model MODEL_NAME=model-stages MODEL_FLAGS=--divider-stages CORNER=$(CORNER)
 
 model-corners:
 	@status=0; for corner in $(LIMIT_CORNERS); do \
 	    $(MAKE) --no-print-directory model CORNER=$$corner || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Supply pushing at every corner, recorded in doc/results/pushing.txt
+# ------------------------------------------------------------------------------
+
+.PHONY: pushing
+
+# The top level on vdd +-20 mV with vctrl held at the 200 MHz lock of each
+# corner's doc/results/model_CORNER.txt, on the core that make extract wrote
+pushing: setup
+	$(NEED_CORE)
+	@mkdir -p doc/results build/pushing
+	@tree=$$(git describe --always --dirty); rm -rf build/pushing/runs; \
+	RICQ_CORE_NETLIST=$(CURDIR)/$(CORE_NETLIST) PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+	    /usr/bin/time -f "%U %S" -o build/pushing/cpu python3 benches/pushing_bench.py --folder build/pushing/runs \
+	    > build/pushing/output.txt 2>&1; status=$$?; \
+	{ echo "# Written by 'make pushing' (benches/pushing_bench.py, $(CORE_TAG)), exit status $$status"; \
+	  cat build/pushing/output.txt; \
+	  awk 'NF == 2 { printf "# CPU of the run: %.1f s, user and system with every child\n", $$1 + $$2 }' \
+	      build/pushing/cpu; } > doc/results/pushing.txt; \
+	cat doc/results/pushing.txt; exit $$status
 
 # ------------------------------------------------------------------------------
 # QVCO at one corner and at the crossings, results recorded in doc/results
@@ -454,11 +484,19 @@ fault-power-down: setup
 SIGNOFF_RUN ?= build/signoff
 RUN         ?= signoff run in build/signoff
 
-.PHONY: datasheet datasheet-plots power
+.PHONY: datasheet datasheet-plots eye-closure bench-times power
 
 # Row tables of doc/datasheet.rst from a signoff run folder
 datasheet: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 -m ricq.datasheet --folder $(SIGNOFF_RUN) --run "$(RUN)"
+
+# Eye closure at 25.6 Gb/s from the run's iq samples and model jitter
+eye-closure: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 -m ricq.eye --folder $(SIGNOFF_RUN) --run "$(RUN)"
+
+# Longest run of every bench against its minutes
+bench-times: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 -m ricq.bench_times --folder $(SIGNOFF_RUN)
 
 # Band ends from the run's QVCO bench, and the lock and phase-noise plots that its loop and model benches wrote
 datasheet-plots: setup

@@ -30,6 +30,8 @@ def arguments():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR or build/model/CORNER)")
     parser.add_argument("--plot", help="PNG of phase noise by source (default: phase_noise_CORNER.png in the folder)")
+    parser.add_argument("--divider-stages", action="store_true",
+                        help="take the divider source from every stage, with the step run of ricq.divider_noise")
     return parser.parse_args()
 
 
@@ -121,6 +123,42 @@ def oscillator_noise(setup, ledger, band, vctrl, bias_points):
     return found[0], found[1], found[3]
 
 
+def varactor_feeds(setup, ledger, lock):
+    """Tuning gain of every section's terminals and the frequency noise of their feeds, at lock."""
+    band, vctrl = lock["band"], lock["vctrl"]
+    points = {}
+    for step in (None,) + blocks.FEED_STEPS:
+        name = "feed_base" if step is None else f"feed_{step[1]}{step[0]}"
+        ledger.add("feeds", blocks.run_started(setup, lambda start: blocks.feed_step_deck(
+            setup, band, vctrl, step, name, start), name))
+        points[step] = blocks.feed_point(measure.load_wrdata(setup.folder / f"{name}.txt"))
+    base = points.pop(None)
+    gains = blocks.feed_gains(base, points)
+    name = "feed_noise"
+    ledger.run(setup, blocks.feed_noise_deck(setup, band, vctrl, base[1], gains, name), name, "feeds")
+    frequencies, density = blocks.noise_spectrum(setup.folder / f"{name}_fm.txt")
+    terminals = {}
+    for step in blocks.FEED_STEPS:
+        for node in blocks.feed_nodes(*step)[0]:
+            terminals[node] = blocks.noise_spectrum(setup.folder / f"{name}_{node.split('.')[-1]}.txt")
+    terminals["vvar"] = blocks.noise_spectrum(setup.folder / f"{name}_vvar.txt")
+    return {"gains": gains, "frequency_hz": frequencies, "fm_hz2_hz": density * 1e12, "terminals": terminals,
+            "base_hz": base[0]}
+
+
+def print_feeds(feeds, kvco):
+    for (section, terminal), gain in feeds["gains"].items():
+        show(f"feed_gain_{terminal}{section}_mhz_per_v", gain / 1e6)
+    channel = sum(gain for (_, terminal), gain in feeds["gains"].items() if terminal == "channel")
+    show("feed_gain_channel_sum_mhz_per_v", channel / 1e6)
+    show("feed_gain_channel_sum_over_kvco", channel / kvco)
+    for node, (frequency, density) in feeds["terminals"].items():
+        value = math.sqrt(np.exp(np.interp(math.log(1e6), np.log(frequency), np.log(density))))
+        show(f"feed_noise_{node.split('.')[-1]}_nv_per_rthz_1mhz", value * 1e9)
+    value = math.sqrt(np.exp(np.interp(math.log(1e6), np.log(feeds["frequency_hz"]), np.log(feeds["fm_hz2_hz"]))))
+    show("feed_frequency_noise_hz_per_rthz_1mhz", value)
+
+
 # ------------------------------------------------------------------------------
 # Plot
 # ------------------------------------------------------------------------------
@@ -177,7 +215,7 @@ def other_temperature(temperature):
 # Run
 # ------------------------------------------------------------------------------
 
-def measure_blocks(setup, ledger):
+def measure_blocks(setup, ledger, stages=False):
     vdd = setup.vdd
     low, high = blocks.WINDOW_MARGIN, round(vdd - blocks.WINDOW_MARGIN, 4)
     targets = [reference * blocks.DIVISION for reference in blocks.REFERENCES_HZ]
@@ -236,8 +274,13 @@ def measure_blocks(setup, ledger):
     ledger.run(setup, blocks.converter_noise_deck(setup, "converter_noise"), "converter_noise", "noise")
     found["converter_noise"] = blocks.edge_spectra(setup.folder / "converter_noise.txt")
 
-    # every divider stage: frozen noise, device noise and one run of steps
-    found["divider_noise"] = divider_stages(setup, ledger, targets[1])
+    # varactor feeds at the nominal lock point
+    found["feeds"] = varactor_feeds(setup, ledger, nominal)
+
+    # every divider stage: frozen noise, device noise and one run of steps (make model-stages only: the
+    # step run alone takes about 1070 CPU s a corner, beyond what a corner of CI may use)
+    if stages:
+        found["divider_noise"] = divider_stages(setup, ledger, targets[1])
     return found
 
 
@@ -315,6 +358,7 @@ def print_blocks(found):
     fitted = noise.fourier_value(coefficients, np.arange(240) / 240)
     show("isf_rms_rad_per_pc", math.sqrt(np.mean(fitted ** 2)) * 1e-12)
     show("isf_mean_rad_per_pc", coefficients[0] * 1e-12)
+    print_feeds(found["feeds"], found["locks"][1]["kvco"])
 
 
 def model_figures(found, corner, temperature, plot_path, view):
@@ -330,8 +374,10 @@ def model_figures(found, corner, temperature, plot_path, view):
     pump_frequency, pump_density = found["pump_noise"]
     duty = detector["overlap_s"] / blocks.PERIOD
     pump_current = noise.switched_noise(pump_frequency, pump_density, duty, blocks.REFERENCES_HZ[1], offsets)
+    feeds = noise.varactor_feed_noise(found["feeds"]["frequency_hz"], found["feeds"]["fm_hz2_hz"], offsets)
 
     results = []
+    nominal_jitter = None
     for reference, lock, (up, dn) in zip(blocks.REFERENCES_HZ, found["locks"], found["pump"]):
         label = f"[{reference / 1e6:.0f}]"
         # the detector's charge per second of offset, scaled to the pump current at this lock point
@@ -341,9 +387,17 @@ def model_figures(found, corner, temperature, plot_path, view):
         figures = linear.figures(loop)
         refbuf, refbuf_jitter = noise.edge_phase_noise(*found["refbuf_noise"], detector["ref_in_slew_v_per_s"],
                                                        reference, reference, offsets)
-        divider, stage_jitter = divider_edges(found, reference, offsets)
+        if "divider_noise" in found:
+            divider, stage_jitter = divider_edges(found, reference, offsets)
+            converter_jitter = math.hypot(*stage_jitter["conv"])
+        else:
+            # the converter alone, its frozen noise referred through its gain at 4 times the reference
+            divider, converter_jitter = noise.edge_phase_noise(*found["converter_noise"], found["converter_slew"],
+                                                               reference, 4 * reference, offsets)
+            stage_jitter = None
         sources = {"oscillator": ("oscillator", oscillator), "pump": ("pump", pump_current),
                    "reference buffer": ("input", refbuf), "divider": ("input", divider)}
+        sources["varactor feeds"] = ("frequency", feeds)
         shaped_noise = noise.shaped(loop, sources, offsets, temperature)
         total = sum(shaped_noise.values())
         jitter = noise.integrated_jitter_s(offsets, total, reference * blocks.DIVISION)
@@ -364,14 +418,18 @@ def model_figures(found, corner, temperature, plot_path, view):
         show("ref_spur_dbc", ref_spur)
         show(f"ripple_fundamental_uv{label}", ripple * 1e6)
         show(f"refbuf_edge_jitter_fs{label}", refbuf_jitter * 1e15)
-        show(f"converter_edge_jitter_fs{label}", math.hypot(*stage_jitter["conv"]) * 1e15)
+        show(f"converter_edge_jitter_fs{label}", converter_jitter * 1e15)
         for name, density_out in shaped_noise.items():
             show(f"jitter_{name.replace(' ', '_')}_ps{label}", noise.integrated_jitter_s(
                 offsets, density_out, reference * blocks.DIVISION) * 1e12)
         results.append(shaped_noise)
         if reference == blocks.REFERENCES_HZ[1]:
             nominal_jitter = stage_jitter
-    print_divider_edges(nominal_jitter)
+    if nominal_jitter is None:
+        print("divider source: the converter alone, its frozen .noise referred through its gain at 4 times the "
+              "reference; the stages of make model-stages were not run")
+    else:
+        print_divider_edges(nominal_jitter)
 
     at_1mhz = float(noise.ssb_dbc_hz(np.interp(1e6, offsets, oscillator)))
     show("qvco_phase_noise_1mhz_dbc_hz", at_1mhz)
@@ -406,7 +464,7 @@ def main():
           "other blocks schematic")
 
     try:
-        found = measure_blocks(setup, ledger)
+        found = measure_blocks(setup, ledger, options.divider_stages)
         print_blocks(found)
         model_figures(found, setup.corner, temperature, plot_path, setup.core_view())
         parameters = plant_parameters(found)

@@ -3834,3 +3834,247 @@ Open items
 3. The model's jitter is now 0.332 ps at ss and 0.305 ps at tt, still
    above the 0.3 ps of jitter_link, and the divider stays the largest
    source (0.300 ps at ss), above the pump (0.118 ps).
+
+17.3 Varactor feeds
+~~~~~~~~~~~~~~~~~~~
+
+Every varactor section of both cores is fed through 20 kOhm on its gate,
+from vvar or the ladder nodes ga2 and ga3, and through 20 kOhm on its
+channel from vctrl, and vvar comes from the replica in the bias block with
+no decoupling. Any noise voltage on these terminals moves the tank
+capacitance and so the frequency, exactly as the filter resistor's noise
+does through vctrl. The model now carries this as the source
+``varactor feeds`` (kind ``frequency``). Its jitter is printed as
+jitter_varactor_feeds_ps[196], [200] and [204] beside the other sources,
+and it is part of jitter_estimate_ps.
+
+The model bench measures the source at the 200 MHz lock point of its
+corner, on the extracted core, in two steps.
+
+1. Gains. Seven oscillator runs with vctrl held, each as the runs that give
+   kvco (2.5 ns settling and 1.5 ns of measurement, the same start state).
+   The first has no step. Each of the other six raises one terminal of one
+   section (gate or channel of section 1, 2 or 3) in both cores by about
+   25 mV, through a floating current source of 1.25 uA from the node that
+   feeds it, so that no other terminal and no ladder node moves. The step
+   is read from the terminals' means over whole cycles, and a run in which
+   another terminal moved by more than a tenth of the step fails. The gain
+   of a section is the frequency change over that step, and each core's
+   terminal takes half of it. The two copies of a section share their
+   gate's ladder level, so their common noise is counted exactly, and an
+   unequal split of the gain between the cores would change their
+   independent feed noise only to second order.
+2. Noise. One ``.noise`` deck holds the tank nodes at their running mean,
+   so that the tank's capacitance loads every terminal and the core's own
+   devices (which the oscillator source already counts) are left out, and
+   holds vctrl at the lock point, so that the filter's own noise stays in
+   its own term. The bias block, the ladder and all twelve feeds are as in
+   the core. The output is a linear sum of the twelve terminal voltages,
+   each times its gain, so noise that several terminals share (vvar, ga2,
+   ga3) adds in amplitude, with its sign.
+
+The frequency noise S_F (Hz^2/Hz) of that sum gives the oscillator's
+phase S_phi = S_F / f^2, which the loop's error transfer shapes as the
+filter term is. The same density serves the loops at 196 and 204 MHz.
+Tests in tests/test_varactor_feeds.py check a white density and gain
+against the closed form K^2 S_v (1/f1 - 1/f2), the loop's high-pass,
+the gains of known steps in both signs, a step that moved another
+terminal or none, a missing step, and garbled densities and sweeps.
+
+The gains and densities that the model bench measured (``make model
+CORNER=...`` on the extracted core, trees 2ddf0a8 for tt and ss, 23cb4fc
+for ff and ss_bcs, 9c692d4 for ff_wcs, doc/results/model_CORNER.txt; the
+ff and ss_bcs records name 23cb4fc-dirty because the tt and ss records
+were not yet committed) are given in the following table. Gains are for
+the section in both cores, in MHz/V, and densities at 1 MHz. The sum of
+the channel gains differs from kvco by up to 11 %, because kvco is the
+slope of a quadratic through three points across the window and the step
+is local. Steps of 12.5, 25 and 50 mV on section 1 at tt gave gate gains
+of -58.5, -58.7 and -59.2 MHz/V and channel gains of 64.6, 63.3 and
+64.5 MHz/V (doc/results/feed_step_check_tt.txt, tree bdda32c), so the
+25 mV step reads the gain to within about 2 %.
+
+=====================================  =======  =======  =======  =======  =======
+Figure (model bench, extracted core)   tt       ss       ff       ss_bcs   ff_wcs
+=====================================  =======  =======  =======  =======  =======
+Band at 200 MHz                        8        8        7        3        12
+Gate gain, sections 1, 2, 3            -58.7    -54.9    -55.8    -60.8    -58.5
+                                       -58.2    -58.0    -53.3    -60.9    -55.3
+                                       -52.1    -44.7    -49.2    -54.1    -50.4
+Channel gain, sections 1, 2, 3         63.3     62.7     54.4     69.1     57.3
+                                       65.1     67.2     51.2     71.7     56.7
+                                       56.7     51.4     47.4     61.7     52.7
+Channel gains over kvco                1.048    1.073    0.908    1.105    0.982
+vvar noise (nV/rtHz)                   54.4     56.7     68.8     48.8     79.2
+Gate 1 noise (nV/rtHz)                 57.2     60.7     70.3     52.6     80.8
+Channel 1 noise (nV/rtHz)              17.9     21.9     14.9     19.8     16.5
+Frequency noise (Hz/rtHz)              8.19     8.09     9.51     7.82     11.3
+=====================================  =======  =======  =======  =======  =======
+
+The jitter of each source at 200 MHz and the total over the three
+references are given in the following table (model estimate, same runs).
+
+=====================================  =======  =======  =======  =======  =======
+Jitter, 10 kHz to 100 MHz (ps)         tt       ss       ff       ss_bcs   ff_wcs
+=====================================  =======  =======  =======  =======  =======
+Varactor feeds, 196 MHz                0.147    0.166    0.167    0.150    0.220
+Varactor feeds, 200 MHz                0.137    0.160    0.157    0.142    0.208
+Varactor feeds, 204 MHz                0.131    0.143    0.146    0.139    0.196
+Pump, 200 MHz                          0.077    0.113    0.058    0.100    0.069
+Filter, 200 MHz                        0.045    0.058    0.036    0.054    0.042
+Oscillator, 200 MHz                    0.049    0.056    0.046    0.058    0.048
+Divider, 200 MHz                       0.304    0.839    0.149    0.883    0.164
+jitter_estimate_ps, worst reference    0.353    0.905    0.237    0.927    0.288
+=====================================  =======  =======  =======  =======  =======
+
+The feeds are the largest source at ff and ff_wcs and the second after the
+divider at tt, ss and ss_bcs, above the pump at every corner. Most of it
+is the bias block's noise on vvar, which reaches all six gates at once
+(the gate gains sum to -158 to -176 MHz/V), directly or through the
+ladder. That noise is flicker at low offsets (about 1.3 uV/rtHz at 1 kHz,
+137 nV/rtHz at 100 kHz and 26 nV/rtHz at 10 MHz at tt) and comes from the
+replica's mirror (xmn_vref, xmp_vref and xmp_var) through the output
+resistance of the replica diode xmn_var, which carries 7 uA. The feed
+resistors and the ladder alone give 0.044 ps at tt and 0.057 ps at ss.
+
+The feeds step takes 70 to 114 CPU s a corner (cpu_feeds_s), and the
+whole model bench 417 to 522 CPU s, within the 15 CPU minutes that a
+corner may use. The machine was shared during these runs. The
+oscillator runs of the same bench took 148.5 CPU s at tt against 101 s
+in the earlier record on the same netlist, so the figures are upper
+bounds. Under signoff at tt (``signoff sim signoff/ricq.toml model
+--corner tt``, tree bdda32c, doc/results/signoff_model_tt.txt) the bench
+printed the same feed jitter (0.147, 0.137 and 0.131 ps) and jitter rows
+of 0.344 to 0.353 ps in 463 CPU s and 507 s of wall time, against the
+bench's 45 minutes. jitter_link misses there, as it did before the source
+was counted.
+
+Attempts to quiet the source
+""""""""""""""""""""""""""""
+
+Each attempt reran the model bench's own feed noise deck, with the gains
+that the bench had measured, in a scratch folder with one change to the
+netlist, and took the jitter through the loop of the same record at
+200 MHz (doc/results/feed_attempts.txt holds the script, the commands and
+their output). None of them has been adopted, and the circuits are as
+drawn. The results are given in the following table (model estimate,
+extracted core).
+
+=================================================  ========  ========  ==============
+Change (scratch netlist only)                      tt (ps)   ss (ps)   vvar at tt (V)
+=================================================  ========  ========  ==============
+None                                               0.137     0.160     1.101
+vvar held by 1 F, the bias block's noise removed   0.044     0.057     1.101
+20 pF MIM from vvar to vss                         0.097     0.116     1.101
+50 pF MIM from vvar to vss                         0.075     0.091     1.101
+Gate and channel feeds 10 kOhm                     0.137                1.101
+Feeds 10 kOhm and vvar held by 1 F                 0.037     0.047     1.101
+xmn_vref 2 um by 2 um                              0.059               1.142
+xmn_vref 1.5 um by 2 um                            0.084               1.120
+xmn_vref 1.2 um by 2 um                            0.142               1.089
+Mirror current doubled, xmn_var 3 um               0.060               1.145
+=================================================  ========  ========  ==============
+
+1. Decoupling vvar. A capacitor at vvar is the change outside the drawn
+   core that the bias block can carry. It removes the noise above its
+   pole but leaves the flicker below 1 MHz, which the loop only partly
+   takes out, so 50 pF still leaves 0.075 ps at tt and 0.091 ps at ss.
+   The capacitor also slows the bias. Charged by the whole 23 uA of
+   xmp_var, 50 pF needs at least 2.4 us to reach 1.10 V, against the
+   1 us that the sequencer waits for the bias, so it was not taken.
+   ricq_qvco.sp is not a place for it, because ricq_top and the model
+   bench instantiate the core and the bias block without that parent.
+2. Lower feeds. Halving the twelve feed resistors leaves the jitter
+   unchanged while vvar is noisy, and lowers the feeds' own part from
+   0.044 to 0.037 ps at tt. It would change the drawn core and its layout
+   script, and was not taken.
+3. Larger or stronger replica. A larger xmn_vref lowered the noise only
+   where it also raised the mirror current and with it vvar (2 um by
+   2 um: 0.059 ps at 1.142 V). Near the present level (1.2 and 1.5 um by
+   2 um, 0.142 ps at 1.089 V and 0.084 ps at 1.120 V) the noise follows
+   the mirror current and vvar, not the device's area. A doubled mirror
+   gave 0.060 ps but put vvar at 1.145 V, where xmp_var has 55 mV across
+   it against the 0.1 V that it was sized for, so vvar moves off the
+   level that the band plan was set on. Not taken.
+
+The source therefore stays at 0.13 to 0.22 ps over the corners, and the
+cure is a quieter vvar with a lower output resistance at its present
+level: a replica whose diode carries more current at the same current
+density, with its mirror's headroom restored, or a filtered vvar whose
+filter is bypassed while the bias starts. Either must keep the bias
+wake within the sequencer's 1 us and the vvar level at every corner that
+the band plan uses, and both are open.
+
+17.4 Supply pushing
+~~~~~~~~~~~~~~~~~~~
+
+The cores hang on vdd through the PMOS header with 4 pF of MIM at their
+supply and no regulator, and the bias block that makes vvar sits on vdd
+as well, so supply noise moves the frequency directly. ``make pushing``
+(benches/pushing_bench.py) measures the pushing on the extracted core at
+the five corners of the lock. For each corner it reads the band and vctrl
+of the 200 MHz lock from that corner's model bench record, runs the whole
+top level with vctrl held at vdd - 20 mV and vdd + 20 mV (ricq.loop's band
+point: 6 ns from the tank kick, then 3 ns counted), and takes the central
+difference. Band 8 is run as well where another band locks. The loop of
+the same record (the 200 MHz loop of the model bench, ricq.model.linear)
+then shapes the frequency noise of 1 mV rms of white supply noise up to
+100 MHz, (2 pi K)^2 S_v / (2 pi f)^2 times the error transfer squared,
+and the jitter is integrated over 10 kHz to 100 MHz. The pushing is taken
+as flat over the noise band. The header and its 4 pF have their pole far
+above 100 MHz, and the bias block's own response to a fast supply step
+was not measured. Tests in tests/test_pushing_bench.py check the central
+difference in both signs, a known pushing and noise against the closed
+form, the scaling with both, the loop built from a record, and garbled,
+missing, repeated and non-finite inputs.
+
+The figures of ``make pushing`` at tree a5a5f8f (doc/results/pushing.txt,
+668 CPU s for the 16 runs, two at a time) are given in the following
+table. The loops come from the model records of section 17.3.
+
+========  ====  ==========  =========  ===========  ================  ==========
+Corner    Band  vctrl (V)   f (GHz)    Pushing      Band 8 pushing    Jitter of
+                                       (MHz/V)      (MHz/V)           1 mV (ps)
+========  ====  ==========  =========  ===========  ================  ==========
+tt        8     0.5218      6.3939     -483.4                         1.047
+ss        8     0.7346      6.3974     -558.2                         1.340
+ff        7     0.7143      6.3961     -601.3       -614.1            1.295
+ss_bcs    3     0.4634      6.3924     -472.8       -516.7            1.062
+ff_wcs    12    0.7271      6.3956     -608.1       -555.0            1.411
+========  ====  ==========  =========  ===========  ================  ==========
+
+A rising supply lowers the frequency by 2.6 to 3.6 times the oscillator
+gain, and 1 mV rms of white supply noise adds 1.05 to 1.41 ps, 3.5 to
+4.7 times the 0.3 ps that the link asks of the whole clock. The jitter
+scales with the noise amplitude, so a supply share of 0.1 ps at every
+corner needs the cores' supply quieter than 0.07 mV rms over that band.
+
+Where the supply enters was split at tt in the model bench's oscillator
+deck, which puts the cores on one source (without the header) and
+everything else on another, with vvar held by an ideal source and the
+frequency read from 40 ns, after the varactor bias has settled
+(doc/results/pushing_split_tt.txt, tree d030422, scripts and output in the
+record). The results are given in the following table.
+
+=======================================================  ============
+Path at tt, band 8, vctrl 0.5218 V                       MHz/V
+=======================================================  ============
+Core supply alone, vvar held                             -373.0
+vvar alone                                               -144.6
+vvar against the bias block's supply (DC sweep, V/V)     0.769
+Bias block's supply through vvar (-144.6 x 0.769)        -111.2
+Buffers, divider stage and detector, vvar held           -1.6
+Sum                                                      -485.8
+=======================================================  ============
+
+The sum agrees with the top level's -483.4 MHz/V within 0.5 %, so at tt
+the bench's reading at 6 ns, with the varactor bias still settling, agrees
+with the settled one. Three quarters of the pushing come through the
+cores' own supply, and a quarter through vvar, which follows vmid and so
+the supply at 0.769 V/V.
+
+Closing the supply share needs a regulator for the cores or a quieter
+supply. Against 1 mV of white noise, 0.1 ps at every corner asks for
+23 dB of rejection up to 100 MHz (1.411 ps at ff_wcs). A vvar that does
+not follow the supply would remove the quarter through vvar, and it is
+the same node that section 17.3 asks to quiet. Both are open.

@@ -15,10 +15,10 @@ xmp_up_ctrl  vctrl   up_b    pump_up vdd  sg13_lv_pmos w=16u   l=0.13u ng=4   $ 
 xmp_up_dummy dummy   up      pump_up vdd  sg13_lv_pmos w=16u   l=0.13u ng=4   $ same as xmp_up_ctrl
 
 * down sink
-xmp_copy     dn_gate ibias   vdd     vdd  sg13_lv_pmos w=20u   l=1u    ng=2   $ 40 uA into xmn_ref
-xmn_ref      dn_gate dn_gate vss     vss  sg13_lv_nmos w=20.55u l=4u   ng=2   $ width sets equal currents near vctrl 0.5 V
+xmp_copy     dn_gate ibias   vdd     vdd  sg13_lv_pmos w=40u   l=1u    ng=4   $ 80 uA into xmn_ref, so its noise reaches xmn_dn x4, not x8
+xmn_ref      dn_gate dn_gate vss     vss  sg13_lv_nmos w=41.1u l=4u    ng=4   $ width sets equal currents near vctrl 0.5 V
 xmn_dn       pump_dn dn_gate vss     vss  sg13_lv_nmos w=160u  l=4u    ng=16  $ long channel for output resistance
-xmn_dn_stop  dn_gate preset  vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ empties the mirror in preset
+xmn_dn_stop  dn_gate preset  vss     vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ empties the mirror in preset against the 80 uA copy
 xmn_dn_ctrl  vctrl   dn      pump_dn vss  sg13_lv_nmos w=8u    l=0.13u ng=2   $ 50 mV drop at vctrl 0.35 V
 xmn_dn_dummy dummy   dn_b    pump_dn vss  sg13_lv_nmos w=8u    l=0.13u ng=2   $ same as xmn_dn_ctrl
 

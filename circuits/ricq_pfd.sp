@@ -11,9 +11,9 @@
 * Arming
 * When ref is already low at reset (phase error beyond half a period) the
 * reset stack overpowers xmp1, so the arming path has no series reset device.
-xmp1  arm_up      ref       vdd         vdd sg13_lv_pmos w=0.3u  l=0.2u  ng=1  $ arms in 1 ns, pulled to 0.25 V by the stack
-xmn1  arm_up      up_x      arm_up_mid  vss sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ sets the 140 ps reset delay
-xmn2  arm_up_mid  dn        vss         vss sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ same order as on the dn side, so both arms fall together
+xmp1  arm_up      ref       vdd         vdd sg13_lv_pmos w=0.3u  l=0.2u  ng=1  $ arms in 1 ns, weak against the reset stack
+xmn1  arm_up      up_x      arm_up_mid  vss sg13_lv_nmos w=1u    l=0.13u ng=1  $ sets the 124 ps reset delay, 172 ps at ss
+xmn2  arm_up_mid  dn        vss         vss sg13_lv_nmos w=1u    l=0.13u ng=1  $ same order as on the dn side, so both arms fall together
 
 * Edge
 xmp2  pulse_up    arm_up    vdd         vdd sg13_lv_pmos w=5u    l=0.13u ng=2  $ precharge, 60 ps rise at reset
@@ -40,8 +40,8 @@ xmn7  up          up_b      vss         vss sg13_lv_nmos w=6u    l=0.13u ng=2  $
 
 * Arming
 xmp7  arm_dn      fb        vdd         vdd sg13_lv_pmos w=0.3u  l=0.2u  ng=1  $ as xmp1
-xmn8  arm_dn      up_x      arm_dn_mid  vss sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ as xmn1
-xmn9  arm_dn_mid  dn        vss         vss sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ as xmn2
+xmn8  arm_dn      up_x      arm_dn_mid  vss sg13_lv_nmos w=1u    l=0.13u ng=1  $ as xmn1
+xmn9  arm_dn_mid  dn        vss         vss sg13_lv_nmos w=1u    l=0.13u ng=1  $ as xmn2
 
 * Edge
 xmp8  pulse_dn    arm_dn    vdd         vdd sg13_lv_pmos w=5u    l=0.13u ng=2  $ as xmp2

@@ -63,10 +63,10 @@ I/Q detector    4.34 mV/deg, -0.001 mV at 90 deg, settles in       ``make bench-
                 20 ns, 0.55 mA
 Comparator      no wrong decision at 0.5 and 2 mV either way and   ``make bench-comp``
                 with either swap, resolves in 480 ps
-PFD             up and dn widths balance 89 ps after ref_in (65.8   ``make bench-pfd``
-                ps of it the reference buffer), gain 1.005 ps/ps,
-                reset delay 139 ps, net charge with the pump
-                +2.8 to -4.2 ps x Icp over 0.35 to 0.85 V
+PFD             up and dn widths balance 98 ps after ref_in (63.7   ``make bench-pfd``
+                ps of it the reference buffer), gain 1.006 ps/ps,
+                reset delay 124 ps, net charge with the pump
+                -5.8 to -10.5 ps x Icp over 0.35 to 0.85 V
 Pump, filter    UP 300 to 315 uA, DN 302 to 319 uA, worst          ``make bench-cp``
                 mismatch -6.1 % at 0.9 V and 4.2 % at 0.3 V,
                 preset holds 0.6004 V, filter 10.0 kOhm, 56.05
@@ -338,6 +338,9 @@ wiring puts about 9 fF on each unit's upper plate, so a unit swings 0.84 to
 - Short-channel pump mirrors gave 15 to 20 % UP/DN spread over the window.
   UP is now l = 1 um and DN l = 4 um, for about 5 % at the window ends and
   under 2 % between 0.45 and 0.75 V (``make bench-cp``).
+- The DN mirror's reference branch took 40 uA and its noise reached the
+  output multiplied by 8, so it gave 28 % of the pump's folded noise at
+  ss. It takes 80 uA now (subsection 17.5).
 - The bias start-up device, gated from vmid, took 350 ns to start the core.
   It is gated from the divider foot and starts the core in 25 to 38 ns.
 - vvar came out at 0.86 V because its feed PMOS ran in triode. It is 36 um
@@ -3629,3 +3632,195 @@ Design failures
    a check on them would have compared nothing there. Fix: the listing
    is written to a file, where every transistor line is whole, and a
    transistor line without both shifts fails the check.
+
+17. Jitter for the link
+-----------------------
+
+17.5 Pump noise
+~~~~~~~~~~~~~~~
+
+The model folds the pump's noise with both sources on through a window of
+the UP/DN overlap, so white noise enters at the duty times its density and
+slow noise at the duty squared. The pump's share is lowered with the loop
+left as it was: the DN mirror takes an 80 uA copy of the pump reference
+instead of 40 uA, and the PFD's reset stacks are 1 um wide instead of
+0.8 um. The changed devices are given in the following table.
+
+=============  ==================  ==================  ==========================================
+Device         Before              Now                 Reason
+=============  ==================  ==================  ==========================================
+xmp_copy       20 um, 2 fingers    40 um, 4 fingers    80 uA copy, so xmn_dn multiplies its noise by 4, not 8
+xmn_ref        20.55 um, 2 fingers 41.1 um, 4 fingers  same finger, same DN current
+xmn_dn_stop    1 um                2 um                holds the mirror gate low against the 80 uA copy
+xmn1, xmn2,    0.8 um              1 um                reset delay 139 to 124 ps at tt, 193 to 172 ps at ss
+xmn8, xmn9
+=============  ==================  ==================  ==========================================
+
+Sources of the pump noise
+"""""""""""""""""""""""""
+
+The model bench's own pump noise deck (both sources on, vctrl held at the
+200 MHz lock point, 0.7345 V at ss) was run with the contribution of every
+device written out, and each contribution was folded as the model folds
+the whole. This was a scratch run outside the tree, on the schematic at
+16e2db5. At 1 MHz offset the folded density was 6.49 pA^2/Hz, 30 % of it
+slow noise (the duty squared times the density at the offset) and 70 %
+folded white noise. The shares by device are given in the following
+table, before and after the change.
+
+==================  =========================  ===========================
+Device              Share at 16e2db5 (%)       Share with the change (%)
+==================  =========================  ===========================
+xmp_up              23.2                       25.3
+xmp_copy            19.3                       10.9
+xmp_up_ctrl         15.3                       18.6
+xmn_dn              14.8                       17.2
+xmn_ref             8.4                        6.3
+xmn_plus            7.0                        8.6
+xmn_dn_ctrl         4.1                        5.1
+xmp_up_stop         3.1                        3.8
+==================  =========================  ===========================
+
+Almost all of the shares of xmp_copy and xmn_ref are slow, because the
+reference branch's noise reaches the output multiplied by the square of
+the mirror ratio but is filtered by the 160 um by 4 um gate of xmn_dn
+above a few megahertz. The switches (xmp_up_ctrl, xmn_dn_ctrl,
+xmp_up_stop) and the dummy follower's input (xmn_plus, whose gate is
+vctrl) add noise that rises with frequency, and 11 % of the folded total
+at 16e2db5 came from harmonics above 5 GHz. Note that xmn_plus conducts
+all the time, so its noise is not switched by the overlap.
+
+The output devices already run at low gm/I: at the ss lock point xmp_up
+gives 7.5 /V and xmn_dn 7.0 /V, with saturation voltages of 0.24 and
+0.26 V (operating point of the same deck). UP already falls to 224.6 uA
+at vctrl 0.90 V at ss against 254 uA at 0.30 V, so more overdrive in the
+output devices would cost the top of the control window.
+
+Results
+"""""""
+
+The model bench at tt, ss and ff on the extracted core (netlist md5
+5a03535afa404b5af0e7a89a6c6e24f4), other blocks schematic, gave the
+figures of the following table at 196, 200 and 204 MHz. The figures before
+the change are from ``make model CORNER=ss`` at 16e2db5 and from
+benches/model_bench.py run as that target runs it, at tt and ff, in a
+scratch copy of 16e2db5 (git archive). The figures after the change are
+from the same command in a scratch copy of 16e2db5 with the device sizes
+of commit dc90906.
+
+========  ====================  ========================  ========================
+Corner    Figure                Before                    With the change
+========  ====================  ========================  ========================
+tt        jitter_pump_ps        0.0762, 0.0773, 0.0767    0.0684, 0.0694, 0.0689
+tt        jitter_estimate_ps    0.3113, 0.3208, 0.3282    0.3108, 0.3204, 0.3279
+tt        overlap_ps            162.2                     147.7
+tt        bandwidth_mhz         3.371, 3.661, 3.805       3.472, 3.772, 3.921
+tt        peaking_db            0.773, 0.732, 0.712       0.758, 0.717, 0.699
+tt        ref_spur_dbc          -72.01, -71.70, -71.77    -73.10, -72.79, -72.86
+ss        jitter_pump_ps        0.1143, 0.1134, 0.1176    0.1008, 0.1001, 0.1041
+ss        jitter_estimate_ps    0.8252, 0.8505, 0.8931    0.8272, 0.8526, 0.8957
+ss        overlap_ps            224.0                     203.6
+ss        bandwidth_mhz         2.866, 2.930, 3.401       2.969, 3.036, 3.527
+ss        peaking_db            0.741, 0.729, 0.661       0.724, 0.712, 0.646
+ss        ref_spur_dbc          -69.21, -69.34, -68.57    -70.35, -70.49, -69.71
+ff        jitter_pump_ps        0.0579, 0.0582, 0.0588    0.0522, 0.0525, 0.0531
+ff        jitter_estimate_ps    0.1685, 0.1709, 0.1737    0.1676, 0.1700, 0.1729
+ff        overlap_ps            122.0                     110.9
+ff        bandwidth_mhz         3.287, 3.505, 3.783       3.404, 3.631, 3.922
+ff        peaking_db            0.925, 0.884, 0.838       0.903, 0.863, 0.818
+ff        ref_spur_dbc          -73.63, -73.46, -73.20    -74.62, -74.46, -74.19
+========  ====================  ========================  ========================
+
+The pump's share falls by 10 to 12 % at every corner. The total at ss
+rises by 0.002 to 0.003 ps, because the shorter overlap raises the
+detector's charge per picosecond (0.2269 to 0.2341 fC/ps at ss, 0.3008 to
+0.3087 at tt, 0.3444 to 0.3557 at ff), which widens the loop by 3 to 4 %
+and lets more of the divider's noise through. The loop budget
+(Icp x R x Kvco) and the filter are unchanged. Every bandwidth stays within
+2.5 to 4.0 MHz (3.922 MHz at worst, ff at 204 MHz), every peaking under
+1.2 dB and every spur under -69 dBc. The lock offset of the detector and
+pump deck moved from -1.59 to -0.62 ps at ss, 1.14 to 2.15 ps at tt and
+0.04 to 0.41 ps at ff.
+
+The pump and PFD benches (benches/cp_bench.py and benches/pfd_bench.py,
+schematic) were run at tt, ss and ff in the scratch copy with the change
+and compared with the records before it. The pump's UP and DN currents
+and their mismatch over the window did not change in the fourth digit,
+the pump draws 40.5, 32.7 and 46.4 uA more at vctrl 0.6 V (tt, ss, ff),
+the DN mirror settles after preset in 35.8, 58.7 and 23.2 ns instead of
+82.0, 122.6 and 55.8 ns, and the charge passed in preset moved by under
+0.03 fC. In the PFD bench the reset delay fell from 138.8, 193.1 and
+104.5 ps to 123.7, 171.8 and 93.0 ps, the gain near the balance point
+reads 1.041, 1.017 and 1.021 ps/ps, so the dead zone stays closed, and
+the pump's gain at +-20 ps rose by 1.6 to 2.6 %. The net charge at equal
+arrival with the loop's own drivers moved from -4.01 to -5.10, -1.05 to
+-2.26 and -6.45 to -7.24 ps x Icp. At ff the slow-feedback run now reads
+an idle error of 67.6 mV on up_b (0.74 mV before). In its waveforms fb
+arrives 330 ps before ref at 95.8 ns, the reset ends at 95.98 ns, and up_b
+reaches 1.253 V 20 ps later, so the bench's moment 100 ps before the ref
+edge falls on a normal reset and no output is left part way.
+
+Attempts
+""""""""
+
+Each attempt is given with its model figures at ss at 196, 200 and
+204 MHz, from benches/model_bench.py run as ``make model CORNER=ss`` runs
+it in a scratch copy of 16e2db5 with the change. The quick looks come from
+the model's pump noise and detector decks alone, as the pump's folded
+density at 1 MHz offset over the detector's charge per picosecond.
+
+1. Reset stacks at 1.6 um. The overlap fell to 173.2 ps at ss and the
+   detector's charge rose to 0.2605 fC/ps. jitter_pump_ps 0.0919, 0.0913
+   and 0.0949, but jitter_estimate_ps rose to 0.8395, 0.8654 and 0.9100,
+   because the bandwidth rose to 3.359, 3.436 and 4.002 MHz (peaking
+   0.668, 0.657 and 0.596 dB, spur -72.44, -72.58 and -71.81 dBc). At
+   204 MHz the bandwidth misses the 4.0 MHz of bandwidth_centred. At ff
+   the overlap fell to 93.7 ps, under the 100 ps at which the model's
+   folding still finds two harmonics per width of the window's main lobe
+   below the end of its 20 GHz noise sweep. The model's folding refused
+   the quick look at ff, and the model bench would stop there.
+   The charge per picosecond near the balance point rose smoothly with
+   the offset (0.246 to 0.273 fC/ps at ss, against 0.215 to 0.237), so
+   the dead zone was closed. Not taken.
+2. The 80 uA copy alone. jitter_pump_ps 0.1074, 0.1067 and 0.1108,
+   jitter_estimate_ps 0.8244, 0.8497 and 0.8923, bandwidth 2.868, 2.932
+   and 3.403 MHz, peaking 0.740, 0.729 and 0.661 dB, spur -69.22, -69.36
+   and -68.59 dBc, overlap 224.0 ps. Taken, with attempt 3.
+3. The 80 uA copy with reset stacks of 1 um, the design above. The ff
+   overlap of 110.9 ps leaves 11 % above the model's 100 ps. Taken.
+4. A 160 uA copy (DN mirror ratio 2) with reset stacks of 1 um. In the
+   quick look at ss the pump's folded noise over the detector gain fell
+   by 0.8 % against attempt 3, for 80 uA more supply current, because the
+   slow part was already small. No model run. Not taken.
+5. Icp 480 uA with the filter scaled (R 6.67 kOhm, C1 84 pF, C2 1.65 pF),
+   every pump device 1.5 times wider, on top of attempt 3. The quick look
+   at ss gave a 21 % lower ratio than attempt 3, the detector's charge
+   rose to 0.3544 fC/ps and the overlap stayed at 203.8 ps. Its model
+   figures are given below the list. Not taken: the filter's capacitors
+   grow by half (about 19 000 um^2 more), the pump draws about 240 uA
+   more, the loop's nominal values in the model's parameters and in the
+   architecture's loop table would change, and the PFD, pump, loop and
+   power rows were not run with it.
+
+With attempt 5 the model gave jitter_pump_ps 0.0805, 0.0799 and 0.0831
+and jitter_filter_ps 0.0467, 0.0464 and 0.0486 at ss (0.0574, 0.0571 and
+0.0598 with attempt 3), jitter_estimate_ps 0.8257, 0.8513 and 0.8945,
+bandwidth 3.011, 3.079 and 3.578 MHz, peaking 0.715, 0.704 and 0.638 dB
+and spur -69.97, -70.11 and -69.33 dBc. It read R, C1 and C2 as 7.496 kOhm,
+92.48 pF and 1.816 pF at ss and UP and DN as 373.8 and 381.7 uA at the
+200 MHz lock point.
+
+Open points
+"""""""""""
+
+- The loop bench, whose settling run holds the transistor PFD and pump,
+  was not run with the change. The detector and pump deck moved its lock
+  offset by +0.4 to +1.0 ps at the three corners.
+- The PFD and pump benches were not run at the crossings (ss_cold,
+  ff_hot_low, ss_bcs, ff_wcs), and the model not at ss_bcs and ff_wcs.
+- Two properties of the model limit what a shorter overlap can show. The
+  folding needs the overlap above 100 ps at every corner for its 20 GHz
+  noise sweep, and its rectangular window weights noise that rises with
+  frequency out to the end of the sweep, although the real window's edges
+  take 30 to 60 ps. The dummy follower's input noise is folded with the
+  rest, although that device is never switched.

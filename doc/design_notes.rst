@@ -3646,15 +3646,14 @@ left as it was: the DN mirror takes an 80 uA copy of the pump reference
 instead of 40 uA, and the PFD's reset stacks are 1 um wide instead of
 0.8 um. The changed devices are given in the following table.
 
-=============  ==================  ==================  ==========================================
-Device         Before              Now                 Reason
-=============  ==================  ==================  ==========================================
-xmp_copy       20 um, 2 fingers    40 um, 4 fingers    80 uA copy, so xmn_dn multiplies its noise by 4, not 8
-xmn_ref        20.55 um, 2 fingers 41.1 um, 4 fingers  same finger, same DN current
-xmn_dn_stop    1 um                2 um                holds the mirror gate low against the 80 uA copy
-xmn1, xmn2,    0.8 um              1 um                reset delay 139 to 124 ps at tt, 193 to 172 ps at ss
-xmn8, xmn9
-=============  ==================  ==================  ==========================================
+========================  ====================  ====================  ==========================================================
+Device                    Before                Now                   Reason
+========================  ====================  ====================  ==========================================================
+xmp_copy                  20 um, 2 fingers      40 um, 4 fingers      80 uA copy, so xmn_dn multiplies its noise by 4, not 8
+xmn_ref                   20.55 um, 2 fingers   41.1 um, 4 fingers    same finger, same DN current
+xmn_dn_stop               1 um                  2 um                  holds the mirror gate low against the 80 uA copy
+xmn1, xmn2, xmn8, xmn9    0.8 um                1 um                  reset delay 139 to 124 ps at tt, 193 to 172 ps at ss
+========================  ====================  ====================  ==========================================================
 
 Sources of the pump noise
 """""""""""""""""""""""""
@@ -3759,6 +3758,11 @@ an idle error of 67.6 mV on up_b (0.74 mV before). In its waveforms fb
 arrives 330 ps before ref at 95.8 ns, the reset ends at 95.98 ns, and up_b
 reaches 1.253 V 20 ps later, so the bench's moment 100 ps before the ref
 edge falls on a normal reset and no output is left part way.
+
+With en low the top level drew 0.2384, 2.9285, 0.0598, 2.9285 and
+0.0598 uA at tt, ss, ff, ss_bcs and ff_wcs (``signoff sim
+signoff/ricq.toml power_down --corner CORNER`` at dc90906, schematic),
+against 0.238, 2.920, 0.059, 2.920 and 0.059 uA before.
 
 Attempts
 """"""""

@@ -3680,10 +3680,10 @@ xmn_dn_ctrl         4.1                        5.1
 xmp_up_stop         3.1                        3.8
 ==================  =========================  ===========================
 
-Almost all of the shares of xmp_copy and xmn_ref are slow, because the
-reference branch's noise reaches the output multiplied by the square of
-the mirror ratio but is filtered by the 160 um by 4 um gate of xmn_dn
-above a few megahertz. The switches (xmp_up_ctrl, xmn_dn_ctrl,
+Most of the shares of xmp_copy and xmn_ref (96 and 83 %) are slow,
+because the reference branch's noise reaches the output multiplied by the
+square of the mirror ratio but is filtered by the 160 um by 4 um gate of
+xmn_dn well below the reference frequency, so little of it is folded. The switches (xmp_up_ctrl, xmn_dn_ctrl,
 xmp_up_stop) and the dummy follower's input (xmn_plus, whose gate is
 vctrl) add noise that rises with frequency, and 11 % of the folded total
 at 16e2db5 came from harmonics above 5 GHz. Note that xmn_plus conducts

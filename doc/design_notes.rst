@@ -3764,6 +3764,13 @@ arrives 330 ps before ref at 95.8 ns, the reset ends at 95.98 ns, and up_b
 reaches 1.253 V 20 ps later, so the bench's moment 100 ps before the ref
 edge falls on a normal reset and no output is left part way.
 
+The model's detector deck was also run at ff, where the overlap is
+shortest, with the feedback stepped every 5 to 10 ps through the balance
+point (a scratch run outside the tree). Between -1 and +4 ps of offset at
+the detector the net charge grew by 0.369 fC/ps (0.358 fC/ps before the
+change), and the slope stayed between 0.317 and 0.372 fC/ps from -26 to
++34 ps, so no flat step appears at the balance point.
+
 With en low the top level drew 0.2384, 2.9285, 0.0598, 2.9285 and
 0.0598 uA at tt, ss, ff, ss_bcs and ff_wcs (``signoff sim
 signoff/ricq.toml power_down --corner CORNER`` at dc90906, schematic),

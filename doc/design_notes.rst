@@ -3742,7 +3742,11 @@ and lets more of the divider's noise through. The loop budget
 CORNER=ff_wcs`` at 239f7a8) the overlap is 111.1 ps, the bandwidth 3.129,
 3.283 and 3.480 MHz, the peaking 0.711, 0.688 and 0.661 dB, the spur
 -77.09, -77.07 and -76.96 dBc and jitter_pump_ps 0.0622, 0.0622 and
-0.0625. The lock offset of the detector and
+0.0625. At ss_bcs (``make model CORNER=ss_bcs``, tree 4bd46db with two
+records not yet committed) the overlap is 205.4 ps, the bandwidth 3.118,
+3.285 and 3.281 MHz, the peaking 0.944, 0.909 and 0.909 dB, the spur
+-67.83, -67.75 and -68.10 dBc and jitter_pump_ps 0.0876, 0.0878 and
+0.0860. The lock offset of the detector and
 pump deck moved from -1.59 to -0.62 ps at ss, 1.14 to 2.15 ps at tt and
 0.04 to 0.41 ps at ff.
 

@@ -3638,16 +3638,65 @@ Design failures
 -----------------------
 
 The link's clock needs the random jitter of the loop set by the
-oscillator and the pump, not by the divider. The model's divider source
-therefore holds every stage from the oscillator to the PFD, and each
-stage's slow noise is taken through the response of the fb edges that
-the bias loops leave, measured at every corner.
+oscillator and the pump, not by the divider. The divider's last CML
+stage and its converter were redesigned for a steeper, quieter edge
+(section 17.1), and ``make model-stages`` takes the model's divider source
+from every stage between the oscillator and the PFD (section 17.2). The
+model bench in CI still takes the converter alone, because the step run
+of every stage does not fit the CPU that a corner of CI may use.
+
+17.1 Divider edge
+~~~~~~~~~~~~~~~~~
+
+The converter's white jitter was kT/C noise at its 1 um and 2 um gain
+stage over the 0.9 V/ns that the third CML stage gave it at ss. Both ends
+were changed, and the devices are given in the following table.
+
+==================  ========================  ==========================  ===================================================
+Device              Before                    Now                         Reason
+==================  ========================  ==========================  ===================================================
+xconv.xna, xpa      1 um and 2 um             4 um and 8 um               80 uA at the trip point, four times the node charge
+xconv.xhead         32 um                     128 um                      keeps 1.4 % of xpa's gm at the trip point
+xconv.xnb, xpb      1 um and 2 um             2 um and 4 um               twice this left the jitter as it was
+xconv.xcd           6 fF                      28 fF                       loads in_p as the gain stage loads in_n
+xdiv3               ratio 4                   ratio 2, hold pairs 2x      twice the tail current, so twice the input slew
+==================  ========================  ==========================  ===================================================
+
+A 200 fF coupling capacitor gave no lower jitter than 100 fF and was not
+kept. The third stage at ratio 2 with the hold pairs of the other stages
+(gm R 1.6 at half the tail) stayed balanced and never divided at ff,
+125 C and 1.14 V (ff_hot_low), so its cross-coupled pairs take twice the
+width (``hold=2``) and it divides at every corner and crossing.
+
+``make bench-divider`` at the five corners and the two crossings (records
+doc/results/divider_CORNER.txt, schematic, tree c21a14f, which holds the
+circuits as they stand) gave the following figures at 6.53 GHz.
+
+============  ===========  =============  ==================  =================
+Corner        Ratio        Supply (mA)    Third tail (uA)     Delay (ps)
+============  ===========  =============  ==================  =================
+tt            32.000       1.982          206.5               436.2
+ss            32.000       1.464          151.5               675.7
+ff            32.000       2.378          246.8               351.9
+ss_bcs        32.000       1.630          169.9               568.3
+ff_wcs        32.000       1.982          201.6               407.8
+ss_cold       31.999       1.595          159.1               675.6
+ff_hot_low    32.000       1.830          183.9               407.0
+============  ===========  =============  ==================  =================
+
+Every count window held 32 cycles. The ratio of the mean periods reads
+31.999 at ss_cold, as it did before the change. In the power bench at ss
+(doc/results/power_ss.txt, tree 121b954 with the records not yet
+committed) the third stage draws 0.339 mA and the converter 0.084 mA,
+against 0.170 and 0.044 mA before, so the change costs 0.21 mA. With en
+low at tt (doc/results/power_tt_off.txt) the third stage leaks 5.6 nA and
+the converter 4.1 nA, and the whole macro 0.2438 uA.
 
 17.2 Divider noise in the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench (benches/model_bench.py, ricq/divider_noise.py) reads the
-divider's stages from its parent subcircuit and each stage's devices from
+With ``--divider-stages`` (``make model-stages``), the model bench
+(benches/model_bench.py, ricq/divider_noise.py) reads the divider's stages from its parent subcircuit and each stage's devices from
 the run's own netlist, so a changed cell is measured as it is drawn in
 circuits/. The chain holds the three CML stages, the converter, the two
 TSPC stages and the gate of the PFD that fb drives. That gate is found
@@ -3743,9 +3792,10 @@ each attempt) set the method.
 Results
 """""""
 
-``make model CORNER=ss`` and ``make model CORNER=tt`` (extracted core,
-other blocks schematic, tree 950974f, doc/results/model_ss.txt and
-model_tt.txt) gave the following model estimates of the jitter from
+The method was first run as part of the model bench, before the divider
+of section 17.1. ``make model CORNER=ss`` and ``make model CORNER=tt``
+(extracted core, other blocks schematic, tree 950974f, the records
+doc/results/model_ss.txt and model_tt.txt as committed in ac46e0f) gave the following model estimates of the jitter from
 10 kHz to 100 MHz, in ps, at the three references. Before the change
 the same bench at ss (tree 16e2db5, a run outside the records) gave
 0.825, 0.851 and 0.893 ps, 0.813, 0.839 and 0.882 ps of it from the

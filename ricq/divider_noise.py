@@ -2,7 +2,6 @@
 # ricq/divider_noise.py    divider edge noise from every stage
 # ==============================================================================
 
-import json
 import math
 import re
 
@@ -291,7 +290,7 @@ def segment_shifts(edges, reference, starts, ends, period):
     return rows
 
 
-def responses(shifts, amps, relative, floors, span=1):
+def responses(shifts, amps, relative, floors):
     """Unit step responses of each step at its edges.
 
     Each step switches its own net on while the net before switches off, so
@@ -300,8 +299,7 @@ def responses(shifts, amps, relative, floors, span=1):
     chain of corrected responses would carry every edge's error on to all
     later steps. The last two edges of every hold must agree within
     relative of the last or within that step's floor (seconds), else the
-    hold was too short. With span above one the last edge is compared
-    with the edge span places before it.
+    hold was too short.
     """
     floors = np.broadcast_to(np.asarray(floors, dtype=float), (len(shifts),))
     if not shifts or not amps > 0:
@@ -309,16 +307,16 @@ def responses(shifts, amps, relative, floors, span=1):
     units, previous = [], None
     for number, row in enumerate(shifts):
         row = np.asarray(row, dtype=float)
-        if row.ndim != 1 or row.size < span + 1 or not np.all(np.isfinite(row)):
-            raise DividerNoiseError(f"step {number}: {span + 1} finite edge shifts or more are needed")
+        if row.ndim != 1 or row.size < 2 or not np.all(np.isfinite(row)):
+            raise DividerNoiseError(f"step {number}: two finite edge shifts or more are needed")
         moving = np.zeros(row.size)
         if previous is not None:
             tail = previous - previous[-1]
             moving[:min(tail.size, row.size)] = tail[:row.size]
         previous = row
         row = row + moving
-        if abs(row[-1] - row[-1 - span]) > max(relative * abs(row[-1]), floors[number]):
-            raise DividerNoiseError(f"step {number}: the edges still move by {abs(row[-1] - row[-1 - span]) * 1e15:.1f} fs "
+        if abs(row[-1] - row[-2]) > max(relative * abs(row[-1]), floors[number]):
+            raise DividerNoiseError(f"step {number}: the edges still move by {abs(row[-1] - row[-2]) * 1e15:.1f} fs "
                                     "at the end of its hold")
         units.append(row / amps)
     return units
@@ -607,26 +605,30 @@ def measure_stages(setup, run, fb_edges, frequency, reference_hz, sweep, amps=ST
         for device in stage["devices"]:
             device_noise[f"{stage['name']}.{device['name']}"] = cycle_density(rows[f"{stage['name']}_{device['name']}"])
 
-    # steps in two runs, split at the second CML stage's output
+    # one run with a step into every net after the last
     nets = step_nets(chain)
-    currents = net_noise(chain, nets, device_noise, noise_hz, reference_hz / 2)
+    fb_clean = measure.window(measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise"), SETTLE, CLEAN_STOP)
+    if fb_clean.size < 2:
+        raise DividerNoiseError("fb does not run in the clean stage run")
+    first = fb_clean[-1] + (CLEAN_PERIODS + STEP_AFTER_EDGE) * period
+    starts, ends = step_plan(nets, first, period)
+    stop = ends[-1] + (CLEAN_PERIODS + 0.5) * period
+    run(chain_deck(setup, chain, frequency, delay, period, stop, ["v(fb)", "v(dn)"], "stages_step", nets,
+                   starts, ends, amps), "stages_step", "divider_steps")
+    stepped = measure.load_wrdata(setup.folder / "stages_step.txt")
+    clean_windows = [(SETTLE, first - period / 2), (ends[-1] + period / 2, stop)]
     slow_hz = noise_hz[noise_hz <= reference_hz / 2]
     found = {"chain": chain, "nets": nets, "white": white, "device_noise": device_noise, "noise_hz": noise_hz,
-             "slow_hz": slow_hz, "period": period, "net_noise_a": currents}
-    front, back = chain[:SPLIT], chain[SPLIT:]
-    front_found = front_steps(setup, run, chain, wave, frequency, currents, slow_hz, amps)
-    split = chain[SPLIT - 1]["outputs"]
-    series = harmonics(wave["time"], [wave[f"v({net})"] for net in split], SETTLE, SPLIT_CYCLES / frequency)
-    back_found = back_steps(setup, run, chain, series, frequency, period, currents, slow_hz, amps)
-    found["front_residual"] = front_found["residual"]
+             "slow_hz": slow_hz, "period": period}
+    currents = net_noise(chain, nets, device_noise, noise_hz, reference_hz / 2)
+    found["net_noise_a"] = currents
     for node in ("fb", "dn"):
-        units = {**front_found["units"], **back_found[node]["units"]}
-        transfers = {**front_found["transfers"], **back_found[node]["transfers"]}
-        found[node] = {"units": [units[net["name"]] for net in nets], "residual": back_found[node]["residual"],
-                       "devices": device_transfers(chain, nets, transfers)}
-    (setup.folder / "divider_units.json").write_text(json.dumps(
-        {node: {net["name"]: list(map(float, unit)) for net, unit in zip(nets, found[node]["units"])}
-         for node in ("fb", "dn")}))
+        edges = measure.crossings(stepped["time"], stepped[f"v({node})"], vdd / 2, "rise")
+        reference, residual = baseline(edges, period, clean_windows)
+        floors = [SETTLE_JITTER / currents[net["name"]] * amps + 2 * residual for net in nets]
+        units = responses(segment_shifts(edges, reference, starts, ends, period), amps, SETTLE_RELATIVE, floors)
+        transfers = {net["name"]: transfer(unit, slow_hz, period) for net, unit in zip(nets, units)}
+        found[node] = {"units": units, "residual": residual, "devices": device_transfers(chain, nets, transfers)}
     return found
 
 
@@ -661,175 +663,3 @@ def stage_noise(found, reference_hz, converter_white_s2):
                 white = noise.output_white_variance(frequencies, output, slew, reference_hz)
         result[stage["label"]] = {"white_s2": white, "slow_s2_hz": slow}
     return result
-
-
-# ------------------------------------------------------------------------------
-# Step runs split at the second CML stage
-# ------------------------------------------------------------------------------
-
-# The front stages' edges reach fb one for one, so their steps are read at
-# the split's own crossings and need not carry the slow chain behind them.
-SPLIT = 2
-SPLIT_CYCLES = 4
-HARMONICS = 16
-HARMONIC_SAMPLES = 1024
-HARMONIC_MISFIT = 0.02
-SPLIT_OHMS = 150
-# A front step is held for one fb period (eight split edges) and has settled
-# when its last edge agrees with the edge four places before it (2.5 ns
-# earlier) within the same 2 % or 5 fs. The front's bias networks settle in
-# about a nanosecond, and its steps see no converter self-bias.
-FRONT_EDGES = 8
-FRONT_SPAN = 4
-
-
-def harmonics(time, sides, start, cycle, count=HARMONICS, samples=HARMONIC_SAMPLES):
-    """Spectra up to count harmonics of each side of a differential pair over its last settled cycle.
-
-    The cycle starts at the last rising differential crossing after start
-    that leaves a whole cycle in the record. Each spectrum (complex
-    amplitudes, DC first) rebuilds its side within HARMONIC_MISFIT of its
-    swing, or the fit fails.
-    """
-    time = np.asarray(time, dtype=float)
-    first, second = (np.asarray(side, dtype=float) for side in sides)
-    rises = measure.window(measure.crossings(time, first - second, 0.0, "rise"), start, time[-1] - cycle)
-    if rises.size == 0:
-        raise DividerNoiseError("the split pair does not toggle after it settles")
-    grid = rises[-1] + np.arange(samples) * cycle / samples
-    found = []
-    for side in (first, second):
-        values = np.interp(grid, time, side)
-        amplitudes = np.fft.rfft(values) / samples
-        amplitudes[1:] *= 2
-        amplitudes[count + 1:] = 0
-        rebuilt = fourier_values(amplitudes[:count + 1], np.arange(samples) * cycle / samples, cycle)
-        misfit = float(np.max(np.abs(rebuilt - values)))
-        if misfit > HARMONIC_MISFIT * np.ptp(values):
-            raise DividerNoiseError(f"{count} harmonics miss the split pair by {misfit * 1e3:.1f} mV")
-        found.append(amplitudes[:count + 1])
-    return {"amplitudes": found, "cycle": cycle}
-
-
-def fourier_values(amplitudes, time, cycle):
-    orders = np.arange(amplitudes.size)
-    phases = 2 * math.pi * np.outer(np.asarray(time, dtype=float), orders) / cycle
-    return np.cos(phases) @ amplitudes.real - np.sin(phases) @ amplitudes.imag
-
-
-def fourier_source(amplitudes, cycle):
-    """Behavioural voltage of a sum of harmonics, which sets no breakpoints as a sampled PWL would."""
-    terms = [f"{amplitudes[0].real:.6f}"]
-    for order in range(1, amplitudes.size):
-        rate = 2 * math.pi * order / cycle
-        terms.append(f"{amplitudes[order].real:+.6f}*cos({rate:.8e}*time){-amplitudes[order].imag:+.6f}"
-                     f"*sin({rate:.8e}*time)")
-    return "v = " + "\n+ ".join(terms)
-
-
-def supply_lines(setup, frequency):
-    """Supply and bias of the divider deck, without its clock."""
-    from ricq import blocks
-
-    return "".join(line + "\n" for line in blocks.divider_input(setup, frequency).splitlines()
-                   if line and not line.startswith(("vclock", "rsource")))
-
-
-def sampled_shifts(wave, pair, polarity, starts, ends, cycle, windows):
-    """Shifts of a pair's crossings in each hold against a straight fit of its clean crossings."""
-    edges = measure.crossings(wave["time"], wave[f"v({pair[0]})"] - wave[f"v({pair[1]})"], 0.0, polarity)
-    reference, residual = baseline(edges, cycle, windows)
-    return segment_shifts(edges, reference, starts, ends, cycle), residual
-
-
-def front_steps(setup, run, chain, clean, frequency, currents, slow_hz, amps):
-    """Steps into the front stages' nets, read at the split pair's crossings that move the next stage.
-
-    The next stage is placed as the pair's load and its own output is left
-    open. The front runs as in the clean chain run, whose crossings place
-    the steps just after an edge.
-    """
-    front, load = chain[:SPLIT], chain[SPLIT]
-    cycle = SPLIT_CYCLES / frequency
-    pair = front[-1]["outputs"]
-    nets = [dict(net, hold_periods=FRONT_EDGES) for net in step_nets(front)]
-    edges = measure.window(measure.crossings(clean["time"], clean[f"v({pair[0]})"] - clean[f"v({pair[1]})"], 0.0,
-                                             TRIGGER[load["cell"]]), SETTLE, clean["time"][-1])
-    if edges.size < 2:
-        raise DividerNoiseError("the split pair does not toggle in the clean chain run")
-    first = SETTLE + CLEAN_PERIODS * FRONT_EDGES * cycle
-    first = edges[-1] + (round((first - edges[-1]) / cycle) + STEP_AFTER_EDGE) * cycle
-    starts, ends = step_plan(nets, first, cycle)
-    stop = ends[-1] + (CLEAN_PERIODS * FRONT_EDGES + 0.5) * cycle
-    subcircuits, placed = step_deck_body(front + [load], nets, starts, ends, amps)
-    run(f"* front divider stages at {frequency / 1e9:.4f} GHz\n" + setup.includes() + subcircuits + "\n"
-        + blocks_input(setup, frequency) + placed + "\n"
-        + transient_text("1p", stop, f"{MAX_STEP:.4g}", [f"v({net})" for net in pair], "stages_front"),
-        "stages_front", "divider_steps_front")
-    wave = measure.load_wrdata(setup.folder / "stages_front.txt")
-    windows = [(SETTLE, first - cycle / 2), (ends[-1] + cycle / 2, stop)]
-    shifts, residual = sampled_shifts(wave, pair, TRIGGER[load["cell"]], starts, ends, cycle, windows)
-    floors = [SETTLE_JITTER / currents[net["name"]] * amps + 2 * residual for net in nets]
-    units = responses(shifts, amps, SETTLE_RELATIVE, floors, FRONT_SPAN)
-    return {"units": {net["name"]: unit for net, unit in zip(nets, units)},
-            "transfers": {net["name"]: transfer(unit, slow_hz, cycle) for net, unit in zip(nets, units)},
-            "residual": residual}
-
-
-def back_steps(setup, run, chain, series, frequency, period, currents, slow_hz, amps):
-    """Steps into the back stages' nets, driven by the split pair rebuilt from its harmonics.
-
-    The pair is driven through SPLIT_OHMS, about the load resistance that
-    drives it in the divider. A clean run first aligns the reference with
-    fb.
-    """
-    back, pair = chain[SPLIT:], chain[SPLIT - 1]["outputs"]
-    nets = step_nets(back)
-    sources = "".join(f"bsplit_{side} split_{side} 0 {fourier_source(amplitudes, series['cycle'])}\n"
-                      f"rsplit_{side} split_{side} {net} {SPLIT_OHMS}\n"
-                      for side, net, amplitudes in zip("pn", pair, series["amplitudes"]))
-
-    def deck(name, stop, delay, starts=(), ends=()):
-        subcircuits, placed = step_deck_body(back, nets if starts else [], list(starts), list(ends), amps)
-        if delay is None:
-            reference = "vrefhold ref 0 0\n"
-        else:
-            high = period / 2 - REFERENCE_RAMP
-            reference = (f"vref ref 0 pulse(0 {setup.vdd} {delay:.6e} {REFERENCE_RAMP:.3g} {REFERENCE_RAMP:.3g} "
-                         f"{high:.6g} {period:.6g})\n")
-        return (f"* back divider stages from the split pair at {1 / series['cycle'] / 1e9:.4f} GHz\n"
-                + setup.includes() + subcircuits + "\n" + supply_lines(setup, frequency) + sources + placed
-                + "\n" + reference + transient_text("1p", stop, f"{MAX_STEP:.4g}", ["v(fb)", "v(dn)"], name))
-
-    run(deck("stages_back_clean", SETTLE, None), "stages_back_clean", "divider_steps_back")
-    clean = measure.load_wrdata(setup.folder / "stages_back_clean.txt")
-    fb_clean = measure.window(measure.crossings(clean["time"], clean["v(fb)"], setup.vdd / 2, "rise"), 1e-9, SETTLE)
-    delay = reference_delay(fb_clean, period)
-    first = fb_clean[-1] + (CLEAN_PERIODS + STEP_AFTER_EDGE) * period
-    starts, ends = step_plan(nets, first, period)
-    stop = ends[-1] + (CLEAN_PERIODS + 0.5) * period
-    run(deck("stages_back", stop, delay, starts, ends), "stages_back", "divider_steps_back")
-    stepped = measure.load_wrdata(setup.folder / "stages_back.txt")
-    windows = [(SETTLE, first - period / 2), (ends[-1] + period / 2, stop)]
-    found = {}
-    for node in ("fb", "dn"):
-        edges = measure.crossings(stepped["time"], stepped[f"v({node})"], setup.vdd / 2, "rise")
-        reference, residual = baseline(edges, period, windows)
-        floors = [SETTLE_JITTER / currents[net["name"]] * amps + 2 * residual for net in nets]
-        units = responses(segment_shifts(edges, reference, starts, ends, period), amps, SETTLE_RELATIVE, floors)
-        found[node] = {"units": {net["name"]: unit for net, unit in zip(nets, units)},
-                       "transfers": {net["name"]: transfer(unit, slow_hz, period) for net, unit in zip(nets, units)},
-                       "residual": residual}
-    return found
-
-
-def blocks_input(setup, frequency):
-    from ricq import blocks
-
-    return blocks.divider_input(setup, frequency)
-
-
-def transient_text(step, stop, max_step, vectors, name):
-    from ricq.spice import transient
-
-    return transient(step, stop, max_step, vectors, name)

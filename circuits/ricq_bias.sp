@@ -38,30 +38,7 @@ xmn_div    foot    en      vss     vss   sg13_lv_nmos w=4u   l=0.13u      $ 59 u
 * the replica goes dark, so vvar fell to 0.61 V.
 xmn_vref   pvar    vbn_cml vss     vss   sg13_lv_nmos w=0.5u l=0.5u       $ 12 uA, 1/8 of the reference
 xmp_vref   pvar    pvar    vdd     vdd   sg13_lv_pmos w=12u  l=0.5u ng=2  $ moderate inversion, low Vsg
-xmp_var    vvar    pquiet  vdd     vdd   sg13_lv_pmos w=28u  l=0.5u ng=4  $ 23 uA at 0.1 V headroom, vvar 1.10 V at tt
+xmp_var    vvar    pvar    vdd     vdd   sg13_lv_pmos w=28u  l=0.5u ng=4  $ 23 uA at 0.1 V headroom, vvar 1.10 V at tt
 xmn_var    vvar    vvar    vmid    vss   sg13_lv_nmos w=1u   l=0.5u       $ 7 uA replica, 1.10 V at tt
-
-* quiet mirror gate
-* The mirror's noise reached vvar through the output resistance of the
-* replica. The ladder in the core draws 16 uA from vvar, so a series filter
-* there would move its level, and the low-pass sits at the gate of xmp_var
-* instead, where no DC current flows.
-xr_quiet   pvar    pquiet  vss     rppd         w=0.5u l=3846u b=0      $ 2 MOhm, 40 kHz with xc_quiet
-xc_quiet   vdd     pquiet  cap_cmim w=36.5u l=36.5u                     $ 2 pF to vdd, so supply noise leaves the gate drive alone
-
-* bypass while waking
-* Through 2 MOhm the gate would take 4 us to settle. wake follows en through
-* xr_wake, and xmp_bypass shorts xr_quiet until the first inverter trips,
-* about 0.7 us after en at tt, once vvar has settled at every corner.
-* xmp_dummy takes back the switch's charge as it opens, which would
-* otherwise hold vvar about 1 mV low for microseconds.
-xr_wake    en      wake    vss     rppd         w=0.5u l=769u b=0       $ 400 kOhm
-xc_wake    wake    vss     cap_cmim w=47.6u l=47.6u                     $ 3.4 pF, 1.36 us with xr_wake
-xmp_wake   wake_b  wake    vdd     vdd   sg13_lv_pmos w=0.3u l=0.5u     $ long, little current on the slow ramp
-xmn_wake   wake_b  wake    vss     vss   sg13_lv_nmos w=0.3u l=0.5u
-xmp_quiet  quiet   wake_b  vdd     vdd   sg13_lv_pmos w=0.3u l=0.13u
-xmn_quiet  quiet   wake_b  vss     vss   sg13_lv_nmos w=0.3u l=0.13u
-xmp_bypass pquiet  quiet   pvar    vdd   sg13_lv_pmos w=1u   l=0.13u    $ shorts xr_quiet while waking
-xmp_dummy  pquiet  wake_b  pquiet  vdd   sg13_lv_pmos w=0.5u l=0.13u    $ half the switch, driven the other way
 
 .ends ricq_bias

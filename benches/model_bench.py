@@ -196,7 +196,9 @@ def cold_start(parameters_path):
     if not COLD_START.is_file():
         raise SimulationError(f"{COLD_START.relative_to(ROOT)} is missing, so cold start and drift are not run")
     before = os.times()
-    result = subprocess.run([sys.executable, str(COLD_START), str(parameters_path)], cwd=ROOT,
+    # its own folder beside the parameters, so that model runs side by side do not share one
+    result = subprocess.run([sys.executable, str(COLD_START), str(parameters_path),
+                             "--folder", str(parameters_path.parent / "cold_start")], cwd=ROOT,
                             capture_output=True, text=True, timeout=COLD_START_GUARD)
     after = os.times()
     seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)

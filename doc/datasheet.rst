@@ -343,6 +343,80 @@ error lies within -0.831 to +0.986 deg and the duty cycle within 50.05 to
 0.063 mV and its offset at most 4.751 mV at tt, ss and ff on 16 seeds, on
 its schematic (``make iq-blocks``, doc/results/comp_CORNER.txt).
 
+5.1 Jitter by source
+~~~~~~~~~~~~~~~~~~~~
+
+The model bench integrates each source's phase noise at the output from
+10 kHz to 100 MHz, shaped by the loop of its corner. The divider's source
+in that bench is the CML-to-CMOS converter alone, its frozen noise
+referred through its gain at 800 MHz, and the varactor feeds are the
+thermal noise of the sections' 20 kOhm feeds with the bias block's noise
+on vvar. The following table gives each source at the 200 MHz reference
+and the total at the worst reference, from ``make model`` on the extracted
+core (tree 5481eae, records doc/results/model_CORNER.txt), as model
+estimates in ps rms.
+
+================================  =======  =======  =======  =======  =======
+Source (ps rms)                   tt       ss       ff       ss_bcs   ff_wcs
+================================  =======  =======  =======  =======  =======
+Divider (converter alone)         0.119    0.246    0.081    0.226    0.091
+Varactor feeds                    0.134    0.157    0.153    0.140    0.203
+Pump                              0.069    0.100    0.052    0.088    0.062
+Oscillator                        0.049    0.056    0.046    0.058    0.047
+Filter                            0.044    0.057    0.036    0.054    0.042
+Reference buffer                  0.008    0.008    0.007    0.009    0.006
+Total, worst reference            0.208    0.322    0.198    0.291    0.249
+================================  =======  =======  =======  =======  =======
+
+The total meets the 0.3 ps of jitter_link at every corner but ss, where it
+misses by 0.022 ps. The divider is still above the pump at every corner.
+``make model-stages`` takes the divider from every stage between the
+oscillator and the PFD instead (design notes, section 17.2), and the
+varactor feeds are mostly the bias block's flicker noise on vvar (section
+17.3).
+
+5.2 Eye closure at 25.6 Gb/s
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A quarter-rate serializer launches one bit on each of the four clock
+edges, so each bit slot lasts one unit interval of 39.06 ps. The
+deterministic part of the closure is the narrowest of the four slots
+between I rising, Q rising, I falling and Q falling, from the trimmed I/Q
+error and both buffers' duty cycles of each iq sample with their signs.
+At the corners where the iq bench does not run (ss_bcs and ff_wcs), the
+worst sample of tt, ss and ff is taken. The table is written by ``make
+eye-closure`` (ricq/eye.py).
+
+.. include:: eye_closure.rst
+
+5.3 Supply pushing
+~~~~~~~~~~~~~~~~~~
+
+The cores hang on vdd through the PMOS header with no regulator, so
+supply noise moves the frequency. ``make pushing`` (benches/pushing_bench.py)
+runs the top level with vctrl held at the 200 MHz lock point of each
+corner at vdd - 20 mV and vdd + 20 mV, and takes the jitter that 1 mV rms
+of white supply noise up to 100 MHz adds through the loop's error
+transfer. The following table gives the figures of tree a5a5f8f (record
+doc/results/pushing.txt, extracted core, before the pump change of
+design notes section 17.5).
+
+========  ====  ===============  ================  ==================
+Corner    Band  Pushing (MHz/V)  Band 8 (MHz/V)    Jitter of 1 mV (ps)
+========  ====  ===============  ================  ==================
+tt        8     -483.4                             1.047
+ss        8     -558.2                             1.340
+ff        7     -601.3           -614.1            1.295
+ss_bcs    3     -472.8           -516.7            1.062
+ff_wcs    12    -608.1           -555.0            1.411
+========  ====  ===============  ================  ==================
+
+Three quarters of the pushing at tt come through the cores' own supply and
+a quarter through vvar, which follows the supply at 0.769 V/V (design
+notes, section 17.4). A supply share of 0.1 ps at every corner needs the
+cores' supply quieter than 0.07 mV rms up to 100 MHz, or about 23 dB of
+rejection against 1 mV. No regulator is part of this release.
+
 6. Characteristic curves
 ------------------------
 

@@ -3788,6 +3788,20 @@ each attempt) set the method.
    11 fs off. Fix: the clean window begins at 25 ns.
 5. The reference was aligned from fb edges between 6 and 11.5 ns of the
    divider deck, which hold one edge. Fix: its edges from 1 ns on.
+6. The step run split in two at the second CML stage's output, the
+   front read at its own crossings and the back driven by the pair
+   rebuilt from 16 harmonics (commit fef6696), to cut its CPU. On the
+   tree of section 17.1 (``make model-stages`` at aa3b858, records
+   doc/results/model-stages_split_ss.txt and _tt.txt) the fourth step
+   did not settle, its edges still moving by 116.9 fs at ss and 154.1 fs
+   at tt at the end of the hold, and the bench stopped. Fix: back to one
+   run of the whole chain (5481eae). The split's front run took 73 CPU s.
+7. ``make model-stages`` at ss and tt, run side by side in one checkout,
+   ended their cold starts within seconds of each other, and the ss run
+   read a figures file without its cold-start state and stopped. The
+   cold-start bench wrote to build/cold_start unless signoff named a run
+   folder, so both runs shared it. Fix: the model bench gives it a folder
+   beside its own parameters. The ss stage run was repeated.
 
 Results
 """""""
@@ -4049,6 +4063,18 @@ Mirror current doubled, xmn_var 3 um               0.060               1.145
    gave 0.060 ps but put vvar at 1.145 V, where xmp_var has 55 mV across
    it against the 0.1 V that it was sized for, so vvar moves off the
    level that the band plan was set on. Not taken.
+
+4. A low-pass at the gate of xmp_var (2 MOhm of rppd and 2 pF of MIM to
+   vdd, 40 kHz), where no DC current flows, with a PMOS switch that
+   shorts the resistor until an RC delay from en (400 kOhm and 3.4 pF)
+   trips an inverter, and a half-size dummy that takes back the switch's
+   charge. ``make model CORNER=ss`` at tree 699e3e7 (old divider,
+   doc/results/model_ss_bias_filter.txt) gave 0.110, 0.106 and 0.095 ps
+   for the feeds at 196, 200 and 204 MHz against 0.166, 0.160 and 0.143 ps
+   without it. It was not adopted, because its wake was not run on the
+   top level at any corner, and the bias bench's start from the
+   zero-current state, where en is already high and the switch open, was
+   not run with it. It is reverted in 430e25c.
 
 The source therefore stays at 0.13 to 0.22 ps over the corners, and the
 cure is a quieter vvar with a lower output resistance at its present

@@ -563,42 +563,54 @@ later steps, which the last column names.
      - Slow noise through measured edge sensitivities for every divider
        stage, with the white and slow parts each held within 20 % of a
        transient with seeded white and 1/f noise, at ss and tt.
-     - The jitter step. Pending converter_jitter until then.
+     - Partly. ``make model-stages`` takes every stage through measured
+       sensitivities (design notes, section 17.2), outside CI for its CPU;
+       the bench in CI keeps the converter's gain referral. Pending
+       converter_jitter, divider_noise_cpu and divider_check.
    * - X2
      - At ss the divider gives 0.993 of the model's 1.003 ps, from a
        1/0.13 um self-biased converter of 44 uA.
      - high
      - A quiet divider output for at most 0.5 mA more, with its enable.
-     - The jitter step (jitter by source at five corners, the divider's
-       share at most the pump's).
+     - Partly. The converter at four times its width and a third CML
+       stage at twice its current cost 0.21 mA at ss (design notes,
+       section 17.1); the divider falls from 0.88 to 0.26 ps at ss in the
+       model bench but stays above the pump at every corner. Pending
+       divider_share.
    * - X3
      - Each picosecond rms takes 14.07 ps of the 39.06 ps unit interval at
        1e-12, so 1.003 ps with the worst I/Q and duty errors closes 39 %.
      - high
      - The clock's eye closure at most 15 % of the unit interval, and the
        stretch row jitter_link (0.3 ps at five corners).
-     - jitter_link, printed at five corners from the model bench; the eye
-       closure table comes with the jitter step.
+     - jitter_link, printed at five corners from the model bench, and the
+       eye closure table of the datasheet, section 5.2. Pending jitter_link
+       at ss.
    * - X4
      - The varactor sections' 20 kOhm feeds frequency-modulate the
        oscillator as the filter resistor does, and the model omits them.
      - medium
      - A varactor-bias source from .noise at each section and its gain.
-     - The jitter step.
+     - The model's source varactor feeds, 0.13 to 0.20 ps (design notes,
+       section 17.3). Four attempts to quieten it are recorded, none
+       adopted.
    * - X5
      - The pump's noise is mostly white (duty 0.044 at ss), so longer
        channels will not lower it.
      - medium
      - A shorter overlap, more overdrive or a larger Icp with the filter
        scaled, with Icp x R x Kvco and R x C1 kept.
-     - The jitter step.
+     - An 80 uA DN copy and 1 um reset stacks, the pump 10 to 12 % lower
+       at every corner (design notes, section 17.5).
    * - X6
      - The converter's step runs as first written took 22 CPU minutes at
        ss and would break the 25-minute cap in the model bench.
      - medium
      - Every device's step in one run, the model bench at most 15 CPU
        minutes a corner.
-     - The jitter step.
+     - Not met with the stage run in (about 1450 CPU s a corner), so the
+       stage run is ``make model-stages`` and the bench in CI takes 384 to
+       456 CPU s. Pending divider_noise_cpu.
    * - X7
      - Independent checks of the comparator's swap and of the QVCO start
        with the widened bank, on seeds and conditions that no bench uses.

@@ -137,6 +137,20 @@ converter-jitter: setup
 	  cat build/results/converter_jitter_$(CORNER).txt; } > doc/results/converter_jitter_$(CORNER).txt; \
 	cat doc/results/converter_jitter_$(CORNER).txt; exit $$status
 
+# Divider edge jitter from the third CML stage to fb, seeded noise and sine currents, at one corner
+.PHONY: divider-jitter
+
+divider-jitter: setup
+	@mkdir -p doc/results build/results
+	@tree=$$(git describe --always --dirty); \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH /usr/bin/time -f "%U %S" -o build/results/divider_jitter_$(CORNER).cpu \
+	    python3 benches/divider_jitter.py --corner $(CORNER) > build/results/divider_jitter_$(CORNER).txt 2>&1; status=$$?; \
+	{ echo "# Written by 'make divider-jitter CORNER=$(CORNER)' (benches/divider_jitter.py, schematic, tree at $$tree before the run), exit status $$status"; \
+	  cat build/results/divider_jitter_$(CORNER).txt; \
+	  awk '{ printf "cpu_s_all_processes                          = %.1f\n", $$1 + $$2 }' build/results/divider_jitter_$(CORNER).cpu; \
+	} > doc/results/divider_jitter_$(CORNER).txt; \
+	cat doc/results/divider_jitter_$(CORNER).txt; exit $$status
+
 # ------------------------------------------------------------------------------
 # Phase-domain model bench, results recorded in doc/results
 # ------------------------------------------------------------------------------

@@ -147,7 +147,7 @@ divider-jitter: setup
 	    python3 benches/divider_jitter.py --corner $(CORNER) > build/results/divider_jitter_$(CORNER).txt 2>&1; status=$$?; \
 	{ echo "# Written by 'make divider-jitter CORNER=$(CORNER)' (benches/divider_jitter.py, schematic, tree at $$tree before the run), exit status $$status"; \
 	  cat build/results/divider_jitter_$(CORNER).txt; \
-	  awk '{ printf "cpu_s_all_processes                          = %.1f\n", $$1 + $$2 }' build/results/divider_jitter_$(CORNER).cpu; \
+	  awk 'NF == 2 && $$1 ~ /^[0-9.]+$$/ { printf "cpu_s_all_processes                          = %.1f\n", $$1 + $$2 }' build/results/divider_jitter_$(CORNER).cpu; \
 	} > doc/results/divider_jitter_$(CORNER).txt; \
 	cat doc/results/divider_jitter_$(CORNER).txt; exit $$status
 

@@ -49,15 +49,46 @@ TONE_SETTLE = 20e-9
 TONE_RECORD = 1.8e-6
 TONE_TOP_HZ = 99e6
 TONE_FIRST_BIN = 3
-# Each sine is this many times the noise of its device in a decade around its
-# offset, so that its phase modulation stands well above the simulator's own
-# timing scatter. The fit's residual and the two runs show whether that holds.
+# A sine carries the power of its device's noise in a decade around its offset,
+# exact for a 1/f density. A clean run's fb edges scatter by 0.03 fs about
+# their fit, far below the modulations that count.
 TONE_GAIN = 1
+SCALED_LIMIT = 0.05
 TOLERANCE = 0.1 / INPUT_HZ * 8
 SWING = 0.1
 CYCLE_POINTS = 20
 # a node's middle can lie a little above the stage output's mid-rail
 LATE = 30e-12
+
+
+# ------------------------------------------------------------------------------
+# d2 from the whole divider
+# ------------------------------------------------------------------------------
+
+def second_stage_series(setup):
+    """Harmonics of one settled period of d2 in the model bench's divider deck."""
+    setup.run(blocks.divider_deck(setup, INPUT_HZ, "chain"), "chain")
+    wave = measure.load_wrdata(setup.folder / "chain.txt")
+    period = converter_jitter.D2_PERIOD
+    samples = converter_jitter.SAMPLES
+    harmonics = converter_jitter.HARMONICS
+    rises = measure.window(measure.crossings(wave["time"], wave["v(xdivider.d2_p)"] - wave["v(xdivider.d2_n)"], 0.0),
+                           blocks.DIVIDER_SETTLE, blocks.DIVIDER_STOP - period)
+    if len(rises) < 1:
+        raise MeasureError("d2 does not toggle after the divider settles")
+    grid = rises[-1] + np.arange(samples) * period / samples
+    series = {}
+    for side in ("p", "n"):
+        values = np.interp(grid, wave["time"], wave[f"v(xdivider.d2_{side})"])
+        spectrum = np.fft.rfft(values) / samples
+        spectrum[1:] *= 2
+        spectrum[harmonics + 1:] = 0
+        rebuilt = np.fft.irfft(spectrum * samples / np.where(np.arange(spectrum.size) > 0, 2, 1), samples)
+        misfit = float(np.max(np.abs(rebuilt - values)))
+        if misfit > 0.02 * np.ptp(values):
+            raise MeasureError(f"{harmonics} harmonics miss d2_{side} by {misfit * 1e3:.1f} mV")
+        series[side] = (spectrum[:harmonics + 1], misfit)
+    return series
 
 
 # ------------------------------------------------------------------------------
@@ -495,8 +526,12 @@ def tone_plan(chain, slow, reference, record):
             amplitudes = tuple(TONE_GAIN * math.sqrt(2 * math.log(10) * offset
                                                      * level_at(slow[device["path"]], offset))
                                for offset in offsets)
-            entries.append({"device": device, "offsets": offsets, "amplitudes": amplitudes,
-                            "current": reference[device["path"]]})
+            current = reference[device["path"]]
+            # a transistor that carries almost no current (a closed switch, an off device) is
+            # noisy as a plain conductance, and 1 + e(t) must never come near zero
+            if current is not None and sum(amplitudes) > SCALED_LIMIT * current:
+                current = None
+            entries.append({"device": device, "offsets": offsets, "amplitudes": amplitudes, "current": current})
         plan.append(entries)
     return plan
 
@@ -598,7 +633,7 @@ def main():
     cpu = {}
 
     # d2 from the whole divider, and the chain after it
-    series, delays, _ = converter_jitter.second_stage_period(setup)
+    series = second_stage_series(setup)
     figure("d2_fourier_misfit_mv", f"{max(misfit for _, misfit in series.values()) * 1e3:.2f}")
     chain = Chain(setup)
     figure("chain", " ".join(f"{stage['name']}:{stage['target']}" for stage in chain.stages) + f" xpfd:{PFD}")
@@ -635,9 +670,12 @@ def main():
                                                 WHITE_SETTLE / 2, seed, f"white_seed{seed}", edge_vectors)
     # one worker process and one folder a run, so that each run's CPU is its own
     with concurrent.futures.ProcessPoolExecutor(max_workers=options.jobs) as pool:
-        runs = {name: pool.submit(simulate, setup.folder, options.corner, deck, name) for name, deck in decks.items()}
-        for name, run in runs.items():
-            cpu[name] = run.result()
+        runs = {pool.submit(simulate, setup.folder, options.corner, deck, name): name for name, deck in decks.items()}
+        for run in concurrent.futures.as_completed(runs):
+            if run.exception() is not None:
+                pool.shutdown(wait=False, cancel_futures=True)
+                raise run.exception()
+            cpu[runs[run]] = run.result()
 
     # white part against the twin
     window = (WHITE_SETTLE, white_stop - FB_PERIOD / 2)

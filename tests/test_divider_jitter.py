@@ -191,3 +191,62 @@ def test_a_chain_without_d2_fails():
 def test_an_open_subcircuit_fails():
     with pytest.raises(MeasureError):
         divider_jitter.subcircuits(".subckt stage a b\nxr1 a b vss rppd w=1u l=1u\n")
+
+
+# ------------------------------------------------------------------------------
+# Tone plan and edge pairing of the bench
+# ------------------------------------------------------------------------------
+
+class Stub:
+    def __init__(self, names):
+        self.stages = [{"name": name} for name in names]
+        self.devices = []
+
+
+def test_tones_sit_on_odd_bins_and_the_noisiest_devices_lowest():
+    chain = Stub(["xdiv3"])
+    frequency = np.logspace(3, 10, 71)
+    chain.devices = [{"path": f"x.d{number}"} for number in range(60)]
+    slow = {f"x.d{number}": (frequency, np.full_like(frequency, (1 + number) * 1e-24)) for number in range(60)}
+    reference = {path: None for path in slow}
+    plan = divider_jitter.tone_plan(chain, slow, reference, divider_jitter.TONE_RECORD)
+    offsets = np.array([offset for entries in plan for entry in entries for offset in entry["offsets"]])
+    bins = offsets * divider_jitter.TONE_RECORD
+    assert np.allclose(bins, np.round(bins)) and np.all(np.round(bins) % 2 == 1)
+    assert np.max(offsets) < divider_jitter.HALF_REFERENCE
+    for entries in plan:
+        run = np.sort([offset for entry in entries for offset in entry["offsets"]])
+        assert np.min(np.diff(run)) >= 2 / divider_jitter.TONE_RECORD * (1 - 1e-9)
+    assert sorted(entry["device"]["path"] for entries in plan for entry in entries) == sorted(slow)
+    lowest = min((entry for entries in plan for entry in entries), key=lambda entry: entry["offsets"][0])
+    assert lowest["device"]["path"] == "x.d59"
+    # a flat density of 60e-24 A^2/Hz in a decade at 1.5 MHz, as a sine peak
+    assert lowest["amplitudes"][0] == pytest.approx(math.sqrt(2 * math.log(10) * lowest["offsets"][0] * 60e-24))
+
+
+def test_scaled_tones_are_relative_to_the_largest_current():
+    entry = {"device": {"path": "x.m"}, "offsets": (1.5e6, 40e6), "amplitudes": (2e-9, 4e-9), "current": 100e-6}
+    plain, scaled = divider_jitter.tone_waves([entry])
+    assert plain == {}
+    assert scaled["x.m"].startswith("2.00000e-05*sin(9.42477796e+06*time)+4.00000e-05*sin(")
+    entry["current"] = None
+    plain, scaled = divider_jitter.tone_waves([entry])
+    assert plain["x.m"] == ["sin(0 2.00000e-09 1.50000000e+06)", "sin(0 4.00000e-09 4.00000000e+07)"]
+
+
+def test_each_fb_edge_finds_the_edges_that_led_to_it():
+    chain = Stub(["xdiv3", "xconv", "xdiv5"])
+    fb = 30e-9 + 5e-9 * np.arange(4)
+    edges = {"xdiv3": np.sort(np.concatenate([fb - 0.6e-9 + 1.25e-9 * k for k in range(-3, 1)])),
+             "xconv": np.sort(np.concatenate([fb - 0.3e-9 + 2.5e-9 * k for k in range(-1, 1)])),
+             "xdiv5": fb}
+    found = divider_jitter.causal(edges, chain, fb)
+    assert found["xconv"] == pytest.approx(fb - 0.3e-9)
+    assert found["xdiv3"] == pytest.approx(fb - 0.6e-9)
+
+
+def test_an_fb_edge_without_a_cause_fails():
+    chain = Stub(["xdiv3", "xdiv5"])
+    fb = 30e-9 + 5e-9 * np.arange(4)
+    with pytest.raises(MeasureError):
+        divider_jitter.causal({"xdiv3": fb[1:] - 0.6e-9, "xdiv5": fb}, chain, fb)

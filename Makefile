@@ -137,15 +137,16 @@ converter-jitter: setup
 	  cat build/results/converter_jitter_$(CORNER).txt; } > doc/results/converter_jitter_$(CORNER).txt; \
 	cat doc/results/converter_jitter_$(CORNER).txt; exit $$status
 
-# Divider edge jitter from the third CML stage to fb, seeded noise and sine currents, at one corner
+# Divider edge jitter from the third CML stage to fb, seeded noise and sine currents, at one corner.
+# JOBS ngspice runs at once, each on one thread.
 .PHONY: divider-jitter
 
 divider-jitter: setup
 	@mkdir -p doc/results build/results
 	@tree=$$(git describe --always --dirty); \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH /usr/bin/time -f "%U %S" -o build/results/divider_jitter_$(CORNER).cpu \
-	    python3 benches/divider_jitter.py --corner $(CORNER) > build/results/divider_jitter_$(CORNER).txt 2>&1; status=$$?; \
-	{ echo "# Written by 'make divider-jitter CORNER=$(CORNER)' (benches/divider_jitter.py, schematic, tree at $$tree before the run), exit status $$status"; \
+	    python3 benches/divider_jitter.py --corner $(CORNER) --jobs $(JOBS) > build/results/divider_jitter_$(CORNER).txt 2>&1; status=$$?; \
+	{ echo "# Written by 'make divider-jitter CORNER=$(CORNER) JOBS=$(JOBS)' (benches/divider_jitter.py --corner $(CORNER) --jobs $(JOBS), schematic, tree at $$tree before the run), exit status $$status"; \
 	  cat build/results/divider_jitter_$(CORNER).txt; \
 	  awk 'NF == 2 && $$1 ~ /^[0-9.]+$$/ { printf "cpu_s_all_processes                          = %.1f\n", $$1 + $$2 }' build/results/divider_jitter_$(CORNER).cpu; \
 	} > doc/results/divider_jitter_$(CORNER).txt; \

@@ -39,6 +39,7 @@ NOISE_STEP = converter_jitter.NOISE_STEP
 WHITE_HZ = converter_jitter.WHITE_HZ
 HALF_REFERENCE = REFERENCE_HZ / 2
 SLOW_BAND_HZ = (10e3, HALF_REFERENCE)
+LOW_TONE_HZ = 10e6
 
 # Runs
 BIAS_SETTLE = 20e-9
@@ -54,6 +55,8 @@ TONE_FIRST_BIN = 3
 # their fit, far below the modulations that count.
 TONE_GAIN = 1
 SCALED_LIMIT = 0.05
+# 1 + n(t) stays positive beyond six sigma
+RELATIVE_LIMIT = 0.15
 TOLERANCE = 0.1 / INPUT_HZ * 8
 SWING = 0.1
 CYCLE_POINTS = 20
@@ -276,8 +279,15 @@ class Chain:
                 words[1] = sense
                 lines[index] = " ".join(words)
                 sources.append(f"vsense_{device['name']} {first} {sense} dc 0")
+                factor = scaled[device["path"]]
+                if factor.startswith("trrandom("):
+                    # A trrandom voltage source behind a B source stops ngspice at the first
+                    # sample (timestep too small), so the samples drive 1 Ohm as a current.
+                    sources.append(f"irelative_{device['name']} 0 relative_{device['name']} dc 0 {factor}")
+                    sources.append(f"rrelative_{device['name']} relative_{device['name']} 0 1 noisy=0")
+                    factor = f"v(relative_{device['name']})"
                 sources.append(f"bscaled_{device['name']} {first} {second} "
-                               f"i = i(vsense_{device['name']})*({scaled[device['path']]})")
+                               f"i = i(vsense_{device['name']})*({factor})")
         return ("".join(nested) + f".subckt {name} {' '.join(ports)} {' '.join(parameters)}\n"
                 + "\n".join(lines) + "\n" + "\n".join(sources) + f"\n.ends {name}\n")
 
@@ -466,6 +476,8 @@ def device_noise(setup, chain, wave, moments, fb_edge):
     entries = [(f"d{number}", device, voltages_at(wave, device, moments[device["path"]]))
                for number, device in enumerate(chain.devices)]
     switching = replica_noise(setup, entries, "noise_switching")
+    switching_currents = replica_currents(setup, [entry for entry in entries if is_transistor(entry[1])],
+                                          "switching_currents")
     grid = fb_edge - FB_PERIOD + np.arange(CYCLE_POINTS) * FB_PERIOD / CYCLE_POINTS
     cycle = [(f"d{number}_{point}", device, voltages_at(wave, device, moment))
              for number, device in enumerate(chain.devices) if is_transistor(device)
@@ -479,15 +491,16 @@ def device_noise(setup, chain, wave, moments, fb_edge):
         point = int(np.argmax(values))
         largest.append((f"d{number}", device, voltages_at(wave, device, grid[point]), values[point]))
     slow_spectra = replica_noise(setup, [entry[:3] for entry in largest], "noise_largest")
-    white, slow, reference = {}, {}, {}
+    white, slow, reference, at_switching = {}, {}, {}, {}
     for number, device in enumerate(chain.devices):
         white[device["path"]] = switching[f"d{number}"]
         slow[device["path"]] = switching[f"d{number}"]
         reference[device["path"]] = None
+        at_switching[device["path"]] = (abs(switching_currents[f"d{number}"]) if is_transistor(device) else None)
     for tag, device, _, current in largest:
         slow[device["path"]] = slow_spectra[tag]
         reference[device["path"]] = current
-    return white, slow, reference
+    return white, slow, reference, at_switching
 
 
 def level_at(spectrum, frequency):
@@ -536,6 +549,16 @@ def tone_plan(chain, slow, reference, record):
     return plan
 
 
+def low_tone_cover(plan, record):
+    """Devices whose low tone lies below LOW_TONE_HZ, and the record that would place every one there."""
+    below = sum(entry["offsets"][0] < LOW_TONE_HZ for entries in plan for entry in entries)
+    total = sum(len(entries) for entries in plan)
+    per_run = max(len(entries) for entries in plan)
+    # odd bins from TONE_FIRST_BIN, one low tone a device
+    needed = (TONE_FIRST_BIN + 2 * (per_run - 1) + 1) / LOW_TONE_HZ
+    return below, total, max(needed, record)
+
+
 def tone_waves(entries):
     """Plain sine currents across resistors, and transistor currents scaled by sines.
 
@@ -556,11 +579,33 @@ def tone_waves(entries):
     return plain, scaled
 
 
-def white_waves(chain, white, scale):
-    # A held sample of variance s^2 over NOISE_STEP has a one-sided density 2 s^2 NOISE_STEP
-    return {device["path"]: [f"trrandom(2 {NOISE_STEP:.3g} 0 "
-                             f"{scale * math.sqrt(white[device['path']] / (2 * NOISE_STEP)):.5e} 0)"]
-            for device in chain.devices}
+def white_waves(chain, white, switching, scale):
+    """Held Gaussian samples across resistors, and transistor currents scaled by them.
+
+    A held sample of variance s^2 over NOISE_STEP has a one-sided density
+    2 s^2 NOISE_STEP. A transistor's noise follows its current, so a
+    plain source would keep charging a floating TSPC node while the device
+    is off. Its drain current is scaled by 1 + n(t) instead, n(t) carrying
+    its density over its current at its switching instant. A transistor
+    whose n(t) would exceed RELATIVE_LIMIT rms (an off device or a closed
+    switch at that instant) gets a plain source.
+    """
+    plain, scaled = {}, {}
+    for device in chain.devices:
+        path = device["path"]
+        if path not in white or path not in switching:
+            raise MeasureError(f"{path} has no density or no current at its switching instant")
+        if not math.isfinite(white[path]) or white[path] < 0:
+            raise MeasureError(f"{path}: white density {white[path]} A^2/Hz")
+        sigma = math.sqrt(white[path] / (2 * NOISE_STEP))
+        current = switching[path]
+        if current is not None and not (math.isfinite(current) and current >= 0):
+            raise MeasureError(f"{path}: switching current {current} A")
+        if current is not None and sigma <= RELATIVE_LIMIT * current:
+            scaled[path] = f"trrandom(2 {NOISE_STEP:.3g} 0 {scale * sigma / current:.5e} 0)"
+        else:
+            plain[path] = [f"trrandom(2 {NOISE_STEP:.3g} 0 {scale * sigma:.5e} 0)"]
+    return plain, scaled
 
 
 # ------------------------------------------------------------------------------
@@ -650,24 +695,38 @@ def main():
         moment, direction = instants[stage["name"]]
         figure(f"edge_{stage['name']}", f"{direction} at {(instants['xpfd'][0] - moment) * 1e12:.1f} ps before fb")
     moments = device_instants(chain, bias_wave, instants)
-    white_spectra, slow_spectra, reference = device_noise(setup, chain, bias_wave, moments, instants["xpfd"][0])
+    white_spectra, slow_spectra, reference, at_switching = device_noise(setup, chain, bias_wave, moments,
+                                                                       instants["xpfd"][0])
     white = {path: level_at(spectrum, WHITE_HZ) for path, spectrum in white_spectra.items()}
 
     # noiseless twin, seeded runs and sine runs, side by side
     white_stop = WHITE_SETTLE + options.white_record + FB_PERIOD
     tone_stop = TONE_SETTLE + options.tone_record + FB_PERIOD
     plan = tone_plan(chain, slow_spectra, reference, options.tone_record)
+    offsets = [offset for entries in plan for entry in entries for offset in entry["offsets"]]
+    below, total, needed = low_tone_cover(plan, options.tone_record)
+    figure("tone_offsets_mhz", f"{min(offsets) / 1e6:.2f} to {max(offsets) / 1e6:.2f} in {len(plan)} runs "
+           f"of {options.tone_record * 1e6:.2f} us, {below} of {total} devices with the low tone below "
+           f"{LOW_TONE_HZ / 1e6:.0f} MHz")
+    if below < total:
+        print(f"The existing tones are kept. Only {below} of {total} devices have their low tone below "
+              f"{LOW_TONE_HZ / 1e6:.0f} MHz, because placing every one there needs sine records of "
+              f"{needed * 1e6:.1f} us instead of {options.tone_record * 1e6:.1f} us, which does not fit in "
+              f"about 70 CPU minutes a corner.")
     edge_vectors = sorted(set(chain.signal_vectors() + ["v(fb)"]))
     decks = {}
     for number, entries in enumerate(plan):
         plain, scaled = tone_waves(entries)
         decks[f"tones{number + 1}"] = chain.deck(series, plain, tone_stop, TONE_SETTLE / 2, 1,
                                                  f"tones{number + 1}", edge_vectors, scaled)
-    decks["white_twin"] = chain.deck(series, white_waves(chain, white, 0.0), white_stop, WHITE_SETTLE / 2,
-                                     options.seeds[0], "white_twin", edge_vectors)
+    plain, scaled = white_waves(chain, white, at_switching, 0.0)
+    decks["white_twin"] = chain.deck(series, plain, white_stop, WHITE_SETTLE / 2, options.seeds[0], "white_twin",
+                                     edge_vectors, scaled)
+    plain, white_scaled = white_waves(chain, white, at_switching, 1.0)
+    figure("white_sources", f"{len(white_scaled)} scaled transistor currents, {len(plain)} plain currents")
     for seed in options.seeds:
-        decks[f"white_seed{seed}"] = chain.deck(series, white_waves(chain, white, 1.0), white_stop,
-                                                WHITE_SETTLE / 2, seed, f"white_seed{seed}", edge_vectors)
+        decks[f"white_seed{seed}"] = chain.deck(series, plain, white_stop, WHITE_SETTLE / 2, seed,
+                                                f"white_seed{seed}", edge_vectors, white_scaled)
     # one worker process and one folder a run, so that each run's CPU is its own
     with concurrent.futures.ProcessPoolExecutor(max_workers=options.jobs) as pool:
         runs = {pool.submit(simulate, setup.folder, options.corner, deck, name): name for name, deck in decks.items()}
@@ -746,7 +805,11 @@ def main():
         frequency, density = slow_spectra[device["path"]]
         part = jitter_measure.band_jitter(frequency, density, entry["offsets"], magnitude, SLOW_BAND_HZ)
         slow_square[device["top"]] += part ** 2
-        flat = np.full_like(frequency, white[device["path"]])
+        # white floor of the noisy runs below half the reference, per unit current or relative
+        level = white[device["path"]]
+        if device["path"] in white_scaled and entry["current"] is not None:
+            level *= (entry["current"] / at_switching[device["path"]]) ** 2
+        flat = np.full_like(frequency, level)
         below_half += jitter_measure.band_jitter(frequency, flat, entry["offsets"], magnitude,
                                                  (frequency[0], HALF_REFERENCE)) ** 2
         kind = "current" if entry["current"] is None else f"scaled, {entry['current'] * 1e6:.1f} uA"
@@ -772,6 +835,9 @@ def main():
     for name, seconds in cpu.items():
         figure(f"cpu_s[{name}]", f"{seconds:.1f}")
     figure("cpu_s", f"{sum(cpu.values()):.1f}")
+    if below < total:
+        tone_cpu = sum(seconds for name, seconds in cpu.items() if name.startswith("tones"))
+        figure("cpu_s_more_for_every_low_tone_below_10_mhz", f"{tone_cpu * (needed / options.tone_record - 1):.0f}")
     return 0
 
 

@@ -4,6 +4,9 @@
 
 import math
 import pathlib
+import re
+import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -250,3 +253,108 @@ def test_an_fb_edge_without_a_cause_fails():
     fb = 30e-9 + 5e-9 * np.arange(4)
     with pytest.raises(MeasureError):
         divider_jitter.causal({"xdiv3": fb[1:] - 0.6e-9, "xdiv5": fb}, chain, fb)
+
+
+# ------------------------------------------------------------------------------
+# White sources
+# ------------------------------------------------------------------------------
+
+WHITE_DEVICES = [{"path": "x.m_on"}, {"path": "x.m_weak"}, {"path": "x.r"}]
+WHITE_DENSITY = {"x.m_on": 2e-23, "x.m_weak": 2e-23, "x.r": 2e-23}
+SWITCHING = {"x.m_on": 100e-6, "x.m_weak": 5e-6, "x.r": None}
+
+
+def test_white_sources_carry_the_density_relative_to_the_switching_current():
+    chain = Stub(["xdiv3"])
+    chain.devices = WHITE_DEVICES
+    plain, scaled = divider_jitter.white_waves(chain, WHITE_DENSITY, SWITCHING, 1.0)
+    # sigma = sqrt(2e-23 / (2 * 5 ps)) = 1.41421 uA, over 100 uA for the conducting device
+    assert divider_jitter.NOISE_STEP == 5e-12
+    assert scaled == {"x.m_on": "trrandom(2 5e-12 0 1.41421e-02 0)"}
+    assert plain == {"x.m_weak": ["trrandom(2 5e-12 0 1.41421e-06 0)"], "x.r": ["trrandom(2 5e-12 0 1.41421e-06 0)"]}
+    plain, scaled = divider_jitter.white_waves(chain, WHITE_DENSITY, SWITCHING, 0.0)
+    assert scaled["x.m_on"] == "trrandom(2 5e-12 0 0.00000e+00 0)"
+
+
+def test_held_samples_have_the_density_asked_for():
+    chain = Stub(["xdiv3"])
+    chain.devices = [{"path": "x.r"}]
+    plain, _ = divider_jitter.white_waves(chain, {"x.r": 3e-23}, {"x.r": None}, 1.0)
+    sigma = float(plain["x.r"][0].split()[3])
+    step = divider_jitter.NOISE_STEP
+    samples = np.random.default_rng(7).normal(0.0, sigma, 2 ** 18)
+    spectrum = 2 * np.abs(np.fft.rfft(samples)) ** 2 * step / samples.size
+    assert np.mean(spectrum[1:-1]) == pytest.approx(3e-23, rel=0.02)
+
+
+@pytest.mark.parametrize("density, switching", [
+    ({"x.m_on": 2e-23, "x.m_weak": 2e-23}, SWITCHING),
+    (WHITE_DENSITY, {"x.m_on": 100e-6, "x.r": None}),
+    ({**WHITE_DENSITY, "x.r": -1e-24}, SWITCHING),
+    ({**WHITE_DENSITY, "x.m_on": math.nan}, SWITCHING),
+    (WHITE_DENSITY, {**SWITCHING, "x.m_on": math.nan}),
+    (WHITE_DENSITY, {**SWITCHING, "x.m_on": -100e-6}),
+])
+def test_a_missing_or_garbled_white_input_fails(density, switching):
+    chain = Stub(["xdiv3"])
+    chain.devices = WHITE_DEVICES
+    with pytest.raises(MeasureError):
+        divider_jitter.white_waves(chain, density, switching, 1.0)
+
+
+def test_the_low_tones_are_counted_and_the_record_they_need_given():
+    chain = Stub(["xdiv3"])
+    frequency = np.logspace(3, 10, 71)
+    chain.devices = [{"path": f"x.d{number}"} for number in range(82)]
+    slow = {f"x.d{number}": (frequency, np.full_like(frequency, (1 + number) * 1e-24)) for number in range(82)}
+    plan = divider_jitter.tone_plan(chain, slow, {path: None for path in slow}, divider_jitter.TONE_RECORD)
+    below, total, needed = divider_jitter.low_tone_cover(plan, divider_jitter.TONE_RECORD)
+    # 1.67 to 9.44 MHz in steps of 1.11 MHz, in each of two runs of 41
+    assert (below, total) == (16, 82)
+    assert needed == pytest.approx(8.4e-6)
+
+
+# ------------------------------------------------------------------------------
+# Scaled drain current in ngspice
+# ------------------------------------------------------------------------------
+
+LOAD = """
+.subckt load a b
+r1 a b 1k
+.ends load
+"""
+
+
+def scaled_load(factor):
+    chain = object.__new__(divider_jitter.Chain)
+    chain.cells = divider_jitter.subcircuits(LOAD)
+    stage = {"name": "xl", "nodes": ["in", "0"], "target": "load", "parameters": [], "line": ""}
+    chain.devices = divider_jitter.devices_of(stage, chain.cells, "xl", divider_jitter.top_node)
+    return chain.copy(stage, "xl", {}, {"xl.r1": factor})
+
+
+def run_load(folder, factor, analysis):
+    deck = (f"* scaled load\n{scaled_load(factor)}\nvin in 0 dc 1\nxl in 0 load__xl\n"
+            f".control\nsetseed 5\n{analysis}\n.endc\n.end\n")
+    (folder / "load.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "load.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_a_scaled_resistor_draws_more_current_for_a_positive_factor(tmp_path):
+    log = run_load(tmp_path, "0.1", "op\nprint -i(vin)")
+    current = float(re.search(r"-i\(vin\)\s*=\s*(\S+)", log).group(1))
+    assert current == pytest.approx(1.1e-3, rel=1e-6)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_held_relative_samples_scale_the_current_by_their_own_spread(tmp_path):
+    run_load(tmp_path, "trrandom(2 5e-12 0 0.1 0)",
+             "tran 1p 40n 0 2.5p\nset wr_singlescale\nwrdata load.txt -i(vin)")
+    wave = np.loadtxt(tmp_path / "load.txt")
+    middles = (np.arange(1, 7999) + 0.5) * 5e-12
+    current = np.interp(middles, wave[:, 0], wave[:, 1])
+    assert np.mean(current) == pytest.approx(1e-3, abs=0.005e-3)
+    assert np.std(current) == pytest.approx(0.1e-3, rel=0.05)

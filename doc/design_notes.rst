@@ -3886,6 +3886,34 @@ run simulates 1.198 us of the chain at ss, 0.89 CPU s a nanosecond at
 6.4 GHz and 3.1 ps steps, and the 65 holds with their settling need 226
 fb periods. Neither the holds nor the steps were shortened.
 
+On the divider of section 17.1, with the pump of section 17.5 and the
+varactor feeds of section 17.3, ``make model-stages`` gave the figures of
+the following table (tree e565fb7 at ss and 5481eae at tt, records
+doc/results/model-stages_ss.txt and model-stages_tt.txt, model estimates
+at 200 MHz unless named).
+
+==============================  ======================  ======================
+Figure                          ss                      tt
+==============================  ======================  ======================
+jitter_estimate_ps, 196/200/204 0.309 / 0.306 / 0.307   0.325 / 0.327 / 0.325
+jitter_divider_ps               0.229                   0.282
+jitter_varactor_feeds_ps        0.157                   0.134
+jitter_pump_ps                  0.100                   0.069
+Edge white, cml1 to pfd (fs)    909                     1169
+Edge slow, cml1 to pfd (fs)     535                     387
+Converter white / slow (fs)     729 / 106               397 / 67
+Second TSPC white / slow (fs)   364 / 462               1075 / 345
+CPU of the run (s)              1256                    1447
+Step run (CPU s)                827                     969
+==============================  ======================  ======================
+
+The converter's white part fell from 971 to 729 fs at ss. At tt the
+second TSPC stage's frozen white part (1075 fs) now sets the divider and
+makes tt the worst corner, which the transient of section 17.6 does not
+confirm (386 fs white over the last four stages). The model bench in CI
+gives 0.322 ps at ss and 0.208 ps at tt with the converter alone, and
+neither method is yet confirmed by the transient.
+
 Open items
 """"""""""
 
@@ -4366,3 +4394,54 @@ Open points
   frequency out to the end of the sweep, although the real window's edges
   take 30 to 60 ps. The dummy follower's input noise is folded with the
   rest, although that device is never switched.
+
+17.6 Independent check of the divider's edge jitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make divider-jitter`` (benches/divider_jitter.py) runs the divider from
+its third CML stage to the PFD's feedback input as a transient and shares
+no step of the model's method. For the white part, every transistor
+carries a seeded noise current (seeds 11 and 12) whose density is its own
+``.noise`` density above half the reference, scaled with its drain current
+where it conducts, and the jitter is read from the fb edges of two runs
+against a noiseless twin. For the slow part, every device carries a sine
+current at its own tones, the modulation of the fb edges at each tone is
+fitted, and the transfer times the device's slow noise current is
+integrated from 10 kHz to half the reference. The runs at ss and tt (tree
+698341f, which holds the circuits of section 17.1, records
+doc/results/divider_jitter_ss.txt and divider_jitter_tt.txt) took 3433 and
+3423 CPU s. The following table sets them beside ``make model-stages``
+over the same stages (the root sum of squares of cml3 to pfd, tree
+5481eae at tt and e565fb7 at ss, fs rms of one fb edge).
+
+============================  ==============  ==============  ==============  ==============
+Part (fs rms)                 Transient ss    Model ss        Transient tt    Model tt
+============================  ==============  ==============  ==============  ==============
+White, cml3 to pfd            674 +- 50       904             386 +- 29       1167
+Slow, cml3 to pfd             280             528             275             383
+============================  ==============  ==============  ==============  ==============
+
+Neither part agrees within 20 %. The model's white part is 34 % high at
+ss and three times the transient at tt, where its frozen second TSPC stage
+gives 1075 fs (section 17.2, open item 2). By stage the transient puts
+625 fs at ss on the third CML stage, which the model gives 170 fs, and
+153 and 180 fs on the TSPC stages against 345 and 364 fs, so the
+model's frozen points are wrong in both directions. The transient stands
+where they differ, and the model is not yet mended.
+
+The transient's slow part is not yet a reference either. Its devices'
+slow noise is taken at their largest current on 20 points 250 ps apart,
+which misses the switching peaks of the converter and TSPC stages: at tt
+xdiv4.xn3 reads 0.13 uA against 209 uA at its switch and xconv.xpc
+1.7 uA against 542 uA, and xdiv4.xp2, which gives 125 of the 280 fs at
+ss, has 3 to 11 times more slow noise at its switching instant. Only 16
+of the 82 devices have their low tone below 10 MHz, because tones below
+10 MHz for all of them would need 8.4 us records, about 7980 CPU s more a
+corner. The first tone run at tt fitted with a residual of 13.3 fs
+against 1.7 to 3.2 fs for the other three, for no reason yet found.
+
+A trrandom source that fed a B source stopped ngspice at its first
+sample with a timestep too small, even at zero amplitude. Fix: the
+samples drive a 1 Ohm resistor and its current is used (commit 698341f,
+where the white noise of a conducting transistor also scales with its
+drain current at the switching instant).

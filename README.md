@@ -191,6 +191,11 @@ listed below. Each takes `CORNER=tt|ss|ff|ss_bcs|ff_wcs` where it says so.
 | `make iq-drift SEEDS="1 2 ..." JOBS=2` | drift of the I/Q error with temperature at tt and 1.2 V: both trim searches at -40 C, then the loaded code held at -40 and 125 C, with band 8 and the vctrl for 6.4 GHz found at each temperature, on seeds 1 to 8 unless named (doc/results/iq_drift.txt, or iq_drift_seeds_N_M.txt) |
 | `make sim-qvco CORNER=x`, `make fault-bank` | the qvco bench through signoff at one corner, and the bank's planted fault in a scratch copy |
 | `make model CORNER=x`, `make model-corners` | model bench with its phase-noise plot |
+| `make model-stages CORNER=x` | the model bench with the divider's source taken from every stage through its step run (about 1450 CPU s a corner, outside CI), recorded in doc/results/model-stages_CORNER.txt |
+| `make divider-jitter CORNER=x JOBS=n` | transient of the divider from its third CML stage to the PFD with seeded white noise and tones in every device, for the white and slow edge jitter (about 3400 CPU s a corner) |
+| `make converter-jitter CORNER=x` | the converter's edge jitter from seeded transients and step runs |
+| `make pushing` | the oscillator's frequency per volt of vdd at the lock point of each corner, and the jitter of 1 mV rms of white supply noise through the loop (doc/results/pushing.txt) |
+| `make eye-closure RUN="name" SIGNOFF_RUN=folder`, `make bench-times SIGNOFF_RUN=folder` | the eye-closure table of the datasheet from a signoff run folder; every bench's longest run against its minutes |
 | `make logic`, `make logic-lint` | sequencer cases, reset test and synthesis; Verilator lint |
 | `make loop-corners CORNER=x` | the whole loop on transistors with the extracted core from a settled bias and a 250 ps error over 1.0 us (about 80 CPU minutes), beside the model from the same start |
 | `make loop-checks` | the recorded loop checks at tt (no step, and the deliberate test bugs of `tests/faults/loop_*.patch`) |

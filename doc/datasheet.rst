@@ -525,7 +525,15 @@ drops 7.2 mV at tt (the run above), and 8.5 mV at ss and 6.0 mV at ff on
 the core before the unit trim (``make power-corners``,
 doc/results/power_*.txt), which raises the oscillator by 3.9 MHz at band 8
 and 0.6 V at tt. The supply pushing of the cores is about -0.54 GHz/V, 3.4
-times the tuning gain, from that one pair of points.
+times the tuning gain, from that one pair of points (section 5.3 gives
+the pushing at every corner).
+
+The divider's third CML stage and converter were redesigned after the
+table's run for a quieter feedback edge (design notes, section 17.1). At
+ss they draw 0.339 and 0.084 mA against 0.170 and 0.044 mA before, 0.21 mA
+more (``make power-ss``, doc/results/power_ss.txt, tree 121b954 with
+records not yet committed), and with en low at tt they leak 5.6 and
+4.1 nA (doc/results/power_tt_off.txt).
 
 7.1 Disabled current
 ~~~~~~~~~~~~~~~~~~~~

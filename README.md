@@ -93,15 +93,23 @@ those of CI. The whole loop on transistors, started from a settled bias,
 is set beside the settling run and the model in the datasheet, section 9
 (`make loop-corners`, tree 9436a09, before the enable of every block).
 In that run the model's jitter at ss came almost all from the divider's
-CML-to-CMOS converter (0.882 of the 0.893 ps), whose slow noise the
-model referred through its gain at 800 MHz. The model's divider source
-now holds every stage from the oscillator to the PFD, each device's
-slow noise taken through the fb edges' measured response to a step in
-it, with the bias loops working (design notes, section 17.2). With it,
-`make model` on the extracted core (tree 950974f) gives 0.332 ps at ss
-and 0.305 ps at tt, 0.300 and 0.287 ps of it from the divider, and the
-bench takes 1507 and 1534 CPU s, over its 15 minutes a corner (pending
-converter_jitter and divider_noise_cpu).
+CML-to-CMOS converter (0.882 of the 0.893 ps). The converter now runs at
+four times its width behind a third CML stage at twice its current, for
+0.21 mA more at ss, and the pump's DN mirror takes an 80 uA copy with
+shorter reset stacks (design notes, sections 17.1 and 17.5). The model
+also carries the noise of the varactor sections' bias feeds (section
+17.3). On the extracted core `make model` (tree 5481eae,
+doc/results/model_CORNER.txt) gives 0.208, 0.322, 0.198, 0.291 and
+0.249 ps at tt, ss, ff, ss_bcs and ff_wcs, so jitter_link misses only at
+ss, and the divider (0.246 ps at ss) stays above the varactor feeds
+(0.157 ps) and the pump (0.100 ps). `make model-stages`, which takes the
+divider from every stage through measured step sensitivities, gives
+0.309 ps at ss and 0.327 ps at tt in 1256 and 1447 CPU s, over the CPU of
+a CI corner, and an independent transient of the last four stages with
+seeded device noise (`make divider-jitter`) agrees with neither part
+within 20 % (pending converter_jitter, jitter_link, divider_share,
+divider_check and divider_noise_cpu). The eye closure at 25.6 Gb/s is in
+the datasheet, section 5.2, and the supply pushing in section 5.3.
 
 The sequencer has three modes beyond the cold start, set in CTRL and
 described in the datasheet, section 3. Power-down holds en low and the

@@ -232,7 +232,7 @@ Lock is declared at the end of the first two consecutive good windows, so
 the lock step lasts longer while the loop is still settling. The whole
 cold start, with the RTL in Icarus around the model of each corner, took
 16.80, 15.53, 16.80, 15.53 and 15.53 us at tt, ss, ff, ss_bcs and ff_wcs in
-the clean-clone CI run of commit 864b660 (cold_start row, section 5). The specification's limit
+the clean-clone CI runs of commits 864b660 and e565fb7 (cold_start row, section 5). The specification's limit
 is 20 us.
 
 A fast wake takes the steps in the following table, with durations from
@@ -331,11 +331,11 @@ one line, with corner none. Each flow row is the worse of the slow and
 fast library corners of the routed block (section 10).
 
 Every binding row is met at every corner that it names, and both
-configurations ended SIGNOFF PASS in that run. The lock row reads +1.04,
--2.42 and -0.31 ps at tt, ss and ff, within lock_stretch, from a settling
+configurations ended SIGNOFF PASS in that run. The lock row reads +2.02,
+-0.82 and +0.21 ps at tt, ss and ff, within lock_stretch, from a settling
 run of 2.5 us that ends with the model's tail under 1 ps (section 9).
-jitter_stretch is met with 0.893 ps at ss. The stretch row jitter_link
-(0.3 ps at every corner) misses at tt, ss and ss_bcs, and qvco_fom
+jitter_stretch is met with 0.322 ps at ss. The stretch row jitter_link
+(0.3 ps at every corner) misses at ss only, with 0.322 ps, and qvco_fom
 (180.9 dB at ff against 185) misses at every corner. Neither gates. On
 16 samples at ss outside CI (doc/results/iq_ss_16samples.txt, tree 07bb49a) the trimmed
 error lies within -0.831 to +0.986 deg and the duty cycle within 50.05 to
@@ -354,7 +354,8 @@ thermal noise of the sections' 20 kOhm feeds with the bias block's noise
 on vvar. The following table gives each source at the 200 MHz reference
 and the total at the worst reference, from ``make model`` on the extracted
 core (tree 5481eae, records doc/results/model_CORNER.txt), as model
-estimates in ps rms.
+estimates in ps rms. The clean-clone CI run of commit e565fb7 printed the
+same totals.
 
 ================================  =======  =======  =======  =======  =======
 Source (ps rms)                   tt       ss       ff       ss_bcs   ff_wcs
@@ -424,7 +425,7 @@ rejection against 1 mV. No regulator is part of this release.
 
    Band ends of the QVCO bench at 0.30 V and vdd - 0.30 V of vctrl, on the
    extracted core, at the five corners in the clean-clone CI run of commit
-   864b660. The lines
+   e565fb7. The lines
    join the two measured ends of each band. The grey band is 6.272 to
    6.528 GHz (``make datasheet-plots``).
 
@@ -472,7 +473,7 @@ row holds with that slope.
 .. figure:: lock_ss.png
 
    Lock at ss, written by the loop bench in the clean-clone CI run of commit
-   864b660 (doc/lock_tt.png and doc/lock_ff.png are the same run at tt and
+   e565fb7 (doc/lock_tt.png and doc/lock_ff.png are the same run at tt and
    ff). Top, the settling run from a 250 ps error against the model, with
    the behavioural QVCO fitted to the extracted core. Bottom, the transistor
    run's response to a 30 ps step against the model, with the extracted
@@ -481,7 +482,7 @@ row holds with that slope.
 .. figure:: phase_noise_ss.png
 
    Phase noise by source at ss, a model estimate, written by the model bench
-   in the clean-clone CI run of commit 864b660 (doc/phase_noise_tt.png and
+   in the clean-clone CI run of commit e565fb7 (doc/phase_noise_tt.png and
    doc/phase_noise_ff.png are the same run at tt and ff), with the extracted
    core. The shaded span is the jitter band, 10 kHz to 100 MHz.
 
@@ -550,7 +551,9 @@ loads in place (benches/power_down.sp). In the clean-clone CI run of
 commit 864b660 it gave 0.2377 uA at tt, 2.920 uA at ss and ss_bcs and
 0.0593 uA at ff and ff_wcs, the same figures as ``signoff sim
 signoff/ricq.toml power_down`` on a clean copy of commit 1d88006
-(doc/results/signoff_power_down.txt).
+(doc/results/signoff_power_down.txt). With the divider of design notes
+section 17.1, the clean-clone CI run of commit e565fb7 gave 0.2445 uA at
+tt, 3.002 uA at ss and ss_bcs and 0.0613 uA at ff and ff_wcs.
 
 The current of each block with en low is given in the following table,
 in uA. It was measured by the power bench's disabled case, the same
@@ -682,7 +685,10 @@ doc/results/loop_corners_CORNER.txt), both on the same netlists. They
 predate the enable of every block, and the full lock was not run again
 after it. In the clean-clone CI run of commit 864b660, with the enables
 in place, the settling run's lock row read +1.04, -2.42 and -0.31 ps and
-its agreement with the model 2.64, 3.23 and 3.85 % at tt, ss and ff.
+its agreement with the model 2.64, 3.23 and 3.85 % at tt, ss and ff. In
+that of commit e565fb7, with the divider and pump of design notes
+sections 17.1 and 17.5, they read +2.02, -0.82 and +0.21 ps and 3.29,
+3.62 and 4.42 %.
 
 ============================================  ==========  ==========  ==========  ================
 Figure                                        tt          ss          ff          Limit

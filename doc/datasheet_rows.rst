@@ -1,8 +1,8 @@
 .. Generated file, do not edit.
-.. Written by python3 -m ricq.datasheet --folder /work/ci-check/build/signoff --run "clean-clone CI run of commit 864b660"
-.. from the signoff run folder /work/ci-check/build/signoff (clean-clone CI run of commit 864b660).
+.. Written by python3 -m ricq.datasheet --folder /work/ci-check/build/signoff --run "clean-clone CI run of commit e565fb7"
+.. from the signoff run folder /work/ci-check/build/signoff (clean-clone CI run of commit e565fb7).
 
-Every figure below comes from the clean-clone CI run of commit 864b660 (signoff verdicts: ricq PASS, ricq_qvco_core PASS).
+Every figure below comes from the clean-clone CI run of commit e565fb7 (signoff verdicts: ricq PASS, ricq_qvco_core PASS).
 
 The rows of the QVCO bench are given in the following table.
 
@@ -117,15 +117,15 @@ The rows of the power-down bench are given in the following table.
 +------------+------------+------+--------+---------+----------+--------+--------+----------------+
 | Row        | Limit      | Unit | Corner | Figure  | Worst of | Margin | Status | Source         |
 +============+============+======+========+=========+==========+========+========+================+
-| power_down | at most 10 | uA   | tt     | 0.2377  |          | +9.762 | met    | extracted core |
+| power_down | at most 10 | uA   | tt     | 0.2445  |          | +9.756 | met    | extracted core |
 |            |            |      +--------+---------+----------+--------+--------+                |
-|            |            |      | ss     | 2.92    |          | +7.08  | met    |                |
+|            |            |      | ss     | 3.002   |          | +6.998 | met    |                |
 |            |            |      +--------+---------+----------+--------+--------+                |
-|            |            |      | ff     | 0.05928 |          | +9.941 | met    |                |
+|            |            |      | ff     | 0.06128 |          | +9.939 | met    |                |
 |            |            |      +--------+---------+----------+--------+--------+                |
-|            |            |      | ss_bcs | 2.92    |          | +7.08  | met    |                |
+|            |            |      | ss_bcs | 3.002   |          | +6.998 | met    |                |
 |            |            |      +--------+---------+----------+--------+--------+                |
-|            |            |      | ff_wcs | 0.05928 |          | +9.941 | met    |                |
+|            |            |      | ff_wcs | 0.06128 |          | +9.939 | met    |                |
 +------------+------------+------+--------+---------+----------+--------+--------+----------------+
 
 The rows of the model bench are given in the following table.
@@ -135,7 +135,7 @@ The rows of the model bench are given in the following table.
 +============+=============+======+========+========+==========+=========+==============+========+
 | jitter     | at most 1.5 | ps   | tt     |        |          |         | not required | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | 0.8931 | 3 values | +0.6069 | met          |        |
+|            |             |      | ss     | 0.3221 | 3 values | +1.178  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
 |            |             |      | ff     |        |          |         | not required |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
@@ -143,35 +143,35 @@ The rows of the model bench are given in the following table.
 |            |             |      +--------+--------+----------+---------+--------------+        |
 |            |             |      | ff_wcs |        |          |         | not required |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| ref_spur   | at most -42 | dBc  | tt     | -71.7  | 3 values | +29.7   | met          | model  |
+| ref_spur   | at most -42 | dBc  | tt     | -72.79 | 3 values | +30.79  | met          | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | -68.57 | 3 values | +26.57  | met          |        |
+|            |             |      | ss     | -69.71 | 3 values | +27.71  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | -73.2  | 3 values | +31.2   | met          |        |
+|            |             |      | ff     | -74.19 | 3 values | +32.19  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss_bcs | -66.54 | 3 values | +24.54  | met          |        |
+|            |             |      | ss_bcs | -67.75 | 3 values | +25.75  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff_wcs | -76.08 | 3 values | +34.08  | met          |        |
+|            |             |      | ff_wcs | -76.96 | 3 values | +34.96  | met          |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| bandwidth  | 2 to 5      | MHz  | tt     | 3.805  | 3 values | +1.195  | met          | model  |
+| bandwidth  | 2 to 5      | MHz  | tt     | 3.912  | 3 values | +1.088  | met          | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | 2.866  | 3 values | +0.866  | met          |        |
+|            |             |      | ss     | 2.962  | 3 values | +0.962  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | 3.783  | 3 values | +1.217  | met          |        |
+|            |             |      | ff     | 3.916  | 3 values | +1.084  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss_bcs | 3.037  | 3 values | +1.037  | met          |        |
+|            |             |      | ss_bcs | 3.107  | 3 values | +1.107  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff_wcs | 3.018  | 3 values | +1.018  | met          |        |
+|            |             |      | ff_wcs | 3.125  | 3 values | +1.125  | met          |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| peaking    | at most 1.5 | dB   | tt     | 0.7731 | 3 values | +0.7269 | met          | model  |
+| peaking    | at most 1.5 | dB   | tt     | 0.7574 | 3 values | +0.7426 | met          | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | 0.7408 | 3 values | +0.7592 | met          |        |
+|            |             |      | ss     | 0.7228 | 3 values | +0.7772 | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | 0.9247 | 3 values | +0.5753 | met          |        |
+|            |             |      | ff     | 0.902  | 3 values | +0.598  | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss_bcs | 0.9615 | 3 values | +0.5385 | met          |        |
+|            |             |      | ss_bcs | 0.9423 | 3 values | +0.5577 | met          |        |
 |            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff_wcs | 0.7278 | 3 values | +0.7722 | met          |        |
+|            |             |      | ff_wcs | 0.7102 | 3 values | +0.7898 | met          |        |
 +------------+-------------+------+--------+--------+----------+---------+--------------+--------+
 | cold_start | at most 20  | us   | tt     | 16.8   |          | +3.2    | met          | model  |
 |            |             |      +--------+--------+----------+---------+--------------+        |
@@ -189,7 +189,7 @@ The rows of the loop bench are given in the following table.
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
 | Row                      | Limit       | Unit | Corner | Figure  | Worst of | Margin | Status       | Source                         |
 +==========================+=============+======+========+=========+==========+========+==============+================================+
-| power                    | at most 36  | mW   | tt     | 21.81   |          | +14.19 | met          | extracted core, transistor run |
+| power                    | at most 36  | mW   | tt     | 22.2    |          | +13.8  | met          | extracted core, transistor run |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss     |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
@@ -199,7 +199,7 @@ The rows of the loop bench are given in the following table.
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| lock_typical             | -20 to 20   | ps   | tt     | 1.04    |          | +18.96 | met          | extracted core, settling run   |
+| lock_typical             | -20 to 20   | ps   | tt     | 2.02    |          | +17.98 | met          | extracted core, settling run   |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss     |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
@@ -209,7 +209,7 @@ The rows of the loop bench are given in the following table.
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| lock_hold_typical        | at most 10  | ps   | tt     | 0.04582 |          | +9.954 | met          | extracted core, settling run   |
+| lock_hold_typical        | at most 10  | ps   | tt     | 0.04361 |          | +9.956 | met          | extracted core, settling run   |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss     |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
@@ -229,61 +229,61 @@ The rows of the loop bench are given in the following table.
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| lock_correction          | at least 20 | %    | tt     | 36.98   |          | +16.98 | met          | extracted core, transistor run |
+| lock_correction          | at least 20 | %    | tt     | 37.2    |          | +17.2  | met          | extracted core, transistor run |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 28.46   |          | +8.459 | met          |                                |
+|                          |             |      | ss     | 30.47   |          | +10.47 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 40.06   |          | +20.06 | met          |                                |
+|                          |             |      | ff     | 42.05   |          | +22.05 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss_bcs |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| quadrature_order         | 80 to 100   | deg  | tt     | 89.94   |          | +9.941 | met          | extracted core, transistor run |
+| quadrature_order         | 80 to 100   | deg  | tt     | 89.95   |          | +9.946 | met          | extracted core, transistor run |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss     | 89.88   |          | +9.885 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 89.97   |          | +9.975 | met          |                                |
+|                          |             |      | ff     | 89.98   |          | +9.98  | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss_bcs |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| lock                     | -20 to 20   | ps   | tt     | 1.04    |          | +18.96 | met          | extracted core, settling run   |
+| lock                     | -20 to 20   | ps   | tt     | 2.02    |          | +17.98 | met          | extracted core, settling run   |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | -2.422  |          | +17.58 | met          |                                |
+|                          |             |      | ss     | -0.8189 |          | +19.18 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | -0.3102 |          | +19.69 | met          |                                |
-|                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss_bcs |         |          |        | not required |                                |
-|                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff_wcs |         |          |        | not required |                                |
-+--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| lock_hold                | at most 10  | ps   | tt     | 0.04582 |          | +9.954 | met          | extracted core, settling run   |
-|                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 0.0862  |          | +9.914 | met          |                                |
-|                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 0.02219 |          | +9.978 | met          |                                |
+|                          |             |      | ff     | 0.2087  |          | +19.79 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss_bcs |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| model_agreement          | at most 20  | %    | tt     | 1.575   |          | +18.42 | met          | extracted core, transistor run |
+| lock_hold                | at most 10  | ps   | tt     | 0.04361 |          | +9.956 | met          | extracted core, settling run   |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 4.759   |          | +15.24 | met          |                                |
+|                          |             |      | ss     | 0.0737  |          | +9.926 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 1.002   |          | +19    | met          |                                |
+|                          |             |      | ff     | 0.02197 |          | +9.978 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss_bcs |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| model_agreement_settling | at most 20  | %    | tt     | 2.642   |          | +17.36 | met          | extracted core, settling run   |
+| model_agreement          | at most 20  | %    | tt     | 2.223   |          | +17.78 | met          | extracted core, transistor run |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 3.231   |          | +16.77 | met          |                                |
+|                          |             |      | ss     | 3.482   |          | +16.52 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 3.847   |          | +16.15 | met          |                                |
+|                          |             |      | ff     | 0.832   |          | +19.17 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss_bcs |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff_wcs |         |          |        | not required |                                |
++--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
+| model_agreement_settling | at most 20  | %    | tt     | 3.286   |          | +16.71 | met          | extracted core, settling run   |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss     | 3.615   |          | +16.38 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff     | 4.421   |          | +15.58 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss_bcs |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
@@ -343,7 +343,7 @@ The stretch rows, which gate nothing, are given in the following table.
 +--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
 | jitter_stretch     | at most 1    | ps   | tt     |         |           |         | not required | model                        |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 0.8931  | 3 values  | +0.1069 | met          |                              |
+|                    |              |      | ss     | 0.3221  | 3 values  | +0.6779 | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
 |                    |              |      | ff     |         |           |         | not required |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
@@ -351,35 +351,35 @@ The stretch rows, which gate nothing, are given in the following table.
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
 |                    |              |      | ff_wcs |         |           |         | not required |                              |
 +--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
-| jitter_link        | at most 0.3  | ps   | tt     | 0.3282  | 3 values  | -0.0282 | missed       | model                        |
+| jitter_link        | at most 0.3  | ps   | tt     | 0.2081  | 3 values  | +0.0919 | met          | model                        |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 0.8931  | 3 values  | -0.5931 | missed       |                              |
+|                    |              |      | ss     | 0.3221  | 3 values  | -0.0221 | missed       |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 0.1737  | 3 values  | +0.1263 | met          |                              |
+|                    |              |      | ff     | 0.198   | 3 values  | +0.102  | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs | 0.9164  | 3 values  | -0.6164 | missed       |                              |
+|                    |              |      | ss_bcs | 0.2912  | 3 values  | +0.0088 | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs | 0.1914  | 3 values  | +0.1086 | met          |                              |
+|                    |              |      | ff_wcs | 0.2491  | 3 values  | +0.0509 | met          |                              |
 +--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
-| bandwidth_centred  | 2.5 to 4     | MHz  | tt     | 3.805   | 3 values  | +0.195  | met          | model                        |
+| bandwidth_centred  | 2.5 to 4     | MHz  | tt     | 3.912   | 3 values  | +0.088  | met          | model                        |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 2.866   | 3 values  | +0.366  | met          |                              |
+|                    |              |      | ss     | 2.962   | 3 values  | +0.462  | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 3.783   | 3 values  | +0.217  | met          |                              |
+|                    |              |      | ff     | 3.916   | 3 values  | +0.084  | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs | 3.037   | 3 values  | +0.537  | met          |                              |
+|                    |              |      | ss_bcs | 3.107   | 3 values  | +0.607  | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs | 3.018   | 3 values  | +0.518  | met          |                              |
+|                    |              |      | ff_wcs | 3.475   | 3 values  | +0.525  | met          |                              |
 +--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
-| peaking_stretch    | at most 1.2  | dB   | tt     | 0.7731  | 3 values  | +0.4269 | met          | model                        |
+| peaking_stretch    | at most 1.2  | dB   | tt     | 0.7574  | 3 values  | +0.4426 | met          | model                        |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 0.7408  | 3 values  | +0.4592 | met          |                              |
+|                    |              |      | ss     | 0.7228  | 3 values  | +0.4772 | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 0.9247  | 3 values  | +0.2753 | met          |                              |
+|                    |              |      | ff     | 0.902   | 3 values  | +0.298  | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs | 0.9615  | 3 values  | +0.2385 | met          |                              |
+|                    |              |      | ss_bcs | 0.9423  | 3 values  | +0.2577 | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs | 0.7278  | 3 values  | +0.4722 | met          |                              |
+|                    |              |      | ff_wcs | 0.7102  | 3 values  | +0.4898 | met          |                              |
 +--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
 | qvco_fom           | at least 185 | dB   | tt     | 181.4   |           | -3.6    | missed       | model                        |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
@@ -391,11 +391,11 @@ The stretch rows, which gate nothing, are given in the following table.
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
 |                    |              |      | ff_wcs | 181.1   |           | -3.9    | missed       |                              |
 +--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
-| lock_stretch       | -10 to 10    | ps   | tt     | 1.04    |           | +8.96   | met          | extracted core, settling run |
+| lock_stretch       | -10 to 10    | ps   | tt     | 2.02    |           | +7.98   | met          | extracted core, settling run |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | -2.422  |           | +7.578  | met          |                              |
+|                    |              |      | ss     | -0.8189 |           | +9.181  | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | -0.3102 |           | +9.69   | met          |                              |
+|                    |              |      | ff     | 0.2087  |           | +9.791  | met          |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |
 |                    |              |      | ss_bcs |         |           |         | not required |                              |
 |                    |              |      +--------+---------+-----------+---------+--------------+                              |

@@ -40,7 +40,7 @@ the five corners of the lock with its limit, worst figure, margin and
 source, and the ports, registers, start-up sequence, power by block and the
 model's use. Its row tables (`doc/datasheet_rows.rst`) are written by
 `make datasheet` from a signoff run folder. The figures below come from
-the clean-clone CI run of commit 864b660 (`bash .ci/run` with an empty
+the clean-clone CI run of commit e565fb7 (`bash .ci/run` with an empty
 HOME, which runs `signoff run` on signoff/ricq.toml and
 signoff/ricq_qvco_core.toml; record doc/results/ci_run.txt) in ngspice with
 the kit's mismatch libraries, at tt (27 C, 1.2 V), ss (125 C, 1.14 V, wcs
@@ -66,24 +66,27 @@ lock says.
 | iq_error: trimmed I/Q error, worst of 8 (deg) | iq, extracted core | 0.681 | 0.750 | 0.921 | | | -2.0 to 2.0 (stretch -1.0 to 1.0) |
 | duty_cycle: worst buffer at the loaded code, worst of 8 (%) | iq, extracted core | 50.37 | 50.33 | 50.40 | | | 48 to 52 |
 | iq_settled_decisions: detector at the worst decision (mV) | iq, extracted core | 0.014 | 0.032 | 0.004 | | | -0.1 to 0.1 |
-| power_down: top level with en low (uA) | power_down, extracted core | 0.238 | 2.920 | 0.059 | 2.920 | 0.059 | at most 10 |
-| bandwidth: closed loop, over the references (MHz) | model, estimate | 3.37 to 3.81 | 2.87 to 3.40 | 3.29 to 3.78 | 3.04 to 3.20 | 3.02 to 3.35 | 2 to 5 (stretch 2.5 to 4.0) |
-| peaking (dB) | model, estimate | 0.77 | 0.74 | 0.92 | 0.96 | 0.73 | at most 1.5 (stretch 1.2) |
-| ref_spur (dBc) | model, estimate | -71.70 | -68.57 | -73.20 | -66.54 | -76.08 | at most -42 |
-| jitter: 10 kHz to 100 MHz, worst reference (ps) | model, estimate | | 0.893 | | | | at most 1.5 at ss |
+| power_down: top level with en low (uA) | power_down, extracted core | 0.244 | 3.002 | 0.061 | 3.002 | 0.061 | at most 10 |
+| bandwidth: closed loop, over the references (MHz) | model, estimate | 3.47 to 3.91 | 2.96 to 3.52 | 3.40 to 3.92 | 3.11 to 3.27 | 3.13 to 3.48 | 2 to 5 (stretch 2.5 to 4.0) |
+| peaking (dB) | model, estimate | 0.76 | 0.72 | 0.90 | 0.94 | 0.71 | at most 1.5 (stretch 1.2) |
+| ref_spur (dBc) | model, estimate | -72.79 | -69.71 | -74.19 | -67.75 | -76.96 | at most -42 |
+| jitter: 10 kHz to 100 MHz, worst reference (ps) | model, estimate | | 0.322 | | | | at most 1.5 at ss |
+| jitter_link (stretch): the same at every corner (ps) | model, estimate | 0.208 | 0.322 | 0.198 | 0.291 | 0.249 | at most 0.3 |
 | cold_start (us) | model with the RTL | 16.80 | 15.53 | 16.80 | 15.53 | 15.53 | at most 20 |
-| lock: mean feedback offset (ps) | loop, settling run | +1.04 | -2.42 | -0.31 | | | -20 to 20 |
-| power (mW) | loop, transistor run | 21.81 | | | | | at most 36 at tt |
+| lock: mean feedback offset (ps) | loop, settling run | +2.02 | -0.82 | +0.21 | | | -20 to 20 |
+| power (mW) | loop, transistor run | 22.20 | | | | | at most 36 at tt |
 | logic_cases: sequencer cases passed | logic, RTL | 24 of 24 | | | | | no failure |
 | flow_setup, flow_hold: worst slack with a 5 % derate (ns) | flow, routed block | setup +1.635, hold +0.100 | | | | | at least 0 |
 
 Every binding row of the specification is met at every corner that it
 names, the five planted faults of signoff/ricq.toml are caught, and the
-stretch rows print the margins still to win. jitter_stretch is now met
-(0.893 ps against 1.0 at ss), as is lock_stretch. jitter_link (0.3 ps at
-every corner) misses at tt, ss and ss_bcs with 0.328, 0.893 and
-0.916 ps, and qvco_fom (180.9 to 182.1 dB against 185) misses. Neither
-gates. The settling run lasts 2.5 us, until the model's tail at its end
+stretch rows print the margins still to win. jitter_stretch is met
+(0.322 ps against 1.0 at ss), as is lock_stretch. jitter_link (0.3 ps at
+every corner) misses only at ss, with 0.322 ps, and qvco_fom (180.9 to
+182.1 dB against 185) misses. Neither gates. The clock's eye closure at
+25.6 Gb/s, the worst slot narrowing of the iq samples plus 14.07 times
+the jitter, is 9.1, 12.8, 8.5, 12.0 and 10.5 % of the unit interval at
+tt, ss, ff, ss_bcs and ff_wcs (datasheet, section 5.2). The settling run lasts 2.5 us, until the model's tail at its end
 is under 1 ps. On the same run's 24 samples the trim searches' codes lie
 within 9 to 20 and no search ended at code 0 or 31. Once, outside CI,
 the iq bench ran on 16 samples at ss (doc/results/iq_ss_16samples.txt,
@@ -92,8 +95,9 @@ extracted core, tree 07bb49a): the trimmed error lies within -0.831 to
 those of CI. The whole loop on transistors, started from a settled bias,
 is set beside the settling run and the model in the datasheet, section 9
 (`make loop-corners`, tree 9436a09, before the enable of every block).
-In that run the model's jitter at ss came almost all from the divider's
-CML-to-CMOS converter (0.882 of the 0.893 ps). The converter now runs at
+In the clean-clone CI run of commit 864b660 the model's jitter at ss
+came almost all from the divider's CML-to-CMOS converter (0.882 of the
+0.893 ps). The converter now runs at
 four times its width behind a third CML stage at twice its current, for
 0.21 mA more at ss, and the pump's DN mirror takes an 80 uA copy with
 shorter reset stacks (design notes, sections 17.1 and 17.5). The model
@@ -163,9 +167,9 @@ again on the present core.
 
 ![QVCO core layout, drawn by make layout-plot](doc/qvco_core_layout.png)
 
-![QVCO band ends at the five corners on the extracted core, CI run of commit 864b660](doc/qvco_bands.png)
+![QVCO band ends at the five corners on the extracted core, CI run of commit e565fb7](doc/qvco_bands.png)
 
-![Lock at tt in the CI run of commit 864b660: settling run and transistor run against the model](doc/lock_tt.png)
+![Lock at tt in the CI run of commit e565fb7: settling run and transistor run against the model](doc/lock_tt.png)
 
 ![Full transistor lock at ss from a settled bias and a 250 ps error, make loop-corners at tree 9436a09, extracted core](doc/loop_corners_ss.png)
 
@@ -223,7 +227,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME` (by default /opt/orfs/flow), KLayout's
 Python module in `$PYTHON_EXE`, Magic and netgen, and `signoff`, the
 sign-off command that the project needs. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. In the clean-clone CI run of commit
-864b660 both configurations ended SIGNOFF PASS: every row that the benches
+e565fb7 both configurations ended SIGNOFF PASS: every row that the benches
 measure is met at every corner that it names. `signoff/pending` holds the
 project's own open items (none of them a row of the specification), each
 with its best figure and reason, and CI prints it.
@@ -236,36 +240,40 @@ signoff/ricq.toml runs every bench at every corner that its rows name, and
 every sample, and then plants its five faults.
 signoff/ricq_qvco_core.toml runs DRC, LVS, extraction, the core bench at
 the five corners and its own fault. The CPU time of each bench in the
-clean-clone CI run of commit 864b660, on the extracted core, is given in
+clean-clone CI run of commit e565fb7, on the extracted core, is given in
 the following table, as each bench printed it, against the budget of the
 plan (Architecture, section 4).
 
 | Bench | Runs | CPU seconds a run (tt / ss / ff / ss_bcs / ff_wcs) | CPU minutes in all | Budget a run (minutes) |
 |---|---|---|---|---|
-| qvco | 5 corners | 564 / 536 / 580 / 540 / 570 | 46.5 | 15 |
-| iq | 3 corners x 8 samples | 719 to 799 / 559 to 590 / 684 to 722 | 270.8 | 25 at most |
-| model | 5 corners | 267 / 261 / 267 / 267 / 298 | 22.7 | 10 |
-| loop | 3 corners | 1153 / 1062 / 1161 | 56.3 | 20 (no run over 25) |
-| power_down | 5 corners | not printed by the deck, about 2 s of wall time a run | under 0.2 | none in the plan |
-| logic | once | 35 | 0.6 | 15 |
-| flow | once | 384 | 6.4 | none in the plan (45 minute guard) |
-| core | 5 corners | 378 / 348 / 382 / 356 / 382 | 30.8 | 15 |
-| faults of ricq.toml | 5 | bank_bits_swapped 2292 (qvco, 5 corners), pump_mirror_quarter 1481 (model, 5 corners), the three others 39 together | 63.5 | none in the plan |
+| qvco | 5 corners | 515 / 477 / 536 / 483 / 534 | 42.4 | 15 |
+| iq | 3 corners x 8 samples | 683 to 760 / 565 to 604 / 729 to 791 | 274.8 | 25 at most |
+| model | 5 corners | 348 / 336 / 346 / 320 / 356 | 28.4 | 15 |
+| loop | 3 corners | 1018 / 969 / 1009 | 49.9 | 20 (no run over 25) |
+| power_down | 5 corners | not printed by the deck, 3 s of wall time at most | under 0.3 | none in the plan |
+| logic | once | 39 | 0.7 | 15 |
+| flow | once | 337 | 5.6 | none in the plan (45 minute guard) |
+| core | 5 corners | 392 / 366 / 420 / 369 / 413 | 32.7 | 15 |
+| faults of ricq.toml | 5 | bank_bits_swapped 1949 (qvco, 5 corners), pump_mirror_quarter 1608 (model, 5 corners), the three others about 45 together | 60.0 | none in the plan |
 
-The run had the eight cores to itself. The spec stage of signoff/ricq.toml
-took 3408 s of wall time, its five faults 1498 s, the core's
-configuration 282 s, and the whole CI run 5224 s (87 minutes). That is
+The spec stage of signoff/ricq.toml took 3656 s of wall time, its five
+faults 1625 s, the core's configuration 284 s for its benches, and the
+whole CI run 5620 s (94 minutes). For its first 35 minutes a make
+model-stages run and, for part of that time, two threads of make
+divider-jitter ran beside it, so the spec stage is an upper bound. That is
 inside the 120 minute limit but over the 75 minutes that CI aims at
-(pending ci_wall_time). The benches used about 29 900 CPU s, 62 minutes
-of the eight cores. The spec stage kept 7.1 cores busy on average, the
-faults stage 2.5: pump_mirror_quarter's model bench took its 1481 CPU s
-in about as much wall time, bank_bits_swapped's qvco bench 2292 CPU s in
-1177 s, and the three other faults ended within 39 CPU s, so those two
-faults set the stage. A later clean-clone CI run of commit 4d01a71,
-which changed only documents and plots, took 5642 s (spec stage 3639 s,
-faults 1652 s) and ended SIGNOFF PASS on both configurations; its log
-was not recorded in doc/results. The longest run was the loop bench at ff,
-1161 CPU s (19.4 minutes), under the 25 of the plan. The iq bench is the
+(pending ci_wall_time). The benches used about 29 700 CPU s. The faults
+stage is set by pump_mirror_quarter, whose model bench runs its five
+corners one after another (about 1625 s of wall time), while
+bank_bits_swapped's qvco bench ran beside it. The model bench now
+measures the varactor feeds (68 to 102 CPU s a corner) but not the
+divider's stage step run, which would take about 830 to 970 CPU s more
+a corner (pending divider_noise_cpu). Every bench's minutes are at least
+3.7 times its longest run (the iq bench, 1211 s against 75 minutes;
+`make bench-times`, doc/results/bench_times.txt). Earlier clean-clone
+CI runs took 5224 s (commit 864b660) and 5642 s (commit 4d01a71).
+The longest run was the loop bench at tt,
+1018 CPU s (17.0 minutes), under the 25 of the plan. The iq bench is the
 largest share: each sample decides first at 50 ns and then every 16 ns, so
 that the detector is within 0.1 mV of settled at every decision (design
 notes, sections 14.2 and 14.5). The whole loop on transistors from a

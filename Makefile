@@ -161,7 +161,7 @@ divider-jitter: setup
 # On the core that make extract wrote, as signoff simulates it. The plot stays
 # in build/model, because doc/phase_noise_CORNER.png are the CI run's.
 # make model-stages takes the divider source from every stage (the step run
-# of ricq.divider_noise, about 1070 CPU s a corner more) and records it in
+# of ricq.divider_noise, 830 to 990 CPU s a corner more) and records it in
 # doc/results/model-stages_CORNER.txt; the CI bench does not run it.
 MODEL_NAME  = model
 MODEL_FLAGS =

@@ -280,7 +280,7 @@ def measure_blocks(setup, ledger, stages=False):
     found["feeds"] = varactor_feeds(setup, ledger, nominal)
 
     # every divider stage: frozen noise, device noise and one run of steps (make model-stages only: the
-    # step run alone takes about 1070 CPU s a corner, beyond what a corner of CI may use)
+    # step run alone takes 830 to 990 CPU s a corner, beyond what a corner of CI may use)
     if stages:
         found["divider_noise"] = divider_stages(setup, ledger, targets[1])
     return found

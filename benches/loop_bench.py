@@ -148,9 +148,7 @@ def model_blocks(run, setup, band, vctrl, gain, rise):
     """Control node, pump and detector decks at vctrl, and the model's parameters from them."""
     name = "control"
     run("blocks", [(loop.control_deck(setup, band, vctrl, name), name)])
-    wave = run.wave(name)
-    scale = next(iter(wave))
-    node = loop.control_fit(wave[scale], -(wave["real(i(vforce))"] + 1j * wave["imag(i(vforce))"]))
+    node = loop.control_node(run.wave(name))
     name = "pump"
     log = run("blocks", [(loop.pump_deck(setup, vctrl, name), name)])[0]
     icp_up, icp_dn = loop.pump_currents(log)

@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from ricq import blocks, divider_noise, measure  # noqa: E402
+from ricq import blocks, divider_noise, loop as control, measure  # noqa: E402
 from ricq.model import linear, noise, spur  # noqa: E402
 from ricq.model.linear import ModelError  # noqa: E402
 from ricq.model.parameters import LoopParameters, PlantParameters  # noqa: E402
@@ -146,6 +146,16 @@ def varactor_feeds(setup, ledger, lock):
             "base_hz": base[0]}
 
 
+def control_nodes(setup, ledger, locks):
+    """Filter, idle pump and QVCO at vctrl, fitted with the varactor feed branch at each lock point."""
+    nodes = []
+    for lock, reference in zip(locks, blocks.REFERENCES_HZ):
+        name = f"control_{reference / 1e6:.0f}"
+        ledger.run(setup, control.control_deck(setup, lock["band"], lock["vctrl"], name), name, "control")
+        nodes.append(control.control_node(measure.load_wrdata(setup.folder / f"{name}.txt")))
+    return nodes
+
+
 def print_feeds(feeds, kvco):
     for (section, terminal), gain in feeds["gains"].items():
         show(f"feed_gain_{terminal}{section}_mhz_per_v", gain / 1e6)
@@ -240,6 +250,7 @@ def measure_blocks(setup, ledger, stages=False):
         vctrl, gain = blocks.lock_point(control, [measured[band, point] for point in control], target)
         locks.append({"band": band, "vctrl": vctrl, "kvco": gain})
     found["locks"] = locks
+    found["nodes"] = control_nodes(setup, ledger, locks)
 
     # the same at the other end of the temperature range, for the drift case
     temperature = float(os.environ.get("SIGNOFF_TEMP", corners()[setup.corner]["temp"]))
@@ -346,6 +357,15 @@ def print_blocks(found):
         show(f"kvco_mhz_per_v{label}", lock["kvco"] / 1e6)
         show(f"icp_up_ua{label}", up * 1e6)
         show(f"icp_dn_ua{label}", dn * 1e6)
+    for reference, node in zip(blocks.REFERENCES_HZ, found["nodes"]):
+        label = f"[{reference / 1e6:.0f}]"
+        show(f"node_r_kohm{label}", node["r_ohm"] / 1e3)
+        show(f"node_c1_pf{label}", node["c1_f"] * 1e12)
+        show(f"node_c2_pf{label}", node["c2_f"] * 1e12)
+        show(f"feed_kohm{label}", node["feed_ohm"] / 1e3)
+        show(f"feed_pf{label}", node["feed_f"] * 1e12)
+        show(f"feed_pole_mhz{label}", 1e-6 / (2 * math.pi * node["feed_ohm"] * node["feed_f"]))
+        show("control_fit_error_pct", 100 * node["fit_error"])
     detector = found["detector"]
     show("pump_charge_fc_per_ps", detector["charge_a"] * 1e3)
     show("lock_offset_ps", detector["balance_s"] * 1e12)
@@ -380,12 +400,12 @@ def model_figures(found, corner, temperature, plot_path, view):
 
     results = []
     nominal_jitter = None
-    for reference, lock, (up, dn) in zip(blocks.REFERENCES_HZ, found["locks"], found["pump"]):
+    for reference, lock, (up, dn), node in zip(blocks.REFERENCES_HZ, found["locks"], found["pump"], found["nodes"]):
         label = f"[{reference / 1e6:.0f}]"
         # the detector's charge per second of offset, scaled to the pump current at this lock point
         icp = detector["charge_a"] * (up + dn) / (reference_up + reference_dn)
-        loop = linear.Loop.sampled(icp, filter_values["r_ohm"], filter_values["c1_f"], filter_values["c2_f"],
-                                   lock["kvco"], blocks.DIVISION, reference, divider_delay)
+        loop = linear.Loop.sampled(icp, node["r_ohm"], node["c1_f"], node["c2_f"], lock["kvco"], blocks.DIVISION,
+                                   reference, divider_delay, node["feed_ohm"], node["feed_f"])
         figures = linear.figures(loop)
         refbuf, refbuf_jitter = noise.edge_phase_noise(*found["refbuf_noise"], detector["ref_in_slew_v_per_s"],
                                                        reference, reference, offsets)
@@ -404,7 +424,8 @@ def model_figures(found, corner, temperature, plot_path, view):
         total = sum(shaped_noise.values())
         jitter = noise.integrated_jitter_s(offsets, total, reference * blocks.DIVISION)
         current = spur.harmonic_amplitude(detector["lock_time"], detector["lock_current_a"], 0.0, blocks.PERIOD)
-        ripple = current * abs(loop.filter_impedance(2j * math.pi * reference))
+        ripple_vctrl = current * abs(loop.filter_impedance(2j * math.pi * reference))
+        ripple = current * abs(loop.tuning_impedance(2j * math.pi * reference))
         ref_spur = spur.spur_dbc(ripple, lock["kvco"], reference)
         budget = (up + dn) / 2 * filter_values["r_ohm"] * lock["kvco"] / NOMINAL_BUDGET
         print(f"reference {reference / 1e6:.0f} MHz: model of the loop at band {lock['band']}, "
@@ -418,7 +439,8 @@ def model_figures(found, corner, temperature, plot_path, view):
               "ngspice transients carry no device noise")
         show("jitter_estimate_ps", jitter * 1e12)
         show("ref_spur_dbc", ref_spur)
-        show(f"ripple_fundamental_uv{label}", ripple * 1e6)
+        show(f"ripple_fundamental_uv{label}", ripple_vctrl * 1e6)
+        show(f"ripple_varactor_uv{label}", ripple * 1e6)
         show(f"refbuf_edge_jitter_fs{label}", refbuf_jitter * 1e15)
         show(f"converter_edge_jitter_fs{label}", converter_jitter * 1e15)
         for name, density_out in shaped_noise.items():

@@ -28,7 +28,8 @@ RECORDS = ROOT / "doc" / "results"
 
 # Figures that the loop takes from a model bench record, at the 200 MHz reference
 RECORD_NAMES = ("lock_band[200]", "lock_vctrl_v[200]", "kvco_mhz_per_v[200]", "pump_charge_fc_per_ps",
-                "filter_r_kohm", "filter_c1_pf", "filter_c2_pf", "divider_delay_ps")
+                "node_r_kohm[200]", "node_c1_pf[200]", "node_c2_pf[200]", "feed_kohm[200]", "feed_pf[200]",
+                "divider_delay_ps")
 
 
 class PushingError(ValueError):
@@ -74,10 +75,11 @@ def record_figures(text, names=RECORD_NAMES):
 
 def record_loop(figures):
     """The loop at the 200 MHz reference, as the model bench builds it."""
-    return linear.Loop.sampled(figures["pump_charge_fc_per_ps"] * 1e-3, figures["filter_r_kohm"] * 1e3,
-                               figures["filter_c1_pf"] * 1e-12, figures["filter_c2_pf"] * 1e-12,
+    return linear.Loop.sampled(figures["pump_charge_fc_per_ps"] * 1e-3, figures["node_r_kohm[200]"] * 1e3,
+                               figures["node_c1_pf[200]"] * 1e-12, figures["node_c2_pf[200]"] * 1e-12,
                                figures["kvco_mhz_per_v[200]"] * 1e6, loop.DIVISION, REFERENCE_HZ,
-                               figures["divider_delay_ps"] * 1e-12)
+                               figures["divider_delay_ps"] * 1e-12, figures["feed_kohm[200]"] * 1e3,
+                               figures["feed_pf[200]"] * 1e-12)
 
 
 # ------------------------------------------------------------------------------

@@ -610,6 +610,12 @@ def control_fit(frequency, admittance):
     return {"r_ohm": r, "c1_f": c1, "c2_f": c2, "feed_ohm": feed_r, "feed_f": feed_c, "fit_error": worst}
 
 
+def control_node(wave):
+    """control_fit of a control_deck's sweep, with the current into the node."""
+    frequency = wave[next(iter(wave))]
+    return control_fit(frequency, -(wave["real(i(vforce))"] + 1j * wave["imag(i(vforce))"]))
+
+
 def pump_deck(setup, vctrl, name):
     """Pump currents into a held vctrl at rest, UP on and DN on."""
     from ricq import bench

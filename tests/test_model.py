@@ -70,6 +70,64 @@ def test_negative_gain_is_refused():
 
 
 # ------------------------------------------------------------------------------
+# Varactor feed branch on vctrl
+# ------------------------------------------------------------------------------
+
+FEED_OHM, FEED_F = 3.34e3, 2.26e-12
+SWEEP = np.logspace(4, 9, 41)
+
+
+def test_feed_through_a_short_adds_its_capacitor_to_c2():
+    shorted = linear.Loop.sampled(ICP, R, C1, 1.1e-12, KVCO, N, REFERENCE, feed_ohm=1e-6, feed_f=FEED_F)
+    merged = linear.Loop.sampled(ICP, R, C1, 1.1e-12 + FEED_F, KVCO, N, REFERENCE)
+    assert np.allclose(shorted.open_loop(SWEEP), merged.open_loop(SWEEP), rtol=1e-6)
+
+
+def test_feed_without_c2_is_a_second_order_filter():
+    # The pump current divides between R + C1 and the branch, and the
+    # oscillator reads the branch's capacitor: a zero at R C1 and a pole at
+    # (R + Rf) times C1 and Cf in series.
+    loop = linear.Loop(ICP, R, C1, 0.0, KVCO, N, REFERENCE, feed_ohm=FEED_OHM, feed_f=FEED_F)
+    s = 2j * math.pi * SWEEP
+    series = C1 * FEED_F / (C1 + FEED_F)
+    expected = (1 + s * R * C1) / (s * (C1 + FEED_F) * (1 + s * (R + FEED_OHM) * series))
+    assert np.allclose(loop.tuning_impedance(s), expected, rtol=1e-9)
+    node = (R + 1 / (s * C1)) * (FEED_OHM + 1 / (s * FEED_F)) / (R + 1 / (s * C1) + FEED_OHM + 1 / (s * FEED_F))
+    assert np.allclose(loop.filter_impedance(s), node, rtol=1e-9)
+
+
+def test_resistor_noise_reaches_the_oscillator_through_the_feed():
+    loop = linear.Loop(ICP, R, C1, 0.0, KVCO, N, REFERENCE, feed_ohm=FEED_OHM, feed_f=FEED_F)
+    s = 2j * math.pi * SWEEP
+    expected = 1 / (s * FEED_F * (R + FEED_OHM + 1 / (s * C1) + 1 / (s * FEED_F)))
+    assert np.allclose(loop.resistor_transfer(s), expected, rtol=1e-9)
+
+
+def test_ripple_behind_the_feed_at_the_reference():
+    loop = linear.Loop(ICP, R, C1, 1.1e-12, KVCO, N, REFERENCE, feed_ohm=FEED_OHM, feed_f=FEED_F)
+    s = 2j * math.pi * REFERENCE
+    ratio = abs(loop.tuning_impedance(s) / loop.filter_impedance(s))
+    assert ratio == pytest.approx(1 / math.hypot(1, 2 * math.pi * REFERENCE * FEED_OHM * FEED_F), rel=1e-9)
+
+
+def test_feed_lowers_phase_margin_and_raises_peaking():
+    plain = linear.figures(linear.Loop.sampled(ICP, R, C1, 1.1e-12, KVCO, N, REFERENCE))
+    loaded = linear.figures(linear.Loop.sampled(ICP, R, C1, 1.1e-12, KVCO, N, REFERENCE,
+                                                feed_ohm=FEED_OHM, feed_f=FEED_F))
+    assert 12 < plain["phase_margin_deg"] - loaded["phase_margin_deg"] < 30
+    assert loaded["peaking_db"] > plain["peaking_db"] + 0.4
+
+
+def test_feed_without_both_parts_is_refused():
+    with pytest.raises(ModelError):
+        linear.Loop(ICP, R, C1, 1.1e-12, KVCO, N, REFERENCE, feed_ohm=FEED_OHM)
+    with pytest.raises(ModelError):
+        linear.Loop(ICP, R, C1, 1.1e-12, KVCO, N, REFERENCE, feed_ohm=-FEED_OHM, feed_f=FEED_F)
+    with pytest.raises(ModelError):
+        linear.Loop(ICP, R, C1, 1.1e-12, KVCO, N, REFERENCE, feed_ohm=FEED_OHM, feed_f=float("nan"))
+
+
+# ------------------------------------------------------------------------------
 # Jitter
 # ------------------------------------------------------------------------------
 

@@ -65,7 +65,7 @@ def test_the_loop_takes_out_the_slow_part():
 def test_record_gives_the_model_bench_loop():
     figures = pushing_bench.record_figures((CASES / "model_good.txt").read_text())
     loop = pushing_bench.record_loop(figures)
-    expected = linear.Loop.sampled(320e-6, 10e3, 56e-12, 1.1e-12, 160e6, 32, 200e6)
+    expected = linear.Loop.sampled(320e-6, 10e3, 56e-12, 1.1e-12, 160e6, 32, 200e6, 0.0, 3.34e3, 2.26e-12)
     offsets = np.logspace(4, 8, 9)
     assert np.allclose(loop.error_transfer(offsets), expected.error_transfer(offsets), rtol=1e-9)
     assert figures["lock_band[200]"] == 8 and figures["lock_vctrl_v[200]"] == 0.6

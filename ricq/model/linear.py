@@ -24,14 +24,23 @@ class Loop:
     detector gain is icp_a / 2 pi. The filter is R in series with C1, both in
     parallel with C2. delay_s is a pure delay in the loop, which carries the
     divider delay and half a reference period for the sampling detector.
+
+    feed_ohm and feed_f are the oscillator's control port, a resistor in
+    series with a capacitor hung on vctrl, as the varactor channels load it.
+    The oscillator follows the voltage on that capacitor. Both zero leave the
+    oscillator on vctrl itself.
     """
 
-    def __init__(self, icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v, division, reference_hz, delay_s=0.0):
+    def __init__(self, icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v, division, reference_hz, delay_s=0.0,
+                 feed_ohm=0.0, feed_f=0.0):
         values = (icp_a, r_ohm, c1_f, kvco_hz_per_v, division, reference_hz)
         if not all(np.isfinite(value) and value > 0 for value in values):
             raise ModelError(f"loop values must be positive: {values}")
         if not (np.isfinite(c2_f) and c2_f >= 0 and np.isfinite(delay_s) and delay_s >= 0):
             raise ModelError(f"C2 {c2_f} and delay {delay_s} must not be negative")
+        feed = (feed_ohm, feed_f)
+        if not (feed == (0.0, 0.0) or all(np.isfinite(value) and value > 0 for value in feed)):
+            raise ModelError(f"the feed {feed} must be a positive resistor and capacitor, or both zero")
         self.icp_a = float(icp_a)
         self.r_ohm = float(r_ohm)
         self.c1_f = float(c1_f)
@@ -40,12 +49,15 @@ class Loop:
         self.division = float(division)
         self.reference_hz = float(reference_hz)
         self.delay_s = float(delay_s)
+        self.feed_ohm = float(feed_ohm)
+        self.feed_f = float(feed_f)
 
     @classmethod
-    def sampled(cls, icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v, division, reference_hz, divider_delay_s=0.0):
+    def sampled(cls, icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v, division, reference_hz, divider_delay_s=0.0,
+                feed_ohm=0.0, feed_f=0.0):
         """Loop whose detector samples once a reference period, taken as half a period of delay."""
         delay = 0.5 / reference_hz + divider_delay_s
-        return cls(icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v, division, reference_hz, delay)
+        return cls(icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v, division, reference_hz, delay, feed_ohm, feed_f)
 
     @property
     def detector_a_per_rad(self):
@@ -55,15 +67,36 @@ class Loop:
     def vco_rad_per_s_v(self):
         return 2 * math.pi * self.kvco_hz_per_v
 
+    def shunt_admittance(self, s):
+        """C2 and the control port, across vctrl."""
+        admittance = s * self.c2_f
+        if self.feed_f > 0:
+            admittance = admittance + 1 / (self.feed_ohm + 1 / (s * self.feed_f))
+        return admittance
+
     def filter_impedance(self, s):
+        """vctrl per unit of pump current."""
         series = self.r_ohm + 1 / (s * self.c1_f)
-        if self.c2_f == 0:
-            return series
-        return series / (1 + s * self.c2_f * series)
+        return series / (1 + self.shunt_admittance(s) * series)
+
+    def control_transfer(self, s):
+        """Voltage that the oscillator follows, per volt on vctrl."""
+        if self.feed_f > 0:
+            return 1 / (1 + s * self.feed_ohm * self.feed_f)
+        return np.ones_like(s)
+
+    def tuning_impedance(self, s):
+        """Voltage that the oscillator follows, per unit of pump current."""
+        return self.filter_impedance(s) * self.control_transfer(s)
+
+    def resistor_transfer(self, s):
+        """Voltage that the oscillator follows, per volt of noise in series with R."""
+        series = self.r_ohm + 1 / (s * self.c1_f)
+        return self.control_transfer(s) / (1 + self.shunt_admittance(s) * series)
 
     def open_loop(self, frequency_hz):
         s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
-        gain = self.detector_a_per_rad * self.filter_impedance(s) * self.vco_rad_per_s_v / (s * self.division)
+        gain = self.detector_a_per_rad * self.tuning_impedance(s) * self.vco_rad_per_s_v / (s * self.division)
         return gain * np.exp(-s * self.delay_s)
 
     def closed_loop(self, frequency_hz):

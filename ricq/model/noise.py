@@ -218,9 +218,7 @@ def shaped(loop, sources, offsets_hz=OFFSETS_HZ, temperature_c=27.0):
             raise ModelError(f"unknown noise kind {kind!r} for {name}")
     s = 2j * math.pi * offsets_hz
     thermal = 4 * BOLTZMANN * (temperature_c + 273.15) * loop.r_ohm
-    branch = loop.r_ohm + 1 / (s * loop.c1_f)
-    divider = 1 / (1 + s * loop.c2_f * branch)
-    result["filter"] = thermal * np.abs(divider * loop.vco_rad_per_s_v / s * error) ** 2
+    result["filter"] = thermal * np.abs(loop.resistor_transfer(s) * loop.vco_rad_per_s_v / s * error) ** 2
     return result
 
 

@@ -412,6 +412,7 @@ def main():
     figures["feed_kohm"] = node["feed_ohm"] / 1e3
     figures["feed_pf"] = node["feed_f"] * 1e12
     figures["control_fit_error_pct"] = node["fit_error"] * 100
+    figures["control_fit_error_sweep_pct"] = node["fit_error_sweep"] * 100
     figures["divider_delay_ps"] = held["divider_delay"] * 1e12
     figures["ck400_rise_ps"] = held["ck400_rise"] * 1e12
     figures["reset_delay_ps"] = reset * 1e12

@@ -366,6 +366,7 @@ def print_blocks(found):
         show(f"feed_pf{label}", node["feed_f"] * 1e12)
         show(f"feed_pole_mhz{label}", 1e-6 / (2 * math.pi * node["feed_ohm"] * node["feed_f"]))
         show("control_fit_error_pct", 100 * node["fit_error"])
+        show(f"control_fit_error_sweep_pct{label}", 100 * node["fit_error_sweep"])
     detector = found["detector"]
     show("pump_charge_fc_per_ps", detector["charge_a"] * 1e3)
     show("lock_offset_ps", detector["balance_s"] * 1e12)

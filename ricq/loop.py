@@ -578,17 +578,26 @@ wrdata {name}.txt real(i(vforce)) imag(i(vforce))
 """
 
 
+# The six varactor sections sit at three gate levels with different
+# capacitance, so above about 100 MHz they no longer act as one branch. The
+# fit takes the whole sweep and is judged up to the top of the jitter band.
+FIT_TOP_HZ = 100e6
+
+
 def control_fit(frequency, admittance):
     """R, C1, C2 and the varactor feed from the admittance at vctrl.
 
     The node is C2 in parallel with R in series with C1, and with the feed
-    resistance in series with the capacitance behind it.
+    resistance in series with the capacitance behind it. fit_error is the
+    largest misfit up to FIT_TOP_HZ, and fit_error_sweep the largest over the
+    whole sweep.
     """
     from scipy.optimize import least_squares
 
     frequency = np.asarray(frequency, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
-    if frequency.size < 10 or frequency.size != admittance.size or not np.all(np.isfinite(admittance)):
+    if frequency.size != admittance.size or np.count_nonzero(frequency <= FIT_TOP_HZ) < 10 \
+            or not np.all(np.isfinite(admittance)):
         raise measure.MeasureError("the admittance sweep is short or not finite")
     omega = 2 * np.pi * frequency
     scale = np.array([1e4, 1e-11, 1e-12, 1e3, 1e-12])
@@ -603,11 +612,15 @@ def control_fit(frequency, admittance):
         return np.concatenate((error.real, error.imag))
 
     fit = least_squares(residual, [1.0, 5.6, 1.1, 3.3, 1.4], bounds=(1e-3, 1e3))
-    worst = float(np.max(np.abs(fit.fun)))
+    error = (model(fit.x) - admittance) / np.abs(admittance)
+    parts = np.maximum(np.abs(error.real), np.abs(error.imag))
+    worst = float(np.max(parts[frequency <= FIT_TOP_HZ]))
     if not fit.success or worst > 0.02:
-        raise measure.MeasureError(f"the admittance at vctrl does not fit the filter and feed ({worst:.3f})")
+        raise measure.MeasureError(f"the admittance at vctrl does not fit the filter and feed up to "
+                                   f"{FIT_TOP_HZ / 1e6:.0f} MHz ({worst:.3f})")
     r, c1, c2, feed_r, feed_c = fit.x * scale
-    return {"r_ohm": r, "c1_f": c1, "c2_f": c2, "feed_ohm": feed_r, "feed_f": feed_c, "fit_error": worst}
+    return {"r_ohm": r, "c1_f": c1, "c2_f": c2, "feed_ohm": feed_r, "feed_f": feed_c, "fit_error": worst,
+            "fit_error_sweep": float(np.max(parts))}
 
 
 def control_node(wave):

@@ -322,6 +322,18 @@ def test_control_fit_of_known_network():
     assert fit["feed_f"] == pytest.approx(1.1e-12, rel=1e-2)
 
 
+def test_control_fit_is_judged_up_to_the_jitter_band():
+    # 150 Ohm in series with 0.5 pF is a plain capacitor to the fit below
+    # 100 MHz and a loss of 3 to 4 % of the admittance at 300 MHz
+    frequency = np.logspace(3, 8.5, 56)
+    extra = 1 / (150 + 1 / (2j * np.pi * frequency * 0.5e-12))
+    fit = loop.control_fit(frequency, control_admittance(frequency) + extra)
+    assert fit["fit_error"] < 0.01 and 0.03 < fit["fit_error_sweep"] < 0.04
+    bump = np.where((frequency > 8e6) & (frequency < 1.2e7), 0.05 * np.abs(control_admittance(frequency)), 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.control_fit(frequency, control_admittance(frequency) + bump)
+
+
 def test_control_fit_refuses_a_leaking_node():
     frequency = np.logspace(3, 8.5, 56)
     with pytest.raises(measure.MeasureError):

@@ -580,7 +580,7 @@ wrdata {name}.txt real(i(vforce)) imag(i(vforce))
 
 # The six varactor sections sit at three gate levels with different
 # capacitance, so above about 100 MHz they no longer act as one branch. The
-# fit takes the whole sweep and is judged up to the top of the jitter band.
+# fit is made and judged up to the top of the jitter band.
 FIT_TOP_HZ = 100e6
 
 
@@ -607,14 +607,16 @@ def control_fit(frequency, admittance):
         return (1j * omega * c2 + 1 / (r + 1 / (1j * omega * c1))
                 + 1 / (feed_r + 1 / (1j * omega * feed_c)))
 
+    inside = frequency <= FIT_TOP_HZ
+
     def residual(values):
-        error = (model(values) - admittance) / np.abs(admittance)
+        error = (model(values)[inside] - admittance[inside]) / np.abs(admittance[inside])
         return np.concatenate((error.real, error.imag))
 
     fit = least_squares(residual, [1.0, 5.6, 1.1, 3.3, 1.4], bounds=(1e-3, 1e3))
     error = (model(fit.x) - admittance) / np.abs(admittance)
     parts = np.maximum(np.abs(error.real), np.abs(error.imag))
-    worst = float(np.max(parts[frequency <= FIT_TOP_HZ]))
+    worst = float(np.max(parts[inside]))
     if not fit.success or worst > 0.02:
         raise measure.MeasureError(f"the admittance at vctrl does not fit the filter and feed up to "
                                    f"{FIT_TOP_HZ / 1e6:.0f} MHz ({worst:.3f})")

@@ -347,32 +347,32 @@ its schematic (``make iq-blocks``, doc/results/comp_CORNER.txt).
 ~~~~~~~~~~~~~~~~~~~~
 
 The model bench integrates each source's phase noise at the output from
-10 kHz to 100 MHz, shaped by the loop of its corner. The divider's source
-in that bench is the CML-to-CMOS converter alone, its frozen noise
-referred through its gain at 800 MHz, and the varactor feeds are the
-thermal noise of the sections' 20 kOhm feeds with the bias block's noise
-on vvar. The following table gives each source at the 200 MHz reference
-and the total at the worst reference, from ``make model`` on the extracted
-core (tree 5481eae, records doc/results/model_CORNER.txt), as model
-estimates in ps rms. The clean-clone CI run of commit e565fb7 printed the
-same totals.
+10 kHz to 100 MHz, shaped by the loop of its corner, with the varactor
+feed branch in the loop (section 11). The divider's source in that bench
+is the CML-to-CMOS converter alone, its frozen noise referred through its
+gain at 800 MHz, and the varactor feeds are the thermal noise of the
+sections' 20 kOhm feeds with the bias block's noise on vvar. The
+following table gives each source at the 200 MHz reference and the total
+at the worst reference, from ``make model`` on the extracted core (tree
+15467b0, records doc/results/model_CORNER.txt), as model estimates in
+ps rms.
 
 ================================  =======  =======  =======  =======  =======
 Source (ps rms)                   tt       ss       ff       ss_bcs   ff_wcs
 ================================  =======  =======  =======  =======  =======
-Divider (converter alone)         0.119    0.246    0.081    0.226    0.091
-Varactor feeds                    0.134    0.157    0.153    0.140    0.203
-Pump                              0.069    0.100    0.052    0.088    0.062
-Oscillator                        0.049    0.056    0.046    0.058    0.047
-Filter                            0.044    0.057    0.036    0.054    0.042
-Reference buffer                  0.008    0.008    0.007    0.009    0.006
-Total, worst reference            0.208    0.322    0.198    0.291    0.249
+Divider (converter alone)         0.113    0.234    0.076    0.218    0.083
+Varactor feeds                    0.174    0.208    0.197    0.178    0.281
+Pump                              0.068    0.100    0.051    0.086    0.064
+Oscillator                        0.060    0.069    0.055    0.069    0.060
+Filter                            0.046    0.060    0.037    0.056    0.045
+Reference buffer                  0.007    0.008    0.006    0.008    0.006
+Total, worst reference            0.239    0.343    0.238    0.309    0.322
 ================================  =======  =======  =======  =======  =======
 
-The total meets the 0.3 ps of jitter_link at every corner but ss, where it
-misses by 0.022 ps. The divider is still above the pump at every corner.
-``make model-stages`` takes the divider from every stage between the
-oscillator and the PFD instead (design notes, section 17.2), and the
+The total meets the 0.3 ps of jitter_link at tt and ff and misses it at
+ss, ss_bcs and ff_wcs. The divider is still above the pump at every
+corner. ``make model-stages`` takes the divider from every stage between
+the oscillator and the PFD instead (design notes, section 17.2), and the
 varactor feeds are mostly the bias block's flicker noise on vvar (section
 17.3).
 
@@ -675,7 +675,7 @@ The full lock starts from a settled bias: the tanks are kicked by 100 mV
 about their running common mode and held 320 ns, vvar must then move less
 than 0.1 mV in 100 ns, and vctrl is corrected by the oscillator count
 before the loop is let go (design notes, section 15.2). The model runs
-from each run's own start. The settling run lasts 2.5 us, until the
+from each run's own start. The settling run lasts 3.5 us, until the
 model's tail at its end is under 1 ps, and its lock row is the mean over
 its last 20 reference cycles; the mean over the 20 cycles that end at
 1.0 us is set beside the full lock's end. The figures are given in the
@@ -769,14 +769,20 @@ SciPy). ``ricq.model.parameters.LoopParameters`` holds the loop's figures
 at one corner: pump currents (icp_up_a, icp_dn_a), filter (r_ohm, c1_f,
 c2_f), oscillator gain (kvco_hz_per_v), locked vctrl, reference frequency,
 division, reset delay, detector gain and delays. Every figure is in SI
-units. ``ricq.model.linear.Loop`` gives the small-signal loop and
-``linear.figures`` its bandwidth, peaking, crossover and phase margin.
-``ricq.model.timedomain.response`` gives the feedback offset at each
-reference edge after a phase or frequency error, event by event through
-the tri-state detector, and ``timedomain.step_response`` the response to
-a phase step. The model bench prints the figures of each corner
-(``make model CORNER=x``), and the example below takes those of tt at
-200 MHz from the clean-clone CI run of commit e9dfb2a.
+units. The QVCO's control port is a further branch on vctrl, a resistor in
+series with a capacitor whose voltage the oscillator follows, which both
+the linear loop (feed_ohm, feed_f) and the time-domain model (feed) take.
+Left out, it would raise the phase margin at tt and 200 MHz from 58.8 to
+78.0 deg and the peaking from 0.82 to 0.58 dB in the example below
+(design notes, section 18). ``ricq.model.linear.Loop`` gives the
+small-signal loop and ``linear.figures`` its bandwidth, peaking, crossover
+and phase margin. ``ricq.model.timedomain.response`` gives the feedback
+offset at each reference edge after a phase or frequency error, event by
+event through the tri-state detector, and ``timedomain.step_response`` the
+response to a phase step. The model bench prints the figures of each
+corner (``make model CORNER=x``), and the example below takes those of tt
+at 200 MHz from the record of tree 15467b0 (doc/results/model_tt.txt),
+with R, C1 and C2 as fitted at vctrl.
 
 .. code-block:: python
 
@@ -784,31 +790,33 @@ a phase step. The model bench prints the figures of each corner
    from ricq.model.parameters import LoopParameters
 
    # Model bench at tt, 200 MHz reference
-   tt = LoopParameters(icp_up_a=313.7e-6, icp_dn_a=316.3e-6, r_ohm=10.0e3, c1_f=56.05e-12, c2_f=1.103e-12,
-                       kvco_hz_per_v=148.2e6, vctrl_lock_v=0.5831, divider_delay_s=535.4e-12)
+   tt = LoopParameters(icp_up_a=314.1e-6, icp_dn_a=314.6e-6, r_ohm=9.008e3, c1_f=84.08e-12, c2_f=0.5907e-12,
+                       kvco_hz_per_v=176.6e6, vctrl_lock_v=0.5218, divider_delay_s=438.2e-12)
+   feed = (3.351e3, 2.285e-12)
 
    # Bandwidth and peaking of the linear loop
-   charge_a = 303.4e-6
+   charge_a = 293.6e-6
    small = linear.Loop.sampled(charge_a, tt.r_ohm, tt.c1_f, tt.c2_f, tt.kvco_hz_per_v, tt.division,
-                               tt.reference_hz, tt.divider_delay_s)
+                               tt.reference_hz, tt.divider_delay_s, *feed)
    print({name: round(value, 3) for name, value in linear.figures(small).items()})
 
    # Feedback offset at reference edges 0, 10, 20 and 40 after a 30 ps phase error
-   track = timedomain.response(tt, 30e-12, cycles=40)
+   track = timedomain.response(tt, 30e-12, cycles=40, feed=feed)
    print((track.offsets[[0, 10, 20, 40]] * 1e12).round(2))
 
 Run from the top of the tree with ``PYTHONPATH`` set to it, it prints the
-following lines. The bandwidth and peaking are those of the bandwidth and
-peaking rows at tt and 200 MHz.
+following lines. The bandwidth and peaking are those that the model bench
+printed at tt and 200 MHz, to the rounding of its figures.
 
 ::
 
-   {'bandwidth_mhz': 3.032, 'peaking_db': 0.829, 'crossover_mhz': 2.188, 'phase_margin_deg': 71.757}
-   [30.   15.53  5.79 -0.49]
+   {'bandwidth_mhz': 3.516, 'peaking_db': 0.819, 'crossover_mhz': 2.088, 'phase_margin_deg': 58.805}
+   [30.   19.1   5.34 -3.59]
 
 charge_a is the detector and pump's charge per second of phase error
 (the model bench's pump_charge_fc_per_ps), which the linear loop takes in
 place of the pump current. The sequencer's plant, with the band table,
 trim and comparator that the logic sees, is ``ricq.model.plant.Plant``
-with ``parameters.PlantParameters``. The logic bench and the cold start
+with ``parameters.PlantParameters``. Its filter is R, C1 and C2 of the
+filter alone, without the feed branch. The logic bench and the cold start
 run the RTL around it through cocotb.

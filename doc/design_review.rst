@@ -639,3 +639,9 @@ later steps, which the last column names.
        machine: qvco 45, iq 75, loop 90, model 45, core 40.
      - The minutes of signoff/ricq.toml and signoff/ricq_qvco_core.toml,
        and the wall times of the CI record.
+   * - X10
+     - The linear loop omitted the varactor feed branch on vctrl: peaking
+       1.43 to 1.90 dB.
+     - high
+     - Branch fitted into the model; filter 9 kOhm, 84 pF, 0.3 pF.
+     - Rows peaking and control_node_fit.

@@ -210,8 +210,10 @@ offset as the first trim does.
 --------------------
 
 After reset, with CTRL.start at its reset value, the sequencer raises en
-and preset together, so that the bias and vctrl settle during the same
-wait. It then searches the band with vctrl held at vmid, counting both fb
+and preset together and waits 1 us. The bias currents are back within
+that wait, but from a discharged filter vmid, vvar and vctrl are still
+charging the filter through preset when the band search begins (section
+7.1). It then searches the band with vctrl tied to vmid, counting both fb
 edges against the reference, releases the preset, declares lock and trims
 the I/Q skew. The steps are given in the following table, with their
 durations from the logic's parameters at a 200 MHz reference.
@@ -219,7 +221,7 @@ durations from the logic's parameters at a 200 MHz reference.
 ==================  ============================================================  ==============
 Step                Action                                                        Duration
 ==================  ============================================================  ==============
-Bias                en and preset high, bias and vctrl settle                     1.0 us
+Bias                en and preset high, bias currents back, the filter charging   1.0 us
 Band search         four binary trials and one neighbour window, each 100 ns      10.5 us
                     of settling and a count of 400 reference cycles against 800
 Lock                preset released, two consecutive windows of 256 reference     2.56 us or more
@@ -594,9 +596,9 @@ The cores' header (2400 um by 0.13 um) leaks most at ff, 125 C and
 the top level draws 0.246 uA at tt (``make power-tt_reference``,
 doc/results/power_tt_reference.txt).
 
-When en rises, the bias, the cores and the divider are back within the
-1 us that the sequencer waits. The time from en to each block's return is
-given in the following table. It was measured by the power bench's start
+When en rises, the bias currents, the cores and the divider are back
+within the 1 us that the sequencer waits. The time from en to each
+block's return is given in the following table. It was measured by the power bench's start
 case (``make -j3 power-wake``, records doc/results/power_CORNER_wake.txt,
 tree 8161b68, extracted core) over 500 ns from the disabled operating
 point, with vctrl held at 0.6471 V, band 8, trim 16 and the reference low.
@@ -605,7 +607,11 @@ A bias node is back once its mean over every 1 ns window stays within
 at 90 % of its settled amplitude, and the divider from the fb edge after
 which every period holds 32 tank cycles to the end of the run. vvar comes
 last, because it charges the varactor gates from xmp_var once vbn_cml is
-up.
+up. The times of vmid and vvar hold only with vctrl held by a source. In
+ricq_top the preset ties vctrl and the loop filter to vmid, so after
+power-up, with the filter discharged, vmid, vvar (one replica threshold
+above vmid) and vctrl are still charging the filter through preset when
+the band search begins, and are not back within the 1 us wait.
 
 ================  ==========  ==========  ==========
 Block             tt (ns)     ss (ns)     ff (ns)

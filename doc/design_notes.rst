@@ -890,9 +890,10 @@ ff the gain is 122.9 to 150.1 MHz/V and the budget 0.78 to 0.95, with
 ------------------
 
 The sequencer (``rtl/ricq_logic.sv``) runs on the reference divided by
-two. After reset it raises ``en`` and ``preset`` together, so that the bias
-and vctrl settle during the same 1 us wait. It then runs a binary search on
-the band code with vctrl held at vmid, comparing the count of both fb edges
+two. After reset it raises ``en`` and ``preset`` together and waits 1 us,
+which brings the bias currents back but not vmid, vvar and vctrl, which are
+still charging a discharged filter through preset (datasheet, section 7.1).
+It then runs a binary search on the band code with vctrl tied to vmid, comparing the count of both fb edges
 in 400 reference cycles with 800. Frequency rises with the band code, so a
 slow count keeps the trial bit. A fifth window measures the neighbour of the
 last trial, and the nearer of the two codes is taken. A search that ends at

@@ -140,10 +140,12 @@ whole top level draws the currents of the row power_down in the table
 above, at its operating point, and 41.3 uA at ff, 125 C and 1.14 V, half
 of it leakage of the cores' header (`make power-off`,
 doc/results/power_*_off.txt, tree 75320cc, extracted core). It drew
-0.31 mA at tt before. From en rising, the bias, cores and divider are
-back within 235, 289 and 200 ns at tt, ss and ff (`make -j3 power-wake`,
-doc/results/power_CORNER_wake.txt, extracted core), against the 1 us
-that the sequencer waits.
+0.31 mA at tt before. From en rising, with vctrl held by a source, the
+bias, cores and divider are back within 235, 289 and 200 ns at tt, ss
+and ff (`make -j3 power-wake`, doc/results/power_CORNER_wake.txt,
+extracted core), against the 1 us that the sequencer waits. From a
+discharged filter, vmid, vvar and vctrl are still charging it through
+preset when the band search begins (datasheet, section 7.1).
 
 The drawn core is 898.9 um by 268.0 um (240 905 um2) and passes DRC and LVS
 (536 devices, 17 ports) in the same run, where its own configuration,

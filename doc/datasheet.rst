@@ -234,7 +234,7 @@ Lock is declared at the end of the first two consecutive good windows, so
 the lock step lasts longer while the loop is still settling. The whole
 cold start, with the RTL in Icarus around the model of each corner, took
 16.80, 15.53, 16.80, 15.53 and 15.53 us at tt, ss, ff, ss_bcs and ff_wcs in
-the clean-clone CI runs of commits 864b660 and e565fb7 (cold_start row, section 5). The specification's limit
+the clean-clone CI runs of commits 864b660, e565fb7 and 57b1150 (cold_start row, section 5). The specification's limit
 is 20 us.
 
 A fast wake takes the steps in the following table, with durations from
@@ -333,11 +333,14 @@ one line, with corner none. Each flow row is the worse of the slow and
 fast library corners of the routed block (section 10).
 
 Every binding row is met at every corner that it names, and both
-configurations ended SIGNOFF PASS in that run. The lock row reads +2.02,
--0.82 and +0.21 ps at tt, ss and ff, within lock_stretch, from a settling
-run of 2.5 us that ends with the model's tail under 1 ps (section 9).
-jitter_stretch is met with 0.322 ps at ss. The stretch row jitter_link
-(0.3 ps at every corner) misses at ss only, with 0.322 ps, and qvco_fom
+configurations ended SIGNOFF PASS in that run. The lock row reads -1.73,
+-5.88 and -4.86 ps at tt, ss and ff, within lock_stretch, from a settling
+run of 3.5 us that ends with the model's tail under 1 ps (section 9).
+The model's loop holds the QVCO's varactor feed branch as fitted at vctrl
+at each lock point, and control_node_fit holds that fit within 2 % up to
+100 MHz (design notes, sections 7.2 and 18). jitter_stretch is met with
+0.343 ps at ss. The stretch row jitter_link (0.3 ps at every corner)
+misses at ss, ss_bcs and ff_wcs, with up to 0.343 ps, and qvco_fom
 (180.9 dB at ff against 185) misses at every corner. Neither gates. On
 16 samples at ss outside CI (doc/results/iq_ss_16samples.txt, tree 07bb49a) the trimmed
 error lies within -0.831 to +0.986 deg and the duty cycle within 50.05 to
@@ -427,7 +430,7 @@ rejection against 1 mV. No regulator is part of this release.
 
    Band ends of the QVCO bench at 0.30 V and vdd - 0.30 V of vctrl, on the
    extracted core, at the five corners in the clean-clone CI run of commit
-   e565fb7. The lines
+   57b1150. The lines
    join the two measured ends of each band. The grey band is 6.272 to
    6.528 GHz (``make datasheet-plots``).
 
@@ -475,7 +478,7 @@ row holds with that slope.
 .. figure:: lock_ss.png
 
    Lock at ss, written by the loop bench in the clean-clone CI run of commit
-   e565fb7 (doc/lock_tt.png and doc/lock_ff.png are the same run at tt and
+   57b1150 (doc/lock_tt.png and doc/lock_ff.png are the same run at tt and
    ff). Top, the settling run from a 250 ps error against the model, with
    the behavioural QVCO fitted to the extracted core. Bottom, the transistor
    run's response to a 30 ps step against the model, with the extracted
@@ -484,7 +487,7 @@ row holds with that slope.
 .. figure:: phase_noise_ss.png
 
    Phase noise by source at ss, a model estimate, written by the model bench
-   in the clean-clone CI run of commit e565fb7 (doc/phase_noise_tt.png and
+   in the clean-clone CI run of commit 57b1150 (doc/phase_noise_tt.png and
    doc/phase_noise_ff.png are the same run at tt and ff), with the extracted
    core. The shaded span is the jitter band, 10 kHz to 100 MHz.
 
@@ -676,7 +679,7 @@ The loop is read three ways at tt, ss and ff: the phase-domain model, the
 loop bench's settling run (in CI, with the QVCO and the first four divider
 stages as testbench models fitted at the corner), and the whole loop on
 transistors with the extracted core (``make loop-corners CORNER=x``,
-1.0 us from a 250 ps error, about 80 CPU minutes a corner, so outside CI).
+1.0 us from a 250 ps error, about 100 CPU minutes a corner, so outside CI).
 The full lock starts from a settled bias: the tanks are kicked by 100 mV
 about their running common mode and held 320 ns, vvar must then move less
 than 0.1 mV in 100 ns, and vctrl is corrected by the oscillator count
@@ -685,55 +688,57 @@ from each run's own start. The settling run lasts 3.5 us, until the
 model's tail at its end is under 1 ps, and its lock row is the mean over
 its last 20 reference cycles; the mean over the 20 cycles that end at
 1.0 us is set beside the full lock's end. The figures are given in the
-following table, from the clean-clone CI run of commit 9436a09 (settling run)
-and the loop-corners runs at tree 9436a09 (records
-doc/results/loop_corners_CORNER.txt), both on the same netlists. They
-predate the enable of every block, and the full lock was not run again
-after it. In the clean-clone CI run of commit 864b660, with the enables
-in place, the settling run's lock row read +1.04, -2.42 and -0.31 ps and
-its agreement with the model 2.64, 3.23 and 3.85 % at tt, ss and ff. In
-that of commit e565fb7, with the divider and pump of design notes
-sections 17.1 and 17.5, they read +2.02, -0.82 and +0.21 ps and 3.29,
-3.62 and 4.42 %.
+following table, from the clean-clone CI run of commit 57b1150 (settling
+run, the same figures as doc/results/loop_CORNER.txt) and the loop-corners
+runs at tree 54531fe (records doc/results/loop_corners_CORNER.txt), both
+on the same netlists. At ff the full lock did not run: the operating
+point of its first run, band 7 with vctrl held at 0.737 V, failed in
+ngspice, so that column holds the settling run alone (design notes,
+section 18.2).
 
 ============================================  ==========  ==========  ==========  ================
 Figure                                        tt          ss          ff          Limit
 ============================================  ==========  ==========  ==========  ================
-Settling run: lock row, last 20 cycles (ps)   +1.14       -2.12       -0.35       -20 to 20
-Settling run: peak to peak, same cycles (ps)  0.04        0.10        0.02        at most 10
-Settling run: 20 cycles to 1.0 us (ps)        -3.56       -7.27       -4.23
-Model from its start: same cycles (ps)        -1.19       -4.24       -1.26
-Settling run against the model (%)            2.62        3.15        3.76        at most 20
-Detector and pump deck: static offset (ps)    +3.43       +1.08       +2.89
-Full lock: vvar move before release (mV)      +0.0132     +0.0490     +0.0088     under 0.1
-Full lock: start error (ps)                   246.25      250.27      243.77
-Full lock: start frequency error (MHz)        +0.095      +0.011      +0.136
-Full lock: 20 cycles to 1.0 us (ps)           -2.96       -4.59       -4.21       -20 to 20
-Full lock: peak to peak, same cycles (ps)     1.00        0.69        1.12        at most 10
-Full lock: within 20 ps after (us)            0.310       0.325       0.360
-Full lock: vctrl at the end (V)               0.5918      0.5042      0.7699
-Full lock: Q after I (deg)                    89.95       89.89       89.98       80 to 100
-Full lock: power (mW)                         21.80       16.88       26.96       at most 36 at tt
-Model from its start: end (ps)                -1.50       -3.96       -1.25
-Full lock against the model (%)               6.29        6.89        6.01        at most 20
-Full lock CPU (s)                             4800        4618        5064
-Full lock less settling run at 1.0 us (ps)    +0.60       +2.68       +0.02       within 5
+Settling run: lock row, last 20 cycles (ps)   -1.73       -5.88       -4.86       -20 to 20
+Settling run: peak to peak, same cycles (ps)  0.03        0.04        0.01        at most 10
+Settling run: 20 cycles to 1.0 us (ps)        -8.57       -12.85      -13.13
+Model from its start: same cycles (ps)        -1.71       -3.72       -3.09
+Settling run against the model (%)            7.07        6.14        10.36       at most 20
+Detector and pump deck: static offset (ps)    +4.06       +2.31       +2.86
+Full lock: vvar move before release (mV)      +0.0056     +0.0500     not run     under 0.1
+Full lock: start error (ps)                   245.89      249.77      not run
+Full lock: start frequency error (MHz)        +0.094      +0.018      not run
+Full lock: deepest undershoot (ps)            -38.0       -46.1       not run
+Full lock: 20 cycles to 1.0 us (ps)           -6.35       -7.89       not run     -20 to 20
+Full lock: peak to peak, same cycles (ps)     0.87        0.71        not run     at most 10
+Full lock: within 20 ps after (us)            0.320       0.325       not run
+Full lock: vctrl at the end (V)               0.5919      0.5042      not run
+Full lock: Q after I (deg)                    89.94       89.89       not run     80 to 100
+Full lock: power (mW)                         22.19       17.17       not run     at most 36 at tt
+Model from its start: end (ps)                -2.18       -3.53       not run
+Full lock against the model (%)               9.16        8.41        not run     at most 20
+Full lock CPU (s)                             6319        5932        not run
+Full lock less settling run at 1.0 us (ps)    +2.22       +4.96       not run     within 5
 ============================================  ==========  ==========  ==========  ================
 
-The three readings agree. The full lock ends within 2.7 ps of the
-settling run at 1.0 us and follows the model within 6.9 % of its start
-error at every corner, and the settling run follows the model within
-3.8 %. At 1.0 us all three still carry the tail of the 250 ps start, which
-the settling run's 2.5 us lets die. The detector and pump deck holds
-vctrl, so it misses the ripple of the staggered UP and DN switches and
-reads 2.3 to 3.2 ps above the settled loop (design notes, section 15.3).
+The readings agree at tt and ss. The full lock ends within 5.0 ps of the
+settling run at 1.0 us, at ss by 4.96 ps, and follows the model within
+9.2 % of its start error, and the settling run follows the model within
+10.4 %. The deepest undershoot is read from the full lock's edges after
+the start (``ricq.loop.edge_trajectory`` on its wave). Both runs fall more
+slowly than the model at first, because the first pulses lift vctrl by up
+to 180 mV on the small C2 (design notes, section 18). At 1.0 us all three
+readings still carry the tail of the 250 ps start, which the settling
+run's 3.5 us lets die. The detector and pump deck holds vctrl, so it
+misses the ripple of the staggered UP and DN switches and reads 5.8 to
+8.2 ps above the settled loop (design notes, section 15.3).
 
 .. figure:: loop_corners_ss.png
 
    Full transistor lock at ss from a 250 ps error against the model from the
-   same start, ``make loop-corners CORNER=ss`` at tree 9436a09, extracted core
-   (doc/loop_corners_tt.png and doc/loop_corners_ff.png are the same target
-   at tt and ff).
+   same start, ``make loop-corners CORNER=ss`` at tree 54531fe, extracted core
+   (doc/loop_corners_tt.png is the same target at tt; the run at ff did not
+   start).
 
 10. Logic implementation
 ------------------------

@@ -4551,3 +4551,19 @@ run of the bench stopped on its 2 % bound. The fit is now made and judged
 up to 100 MHz, the top of the jitter band, where it misses by at most
 1.64 %, and its misfit over the whole sweep (2.7 to 4.3 %) is printed. The
 spur at the reference is read from the branch beyond the fitted band.
+
+18.2 Full lock at ff
+~~~~~~~~~~~~~~~~~~~~
+
+``make loop-corners`` at tree 54531fe locked at tt and ss (datasheet,
+section 9). The whole loop on transistors undershoots to -38.0 and
+-46.1 ps from its 250 ps start and follows the model within 9.16 and
+8.41 % of the start error. At ff the run stopped before the lock: the
+first run of the settled start, which finds the tanks' running common mode
+with vctrl held at 0.737 V on band 7, failed its operating point in
+ngspice (gmin and source stepping failed, then "timestep too small" at the
+initial timepoint, doc/results/loop_corners_ff.txt). vctrl is held by a
+source in that run, so the filter takes no part in it. The target last ran
+at tree 9436a09, on band 10 at 0.660 V before the wider bank. The case is
+not mended and stays open (pending loop_corners_ff).
+

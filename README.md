@@ -40,7 +40,7 @@ the five corners of the lock with its limit, worst figure, margin and
 source, and the ports, registers, start-up sequence, power by block and the
 model's use. Its row tables (`doc/datasheet_rows.rst`) are written by
 `make datasheet` from a signoff run folder. The figures below come from
-the clean-clone CI run of commit e565fb7 (`bash .ci/run` with an empty
+the clean-clone CI run of commit 57b1150 (`bash .ci/run` with an empty
 HOME, which runs `signoff run` on signoff/ricq.toml and
 signoff/ricq_qvco_core.toml; record doc/results/ci_run.txt) in ngspice with
 the kit's mismatch libraries, at tt (27 C, 1.2 V), ss (125 C, 1.14 V, wcs
@@ -67,13 +67,15 @@ lock says.
 | duty_cycle: worst buffer at the loaded code, worst of 8 (%) | iq, extracted core | 50.37 | 50.33 | 50.40 | | | 48 to 52 |
 | iq_settled_decisions: detector at the worst decision (mV) | iq, extracted core | 0.014 | 0.032 | 0.004 | | | -0.1 to 0.1 |
 | power_down: top level with en low (uA) | power_down, extracted core | 0.244 | 3.002 | 0.061 | 3.002 | 0.061 | at most 10 |
-| bandwidth: closed loop, over the references (MHz) | model, estimate | 3.47 to 3.91 | 2.96 to 3.52 | 3.40 to 3.92 | 3.11 to 3.27 | 3.13 to 3.48 | 2 to 5 (stretch 2.5 to 4.0) |
-| peaking (dB) | model, estimate | 0.76 | 0.72 | 0.90 | 0.94 | 0.71 | at most 1.5 (stretch 1.2) |
-| ref_spur (dBc) | model, estimate | -72.79 | -69.71 | -74.19 | -67.75 | -76.96 | at most -42 |
-| jitter: 10 kHz to 100 MHz, worst reference (ps) | model, estimate | | 0.322 | | | | at most 1.5 at ss |
-| jitter_link (stretch): the same at every corner (ps) | model, estimate | 0.208 | 0.322 | 0.198 | 0.291 | 0.249 | at most 0.3 |
+| bandwidth: closed loop, over the references (MHz) | model, estimate | 3.28 to 3.64 | 2.68 to 3.09 | 3.23 to 3.70 | 2.94 to 3.10 | 2.68 to 2.94 | 2 to 5 (stretch 2.5 to 4.0) |
+| peaking (dB) | model, estimate | 0.83 | 0.81 | 0.95 | 0.99 | 0.82 | at most 1.5 (stretch 1.2) |
+| ref_spur (dBc) | model, estimate | -90.40 | -88.60 | -90.73 | -84.87 | -93.30 | at most -42 |
+| jitter: 10 kHz to 100 MHz, worst reference (ps) | model, estimate | | 0.343 | | | | at most 1.5 at ss |
+| jitter_link (stretch): the same at every corner (ps) | model, estimate | 0.239 | 0.343 | 0.238 | 0.309 | 0.322 | at most 0.3 |
 | cold_start (us) | model with the RTL | 16.80 | 15.53 | 16.80 | 15.53 | 15.53 | at most 20 |
-| lock: mean feedback offset (ps) | loop, settling run | +2.02 | -0.82 | +0.21 | | | -20 to 20 |
+| control_node_fit: model's control node against the admittance at vctrl (%) | model bench | 1.10 | 1.64 | 0.88 | 1.09 | 1.01 | at most 2 |
+| lock: mean feedback offset (ps) | loop, settling run | -1.73 | -5.88 | -4.86 | | | -20 to 20 |
+| model_agreement_settling: settling run against the model (%) | loop, settling run | 7.07 | 6.14 | 10.36 | | | at most 20 |
 | power (mW) | loop, transistor run | 22.20 | | | | | at most 36 at tt |
 | logic_cases: sequencer cases passed | logic, RTL | 24 of 24 | | | | | no failure |
 | flow_setup, flow_hold: worst slack with a 5 % derate (ns) | flow, routed block | setup +1.635, hold +0.100 | | | | | at least 0 |
@@ -81,20 +83,20 @@ lock says.
 Every binding row of the specification is met at every corner that it
 names, the five planted faults of signoff/ricq.toml are caught, and the
 stretch rows print the margins still to win. jitter_stretch is met
-(0.322 ps against 1.0 at ss), as is lock_stretch. jitter_link (0.3 ps at
-every corner) misses only at ss, with 0.322 ps, and qvco_fom (180.9 to
-182.1 dB against 185) misses. Neither gates. The clock's eye closure at
+(0.343 ps against 1.0 at ss), as are lock_stretch, peaking_stretch and
+bandwidth_centred. jitter_link (0.3 ps at every corner) misses at ss,
+ss_bcs and ff_wcs, with up to 0.343 ps, and qvco_fom (180.9 to 182.1 dB
+against 185) misses. Neither gates. The clock's eye closure at
 25.6 Gb/s, the worst slot narrowing of the iq samples plus 14.07 times
-the jitter, is 9.1, 12.8, 8.5, 12.0 and 10.5 % of the unit interval at
-tt, ss, ff, ss_bcs and ff_wcs (datasheet, section 5.2). The settling run lasts 2.5 us, until the model's tail at its end
-is under 1 ps. On the same run's 24 samples the trim searches' codes lie
+the jitter, is given in the datasheet, section 5.2. The settling run lasts
+3.5 us, until the model's tail at its end is under 1 ps. On the same run's 24 samples the trim searches' codes lie
 within 9 to 20 and no search ended at code 0 or 31. Once, outside CI,
 the iq bench ran on 16 samples at ss (doc/results/iq_ss_16samples.txt,
 extracted core, tree 07bb49a): the trimmed error lies within -0.831 to
 +0.986 deg and the duty cycle within 50.05 to 50.47 %, on 8 seeds beyond
 those of CI. The whole loop on transistors, started from a settled bias,
 is set beside the settling run and the model in the datasheet, section 9
-(`make loop-corners`, tree 9436a09, before the enable of every block).
+(`make loop-corners`).
 In the clean-clone CI run of commit 864b660 the model's jitter at ss
 came almost all from the divider's CML-to-CMOS converter (0.882 of the
 0.893 ps). The converter now runs at
@@ -102,14 +104,18 @@ four times its width behind a third CML stage at twice its current, for
 0.21 mA more at ss, and the pump's DN mirror takes an 80 uA copy with
 shorter reset stacks (design notes, sections 17.1 and 17.5). The model
 also carries the noise of the varactor sections' bias feeds (section
-17.3). On the extracted core `make model` (tree 5481eae,
-doc/results/model_CORNER.txt) gives 0.208, 0.322, 0.198, 0.291 and
-0.249 ps at tt, ss, ff, ss_bcs and ff_wcs, so jitter_link misses only at
-ss, and the divider (0.246 ps at ss) stays above the varactor feeds
-(0.157 ps) and the pump (0.100 ps). `make model-stages`, which takes the
-divider from every stage through measured step sensitivities, gives
-0.309 ps at ss and 0.327 ps at tt in 1256 and 1447 CPU s, over the CPU of
-a CI corner, and an independent transient of the last four stages with
+17.3), and its loop carries the QVCO's control port, the varactor feed
+branch on vctrl (about 3.3 kOhm and 2.3 pF), as fitted at each lock point.
+That branch cost the first filter (10 kOhm, 56 pF and 1.1 pF) its phase
+margin, with 1.43 to 1.90 dB of peaking, so the filter is now 9 kOhm,
+84 pF and 0.3 pF (design notes, section 18). On the extracted core `make
+model` (tree 15467b0, doc/results/model_CORNER.txt) gives 0.239, 0.343,
+0.238, 0.309 and 0.322 ps at tt, ss, ff, ss_bcs and ff_wcs, and at ss the
+divider (0.234 ps) stays above the varactor feeds (0.208 ps) and the pump
+(0.100 ps). `make model-stages`, which takes the divider from every stage
+through measured step sensitivities, gave 0.309 ps at ss and 0.327 ps at
+tt in 1256 and 1447 CPU s (trees e565fb7 and 5481eae, before the feed
+branch entered the loop), over the CPU of a CI corner, and an independent transient of the last four stages with
 seeded device noise (`make divider-jitter`) agrees with neither part
 within 20 % (pending converter_jitter, jitter_link, divider_share,
 divider_check and divider_noise_cpu). The eye closure at 25.6 Gb/s is in
@@ -169,11 +175,11 @@ again on the present core.
 
 ![QVCO core layout, drawn by make layout-plot](doc/qvco_core_layout.png)
 
-![QVCO band ends at the five corners on the extracted core, CI run of commit e565fb7](doc/qvco_bands.png)
+![QVCO band ends at the five corners on the extracted core, CI run of commit 57b1150](doc/qvco_bands.png)
 
-![Lock at tt in the CI run of commit e565fb7: settling run and transistor run against the model](doc/lock_tt.png)
+![Lock at tt in the CI run of commit 57b1150: settling run and transistor run against the model](doc/lock_tt.png)
 
-![Full transistor lock at ss from a settled bias and a 250 ps error, make loop-corners at tree 9436a09, extracted core](doc/loop_corners_ss.png)
+![Full transistor lock at ss from a settled bias and a 250 ps error, make loop-corners at tree 54531fe, extracted core](doc/loop_corners_ss.png)
 
 The band plot is drawn by `make datasheet-plots` from the CI run's qvco
 bench, and the lock and phase-noise plots (doc/lock_CORNER.png,

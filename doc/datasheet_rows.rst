@@ -1,8 +1,8 @@
 .. Generated file, do not edit.
-.. Written by python3 -m ricq.datasheet --folder /work/ci-check/build/signoff --run "clean-clone CI run of commit e565fb7"
-.. from the signoff run folder /work/ci-check/build/signoff (clean-clone CI run of commit e565fb7).
+.. Written by python3 -m ricq.datasheet --folder /tmp/ci_clone/build/signoff --run "clean-clone CI run of commit 57b1150"
+.. from the signoff run folder /tmp/ci_clone/build/signoff (clean-clone CI run of commit 57b1150).
 
-Every figure below comes from the clean-clone CI run of commit e565fb7 (signoff verdicts: ricq PASS, ricq_qvco_core PASS).
+Every figure below comes from the clean-clone CI run of commit 57b1150 (signoff verdicts: ricq PASS, ricq_qvco_core PASS).
 
 The rows of the QVCO bench are given in the following table.
 
@@ -15,7 +15,7 @@ The rows of the QVCO bench are given in the following table.
 |                  |                 |      +--------+--------+----------+---------+--------+                |
 |                  |                 |      | ff     | 6.032  |          | +0.2405 | met    |                |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
-|                  |                 |      | ss_bcs | 6.226  |          | +0.0462 | met    |                |
+|                  |                 |      | ss_bcs | 6.226  |          | +0.0463 | met    |                |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
 |                  |                 |      | ff_wcs | 5.722  |          | +0.5496 | met    |                |
 +------------------+-----------------+------+--------+--------+----------+---------+--------+----------------+
@@ -25,19 +25,19 @@ The rows of the QVCO bench are given in the following table.
 |                  |                 |      +--------+--------+----------+---------+--------+                |
 |                  |                 |      | ff     | 6.836  |          | +0.3083 | met    |                |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
-|                  |                 |      | ss_bcs | 7.092  |          | +0.5642 | met    |                |
+|                  |                 |      | ss_bcs | 7.092  |          | +0.5641 | met    |                |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
 |                  |                 |      | ff_wcs | 6.617  |          | +0.0887 | met    |                |
 +------------------+-----------------+------+--------+--------+----------+---------+--------+----------------+
-| band_overlap     | at least 0.3334 | step | tt     | 1.066  |          | +0.733  | met    | extracted core |
+| band_overlap     | at least 0.3334 | step | tt     | 1.067  |          | +0.7332 | met    | extracted core |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
-|                  |                 |      | ss     | 0.7695 |          | +0.4361 | met    |                |
+|                  |                 |      | ss     | 0.7694 |          | +0.436  | met    |                |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
 |                  |                 |      | ff     | 1.497  |          | +1.164  | met    |                |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
-|                  |                 |      | ss_bcs | 1.188  |          | +0.8546 | met    |                |
+|                  |                 |      | ss_bcs | 1.188  |          | +0.8545 | met    |                |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
-|                  |                 |      | ff_wcs | 0.9941 |          | +0.6607 | met    |                |
+|                  |                 |      | ff_wcs | 0.9942 |          | +0.6608 | met    |                |
 +------------------+-----------------+------+--------+--------+----------+---------+--------+----------------+
 | qvco_start       | at most 10      | ns   | tt     | 1.353  |          | +8.647  | met    | extracted core |
 |                  |                 |      +--------+--------+----------+---------+--------+                |
@@ -65,15 +65,15 @@ The rows of the drawn core's own bench are given in the following table.
 +-------------------+-----------------+------+--------+--------+----------+---------+--------+-----------+
 | Row               | Limit           | Unit | Corner | Figure | Worst of | Margin  | Status | Source    |
 +===================+=================+======+========+========+==========+=========+========+===========+
-| core_band_overlap | at least 0.3334 | step | tt     | 1.066  |          | +0.733  | met    | extracted |
+| core_band_overlap | at least 0.3334 | step | tt     | 1.067  |          | +0.7332 | met    | extracted |
 |                   |                 |      +--------+--------+----------+---------+--------+           |
-|                   |                 |      | ss     | 0.7695 |          | +0.4361 | met    |           |
+|                   |                 |      | ss     | 0.7694 |          | +0.436  | met    |           |
 |                   |                 |      +--------+--------+----------+---------+--------+           |
 |                   |                 |      | ff     | 1.497  |          | +1.164  | met    |           |
 |                   |                 |      +--------+--------+----------+---------+--------+           |
-|                   |                 |      | ss_bcs | 1.188  |          | +0.8546 | met    |           |
+|                   |                 |      | ss_bcs | 1.188  |          | +0.8545 | met    |           |
 |                   |                 |      +--------+--------+----------+---------+--------+           |
-|                   |                 |      | ff_wcs | 0.9941 |          | +0.6607 | met    |           |
+|                   |                 |      | ff_wcs | 0.9942 |          | +0.6608 | met    |           |
 +-------------------+-----------------+------+--------+--------+----------+---------+--------+-----------+
 
 The rows of the quadrature trim bench are given in the following table.
@@ -117,72 +117,82 @@ The rows of the power-down bench are given in the following table.
 +------------+------------+------+--------+---------+----------+--------+--------+----------------+
 | Row        | Limit      | Unit | Corner | Figure  | Worst of | Margin | Status | Source         |
 +============+============+======+========+=========+==========+========+========+================+
-| power_down | at most 10 | uA   | tt     | 0.2445  |          | +9.756 | met    | extracted core |
+| power_down | at most 10 | uA   | tt     | 0.2444  |          | +9.756 | met    | extracted core |
 |            |            |      +--------+---------+----------+--------+--------+                |
 |            |            |      | ss     | 3.002   |          | +6.998 | met    |                |
 |            |            |      +--------+---------+----------+--------+--------+                |
-|            |            |      | ff     | 0.06128 |          | +9.939 | met    |                |
+|            |            |      | ff     | 0.06127 |          | +9.939 | met    |                |
 |            |            |      +--------+---------+----------+--------+--------+                |
 |            |            |      | ss_bcs | 3.002   |          | +6.998 | met    |                |
 |            |            |      +--------+---------+----------+--------+--------+                |
-|            |            |      | ff_wcs | 0.06128 |          | +9.939 | met    |                |
+|            |            |      | ff_wcs | 0.06127 |          | +9.939 | met    |                |
 +------------+------------+------+--------+---------+----------+--------+--------+----------------+
 
 The rows of the model bench are given in the following table.
 
-+------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| Row        | Limit       | Unit | Corner | Figure | Worst of | Margin  | Status       | Source |
-+============+=============+======+========+========+==========+=========+==============+========+
-| jitter     | at most 1.5 | ps   | tt     |        |          |         | not required | model  |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | 0.3221 | 3 values | +1.178  | met          |        |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     |        |          |         | not required |        |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss_bcs |        |          |         | not required |        |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff_wcs |        |          |         | not required |        |
-+------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| ref_spur   | at most -42 | dBc  | tt     | -72.79 | 3 values | +30.79  | met          | model  |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | -69.71 | 3 values | +27.71  | met          |        |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | -74.19 | 3 values | +32.19  | met          |        |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss_bcs | -67.75 | 3 values | +25.75  | met          |        |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff_wcs | -76.96 | 3 values | +34.96  | met          |        |
-+------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| bandwidth  | 2 to 5      | MHz  | tt     | 3.912  | 3 values | +1.088  | met          | model  |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | 2.962  | 3 values | +0.962  | met          |        |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | 3.916  | 3 values | +1.084  | met          |        |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss_bcs | 3.107  | 3 values | +1.107  | met          |        |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff_wcs | 3.125  | 3 values | +1.125  | met          |        |
-+------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| peaking    | at most 1.5 | dB   | tt     | 0.7574 | 3 values | +0.7426 | met          | model  |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | 0.7228 | 3 values | +0.7772 | met          |        |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | 0.902  | 3 values | +0.598  | met          |        |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss_bcs | 0.9423 | 3 values | +0.5577 | met          |        |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff_wcs | 0.7102 | 3 values | +0.7898 | met          |        |
-+------------+-------------+------+--------+--------+----------+---------+--------------+--------+
-| cold_start | at most 20  | us   | tt     | 16.8   |          | +3.2    | met          | model  |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss     | 15.53  |          | +4.47   | met          |        |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff     | 16.8   |          | +3.2    | met          |        |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ss_bcs | 15.53  |          | +4.47   | met          |        |
-|            |             |      +--------+--------+----------+---------+--------------+        |
-|            |             |      | ff_wcs | 15.53  |          | +4.47   | met          |        |
-+------------+-------------+------+--------+--------+----------+---------+--------------+--------+
++------------------+-------------+------+--------+--------+----------+---------+--------------+--------+
+| Row              | Limit       | Unit | Corner | Figure | Worst of | Margin  | Status       | Source |
++==================+=============+======+========+========+==========+=========+==============+========+
+| jitter           | at most 1.5 | ps   | tt     |        |          |         | not required | model  |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ss     | 0.3429 | 3 values | +1.157  | met          |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ff     |        |          |         | not required |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ss_bcs |        |          |         | not required |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ff_wcs |        |          |         | not required |        |
++------------------+-------------+------+--------+--------+----------+---------+--------------+--------+
+| ref_spur         | at most -42 | dBc  | tt     | -90.4  | 2 values | +48.4   | met          | model  |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ss     | -88.6  | 3 values | +46.6   | met          |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ff     | -90.73 | 3 values | +48.73  | met          |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ss_bcs | -84.87 | 3 values | +42.87  | met          |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ff_wcs | -93.3  | 3 values | +51.3   | met          |        |
++------------------+-------------+------+--------+--------+----------+---------+--------------+--------+
+| bandwidth        | 2 to 5      | MHz  | tt     | 3.278  | 3 values | +1.278  | met          | model  |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ss     | 2.677  | 3 values | +0.677  | met          |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ff     | 3.229  | 3 values | +1.229  | met          |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ss_bcs | 2.94   | 2 values | +0.94   | met          |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ff_wcs | 2.679  | 3 values | +0.679  | met          |        |
++------------------+-------------+------+--------+--------+----------+---------+--------------+--------+
+| peaking          | at most 1.5 | dB   | tt     | 0.8291 | 3 values | +0.6709 | met          | model  |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ss     | 0.8135 | 3 values | +0.6865 | met          |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ff     | 0.9466 | 3 values | +0.5534 | met          |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ss_bcs | 0.9876 | 3 values | +0.5124 | met          |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ff_wcs | 0.8154 | 3 values | +0.6846 | met          |        |
++------------------+-------------+------+--------+--------+----------+---------+--------------+--------+
+| cold_start       | at most 20  | us   | tt     | 16.8   |          | +3.2    | met          | model  |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ss     | 15.53  |          | +4.47   | met          |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ff     | 16.8   |          | +3.2    | met          |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ss_bcs | 15.53  |          | +4.47   | met          |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ff_wcs | 15.53  |          | +4.47   | met          |        |
++------------------+-------------+------+--------+--------+----------+---------+--------------+--------+
+| control_node_fit | at most 2   | %    | tt     | 1.1    | 3 values | +0.9    | met          | model  |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ss     | 1.635  | 3 values | +0.365  | met          |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ff     | 0.8845 | 3 values | +1.115  | met          |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ss_bcs | 1.094  | 3 values | +0.906  | met          |        |
+|                  |             |      +--------+--------+----------+---------+--------------+        |
+|                  |             |      | ff_wcs | 1.014  | 3 values | +0.986  | met          |        |
++------------------+-------------+------+--------+--------+----------+---------+--------------+--------+
 
 The rows of the loop bench are given in the following table.
 
@@ -199,7 +209,7 @@ The rows of the loop bench are given in the following table.
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| lock_typical             | -20 to 20   | ps   | tt     | 2.02    |          | +17.98 | met          | extracted core, settling run   |
+| lock_typical             | -20 to 20   | ps   | tt     | -1.728  |          | +18.27 | met          | extracted core, settling run   |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss     |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
@@ -209,7 +219,7 @@ The rows of the loop bench are given in the following table.
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| lock_hold_typical        | at most 10  | ps   | tt     | 0.04361 |          | +9.956 | met          | extracted core, settling run   |
+| lock_hold_typical        | at most 10  | ps   | tt     | 0.02676 |          | +9.973 | met          | extracted core, settling run   |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss     |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
@@ -229,61 +239,61 @@ The rows of the loop bench are given in the following table.
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| lock_correction          | at least 20 | %    | tt     | 37.2    |          | +17.2  | met          | extracted core, transistor run |
+| lock_correction          | at least 20 | %    | tt     | 38.33   |          | +18.33 | met          | extracted core, transistor run |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 30.47   |          | +10.47 | met          |                                |
+|                          |             |      | ss     | 32.46   |          | +12.46 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 42.05   |          | +22.05 | met          |                                |
-|                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss_bcs |         |          |        | not required |                                |
-|                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff_wcs |         |          |        | not required |                                |
-+--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| quadrature_order         | 80 to 100   | deg  | tt     | 89.95   |          | +9.946 | met          | extracted core, transistor run |
-|                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 89.88   |          | +9.885 | met          |                                |
-|                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 89.98   |          | +9.98  | met          |                                |
+|                          |             |      | ff     | 41.14   |          | +21.14 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss_bcs |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| lock                     | -20 to 20   | ps   | tt     | 2.02    |          | +17.98 | met          | extracted core, settling run   |
+| quadrature_order         | 80 to 100   | deg  | tt     | 89.95   |          | +9.948 | met          | extracted core, transistor run |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | -0.8189 |          | +19.18 | met          |                                |
+|                          |             |      | ss     | 89.89   |          | +9.886 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 0.2087  |          | +19.79 | met          |                                |
-|                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss_bcs |         |          |        | not required |                                |
-|                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff_wcs |         |          |        | not required |                                |
-+--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| lock_hold                | at most 10  | ps   | tt     | 0.04361 |          | +9.956 | met          | extracted core, settling run   |
-|                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 0.0737  |          | +9.926 | met          |                                |
-|                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 0.02197 |          | +9.978 | met          |                                |
+|                          |             |      | ff     | 89.98   |          | +9.979 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss_bcs |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| model_agreement          | at most 20  | %    | tt     | 2.223   |          | +17.78 | met          | extracted core, transistor run |
+| lock                     | -20 to 20   | ps   | tt     | -1.728  |          | +18.27 | met          | extracted core, settling run   |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 3.482   |          | +16.52 | met          |                                |
+|                          |             |      | ss     | -5.877  |          | +14.12 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 0.832   |          | +19.17 | met          |                                |
+|                          |             |      | ff     | -4.862  |          | +15.14 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss_bcs |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ff_wcs |         |          |        | not required |                                |
 +--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
-| model_agreement_settling | at most 20  | %    | tt     | 3.286   |          | +16.71 | met          | extracted core, settling run   |
+| lock_hold                | at most 10  | ps   | tt     | 0.02676 |          | +9.973 | met          | extracted core, settling run   |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ss     | 3.615   |          | +16.38 | met          |                                |
+|                          |             |      | ss     | 0.04456 |          | +9.955 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
-|                          |             |      | ff     | 4.421   |          | +15.58 | met          |                                |
+|                          |             |      | ff     | 0.01229 |          | +9.988 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss_bcs |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff_wcs |         |          |        | not required |                                |
++--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
+| model_agreement          | at most 20  | %    | tt     | 4.233   |          | +15.77 | met          | extracted core, transistor run |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss     | 5.193   |          | +14.81 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff     | 2.938   |          | +17.06 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss_bcs |         |          |        | not required |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff_wcs |         |          |        | not required |                                |
++--------------------------+-------------+------+--------+---------+----------+--------+--------------+--------------------------------+
+| model_agreement_settling | at most 20  | %    | tt     | 7.073   |          | +12.93 | met          | extracted core, settling run   |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ss     | 6.138   |          | +13.86 | met          |                                |
+|                          |             |      +--------+---------+----------+--------+--------------+                                |
+|                          |             |      | ff     | 10.36   |          | +9.643 | met          |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
 |                          |             |      | ss_bcs |         |          |        | not required |                                |
 |                          |             |      +--------+---------+----------+--------+--------------+                                |
@@ -318,86 +328,86 @@ The rows of the flow are given in the following table.
 
 The stretch rows, which gate nothing, are given in the following table.
 
-+--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
-| Row                | Limit        | Unit | Corner | Figure  | Worst of  | Margin  | Status       | Source                       |
-+====================+==============+======+========+=========+===========+=========+==============+==============================+
-| iq_error_stretch   | -1 to 1      | deg  | tt     | 0.681   | 8 samples | +0.319  | met          | extracted core               |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 0.75    | 8 samples | +0.25   | met          |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 0.921   | 8 samples | +0.079  | met          |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs |         |           |         | not required |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs |         |           |         | not required |                              |
-+--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
-| iq_error_untrimmed | printed only | deg  | tt     | 2.122   | 8 samples |         | printed      | extracted core               |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 1.671   | 8 samples |         | printed      |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 2.752   | 8 samples |         | printed      |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs |         |           |         | not required |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs |         |           |         | not required |                              |
-+--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
-| jitter_stretch     | at most 1    | ps   | tt     |         |           |         | not required | model                        |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 0.3221  | 3 values  | +0.6779 | met          |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     |         |           |         | not required |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs |         |           |         | not required |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs |         |           |         | not required |                              |
-+--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
-| jitter_link        | at most 0.3  | ps   | tt     | 0.2081  | 3 values  | +0.0919 | met          | model                        |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 0.3221  | 3 values  | -0.0221 | missed       |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 0.198   | 3 values  | +0.102  | met          |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs | 0.2912  | 3 values  | +0.0088 | met          |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs | 0.2491  | 3 values  | +0.0509 | met          |                              |
-+--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
-| bandwidth_centred  | 2.5 to 4     | MHz  | tt     | 3.912   | 3 values  | +0.088  | met          | model                        |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 2.962   | 3 values  | +0.462  | met          |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 3.916   | 3 values  | +0.084  | met          |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs | 3.107   | 3 values  | +0.607  | met          |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs | 3.475   | 3 values  | +0.525  | met          |                              |
-+--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
-| peaking_stretch    | at most 1.2  | dB   | tt     | 0.7574  | 3 values  | +0.4426 | met          | model                        |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 0.7228  | 3 values  | +0.4772 | met          |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 0.902   | 3 values  | +0.298  | met          |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs | 0.9423  | 3 values  | +0.2577 | met          |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs | 0.7102  | 3 values  | +0.4898 | met          |                              |
-+--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
-| qvco_fom           | at least 185 | dB   | tt     | 181.4   |           | -3.6    | missed       | model                        |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | 182.1   |           | -2.9    | missed       |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 180.9   |           | -4.1    | missed       |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs | 181.4   |           | -3.6    | missed       |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs | 181.1   |           | -3.9    | missed       |                              |
-+--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
-| lock_stretch       | -10 to 10    | ps   | tt     | 2.02    |           | +7.98   | met          | extracted core, settling run |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss     | -0.8189 |           | +9.181  | met          |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff     | 0.2087  |           | +9.791  | met          |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ss_bcs |         |           |         | not required |                              |
-|                    |              |      +--------+---------+-----------+---------+--------------+                              |
-|                    |              |      | ff_wcs |         |           |         | not required |                              |
-+--------------------+--------------+------+--------+---------+-----------+---------+--------------+------------------------------+
++--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+
+| Row                | Limit        | Unit | Corner | Figure | Worst of  | Margin  | Status       | Source                       |
++====================+==============+======+========+========+===========+=========+==============+==============================+
+| iq_error_stretch   | -1 to 1      | deg  | tt     | 0.681  | 8 samples | +0.319  | met          | extracted core               |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ss     | 0.75   | 8 samples | +0.25   | met          |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ff     | 0.921  | 8 samples | +0.079  | met          |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ss_bcs |        |           |         | not required |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ff_wcs |        |           |         | not required |                              |
++--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+
+| iq_error_untrimmed | printed only | deg  | tt     | 2.122  | 8 samples |         | printed      | extracted core               |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ss     | 1.671  | 8 samples |         | printed      |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ff     | 2.752  | 8 samples |         | printed      |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ss_bcs |        |           |         | not required |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ff_wcs |        |           |         | not required |                              |
++--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+
+| jitter_stretch     | at most 1    | ps   | tt     |        |           |         | not required | model                        |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ss     | 0.3429 | 3 values  | +0.6571 | met          |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ff     |        |           |         | not required |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ss_bcs |        |           |         | not required |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ff_wcs |        |           |         | not required |                              |
++--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+
+| jitter_link        | at most 0.3  | ps   | tt     | 0.2387 | 3 values  | +0.0613 | met          | model                        |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ss     | 0.3429 | 3 values  | -0.0429 | missed       |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ff     | 0.2375 | 3 values  | +0.0625 | met          |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ss_bcs | 0.309  | 3 values  | -0.009  | missed       |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ff_wcs | 0.3222 | 3 values  | -0.0222 | missed       |                              |
++--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+
+| bandwidth_centred  | 2.5 to 4     | MHz  | tt     | 3.64   | 3 values  | +0.36   | met          | model                        |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ss     | 2.677  | 3 values  | +0.177  | met          |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ff     | 3.698  | 3 values  | +0.302  | met          |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ss_bcs | 2.94   | 2 values  | +0.44   | met          |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ff_wcs | 2.679  | 3 values  | +0.179  | met          |                              |
++--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+
+| peaking_stretch    | at most 1.2  | dB   | tt     | 0.8291 | 3 values  | +0.3709 | met          | model                        |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ss     | 0.8135 | 3 values  | +0.3865 | met          |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ff     | 0.9466 | 3 values  | +0.2534 | met          |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ss_bcs | 0.9876 | 3 values  | +0.2124 | met          |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ff_wcs | 0.8154 | 3 values  | +0.3846 | met          |                              |
++--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+
+| qvco_fom           | at least 185 | dB   | tt     | 181.4  |           | -3.6    | missed       | model                        |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ss     | 182.1  |           | -2.9    | missed       |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ff     | 180.9  |           | -4.1    | missed       |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ss_bcs | 181.4  |           | -3.6    | missed       |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ff_wcs | 181.1  |           | -3.9    | missed       |                              |
++--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+
+| lock_stretch       | -10 to 10    | ps   | tt     | -1.728 |           | +8.272  | met          | extracted core, settling run |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ss     | -5.877 |           | +4.123  | met          |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ff     | -4.862 |           | +5.138  | met          |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ss_bcs |        |           |         | not required |                              |
+|                    |              |      +--------+--------+-----------+---------+--------------+                              |
+|                    |              |      | ff_wcs |        |           |         | not required |                              |
++--------------------+--------------+------+--------+--------+-----------+---------+--------------+------------------------------+

@@ -235,7 +235,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME` (by default /opt/orfs/flow), KLayout's
 Python module in `$PYTHON_EXE`, Magic and netgen, and `signoff`, the
 sign-off command that the project needs. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. In the clean-clone CI run of commit
-e565fb7 both configurations ended SIGNOFF PASS: every row that the benches
+57b1150 both configurations ended SIGNOFF PASS: every row that the benches
 measure is met at every corner that it names. `signoff/pending` holds the
 project's own open items (none of them a row of the specification), each
 with its best figure and reason, and CI prints it.
@@ -248,45 +248,50 @@ signoff/ricq.toml runs every bench at every corner that its rows name, and
 every sample, and then plants its five faults.
 signoff/ricq_qvco_core.toml runs DRC, LVS, extraction, the core bench at
 the five corners and its own fault. The CPU time of each bench in the
-clean-clone CI run of commit e565fb7, on the extracted core, is given in
+clean-clone CI run of commit 57b1150, on the extracted core, is given in
 the following table, as each bench printed it, against the budget of the
-plan (Architecture, section 4).
+plan (Architecture, section 4). Two `make loop-corners` runs (tt and ss)
+ran beside that CI run for its first 110 minutes, so its CPU seconds are
+higher than the machine gives alone: the iq samples, whose benches did not
+change, took 620 to 882 CPU s against 565 to 791 in the CI run of commit
+e565fb7.
 
 | Bench | Runs | CPU seconds a run (tt / ss / ff / ss_bcs / ff_wcs) | CPU minutes in all | Budget a run (minutes) |
 |---|---|---|---|---|
-| qvco | 5 corners | 515 / 477 / 536 / 483 / 534 | 42.4 | 15 |
-| iq | 3 corners x 8 samples | 683 to 760 / 565 to 604 / 729 to 791 | 274.8 | 25 at most |
-| model | 5 corners | 348 / 336 / 346 / 320 / 356 | 28.4 | 15 |
-| loop | 3 corners | 1018 / 969 / 1009 | 49.9 | 20 (no run over 25) |
-| power_down | 5 corners | not printed by the deck, 3 s of wall time at most | under 0.3 | none in the plan |
-| logic | once | 39 | 0.7 | 15 |
-| flow | once | 337 | 5.6 | none in the plan (45 minute guard) |
-| core | 5 corners | 392 / 366 / 420 / 369 / 413 | 32.7 | 15 |
-| faults of ricq.toml | 5 | bank_bits_swapped 1949 (qvco, 5 corners), pump_mirror_quarter 1608 (model, 5 corners), the three others about 45 together | 60.0 | none in the plan |
+| qvco | 5 corners | 578 / 523 / 583 / 535 / 581 | 46.7 | 15 |
+| iq | 3 corners x 8 samples | 846 to 882 / 620 to 677 / 817 to 859 | 313.9 | 25 at most |
+| model | 5 corners | 442 / 420 / 460 / 450 / 503 | 37.9 | 15 |
+| loop | 3 corners | 1720 / 1569 / 1617 | 81.8 | 20 (no run over 25) |
+| power_down | 5 corners | not printed by the deck, 4 s of wall time at most | under 0.4 | none in the plan |
+| logic | once | 50 | 0.8 | 15 |
+| flow | once | 497 | 8.3 | none in the plan (45 minute guard) |
+| core | 5 corners | 447 / 410 / 460 / 420 / 454 | 36.5 | 15 |
+| faults of ricq.toml | 5 | bank_bits_swapped 2784 (qvco, 5 corners), pump_mirror_quarter 2251 (model, 5 corners), the three others about 52 together | 84.8 | none in the plan |
 
-The spec stage of signoff/ricq.toml took 3656 s of wall time, its five
-faults 1625 s, the core's configuration 284 s for its benches, and the
-whole CI run 5620 s (94 minutes). For its first 35 minutes a make
-model-stages run and, for part of that time, two threads of make
-divider-jitter ran beside it, so the spec stage is an upper bound. That is
-inside the 120 minute limit but over the 75 minutes that CI aims at
-(pending ci_wall_time). The benches used about 29 700 CPU s. The faults
+The spec stage of signoff/ricq.toml took 4959 s of wall time, its five
+faults 2273 s, the core's configuration 322 s for its benches, and the
+whole CI run 7617 s (127 minutes), over the 120 minute limit and the 75
+minutes that CI aims at (pending ci_wall_time). Alone on the machine the
+earlier clean-clone CI runs took 5224 s (commit 864b660) and 5642 s
+(commit 4d01a71). The loop bench, the one bench whose work grew here,
+took 1466 CPU s at tt when run alone after that CI run (`signoff sim
+signoff/ricq.toml loop --corner tt`, 1189 s of wall time with its two
+ngspice runs at once), under the plan's 25 CPU minutes by 34 s. The loop bench's settling run lasts 3.5 us, against
+2.5 us before, for the slower tail of the filter's larger C1, and its
+10 ps maximum step sets its cost (358 792 time points at tt). The faults
 stage is set by pump_mirror_quarter, whose model bench runs its five
-corners one after another (about 1625 s of wall time), while
-bank_bits_swapped's qvco bench ran beside it. The model bench now
-measures the varactor feeds (68 to 102 CPU s a corner) but not the
-divider's stage step run, which would take about 830 to 970 CPU s more
-a corner (pending divider_noise_cpu). Every bench's minutes are at least
-3.7 times its longest run (the iq bench, 1211 s against 75 minutes;
-`make bench-times`, doc/results/bench_times.txt). Earlier clean-clone
-CI runs took 5224 s (commit 864b660) and 5642 s (commit 4d01a71).
-The longest run was the loop bench at tt,
-1018 CPU s (17.0 minutes), under the 25 of the plan. The iq bench is the
-largest share: each sample decides first at 50 ns and then every 16 ns, so
-that the detector is within 0.1 mV of settled at every decision (design
-notes, sections 14.2 and 14.5). The whole loop on transistors from a
-settled start takes about 80 CPU minutes a corner (`make loop-corners`),
-so it stays a make target.
+corners one after another, while bank_bits_swapped's qvco bench runs
+beside it. The model bench measures the varactor feeds and the control
+node at each lock point (3 CPU s for the three nodes) but not the
+divider's stage step run, which would take about 830 to 970 CPU s more a
+corner (pending divider_noise_cpu). Every bench's minutes are at least
+3.5 times its longest run in that CI run (the iq bench, 1275 s against
+75 minutes; `make bench-times`, doc/results/bench_times.txt). The iq bench
+is the largest share: each sample decides first at 50 ns and then every
+16 ns, so that the detector is within 0.1 mV of settled at every decision
+(design notes, sections 14.2 and 14.5). The whole loop on transistors
+from a settled start takes about 100 CPU minutes a corner (`make
+loop-corners`), so it stays a make target.
 
 ## 5. Layout of the repository
 

@@ -90,7 +90,7 @@ xvda3 in  da3   cap_cmim w=15.3u l=15.3u
 xrga1 vvar ha1  vss rppd w=0.5u l=38u b=0                     $ 20 kOhm as the channel feed, so gate and channel recover together
 xrga2 ga2  ha2  vss rppd w=0.5u l=38u b=0
 xrga3 ga3  ha3  vss rppd w=0.5u l=38u b=0
-xrda1 vctrl da1 vss rppd w=0.5u l=38u b=0                     $ 20 kOhm, 8 ns to the varactor, a pole far above the loop
+xrda1 vctrl da1 vss rppd w=0.5u l=38u b=0                     $ 20 kOhm; the six feeds load vctrl, and the loop filter counts them
 xrda2 vctrl da2 vss rppd w=0.5u l=38u b=0
 xrda3 vctrl da3 vss rppd w=0.5u l=38u b=0
 

@@ -350,7 +350,7 @@ bench-iq-%: setup
 LOOP_JOBS ?= 2
 
 # The whole loop on transistors with the drawn core, 1.0 us from a 250 ps error,
-# about 45 CPU minutes a corner, and the model from the same start
+# about 100 CPU minutes a corner, and the model from the same start
 
 loop-corners: setup
 	$(NEED_CORE)

@@ -17,8 +17,8 @@ from ricq.spice import ROOT  # noqa: E402
 CROSSINGS = ("ss_cold", "ff_hot_low", "ss_bcs", "ff_wcs")
 BLOCKS = ("pfd", "cp", "bias", "buf", "iqdet", "comp", "divider", "qvco")
 RATIO = 32
-FILTER_RC_S = 9e3 * 84e-12
-PUMP_R_V = 320e-6 * 9e3
+FILTER_RC_S = 10e3 * 56e-12
+PUMP_R_V = 320e-6 * 10e3
 
 FIRST_LINE = re.compile(r"^# (?P<command>benches/\S+\.py.*?)\s*\((?P<view>[^()]*)\), exit status (?P<status>\d+)\s*$")
 FIGURE_LINE = re.compile(r"^(?P<name>[A-Za-z_][\w\[\].+-]*)\s*=\s*(?P<value>\S.*?)\s*$")
@@ -105,9 +105,9 @@ CHECKS = (
     ("divider", "lock_count",        "count error",         count_error,                  None),
     ("buf",     "duty_cycle",        "duty worst pct",      duty_worst,                   None),
     ("buf",     "quadrature_order",  "i_to_q_deg",          plain("i_to_q_deg"),          None),
-    ("cp",      "bandwidth",         "R x C1 / 756 ns",     filter_rc_ratio,
+    ("cp",      "bandwidth",         "R x C1 / 560 ns",     filter_rc_ratio,
      {"min": 0.81, "max": 1.21, "source": "plan, loop budget"}),
-    ("cp",      "bandwidth",         "Icp x R / 2.88 V",     pump_r_ratio,
+    ("cp",      "bandwidth",         "Icp x R / 3.2 V",     pump_r_ratio,
      {"min": 0.65, "max": 1.35, "source": "plan, loop budget with Kvco"}),
     ("comp",    "iq_error",          "wrong_decisions",     plain("wrong_decisions"),
      {"max": 0, "source": "bench, +-0.5 mV decided right"}),

@@ -4488,7 +4488,10 @@ The larger C1 slows the loop's last tail with the time constant of R and
 C1 (756 ns at tt against 560 ns), so the loop bench's settling run lasts
 3.5 us, which leaves its model's tail under 1 ps at ss. It also charges
 more slowly through preset from vmid after power-up. The filter is a
-schematic, so the core's layout is unchanged.
+schematic, so the core's layout is unchanged. R x C1 is 1.35 times the
+plan's 560 ns, outside the plan's 0.81 to 1.21, so the crossing table's
+loop budget check on the pump bench (``make crossings``) reads missed
+until the plan's budget is revised for the feed branch.
 
 The loop bench with this filter (records doc/results/loop_CORNER.txt,
 tree 15467b0) gives the figures of the following table, beside those of

@@ -92,14 +92,14 @@ def test_duty_worst_in_both_orders():
 
 def test_filter_rc_ratio():
     ratio = crossing_table.filter_rc_ratio({"filter_r_ohm": "1.121e+04", "filter_c1_pf": "61.68"})
-    assert ratio == pytest.approx(11210 * 61.68e-12 / 756e-9)
-    assert crossing_table.filter_rc_ratio({"filter_r_ohm": "4.5e3", "filter_c1_pf": "84"}) == pytest.approx(0.5)
+    assert ratio == pytest.approx(11210 * 61.68e-12 / 560e-9)
+    assert crossing_table.filter_rc_ratio({"filter_r_ohm": "5e3", "filter_c1_pf": "56"}) == pytest.approx(0.5)
 
 
 def test_pump_r_ratio():
-    figures = {"up_ua[0.60]": "330", "dn_ua[0.60]": "310", "filter_r_ohm": "9e3"}
+    figures = {"up_ua[0.60]": "330", "dn_ua[0.60]": "310", "filter_r_ohm": "1e4"}
     assert crossing_table.pump_r_ratio(figures) == pytest.approx(1.0)
-    figures["filter_r_ohm"] = "4.5e3"
+    figures["filter_r_ohm"] = "5e3"
     assert crossing_table.pump_r_ratio(figures) == pytest.approx(0.5)
     del figures["dn_ua[0.60]"]
     with pytest.raises(MeasureError):
@@ -147,7 +147,7 @@ def test_whole_table_on_cases():
     assert buf["duty worst pct"][6] == "missed"
     assert buf["i_to_q_deg"][6] == "met"
 
-    assert rows_of(lines, "cp")["R x C1 / 756 ns"][6] == "missed"
+    assert rows_of(lines, "cp")["R x C1 / 560 ns"][6] == "missed"
 
     pfd = rows_of(lines, "pfd")
     assert pfd["pump balance, ps"][4] == "-21.3"
